@@ -1,0 +1,31 @@
+SHELL := /bin/bash
+CORNER ?= tt_025C_1v80
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TCL_TESTS := $(wildcard tests/*_test.tcl)
+
+.PHONY: all loop test unit-test signoff pending plots crossings clean
+
+all: loop
+
+include mk/logic.mk
+
+# typical closed loop on transistors, figures printed
+loop: logic-build
+	signoff sim signoff/zebel.toml loop --corner $(CORNER)
+
+test: unit-test logic-test signoff
+
+unit-test:
+	@status=0; for test in $(TCL_TESTS); do tclsh $$test || status=1; done; exit $$status
+
+signoff: logic-build pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
+
+plots:
+	python3 doc/plots/lock_transient.py build/signoff/zebel.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+
+clean:
+	rm -rf build
