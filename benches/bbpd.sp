@@ -1,0 +1,88 @@
+zebel bbpd: aperture offset, resolution near zero and retiming
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/zebel_bbpd.spice
+
+.param vdd=1.8 skew=0
+vdd vdd 0 {vdd}
+
+* ph0 and ph8 at 500 MHz, inverted by kit inverters in place of the tap buffers' auxiliary inverters
+* skew > 0 delays ph8, so the correct decision is late = 1
+vph0 ph0 0 pulse(0 {vdd} 1n 60p 60p 940p 2n)
+vph8 ph8 0 pulse(0 {vdd} {1n+skew*1e-12} 60p 60p 940p 2n)
+xaux0 ph0 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
+xaux8 ph8 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
+
+* clk_ctl falls at 12 ns and rises at 20 ns
+vck ckin 0 pulse(0 {vdd} 12n 60p 60p 8n 16n)
+xdrvck ckin 0 0 vdd vdd clk_ctl sky130_fd_sc_hd__inv_1
+
+xdut vdd 0 ref fb clk_ctl late zebel_bbpd
+xload late 0 0 vdd vdd late_y sky130_fd_sc_hd__inv_1
+
+* late starts low, so the +5 ps run shows the retiming delay
+.ic v(late)=0 v(xdut.lateb)=1.7
+
+.options method=trap
+.control
+set num_threads=1
+
+* bisection for the skew at which late turns from 0 to 1
+set lo = -30
+set hi = 30
+let n = 0
+while n < 14
+  let mid = ($lo + $hi)/2
+  alterparam skew = $&mid
+  reset
+  tran 5p 20n 0 40p
+  linearize v(late) v(vdd)
+  let decision = mean(v(late)*(time ge 19.6n)*(time le 19.8n))/mean((time ge 19.6n)*(time le 19.8n)) gt 0.5*v(vdd)[0]
+  if decision
+    set hi = "$&mid"
+  else
+    set lo = "$&mid"
+  end
+  let n = n + 1
+end
+let s50 = ($lo + $hi)/2
+let offset_ps = -s50
+echo "offset_ps = $&offset_ps"
+
+* the same edges at the 50% point must still give a clean level before the rising edge of clk_ctl
+alterparam skew = $&s50
+reset
+tran 5p 20n 0 40p
+linearize v(late) v(vdd)
+let level = mean(v(late)*(time ge 19.6n)*(time le 19.8n))/mean((time ge 19.6n)*(time le 19.8n))/v(vdd)[0]
+let clean_at_zero = (level lt 0.1) or (level gt 0.9)
+echo "clean_at_zero = $&clean_at_zero"
+
+* fixed skews of -5 and +5 ps
+alterparam skew = -5
+reset
+tran 5p 20n 0 40p
+linearize v(late) v(vdd)
+let early_ok = mean(v(late)*(time ge 19.6n)*(time le 19.8n))/mean((time ge 19.6n)*(time le 19.8n)) lt 0.1*v(vdd)[0]
+set early_ok = "$&early_ok"
+alterparam skew = 5
+reset
+tran 5p 20n 0 40p
+linearize v(late) v(vdd) v(clk_ctl)
+let late_ok = mean(v(late)*(time ge 19.6n)*(time le 19.8n))/mean((time ge 19.6n)*(time le 19.8n)) gt 0.9*v(vdd)[0]
+let resolves_5ps = late_ok and $early_ok
+echo "resolves_5ps = $&resolves_5ps"
+
+* clk_ctl falling edge to late, against the half cycle before the logic samples
+let half = 0.5*v(vdd)[0]
+let tck = vecmin(time + 1*((v(clk_ctl) gt half) or (time lt 11n)))
+let tq = vecmin(time + 1*((v(late) lt half) or (time lt tck)))
+if tq lt 20n
+  let late_delay_ps = 1e12*(tq - tck)
+  let late_margin_ns = 1e9*(20n - tq)
+  echo "late_delay_ps = $&late_delay_ps"
+  echo "late_margin_ns = $&late_margin_ns"
+else
+  echo "no late edge after clk_ctl fell"
+end
+.endc
+.end

@@ -1,0 +1,149 @@
+# logic-side nets of zebel_top and their stand-ins
+
+namespace eval cosim {
+    # logic outputs, in zebel_top's port order
+    variable outputs [concat en mode c0 c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 es0 es1 os0 os1 \
+        wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8]
+    for {set k 1} {$k <= 63} {incr k} {
+        lappend outputs th$k
+    }
+    # decisions into the logic, in zebel_top's port order
+    variable inputs {clk_ctl late pat1 pat2 pat3 pat4 pat5 pat6 pat7 cmp_high clock_ok}
+}
+
+proc cosim::top_logic_ports {} {
+    variable outputs
+    variable inputs
+    set ports {}
+    foreach name $outputs {
+        lappend ports l_$name
+    }
+    foreach name $inputs {
+        lappend ports d_$name
+    }
+    return [join $ports " "]
+}
+
+proc cosim::tap_loads {} {
+    set lines {}
+    for {set k 0} {$k <= 8} {incr k} {
+        lappend lines "cload_tap$k tap$k 0 30f"
+    }
+    return [join $lines "\n"]
+}
+
+# logic outputs held by the parameters band and fine, trim 64 and interpolator code 0; the
+# top level inverts each l_ net once more, so a logic 1 is driven as 0 V
+proc cosim::static_drivers {} {
+    set bits {
+        en 1
+        mode {floor(band/8)}
+        c2 {floor(band/4)-2*floor(band/8)}
+        c1 {floor(band/2)-2*floor(band/4)}
+        c0 {band-2*floor(band/2)}
+        trim6 1 trim5 0 trim4 0 trim3 0 trim2 0 trim1 0 trim0 0
+        es0 0 es1 0 os0 0 os1 0
+    }
+    for {set k 1} {$k <= 8} {incr k} {
+        lappend bits wa$k 1 wb$k 0
+    }
+    for {set k 1} {$k <= 63} {incr k} {
+        lappend bits th$k "fine>=$k"
+    }
+    set lines {}
+    foreach {name value} $bits {
+        lappend lines "vl_$name l_$name 0 {vdd*(1-($value))}"
+    }
+    variable inputs
+    foreach name $inputs {
+        lappend lines "rd_$name d_$name 0 1meg"
+    }
+    return [join $lines "\n"]
+}
+
+# piecewise-linear logic level that takes the value of each (time value) pair from its time on
+proc cosim::pwl {name node changes} {
+    set points [list 0 [lindex $changes 1]]
+    foreach {time value} $changes {
+        if {$time > 0} {
+            lappend points [format %.4g $time] [lindex $points end] [format %.4g [expr {$time + 20e-12}]] $value
+        }
+    }
+    return "v$name $node 0 pwl([join $points " "])"
+}
+
+# the logic through d_cosim: reset, then BAND and FINE written and CTRL set to enable, preset and
+# restart; each write is held two logic cycles because the divider's phase is not known here
+proc cosim::instance {library vdd period band fine} {
+    variable outputs
+    set cycle [expr {8 * $period}]
+    set lines {}
+    lappend lines [cosim::pwl rst c_rst_n [list 0 0 [expr {2 * $cycle}] $vdd]]
+    set writes [list 3 $fine 2 $band 0 [expr {0x13}]]
+    set we {0 0}
+    set address {}
+    set data {}
+    set time [expr {5 * $cycle}]
+    foreach {register value} $writes {
+        lappend we $time $vdd
+        lappend address $time $register
+        lappend data $time $value
+        set time [expr {$time + 2 * $cycle}]
+    }
+    lappend we $time 0
+    lappend lines [cosim::pwl we c_we $we]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set changes {0 0}
+        foreach {time value} $address {
+            lappend changes $time [expr {(($value >> $bit) & 1) * $vdd}]
+        }
+        lappend lines [cosim::pwl addr$bit c_addr$bit $changes]
+    }
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set changes {0 0}
+        foreach {time value} $data {
+            lappend changes $time [expr {(($value >> $bit) & 1) * $vdd}]
+        }
+        lappend lines [cosim::pwl data$bit c_wdata$bit $changes]
+    }
+    set start $time
+
+    set analog_in {}
+    set digital_in {}
+    foreach name {c_wdata7 c_wdata6 c_wdata5 c_wdata4 c_wdata3 c_wdata2 c_wdata1 c_wdata0 c_addr2 c_addr1 c_addr0
+                  c_we d_clock_ok d_cmp_high d_pat7 d_pat6 d_pat5 d_pat4 d_pat3 d_pat2 d_pat1 d_late c_rst_n d_clk_ctl} {
+        lappend analog_in $name
+        lappend digital_in g_$name
+    }
+    set half [expr {$vdd / 2}]
+    lappend lines "ato_logic \[$analog_in\] \[$digital_in\] to_logic"
+    lappend lines ".model to_logic adc_bridge(in_low=$half in_high=$half rise_delay=10p fall_delay=10p)"
+
+    # d_cosim lists each vector most significant bit first
+    set logic_out {}
+    for {set bit 7} {$bit >= 0} {incr bit -1} { lappend logic_out g_rdata$bit }
+    for {set bit 7} {$bit >= 0} {incr bit -1} { lappend logic_out g_status$bit }
+    lappend logic_out g_lock
+    for {set bit 8} {$bit >= 1} {incr bit -1} { lappend logic_out g_wb$bit }
+    for {set bit 8} {$bit >= 1} {incr bit -1} { lappend logic_out g_wa$bit }
+    lappend logic_out g_os1 g_os0 g_es1 g_es0 g_en
+    for {set bit 6} {$bit >= 0} {incr bit -1} { lappend logic_out g_trim$bit }
+    lappend logic_out g_c2 g_c1 g_c0 g_mode
+    for {set bit 63} {$bit >= 1} {incr bit -1} { lappend logic_out g_th$bit }
+    lappend lines "alogic \[$digital_in\] \[$logic_out\] zebel_logic"
+    lappend lines ".model zebel_logic d_cosim(simulation=\"$library\" delay=100p)"
+
+    # the kit inverters in zebel_top restore the sense, so the bridges drive the inverse
+    set digital {}
+    set analog {}
+    foreach name $outputs {
+        lappend digital g_$name
+        lappend analog l_$name
+    }
+    lappend lines "ato_top \[$digital\] \[$analog\] to_top"
+    lappend lines ".model to_top dac_bridge(out_low=$vdd out_high=0 out_undef=$half t_rise=50p t_fall=50p)"
+    set watched {g_lock g_status7 g_status6 g_status5 g_status4}
+    lappend lines "awatch \[$watched\] \[m_lock m_state3 m_state2 m_state1 m_state0\] to_watch"
+    lappend lines ".model to_watch dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=50p t_fall=50p)"
+    return [list [join $lines "\n"] $start]
+}

@@ -1,0 +1,170 @@
+# closed-loop figures from waveform tables
+
+namespace eval loop {}
+
+# columns of an ngspice wrdata table (time, value pairs), each as one list
+proc loop::read_table {path count} {
+    if {![file exists $path]} {
+        error "no waveform table $path"
+    }
+    set channel [open $path r]
+    set columns [lrepeat [expr {$count + 1}] {}]
+    set rows 0
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 * $count} {
+            close $channel
+            error "garbled row in $path: $line"
+        }
+        foreach word $words {
+            if {![string is double -strict $word]} {
+                close $channel
+                error "unparsed value in $path: $line"
+            }
+        }
+        lset columns 0 end+1 [lindex $words 0]
+        for {set k 0} {$k < $count} {incr k} {
+            lset columns [expr {$k + 1}] end+1 [lindex $words [expr {2 * $k + 1}]]
+        }
+        incr rows
+    }
+    close $channel
+    if {$rows < 2} {
+        error "waveform table $path has no data"
+    }
+    return $columns
+}
+
+# times where the waveform crosses level, rising or falling, by linear interpolation
+proc loop::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {
+        error "direction must be rise or fall"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up [expr {$previous < $level && $value >= $level}]
+        set down [expr {$previous > $level && $value <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            lappend found [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+# for every feedback edge from a time on, its time less the nearest reference edge; pairs
+# further apart than half a period are not phase errors and fail the run
+proc loop::phase_errors {reference feedback period {from 0.0}} {
+    if {[llength $reference] < 2 || [llength $feedback] < 1} {
+        error "too few edges to pair"
+    }
+    set errors {}
+    set index 0
+    set last [expr {[llength $reference] - 1}]
+    foreach edge $feedback {
+        if {$edge < $from} {
+            continue
+        }
+        while {$index < $last && abs([lindex $reference [expr {$index + 1}]] - $edge) <= abs([lindex $reference $index] - $edge)} {
+            incr index
+        }
+        set error [expr {$edge - [lindex $reference $index]}]
+        if {abs($error) >= $period / 2} {
+            error "feedback edge at $edge is [expr {$error * 1e12}] ps from its reference, beyond half a period"
+        }
+        lappend errors [list $edge $error]
+    }
+    if {![llength $errors]} {
+        error "no feedback edges after [expr {$from * 1e9}] ns"
+    }
+    return $errors
+}
+
+# mean error of the pairs from a time on
+proc loop::mean_error {pairs from} {
+    set sum 0.0
+    set count 0
+    foreach pair $pairs {
+        lassign $pair time error
+        if {$time >= $from} {
+            set sum [expr {$sum + $error}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "no edges after [expr {$from * 1e9}] ns"
+    }
+    return [expr {$sum / $count}]
+}
+
+# time from start until the error enters the band for good
+proc loop::settling_time {pairs start band} {
+    set last_out ""
+    set seen 0
+    foreach pair $pairs {
+        lassign $pair time error
+        if {$time < $start} {
+            continue
+        }
+        set seen 1
+        if {abs($error) > $band} {
+            set last_out $time
+        }
+    }
+    if {!$seen} {
+        error "no edges after the start"
+    }
+    if {$last_out eq ""} {
+        return 0.0
+    }
+    if {$last_out == [lindex $pairs end 0]} {
+        error "the error is still outside the band at the end of the run"
+    }
+    return [expr {$last_out - $start}]
+}
+
+# first rise of a logic-level waveform and whether it stays high after it
+proc loop::held_high {times values level} {
+    set first ""
+    set dropped 0
+    foreach time $times value $values {
+        if {$first eq ""} {
+            if {$value > $level} {
+                set first $time
+            }
+        } elseif {$value < $level} {
+            set dropped 1
+        }
+    }
+    return [list $first $dropped]
+}
+
+# mean of a waveform over a window, trapezoidal
+proc loop::average {times values from to} {
+    set area 0.0
+    set span 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
+            set left [expr {max($previous_time, $from)}]
+            set right [expr {min($time, $to)}]
+            set slope [expr {($value - $previous) / ($time - $previous_time)}]
+            set at_left [expr {$previous + $slope * ($left - $previous_time)}]
+            set at_right [expr {$previous + $slope * ($right - $previous_time)}]
+            set area [expr {$area + 0.5 * ($at_left + $at_right) * ($right - $left)}]
+            set span [expr {$span + $right - $left}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    if {$span <= 0} {
+        error "no samples between $from and $to"
+    }
+    return [expr {$area / $span}]
+}

@@ -1,0 +1,138 @@
+# ngspice runs and deck pieces shared by the command benches
+
+namespace eval spice {}
+
+proc spice::env {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $default
+}
+
+proc spice::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spice::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# subcircuit names defined in a netlist text
+proc spice::defined {text} {
+    set names {}
+    foreach {all name} [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# a netlist file with its .include lines replaced by the files they name
+proc spice::flatten {path} {
+    set out ""
+    foreach line [split [spice::read_file $path] "\n"] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            if {[file pathtype $name] ne "absolute"} {
+                set name [file join [file dirname $path] $name]
+            }
+            append out [spice::flatten $name]
+        } else {
+            append out $line "\n"
+        }
+    }
+    return $out
+}
+
+# kit standard cells that the texts use
+proc spice::kit_used {args} {
+    set cells {}
+    foreach text $args {
+        foreach name [regexp -all -inline -nocase {sky130_fd_sc_hd__\w+} $text] {
+            set name [string tolower $name]
+            if {$name ni $cells} {
+                lappend cells $name
+            }
+        }
+    }
+    return $cells
+}
+
+# kit standard cells that the text does not define yet, copied from the PDK's netlist
+proc spice::kit_cells {cells have} {
+    set path [file join [spice::env PDK_ROOT /opt/pdk] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set library [spice::read_file $path]
+    set present [spice::defined $have]
+    set wanted {}
+    foreach cell $cells {
+        if {[string tolower $cell] ni $present} {
+            lappend wanted [string tolower $cell]
+        }
+    }
+    set out ""
+    set copying 0
+    set found {}
+    foreach line [split $library "\n"] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && [string tolower $name] in $wanted} {
+            set copying 1
+            lappend found [string tolower $name]
+        }
+        if {$copying} {
+            append out $line "\n"
+            if {[regexp -nocase {^\s*\.ends} $line]} {
+                set copying 0
+                append out "\n"
+            }
+        }
+    }
+    foreach cell $wanted {
+        if {$cell ni $found} {
+            error "kit cell $cell not found in $path"
+        }
+    }
+    return $out
+}
+
+# run a deck in batch mode; any ngspice error fails the bench
+proc spice::run {deck log} {
+    set ::env(OMP_NUM_THREADS) 1
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set text [spice::read_file $log]
+    if {$status && ![regexp {^child process exited abnormally} $message] && $message ne ""} {
+        error "ngspice did not run: $message"
+    }
+    foreach pattern {{(?i)^\s*error[: ]} {(?i)simulation interrupted} {(?i)timestep too small} {(?i)no such vector}} {
+        foreach line [split $text "\n"] {
+            if {[regexp $pattern $line]} {
+                error "ngspice failed in $deck: [string trim $line] (see $log)"
+            }
+        }
+    }
+    if {$status} {
+        error "ngspice exited with an error on $deck (see $log)"
+    }
+    return $text
+}
+
+# lines "tag v1 v2 ..." echoed by a control block, as a list of value lists
+proc spice::records {text tag} {
+    set rows {}
+    foreach line [split $text "\n"] {
+        if {[lindex $line 0] eq $tag} {
+            set values [lrange $line 1 end]
+            foreach value $values {
+                if {![string is double -strict $value]} {
+                    error "unparsed record: $line"
+                }
+            }
+            lappend rows $values
+        }
+    }
+    return $rows
+}

@@ -1,0 +1,176 @@
+module zebel_loop
+  import zebel_pkg::*;
+(
+  input  logic                 clk,
+  input  logic                 rst_n,
+
+  input  state_t               state,
+  input  logic                 load,
+  input  logic                 stop,
+  input  logic [FINE_BITS-1:0] load_fine,
+  input  logic                 hold,
+  input  logic                 late,
+  input  logic [7:1]           pat,
+
+  output logic [FINE_BITS-1:0] fine,
+  output logic [FINE_BITS-1:0] fine_next,
+  output logic                 lock,
+  output logic                 reversal,
+  output logic                 passed,
+  output logic                 failed,
+  output logic                 drifted,
+  output logic                 lost
+);
+
+  localparam int WINDOW_BITS   = $clog2(LOCK_WINDOW);
+  localparam int REVERSAL_BITS = $clog2(LOCK_REVERSALS + 1);
+  localparam int ACC_BITS      = $clog2(LOCKED_DEPTH) + 2;
+  localparam int DRIFT_BITS    = $clog2(RELOCK_STEPS);
+  localparam int INVALID_BITS  = $clog2(LOSS_PATTERNS);
+
+  localparam logic signed [ACC_BITS-1:0] ACC_TOP    = ACC_BITS'(LOCKED_DEPTH);
+  localparam logic signed [ACC_BITS-1:0] ACC_BOTTOM = -ACC_BITS'(LOCKED_DEPTH);
+
+  logic                       valid;
+  logic                       fast;
+  logic                       slow;
+  logic                       at_top;
+  logic                       at_bottom;
+  logic                       turned;
+  logic                       window_end;
+  logic [REVERSAL_BITS-1:0]   reversals_seen;
+  logic                       move_up;
+  logic                       move_down;
+  logic                       moved;
+  logic                       same_way;
+  logic signed [ACC_BITS-1:0] acc_next;
+
+  logic                       dir_known;
+  logic                       last_down;
+  logic [WINDOW_BITS-1:0]     window_count;
+  logic [REVERSAL_BITS-1:0]   reversal_count;
+  logic                       pattern_ok;
+  logic signed [ACC_BITS-1:0] acc;
+  logic                       step_known;
+  logic                       step_down;
+  logic [DRIFT_BITS-1:0]      drift_count;
+  logic [INVALID_BITS-1:0]    invalid_count;
+
+  assign valid = !pat[2] && !pat[3] && pat[5] && pat[6];
+  assign at_top = fine == FINE_BITS'(FINE_MAX);
+  assign at_bottom = fine == '0;
+
+  // fast gear, one code an update
+  assign fast = (state == ACQUIRE || state == LOCK_DETECT) && !hold;
+  assign turned = fast && dir_known && late != last_down;
+  assign reversal = state == ACQUIRE && turned;
+
+  // lock window
+  assign window_end = state == LOCK_DETECT && fast && window_count == WINDOW_BITS'(LOCK_WINDOW - 1);
+  assign reversals_seen = (turned && reversal_count != REVERSAL_BITS'(LOCK_REVERSALS))
+                          ? reversal_count + 1'b1 : reversal_count;
+  assign passed = window_end && pattern_ok && valid
+                  && reversals_seen == REVERSAL_BITS'(LOCK_REVERSALS);
+  assign failed = window_end && !passed;
+
+  // locked gear, one code a full accumulator
+  assign slow = state == LOCKED && !hold;
+  assign acc_next = late ? acc - 1'b1 : acc + 1'b1;
+  assign move_up = slow && acc_next == ACC_TOP && !at_top;
+  assign move_down = slow && acc_next == ACC_BOTTOM && !at_bottom;
+  assign moved = move_up || move_down;
+  assign same_way = step_known && step_down == move_down;
+  assign drifted = moved && same_way && drift_count == DRIFT_BITS'(RELOCK_STEPS - 1);
+
+  // loss of lock
+  assign lost = lock && !valid && invalid_count == INVALID_BITS'(LOSS_PATTERNS - 1);
+
+  always_comb begin
+    fine_next = fine;
+    if (load)
+      fine_next = load_fine;
+    else if (fast && late && !at_bottom)
+      fine_next = fine - 1'b1;
+    else if (fast && !late && !at_top)
+      fine_next = fine + 1'b1;
+    else if (move_down)
+      fine_next = fine - 1'b1;
+    else if (move_up)
+      fine_next = fine + 1'b1;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      fine           <= '0;
+      lock           <= 1'b0;
+      dir_known      <= 1'b0;
+      last_down      <= 1'b0;
+      window_count   <= '0;
+      reversal_count <= '0;
+      pattern_ok     <= 1'b1;
+      acc            <= '0;
+      step_known     <= 1'b0;
+      step_down      <= 1'b0;
+      drift_count    <= '0;
+      invalid_count  <= '0;
+    end else begin
+      fine <= fine_next;
+
+      if (load || stop) begin
+        lock           <= 1'b0;
+        dir_known      <= 1'b0;
+        window_count   <= '0;
+        reversal_count <= '0;
+        pattern_ok     <= 1'b1;
+        acc            <= '0;
+        step_known     <= 1'b0;
+        drift_count    <= '0;
+        invalid_count  <= '0;
+      end else begin
+        if (lost)
+          lock <= 1'b0;
+        else if (passed)
+          lock <= 1'b1;
+
+        if (lock && !valid)
+          invalid_count <= invalid_count + 1'b1;
+        else
+          invalid_count <= '0;
+
+        // decision history of the fast gear
+        if (drifted) begin
+          dir_known <= 1'b0;
+        end else if (fast) begin
+          dir_known <= 1'b1;
+          last_down <= late;
+        end
+
+        // window
+        if (state != LOCK_DETECT || window_end) begin
+          window_count   <= '0;
+          reversal_count <= '0;
+          pattern_ok     <= 1'b1;
+        end else if (fast) begin
+          window_count   <= window_count + 1'b1;
+          reversal_count <= reversals_seen;
+          pattern_ok     <= pattern_ok && valid;
+        end
+
+        // accumulator and drift count
+        if (state != LOCKED) begin
+          acc         <= '0;
+          step_known  <= 1'b0;
+          drift_count <= '0;
+        end else if (slow) begin
+          acc <= (acc_next == ACC_TOP || acc_next == ACC_BOTTOM) ? '0 : acc_next;
+          if (moved) begin
+            step_known  <= 1'b1;
+            step_down   <= move_down;
+            drift_count <= same_way ? drift_count + 1'b1 : DRIFT_BITS'(1);
+          end
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,56 @@
+package zebel_pkg;
+
+  // code widths
+  localparam int BAND_BITS = 4;
+  localparam int FINE_BITS = 6;
+  localparam int TRIM_BITS = 7;
+  localparam int PI_BITS = 6;
+  localparam int FINE_MAX = 63;
+  localparam int TRIM_MAX = 127;
+  localparam int TRIM_NEUTRAL = 64;
+
+  // sequence, in logic cycles
+  localparam int START_CYCLES = 16;
+  localparam int TRIM_CYCLES_PER_BIT = 8;
+  localparam int BAND_SETTLE_CYCLES = 4;
+  localparam int BAND_DECISIONS = 4;
+  localparam int FINE_CYCLES_PER_BIT = 4;
+
+  // lock detection, in updates
+  localparam int LOCK_WINDOW = 16;
+  localparam int LOCK_REVERSALS = 4;
+
+  // locked gear
+  localparam int LOCKED_DEPTH = 4096;
+  localparam int RELOCK_STEPS = 8;
+  localparam int LOSS_PATTERNS = 2;
+
+  // duty tracking
+  localparam int TRACK_CYCLES = 64;
+
+  typedef enum logic [3:0] {
+    IDLE        = 4'd0,
+    START       = 4'd1,
+    ACQUIRE     = 4'd2,
+    LOCK_DETECT = 4'd3,
+    LOCKED      = 4'd4
+  } state_t;
+
+  // register addresses
+  localparam logic [2:0] ADDR_CTRL    = 3'd0;
+  localparam logic [2:0] ADDR_STATUS  = 3'd1;
+  localparam logic [2:0] ADDR_BAND    = 3'd2;
+  localparam logic [2:0] ADDR_FINE    = 3'd3;
+  localparam logic [2:0] ADDR_TRIM    = 3'd4;
+  localparam logic [2:0] ADDR_PI      = 3'd5;
+  localparam logic [2:0] ADDR_EVENTS  = 3'd6;
+  localparam logic [2:0] ADDR_OVERLAP = 3'd7;
+
+  // CTRL bits
+  localparam int CTRL_ENABLE    = 0;
+  localparam int CTRL_PRESET    = 1;
+  localparam int CTRL_DCC_TRACK = 2;
+  localparam int CTRL_HOLD      = 3;
+  localparam int CTRL_RESTART   = 4;
+
+endpackage

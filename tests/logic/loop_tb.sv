@@ -1,0 +1,364 @@
+`timescale 1ns / 1ps
+
+module loop_tb;
+  import zebel_pkg::*;
+
+  logic        clk;
+  logic        clk_run;
+  logic        rst_n;
+  logic        late;
+  logic [7:1]  pat;
+  logic        cmp_high;
+  logic        clock_ok;
+  logic        cfg_we;
+  logic [2:0]  cfg_addr;
+  logic [7:0]  cfg_wdata;
+  logic [7:0]  cfg_rdata;
+  logic [63:1] th;
+  logic        mode;
+  logic [2:0]  coarse;
+  logic [6:0]  trim;
+  logic        bias_en;
+  logic [1:0]  es;
+  logic [1:0]  os;
+  logic [8:1]  wa;
+  logic [8:1]  wb;
+  logic        lock;
+  logic [7:0]  status;
+
+  int          target;
+  int          failures;
+  logic        pattern_bad;
+
+  zebel_logic dut (
+    .clk_ctl   (clk),
+    .rst_n     (rst_n),
+    .late      (late),
+    .pat       (pat),
+    .cmp_high  (cmp_high),
+    .clock_ok  (clock_ok),
+    .cfg_we    (cfg_we),
+    .cfg_addr  (cfg_addr),
+    .cfg_wdata (cfg_wdata),
+    .cfg_rdata (cfg_rdata),
+    .th        (th),
+    .mode      (mode),
+    .coarse    (coarse),
+    .trim      (trim),
+    .bias_en   (bias_en),
+    .es        (es),
+    .os        (os),
+    .wa        (wa),
+    .wb        (wb),
+    .lock      (lock),
+    .status    (status)
+  );
+
+  // 62.5 MHz, stopped while clk_run is low
+  initial begin
+    clk = 1'b0;
+    forever begin
+      #8 if (clk_run) clk = 1'b1;
+      #8 clk = 1'b0;
+    end
+  end
+
+  // plant: ph8 lags while the code is above the target
+  function automatic int code();
+    return $countones(th);
+  endfunction
+
+  assign late = $countones(th) > target;
+  assign pat = pattern_bad ? 7'b1111111 : 7'b1110000;
+
+  function automatic logic [3:0] state_now();
+    return status[7:4];
+  endfunction
+
+  task automatic check(input logic ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0d ns: %s", $time, what);
+    end
+  endtask
+
+  task automatic cycles(input int n);
+    repeat (n) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic write_reg(input logic [2:0] addr, input logic [7:0] data);
+    @(negedge clk);
+    cfg_we = 1'b1;
+    cfg_addr = addr;
+    cfg_wdata = data;
+    @(negedge clk);
+    cfg_we = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [2:0] addr, output logic [7:0] data);
+    @(negedge clk);
+    cfg_addr = addr;
+    @(posedge clk);
+    #1 data = cfg_rdata;
+  endtask
+
+  task automatic expect_reg(input logic [2:0] addr, input logic [7:0] value, input string what);
+    logic [7:0] data;
+    read_reg(addr, data);
+    check(data === value, $sformatf("%s reads 0x%02h, expected 0x%02h", what, data, value));
+  endtask
+
+  // wait for a state, up to a number of cycles, returning the cycles taken
+  task automatic wait_state(input logic [3:0] want, input int limit, output int taken);
+    taken = 0;
+    while (state_now() != want && taken < limit) begin
+      @(posedge clk);
+      #1 taken++;
+    end
+  endtask
+
+  // interpolator checks, every cycle
+  logic [1:0] es_last, os_last;
+  logic [8:1] wa_last, wb_last;
+  int         pi_faults;
+
+  function automatic logic thermometer(input logic [8:1] w);
+    return ((w + 8'd1) & w) == 8'd0;
+  endfunction
+
+  always @(posedge clk) begin
+    #2;
+    if (rst_n) begin
+      if ($countones(wa) + $countones(wb) != 8 || !thermometer(wa) || !thermometer(wb))
+        pi_faults++;
+      if (es != es_last && !(wa_last == 0 && wa == 0))
+        pi_faults++;
+      if (os != os_last && !(wb_last == 0 && wb == 0))
+        pi_faults++;
+    end
+    es_last = es;
+    os_last = os;
+    wa_last = wa;
+    wb_last = wb;
+  end
+
+  function automatic logic pi_matches(input int c);
+    int seg, k;
+    logic [1:0] e, o;
+    int na;
+    seg = c / 8;
+    k = c % 8;
+    if (seg % 2 == 0) begin
+      e = seg / 2;
+      o = seg / 2;
+      na = 8 - k;
+    end else begin
+      o = (seg - 1) / 2;
+      e = ((seg + 1) / 2) % 4;
+      na = k;
+    end
+    return es == e && os == o && $countones(wa) == na && $countones(wb) == 8 - na;
+  endfunction
+
+  int         taken;
+  int         steps;
+  int         first_code;
+  int         low, high;
+  logic       lock_dropped;
+  logic [7:0] data;
+  int         pi_last;
+  logic       pi_path_ok;
+
+  initial begin
+    failures = 0;
+    pi_faults = 0;
+    clk_run = 1'b1;
+    rst_n = 1'b0;
+    clock_ok = 1'b1;
+    cmp_high = 1'b0;
+    cfg_we = 1'b0;
+    cfg_addr = '0;
+    cfg_wdata = '0;
+    pattern_bad = 1'b0;
+    target = 20;
+
+    cycles(3);
+    @(negedge clk) rst_n = 1'b1;
+
+    // start without preset
+    wait_state(START, 4, taken);
+    check(state_now() == START, "sequence enters START after reset");
+    check(code() == 0 && {mode, coarse} == 0 && trim == 7'd64 && bias_en,
+          "START drives band 0, fine 0, trim 64 with the bias on");
+    wait_state(ACQUIRE, 40, taken);
+    check(taken == START_CYCLES, $sformatf("START lasts %0d cycles", taken));
+    wait_state(LOCKED, 80, taken);
+    check(lock && code() >= 20 && code() <= 21, "locks from band 0 fine 0 onto code 20");
+    expect_reg(ADDR_CTRL, 8'h01, "CTRL after reset");
+
+    // preset and readback while disabled
+    write_reg(ADDR_CTRL, 8'h00);
+    write_reg(ADDR_BAND, 8'd5);
+    write_reg(ADDR_FINE, 8'd43);
+    write_reg(ADDR_TRIM, 8'd70);
+    write_reg(ADDR_OVERLAP, 8'd9);
+    cycles(2);
+    expect_reg(ADDR_CTRL, 8'h00, "CTRL");
+    expect_reg(ADDR_BAND, 8'd5, "BAND");
+    expect_reg(ADDR_FINE, 8'd43, "FINE");
+    expect_reg(ADDR_TRIM, 8'd70, "TRIM");
+    expect_reg(ADDR_PI, 8'd0, "PI");
+    expect_reg(ADDR_OVERLAP, 8'd9, "OVERLAP");
+    check(state_now() == IDLE && !lock && !bias_en, "disabled: IDLE, no lock, bias off");
+    check(code() == 43 && {mode, coarse} == 5 && trim == 7'd70, "disabled outputs show the preset registers");
+
+    // acquisition from 13 codes above the target
+    target = 30;
+    write_reg(ADDR_CTRL, 8'h03);
+    wait_state(ACQUIRE, 4, taken);
+    check(state_now() == ACQUIRE && code() == 43, "preset starts acquisition at fine 43");
+    taken = 0;
+    while (code() != target && taken < 40) begin
+      cycles(1);
+      taken++;
+    end
+    check(taken == 13, $sformatf("acquisition reaches the target in %0d cycles", taken));
+    low = code();
+    high = code();
+    steps = 0;
+    while (state_now() != LOCKED && steps < 40) begin
+      cycles(1);
+      steps++;
+      if (code() < low) low = code();
+      if (code() > high) high = code();
+    end
+    check(lock && state_now() == LOCKED, "lock after acquisition and detection");
+    check(steps <= 1 + LOCK_WINDOW + 1, $sformatf("lock detection took %0d cycles", steps));
+    check(low >= 30 && high <= 31, $sformatf("code stays at 30 to 31 while detecting (%0d to %0d)", low, high));
+    check({mode, coarse} == 5 && trim == 7'd70, "preset band and trim drive the line");
+    expect_reg(ADDR_STATUS, {4'(LOCKED), 4'b0001}, "STATUS when locked");
+    expect_reg(ADDR_FINE, 8'(code()), "FINE reads the live code");
+
+    // locked gear holds the code for a full accumulator
+    first_code = code();
+    steps = 0;
+    repeat (4000) begin
+      cycles(1);
+      if (code() != first_code) steps++;
+    end
+    check(steps == 0 && lock && state_now() == LOCKED, "locked gear keeps the code for 4000 cycles");
+
+    // drift of 10 codes: 8 slow steps, then acquisition keeps lock
+    target = 40;
+    lock_dropped = 1'b0;
+    steps = 0;
+    taken = 0;
+    first_code = code();
+    while (state_now() == LOCKED && taken < 9 * LOCKED_DEPTH) begin
+      cycles(1);
+      taken++;
+      if (!lock) lock_dropped = 1'b1;
+    end
+    check(state_now() == ACQUIRE, "8 slow steps return to acquisition");
+    check(code() - first_code == RELOCK_STEPS, $sformatf("%0d slow steps before acquisition", code() - first_code));
+    // the accumulator may start anywhere within one depth of the first step
+    check(taken >= (RELOCK_STEPS - 1) * LOCKED_DEPTH && taken <= (RELOCK_STEPS + 1) * LOCKED_DEPTH,
+          $sformatf("slow steps took %0d cycles", taken));
+    wait_state(LOCKED, 40, taken);
+    check(state_now() == LOCKED && code() >= 40 && code() <= 41, "back in the locked gear at the new target");
+    check(!lock_dropped && lock, "lock held through the drift");
+    expect_reg(ADDR_STATUS, {4'(LOCKED), 4'b0001}, "STATUS after the drift");
+
+    // one invalid pattern is tolerated, two are a loss of lock
+    @(negedge clk) pattern_bad = 1'b1;
+    @(negedge clk) pattern_bad = 1'b0;
+    cycles(2);
+    check(lock, "one invalid pattern keeps lock");
+    @(negedge clk) pattern_bad = 1'b1;
+    @(negedge clk);
+    @(negedge clk) pattern_bad = 1'b0;
+    check(!lock, "two invalid patterns clear lock");
+    check(status[1], "loss_of_lock set");
+    expect_reg(ADDR_EVENTS, 8'd1, "EVENTS after a loss of lock");
+    wait_state(LOCKED, 60, taken);
+    check(lock, "relocks after the loss of lock");
+
+    // restart clears the sticky flag
+    write_reg(ADDR_CTRL, 8'h13);
+    cycles(1);
+    check(!status[1], "restart clears loss_of_lock");
+    expect_reg(ADDR_CTRL, 8'h03, "CTRL after restart");
+    expect_reg(ADDR_EVENTS, 8'd1, "EVENTS after restart");
+    wait_state(LOCKED, 60, taken);
+    check(lock, "relocks after restart");
+
+    // hold freezes the code
+    write_reg(ADDR_CTRL, 8'h0b);
+    first_code = code();
+    target = 10;
+    cycles(100);
+    check(code() == first_code, "hold freezes the fine code");
+    target = 40;
+    write_reg(ADDR_CTRL, 8'h03);
+
+    // missing clock while locked
+    write_reg(ADDR_PI, 8'd17);
+    cycles(40);
+    check(lock, "locked before the clock stops");
+    @(negedge clk) clk_run = 1'b0;
+    #100 clock_ok = 1'b0;
+    #1 check(!lock, "clock_ok low clears lock at once");
+    #500 clk_run = 1'b1;
+    cycles(2);
+    clock_ok = 1'b1;
+    cycles(4);
+    check(status[1], "clock stop while locked sets loss_of_lock");
+    expect_reg(ADDR_EVENTS, 8'd2, "EVENTS after the clock stop");
+    expect_reg(ADDR_CTRL, 8'h03, "CTRL kept through the clock stop");
+    check(state_now() == ACQUIRE || state_now() == LOCK_DETECT || state_now() == LOCKED,
+          "sequence restarted after the clock stop");
+    wait_state(LOCKED, 60, taken);
+    check(lock, "relocks after the clock stop");
+    write_reg(ADDR_CTRL, 8'h02);
+    expect_reg(ADDR_BAND, 8'd5, "BAND kept through the clock stop");
+    expect_reg(ADDR_FINE, 8'd43, "FINE kept through the clock stop");
+    expect_reg(ADDR_TRIM, 8'd70, "TRIM kept through the clock stop");
+    expect_reg(ADDR_PI, 8'd17, "PI kept through the clock stop");
+    expect_reg(ADDR_OVERLAP, 8'd9, "OVERLAP kept through the clock stop");
+    check(pi_matches(17), "interpolator at code 17");
+
+    // interpolator moves the short way round
+    write_reg(ADDR_PI, 8'd21);
+    cycles(20);
+    check(pi_matches(21), "interpolator at code 21");
+    write_reg(ADDR_PI, 8'd58);
+    pi_last = 21;
+    pi_path_ok = 1'b1;
+    repeat (50) begin
+      cycles(1);
+      if (dut.pi_ctrl.code != pi_last) begin
+        if (dut.pi_ctrl.code != (pi_last + 63) % 64) pi_path_ok = 1'b0;
+        pi_last = dut.pi_ctrl.code;
+      end
+    end
+    check(pi_matches(58), "interpolator at code 58");
+    check(pi_path_ok, "interpolator stepped down through 0 to 58");
+    check(pi_faults == 0, $sformatf("%0d interpolator select or weight faults", pi_faults));
+
+    // duty tracking, one trim step every 64 cycles
+    write_reg(ADDR_CTRL, 8'h03);
+    wait_state(LOCKED, 60, taken);
+    cmp_high = 1'b1;
+    write_reg(ADDR_CTRL, 8'h07);
+    cycles(3 * TRACK_CYCLES + 8);
+    check(trim == 7'd67, $sformatf("trim falls by 3 in 200 cycles with the duty high (%0d)", trim));
+    cmp_high = 1'b0;
+    cycles(TRACK_CYCLES);
+    check(trim == 7'd68, $sformatf("trim rises with the duty low (%0d)", trim));
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

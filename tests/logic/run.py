@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+TESTS = ROOT / "tests" / "logic"
+BUILD = ROOT / "build" / "logic"
+PACKAGE = ROOT / "rtl" / "zebel_pkg.sv"
+SOURCES = [PACKAGE] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p != PACKAGE)
+WRAPPER = ROOT / "rtl" / "zebel_cosim.v"
+LIBRARY = BUILD / "zebel_cosim.so"
+
+
+def run(command, cwd=BUILD):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def figures(text):
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
+
+
+def icarus(top, bench):
+    image = BUILD / f"{top}.vvp"
+    code, text = run(["iverilog", "-g2012", "-o", str(image), "-s", top,
+                      *map(str, SOURCES), str(WRAPPER), str(TESTS / bench)])
+    if code != 0:
+        return None, text
+    code, text = run(["vvp", "-n", str(image)])
+    return (figures(text) if code == 0 else None), text
+
+
+def reset_test():
+    values, text = icarus("reset_tb", "reset_tb.sv")
+    print(text.strip())
+    if values is None or "reset_unknown_outputs" not in values:
+        return ["reset test did not run"]
+    return [] if values["reset_unknown_outputs"] == 0 else ["outputs unknown after reset"]
+
+
+def loop_bench():
+    values, text = icarus("loop_tb", "loop_tb.sv")
+    print(text.strip())
+    if values is None or "failures" not in values:
+        return ["loop bench did not run"]
+    return [] if values["failures"] == 0 else [f"loop bench: {int(values['failures'])} failed checks"]
+
+
+def synthesis():
+    report = BUILD / "synth_stat.txt"
+    script = (f"read_slang {' '.join(map(str, SOURCES))}; synth -top zebel_logic; "
+              f"tee -q -o {report} stat")
+    code, text = run(["yosys", "-q", "-l", str(BUILD / "synth.log"), "-p", script])
+    if code != 0 or not report.exists():
+        print(text.strip())
+        return ["synthesis failed"]
+    stat = report.read_text()
+    latches = sum(int(m.group(1)) for m in re.finditer(r"^\s*(\d+)\s+\$_\w*LATCH\w*", stat, re.MULTILINE))
+    flops = sum(int(m.group(1)) for m in re.finditer(r"^\s*(\d+)\s+\$_\w*DFF\w*", stat, re.MULTILINE))
+    print(f"synth_flops = {flops}")
+    print(f"synth_latches = {latches}")
+    return [] if latches == 0 and flops > 0 else ["synthesis produced latches"]
+
+
+def cosim():
+    if not LIBRARY.exists():
+        return [f"{LIBRARY.relative_to(ROOT)} is missing (make logic-build)"]
+    code, text = run(["ngspice", "-b", str(TESTS / "cosim.cir")])
+    values = figures(text)
+    for name, value in values.items():
+        if name.startswith("cosim_"):
+            print(f"{name} = {value:g}")
+    expected = {
+        "cosim_trim_after_reset": lambda v: v == 64,
+        "cosim_bias_after_reset": lambda v: v == 1,
+        "cosim_code_disabled": lambda v: v == 43,
+        "cosim_code_end": lambda v: v in (30, 31),
+        "cosim_lock_ns": lambda v: 600 < v < 700,
+        "cosim_status_end": lambda v: v == 0x41,
+    }
+    if code != 0:
+        print(text.strip())
+        return ["ngspice co-simulation did not run"]
+    return [f"{name} out of range" for name, ok in expected.items()
+            if name not in values or not ok(values[name])]
+
+
+STEPS = {step.__name__: step for step in (reset_test, loop_bench, synthesis, cosim)}
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    problems = []
+    unknown = [name for name in sys.argv[1:] if name not in STEPS]
+    if unknown:
+        print(f"unknown step: {' '.join(unknown)}; steps are {' '.join(STEPS)}")
+        return 2
+    for step in [STEPS[name] for name in sys.argv[1:]] or STEPS.values():
+        print(f"-- {step.__name__}")
+        problems += step()
+    for problem in problems:
+        print(f"FAIL: {problem}")
+    print(f"logic_test_failures = {len(problems)}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

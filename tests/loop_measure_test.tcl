@@ -1,0 +1,65 @@
+source [file join [file dirname [info script]] lib check.tcl]
+source [file join [file dirname [info script]] .. benches lib loop_measure.tcl]
+
+# square wave with 100 ps ramps: rises centred at 1.05 ns + k 2 ns, falls at 2.05 ns + k 2 ns
+proc square {periods} {
+    set times {0.0}
+    set values {0.0}
+    for {set k 0} {$k < $periods} {incr k} {
+        set base [expr {$k * 2e-9}]
+        lappend times [expr {$base + 1.0e-9}] [expr {$base + 1.1e-9}] [expr {$base + 2.0e-9}] [expr {$base + 2.1e-9}]
+        lappend values 0.0 1.8 1.8 0.0
+    }
+    return [list $times $values]
+}
+lassign [square 3] times values
+set rises [loop::crossings $times $values 0.9 rise]
+set falls [loop::crossings $times $values 0.9 fall]
+check::equal "rise count" [llength $rises] 3
+check::near "first rise" [lindex $rises 0] 1.05e-9 1e-15
+check::near "third rise" [lindex $rises 2] 5.05e-9 1e-15
+check::near "first fall" [lindex $falls 0] 2.05e-9 1e-15
+check::near "low threshold rise" [lindex [loop::crossings $times $values 0.45 rise] 0] 1.025e-9 1e-15
+check::fails "bad direction" {loop::crossings $times $values 0.9 up} {rise or fall}
+
+# feedback 12 ps late on the first two edges, 8 ps early on the third
+set reference {0.0 2e-9 4e-9 6e-9}
+set feedback {2.012e-9 4.012e-9 5.992e-9}
+set pairs [loop::phase_errors $reference $feedback 2e-9]
+check::near "late error" [lindex $pairs 0 1] 12e-12 1e-16
+check::near "early error" [lindex $pairs 2 1] -8e-12 1e-16
+check::near "mean all" [loop::mean_error $pairs 0] [expr {16e-12 / 3}] 1e-16
+check::near "mean late part" [loop::mean_error $pairs 5e-9] -8e-12 1e-16
+check::fails "mean past the end" {loop::mean_error $pairs 7e-9} {no edges}
+check::fails "beyond half a period" {loop::phase_errors {0.0 2e-9} {3.3e-9} 2e-9} {beyond half}
+check::near "edges before the start left out" [lindex [loop::phase_errors {0.0 2e-9 4e-9} {1.0e-9 4.004e-9} 2e-9 3e-9] 0 1] 4e-12 1e-16
+check::fails "nothing after the start" {loop::phase_errors {0.0 2e-9} {1.9e-9} 2e-9 3e-9} {no feedback edges}
+check::fails "no edges" {loop::phase_errors {} {1e-9} 2e-9} {too few}
+
+# error 40, 30, 10, -3, 2, 1 ps: inside 5 ps from the fourth edge on
+set pairs {{1e-9 40e-12} {2e-9 30e-12} {3e-9 10e-12} {4e-9 -3e-12} {5e-9 2e-12} {6e-9 1e-12}}
+check::near "settling" [loop::settling_time $pairs 0.5e-9 5e-12] 2.5e-9 1e-18
+check::near "settling negative side" [loop::settling_time {{1e-9 -40e-12} {2e-9 -10e-12} {3e-9 1e-12}} 0.0 5e-12] 2e-9 1e-18
+check::near "settled throughout" [loop::settling_time {{1e-9 1e-12} {2e-9 -1e-12}} 0.0 5e-12] 0.0 1e-18
+check::fails "not settled" {loop::settling_time {{1e-9 1e-12} {2e-9 9e-12}} 0.0 5e-12} {still outside}
+
+# lock rises at 3 ns and stays; a drop is reported
+lassign [loop::held_high {0 1e-9 2e-9 3e-9 4e-9} {0 0 0 1.8 1.8} 0.9] rise dropped
+check::near "lock rise" $rise 3e-9 1e-18
+check::equal "lock held" $dropped 0
+check::equal "lock dropped" [lindex [loop::held_high {0 1e-9 2e-9 3e-9} {1.8 1.8 0 1.8} 0.9] 1] 1
+check::equal "lock never" [lindex [loop::held_high {0 1e-9} {0 0} 0.9] 0] ""
+
+# ramp from 0 to 10 over 10 ns: mean 7.5 between 5 and 10 ns
+check::near "average" [loop::average {0 10e-9} {0 10} 5e-9 10e-9] 7.5 1e-12
+check::fails "average outside" {loop::average {0 1e-9} {0 1} 2e-9 3e-9} {no samples}
+
+# tables
+set path [file join [file dirname [info script]] cases loop_table.txt]
+set columns [loop::read_table $path 2]
+check::equal "table rows" [llength [lindex $columns 0]] 3
+check::near "table value" [lindex $columns 2 1] 0.5 1e-12
+check::fails "missing table" {loop::read_table [file join [file dirname [info script]] cases none.txt] 2} {no waveform}
+check::fails "garbled table" {loop::read_table [file join [file dirname [info script]] cases loop_table_garbled.txt] 2} {garbled|unparsed}
+
+check::finish

@@ -1,0 +1,54 @@
+# Duty-cycle corrector, sense, comparator and clock monitor
+
+## Corrector (zebel_dcc)
+
+The corrector is a pair of starved inverters in series. The first discharges node na through a 12x mirror of ib_dcc when clk_in rises, and the second discharges node nb when clk_in falls, so na sets the rising edge of clk_dcc and nb the falling edge. Each ramp node carries a binary bank of nfet gate capacitors (unit w=0.42 l=0.30). A bank element is on when its source and drain sit at vssa and off when they sit at vdda. Bit k of the trim switches 2^k units on nb and off na, so a higher code delays the falling edge, advances the rising edge and widens the high pulse. Four units on na are always on, which centres code 64. The resets of both ramp nodes use wide pfets, because the reset of na lies in series with the nb ramp.
+
+| Port | Direction | Notes |
+|---|---|---|
+| clk_in | input | from a kit clkbuf_4 |
+| trim0 .. trim6 | input | logic level, trim0 is the LSB, code 64 neutral |
+| ib_dcc | input | 20 uA sourced into the block, sunk by its own diode |
+| clk_dcc | output | drives zebel_split |
+
+## Sense filter (zebel_dcc_sense)
+
+tap takes the aux_sense output of ph8, which is an inverter output. vsense is therefore the mean of the inverted ph8, and vsense > vref means that ph8 is high for less than half the period. The comparator then returns q = 1, and the duty loop must raise the trim code (provided ph8 is in phase with clk_dcc). The filter is a two-section ladder (10 kohm into 1.1 pF, then 44 kohm into 250 fF). vref comes from two 88 kohm res_high_po strips with 250 fF of decoupling, so both comparator inputs see the same source impedance and the kickback stays common mode.
+
+## Comparator (zebel_strongarm)
+
+A StrongARM stage with a w=8 l=1 input pair evaluates while clk is low. The decision is therefore taken on the falling edge of clk_ctl, and q is stable for the logic's next rising edge. A NOR latch behind two isolation inverters holds q. q = 1 when inp > inn.
+
+## Clock monitor (zebel_clk_monitor)
+
+ib_mon is mirrored into two 2 uA pfet sources, each charging a 200 fF MIM capacitor. One capacitor is cleared while clk_ctl is high, the other while it is low, so a clock stopped at either level lets one of them charge. clock_ok is the AND of the two threshold inverters and falls when either capacitor passes mid-supply.
+
+## Results (schematic)
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| dcc duty step per LSB, min to max (%) | 0.239 to 0.277 | 0.207 to 0.244 | 0.250 to 0.308 |
+| dcc duty at codes 0, 64, 127 (%) | 34.2, 49.9, 66.3 | 35.7, 49.8, 64.2 | 33.4, 50.1, 67.8 |
+| dcc pulse width range down, up (ps) | 316, 320 | 283, 283 | 337, 343 |
+| dcc code for 40% and 60% at 400 MHz | 114, 14 | 123, 8 | 109, 17 |
+| dcc code for 40% and 60% at 560 MHz | 97, 28 | 104, 23 | 93, 31 |
+| sense settling to 0.1% of a 10% step (ns) | 202 | 264 | 156 |
+| sense error without comparator (%) | 0.16 | 0.04 | 0.32 |
+| comparator offset, sigma of 10 samples (mV) | 2.25 | not run | not run |
+| monitor time to low, to high (ns) | 82.7, 1.1 | 94.2, 1.6 | 73.0, 0.8 |
+
+The comparator's 3 sigma offset is 6.75 mV, 0.375% of duty. With the sense error above, the 0.6% sense budget is met at tt and ss and missed at ff. Settling is longer than the 128 ns of one search bit at every corner.
+
+## Design notes
+
+The first trim bank used multi-finger bank devices driven by minimum inverters. The bank plates followed the ramp through the driver resistance, so the large bits lost part of their capacitance and the code 63 to 64 step went negative. The plate drivers are now scaled with the bit.
+
+With 4 um reset pfets, the na reset delayed the start of the nb ramp by an amount that fell with the code, which cancelled a third of the trim. The reset pfets were widened to 16 um.
+
+At a 40 ps largest step, the measured duty steps scattered by up to 0.2%, because the edge crossings were interpolated too coarsely. The trim bench runs with a 10 ps step.
+
+The first comparator drove its NAND output latch straight from the regenerative nodes. The latch state loaded the two sides unevenly and gave a systematic offset of 3.2 mV. Isolation inverters now sit between the stages and the offset is below 0.01 mV.
+
+The first sense filter (100 kohm and 130 fF, then 50 kohm and 250 fF) loaded its first section with the second, giving a slow pole near 60 ns and 348 ns of settling. The first section now uses a low resistor and a large capacitor, which brings settling to about 200 ns at tt. That is still too slow for a search bit.
+
+The multi-finger bank devices of 4, 8 and 16 units (0.42 um fingers, l = 0.30) fall in model bins of the kit whose parameter check is fatal (negative Drout) in ngspice at some corners. signoff's own decks turn that check off, but the closed-loop bench runs ngspice with it on and stopped there. Every bank element from 4 units up now uses 1.68 um fingers, which pass the check at tt, ss and ff and keep the binary weights in step (LSB 0.227 to 0.276% at tt_025C_1v80, dcc bench). A first try that changed only the failing bits left the weights out of step and gave a 0.45% step. tests/model_bins_test.tcl checks every block at the three corners.
