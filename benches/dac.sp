@@ -11,7 +11,6 @@ vdd vdd 0 {vdd}
 ven enn 0 0
 xdrven enn 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 xbias vdd 0 en ib_sf ib_dcc ib_mon vhi vlo zebel_bias
-xldcc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fine code as a voltage, decoded to the kit inverters that drive th1 to th63
@@ -150,6 +149,13 @@ xdac vdd 0 vhi vlo
 + vdac zebel_dac
 xsf vdd 0 vdac ib_sf vctrl zebel_sf
 
+* a second follower on ib_dcc, its gate swept from ground to the supply, shows its reach
+* its own supply source reads the follower current
+vsup2 vdd2 0 {vdd}
+vfrac frac 0 0.5
+bprobe probe 0 v=v(vdd)*v(frac)
+xsfreach vdd2 0 probe ib_dcc reach zebel_sf
+
 * delay cell gates and a stand-in for their kickback
 cgate vctrl 0 40f
 vkick kickin 0 pulse(0 {vdd} 0.1n 50p 50p 0.95n 2n)
@@ -195,6 +201,22 @@ echo "vdac_0_v = $&vdac_0_v"
 echo "vdac_63_v = $&vdac_63_v"
 echo "vhi_v = $&vhi_v"
 echo "vlo_v = $&vlo_v"
+
+* reach: the top is the output with the gate at the supply, the bottom is where the
+* follower current falls to 90% of its value with the gate at mid-supply
+dc vfrac 0 1 0.005
+let icur = -i(vsup2)
+let imid = icur[100]
+let reach_top_v = reach[200]
+let reach_bottom_v = vecmax(reach*(icur lt 0.9*imid))
+let clear_top_mv = 1e3*(reach_top_v - dc1.vctrl_63_v)
+let clear_bottom_mv = 1e3*(dc1.vctrl_0_v - reach_bottom_v)
+let sf_current_ua = 1e6*imid
+echo "reach_top_v = $&reach_top_v"
+echo "reach_bottom_v = $&reach_bottom_v"
+echo "clear_top_mv = $&clear_top_mv"
+echo "clear_bottom_mv = $&clear_bottom_mv"
+echo "sf_current_ua = $&sf_current_ua"
 
 * step from 31 to 32 with the kickback running
 tran 10p 60n 0 40p

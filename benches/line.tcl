@@ -1,8 +1,5 @@
 source [file join [file dirname [info script]] lib measure.tcl]
-
-# vctrl at fine 0 and fine 63, linear in code between them
-set vfine0 0.55
-set vfine63 1.25
+source [file join [file dirname [info script]] lib vctrl.tcl]
 
 set bisect_steps 8
 set sweep_edges {4}
@@ -92,6 +89,15 @@ foreach cell {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1} {
     puts $out $body
 }
 close $out
+
+# vctrl at fine 0 and fine 63 from the corner's own string and follower, linear in code between them
+if {[catch {vctrl::table $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit $vdd} table]} {
+    fail $table
+}
+set vfine0 [dict get $table 0]
+set vfine63 [dict get $table 63]
+puts [format "vctrl_fine0_v = %.4f" $vfine0]
+puts [format "vctrl_fine63_v = %.4f" $vfine63]
 
 # circuit
 set circuit [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @KIT@ $kit @VDD@ $vdd \
@@ -190,7 +196,7 @@ for {set step 0} {$step < $bisect_steps} {incr step} {
         lappend control "if \$dlo > 0" "if \$dhi > 0" \
             "let vm = \$vlo + (\$vhi - \$vlo) * ($period - \$dlo) / (\$dhi - \$dlo)" "end" "end"
     }
-    lappend control "set vmv = \"\$&vm\"" [vctrl_switch 500e6 {$vmv}] [tran_line 500e6 6.3] \
+    lappend control "set vmv = \"\$&vm\"" [vctrl_switch 500e6 {$vmv}] [tran_line 500e6 7.0] \
         "meas tran ta when v(xline.ph0)=$level rise=5" \
         "meas tran tm when v(xline.ph4)=$level rise=1 td=\$&ta" \
         "meas tran tb when v(xline.ph8)=$level rise=1 td=\$&tm" \
@@ -208,7 +214,9 @@ puts $handle $circuit
 puts $handle [join $control "\n"]
 close $handle
 
+# run in the bench folder, so files ngspice drops (bsim4v5.out) stay out of the project
 set log [file join $dir line.log]
+cd $dir
 if {[catch {exec ngspice -b $deck > $log 2>@1} result]} {
     fail "ngspice failed: $result (see $log)"
 }

@@ -6,6 +6,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib loop_measure.tcl]
 source [file join $root benches lib cosim.tcl]
+source [file join $root benches lib vctrl.tcl]
 
 set mode [lindex $argv 0]
 if {$mode ne "loop"} {
@@ -58,128 +59,159 @@ foreach block $blocks {
 set top [spice::read_file [file join $root spice zebel_top.spice]]
 spice::write_file [file join $dir kit.spice] [spice::kit_cells [spice::kit_used $top $have sky130_fd_sc_hd__clkbuf_4] $have]
 
-# common circuit: supplies, clock source, top level and boundary loads
+# the whole top level with its boundary loads
 proc circuit {} {
-    global header netlist dir root period vdd
+    global root
+    return [join [list \
+        [supplies] \
+        ".include [file join $root spice zebel_top.spice]" \
+        "xtop vdda vddd vssa clk_in [cosim::top_logic_ports] tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_pi vctrl zebel_top" \
+        [cosim::tap_loads] \
+        "cload_pi clk_pi 0 50f" \
+    ] "\n"]
+}
+
+# supplies and the clock source shared by every deck
+proc supplies {} {
+    global header netlist dir period
     set half [expr {$period / 2 - 50e-12}]
     return [join [list \
         ".include $header" \
         ".include $netlist" \
         ".include [file join $dir kit.spice]" \
-        ".include [file join $root spice zebel_top.spice]" \
         "vdda vdda 0 {vdd}" \
         "vddd vddd 0 {vdd}" \
         "vbench vbench 0 {vdd}" \
         "vssa vssa 0 0" \
         "vsource source 0 pulse(0 {vdd} 100p 50p 50p $half $period)" \
         "xdrive source 0 0 vbench vbench clk_in sky130_fd_sc_hd__clkbuf_4" \
-        "xtop vdda vddd vssa clk_in [cosim::top_logic_ports] tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 clk_pi vctrl zebel_top" \
-        [cosim::tap_loads] \
-        "cload_pi clk_pi 0 50f" \
         ".options method=trap" \
     ] "\n"]
 }
 
-# delay per fine code around lock, and the preset 50 ps off
-proc sweep {} {
+# ph0 to ph8 delay less one period, for each window of a schedule of (band vctrl) points; the line
+# starts in band 8 because a cold line in a slow band with the secondary inputs in can stay dead
+proc line_scan {name points} {
     global dir period vdd
-    set steps 12
-    set stop [expr {$steps * $period}]
-    set edge [expr {$steps - 3}]
+    set hold 6
+    set lines [list "* zebel line scan" [supplies]]
+    set bits {mode c2 c1 c0}
+    set changes [dict create]
+    foreach bit $bits { dict set changes $bit [list 0 [expr {$bit eq "mode" ? $vdd : 0}]] }
+    set control [list 0 [lindex $points 1]]
+    set time [expr {2 * $period}]
+    set windows {}
+    foreach {band vctrl} $points {
+        foreach bit $bits weight {8 4 2 1} {
+            dict lappend changes $bit $time [expr {(($band / $weight) % 2) * $vdd}]
+        }
+        lappend control $time $vctrl
+        set time [expr {$time + $hold * $period}]
+        lappend windows [expr {$time - 2 * $period}] $time
+    }
+    foreach bit $bits {
+        # the top level inverts each logic input once more
+        set inverse {}
+        foreach {at value} [dict get $changes $bit] { lappend inverse $at [expr {$vdd - $value}] }
+        lappend lines [cosim::pwl $bit l_$bit $inverse]
+        lappend lines "xi$bit l_$bit vssa vssa vddd vddd $bit sky130_fd_sc_hd__inv_1"
+    }
+    lappend lines [cosim::pwl ctrl vctrl $control]
+    set trim {}
+    foreach bit {0 1 2 3 4 5} { lappend lines "xit$bit vddd vssa vssa vddd vddd trim$bit sky130_fd_sc_hd__inv_1" }
+    lappend lines "xit6 0 vssa vssa vddd vddd trim6 sky130_fd_sc_hd__inv_1"
+    lappend lines "xien 0 vssa vssa vddd vddd en sky130_fd_sc_hd__inv_1"
+    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo zebel_bias"
+    lappend lines "rsf ib_sf vssa 10k" "rmon ib_mon vssa 100k"
+    lappend lines "xdcc vdda vssa clk_in trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_dcc clk_dcc zebel_dcc"
+    lappend lines "xsplit vdda vssa clk_dcc ck ckb zebel_split"
+    set aux {}
+    foreach k {1 2 3 4 5 6 7 8} { lappend aux mux$k }
+    foreach k {0 1 2 3 4 5 6 7} { lappend aux smp$k }
+    lappend aux sense8 pd0 pd8
+    lappend lines "xline vdda vssa ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line"
+    lappend lines [cosim::tap_loads]
+    # each consumer's input stands in as one kit inverter
+    foreach node $aux { lappend lines "xload_$node $node vssa vssa vddd vddd load_$node sky130_fd_sc_hd__inv_1" }
+    # two more periods, so the last window's edges reach ph8
+    lappend lines ".tran [expr {$period / 100}] [expr {$time + 2 * $period}] 0 [expr {$period / 50}]"
+    lappend lines ".control" "set noaskquit" "run" "wrdata [file join $dir $name.txt] v(tap0) v(tap4) v(tap8)" "quit" ".endc" ".end"
+    set deck [file join $dir $name.sp]
+    spice::write_file $deck [join $lines "\n"]
+    spice::run $deck [file join $dir $name.log]
+    lassign [loop::read_table [file join $dir $name.txt] 3] times tap0 tap4 tap8
     set mid [expr {$vdd / 2}]
-    set measure [list $mid $edge $mid $edge [expr {$stop - 2 * $period}] $stop]
-    set offset 50e-12
-    set deck [file join $dir sweep.sp]
-    set body "* zebel delay per code\n[circuit]\n.param fine=63 band=0\n"
-    append body [cosim::static_drivers] "\n"
-    append body ".tran [expr {$period / 100}] $stop 0 [expr {$period / 50}]\n"
-    append body ".control\n"
-    append body "set noaskquit\n"
-    append body [format {
-let target = %g
-let band = 0
-let found = -1
-let dtop = 0
-let low = 0
-let high = 63
-let trial = 0
-let step = 0
-let offset = 0
-let preset = 0
-while band < 16
-  set value = $&band
-  alterparam band = $value
-  alterparam fine = 63
-  reset
-  run
-  meas tran d trig v(tap0) val=%g rise=%d targ v(tap8) val=%g rise=%d
-  meas tran vc avg v(vctrl) from=%g to=%g
-  echo point $&band 63 $&d $&vc
-  if d >= target
-    let found = band
-    let dtop = d
-    let band = 16
-  else
-    let band = band + 1
-  end
-end
-echo found $&found
-if found >= 0
-  set value = $&found
-  alterparam band = $value
-  while high - low > 1
-    let trial = floor((low + high) / 2)
-    set value = $&trial
-    alterparam fine = $value
-    reset
-    run
-    meas tran d trig v(tap0) val=%g rise=%d targ v(tap8) val=%g rise=%d
-    meas tran vc avg v(vctrl) from=%g to=%g
-    echo point $&found $&trial $&d $&vc
-    if d >= target
-      let high = trial
-    else
-      let low = trial
-    end
-  end
-  alterparam fine = 0
-  reset
-  run
-  meas tran d trig v(tap0) val=%g rise=%d targ v(tap8) val=%g rise=%d
-  meas tran vc avg v(vctrl) from=%g to=%g
-  echo point $&found 0 $&d $&vc
-  let step = (dtop - d) / 63
-  let offset = floor(%g / step + 0.5)
-  let preset = high + offset
-  if preset > 63
-    let preset = low - offset
-  end
-  if preset < 0
-    let preset = 0
-  end
-  set value = $&preset
-  alterparam fine = $value
-  reset
-  run
-  meas tran d trig v(tap0) val=%g rise=%d targ v(tap8) val=%g rise=%d
-  meas tran vc avg v(vctrl) from=%g to=%g
-  echo preset $&found $&preset $&d $&vc $&step
-end
-quit
-.endc
-.end
-} $period {*}[lrepeat 3 {*}$measure] $offset {*}$measure]
-    spice::write_file $deck $body
-    set text [spice::run $deck [file join $dir sweep.log]]
-    set found [lindex [spice::records $text found] 0 0]
-    if {$found eq "" || $found < 0} {
+    set edges {}
+    foreach wave [list $tap0 $tap4 $tap8] {
+        lappend edges [loop::crossings $times $wave $mid rise]
+    }
+    # a window whose edges die in the line gives no figure
+    set offsets {}
+    foreach {from to} $windows {
+        if {[catch {loop::chain_delay {*}$edges $from $to} delay]} {
+            lappend offsets ""
+        } else {
+            lappend offsets [expr {$delay - $period}]
+        }
+    }
+    return $offsets
+}
+
+# the band where the search stops (first band whose fine 63 reaches a period), the delay per code
+# there, and the code that puts ph8 50 ps off
+proc choose_preset {table} {
+    global period
+    set points {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend points $band [dict get $table 63]
+    }
+    set top [line_scan bands $points]
+    set found -1
+    for {set band 0} {$band < 16} {incr band} {
+        set offset [lindex $top $band]
+        if {$offset eq ""} {
+            puts "band $band at fine 63 carries no edges"
+            continue
+        }
+        puts "band_${band}_fine63_offset_ps = [format %.2f [expr {$offset * 1e12}]]"
+        if {$found < 0 && $offset >= 0} {
+            set found $band
+        }
+    }
+    if {$found < 0} {
         error "no band reaches one period at fine 63"
     }
-    set preset [lindex [spice::records $text preset] 0]
-    if {[llength $preset] != 5} {
-        error "no preset point in [file join $dir sweep.log]"
+    set codes {0 8 16 24 32 40 48 56 63}
+    set points {}
+    foreach code $codes { lappend points $found [dict get $table $code] }
+    set offsets [line_scan codes $points]
+    if {"" in $offsets} {
+        error "the line drops edges in band $found: $offsets"
     }
-    return [list [spice::records $text point] $preset]
+    foreach code $codes offset $offsets {
+        puts "band_${found}_fine${code}_offset_ps = [format %.2f [expr {$offset * 1e12}]]"
+    }
+    set lock ""
+    foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] low [lrange $offsets 0 end-1] high [lrange $offsets 1 end] {
+        if {$lock eq "" && $low <= 0 && $high >= 0 && $high > $low} {
+            set lock [expr {$code + ($next - $code) * (0 - $low) / ($high - $low)}]
+        }
+    }
+    if {$lock eq ""} {
+        set lock [expr {[lindex $offsets 0] > 0 ? 0.0 : 63.0}]
+    }
+    set step [expr {([lindex $offsets end] - [lindex $offsets 0]) / 63.0}]
+    if {$step <= 0} {
+        error "the delay does not rise with the fine code in band $found"
+    }
+    set preset [expr {int(round($lock + 50e-12 / $step))}]
+    if {$preset > 63} {
+        set preset [expr {int(round($lock - 50e-12 / $step))}]
+    }
+    if {$preset < 0} {
+        error "no code in band $found lies 50 ps from lock"
+    }
+    return [list $found $preset [dict get $table $preset] $step $lock]
 }
 
 # closed loop from the preset, logic through d_cosim
@@ -208,13 +240,14 @@ proc closed_loop {band code vctrl} {
     return [list $written $stop]
 }
 
-lassign [sweep] points preset
-lassign $preset band code delay vctrl step
-set initial_error [expr {$delay - $period}]
+set table [vctrl::table $dir $header $netlist [file join $dir kit.spice] $vdd]
+puts "vctrl_fine0_v = [format %.4f [dict get $table 0]]"
+puts "vctrl_fine63_v = [format %.4f [dict get $table 63]]"
+lassign [choose_preset $table] band code vctrl step lock_code
 puts "preset_band = $band"
 puts "preset_code = $code"
+puts "lock_code = [format %.2f $lock_code]"
 puts "ps_per_code = [format %.3f [expr {$step * 1e12}]]"
-puts "initial_error_ps = [format %.2f [expr {$initial_error * 1e12}]]"
 
 lassign [closed_loop $band $code $vctrl] written stop
 lassign [loop::read_table [file join $dir loop.txt] 7] time tap0 tap8 vctrl_wave lock code_wave supply state1
@@ -236,9 +269,10 @@ set window [expr {$stop - 100 * $period}]
 lassign [loop::held_high $time $lock $mid] lock_rise dropped
 set locked [expr {$lock_rise ne "" && $lock_rise < $window && !$dropped}]
 set static [loop::mean_error $pairs $window]
-set settling [loop::settling_time [lmap pair $pairs {list [lindex $pair 0] [expr {[lindex $pair 1] - $static}]}] $start [expr {2 * $step}]]
+set settling [loop::settling_time [lmap pair $pairs {list [lindex $pair 0] [expr {[lindex $pair 1] - $static}]}] $start $step]
 set power [loop::average $time $supply $window $stop]
 
+puts "initial_error_ps = [format %.2f [expr {[lindex $pairs 0 1] * 1e12}]]"
 puts "locked = $locked"
 if {$lock_rise ne ""} {
     puts "lock_time_ns = [format %.1f [expr {($lock_rise - $start) * 1e9}]]"

@@ -22,47 +22,93 @@ xmsk pbias kick nbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * outputs
 xmosf ib_sf pbias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice the reference
 xmodcc ib_dcc pbias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice the reference
-xmomon ib_mon pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ a tenth of ib_sf
+xmomon ib_mon pbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.85 l=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28  $ a tenth of ib_sf
 xcpb vdda pbias sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
-* string ends, 36 equal units from vdda down
-* move vhi and vlo along the chain to retune the vctrl range
-xrd36 vdda d35 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd35 d35 d34 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd34 d34 vhi vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd33 vhi d32 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd32 d32 d31 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd31 d31 d30 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd30 d30 d29 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd29 d29 d28 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd28 d28 d27 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd27 d27 d26 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd26 d26 d25 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd25 d25 d24 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd24 d24 d23 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd23 d23 d22 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd22 d22 d21 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd21 d21 d20 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd20 d20 d19 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd19 d19 vlo vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd18 vlo d17 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd17 d17 d16 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd16 d16 d15 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd15 d15 d14 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd14 d14 d13 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd13 d13 d12 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd12 d12 d11 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd11 d11 d10 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd10 d10 d9 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd9 d9 d8 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd8 d8 d7 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd7 d7 d6 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd6 d6 d5 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd5 d5 d4 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd4 d4 d3 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd3 d3 d2 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd2 d2 d1 vssa sky130_fd_pr__res_high_po w=0.35 l=2
-xrd1 d1 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=2
+* string ends
+* units match the dac string unit, so the dac string forms the middle of the divider
+* move units between top and bottom to shift the vctrl range
+xrt1 vdda h1 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt2 h1 h2 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt3 h2 h3 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt4 h3 h4 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt5 h4 h5 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt6 h5 h6 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt7 h6 h7 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt8 h7 h8 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt9 h8 h9 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt10 h9 h10 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt11 h10 h11 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt12 h11 h12 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt13 h12 h13 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt14 h13 h14 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt15 h14 h15 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt16 h15 h16 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt17 h16 h17 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt18 h17 h18 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt19 h18 h19 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt20 h19 h20 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt21 h20 h21 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt22 h21 h22 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt23 h22 h23 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt24 h23 h24 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt25 h24 h25 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt26 h25 h26 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt27 h26 h27 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt28 h27 h28 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt29 h28 h29 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt30 h29 h30 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt31 h30 h31 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt32 h31 h32 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt33 h32 h33 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt34 h33 h34 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt35 h34 h35 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt36 h35 vhi vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb1 vlo l1 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb2 l1 l2 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb3 l2 l3 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb4 l3 l4 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb5 l4 l5 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb6 l5 l6 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb7 l6 l7 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb8 l7 l8 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb9 l8 l9 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb10 l9 l10 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb11 l10 l11 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb12 l11 l12 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb13 l12 l13 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb14 l13 l14 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb15 l14 l15 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb16 l15 l16 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb17 l16 l17 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb18 l17 l18 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb19 l18 l19 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb20 l19 l20 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb21 l20 l21 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb22 l21 l22 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb23 l22 l23 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb24 l23 l24 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb25 l24 l25 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb26 l25 l26 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb27 l26 l27 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb28 l27 l28 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb29 l28 l29 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb30 l29 l30 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb31 l30 l31 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb32 l31 l32 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb33 l32 l33 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb34 l33 l34 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb35 l34 l35 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb36 l35 l36 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb37 l36 l37 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb38 l37 l38 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb39 l38 l39 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb40 l39 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=1
+
+* string end decoupling
+* with one switch a tap the charge of a code step nearly cancels, so these no longer leave a slow common-mode tail
+xchi vhi vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ halves the tap source resistance
+xclo vlo vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ same as xchi
 
 ccw_pbias pbias vssa 5f
 ccw_nbias nbias vssa 3f

@@ -36,12 +36,14 @@ check::near "edges before the start left out" [lindex [loop::phase_errors {0.0 2
 check::fails "nothing after the start" {loop::phase_errors {0.0 2e-9} {1.9e-9} 2e-9 3e-9} {no feedback edges}
 check::fails "no edges" {loop::phase_errors {} {1e-9} 2e-9} {too few}
 
-# error 40, 30, 10, -3, 2, 1 ps: inside 5 ps from the fourth edge on
-set pairs {{1e-9 40e-12} {2e-9 30e-12} {3e-9 10e-12} {4e-9 -3e-12} {5e-9 2e-12} {6e-9 1e-12}}
-check::near "settling" [loop::settling_time $pairs 0.5e-9 5e-12] 2.5e-9 1e-18
-check::near "settling negative side" [loop::settling_time {{1e-9 -40e-12} {2e-9 -10e-12} {3e-9 1e-12}} 0.0 5e-12] 2e-9 1e-18
-check::near "settled throughout" [loop::settling_time {{1e-9 1e-12} {2e-9 -1e-12}} 0.0 5e-12] 0.0 1e-18
-check::fails "not settled" {loop::settling_time {{1e-9 1e-12} {2e-9 9e-12}} 0.0 5e-12} {still outside}
+# error 40, 30, 10, -3, 12, 1 ps: first inside 5 ps at the fourth edge
+set pairs {{1e-9 40e-12} {2e-9 30e-12} {3e-9 10e-12} {4e-9 -3e-12} {5e-9 12e-12} {6e-9 1e-12}}
+check::near "settling" [loop::settling_time $pairs 0.5e-9 5e-12] 3.5e-9 1e-18
+check::near "settling from a later start" [loop::settling_time $pairs 4.5e-9 5e-12] 1.5e-9 1e-18
+check::near "settling negative side" [loop::settling_time {{1e-9 -40e-12} {2e-9 -10e-12} {3e-9 -1e-12}} 0.0 5e-12] 3e-9 1e-18
+check::near "settled at once" [loop::settling_time {{1e-9 1e-12} {2e-9 -1e-12}} 0.0 5e-12] 1e-9 1e-18
+check::fails "not settled" {loop::settling_time {{1e-9 9e-12} {2e-9 -9e-12}} 0.0 5e-12} {never comes inside}
+check::fails "nothing after the start" {loop::settling_time {{1e-9 1e-12}} 2e-9 5e-12} {no edges}
 
 # lock rises at 3 ns and stays; a drop is reported
 lassign [loop::held_high {0 1e-9 2e-9 3e-9 4e-9} {0 0 0 1.8 1.8} 0.9] rise dropped
@@ -53,6 +55,18 @@ check::equal "lock never" [lindex [loop::held_high {0 1e-9} {0 0} 0.9] 0] ""
 # ramp from 0 to 10 over 10 ns: mean 7.5 between 5 and 10 ns
 check::near "average" [loop::average {0 10e-9} {0 10} 5e-9 10e-9] 7.5 1e-12
 check::fails "average outside" {loop::average {0 1e-9} {0 1} 2e-9 3e-9} {no samples}
+
+# a 2.3 ns line: middle tap 1.1 ns after the reference, last tap 1.2 ns after that
+set reference {1e-9 3e-9 5e-9 7e-9}
+set middle [lmap edge $reference {expr {$edge + 1.1e-9}}]
+set last [lmap edge $reference {expr {$edge + 2.3e-9}}]
+check::near "chain delay" [loop::chain_delay $reference $middle $last 0 6e-9] 2.3e-9 1e-18
+check::near "chain delay window" [loop::chain_delay $reference $middle $last 4e-9 6e-9] 2.3e-9 1e-18
+# a 1.7 ns line gives 1.7 ns, not 1.7 ns less or more a period
+set last [lmap edge $reference {expr {$edge + 1.7e-9}}]
+set middle [lmap edge $reference {expr {$edge + 0.8e-9}}]
+check::near "short chain delay" [loop::chain_delay $reference $middle $last 0 6e-9] 1.7e-9 1e-18
+check::fails "chain without edges" {loop::chain_delay $reference {} {} 0 6e-9} {no edge passes}
 
 # tables
 set path [file join [file dirname [info script]] cases loop_table.txt]

@@ -7,6 +7,8 @@ namespace eval cosim {
     for {set k 1} {$k <= 63} {incr k} {
         lappend outputs th$k
     }
+    # outputs that reset leaves at 1: enable, trim 64 and the interpolator's bank a at full weight
+    variable reset_high {en trim6 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8}
     # decisions into the logic, in zebel_top's port order
     variable inputs {clk_ctl late pat1 pat2 pat3 pat4 pat5 pat6 pat7 cmp_high clock_ok}
 }
@@ -32,41 +34,12 @@ proc cosim::tap_loads {} {
     return [join $lines "\n"]
 }
 
-# logic outputs held by the parameters band and fine, trim 64 and interpolator code 0; the
-# top level inverts each l_ net once more, so a logic 1 is driven as 0 V
-proc cosim::static_drivers {} {
-    set bits {
-        en 1
-        mode {floor(band/8)}
-        c2 {floor(band/4)-2*floor(band/8)}
-        c1 {floor(band/2)-2*floor(band/4)}
-        c0 {band-2*floor(band/2)}
-        trim6 1 trim5 0 trim4 0 trim3 0 trim2 0 trim1 0 trim0 0
-        es0 0 es1 0 os0 0 os1 0
-    }
-    for {set k 1} {$k <= 8} {incr k} {
-        lappend bits wa$k 1 wb$k 0
-    }
-    for {set k 1} {$k <= 63} {incr k} {
-        lappend bits th$k "fine>=$k"
-    }
-    set lines {}
-    foreach {name value} $bits {
-        lappend lines "vl_$name l_$name 0 {vdd*(1-($value))}"
-    }
-    variable inputs
-    foreach name $inputs {
-        lappend lines "rd_$name d_$name 0 1meg"
-    }
-    return [join $lines "\n"]
-}
-
 # piecewise-linear logic level that takes the value of each (time value) pair from its time on
 proc cosim::pwl {name node changes} {
     set points [list 0 [lindex $changes 1]]
     foreach {time value} $changes {
         if {$time > 0} {
-            lappend points [format %.4g $time] [lindex $points end] [format %.4g [expr {$time + 20e-12}]] $value
+            lappend points [format %.6g $time] [lindex $points end] [format %.6g [expr {$time + 20e-12}]] $value
         }
     }
     return "v$name $node 0 pwl([join $points " "])"
@@ -133,15 +106,21 @@ proc cosim::instance {library vdd period band fine} {
     lappend lines "alogic \[$digital_in\] \[$logic_out\] zebel_logic"
     lappend lines ".model zebel_logic d_cosim(simulation=\"$library\" delay=100p)"
 
-    # the kit inverters in zebel_top restore the sense, so the bridges drive the inverse
-    set digital {}
-    set analog {}
-    foreach name $outputs {
-        lappend digital g_$name
-        lappend analog l_$name
+    # the kit inverters in zebel_top restore the sense, so the bridges drive the inverse; an unknown
+    # output takes its reset value, so the operating point sees the circuit as reset leaves it
+    variable reset_high
+    foreach group {low high} undefined [list $vdd 0] {
+        set digital {}
+        set analog {}
+        foreach name $outputs {
+            if {($name in $reset_high) == ($group eq "high")} {
+                lappend digital g_$name
+                lappend analog l_$name
+            }
+        }
+        lappend lines "ato_top_$group \[$digital\] \[$analog\] to_top_$group"
+        lappend lines ".model to_top_$group dac_bridge(out_low=$vdd out_high=0 out_undef=$undefined t_rise=50p t_fall=50p)"
     }
-    lappend lines "ato_top \[$digital\] \[$analog\] to_top"
-    lappend lines ".model to_top dac_bridge(out_low=$vdd out_high=0 out_undef=$half t_rise=50p t_fall=50p)"
     set watched {g_lock g_status7 g_status6 g_status5 g_status4}
     lappend lines "awatch \[$watched\] \[m_lock m_state3 m_state2 m_state1 m_state0\] to_watch"
     lappend lines ".model to_watch dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=50p t_fall=50p)"

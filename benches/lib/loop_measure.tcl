@@ -86,6 +86,36 @@ proc loop::phase_errors {reference feedback period {from 0.0}} {
     return $errors
 }
 
+# mean delay from reference edges in [from, to) to the matching last-tap edges, found through a
+# middle tap: each half of the line is shorter than a period, so the next edge is always the right one
+proc loop::chain_delay {reference middle last from to} {
+    set delays {}
+    foreach edge $reference {
+        if {$edge < $from || $edge >= $to} {
+            continue
+        }
+        set half [loop::next_edge $middle $edge]
+        set end [expr {$half eq "" ? "" : [loop::next_edge $last $half]}]
+        if {$end ne ""} {
+            lappend delays [expr {$end - $edge}]
+        }
+    }
+    if {![llength $delays]} {
+        error "no edge passes the line between [expr {$from * 1e9}] and [expr {$to * 1e9}] ns"
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+}
+
+# first edge after a time, or nothing
+proc loop::next_edge {edges time} {
+    foreach edge $edges {
+        if {$edge > $time} {
+            return $edge
+        }
+    }
+    return ""
+}
+
 # mean error of the pairs from a time on
 proc loop::mean_error {pairs from} {
     set sum 0.0
@@ -103,9 +133,9 @@ proc loop::mean_error {pairs from} {
     return [expr {$sum / $count}]
 }
 
-# time from start until the error enters the band for good
+# time from start until the error first comes inside the band; a bang-bang loop slews until then
+# and dithers inside the band after it
 proc loop::settling_time {pairs start band} {
-    set last_out ""
     set seen 0
     foreach pair $pairs {
         lassign $pair time error
@@ -113,20 +143,14 @@ proc loop::settling_time {pairs start band} {
             continue
         }
         set seen 1
-        if {abs($error) > $band} {
-            set last_out $time
+        if {abs($error) <= $band} {
+            return [expr {$time - $start}]
         }
     }
     if {!$seen} {
         error "no edges after the start"
     }
-    if {$last_out eq ""} {
-        return 0.0
-    }
-    if {$last_out == [lindex $pairs end 0]} {
-        error "the error is still outside the band at the end of the run"
-    }
-    return [expr {$last_out - $start}]
+    error "the error never comes inside the band"
 }
 
 # first rise of a logic-level waveform and whether it stays high after it

@@ -11,3 +11,5 @@ Longer channels or narrower devices, tried to reach the 2.5 ns line delay at ff_
 With the secondary pair as strong as the primary the mode step (band 7 to band 8) left a gap of about 17% at ss_125C_1v71. The secondary devices were cut to about half of the primary, which slows the mode 0 bands and closes the step.
 
 From a cold start the secondary pair of C1 (from ph7) opposes the first edges, and at tt_025C_1v80 the line swallowed pulses for four to five cycles before settling, which broke edge pairing by count. At ss_125C_1v71 a cold start in a slow band (band 5 at fine 63, band 6 at fine 0) was worse: the first pulses shrank and died in the line, and once ph7 stopped toggling, C1's secondary pair held the line dead after the secondary inputs were switched in. The line bench therefore starts every run in band 8 at fine 0, where the line carries pulses from the first cycle, and moves to the band and vctrl under test after one and a half cycles, as the band search moves a running line. It pairs edges through ph4, taking the next edge each time, so a stage shorter than a period is always paired correctly. A line that is started cold, or whose clock returns, in a slow mode 0 band can still lock up dead, so the start-up sequence must keep the secondary inputs out (band 8 and up) until the line carries pulses.
+
+The line still misses three of its rows on the schematic (line bench, nominal devices): the mode step leaves a gap between band 7 and band 8 at tt_025C_1v80 (-45%) and between bands 1 and 2 and bands 3 and 4 at ff_n40C_1v89, where the mode 0 fine span falls to 1 to 3%; the slowest band at ff_n40C_1v89 reaches only 1.96 ns at 400 MHz (lock_min_mhz 510 against at most 400); and the tap error is 15 ps at tt_025C_1v80, 27 ps at ss_125C_1v71 and 34 to 61 ps over three mismatch samples, most of it on tap 1 (C1 runs 15 to 27 ps slow, since ph0 comes from L2 with its own edge shape). In the cell bench, started cold in the band under test, bands 14 and 15 at fine 63 still collapse at ss_125C_1v71.
