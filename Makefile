@@ -3,7 +3,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCL_TESTS := $(wildcard tests/*_test.tcl)
 
-.PHONY: all loop test unit-test signoff pending plots crossings clean
+.PHONY: all loop test unit-test signoff pending plots clean
 
 all: loop
 
@@ -24,8 +24,11 @@ signoff: logic-build pending
 pending:
 	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 
+LOOP_RUN ?= build/signoff/zebel.sim.loop/spec/loop/$(CORNER)
+
 plots:
-	python3 doc/plots/lock_transient.py build/signoff/zebel.sim.loop/spec/loop/$(CORNER) doc/plots/lock_transient.png
+	python3 doc/plots/lock_transient.py $(LOOP_RUN) doc/plots/lock_transient.png \
+	    "closed loop on transistors, logic in Verilator, $(CORNER) (schematic)"
 
 clean:
 	rm -rf build

@@ -143,7 +143,7 @@ proc line_scan {name points} {
     set mid [expr {$vdd / 2}]
     set edges {}
     foreach wave [list $tap0 $tap4 $tap8] {
-        lappend edges [loop::crossings $times $wave $mid rise]
+        lappend edges [measure::crossings $times $wave $mid rise]
     }
     # a window whose edges die in the line gives no figure
     set offsets {}
@@ -264,7 +264,7 @@ if {$start eq ""} {
     error "the logic never entered acquisition from the preset"
 }
 
-set pairs [loop::phase_errors [loop::crossings $time $tap0 $mid rise] [loop::crossings $time $tap8 $mid rise] $period $start]
+set pairs [loop::phase_errors [measure::crossings $time $tap0 $mid rise] [measure::crossings $time $tap8 $mid rise] $period $start]
 set window [expr {$stop - 100 * $period}]
 lassign [loop::held_high $time $lock $mid] lock_rise dropped
 set locked [expr {$lock_rise ne "" && $lock_rise < $window && !$dropped}]

@@ -22,7 +22,7 @@ xmsk pbias kick nbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * outputs
 xmosf ib_sf pbias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice the reference
 xmodcc ib_dcc pbias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice the reference
-xmomon ib_mon pbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.85 l=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28  $ a tenth of ib_sf
+xmomon ib_mon pbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ a tenth of ib_sf
 xcpb vdda pbias sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * string ends

@@ -13,14 +13,14 @@ proc square {periods} {
     return [list $times $values]
 }
 lassign [square 3] times values
-set rises [loop::crossings $times $values 0.9 rise]
-set falls [loop::crossings $times $values 0.9 fall]
+set rises [measure::crossings $times $values 0.9 rise]
+set falls [measure::crossings $times $values 0.9 fall]
 check::equal "rise count" [llength $rises] 3
 check::near "first rise" [lindex $rises 0] 1.05e-9 1e-15
 check::near "third rise" [lindex $rises 2] 5.05e-9 1e-15
 check::near "first fall" [lindex $falls 0] 2.05e-9 1e-15
-check::near "low threshold rise" [lindex [loop::crossings $times $values 0.45 rise] 0] 1.025e-9 1e-15
-check::fails "bad direction" {loop::crossings $times $values 0.9 up} {rise or fall}
+check::near "low threshold rise" [lindex [measure::crossings $times $values 0.45 rise] 0] 1.025e-9 1e-15
+check::fails "bad direction" {measure::crossings $times $values 0.9 up} {rise, fall or both}
 
 # feedback 12 ps late on the first two edges, 8 ps early on the third
 set reference {0.0 2e-9 4e-9 6e-9}

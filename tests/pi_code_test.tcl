@@ -1,12 +1,6 @@
+source [file join [file dirname [info script]] lib check.tcl]
 source [file join [file dirname [info script]] .. benches lib pi_code.tcl]
 
-set failures 0
-proc check {name got expected} {
-    if {$got ne $expected} {
-        puts "FAIL $name: got '$got', expected '$expected'"
-        incr ::failures
-    }
-}
 
 proc weights {controls bank} {
     set total 0
@@ -39,24 +33,24 @@ foreach {code select weight_a weight_b} {
     63 {0 3} 7 1
 } {
     set controls [pi_code $code]
-    check "code $code selects" [selects $controls] $select
-    check "code $code weight a" [weights $controls a] $weight_a
-    check "code $code weight b" [weights $controls b] $weight_b
+    check::equal "code $code selects" [selects $controls] $select
+    check::equal "code $code weight a" [weights $controls a] $weight_a
+    check::equal "code $code weight b" [weights $controls b] $weight_b
 }
 
 # code 6 levels, thermometer order
-check "code 6 wa" [lmap unit {1 2 3 4 5 6 7 8} {dict get [pi_code 6] wa$unit}] {1 1 0 0 0 0 0 0}
-check "code 6 wb" [lmap unit {1 2 3 4 5 6 7 8} {dict get [pi_code 6] wb$unit}] {1 1 1 1 1 1 0 0}
-check "code 11 select bits" [lmap net {even_s0 even_s1 odd_s0 odd_s1} {dict get [pi_code 11] $net}] {1 0 0 0}
-check "code 57 select bits" [lmap net {even_s0 even_s1 odd_s0 odd_s1} {dict get [pi_code 57] $net}] {0 0 1 1}
+check::equal "code 6 wa" [lmap unit {1 2 3 4 5 6 7 8} {dict get [pi_code 6] wa$unit}] {1 1 0 0 0 0 0 0}
+check::equal "code 6 wb" [lmap unit {1 2 3 4 5 6 7 8} {dict get [pi_code 6] wb$unit}] {1 1 1 1 1 1 0 0}
+check::equal "code 11 select bits" [lmap net {even_s0 even_s1 odd_s0 odd_s1} {dict get [pi_code 11] $net}] {1 0 0 0}
+check::equal "code 57 select bits" [lmap net {even_s0 even_s1 odd_s0 odd_s1} {dict get [pi_code 57] $net}] {0 0 1 1}
 
 # every code: weight 8, thermometer banks, ideal phase c*T/64, select changes only on a bank at zero
 for {set code 0} {$code < 64} {incr code} {
     set controls [pi_code $code]
-    check "code $code total weight" [expr {[weights $controls a] + [weights $controls b]}] 8
+    check::equal "code $code total weight" [expr {[weights $controls a] + [weights $controls b]}] 8
     foreach bank {a b} {
         set levels [lmap unit {1 2 3 4 5 6 7 8} {dict get $controls w$bank$unit}]
-        check "code $code bank $bank thermometer" [lsort -decreasing -integer $levels] $levels
+        check::equal "code $code bank $bank thermometer" [lsort -decreasing -integer $levels] $levels
     }
 
     # phase in eighths of T: even select s gives ph(2s+1) at 2s, odd gives ph(2s+2) at 2s+1
@@ -66,29 +60,25 @@ for {set code 0} {$code < 64} {incr code} {
     if {$phase_b < $phase_a - 4} {set phase_b [expr {$phase_b + 8}]}
     if {$phase_a < $phase_b - 4} {set phase_a [expr {$phase_a + 8}]}
     set sixtyfourths [expr {([weights $controls a] * $phase_a + [weights $controls b] * $phase_b) % 64}]
-    check "code $code phase" $sixtyfourths $code
+    check::equal "code $code phase" $sixtyfourths $code
 
     set next [pi_code [expr {($code + 1) % 64}]]
     lassign [selects $next] next_even next_odd
     if {$next_even != $even} {
-        check "code $code to next, even select moves at weight 0" [weights $next a] 0
+        check::equal "code $code to next, even select moves at weight 0" [weights $next a] 0
     }
     if {$next_odd != $odd} {
-        check "code $code to next, odd select moves at weight 0" [weights $next b] 0
+        check::equal "code $code to next, odd select moves at weight 0" [weights $next b] 0
     }
 }
 
 # wrap neighbours
-check "wrap 63 to 0, odd select" [list [selects [pi_code 63]] [selects [pi_code 0]]] {{0 3} {0 0}}
-check "wrap 63 to 0, weight b" [list [weights [pi_code 63] b] [weights [pi_code 0] b]] {1 0}
+check::equal "wrap 63 to 0, odd select" [list [selects [pi_code 63]] [selects [pi_code 0]]] {{0 3} {0 0}}
+check::equal "wrap 63 to 0, weight b" [list [weights [pi_code 63] b] [weights [pi_code 0] b]] {1 0}
 
 # bad codes
 foreach code {64 -1 x 1.5 {}} {
-    check "code '$code' refused" [catch {pi_code $code}] 1
+    check::equal "code '$code' refused" [catch {pi_code $code}] 1
 }
 
-if {$failures} {
-    puts "pi_code_test: $failures failed"
-    exit 1
-}
-puts "pi_code_test: pass"
+check::finish

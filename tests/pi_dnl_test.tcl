@@ -1,18 +1,6 @@
+source [file join [file dirname [info script]] lib check.tcl]
 source [file join [file dirname [info script]] .. benches lib pi_dnl.tcl]
 
-set failures 0
-proc check {name got expected} {
-    if {$got ne $expected} {
-        puts "FAIL $name: got '$got', expected '$expected'"
-        incr ::failures
-    }
-}
-proc near {name got expected} {
-    if {abs($got - $expected) > 1e-9} {
-        puts "FAIL $name: got $got, expected $expected"
-        incr ::failures
-    }
-}
 
 set period 2e-9
 set lsb [expr {$period / 64}]
@@ -31,72 +19,68 @@ proc uniform {} {lrepeat 64 1.0}
 
 # ideal steps, offset of 1.3 ns
 set result [pi_linearity [edges_from 1.3e-9 [uniform]] $period]
-check "ideal monotonic" [dict get $result monotonic] 1
-near "ideal dnl" [dict get $result dnl_max_lsb] 0.0
-near "ideal first step" [lindex [dict get $result steps] 0] $lsb
+check::equal "ideal monotonic" [dict get $result monotonic] 1
+check::near "ideal dnl" [dict get $result dnl_max_lsb] 0.0 1e-9
+check::near "ideal first step" [lindex [dict get $result steps] 0] $lsb 1e-9
 
 # code 10 steps 1.3 LSB, so the wrap step is 0.7 LSB
 set sizes [lreplace [uniform] 10 10 1.3]
 set result [pi_linearity [edges_from 1.3e-9 $sizes] $period]
-check "long step monotonic" [dict get $result monotonic] 1
-near "long step dnl" [dict get $result dnl_max_lsb] 0.3
-near "long step 10" [lindex [dict get $result steps] 10] [expr {1.3 * $lsb}]
-near "long step wrap" [lindex [dict get $result steps] 63] [expr {0.7 * $lsb}]
+check::equal "long step monotonic" [dict get $result monotonic] 1
+check::near "long step dnl" [dict get $result dnl_max_lsb] 0.3 1e-9
+check::near "long step 10" [lindex [dict get $result steps] 10] [expr {1.3 * $lsb}] 1e-9
+check::near "long step wrap" [lindex [dict get $result steps] 63] [expr {0.7 * $lsb}] 1e-9
 
 # a common offset and a whole period on one code change nothing
 set shifted [lmap edge [edges_from 1.3e-9 $sizes] {expr {$edge + 0.77e-9}}]
 lset shifted 20 [expr {[lindex $shifted 20] + $period}]
-near "offset dnl" [dict get [pi_linearity $shifted $period] dnl_max_lsb] 0.3
+check::near "offset dnl" [dict get [pi_linearity $shifted $period] dnl_max_lsb] 0.3 1e-9
 
 # halved steps leave a 32.5 LSB wrap step, which folds to -31.5 LSB
 set result [pi_linearity [edges_from 0.2e-9 [lrepeat 64 0.5]] $period]
-near "half steps dnl" [dict get $result dnl_max_lsb] 32.5
-check "half steps monotonic" [dict get $result monotonic] 0
+check::near "half steps dnl" [dict get $result dnl_max_lsb] 32.5 1e-9
+check::equal "half steps monotonic" [dict get $result monotonic] 0
 
 # doubled steps go round twice
 set result [pi_linearity [edges_from 0.2e-9 [lrepeat 64 2.0]] $period]
-near "double steps dnl" [dict get $result dnl_max_lsb] 1.0
+check::near "double steps dnl" [dict get $result dnl_max_lsb] 1.0 1e-9
 
 # unequal steps in both orders give the same worst
 set sizes [lreplace [uniform] 5 5 1.45]
 set sizes [lreplace $sizes 40 40 0.7]
 set forward [pi_linearity [edges_from 0.4e-9 $sizes] $period]
 set backward [pi_linearity [edges_from 0.4e-9 [lreverse $sizes]] $period]
-near "forward dnl" [dict get $forward dnl_max_lsb] 0.45
-near "backward dnl" [dict get $backward dnl_max_lsb] 0.45
+check::near "forward dnl" [dict get $forward dnl_max_lsb] 0.45 1e-9
+check::near "backward dnl" [dict get $backward dnl_max_lsb] 0.45 1e-9
 set sizes [lreplace [uniform] 5 5 0.55]
 set sizes [lreplace $sizes 40 40 1.3]
-near "short first dnl" [dict get [pi_linearity [edges_from 0.4e-9 $sizes] $period] dnl_max_lsb] 0.45
-near "short last dnl" [dict get [pi_linearity [edges_from 0.4e-9 [lreverse $sizes]] $period] dnl_max_lsb] 0.45
+check::near "short first dnl" [dict get [pi_linearity [edges_from 0.4e-9 $sizes] $period] dnl_max_lsb] 0.45 1e-9
+check::near "short last dnl" [dict get [pi_linearity [edges_from 0.4e-9 [lreverse $sizes]] $period] dnl_max_lsb] 0.45 1e-9
 
 # two codes swapped: one negative step
 set edges [edges_from 0.1e-9 [uniform]]
 set swapped [lreplace $edges 30 31 [lindex $edges 31] [lindex $edges 30]]
 set result [pi_linearity $swapped $period]
-check "swapped monotonic" [dict get $result monotonic] 0
-near "swapped dnl" [dict get $result dnl_max_lsb] 2.0
+check::equal "swapped monotonic" [dict get $result monotonic] 0
+check::near "swapped dnl" [dict get $result dnl_max_lsb] 2.0 1e-9
 
 # a repeated edge is a zero step, not monotonic
 set flat [lreplace $edges 12 12 [lindex $edges 11]]
-check "flat monotonic" [dict get [pi_linearity $flat $period] monotonic] 0
+check::equal "flat monotonic" [dict get [pi_linearity $flat $period] monotonic] 0
 
 # wrap step negative: code 0 edge moved after code 1
 set late [lreplace $edges 0 0 [expr {[lindex $edges 1] + 0.2 * $lsb}]]
-check "wrap monotonic" [dict get [pi_linearity $late $period] monotonic] 0
+check::equal "wrap monotonic" [dict get [pi_linearity $late $period] monotonic] 0
 
 # missing or garbled input
-check "63 edges" [catch {pi_linearity [lrange $edges 0 62] $period}] 1
-check "65 edges" [catch {pi_linearity [concat $edges 1e-9] $period}] 1
-check "no edges" [catch {pi_linearity {} $period}] 1
-check "text edge" [catch {pi_linearity [lreplace $edges 7 7 failed] $period}] 1
-check "empty edge" [catch {pi_linearity [lreplace $edges 7 7 {}] $period}] 1
-check "nan edge" [catch {pi_linearity [lreplace $edges 7 7 NaN] $period}] 1
-check "inf edge" [catch {pi_linearity [lreplace $edges 7 7 Inf] $period}] 1
-check "zero period" [catch {pi_linearity $edges 0}] 1
-check "text period" [catch {pi_linearity $edges T}] 1
+check::equal "63 edges" [catch {pi_linearity [lrange $edges 0 62] $period}] 1
+check::equal "65 edges" [catch {pi_linearity [concat $edges 1e-9] $period}] 1
+check::equal "no edges" [catch {pi_linearity {} $period}] 1
+check::equal "text edge" [catch {pi_linearity [lreplace $edges 7 7 failed] $period}] 1
+check::equal "empty edge" [catch {pi_linearity [lreplace $edges 7 7 {}] $period}] 1
+check::equal "nan edge" [catch {pi_linearity [lreplace $edges 7 7 NaN] $period}] 1
+check::equal "inf edge" [catch {pi_linearity [lreplace $edges 7 7 Inf] $period}] 1
+check::equal "zero period" [catch {pi_linearity $edges 0}] 1
+check::equal "text period" [catch {pi_linearity $edges T}] 1
 
-if {$failures} {
-    puts "pi_dnl_test: $failures failed"
-    exit 1
-}
-puts "pi_dnl_test: pass"
+check::finish

@@ -1,5 +1,7 @@
 # closed-loop figures from waveform tables
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval loop {}
 
 # columns of an ngspice wrdata table (time, value pairs), each as one list
@@ -38,26 +40,6 @@ proc loop::read_table {path count} {
     return $columns
 }
 
-# times where the waveform crosses level, rising or falling, by linear interpolation
-proc loop::crossings {times values level direction} {
-    if {$direction ni {rise fall}} {
-        error "direction must be rise or fall"
-    }
-    set found {}
-    set previous_time [lindex $times 0]
-    set previous [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set up [expr {$previous < $level && $value >= $level}]
-        set down [expr {$previous > $level && $value <= $level}]
-        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
-            lappend found [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
-        }
-        set previous_time $time
-        set previous $value
-    }
-    return $found
-}
-
 # for every feedback edge from a time on, its time less the nearest reference edge; pairs
 # further apart than half a period are not phase errors and fail the run
 proc loop::phase_errors {reference feedback period {from 0.0}} {
@@ -91,29 +73,14 @@ proc loop::phase_errors {reference feedback period {from 0.0}} {
 proc loop::chain_delay {reference middle last from to} {
     set delays {}
     foreach edge $reference {
-        if {$edge < $from || $edge >= $to} {
-            continue
-        }
-        set half [loop::next_edge $middle $edge]
-        set end [expr {$half eq "" ? "" : [loop::next_edge $last $half]}]
-        if {$end ne ""} {
-            lappend delays [expr {$end - $edge}]
+        if {$edge >= $from && $edge < $to && ![catch {measure::chain_delay [list $middle $last] $edge} delay]} {
+            lappend delays $delay
         }
     }
     if {![llength $delays]} {
         error "no edge passes the line between [expr {$from * 1e9}] and [expr {$to * 1e9}] ns"
     }
-    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
-}
-
-# first edge after a time, or nothing
-proc loop::next_edge {edges time} {
-    foreach edge $edges {
-        if {$edge > $time} {
-            return $edge
-        }
-    }
-    return ""
+    return [measure::mean $delays]
 }
 
 # mean error of the pairs from a time on

@@ -6,15 +6,17 @@ This note covers zebel_bias, zebel_dac, zebel_sf, zebel_bbpd, zebel_div8 and zeb
 
 zebel_bias is a beta multiplier (nfets of one and four units, res_high_po source resistor, long pfet mirror) with a start-up branch. A weak long pfet pulls the kick node high while nbias is low, and the kick nfet then draws pbias toward nbias until the loop conducts. Once biased, nbias pulls kick low and the start-up is idle. en low parks pbias at vdda and nbias at vssa, and holds kick low, so every output is off and no start-up current flows. When en rises the start-up brings the loop back.
 
-The outputs are pfet mirror copies of the reference branch: ib_sf and ib_dcc at twice the reference, ib_mon at about a tenth of ib_sf. vhi and vlo are taps of a chain of 36 equal res_high_po units from vdda to vssa. The DAC string loads the part between them, so the taps are chosen by simulation. Moving vhi or vlo by one unit moves the string end by about 50 mV at 1.8 V (a little less with the string load).
+The outputs are pfet mirror copies of the reference branch: ib_sf and ib_dcc at twice the reference, ib_mon at about a tenth of ib_sf. vhi and vlo come from a divider of 36 res_high_po units from vdda to vhi and 40 from vlo to vssa. The units are the DAC string unit (1.41 um by 1 um), and the DAC string itself forms the middle of the divider, so the string ends are a resistor ratio that holds over corners and temperature. The divider and string draw about 9 uA. Moving one unit from the top to the bottom section raises both ends by about 13 mV at 1.8 V. A 0.8 pF cap_mim_m3_1 on each end halves the source resistance seen at a mid-string tap.
 
 ## DAC and follower
 
-zebel_dac is a string of 63 equal res_high_po units between vlo (fine 0) and vhi (fine 63). Each tap has one lvt pfet switch to vdac. Its gate is a local NAND of th(k) and the complement of th(k+1), so only the selected tap conducts and the bus carries one conducting channel. Tap 0 is gated by th1 directly and tap 63 by the complement of th63.
+zebel_dac is a string of 63 equal res_high_po units between vlo (fine 0) and vhi (fine 63). Each tap has one lvt pfet switch to vdac. Its gate is a local NAND of th(k) and the complement of th(k+1), so only the selected tap conducts and the bus carries one conducting channel. Tap 0 is gated by th1 directly and tap 63 by the complement of th63. Taps 0 to 40 sit below about 1 V, where the pfet has little gate drive, so each of them also has an lvt nfet switch driven by an inverter on the tap's select. The pair forms a transmission gate.
 
-The string sits between about 1.19 V and 1.60 V at the typical corner, because zebel_sf is an nfet follower and vctrl = vdac - vgs. The follower is a wide short lvt nfet whose p-well is in deep nwell with the body on vctrl. With the body on vssa the body effect raised vgs to about 0.75 V at 1.0 V out, which left no room for vctrl near 1.0 V at 1.71 V. The sink is four copies of the ib_sf diode (about 90 uA), and vctrl is decoupled by a 2 pF cap_mim_m3_1.
+The string sits between about 0.52 V and 1.33 V at the typical corner. zebel_sf is a source follower built on the kit's native 3.3 V nfet (sky130_fd_pr__nfet_03v3_nvt, 40 um by 0.55 um), whose vgs stays between -0.08 and +0.1 V over the used range at every corner, so vctrl reaches 1.25 V at 1.71 V with the string far below vdda. The device sits in the substrate, so its body is on vssa. The length is kept inside the 0.5 to 0.6 um model bin, because the longer bins give a vgs of about 0.25 V at this current, which would leave only about 140 mV between fine 63 and the top of the reach at ss_125C_1v71. The gain from vdac to vctrl is about 0.86 because of body effect, and the string ends are set for it. The sink is eight copies of the ib_sf diode (about 165 uA), and vctrl is decoupled by a 1.8 pF cap_mim_m3_1.
 
-The vctrl range is retuned through vhi and vlo. vctrl follows vdac less about 0.58 V at the typical corner.
+The dac testbench also sweeps the gate of a second follower, fed from ib_dcc, from ground to the supply. The top of the follower's reach is its output with the gate at vdda, the highest the string could drive it. The bottom is the output where the follower current has fallen to 90% of its mid-range value as the sink leaves saturation. Both ends of the used range stay more than 230 mV inside the reach at every corner.
+
+The vctrl range is retuned through the unit counts of the divider in zebel_bias.
 
 ## Bang-bang phase detector
 
@@ -37,17 +39,20 @@ Every figure below is from the schematic, printed by the named testbench through
 | Figure | Testbench | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Target |
 |---|---|---|---|---|---|
 | ib_sf, ib_dcc (uA) | bias | 20.3 | 21.2 | 20.3 | 20 |
-| ib_mon (uA) | bias | 2.44 | 2.40 | 2.60 | 2 |
-| output current with en low, sum of three (nA) | bias | 0.29 | 0.61 | 0.22 | off |
-| start-up from the stuck state (ns) | bias | 166 | 170 | 140 | |
-| restart after en rises (ns) | bias | 104 | 126 | 82 | |
-| vhi, vlo (V) | bias | 1.602, 1.187 | 1.522, 1.126 | 1.682, 1.249 | |
-| vctrl at fine 0, 32, 63 (V) | dac | 0.614, 0.810, 1.001 | 0.542, 0.732, 0.917 | 0.725, 0.923, 1.115 | 0.60 to 1.00 at tt |
-| least and largest step, all 63 steps (mV) | dac | 6.136, 6.144 | 5.922, 5.946 | 6.193, 6.195 | |
-| worst DNL (LSB) | dac | 0.001 | 0.003 | 0.0003 | |
+| ib_mon (uA) | bias | 2.01 | 1.99 | 2.16 | 2 |
+| output current with en low, sum of three (nA) | bias | 0.29 | 0.60 | 0.22 | off |
+| start-up from the stuck state (ns) | bias | 166 | 170 | 138 | |
+| restart after en rises (ns) | bias | 104 | 124 | 82 | |
+| vhi, vlo (V) | bias | 1.334, 0.518 | 1.267, 0.492 | 1.401, 0.544 | |
+| vctrl at fine 0, 32, 63 (V) | dac | 0.550, 0.909, 1.252 | 0.566, 0.900, 1.221 | 0.555, 0.937, 1.302 | 0.55 to 1.25 |
+| follower reach, bottom and top (V) | dac | 0.275, 1.637 | 0.331, 1.576 | 0.254, 1.711 | |
+| clearance of fine 0 and fine 63 from the reach (mV) | dac | 275, 385 | 234, 355 | 301, 409 | 100 |
+| follower current (uA) | dac | 162 | 170 | 163 | |
+| least and largest step, all 63 steps (mV) | dac | 10.94, 11.23 | 10.26, 10.47 | 11.63, 11.94 | |
+| worst DNL (LSB) | dac | 0.018 | 0.014 | 0.019 | |
 | monotonic | dac | 1 | 1 | 1 | 1 |
-| settling of the step from 31 to 32 to 10% (ns) | dac | 6.5 | 8.25 | 5.0 | 8 |
-| vctrl ripple with the kickback stand-in (mV peak to peak) | dac | 4.2 | 3.3 | 5.4 | small |
+| settling of the step from 31 to 32 to 10% (ns) | dac | 5.0 | 6.75 | 4.0 | 8 |
+| vctrl ripple with the kickback stand-in (mV peak to peak) | dac | 5.4 | 4.2 | 7.2 | small |
 | aperture offset (ps) | bbpd | 1.6 | 2.8 | 1.2 | 8 |
 | resolves at -5 and +5 ps | bbpd | 1 | 1 | 1 | 1 |
 | clean level at the 50% point | bbpd | 1 | 1 | 1 | 1 |
@@ -63,7 +68,7 @@ The three-sample mismatch run of the bbpd testbench at tt_025C_1v80 gave apertur
 
 The dac testbench decodes a code voltage into the 63 kit inverters that drive th1 to th63. A DC sweep gives all 64 levels, and a transient from code 31 to 32 gives the settling time and the ripple. A kit inverter driving 4 fF into vctrl at 500 MHz stands in for the kickback of the delay cells, beside a 40 fF gate load. The settling time is read on the average over one 2 ns kick period, so it is coarse by about 1 ns.
 
-The vctrl range moves with the corner, because the string ends scale with vdda and the follower vgs changes. At fine 63 vdac stays at least 0.19 V below vdda at every corner, and at fine 0 vctrl is more than 0.3 V above the saturation voltage of the sink.
+The vctrl range moves a little with the corner, because the string ends scale with vdda and the follower vgs changes by a few tens of millivolts. At fine 63 vdac stays at least 0.44 V below vdda at every corner. The ripple is about half an LSB at every corner, a smaller fraction of the step than before because the step is now about 11 mV.
 
 ## Design history
 
@@ -76,3 +81,11 @@ An earlier follower (40 um by 0.5 um) loaded vdac with its gate capacitance, and
 The first sense stage compared fb against a mid-supply reference from a diode-connected inverter. Because the stage regenerates slowly compared with the input edge, both inputs had settled before it decided, and the decision was the same for every skew within 30 ps. The second input was tied to ref, so the pair races the two edges.
 
 The first bias used 4 um by 2 um pfets, which ran at about 1.5 V of vsg. At ff_n40C_1v89 the loop settled at 2.6 uA instead of 20 uA. Pfets of 8 um by 1 um brought every corner to 20 to 21 uA.
+
+The lvt follower with its body on vctrl gave vctrl from 0.61 to 1.00 V at the typical corner and 0.54 to 0.92 V at ss_125C_1v71. Its vgs of about 0.58 V put vdac near 1.85 V for 1.25 V out, above vdda at 1.71 V, so no string could reach the range the line's bands are laid out for. The follower was replaced by the native nfet, whose vgs is near zero, and the divider was rebuilt from DAC string units for the lower string.
+
+The first native follower was 20 um wide on four sink copies. It settled in 7.75 ns at the typical corner, because its gm was too low for the 2 pF decoupling cap. Doubling the width and the sink current did not help much at ss_125C_1v71 (9.25 ns), because vdac itself now settled slowly. With the string between 0.5 and 1.3 V the source resistance of a mid-string tap was about 49 kohm through the long divider arms, and the pfet switches had less gate drive. Caps on vhi and vlo made the string ends AC grounds and brought ss to 7.75 ns. Earlier such caps had left a slow common-mode tail, but with one switch a tap the charge of a code step nearly cancels, and no tail was seen. A 60 um follower was slower, because its gate loaded vdac.
+
+With pfet switches alone a step from fine 0 to 1 at ss_125C_1v71 took 26.5 ns to settle, because the switches near vlo saw a vsg of only 0.49 V. The nfet halves on taps 0 to 40 brought that step to 4.25 ns and the mid-code step to 6.5 ns (a 1.6 pF cap on vctrl, in a scratch testbench), at the cost of 123 transistors. The cap was then raised to 1.8 pF to hold the ripple, which gave the 6.75 ns in the table.
+
+ib_mon was 2.4 to 2.6 uA with a 1.1 um output pfet. A 0.8 um pfet gives 2.0 to 2.2 uA.
