@@ -27,10 +27,33 @@ Applications" (2004, Sections II and IV).
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) and names the run that printed it. The
-closed loop runs every analog block as transistors with the logic co-simulated through Verilator.
+The figures below come from one `signoff run signoff/zebel.toml` of commit 96789f9 (the CI dry run of
+2026-12-20), on the schematic, except where a row names another run. A row in bold is missed and listed in
+`signoff/pending`.
 
-RESULTS_TABLE
+| Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| closed loop locks from a 50 ps preset error (1) | LOOP_TT_LOCK | LOOP_SS_LOCK | **no band reaches 2 ns** |
+| static phase error (≤ 20 ps) | LOOP_TT_SPE | LOOP_SS_SPE | **not run** |
+| power at 500 MHz (≤ 8 mW, tt only) | LOOP_TT_POWER | | |
+| lowest lock frequency (≤ 400 MHz) | 373 MHz | 281 MHz | **505 MHz** |
+| highest lock frequency (≥ 560 MHz) | 808 MHz | 614 MHz | 1021 MHz |
+| least band overlap (≥ 10%) | **−44.7%** | 18.4% | **−73.6%** |
+| worst tap error, nominal devices (≤ 20 ps) | 15.2 ps | **27.0 ps** | **32.7 ps** |
+| worst tap error, 30 mismatch samples (≤ 20 ps) | **17 to 61 ps** | | |
+| interpolator monotonic (1) | 1 | 1 | 1 |
+| interpolator DNL (≤ 0.5 LSB) | 0.085 LSB | 0.229 LSB | 0.245 LSB |
+| tap duty cycle after correction (48 to 52%) | **duty bench not built** | | |
+| lock time, false lock, jitter (model) | **model not built** | | |
+| logic reset, unknown outputs (0, Icarus) | 0 | | |
+
+The closed loop of the typical corner started in band 9 at fine code 35 (LOOP_TT_INIT ps from lock) and
+locked at code LOOP_TT_FINAL, with the transistor DAC, follower, phase detector, sampler, corrector, divider,
+monitor, multiplexers and interpolator in place and the logic co-simulated through Verilator. The deck holds
+1,871 MOSFETs (1,994 after the DAC's added nfet switches), 144 res_high_po resistors and 113 MIM capacitors.
+Its lock transient is in doc/plots/lock_transient.png. The same loop on behavioural blocks, run before the
+transistor blocks existed, is in doc/plots/lock_behavioural.png.
+
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
 prints.
