@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import re
 import subprocess
 import sys
@@ -6,11 +7,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 TESTS = ROOT / "tests" / "logic"
-BUILD = ROOT / "build" / "logic"
+# a signoff run works in its own folder, so it never shares files with make logic-test
+BUILD = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
 PACKAGE = ROOT / "rtl" / "zebel_pkg.sv"
 SOURCES = [PACKAGE] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p != PACKAGE)
 WRAPPER = ROOT / "rtl" / "zebel_cosim.v"
-LIBRARY = BUILD / "zebel_cosim.so"
+LIBRARY = ROOT / "build" / "logic" / "zebel_cosim.so"
 
 
 def run(command, cwd=BUILD):

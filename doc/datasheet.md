@@ -38,10 +38,38 @@ The register map, the sequence and the states are given in the logic reference (
 
 ## Characteristics
 
-Figures are from the schematic, at the corner named, in the run named. The limits are the specification's.
-Rows that are not met are listed in `signoff/pending` with their reasons.
+Figures are from the schematic, at the corner named, in the run named. The limits of the lock, phase error,
+power, lock range, overlap, tap error, interpolator and duty rows are the specification's, and the others are the
+project's own block limits. Rows that are not met are listed in `signoff/pending` with their reasons.
 
-CHARACTERISTICS
+Run A is one `signoff run signoff/zebel.toml` of commit 96789f9 (a dry run of CI on 2026-12-20). Run B is the
+closed-loop deck of run A at tt_025C_1v80, rerun alone with ngspice because run A's loop bench reached its time
+limit. Run C is `signoff sim` of the string and follower testbench (benches/dac.sp) and the bias testbench on the
+committed files.
+
+| Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
+|---|---|---|---|---|---|
+| Lock from a 50 ps preset error | locks | LOOP_TT_LOCK | not measured | no band reaches 2 ns | B, A |
+| Static phase error, last tap to reference | ≤ 20 ps | LOOP_TT_SPE | not measured | not run | B |
+| Supply power, locked, 500 MHz | ≤ 8 mW | LOOP_TT_POWER | | | B |
+| Lowest lock frequency | ≤ 400 MHz | 373 MHz | 281 MHz | 505 MHz (missed) | A |
+| Highest lock frequency | ≥ 560 MHz | 808 MHz | 614 MHz | 1021 MHz | A |
+| Least overlap of adjacent bands | ≥ 10% | −44.7% (missed) | 18.4% | −73.6% (missed) | A |
+| Worst tap error, nominal devices | ≤ 20 ps | 15.2 ps | 27.0 ps (missed) | 32.7 ps (missed) | A |
+| Worst tap error, 30 mismatch samples | ≤ 20 ps | 17 to 61 ps (missed) | | | A |
+| Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | A |
+| Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | A |
+| Tap duty cycle after correction | 48 to 52% | not measured (duty bench not built) | | | |
+| Lock time from reset, false lock, random jitter | model | not estimated (model not built) | | | |
+| Corrector trim step | ≤ 0.35% | 0.28% | 0.24% | 0.31% | A |
+| Corrector reach, wider and narrower pulse | ≥ 250 ps | 312, 308 ps | 277, 278 ps | 334, 328 ps | A |
+| vctrl at fine 0 and fine 63 | 0.55, 1.25 V | 0.551, 1.252 V | 0.566, 1.221 V | 0.555, 1.302 V | C |
+| vctrl settling, one code at mid-code | ≤ 8 ns | 5.0 ns | 6.75 ns | 4.0 ns | C |
+| Phase detector aperture offset, nominal | ±8 ps | 1.6 ps | 2.8 ps | 1.2 ps | A |
+| Phase detector offset, 10 mismatch samples | ±8 ps | −1.8 to 10.4 ps (missed) | | | A |
+| Missing-clock detection time | 50 to 200 ns | 83 ns | 94 ns | 73 ns | A |
+| Duty sense settling, 0.1% of a 10% step | ≤ 128 ns | 202 ns (missed) | 264 ns (missed) | 156 ns (missed) | A |
+
 
 ## Operation
 
