@@ -33,9 +33,9 @@ The figures below come from one `signoff run signoff/zebel.toml` of commit 96789
 
 | Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| closed loop locks from a 50 ps preset error (1) | LOOP_TT_LOCK | LOOP_SS_LOCK | **no band reaches 2 ns** |
-| static phase error (≤ 20 ps) | LOOP_TT_SPE | LOOP_SS_SPE | **not run** |
-| power at 500 MHz (≤ 8 mW, tt only) | LOOP_TT_POWER | | |
+| closed loop locks from a 50 ps preset error (1) | **run does not finish** | **run does not finish** | **no band reaches 2 ns** |
+| static phase error (≤ 20 ps) | **not measured** | **not measured** | **not run** |
+| power at 500 MHz (≤ 8 mW, tt only) | **not measured** | | |
 | lowest lock frequency (≤ 400 MHz) | 373 MHz | 281 MHz | **505 MHz** |
 | highest lock frequency (≥ 560 MHz) | 808 MHz | 614 MHz | 1021 MHz |
 | least band overlap (≥ 10%) | **−44.7%** | 18.4% | **−73.6%** |
@@ -47,13 +47,15 @@ The figures below come from one `signoff run signoff/zebel.toml` of commit 96789
 | lock time, false lock, jitter (model) | **model not built** | | |
 | logic reset, unknown outputs (0, Icarus) | 0 | | |
 
-The closed loop of the typical corner started in band 9 at fine code 35 (LOOP_TT_INIT ps from lock) and
-locked at code LOOP_TT_FINAL, with the transistor DAC, follower, phase detector, sampler, corrector, divider,
-monitor, multiplexers and interpolator in place and the logic co-simulated through Verilator. The deck holds
-1,871 MOSFETs (1,994 after the DAC's added nfet switches), 144 res_high_po resistors and 113 MIM capacitors.
-Its lock transient is in doc/plots/lock_transient.png. The same loop on behavioural blocks, run before the
-transistor blocks existed, is in doc/plots/lock_behavioural.png.
-
+At the typical corner the loop bench chose band 9 with the lock point at fine code 56 (2.38 ps a code) and
+started the closed loop at code 35, about 50 ps early, with every analog block as transistors and the logic
+co-simulated through Verilator. That deck holds 1,871 MOSFETs (1,994 in the committed design, after 123 nfet
+switches were added to the DAC), 144 res_high_po resistors and 113 MIM capacitors. It runs at about 7.4 CPU
+seconds per simulated ns, so the 1.1 µs run needs over two hours: a rerun of the dry run's deck alone reached
+454 ns in 56 CPU minutes and did not finish in the session. Lock on transistors is therefore not shown yet, and
+the two-run form of the closed loop (a settling run on behavioural line and divider fitted at the corner, and
+ten reference cycles on transistors) is the next step. The same loop on behavioural blocks locks, 464 ns after
+acquisition starts (doc/plots/lock_behavioural.png).
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
 prints.
@@ -62,9 +64,9 @@ prints.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic library and runs the closed loop at tt_025C_1v80 through `signoff sim`, printing its figures |
+| `make` | builds the logic library and runs the closed loop at tt_025C_1v80 through `signoff sim`, printing its figures (the closed loop does not finish within the bench's limit yet) |
 | `make test` | unit tests of the measurements, the logic tests, then `signoff run` on every configuration in `signoff/` |
-| `make plots` | the lock transient plot from the last `make` run |
+| `make plots` | the lock transient plot from the last `make` run (once a closed-loop run finishes) |
 
 A fresh machine needs `bash .ci/run` once (it installs Tcl, NumPy, SciPy and Matplotlib), after which the two
 commands above do the rest.

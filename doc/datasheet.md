@@ -42,16 +42,15 @@ Figures are from the schematic, at the corner named, in the run named. The limit
 power, lock range, overlap, tap error, interpolator and duty rows are the specification's, and the others are the
 project's own block limits. Rows that are not met are listed in `signoff/pending` with their reasons.
 
-Run A is one `signoff run signoff/zebel.toml` of commit 96789f9 (a dry run of CI on 2026-12-20). Run B is the
-closed-loop deck of run A at tt_025C_1v80, rerun alone with ngspice because run A's loop bench reached its time
-limit. Run C is `signoff sim` of the string and follower testbench (benches/dac.sp) and the bias testbench on the
+Run A is one `signoff run signoff/zebel.toml` of commit 96789f9 (a dry run of CI on 2026-12-20). The closed loop of run A reached its time limit, and a rerun of its tt_025C_1v80 deck
+alone reached 454 ns of the 1.1 µs run in 56 CPU minutes, so no closed-loop figure exists yet. Run C is `signoff sim` of the string and follower testbench (benches/dac.sp) and the bias testbench on the
 committed files.
 
 | Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| Lock from a 50 ps preset error | locks | LOOP_TT_LOCK | not measured | no band reaches 2 ns | B, A |
-| Static phase error, last tap to reference | ≤ 20 ps | LOOP_TT_SPE | not measured | not run | B |
-| Supply power, locked, 500 MHz | ≤ 8 mW | LOOP_TT_POWER | | | B |
+| Lock from a 50 ps preset error | locks | not measured | not measured | no band reaches 2 ns | A |
+| Static phase error, last tap to reference | ≤ 20 ps | not measured | not measured | not run | A |
+| Supply power, locked, 500 MHz | ≤ 8 mW | not measured | | | A |
 | Lowest lock frequency | ≤ 400 MHz | 373 MHz | 281 MHz | 505 MHz (missed) | A |
 | Highest lock frequency | ≥ 560 MHz | 808 MHz | 614 MHz | 1021 MHz | A |
 | Least overlap of adjacent bands | ≥ 10% | −44.7% (missed) | 18.4% | −73.6% (missed) | A |

@@ -10,4 +10,4 @@ The band scan and the code scan disagree by up to about 30 ps at the same band a
 
 With the logic in d_cosim, the operating point first failed to converge, because every output of the logic was unknown at time zero and the bridges drove all logic inputs of the top level to mid-supply. Unknown outputs now take their reset values, and the operating point converges by gmin stepping.
 
-At 1,871 MOSFETs the closed loop runs at about 2.8 CPU seconds per simulated ns here, so 1.1 us takes about 52 CPU minutes after 12 minutes of search. The first dry run of CI gave the loop bench 60 minutes and it was stopped before the closed loop ended. The limit is now 120 minutes.
+At 1,871 MOSFETs with the logic in d_cosim the closed loop runs at about 7.4 CPU seconds per simulated ns: a rerun of the dry run's deck at tt_025C_1v80 reached 454 ns in 56 CPU minutes. A short test of the top level with a behavioural line and no logic ran at about 1.6 CPU seconds per ns, and the behavioural loop ran about six times slower with the logic than its line scans without it, so the co-simulation adds much of the cost. The 1.1 us run therefore needs over two hours, far beyond the 30 minutes a corner that CI allows, and the loop bench is stopped by its 40-minute limit. The two-run form of the closed loop (settling on a behavioural line and divider fitted at the corner, and ten reference cycles on transistors) is the next step.
