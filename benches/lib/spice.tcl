@@ -119,20 +119,3 @@ proc spice::run {deck log} {
     }
     return $text
 }
-
-# lines "tag v1 v2 ..." echoed by a control block, as a list of value lists
-proc spice::records {text tag} {
-    set rows {}
-    foreach line [split $text "\n"] {
-        if {[lindex $line 0] eq $tag} {
-            set values [lrange $line 1 end]
-            foreach value $values {
-                if {![string is double -strict $value]} {
-                    error "unparsed record: $line"
-                }
-            }
-            lappend rows $values
-        }
-    }
-    return $rows
-}
