@@ -37,8 +37,8 @@ module zebel_loop
   logic                       at_top;
   logic                       at_bottom;
   logic                       turned;
+  logic                       window_update;
   logic                       window_end;
-  logic [REVERSAL_BITS-1:0]   reversals_seen;
   logic                       move_up;
   logic                       move_down;
   logic                       moved;
@@ -49,7 +49,6 @@ module zebel_loop
   logic                       last_down;
   logic [WINDOW_BITS-1:0]     window_count;
   logic [REVERSAL_BITS-1:0]   reversal_count;
-  logic                       pattern_ok;
   logic signed [ACC_BITS-1:0] acc;
   logic                       step_known;
   logic                       step_down;
@@ -66,12 +65,13 @@ module zebel_loop
   assign reversal = state == ACQUIRE && turned;
 
   // lock window
-  assign window_end = state == LOCK_DETECT && fast && window_count == WINDOW_BITS'(LOCK_WINDOW - 1);
-  assign reversals_seen = (turned && reversal_count != REVERSAL_BITS'(LOCK_REVERSALS))
-                          ? reversal_count + 1'b1 : reversal_count;
-  assign passed = window_end && pattern_ok && valid
-                  && reversals_seen == REVERSAL_BITS'(LOCK_REVERSALS);
-  assign failed = window_end && !passed;
+  // A window closes at its fourth reversal or its first invalid pattern and
+  // runs all 16 updates only when it is short of reversals.
+  assign window_update = state == LOCK_DETECT && fast;
+  assign window_end = window_update && window_count == WINDOW_BITS'(LOCK_WINDOW - 1);
+  assign passed = window_update && valid && turned
+                  && reversal_count == REVERSAL_BITS'(LOCK_REVERSALS - 1);
+  assign failed = window_update && !passed && (window_end || !valid);
 
   // locked gear, one code a full accumulator
   assign slow = state == LOCKED && !hold;
@@ -107,7 +107,6 @@ module zebel_loop
       last_down      <= 1'b0;
       window_count   <= '0;
       reversal_count <= '0;
-      pattern_ok     <= 1'b1;
       acc            <= '0;
       step_known     <= 1'b0;
       step_down      <= 1'b0;
@@ -121,7 +120,6 @@ module zebel_loop
         dir_known      <= 1'b0;
         window_count   <= '0;
         reversal_count <= '0;
-        pattern_ok     <= 1'b1;
         acc            <= '0;
         step_known     <= 1'b0;
         drift_count    <= '0;
@@ -146,14 +144,13 @@ module zebel_loop
         end
 
         // window
-        if (state != LOCK_DETECT || window_end) begin
+        if (state != LOCK_DETECT || passed || failed) begin
           window_count   <= '0;
           reversal_count <= '0;
-          pattern_ok     <= 1'b1;
         end else if (fast) begin
-          window_count   <= window_count + 1'b1;
-          reversal_count <= reversals_seen;
-          pattern_ok     <= pattern_ok && valid;
+          window_count <= window_count + 1'b1;
+          if (turned)
+            reversal_count <= reversal_count + 1'b1;
         end
 
         // accumulator and drift count

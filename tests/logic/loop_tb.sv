@@ -27,6 +27,7 @@ module loop_tb;
   logic [7:0]  status;
 
   int          target;
+  int          plant_delay;
   int          failures;
   logic        pattern_bad;
 
@@ -68,7 +69,17 @@ module loop_tb;
     return $countones(th);
   endfunction
 
-  assign late = $countones(th) > target;
+  // a plant_delay of 1 or 2 cycles slows the reversals of the fast gear
+  int code_last;
+  int code_before_last;
+
+  always @(posedge clk) begin
+    code_last <= $countones(th);
+    code_before_last <= code_last;
+  end
+
+  assign late = (plant_delay == 2 ? code_before_last
+                 : plant_delay == 1 ? code_last : $countones(th)) > target;
   assign pat = pattern_bad ? 7'b1111111 : 7'b1110000;
 
   function automatic logic [3:0] state_now();
@@ -161,6 +172,58 @@ module loop_tb;
     return es == e && os == o && $countones(wa) == na && $countones(wb) == 8 - na;
   endfunction
 
+  // follow the fast gear into a lock window and out of it
+  // Reversals are counted from the code steps the bench sees, and lock_update
+  // is the window update on which lock was first read high (0 if never).
+  task automatic follow_window(input int bad_update, output int updates, output int reversals,
+                               output int fourth_update, output int lock_update);
+    int   last_code;
+    int   direction;
+    int   last_direction;
+    logic open;
+    last_code = code();
+    last_direction = 0;
+    open = 1'b0;
+    updates = 0;
+    reversals = 0;
+    fourth_update = 0;
+    lock_update = 0;
+    for (int n = 0; n < 4 * LOCK_WINDOW; n++) begin
+      if (open && updates + 1 == bad_update)
+        pattern_bad = 1'b1;
+      cycles(1);
+      pattern_bad = 1'b0;
+      direction = code() - last_code;
+
+      if (open) begin
+        updates++;
+        if (direction != last_direction)
+          reversals++;
+        if (reversals == LOCK_REVERSALS && fourth_update == 0)
+          fourth_update = updates;
+        if (lock && lock_update == 0)
+          lock_update = updates;
+        if (state_now() != LOCK_DETECT)
+          break;
+      end else if (state_now() == LOCK_DETECT) begin
+        open = 1'b1;
+      end
+
+      last_code = code();
+      last_direction = direction;
+    end
+  endtask
+
+  // enable from the preset registers with a new plant delay
+  // The wait while disabled fills the plant's code history with the preset
+  // code, so the first decisions do not depend on the previous case.
+  task automatic enable_from_preset(input int delay);
+    write_reg(ADDR_CTRL, 8'h02);
+    plant_delay = delay;
+    cycles(4);
+    write_reg(ADDR_CTRL, 8'h03);
+  endtask
+
   int         taken;
   int         steps;
   int         first_code;
@@ -169,6 +232,11 @@ module loop_tb;
   logic [7:0] data;
   int         pi_last;
   logic       pi_path_ok;
+  int         updates;
+  int         reversals;
+  int         fourth_update;
+  int         lock_update;
+  logic       locked_seen;
 
   initial begin
     failures = 0;
@@ -181,6 +249,7 @@ module loop_tb;
     cfg_addr = '0;
     cfg_wdata = '0;
     pattern_bad = 1'b0;
+    plant_delay = 0;
     target = 20;
 
     cycles(3);
@@ -356,6 +425,58 @@ module loop_tb;
     cmp_high = 1'b0;
     cycles(TRACK_CYCLES);
     check(trim == 7'd68, $sformatf("trim rises with the duty low (%0d)", trim));
+
+    // lock window, a reversal every update
+    target = 40;
+    enable_from_preset(0);
+    follow_window(0, updates, reversals, fourth_update, lock_update);
+    check(fourth_update == LOCK_REVERSALS && lock_update == fourth_update,
+          $sformatf("lock rises on window update %0d, the fourth reversal is on update %0d",
+                    lock_update, fourth_update));
+    check(updates == LOCK_REVERSALS && state_now() == LOCKED,
+          $sformatf("LOCKED after window update %0d (state %0d)", updates, state_now()));
+
+    // invalid pattern inside the window
+    enable_from_preset(0);
+    follow_window(2, updates, reversals, fourth_update, lock_update);
+    check(updates == 2 && state_now() == ACQUIRE && !lock,
+          $sformatf("invalid pattern on update 2 ends the window at update %0d (state %0d, lock %0b)",
+                    updates, state_now(), lock));
+    follow_window(0, updates, reversals, fourth_update, lock_update);
+    check(lock_update == LOCK_REVERSALS && state_now() == LOCKED,
+          $sformatf("next window locks on update %0d", lock_update));
+
+    // invalid pattern on the fourth reversal
+    enable_from_preset(0);
+    follow_window(LOCK_REVERSALS, updates, reversals, fourth_update, lock_update);
+    check(fourth_update == LOCK_REVERSALS && lock_update == 0 && !lock,
+          $sformatf("no lock with an invalid pattern on the fourth reversal (lock update %0d)",
+                    lock_update));
+    check(updates == LOCK_REVERSALS && state_now() == ACQUIRE,
+          $sformatf("window failed at update %0d (state %0d)", updates, state_now()));
+
+    // late one cycle behind, a reversal every third update
+    enable_from_preset(1);
+    follow_window(0, updates, reversals, fourth_update, lock_update);
+    check(fourth_update == 12 && lock_update == fourth_update,
+          $sformatf("delayed plant: lock on update %0d, fourth reversal on update %0d",
+                    lock_update, fourth_update));
+    check(updates == 12 && reversals == LOCK_REVERSALS && state_now() == LOCKED,
+          $sformatf("delayed plant: LOCKED after update %0d with %0d reversals (state %0d)",
+                    updates, reversals, state_now()));
+
+    // late two cycles behind, 3 reversals in a window
+    enable_from_preset(2);
+    follow_window(0, updates, reversals, fourth_update, lock_update);
+    check(updates == LOCK_WINDOW && reversals == 3 && state_now() == ACQUIRE && lock_update == 0,
+          $sformatf("3 reversals: window of %0d updates with %0d reversals ends in state %0d, lock update %0d",
+                    updates, reversals, state_now(), lock_update));
+    locked_seen = 1'b0;
+    repeat (4 * LOCK_WINDOW) begin
+      cycles(1);
+      if (lock || state_now() == LOCKED) locked_seen = 1'b1;
+    end
+    check(!locked_seen, "3 reversals a window never lock");
 
     $display("failures = %0d", failures);
     $finish;

@@ -80,7 +80,7 @@ def cosim():
         "cosim_bias_after_reset": lambda v: v == 1,
         "cosim_code_disabled": lambda v: v == 43,
         "cosim_code_end": lambda v: v in (30, 31),
-        "cosim_lock_ns": lambda v: 600 < v < 700,
+        "cosim_lock_ns": lambda v: 390 < v < 490,
         "cosim_status_end": lambda v: v == 0x41,
     }
     if code != 0:

@@ -20,7 +20,7 @@ The duty-cycle trim search, the band search, the fine search, the FAIL state and
 
 The logic reads late on the rising edge of clk_ctl. late = 1 (ph8 lags ph0) lowers the fine code, late = 0 raises it. The th outputs are registered from the next value of the fine code, so a decision reaches the DAC in the same cycle as the integrator and the loop carries one cycle of delay.
 
-In the fast gear (ACQUIRE and LOCK_DETECT) every cycle is one update of ±1 code. A reversal is an update whose direction differs from the previous one. The window opens after the first reversal and counts 16 updates. Lock is set at the end of the window when it held at least 4 reversals and every pattern in it was valid (pat2 = 0, pat3 = 0, pat5 = 1, pat6 = 1). Otherwise the loop returns to ACQUIRE and waits for the next reversal.
+In the fast gear (ACQUIRE and LOCK_DETECT) every cycle is one update of ±1 code. A reversal is an update whose direction differs from the previous one. The window opens after the first reversal and lasts at most 16 updates. Lock is set on the update that brings the window's fourth reversal, provided every pattern in the window was valid (pat2 = 0, pat3 = 0, pat5 = 1, pat6 = 1). An invalid pattern, or 16 updates with fewer than 4 reversals, closes the window, and the loop returns to ACQUIRE and waits for the next reversal. A loop that dithers by one code every update therefore locks 4 updates after its first reversal.
 
 In the locked gear the decisions are summed in a signed accumulator. The code moves one step when the sum reaches +4096 or −4096, and the sum then restarts at 0. At 62.5 MHz a step therefore needs at least 65.5 µs of one-sided decisions, and far longer at lock, where the decisions alternate. Eight consecutive steps in one direction return the loop to ACQUIRE with lock kept, and the next reversal returns it to LOCKED without a new window. The loop ignores pat1, pat4 and pat7.
 
@@ -111,6 +111,6 @@ An instance therefore reads `[cfg_wdata7 ... cfg_wdata0 cfg_addr2 cfg_addr1 cfg_
 | reset_tb.sv | Icarus | reset_unknown_outputs = 0 (output bits x or z during or after reset) |
 | loop_tb.sv | Icarus | failures = 0 |
 | synthesis | Yosys with read_slang, synth -top zebel_logic | no latch |
-| cosim.cir | ngspice with d_cosim | trim 64 and bias on after reset, the preset shown while disabled, lock near 632 ns, STATUS 0x41 |
+| cosim.cir | ngspice with d_cosim | trim 64 and bias on after reset, the preset shown while disabled, lock near 440 ns, STATUS 0x41 |
 
-The loop bench closes the loop around a plant that reports late while the code is above a target. It covers the start wait, preset and readback, acquisition over 13 codes in 13 cycles, lock detection, the locked gear, a drift of 10 codes returning to acquisition with lock held, loss of lock on two invalid patterns, restart, hold, a clock stop while locked, the interpolator path and its select rule, and duty tracking.
+The loop bench closes the loop around a plant that reports late while the code is above a target. It covers the start wait, preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late), the locked gear, a drift of 10 codes returning to acquisition with lock held, loss of lock on two invalid patterns, restart, hold, a clock stop while locked, the interpolator path and its select rule, and duty tracking.
