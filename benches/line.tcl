@@ -138,7 +138,7 @@ for {set k 0} {$k <= 8} {incr k} {
 foreach node {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8} {
     append circuit "xload_$node $node 0 0 vdd vdd load_$node sky130_fd_sc_hd__inv_1\n"
 }
-append circuit "\n.options method=trap\n"
+append circuit "\n.options method=trap klu\n"
 
 set control {}
 lappend control ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"

@@ -128,7 +128,7 @@ proc main {} {
     puts $handle ""
 
     # T/200 steps: at T/50 the crossing interpolation alone moves an edge by a few ps
-    puts $handle ".options method=trap"
+    puts $handle ".options method=trap klu"
     puts $handle [format ".tran 1p %.6g 0 %.6g" $stop [expr {$period / 200}]]
     puts $handle ".control"
     puts $handle "set num_threads=1"

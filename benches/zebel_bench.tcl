@@ -85,16 +85,19 @@ proc supplies {} {
         "vssa vssa 0 0" \
         "vsource source 0 pulse(0 {vdd} 100p 50p 50p $half $period)" \
         "xdrive source 0 0 vbench vbench clk_in sky130_fd_sc_hd__clkbuf_4" \
-        ".options method=trap" \
+        ".options method=trap klu" \
     ] "\n"]
 }
 
 # ph0 to ph8 delay less one period, for each window of a schedule of (band vctrl) points; the line
 # starts in band 8 because a cold line in a slow band with the secondary inputs in can stay dead
-proc line_scan {name points} {
+proc line_scan {name points {options ""}} {
     global dir period vdd
     set hold 6
     set lines [list "* zebel line scan" [supplies]]
+    if {$options ne ""} {
+        lappend lines ".options $options"
+    }
     set bits {mode c2 c1 c0}
     set changes [dict create]
     foreach bit $bits { dict set changes $bit [list 0 [expr {$bit eq "mode" ? $vdd : 0}]] }
@@ -135,7 +138,7 @@ proc line_scan {name points} {
     foreach node $aux { lappend lines "xload_$node $node vssa vssa vddd vddd load_$node sky130_fd_sc_hd__inv_1" }
     # two more periods, so the last window's edges reach ph8
     lappend lines ".tran [expr {$period / 100}] [expr {$time + 2 * $period}] 0 [expr {$period / 50}]"
-    lappend lines ".control" "set noaskquit" "run" "wrdata [file join $dir $name.txt] v(tap0) v(tap4) v(tap8)" "quit" ".endc" ".end"
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" "wrdata [file join $dir $name.txt] v(tap0) v(tap4) v(tap8)" "quit" ".endc" ".end"
     set deck [file join $dir $name.sp]
     spice::write_file $deck [join $lines "\n"]
     spice::run $deck [file join $dir $name.log]
@@ -184,50 +187,46 @@ proc choose_preset {table} {
     set codes {0 8 16 24 32 40 48 56 63}
     set points {}
     foreach code $codes { lappend points $found [dict get $table $code] }
-    set offsets [line_scan codes $points]
+    # trtol 1, as in the closed loop, whose logic devices set it, so both read the same delay
+    set offsets [line_scan codes $points trtol=1]
     if {"" in $offsets} {
         error "the line drops edges in band $found: $offsets"
     }
     foreach code $codes offset $offsets {
         puts "band_${found}_fine${code}_offset_ps = [format %.2f [expr {$offset * 1e12}]]"
     }
-    set lock ""
-    foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] low [lrange $offsets 0 end-1] high [lrange $offsets 1 end] {
-        if {$lock eq "" && $low <= 0 && $high >= 0 && $high > $low} {
-            set lock [expr {$code + ($next - $code) * (0 - $low) / ($high - $low)}]
-        }
-    }
+    # lock code, preset code 50 ps early (or late where the band cannot reach 50 ps early) and the
+    # step at the lock, each read from the scan between its sampled codes
+    set lock [loop::code_at $codes $offsets 0.0]
     if {$lock eq ""} {
-        set lock [expr {[lindex $offsets 0] > 0 ? 0.0 : 63.0}]
+        error "band $found does not cross one period: $offsets"
     }
-    set step [expr {([lindex $offsets end] - [lindex $offsets 0]) / 63.0}]
-    if {$step <= 0} {
-        error "the delay does not rise with the fine code in band $found"
+    set preset [loop::code_at $codes $offsets -50e-12]
+    if {$preset eq ""} {
+        set preset [loop::code_at $codes $offsets 50e-12]
     }
-    set preset [expr {int(round($lock + 50e-12 / $step))}]
-    if {$preset > 63} {
-        set preset [expr {int(round($lock - 50e-12 / $step))}]
-    }
-    if {$preset < 0} {
+    if {$preset eq ""} {
         error "no code in band $found lies 50 ps from lock"
     }
+    set preset [expr {int(round($preset))}]
+    set step [loop::slope_at $codes $offsets $lock]
     return [list $found $preset [dict get $table $preset] $step $lock]
 }
 
-# closed loop from the preset, logic through d_cosim
-proc closed_loop {band code vctrl} {
+# closed loop from the preset, logic through d_cosim; the run halts once lock has been held for
+# the window, or at the limit if lock never comes
+proc closed_loop {band code hold} {
     global dir period vdd root
-    set library [file join $root build logic zebel_cosim.so]
-    if {![file exists $library]} {
-        error "no logic library $library: run make logic-build"
-    }
-    lassign [cosim::instance $library $vdd $period $band $code] logic written
-    set stop [spice::env ZEBEL_LOOP_STOP 1.1e-6]
+    set library [cosim::build $dir $band $code]
+    set limit [spice::env ZEBEL_LOOP_LIMIT 0.8e-6]
     set deck [file join $dir loop.sp]
-    set body "* zebel closed loop\n[circuit]\n$logic\n"
-    append body ".ic v(vctrl)=$vctrl\n"
-    append body ".tran [expr {$period / 100}] $stop 0 [expr {$period / 50}]\n"
-    append body ".control\nset noaskquit\nrun\n"
+    set body "* zebel closed loop\n[circuit]\n[cosim::instance $library $vdd]\n"
+    append body ".tran [expr {$period / 100}] $limit 0 [expr {$period / 50}]\n"
+    append body ".control\nset noaskquit\nset num_threads=1\n"
+    append body "stop when v(m_lock) > [expr {$vdd / 2}]\nrun\n"
+    append body "let now = time\[length(time) - 1\]\n"
+    append body "if now < [expr {$limit * 0.999}]\n"
+    append body "  let until = now + $hold\n  delete all\n  stop when time > \$&until\n  resume\nend\n"
     append body "let code = 0 * time\n"
     for {set k 1} {$k <= 63} {incr k} {
         append body "let code = code + ($vdd - v(l_th$k)) / $vdd\n"
@@ -236,8 +235,7 @@ proc closed_loop {band code vctrl} {
     append body "wrdata [file join $dir loop.txt] v(tap0) v(tap8) v(vctrl) v(m_lock) code supply v(m_state1)\n"
     append body "quit\n.endc\n.end\n"
     spice::write_file $deck $body
-    spice::run $deck [file join $dir loop.log]
-    return [list $written $stop]
+    spice::run $deck [file join $dir loop.log] 1
 }
 
 set table [vctrl::table $dir $header $netlist [file join $dir kit.spice] $vdd]
@@ -249,30 +247,39 @@ puts "preset_code = $code"
 puts "lock_code = [format %.2f $lock_code]"
 puts "ps_per_code = [format %.3f [expr {$step * 1e12}]]"
 
-lassign [closed_loop $band $code $vctrl] written stop
+# lock held for 32 reference cycles, four logic updates, before the run halts; the locked gear
+# holds the code for thousands of updates, so a longer hold only repeats the same cycles
+set hold [expr {32 * $period}]
+closed_loop $band $code $hold
 lassign [loop::read_table [file join $dir loop.txt] 7] time tap0 tap8 vctrl_wave lock code_wave supply state1
 set mid [expr {$vdd / 2}]
-# the loop starts when the state enters acquisition after the CTRL write
-set start ""
+set stop [lindex $time end]
+
+# the preset load puts the state in ACQUIRE with hold set, and the first update of the integrator
+# comes two logic cycles later, when the writer has cleared hold
+set load ""
 foreach t $time value $state1 {
-    if {$t > $written - 2 * 8 * $period && $value > $mid} {
-        set start $t
+    if {$value > $mid} {
+        set load $t
         break
     }
 }
-if {$start eq ""} {
+if {$load eq ""} {
     error "the logic never entered acquisition from the preset"
 }
+set start [expr {$load + 2 * 8 * $period}]
 
-set pairs [loop::phase_errors [measure::crossings $time $tap0 $mid rise] [measure::crossings $time $tap8 $mid rise] $period $start]
-set window [expr {$stop - 100 * $period}]
+# the preset's error is the mean over the logic cycle before the first update
+set pairs [loop::phase_errors [measure::crossings $time $tap0 $mid rise] [measure::crossings $time $tap8 $mid rise] $period [expr {$start - 8 * $period}]]
+set initial [loop::mean_error $pairs [expr {$start - 8 * $period}] $start]
 lassign [loop::held_high $time $lock $mid] lock_rise dropped
-set locked [expr {$lock_rise ne "" && $lock_rise < $window && !$dropped}]
+set locked [expr {$lock_rise ne "" && !$dropped && $stop - $lock_rise >= 0.99 * $hold}]
+set window [expr {$lock_rise ne "" ? $lock_rise : $stop - $hold}]
 set static [loop::mean_error $pairs $window]
 set settling [loop::settling_time [lmap pair $pairs {list [lindex $pair 0] [expr {[lindex $pair 1] - $static}]}] $start $step]
 set power [loop::average $time $supply $window $stop]
 
-puts "initial_error_ps = [format %.2f [expr {[lindex $pairs 0 1] * 1e12}]]"
+puts "initial_error_ps = [format %.2f [expr {$initial * 1e12}]]"
 puts "locked = $locked"
 if {$lock_rise ne ""} {
     puts "lock_time_ns = [format %.1f [expr {($lock_rise - $start) * 1e9}]]"
@@ -282,3 +289,5 @@ puts "static_phase_error_signed_ps = [format %.2f [expr {$static * 1e12}]]"
 puts "settling_time_ns = [format %.1f [expr {$settling * 1e9}]]"
 puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
 puts "final_code = [format %.0f [lindex $code_wave end]]"
+puts "preset_load_ns = [format %.1f [expr {$load * 1e9}]]"
+puts "simulated_ns = [format %.1f [expr {$stop * 1e9}]]"

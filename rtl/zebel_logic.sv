@@ -168,13 +168,15 @@ module zebel_logic
   assign fine_out = enable ? fine_next : fine_reg;
   assign trim_out = enable ? trim_next : trim_reg;
 
+  // The bias is on in reset, as CTRL.enable resets to 1, so the bias has
+  // settled by the time the sequence or a preset starts.
   always_ff @(posedge clk_ctl or negedge reg_rst_n) begin
     if (!reg_rst_n) begin
       th      <= '0;
       mode    <= 1'b0;
       coarse  <= '0;
       trim    <= TRIM_BITS'(TRIM_NEUTRAL);
-      bias_en <= 1'b0;
+      bias_en <= 1'b1;
     end else begin
       for (int k = 1; k <= 63; k++)
         th[k] <= k <= int'(fine_out);

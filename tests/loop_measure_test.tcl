@@ -31,6 +31,9 @@ check::near "early error" [lindex $pairs 2 1] -8e-12 1e-16
 check::near "mean all" [loop::mean_error $pairs 0] [expr {16e-12 / 3}] 1e-16
 check::near "mean late part" [loop::mean_error $pairs 5e-9] -8e-12 1e-16
 check::fails "mean past the end" {loop::mean_error $pairs 7e-9} {no edges}
+check::near "mean of a window" [loop::mean_error $pairs 0 5e-9] 12e-12 1e-16
+check::near "mean of a later window" [loop::mean_error $pairs 3e-9 7e-9] 2e-12 1e-16
+check::fails "empty window" {loop::mean_error $pairs 4.1e-9 5.9e-9} {no edges}
 check::fails "beyond half a period" {loop::phase_errors {0.0 2e-9} {3.3e-9} 2e-9} {beyond half}
 check::near "edges before the start left out" [lindex [loop::phase_errors {0.0 2e-9 4e-9} {1.0e-9 4.004e-9} 2e-9 3e-9] 0 1] 4e-12 1e-16
 check::fails "nothing after the start" {loop::phase_errors {0.0 2e-9} {1.9e-9} 2e-9 3e-9} {no feedback edges}
@@ -67,6 +70,20 @@ set last [lmap edge $reference {expr {$edge + 1.7e-9}}]
 set middle [lmap edge $reference {expr {$edge + 0.8e-9}}]
 check::near "short chain delay" [loop::chain_delay $reference $middle $last 0 6e-9] 1.7e-9 1e-18
 check::fails "chain without edges" {loop::chain_delay $reference {} {} 0 6e-9} {no edge passes}
+
+# scan falling from code 0 to 8 (as a band's lowest codes can), then rising 4 ps a code to +24 ps at 24
+set codes {0 8 16 24}
+set offsets {-40e-12 -44e-12 -8e-12 24e-12}
+check::near "lock code" [loop::code_at $codes $offsets 0.0] 18.0 1e-9
+check::near "early preset" [loop::code_at $codes $offsets -20e-12] 13.333333 1e-5
+check::near "target on the falling part" [loop::code_at $codes $offsets -42e-12] 8.444444 1e-5
+check::equal "target beyond the scan" [loop::code_at $codes $offsets 30e-12] ""
+check::equal "target below the scan" [loop::code_at $codes $offsets -50e-12] ""
+check::near "slope at lock" [loop::slope_at $codes $offsets 18.0] 4e-12 1e-18
+check::near "slope of the falling part" [loop::slope_at $codes $offsets 3] -0.5e-12 1e-18
+check::fails "slope outside" {loop::slope_at $codes $offsets 30} {outside}
+check::fails "scan of one code" {loop::code_at {0} {1e-12} 0.0} {two or more}
+check::fails "scan with a missing offset" {loop::code_at {0 8 16} {1e-12 2e-12} 0.0} {two or more}
 
 # tables
 set path [file join [file dirname [info script]] cases loop_table.txt]

@@ -1,6 +1,7 @@
 # logic-side nets of zebel_top and their stand-ins
 
 namespace eval cosim {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
     # logic outputs, in zebel_top's port order
     variable outputs [concat en mode c0 c1 c2 trim0 trim1 trim2 trim3 trim4 trim5 trim6 es0 es1 os0 os1 \
         wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8]
@@ -45,46 +46,42 @@ proc cosim::pwl {name node changes} {
     return "v$name $node 0 pwl([join $points " "])"
 }
 
-# the logic through d_cosim: reset, then BAND and FINE written and CTRL set to enable, preset and
-# restart; each write is held two logic cycles because the divider's phase is not known here
-proc cosim::instance {library vdd period band fine} {
+# the logic and its preset writer as one Verilator library, built in the run folder because the
+# preset band and code are its parameters
+proc cosim::build {dir band fine} {
+    variable root
+    set package [file join $root rtl zebel_pkg.sv]
+    set sources [list $package]
+    foreach path [lsort [glob [file join $root rtl *.sv]]] {
+        if {$path ne $package} {
+            lappend sources $path
+        }
+    }
+    # vlnggen names the library after the first .v file
+    lappend sources [file join $root benches lib zebel_loop_logic.v] [file join $root rtl zebel_cosim.v]
+    set library [file join $dir zebel_loop_logic.so]
+    file delete -force $library [file join $dir zebel_loop_logic_obj_dir]
+    set log [file join $dir vlnggen.log]
+    set here [pwd]
+    cd $dir
+    catch {exec ngspice vlnggen -- --top-module zebel_loop_logic -GBAND=$band -GFINE=$fine {*}$sources >& $log}
+    cd $here
+    if {![file exists $library]} {
+        error "vlnggen did not build $library (see $log)"
+    }
+    return $library
+}
+
+# the logic through d_cosim, reset from 0.5 to 3 ns; the falling edge applies the asynchronous
+# reset at once, and the writer in the library presets the logic after it
+proc cosim::instance {library vdd} {
     variable outputs
-    set cycle [expr {8 * $period}]
     set lines {}
-    lappend lines [cosim::pwl rst c_rst_n [list 0 0 [expr {2 * $cycle}] $vdd]]
-    set writes [list 3 $fine 2 $band 0 [expr {0x13}]]
-    set we {0 0}
-    set address {}
-    set data {}
-    set time [expr {5 * $cycle}]
-    foreach {register value} $writes {
-        lappend we $time $vdd
-        lappend address $time $register
-        lappend data $time $value
-        set time [expr {$time + 2 * $cycle}]
-    }
-    lappend we $time 0
-    lappend lines [cosim::pwl we c_we $we]
-    for {set bit 0} {$bit < 3} {incr bit} {
-        set changes {0 0}
-        foreach {time value} $address {
-            lappend changes $time [expr {(($value >> $bit) & 1) * $vdd}]
-        }
-        lappend lines [cosim::pwl addr$bit c_addr$bit $changes]
-    }
-    for {set bit 0} {$bit < 8} {incr bit} {
-        set changes {0 0}
-        foreach {time value} $data {
-            lappend changes $time [expr {(($value >> $bit) & 1) * $vdd}]
-        }
-        lappend lines [cosim::pwl data$bit c_wdata$bit $changes]
-    }
-    set start $time
+    lappend lines [cosim::pwl rst c_rst_n [list 0 $vdd 0.5e-9 0 3e-9 $vdd]]
 
     set analog_in {}
     set digital_in {}
-    foreach name {c_wdata7 c_wdata6 c_wdata5 c_wdata4 c_wdata3 c_wdata2 c_wdata1 c_wdata0 c_addr2 c_addr1 c_addr0
-                  c_we d_clock_ok d_cmp_high d_pat7 d_pat6 d_pat5 d_pat4 d_pat3 d_pat2 d_pat1 d_late c_rst_n d_clk_ctl} {
+    foreach name {d_clock_ok d_cmp_high d_pat7 d_pat6 d_pat5 d_pat4 d_pat3 d_pat2 d_pat1 d_late c_rst_n d_clk_ctl} {
         lappend analog_in $name
         lappend digital_in g_$name
     }
@@ -124,5 +121,5 @@ proc cosim::instance {library vdd period band fine} {
     set watched {g_lock g_status7 g_status6 g_status5 g_status4}
     lappend lines "awatch \[$watched\] \[m_lock m_state3 m_state2 m_state1 m_state0\] to_watch"
     lappend lines ".model to_watch dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=50p t_fall=50p)"
-    return [list [join $lines "\n"] $start]
+    return [join $lines "\n"]
 }

@@ -83,13 +83,13 @@ proc loop::chain_delay {reference middle last from to} {
     return [measure::mean $delays]
 }
 
-# mean error of the pairs from a time on
-proc loop::mean_error {pairs from} {
+# mean error of the pairs from a time on, up to an end time when one is given
+proc loop::mean_error {pairs from {to ""}} {
     set sum 0.0
     set count 0
     foreach pair $pairs {
         lassign $pair time error
-        if {$time >= $from} {
+        if {$time >= $from && ($to eq "" || $time < $to)} {
             set sum [expr {$sum + $error}]
             incr count
         }
@@ -158,4 +158,28 @@ proc loop::average {times values from to} {
         error "no samples between $from and $to"
     }
     return [expr {$area / $span}]
+}
+
+# code at which a scan of (code, offset) points first rises through a target, linear between
+# points; empty when no rising segment holds it
+proc loop::code_at {codes offsets target} {
+    if {[llength $codes] != [llength $offsets] || [llength $codes] < 2} {
+        error "a scan needs two or more codes, each with one offset"
+    }
+    foreach code [lrange $codes 0 end-1] next [lrange $codes 1 end] low [lrange $offsets 0 end-1] high [lrange $offsets 1 end] {
+        if {$high > $low && $low <= $target && $target <= $high} {
+            return [expr {$code + ($next - $code) * ($target - $low) / ($high - $low)}]
+        }
+    }
+    return ""
+}
+
+# offset change per code of the scan segment that holds a code
+proc loop::slope_at {codes offsets code} {
+    foreach from [lrange $codes 0 end-1] to [lrange $codes 1 end] low [lrange $offsets 0 end-1] high [lrange $offsets 1 end] {
+        if {$from <= $code && $code <= $to} {
+            return [expr {($high - $low) / double($to - $from)}]
+        }
+    }
+    error "code $code lies outside the scan"
 }

@@ -99,19 +99,31 @@ proc spice::kit_cells {cells have} {
     return $out
 }
 
-# run a deck in batch mode; any ngspice error fails the bench
-proc spice::run {deck log} {
+# run a deck in batch mode; any ngspice error fails the bench. A deck that pauses its own run on
+# stop conditions passes pauses, and each "simulation interrupted" must then follow a met condition.
+proc spice::run {deck log {pauses 0}} {
     set ::env(OMP_NUM_THREADS) 1
     set status [catch {exec ngspice -b $deck >& $log} message]
     set text [spice::read_file $log]
     if {$status && ![regexp {^child process exited abnormally} $message] && $message ne ""} {
         error "ngspice did not run: $message"
     }
-    foreach pattern {{(?i)^\s*error[: ]} {(?i)simulation interrupted} {(?i)timestep too small} {(?i)no such vector}} {
+    set patterns {{(?i)^\s*error[: ]} {(?i)timestep too small} {(?i)no such vector}}
+    if {!$pauses} {
+        lappend patterns {(?i)simulation interrupted}
+    }
+    foreach pattern $patterns {
         foreach line [split $text "\n"] {
             if {[regexp $pattern $line]} {
                 error "ngspice failed in $deck: [string trim $line] (see $log)"
             }
+        }
+    }
+    if {$pauses} {
+        set met [regexp -all {condition met: stop} $text]
+        set interrupted [regexp -all -nocase {simulation interrupted} $text]
+        if {$interrupted > $met} {
+            error "ngspice interrupted $deck $interrupted times for $met met stop conditions (see $log)"
         }
     }
     if {$status} {

@@ -253,6 +253,7 @@ module loop_tb;
     target = 20;
 
     cycles(3);
+    check(bias_en === 1'b1 && code() == 0 && trim == 7'd64, "reset holds the bias on at fine 0, trim 64");
     @(negedge clk) rst_n = 1'b1;
 
     // start without preset

@@ -1,0 +1,67 @@
+module zebel_loop_logic #(
+  parameter int BAND = 0,
+  parameter int FINE = 0
+) (
+  input  logic [11:0] din,
+  output logic [27:0] dout3,
+  output logic [27:0] dout2,
+  output logic [27:0] dout1,
+  output logic [27:0] dout0
+);
+
+  logic [11:0] cfg;
+
+  zebel_preset_writer #(
+    .BAND (BAND),
+    .FINE (FINE)
+  ) writer (
+    .clk   (din[0]),
+    .rst_n (din[1]),
+    .cfg   (cfg)
+  );
+
+  zebel_cosim logic_wrapper (
+    .din   ({cfg[7:0], cfg[10:8], cfg[11], din}),
+    .dout3 (dout3),
+    .dout2 (dout2),
+    .dout1 (dout1),
+    .dout0 (dout0)
+  );
+
+endmodule
+
+// FINE and BAND written, then CTRL set to enable, preset, hold and restart, so
+// the line takes the preset codes while the integrator waits; hold is cleared
+// two cycles later. Each write is launched on a falling edge of clk_ctl, and the
+// first waits for the two edges of the logic's reset synchroniser. CTRL.enable
+// stays set throughout, because clearing it turns the bias off.
+module zebel_preset_writer #(
+  parameter int BAND = 0,
+  parameter int FINE = 0
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  output logic [11:0] cfg
+);
+
+  logic [3:0] count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      count <= '0;
+    else if (count != 4'd15)
+      count <= count + 4'd1;
+  end
+
+  // cfg = {we, addr, wdata}
+  always_ff @(negedge clk) begin
+    case (count)
+      4'd2:    cfg <= {1'b1, 3'd3, 8'(FINE)};
+      4'd3:    cfg <= {1'b1, 3'd2, 8'(BAND)};
+      4'd4:    cfg <= {1'b1, 3'd0, 8'h1b};
+      4'd6:    cfg <= {1'b1, 3'd0, 8'h03};
+      default: cfg <= '0;
+    endcase
+  end
+
+endmodule
