@@ -184,22 +184,32 @@ proc choose_preset {table} {
     if {$found < 0} {
         error "no band reaches one period at fine 63"
     }
+    # The band scan runs at trtol 7 and only proposes the band. Where the code scan, at trtol 1 as
+    # in the closed loop (whose logic devices set it), finds that band still early at fine 63, the
+    # next band is scanned, as the band search would go on to it.
     set codes {0 8 16 24 32 40 48 56 63}
-    set points {}
-    foreach code $codes { lappend points $found [dict get $table $code] }
-    # trtol 1, as in the closed loop, whose logic devices set it, so both read the same delay
-    set offsets [line_scan codes $points trtol=1]
-    if {"" in $offsets} {
-        error "the line drops edges in band $found: $offsets"
+    set lock ""
+    for {set tries 0} {$lock eq "" && $tries < 2 && $found < 16} {incr tries} {
+        set points {}
+        foreach code $codes { lappend points $found [dict get $table $code] }
+        set offsets [line_scan codes$found $points trtol=1]
+        if {"" in $offsets} {
+            error "the line drops edges in band $found: $offsets"
+        }
+        foreach code $codes offset $offsets {
+            puts "band_${found}_fine${code}_offset_ps = [format %.2f [expr {$offset * 1e12}]]"
+        }
+
+        # lock code, preset code 50 ps early (or late where the band cannot reach 50 ps early)
+        # and the step at the lock, each read from the scan between its sampled codes
+        set lock [loop::code_at $codes $offsets 0.0]
+        if {$lock eq "" && [lindex $offsets end] < 0} {
+            puts "band $found is early at fine 63 in the code scan"
+            incr found
+        }
     }
-    foreach code $codes offset $offsets {
-        puts "band_${found}_fine${code}_offset_ps = [format %.2f [expr {$offset * 1e12}]]"
-    }
-    # lock code, preset code 50 ps early (or late where the band cannot reach 50 ps early) and the
-    # step at the lock, each read from the scan between its sampled codes
-    set lock [loop::code_at $codes $offsets 0.0]
     if {$lock eq ""} {
-        error "band $found does not cross one period: $offsets"
+        error "no band scanned crosses one period: $offsets"
     }
     set preset [loop::code_at $codes $offsets -50e-12]
     if {$preset eq ""} {

@@ -41,9 +41,11 @@ part is not built yet (those parts are listed in ``signoff/pending``).
    * - DR4
      - A 0.8 us closed-loop run ends before lock detection, so the static phase error has no locked cycles.
      - high
-     - From a preset the logic updates every cycle and skips the start wait, and the run is sized at about
-       1 us.
-     - loop bench rows ``lock_typical``, ``lock_corners`` and ``static_phase_error``
+     - From a preset the logic updates every cycle and skips the start wait. The bias runs in reset, the lock
+       detector passes at the fourth reversal of its window, and the closed loop halts 32 reference cycles
+       after lock, so the typical run is about 550 ns.
+     - loop bench rows ``lock_typical``, ``lock_corners`` and ``static_phase_error``; the loop bench's CPU
+       time at each corner is given in the README
    * - DR5
      - A band hop after lock lands at fine 63, and in the locked gear the hop's delay step leads to loss of
        lock, so every hop restarts the search.

@@ -4,7 +4,7 @@ The loop logic is synthesisable SystemVerilog in rtl/, clocked by clk_ctl (62.5 
 
 ## Sequence
 
-After rst_n is released with CTRL.enable set, the sequencer waits START_CYCLES (16) at band 0, fine 0 and trim 64 while the bias and vctrl settle, then enters acquisition at band 0, fine 0. With CTRL.preset set it skips the wait and enters acquisition directly at the BAND, FINE and TRIM register values, because vctrl is already preset.
+The bias is on in reset (bias_en resets to 1, as CTRL.enable does), so it settles while rst_n is held. After rst_n is released with CTRL.enable set, the sequencer waits START_CYCLES (16) at band 0, fine 0 and trim 64 while the bias and vctrl settle, then enters acquisition at band 0, fine 0. With CTRL.preset set it skips the wait and enters acquisition directly at the BAND, FINE and TRIM register values, because vctrl is already preset.
 
 | Code | State | Action | Leaves for |
 |---|---|---|---|
@@ -60,7 +60,7 @@ All outputs are flip-flop outputs.
 | th[63:1] | thermometer of the fine code, th[k] = 1 for k ≤ fine |
 | mode, coarse[2:0] | band = 8·mode + coarse |
 | trim[6:0] | duty-cycle trim, trim[0] the LSB |
-| bias_en | CTRL.enable |
+| bias_en | CTRL.enable, 1 in reset |
 | es[1:0], os[1:0] | even and odd multiplexer selects |
 | wa[8:1], wb[8:1] | interpolator weights, n units set wa1..wan |
 | lock | lock flag, cleared at once by clock_ok low |
