@@ -27,35 +27,41 @@ Applications" (2004, Sections II and IV).
 
 ## Results
 
-The figures below come from one `signoff run signoff/zebel.toml` of commit 96789f9 (the CI dry run of
-2026-12-20), on the schematic, except where a row names another run. A row in bold is missed and listed in
-`signoff/pending`.
+The figures below come from run B, a `.ci/run` of commit 1514de1 in a clean clone on 2026-12-21, whose
+`signoff run signoff/zebel.toml` simulates the schematic (transistors with estimated wire loads, no layout). A
+row in bold is missed and listed in `signoff/pending`.
 
 | Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| closed loop locks from a 50 ps preset error (1) | **run does not finish** | **run does not finish** | **no band reaches 2 ns** |
-| static phase error (≤ 20 ps) | **not measured** | **not measured** | **not run** |
-| power at 500 MHz (≤ 8 mW, tt only) | **not measured** | | |
+| closed loop locks from a 50 ps preset error (1) | 1 | 1 | **no band reaches one period** |
+| static phase error (≤ 20 ps) | 5.46 ps | 2.22 ps | **not run** |
+| power at 500 MHz (≤ 8 mW, tt only) | 4.91 mW | | |
 | lowest lock frequency (≤ 400 MHz) | 373 MHz | 281 MHz | **505 MHz** |
 | highest lock frequency (≥ 560 MHz) | 808 MHz | 614 MHz | 1021 MHz |
-| least band overlap (≥ 10%) | **−44.7%** | 18.4% | **−73.6%** |
+| least band overlap (≥ 10%) | **−44.7%** | 18.4% | **−73.5%** |
 | worst tap error, nominal devices (≤ 20 ps) | 15.2 ps | **27.0 ps** | **32.7 ps** |
-| worst tap error, 30 mismatch samples (≤ 20 ps) | **17 to 61 ps** | | |
+| worst tap error, 30 mismatch samples (≤ 20 ps) | **14.6 to 61.3 ps, 26 samples over** | | |
 | interpolator monotonic (1) | 1 | 1 | 1 |
 | interpolator DNL (≤ 0.5 LSB) | 0.085 LSB | 0.229 LSB | 0.245 LSB |
 | tap duty cycle after correction (48 to 52%) | **duty bench not built** | | |
 | lock time, false lock, jitter (model) | **model not built** | | |
 | logic reset, unknown outputs (0, Icarus) | 0 | | |
 
-At the typical corner the loop bench chose band 9 with the lock point at fine code 56 (2.38 ps a code) and
-started the closed loop at code 35, about 50 ps early, with every analog block as transistors and the logic
-co-simulated through Verilator. That deck holds 1,871 MOSFETs (1,994 in the committed design, after 123 nfet
-switches were added to the DAC), 144 res_high_po resistors and 113 MIM capacitors. It runs at about 7.4 CPU
-seconds per simulated ns, so the 1.1 µs run needs over two hours: a rerun of the dry run's deck alone reached
-454 ns in 56 CPU minutes and did not finish in the session. Lock on transistors is therefore not shown yet, and
-the two-run form of the closed loop (a settling run on behavioural line and divider fitted at the corner, and
-ten reference cycles on transistors) is the next step. The same loop on behavioural blocks locks, 464 ns after
-acquisition starts (doc/plots/lock_behavioural.png).
+At the typical corner the loop bench chose band 9, with the lock point at fine 57.1 in its code scan (2.6 ps a code
+there), and wrote the preset at fine 42. The closed loop then ran with every analog block as transistors and the
+logic co-simulated through Verilator: 2,004 MOSFETs (1,994 in `zebel_top` and 10 in the bench's clock driver), 144
+res_high_po resistors and 113 MIM capacitors. It read the preset 56.2 ps from lock in the logic cycle before its
+first update, locked 368 ns after that update, and was halted 32 reference cycles after lock, at 563 ns of
+simulated time. The closed loop took about 50 CPU minutes in run B (61 minutes for the whole bench with its scans),
+run under signoff's ngspice settings beside the slow corner's loop. The same deck run outside signoff on an idle
+machine took 32 CPU minutes for 547 ns (run L, the loop bench at tt_025C_1v80 on the blocks and logic of commit
+5fdc597, run with tclsh outside signoff and its band scan at trtol 1, about 3.4 CPU s a simulated ns). Either is
+over the 30 minutes a corner past which the specification's two-run form serves, so that form is the next step at
+this corner. At ss_125C_1v71 the bench chose band 4 and a preset 50 ps late by its scan at fine 52, which the loop
+deck read as 120.8 ps late. The loop locked 384 ns after its first update, and its closed loop took about 41
+minutes. At ff_n40C_1v89 no band of the line reaches one period at 500 MHz, so the bench stops before the closed
+loop. Run B took 80 minutes of wall time on 8 cores, because `signoff run` starts the loop benches only after it
+has started the 33 runs of the line bench. The lock transient is in doc/plots/lock_transient.png.
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
 prints.
@@ -64,12 +70,12 @@ prints.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic library and runs the closed loop at tt_025C_1v80 through `signoff sim`, printing its figures (the closed loop does not finish within the bench's limit yet) |
+| `make` | builds the logic library and runs the closed loop at tt_025C_1v80 through `signoff sim`, printing its figures (about 40 CPU minutes) |
 | `make test` | unit tests of the measurements, the logic tests, then `signoff run` on every configuration in `signoff/` |
-| `make plots` | the lock transient plot from the last `make` run (once a closed-loop run finishes) |
+| `make plots` | the lock transient plot from the last `make` run |
 
-A fresh machine needs `bash .ci/run` once (it installs Tcl, NumPy, SciPy and Matplotlib), after which the two
-commands above do the rest.
+On a fresh machine `bash .ci/run` installs what the project uses (Tcl, patch, NumPy, SciPy and Matplotlib) and
+runs `make test`, and `make` then runs the main job.
 
 ## Tools
 

@@ -42,40 +42,40 @@ Figures are from the schematic, at the corner named, in the run named. The limit
 power, lock range, overlap, tap error, interpolator and duty rows are the specification's, and the others are the
 project's own block limits. Rows that are not met are listed in `signoff/pending` with their reasons.
 
-Run A is one `signoff run signoff/zebel.toml` of commit 96789f9 (a dry run of CI on 2026-12-20). The closed loop of run A reached its time limit, and a rerun of its tt_025C_1v80 deck
-alone reached 454 ns of the 1.1 µs run in 56 CPU minutes, so no closed-loop figure exists yet. Run C is `signoff sim` of the string and follower testbench (benches/dac.sp) and the bias testbench on the
-committed files.
+Run B is the `.ci/run` of commit 1514de1 in a clean clone on 2026-12-21, whose `signoff run signoff/zebel.toml`
+simulates the schematic. Run C is `signoff sim` of the string and follower testbench (benches/dac.sp) and the bias
+testbench on the committed files.
 
 | Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| Lock from a 50 ps preset error | locks | not measured | not measured | no band reaches 2 ns | A |
-| Static phase error, last tap to reference | ≤ 20 ps | not measured | not measured | not run | A |
-| Supply power, locked, 500 MHz | ≤ 8 mW | not measured | | | A |
-| Lowest lock frequency | ≤ 400 MHz | 373 MHz | 281 MHz | 505 MHz (missed) | A |
-| Highest lock frequency | ≥ 560 MHz | 808 MHz | 614 MHz | 1021 MHz | A |
-| Least overlap of adjacent bands | ≥ 10% | −44.7% (missed) | 18.4% | −73.6% (missed) | A |
-| Worst tap error, nominal devices | ≤ 20 ps | 15.2 ps | 27.0 ps (missed) | 32.7 ps (missed) | A |
-| Worst tap error, 30 mismatch samples | ≤ 20 ps | 17 to 61 ps (missed) | | | A |
-| Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | A |
-| Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | A |
+| Lock from a 50 ps preset error | locks | locks (56 ps early) | locks (121 ps late) | no band reaches one period | B |
+| Static phase error, last tap to reference | ≤ 20 ps | 5.46 ps | 2.22 ps | not run | B |
+| Supply power, locked, 500 MHz | ≤ 8 mW | 4.91 mW | | | B |
+| Lowest lock frequency | ≤ 400 MHz | 373 MHz | 281 MHz | 505 MHz (missed) | B |
+| Highest lock frequency | ≥ 560 MHz | 808 MHz | 614 MHz | 1021 MHz | B |
+| Least overlap of adjacent bands | ≥ 10% | −44.7% (missed) | 18.4% | −73.5% (missed) | B |
+| Worst tap error, nominal devices | ≤ 20 ps | 15.2 ps | 27.0 ps (missed) | 32.7 ps (missed) | B |
+| Worst tap error, 30 mismatch samples | ≤ 20 ps | 14.6 to 61.3 ps (missed) | | | B |
+| Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | B |
+| Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | B |
 | Tap duty cycle after correction | 48 to 52% | not measured (duty bench not built) | | | |
 | Lock time from reset, false lock, random jitter | model | not estimated (model not built) | | | |
-| Corrector trim step | ≤ 0.35% | 0.28% | 0.24% | 0.31% | A |
-| Corrector reach, wider and narrower pulse | ≥ 250 ps | 312, 308 ps | 277, 278 ps | 334, 328 ps | A |
+| Corrector trim step | ≤ 0.35% | 0.28% | 0.24% | 0.31% | B |
+| Corrector reach, wider and narrower pulse | ≥ 250 ps | 312, 308 ps | 277, 278 ps | 334, 328 ps | B |
 | vctrl at fine 0 and fine 63 | 0.55, 1.25 V | 0.551, 1.252 V | 0.566, 1.221 V | 0.555, 1.302 V | C |
 | vctrl settling, one code at mid-code | ≤ 8 ns | 5.0 ns | 6.75 ns | 4.0 ns | C |
-| Phase detector aperture offset, nominal | ±8 ps | 1.6 ps | 2.8 ps | 1.2 ps | A |
-| Phase detector offset, 10 mismatch samples | ±8 ps | −1.8 to 10.4 ps (missed) | | | A |
-| Missing-clock detection time | 50 to 200 ns | 83 ns | 94 ns | 73 ns | A |
-| Duty sense settling, 0.1% of a 10% step | ≤ 128 ns | 202 ns (missed) | 264 ns (missed) | 156 ns (missed) | A |
+| Phase detector aperture offset, nominal | ±8 ps | 1.6 ps | 2.8 ps | 1.2 ps | B |
+| Phase detector offset, 10 mismatch samples | ±8 ps | −1.8 to 10.4 ps (missed) | | | B |
+| Missing-clock detection time | 50 to 200 ns | 83 ns | 94 ns | 73 ns | B |
+| Duty sense settling, 0.1% of a 10% step | ≤ 128 ns | 202 ns (missed) | 264 ns (missed) | 156 ns (missed) | B |
 
 
 ## Operation
 
-After rst_n is released with CTRL.enable set, the logic waits 16 logic cycles at band 0, fine 0 and trim 64 and
-then acquires lock from there. With CTRL.preset set, the loop starts at acquisition from the BAND, FINE and TRIM
+The bias runs while rst_n is held, because CTRL.enable resets to 1. After rst_n is released with CTRL.enable set,
+the logic waits 16 logic cycles at band 0, fine 0 and trim 64 and then acquires lock from there. With CTRL.preset set, the loop starts at acquisition from the BAND, FINE and TRIM
 registers. In acquisition the fine code moves one step a logic cycle against the phase detector's decision. Lock
-is declared after at least 4 reversals within 16 updates with a valid tap pattern throughout, and the loop then
+is declared at the fourth reversal within 16 updates, with a valid tap pattern throughout, and the loop then
 moves the code once per 4,096 net decisions, which keeps the bang-bang limit cycle below 10 kHz. Two invalid
 patterns in a row clear lock, set the sticky loss_of_lock flag, count an event and restart the sequence. A stopped
 clock (no clk_ctl edge for about 80 ns at the typical corner) clears lock at once and holds the loop in reset

@@ -10,14 +10,16 @@ The band scan and the code scan disagree by up to about 30 ps at the same band a
 
 With the logic in d_cosim, the operating point first failed to converge, because every output of the logic was unknown at time zero and the bridges drove all logic inputs of the top level to mid-supply. Unknown outputs now take their reset values, and the operating point converges by gmin stepping.
 
-The closed loop on transistors first ran at about 7.4 CPU seconds a simulated ns, because its decks set neither one thread nor KLU, and the 1.1 us run it was sized for did not finish in its time limit. Every deck of the loop bench now runs with `set num_threads=1` and `.options klu`, and the closed loop halts itself: a stop condition on the lock flag pauses the run, a second one ends it 32 reference cycles later, and a run that never locks ends at 800 ns. With the logic in d_cosim ngspice still lowers trtol to 1, and the deck of 2,004 MOSFETs (1,994 in zebel_top and the bench's clkbuf_4), 144 res_high_po and 113 cap_mim_m3_1 costs about 3.4 CPU s a simulated ns at tt_025C_1v80 on an idle machine. A pause shows in the log as "simulation interrupted", so the bench's run procedure accepts that message only as often as a stop condition was met.
+The closed loop on transistors first ran at about 7.4 CPU seconds a simulated ns, because its decks set neither one thread nor KLU, and the 1.1 us run it was sized for did not finish in its time limit. Every deck of the loop bench now runs with `set num_threads=1` and `.options klu`, and the closed loop halts itself: a stop condition on the lock flag pauses the run, a second one ends it 32 reference cycles later, and a run that never locks ends at 800 ns. With the logic in d_cosim ngspice still lowers trtol to 1, and the deck of 2,004 MOSFETs (1,994 in zebel_top and the bench's clkbuf_4), 144 res_high_po and 113 cap_mim_m3_1 costs about 3.4 CPU s a simulated ns at tt_025C_1v80 run outside signoff on an idle machine (run L of the README), and about 5.3 under signoff's ngspice settings in CI (run B of the README). A pause shows in the log as "simulation interrupted", so the bench's run procedure accepts that message only as often as a stop condition was met.
 
 The lock detector first waited for the whole 16-update window after the first reversal. It now passes at the window's fourth reversal, which at a dither of one code an update is four updates after the first reversal, and saves about 12 logic cycles of the closed loop.
 
 The preset was first written through piecewise-linear sources that held each write for two logic cycles, because the divider's phase is not known when the deck is written, and the line carried no edge for the first 145 ns. The writes now come from a small clocked writer in the bench's Verilator library (benches/lib/zebel_loop_logic.v), which launches each write on a falling edge of clk_ctl once the logic's reset synchroniser has released. A second d_cosim instance in the same deck crashed ngspice, so the writer and the product's wrapper are built into one library in the run folder, with the preset band and code as parameters. The first writer cleared CTRL.enable so that the outputs would show the preset registers, but that also turned the bias off, and the line then carried no edge until the bias had restarted, about 30 ns after the preset load. The writer now sets CTRL to enable, preset, hold and restart, so the line takes the preset codes with the integrator held, and clears hold two cycles later.
 
-The bias was off in reset (bias_en reset to 0), so every start began with the bias's start-up of about 100 ns. bias_en now resets to 1, as CTRL.enable does, and the bench gives rst_n a falling edge at 0.5 ns so that the asynchronous reset acts at once. The line then carries edges from the first cycles, and after the preset load at about 99 ns ph8 settles 53 ps early within 8 ns.
+The bias was off in reset (bias_en reset to 0), so every start began with the bias's start-up of about 100 ns. bias_en now resets to 1, as CTRL.enable does, and the bench gives rst_n a falling edge at 0.5 ns so that the asynchronous reset acts at once. The line then carries edges from the first cycles, and after the preset load at about 99 ns ph8 settles 53 ps early within 8 ns (run L).
 
 The code scan that sets the preset ran at the default trtol of 7, while the closed loop runs at trtol 1. At the 40 ps largest step the scan then reads the line about 4 ps longer, so the preset lands further than 50 ps from lock. The code scan now runs at trtol 1 as well. The band scan stays at trtol 7, because it only chooses the band.
 
-The loop deck and the code scan still disagree by about two codes at tt_025C_1v80: the scan puts lock at fine 57.25 and the preset 50 ps early at fine 42, while the loop locks at fine 59 and reads the preset 56.6 ps early in the logic cycle before the first update. The scan drives vctrl from an ideal source at the levels of the DC table, and its phase nodes drive stand-in loads rather than the phase detector, sampler and sense. The bench prints the preset's error as the loop deck reads it (initial_error_ps), so the start is at least as far from lock as the specification asks.
+The loop deck and the code scan still disagree at the preset. In run B at tt_025C_1v80 the scan put lock at fine 57.1 and the preset 50 ps early at fine 42, while the loop read the preset 56.2 ps early in the logic cycle before its first update and locked at fine 58. At ss_125C_1v71 the scan put the preset 50 ps late at fine 52 of band 4, and the loop read it 120.8 ps late. The scan drives vctrl from an ideal source at the levels of the DC table, and its phase nodes drive stand-in loads rather than the phase detector, sampler and sense. The bench prints the preset's error as the loop deck reads it (initial_error_ps), so the start is at least as far from lock as the specification asks.
+
+In a CI run of commit 9f9c23c, stopped before its end, the band scan at trtol 7 proposed band 3 at ss_125C_1v71 (fine 63 +2.4 ps), while the code scan at trtol 1 read band 3 at fine 63 as 0.1 ps early, and the bench stopped there. The bench now goes on to the next band when the code scan finds the proposed one early at fine 63, as the band search would, and in run B it chose band 4.
