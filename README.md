@@ -70,7 +70,7 @@ prints.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic library and runs the closed loop at tt_025C_1v80 through `signoff sim`, printing its figures (about 40 CPU minutes) |
+| `make` | builds the logic library and runs the closed loop at tt_025C_1v80 through `signoff sim`, printing its figures (about an hour of one core) |
 | `make test` | unit tests of the measurements, the logic tests, then `signoff run` on every configuration in `signoff/` |
 | `make plots` | the lock transient plot from the last `make` run |
 
