@@ -220,13 +220,13 @@ proc choose_preset {table} {
     }
     set preset [expr {int(round($preset))}]
     set step [loop::slope_at $codes $offsets $lock]
-    return [list $found $preset [dict get $table $preset] $step $lock]
+    return [list $found $preset $step $lock]
 }
 
 # closed loop from the preset, logic through d_cosim; the run halts once lock has been held for
 # the window, or at the limit if lock never comes
 proc closed_loop {band code hold} {
-    global dir period vdd root
+    global dir period vdd
     set library [cosim::build $dir $band $code]
     set limit [spice::env ZEBEL_LOOP_LIMIT 0.8e-6]
     set deck [file join $dir loop.sp]
@@ -251,7 +251,7 @@ proc closed_loop {band code hold} {
 set table [vctrl::table $dir $header $netlist [file join $dir kit.spice] $vdd]
 puts "vctrl_fine0_v = [format %.4f [dict get $table 0]]"
 puts "vctrl_fine63_v = [format %.4f [dict get $table 63]]"
-lassign [choose_preset $table] band code vctrl step lock_code
+lassign [choose_preset $table] band code step lock_code
 puts "preset_band = $band"
 puts "preset_code = $code"
 puts "lock_code = [format %.2f $lock_code]"
