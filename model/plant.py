@@ -1,0 +1,150 @@
+"""Phase-domain plant of ZEBEL: line delay, phase detector, tap sampler and duty sense."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class LineTable:
+    """Line delay ph0 to ph8 per input frequency, band and fine code, read from a scan table."""
+
+    def __init__(self, points, source=""):
+        self.source = source
+        self.curves = {}
+        for freq, band, fine, delay in points:
+            self.curves.setdefault(float(freq), {}).setdefault(int(band), []).append((int(fine), float(delay)))
+        if not self.curves:
+            raise ValueError(f"no line delays in {source or 'table'}")
+        self.freqs = sorted(self.curves)
+        for freq in self.freqs:
+            for band, curve in self.curves[freq].items():
+                curve.sort()
+                fines = [fine for fine, _ in curve]
+                if len(set(fines)) != len(fines):
+                    raise ValueError(f"band {band} at {freq:g} MHz repeats a fine code in {source}")
+                if fines[0] != 0 or fines[-1] != 63:
+                    raise ValueError(f"band {band} at {freq:g} MHz does not span fine 0 to 63 in {source}")
+        bands = set(self.curves[self.freqs[0]])
+        for freq in self.freqs:
+            if set(self.curves[freq]) != bands:
+                raise ValueError(f"the bands at {freq:g} MHz differ from those at {self.freqs[0]:g} MHz in {source}")
+        self.bands = sorted(bands)
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        points = []
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) != 4:
+                raise ValueError(f"{path}:{number}: expected freq_mhz band fine delay_ps, got {line!r}")
+            try:
+                freq, band, fine, delay = float(fields[0]), int(fields[1]), int(fields[2]), float(fields[3])
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+            if not (0 <= band <= 15 and 0 <= fine <= 63 and delay > 0):
+                raise ValueError(f"{path}:{number}: setting or delay out of range: {line!r}")
+            points.append((freq, band, fine, delay))
+        return cls(points, str(path))
+
+    def _at_freq(self, freq, band, fine):
+        curve = self.curves[freq][band]
+        return float(np.interp(fine, [c[0] for c in curve], [c[1] for c in curve]))
+
+    def delay_ps(self, band, fine, freq_mhz):
+        """Delay in ps, linear between sampled codes and between scanned frequencies, held beyond them."""
+        if band not in self.bands:
+            raise ValueError(f"band {band} is not in the table {self.source}")
+        if not 0 <= fine <= 63:
+            raise ValueError(f"fine code {fine} out of range")
+        if len(self.freqs) == 1:
+            return self._at_freq(self.freqs[0], band, fine)
+        values = [self._at_freq(freq, band, fine) for freq in self.freqs]
+        return float(np.interp(freq_mhz, self.freqs, values))
+
+
+class DutyTable:
+    """Duty cycle of ph8 in percent per band and trim code, with the input's duty offset added."""
+
+    def __init__(self, points=None, lsb_pct=0.3, source="linear"):
+        self.lsb_pct = lsb_pct
+        self.source = source
+        self.points = {}
+        for band, trim, duty in points or []:
+            self.points.setdefault(int(band), []).append((int(trim), float(duty)))
+        for curve in self.points.values():
+            curve.sort()
+
+    def duty_pct(self, band, trim, duty_in):
+        curve = self.points.get(band)
+        if curve is None:
+            base = 50.0 + (trim - 64) * self.lsb_pct
+        else:
+            base = float(np.interp(trim, [c[0] for c in curve], [c[1] for c in curve]))
+        return base + 100.0 * (duty_in - 0.5)
+
+
+class Plant:
+    """The analog side as the logic sees it once a reference cycle.
+
+    late is the phase detector's decision that ph8 lags ph0 one period later (line too long).
+    pattern holds ph1..ph7 sampled on a rising ph0 edge, bit k-1 for ph k.
+    cmp_high is the comparator's decision that ph8's duty cycle lies above 50%.
+    """
+
+    def __init__(self, table, freq_mhz=500.0, duty_in=0.5, pd_offset_ps=0.0, pd_sigma_ps=0.0,
+                 duty=None, cmp_offset_pct=0.0, delay_scale=1.0, seed=1):
+        self.table = table
+        self.freq_mhz = float(freq_mhz)
+        self.duty_in = float(duty_in)
+        self.pd_offset_ps = float(pd_offset_ps)
+        self.pd_sigma_ps = float(pd_sigma_ps)
+        self.duty = duty or DutyTable()
+        self.cmp_offset_pct = float(cmp_offset_pct)
+        self.delay_scale = float(delay_scale)
+        self.drift_ps = 0.0
+        self.random = np.random.default_rng(seed)
+
+    @property
+    def period_ps(self):
+        return 1e6 / self.freq_mhz
+
+    def delay_ps(self, band, fine):
+        return self.delay_scale * self.table.delay_ps(band, fine, self.freq_mhz) + self.drift_ps
+
+    def error_ps(self, band, fine):
+        """ph8 against ph0 one period later, positive when ph8 is late."""
+        return self.delay_ps(band, fine) - self.period_ps
+
+    def late(self, band, fine):
+        noise = self.random.normal(0.0, self.pd_sigma_ps) if self.pd_sigma_ps > 0 else 0.0
+        return self.error_ps(band, fine) + self.pd_offset_ps + noise > 0
+
+    def pattern(self, band, fine, trim=64):
+        period = self.period_ps
+        high = self.duty.duty_pct(band, trim, self.duty_in) / 100.0 * period
+        delay = self.delay_ps(band, fine)
+        bits = 0
+        for k in range(1, 8):
+            # ph k is ph0 delayed by k/8 of the line; read at a rising ph0 edge
+            if np.mod(-k * delay / 8.0, period) < high:
+                bits |= 1 << (k - 1)
+        return bits
+
+    def cmp_high(self, band, trim):
+        return self.duty.duty_pct(band, trim, self.duty_in) + self.cmp_offset_pct > 50.0
+
+    def sample(self, band, fine, trim=64):
+        return {
+            "late": bool(self.late(band, fine)),
+            "pattern": self.pattern(band, fine, trim),
+            "cmp_high": bool(self.cmp_high(band, trim)),
+        }
+
+
+def pattern_valid(bits):
+    """ph2 and ph3 low, ph5 and ph6 high."""
+    return not (bits >> 1) & 1 and not (bits >> 2) & 1 and (bits >> 4) & 1 and (bits >> 5) & 1

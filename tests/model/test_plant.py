@@ -1,0 +1,79 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from model.plant import DutyTable, LineTable, Plant, pattern_valid
+
+
+def table(lines):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+    handle.write("\n".join(lines) + "\n")
+    handle.close()
+    return LineTable.load(handle.name)
+
+
+LINE = ["# two bands", "500 0 0 1800", "500 0 63 2000", "500 1 0 1950", "500 1 63 2200",
+        "400 0 0 1900", "400 0 63 2100", "400 1 0 2050", "400 1 63 2300"]
+
+
+class LineTableTest(unittest.TestCase):
+    def test_interpolates_code_and_frequency(self):
+        line = table(LINE)
+        self.assertAlmostEqual(line.delay_ps(0, 0, 500), 1800.0)
+        self.assertAlmostEqual(line.delay_ps(1, 63, 400), 2300.0)
+        self.assertAlmostEqual(line.delay_ps(0, 31.5, 500), 1900.0)
+        self.assertAlmostEqual(line.delay_ps(0, 0, 450), 1850.0)
+
+    def test_garbled_and_missing(self):
+        with self.assertRaises(ValueError):
+            table(["500 0 0 1800", "500 0 63"])
+        with self.assertRaises(ValueError):
+            table(["500 0 0 1800", "500 0 sixty 2000"])
+        with self.assertRaises(ValueError):
+            table(["500 0 0 1800", "500 0 40 2000"])
+        with self.assertRaises(ValueError):
+            table(["# empty"])
+        with self.assertRaises(OSError):
+            LineTable.load("/nonexistent/table.txt")
+        with self.assertRaises(ValueError):
+            table(LINE).delay_ps(5, 0, 500)
+
+
+class PlantTest(unittest.TestCase):
+    def test_late_sign(self):
+        plant = Plant(table(LINE), freq_mhz=500)
+        # band 0 spans 1800 to 2000 ps against a 2000 ps period
+        self.assertFalse(plant.late(0, 0))
+        self.assertTrue(plant.late(1, 63))
+        self.assertAlmostEqual(plant.error_ps(0, 0), -200.0)
+        plant.pd_offset_ps = 250.0
+        self.assertTrue(plant.late(0, 0))
+
+    def test_pattern_at_lock_and_false_locks(self):
+        line = table(["500 0 0 1000", "500 0 63 1000", "500 1 0 2000", "500 1 63 2000",
+                      "500 2 0 4000", "500 2 63 4000"])
+        plant = Plant(line, freq_mhz=500)
+        locked = plant.pattern(1, 0)
+        self.assertEqual(locked & 0b0110110, 0b0110000)
+        self.assertTrue(pattern_valid(locked))
+        self.assertFalse(pattern_valid(plant.pattern(0, 0)))
+        self.assertFalse(pattern_valid(plant.pattern(2, 0)))
+
+    def test_no_period_reads_low(self):
+        # a line of almost no delay reads every tap just after the rising edge of ph0
+        line = table(["500 0 0 8", "500 0 63 8"])
+        self.assertEqual(Plant(line, freq_mhz=500).pattern(0, 0), 0)
+
+    def test_comparator_follows_trim(self):
+        plant = Plant(table(LINE), duty_in=0.45, duty=DutyTable(lsb_pct=0.3))
+        self.assertFalse(plant.cmp_high(0, 64))
+        self.assertTrue(plant.cmp_high(0, 127))
+        plant.cmp_offset_pct = -20.0
+        self.assertFalse(plant.cmp_high(0, 127))
+
+
+if __name__ == "__main__":
+    unittest.main()
