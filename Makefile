@@ -7,7 +7,7 @@ TCL_TESTS := $(wildcard tests/*_test.tcl)
 
 all: loop
 
-include mk/logic.mk
+include $(sort $(wildcard mk/*.mk))
 
 # typical closed loop on transistors, figures printed
 loop: logic-build
