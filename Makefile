@@ -3,7 +3,7 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCL_TESTS := $(wildcard tests/*_test.tcl)
 
-.PHONY: all loop test unit-test signoff pending plots clean
+.PHONY: all loop loop-full test unit-test signoff pending plots clean
 
 all: loop
 
@@ -12,6 +12,10 @@ include $(sort $(wildcard mk/*.mk))
 # typical closed loop on transistors, figures printed
 loop: logic-build
 	signoff sim signoff/zebel.toml loop --corner $(CORNER)
+
+# the whole transistor closed loop from the preset, outside signoff; about an hour a corner
+loop-full: logic-build
+	mkdir -p build && set -o pipefail && SIGNOFF_CORNER=$(CORNER) tclsh benches/zebel_bench.tcl loop-full 2>&1 | tee build/loop-full-$(CORNER).log
 
 test: unit-test logic-test signoff
 

@@ -93,4 +93,10 @@ check::near "table value" [lindex $columns 2 1] 0.5 1e-12
 check::fails "missing table" {loop::read_table [file join [file dirname [info script]] cases none.txt] 2} {no waveform}
 check::fails "garbled table" {loop::read_table [file join [file dirname [info script]] cases loop_table_garbled.txt] 2} {garbled|unparsed}
 
+# waveform values between samples
+check::near "value between samples" [loop::value_at {0 1e-9 2e-9} {0.0 1.8 0.6} 1.5e-9] 1.2 1e-12
+check::near "value on a sample" [loop::value_at {0 1e-9 2e-9} {0.0 1.8 0.6} 1e-9] 1.8 1e-12
+check::near "value at the start" [loop::value_at {0 1e-9 2e-9} {0.3 1.8 0.6} 0] 0.3 1e-12
+check::fails "value past the end" {loop::value_at {0 1e-9} {0.0 1.8} 2e-9} {outside}
+check::fails "value of nothing" {loop::value_at {} {} 0} {outside}
 check::finish

@@ -183,3 +183,21 @@ proc loop::slope_at {codes offsets code} {
     }
     error "code $code lies outside the scan"
 }
+
+# value of a waveform at a time, linear between samples
+proc loop::value_at {times values at} {
+    if {![llength $times] || $at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "time $at lies outside the waveform"
+    }
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$previous_time eq "" || $time == $previous_time} {
+                return $value
+            }
+            return [expr {$previous + ($value - $previous) * ($at - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+}

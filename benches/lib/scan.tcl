@@ -1,0 +1,154 @@
+# line delay per (band fine) setting, read from one transient that steps through a schedule
+
+source [file join [file dirname [info script]] loop_measure.tcl]
+source [file join [file dirname [info script]] spice.tcl]
+source [file join [file dirname [info script]] cosim.tcl]
+
+namespace eval scan {
+    # the run starts in band 8 (secondary inputs out, no coarse load), where a cold line carries
+    # edges from its first cycle; a cold line in a slow band with the secondary inputs in can stay dead
+    variable start_band 8
+    variable start_periods 2
+}
+
+# logic level of one line control (mode, c2, c1, c0, th1..th63) at a band and fine code
+proc scan::bit {name band fine} {
+    switch -regexp -matchvar match -- $name {
+        {^mode$} { return [expr {($band >> 3) & 1}] }
+        {^c([0-2])$} { return [expr {($band >> [lindex $match 1]) & 1}] }
+        {^th([0-9]+)$} { return [expr {$fine >= [lindex $match 1] ? 1 : 0}] }
+    }
+    error "no line control named $name"
+}
+
+proc scan::controls {} {
+    set names {mode c2 c1 c0}
+    for {set k 1} {$k <= 63} {incr k} {
+        lappend names th$k
+    }
+    return $names
+}
+
+# each setting is held for hold periods after the start. The reading window holds the ph0 edges
+# two and three periods before the next change, so that their ph8 edges arrive before it even
+# where the line spans one and a half periods.
+proc scan::schedule {points period hold {cold 0}} {
+    variable start_periods
+    if {![llength $points] || [llength $points] % 2} {
+        error "a schedule takes (band fine) pairs, got: $points"
+    }
+    foreach {band fine} $points {
+        if {![string is integer -strict $band] || $band < 0 || $band > 15
+                || ![string is integer -strict $fine] || $fine < 0 || $fine > 63} {
+            error "no setting band $band fine $fine"
+        }
+    }
+    if {$hold < 4} {
+        error "a setting must be held at least 4 periods"
+    }
+    set time [expr {$cold ? 0.0 : $start_periods * $period}]
+    set changes {}
+    set windows {}
+    foreach {band fine} $points {
+        lappend changes $time $band $fine
+        set time [expr {$time + $hold * $period}]
+        lappend windows [expr {$time - 3 * $period}] [expr {$time - $period}]
+    }
+    return [list $changes $windows $time]
+}
+
+# changes of one control as (time level) pairs in logic levels 0 and 1; a cold start takes the
+# first setting from time zero
+proc scan::levels {name changes first_fine} {
+    variable start_band
+    lassign $changes first_time first_band
+    set band [expr {$first_time > 0 ? $start_band : $first_band}]
+    set levels [list 0 [scan::bit $name $band $first_fine]]
+    foreach {time band fine} $changes {
+        lappend levels $time [scan::bit $name $band $fine]
+    }
+    return $levels
+}
+
+# piecewise-linear sources on the logic side; the top level inverts each logic input once
+proc scan::drive {changes vdd {prefix l_} {inverted 1}} {
+    set lines {}
+    set first_fine [lindex $changes 2]
+    foreach name [scan::controls] {
+        set pairs {}
+        foreach {time level} [scan::levels $name $changes $first_fine] {
+            lappend pairs $time [expr {($inverted ? 1 - $level : $level) * $vdd}]
+        }
+        lappend lines [cosim::pwl scan_$name $prefix$name $pairs]
+    }
+    return $lines
+}
+
+# the other logic outputs of the top level held at their reset values: enable, trim 64 and the
+# interpolator's bank a at full weight
+proc scan::hold_outputs {vdd} {
+    set high {en trim6 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8}
+    set lines {}
+    foreach name {en trim0 trim1 trim2 trim3 trim4 trim5 trim6 es0 es1 os0 os1
+                  wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8} {
+        lappend lines "vhold_$name l_$name 0 [expr {$name in $high ? 0 : $vdd}]"
+    }
+    return $lines
+}
+
+# mean ph0-to-ph8 delay in each window, or "" where no edge passes the line. Each ph0 edge is
+# followed to the next ph4 edge and on to the next ph8 edge; the two halves of the line differ by
+# a few ps, so halves a period apart mean a swallowed edge, which fails the run.
+proc scan::delays {times tap0 tap4 tap8 windows period vdd} {
+    set mid [expr {$vdd / 2.0}]
+    lassign [lmap wave [list $tap0 $tap4 $tap8] {measure::crossings $times $wave $mid rise}] ph0 ph4 ph8
+    set delays {}
+    foreach {from to} $windows {
+        set sum 0.0
+        set count 0
+        foreach edge $ph0 {
+            if {$edge < $from || $edge >= $to} {
+                continue
+            }
+            if {[catch {measure::next_edge $ph4 $edge} middle] || [catch {measure::next_edge $ph8 $middle} last]} {
+                continue
+            }
+            set first_half [expr {$middle - $edge}]
+            set second_half [expr {$last - $middle}]
+            if {abs($second_half - $first_half) > $period / 2} {
+                error [format "swallowed edge: ph0 at %.4f ns gives halves of %.1f and %.1f ps" \
+                    [expr {$edge * 1e9}] [expr {$first_half * 1e12}] [expr {$second_half * 1e12}]]
+            }
+            set sum [expr {$sum + $last - $edge}]
+            incr count
+        }
+        lappend delays [expr {$count ? $sum / $count : ""}]
+    }
+    return $delays
+}
+
+# one transient through the schedule on circuit, which must contain the line controls as nodes
+# l_mode, l_c0.. and l_th1..l_th63 (inverted once more inside, as in the top level) and the taps
+# tap0, tap4 and tap8; options go on a .options line, probes are written beside the taps, and
+# -cold 1 starts the line in its first setting rather than in band 8
+proc scan::run {dir name circuit points period vdd args} {
+    array set opt {-options "" -hold 6 -probes {} -step "" -cold 0}
+    array set opt $args
+    lassign [scan::schedule $points $period $opt(-hold) $opt(-cold)] changes windows stop
+    set step [expr {$opt(-step) eq "" ? $period / 50 : $opt(-step)}]
+    set lines [list "* zebel line scan $name" $circuit]
+    lappend lines {*}[scan::drive $changes $vdd]
+    if {$opt(-options) ne ""} {
+        lappend lines ".options $opt(-options)"
+    }
+    lappend lines ".tran [expr {$step / 2}] $stop 0 $step"
+    set table [file join $dir $name.txt]
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
+        "wrdata $table v(tap0) v(tap4) v(tap8) [join $opt(-probes) " "]" "quit" ".endc" ".end"
+    set deck [file join $dir $name.sp]
+    spice::write_file $deck [join $lines "\n"]
+    spice::run $deck [file join $dir $name.log]
+    set columns [loop::read_table $table [expr {3 + [llength $opt(-probes)]}]]
+    lassign $columns times tap0 tap4 tap8
+    return [list [scan::delays $times $tap0 $tap4 $tap8 $windows $period $vdd] $windows $columns]
+}

@@ -1,0 +1,20 @@
+CROSSINGS_CONFIG  := crossings/zebel_crossings.toml
+CROSSINGS_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_passives_low tt_025C_1v80_passives_high
+CROSSINGS_BENCHES := cell split dcc dcc_sense monitor bias dac bbpd sampler tap_mux pi
+CROSSINGS_DIR     := build/crossings
+
+.PHONY: crossings
+
+# each bench runs its corners in turn, because a bench's runs share one folder; a failed run is
+# recorded and the others go on
+crossings: $(CROSSINGS_BENCHES:%=$(CROSSINGS_DIR)/%.log)
+	@grep -h -E "^row |^[a-z_]+ [a-z0-9_]+: |rror" $^ | sort | uniq
+
+$(CROSSINGS_DIR)/%.log: FORCE
+	@mkdir -p $(CROSSINGS_DIR)
+	@rm -f $@
+	@for corner in $(CROSSINGS_CORNERS); do \
+	    signoff sim $(CROSSINGS_CONFIG) $* --corner $$corner >> $@ 2>&1 || echo "error: $* did not run at $$corner" >> $@; \
+	done
+
+FORCE:

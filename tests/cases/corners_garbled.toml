@@ -1,0 +1,4 @@
+[[corner]]
+name = "typical"
+process = "tt"
+vdd = 1.8

@@ -1,0 +1,103 @@
+source [file join [file dirname [info script]] lib check.tcl]
+source [file join [file dirname [info script]] .. benches lib scan.tcl]
+
+# control levels
+check::equal "mode of band 9" [scan::bit mode 9 0] 1
+check::equal "mode of band 7" [scan::bit mode 7 0] 0
+check::equal "c0 of band 9" [scan::bit c0 9 0] 1
+check::equal "c1 of band 9" [scan::bit c1 9 0] 0
+check::equal "c2 of band 6" [scan::bit c2 6 0] 1
+check::equal "th42 at fine 42" [scan::bit th42 0 42] 1
+check::equal "th43 at fine 42" [scan::bit th43 0 42] 0
+check::equal "th1 at fine 0" [scan::bit th1 0 0] 0
+check::fails "unknown control" {scan::bit trim0 0 0} {no line control}
+check::equal "control count" [llength [scan::controls]] 67
+
+# schedule at a 2 ns period, held 6 periods: changes at 4 and 16 ns, windows 10 to 14 and 22 to 26 ns
+lassign [scan::schedule {9 63 9 0} 2e-9 6] changes windows stop
+check::equal "changes" [llength $changes] 6
+check::near "first change" [lindex $changes 0] 4e-9 1e-18
+check::near "second change" [lindex $changes 3] 16e-9 1e-18
+check::near "first window" [lindex $windows 0] 10e-9 1e-18
+check::near "first window end" [lindex $windows 1] 14e-9 1e-18
+check::near "second window end" [lindex $windows 3] 26e-9 1e-18
+check::near "stop" $stop 28e-9 1e-18
+check::fails "odd schedule" {scan::schedule {9 63 9} 2e-9 6} {pairs}
+check::fails "band out of range" {scan::schedule {16 0} 2e-9 6} {no setting}
+check::fails "code out of range" {scan::schedule {9 64} 2e-9 6} {no setting}
+check::fails "short hold" {scan::schedule {9 0} 2e-9 3} {at least 4}
+
+# the line starts in band 8 at the first code, then takes each setting
+set levels [scan::levels mode $changes 63]
+check::equal "mode levels" [lmap v $levels {format %g $v}] {0 1 4e-09 1 1.6e-08 1}
+set levels [scan::levels c0 {4e-9 3 0 16e-9 8 0} 0]
+check::equal "c0 levels" [lmap v $levels {format %g $v}] {0 0 4e-09 1 1.6e-08 0}
+set levels [scan::levels th10 {4e-9 9 63 16e-9 9 0} 63]
+check::equal "th10 levels" [lmap v $levels {format %g $v}] {0 1 4e-09 1 1.6e-08 0}
+
+lassign [scan::schedule {3 20 9 0} 2e-9 6 1] changes windows stop
+check::near "cold start at zero" [lindex $changes 0] 0.0 1e-18
+check::near "cold window" [lindex $windows 0] 6e-9 1e-18
+check::equal "cold start in its own band" [lmap v [scan::levels c0 $changes 20] {format %g $v}] {0 1 0 1 1.2e-08 1}
+check::equal "cold start, mode" [lmap v [scan::levels mode $changes 20] {format %g $v}] {0 0 0 0 1.2e-08 1}
+
+# the sources drive the inverse of each level
+set lines [scan::drive {4e-9 9 0} 1.8]
+check::equal "source count" [llength $lines] 67
+check::equal "mode source" [lindex $lines 0] "vscan_mode l_mode 0 pwl(0 0.0 4e-09 0.0 4.02e-09 0.0)"
+check::equal "c0 source" [lindex $lines 3] "vscan_c0 l_c0 0 pwl(0 1.8 4e-09 1.8 4.02e-09 0.0)"
+check::equal "c0 source, plain" [lindex [scan::drive {4e-9 9 0} 1.8 n_ 0] 3] "vscan_c0 n_c0 0 pwl(0 0.0 4e-09 0.0 4.02e-09 1.8)"
+
+# taps of a line 2.1 ns long at a 2 ns period, ph0 rising every 2 ns from 1 ns with 20 ps ramps
+proc ramp_wave {edges stop} {
+    set times {0.0}
+    set values {0.0}
+    foreach edge $edges {
+        lappend times [expr {$edge - 10e-12}] [expr {$edge + 10e-12}] [expr {$edge + 0.99e-9}] [expr {$edge + 1.01e-9}]
+        lappend values 0.0 1.8 1.8 0.0
+    }
+    return [list $times $values]
+}
+proc line_waves {delay stop {drop ""}} {
+    set ph0 {}
+    set ph4 {}
+    set ph8 {}
+    for {set time 1e-9} {$time < $stop - 3e-9} {set time [expr {$time + 2e-9}]} {
+        lappend ph0 $time
+        lappend ph4 [expr {$time + $delay / 2}]
+        if {$drop eq "" || abs($time - $drop) > 1e-12} {
+            lappend ph8 [expr {$time + $delay}]
+        }
+    }
+    # one time axis for all three
+    set grid {}
+    for {set k 0} {$k * 5e-12 < $stop} {incr k} { lappend grid [expr {$k * 5e-12}] }
+    set columns [list $grid]
+    foreach edges [list $ph0 $ph4 $ph8] {
+        lassign [ramp_wave $edges $stop] times values
+        set sampled {}
+        set index 0
+        foreach time $grid {
+            while {$index < [llength $times] - 2 && [lindex $times [expr {$index + 1}]] <= $time} { incr index }
+            set t0 [lindex $times $index]
+            set t1 [lindex $times [expr {$index + 1}]]
+            set v0 [lindex $values $index]
+            set v1 [lindex $values [expr {$index + 1}]]
+            lappend sampled [expr {$time >= $t1 ? $v1 : $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        lappend columns $sampled
+    }
+    return $columns
+}
+lassign [line_waves 2.1e-9 30e-9] times tap0 tap4 tap8
+set delays [scan::delays $times $tap0 $tap4 $tap8 {10e-9 14e-9 22e-9 26e-9} 2e-9 1.8]
+check::near "delay of a long line" [lindex $delays 0] 2.1e-9 1e-13
+check::near "delay, second window" [lindex $delays 1] 2.1e-9 1e-13
+lassign [line_waves 1.05e-9 30e-9] times tap0 tap4 tap8
+check::near "half a period" [lindex [scan::delays $times $tap0 $tap4 $tap8 {10e-9 14e-9} 2e-9 1.8] 0] 1.05e-9 1e-13
+lassign [line_waves 2.1e-9 30e-9 11e-9] times tap0 tap4 tap8
+check::fails "swallowed edge" {scan::delays $times $tap0 $tap4 $tap8 {10e-9 14e-9} 2e-9 1.8} {swallowed edge: ph0 at 11.0000 ns}
+set flat [lrepeat [llength $times] 0.0]
+check::equal "dead line" [scan::delays $times $tap0 $tap4 $flat {10e-9 14e-9} 2e-9 1.8] {{}}
+
+check::finish
