@@ -22,6 +22,8 @@ if {$mode ni {loop loop-full}} {
 set corner [spice::env SIGNOFF_CORNER tt_025C_1v80]
 set fin_mhz [spice::env SIGNOFF_FIN_MHZ 500]
 set period [expr {1e-6 / $fin_mhz}]
+# largest time step; ZEBEL_STEPS_PER_PERIOD=100 halves it, for the convergence check
+set step_limit [expr {$period / [spice::env ZEBEL_STEPS_PER_PERIOD 50]}]
 set dir [spice::env SIGNOFF_DIR [file join $root build $mode $corner]]
 file mkdir $dir
 
@@ -103,22 +105,48 @@ proc scan_circuit {} {
     return [join [list [circuit] {*}[scan::hold_outputs $vdd]] "\n"]
 }
 
+# the line with its corrector, splitter, bias, string and follower, as in the top level, with one
+# kit inverter standing in for each consumer of an auxiliary output; the band scan runs on it
+proc line_circuit {} {
+    global vdd
+    set lines [list [supplies]]
+    foreach name [concat en [scan::controls] trim0 trim1 trim2 trim3 trim4 trim5 trim6] {
+        lappend lines "xi_$name l_$name vssa vssa vddd vddd $name sky130_fd_sc_hd__inv_1"
+    }
+    lappend lines {*}[lsearch -all -inline -regexp [scan::hold_outputs $vdd] {l_(en|trim)}]
+    set th {}
+    for {set k 1} {$k <= 63} {incr k} { lappend th th$k }
+    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo zebel_bias" "rmon ib_mon vssa 100k"
+    lappend lines "xdac vdda vssa vhi vlo [join $th " "] vdac zebel_dac" "xsf vdda vssa vdac ib_sf vctrl zebel_sf"
+    lappend lines "xdcc vdda vssa clk_in trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_dcc clk_dcc zebel_dcc"
+    lappend lines "xsplit vdda vssa clk_dcc ck ckb zebel_split"
+    set aux {}
+    foreach k {1 2 3 4 5 6 7 8} { lappend aux mux$k }
+    foreach k {0 1 2 3 4 5 6 7} { lappend aux smp$k }
+    lappend aux sense8 pd0 pd8
+    lappend lines "xline vdda vssa ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line"
+    lappend lines [cosim::tap_loads] "cw_vctrl vctrl vssa 20f"
+    foreach node $aux { lappend lines "xload_$node $node vssa vssa vddd vddd load_$node sky130_fd_sc_hd__inv_1" }
+    return [join $lines "\n"]
+}
+
 proc offsets {delays} {
     global period
     return [lmap delay $delays {expr {$delay eq "" ? "" : $delay - $period}}]
 }
 
 # band where the search stops, the delay per code there, and the preset code 50 ps from lock.
-# The band scan holds fine 63 at the default trtol and only proposes the band; the code scan runs
-# at trtol 1, as the closed loop does (its logic devices set it), and where it finds the proposed
-# band still early at fine 63 it goes on to the next band, as the band search would.
+# The band scan holds fine 63 on the line circuit at the default trtol and only proposes the band;
+# the code scan runs on the top level at trtol 1, as the closed loop does (its logic devices set
+# it), and where it finds the proposed band still early at fine 63 it goes on to the next band, as
+# the band search would.
 proc choose_preset {} {
     global dir period vdd
     set points {}
     for {set band 0} {$band < 16} {incr band} {
         lappend points $band 63
     }
-    set top [offsets [lindex [scan::run $dir bands [scan_circuit] $points $period $vdd] 0]]
+    set top [offsets [lindex [scan::run $dir bands [line_circuit] $points $period $vdd -hold 5 -step $::step_limit] 0]]
     set found -1
     for {set band 0} {$band < 16} {incr band} {
         set offset [lindex $top $band]
@@ -135,12 +163,12 @@ proc choose_preset {} {
         error "no band reaches one period at fine 63"
     }
 
-    set codes {0 8 16 24 32 40 48 56 63}
+    set codes {0 16 32 40 48 56 63}
     set lock ""
     for {set tries 0} {$lock eq "" && $tries < 2 && $found < 16} {incr tries} {
         set points {}
         foreach code $codes { lappend points $found $code }
-        lassign [scan::run $dir codes$found [scan_circuit] $points $period $vdd -options trtol=1 -hold 8 \
+        lassign [scan::run $dir codes$found [scan_circuit] $points $period $vdd -options trtol=1 -hold 7 -step $::step_limit \
             -probes {v(xtop.clk_div) v(xtop.clk_ctl)}] delays windows columns
         set offsets [offsets $delays]
         if {"" in $offsets} {
@@ -246,14 +274,15 @@ proc fit_blocks {path table codes offsets divider} {
 }
 
 # closed loop from the preset, logic through d_cosim; the run halts once lock has been held for
-# the window, or at the limit if lock never comes
+# the window, or at the limit if lock never comes. The deck is written, not run.
 proc closed_loop {name band code hold {top_file ""} {top zebel_top}} {
     global dir period vdd
     set library [cosim::build $dir $band $code]
     set limit [spice::env ZEBEL_LOOP_LIMIT 0.8e-6]
     set deck [file join $dir $name.sp]
     set body "* zebel closed loop\n[circuit $top_file $top]\n[cosim::instance $library $vdd]\n"
-    append body ".tran [expr {$period / 100}] $limit 0 [expr {$period / 50}]\n"
+    global step_limit
+    append body ".tran [expr {$step_limit / 2}] $limit 0 $step_limit\n"
     append body ".control\nset noaskquit\nset num_threads=1\n"
     append body "stop when v(m_lock) > [expr {$vdd / 2}]\nrun\n"
     append body "let now = time\[length(time) - 1\]\n"
@@ -267,7 +296,7 @@ proc closed_loop {name band code hold {top_file ""} {top zebel_top}} {
     append body "wrdata [file join $dir $name.txt] v(tap0) v(tap8) v(vctrl) v(m_lock) code supply v(m_state1)\n"
     append body "quit\n.endc\n.end\n"
     spice::write_file $deck $body
-    spice::run $deck [file join $dir $name.log] 1
+    return [list $deck [file join $dir $name.log] 1]
 }
 
 # figures of a closed-loop run: the preset's error, lock, static error, settling, power, last code
@@ -315,31 +344,35 @@ proc print_loop {prefix figures} {
     puts "${prefix}simulated_ns = [format %.1f [expr {[dict get $figures stop] * 1e9}]]"
 }
 
-# ten reference cycles a code on transistors alone, from a cold start in the first: the scan's
-# reading checked at a sampled code, then the settled code and one on the other side of lock.
-# Each code shows its error, the phase detector's decisions as the logic reads them on rising
-# edges of clk_ctl, and the pattern; the settled code gives the static error and the power.
-proc lock_cycles {band codes} {
-    global dir period vdd
+# Reference cycles on transistors alone, from a cold start in the first code: four to settle and
+# ten to read at each code. The first code is a scanned one, which checks the scan's reading; the
+# others are the two codes about the scan's lock point and one on the late side. Each code shows
+# its error, the phase detector's decisions as the logic reads them on rising edges of clk_ctl,
+# the pattern and the supply power.
+set cycles_hold 14
+proc lock_cycles_deck {band codes} {
+    global dir period vdd cycles_hold
     set points {}
     foreach code $codes { lappend points $band $code }
-    set hold 14
     set probes {v(d_late) v(d_clk_ctl) v(d_pat2) v(d_pat3) v(d_pat5) v(d_pat6) v(clk_in) i(vdda) i(vddd)}
-    lassign [scan::run $dir cycles [scan_circuit] $points $period $vdd -options trtol=1 -hold $hold -cold 1 -probes $probes] \
-        delays windows columns
+    return [scan::write $dir cycles [scan_circuit] $points $period $vdd -options trtol=1 -hold $cycles_hold -cold 1 \
+        -step $::step_limit -probes $probes]
+}
+
+proc lock_cycles_read {job codes} {
+    global period vdd cycles_hold
+    lassign [scan::read $job] delays windows columns
     lassign $columns time tap0 tap4 tap8 late clk_ctl pat2 pat3 pat5 pat6 clk_in vdda_current vddd_current
     set mid [expr {$vdd / 2}]
     set pairs [loop::phase_errors [measure::crossings $time $tap0 $mid rise] [measure::crossings $time $tap8 $mid rise] $period [expr {3 * $period}]]
     set clocks [measure::crossings $time $clk_ctl $mid rise]
     set references [measure::crossings $time $clk_in $mid rise]
     set supply [lmap a $vdda_current b $vddd_current {expr {-($a + $b) * $vdd}}]
-    set results {}
+    set results [dict create]
     set index 0
     foreach code $codes {
-        # ten cycles after four to settle
-        set from [expr {$index * $hold * $period + 4 * $period}]
+        set from [expr {($index * $cycles_hold + 4) * $period}]
         set to [expr {$from + 10 * $period}]
-        set error [loop::mean_error $pairs $from $to]
         set decisions {}
         set valid 1
         foreach edge $clocks {
@@ -351,12 +384,12 @@ proc lock_cycles {band codes} {
                 }
             }
         }
-        set power [loop::average $time $supply $from $to]
-        lappend results [dict create code $code error $error decisions $decisions valid $valid power $power delay [lindex $delays $index]]
+        dict set results $code [dict create error [loop::mean_error $pairs $from $to] decisions $decisions valid $valid \
+            power [loop::average $time $supply $from $to] delay [lindex $delays $index]]
         incr index
     }
 
-    # reference edges per clk_ctl edge over the whole run
+    # reference edges between successive clk_ctl edges
     set counts {}
     foreach first [lrange $clocks 0 end-1] second [lrange $clocks 1 end] {
         set count 0
@@ -386,7 +419,7 @@ set hold [expr {32 * $period}]
 
 if {$mode eq "loop-full"} {
     set started [clock seconds]
-    closed_loop loop $band $code $hold
+    spice::run {*}[closed_loop loop $band $code $hold]
     set figures [loop_figures loop $step $hold]
     print_loop "" $figures
     puts "static_phase_error_ps = [format %.2f [expr {abs([dict get $figures static]) * 1e12}]]"
@@ -397,51 +430,52 @@ if {$mode eq "loop-full"} {
     exit 0
 }
 
-# settling run
+# codes of the transistor run: a scanned code at least 12 ps early, the two codes about the
+# scan's lock point, and a code at least 12 ps late
+set away [expr {max(2, int(ceil(12e-12 / $step)))}]
+set low [expr {int(floor($lock_code))}]
+set high [expr {min(63, $low + 1)}]
+set check [lindex $codes 0]
+foreach scanned $codes {
+    if {$scanned <= $low - $away} {
+        set check $scanned
+    }
+}
+set late_code [expr {min(63, $high + $away)}]
+set cycle_codes [lsort -integer -unique [list $check $low $high $late_code]]
+if {[lindex $cycle_codes 0] != $check} {
+    error "the scanned code $check is not the first of the transistor run's codes $cycle_codes"
+}
+
+# settling run on the fitted line and divider, beside the transistor run
 set fitted [file join $dir top_fit.spice]
 fit_blocks $fitted $table $codes $offsets $divider
-closed_loop settle $band $code $hold $fitted zebel_top_fit
+set cycles_job [lock_cycles_deck $band $cycle_codes]
+spice::run_parallel [list [closed_loop settle $band $code $hold $fitted zebel_top_fit] \
+    [list [dict get $cycles_job deck] [dict get $cycles_job log] 0]]
+
 set figures [loop_figures settle $step $hold]
 print_loop "settle_" $figures
 puts "settle_static_error_ps = [format %.2f [expr {[dict get $figures static] * 1e12}]]"
 set final [dict get $figures final_code]
-if {$final <= 0 || $final >= 63} {
-    error "the settling run ends at fine $final, at an end of band $band, where the fit no longer holds"
-}
 
-# codes of the transistor run: a scanned code for the scan's check, the settled code, and one on the
-# other side of lock about 12 ps away
-set away [expr {max(2, int(ceil(12e-12 / $step)))}]
-set below [expr {max(0, $final - $away)}]
-set above [expr {min(63, $final + $away)}]
-set check ""
-foreach scanned [lreverse $codes] {
-    if {$scanned <= $below} {
-        set check $scanned
-        break
-    }
-}
-if {$check eq ""} {
-    set check [lindex $codes 0]
-}
-lassign [lock_cycles $band [list $check $final $above]] results counts
-lassign $results at_check at_final at_above
-
+lassign [lock_cycles_read $cycles_job $cycle_codes] results counts
 set scan_reading [lindex $offsets [lsearch -exact $codes $check]]
-set agreement [expr {abs([dict get $at_check delay] - $period - $scan_reading)}]
+set agreement [expr {abs([dict get $results $check delay] - $period - $scan_reading)}]
 puts "scan_check_code = $check"
 puts "scan_hold_difference_ps = [format %.2f [expr {$agreement * 1e12}]]"
 
 set right 0
 set judged 0
 set signs {}
-foreach result $results {
+foreach code $cycle_codes {
+    set result [dict get $results $code]
     set error [dict get $result error]
     set decisions [dict get $result decisions]
-    puts "fine[dict get $result code]_error_ps = [format %.2f [expr {$error * 1e12}]]"
-    puts "fine[dict get $result code]_late_decisions = [join $decisions ,]"
+    puts "fine${code}_error_ps = [format %.2f [expr {$error * 1e12}]]"
+    puts "fine${code}_late_decisions = [join $decisions ,]"
     if {![llength $decisions]} {
-        error "no decision read at fine [dict get $result code]"
+        error "no decision read at fine $code"
     }
     # a decision is judged where the error lies beyond the phase detector's offset budget
     if {abs($error) > 8e-12} {
@@ -459,12 +493,21 @@ set signs_shown [expr {0 in $signs && 1 in $signs}]
 puts "divider_counts = [join $counts ,]"
 puts "decisions_judged = $judged"
 puts "decisions_right = $right"
-puts "pattern_valid_at_lock = [dict get $at_final valid]"
 
+# the settling run must hold lock at one of the two codes about the transistor lock point
+if {$final ni [list $low $high]} {
+    puts "the settling run holds fine $final, not fine $low or $high about the transistor lock point"
+    set at_final ""
+} else {
+    set at_final [dict get $results $final]
+    puts "pattern_valid_at_lock = [dict get $at_final valid]"
+}
 set locked [expr {[dict get $figures locked] && $count_right && $judged > 0 && $right == $judged && $signs_shown
-    && [dict get $at_final valid]}]
+    && $at_final ne "" && [dict get $at_final valid]}]
 puts "locked = $locked"
-puts "static_phase_error_ps = [format %.2f [expr {abs([dict get $at_final error]) * 1e12}]]"
-puts "static_phase_error_signed_ps = [format %.2f [expr {[dict get $at_final error] * 1e12}]]"
+if {$at_final ne ""} {
+    puts "static_phase_error_ps = [format %.2f [expr {abs([dict get $at_final error]) * 1e12}]]"
+    puts "static_phase_error_signed_ps = [format %.2f [expr {[dict get $at_final error] * 1e12}]]"
+    puts "power_mw = [format %.3f [expr {[dict get $at_final power] * 1e3}]]"
+}
 puts "settling_time_ns = [format %.1f [expr {[dict get $figures settling] * 1e9}]]"
-puts "power_mw = [format %.3f [expr {[dict get $at_final power] * 1e3}]]"

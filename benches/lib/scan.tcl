@@ -132,6 +132,13 @@ proc scan::delays {times tap0 tap4 tap8 windows period vdd} {
 # tap0, tap4 and tap8; options go on a .options line, probes are written beside the taps, and
 # -cold 1 starts the line in its first setting rather than in band 8
 proc scan::run {dir name circuit points period vdd args} {
+    set job [scan::write $dir $name $circuit $points $period $vdd {*}$args]
+    spice::run [dict get $job deck] [dict get $job log]
+    return [scan::read $job]
+}
+
+# the deck of a scan, written but not run, for runs side by side with spice::run_parallel
+proc scan::write {dir name circuit points period vdd args} {
     array set opt {-options "" -hold 6 -probes {} -step "" -cold 0}
     array set opt $args
     lassign [scan::schedule $points $period $opt(-hold) $opt(-cold)] changes windows stop
@@ -147,8 +154,14 @@ proc scan::run {dir name circuit points period vdd args} {
         "wrdata $table v(tap0) v(tap4) v(tap8) [join $opt(-probes) " "]" "quit" ".endc" ".end"
     set deck [file join $dir $name.sp]
     spice::write_file $deck [join $lines "\n"]
-    spice::run $deck [file join $dir $name.log]
-    set columns [loop::read_table $table [expr {3 + [llength $opt(-probes)]}]]
+    return [dict create deck $deck log [file join $dir $name.log] table $table windows $windows \
+        columns [expr {3 + [llength $opt(-probes)]}] period $period vdd $vdd]
+}
+
+# readings of a scan that has run: delays per setting, the windows and every column
+proc scan::read {job} {
+    set columns [loop::read_table [dict get $job table] [dict get $job columns]]
     lassign $columns times tap0 tap4 tap8
-    return [list [scan::delays $times $tap0 $tap4 $tap8 $windows $period $vdd] $windows $columns]
+    set delays [scan::delays $times $tap0 $tap4 $tap8 [dict get $job windows] [dict get $job period] [dict get $job vdd]]
+    return [list $delays [dict get $job windows] $columns]
 }

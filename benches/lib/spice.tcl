@@ -104,10 +104,42 @@ proc spice::kit_cells {cells have} {
 proc spice::run {deck log {pauses 0}} {
     set ::env(OMP_NUM_THREADS) 1
     set status [catch {exec ngspice -b $deck >& $log} message]
-    set text [spice::read_file $log]
     if {$status && ![regexp {^child process exited abnormally} $message] && $message ne ""} {
         error "ngspice did not run: $message"
     }
+    return [spice::check $deck $log $status $pauses]
+}
+
+# several decks at once, one ngspice process each; each is checked as spice::run checks it
+proc spice::run_parallel {jobs} {
+    set ::env(OMP_NUM_THREADS) 1
+    set marks {}
+    foreach job $jobs {
+        lassign $job deck log
+        set mark $log.status
+        file delete -force $mark
+        exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $mark &
+        lappend marks $mark
+    }
+    foreach mark $marks {
+        while {![file exists $mark] || [file size $mark] == 0} {
+            after 2000
+        }
+    }
+    set texts {}
+    foreach job $jobs mark $marks {
+        lassign $job deck log pauses
+        set status [string trim [spice::read_file $mark]]
+        lappend texts [spice::check $deck $log [expr {$status ne "0"}] [expr {$pauses eq "" ? 0 : $pauses}]]
+    }
+    return $texts
+}
+
+proc spice::check {deck log status pauses} {
+    if {![file exists $log]} {
+        error "ngspice wrote no log for $deck"
+    }
+    set text [spice::read_file $log]
     set patterns {{(?i)^\s*error[: ]} {(?i)timestep too small} {(?i)no such vector}}
     if {!$pauses} {
         lappend patterns {(?i)simulation interrupted}
