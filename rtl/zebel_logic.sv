@@ -38,24 +38,32 @@ module zebel_logic
   logic [FINE_BITS-1:0] fine_reg;
   logic [TRIM_BITS-1:0] trim_reg;
   logic [PI_BITS-1:0]   pi_reg;
+  logic [FINE_BITS-1:0] overlap;
 
   state_t               state;
-  logic                 load;
-  logic                 stop;
-  logic [FINE_BITS-1:0] load_fine;
+  logic                 clear;
+  logic                 set_fine;
+  logic [FINE_BITS-1:0] set_value;
   logic [BAND_BITS-1:0] band;
   logic [BAND_BITS-1:0] band_next;
   logic [TRIM_BITS-1:0] trim_live;
   logic [TRIM_BITS-1:0] trim_next;
-  logic                 trim_clamped;
+  logic                 hop;
+  logic                 search;
+  logic                 cal_fail_set;
+  logic                 dcc_fail_set;
 
   logic [FINE_BITS-1:0] fine;
   logic [FINE_BITS-1:0] fine_next;
+  logic                 valid;
   logic                 reversal;
   logic                 passed;
   logic                 failed;
   logic                 drifted;
+  logic                 end_low;
+  logic                 end_high;
   logic                 lost;
+  logic                 rejected;
 
   logic [BAND_BITS-1:0] band_out;
   logic [FINE_BITS-1:0] fine_out;
@@ -92,11 +100,15 @@ module zebel_logic
     .fine         (fine_reg),
     .trim         (trim_reg),
     .pi           (pi_reg),
+    .overlap      (overlap),
     .running      (run_rst_n),
     .lock         (lock),
     .state        (state),
     .lost         (lost),
-    .trim_clamped (trim_clamped),
+    .hop          (hop),
+    .search       (search),
+    .cal_fail_set (cal_fail_set),
+    .dcc_fail_set (dcc_fail_set),
     .live_band    (band),
     .live_fine    (fine),
     .live_trim    (trim_live),
@@ -110,45 +122,60 @@ module zebel_logic
     .preset       (preset),
     .restart      (restart),
     .dcc_track    (dcc_track),
+    .hold         (hold),
     .cmp_high     (cmp_high),
     .band_preset  (band_reg),
     .fine_preset  (fine_reg),
     .trim_preset  (trim_reg),
+    .overlap      (overlap),
+    .late         (late),
+    .valid        (valid),
+    .fine         (fine),
     .lock         (lock),
     .reversal     (reversal),
     .passed       (passed),
     .failed       (failed),
     .drifted      (drifted),
+    .end_low      (end_low),
+    .end_high     (end_high),
     .lost         (lost),
+    .rejected     (rejected),
     .state        (state),
-    .load         (load),
-    .stop         (stop),
-    .load_fine    (load_fine),
+    .clear        (clear),
+    .set_fine     (set_fine),
+    .set_value    (set_value),
     .band         (band),
     .band_next    (band_next),
     .trim         (trim_live),
     .trim_next    (trim_next),
-    .trim_clamped (trim_clamped)
+    .hop          (hop),
+    .search       (search),
+    .cal_fail_set (cal_fail_set),
+    .dcc_fail_set (dcc_fail_set)
   );
 
   zebel_loop loop (
     .clk       (clk_ctl),
     .rst_n     (run_rst_n),
     .state     (state),
-    .load      (load),
-    .stop      (stop),
-    .load_fine (load_fine),
+    .clear     (clear),
+    .set_fine  (set_fine),
+    .set_value (set_value),
     .hold      (hold),
     .late      (late),
     .pat       (pat),
     .fine      (fine),
     .fine_next (fine_next),
+    .valid     (valid),
     .lock      (lock),
     .reversal  (reversal),
     .passed    (passed),
     .failed    (failed),
     .drifted   (drifted),
-    .lost      (lost)
+    .end_low   (end_low),
+    .end_high  (end_high),
+    .lost      (lost),
+    .rejected  (rejected)
   );
 
   zebel_pi_ctrl pi_ctrl (
@@ -169,12 +196,13 @@ module zebel_logic
   assign trim_out = enable ? trim_next : trim_reg;
 
   // The bias is on in reset, as CTRL.enable resets to 1, so the bias has
-  // settled by the time the sequence or a preset starts.
+  // settled by the time the sequence or a preset starts. The line leaves
+  // reset with its secondary inputs out, because a cold line in a mode-0
+  // band can stay without edges.
   always_ff @(posedge clk_ctl or negedge reg_rst_n) begin
     if (!reg_rst_n) begin
       th      <= '0;
-      mode    <= 1'b0;
-      coarse  <= '0;
+      {mode, coarse} <= BAND_BITS'(START_BAND);
       trim    <= TRIM_BITS'(TRIM_NEUTRAL);
       bias_en <= 1'b1;
     end else begin

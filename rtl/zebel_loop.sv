@@ -5,33 +5,37 @@ module zebel_loop
   input  logic                 rst_n,
 
   input  state_t               state,
-  input  logic                 load,
-  input  logic                 stop,
-  input  logic [FINE_BITS-1:0] load_fine,
+  input  logic                 clear,
+  input  logic                 set_fine,
+  input  logic [FINE_BITS-1:0] set_value,
   input  logic                 hold,
   input  logic                 late,
   input  logic [7:1]           pat,
 
   output logic [FINE_BITS-1:0] fine,
   output logic [FINE_BITS-1:0] fine_next,
+  output logic                 valid,
   output logic                 lock,
   output logic                 reversal,
   output logic                 passed,
   output logic                 failed,
   output logic                 drifted,
-  output logic                 lost
+  output logic                 end_low,
+  output logic                 end_high,
+  output logic                 lost,
+  output logic                 rejected
 );
 
   localparam int WINDOW_BITS   = $clog2(LOCK_WINDOW);
   localparam int REVERSAL_BITS = $clog2(LOCK_REVERSALS + 1);
   localparam int ACC_BITS      = $clog2(LOCKED_DEPTH) + 2;
   localparam int DRIFT_BITS    = $clog2(RELOCK_STEPS);
-  localparam int INVALID_BITS  = $clog2(LOSS_PATTERNS);
+  localparam int INVALID_BITS  = $clog2(LOSS_PATTERNS + 1);
+  localparam int END_BITS      = $clog2(END_UPDATES + 1);
 
   localparam logic signed [ACC_BITS-1:0] ACC_TOP    = ACC_BITS'(LOCKED_DEPTH);
   localparam logic signed [ACC_BITS-1:0] ACC_BOTTOM = -ACC_BITS'(LOCKED_DEPTH);
 
-  logic                       valid;
   logic                       fast;
   logic                       slow;
   logic                       at_top;
@@ -39,16 +43,22 @@ module zebel_loop
   logic                       turned;
   logic                       window_update;
   logic                       window_end;
+  logic                       ask_low;
+  logic                       ask_high;
+  logic                       held_at_end;
   logic                       move_up;
   logic                       move_down;
   logic                       moved;
   logic                       same_way;
+  logic                       checking;
+  logic                       invalid_run;
   logic signed [ACC_BITS-1:0] acc_next;
 
   logic                       dir_known;
   logic                       last_down;
   logic [WINDOW_BITS-1:0]     window_count;
   logic [REVERSAL_BITS-1:0]   reversal_count;
+  logic [END_BITS-1:0]        end_count;
   logic signed [ACC_BITS-1:0] acc;
   logic                       step_known;
   logic                       step_down;
@@ -60,9 +70,9 @@ module zebel_loop
   assign at_bottom = fine == '0;
 
   // fast gear, one code an update
-  assign fast = (state == ACQUIRE || state == LOCK_DETECT) && !hold;
+  assign fast = (state == ACQUIRE || state == LOCK_DETECT || state == HOP) && !hold;
   assign turned = fast && dir_known && late != last_down;
-  assign reversal = state == ACQUIRE && turned;
+  assign reversal = (state == ACQUIRE || state == HOP) && turned;
 
   // lock window
   // A window closes at its fourth reversal or its first invalid pattern and
@@ -82,13 +92,25 @@ module zebel_loop
   assign same_way = step_known && step_down == move_down;
   assign drifted = moved && same_way && drift_count == DRIFT_BITS'(RELOCK_STEPS - 1);
 
-  // loss of lock
-  assign lost = lock && !valid && invalid_count == INVALID_BITS'(LOSS_PATTERNS - 1);
+  // ends of the band
+  // The fast gear must ask past an end on consecutive updates before the
+  // sequencer hops, so one noisy decision at an end does not move the band.
+  assign ask_low = fast && late && at_bottom;
+  assign ask_high = fast && !late && at_top;
+  assign held_at_end = end_count == END_BITS'(END_UPDATES - 1);
+  assign end_low = (ask_low && held_at_end) || (slow && acc_next == ACC_BOTTOM && at_bottom);
+  assign end_high = (ask_high && held_at_end) || (slow && acc_next == ACC_TOP && at_top);
+
+  // invalid patterns, a loss of lock or a rejected line
+  assign checking = lock || fast;
+  assign invalid_run = checking && !valid && invalid_count == INVALID_BITS'(LOSS_PATTERNS - 1);
+  assign lost = lock && invalid_run;
+  assign rejected = !lock && invalid_run;
 
   always_comb begin
     fine_next = fine;
-    if (load)
-      fine_next = load_fine;
+    if (set_fine)
+      fine_next = set_value;
     else if (fast && late && !at_bottom)
       fine_next = fine - 1'b1;
     else if (fast && !late && !at_top)
@@ -107,6 +129,7 @@ module zebel_loop
       last_down      <= 1'b0;
       window_count   <= '0;
       reversal_count <= '0;
+      end_count      <= '0;
       acc            <= '0;
       step_known     <= 1'b0;
       step_down      <= 1'b0;
@@ -115,56 +138,55 @@ module zebel_loop
     end else begin
       fine <= fine_next;
 
-      if (load || stop) begin
-        lock           <= 1'b0;
-        dir_known      <= 1'b0;
-        window_count   <= '0;
-        reversal_count <= '0;
-        acc            <= '0;
-        step_known     <= 1'b0;
-        drift_count    <= '0;
-        invalid_count  <= '0;
+      if (clear) begin
+        lock          <= 1'b0;
+        invalid_count <= '0;
       end else begin
         if (lost)
           lock <= 1'b0;
         else if (passed)
           lock <= 1'b1;
 
-        if (lock && !valid)
+        if (checking && !valid && !invalid_run)
           invalid_count <= invalid_count + 1'b1;
         else
           invalid_count <= '0;
+      end
 
-        // decision history of the fast gear
-        if (drifted) begin
-          dir_known <= 1'b0;
-        end else if (fast) begin
-          dir_known <= 1'b1;
-          last_down <= late;
-        end
+      // decision history of the fast gear
+      if (clear || set_fine || drifted) begin
+        dir_known <= 1'b0;
+        end_count <= '0;
+      end else if (fast) begin
+        dir_known <= 1'b1;
+        last_down <= late;
+        if ((ask_low || ask_high) && !held_at_end)
+          end_count <= end_count + 1'b1;
+        else
+          end_count <= '0;
+      end
 
-        // window
-        if (state != LOCK_DETECT || passed || failed) begin
-          window_count   <= '0;
-          reversal_count <= '0;
-        end else if (fast) begin
-          window_count <= window_count + 1'b1;
-          if (turned)
-            reversal_count <= reversal_count + 1'b1;
-        end
+      // window
+      if (clear || set_fine || state != LOCK_DETECT || passed || failed) begin
+        window_count   <= '0;
+        reversal_count <= '0;
+      end else if (fast) begin
+        window_count <= window_count + 1'b1;
+        if (turned)
+          reversal_count <= reversal_count + 1'b1;
+      end
 
-        // accumulator and drift count
-        if (state != LOCKED) begin
-          acc         <= '0;
-          step_known  <= 1'b0;
-          drift_count <= '0;
-        end else if (slow) begin
-          acc <= (acc_next == ACC_TOP || acc_next == ACC_BOTTOM) ? '0 : acc_next;
-          if (moved) begin
-            step_known  <= 1'b1;
-            step_down   <= move_down;
-            drift_count <= same_way ? drift_count + 1'b1 : DRIFT_BITS'(1);
-          end
+      // accumulator and drift count
+      if (clear || state != LOCKED) begin
+        acc         <= '0;
+        step_known  <= 1'b0;
+        drift_count <= '0;
+      end else if (slow) begin
+        acc <= (acc_next == ACC_TOP || acc_next == ACC_BOTTOM) ? '0 : acc_next;
+        if (moved) begin
+          step_known  <= 1'b1;
+          step_down   <= move_down;
+          drift_count <= same_way ? drift_count + 1'b1 : DRIFT_BITS'(1);
         end
       end
     end

@@ -5,16 +5,31 @@ package zebel_pkg;
   localparam int FINE_BITS = 6;
   localparam int TRIM_BITS = 7;
   localparam int PI_BITS = 6;
+  localparam int BAND_MAX = 15;
   localparam int FINE_MAX = 63;
   localparam int TRIM_MAX = 127;
   localparam int TRIM_NEUTRAL = 64;
 
-  // sequence, in logic cycles
+  // start, with the secondary inputs out (mode 1, coarse 0)
   localparam int START_CYCLES = 16;
+  localparam int START_BAND = 8;
+
+  // duty-cycle trim, successive approximation on cmp_high
   localparam int TRIM_CYCLES_PER_BIT = 8;
+  localparam int TOUCH_UP_BITS = 3;
+
+  // band search at fine 63
   localparam int BAND_SETTLE_CYCLES = 4;
   localparam int BAND_DECISIONS = 4;
+  localparam int BAND_LATE_VOTES = 3;
+
+  // fine search, the first decision of each bit skipped
   localparam int FINE_CYCLES_PER_BIT = 4;
+  localparam int FINE_SKIP_CYCLES = 1;
+
+  // acquisition, in updates
+  localparam int ACQUIRE_UPDATES = 8;
+  localparam int END_UPDATES = 2;
 
   // lock detection, in updates
   localparam int LOCK_WINDOW = 16;
@@ -33,7 +48,13 @@ package zebel_pkg;
     START       = 4'd1,
     ACQUIRE     = 4'd2,
     LOCK_DETECT = 4'd3,
-    LOCKED      = 4'd4
+    LOCKED      = 4'd4,
+    TRIM        = 4'd5,
+    BAND_SEARCH = 4'd6,
+    FINE_SEARCH = 4'd7,
+    TOUCH_UP    = 4'd8,
+    HOP         = 4'd9,
+    FAIL        = 4'd10
   } state_t;
 
   // register addresses

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import os
 import re
 import subprocess
@@ -90,7 +91,50 @@ def cosim():
             if name not in values or not ok(values[name])]
 
 
-STEPS = {step.__name__: step for step in (reset_test, loop_bench, synthesis, cosim)}
+def logic_bench():
+    import cocotb_tools.runner
+    from cocotb_tools.runner import get_runner
+
+    # two build jobs at most on the shared machine
+    cocotb_tools.runner.MAX_PARALLEL_BUILD_JOBS = 2
+    build = BUILD / "cocotb"
+    results = build / "logic_bench.json"
+    results.unlink(missing_ok=True)
+    sys.path.insert(0, str(TESTS))
+    runner = get_runner("verilator")
+    try:
+        runner.build(sources=SOURCES, hdl_toplevel="zebel_logic", build_dir=build,
+                     build_args=["-j", "2", "-Wno-fatal"], log_file=build / "build.log")
+        runner.test(test_module="logic_bench", hdl_toplevel="zebel_logic", build_dir=build,
+                    test_dir=build, extra_env={"ZEBEL_RESULTS": str(results)},
+                    log_file=build / "sim.log")
+    except (SystemExit, Exception) as error:
+        print(f"logic bench did not run: {error!r}")
+    if not results.exists():
+        return ["logic bench wrote no results"]
+    data = json.loads(results.read_text())
+    listed = data["listed"]
+    failures = 0
+    unlisted = []
+    for case in data["results"]:
+        figures = " ".join(f"{name}={value}" for name, value in case["figures"].items())
+        if not case["problems"]:
+            note = "  (listed as a miss, passes now)" if case["name"] in listed else ""
+            print(f"pass  {case['name']}  {figures}{note}")
+            continue
+        failures += 1
+        tag = "MISS" if case["name"] in listed else "FAIL"
+        print(f"{tag}  {case['name']}  {figures}")
+        for problem in case["problems"]:
+            print(f"        {problem}")
+        if case["name"] not in listed:
+            unlisted.append(case["name"])
+    print(f"lock_budget_cycles = {data['budget']}")
+    print(f"failures = {failures}")
+    return [f"logic bench case {name} failed" for name in unlisted]
+
+
+STEPS = {step.__name__: step for step in (reset_test, loop_bench, synthesis, cosim, logic_bench)}
 
 
 def main():
