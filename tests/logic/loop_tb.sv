@@ -27,6 +27,9 @@ module loop_tb;
   logic [7:0]  status;
 
   int          target;
+  int          trim_target;
+  logic        cmp_forced;
+  logic        cmp_value;
   int          plant_delay;
   int          failures;
   logic        pattern_bad;
@@ -81,6 +84,9 @@ module loop_tb;
   assign late = (plant_delay == 2 ? code_before_last
                  : plant_delay == 1 ? code_last : $countones(th)) > target;
   assign pat = pattern_bad ? 7'b1111111 : 7'b1110000;
+
+  // duty high above the trim target unless forced
+  assign cmp_high = cmp_forced ? cmp_value : int'(trim) > trim_target;
 
   function automatic logic [3:0] state_now();
     return status[7:4];
@@ -244,7 +250,9 @@ module loop_tb;
     clk_run = 1'b1;
     rst_n = 1'b0;
     clock_ok = 1'b1;
-    cmp_high = 1'b0;
+    cmp_forced = 1'b0;
+    cmp_value = 1'b0;
+    trim_target = 70;
     cfg_we = 1'b0;
     cfg_addr = '0;
     cfg_wdata = '0;
@@ -256,15 +264,20 @@ module loop_tb;
     check(bias_en === 1'b1 && code() == 0 && trim == 7'd64, "reset holds the bias on at fine 0, trim 64");
     @(negedge clk) rst_n = 1'b1;
 
-    // start without preset
+    // start without preset, the plant the same in every band
     wait_state(START, 4, taken);
     check(state_now() == START, "sequence enters START after reset");
-    check(code() == 0 && {mode, coarse} == 0 && trim == 7'd64 && bias_en,
-          "START drives band 0, fine 0, trim 64 with the bias on");
-    wait_state(ACQUIRE, 40, taken);
+    check(code() == 0 && {mode, coarse} == START_BAND && trim == 7'd64 && bias_en,
+          "START drives band 8 (secondary inputs out), fine 0, trim 64 with the bias on");
+    wait_state(TRIM, 40, taken);
     check(taken == START_CYCLES, $sformatf("START lasts %0d cycles", taken));
-    wait_state(LOCKED, 80, taken);
-    check(lock && code() >= 20 && code() <= 21, "locks from band 0 fine 0 onto code 20");
+    check({mode, coarse} == 0, "trim search at band 0");
+    wait_state(BAND_SEARCH, 80, taken);
+    check(taken == TRIM_BITS * TRIM_CYCLES_PER_BIT && trim == 7'(trim_target),
+          $sformatf("trim search gives %0d in %0d cycles", trim, taken));
+    wait_state(LOCKED, 120, taken);
+    check(lock && code() >= 20 && code() <= 21 && {mode, coarse} == 0,
+          "locks in band 0 on code 20");
     expect_reg(ADDR_CTRL, 8'h01, "CTRL after reset");
 
     // preset and readback while disabled
@@ -351,8 +364,9 @@ module loop_tb;
     check(!lock, "two invalid patterns clear lock");
     check(status[1], "loss_of_lock set");
     expect_reg(ADDR_EVENTS, 8'd1, "EVENTS after a loss of lock");
-    wait_state(LOCKED, 60, taken);
-    check(lock, "relocks after the loss of lock");
+    expect_reg(ADDR_CTRL, 8'h01, "CTRL.preset cleared by the loss of lock");
+    wait_state(LOCKED, 400, taken);
+    check(lock && {mode, coarse} == 0, "relocks from a new search after the loss of lock");
 
     // restart clears the sticky flag
     write_reg(ADDR_CTRL, 8'h13);
@@ -373,6 +387,8 @@ module loop_tb;
     write_reg(ADDR_CTRL, 8'h03);
 
     // missing clock while locked
+    write_reg(ADDR_CTRL, 8'h13);
+    wait_state(LOCKED, 60, taken);
     write_reg(ADDR_PI, 8'd17);
     cycles(40);
     check(lock, "locked before the clock stops");
@@ -385,10 +401,9 @@ module loop_tb;
     cycles(4);
     check(status[1], "clock stop while locked sets loss_of_lock");
     expect_reg(ADDR_EVENTS, 8'd2, "EVENTS after the clock stop");
-    expect_reg(ADDR_CTRL, 8'h03, "CTRL kept through the clock stop");
-    check(state_now() == ACQUIRE || state_now() == LOCK_DETECT || state_now() == LOCKED,
-          "sequence restarted after the clock stop");
-    wait_state(LOCKED, 60, taken);
+    expect_reg(ADDR_CTRL, 8'h01, "CTRL kept through the clock stop, preset cleared");
+    check(state_now() == START || state_now() == TRIM, "search restarted after the clock stop");
+    wait_state(LOCKED, 400, taken);
     check(lock, "relocks after the clock stop");
     write_reg(ADDR_CTRL, 8'h02);
     expect_reg(ADDR_BAND, 8'd5, "BAND kept through the clock stop");
@@ -419,11 +434,12 @@ module loop_tb;
     // duty tracking, one trim step every 64 cycles
     write_reg(ADDR_CTRL, 8'h03);
     wait_state(LOCKED, 60, taken);
-    cmp_high = 1'b1;
+    cmp_forced = 1'b1;
+    cmp_value = 1'b1;
     write_reg(ADDR_CTRL, 8'h07);
     cycles(3 * TRACK_CYCLES + 8);
     check(trim == 7'd67, $sformatf("trim falls by 3 in 200 cycles with the duty high (%0d)", trim));
-    cmp_high = 1'b0;
+    cmp_value = 1'b0;
     cycles(TRACK_CYCLES);
     check(trim == 7'd68, $sformatf("trim rises with the duty low (%0d)", trim));
 
@@ -479,7 +495,7 @@ module loop_tb;
     end
     check(!locked_seen, "3 reversals a window never lock");
 
-    $display("failures = %0d", failures);
+    $display("loop_failures = %0d", failures);
     $finish;
   end
 

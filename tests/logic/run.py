@@ -47,9 +47,22 @@ def reset_test():
 def loop_bench():
     values, text = icarus("loop_tb", "loop_tb.sv")
     print(text.strip())
-    if values is None or "failures" not in values:
+    if values is None or "loop_failures" not in values:
         return ["loop bench did not run"]
-    return [] if values["failures"] == 0 else [f"loop bench: {int(values['failures'])} failed checks"]
+    return [] if values["loop_failures"] == 0 else [f"loop bench: {int(values['loop_failures'])} failed checks"]
+
+
+def writer_test():
+    image = BUILD / "writer_tb.vvp"
+    code, text = run(["iverilog", "-g2012", "-o", str(image), "-s", "writer_tb", *map(str, SOURCES), str(WRAPPER),
+                      str(ROOT / "benches" / "lib" / "zebel_loop_logic.v"), str(TESTS / "writer_tb.sv")])
+    if code == 0:
+        code, text = run(["vvp", "-n", str(image)])
+    print(text.strip())
+    values = figures(text) if code == 0 else {}
+    if "writer_failures" not in values:
+        return ["writer test did not run"]
+    return [] if values["writer_failures"] == 0 else ["the loop bench's preset writer no longer presets the logic"]
 
 
 def synthesis():
@@ -134,7 +147,7 @@ def logic_bench():
     return [f"logic bench case {name} failed" for name in unlisted]
 
 
-STEPS = {step.__name__: step for step in (reset_test, loop_bench, synthesis, cosim, logic_bench)}
+STEPS = {step.__name__: step for step in (reset_test, loop_bench, writer_test, synthesis, cosim, logic_bench)}
 
 
 def main():

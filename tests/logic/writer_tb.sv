@@ -1,0 +1,88 @@
+`timescale 1ns / 1ps
+
+module writer_tb;
+
+  logic [11:0]  din;
+  logic [27:0]  dout3, dout2, dout1, dout0;
+  logic [111:0] dout;
+  logic         clk;
+  logic         rst_n;
+  int           code;
+  int           band;
+  int           state;
+  int           failures;
+  int           load_cycle;
+  int           cycle;
+  int           held;
+  logic         early_acquire;
+  logic         fast_start;
+
+  assign dout = {dout3, dout2, dout1, dout0};
+  assign code = $countones(dout[62:0]);
+  assign band = {dout[63], dout[66:64]};
+  assign state = dout[103:100];
+
+  // the loop bench's logic library, preset to band 9, fine 42
+  zebel_loop_logic #(
+    .BAND (9),
+    .FINE (42)
+  ) dut (
+    .din   (din),
+    .dout3 (dout3),
+    .dout2 (dout2),
+    .dout1 (dout1),
+    .dout0 (dout0)
+  );
+
+  // plant: late above code 40, valid pattern, clock present
+  always_comb begin
+    din     = '0;
+    din[0]  = clk;
+    din[1]  = rst_n;
+    din[2]  = code > 40;
+    din[9:3] = 7'b1110000;
+    din[11] = 1'b1;
+  end
+
+  task automatic check(input logic ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL: %s", what);
+    end
+  endtask
+
+  initial begin
+    failures = 0;
+    load_cycle = 0;
+    held = 0;
+    early_acquire = 1'b0;
+    fast_start = 1'b0;
+    clk = 1'b0;
+    rst_n = 1'b1;
+    #0.5 rst_n = 1'b0;
+    #2.5 rst_n = 1'b1;
+    for (cycle = 1; cycle <= 80; cycle++) begin
+      #5 clk = 1'b1;
+      #3;
+      if (load_cycle == 0 && state == 2) begin
+        load_cycle = cycle;
+        check(band == 9 && code == 42, $sformatf("preset load drives band %0d, fine %0d", band, code));
+      end else if (load_cycle == 0) begin
+        if (state[1]) early_acquire = 1'b1;
+        if (band != 8) fast_start = 1'b1;
+      end else if (cycle <= load_cycle + 2 && code == 42) begin
+        held++;
+      end
+      #8 clk = 1'b0;
+    end
+    check(load_cycle > 0 && load_cycle < 12, $sformatf("preset loaded on cycle %0d", load_cycle));
+    check(!early_acquire, "state bit 1 rose before the preset load");
+    check(!fast_start, "the start left band 8 before the preset load");
+    check(held == 1, $sformatf("hold kept fine 42 for %0d cycle after the load", held));
+    check(dout[95] && state == 4 && code >= 40 && code <= 41,
+          $sformatf("lock %0b in state %0d at fine %0d", dout[95], state, code));
+    $display("writer_failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
