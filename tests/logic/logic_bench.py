@@ -298,6 +298,7 @@ async def lock_case(bench, case, check):
     case.figures["lock_cycles"] = cycles
     case.figures["lock_cycles_from_reset"] = lock_cycle
     case.figures["lock_us"] = round(cycles * 8 / case.freq, 3)
+    case.figures["band"] = out["band"]
     check(cycles <= LOCK_BUDGET, f"lock took {cycles} cycles, the table gives at most {LOCK_BUDGET}")
     check(lock_cycle <= LOCK_LIMIT, f"lock {lock_cycle} cycles after reset, over {LOCK_LIMIT}")
     check(out["band"] == expected, f"locked in band {out['band']}, the first late band at fine 63 is {expected}")

@@ -1,38 +1,62 @@
 # ZEBEL loop logic
 
-The loop logic is synthesisable SystemVerilog in rtl/, clocked by clk_ctl (62.5 MHz at 500 MHz). It holds the register block (zebel_regs), the sequencer state register (zebel_seq), the fine integrator with its two gears and the lock detector (zebel_loop), the interpolator control (zebel_pi_ctrl) and the output registers in the top (zebel_logic). Every cycle count, accumulator depth and state code is defined once, in zebel_pkg. zebel_cosim.v wraps the top for ngspice's d_cosim.
+The loop logic is synthesisable SystemVerilog in rtl/, clocked by clk_ctl (T·8, 62.5 MHz at 500 MHz). It holds the register block (zebel_regs), the sequencer (zebel_seq), the fine integrator with its two gears and the lock detector (zebel_loop), the interpolator control (zebel_pi_ctrl) and the output registers in the top (zebel_logic). Every cycle count, accumulator depth and state code is defined once, in zebel_pkg, where the model reads them. zebel_cosim.v wraps the top for ngspice's d_cosim.
 
 ## Sequence
 
-The bias is on in reset (bias_en resets to 1, as CTRL.enable does), so it settles while rst_n is held. After rst_n is released with CTRL.enable set, the sequencer waits START_CYCLES (16) at band 0, fine 0 and trim 64 while the bias and vctrl settle, then enters acquisition at band 0, fine 0. With CTRL.preset set it skips the wait and enters acquisition directly at the BAND, FINE and TRIM register values, because vctrl is already preset.
+After rst_n is released with CTRL.enable set, the sequencer calibrates the duty cycle, finds the band whose range holds one period, finds the fine code inside it and then tracks. The bias is on in reset (bias_en resets to 1, as CTRL.enable does), so it settles while rst_n is held. The counts below are logic cycles, with B = TRIM_CYCLES_PER_BIT = 8.
 
-| Code | State | Action | Leaves for |
+| Code | State | Action | Cycles |
 |---|---|---|---|
-| 0 | IDLE | CTRL.enable low; outputs show the BAND, FINE and TRIM registers, bias off | START, or ACQUIRE with preset, once enabled |
-| 1 | START | band 0, fine 0, trim 64 for 16 cycles | ACQUIRE |
-| 2 | ACQUIRE | fine code ±1 every cycle | LOCK_DETECT at the first reversal, or LOCKED if lock is still set |
-| 3 | LOCK_DETECT | fine code ±1 every cycle, 16-update window | LOCKED with lock set, or ACQUIRE if the window fails |
-| 4 | LOCKED | locked gear, one code step per full accumulator | ACQUIRE after 8 steps in one direction |
+| 1 | START | band 8 (coarse 0 with the secondary inputs out), fine 0, trim 64 while the bias and vctrl settle | 16 |
+| 5 | TRIM | band 0, fine 0; successive approximation of trim[6:0] on cmp_high, MSB first, B cycles a bit, the bit dropped when cmp_high reads 1 at the end of its cycles | 7B = 56 |
+| 6 | BAND_SEARCH | from band 0 upward at fine 63; 4 cycles to settle, then 4 decisions; stops at the first band where every pattern is valid and at least 3 decisions are late | 8 a band, at most 128 |
+| 7 | FINE_SEARCH | binary search of the fine code from 32, 4 cycles a bit; the first decision of each bit is skipped and a late majority of the other three drops the bit | 24 |
+| 8 | TOUCH_UP | three-bit successive approximation of the trim over the eight codes from the band-0 result less 4, in the lock band | 3B = 24 |
+| 2 | ACQUIRE | fine code ±1 every cycle until the first reversal | at most 8 |
+| 3 | LOCK_DETECT | fine code ±1 every cycle, lock set on the fourth reversal of a window of at most 16 updates with every pattern valid | at most 16 |
+| 4 | LOCKED | locked gear, one code step per full accumulator | |
+| 9 | HOP | fast gear after a band hop, lock kept, until the first reversal | |
+| 10 | FAIL | line at band 0, fine 0; cal_fail or dcc_fail set | until a restart |
+| 0 | IDLE | CTRL.enable low; the outputs show the BAND, FINE and TRIM registers and the bias is off | |
 
-The duty-cycle trim search, the band search, the fine search, the FAIL state and the band hop of the design review (DR5) are not built. STATUS.cal_fail therefore always reads 0, the OVERLAP register is stored and read back but has no effect, and the fine code simply stops at 0 and 63.
+The worst case from the first START cycle to lock is 192 + 10B = 272 cycles (5.44 µs at 400 MHz), because the search stops at band 15 at the latest. Two cycles of reset synchroniser and one IDLE cycle come before START, so lock is at most 275 cycles after rst_n is released.
+
+The line leaves reset, and runs START, with the secondary inputs out, because a cold line in a mode-0 band can stay without edges. A mode-1 line is a plain chain of cells, which carries edges once the bias has settled, and it keeps them when band 0 switches the secondary inputs in. The sequencer has no edge detector, so this rests on START_CYCLES being longer than the bias and line need to start.
+
+The band search relies on the bands overlapping, D(b,0) ≤ D(b−1,63) < T ≤ D(b,63), which puts the lock point inside the band where the search stops. The valid pattern is ph2 and ph3 low with ph5 and ph6 high, which holds for 0.8T < D < 4T/3 at 50% duty, so the first late band is accepted even when its fine-63 delay lies 13% above the period.
+
+A trim result of 0 or 127, after the search or after the touch-up, is taken as saturated. The sequencer then sets dcc_fail and stops in FAIL. When band 15 is still early or invalid at fine 63, or when acquisition asks for less delay than band 0 at fine 0 gives, it sets cal_fail and stops in FAIL. The line is left at band 0, fine 0 in both cases.
+
+With CTRL.preset set, a start or restart skips the calibration and enters ACQUIRE directly at the BAND, FINE and TRIM register values, because vctrl is already preset. The closed-loop bench starts this way.
 
 ## Loop
 
 The logic reads late on the rising edge of clk_ctl. late = 1 (ph8 lags ph0) lowers the fine code, late = 0 raises it. The th outputs are registered from the next value of the fine code, so a decision reaches the DAC in the same cycle as the integrator and the loop carries one cycle of delay.
 
-In the fast gear (ACQUIRE and LOCK_DETECT) every cycle is one update of ±1 code. A reversal is an update whose direction differs from the previous one. The window opens after the first reversal and lasts at most 16 updates. Lock is set on the update that brings the window's fourth reversal, provided every pattern in the window was valid (pat2 = 0, pat3 = 0, pat5 = 1, pat6 = 1). An invalid pattern, or 16 updates with fewer than 4 reversals, closes the window, and the loop returns to ACQUIRE and waits for the next reversal. A loop that dithers by one code every update therefore locks 4 updates after its first reversal.
+In the fast gear (ACQUIRE, LOCK_DETECT and HOP) every cycle is one update of ±1 code. A reversal is an update whose direction differs from the previous one. The window opens after the first reversal and lasts at most 16 updates. Lock is set on the update that brings the window's fourth reversal, provided every pattern in the window was valid. An invalid pattern, or 16 updates with fewer than 4 reversals, closes the window, and the loop returns to ACQUIRE and waits for the next reversal. A loop that dithers by one code every update therefore locks 4 updates after its first reversal.
 
 In the locked gear the decisions are summed in a signed accumulator. The code moves one step when the sum reaches +4096 or −4096, and the sum then restarts at 0. At 62.5 MHz a step therefore needs at least 65.5 µs of one-sided decisions, and far longer at lock, where the decisions alternate. Eight consecutive steps in one direction return the loop to ACQUIRE with lock kept, and the next reversal returns it to LOCKED without a new window. The loop ignores pat1, pat4 and pat7.
 
-While lock is set, two invalid patterns on consecutive cycles clear lock, set STATUS.loss_of_lock and add one to EVENTS, and the sequence restarts (at START, or at the preset registers with CTRL.preset). CTRL.hold stops the integrator, the window and the accumulator. A restart, a loss of lock or a missing clock still reloads the fine code.
+## Band hop
 
-With CTRL.dcc_track set, in ACQUIRE, LOCK_DETECT and LOCKED, the trim moves one step every 64 cycles, down while cmp_high = 1 (duty above 50%) and up otherwise. A step asked beyond 0 or 127 is dropped and sets STATUS.dcc_fail.
+A fine code held at either end of its band hops one band. In the fast gear the code must ask past the end on END_UPDATES (2) consecutive updates, and in the locked gear one full accumulator past the end is enough. A hop down lands at 63 − OVERLAP in the band below, and a hop up lands at OVERLAP in the band above, so the delay stays close to where it was when OVERLAP holds the overlap of the two bands in codes. After a hop from lock the loop runs the fast gear in HOP until the first reversal and returns to LOCKED with lock kept. Every hop adds one to EVENTS. A hop asked beyond band 0 or band 15 is not made: the code stays at its end, and before lock this is a cal_fail.
+
+Note that one OVERLAP value serves both directions. On a fine curve that is not straight the landing is exact in one direction only, so the other direction lands a few codes off and the fast gear takes up the difference.
+
+## False lock and loss of lock
+
+Two invalid patterns on consecutive updates of the fast gear, before lock, reject the line. A line that spans no period reads every tap low, and one that spans two periods reads ph3 high or ph5 low, so neither can pass a lock window or survive acquisition. While lock is set, two invalid patterns on consecutive cycles clear lock, set STATUS.loss_of_lock and add one to EVENTS. A rejection and a loss of lock both restart the whole sequence at START and clear CTRL.preset, so the search begins again from band 0 rather than returning to the codes that failed.
+
+CTRL.hold stops the integrator, the window, the accumulator and the calibration counters. A restart, a loss of lock or a missing clock still reloads the line controls.
+
+With CTRL.dcc_track set, in ACQUIRE, LOCK_DETECT, LOCKED and HOP, the trim moves one step every 64 cycles, down while cmp_high = 1 (duty above 50%) and up otherwise. A step asked beyond 0 or 127 is dropped and sets STATUS.dcc_fail.
 
 ## Resets and missing clock
 
-rst_n is asserted asynchronously and released through two flops. It resets every register. clock_ok low resets the sequencer and the loop asynchronously, which clears lock at once, and its release is synchronised by two flops. The register block is not reset by clock_ok, so CTRL, BAND, FINE, TRIM, PI, OVERLAP, EVENTS and the sticky flags survive a clock stop. When the clock stopped while lock was set, loss_of_lock is set and EVENTS counts one on the first clk_ctl edge after the clock returns, because no flop can change while the clock is stopped.
+rst_n is asserted asynchronously and released through two flops. It resets every register. The register block is still in reset on the first two rising edges after the release, so a write there is lost. clock_ok low resets the sequencer and the loop asynchronously, which clears lock at once, and its release is synchronised by two flops. The register block is not reset by clock_ok, so CTRL, BAND, FINE, TRIM, PI, OVERLAP, EVENTS and the sticky flags survive a clock stop. On the first clk_ctl edge after the clock returns, CTRL.preset is cleared, and when lock was set before the stop, loss_of_lock is set and EVENTS counts one. The sequence then starts again at START.
 
-CTRL.restart restarts the sequence and clears loss_of_lock and dcc_fail. EVENTS is cleared only by rst_n.
+CTRL.restart restarts the sequence and clears loss_of_lock, cal_fail and dcc_fail. EVENTS is cleared only by rst_n.
 
 ## Registers
 
@@ -40,13 +64,13 @@ The port (cfg_we, cfg_addr[2:0], cfg_wdata[7:0], cfg_rdata[7:0]) is synchronous 
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | CTRL | rw | [0] enable, [1] preset, [2] dcc_track, [3] hold, [4] restart (pulse, reads 0) | 0x01 |
-| 1 | STATUS | ro | [0] lock, [1] loss_of_lock, [2] cal_fail, [3] dcc_fail, [7:4] state | 0x00 |
+| 0 | CTRL | rw | [0] enable, [1] preset (cleared by a rejection, a loss of lock or a clock stop), [2] dcc_track, [3] hold, [4] restart (pulse, reads 0) | 0x01 |
+| 1 | STATUS | ro | [0] lock, [1] loss_of_lock, [2] cal_fail, [3] dcc_fail (all three sticky until a restart), [7:4] state | 0x00 |
 | 2 | BAND | rw | [3:0] band; reads the live band while enabled | 0 |
 | 3 | FINE | rw | [5:0] fine code; reads the live code while enabled | 0 |
 | 4 | TRIM | rw | [6:0] trim, 64 neutral; reads the live trim while enabled | 64 |
 | 5 | PI | rw | [5:0] interpolator code | 0 |
-| 6 | EVENTS | ro | [7:0] losses of lock, saturating at 255 | 0 |
+| 6 | EVENTS | ro | [7:0] band hops and losses of lock, saturating at 255 | 0 |
 | 7 | OVERLAP | rw | [5:0] landing offset of a band hop, in fine codes | 0 |
 
 Writes to BAND, FINE and TRIM while enabled change the stored preset only. They reach the line when the logic is disabled, or at the next start with CTRL.preset set.
@@ -55,17 +79,17 @@ Writes to BAND, FINE and TRIM while enabled change the stored preset only. They 
 
 All outputs are flip-flop outputs.
 
-| Output | Meaning |
-|---|---|
-| th[63:1] | thermometer of the fine code, th[k] = 1 for k ≤ fine |
-| mode, coarse[2:0] | band = 8·mode + coarse |
-| trim[6:0] | duty-cycle trim, trim[0] the LSB |
-| bias_en | CTRL.enable, 1 in reset |
-| es[1:0], os[1:0] | even and odd multiplexer selects |
-| wa[8:1], wb[8:1] | interpolator weights, n units set wa1..wan |
-| lock | lock flag, cleared at once by clock_ok low |
-| status[7:0] | STATUS |
-| cfg_rdata[7:0] | register readback |
+| Output | Meaning | Reset |
+|---|---|---|
+| th[63:1] | thermometer of the fine code, th[k] = 1 for k ≤ fine | 0 |
+| mode, coarse[2:0] | band = 8·mode + coarse; mode = 1 takes the secondary inputs out | band 8 |
+| trim[6:0] | duty-cycle trim, trim[0] the LSB | 64 |
+| bias_en | CTRL.enable | 1 |
+| es[1:0], os[1:0] | even and odd multiplexer selects | 0 |
+| wa[8:1], wb[8:1] | interpolator weights, n units set wa1..wan | wa = 0xff |
+| lock | lock flag, cleared at once by clock_ok low | 0 |
+| status[7:0] | STATUS | 0 |
+| cfg_rdata[7:0] | register readback | 0 |
 
 The interpolator code follows the PI register one step a cycle along the shorter way round the 64 codes (a distance of exactly 32 goes up). A select changes only on a cycle where its bank's weight is zero, and a bank's weight rises only once its select is right. Crossing a segment boundary therefore takes two cycles, and the total weight stays 8 throughout.
 
@@ -104,13 +128,45 @@ An instance therefore reads `[cfg_wdata7 ... cfg_wdata0 cfg_addr2 cfg_addr1 cfg_
 
 ## Tests
 
-`make logic-test` builds the library if needed and runs tests/logic/run.py, which exits non-zero on any failure.
+`make logic-test` builds the library if needed and runs tests/logic/run.py, which exits non-zero on any failure that is not a listed miss. The sign-off bench `logic` runs the reset test and the logic bench and prints reset_unknown_outputs and failures.
 
 | Test | Tool | Passes when |
 |---|---|---|
 | reset_tb.sv | Icarus | reset_unknown_outputs = 0 (output bits x or z during or after reset) |
-| loop_tb.sv | Icarus | failures = 0 |
+| loop_tb.sv | Icarus | loop_failures = 0 |
+| writer_tb.sv | Icarus | writer_failures = 0: the closed-loop bench's preset writer still loads band 9, fine 42 with the start held in band 8 until then |
 | synthesis | Yosys with read_slang, synth -top zebel_logic | no latch |
 | cosim.cir | ngspice with d_cosim | trim 64 and bias on after reset, the preset shown while disabled, lock near 440 ns, STATUS 0x41 |
+| logic_bench.py | cocotb on Verilator | failures = 0, counting every failed case, listed misses included |
 
-The loop bench closes the loop around a plant that reports late while the code is above a target. It covers the start wait, preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late), the locked gear, a drift of 10 codes returning to acquisition with lock held, loss of lock on two invalid patterns, restart, hold, a clock stop while locked, the interpolator path and its select rule, and duty tracking.
+The loop test closes the loop around a plant that reports late while the code is above a target, the same in every band, and a comparator that reads high above trim 70. It covers the start, the trim search, preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late), the locked gear, a drift of 10 codes returning to acquisition with lock held, loss of lock on two invalid patterns and the new search after it, restart, hold, a clock stop while locked, the interpolator path and its select rule, and duty tracking.
+
+## Logic bench
+
+The logic bench (tests/logic/logic_bench.py) closes the loop around the plant of model/plant.py, cycle for cycle at the logic clock. On every falling edge of clk_ctl it reads the band, fine code and trim from the outputs and drives late, the pattern and cmp_high for the next rising edge, which is how the analog side retimes them. The bench's plant adds two things to the shared one. Its phase detector samples ph8 on ph0, so the decision repeats every period of delay and a line two periods long reads like one period long. Its line carries no edges in a mode-0 band until it has run once with the secondary inputs out.
+
+Each case checks its outcome and its timing against the sequence table: START, TRIM, FINE_SEARCH and TOUCH_UP to the cycle, the band search at 8 cycles a band and at most 128, acquisition with lock detection within 24, and lock within 272 cycles of START and 352 of reset. In every case, lock set while the line is more than T/8 from one period counts as a false lock. The plant tables are tests/cases/plant_<corner>.txt, from the line's scan, and two synthetic tables written by tests/logic/synthetic_plant.py, which say so in their first line: plant_synthetic.txt (16 bands 7.5% apart with a 12% span, so about 37% overlap) and plant_step135.txt (bands 13.5% apart with a 20% span). Unless a case says otherwise, ph8's duty in the synthetic plant moves by 0.12% a band with a trim step of 0.3%.
+
+The figures below are from the bench run by `make logic-test` and by `signoff sim signoff/zebel.toml logic --corner tt_025C_1v80` on the synthetic plant (model, no transistors). Lock cycles are counted from the first START cycle.
+
+| Case | Plant | Outcome | Lock cycles |
+|---|---|---|---|
+| lock at 400, 500, 560 MHz | synthetic | band 6, 3, 2; mean phase error −4.1, −2.8, −3.2 ps; ph8 duty 49.82, 49.76, 49.94% | 182, 158, 150 |
+| lock at 40% and 60% input duty | synthetic, 500 MHz | ph8 duty 49.96 and 49.86% | 158 |
+| lock in band 15, D(15,63) = 1.02T | synthetic scaled, 400 MHz, duty slope 0.02% a band | locks in band 15 | 254 |
+| the same with a duty slope of 0.12% a band | | listed miss: ph8 duty 50.60% | 254 |
+| bands 13.5% apart | plant_step135, 500 MHz | locks in band 5, whose fine-63 delay is 1.13T | 174 |
+| phase detector offset +8 ps and −8 ps | synthetic, 500 MHz | mean phase error −10.8 and +5.2 ps | 158 |
+| phase detector noise 3 ps rms | synthetic, 500 MHz | locks in band 3 | 159 |
+| band 15 early at fine 63 | synthetic scaled, 400 MHz | cal_fail, line at band 0, fine 0, FAIL after 200 cycles | |
+| lock point below band 0 at fine 0 | synthetic scaled, 560 MHz | cal_fail after 130 cycles | |
+| input duty 25% and 75% | synthetic, 500 MHz | dcc_fail, FAIL after 72 cycles | |
+| preset to span no period (0.47T), detector noise 30 ps | synthetic scaled, 400 MHz | rejected after 2 updates, locks in band 10 after a new search | |
+| preset to span two periods | synthetic, 560 MHz | rejected after 2 updates, locks in band 2 after a new search | |
+| clock stop while locked | synthetic, 500 MHz | lock cleared at once, loss_of_lock, EVENTS 1, relock 158 cycles after the restart | |
+| two invalid patterns while locked | synthetic, 500 MHz | one tolerated; two clear lock, EVENTS 1, relock after 161 cycles | |
+| drift of +2e-3 ps a cycle | synthetic, 500 MHz, OVERLAP 20 | 2 hops down without loss of lock, EVENTS 2, excursion 46.8 ps | |
+| drift of −2e-3 ps a cycle | synthetic, 560 MHz, OVERLAP 20 | 2 hops up without loss of lock, EVENTS 2, excursion 44.5 ps, 17.2 ps step at the hop | |
+| lock at 400, 500, 560 MHz at each corner | plant_<corner>.txt | nine listed misses: table missing | |
+
+The drift in these cases is far faster than temperature moves the line, so that a hop comes within 10^5 cycles. Most of the excursion is the drift that builds up while the locked gear makes its eight steps before the fast gear takes over, not the hop itself.

@@ -9,3 +9,13 @@ vlnggen exits with status 0 when the build fails, so the make rule checks that t
 Icarus rejected a ternary between enum values, so the sequencer uses if and else there. A continuous assignment in the logic testbench that called a function without arguments was never re-evaluated in Icarus, so the plant uses $countones(th) directly.
 
 In the closed-loop bench, the register writes are held for two logic cycles each, because the divider's phase after power-up is not known to the bench. The first version rounded the piecewise-linear times of those writes to four digits, which made some points coincide and ngspice warned of non-increasing time points. Six digits are used now.
+
+## Sequencer
+
+Icarus again rejected a ternary between enum values, this time in the choice between HOP and ACQUIRE after a band hop. The sequencer uses if and else there as well.
+
+The first register write of the logic bench after reset was lost. The register block leaves reset on the second rising edge after rst_n is released, and the write came on the first. The bench now waits two cycles before its first write, as the closed-loop bench's preset writer already did, and the reference manual states the rule.
+
+The shared plant's phase detector compares the line delay with one period and never wraps, so a line two periods long reads late and runs back towards one period instead of dithering at two. A sampled detector repeats every period, and that is the false lock the pattern must catch. The logic bench therefore uses a subclass of the plant whose detector wraps the error into ±T/2.
+
+The touch-up searches eight trim codes centred on the band-0 result (result − 4 to result + 3), because a window of the last three bits alone cannot move below a result whose low bits are 000. The window still covers only −4 to +3 codes. With ph8's duty moving 0.12% a band in the synthetic plant, band 15 needs six codes more than band 0, and the lock_band15 case ends at 50.60% (limit of the check: one trim step, 0.3%). No logic fix fits the 3B cycles that the sequence allows for the touch-up. The architecture keeps a real line inside the window by its limit of 0.5 ps of systematic rise-minus-fall a cell, and the same case with 0.02% a band passes. lock_band15 stays in the bench as a listed miss.
