@@ -111,6 +111,7 @@ class Case:
     cycles: int = 1200
     seed: int = 1
     fail_cycles: int = 0
+    preset_error: float = 0.0
     figures: dict = field(default_factory=dict)
 
 
@@ -369,6 +370,37 @@ async def preset_case(bench, case, check):
           f"no lock at the true period after the restart (band {last['band']}, lock {last['lock']})")
 
 
+async def preset_lock_case(bench, case, check):
+    """Start from the preset registers with a phase error, as the closed-loop bench does."""
+    plant = bench.plant
+    band = first_band(plant)
+    delays = np.array([plant.delay_ps(band, fine) for fine in range(64)])
+    fine = int(np.argmin(np.abs(delays - plant.period_ps - case.preset_error)))
+    await bench.run_until(lambda o: False, 2)
+    await bench.write(ADDR_FINE, fine)
+    await bench.write(ADDR_BAND, band)
+    await bench.write(ADDR_CTRL, 0x13)
+    loaded = await bench.run_until(lambda o: o["state"] == ACQUIRE and o["band"] == band, 8)
+    if not check(loaded is not None and loaded["fine"] == fine, "the preset was not loaded"):
+        return
+    case.figures["preset_error_ps"] = round(loaded["error"], 1)
+    out = await bench.run_until(lambda o: o["lock"], 200)
+    if not check(out is not None, "no lock from the preset"):
+        return
+    cycles = out["cycle"] - loaded["cycle"]
+    case.figures["lock_cycles"] = cycles
+    step = fine_step(plant, band)
+    # acquisition over the preset error, then a window
+    budget = int(np.ceil(abs(case.preset_error) / step)) + 2 + PKG["LOCK_WINDOW"]
+    check(cycles <= budget, f"lock {cycles} cycles after the preset load, expected at most {budget}")
+    check(not any(o["state"] in (START, TRIM, BAND_SEARCH) for o in bench.trace if o["cycle"] > loaded["cycle"]),
+          "the preset start ran the calibration")
+    await bench.run_until(lambda o: False, 300)
+    errors = np.array([o["error"] for o in bench.trace if o["cycle"] > out["cycle"]])
+    case.figures["phase_error_ps"] = round(float(errors.mean()), 2)
+    check(abs(errors.mean()) <= 1.5 * step, f"mean phase error {errors.mean():.1f} ps from the preset")
+
+
 async def clock_loss_case(bench, case, check):
     dut = bench.dut
     out = await bench.run_until(lambda o: o["lock"], 600)
@@ -495,6 +527,8 @@ def cases():
         Case("preset_no_period", synthetic, 400.0, kind="preset", delay_scale=0.75, pd_sigma=30.0,
              preset=(0, 32), seed=3),
         Case("preset_two_periods", synthetic, 560.0, kind="preset", preset=(12, 0)),
+        Case("preset_50ps_late", synthetic, 560.0, kind="preset_lock", preset_error=50.0),
+        Case("preset_50ps_early", synthetic, 400.0, kind="preset_lock", preset_error=-50.0),
         Case("clock_loss", synthetic, 500.0, kind="clock_loss"),
         Case("loss_of_lock", synthetic, 500.0, kind="loss"),
         Case("drift_hops_down", synthetic, 500.0, kind="drift", drift_per_cycle=2e-3, cycles=400000),
@@ -538,6 +572,8 @@ async def sequencer_cases(dut):
                 await preset_case(bench, case, check)
             elif case.kind == "clock_loss":
                 await clock_loss_case(bench, case, check)
+            elif case.kind == "preset_lock":
+                await preset_lock_case(bench, case, check)
             elif case.kind == "loss":
                 await loss_case(bench, case, check)
             elif case.kind == "drift":

@@ -104,6 +104,12 @@ def cosim():
             if name not in values or not ok(values[name])]
 
 
+def bench_helpers():
+    code, text = run([sys.executable, str(TESTS / "test_bench_helpers.py")], cwd=ROOT)
+    print(text.strip().splitlines()[-1] if text.strip() else "no output")
+    return [] if code == 0 else ["tests of the logic bench's helpers failed:\n" + text]
+
+
 def logic_bench():
     import cocotb_tools.runner
     from cocotb_tools.runner import get_runner
@@ -147,7 +153,7 @@ def logic_bench():
     return [f"logic bench case {name} failed" for name in unlisted]
 
 
-STEPS = {step.__name__: step for step in (reset_test, loop_bench, writer_test, synthesis, cosim, logic_bench)}
+STEPS = {step.__name__: step for step in (reset_test, loop_bench, writer_test, synthesis, cosim, bench_helpers, logic_bench)}
 
 
 def main():

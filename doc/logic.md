@@ -137,6 +137,7 @@ An instance therefore reads `[cfg_wdata7 ... cfg_wdata0 cfg_addr2 cfg_addr1 cfg_
 | writer_tb.sv | Icarus | writer_failures = 0: the closed-loop bench's preset writer still loads band 9, fine 42 with the start held in band 8 until then |
 | synthesis | Yosys with read_slang, synth -top zebel_logic | no latch |
 | cosim.cir | ngspice with d_cosim | trim 64 and bias on after reset, the preset shown while disabled, lock near 440 ns, STATUS 0x41 |
+| test_bench_helpers.py | Python | the logic bench's plant, band and overlap helpers on a table with known answers, and a missing and a garbled table, which must fail |
 | logic_bench.py | cocotb on Verilator | failures = 0, counting every failed case, listed misses included |
 
 The loop test closes the loop around a plant that reports late while the code is above a target, the same in every band, and a comparator that reads high above trim 70. It covers the start, the trim search, preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late), the locked gear, a drift of 10 codes returning to acquisition with lock held, loss of lock on two invalid patterns and the new search after it, restart, hold, a clock stop while locked, the interpolator path and its select rule, and duty tracking.
@@ -163,6 +164,8 @@ The figures below are from the bench run by `make logic-test` and by `signoff si
 | input duty 25% and 75% | synthetic, 500 MHz | dcc_fail, FAIL after 72 cycles | |
 | preset to span no period (0.47T), detector noise 30 ps | synthetic scaled, 400 MHz | rejected after 2 updates, locks in band 10 after a new search | |
 | preset to span two periods | synthetic, 560 MHz | rejected after 2 updates, locks in band 2 after a new search | |
+| preset 50 ps late, the closed-loop bench's start | synthetic, 560 MHz | locks without calibrating, mean phase error 0.2 ps | 20 from the load |
+| preset 50 ps early | synthetic, 400 MHz | locks without calibrating, mean phase error −4.1 ps | 16 from the load |
 | clock stop while locked | synthetic, 500 MHz | lock cleared at once, loss_of_lock, EVENTS 1, relock 158 cycles after the restart | |
 | two invalid patterns while locked | synthetic, 500 MHz | one tolerated; two clear lock, EVENTS 1, relock after 161 cycles | |
 | drift of +2e-3 ps a cycle | synthetic, 500 MHz, OVERLAP 20 | 2 hops down without loss of lock, EVENTS 2, excursion 46.8 ps | |
