@@ -524,7 +524,7 @@ def cases():
              fail_cycles=STEP_BUDGET[START] + STEP_BUDGET[TRIM]),
         Case("dcc_fail_high", synthetic, 500.0, kind="dcc_fail", duty_in=0.75,
              fail_cycles=STEP_BUDGET[START] + STEP_BUDGET[TRIM]),
-        Case("preset_no_period", synthetic, 400.0, kind="preset", delay_scale=0.75, pd_sigma=30.0,
+        Case("preset_no_period", synthetic, 400.0, kind="preset", delay_scale=0.801, pd_sigma=30.0,
              preset=(0, 32), seed=3),
         Case("preset_two_periods", synthetic, 560.0, kind="preset", preset=(12, 0)),
         Case("preset_50ps_late", synthetic, 560.0, kind="preset_lock", preset_error=50.0),

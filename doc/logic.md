@@ -162,7 +162,7 @@ The figures below are from the bench run by `make logic-test` and by `signoff si
 | band 15 early at fine 63 | synthetic scaled, 400 MHz | cal_fail, line at band 0, fine 0, FAIL after 200 cycles | |
 | lock point below band 0 at fine 0 | synthetic scaled, 560 MHz | cal_fail after 130 cycles | |
 | input duty 25% and 75% | synthetic, 500 MHz | dcc_fail, FAIL after 72 cycles | |
-| preset to span no period (0.47T), detector noise 30 ps | synthetic scaled, 400 MHz | rejected after 2 updates, locks in band 10 after a new search | |
+| preset to span half a period, where a noisy detector dithers, 30 ps rms | synthetic scaled, 400 MHz | rejected after 2 updates, locks in band 9 after a new search | |
 | preset to span two periods | synthetic, 560 MHz | rejected after 2 updates, locks in band 2 after a new search | |
 | preset 50 ps late, the closed-loop bench's start | synthetic, 560 MHz | locks without calibrating, mean phase error 0.2 ps | 20 from the load |
 | preset 50 ps early | synthetic, 400 MHz | locks without calibrating, mean phase error −4.1 ps | 16 from the load |
