@@ -76,6 +76,7 @@ module zebel_seq
   logic [FINE_BITS-1:0]        fine_kept;
   logic                        start_load;
   logic                        step_end;
+  logic                        searching;
   logic                        counting;
   logic                        voting;
   logic                        running;
@@ -90,8 +91,9 @@ module zebel_seq
   assign running = state == ACQUIRE || state == LOCK_DETECT || state == LOCKED || state == HOP;
 
   // step counter and votes of the search steps
-  assign counting = (state == START || state == TRIM || state == BAND_SEARCH
-                     || state == FINE_SEARCH || state == TOUCH_UP) && !hold;
+  assign searching = state == START || state == TRIM || state == BAND_SEARCH
+                     || state == FINE_SEARCH || state == TOUCH_UP;
+  assign counting = searching && !hold;
   assign step_end = counting && (
       (state == START       && count == COUNT_BITS'(START_CYCLES - 1))
    || ((state == TRIM || state == TOUCH_UP) && count == COUNT_BITS'(TRIM_CYCLES_PER_BIT - 1))
@@ -115,7 +117,7 @@ module zebel_seq
   // next state, band, fine and trim
   always_comb begin
     state_next      = state;
-    count_next      = counting ? count + 1'b1 : '0;
+    count_next      = counting ? count + 1'b1 : searching ? count : '0;
     bit_next        = bit_index;
     band_next       = band;
     trim_next       = trim;

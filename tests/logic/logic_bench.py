@@ -401,6 +401,28 @@ async def preset_lock_case(bench, case, check):
     check(abs(errors.mean()) <= 1.5 * step, f"mean phase error {errors.mean():.1f} ps from the preset")
 
 
+async def hold_case(bench, case, check):
+    """CTRL.hold in the middle of the band search pauses the sequence."""
+    out = await bench.run_until(lambda o: o["state"] == BAND_SEARCH, 200)
+    if not check(out is not None, "no band search"):
+        return
+    await bench.run_until(lambda o: False, 10)
+    await bench.write(ADDR_CTRL, 0x09)
+    frozen = bench.trace[-1]
+    mark = len(bench.trace)
+    await bench.run_until(lambda o: False, 40)
+    held = bench.trace[mark:]
+    keys = ("state", "band", "fine", "trim")
+    check(all(tuple(o[k] for k in keys) == tuple(frozen[k] for k in keys) for o in held),
+          "the line controls or the state moved under hold")
+    await bench.write(ADDR_CTRL, 0x01)
+    done = await bench.run_until(lambda o: o["lock"], 400)
+    if check(done is not None, "no lock after the hold"):
+        first = [o["cycle"] for o in bench.trace if o["state"] == START][0]
+        case.figures["lock_cycles"] = done["cycle"] - first
+        check(done["band"] == first_band(bench.plant), f"locked in band {done['band']} after the hold")
+
+
 async def clock_loss_case(bench, case, check):
     dut = bench.dut
     out = await bench.run_until(lambda o: o["lock"], 600)
@@ -529,6 +551,7 @@ def cases():
         Case("preset_two_periods", synthetic, 560.0, kind="preset", preset=(12, 0)),
         Case("preset_50ps_late", synthetic, 560.0, kind="preset_lock", preset_error=50.0),
         Case("preset_50ps_early", synthetic, 400.0, kind="preset_lock", preset_error=-50.0),
+        Case("hold_in_search", synthetic, 500.0, kind="hold"),
         Case("clock_loss", synthetic, 500.0, kind="clock_loss"),
         Case("loss_of_lock", synthetic, 500.0, kind="loss"),
         Case("drift_hops_down", synthetic, 500.0, kind="drift", drift_per_cycle=2e-3, cycles=400000),
@@ -574,6 +597,8 @@ async def sequencer_cases(dut):
                 await clock_loss_case(bench, case, check)
             elif case.kind == "preset_lock":
                 await preset_lock_case(bench, case, check)
+            elif case.kind == "hold":
+                await hold_case(bench, case, check)
             elif case.kind == "loss":
                 await loss_case(bench, case, check)
             elif case.kind == "drift":

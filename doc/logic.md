@@ -166,6 +166,7 @@ The figures below are from the bench run by `make logic-test` and by `signoff si
 | preset to span two periods | synthetic, 560 MHz | rejected after 2 updates, locks in band 2 after a new search | |
 | preset 50 ps late, the closed-loop bench's start | synthetic, 560 MHz | locks without calibrating, mean phase error 0.2 ps | 20 from the load |
 | preset 50 ps early | synthetic, 400 MHz | locks without calibrating, mean phase error −4.1 ps | 16 from the load |
+| CTRL.hold for 42 cycles in the band search | synthetic, 500 MHz | line controls and state frozen, then lock in band 3 | 200 |
 | clock stop while locked | synthetic, 500 MHz | lock cleared at once, loss_of_lock, EVENTS 1, relock 158 cycles after the restart | |
 | two invalid patterns while locked | synthetic, 500 MHz | one tolerated; two clear lock, EVENTS 1, relock after 161 cycles | |
 | drift of +2e-3 ps a cycle | synthetic, 500 MHz, OVERLAP 20 | 2 hops down without loss of lock, EVENTS 2, excursion 46.8 ps | |
