@@ -68,6 +68,7 @@ aout [ d_bias_en d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_th63 
 + th16 th15 th14 th13 th12 th11 th10 th9 th8 th7 th6 th5 th4 th3 th2 th1 lock rdata7 rdata6 rdata5
 + rdata4 rdata3 rdata2 rdata1 rdata0 ] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+amode [ d_mode ] [ mode ] to_analog
 
 .control
 set num_threads=1
@@ -92,14 +93,17 @@ repeat 8
 end
 meas tran trim_reset find trim at=90n
 meas tran bias_reset find v(bias_en) at=90n
+meas tran mode_reset find v(mode) at=30n
 meas tran code_disabled find code at=144n
 meas tran code_end find code at=790n
 meas tran lock_rise when v(lock)=0.9 rise=1
 meas tran status_end find rdata at=790n
 let lock_ns = lock_rise * 1e9
 let bias_level = bias_reset / 1.8
+let mode_level = mode_reset / 1.8
 echo "cosim_trim_after_reset = $&trim_reset"
 echo "cosim_bias_after_reset = $&bias_level"
+echo "cosim_mode_in_reset = $&mode_level"
 echo "cosim_code_disabled = $&code_disabled"
 echo "cosim_code_end = $&code_end"
 echo "cosim_lock_ns = $&lock_ns"

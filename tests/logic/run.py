@@ -92,6 +92,7 @@ def cosim():
     expected = {
         "cosim_trim_after_reset": lambda v: v == 64,
         "cosim_bias_after_reset": lambda v: v == 1,
+        "cosim_mode_in_reset": lambda v: v == 1,
         "cosim_code_disabled": lambda v: v == 43,
         "cosim_code_end": lambda v: v in (30, 31),
         "cosim_lock_ns": lambda v: 390 < v < 490,

@@ -136,7 +136,7 @@ An instance therefore reads `[cfg_wdata7 ... cfg_wdata0 cfg_addr2 cfg_addr1 cfg_
 | loop_tb.sv | Icarus | loop_failures = 0 |
 | writer_tb.sv | Icarus | writer_failures = 0: the closed-loop bench's preset writer still loads band 9, fine 42 with the start held in band 8 until then |
 | synthesis | Yosys with read_slang, synth -top zebel_logic | no latch |
-| cosim.cir | ngspice with d_cosim | trim 64 and bias on after reset, the preset shown while disabled, lock near 440 ns, STATUS 0x41 |
+| cosim.cir | ngspice with d_cosim | mode 1 in reset, trim 64 and bias on after reset, the preset shown while disabled, lock near 440 ns, STATUS 0x41 |
 | test_bench_helpers.py | Python | the logic bench's plant, band and overlap helpers on a table with known answers, and a missing and a garbled table, which must fail |
 | logic_bench.py | cocotb on Verilator | failures = 0, counting every failed case, listed misses included |
 
