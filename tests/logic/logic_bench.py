@@ -21,9 +21,6 @@ CORNERS = ["tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
 FREQS = [400.0, 500.0, 560.0]
 CLOCK_NS = 16
 
-IDLE, START, ACQUIRE, LOCK_DETECT, LOCKED, TRIM, BAND_SEARCH, FINE_SEARCH, TOUCH_UP, HOP, FAIL = range(11)
-STATE_NAMES = ["IDLE", "START", "ACQUIRE", "LOCK_DETECT", "LOCKED", "TRIM", "BAND_SEARCH",
-               "FINE_SEARCH", "TOUCH_UP", "HOP", "FAIL"]
 ADDR_CTRL, ADDR_STATUS, ADDR_BAND, ADDR_FINE, ADDR_TRIM, ADDR_PI, ADDR_EVENTS, ADDR_OVERLAP = range(8)
 
 # corner cases wait for the scanned tables of each corner
@@ -45,7 +42,20 @@ def package_constants():
     return values
 
 
+def state_codes():
+    text = (ROOT / "rtl" / "zebel_pkg.sv").read_text()
+    codes = {name: int(value) for name, value in re.findall(r"(\w+)\s*=\s*4'd(\d+)", text)}
+    names = ("IDLE", "START", "ACQUIRE", "LOCK_DETECT", "LOCKED", "TRIM", "BAND_SEARCH", "FINE_SEARCH",
+             "TOUCH_UP", "HOP", "FAIL")
+    missing = [name for name in names if name not in codes]
+    if missing:
+        raise ValueError(f"state codes missing from zebel_pkg.sv: {missing}")
+    return [codes[name] for name in names], {code: name for name, code in codes.items()}
+
+
 PKG = package_constants()
+(IDLE, START, ACQUIRE, LOCK_DETECT, LOCKED, TRIM, BAND_SEARCH, FINE_SEARCH, TOUCH_UP, HOP, FAIL), STATE_NAMES = \
+    state_codes()
 B = PKG["TRIM_CYCLES_PER_BIT"]
 BAND_CYCLES = PKG["BAND_SETTLE_CYCLES"] + PKG["BAND_DECISIONS"]
 STEP_BUDGET = {
