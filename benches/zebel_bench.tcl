@@ -220,18 +220,20 @@ proc choose_preset {} {
 
 # behavioural line and divider fitted to the scan: eight equal cells whose delay follows vctrl
 # through the scanned codes of the chosen band, and a divider with the transistor divider's delay
-proc fit_blocks {path table codes offsets divider} {
+proc fit_blocks {path table codes delays divider} {
     global period vdd
     set mid [expr {$vdd / 2}]
     set pairs {}
-    foreach code $codes offset $offsets {
-        lappend pairs [format %.6g [dict get $table $code]] [format %.6g [expr {($offset + $period) / 8}]]
+    foreach code $codes delay $delays {
+        lappend pairs [format %.6g [dict get $table $code]] [format %.6g [expr {$delay / 8}]]
     }
+    # The ramp runs at (vdd/2)*100f/d towards a target that follows the input smoothly; a hard
+    # threshold on the input put up to a time step of noise on every cell. The smooth target
+    # starts the ramp a little early, which the check against the scan takes out.
     set text ".subckt zebel_line_fit_cell in out vctrl vssa\n"
-    append text "* the ramp takes vdd/2 at slope i/c, so the cell delay is (vdd/2)*100f/i\n"
-    append text "bramp vssa ramp i = [expr {$mid * 100e-15}]/pwl(v(vctrl, vssa), [join $pairs ", "]) * tanh(($vdd*(v(in, vssa) > $mid) - v(ramp, vssa))/0.05)\n"
+    append text "bramp vssa ramp i = [expr {$mid * 100e-15}]/pwl(v(vctrl, vssa), [join $pairs ", "]) * tanh(($mid*(1 + tanh((v(in, vssa) - $mid)/0.1)) - v(ramp, vssa))/0.1)\n"
     append text "cramp ramp vssa 100f\nrleak ramp vssa 1g\n"
-    append text "bout out vssa v = $mid*(1 + tanh((v(ramp, vssa) - $mid)/0.02))\n.ends zebel_line_fit_cell\n\n"
+    append text "bout out vssa v = $mid*(1 + tanh((v(ramp, vssa) - $mid)/0.2))\n.ends zebel_line_fit_cell\n\n"
     append text ".subckt zebel_line_fit vdda vssa ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7\n"
     append text "+ tap8 mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8\n"
     append text "xl1 ck l1 vctrl vssa zebel_line_fit_cell\nxl2 l1 ph0 vctrl vssa zebel_line_fit_cell\n"
@@ -256,31 +258,184 @@ proc fit_blocks {path table codes offsets divider} {
     append text ".model fit_div d_fdiv(div_factor = 8 high_cycles = 4 i_count = 0 rise_delay = $delay fall_delay = $delay)\n"
     append text "aadc \[clk\] \[dclk\] fit_adc\nadiv dclk dout fit_div\nadac \[dout\] \[clk_ctl\] fit_dac\n.ends zebel_div8_fit\n\n"
 
-    # the top level with the fitted blocks in place of the line and the divider
+    # the top level with the fitted line and divider (zebel_top_fit), and with the fitted line and
+    # the transistor divider (zebel_top_line_fit)
     global root
-    set top [spice::read_file [file join $root spice zebel_top.spice]]
-    set count 0
-    incr count [regsub {\.subckt zebel_top } $top {.subckt zebel_top_fit } top]
-    incr count [regsub {\s(zebel_line)\n} $top { zebel_line_fit
-} top]
-    incr count [regsub {(xdiv [^\n]*) zebel_div8\n} $top {\1 zebel_div8_fit
-} top]
-    incr count [regsub {\.ends zebel_top} $top {.ends zebel_top_fit} top]
-    if {$count != 4} {
-        error "the top level no longer has the line, divider or name the fit replaces"
+    foreach {name blocks} {zebel_top_fit {line div8} zebel_top_line_fit {line}} {
+        set top [spice::read_file [file join $root spice zebel_top.spice]]
+        set count 0
+        incr count [regsub {\.subckt zebel_top } $top ".subckt $name " top]
+        incr count [regsub {\.ends zebel_top} $top ".ends $name" top]
+        incr count [regsub {\s(zebel_line)\n} $top " zebel_line_fit\n" top]
+        if {"div8" in $blocks} {
+            incr count [regsub {(xdiv [^\n]*) zebel_div8\n} $top "\\1 zebel_div8_fit\n" top]
+        }
+        if {$count != 2 + [llength $blocks]} {
+            error "the top level no longer has the line, divider or name the fit replaces"
+        }
+        append text $top "\n"
     }
-    append text $top
     spice::write_file $path $text
+}
+
+# ph0-to-ph8 delay of the fitted line alone at the vctrl of each scanned code, one transient
+proc fit_check {fitted table codes name} {
+    global dir period vdd
+    set hold 5
+    set control [list 0 [dict get $table [lindex $codes 0]]]
+    set windows {}
+    set time 0.0
+    foreach code $codes {
+        if {$time > 0} {
+            lappend control [format %.6g $time] [lindex $control end] [format %.6g [expr {$time + 20e-12}]] [dict get $table $code]
+        }
+        set time [expr {$time + $hold * $period}]
+        lappend windows [expr {$time - 3 * $period}] [expr {$time - $period}]
+    }
+    set half [expr {$period / 2 - 50e-12}]
+    set aux {}
+    foreach k {1 2 3 4 5 6 7 8} { lappend aux mux$k }
+    foreach k {0 1 2 3 4 5 6 7} { lappend aux smp$k }
+    lappend aux sense8 pd0 pd8
+    set lines [list "* zebel fitted line check" ".include $fitted" \
+        "vck ck 0 pulse(0 $vdd 100p 50p 50p $half $period)" "vctl vctrl 0 pwl([join $control " "])" \
+        "xline 0 0 ck 0 vctrl 0 0 0 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line_fit" \
+        ".options method=trap trtol=1" ".tran [expr {$::step_limit / 2}] $time 0 $::step_limit" \
+        ".control" "set noaskquit" "set num_threads=1" "run" \
+        "wrdata [file join $dir $name.txt] v(tap0) v(tap4) v(tap8)" "quit" ".endc" ".end"]
+    set deck [file join $dir $name.sp]
+    spice::write_file $deck [join $lines "\n"]
+    spice::run $deck [file join $dir $name.log]
+    lassign [loop::read_table [file join $dir $name.txt] 3] times tap0 tap4 tap8
+    set delays [scan::delays $times $tap0 $tap4 $tap8 $windows $period $vdd]
+    if {"" in $delays} {
+        error "the fitted line carries no edge at some code: $delays"
+    }
+    return $delays
+}
+
+# the fitted line and divider, their delays corrected twice against the scan; returns the worst
+# difference that remains at a scanned code
+proc fit {fitted table codes offsets divider} {
+    global period
+    set scanned [lmap offset $offsets {expr {$offset + $period}}]
+    set delays $scanned
+    for {set pass 1} {$pass <= 3} {incr pass} {
+        fit_blocks $fitted $table $codes $delays $divider
+        set got [fit_check $fitted $table $codes fit_check$pass]
+        if {$pass < 3} {
+            set delays [lmap delay $delays want $scanned value $got {expr {$delay * $want / $value}}]
+        }
+    }
+    set worst 0.0
+    foreach want $scanned value $got {
+        set worst [expr {max($worst, abs($value - $want))}]
+    }
+    return $worst
+}
+
+# CTRL cleared and set again on the top level with the fitted line and the transistor divider; the
+# deck is written, not run
+set enable_stop 300e-9
+proc enable_cycle_deck {top_file} {
+    global dir period vdd step_limit enable_stop
+    set library [cosim::build $dir 0 0 1 zebel_enable_logic]
+    set deck [file join $dir enable.sp]
+    set body "* zebel enable cycle\n[circuit $top_file zebel_top_line_fit]\n[cosim::instance $library $vdd]\n"
+    append body ".tran [expr {$step_limit / 2}] $enable_stop 0 $step_limit\n"
+    append body ".control\nset noaskquit\nset num_threads=1\nrun\n"
+    append body "wrdata [file join $dir enable.txt] v(tap8) v(clk_in) v(d_clk_ctl) v(xtop.clock_ok) v(xtop.en)"
+    append body " v(m_state3) v(m_state2) v(m_state1) v(m_state0)\nquit\n.endc\n.end\n"
+    spice::write_file $deck $body
+    return [list $deck [file join $dir enable.log] 0]
+}
+
+# the enable cycle's figures: clk_ctl keeps its count of eight reference cycles, clock_ok holds, the
+# logic idles while disabled and restarts, and the line carries edges again
+proc enable_cycle_figures {} {
+    global dir period vdd enable_stop
+    lassign [loop::read_table [file join $dir enable.txt] 9] time tap8 clk_in clk_ctl clock_ok en s3 s2 s1 s0
+    set mid [expr {$vdd / 2}]
+    set off [lindex [measure::crossings $time $en $mid fall] 0]
+    set on [lindex [measure::crossings $time $en $mid rise] end]
+    if {$off eq "" || $on eq "" || $on <= $off} {
+        error "the enable cycle shows no fall and rise of the bias enable"
+    }
+    set counts [loop::divider_counts [measure::crossings $time $clk_ctl $mid rise] [measure::crossings $time $clk_in $mid rise]]
+    set ok_drops [loop::drops_after_rise $time $clock_ok $mid]
+    set states [lmap a $s3 b $s2 c $s1 d $s0 {expr {8 * ($a > $mid) + 4 * ($b > $mid) + 2 * ($c > $mid) + ($d > $mid)}}]
+    set idle_at [expr {$off + 2 * 8 * $period}]
+    set idle [expr {[lindex $states [lsearch -bisect -real $time $idle_at]] == 0}]
+    set restart ""
+    foreach t $time state $states {
+        if {$t > $on && $state != 0} {
+            set restart [expr {$t - $on}]
+            break
+        }
+    }
+    set after [expr {$on + 150e-9}]
+    set edges 0
+    foreach edge [measure::crossings $time $tap8 $mid rise] {
+        if {$edge > $after} {
+            incr edges
+        }
+    }
+    set expected [expr {int(($enable_stop - $after) / $period) - 1}]
+    set ok [expr {[llength $counts] > 8 && [lsort -unique $counts] eq {8} && !$ok_drops && $idle && $restart ne ""
+        && $edges >= $expected}]
+    puts "enable_off_ns = [format %.1f [expr {$off * 1e9}]]"
+    puts "enable_on_ns = [format %.1f [expr {$on * 1e9}]]"
+    puts "enable_divider_counts = [join [lsort -unique $counts] ,]"
+    puts "enable_clock_ok_drops = $ok_drops"
+    puts "enable_idle_while_off = $idle"
+    puts "enable_restart_ns = [expr {$restart eq "" ? "none" : [format %.1f [expr {$restart * 1e9}]]}]"
+    puts "enable_tap8_edges_after = $edges of $expected"
+    puts "enable_cycle_ok = $ok"
+}
+
+# The loop's own path for the settling run: the fitted line and divider, the transistor phase
+# detector, sampler, string, follower and bias, and the logic's nets as in the top level. The
+# corrector, splitter, sense, comparator, monitor, multiplexers and interpolator carry no signal
+# into the loop from a preset, so they are left out, and the line takes clk_in as its input.
+proc settle_circuit {fitted} {
+    global vdd
+    set lines [list [supplies] ".include $fitted"]
+    foreach name $cosim::outputs {
+        lappend lines "xi_$name l_$name vssa vssa vddd vddd $name sky130_fd_sc_hd__inv_1"
+    }
+    set th {}
+    for {set k 1} {$k <= 63} {incr k} { lappend th th$k }
+    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo zebel_bias" "rmon ib_mon vssa 100k" \
+        "xdcc_load ib_dcc ib_dcc vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1"
+    lappend lines "xdac vdda vssa vhi vlo [join $th " "] vdac zebel_dac" "xsf vdda vssa vdac ib_sf vctrl zebel_sf"
+    lappend lines "cw_vctrl vctrl vssa 20f"
+    set aux {}
+    foreach k {1 2 3 4 5 6 7 8} { lappend aux mux$k }
+    foreach k {0 1 2 3 4 5 6 7} { lappend aux smp$k }
+    lappend aux sense8 pd0 pd8
+    lappend lines "xline vdda vssa clk_in 0 vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line_fit"
+    lappend lines [cosim::tap_loads]
+    lappend lines "xclkbuf clk_in vssa vssa vdda vdda clk_div sky130_fd_sc_hd__clkbuf_1" "xdiv vdda vssa clk_div clk_ctl zebel_div8_fit"
+    lappend lines "xbbpd vdda vssa pd0 pd8 clk_ctl late zebel_bbpd" "cw_pd0 pd0 vssa 5f" "cw_pd8 pd8 vssa 5f"
+    lappend lines "xsmp vdda vssa smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 clk_ctl pat1 pat2 pat3 pat4 pat5 pat6 pat7 zebel_fl_sampler"
+    foreach name {clk_ctl late pat1 pat2 pat3 pat4 pat5 pat6 pat7} {
+        lappend lines "xb_d_$name $name vssa vssa vddd vddd d_$name sky130_fd_sc_hd__buf_1"
+    }
+    lappend lines "vcmp d_cmp_high 0 0" "vclock_ok d_clock_ok 0 $vdd"
+    return [join $lines "\n"]
 }
 
 # closed loop from the preset, logic through d_cosim; the run halts once lock has been held for
 # the window, or at the limit if lock never comes. The deck is written, not run.
-proc closed_loop {name band code hold {top_file ""} {top zebel_top}} {
+proc closed_loop {name band code hold {deck_circuit ""}} {
     global dir period vdd
     set library [cosim::build $dir $band $code]
     set limit [spice::env ZEBEL_LOOP_LIMIT 0.8e-6]
     set deck [file join $dir $name.sp]
-    set body "* zebel closed loop\n[circuit $top_file $top]\n[cosim::instance $library $vdd]\n"
+    if {$deck_circuit eq ""} {
+        set deck_circuit [circuit]
+    }
+    set body "* zebel closed loop\n$deck_circuit\n[cosim::instance $library $vdd]\n"
     global step_limit
     append body ".tran [expr {$step_limit / 2}] $limit 0 $step_limit\n"
     append body ".control\nset noaskquit\nset num_threads=1\n"
@@ -389,17 +544,7 @@ proc lock_cycles_read {job codes} {
         incr index
     }
 
-    # reference edges between successive clk_ctl edges
-    set counts {}
-    foreach first [lrange $clocks 0 end-1] second [lrange $clocks 1 end] {
-        set count 0
-        foreach edge $references {
-            if {$edge >= $first && $edge < $second} {
-                incr count
-            }
-        }
-        lappend counts $count
-    }
+    set counts [loop::divider_counts $clocks $references]
     return [list $results $counts]
 }
 
@@ -449,10 +594,20 @@ if {[lindex $cycle_codes 0] != $check} {
 
 # settling run on the fitted line and divider, beside the transistor run
 set fitted [file join $dir top_fit.spice]
-fit_blocks $fitted $table $codes $offsets $divider
+set residual [fit $fitted $table $codes $offsets $divider]
+puts "fit_residual_ps = [format %.2f [expr {$residual * 1e12}]]"
 set cycles_job [lock_cycles_deck $band $cycle_codes]
-spice::run_parallel [list [closed_loop settle $band $code $hold $fitted zebel_top_fit] \
+set jobs [list [closed_loop settle $band $code $hold [settle_circuit $fitted]] \
     [list [dict get $cycles_job deck] [dict get $cycles_job log] 0]]
+# the enable cycle runs at the typical corner alone, to keep CI inside its time
+set enable_case [expr {$corner eq "tt_025C_1v80"}]
+if {$enable_case} {
+    lappend jobs [enable_cycle_deck $fitted]
+}
+spice::run_parallel $jobs
+if {$enable_case} {
+    enable_cycle_figures
+}
 
 set figures [loop_figures settle $step $hold]
 print_loop "settle_" $figures

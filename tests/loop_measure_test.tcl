@@ -99,4 +99,16 @@ check::near "value on a sample" [loop::value_at {0 1e-9 2e-9} {0.0 1.8 0.6} 1e-9
 check::near "value at the start" [loop::value_at {0 1e-9 2e-9} {0.3 1.8 0.6} 0] 0.3 1e-12
 check::fails "value past the end" {loop::value_at {0 1e-9} {0.0 1.8} 2e-9} {outside}
 check::fails "value of nothing" {loop::value_at {} {} 0} {outside}
+# divided clock: one edge every eight reference edges, and one count of seven
+set references {}
+for {set k 0} {$k < 40} {incr k} { lappend references [expr {$k * 2e-9 + 0.1e-9}] }
+check::equal "counts of eight" [loop::divider_counts {1e-9 17e-9 33e-9 49e-9} $references] {8 8 8}
+check::equal "a short count" [loop::divider_counts {1e-9 15e-9 31e-9} $references] {7 8}
+check::fails "one divided edge" {loop::divider_counts {1e-9} $references} {fewer than two}
+
+# a flag that rises and falls once, and one that never rises
+set times {0 1e-9 2e-9 3e-9 4e-9 5e-9}
+check::equal "no drop" [loop::drops_after_rise $times {0 0 1.8 1.8 1.8 1.8} 0.9] 0
+check::equal "one drop" [loop::drops_after_rise $times {0 1.8 1.8 0 1.8 1.8} 0.9] 1
+check::equal "never up" [loop::drops_after_rise $times {0 0 0 0 0 0} 0.9] 1
 check::finish

@@ -8,8 +8,9 @@ namespace eval cosim {
     for {set k 1} {$k <= 63} {incr k} {
         lappend outputs th$k
     }
-    # outputs that reset leaves at 1: enable, trim 64 and the interpolator's bank a at full weight
-    variable reset_high {en trim6 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8}
+    # outputs that reset leaves at 1: enable, mode (band 8), trim 64 and the interpolator's bank a at
+    # full weight
+    variable reset_high {en mode trim6 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8}
     # decisions into the logic, in zebel_top's port order
     variable inputs {clk_ctl late pat1 pat2 pat3 pat4 pat5 pat6 pat7 cmp_high clock_ok}
 }
@@ -48,7 +49,7 @@ proc cosim::pwl {name node changes} {
 
 # the logic and its preset writer as one Verilator library, built in the run folder because the
 # preset band and code are its parameters
-proc cosim::build {dir band fine} {
+proc cosim::build {dir band fine {enable_cycle 0} {name zebel_loop_logic}} {
     variable root
     set package [file join $root rtl zebel_pkg.sv]
     set sources [list $package]
@@ -59,12 +60,15 @@ proc cosim::build {dir band fine} {
     }
     # vlnggen names the library after the first .v file
     lappend sources [file join $root benches lib zebel_loop_logic.v] [file join $root rtl zebel_cosim.v]
-    set library [file join $dir zebel_loop_logic.so]
-    file delete -force $library [file join $dir zebel_loop_logic_obj_dir]
-    set log [file join $dir vlnggen.log]
+    # each library is built in a folder of its own, because vlnggen names it after the first .v file
+    set build [file join $dir $name]
+    file mkdir $build
+    set library [file join $build zebel_loop_logic.so]
+    file delete -force $library [file join $build zebel_loop_logic_obj_dir]
+    set log [file join $build vlnggen.log]
     set here [pwd]
-    cd $dir
-    catch {exec ngspice vlnggen -- --top-module zebel_loop_logic -GBAND=$band -GFINE=$fine {*}$sources >& $log}
+    cd $build
+    catch {exec ngspice vlnggen -- --top-module zebel_loop_logic -GBAND=$band -GFINE=$fine -GENABLE_CYCLE=$enable_cycle {*}$sources >& $log}
     cd $here
     if {![file exists $library]} {
         error "vlnggen did not build $library (see $log)"

@@ -201,3 +201,36 @@ proc loop::value_at {times values at} {
         set previous $value
     }
 }
+
+# reference edges between each pair of successive divided-clock edges
+proc loop::divider_counts {divided references} {
+    if {[llength $divided] < 2} {
+        error "fewer than two divided clock edges"
+    }
+    set counts {}
+    foreach first [lrange $divided 0 end-1] second [lrange $divided 1 end] {
+        set count 0
+        foreach edge $references {
+            if {$edge >= $first && $edge < $second} {
+                incr count
+            }
+        }
+        lappend counts $count
+    }
+    return $counts
+}
+
+# falls of a logic-level waveform after its first rise; a waveform that never rises counts as one
+proc loop::drops_after_rise {times values level} {
+    set rise [lindex [measure::crossings $times $values $level rise] 0]
+    if {$rise eq ""} {
+        return 1
+    }
+    set drops 0
+    foreach edge [measure::crossings $times $values $level fall] {
+        if {$edge > $rise} {
+            incr drops
+        }
+    }
+    return $drops
+}

@@ -1,6 +1,7 @@
 module zebel_loop_logic #(
   parameter int BAND = 0,
-  parameter int FINE = 0
+  parameter int FINE = 0,
+  parameter int ENABLE_CYCLE = 0
 ) (
   input  logic [11:0] din,
   output logic [27:0] dout3,
@@ -12,8 +13,9 @@ module zebel_loop_logic #(
   logic [11:0] cfg;
 
   zebel_preset_writer #(
-    .BAND (BAND),
-    .FINE (FINE)
+    .BAND         (BAND),
+    .FINE         (FINE),
+    .ENABLE_CYCLE (ENABLE_CYCLE)
   ) writer (
     .clk   (din[0]),
     .rst_n (din[1]),
@@ -35,9 +37,12 @@ endmodule
 // two cycles later. Each write is launched on a falling edge of clk_ctl, and the
 // first waits for the two edges of the logic's reset synchroniser. CTRL.enable
 // stays set throughout, because clearing it turns the bias off.
+// With ENABLE_CYCLE set, CTRL is cleared instead and set back to enable alone
+// five cycles later, and nothing is preset.
 module zebel_preset_writer #(
   parameter int BAND = 0,
-  parameter int FINE = 0
+  parameter int FINE = 0,
+  parameter int ENABLE_CYCLE = 0
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -55,13 +60,20 @@ module zebel_preset_writer #(
 
   // cfg = {we, addr, wdata}
   always_ff @(negedge clk) begin
-    case (count)
-      4'd2:    cfg <= {1'b1, 3'd3, 8'(FINE)};
-      4'd3:    cfg <= {1'b1, 3'd2, 8'(BAND)};
-      4'd4:    cfg <= {1'b1, 3'd0, 8'h1b};
-      4'd6:    cfg <= {1'b1, 3'd0, 8'h03};
-      default: cfg <= '0;
-    endcase
+    if (ENABLE_CYCLE != 0)
+      case (count)
+        4'd2:    cfg <= {1'b1, 3'd0, 8'h00};
+        4'd7:    cfg <= {1'b1, 3'd0, 8'h01};
+        default: cfg <= '0;
+      endcase
+    else
+      case (count)
+        4'd2:    cfg <= {1'b1, 3'd3, 8'(FINE)};
+        4'd3:    cfg <= {1'b1, 3'd2, 8'(BAND)};
+        4'd4:    cfg <= {1'b1, 3'd0, 8'h1b};
+        4'd6:    cfg <= {1'b1, 3'd0, 8'h03};
+        default: cfg <= '0;
+      endcase
   end
 
 endmodule
