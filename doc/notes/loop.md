@@ -23,3 +23,19 @@ The code scan that sets the preset ran at the default trtol of 7, while the clos
 The loop deck and the code scan still disagree at the preset. In run B at tt_025C_1v80 the scan put lock at fine 57.1 and the preset 50 ps early at fine 42, while the loop read the preset 56.2 ps early in the logic cycle before its first update and locked at fine 58. At ss_125C_1v71 the scan put the preset 50 ps late at fine 52 of band 4, and the loop read it 120.8 ps late. The scan drives vctrl from an ideal source at the levels of the DC table, and its phase nodes drive stand-in loads rather than the phase detector, sampler and sense. The bench prints the preset's error as the loop deck reads it (initial_error_ps), so the start is at least as far from lock as the specification asks.
 
 In a CI run of commit 9f9c23c, stopped before its end, the band scan at trtol 7 proposed band 3 at ss_125C_1v71 (fine 63 +2.4 ps), while the code scan at trtol 1 read band 3 at fine 63 as 0.1 ps early, and the bench stopped there. The bench now goes on to the next band when the code scan finds the proposed one early at fine 63, as the band search would, and in run B it chose band 4.
+
+## Two-run form
+
+The full transistor closed loop needs about 50 CPU minutes at tt_025C_1v80 and 41 at ss_125C_1v71 in CI, over the 30 minutes a corner past which the specification's two-run form serves. The loop bench therefore runs two runs in its place, and `make loop-full CORNER=...` runs the whole transistor loop outside signoff.
+
+The bench first reads the line. The band scan holds fine 63 in each band on the line with its corrector, splitter, bias, string and follower, and only proposes the band. The code scan then reads seven codes of that band on the whole top level at trtol 1 and the loop's largest step, with every logic output held by piecewise-linear sources, so it sees the same devices and time steps as the closed loop. Both scans come from one procedure (benches/lib/scan.tcl), which the model bench uses too.
+
+The settling run is the closed loop with the logic in d_cosim on the loop's own path: the transistor phase detector, sampler, bias, string and follower, and a line and divider fitted to the code scan. The fitted line is eight equal behavioural cells whose delay follows vctrl through the scanned codes, and the fitted divider has the transistor divider's delay. The fit is checked against the scan at every scanned code in a run of the fitted line alone and corrected twice, and the worst difference left is printed as fit_residual_ps. The corrector, splitter, sense, comparator, monitor, multiplexers and interpolator carry no signal into the loop from a preset and are left out of this run.
+
+Beside it, the transistor run holds the top level at four codes of the lock band from a cold start, ten reference cycles each after four to settle: a scanned code at least 12 ps early, the two codes about the scan's lock point and a code at least 12 ps late. It shows the divider's count of eight reference cycles, the phase detector's decisions as the logic reads them, the pattern, and the error and supply power at each code. The bench prints locked = 1 only when the settling run holds lock, the count is right, every decision where the error lies beyond 8 ps has the sign that corrects it, both signs are shown, and the pattern is valid at the code where the settling run holds lock. The static phase error and the power are the transistor run's, at that code. The first code's reading is compared with the code scan's reading of the same setting (scan_hold_difference_ps, project row scan_hold_agreement, at most 1 ps).
+
+## Failures met in the two-run form
+
+The band scan read band 9 at fine 63 about 31 ps higher than a deck that holds the setting (design review DR26). Its reading window held the ph0 edges of the last two periods of each setting, and the ph8 edge of the last of them crossed the line after the next setting had been applied. The window now holds the ph0 edges two and three periods before the change. The band scan on the top level then read band 9 at fine 63 as +17.9 ps at trtol 7 (the deck of its own read +19.2 ps) and the code scan +13.8 ps at trtol 1.
+
+The first settling run kept every block but the line and divider on transistors and had not finished after 40 CPU minutes at tt_025C_1v80 and was stopped. Behavioural stand-ins for the corrector, splitter, sense, comparator, monitor, multiplexers and interpolator did not help (341 s of analysis for the first 60 ns), because their sharp transitions, the comparator's above all, set small time steps. The fitted cell itself had a hard threshold on its input, which put up to a time step of noise on every cell: ph0 to ph8 moved by about ±12 ps from one period to the next at a fixed code. The cell now ramps towards a target that follows its input smoothly, which leaves about ±1.5 ps, and its softer output edges cost fewer time points. The run keeps only the loop's own path (about 2.5 CPU s a simulated ns at tt, loaded machine).
