@@ -34,7 +34,7 @@ while n < 14
   let mid = ($lo + $hi)/2
   alterparam skew = $&mid
   reset
-  tran 5p 20n 0 40p
+  tran 5p 20n 0 10p
   linearize v(late) v(vdd)
   let decision = mean(v(late)*(time ge 19.6n)*(time le 19.8n))/mean((time ge 19.6n)*(time le 19.8n)) gt 0.5*v(vdd)[0]
   if decision
@@ -46,27 +46,57 @@ while n < 14
 end
 let s50 = ($lo + $hi)/2
 let offset_ps = -s50
+set s50 = "$&s50"
 echo "offset_ps = $&offset_ps"
 
 * the same edges at the 50% point must still give a clean level before the rising edge of clk_ctl
 alterparam skew = $&s50
 reset
-tran 5p 20n 0 40p
+tran 5p 20n 0 10p
 linearize v(late) v(vdd)
 let level = mean(v(late)*(time ge 19.6n)*(time le 19.8n))/mean((time ge 19.6n)*(time le 19.8n))/v(vdd)[0]
 let clean_at_zero = (level lt 0.1) or (level gt 0.9)
 echo "clean_at_zero = $&clean_at_zero"
 
+* regeneration near balance, from the ref edge to a full split of the sense nodes
+* the aperture is the skew window whose decision is still open when ph0 falls and resets the stage,
+* extrapolated from the regeneration constant
+let sk = $s50 + 0.1
+set skew_near = "$&sk"
+let sk = $s50 + 2
+set skew_far = "$&sk"
+alterparam skew = $skew_near
+reset
+tran 1p 2.2n 0 2p
+let split = abs(v(xdut.sa) - v(xdut.sb))
+let tres = vecmin(time + 1*((split lt 0.9) or (time lt 1.03n))) - 1.03n
+set tres_near = "$&tres"
+alterparam skew = $skew_far
+reset
+tran 1p 2.2n 0 2p
+let split = abs(v(xdut.sa) - v(xdut.sb))
+let tres = vecmin(time + 1*((split lt 0.9) or (time lt 1.03n))) - 1.03n
+let tau_ps = 1e12*($tres_near - tres)/ln(20)
+let resolve_2ps_ps = 1e12*tres
+echo "tau_ps = $&tau_ps"
+echo "resolve_2ps_ps = $&resolve_2ps_ps"
+if tau_ps > 0
+  let aperture_ps = 4*exp(-(1e12*(2n - 1.03n) - resolve_2ps_ps)/tau_ps)
+  echo "aperture_ps = $&aperture_ps"
+else
+  echo "no regeneration constant: the 0.1 ps skew resolved first"
+end
+
 * fixed skews of -5 and +5 ps
 alterparam skew = -5
 reset
-tran 5p 20n 0 40p
+tran 5p 20n 0 10p
 linearize v(late) v(vdd)
 let early_ok = mean(v(late)*(time ge 19.6n)*(time le 19.8n))/mean((time ge 19.6n)*(time le 19.8n)) lt 0.1*v(vdd)[0]
 set early_ok = "$&early_ok"
 alterparam skew = 5
 reset
-tran 5p 20n 0 40p
+tran 5p 20n 0 10p
 linearize v(late) v(vdd) v(clk_ctl)
 let late_ok = mean(v(late)*(time ge 19.6n)*(time le 19.8n))/mean((time ge 19.6n)*(time le 19.8n)) gt 0.9*v(vdd)[0]
 let resolves_5ps = late_ok and $early_ok
