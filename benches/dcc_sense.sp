@@ -114,6 +114,40 @@ let settle_ns = 1e9*tsettle
 let step_mv = 1000*(finalmean - vbase)
 echo step_mv = $&step_mv
 echo settle_ns = $&settle_ns
+destroy all
+setplot const
+
+* the same step at 560 MHz, settled to a quarter of a 0.35% trim step
+* the comparator decides half a logic cycle before the trial ends, so a bit needs that half cycle more
+let tctl560 = 8/560e6
+alterparam fin = 560e6
+alterparam fctl = 70e6
+alterparam duty = 0.4
+reset
+tran 10p 400n
+let vnow = v(vdd)[0]
+let from = 400e-9 - 3*tctl560
+meas tran finalmean avg v(vsense) from=$&from to=400n > /dev/null
+let band = 0.25*0.0035*vnow
+let k = 0
+let tquarter = 0
+while k < 185
+  let t1 = k*2e-9
+  let t2 = t1 + tctl560
+  meas tran wavg avg v(vsense) from=$&t1 to=$&t2 > /dev/null
+  if abs(wavg - finalmean) > band
+    let tquarter = t2
+  end
+  let k = k + 1
+end
+if tquarter > 370e-9
+  echo quarter-step settling not reached in the run
+  let tquarter = 1/0
+end
+let quarter_lsb_settle_ns = 1e9*tquarter
+let cycles_per_bit = ceil(tquarter/tctl560 + 0.5)
+echo quarter_lsb_settle_ns = $&quarter_lsb_settle_ns
+echo cycles_per_bit = $&cycles_per_bit
 quit
 .endc
 .end
