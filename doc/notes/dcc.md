@@ -39,6 +39,17 @@ ib_mon is mirrored into two 2 uA pfet sources, each charging a 200 fF MIM capaci
 
 The comparator's 3 sigma offset is 6.75 mV, 0.375% of duty. With the sense error above, the 0.6% sense budget is met at tt and ss and missed at ff. Settling is longer than the 128 ns of one search bit at every corner.
 
+## Cycles a trim bit
+
+The sense bench also steps the duty by 10% at 560 MHz, with the comparator clocked at 70 MHz, and measures how long a moving average over one logic cycle takes to come within a quarter of a 0.35% trim step (1.6 mV at 1.8 V) of its final value. The comparator decides on the falling edge of clk_ctl, half a cycle before a trial ends, so a bit needs that time plus half a cycle, rounded up. Runs are `signoff sim signoff/zebel.toml dcc_sense --corner CORNER` on the schematic.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| settling to a quarter step at 560 MHz (ns) | 146.3 | 192.3 | 114.3 |
+| logic cycles a bit (cycles_per_bit) | 11 | 14 | 9 |
+
+The search therefore needs B = 14 cycles a bit (TRIM_CYCLES_PER_BIT in the logic's package). The sequence then takes 192 + 10 × 14 = 332 logic cycles, 6.64 us at 400 MHz. The row dcc_sense_settling (0.1% of a 10% step within 128 ns) is still missed at every corner, so it stays on the pending list.
+
 ## Design notes
 
 The first trim bank used multi-finger bank devices driven by minimum inverters. The bank plates followed the ramp through the driver resistance, so the large bits lost part of their capacitance and the code 63 to 64 step went negative. The plate drivers are now scaled with the bit.
@@ -50,5 +61,7 @@ At a 40 ps largest step, the measured duty steps scattered by up to 0.2%, becaus
 The first comparator drove its NAND output latch straight from the regenerative nodes. The latch state loaded the two sides unevenly and gave a systematic offset of 3.2 mV. Isolation inverters now sit between the stages and the offset is below 0.01 mV.
 
 The first sense filter (100 kohm and 130 fF, then 50 kohm and 250 fF) loaded its first section with the second, giving a slow pole near 60 ns and 348 ns of settling. The first section now uses a low resistor and a large capacitor, which brings settling to about 200 ns at tt. That is still too slow for a search bit.
+
+Two faster filters were tried at tt_025C_1v80 in plain decks built from the sense bench. A third RC section (10 kohm with 0.5 pF, 20 kohm with 250 fF, 20 kohm with 250 fF) settled in 204 ns, no faster than the two-section ladder, and its sampled error grew to 6.65 mV (0.39% of duty). A two-section ladder with shorter time constants (10 kohm with 0.72 pF, 30 kohm with 250 fF) settled in 150 ns with 12.0 mV of ripple and 0.40% of sense error. Neither meets 128 ns inside the 0.6% sense budget, so the filter was kept and the cycles a bit were set instead.
 
 The multi-finger bank devices of 4, 8 and 16 units (0.42 um fingers, l = 0.30) fall in model bins of the kit whose parameter check is fatal (negative Drout) in ngspice at some corners. signoff's own decks turn that check off, but the closed-loop bench runs ngspice with it on and stopped there. Every bank element from 4 units up now uses 1.68 um fingers, which pass the check at tt, ss and ff and keep the binary weights in step (LSB 0.227 to 0.276% at tt_025C_1v80, dcc bench). A first try that changed only the failing bits left the weights out of step and gave a 0.45% step. tests/model_bins_test.tcl checks every block at the three corners.
