@@ -15,9 +15,10 @@ zebel_dcc_sense ripple, reference and settling
 
 vdd vdd 0 {vdd}
 
-* ph8 stand-in, inverted by a kit inverter in place of the tap buffer's aux_sense output
+* ph8 stand-in, inverted by an inverter of the tap buffer's aux_sense size
 vph ph8 0 pulse(0 {vdd} 0 {tedge} {tedge} {width} {per})
-xaux ph8 0 0 vdd vdd tap sky130_fd_sc_hd__inv_1
+xauxp tap ph8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xauxn tap ph8 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 xsense vdd 0 tap vsense vref zebel_dcc_sense
 
@@ -27,7 +28,7 @@ xck cks 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 xcmp vdd 0 clk vsense vref q zebel_strongarm
 xload q 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_1
 
-.ic v(xsense.mid)={vstart} v(vsense)={vstart} v(vref)={vdd/2}
+.ic v(xsense.mid)={vstart} v(vsense)={vstart}
 
 .options method=trap
 .control
@@ -69,7 +70,7 @@ while k < 20
   end
   let k = k + 1
 end
-let ideal = tapmean - vnow/2
+let ideal = 0
 let ripple_pp_mv = 1000*(vmax - vmin)
 let sample_spread_mv = 1000*(dmax - dmin)
 let sample_error_mv = 1000*(dsum/8 - ideal)
@@ -80,6 +81,11 @@ echo sample_spread_mv = $&sample_spread_mv
 echo sample_error_mv = $&sample_error_mv
 echo vref_error_mv = $&vref_error_mv
 echo sense_error_pct = $&sense_error_pct
+
+* the tap's mean against its duty: the filter's first resistor draws current through the driver, and
+* unequal pull-up and pull-down resistance shift the mean, which the replica reference must follow
+let tap_mean_error_pct = 100*(tapmean/vnow - 0.5)
+echo tap_mean_error_pct = $&tap_mean_error_pct
 let taphigh = tapmean/vnow
 destroy all
 setplot const
