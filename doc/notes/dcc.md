@@ -13,7 +13,7 @@ The corrector is a pair of starved inverters in series. The first discharges nod
 
 ## Sense filter (zebel_dcc_sense)
 
-tap takes the aux_sense output of ph8, which is an inverter output. vsense is therefore the mean of the inverted ph8, and vsense > vref means that ph8 is high for less than half the period. The comparator then returns q = 1, and the duty loop must raise the trim code (provided ph8 is in phase with clk_dcc). The filter is a two-section ladder (10 kohm into 1.1 pF, then 44 kohm into 250 fF). vref comes from two 88 kohm res_high_po strips with 250 fF of decoupling, so both comparator inputs see the same source impedance and the kickback stays common mode.
+tap takes the aux_sense output of ph8, which is an inverter output. vsense is therefore the mean of the inverted ph8, and vsense > vref means that ph8 is high for less than half the period. The comparator then returns q = 1, and the duty loop must raise the trim code (provided ph8 is in phase with clk_dcc). The filter is a two-section ladder (10 kohm into 1.1 pF, then 44 kohm into 250 fF). The first resistor draws current through the aux_sense inverter, whose pull-up and pull-down resistances differ, so the tap's mean is not its duty. vref therefore comes from a replica of that inverter (pfet 0.84, nfet 0.42, both held on), each side through a copy of the first resistor, and then through 39 kohm into 250 fF, so vref carries the same shift and both comparator inputs see about the same source impedance, which keeps the kickback common mode.
 
 ## Comparator (zebel_strongarm)
 
@@ -32,12 +32,13 @@ ib_mon is mirrored into two 2 uA pfet sources, each charging a 200 fF MIM capaci
 | dcc pulse width range down, up (ps) | 316, 320 | 283, 283 | 337, 343 |
 | dcc code for 40% and 60% at 400 MHz | 114, 14 | 123, 8 | 109, 17 |
 | dcc code for 40% and 60% at 560 MHz | 97, 28 | 104, 23 | 93, 31 |
-| sense settling to 0.1% of a 10% step (ns) | 202 | 264 | 156 |
-| sense error without comparator (%) | 0.16 | 0.04 | 0.32 |
+| sense settling to 0.1% of a 10% step (ns) | 206 | 276 | 158 |
+| tap mean against its duty, 50% input (%) | −4.41 | −1.94 | −5.68 |
+| sense error without comparator, against the duty (%) | 0.15 | 0.09 | 0.28 |
 | comparator offset, sigma of 10 samples (mV) | 2.25 | not run | not run |
 | monitor time to low, to high (ns) | 82.7, 1.1 | 94.2, 1.6 | 73.0, 0.8 |
 
-The comparator's 3 sigma offset is 6.75 mV, 0.375% of duty. With the sense error above, the 0.6% sense budget is met at tt and ss and missed at ff. Settling is longer than the 128 ns of one search bit at every corner.
+The sense figures come from the sense bench, where an inverter of the aux_sense size drives the filter. The comparator's 3 sigma offset is 6.75 mV, 0.375% of duty. With the sense error above, the 0.6% sense budget is met at tt (0.52%) and ss (0.47%) and missed at ff (0.65%). Settling is longer than the 128 ns of one search bit at every corner.
 
 ## Cycles a trim bit
 
@@ -45,12 +46,14 @@ The sense bench also steps the duty by 10% at 560 MHz, with the comparator clock
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| settling to a quarter step at 560 MHz (ns) | 146.3 | 192.3 | 114.3 |
-| logic cycles a bit (cycles_per_bit) | 11 | 14 | 9 |
+| settling to a quarter step at 560 MHz (ns) | 148.3 | 202.3 | 114.3 |
+| logic cycles a bit (cycles_per_bit) | 11 | 15 | 9 |
 
-The search therefore needs B = 14 cycles a bit (TRIM_CYCLES_PER_BIT in the logic's package). The sequence then takes 192 + 10 × 14 = 332 logic cycles, 6.64 us at 400 MHz. The row dcc_sense_settling (0.1% of a 10% step within 128 ns) is still missed at every corner, so it stays on the pending list.
+The search therefore needs B = 15 cycles a bit (TRIM_CYCLES_PER_BIT in the logic's package). The sequence then takes 192 + 10 × 15 = 342 logic cycles, 6.84 us at 400 MHz. The row dcc_sense_settling (0.1% of a 10% step within 128 ns) is still missed at every corner, so it stays on the pending list.
 
 ## Design notes
+
+The first sense filter took vref from two 88 kohm strips at mid-supply, and its bench measured the error against the mean of the tap rather than against its duty. The tap's mean sits 4.4% of the duty below half the supply at tt with a 50% input (1.9% at ss, 5.7% at ff), because the 10 kohm first resistor loads the aux_sense inverter. The replica reference described above follows that shift.
 
 The first trim bank used multi-finger bank devices driven by minimum inverters. The bank plates followed the ramp through the driver resistance, so the large bits lost part of their capacitance and the code 63 to 64 step went negative. The plate drivers are now scaled with the bit.
 
