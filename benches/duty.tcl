@@ -13,7 +13,6 @@ set level [expr {$vdd / 2.0}]
 set duty_in [expr {[info exists env(SIGNOFF_DUTY_IN)] && $env(SIGNOFF_DUTY_IN) ne "" ? $env(SIGNOFF_DUTY_IN) : 0.5}]
 set fin_mhz [expr {[info exists env(SIGNOFF_FIN_MHZ)] && $env(SIGNOFF_FIN_MHZ) ne "" ? $env(SIGNOFF_FIN_MHZ) : 500}]
 set period [expr {1e-6 / $fin_mhz}]
-set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 
 proc fail {message} {
     puts stderr "duty: $message"
@@ -53,8 +52,9 @@ set circuit [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNO
 .param vdd=@VDD@ period=@PERIOD@ duty_in=@DUTY@ tedge=30p
 .param code=64 band=0 fine=0 vpre={vdd/2}
 
-* every run starts in band 8 at fine 0 and moves to its band and fine code after one and a half cycles,
-* because a cold line in a slow band with the secondary inputs in can stay without edges
+* a run starts in band 8 at fine 0 and moves to its band and fine code after one and a half cycles,
+* because a cold line in a slow band with the secondary inputs in can stay without edges; trials
+* outside bands 1 to 7 switch at once, so the filter sees as few start-up cycles as possible
 .param tswitch={0.6n + 1.5*period}
 
 vdd vdd 0 {vdd}
@@ -110,7 +110,7 @@ for {set k 0} {$k <= 8} {incr k} {
 foreach node {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 pd0 pd8} {
     append circuit "xload_$node $node 0 0 vdd vdd load_$node sky130_fd_sc_hd__inv_1\n"
 }
-append circuit "\n* each trial starts the filter where the last trial left its input\n"
+append circuit "\n* filter start level, set by the search before every trial\n"
 append circuit ".ic v(xsense.mid)={vpre} v(vsense)={vpre}\n"
 append circuit "\n.options method=trap klu\n"
 
