@@ -133,37 +133,60 @@ set control [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_ve
 # one trial at code $code. The filter starts at the level that the bracketing trials give by
 # interpolation in code, less the shift that the line's first cycles add before the comparator's
 # edge; that shift is learnt from trial to trial, so the filter sits near its settled level when
-# the comparator decides. The bracket then narrows to the trial.
+# the comparator decides. A trial whose estimate was more than 30 mV from its settled level is run
+# again from that level. The bracket then narrows to the trial.
 proc trial {label} {
     global tran level mean_from mean_to trial_stop dir decide period
     set probe [format %g [expr {$trial_stop - 20e-12}]]
     set before [format %g [expr {$decide - 10e-12}]]
     set slow_start [format %g [expr {0.6e-9 + 1.5 * $period}]]
+    set measures [list "meas tran qlevel find v(q) at=$probe" "meas tran vdec find v(vsense) at=$before" \
+        "meas tran vmean avg v(sense8) from=[format %g $mean_from] to=[format %g $mean_to]"]
     return [list \
         "let slow = (\$band gt 0) * (\$band lt 8)" "let ts = 1e-12 + slow * $slow_start" "set ts = \"\$&ts\"" \
         "alterparam tswitch = \$ts" \
         "let vp = \$vlo + (\$vhi - \$vlo) * (\$code - \$clo) / (\$chi - \$clo) - (\$shift)" \
         "set vstart = \"\$&vp\"" "alterparam vpre = \$vstart" \
-        "alterparam code = \$code" "reset" $tran \
-        "meas tran qlevel find v(q) at=$probe" \
-        "meas tran vdec find v(vsense) at=$before" \
-        "meas tran vmean avg v(sense8) from=[format %g $mean_from] to=[format %g $mean_to]" \
+        "alterparam code = \$code" "reset" $tran {*}$measures \
+        "let miss = abs(\$vstart + (\$shift) - vmean)" \
+        "if miss gt 0.03" \
+        "echo again $label code \$code start \$vstart vmean \$&vmean" \
+        "let vp = vmean - (\$shift)" "set vstart = \"\$&vp\"" "alterparam vpre = \$vstart" \
+        "reset" $tran {*}$measures \
+        "end" \
         "let high = qlevel gt $level" \
         "set high = \"\$&high\"" "set vnow = \"\$&vmean\"" "set vdec = \"\$&vdec\"" \
-        "let shift = (\$shift) + vdec - vmean" "set shift = \"\$&shift\"" \
+        "let good = abs(\$vstart + (\$shift) - vmean) lt 0.03" \
+        "if good" "let shift = (\$shift) + vdec - vmean" "set shift = \"\$&shift\"" "end" \
         "echo trial $label code \$code band \$band q \$high start \$vstart decision \$vdec vmean \$vnow" \
         "wrdata [file join $dir trial_$label.txt] v(tap8)" \
         "if \$high eq 1" "set clo = \$code" "set vlo = \$vnow" "else" "set chi = \$code" "set vhi = \$vnow" "end"]
+}
+
+# ph4 and ph8 still switch in the last two periods of a search run; a band whose pulses die (a narrow
+# input with the trim at 64) counts as short of one period rather than stopping the measures
+proc alive_check {} {
+    global period level
+    set stop [expr {0.2e-9 + 8 * $period}]
+    set from [format %g [expr {$stop - 2 * $period}]]
+    set lines {}
+    foreach node {ph4 ph8} {
+        lappend lines "let low = vecmin(time + 1*((v(xline.$node) gt $level) or (time lt $from)))" \
+            "let high_$node = vecmin(time + 1*((v(xline.$node) lt $level) or (time lt low)))"
+    }
+    lappend lines "let alive = (high_ph4 lt [format %g $stop]) and (high_ph8 lt [format %g $stop])"
+    return $lines
 }
 
 # lock band as the line bench finds it: lowest band whose fine 63 reaches one period, trim 64
 lappend control "alterparam code = 64" "alterparam fine = 63" "set blo = 0" "set bhi = 15"
 for {set index 0} {$index < 4} {incr index} {
     lappend control "let bm = floor((\$blo + \$bhi) / 2)" "set band = \"\$&bm\"" "alterparam band = \$band" "reset" $tran_search \
+        {*}[alive_check] "if alive" \
         "meas tran ta when v(xline.ph0)=$level rise=4" \
         "meas tran tm when v(xline.ph4)=$level rise=1 td=\$&ta" \
         "meas tran tb when v(xline.ph8)=$level rise=1 td=\$&tm" \
-        "let dl = tb - ta" "echo search band \$band delay \$&dl" \
+        "let dl = tb - ta" "else" "let dl = 0" "end" "echo search band \$band delay \$&dl alive \$&alive" \
         "if dl ge $period" "set bhi = \$band" "else" "let nb = \$band + 1" "set blo = \"\$&nb\"" "end"
 }
 lappend control "echo lock band \$blo" "set lockband = \$blo"
@@ -244,7 +267,12 @@ foreach line [split $output "\n"] {
     if {[regexp {^trial (\S+) code (\d+) band (\d+)} $line -> label code band]} {
         set table [measure::read_table [file join $dir trial_$label.txt]]
         lassign [measure::column $table v(tap8)] times values
-        puts [format "%-7s %4d   %4d   %.3f" $label $band $code [duty::mean_duty $times $values $level $start]]
+        # a trial far from the answer can leave tap8 without a full cycle, which the table shows as such
+        if {[catch {duty::mean_duty $times $values $level $start} value]} {
+            puts [format "%-7s %4d   %4d   no full cycle" $label $band $code]
+        } else {
+            puts [format "%-7s %4d   %4d   %.3f" $label $band $code $value]
+        }
     }
 }
 puts "trim_code = $final_code"

@@ -13,7 +13,7 @@ The duty bench (benches/duty.tcl) runs the corrector, the splitter and the line 
 
 The search and the trials run at T/50 and the final run at T/200. A trial keeps bit k when the comparator's output is high near the end of the trial, which means that vsense is above vref, so ph8 is high for less than half the period.
 
-A trial lasts ten periods and the comparator is clocked once, one period before its end. The filter cannot settle in that time, so each trial starts its two filter nodes with .ic at an estimate of their settled level. The estimate is interpolated in code between the two trials that bracket the search, whose settled levels are the means of sense8 measured in their own runs. The line's first cycles after the start move the filter by up to 0.1 V before the comparator's edge, so the estimate is lowered by a shift that is learnt from trial to trial (the difference between vsense at the decision and the trial's settled level). The decision is still the transistor comparator's on its real input, but it can be wrong by one or two codes where the settled level lies within about 30 mV of vref.
+A trial lasts ten periods and the comparator is clocked once, one period before its end. The filter cannot settle in that time, so each trial starts its two filter nodes with .ic at an estimate of their settled level. The estimate is interpolated in code between the two trials that bracket the search, whose settled levels are the means of sense8 measured in their own runs. The line's first cycles after the start move the filter by up to 0.1 V before the comparator's edge, so the estimate is lowered by a shift that is learnt from trial to trial (the difference between vsense at the decision and the trial's settled level). A trial whose estimate was more than 30 mV from its own settled level is run once more, started at that level less the shift, and only such close starts teach the shift. The decision is still the transistor comparator's on its real input, but it can be wrong by one or two codes where the settled level lies within a few tens of mV of vref. In the band search, a band whose ph4 or ph8 no longer switches in the last two periods (a narrow input at trim 64 can die in a slow mode-0 band) counts as short of one period.
 
 The bench prints the tap duty of every tap in the final run, the trim code, the lock band, tap_duty_min_pct and tap_duty_max_pct, and a table of the tap8 duty of every trial by band and code, which the model takes as its duty per band and trim code.
 
@@ -28,9 +28,10 @@ Runs are `signoff sim signoff/zebel.toml duty --corner CORNER --samples 0 --at d
 | tt_025C_1v80 | 560 MHz, 50% | 8 | 71 | 46.06 to 47.14 |
 | ss_125C_1v71 | 500 MHz, 50% | 4 | 92 | 49.39 to 53.90 |
 | ff_n40C_1v89 | 500 MHz, 50% | 15 | 79 | 47.56 to 48.64 |
-| tt_025C_1v80 | 500 MHz, 40% | TT40 |
+| tt_025C_1v80 | 500 MHz, 40% | 9 | 115 | 46.73 to 47.74 |
+| tt_025C_1v80 | 500 MHz, 60% | TT60 |
 
-Every run misses the 48 to 52% limit. At tt and ff the touch-up ends at the top of its group of eight codes (71, 79), so the lock band needs a higher trim than the touch-up can reach. At ss the taps spread from 49.4% at tap1 to 53.9% at tap8, about 0.64% a cell (13 ps of rise minus fall a cell at 500 MHz), in band 4 with the secondary inputs in.
+Every run misses the 48 to 52% limit. The runs at 50% input used the bench before the repeated trials and the dead-band check were added, and the run at 40% before the repeated trials; in those runs some trials decided against their own settled level (for example code 112 at 40% input, settled 78 mV below vref and kept). At tt and ff the touch-up ends at the top of its group of eight codes (71, 79), so the lock band needs a higher trim than the touch-up can reach. At ss the taps spread from 49.4% at tap1 to 53.9% at tap8, about 0.64% a cell (13 ps of rise minus fall a cell at 500 MHz), in band 4 with the secondary inputs in.
 
 Duty of tap8 by band and trim code at tt_025C_1v80 and 500 MHz (trial table of the first run above):
 
