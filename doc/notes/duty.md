@@ -29,9 +29,9 @@ Runs are `signoff sim signoff/zebel.toml duty --corner CORNER --samples 0 --at d
 | ss_125C_1v71 | 500 MHz, 50% | 4 | 92 | 49.39 to 53.90 |
 | ff_n40C_1v89 | 500 MHz, 50% | 15 | 79 | 47.56 to 48.64 |
 | tt_025C_1v80 | 500 MHz, 40% | 9 | 115 | 46.73 to 47.74 |
-| tt_025C_1v80 | 500 MHz, 60% | TT60 |
+| tt_025C_1v80 | 500 MHz, 60% | 10 | 35 | 45.73 to 46.79 |
 
-Every run misses the 48 to 52% limit. The runs at 50% input used the bench before the repeated trials and the dead-band check were added, and the run at 40% before the repeated trials; in those runs some trials decided against their own settled level (for example code 112 at 40% input, settled 78 mV below vref and kept). At tt and ff the touch-up ends at the top of its group of eight codes (71, 79), so the lock band needs a higher trim than the touch-up can reach. At ss the taps spread from 49.4% at tap1 to 53.9% at tap8, about 0.64% a cell (13 ps of rise minus fall a cell at 500 MHz), in band 4 with the secondary inputs in.
+Every run misses the 48 to 52% limit. The runs at 50% input used the bench before the repeated trials and the dead-band check were added, and the run at 40% before the repeated trials; in those runs some trials decided against their own settled level (for example code 112 at 40% input, settled 78 mV below vref and kept). The run at 60% used the final bench, and its trials still decided against their settled level where the learnt shift did not yet hold (code 32 at band 0, settled 22 mV below vref and kept, and the touch-up in band 10). The start-up of every trial therefore remains the bench's main source of wrong decisions. At tt and ff the touch-up ends at the top of its group of eight codes (71, 79), so the lock band needs a higher trim than the touch-up can reach. At ss the taps spread from 49.4% at tap1 to 53.9% at tap8, about 0.64% a cell (13 ps of rise minus fall a cell at 500 MHz), in band 4 with the secondary inputs in.
 
 Duty of tap8 by band and trim code at tt_025C_1v80 and 500 MHz (trial table of the first run above):
 
