@@ -15,7 +15,7 @@ package zebel_pkg;
   localparam int START_BAND = 8;
 
   // duty-cycle trim, successive approximation on cmp_high
-  localparam int TRIM_CYCLES_PER_BIT = 8;
+  localparam int TRIM_CYCLES_PER_BIT = 15;
   localparam int TOUCH_UP_BITS = 3;
 
   // band search at fine 63

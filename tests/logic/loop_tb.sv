@@ -272,7 +272,7 @@ module loop_tb;
     wait_state(TRIM, 40, taken);
     check(taken == START_CYCLES, $sformatf("START lasts %0d cycles", taken));
     check({mode, coarse} == 0, "trim search at band 0");
-    wait_state(BAND_SEARCH, 80, taken);
+    wait_state(BAND_SEARCH, TRIM_BITS * TRIM_CYCLES_PER_BIT + 8, taken);
     check(taken == TRIM_BITS * TRIM_CYCLES_PER_BIT && trim == 7'(trim_target),
           $sformatf("trim search gives %0d in %0d cycles", trim, taken));
     wait_state(LOCKED, 120, taken);

@@ -1,9 +1,9 @@
-CROSSINGS_CONFIG  := crossings/zebel_crossings.toml
+CROSSINGS_CONFIG  := offline/zebel_offline.toml
 CROSSINGS_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_passives_low tt_025C_1v80_passives_high
 CROSSINGS_BENCHES := cell split dcc dcc_sense monitor bias dac bbpd sampler tap_mux pi
 CROSSINGS_DIR     := build/crossings
 
-.PHONY: crossings
+.PHONY: crossings duty
 
 # each bench runs its corners in turn, because a bench's runs share one folder; a failed run is
 # recorded and the others go on
@@ -18,3 +18,7 @@ $(CROSSINGS_DIR)/%.log: FORCE
 	done
 
 FORCE:
+
+# the duty bench at one corner, its three input duty cycles in turn
+duty:
+	signoff sim $(CROSSINGS_CONFIG) duty --corner $(CORNER) --out build/duty_$(CORNER)
