@@ -163,6 +163,48 @@ foreach name {t0 t1 t2 t3 t4} {
 check "late last tap 15 ps" {[near [measure::tap_error $taps $period {0 1}] 15e-12 1e-14]}
 check "doubled period is caught" {![near [measure::tap_error $taps [expr {2 * $period}] {0 1}] 40e-12 1e-12]}
 
+# delay in a window, paired by time: edges every 2 ns, 300 ps then 400 ps a stage
+set start_edges {1e-9 3e-9 5e-9 7e-9}
+set middle {1.3e-9 3.3e-9 5.3e-9 7.3e-9}
+set last {1.7e-9 3.7e-9 5.7e-9 7.7e-9}
+check "window delay 700 ps" {[near [measure::window_delay $start_edges [list $middle $last] 2.5e-9 6e-9 2e-9] 700e-12 1e-15]}
+check "window delay from the first edge in the window" {[near [measure::window_delay $start_edges [list $last] 0 2e-9 2e-9] 700e-12 1e-15]}
+check "half period is not double" {![near [measure::window_delay $start_edges [list $middle $last] 2.5e-9 6e-9 4e-9] 1400e-12 1e-13]}
+fails "swallowed middle edge" {measure::window_delay $start_edges [list {1.3e-9 5.3e-9 7.3e-9} $last] 2.5e-9 8e-9 2e-9}
+fails "swallowed last edge" {measure::window_delay $start_edges [list $middle {1.7e-9 5.7e-9 7.7e-9}] 2.5e-9 8e-9 2e-9}
+fails "last edge past the window" {measure::window_delay $start_edges [list $middle $last] 2.5e-9 3.5e-9 2e-9}
+fails "no start edge in the window" {measure::window_delay $start_edges [list $middle $last] 7.5e-9 9e-9 2e-9}
+
+# interpolation and slope
+check "interpolate midway" {[near [measure::interpolate 1.0 10.0 3.0 30.0 2.0] 20.0 1e-12]}
+check "interpolate in reverse order" {[near [measure::interpolate 3.0 30.0 1.0 10.0 2.5] 25.0 1e-12]}
+check "extrapolate" {[near [measure::interpolate 1.0 10.0 3.0 30.0 4.0] 40.0 1e-12]}
+fails "interpolate on one abscissa" {measure::interpolate 1.0 10.0 1.0 30.0 2.0}
+check "slope -0.5" {[near [measure::slope {100 200 300} {50 0 -50}] -0.5 1e-12]}
+check "slope of a line out of order" {[near [measure::slope {300 100 200} {-50 50 0}] -0.5 1e-12]}
+check "slope 2" {[near [measure::slope {0 1 2} {1 3 5}] 2.0 1e-12]}
+fails "slope of one point" {measure::slope {1} {2}}
+fails "slope of unequal lists" {measure::slope {1 2 3} {2 3}}
+fails "slope on one abscissa" {measure::slope {1 1} {2 3}}
+
+# tap offsets: 4 ns period, tap 2 is 30 ps late, from the tap0 edge at 5.05 ns
+set tapdelays [list 0 1e-9 [expr {2e-9 + 30e-12}] 3e-9 4e-9]
+set path [file join $scratch offsets.txt]
+write_table $path {t0 t1 t2 t3 t4} $tapdelays
+set table [measure::read_table $path]
+set taps {}
+foreach name {t0 t1 t2 t3 t4} {
+    lassign [measure::column $table $name] tt vv
+    lappend taps [measure::crossings $tt $vv 0.9 rise]
+}
+set offsets [measure::tap_offsets $taps 4e-9 2e-9]
+check "four offsets" {[llength $offsets] == 4}
+check "tap 1 at 1 ns" {[near [lindex $offsets 0] 1e-9 1e-14]}
+check "tap 2 30 ps late" {[near [lindex $offsets 1] 2.03e-9 1e-14]}
+check "tap 4 at one period" {[near [lindex $offsets 3] 4e-9 1e-14]}
+fails "tap missing" {measure::tap_offsets [list [lindex $taps 0] {} [lindex $taps 2]] 4e-9 2e-9}
+fails "one tap" {measure::tap_offsets [list [lindex $taps 0]] 4e-9 0}
+
 # missing or garbled tables
 fails "missing file" {measure::read_table [file join $scratch none.txt]}
 set path [file join $scratch garbled.txt]

@@ -221,3 +221,73 @@ proc measure::tap_error {taps period indices} {
     }
     return [measure::worst_abs $errors]
 }
+
+# delay through a chain of edge lists from the first edge of start_edges at or after start. Every stage
+# must take less than a period, so an edge that the line swallowed reads as an error rather than as a
+# delay one period long, and the last edge must come before stop.
+proc measure::window_delay {start_edges chain start stop period} {
+    set t [measure::next_edge $start_edges $start]
+    set first $t
+    set stage 0
+    foreach edges $chain {
+        incr stage
+        set next [measure::next_edge $edges $t]
+        if {$next - $t >= $period} {
+            error "measure: stage $stage takes [format %.1f [expr {($next - $t) * 1e12}]] ps, over a period (edge missing)"
+        }
+        set t $next
+    }
+    if {$t > $stop} {
+        error "measure: last edge at [format %.4g $t] comes after the window's end [format %.4g $stop]"
+    }
+    return [expr {$t - $first}]
+}
+
+# linear interpolation of y at x from two points, x0 != x1
+proc measure::interpolate {x0 y0 x1 y1 x} {
+    if {$x0 == $x1} {
+        error "measure: interpolation between equal abscissae"
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# offset of each tap's edge from the tap0 edge at or after start, taps is a list of edge lists with
+# tap0 first and spacing period/(n-1); every tap edge is taken nearest its ideal place
+proc measure::tap_offsets {taps period start} {
+    set count [llength $taps]
+    if {$count < 2} {
+        error "measure: tap offsets need two or more taps"
+    }
+    set step [expr {$period / ($count - 1)}]
+    set origin [measure::next_edge [lindex $taps 0] $start]
+    set offsets {}
+    for {set k 1} {$k < $count} {incr k} {
+        set ideal [expr {$origin + $k * $step}]
+        set edge [measure::nearest_edge [lindex $taps $k] $ideal]
+        if {abs($edge - $ideal) > $period / 2} {
+            error "measure: tap $k has no edge within half a period of its place"
+        }
+        lappend offsets [expr {$edge - $origin}]
+    }
+    return $offsets
+}
+
+# least-squares slope of y on x
+proc measure::slope {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "measure: slope needs two or more points, equal in number"
+    }
+    set mx [measure::mean $xs]
+    set my [measure::mean $ys]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx == 0} {
+        error "measure: slope of points with one abscissa"
+    }
+    return [expr {$sxy / $sxx}]
+}
