@@ -28,6 +28,7 @@ xcpb vdda pbias sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * string ends
 * units match the dac string unit, so the dac string forms the middle of the divider
 * move units between top and bottom to shift the vctrl range
+* fine 0 sits near 0.7 V at tt, where the latch clamp starts to act, because below it the delay falls with the code
 xrt1 vdda h1 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrt2 h1 h2 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrt3 h2 h3 vssa sky130_fd_pr__res_high_po w=1.41 l=1
@@ -63,7 +64,17 @@ xrt32 h31 h32 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrt33 h32 h33 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrt34 h33 h34 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrt35 h34 h35 vssa sky130_fd_pr__res_high_po w=1.41 l=1
-xrt36 h35 vhi vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt36 h35 h36 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt37 h36 h37 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt38 h37 h38 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt39 h38 h39 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt40 h39 h40 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt41 h40 h41 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt42 h41 h42 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt43 h42 h43 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt44 h43 h44 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt45 h44 h45 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt46 h45 vhi vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb1 vlo l1 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb2 l1 l2 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb3 l2 l3 vssa sky130_fd_pr__res_high_po w=1.41 l=1
@@ -103,7 +114,35 @@ xrb36 l35 l36 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb37 l36 l37 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb38 l37 l38 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb39 l38 l39 vssa sky130_fd_pr__res_high_po w=1.41 l=1
-xrb40 l39 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb40 l39 l40 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb41 l40 l41 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb42 l41 l42 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb43 l42 l43 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb44 l43 l44 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb45 l44 l45 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb46 l45 l46 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb47 l46 l47 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb48 l47 l48 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb49 l48 l49 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb50 l49 l50 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb51 l50 l51 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb52 l51 l52 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb53 l52 l53 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb54 l53 l54 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb55 l54 l55 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb56 l55 l56 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb57 l56 l57 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb58 l57 l58 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb59 l58 l59 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb60 l59 l60 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb61 l60 l61 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb62 l61 l62 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb63 l62 l63 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb64 l63 l64 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb65 l64 l65 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb66 l65 l66 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb67 l66 l67 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb68 l67 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=1
 
 * string end decoupling
 * with one switch a tap the charge of a code step nearly cancels, so these no longer leave a slow common-mode tail

@@ -55,8 +55,8 @@ xca2 lna2 vssa sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ four units
 xcb2 lnb2 vssa sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 $ four units
 
 * fixed load
-xfa outn vssa sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ fixed load sets the delay scale
-xfb outp vssa sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ mirror of xfa
+xfa outn vssa sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ fixed load sets the delay scale, less the tap buffer's input gates
+xfb outp vssa sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ mirror of xfa
 
 * wire load
 ccw_outp outp vssa 1.5f

@@ -1,8 +1,8 @@
 .subckt zebel_tap_buffer vdda vssa in out aux_mux aux_smp aux_sense aux_pd
 
 * input stage
-xpi mid in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, light load on the phase
-xni mid in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, light load on the phase
+xpi mid in vdda vdda sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 um2 for about 18 mV of vt sigma, so the buffer stays near 2 ps
+xni mid in vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.3 um2 for about 25 mV of vt sigma
 
 * output stage
 xpo out mid vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ drives 30f adc and four aux gates

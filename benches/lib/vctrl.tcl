@@ -3,7 +3,8 @@
 namespace eval vctrl {}
 
 # kit must define sky130_fd_sc_hd__inv_1; the codes reach the string through kit inverters as in the top level
-proc vctrl::table {dir header netlist kit vdd} {
+# step 63 gives the two ends alone
+proc vctrl::table {dir header netlist kit vdd {step 1}} {
     set lines [list "* zebel vctrl per fine code" ".include $header" ".include $netlist" ".include $kit"]
     lappend lines "vdda vdda 0 $vdd" "vssa vssa 0 0" "vcode code 0 0"
     set th {}
@@ -18,7 +19,7 @@ proc vctrl::table {dir header netlist kit vdd} {
     lappend lines "xsf vdda vssa vdac ib_sf vctrl zebel_sf"
     # the other bias outputs into loads like their consumers' diodes
     lappend lines "xdcc_load ib_dcc ib_dcc vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1" "rmon ib_mon vssa 100k" "cgate vctrl vssa 40f"
-    lappend lines ".control" "set noaskquit" "dc vcode 0 63 1" "print v(vctrl)" "quit" ".endc" ".end"
+    lappend lines ".control" "set noaskquit" "dc vcode 0 63 $step" "print v(vctrl)" "quit" ".endc" ".end"
     set deck [file join $dir vctrl.sp]
     set channel [open $deck w]
     puts $channel [join $lines "\n"]
@@ -36,8 +37,9 @@ proc vctrl::table {dir header netlist kit vdd} {
             dict set table [expr {int(round($code))}] $value
         }
     }
-    if {[dict size $table] != 64} {
-        error "vctrl table has [dict size $table] codes, not 64 (see $log)"
+    set expected [expr {63 / $step + 1}]
+    if {[dict size $table] != $expected || ![dict exists $table 0] || ![dict exists $table 63]} {
+        error "vctrl table has [dict size $table] codes, not $expected (see $log)"
     }
     return $table
 }

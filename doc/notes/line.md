@@ -1,15 +1,81 @@
 # Delay line design notes
 
-The delay cell is the hybrid pseudo-differential cell of the dissertation on digitally controlled oscillators (Section 5.1). Each output has a primary inverter from the opposite input, an nfet latch whose gate is fed from the other output through an nfet pass transistor gated by vctrl, a fixed pfet cross-coupled pair, a secondary inverter pair (a pfet and the extra nfet pair) fed from the cell two places earlier through transmission gates with known-state devices, three binary-weighted switched MIM loads and a fixed MIM load. vctrl runs from 0.55 V at fine 0 to 1.25 V at fine 63, linear in code.
+The delay cell is the hybrid pseudo-differential cell of the dissertation on digitally controlled oscillators (Section 5.1). Each output has a primary inverter from the opposite input, an nfet latch whose gate is fed from the other output through an nfet pass transistor gated by vctrl, a fixed pfet cross-coupled pair, a secondary inverter pair (a pfet and the extra nfet pair) fed from the cell two places earlier through transmission gates with known-state devices, three binary-weighted switched MIM loads and a fixed MIM load.
+
+The line is a chain of five lead cells (L1 to L5), the eight line cells C1 to C8 and two trailing cells, all in the line's mode and coarse code. L1 and L2 take their secondary inputs from the line's input (ck, ckb), every later cell from the cell two places earlier, so the line has no loop. ph0 is the output of L5. The lead factor that sets the number of lead cells, and the choice against a wrap of C1's secondary input from ph7, are in the note on lead cells.
+
+## Control voltage
+
+vctrl comes from the string and follower. The string ends are set by the divider in zebel_bias (46 units above vhi, 68 below vlo, the 63-unit string between), so that fine 0 sits at about 0.70 V at tt_025C_1v80 and fine 63 at about 1.25 V. Below about 0.7 V the latch clamp does not act, and the delay fell with the code over the lowest 8 codes by up to 1.5 ps (line bench at tt_025C_1v80 with the earlier divider of 36 and 40 units, fine 0 at 0.55 V). Raising fine 0 gives up less than 2 ps of each band's span.
+
+## Tap buffer
+
+The input pair of each tap buffer sets its tap's timing, so it is sized by Pelgrom's law rather than at the minimum: nfet 1.0/0.3 um and pfet 2.0/0.3 um, about 25 and 18 mV of vt sigma against about 55 mV for the 0.42/0.15 um nfet of the first cut. The complement phases and the lead outputs carry dummy gates of the same size. The added gate load, about 6.5 fF a node, is taken out of the fixed MIM load of every cell output (2.5 by 2.5 um down to 1.8 by 1.8 um). The cell's own devices are not resized yet.
+
+## Line bench
+
+The line bench runs one ngspice process a corner. Each frequency and fine code is one transient at 50 steps a period, which steps through the 16 bands, five periods each. Every transient starts in band 8, where the line carries edges from the first cycle, and reaches its first band after one and a half periods. Each band is read on the edge that the second ck edge after the switch sends down the line, paired by time from ck through L3, ph0 and ph4 to ph8. The first edge after a switch reads up to 35 ps long at ss_125C_1v71, because the edge before it left the cells at a shorter interval, while the second and third agree within 0.4 ps. A step that takes a period or more is an edge the line swallowed, and the run fails rather than giving a figure.
+
+| Transient | Bands | Fine code | Figures |
+|---|---|---|---|
+| 500 MHz | 0 to 15 | 0, 8 and 63, one transient each | band table, band_overlap_min_pct, fine_rise_min_ps, lead_error_max_ps |
+| 400 MHz | 0 to 15 | 63 | lock_min_mhz |
+| 560 MHz | 0 | 0 | lock_max_mhz |
+| 400 MHz, cold | 15 from rest for 6.5 periods, then 7 | 63 | cold_start_ok |
+| lock search, 500 MHz | bisection, 4 steps | 63, then bisection to a bracket of 4 codes | lock band and codes |
+| tap error, 500 MHz, 200 steps a period | lock band | both ends of the bracket | tap_error_max_ps |
+
+The tap offsets of the two tap settings are interpolated to a ph0-to-ph8 delay of one period. A band that cannot reach one period keeps its residual in the tap error. A mismatch sample runs only the lock search and the tap error. vctrl is held by a source at the levels that the corner's own bias, string and follower give at fine 0 and fine 63 (a DC run with the code through kit inverters), linear in code between them. With the string, its 63 drivers and the follower in every transient a mismatch sample took 4.3 minutes against 1.9 (tt_025C_1v80, seed 1), so the follower's output impedance and the clamp kickback are not yet part of tap_error.
+
+## Results
+
+Schematic (transistors with estimated wire loads), line bench through signoff sim with nominal devices. The runs are named by their output folder.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| lock_min_mhz (at most 400) | 386.67 | 293.57 | 518.46 |
+| lock_max_mhz (at least 560) | 857.21 | 645.44 | 1145.0 |
+| band_overlap_min_pct (at least 10) | 8.9 (bands 7 and 8) | 15.92 | −16.42 (bands 7 and 8) |
+| fine_rise_min_ps (above 0) | 7.268 | 2.226 | 9.552 |
+| lead_error_max_ps (at most 2) | 3.858 | 10.628 | 5.053 |
+| cold_start_ok (1) | 1 | 1 | 1 |
+| tap_error_max_ps (at most 20) | 2.203 | 2.304 | 83.852 (no band reaches one period, so the residual counts) |
+| fine span of a band | 5.4 to 8.8% | 5.4 to 8.7% | 6.0 to 9.5% |
+| run | signoff5_tt | signoff5_ss | signoff5_ff |
+
+Bench time on this shared machine, with two other line runs and other projects' jobs beside it (wall time, one process each):
+
+| Run | First cut | This bench |
+|---|---|---|
+| tt_025C_1v80, nominal | 14.7 min | 13.3 min wall, 11.5 min CPU |
+| ss_125C_1v71, nominal | 13.5 min | 12.1 min wall, 10.3 min CPU |
+| ff_n40C_1v89, nominal | 21.1 min | 16.1 min wall, 15.2 min CPU |
+| one mismatch sample, tt | 3.1 to 3.4 min | 2.1 min (seed 1, 6.27 ps) |
+
+The same bench with only fine 0 and 63 in the range, before the lead cells and the cold start were added, took 4.4, 4.5 and 6.0 minutes at tt, ss and ff. The fine curve at fine 8, the cold start, the settling period before each reading and the three lead cells more than double that, so a nominal corner is still about twice the plan's 4 CPU minutes and a sample four times its 0.5.
+
+## Earlier cuts
 
 The first cut had only the vctrl-limited nfet latch for coupling. The two single-ended halves then drifted apart along the chain, so the rise and fall delays of a cell alternated by 10 to 25 ps from cell to cell and the fine span was 1 to 3%. A fixed pfet cross-coupled pair was added, which cut the alternation to a few ps.
 
 A short, wide latch (3 um, L 0.6 um) gave enough fine span but made the heavy bands at ss_125C_1v71 and fine 63 collapse (cell delay above 800 ps, pulses lost), because a strong latch against slow edges regenerates too late. The latch now has a long gate (L 1.5 um) and a wide pass transistor, so its gate load carries much of the fine span.
 
-Longer channels or narrower devices, tried to reach the 2.5 ns line delay at ff_n40C_1v89, made bands above about 350 ps a cell collapse at ss_125C_1v71 in the same way, even with vctrl limited to 1.05 V. The delay scale was set instead by a fixed MIM load on each output, which keeps every band stable at every corner tried but leaves the slowest band short of 2.5 ns at ff_n40C_1v89 (see the line bench figures).
+Longer channels or narrower devices, tried to reach the 2.5 ns line delay at ff_n40C_1v89, made bands above about 350 ps a cell collapse at ss_125C_1v71 in the same way, even with vctrl limited to 1.05 V. The delay scale was set instead by a fixed MIM load on each output.
 
-With the secondary pair as strong as the primary the mode step (band 7 to band 8) left a gap of about 17% at ss_125C_1v71. The secondary devices were cut to about half of the primary, which slows the mode 0 bands and closes the step.
+With the secondary pair as strong as the primary the mode step (band 7 to band 8) left a gap of about 17% at ss_125C_1v71. The secondary devices were cut to about half of the primary, which slows the mode 0 bands and closes the step at ss but not at tt.
 
-From a cold start the secondary pair of C1 (from ph7) opposes the first edges, and at tt_025C_1v80 the line swallowed pulses for four to five cycles before settling, which broke edge pairing by count. At ss_125C_1v71 a cold start in a slow band (band 5 at fine 63, band 6 at fine 0) was worse: the first pulses shrank and died in the line, and once ph7 stopped toggling, C1's secondary pair held the line dead after the secondary inputs were switched in. The line bench therefore starts every run in band 8 at fine 0, where the line carries pulses from the first cycle, and moves to the band and vctrl under test after one and a half cycles, as the band search moves a running line. It pairs edges through ph4, taking the next edge each time, so a stage shorter than a period is always paired correctly. A line that is started cold, or whose clock returns, in a slow mode 0 band can still lock up dead, so the start-up sequence must keep the secondary inputs out (band 8 and up) until the line carries pulses.
+The first cut wrapped C1's secondary input from ph7 and had two lead cells. From a cold start in a slow mode-0 band the first pulses shrank and died, and once ph7 stopped toggling C1's secondary pair held the line dead. ph1 ran 15 to 27 ps slow, so the tap error was 15.2 ps at tt_025C_1v80 and 27.0 ps at ss_125C_1v71. The wrap also collapsed the mode-0 fine span at ff_n40C_1v89, where band 2's delay fell with the code. Five lead cells replaced the wrap, and the same tt run gives 2.1 ps of tap error with nominal devices.
 
-The line still misses three of its rows on the schematic (line bench, nominal devices): the mode step leaves a gap between band 7 and band 8 at tt_025C_1v80 (-45%) and between bands 1 and 2 and bands 3 and 4 at ff_n40C_1v89, where the mode 0 fine span falls to 1 to 3%; the slowest band at ff_n40C_1v89 reaches only 1.96 ns at 400 MHz (lock_min_mhz 510 against at most 400); and the tap error is 15 ps at tt_025C_1v80, 27 ps at ss_125C_1v71 and 34 to 61 ps over three mismatch samples, most of it on tap 1 (C1 runs 15 to 27 ps slow, since ph0 comes from L2 with its own edge shape). In the cell bench, started cold in the band under test, bands 14 and 15 at fine 63 still collapse at ss_125C_1v71.
+## Open
+
+The schematic still misses these rows with nominal devices (runs signoff5_tt, signoff5_ss and signoff5_ff above, and the cell bench at ss_125C_1v71):
+
+| Row | Best figure | Cause |
+|---|---|---|
+| band_overlap | 8.9% at tt_025C_1v80, −16.4% at ff_n40C_1v89 | the mode step (band 7 to band 8) is too large at tt and ff, and the fine span is 5.4 to 9.5% against the 11 to 13% planned |
+| lock_low at ff_n40C_1v89 | 518.46 MHz | the reach D(15,63)/D(0,0) is about 2.2 against 2.7, so the slowest band reaches 1.93 ns at 400 MHz against 2.5 ns |
+| tap_error_corners at ff_n40C_1v89 | 83.9 ps | no band reaches one period at 500 MHz, so the residual counts |
+| lead_error | 3.9, 10.6 and 5.1 ps | the mode-1 bands (see the note on lead cells) |
+| cell_rise_fall | 16.4 ps at ss_125C_1v71 | a cell's rise and fall delays differ against the 0.5 ps planned |
+
+The reach, the fine span and the mode step need the cell changes of the plan (extra coarse load in mode 1 only, coarse switches that load every edge alike, the slow end by switched capacitance), and the cell's own phase-setting devices are not yet sized by Pelgrom's law. The mismatch run has been tried on four samples at tt_025C_1v80 (seeds 1 to 4, outside signoff with the sample headers that signoff writes): 6.27, 8.01, 8.13 and 3.94 ps.

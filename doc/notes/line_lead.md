@@ -1,0 +1,25 @@
+# Lead cells and the lead factor
+
+C1's secondary input must lead its primary input by one cell delay at lock, as every other cell's does. The line meets that with five lead cells (L1 to L5) ahead of C1, in the line's mode and coarse code, rather than with a wrap of C1's secondary input from ph7. L1 and L2 take their secondary inputs from the line's input (ck, ckb), L3 to L5 and C1 to C8 from the cell two places earlier, and T1 from ph7. ph0 is the output of L5. Every phase node and every lead output drives one primary input, one secondary input and one tap buffer input (a dummy on the lead outputs).
+
+## Lead factor
+
+A cell's delay moves by a factor f for each ps that its secondary input leads its primary input beyond one cell delay. L1's secondary input has no lead, so L1 starts with a delay error e1, and because each cell's lead is the delay of the cell before it, the error of the k-th cell is f to the power k − 1 times e1. With n lead cells the error left at C1 against C5 is about |f|^(n+1) · Δ · (1 − f^4), where Δ is the missing lead of L1.
+
+The cell bench measures f on the cell under test of a chain, whose secondary pair is fed from a copy of the cell two places earlier. The copy's control is offset by 0.15, 0, −0.15 and −0.3 V in steps of five periods, which moves the lead by about 11 ps, and the cell's delay is read against the lead on differential crossings (slope of a least-squares line).
+
+| Corner | Setting | Lead moved (ps) | f, rising edge | f, falling edge |
+|---|---|---|---|---|
+| ss_125C_1v71 | 400 MHz, band 7, fine 63 | 275.1 to 286.1 | −0.436 | −0.425 |
+
+These figures come from the schematic, in the lead transient of the cell bench at ss_125C_1v71 (signoff sim, bench cell), with the string and follower setting vctrl and the tap buffers and fixed load of the first cut.
+
+## Choice
+
+With f = −0.43 and Δ of one whole cell delay (about 280 ps in this band), this estimate puts the error at C1 against C5 at 21.5 ps with two lead cells, 9.3 with three, 4.0 with four and 1.7 with five. Five lead cells therefore meet the 2 ps rule even if L1 misses its whole lead. The three cells added beyond the first cut's two cost about 0.63 mW by the power budget's 0.21 mW a lead cell, which keeps the planned total at 7.6 mW against the 8 mW limit.
+
+The wrap from ph7 would give no lead error at lock, but C1's delay then follows D − T away from lock. That collapsed the mode-0 fine span at ff_n40C_1v89 and could hold a cold line dead in a slow mode-0 band. With lead cells the delay per code no longer depends on the input frequency, and the line is a chain of cells with no loop.
+
+## Lead error
+
+The line bench prints the lead error (C1's delay against C5's) in every band at fine 0 and fine 63 at 500 MHz, and its worst as the row lead_error. With five lead cells and nominal devices (schematic, runs signoff5_tt and signoff5_ss of the results in the line notes) the mode-0 bands stay within 1.3 ps at ss_125C_1v71, where the factor was measured, and within 3.4 ps at tt_025C_1v80 (band 0 at fine 0). The mode-1 bands miss the rule: C1 runs 1.3 to 4.2 ps fast against C5 at tt and up to 10.6 ps fast at ss (band 15, fine 63). No secondary input acts in mode 1, so the lead factor plays no part there, and the cause has not been found. One candidate, not yet checked, is a skew between ck and ckb from the splitter that the cells' fixed cross-coupled pair removes only slowly along the chain. The row lead_error holds the line to the rule, and it is not met.
