@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import os
 import re
 import subprocess
@@ -46,9 +47,22 @@ def reset_test():
 def loop_bench():
     values, text = icarus("loop_tb", "loop_tb.sv")
     print(text.strip())
-    if values is None or "failures" not in values:
+    if values is None or "loop_failures" not in values:
         return ["loop bench did not run"]
-    return [] if values["failures"] == 0 else [f"loop bench: {int(values['failures'])} failed checks"]
+    return [] if values["loop_failures"] == 0 else [f"loop bench: {int(values['loop_failures'])} failed checks"]
+
+
+def writer_test():
+    image = BUILD / "writer_tb.vvp"
+    code, text = run(["iverilog", "-g2012", "-o", str(image), "-s", "writer_tb", *map(str, SOURCES), str(WRAPPER),
+                      str(ROOT / "benches" / "lib" / "zebel_loop_logic.v"), str(TESTS / "writer_tb.sv")])
+    if code == 0:
+        code, text = run(["vvp", "-n", str(image)])
+    print(text.strip())
+    values = figures(text) if code == 0 else {}
+    if "writer_failures" not in values:
+        return ["writer test did not run"]
+    return [] if values["writer_failures"] == 0 else ["the loop bench's preset writer no longer presets the logic"]
 
 
 def synthesis():
@@ -78,6 +92,7 @@ def cosim():
     expected = {
         "cosim_trim_after_reset": lambda v: v == 64,
         "cosim_bias_after_reset": lambda v: v == 1,
+        "cosim_mode_in_reset": lambda v: v == 1,
         "cosim_code_disabled": lambda v: v == 43,
         "cosim_code_end": lambda v: v in (30, 31),
         "cosim_lock_ns": lambda v: 390 < v < 490,
@@ -90,7 +105,56 @@ def cosim():
             if name not in values or not ok(values[name])]
 
 
-STEPS = {step.__name__: step for step in (reset_test, loop_bench, synthesis, cosim)}
+def bench_helpers():
+    code, text = run([sys.executable, str(TESTS / "test_bench_helpers.py")], cwd=ROOT)
+    print(text.strip().splitlines()[-1] if text.strip() else "no output")
+    return [] if code == 0 else ["tests of the logic bench's helpers failed:\n" + text]
+
+
+def logic_bench():
+    import cocotb_tools.runner
+    from cocotb_tools.runner import get_runner
+
+    # two build jobs at most on the shared machine
+    cocotb_tools.runner.MAX_PARALLEL_BUILD_JOBS = 2
+    build = BUILD / "cocotb"
+    results = build / "logic_bench.json"
+    results.unlink(missing_ok=True)
+    sys.path.insert(0, str(TESTS))
+    runner = get_runner("verilator")
+    try:
+        runner.build(sources=SOURCES, hdl_toplevel="zebel_logic", build_dir=build,
+                     build_args=["-j", "2", "-Wno-fatal"], log_file=build / "build.log")
+        runner.test(test_module="logic_bench", hdl_toplevel="zebel_logic", build_dir=build,
+                    test_dir=build, extra_env={"ZEBEL_RESULTS": str(results)},
+                    log_file=build / "sim.log")
+    except (SystemExit, Exception) as error:
+        print(f"logic bench did not run: {error!r}")
+    if not results.exists():
+        return ["logic bench wrote no results"]
+    data = json.loads(results.read_text())
+    listed = data["listed"]
+    failures = 0
+    unlisted = []
+    for case in data["results"]:
+        figures = " ".join(f"{name}={value}" for name, value in case["figures"].items())
+        if not case["problems"]:
+            note = "  (listed as a miss, passes now)" if case["name"] in listed else ""
+            print(f"pass  {case['name']}  {figures}{note}")
+            continue
+        failures += 1
+        tag = "MISS" if case["name"] in listed else "FAIL"
+        print(f"{tag}  {case['name']}  {figures}")
+        for problem in case["problems"]:
+            print(f"        {problem}")
+        if case["name"] not in listed:
+            unlisted.append(case["name"])
+    print(f"lock_budget_cycles = {data['budget']}")
+    print(f"failures = {failures}")
+    return [f"logic bench case {name} failed" for name in unlisted]
+
+
+STEPS = {step.__name__: step for step in (reset_test, loop_bench, writer_test, synthesis, cosim, bench_helpers, logic_bench)}
 
 
 def main():
