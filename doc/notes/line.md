@@ -33,26 +33,25 @@ Schematic (transistors with estimated wire loads), line bench through signoff si
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| lock_min_mhz (at most 400) | 386.67 | 293.57 | 518.46 |
-| lock_max_mhz (at least 560) | 857.21 | 645.44 | 1145.0 |
-| band_overlap_min_pct (at least 10) | 8.9 (bands 7 and 8) | 15.92 | −16.42 (bands 7 and 8) |
-| fine_rise_min_ps (above 0) | 7.268 | 2.226 | 9.552 |
-| lead_error_max_ps (at most 2) | 3.858 | 10.628 | 5.053 |
+| lock_min_mhz (at most 400) | 386.94 | 293.75 | 518.87 |
+| lock_max_mhz (at least 560) | 845.59 | 636.73 | 1130.1 |
+| band_overlap_min_pct (at least 10) | 26.32 | 23.56 | 9.75 (bands 7 and 8) |
+| fine_rise_min_ps (above 0) | 7.295 | 2.339 | 8.252 |
+| lead_error_max_ps (at most 2) | 3.741 | 10.033 | 5.377 |
 | cold_start_ok (1) | 1 | 1 | 1 |
-| tap_error_max_ps (at most 20) | 2.203 | 2.304 | 83.852 (no band reaches one period, so the residual counts) |
-| fine span of a band | 5.4 to 8.8% | 5.4 to 8.7% | 6.0 to 9.5% |
-| run | signoff5_tt | signoff5_ss | signoff5_ff |
+| tap_error_max_ps (at most 20) | 2.213 | 2.247 | 85.312 (no band reaches one period, so the residual counts) |
+| run | signoff7_tt | signoff7_ss | signoff7_ff |
 
-Bench time on this shared machine, with two other line runs and other projects' jobs beside it (wall time, one process each):
+Bench time on this shared machine, with two other line runs and other projects' jobs beside it (one process each):
 
 | Run | First cut | This bench |
 |---|---|---|
-| tt_025C_1v80, nominal | 14.7 min | 13.3 min wall, 11.5 min CPU |
-| ss_125C_1v71, nominal | 13.5 min | 12.1 min wall, 10.3 min CPU |
-| ff_n40C_1v89, nominal | 21.1 min | 16.1 min wall, 15.2 min CPU |
-| one mismatch sample, tt | 3.1 to 3.4 min | 2.1 min (seed 1, 6.27 ps) |
+| tt_025C_1v80, nominal | 14.7 min | 8.8 min wall, 8.5 min CPU |
+| ss_125C_1v71, nominal | 13.5 min | 8.0 min wall, 7.7 min CPU |
+| ff_n40C_1v89, nominal | 21.1 min | 11.6 min wall, 11.4 min CPU |
+| one mismatch sample, tt | 3.1 to 3.4 min | 2.0 to 2.8 min |
 
-The same bench with only fine 0 and 63 in the range, before the lead cells and the cold start were added, took 4.4, 4.5 and 6.0 minutes at tt, ss and ff. The fine curve at fine 8, the cold start, the settling period before each reading and the three lead cells more than double that, so a nominal corner is still about twice the plan's 4 CPU minutes and a sample four times its 0.5.
+The same bench with only fine 0 and 63 in the range, before the lead cells and the cold start were added, took 4.4, 4.5 and 6.0 minutes at tt, ss and ff. The fine curve at fine 8, the cold start, the settling period before each reading and the three lead cells make up the rest, so a nominal corner is still about twice the plan's 4 CPU minutes and a sample about four times its 0.5.
 
 ## Earlier cuts
 
@@ -62,20 +61,20 @@ A short, wide latch (3 um, L 0.6 um) gave enough fine span but made the heavy ba
 
 Longer channels or narrower devices, tried to reach the 2.5 ns line delay at ff_n40C_1v89, made bands above about 350 ps a cell collapse at ss_125C_1v71 in the same way, even with vctrl limited to 1.05 V. The delay scale was set instead by a fixed MIM load on each output.
 
-With the secondary pair as strong as the primary the mode step (band 7 to band 8) left a gap of about 17% at ss_125C_1v71. The secondary devices were cut to about half of the primary, which slows the mode 0 bands and closes the step at ss but not at tt.
+With the secondary pair as strong as the primary the mode step (band 7 to band 8) left a gap of about 17% at ss_125C_1v71. The secondary devices were cut to about half of the primary (pfet 1.4 um, nfet 0.7 um), which slowed the mode-0 bands and closed the step at ss. With the lead cells the step still left 8.9% at tt_025C_1v80 and a gap of 16.4% at ff_n40C_1v89. A further cut of 17% (pfet 1.15 um) overshot: band 7 at fine 0 came out 24 ps slower than band 8 at tt, so the delay no longer rose with the band, and band 0 at fine 0 slowed by 5%. A cut of 5% (pfet 1.33 um, nfet 0.665 um) gives the figures above, with 9.75% left at ff.
 
 The first cut wrapped C1's secondary input from ph7 and had two lead cells. From a cold start in a slow mode-0 band the first pulses shrank and died, and once ph7 stopped toggling C1's secondary pair held the line dead. ph1 ran 15 to 27 ps slow, so the tap error was 15.2 ps at tt_025C_1v80 and 27.0 ps at ss_125C_1v71. The wrap also collapsed the mode-0 fine span at ff_n40C_1v89, where band 2's delay fell with the code. Five lead cells replaced the wrap, and the same tt run gives 2.1 ps of tap error with nominal devices.
 
 ## Open
 
-The schematic still misses these rows with nominal devices (runs signoff5_tt, signoff5_ss and signoff5_ff above, and the cell bench at ss_125C_1v71):
+The schematic still misses these rows with nominal devices (runs signoff7_tt, signoff7_ss and signoff7_ff above, and the cell bench):
 
 | Row | Best figure | Cause |
 |---|---|---|
-| band_overlap | 8.9% at tt_025C_1v80, −16.4% at ff_n40C_1v89 | the mode step (band 7 to band 8) is too large at tt and ff, and the fine span is 5.4 to 9.5% against the 11 to 13% planned |
-| lock_low at ff_n40C_1v89 | 518.46 MHz | the reach D(15,63)/D(0,0) is about 2.2 against 2.7, so the slowest band reaches 1.93 ns at 400 MHz against 2.5 ns |
-| tap_error_corners at ff_n40C_1v89 | 83.9 ps | no band reaches one period at 500 MHz, so the residual counts |
-| lead_error | 3.9, 10.6 and 5.1 ps | the mode-1 bands (see the note on lead cells) |
-| cell_rise_fall | 16.4 ps at ss_125C_1v71 | a cell's rise and fall delays differ against the 0.5 ps planned |
+| band_overlap at ff_n40C_1v89 | 9.75% (bands 7 and 8) | the mode step is still a little large at the fast corner, and the fine span is 5.4 to 9.5% against the 11 to 13% planned |
+| lock_low at ff_n40C_1v89 | 518.87 MHz | the reach D(15,63)/D(0,0) is about 2.2 against 2.7, so the slowest band reaches about 1.93 ns at 400 MHz against 2.5 ns |
+| tap_error_corners at ff_n40C_1v89 | 85.3 ps | no band reaches one period at 500 MHz, so the residual counts |
+| lead_error | 3.7, 10.0 and 5.4 ps | the mode-1 bands (see the note on lead cells) |
+| cell_rise_fall | 20.6 to 24.9 ps (cell5 runs, before the 5% cut of the secondary pair) | a cell's rise and fall delays differ against the 0.5 ps planned |
 
-The reach, the fine span and the mode step need the cell changes of the plan (extra coarse load in mode 1 only, coarse switches that load every edge alike, the slow end by switched capacitance), and the cell's own phase-setting devices are not yet sized by Pelgrom's law. The mismatch run has been tried on four samples at tt_025C_1v80 (seeds 1 to 4, outside signoff with the sample headers that signoff writes): 6.27, 8.01, 8.13 and 3.94 ps.
+The reach, the fine span and the mode step need the cell changes of the plan (extra coarse load in mode 1 only, coarse switches that load every edge alike, the slow end by switched capacitance), and the cell's own phase-setting devices are not yet sized by Pelgrom's law. The mismatch run has been tried outside signoff on a few samples at tt_025C_1v80 with the sample headers that signoff writes (seeds 1 to 4 before the 5% cut of the secondary pair: 6.27, 8.01, 8.13 and 3.94 ps), not on the 30 of the row.

@@ -10,9 +10,12 @@ The cell bench measures f on the cell under test of a chain, whose secondary pai
 
 | Corner | Setting | Lead moved (ps) | f, rising edge | f, falling edge |
 |---|---|---|---|---|
-| ss_125C_1v71 | 400 MHz, band 7, fine 63 | 275.1 to 286.1 | −0.436 | −0.425 |
+| ss_125C_1v71, first-cut tap buffer and fixed load | 400 MHz, band 7, fine 63 | 275.1 to 286.1 | −0.436 | −0.425 |
+| ss_125C_1v71 | 400 MHz, band 7, fine 63 | 261.5 to 272.8 | −0.443 | −0.413 |
+| tt_025C_1v80 | 400 MHz, band 7, fine 63 | 194.4 to 203.0 | −0.436 | −0.365 |
+| ff_n40C_1v89 | 400 MHz, band 7, fine 63 | 142.9 to 150.1 | −0.426 | −0.365 |
 
-These figures come from the schematic, in the lead transient of the cell bench at ss_125C_1v71 (signoff sim, bench cell), with the string and follower setting vctrl and the tap buffers and fixed load of the first cut.
+These figures come from the schematic, in the lead transient of the cell bench (signoff sim, bench cell), with the string and follower setting vctrl. The first row was taken before the tap buffer inputs were resized and the fixed load cut to suit, and settled the choice below. The other rows are cell bench runs (output folders cell5_ss, cell5_tt and cell5_ff) with the secondary pair at pfet 1.4 um and nfet 0.7 um, before its 5% cut, which the cell bench has not been run on.
 
 ## Choice
 
@@ -22,4 +25,4 @@ The wrap from ph7 would give no lead error at lock, but C1's delay then follows 
 
 ## Lead error
 
-The line bench prints the lead error (C1's delay against C5's) in every band at fine 0 and fine 63 at 500 MHz, and its worst as the row lead_error. With five lead cells and nominal devices (schematic, runs signoff5_tt and signoff5_ss of the results in the line notes) the mode-0 bands stay within 1.3 ps at ss_125C_1v71, where the factor was measured, and within 3.4 ps at tt_025C_1v80 (band 0 at fine 0). The mode-1 bands miss the rule: C1 runs 1.3 to 4.2 ps fast against C5 at tt and up to 10.6 ps fast at ss (band 15, fine 63). No secondary input acts in mode 1, so the lead factor plays no part there, and the cause has not been found. One candidate, not yet checked, is a skew between ck and ckb from the splitter that the cells' fixed cross-coupled pair removes only slowly along the chain. The row lead_error holds the line to the rule, and it is not met.
+The line bench prints the lead error (C1's delay against C5's) in every band at fine 0 and fine 63 at 500 MHz, and its worst as the row lead_error. With five lead cells and nominal devices (schematic, line bench runs signoff5_tt and signoff5_ss, before the 5% cut of the secondary pair) the mode-0 bands stay within 1.3 ps at ss_125C_1v71, where the factor was measured, and within 3.4 ps at tt_025C_1v80 (band 0 at fine 0). The mode-1 bands miss the rule: C1 runs 1.3 to 4.2 ps fast against C5 at tt and up to 10.6 ps fast at ss (band 15, fine 63). After the cut the worst figures are 3.7, 10.0 and 5.4 ps at tt, ss and ff (runs signoff7_tt, signoff7_ss and signoff7_ff). No secondary input acts in mode 1, so the lead factor plays no part there, and the cause has not been found. One candidate, not yet checked, is a skew between ck and ckb from the splitter that the cells' fixed cross-coupled pair removes only slowly along the chain. The row lead_error holds the line to the rule, and it is not met.
