@@ -49,7 +49,7 @@ Bench time on this shared machine, with two other line runs and other projects' 
 | tt_025C_1v80, nominal | 14.7 min | 8.8 min wall, 8.5 min CPU |
 | ss_125C_1v71, nominal | 13.5 min | 8.0 min wall, 7.7 min CPU |
 | ff_n40C_1v89, nominal | 21.1 min | 11.6 min wall, 11.4 min CPU |
-| one mismatch sample, tt | 3.1 to 3.4 min | 2.0 to 2.8 min |
+| one mismatch sample, tt | 3.1 to 3.4 min | 1.2 to 2.2 min |
 
 The same bench with only fine 0 and 63 in the range, before the lead cells and the cold start were added, took 4.4, 4.5 and 6.0 minutes at tt, ss and ff. The fine curve at fine 8, the cold start, the settling period before each reading and the three lead cells make up the rest, so a nominal corner is still about twice the plan's 4 CPU minutes and a sample about four times its 0.5.
 
@@ -77,4 +77,4 @@ The schematic still misses these rows with nominal devices (runs signoff7_tt, si
 | lead_error | 3.7, 10.0 and 5.4 ps | the mode-1 bands (see the note on lead cells) |
 | cell_rise_fall | 20.6 to 24.9 ps (cell5 runs, before the 5% cut of the secondary pair) | a cell's rise and fall delays differ against the 0.5 ps planned |
 
-The reach, the fine span and the mode step need the cell changes of the plan (extra coarse load in mode 1 only, coarse switches that load every edge alike, the slow end by switched capacitance), and the cell's own phase-setting devices are not yet sized by Pelgrom's law. The mismatch run has been tried outside signoff on a few samples at tt_025C_1v80 with the sample headers that signoff writes (seeds 1 to 4 before the 5% cut of the secondary pair: 6.27, 8.01, 8.13 and 3.94 ps), not on the 30 of the row.
+The reach, the fine span and the mode step need the cell changes of the plan (extra coarse load in mode 1 only, coarse switches that load every edge alike, the slow end by switched capacitance), and the cell's own phase-setting devices are not yet sized by Pelgrom's law. The mismatch run has been tried outside signoff on a few samples at tt_025C_1v80 with the sample headers that signoff writes (seeds 1 to 4 before the 5% cut of the secondary pair: 6.27, 8.01, 8.13 and 3.94 ps; seeds 1 to 4 after it: 6.31, 7.97, 8.17 and 3.99 ps), not on the 30 of the row.
