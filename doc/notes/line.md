@@ -75,6 +75,6 @@ The schematic still misses these rows with nominal devices (runs signoff7_tt, si
 | lock_low at ff_n40C_1v89 | 518.87 MHz | the reach D(15,63)/D(0,0) is about 2.2 against 2.7, so the slowest band reaches about 1.93 ns at 400 MHz against 2.5 ns |
 | tap_error_corners at ff_n40C_1v89 | 85.3 ps | no band reaches one period at 500 MHz, so the residual counts |
 | lead_error | 3.7, 10.0 and 5.4 ps | the mode-1 bands (see the note on lead cells) |
-| cell_rise_fall | 20.6 to 24.9 ps (cell5 runs, before the 5% cut of the secondary pair) | a cell's rise and fall delays differ against the 0.5 ps planned |
+| cell_rise_fall | 20.7 ps at ss, 24.9 ps at tt (cell7 runs) | a cell's rise and fall delays differ against the 0.5 ps planned |
 
 The reach, the fine span and the mode step need the cell changes of the plan (extra coarse load in mode 1 only, coarse switches that load every edge alike, the slow end by switched capacitance), and the cell's own phase-setting devices are not yet sized by Pelgrom's law. The mismatch run has been tried outside signoff on a few samples at tt_025C_1v80 with the sample headers that signoff writes (seeds 1 to 4 before the 5% cut of the secondary pair: 6.27, 8.01, 8.13 and 3.94 ps; seeds 1 to 4 after it: 6.31, 7.97, 8.17 and 3.99 ps), not on the 30 of the row.
