@@ -14,8 +14,8 @@ The cell bench measures f on the cell under test of a chain, whose secondary pai
 | ss_125C_1v71 | 400 MHz, band 7, fine 63 | 261.5 to 272.8 | −0.443 | −0.413 |
 | tt_025C_1v80 | 400 MHz, band 7, fine 63 | 194.4 to 203.0 | −0.436 | −0.365 |
 | ff_n40C_1v89 | 400 MHz, band 7, fine 63 | 142.9 to 150.1 | −0.426 | −0.365 |
-| ss_125C_1v71, secondary pair cut 5% | 400 MHz, band 7, fine 63 | see cell7_ss | −0.405 | −0.385 |
-| tt_025C_1v80, secondary pair cut 5% | 400 MHz, band 7, fine 63 | see cell7_tt | −0.335 | −0.396 |
+| ss_125C_1v71, secondary pair cut 5% | 400 MHz, band 7, fine 63 | 265.7 to 276.7 (rising) | −0.405 | −0.385 |
+| tt_025C_1v80, secondary pair cut 5% | 400 MHz, band 7, fine 63 | 197.3 to 205.7 (rising) | −0.335 | −0.396 |
 
 These figures come from the schematic, in the lead transient of the cell bench (signoff sim, bench cell), with the string and follower setting vctrl. The first row was taken before the tap buffer inputs were resized and the fixed load cut to suit, and settled the choice below. The other rows are cell bench runs (output folders cell5_ss, cell5_tt and cell5_ff) with the secondary pair at pfet 1.4 um and nfet 0.7 um, before its 5% cut. The last two rows (cell7_ss and cell7_tt) are the committed cell, whose smaller secondary pair lowers the factor a little.
 
