@@ -67,7 +67,12 @@ class LineTable:
 
 
 class DutyTable:
-    """Duty cycle of ph8 in percent per band and trim code, with the input's duty offset added."""
+    """Duty cycle of ph8 in percent per band and trim code, with the input's duty offset added.
+
+    A band with two or more trim points has its own curve. A band with one point takes the curve of
+    the band with the most points, shifted to pass through it, since the band only adds the line's
+    rise-minus-fall to what the trim sets.
+    """
 
     def __init__(self, points=None, lsb_pct=0.3, source="linear"):
         self.lsb_pct = lsb_pct
@@ -77,13 +82,49 @@ class DutyTable:
             self.points.setdefault(int(band), []).append((int(trim), float(duty)))
         for curve in self.points.values():
             curve.sort()
+        curves = [band for band, curve in self.points.items() if len(curve) > 1]
+        self.reference = max(curves, key=lambda band: (len(self.points[band]), -band)) if curves else None
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        points = []
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) != 3:
+                raise ValueError(f"{path}:{number}: expected band trim duty_pct, got {line!r}")
+            try:
+                band, trim, duty = int(fields[0]), int(fields[1]), float(fields[2])
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+            if not (0 <= band <= 15 and 0 <= trim <= 127 and 0 < duty < 100):
+                raise ValueError(f"{path}:{number}: setting or duty out of range: {line!r}")
+            points.append((band, trim, duty))
+        if not points:
+            raise ValueError(f"no duty points in {path}")
+        return cls(points, source=str(path))
+
+    def _curve(self, curve, trim):
+        return float(np.interp(trim, [c[0] for c in curve], [c[1] for c in curve]))
 
     def duty_pct(self, band, trim, duty_in):
         curve = self.points.get(band)
-        if curve is None:
-            base = 50.0 + (trim - 64) * self.lsb_pct
+        if curve is not None and len(curve) > 1:
+            base = self._curve(curve, trim)
+        elif self.reference is not None:
+            reference = self.points[self.reference]
+            base = self._curve(reference, trim)
+            if curve is not None:
+                trim0, duty0 = curve[0]
+                base += duty0 - self._curve(reference, trim0)
+        elif curve is not None:
+            trim0, duty0 = curve[0]
+            base = duty0 + (trim - trim0) * self.lsb_pct
         else:
-            base = float(np.interp(trim, [c[0] for c in curve], [c[1] for c in curve]))
+            base = 50.0 + (trim - 64) * self.lsb_pct
         return base + 100.0 * (duty_in - 0.5)
 
 
@@ -119,9 +160,16 @@ class Plant:
         """ph8 against ph0 one period later, positive when ph8 is late."""
         return self.delay_ps(band, fine) - self.period_ps
 
-    def late(self, band, fine):
+    def late(self, band, fine, trim=64):
+        """The detector samples ph8 on a rising ph0 edge and reads late when ph8 is still low.
+
+        The reading repeats with every period of delay, so a line near two periods locks as readily
+        as one near one period; the tap pattern is what tells them apart.
+        """
         noise = self.random.normal(0.0, self.pd_sigma_ps) if self.pd_sigma_ps > 0 else 0.0
-        return self.error_ps(band, fine) + self.pd_offset_ps + noise > 0
+        delay = self.delay_ps(band, fine) + self.pd_offset_ps + noise
+        high = self.duty.duty_pct(band, trim, self.duty_in) / 100.0 * self.period_ps
+        return bool(np.mod(-delay, self.period_ps) >= high)
 
     def pattern(self, band, fine, trim=64):
         period = self.period_ps
@@ -139,7 +187,7 @@ class Plant:
 
     def sample(self, band, fine, trim=64):
         return {
-            "late": bool(self.late(band, fine)),
+            "late": bool(self.late(band, fine, trim)),
             "pattern": self.pattern(band, fine, trim),
             "cmp_high": bool(self.cmp_high(band, trim)),
         }

@@ -1,0 +1,182 @@
+"""Loop figures of the model: lock time, false lock, settling, bandwidth and dither."""
+
+import numpy as np
+
+from model.loop import LOCKED, REFERENCE_PER_LOGIC, Loop
+from model.plant import Plant
+
+FREQUENCIES = (400.0, 500.0, 560.0)
+INPUT_DUTIES = (0.4, 0.5, 0.6)
+
+
+def make_plant(line, duty, blocks, freq_mhz, duty_in=0.5, delay_scale=1.0, seed=1):
+    return Plant(line, freq_mhz=freq_mhz, duty_in=duty_in, pd_offset_ps=blocks["pd_offset_ps"],
+                 pd_sigma_ps=blocks.get("pd_sigma_ps", 0.0), duty=duty,
+                 cmp_offset_pct=blocks["cmp_offset_pct"], delay_scale=delay_scale, seed=seed)
+
+
+def lock_time(line, duty, blocks, constants, freqs=FREQUENCIES, duty_ins=INPUT_DUTIES, limit_us=20.0):
+    """Lock time from reset for every frequency and input duty; None where lock never comes."""
+    results = []
+    for freq in freqs:
+        for duty_in in duty_ins:
+            plant = make_plant(line, duty, blocks, freq, duty_in)
+            loop = Loop(plant, constants)
+            cycles = int(limit_us / loop.logic_period_us())
+            trace = loop.run(cycles, stop_after_lock=0)
+            time = None if trace.lock_cycle is None else trace.lock_cycle * loop.logic_period_us()
+            results.append({"freq_mhz": freq, "duty_in": duty_in, "lock_time_us": time,
+                            "band": trace.band[-1], "fine": trace.fine[-1], "trim": trace.trim[-1],
+                            "cal_fail": trace.cal_fail, "dcc_fail": trace.dcc_fail})
+    return results
+
+
+def worst(values):
+    """Largest value; a missing value (no lock) is worse than any number."""
+    if not values:
+        raise ValueError("no values to take the worst of")
+    if any(value is None for value in values):
+        return None
+    return max(values)
+
+
+def false_lock_cases(line, duty, blocks, constants, freqs=FREQUENCIES, limit_us=20.0):
+    """Plants whose delay puts the BBPD's lock point at no period and at two periods.
+
+    The line's own table is scaled so that band 0 spans about 0.3 T (no period) or centres fine 32
+    on 2 T (two periods), and each runs from reset and from a preset at the false point.
+    """
+    cases = []
+    for freq in freqs:
+        period = 1e6 / freq
+        base = line.delay_ps(0, 32, freq)
+        reach = line.delay_ps(line.bands[-1], 63, freq) / period
+        floor = line.delay_ps(line.bands[0], 0, freq) / period
+        for name, scale in (("no_period", 0.3 * period / line.delay_ps(line.bands[-1], 63, freq)),
+                            ("two_periods", 2.0 * period / base)):
+            for start in ("reset", "preset"):
+                plant = make_plant(line, duty, blocks, freq, delay_scale=scale)
+                loop = Loop(plant, constants)
+                cycles = int(limit_us / loop.logic_period_us())
+                preset = (0, 32, constants["TRIM_NEUTRAL"]) if start == "preset" else None
+                trace = loop.run(cycles, preset=preset)
+                accepted = bool(trace.lock[-1]) if trace.lock else False
+                cases.append({"freq_mhz": freq, "case": name, "start": start, "accepted": accepted,
+                              "reach_max_dt": reach, "reach_min_dt": floor})
+    return cases
+
+
+def preset_code(line, freq, band, target_ps):
+    """Fine code nearest target_ps of error in band, or None where the band does not reach it."""
+    period = 1e6 / freq
+    errors = np.array([line.delay_ps(band, fine, freq) - period for fine in range(64)])
+    if not errors.min() <= target_ps <= errors.max():
+        return None
+    return int(np.argmin(np.abs(errors - target_ps)))
+
+
+def lock_band(line, freq):
+    """First band, counted upward, whose fine 63 reaches one period."""
+    period = 1e6 / freq
+    for band in line.bands:
+        if line.delay_ps(band, 63, freq) >= period:
+            return band
+    return None
+
+
+def step_at_lock(line, freq, band):
+    """Delay change of one fine code where the band crosses one period."""
+    period = 1e6 / freq
+    delays = np.array([line.delay_ps(band, fine, freq) for fine in range(64)])
+    crossing = int(np.clip(np.searchsorted(delays, period), 1, 63))
+    return float(delays[crossing] - delays[crossing - 1])
+
+
+def settling(line, duty, blocks, constants, freq=500.0, start_ps=-50.0, cycles=400):
+    """Settling from a preset start_ps from lock, as the closed-loop bench measures it.
+
+    The time runs from the first update until the error first comes within one fine step of its
+    locked mean.
+    """
+    band = lock_band(line, freq)
+    if band is None:
+        raise ValueError(f"no band reaches one period at {freq:g} MHz")
+    code = preset_code(line, freq, band, start_ps)
+    if code is None:
+        code = preset_code(line, freq, band, -start_ps)
+        start_ps = -start_ps
+    if code is None:
+        raise ValueError(f"no code of band {band} lies {abs(start_ps):g} ps from lock at {freq:g} MHz")
+    plant = make_plant(line, duty, blocks, freq)
+    loop = Loop(plant, constants)
+    trace = loop.run(cycles, preset=(band, code, constants["TRIM_NEUTRAL"]))
+    if trace.lock_cycle is None:
+        raise ValueError(f"the model does not lock from the preset at {freq:g} MHz")
+    errors = np.array(trace.error_ps)
+    static = float(np.mean(errors[trace.lock_cycle:])) if trace.lock_cycle < len(errors) else float(errors[-1])
+    step = step_at_lock(line, freq, band)
+    inside = np.nonzero(np.abs(errors - static) <= step)[0]
+    settle_cycle = int(inside[0])
+    period_ns = 1e3 / freq
+    return {"band": band, "code": code, "start_ps": float(errors[0]), "step_ps": step,
+            "settling_time_ns": settle_cycle * REFERENCE_PER_LOGIC * period_ns,
+            "lock_time_ns": trace.lock_cycle * REFERENCE_PER_LOGIC * period_ns,
+            "static_ps": static}
+
+
+def inband_rms(sequence, rate_hz, low_hz=10e3, high_hz=250e6):
+    """Rms of a sampled sequence between two frequencies, from its periodogram."""
+    values = np.asarray(sequence, dtype=float)
+    values = values - values.mean()
+    count = len(values)
+    if count < 4:
+        raise ValueError("too short a sequence")
+    spectrum = np.abs(np.fft.rfft(values)) ** 2
+    freqs = np.fft.rfftfreq(count, 1.0 / rate_hz)
+    # one-sided power: bins other than dc and Nyquist count twice
+    power = spectrum / count ** 2
+    power[1:] *= 2.0
+    if count % 2 == 0:
+        power[-1] /= 2.0
+    keep = (freqs >= low_hz) & (freqs <= high_hz)
+    return float(np.sqrt(power[keep].sum()))
+
+
+def locked_dither(line, duty, blocks, constants, freq=500.0, periods=6):
+    """The locked gear's code dither from a lock at the lock band, run over several limit cycles."""
+    band = lock_band(line, freq)
+    if band is None:
+        raise ValueError(f"no band reaches one period at {freq:g} MHz")
+    code = preset_code(line, freq, band, 0.0)
+    plant = make_plant(line, duty, blocks, freq)
+    loop = Loop(plant, constants, dcc_track=False)
+    depth = constants["LOCKED_DEPTH"]
+    cycles = periods * 2 * depth + 200
+    trace = loop.run(cycles, preset=(band, code, constants["TRIM_NEUTRAL"]))
+    if trace.lock_cycle is None:
+        raise ValueError(f"the model does not lock at {freq:g} MHz")
+    start = trace.lock_cycle
+    errors = np.array(trace.error_ps[start:])
+    codes = np.array(trace.fine[start:]) + 64 * np.array(trace.band[start:])
+    logic_hz = freq * 1e6 / REFERENCE_PER_LOGIC
+    changes = np.count_nonzero(np.diff(codes))
+    interval_us = (len(codes) / logic_hz * 1e6 / changes) if changes else float("inf")
+    return {"dither_pp_ps": float(errors.max() - errors.min()),
+            "dither_rms_ps": float(np.std(errors)),
+            "dither_inband_rms_ps": inband_rms(errors, logic_hz),
+            "code_change_interval_us": interval_us,
+            "code_change_rate_khz": 1e3 / interval_us if changes else 0.0,
+            "step_ps": step_at_lock(line, freq, band)}
+
+
+def bandwidth(step_ps, depth, logic_hz, sigma_ps):
+    """-3 dB corner of the loop with the detector linearised by Gaussian timing spread sigma_ps.
+
+    A bang-bang detector with Gaussian spread has the slope 1/(sqrt(2 pi) sigma) at its threshold,
+    so a gear that moves step_ps every depth decisions has the loop gain step/(depth sqrt(2 pi) sigma)
+    per logic cycle.
+    """
+    if sigma_ps <= 0:
+        raise ValueError("the linearised bandwidth needs a timing spread above zero")
+    gain = step_ps / (depth * np.sqrt(2 * np.pi) * sigma_ps)
+    return float(gain * logic_hz / (2 * np.pi))

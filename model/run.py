@@ -1,0 +1,172 @@
+"""Model figures from the plant files that the model bench writes into its run folder.
+
+usage: python3 -m model.run RUN_FOLDER [--package rtl/zebel_pkg.sv]
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import figures, jitter, package
+from model.loop import REFERENCE_PER_LOGIC
+from model.plant import DutyTable, LineTable
+
+BLOCK_KEYS = ("pd_offset_ps", "pd_aperture_ps", "cmp_offset_pct")
+
+
+def read_blocks(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        name, equals, value = text.partition("=")
+        try:
+            if not equals:
+                raise ValueError("no '='")
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: expected name = number, got {line!r}") from None
+    missing = [key for key in BLOCK_KEYS if key not in values]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    # decisions inside the aperture are taken as random, with the aperture as a two-sigma span
+    values["pd_sigma_ps"] = values["pd_aperture_ps"] / 2.0
+    return values
+
+
+def read_isf(path):
+    """Rows: node group count filtered tau_ps sens_ps_per_fc."""
+    nodes = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        try:
+            if len(fields) != 6:
+                raise ValueError
+            name, group, count, filtered = fields[0], fields[1], int(fields[2]), int(fields[3])
+            tau, sens = float(fields[4]) * 1e-12, float(fields[5]) * 1e-12 / 1e-15
+        except ValueError:
+            raise ValueError(f"{path}:{number}: expected node group count filtered tau_ps sens_ps_per_fc, "
+                             f"got {line!r}") from None
+        node = nodes.setdefault(name, {"name": name, "group": group, "count": count, "filtered": bool(filtered),
+                                       "tau_s": [], "sens_s_per_c": []})
+        node["tau_s"].append(tau)
+        node["sens_s_per_c"].append(sens)
+    if not nodes:
+        raise ValueError(f"no impulse sensitivities in {path}")
+    return nodes
+
+
+def read_noise(path, nodes):
+    """Rows: node freq_hz density_a_per_rthz."""
+    spectra = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            spectra.setdefault(fields[0], []).append((float(fields[1]), float(fields[2])))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: expected node freq_hz density_a_per_rthz, got {line!r}") from None
+    for name, node in nodes.items():
+        if name not in spectra:
+            raise ValueError(f"{path}: no noise density for node {name}")
+        points = sorted(spectra[name])
+        node["noise_freqs_hz"] = [f for f, _ in points]
+        node["noise_a2_per_hz"] = [d * d for _, d in points]
+    return list(nodes.values())
+
+
+def show(name, value, form="%.3f"):
+    print(f"{name} = {form % value}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder")
+    parser.add_argument("--package", default=str(package.PACKAGE))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+
+    constants = package.read(args.package)
+    line = LineTable.load(folder / "line.txt")
+    duty = DutyTable.load(folder / "duty.txt")
+    blocks = read_blocks(folder / "blocks.txt")
+    for key in BLOCK_KEYS:
+        show(key.replace("pd_", "pd_").replace("cmp_", "cmp_"), blocks[key])
+
+    # lock time from reset
+    results = figures.lock_time(line, duty, blocks, constants)
+    for result in results:
+        tag = f"{result['freq_mhz']:.0f}_d{round(result['duty_in'] * 100)}"
+        if result["lock_time_us"] is None:
+            why = "cal_fail" if result["cal_fail"] else "dcc_fail" if result["dcc_fail"] else "no lock"
+            print(f"lock {tag}: {why} within 20 us, band {result['band']} fine {result['fine']} trim {result['trim']}")
+        else:
+            show(f"lock_time_{tag}_us", result["lock_time_us"])
+            print(f"lock {tag}: band {result['band']} fine {result['fine']} trim {result['trim']}")
+    worst = figures.worst([result["lock_time_us"] for result in results])
+    if worst is None:
+        print("lock_time_us is not printed: a case did not lock within 20 us")
+    else:
+        show("lock_time_us", worst)
+
+    # false lock
+    cases = figures.false_lock_cases(line, duty, blocks, constants)
+    for case in cases:
+        print(f"false lock {case['case']} from {case['start']} at {case['freq_mhz']:.0f} MHz: "
+              f"{'accepted' if case['accepted'] else 'rejected'}")
+    for freq in figures.FREQUENCIES:
+        case = next(c for c in cases if c["freq_mhz"] == freq)
+        show(f"reach_max_dt_{freq:.0f}", case["reach_max_dt"])
+        show(f"reach_min_dt_{freq:.0f}", case["reach_min_dt"])
+        if case["reach_max_dt"] < 2.0:
+            print(f"at {freq:.0f} MHz the line reaches {case['reach_max_dt']:.3f} T at most and cannot span two "
+                  f"periods; that case runs on the table scaled to 2 T")
+    show("false_lock_accepted", sum(case["accepted"] for case in cases), "%d")
+
+    # settling from the 50 ps preset, and the locked gear
+    settle = figures.settling(line, duty, blocks, constants)
+    show("settling_time_ns", settle["settling_time_ns"], "%.1f")
+    show("settling_start_ps", settle["start_ps"], "%.2f")
+    show("settling_step_ps", settle["step_ps"], "%.3f")
+    show("preset_lock_time_ns", settle["lock_time_ns"], "%.1f")
+    dither = figures.locked_dither(line, duty, blocks, constants)
+    show("dj_pp_ps", dither["dither_pp_ps"])
+    show("dj_rms_ps", dither["dither_rms_ps"])
+    show("dj_inband_rms_ps", dither["dither_inband_rms_ps"])
+    show("code_change_interval_us", dither["code_change_interval_us"], "%.1f")
+    show("code_change_rate_khz", dither["code_change_rate_khz"])
+
+    # random jitter at 500 MHz
+    isf_path, noise_path = folder / "isf.txt", folder / "noise.txt"
+    nodes = read_noise(noise_path, read_isf(isf_path))
+    reference_hz = 500e6
+    logic_hz = reference_hz / REFERENCE_PER_LOGIC
+    detector = [node for node in nodes if node["group"] in ("dcc", "split", "lead", "line")]
+    spread_ps = np.sqrt(blocks["pd_sigma_ps"] ** 2
+                        + jitter.budget(detector, reference_hz, None, 10e3, reference_hz / 2)[1] ** 2 * 1e24)
+    corner = figures.bandwidth(dither["step_ps"], constants["LOCKED_DEPTH"], logic_hz, spread_ps)
+    show("bandwidth_hz", corner, "%.1f")
+    show("bandwidth_acquire_mhz", figures.bandwidth(dither["step_ps"], 1, logic_hz, spread_ps) / 1e6, "%.3f")
+    groups, total = jitter.budget(nodes, reference_hz, corner)
+    for group, rms in sorted(groups.items()):
+        show(f"rj_{group}_ps", rms * 1e12)
+    show("rj_rms_ps", total * 1e12)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
