@@ -159,13 +159,16 @@ def locked_dither(line, duty, blocks, constants, freq=500.0, periods=6):
     errors = np.array(trace.error_ps[start:])
     codes = np.array(trace.fine[start:]) + 64 * np.array(trace.band[start:])
     logic_hz = freq * 1e6 / REFERENCE_PER_LOGIC
-    changes = np.count_nonzero(np.diff(codes))
-    interval_us = (len(codes) / logic_hz * 1e6 / changes) if changes else float("inf")
+    changes = np.nonzero(np.diff(codes))[0]
+    if len(changes) < 3:
+        raise ValueError(f"the locked code changed {len(changes)} times in {len(codes)} cycles")
+    # the first interval starts from an empty accumulator, so the median of the rest is taken
+    interval_us = float(np.median(np.diff(changes))) / logic_hz * 1e6
     return {"dither_pp_ps": float(errors.max() - errors.min()),
             "dither_rms_ps": float(np.std(errors)),
             "dither_inband_rms_ps": inband_rms(errors, logic_hz),
             "code_change_interval_us": interval_us,
-            "code_change_rate_khz": 1e3 / interval_us if changes else 0.0,
+            "code_change_rate_khz": 1e3 / interval_us,
             "step_ps": step_at_lock(line, freq, band)}
 
 

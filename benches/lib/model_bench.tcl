@@ -1,0 +1,932 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/lib/model_bench.tcl [scan]
+# Run through signoff, or with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
+# With "scan" (or ZEBEL_MODEL_STAGE=scan) only the line table is measured and written.
+
+namespace eval model_bench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable frequencies {400 500 560}
+    variable codes {8 16 24 32 40 48 56}
+    variable trims {0 32 96 127}
+    variable hold 5
+    variable slots 2
+}
+
+source [file join $model_bench::root benches lib spice.tcl]
+source [file join $model_bench::root benches lib loop_measure.tcl]
+source [file join $model_bench::root benches lib vctrl.tcl]
+
+proc model_bench::setup {} {
+    variable dir
+    variable header
+    variable netlist
+    variable kit
+    variable vdd
+    variable root
+    set header [spice::env SIGNOFF_HEADER]
+    set netlist [spice::env SIGNOFF_NETLIST]
+    set dir [spice::env SIGNOFF_DIR]
+    set vdd [spice::env SIGNOFF_VDD]
+    file mkdir $dir
+    set have [spice::read_file $netlist]
+    foreach block {zebel_bias zebel_dcc zebel_split zebel_line zebel_dac zebel_sf zebel_bbpd
+                   zebel_dcc_sense zebel_strongarm zebel_tap_mux zebel_pi zebel_tap_buffer zebel_delay_cell} {
+        if {$block ni [spice::defined $have]} {
+            error "block $block is missing from $netlist"
+        }
+    }
+    set kit [file join $dir kit.spice]
+    spice::write_file $kit [spice::kit_cells {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1} $have]
+}
+
+# decks run as background jobs, at most slots at a time; each job is {deck log}
+proc model_bench::run_all {jobs} {
+    variable slots
+    set ::env(OMP_NUM_THREADS) 1
+    set waiting $jobs
+    set running {}
+    set failures {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $slots && [llength $waiting]} {
+            lassign [lindex $waiting 0] deck log
+            set waiting [lrange $waiting 1 end]
+            file delete -force $log.rc
+            exec sh -c "ngspice -b '$deck' > '$log' 2>&1; echo \$? > '$log.rc'" &
+            lappend running [list $deck $log]
+        }
+        after 500
+        set still {}
+        foreach job $running {
+            lassign $job deck log
+            if {[file exists $log.rc] && [string trim [spice::read_file $log.rc]] ne ""} {
+                if {[catch {model_bench::check_log $deck $log} message]} {
+                    lappend failures $message
+                }
+            } else {
+                lappend still $job
+            }
+        }
+        set running $still
+    }
+    if {[llength $failures]} {
+        error [join $failures "\n"]
+    }
+}
+
+proc model_bench::check_log {deck log} {
+    set text [spice::read_file $log]
+    foreach pattern {{(?i)^\s*error[: ]} {(?i)timestep too small} {(?i)no such vector} {(?i)simulation interrupted}} {
+        foreach line [split $text "\n"] {
+            if {[regexp $pattern $line]} {
+                error "ngspice failed in $deck: [string trim $line] (see $log)"
+            }
+        }
+    }
+    if {[string trim [spice::read_file $log.rc]] ne "0"} {
+        error "ngspice exited with an error on $deck (see $log)"
+    }
+    if {[string first "deck done" $text] < 0} {
+        error "ngspice stopped before the end of $deck (see $log)"
+    }
+}
+
+# piecewise-linear level that takes each value from its time on, with 20 ps edges
+proc model_bench::steps {name node changes} {
+    set points [list 0 [lindex $changes 1]]
+    foreach {time value} $changes {
+        if {$time > 0} {
+            lappend points [format %.6g $time] [lindex $points end] [format %.6g [expr {$time + 20e-12}]] $value
+        }
+    }
+    return "v$name $node 0 pwl([join $points " "])"
+}
+
+# clock, corrector, splitter and line with their loads, as the top level connects them
+proc model_bench::line_circuit {period} {
+    variable header
+    variable netlist
+    variable kit
+    set half [expr {$period / 2 - 50e-12}]
+    set lines [list ".include $header" ".include $netlist" ".include $kit"]
+    lappend lines "vdda vdda 0 {vdd}" "vbench vbench 0 {vdd}" "vssa vssa 0 0"
+    lappend lines "vsource source 0 pulse(0 {vdd} 100p 50p 50p $half $period)"
+    lappend lines "xdrive source 0 0 vbench vbench clk_in sky130_fd_sc_hd__clkbuf_4"
+    lappend lines "xien 0 vssa vssa vdda vdda en sky130_fd_sc_hd__inv_1"
+    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo zebel_bias"
+    lappend lines "rsf ib_sf vssa 10k" "rmon ib_mon vssa 100k"
+    lappend lines "xdcc vdda vssa clk_in trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_dcc clk_dcc zebel_dcc"
+    lappend lines "xsplit vdda vssa clk_dcc ck ckb zebel_split"
+    set aux {}
+    foreach k {1 2 3 4 5 6 7 8} { lappend aux mux$k }
+    foreach k {0 1 2 3 4 5 6 7} { lappend aux smp$k }
+    lappend aux sense8 pd0 pd8
+    lappend lines "xline vdda vssa ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line"
+    for {set k 0} {$k <= 8} {incr k} {
+        lappend lines "cload_tap$k tap$k 0 30f"
+    }
+    return [list [join $lines "\n"] $aux]
+}
+
+# The scan: each setting (band fine trim) is held for hold periods in one transient, and the
+# ph0-to-ph8 delay is read on the last ph0 edge whose passage lies wholly inside the setting.
+# The line starts in band 8, since a cold line in a slow band with the secondary inputs in can
+# stay without edges.
+proc model_bench::scan_deck {name freq settings table} {
+    variable dir
+    variable vdd
+    variable hold
+    set period [expr {1e-6 / $freq}]
+    lassign [model_bench::line_circuit $period] circuit aux
+    set lines [list "* zebel model line scan $freq MHz" $circuit]
+    foreach node $aux {
+        lappend lines "xload_$node $node vssa vssa vdda vdda load_$node sky130_fd_sc_hd__inv_1"
+    }
+    set bits {mode c2 c1 c0}
+    set changes [dict create mode [list 0 $vdd] c2 {0 0} c1 {0 0} c0 {0 0}]
+    for {set bit 0} {$bit < 7} {incr bit} {
+        dict set changes trim$bit [list 0 [expr {$bit == 6 ? $vdd : 0}]]
+    }
+    set control [list 0 [dict get $table 0]]
+    set time [expr {4 * $period}]
+    set windows {}
+    foreach setting $settings {
+        lassign $setting band fine trim
+        foreach bit $bits weight {8 4 2 1} {
+            dict lappend changes $bit $time [expr {(($band / $weight) % 2) * $vdd}]
+        }
+        for {set bit 0} {$bit < 7} {incr bit} {
+            dict lappend changes trim$bit $time [expr {(($trim >> $bit) & 1) * $vdd}]
+        }
+        lappend control $time [dict get $table $fine]
+        lappend windows $time
+        set time [expr {$time + $hold * $period}]
+    }
+    lappend windows $time
+    # logic levels reach the blocks through kit inverters, so each source carries the inverse
+    dict for {bit values} $changes {
+        set inverse {}
+        foreach {at value} $values { lappend inverse $at [expr {$vdd - $value}] }
+        lappend lines [model_bench::steps $bit l_$bit $inverse]
+        lappend lines "xi$bit l_$bit vssa vssa vdda vdda $bit sky130_fd_sc_hd__inv_1"
+    }
+    lappend lines [model_bench::steps ctrl vctrl $control]
+    lappend lines ".options method=trap klu"
+    lappend lines ".tran [expr {$period / 100}] [expr {$time + 0.2 * $period}] 0 [expr {$period / 50}]"
+    set vectors "v(xline.ph0) v(xline.ph2) v(xline.ph4) v(xline.ph6) v(xline.ph8) v(tap8) v(sense8)"
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
+        "wrdata [file join $dir $name.txt] $vectors" "echo deck done" "quit" ".endc" ".end"
+    set deck [file join $dir $name.sp]
+    spice::write_file $deck [join $lines "\n"]
+    return [list $deck [file join $dir $name.log] $windows]
+}
+
+# per window: delay in ps, tap8 duty in percent and sense8 duty in percent ("" where not seen)
+proc model_bench::scan_read {path period windows} {
+    variable vdd
+    set columns [loop::read_table $path 7]
+    set times [lindex $columns 0]
+    set mid [expr {$vdd / 2}]
+    set rises {}
+    foreach k {1 2 3 4 5} {
+        lappend rises [measure::crossings $times [lindex $columns $k] $mid rise]
+    }
+    set tap_rise [measure::crossings $times [lindex $columns 6] $mid rise]
+    set tap_fall [measure::crossings $times [lindex $columns 6] $mid fall]
+    set sense_rise [measure::crossings $times [lindex $columns 7] $mid rise]
+    set sense_fall [measure::crossings $times [lindex $columns 7] $mid fall]
+    return [model_bench::scan_figures $rises $tap_rise $tap_fall $sense_rise $sense_fall $period $windows]
+}
+
+proc model_bench::scan_figures {rises tap_rise tap_fall sense_rise sense_fall period windows} {
+    set results {}
+    foreach from [lrange $windows 0 end-1] to [lrange $windows 1 end] {
+        set best ""
+        foreach edge [lindex $rises 0] {
+            if {$edge < $from + 1.5 * $period || $edge >= $to} {
+                continue
+            }
+            if {[catch {measure::chain_delay [lrange $rises 1 end] $edge} delay]} {
+                continue
+            }
+            if {$edge + $delay <= $to} {
+                set best [list $edge $delay]
+            }
+        }
+        if {$best eq ""} {
+            error "no ph0 edge passes the line inside the setting from [format %.3f [expr {$from * 1e9}]] ns"
+        }
+        lassign $best edge delay
+
+        # duty of the last tap8 pulse whose rising edge left ph0 inside the setting
+        set duty ""
+        set sense ""
+        foreach rise $tap_rise {
+            if {$rise < $from + 1.5 * $period + $delay || $rise >= $to} {
+                continue
+            }
+            if {[catch {measure::next_edge $tap_fall $rise} fall] || $fall > $to} {
+                continue
+            }
+            set duty [expr {100.0 * ($fall - $rise) / $period}]
+            set sense ""
+            # sense8 is the inverse of tap8 through one more inverter
+            if {![catch {measure::nearest_edge $sense_fall $rise} low] && ![catch {measure::nearest_edge $sense_rise $fall} high]
+                && abs($low - $rise) < $period / 4 && abs($high - $fall) < $period / 4} {
+                set sense [expr {100.0 * (1.0 - ($high - $low) / $period)}]
+            }
+        }
+        lappend results [list [expr {$delay * 1e12}] $duty $sense]
+    }
+    return $results
+}
+
+# first band whose fine 63 reaches one period, and the one above it
+proc model_bench::lock_bands {freq results settings} {
+    set period_ps [expr {1e6 / $freq}]
+    foreach setting $settings result $results {
+        lassign $setting band fine
+        if {$fine == 63 && [lindex $result 0] >= $period_ps} {
+            return [lsort -integer -unique [list $band [expr {min($band + 1, 15)}]]]
+        }
+    }
+    return {15}
+}
+
+# the whole line table: a scan of every band at fine 0 and 63 (and the trim points at 500 MHz),
+# then the sampled codes in the lock band and the band above it
+proc model_bench::line_table {} {
+    variable dir
+    variable vdd
+    variable header
+    variable netlist
+    variable kit
+    variable frequencies
+    variable codes
+    variable trims
+    set table [vctrl::table $dir $header $netlist $kit $vdd]
+    variable vctrl_table $table
+    set jobs {}
+    foreach freq $frequencies {
+        set settings($freq) {}
+        for {set band 0} {$band < 16} {incr band} {
+            lappend settings($freq) [list $band 0 64] [list $band 63 64]
+        }
+        if {$freq == 500} {
+            foreach trim $trims { lappend settings($freq) [list 0 0 $trim] }
+        }
+        lassign [model_bench::scan_deck bands_$freq $freq $settings($freq) $table] deck log windows($freq)
+        lappend jobs [list $deck $log]
+    }
+    model_bench::run_all $jobs
+
+    set jobs {}
+    foreach freq $frequencies {
+        set period [expr {1e-6 / $freq}]
+        set results($freq) [model_bench::scan_read [file join $dir bands_$freq.txt] $period $windows($freq)]
+        set extra($freq) {}
+        foreach band [model_bench::lock_bands $freq $results($freq) $settings($freq)] {
+            foreach code $codes { lappend extra($freq) [list $band $code 64] }
+        }
+        lassign [model_bench::scan_deck codes_$freq $freq $extra($freq) $table] deck log windows($freq)
+        lappend jobs [list $deck $log]
+    }
+    model_bench::run_all $jobs
+
+    set rows {}
+    set duties {}
+    foreach freq $frequencies {
+        set period [expr {1e-6 / $freq}]
+        set more [model_bench::scan_read [file join $dir codes_$freq.txt] $period $windows($freq)]
+        foreach setting [concat $settings($freq) $extra($freq)] result [concat $results($freq) $more] {
+            lassign $setting band fine trim
+            lassign $result delay duty sense
+            if {$trim == 64} {
+                lappend rows [list $freq $band $fine $delay]
+            }
+            if {$freq == 500 && $duty ne "" && ($fine == 0 || $trim != 64)} {
+                lappend duties [list $band $trim $duty $sense]
+            }
+        }
+    }
+    return [list $rows $duties]
+}
+
+# band and vctrl of the lock at a frequency: the first band whose fine 63 reaches a period, and
+# the sampled code nearest the period in it
+proc model_bench::lock_setting {rows freq} {
+    variable vctrl_table
+    set period_ps [expr {1e6 / $freq}]
+    set band ""
+    foreach row [lsort -integer -index 1 $rows] {
+        lassign $row f b fine delay
+        if {$f == $freq && $fine == 63 && $delay >= $period_ps} {
+            set band $b
+            break
+        }
+    }
+    if {$band eq ""} {
+        error "no band reaches one period at $freq MHz"
+    }
+    set best ""
+    foreach row $rows {
+        lassign $row f b fine delay
+        if {$f == $freq && $b == $band && ($best eq "" || abs($delay - $period_ps) < $error)} {
+            set best $fine
+            set error [expr {abs($delay - $period_ps)}]
+        }
+    }
+    return [list $band [dict get $vctrl_table $best] $best]
+}
+
+proc model_bench::write_line {path rows first} {
+    set text "$first\n# freq_mhz band fine delay_ps\n"
+    foreach row [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $rows]]] {
+        lassign $row freq band fine delay
+        append text [format "%g %d %d %.3f\n" $freq $band $fine $delay]
+    }
+    spice::write_file $path $text
+}
+
+# BBPD: ph0 and ph8 stand-ins through tap buffers, ph8 skewed by a step each logic cycle; the
+# decision is read at each rising edge of clk_ctl, as the logic reads it
+proc model_bench::bbpd_deck {skews} {
+    variable dir
+    variable header
+    variable netlist
+    variable kit
+    set period 2e-9
+    set logic [expr {8 * $period}]
+    set lines [list "* zebel model detector" ".include $header" ".include $netlist" ".include $kit"]
+    lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0"
+    set ref {}
+    set fb {}
+    set start 4e-9
+    set edge 60e-12
+    for {set cycle 0} {$cycle < [llength $skews]} {incr cycle} {
+        set skew [expr {[lindex $skews $cycle] * 1e-12}]
+        for {set k 0} {$k < 8} {incr k} {
+            set t [expr {$start + ($cycle * 8 + $k) * $period}]
+            lappend ref $t 0 [expr {$t + $edge}] {vdd} [expr {$t + $period / 2}] {vdd} [expr {$t + $period / 2 + $edge}] 0
+            set u [expr {$t + $skew}]
+            lappend fb $u 0 [expr {$u + $edge}] {vdd} [expr {$u + $period / 2}] {vdd} [expr {$u + $period / 2 + $edge}] 0
+        }
+    }
+    lappend lines "vph0 ph0 0 pwl(0 0 [join [lmap v $ref {format %.6g $v}] " "])"
+    lappend lines "vph8 ph8 0 pwl(0 0 [join [lmap v $fb {format %.6g $v}] " "])"
+    foreach k {0 8} {
+        lappend lines "xb$k vdda vssa ph$k tap$k mux$k smp$k sense$k pd$k zebel_tap_buffer" "ctap$k tap$k 0 30f"
+        foreach node "mux$k smp$k sense$k" { lappend lines "xl_$node $node vssa vssa vdda vdda y_$node sky130_fd_sc_hd__inv_1" }
+    }
+    # clk_ctl falls 8 ns into each logic cycle, so the retimed decision of the cycle's skew is
+    # read at the rising edge that ends it
+    set first [expr {$start + $logic / 2}]
+    lappend lines "vck ckin 0 pulse(0 {vdd} $first 60p 60p [expr {$logic / 2 - 60e-12}] $logic)"
+    lappend lines "xck ckin vssa vssa vdda vdda clk_ctl sky130_fd_sc_hd__inv_1"
+    lappend lines "xdut vdda vssa pd0 pd8 clk_ctl late zebel_bbpd"
+    lappend lines "xload late vssa vssa vdda vdda late_y sky130_fd_sc_hd__inv_1"
+    set stop [expr {$start + [llength $skews] * $logic + 0.5e-9}]
+    lappend lines ".options method=trap klu"
+    lappend lines ".tran 5p $stop 0 20p"
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
+        "wrdata [file join $dir bbpd.txt] v(clk_ctl) v(late)" "echo deck done" "quit" ".endc" ".end"
+    set deck [file join $dir bbpd.sp]
+    spice::write_file $deck [join $lines "\n"]
+    return [list $deck [file join $dir bbpd.log]]
+}
+
+# levels of late at each rising clk_ctl edge, as fractions of vdd
+proc model_bench::bbpd_levels {path count} {
+    variable vdd
+    lassign [loop::read_table $path 2] times clock late
+    set rises [measure::crossings $times $clock [expr {$vdd / 2}] rise]
+    if {[llength $rises] < $count} {
+        error "the detector bench shows [llength $rises] clk_ctl edges, not $count"
+    }
+    set levels {}
+    foreach rise [lrange $rises 0 [expr {$count - 1}]] {
+        set at [expr {$rise - 0.2e-9}]
+        set value ""
+        foreach t $times v $late {
+            if {$t >= $at} {
+                set value $v
+                break
+            }
+        }
+        lappend levels [expr {$value / $vdd}]
+    }
+    return $levels
+}
+
+# offset: the skew where the decision turns late, against the sign of the skew; aperture: the
+# span of skews whose level is neither below 10% nor above 90%
+proc model_bench::bbpd_figures {skews levels} {
+    if {[llength $skews] != [llength $levels] || [llength $skews] < 3} {
+        error "detector skews and levels do not pair"
+    }
+    set turn ""
+    set unclean {}
+    foreach skew $skews level $levels {
+        if {$level > 0.1 && $level < 0.9} {
+            lappend unclean $skew
+        }
+    }
+    foreach a [lrange $skews 0 end-1] b [lrange $skews 1 end] la [lrange $levels 0 end-1] lb [lrange $levels 1 end] {
+        if {$la < 0.5 && $lb >= 0.5} {
+            if {$turn ne ""} {
+                error "the detector turns late more than once over the skew sweep"
+            }
+            set turn [expr {$a + ($b - $a) * (0.5 - $la) / ($lb - $la)}]
+        }
+    }
+    if {$turn eq ""} {
+        error "the detector never turns late over the skew sweep"
+    }
+    if {[lindex $levels 0] >= 0.5 || [lindex $levels end] < 0.5} {
+        error "the detector reads late at the early end or early at the late end"
+    }
+    set aperture [expr {[llength $unclean] ? [tcl::mathfunc::max {*}$unclean] - [tcl::mathfunc::min {*}$unclean] : 0.0}]
+    return [list [expr {-$turn}] $aperture]
+}
+
+# comparator: differential input stepped each logic cycle about the sense reference, through
+# the sense filter's output impedance; the sense block gives the reference itself
+proc model_bench::cmp_deck {steps} {
+    variable dir
+    variable header
+    variable netlist
+    variable kit
+    variable vdd
+    set logic 16e-9
+    set lines [list "* zebel model comparator" ".include $header" ".include $netlist" ".include $kit"]
+    lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0"
+    lappend lines "xsense vdda vssa vssa vs_unused vref zebel_dcc_sense"
+    set changes [list 0 [expr {[lindex $steps 0] * 1e-3}]]
+    set start 4e-9
+    for {set k 0} {$k < [llength $steps]} {incr k} {
+        lappend changes [expr {$start + $k * $logic + 1e-9}] [expr {[lindex $steps $k] * 1e-3}]
+    }
+    lappend lines [model_bench::steps diff vd $changes]
+    lappend lines "ediff ip vref vd 0 1" "rip ip inp 10k" "cip inp 0 250f" "rin vref inn 10k" "cin inn 0 250f"
+    set first [expr {$start + $logic / 2}]
+    lappend lines "vck ckin 0 pulse({vdd} 0 $first 100p 100p [expr {$logic / 2 - 100e-12}] $logic)"
+    lappend lines "xck ckin vssa vssa vdda vdda clk sky130_fd_sc_hd__inv_1"
+    lappend lines "xdut vdda vssa clk inp inn q zebel_strongarm"
+    lappend lines "xload q vssa vssa vdda vdda q_y sky130_fd_sc_hd__inv_1"
+    set stop [expr {$start + [llength $steps] * $logic + 1e-9}]
+    lappend lines ".options method=trap klu"
+    lappend lines ".tran 20p $stop 0 100p"
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
+        "wrdata [file join $dir cmp.txt] v(clk) v(q) v(vref)" "echo deck done" "quit" ".endc" ".end"
+    set deck [file join $dir cmp.sp]
+    spice::write_file $deck [join $lines "\n"]
+    return [list $deck [file join $dir cmp.log]]
+}
+
+proc model_bench::cmp_read {path steps} {
+    variable vdd
+    lassign [loop::read_table $path 3] times clock q vref
+    # the comparator decides on the rising edge of its clock, half a logic cycle into each step
+    set rises [measure::crossings $times $clock [expr {$vdd / 2}] rise]
+    set levels {}
+    set index 0
+    foreach rise $rises {
+        if {[llength $levels] == [llength $steps]} {
+            break
+        }
+        set at [expr {$rise + 7e-9}]
+        while {$index < [llength $times] - 1 && [lindex $times $index] < $at} {
+            incr index
+        }
+        lappend levels [expr {[lindex $q $index] / $vdd}]
+    }
+    if {[llength $levels] != [llength $steps]} {
+        error "the comparator bench shows [llength $levels] decisions for [llength $steps] steps"
+    }
+    set offset [model_bench::threshold $steps $levels]
+    return [list $offset [expr {([lindex $vref 0] - $vdd / 2) * 1e3}]]
+}
+
+# input at which a rising sweep of decisions turns from low to high, linear between the steps
+proc model_bench::threshold {inputs levels} {
+    set turn ""
+    foreach a [lrange $inputs 0 end-1] b [lrange $inputs 1 end] la [lrange $levels 0 end-1] lb [lrange $levels 1 end] {
+        if {$la < 0.5 && $lb >= 0.5} {
+            if {$turn ne ""} {
+                error "the decision turns more than once over the sweep"
+            }
+            set turn [expr {$a + ($b - $a) * (0.5 - $la) / ($lb - $la)}]
+        }
+    }
+    if {$turn eq "" || [lindex $levels 0] >= 0.5 || [lindex $levels end] < 0.5} {
+        error "the decision does not turn once from low to high over the sweep"
+    }
+    return $turn
+}
+
+proc model_bench::sweep {from to step} {
+    set values {}
+    set count [expr {int(round(($to - $from) / $step))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend values [expr {$from + $k * $step}]
+    }
+    return $values
+}
+
+# Noisy nodes: each is kicked in one of three groups, and its effect is read as the change of the
+# delay between a node before it and a node after it. Within a group no kicked node lies inside
+# another's span, so every kick in a cycle is read apart. Nodes stand for their like nodes by
+# count: ck for both splitter outputs, the last lead cell's outputs for both lead cells, and C4's
+# outputs for the eight line cells up to ph8.
+namespace eval model_bench {
+    variable noisy {
+        xdcc.na       dcc   1 0 1 clk_in        clk_dcc
+        xdcc.nb       dcc   1 0 2 clk_in        clk_dcc
+        clk_dcc       dcc   1 0 3 xdcc.y        ck
+        ck            split 2 0 2 clk_dcc       xline.ph0
+        xline.ph0     lead  2 0 1 xline.l1p     xline.ph2
+        xline.ph0b    lead  2 0 3 xline.l1p     xline.ph2
+        xline.ph4     line  8 1 1 xline.ph3     xline.ph6
+        xline.ph4b    line  8 1 2 xline.ph3     xline.ph6
+        xline.xb8.mid tap   1 0 1 xline.ph8     tap8
+        tap8          tap   1 0 2 xline.xb8.mid mux8
+        mux8          tap   1 0 3 tap8          pi_b
+        xmuxo.sel     mux   1 0 2 mux8          pi_b
+        pi_b          mux   1 0 1 mux8          clk_pi
+        xpi.sum       pi    1 0 3 pi_b          clk_pi
+        clk_pi        pi    1 0 2 xpi.sumb      clk_pi
+    }
+    # the path of the sampling edge, each node's edge taken as its last crossing before the next's
+    variable path {
+        clk_in xdcc.na xdcc.x xdcc.xb xdcc.nb xdcc.y clk_dcc xsplit.tb ck xline.l1p xline.ph0 xline.ph1
+        xline.ph2 xline.ph3 xline.ph4 xline.ph5 xline.ph6 xline.ph7 xline.ph8 xline.xb8.mid tap8 mux8
+        xmuxo.sel xmuxo.selb pi_b xpi.sum xpi.sumb clk_pi
+    }
+    # complements, whose edge is the crossing nearest their partner's
+    variable partners {xline.ph0b xline.ph0 xline.ph4b xline.ph4}
+    # stage inputs held for .noise: the swept node, its complement, and nodes held at their level
+    variable drivers {
+        xdcc.na       {clk_in {} {}}
+        xdcc.nb       {xdcc.xb {} {}}
+        clk_dcc       {xdcc.y {} {}}
+        ck            {clk_dcc {} {}}
+        xline.ph0     {xline.l1p xline.l1n {ck ckb}}
+        xline.ph0b    {xline.l1p xline.l1n {ck ckb}}
+        xline.ph4     {xline.ph3 xline.ph3b {xline.ph2 xline.ph2b}}
+        xline.ph4b    {xline.ph3 xline.ph3b {xline.ph2 xline.ph2b}}
+        xline.xb8.mid {xline.ph8 {} {}}
+        tap8          {xline.xb8.mid {} {}}
+        mux8          {tap8 {} {}}
+        xmuxo.sel     {mux8 {} {}}
+        pi_b          {xmuxo.selb {} {}}
+        xpi.sum       {pi_b {} {pi_a}}
+        clk_pi        {xpi.sumb {} {}}
+    }
+    # nodes whose .noise runs share a deck, none driving another's stage
+    variable noise_decks {
+        {xdcc.na ck xline.ph4 tap8 pi_b xmuxo.sel}
+        {xdcc.nb xline.ph0 xline.ph4b xline.xb8.mid xpi.sum}
+        {clk_dcc xline.ph0b mux8 clk_pi}
+    }
+    variable kick_fc 1.0
+    variable phases 18
+    variable warm 8
+}
+
+# line at the lock setting, the odd multiplexer on ph8 and the interpolator on bank b alone
+proc model_bench::noise_circuit {period band vctrl} {
+    variable vdd
+    lassign [model_bench::line_circuit $period] circuit aux
+    set lines [list $circuit]
+    foreach node $aux {
+        if {$node ni {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8}} {
+            lappend lines "xload_$node $node vssa vssa vdda vdda load_$node sky130_fd_sc_hd__inv_1"
+        }
+    }
+    set levels [dict create mode [expr {$band >= 8}] c2 [expr {($band >> 2) & 1}] c1 [expr {($band >> 1) & 1}] \
+        c0 [expr {$band & 1}] trim6 1 es0 0 es1 0 os0 1 os1 1]
+    foreach bit {0 1 2 3 4 5} { dict set levels trim$bit 0 }
+    for {set k 1} {$k <= 8} {incr k} {
+        dict set levels wa$k 0
+        dict set levels wb$k 1
+    }
+    dict for {name level} $levels {
+        lappend lines "vl_$name l_$name 0 [expr {$level ? 0 : $vdd}]" "xi_$name l_$name vssa vssa vdda vdda $name sky130_fd_sc_hd__inv_1"
+    }
+    lappend lines "vctl vctrl 0 $vctrl"
+    lappend lines "xmuxe vdda vssa mux1 mux3 mux5 mux7 es0 es1 pi_a zebel_tap_mux"
+    lappend lines "xmuxo vdda vssa mux2 mux4 mux6 mux8 os0 os1 pi_b zebel_tap_mux"
+    lappend lines "xpi vdda vssa pi_a pi_b wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 clk_pi zebel_pi"
+    lappend lines "cload_pi clk_pi 0 50f"
+    return [join $lines "\n"]
+}
+
+proc model_bench::kick_nodes {} {
+    variable noisy
+    variable path
+    variable partners
+    set nodes $path
+    foreach {node group count filtered set before after} $noisy {
+        foreach name [list $node $before $after] {
+            if {$name ni $nodes} { lappend nodes $name }
+        }
+    }
+    foreach {node partner} $partners {
+        if {$node ni $nodes} { lappend nodes $node }
+    }
+    foreach extra {ckb xline.l1n xline.ph3b xline.ph2b pi_a} {
+        if {$extra ni $nodes} { lappend nodes $extra }
+    }
+    return $nodes
+}
+
+proc model_bench::kick_deck {name period band vctrl cycles kicks} {
+    variable dir
+    set lines [list "* zebel model impulse sensitivity" [model_bench::noise_circuit $period $band $vctrl]]
+    set index 0
+    foreach {node times} $kicks {
+        set points {0 0}
+        foreach t [lsort -real $times] {
+            lappend points [format %.6g [expr {$t - 10e-12}]] 0 [format %.6g $t] [format %.6g [expr {$model_bench::kick_fc * 1e-4}]] \
+                [format %.6g [expr {$t + 10e-12}]] 0
+        }
+        lappend lines "ikick$index 0 $node pwl([join $points " "])"
+        incr index
+    }
+    set stop [expr {$cycles * $period}]
+    lappend lines ".options method=trap klu"
+    lappend lines ".tran [expr {$period / 400}] $stop 0 [expr {$period / 200}]"
+    set vectors [lmap node [model_bench::kick_nodes] {format v(%s) $node}]
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
+        "wrdata [file join $dir $name.txt] [join $vectors " "]" "echo deck done" "quit" ".endc" ".end"
+    set deck [file join $dir $name.sp]
+    spice::write_file $deck [join $lines "\n"]
+    return [list $deck [file join $dir $name.log]]
+}
+
+# crossings of every recorded node, and the level of each at a time
+proc model_bench::kick_read {path} {
+    variable vdd
+    set nodes [model_bench::kick_nodes]
+    set columns [loop::read_table $path [llength $nodes]]
+    set times [lindex $columns 0]
+    set result [dict create]
+    foreach node $nodes column [lrange $columns 1 end] {
+        dict set result $node [measure::crossings $times $column [expr {$vdd / 2}] both]
+        dict set result wave:$node $column
+    }
+    dict set result time $times
+    return $result
+}
+
+proc model_bench::level_at {waves node time} {
+    set times [dict get $waves time]
+    set values [dict get $waves wave:$node]
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
+    }
+    return [lindex $values $low]
+}
+
+proc model_bench::slope_at {waves node time} {
+    set step 2e-12
+    return [expr {([model_bench::level_at $waves $node [expr {$time + $step}]] - [model_bench::level_at $waves $node [expr {$time - $step}]]) / (2 * $step)}]
+}
+
+# edge time of every path node and complement that belongs to one rising edge of clk_pi
+proc model_bench::edge_times {waves output} {
+    variable path
+    variable partners
+    set times [dict create clk_pi $output]
+    set next $output
+    foreach node [lreverse [lrange $path 0 end-1]] {
+        set before ""
+        foreach t [dict get $waves $node] {
+            if {$t <= $next} { set before $t }
+        }
+        if {$before eq ""} {
+            error "no crossing of $node before [format %.3f [expr {$next * 1e9}]] ns"
+        }
+        dict set times $node $before
+        set next $before
+    }
+    foreach {node partner} $partners {
+        dict set times $node [measure::nearest_edge [dict get $waves $node] [dict get $times $partner]]
+    }
+    return $times
+}
+
+# the sensitivity of each noisy node, in ps per fC against the kick time from its own edge
+proc model_bench::sensitivities {} {
+    variable dir
+    variable vdd
+    variable noisy
+    variable phases
+    variable warm
+    variable kick_fc
+    variable lock_setting
+    lassign $lock_setting band vctrl
+    set period 2e-9
+
+    # free run: each node's edge and transition time
+    model_bench::run_all [list [model_bench::kick_deck free $period $band $vctrl [expr {$warm + 6}] {}]]
+    set waves [model_bench::kick_read [file join $dir free.txt]]
+    set outputs {}
+    foreach t [measure::crossings [dict get $waves time] [dict get $waves wave:clk_pi] [expr {$vdd / 2}] rise] {
+        if {$t > ($warm + 1) * $period} { lappend outputs $t }
+    }
+    if {![llength $outputs]} {
+        error "clk_pi has no rising edge after the warm-up"
+    }
+    set reference [model_bench::edge_times $waves [lindex $outputs 0]]
+    set earliest [dict get $reference clk_in]
+    # first kicked cycle lies past the warm-up
+    set first [expr {int(ceil(($warm * $period - $earliest) / $period))}]
+
+    set offsets {}
+    set kicks [dict create]
+    set plan {}
+    foreach {node group count filtered set before after} $noisy {
+        set edge [dict get $reference $node]
+        set slope [expr {abs([model_bench::slope_at $waves $node $edge])}]
+        set window [expr {$slope > 0 ? max(20e-12, 2.5 * 0.6 * $vdd / $slope) : 100e-12}]
+        set taus [list [expr {-$period / 4}]]
+        for {set k 0} {$k < $phases} {incr k} {
+            lappend taus [expr {-$window + 2 * $window * $k / ($phases - 1)}]
+        }
+        lappend taus [expr {$period / 4}]
+        dict set plan $node $taus
+    }
+    # kicked cycles alternate with free ones, which give each kick its own reference
+    set count [expr {$phases + 2}]
+    set cycles {}
+    for {set k 0} {$k < 3 * $count} {incr k} {
+        lappend cycles [expr {$first + 2 * $k}]
+    }
+    foreach {node group number filtered set before after} $noisy {
+        foreach tau [dict get $plan $node] k [model_bench::sweep 0 [expr {$count - 1}] 1] {
+            set cycle [lindex $cycles [expr {($set - 1) * $count + $k}]]
+            dict lappend kicks $node [expr {[dict get $reference $node] + $cycle * $period + $tau}]
+        }
+    }
+    set total [expr {int(ceil(([dict get $reference clk_pi] + ([lindex $cycles end] + 2) * $period) / $period)) + 1}]
+    model_bench::run_all [list [model_bench::kick_deck kick $period $band $vctrl $total $kicks]]
+    set waves [model_bench::kick_read [file join $dir kick.txt]]
+
+    set text "# node group count filtered tau_ps sens_ps_per_fc\n"
+    foreach {node group number filtered set before after} $noisy {
+        foreach tau [dict get $plan $node] k [model_bench::sweep 0 [expr {$count - 1}] 1] {
+            set cycle [lindex $cycles [expr {($set - 1) * $count + $k}]]
+            set spans {}
+            foreach shift [list [expr {$cycle - 1}] $cycle [expr {$cycle + 1}]] {
+                set moved [expr {$shift * $period}]
+                set tb [measure::nearest_edge [dict get $waves $before] [expr {[dict get $reference $before] + $moved}]]
+                set ta [measure::nearest_edge [dict get $waves $after] [expr {[dict get $reference $after] + $moved}]]
+                lappend spans [expr {$ta - $tb}]
+            }
+            lassign $spans early kicked late
+            set change [expr {$kicked - ($early + $late) / 2}]
+            append text [format "%s %s %d %d %.3f %.6g\n" $node $group $number $filtered [expr {$tau * 1e12}] [expr {$change * 1e12 / $kick_fc}]]
+        }
+    }
+    spice::write_file [file join $dir isf.txt] $text
+    return $reference
+}
+
+# each noisy node's current noise density at the bias where it crosses mid-supply, its stage's
+# inputs held by sources so that the node alone moves
+proc model_bench::noise_densities {reference} {
+    variable dir
+    variable vdd
+    variable drivers
+    variable noise_decks
+    variable lock_setting
+    variable free_waves
+    lassign $lock_setting band vctrl
+    set period 2e-9
+    set jobs {}
+    set index 0
+    foreach nodes $noise_decks {
+        incr index
+        set lines [list "* zebel model noise densities $index" [model_bench::noise_circuit $period $band $vctrl]]
+        set control [list ".control" "set noaskquit" "set num_threads=1"]
+        foreach node $nodes {
+            lassign [dict get $drivers $node] swept complement held
+            set tag [string map {. _} $node]
+            lappend lines "vsw_$tag $swept 0 dc [expr {$vdd / 2}]"
+            if {$complement ne ""} {
+                lappend lines "bsw_$tag $complement 0 v = $vdd - v($swept)"
+            }
+            foreach hold $held {
+                set level [model_bench::level_at $free_waves $hold [dict get $reference $node]]
+                lappend lines "vhold_[string map {. _} $hold]_$tag $hold 0 dc [format %.4f [expr {$level > $vdd / 2 ? $vdd : 0}]]"
+            }
+            lappend lines "iin_$tag 0 $node dc 0 ac 1"
+        }
+        foreach node $nodes {
+            set tag [string map {. _} $node]
+            lappend control "dc vsw_$tag 0 $vdd [expr {$vdd / 360}]" \
+                "meas dc at_$tag when v($node)=[expr {$vdd / 2}]" \
+                "alter vsw_$tag dc = \$&at_$tag" \
+                "noise v($node) iin_$tag dec 10 1e3 1e11" "setplot previous" \
+                "wrdata [file join $dir noise_$tag.txt] inoise_spectrum"
+        }
+        lappend control "echo deck done" "quit" ".endc" ".end"
+        set deck [file join $dir noise$index.sp]
+        spice::write_file $deck "[join $lines "\n"]\n[join $control "\n"]"
+        lappend jobs [list $deck [file join $dir noise$index.log]]
+    }
+    model_bench::run_all $jobs
+
+    set text "# node freq_hz density_a_per_rthz\n"
+    foreach nodes $noise_decks {
+        foreach node $nodes {
+            lassign [loop::read_table [file join $dir noise_[string map {. _} $node].txt] 1] freqs values
+            foreach f $freqs v $values {
+                append text [format "%s %.6g %.6g\n" $node $f $v]
+            }
+        }
+    }
+    spice::write_file [file join $dir noise.txt] $text
+}
+
+proc model_bench::noise {} {
+    variable dir
+    variable free_waves
+    set reference [model_bench::sensitivities]
+    set free_waves [model_bench::kick_read [file join $dir free.txt]]
+    model_bench::noise_densities $reference
+}
+
+proc model_bench::figure {name value {form %.3f}} {
+    puts "$name = [format $form $value]"
+}
+
+proc model_bench::run {{stage all}} {
+    variable dir
+    variable vdd
+    variable root
+    model_bench::setup
+    set start [clock milliseconds]
+
+    lassign [model_bench::line_table] rows duties
+    set source [exec git -C $root log -n 1 --format=%h -- spice/zebel_line.spice]
+    model_bench::write_line [file join $dir line.txt] $rows \
+        "# line scan of spice/zebel_line.spice at commit $source, [spice::env SIGNOFF_CORNER], written by benches/lib/model_bench.tcl"
+    if {$stage eq "scan"} {
+        return
+    }
+    variable lock_setting [model_bench::lock_setting $rows 500]
+    puts "noise_band = [lindex $lock_setting 0]"
+    puts "noise_code = [lindex $lock_setting 2]"
+
+    # detector and comparator
+    set skews [model_bench::sweep -12 12 0.5]
+    set steps [model_bench::sweep -10 10 0.25]
+    model_bench::run_all [list [model_bench::bbpd_deck $skews] [model_bench::cmp_deck $steps]]
+    lassign [model_bench::bbpd_figures $skews [model_bench::bbpd_levels [file join $dir bbpd.txt] [llength $skews]]] offset aperture
+    lassign [model_bench::cmp_read [file join $dir cmp.txt] $steps] cmp_mv vref_mv
+    model_bench::figure pd_offset_ps $offset
+    model_bench::figure pd_aperture_ps $aperture
+    model_bench::figure cmp_offset_mv $cmp_mv
+    model_bench::figure vref_error_mv $vref_mv
+
+    # sense8 reads the inverse of tap8; its comparator output is high when tap8's duty is low
+    set skew {}
+    set text "# band trim duty_pct (tap8, 500 MHz)\n"
+    foreach point $duties {
+        lassign $point band trim duty sense
+        append text [format "%d %d %.4f\n" $band $trim $duty]
+        if {$sense ne ""} {
+            lappend skew [expr {100.0 - $duty - $sense}]
+        }
+    }
+    spice::write_file [file join $dir duty.txt] $text
+    if {![llength $skew]} {
+        error "no setting shows both tap8 and sense8 edges"
+    }
+    set sense_skew [measure::mean $skew]
+    model_bench::figure sense_skew_pct $sense_skew
+    set cmp_pct [expr {$sense_skew + 100.0 * ($cmp_mv + $vref_mv) * 1e-3 / $vdd}]
+    spice::write_file [file join $dir blocks.txt] \
+        "pd_offset_ps = $offset\npd_aperture_ps = $aperture\ncmp_offset_pct = $cmp_pct\n"
+
+    model_bench::noise
+
+    puts "bench_wall_s = [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]"
+    set status [catch {exec python3 -m model.run $dir 2>@1} output]
+    puts $output
+    if {$status} {
+        error "the model did not run"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set stage [expr {[lindex $argv 0] ne "" ? [lindex $argv 0] : [spice::env ZEBEL_MODEL_STAGE all]}]
+    if {[catch {model_bench::run $stage} message]} {
+        puts stderr "model bench: $message"
+        exit 1
+    }
+}
