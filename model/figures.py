@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.loop import LOCKED, REFERENCE_PER_LOGIC, Loop
+from model.loop import RELEASE_CYCLES, REFERENCE_PER_LOGIC, Loop
 from model.plant import Plant
 
 FREQUENCIES = (400.0, 500.0, 560.0)
@@ -24,7 +24,7 @@ def lock_time(line, duty, blocks, constants, freqs=FREQUENCIES, duty_ins=INPUT_D
             loop = Loop(plant, constants)
             cycles = int(limit_us / loop.logic_period_us())
             trace = loop.run(cycles, stop_after_lock=0)
-            time = None if trace.lock_cycle is None else trace.lock_cycle * loop.logic_period_us()
+            time = None if trace.lock_cycle is None else (trace.lock_cycle + RELEASE_CYCLES) * loop.logic_period_us()
             results.append({"freq_mhz": freq, "duty_in": duty_in, "lock_time_us": time,
                             "band": trace.band[-1], "fine": trace.fine[-1], "trim": trace.trim[-1],
                             "cal_fail": trace.cal_fail, "dcc_fail": trace.dcc_fail})
@@ -149,7 +149,7 @@ def locked_dither(line, duty, blocks, constants, freq=500.0, periods=6):
         raise ValueError(f"no band reaches one period at {freq:g} MHz")
     code = preset_code(line, freq, band, 0.0)
     plant = make_plant(line, duty, blocks, freq)
-    loop = Loop(plant, constants, dcc_track=False)
+    loop = Loop(plant, constants)
     depth = constants["LOCKED_DEPTH"]
     cycles = periods * 2 * depth + 200
     trace = loop.run(cycles, preset=(band, code, constants["TRIM_NEUTRAL"]))

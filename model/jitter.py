@@ -17,9 +17,34 @@ def transfer(tau_s, sens_s_per_c, freqs_hz):
         raise ValueError("impulse sensitivity samples repeat a time")
     grid = np.arange(tau[0], tau[-1] + GRID_S / 2, GRID_S)
     values = np.interp(grid, tau, sens)
+    # only the span where the sensitivity is not zero enters the sum
+    keep = np.nonzero(values)[0]
+    if len(keep) == 0:
+        return np.zeros(np.shape(np.atleast_1d(freqs_hz)), dtype=complex)
+    grid, values = grid[keep[0]:keep[-1] + 1], values[keep[0]:keep[-1] + 1]
     freqs = np.atleast_1d(np.asarray(freqs_hz, dtype=float))
-    phase = np.exp(-2j * np.pi * np.outer(freqs, grid))
-    return phase @ values * GRID_S
+    result = np.empty(len(freqs), dtype=complex)
+    for start in range(0, len(freqs), 2048):
+        phase = np.exp(-2j * np.pi * np.outer(freqs[start:start + 2048], grid))
+        result[start:start + 2048] = phase @ values * GRID_S
+    return result
+
+
+def power_transfer(tau_s, sens_s_per_c, size=2 ** 17):
+    """|H|^2 of the impulse sensitivity on a uniform grid from 0 to half the sampling rate of GRID_S."""
+    tau = np.asarray(tau_s, dtype=float)
+    sens = np.asarray(sens_s_per_c, dtype=float)
+    if tau.ndim != 1 or tau.shape != sens.shape or len(tau) < 3:
+        raise ValueError("an impulse sensitivity needs three or more (time, sensitivity) samples")
+    order = np.argsort(tau)
+    tau, sens = tau[order], sens[order]
+    if np.any(np.diff(tau) <= 0):
+        raise ValueError("impulse sensitivity samples repeat a time")
+    grid = np.arange(tau[0], tau[-1] + GRID_S / 2, GRID_S)
+    if len(grid) > size:
+        raise ValueError("impulse sensitivity spans too long a time")
+    spectrum = np.fft.rfft(np.interp(grid, tau, sens), size) * GRID_S
+    return np.fft.rfftfreq(size, GRID_S), np.abs(spectrum) ** 2
 
 
 def density(freqs_hz, table_freqs_hz, table_a2_per_hz):
@@ -41,13 +66,14 @@ def jitter_psd(freqs_hz, reference_hz, tau_s, sens_s_per_c, noise_freqs_hz, nois
     transfer of the impulse sensitivity.
     """
     freqs = np.asarray(freqs_hz, dtype=float)
+    grid, gain = power_transfer(tau_s, sens_s_per_c)
+    if highest_hz > grid[-1]:
+        raise ValueError("the folded bands reach past the transfer's grid")
     aliases = int(np.ceil(highest_hz / reference_hz))
-    total = np.zeros_like(freqs)
-    for m in range(-aliases, aliases + 1):
-        shifted = freqs - m * reference_hz
-        gain = np.abs(transfer(tau_s, sens_s_per_c, shifted)) ** 2
-        total += density(shifted, noise_freqs_hz, noise_a2_per_hz) * gain
-    return total
+    orders = np.arange(-aliases, aliases + 1, dtype=float)
+    shifted = np.abs(freqs[:, None] - orders[None, :] * reference_hz)
+    weights = density(shifted, noise_freqs_hz, noise_a2_per_hz) * np.interp(shifted, grid, gain)
+    return weights.sum(axis=1)
 
 
 def highpass(freqs_hz, corner_hz):

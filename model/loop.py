@@ -2,17 +2,20 @@
 
 from dataclasses import dataclass, field
 
-from model.plant import pattern_valid
+from model import plant as plant_module
 
 REFERENCE_PER_LOGIC = 8
+# two synchroniser flops on rst_n and one IDLE cycle come before START
+RELEASE_CYCLES = 3
 
 START, TRIM, BAND, FINE, TOUCHUP, ACQUIRE, LOCK_DETECT, LOCKED, HOP, FAILED = (
     "start", "trim", "band", "fine", "touchup", "acquire", "lock_detect", "locked", "hop", "failed")
+FAST = (ACQUIRE, LOCK_DETECT, HOP)
 
 
 @dataclass
 class Trace:
-    """One row a logic cycle: the settings applied in that cycle and what the logic read."""
+    """One row a logic cycle: the settings applied in that cycle and the lock flag."""
     state: list = field(default_factory=list)
     band: list = field(default_factory=list)
     fine: list = field(default_factory=list)
@@ -24,214 +27,265 @@ class Trace:
     dcc_fail: bool = False
     hops: int = 0
     losses: int = 0
+    rejections: int = 0
 
 
 class Loop:
-    """The sequencer, integrator and lock detector as the architecture's table sets them.
+    """Sequencer, integrator and lock detector, one rising edge of clk_ctl a step.
 
-    Each cycle the logic reads the decisions that the plant gave for the settings of latency cycles
-    earlier, then sets band, fine and trim for the cycle.
+    The decisions that the logic reads on an edge come from the settings it put out on the edge
+    before, as the analog side retimes them on the falling edge between.
     """
 
-    def __init__(self, plant, constants, latency=1, overlap_codes=8, dcc_track=True):
+    def __init__(self, plant, constants, overlap_codes=0, dcc_track=False):
         self.plant = plant
         self.k = constants
-        self.latency = int(latency)
         self.overlap = int(overlap_codes)
         self.dcc_track = dcc_track
-        if self.latency < 1:
-            raise ValueError("the decisions reach the logic at least one cycle after a setting")
 
-    # plant at the settings of latency cycles ago
-    def _read(self, history):
-        band, fine, trim = history[-self.latency] if len(history) >= self.latency else history[0]
-        sample = self.plant.sample(band, fine, trim)
-        sample["valid"] = pattern_valid(sample["pattern"])
-        return sample
-
-    def _steps(self):
-        """Generator of the sequence; it yields the settings of each cycle and receives the reading."""
+    # sequence state
+    def _start(self, preset):
         k = self.k
-        fine_max, trim_max = k["FINE_MAX"], k["TRIM_MAX"]
-        band, fine, trim = 0, 0, k["TRIM_NEUTRAL"]
-        state = START
-
-        def hold(cycles):
-            reading = None
-            for _ in range(cycles):
-                reading = yield state, band, fine, trim
-            return reading
-
-        def successive(bits, start_trim):
-            value = start_trim
-            for bit in reversed(range(bits)):
-                trial = value | (1 << bit)
-                nonlocal trim
-                trim = trial
-                reading = yield from hold(k["TRIM_CYCLES_PER_BIT"])
-                if not reading["cmp_high"]:
-                    value = trial
-                trim = value
-            return value
-
-        preset = self.preset
-        if preset is None:
-            reading = yield from hold(k["START_CYCLES"])
-            state = TRIM
-            trim = yield from successive(k["TRIM_BITS"], 0)
-            if trim in (0, trim_max):
-                self.trace.dcc_fail = True
-                state, band, fine = FAILED, 0, 0
-                while True:
-                    yield state, band, fine, trim
-            search = True
+        self.lock = False
+        self.count = 0
+        self.votes = 0
+        self.all_valid = True
+        self.direction = None
+        self.end_count = 0
+        self.window = 0
+        self.reversals = 0
+        self.accumulator = 0
+        self.step_direction = None
+        self.drift_count = 0
+        self.invalid = 0
+        self.track = 0
+        if preset is not None:
+            self.state = ACQUIRE
+            self.band, self.fine, self.trim = preset
         else:
-            band, fine, trim = preset
-            search = False
+            self.state = START
+            self.band, self.fine, self.trim = k["START_BAND"], 0, k["TRIM_NEUTRAL"]
 
-        while True:
-            if search:
-                state = BAND
-                found = None
-                for candidate in range(16):
-                    band, fine = candidate, fine_max
-                    yield from hold(k["BAND_SETTLE_CYCLES"])
-                    late = valid = 0
-                    for _ in range(k["BAND_DECISIONS"]):
-                        reading = yield state, band, fine, trim
-                        late += reading["late"]
-                        valid += reading["valid"]
-                    if valid == k["BAND_DECISIONS"] and 2 * late > k["BAND_DECISIONS"]:
-                        found = candidate
-                        break
-                if found is None:
-                    self.trace.cal_fail = True
-                    state, band, fine = FAILED, 0, 0
-                    while True:
-                        yield state, band, fine, trim
+    def _fail(self, dcc):
+        self.state = FAILED
+        self.band, self.fine = 0, 0
+        self.lock = False
+        if dcc:
+            self.trace.dcc_fail = True
+        else:
+            self.trace.cal_fail = True
 
-                state = FINE
-                value = 0
-                for bit in reversed(range(k["FINE_BITS"])):
-                    fine = value | (1 << bit)
-                    reading = yield from hold(k["FINE_CYCLES_PER_BIT"])
-                    if not reading["late"]:
-                        value = fine
-                    fine = value
+    def _edge(self, reading):
+        """Next state and outputs from the current ones and the decisions read on this edge."""
+        k = self.k
+        late, valid, high = reading["late"], reading["valid"], reading["cmp_high"]
+        state = self.state
+        if state == FAILED:
+            return
 
-                state = TOUCHUP
-                low = (1 << k["TOUCHUP_BITS"]) - 1
-                trim = yield from successive(k["TOUCHUP_BITS"], trim & ~low)
+        if state in (START, TRIM, BAND, FINE, TOUCHUP):
+            self._search_edge(late, valid, high)
+            return
 
-            # acquisition, then lock detection, then the locked gear
-            state = ACQUIRE
-            previous = None
-            reversals = updates = 0
-            restart = False
-            accumulator = run = 0
-            direction = 0
-            invalid = 0
-            since_track = 0
-            while True:
-                reading = yield state, band, fine, trim
-                late = reading["late"]
-                if state in (ACQUIRE, LOCK_DETECT, HOP):
-                    if state == LOCK_DETECT and not reading["valid"]:
-                        restart = True
-                        break
-                    reversal = previous is not None and late != previous
-                    previous = late
-                    if state == HOP and reversal:
-                        # a hop keeps lock and returns to the locked gear at its first reversal
-                        state = LOCKED
-                        accumulator = run = 0
-                        direction = 0
-                        continue
-                    if state == ACQUIRE and reversal:
-                        state = LOCK_DETECT
-                        reversals = updates = 0
-                    elif state == LOCK_DETECT:
-                        updates += 1
-                        reversals += reversal
-                        if reversals >= k["LOCK_REVERSALS"]:
-                            state = LOCKED
-                            accumulator = run = 0
-                            direction = 0
-                            invalid = since_track = 0
-                            if self.trace.lock_cycle is None:
-                                self.trace.lock_cycle = len(self.trace.state)
-                            continue
-                        if updates >= k["LOCK_WINDOW"]:
-                            reversals = updates = 0
-                    band, fine = self._move(band, fine, -1 if late else 1, state)
-                    continue
-
-                # locked
-                invalid = invalid + 1 if not reading["valid"] else 0
-                if invalid >= k["LOSS_PATTERNS"]:
+        # invalid patterns: two in a row reject the line, or lose lock once it is set
+        if not valid:
+            self.invalid += 1
+            if self.invalid >= k["LOSS_PATTERNS"]:
+                if self.lock:
                     self.trace.losses += 1
-                    restart = True
-                    break
-                accumulator += 1 if late else -1
-                if abs(accumulator) >= k["LOCKED_DEPTH"]:
-                    step = -1 if accumulator > 0 else 1
-                    accumulator = 0
-                    run = run + 1 if step == direction else 1
-                    direction = step
-                    band_before = band
-                    band, fine = self._move(band, fine, step, state)
-                    if band != band_before or run >= k["RELOCK_STEPS"]:
-                        state = HOP if band != band_before else ACQUIRE
-                        previous = None
-                        continue
-                if self.dcc_track:
-                    since_track += 1
-                    if since_track >= k["TRACK_CYCLES"]:
-                        since_track = 0
-                        trim = max(0, min(trim_max, trim + (-1 if reading["cmp_high"] else 1)))
-            if restart:
-                search = True
-                state = BAND
+                else:
+                    self.trace.rejections += 1
+                self._start(None)
+                return
+        else:
+            self.invalid = 0
 
-    def _move(self, band, fine, step, state):
-        """One fine step; past either end of the code the line hops one band."""
-        fine_max = self.k["FINE_MAX"]
-        target = fine + step
-        if 0 <= target <= fine_max:
-            return band, target
-        if target > fine_max and band < 15:
-            self.trace.hops += 1
-            return band + 1, self.overlap
-        if target < 0 and band > 0:
-            self.trace.hops += 1
-            return band - 1, fine_max - self.overlap
-        return band, fine
+        if self.dcc_track:
+            self.track += 1
+            if self.track >= k["TRACK_CYCLES"]:
+                self.track = 0
+                step = -1 if high else 1
+                if 0 <= self.trim + step <= k["TRIM_MAX"]:
+                    self.trim += step
+                else:
+                    self.trace.dcc_fail = True
+
+        if state in FAST:
+            self._fast_edge(late, valid)
+        else:
+            self._locked_edge(late)
+
+    def _search_edge(self, late, valid, high):
+        k = self.k
+        state = self.state
+        self.count += 1
+        if state == START:
+            if self.count == k["START_CYCLES"]:
+                self.state, self.count = TRIM, 0
+                self.band, self.bit = 0, k["TRIM_BITS"] - 1
+            return
+
+        if state in (TRIM, TOUCHUP):
+            if self.count < k["TRIM_CYCLES_PER_BIT"]:
+                return
+            self.count = 0
+            base = self.touch_base if state == TOUCHUP else 0
+            value = self.trim - base
+            if high:
+                value &= ~(1 << self.bit)
+            if self.bit > 0:
+                self.bit -= 1
+                self.trim = base + (value | (1 << self.bit))
+                return
+            self.trim = base + value
+            if self.trim in (0, k["TRIM_MAX"]):
+                self._fail(dcc=True)
+            elif state == TRIM:
+                self.state, self.fine = BAND, k["FINE_MAX"]
+                self.votes, self.all_valid = 0, True
+            else:
+                self.state = ACQUIRE
+                self.direction = None
+            return
+
+        if state == BAND:
+            if self.count > k["BAND_SETTLE_CYCLES"]:
+                self.votes += late
+                self.all_valid = self.all_valid and valid
+            if self.count < k["BAND_SETTLE_CYCLES"] + k["BAND_DECISIONS"]:
+                return
+            self.count = 0
+            if self.all_valid and self.votes >= k["BAND_LATE_VOTES"]:
+                self.state, self.bit = FINE, k["FINE_BITS"] - 1
+                self.fine = 1 << self.bit
+            elif self.band == k["BAND_MAX"]:
+                self._fail(dcc=False)
+            else:
+                self.band += 1
+                self.fine = k["FINE_MAX"]
+            self.votes, self.all_valid = 0, True
+            return
+
+        # fine search: the first decisions of each bit are skipped, and a late majority of the
+        # rest drops the bit
+        if self.count > k["FINE_SKIP_CYCLES"]:
+            self.votes += late
+        if self.count < k["FINE_CYCLES_PER_BIT"]:
+            return
+        self.count = 0
+        needed = (k["FINE_CYCLES_PER_BIT"] - k["FINE_SKIP_CYCLES"]) // 2 + 1
+        if self.votes >= needed:
+            self.fine &= ~(1 << self.bit)
+        self.votes = 0
+        if self.bit > 0:
+            self.bit -= 1
+            self.fine |= 1 << self.bit
+            return
+        half = 1 << (k["TOUCH_UP_BITS"] - 1)
+        top = k["TRIM_MAX"] + 1 - (1 << k["TOUCH_UP_BITS"])
+        self.touch_base = min(max(self.trim - half, 0), top)
+        self.state, self.bit = TOUCHUP, k["TOUCH_UP_BITS"] - 1
+        self.trim = self.touch_base + half
+
+    def _fast_edge(self, late, valid):
+        k = self.k
+        turned = self.direction is not None and late != self.direction
+        self.direction = late
+
+        # the code still moves on the update that changes the gear
+        if self.state == LOCK_DETECT:
+            if valid and turned and self.reversals == k["LOCK_REVERSALS"] - 1:
+                self.state, self.lock = LOCKED, True
+                self._enter_locked()
+                if self.trace.lock_cycle is None:
+                    self.trace.lock_cycle = len(self.trace.state)
+            else:
+                self.window += 1
+                self.reversals += turned
+                if not valid or self.window == k["LOCK_WINDOW"]:
+                    self.state = ACQUIRE
+        elif turned:
+            if self.state == HOP or self.lock:
+                self.state = LOCKED
+                self._enter_locked()
+            else:
+                self.state = LOCK_DETECT
+                self.window = self.reversals = 0
+
+        # one code an update; an end held for END_UPDATES updates hops the band
+        fine_max = k["FINE_MAX"]
+        asks_low, asks_high = late and self.fine == 0, not late and self.fine == fine_max
+        if asks_low or asks_high:
+            self.end_count += 1
+            if self.end_count >= k["END_UPDATES"]:
+                self.end_count = 0
+                self._hop(up=asks_high)
+            return
+        self.end_count = 0
+        self.fine += -1 if late else 1
+
+    def _enter_locked(self):
+        self.accumulator = 0
+        self.step_direction = None
+        self.drift_count = 0
+
+    def _locked_edge(self, late):
+        k = self.k
+        self.accumulator += -1 if late else 1
+        if abs(self.accumulator) < k["LOCKED_DEPTH"]:
+            return
+        down = self.accumulator < 0
+        self.accumulator = 0
+        if (down and self.fine == 0) or (not down and self.fine == k["FINE_MAX"]):
+            self._hop(up=not down)
+            return
+        self.fine += -1 if down else 1
+        if self.step_direction == down:
+            self.drift_count += 1
+        else:
+            self.drift_count = 1
+        self.step_direction = down
+        if self.drift_count >= k["RELOCK_STEPS"]:
+            # lock is kept, and the next reversal returns to the locked gear
+            self.state = ACQUIRE
+            self.direction = None
+            self.drift_count = 0
+
+    def _hop(self, up):
+        k = self.k
+        if (up and self.band == k["BAND_MAX"]) or (not up and self.band == 0):
+            if not self.lock:
+                self._fail(dcc=False)
+            return
+        self.trace.hops += 1
+        self.band += 1 if up else -1
+        self.fine = self.overlap if up else k["FINE_MAX"] - self.overlap
+        self.direction = None
+        self.end_count = 0
+        self.state = HOP if self.lock else ACQUIRE
 
     def run(self, cycles, preset=None, stop_after_lock=None):
-        """Run from reset (or from a preset band, fine and trim at acquisition) for a count of cycles.
+        """Run from the first START cycle (or from a preset band, fine and trim at acquisition).
 
         With stop_after_lock, the run ends that many cycles after lock is first asserted.
         """
-        self.preset = preset
         self.trace = Trace()
-        steps = self._steps()
-        settings = next(steps)
-        history = []
+        self._start(preset)
         for cycle in range(int(cycles)):
-            state, band, fine, trim = settings
-            history.append((band, fine, trim))
-            self.trace.state.append(state)
-            self.trace.band.append(band)
-            self.trace.fine.append(fine)
-            self.trace.trim.append(trim)
-            self.trace.error_ps.append(self.plant.error_ps(band, fine))
-            self.trace.lock.append(state in (LOCKED, HOP))
-            if state == FAILED:
+            self.trace.state.append(self.state)
+            self.trace.band.append(self.band)
+            self.trace.fine.append(self.fine)
+            self.trace.trim.append(self.trim)
+            self.trace.error_ps.append(self.plant.error_ps(self.band, self.fine))
+            self.trace.lock.append(self.lock)
+            if self.state == FAILED:
                 break
             if stop_after_lock is not None and self.trace.lock_cycle is not None \
                     and cycle - self.trace.lock_cycle >= stop_after_lock:
                 break
-            settings = steps.send(self._read(history))
+            sample = self.plant.sample(self.band, self.fine, self.trim)
+            sample["valid"] = plant_module.pattern_valid(sample["pattern"])
+            self._edge(sample)
         return self.trace
 
     def logic_period_us(self):

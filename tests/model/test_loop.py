@@ -26,8 +26,9 @@ class SequenceTest(unittest.TestCase):
 
     def test_lock_time_scales_with_the_period(self):
         results = figures.lock_time(linear_line(), flat_duty(), BLOCKS, CONSTANTS, freqs=(400.0, 500.0), duty_ins=(0.5,))
-        self.assertAlmostEqual(results[0]["lock_time_us"], 150 * 8 / 400)
-        self.assertAlmostEqual(results[1]["lock_time_us"], 150 * 8 / 500)
+        # three cycles of reset release come before START
+        self.assertAlmostEqual(results[0]["lock_time_us"], 153 * 8 / 400)
+        self.assertAlmostEqual(results[1]["lock_time_us"], 153 * 8 / 500)
 
     def test_band_search_goes_up_to_the_first_late_band(self):
         for band in (0, 7, 15):
@@ -84,7 +85,7 @@ class LockedGearTest(unittest.TestCase):
         test = Switching(linear_line(), freq_mhz=500.0, duty=flat_duty(), after=200)
         trace = Loop(test, CONSTANTS, dcc_track=False).run(260, preset=(2, 31, 64))
         self.assertEqual(trace.losses, 1)
-        self.assertIn("band", trace.state[200:])
+        self.assertEqual(trace.state[202], "start")
         self.assertFalse(trace.lock[-1])
 
 
@@ -115,12 +116,13 @@ class Switching(Plant):
 
 class FigureTest(unittest.TestCase):
     def test_settling_from_fifty_ps(self):
-        # from code 21 (-52.5 ps) one code a cycle to 31 (-2.5 ps), within one 5 ps step of the
-        # locked mean after ten updates of 16 ns
+        # from code 21 (-52.5 ps) one code a cycle; the locked gear holds code 31 (-2.5 ps), and
+        # code 30 (-7.5 ps) is the first within one 5 ps step of it, nine updates of 16 ns on
         result = figures.settling(linear_line(), flat_duty(), BLOCKS, CONSTANTS)
         self.assertEqual(result["code"], 21)
         self.assertAlmostEqual(result["step_ps"], 5.0)
-        self.assertAlmostEqual(result["settling_time_ns"], 160.0)
+        self.assertAlmostEqual(result["static_ps"], -2.5)
+        self.assertAlmostEqual(result["settling_time_ns"], 144.0)
 
     def test_settling_from_late_start_when_the_band_cannot_go_early(self):
         result = figures.settling(linear_line(lock_band=0, lock_code=4.5), flat_duty(), BLOCKS, CONSTANTS)
@@ -133,13 +135,13 @@ class FigureTest(unittest.TestCase):
 
     def test_false_lock_counts_a_loop_without_the_pattern_check(self):
         # a pattern check that always passes lets the two-period preset lock
-        import model.loop as loop_module
-        saved = loop_module.pattern_valid
-        loop_module.pattern_valid = lambda bits: True
+        import model.plant as plant_module
+        saved = plant_module.pattern_valid
+        plant_module.pattern_valid = lambda bits: True
         try:
             cases = figures.false_lock_cases(linear_line(), flat_duty(), BLOCKS, CONSTANTS, freqs=(500.0,))
         finally:
-            loop_module.pattern_valid = saved
+            plant_module.pattern_valid = saved
         self.assertTrue(any(case["accepted"] for case in cases if case["case"] == "two_periods"))
 
     def test_reach_of_the_line(self):

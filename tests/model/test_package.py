@@ -19,8 +19,8 @@ class PackageTest(unittest.TestCase):
         self.assertEqual(values["START_CYCLES"], 16)
 
     def test_missing_name_fails(self):
-        text = BODY.replace("  localparam int TOUCHUP_BITS = 3;", "")
-        with self.assertRaisesRegex(ValueError, "missing TOUCHUP_BITS"):
+        text = BODY.replace("  localparam int TOUCH_UP_BITS = 3;", "")
+        with self.assertRaisesRegex(ValueError, "missing TOUCH_UP_BITS"):
             package.read(write(f"package p;\n{text}\nendpackage\n", ".sv"))
 
     def test_garbled_value_fails(self):
@@ -32,6 +32,15 @@ class PackageTest(unittest.TestCase):
         text = BODY.replace("  localparam int LOCKED_DEPTH", "  // localparam int LOCKED_DEPTH")
         with self.assertRaisesRegex(ValueError, "missing LOCKED_DEPTH"):
             package.read(write(f"package p;\n{text}\nendpackage\n", ".sv"))
+
+    def test_package_of_this_tree(self):
+        # the sequencer's constants must be there, or the model stops with the names it lacks
+        try:
+            values = package.read()
+        except ValueError as error:
+            self.assertRegex(str(error), "zebel_pkg.sv: missing ")
+        else:
+            self.assertEqual(set(values), set(package.NEEDED))
 
     def test_missing_file_fails(self):
         with self.assertRaises(OSError):

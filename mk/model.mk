@@ -1,0 +1,20 @@
+PLANT_CORNERS := tt_025C_1v80 ss_125C_1v71 ff_n40C_1v89
+PLANT_RUN     := build/signoff/zebel.sim.model/spec/model
+
+.PHONY: plant-tables model-test
+
+# line tables of the model bench's scan, one corner at a time; each signoff run empties its folder
+plant-tables:
+	@mkdir -p build/plant
+	@for corner in $(PLANT_CORNERS); do \
+	    echo "line scan at $$corner"; \
+	    ZEBEL_MODEL_STAGE=scan signoff sim signoff/zebel.toml model --corner $$corner > build/plant/$$corner.log 2>&1; \
+	    test -s $(PLANT_RUN)/$$corner/line.txt || { tail -n 20 build/plant/$$corner.log; exit 1; }; \
+	    cp $(PLANT_RUN)/$$corner/line.txt tests/cases/plant_$$corner.txt; \
+	done
+
+model-test:
+	python3 -m unittest discover -s tests/model -t tests/model
+	@status=0; for test in tests/model/*_test.tcl; do tclsh $$test || status=1; done; exit $$status
+
+unit-test: model-test
