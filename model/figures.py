@@ -60,7 +60,8 @@ def false_lock_cases(line, duty, blocks, constants, freqs=FREQUENCIES, limit_us=
                 cycles = int(limit_us / loop.logic_period_us())
                 preset = (0, 32, constants["TRIM_NEUTRAL"]) if start == "preset" else None
                 trace = loop.run(cycles, preset=preset)
-                accepted = bool(trace.lock[-1]) if trace.lock else False
+                # no lock is right on these plants, so any lock is a false one
+                accepted = trace.lock_cycle is not None
                 cases.append({"freq_mhz": freq, "case": name, "start": start, "accepted": accepted,
                               "reach_max_dt": reach, "reach_min_dt": floor})
     return cases

@@ -8,7 +8,7 @@ namespace eval model_bench {
     variable frequencies {400 500 560}
     variable codes {8 16 24 32 40 48 56}
     variable trims {0 32 96 127}
-    variable hold 5
+    variable hold 4
     variable slots 2
 }
 
@@ -127,8 +127,10 @@ proc model_bench::line_circuit {period} {
     return [list [join $lines "\n"] $aux]
 }
 
-# The scan: each setting (band fine trim) is held for hold periods in one transient, and the
-# ph0-to-ph8 delay is read on the last ph0 edge whose passage lies wholly inside the setting.
+# The scan: each setting (band fine trim ?periods?) is held for hold periods (or its own count) in
+# one transient, and the ph0-to-ph8 delay is read on the last ph0 edge that left at least 1.5
+# periods after the change and whose passage lies wholly inside the setting. That edge exists when
+# the hold is at least 2.5 periods plus the delay.
 # The line starts in band 8, since a cold line in a slow band with the secondary inputs in can
 # stay without edges.
 proc model_bench::scan_deck {name freq settings table} {
@@ -150,7 +152,10 @@ proc model_bench::scan_deck {name freq settings table} {
     set time [expr {4 * $period}]
     set windows {}
     foreach setting $settings {
-        lassign $setting band fine trim
+        lassign $setting band fine trim periods
+        if {$periods eq ""} {
+            set periods $hold
+        }
         foreach bit $bits weight {8 4 2 1} {
             dict lappend changes $bit $time [expr {(($band / $weight) % 2) * $vdd}]
         }
@@ -159,7 +164,7 @@ proc model_bench::scan_deck {name freq settings table} {
         }
         lappend control $time [dict get $table $fine]
         lappend windows $time
-        set time [expr {$time + $hold * $period}]
+        set time [expr {$time + $periods * $period}]
     }
     lappend windows $time
     # logic levels reach the blocks through kit inverters, so each source carries the inverse
@@ -240,20 +245,27 @@ proc model_bench::scan_figures {rises tap_rise tap_fall sense_rise sense_fall pe
     return $results
 }
 
-# first band whose fine 63 reaches one period, and the one above it
-proc model_bench::lock_bands {freq results settings} {
+# first band whose fine 63 reaches one period (band 15 where none does)
+proc model_bench::lock_band {freq results settings} {
     set period_ps [expr {1e6 / $freq}]
     foreach setting $settings result $results {
         lassign $setting band fine
         if {$fine == 63 && [lindex $result 0] >= $period_ps} {
-            return [lsort -integer -unique [list $band [expr {min($band + 1, 15)}]]]
+            return $band
         }
     }
-    return {15}
+    return 15
 }
 
-# the whole line table: a scan of every band at fine 0 and 63 (and the trim points at 500 MHz),
-# then the sampled codes in the lock band and the band above it
+# periods to hold a setting whose delay is near delay_ps, with half a period to spare
+proc model_bench::hold_for {delay_ps freq} {
+    variable hold
+    return [expr {max($hold, int(ceil(3.0 + $delay_ps * $freq / 1e6)))}]
+}
+
+# The whole line table. Every band is scanned at fine 0 and 63 (and the trim points at 500 MHz),
+# then the sampled codes of the lock band. The scan at 500 MHz comes first, and its delays set
+# the hold of each band at the other frequencies.
 proc model_bench::line_table {} {
     variable dir
     variable vdd
@@ -265,14 +277,28 @@ proc model_bench::line_table {} {
     variable trims
     set table [vctrl::table $dir $header $netlist $kit $vdd]
     variable vctrl_table $table
+
+    # the slow half of the bands can reach 1.8 periods at 500 MHz at the slow corner
+    set settings(500) {}
+    for {set band 0} {$band < 16} {incr band} {
+        set periods [expr {$band < 8 ? 4 : 5}]
+        lappend settings(500) [list $band 0 64 $periods] [list $band 63 64 $periods]
+    }
+    foreach trim $trims { lappend settings(500) [list 0 0 $trim] }
+    lassign [model_bench::scan_deck bands_500 500 $settings(500) $table] deck log windows(500)
+    model_bench::run_all [list [list $deck $log]]
+    set results(500) [model_bench::scan_read [file join $dir bands_500.txt] 2e-9 $windows(500)]
+
     set jobs {}
     foreach freq $frequencies {
+        if {$freq == 500} {
+            continue
+        }
         set settings($freq) {}
         for {set band 0} {$band < 16} {incr band} {
-            lappend settings($freq) [list $band 0 64] [list $band 63 64]
-        }
-        if {$freq == 500} {
-            foreach trim $trims { lappend settings($freq) [list 0 0 $trim] }
+            set longest [lindex $results(500) [expr {2 * $band + 1}] 0]
+            set periods [model_bench::hold_for $longest $freq]
+            lappend settings($freq) [list $band 0 64 $periods] [list $band 63 64 $periods]
         }
         lassign [model_bench::scan_deck bands_$freq $freq $settings($freq) $table] deck log windows($freq)
         lappend jobs [list $deck $log]
@@ -282,11 +308,12 @@ proc model_bench::line_table {} {
     set jobs {}
     foreach freq $frequencies {
         set period [expr {1e-6 / $freq}]
-        set results($freq) [model_bench::scan_read [file join $dir bands_$freq.txt] $period $windows($freq)]
-        set extra($freq) {}
-        foreach band [model_bench::lock_bands $freq $results($freq) $settings($freq)] {
-            foreach code $codes { lappend extra($freq) [list $band $code 64] }
+        if {$freq != 500} {
+            set results($freq) [model_bench::scan_read [file join $dir bands_$freq.txt] $period $windows($freq)]
         }
+        set extra($freq) {}
+        set band [model_bench::lock_band $freq $results($freq) $settings($freq)]
+        foreach code $codes { lappend extra($freq) [list $band $code 64] }
         lassign [model_bench::scan_deck codes_$freq $freq $extra($freq) $table] deck log windows($freq)
         lappend jobs [list $deck $log]
     }
@@ -311,8 +338,6 @@ proc model_bench::line_table {} {
     return [list $rows $duties]
 }
 
-# band and vctrl of the lock at a frequency: the first band whose fine 63 reaches a period, and
-# the sampled code nearest the period in it
 proc model_bench::lock_setting {rows freq} {
     variable vctrl_table
     set period_ps [expr {1e6 / $freq}]
@@ -367,6 +392,7 @@ proc model_bench::bbpd_deck {skews} {
     variable header
     variable netlist
     variable kit
+    variable vdd
     set period 2e-9
     set logic [expr {8 * $period}]
     set lines [list "* zebel model detector" ".include $header" ".include $netlist" ".include $kit"]
@@ -379,9 +405,9 @@ proc model_bench::bbpd_deck {skews} {
         set skew [expr {[lindex $skews $cycle] * 1e-12}]
         for {set k 0} {$k < 8} {incr k} {
             set t [expr {$start + ($cycle * 8 + $k) * $period}]
-            lappend ref $t 0 [expr {$t + $edge}] {vdd} [expr {$t + $period / 2}] {vdd} [expr {$t + $period / 2 + $edge}] 0
+            lappend ref $t 0 [expr {$t + $edge}] $vdd [expr {$t + $period / 2}] $vdd [expr {$t + $period / 2 + $edge}] 0
             set u [expr {$t + $skew}]
-            lappend fb $u 0 [expr {$u + $edge}] {vdd} [expr {$u + $period / 2}] {vdd} [expr {$u + $period / 2 + $edge}] 0
+            lappend fb $u 0 [expr {$u + $edge}] $vdd [expr {$u + $period / 2}] $vdd [expr {$u + $period / 2 + $edge}] 0
         }
     }
     lappend lines "vph0 ph0 0 pwl(0 0 [join [lmap v $ref {format %.6g $v}] " "])"
@@ -895,7 +921,7 @@ proc model_bench::run {{stage all}} {
     puts "noise_code = [lindex $lock_setting 2]"
 
     # detector and comparator
-    set skews [model_bench::sweep -12 12 0.5]
+    set skews [concat [model_bench::sweep -12 -6 1] [model_bench::sweep -5 5 0.1] [model_bench::sweep 6 12 1]]
     set steps [model_bench::sweep -10 10 0.25]
     model_bench::run_all [list [model_bench::bbpd_deck $skews] [model_bench::cmp_deck $steps]]
     lassign [model_bench::bbpd_figures $skews [model_bench::bbpd_levels [file join $dir bbpd.txt] [llength $skews]]] offset aperture

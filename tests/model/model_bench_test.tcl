@@ -69,7 +69,11 @@ check::equal "lock code nearest one period" $code 32
 check::near "vctrl of the lock code" $vctrl 0.82 1e-9
 check::fails "a table short of a period fails" {model_bench::lock_setting $rows 400} {no band reaches}
 set settings {{0 0 64} {0 63 64} {1 0 64} {1 63 64} {2 0 64} {2 63 64}}
-check::equal "bands scanned again" [model_bench::lock_bands 500 {{1500 {} {}} {1900 {} {}} {1800 {} {}} {2100 {} {}} {2000 {} {}} {2300 {} {}}} $settings] {1 2}
+check::equal "band scanned by code" [model_bench::lock_band 500 {{1500 {} {}} {1900 {} {}} {1800 {} {}} {2100 {} {}} {2000 {} {}} {2300 {} {}}} $settings] 1
+check::equal "band 15 where none reaches" [model_bench::lock_band 500 {{1500 {} {}} {1900 {} {}}} {{0 0 64} {0 63 64}}] 15
+check::equal "hold for a short line" [model_bench::hold_for 1800.0 500] 4
+check::equal "hold for a line of 1.6 periods" [model_bench::hold_for 3200.0 500] 5
+check::equal "hold for a line of two periods" [model_bench::hold_for 3571.0 560] 5
 
 # edge of each path node for one output edge
 set waves [dict create]
