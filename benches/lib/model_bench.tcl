@@ -683,10 +683,12 @@ proc model_bench::kick_deck {name period band vctrl cycles kicks} {
     set lines [list "* zebel model impulse sensitivity" [model_bench::noise_circuit $period $band $vctrl]]
     set index 0
     foreach {node times} $kicks {
+        # kicks sit on a 1 ps grid, so that breakpoints of different sources either coincide or
+        # lie a picosecond apart; closer ones stop the transient with a time step too small
         set points {0 0}
         foreach t [lsort -real $times] {
-            lappend points [format %.6g [expr {$t - 10e-12}]] 0 [format %.6g $t] [format %.6g [expr {$model_bench::kick_fc * 1e-4}]] \
-                [format %.6g [expr {$t + 10e-12}]] 0
+            set ps [expr {round($t * 1e12)}]
+            lappend points [expr {$ps - 10}]p 0 ${ps}p [format %.6g [expr {$model_bench::kick_fc * 1e-4}]] [expr {$ps + 10}]p 0
         }
         lappend lines "ikick$index 0 $node pwl([join $points " "])"
         incr index
@@ -726,11 +728,17 @@ proc model_bench::level_at {waves node time} {
         set middle [expr {($low + $high) / 2}]
         if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
     }
-    return [lindex $values $low]
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    if {$t1 <= $t0} {
+        return [lindex $values $low]
+    }
+    set share [expr {min(1.0, max(0.0, ($time - $t0) / ($t1 - $t0)))}]
+    return [expr {[lindex $values $low] + $share * ([lindex $values $high] - [lindex $values $low])}]
 }
 
 proc model_bench::slope_at {waves node time} {
-    set step 2e-12
+    set step 5e-12
     return [expr {([model_bench::level_at $waves $node [expr {$time + $step}]] - [model_bench::level_at $waves $node [expr {$time - $step}]]) / (2 * $step)}]
 }
 
@@ -790,7 +798,12 @@ proc model_bench::sensitivities {} {
     foreach {node group count filtered set before after} $noisy {
         set edge [dict get $reference $node]
         set slope [expr {abs([model_bench::slope_at $waves $node $edge])}]
-        set window [expr {$slope > 0 ? max(20e-12, 2.5 * 0.6 * $vdd / $slope) : 100e-12}]
+        # two 20-80% transition times either side, within a quarter period so that the node's
+        # other transition stays out
+        if {$slope <= 0} {
+            error "no slope at the edge of $node"
+        }
+        set window [expr {min($period / 4, max(20e-12, 2.0 * 0.6 * $vdd / $slope))}]
         set taus [list [expr {-$period / 4}]]
         for {set k 0} {$k < $phases} {incr k} {
             lappend taus [expr {-$window + 2 * $window * $k / ($phases - 1)}]
@@ -807,7 +820,7 @@ proc model_bench::sensitivities {} {
     foreach {node group number filtered set before after} $noisy {
         foreach tau [dict get $plan $node] k [model_bench::sweep 0 [expr {$count - 1}] 1] {
             set cycle [lindex $cycles [expr {($set - 1) * $count + $k}]]
-            dict lappend kicks $node [expr {[dict get $reference $node] + $cycle * $period + $tau}]
+            dict lappend kicks $node [expr {round(([dict get $reference $node] + $cycle * $period + $tau) * 1e12) * 1e-12}]
         }
     }
     set total [expr {int(ceil(([dict get $reference clk_pi] + ([lindex $cycles end] + 2) * $period) / $period)) + 1}]
