@@ -17,6 +17,8 @@ source [file join $model_bench::root benches lib loop_measure.tcl]
 source [file join $model_bench::root benches lib vctrl.tcl]
 
 proc model_bench::setup {} {
+    variable slots
+    set slots [spice::env ZEBEL_MODEL_SLOTS $slots]
     variable dir
     variable header
     variable netlist
@@ -627,7 +629,7 @@ namespace eval model_bench {
         {clk_dcc xline.ph0b mux8 clk_pi}
     }
     variable kick_fc 1.0
-    variable phases 18
+    variable phases 20
     variable warm 8
 }
 
@@ -795,24 +797,20 @@ proc model_bench::sensitivities {} {
     set offsets {}
     set kicks [dict create]
     set plan {}
+    # A kick can move the edge from the moment the node before it switches until the node after
+    # it has switched, so the kicks span that window with a margin, within the node's half period.
     foreach {node group count filtered set before after} $noisy {
         set edge [dict get $reference $node]
-        set slope [expr {abs([model_bench::slope_at $waves $node $edge])}]
-        # two 20-80% transition times either side, within a quarter period so that the node's
-        # other transition stays out
-        if {$slope <= 0} {
-            error "no slope at the edge of $node"
-        }
-        set window [expr {min($period / 4, max(20e-12, 2.0 * 0.6 * $vdd / $slope))}]
-        set taus [list [expr {-$period / 4}]]
+        set from [expr {max(-0.45 * $period, min(-20e-12, [dict get $reference $before] - $edge - 100e-12))}]
+        set to [expr {min(0.45 * $period, max(20e-12, [dict get $reference $after] - $edge + 50e-12))}]
+        set taus {}
         for {set k 0} {$k < $phases} {incr k} {
-            lappend taus [expr {-$window + 2 * $window * $k / ($phases - 1)}]
+            lappend taus [expr {$from + ($to - $from) * $k / ($phases - 1)}]
         }
-        lappend taus [expr {$period / 4}]
         dict set plan $node $taus
     }
     # kicked cycles alternate with free ones, which give each kick its own reference
-    set count [expr {$phases + 2}]
+    set count $phases
     set cycles {}
     for {set k 0} {$k < 3 * $count} {incr k} {
         lappend cycles [expr {$first + 2 * $k}]
@@ -881,7 +879,7 @@ proc model_bench::noise_densities {reference} {
             set tag [string map {. _} $node]
             lappend control "dc vsw_$tag 0 $vdd [expr {$vdd / 360}]" \
                 "meas dc at_$tag when v($node)=[expr {$vdd / 2}]" \
-                "alter vsw_$tag dc = \$&at_$tag" \
+                "alter vsw_$tag dc = \$&at_$tag" "op" "let level_$tag = v($node)" "echo bias $node = \$&level_$tag" \
                 "noise v($node) iin_$tag dec 10 1e3 1e11" "setplot previous" \
                 "wrdata [file join $dir noise_$tag.txt] inoise_spectrum"
         }
@@ -891,6 +889,16 @@ proc model_bench::noise_densities {reference} {
         lappend jobs [list $deck [file join $dir noise$index.log]]
     }
     model_bench::run_all $jobs
+
+    # the operating point of a latch can land away from the swept crossing, so the level that
+    # .noise took is read back and the worst printed
+    set worst 0.0
+    foreach job $jobs {
+        foreach {all node level} [regexp -all -inline -line {^bias (\S+) = (\S+)$} [spice::read_file [lindex $job 1]]] {
+            set worst [expr {max($worst, abs($level - $vdd / 2))}]
+        }
+    }
+    puts "noise_bias_offset_max_v = [format %.3f $worst]"
 
     set text "# node freq_hz density_a_per_rthz\n"
     foreach nodes $noise_decks {

@@ -1,0 +1,116 @@
+# ZEBEL phase-domain model
+
+The model runs the loop logic cycle for cycle at the logic clock (one logic cycle is eight reference cycles) around a plant built from the corner's own block simulations. It predicts the lock time from reset, the rejection of false locks, the settling from a preset 50 ps from lock, the locked loop's bandwidth and dither, and an estimate of the added random jitter at the interpolator output. The code is in model/ (Python with NumPy and SciPy), and the bench that measures the plant and runs the model is benches/lib/model_bench.tcl.
+
+## Plant
+
+The plant is what the logic sees once a logic cycle: the phase detector's decision, the tap pattern sampled on ph0, and the comparator's decision on the duty cycle of ph8.
+
+| Quantity | Source | Used as |
+|---|---|---|
+| D(b, f, F), ph0 to ph8 | line scan at F = 400, 500 and 560 MHz, every band at fine 0 and 63, seven codes of the lock band | linear between sampled codes and between frequencies |
+| o, detector offset | detector deck, skew swept by 0.1 ps near zero | added to D |
+| a, detector aperture | the same deck, span of skews whose decision is not clean at the logic's read | decisions spread with σ = a/2 |
+| d(b, t), ph8 duty | line scan at 500 MHz, band 0 at five trim codes and every band at trim 64 | the band-0 curve, shifted through each band's point |
+| c, comparator offset | comparator deck and the sense reference, with the skew of sense8 against tap8 | added to the duty |
+
+With T the reference period, the decisions are
+
+    late    = mod(-(D + o + n), T) >= d·T,       n ~ N(0, a/2)
+    ph_k    = mod(-k·D/8, T) < d·T,              k = 1 .. 7
+    valid   = !ph2 & !ph3 & ph5 & ph6
+    high    = 100·d + c > 50
+
+The detector reads ph8 on a rising edge of ph0, so late repeats every period of delay and a line two periods long gives the same decisions as one a period long. The pattern tells them apart: a line spanning no period reads every tap low, and one spanning two reads ph3 high or ph5 low.
+
+The comparator's q is high when vsense lies above vref, and vsense is the filtered sense8, the inverse of ph8 through one more inverter. q high therefore means a duty cycle of ph8 below 50%, and high in the table above is its inverse. With the comparator's threshold v_os, the reference's distance from mid-supply v_ref and the duty skew s of sense8 (100 − d − d_sense, in percent),
+
+    c = s + 100·(v_os + v_ref)/vdd
+
+## Loop
+
+The sequence, the two gears, the lock window, the band hop and the false-lock rejection follow the logic reference manual (ZEBEL loop logic, sections Sequence, Loop, Band hop, and False lock and loss of lock). A decision read on a rising edge of clk_ctl comes from the settings put out on the edge before, which gives the loop its one cycle of delay. Lock time is counted from the release of rst_n, with the two synchroniser cycles and the IDLE cycle ahead of START. The model reads every count and depth from rtl/zebel_pkg.sv and stops when one is missing or is not a plain number:
+
+| Name | Used for |
+|---|---|
+| START_CYCLES, START_BAND | start |
+| TRIM_BITS, TRIM_CYCLES_PER_BIT, TRIM_NEUTRAL, TRIM_MAX | duty-cycle successive approximation and saturation |
+| BAND_SETTLE_CYCLES, BAND_DECISIONS, BAND_LATE_VOTES, BAND_MAX | band search |
+| FINE_BITS, FINE_MAX, FINE_CYCLES_PER_BIT, FINE_SKIP_CYCLES | fine search |
+| TOUCH_UP_BITS | trim touch-up in the lock band |
+| END_UPDATES | band hop from the fast gear |
+| LOCK_WINDOW, LOCK_REVERSALS | lock detection |
+| LOCKED_DEPTH, RELOCK_STEPS, LOSS_PATTERNS | locked gear, drift, loss of lock and rejection |
+| TRACK_CYCLES | duty tracking, off unless CTRL.dcc_track is set |
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| lock_time_us | worst lock time from reset over 400, 500 and 560 MHz and input duty cycles of 40, 50 and 60%; not printed when a case does not lock within 20 µs |
+| false_lock_accepted | cases that ever set lock, summed over the three frequencies: the line's table scaled so that band 15 at fine 63 spans 0.3 T (no period), and scaled so that band 0 at fine 32 spans 2 T (two periods), each from reset and from a preset at band 0, fine 32 |
+| reach_max_dt_F, reach_min_dt_F | D(15, 63)/T and D(0, 0)/T of the unscaled line at F MHz; where the first is below 2 the line cannot span two periods, which the bench prints |
+| settling_time_ns | at 500 MHz from the preset code nearest 50 ps early in the lock band (50 ps late where the band cannot reach early): time from the first update until the error first comes within one fine step of its locked mean, as the closed-loop bench measures it |
+| dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | the locked gear's code dither at 500 MHz over six limit cycles, peak to peak, rms, and rms from 10 kHz to 250 MHz; deterministic jitter, printed apart from the random jitter |
+| code_change_interval_us, code_change_rate_khz | median time between code changes of the locked gear |
+| bandwidth_hz | −3 dB corner of the locked loop, with the detector linearised by the timing spread σ_t at its input |
+| rj_rms_ps, rj_GROUP_ps | added random jitter at the interpolator output at 500 MHz, 10 kHz to 250 MHz, and its share by source |
+
+The linearised detector has the gain 1/(√(2π)·σ_t) per unit of phase error, so a gear that moves Δ every N decisions has the loop gain Δ/(N·√(2π)·σ_t) a logic cycle and the bandwidth
+
+    f_bw = Δ/(N·√(2π)·σ_t) · f_logic/(2π)
+
+σ_t is the root sum of squares of a/2 and the random jitter of the corrector, splitter, lead and line cells over 10 kHz to f_ref/2.
+
+## Random jitter
+
+ngspice's devices are silent in a transient, so the jitter is an estimate from two simulations at 500 MHz, with the line in the lock band at the code nearest one period, the odd multiplexer on ph8 and the interpolator on bank b alone (the longest path).
+
+The impulse sensitivity h(τ) of each noisy node comes from one transient at T/200 with kicks of 1 fC, a triangle 20 ps wide, at 20 times τ spread evenly from 100 ps before the edge of the node ahead of it to 50 ps after the edge of the node after it (within 0.45 T of its own edge), and h is taken as zero outside. Each kick is read as the change of the delay from a node before it to a node after it, against the mean of the free cycles either side. Nodes are kicked in three groups whose spans do not overlap, so the kicks of one cycle are read apart, and kicked cycles alternate with free ones, so the wrap from ph7 to C1 carries no kick into the next reading.
+
+| Node | Group | Count | Span read |
+|---|---|---|---|
+| xdcc.na, xdcc.nb | dcc | 1 each | clk_in to clk_dcc |
+| clk_dcc | dcc | 1 | xdcc.y to ck |
+| ck | split | 2 (ck and ckb) | clk_dcc to ph0 |
+| ph0, ph0b | lead | 2 each (L1 and L2) | l1p to ph2 |
+| ph4, ph4b | line | 8 each (C1 to C8) | ph3 to ph6 |
+| xb8.mid, tap8, mux8 | tap | 1 each | ph8 to tap8, mid to mux8, tap8 to pi_b |
+| xmuxo.sel, pi_b | mux | 1 each | mux8 to pi_b, mux8 to clk_pi |
+| xpi.sum, clk_pi | pi | 1 each | pi_b to clk_pi, sumb to clk_pi |
+
+Each node's noise current density S(f) comes from .noise (without KLU) with a current source into the node, at the bias where the node crosses mid-supply: the inputs of its stage are held by sources (the primary pair swept as a complementary pair, the secondary pair held at the levels it has at the node's edge), and the swept input is set where the node reads vdd/2. The bench prints the largest distance of any node from mid-supply at its .noise bias (noise_bias_offset_max_v), because a latch's operating point can settle on the other side.
+
+The edge times form a sequence sampled once a reference period, so every band of the node's noise folds onto it. Its one-sided spectrum is
+
+    J(f) = Σ_m S(|f − m·f_ref|) · |H(f − m·f_ref)|²,   0 ≤ f ≤ f_ref/2
+
+with H the Fourier transform of h, and the jitter of the node is
+
+    σ² = count · ∫ J(f) · HP(f) df   from 10 kHz to min(250 MHz, f_ref/2)
+
+HP(f) = f²/(f² + f_bw²) applies to the line's own cells, whose slow delay changes the loop removes, and is 1 for the corrector, splitter, lead cells, tap buffer, multiplexer and interpolator. Sources add in power. For white noise the sum reduces to σ² = (S/2)·∫h²dτ, which a test checks. The noise of vctrl (string, follower and bias) is not in the estimate.
+
+## Model bench
+
+The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `signoff sim signoff/zebel.toml model --corner CORNER` or as the proc model_bench::run. Its decks run as at most two ngspice processes at a time, each with one thread, trap integration, and KLU in the transients.
+
+| Deck | Contents |
+|---|---|
+| vctrl.sp | DC sweep of bias, string and follower, vctrl for each of the 64 codes |
+| bands_500, bands_400, bands_560 | line scan of every band at fine 0 and 63 (and the trim points at 500 MHz), T/50 largest step |
+| codes_F | the seven sampled codes of the lock band at F |
+| bbpd.sp | ph0 and ph8 through two tap buffers into the detector, the skew stepped each logic cycle, the decision read at each rising edge of clk_ctl |
+| cmp.sp | the sense reference and the comparator, the differential input stepped by 0.25 mV each logic cycle through 10 kΩ and 250 fF |
+| free.sp, kick.sp | the impulse sensitivity transients |
+| noise1 to noise3 | .noise of every noisy node |
+
+A setting of the scan is held for four periods, or for three periods plus the delay where that is longer, and the delay is read on the last ph0 edge that leaves at least 1.5 periods after the change and reaches ph8 before the next one. The line reaches its new delay within two periods from any start (see the design review, DR26). The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scan alone at each corner and copies line.txt to tests/cases/plant_CORNER.txt.
+
+## Results
+
+RESULTS
+
+## Tests
+
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl). They check the lock cycle count of a known plant against the sequence (153 cycles with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, cal_fail, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, a loss of lock, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, and the readers of every file with missing and garbled input. The bench's tests check the scan's delay and duty on synthetic edges (and on swapped edges), the detector's offset and aperture in both signs, the comparator's threshold, the lock setting and the edge chain of the kick transient.
