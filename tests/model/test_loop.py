@@ -42,6 +42,16 @@ class SequenceTest(unittest.TestCase):
             # 0.3% a code: 64 + 6/0.3 = 84 for a 44% input, less one code where the duty sits on 50%
             self.assertIn(trace.trim[-1], (trim - 1, trim))
 
+    def test_fine_code_that_lowers_the_delay_never_locks(self):
+        # the thermometer string wired upside down
+        from model.plant import LineTable
+        line = linear_line()
+        points = [(freq, band, 63 - fine, delay) for freq in line.freqs for band in line.bands
+                  for fine, delay in line.curves[freq][band]]
+        results = figures.lock_time(LineTable(points), flat_duty(), BLOCKS, CONSTANTS, duty_ins=(0.5,))
+        self.assertTrue(all(result["lock_time_us"] is None for result in results))
+        self.assertIsNone(figures.worst([result["lock_time_us"] for result in results]))
+
     def test_trim_saturation_sets_dcc_fail(self):
         trace = Loop(plant(duty=DutyTable([(0, 0, 70.0), (0, 127, 80.0)])), CONSTANTS).run(200)
         self.assertTrue(trace.dcc_fail)
