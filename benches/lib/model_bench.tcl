@@ -8,12 +8,11 @@ namespace eval model_bench {
     variable frequencies {400 500 560}
     variable codes {8 16 24 32 40 48 56}
     variable trims {0 32 96 127}
-    variable hold 4
+    variable hold 5
     variable slots 2
 }
 
-source [file join $model_bench::root benches lib spice.tcl]
-source [file join $model_bench::root benches lib loop_measure.tcl]
+source [file join $model_bench::root benches lib scan.tcl]
 source [file join $model_bench::root benches lib vctrl.tcl]
 
 proc model_bench::setup {} {
@@ -41,7 +40,8 @@ proc model_bench::setup {} {
     spice::write_file $kit [spice::kit_cells {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1} $have]
 }
 
-# decks run as background jobs, at most slots at a time; each job is {deck log}
+# decks run as background jobs, at most slots at a time; each job is {deck log ?command?}, and
+# without a command the deck runs in ngspice
 proc model_bench::run_all {jobs} {
     variable slots
     set ::env(OMP_NUM_THREADS) 1
@@ -50,10 +50,13 @@ proc model_bench::run_all {jobs} {
     set failures {}
     while {[llength $waiting] || [llength $running]} {
         while {[llength $running] < $slots && [llength $waiting]} {
-            lassign [lindex $waiting 0] deck log
+            lassign [lindex $waiting 0] deck log command
             set waiting [lrange $waiting 1 end]
             file delete -force $log.rc
-            exec sh -c "ngspice -b '$deck' > '$log' 2>&1; echo \$? > '$log.rc'" &
+            if {$command eq ""} {
+                set command "ngspice -b '$deck'"
+            }
+            exec sh -c "$command > '$log' 2>&1; echo \$? > '$log.rc'" &
             lappend running [list $deck $log]
         }
         after 500
@@ -104,7 +107,7 @@ proc model_bench::steps {name node changes} {
 }
 
 # clock, corrector, splitter and line with their loads, as the top level connects them
-proc model_bench::line_circuit {period} {
+proc model_bench::line_circuit {period {follower 0}} {
     variable header
     variable netlist
     variable kit
@@ -115,7 +118,10 @@ proc model_bench::line_circuit {period} {
     lappend lines "xdrive source 0 0 vbench vbench clk_in sky130_fd_sc_hd__clkbuf_4"
     lappend lines "xien 0 vssa vssa vdda vdda en sky130_fd_sc_hd__inv_1"
     lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo zebel_bias"
-    lappend lines "rsf ib_sf vssa 10k" "rmon ib_mon vssa 100k"
+    if {!$follower} {
+        lappend lines "rsf ib_sf vssa 10k"
+    }
+    lappend lines "rmon ib_mon vssa 100k"
     lappend lines "xdcc vdda vssa clk_in trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_dcc clk_dcc zebel_dcc"
     lappend lines "xsplit vdda vssa clk_dcc ck ckb zebel_split"
     set aux {}
@@ -129,109 +135,99 @@ proc model_bench::line_circuit {period} {
     return [list [join $lines "\n"] $aux]
 }
 
-# The scan: each setting (band fine trim ?periods?) is held for hold periods (or its own count) in
-# one transient, and the ph0-to-ph8 delay is read on the last ph0 edge that left at least 1.5
-# periods after the change and whose passage lies wholly inside the setting. That edge exists when
-# the hold is at least 2.5 periods plus the delay.
-# The line starts in band 8, since a cold line in a slow band with the secondary inputs in can
-# stay without edges.
-proc model_bench::scan_deck {name freq settings table} {
-    variable dir
+# The line for the scan: corrector, splitter, bias, string and follower as the top level connects
+# them, with the line's controls and the trim entering through kit inverters from the nodes that
+# the scan drives. The trim steps with the scan's schedule.
+proc model_bench::scan_circuit {period changes trims} {
     variable vdd
-    variable hold
-    set period [expr {1e-6 / $freq}]
-    lassign [model_bench::line_circuit $period] circuit aux
-    set lines [list "* zebel model line scan $freq MHz" $circuit]
+    lassign [model_bench::line_circuit $period 1] circuit aux
+    set lines [list $circuit]
     foreach node $aux {
         lappend lines "xload_$node $node vssa vssa vdda vdda load_$node sky130_fd_sc_hd__inv_1"
     }
-    set bits {mode c2 c1 c0}
-    set changes [dict create mode [list 0 $vdd] c2 {0 0} c1 {0 0} c0 {0 0}]
+    set th {}
+    foreach name [scan::controls] {
+        lappend lines "xi_$name l_$name vssa vssa vdda vdda $name sky130_fd_sc_hd__inv_1"
+        if {[string match th* $name]} { lappend th $name }
+    }
+    lappend lines "xdac vdda vssa vhi vlo [join [lsort -dictionary $th] " "] vdac zebel_dac"
+    lappend lines "xsf vdda vssa vdac ib_sf vctrl zebel_sf" "ccw_vctrl vctrl vssa 20f"
     for {set bit 0} {$bit < 7} {incr bit} {
-        dict set changes trim$bit [list 0 [expr {$bit == 6 ? $vdd : 0}]]
-    }
-    set control [list 0 [dict get $table 0]]
-    set time [expr {4 * $period}]
-    set windows {}
-    foreach setting $settings {
-        lassign $setting band fine trim periods
-        if {$periods eq ""} {
-            set periods $hold
+        set pairs [list 0 [expr {$bit == 6 ? 0 : $vdd}]]
+        foreach {time band fine} $changes trim $trims {
+            lappend pairs $time [expr {(($trim >> $bit) & 1) ? 0 : $vdd}]
         }
-        foreach bit $bits weight {8 4 2 1} {
-            dict lappend changes $bit $time [expr {(($band / $weight) % 2) * $vdd}]
-        }
-        for {set bit 0} {$bit < 7} {incr bit} {
-            dict lappend changes trim$bit $time [expr {(($trim >> $bit) & 1) * $vdd}]
-        }
-        lappend control $time [dict get $table $fine]
-        lappend windows $time
-        set time [expr {$time + $periods * $period}]
+        lappend lines [model_bench::steps trim$bit l_trim$bit $pairs]
+        lappend lines "xi_trim$bit l_trim$bit vssa vssa vdda vdda trim$bit sky130_fd_sc_hd__inv_1"
     }
-    lappend windows $time
-    # logic levels reach the blocks through kit inverters, so each source carries the inverse
-    dict for {bit values} $changes {
-        set inverse {}
-        foreach {at value} $values { lappend inverse $at [expr {$vdd - $value}] }
-        lappend lines [model_bench::steps $bit l_$bit $inverse]
-        lappend lines "xi$bit l_$bit vssa vssa vdda vdda $bit sky130_fd_sc_hd__inv_1"
-    }
-    lappend lines [model_bench::steps ctrl vctrl $control]
     lappend lines ".options method=trap klu"
-    lappend lines ".tran [expr {$period / 100}] [expr {$time + 0.2 * $period}] 0 [expr {$period / 50}]"
-    set vectors "v(xline.ph0) v(xline.ph2) v(xline.ph4) v(xline.ph6) v(xline.ph8) v(tap8) v(sense8)"
-    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
-        "wrdata [file join $dir $name.txt] $vectors" "echo deck done" "quit" ".endc" ".end"
-    set deck [file join $dir $name.sp]
-    spice::write_file $deck [join $lines "\n"]
-    return [list $deck [file join $dir $name.log] $windows]
+    return [join $lines "\n"]
 }
 
-# per window: delay in ps, tap8 duty in percent and sense8 duty in percent ("" where not seen)
-proc model_bench::scan_read {path period windows} {
+# One scan through the scan procedure, in a tclsh of its own so that two can run at once.
+# settings are {band fine trim}; the job writes delay_ps, duty_pct and sense_pct for each.
+proc model_bench::scan_job {name freq settings hold} {
+    variable dir
     variable vdd
-    set columns [loop::read_table $path 7]
-    set times [lindex $columns 0]
-    set mid [expr {$vdd / 2}]
-    set rises {}
-    foreach k {1 2 3 4 5} {
-        lappend rises [measure::crossings $times [lindex $columns $k] $mid rise]
+    variable root
+    set period [expr {1e-6 / $freq}]
+    set points {}
+    set trims {}
+    foreach setting $settings {
+        lassign $setting band fine trim
+        lappend points $band $fine
+        lappend trims $trim
     }
-    set tap_rise [measure::crossings $times [lindex $columns 6] $mid rise]
-    set tap_fall [measure::crossings $times [lindex $columns 6] $mid fall]
-    set sense_rise [measure::crossings $times [lindex $columns 7] $mid rise]
-    set sense_fall [measure::crossings $times [lindex $columns 7] $mid fall]
-    return [model_bench::scan_figures $rises $tap_rise $tap_fall $sense_rise $sense_fall $period $windows]
+    lassign [scan::schedule $points $period $hold] changes
+    set circuit [file join $dir $name.circuit]
+    spice::write_file $circuit [model_bench::scan_circuit $period $changes $trims]
+    set script [file join $dir $name.tcl]
+    set result [file join $dir $name.result]
+    set lines [list "set argv0 job" "source [list [file join $root benches lib model_bench.tcl]]" "set model_bench::vdd $vdd"]
+    lappend lines "lassign \[scan::run [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period $vdd -hold $hold -probes v(sense8)\] delays windows columns"
+    lappend lines "lassign \$columns times tap0 tap4 tap8 sense8"
+    lappend lines "set rows \[model_bench::duties \$times \$tap8 \$sense8 \$windows \$delays $period\]"
+    lappend lines "spice::write_file [list $result] \[join \$rows \\n\]"
+    lappend lines "puts {deck done}"
+    spice::write_file $script [join $lines "\n"]
+    return [list $script [file join $dir $name.job.log] "tclsh '$script'"]
 }
 
-proc model_bench::scan_figures {rises tap_rise tap_fall sense_rise sense_fall period windows} {
-    set results {}
-    foreach from [lrange $windows 0 end-1] to [lrange $windows 1 end] {
-        set best ""
-        foreach edge [lindex $rises 0] {
-            if {$edge < $from + 1.5 * $period || $edge >= $to} {
-                continue
-            }
-            if {[catch {measure::chain_delay [lrange $rises 1 end] $edge} delay]} {
-                continue
-            }
-            if {$edge + $delay <= $to} {
-                set best [list $edge $delay]
-            }
-        }
-        if {$best eq ""} {
-            error "no ph0 edge passes the line inside the setting from [format %.3f [expr {$from * 1e9}]] ns"
-        }
-        lassign $best edge delay
+proc model_bench::scan_result {name count} {
+    variable dir
+    set rows [split [string trim [spice::read_file [file join $dir $name.result]]] "\n"]
+    if {[llength $rows] != $count} {
+        error "scan $name gave [llength $rows] settings, not $count"
+    }
+    return $rows
+}
 
-        # duty of the last tap8 pulse whose rising edge left ph0 inside the setting
+# Each window of the scan holds the ph0 edges it read; the duty of tap8 is read on the last pulse
+# that rose after the first of them had crossed the line and fell before the next setting.
+proc model_bench::duties {times tap8 sense8 windows delays period} {
+    variable vdd
+    set mid [expr {$vdd / 2}]
+    set tap_rise [measure::crossings $times $tap8 $mid rise]
+    set tap_fall [measure::crossings $times $tap8 $mid fall]
+    set sense_rise [measure::crossings $times $sense8 $mid rise]
+    set sense_fall [measure::crossings $times $sense8 $mid fall]
+    return [model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows $delays $period]
+}
+
+proc model_bench::duty_rows {tap_rise tap_fall sense_rise sense_fall windows delays period} {
+    set rows {}
+    foreach {from to} $windows delay $delays {
+        if {$delay eq ""} {
+            error "no edge passes the line in the window from [format %.3f [expr {$from * 1e9}]] ns"
+        }
+        set end [expr {$to + $period}]
         set duty ""
         set sense ""
         foreach rise $tap_rise {
-            if {$rise < $from + 1.5 * $period + $delay || $rise >= $to} {
+            if {$rise < $from + $delay || $rise >= $end} {
                 continue
             }
-            if {[catch {measure::next_edge $tap_fall $rise} fall] || $fall > $to} {
+            if {[catch {measure::next_edge $tap_fall $rise} fall] || $fall > $end} {
                 continue
             }
             set duty [expr {100.0 * ($fall - $rise) / $period}]
@@ -242,9 +238,9 @@ proc model_bench::scan_figures {rises tap_rise tap_fall sense_rise sense_fall pe
                 set sense [expr {100.0 * (1.0 - ($high - $low) / $period)}]
             }
         }
-        lappend results [list [expr {$delay * 1e12}] $duty $sense]
+        lappend rows [list [expr {$delay * 1e12}] $duty $sense]
     }
-    return $results
+    return $rows
 }
 
 # first band whose fine 63 reaches one period (band 15 where none does)
@@ -259,15 +255,9 @@ proc model_bench::lock_band {freq results settings} {
     return 15
 }
 
-# periods to hold a setting whose delay is near delay_ps, with half a period to spare
-proc model_bench::hold_for {delay_ps freq} {
-    variable hold
-    return [expr {max($hold, int(ceil(3.0 + $delay_ps * $freq / 1e6)))}]
-}
-
 # The whole line table. Every band is scanned at fine 0 and 63 (and the trim points at 500 MHz),
-# then the sampled codes of the lock band. The scan at 500 MHz comes first, and its delays set
-# the hold of each band at the other frequencies.
+# then the sampled codes of the lock band. The fine-0 settings come first and the fine-63 ones
+# after them, so that vctrl makes one full step, ahead of a repeated first fine-63 setting.
 proc model_bench::line_table {} {
     variable dir
     variable vdd
@@ -277,60 +267,47 @@ proc model_bench::line_table {} {
     variable frequencies
     variable codes
     variable trims
-    set table [vctrl::table $dir $header $netlist $kit $vdd]
-    variable vctrl_table $table
-
-    # the slow half of the bands can reach 1.8 periods at 500 MHz at the slow corner
-    set settings(500) {}
-    for {set band 0} {$band < 16} {incr band} {
-        set periods [expr {$band < 8 ? 4 : 5}]
-        lappend settings(500) [list $band 0 64 $periods] [list $band 63 64 $periods]
-    }
-    foreach trim $trims { lappend settings(500) [list 0 0 $trim] }
-    lassign [model_bench::scan_deck bands_500 500 $settings(500) $table] deck log windows(500)
-    model_bench::run_all [list [list $deck $log]]
-    set results(500) [model_bench::scan_read [file join $dir bands_500.txt] 2e-9 $windows(500)]
+    variable hold
+    variable vctrl_table [vctrl::table $dir $header $netlist $kit $vdd]
 
     set jobs {}
     foreach freq $frequencies {
-        if {$freq == 500} {
-            continue
-        }
         set settings($freq) {}
-        for {set band 0} {$band < 16} {incr band} {
-            set longest [lindex $results(500) [expr {2 * $band + 1}] 0]
-            set periods [model_bench::hold_for $longest $freq]
-            lappend settings($freq) [list $band 0 64 $periods] [list $band 63 64 $periods]
+        if {$freq == 500} {
+            foreach trim $trims { lappend settings($freq) [list 0 0 $trim] }
         }
-        lassign [model_bench::scan_deck bands_$freq $freq $settings($freq) $table] deck log windows($freq)
-        lappend jobs [list $deck $log]
+        for {set band 0} {$band < 16} {incr band} { lappend settings($freq) [list $band 0 64] }
+        lappend settings($freq) [list 0 63 64]
+        for {set band 0} {$band < 16} {incr band} { lappend settings($freq) [list $band 63 64] }
+        lappend jobs [model_bench::scan_job bands_$freq $freq $settings($freq) $hold]
     }
     model_bench::run_all $jobs
 
     set jobs {}
     foreach freq $frequencies {
-        set period [expr {1e-6 / $freq}]
-        if {$freq != 500} {
-            set results($freq) [model_bench::scan_read [file join $dir bands_$freq.txt] $period $windows($freq)]
-        }
+        set results($freq) [model_bench::scan_result bands_$freq [llength $settings($freq)]]
         set extra($freq) {}
         set band [model_bench::lock_band $freq $results($freq) $settings($freq)]
         foreach code $codes { lappend extra($freq) [list $band $code 64] }
-        lassign [model_bench::scan_deck codes_$freq $freq $extra($freq) $table] deck log windows($freq)
-        lappend jobs [list $deck $log]
+        lappend jobs [model_bench::scan_job codes_$freq $freq $extra($freq) $hold]
     }
     model_bench::run_all $jobs
 
     set rows {}
     set duties {}
     foreach freq $frequencies {
-        set period [expr {1e-6 / $freq}]
-        set more [model_bench::scan_read [file join $dir codes_$freq.txt] $period $windows($freq)]
+        set more [model_bench::scan_result codes_$freq [llength $extra($freq)]]
+        set seen {}
         foreach setting [concat $settings($freq) $extra($freq)] result [concat $results($freq) $more] {
             lassign $setting band fine trim
             lassign $result delay duty sense
-            if {$trim == 64} {
+            # a setting seen twice keeps its second reading, after vctrl has settled
+            if {$trim == 64 && [list $band $fine] in $seen} {
+                set index [lsearch -exact $seen [list $band $fine]]
+                lset rows end-[expr {[llength $seen] - 1 - $index}] [list $freq $band $fine $delay]
+            } elseif {$trim == 64} {
                 lappend rows [list $freq $band $fine $delay]
+                lappend seen [list $band $fine]
             }
             if {$freq == 500 && $duty ne "" && ($fine == 0 || $trim != 64)} {
                 lappend duties [list $band $trim $duty $sense]
@@ -340,6 +317,8 @@ proc model_bench::line_table {} {
     return [list $rows $duties]
 }
 
+# band and vctrl of the lock at a frequency: the first band whose fine 63 reaches a period, and
+# the sampled code nearest the period in it
 proc model_bench::lock_setting {rows freq} {
     variable vctrl_table
     set period_ps [expr {1e6 / $freq}]
@@ -739,11 +718,6 @@ proc model_bench::level_at {waves node time} {
     return [expr {[lindex $values $low] + $share * ([lindex $values $high] - [lindex $values $low])}]
 }
 
-proc model_bench::slope_at {waves node time} {
-    set step 5e-12
-    return [expr {([model_bench::level_at $waves $node [expr {$time + $step}]] - [model_bench::level_at $waves $node [expr {$time - $step}]]) / (2 * $step)}]
-}
-
 # edge time of every path node and complement that belongs to one rising edge of clk_pi
 proc model_bench::edge_times {waves output} {
     variable path
@@ -767,68 +741,63 @@ proc model_bench::edge_times {waves output} {
     return $times
 }
 
-# the sensitivity of each noisy node, in ps per fC against the kick time from its own edge
-proc model_bench::sensitivities {} {
+# the free run: each path node's edge for one rising edge of clk_pi past the warm-up
+proc model_bench::free_reference {} {
     variable dir
     variable vdd
-    variable noisy
-    variable phases
     variable warm
-    variable kick_fc
-    variable lock_setting
-    lassign $lock_setting band vctrl
+    variable free_waves
     set period 2e-9
-
-    # free run: each node's edge and transition time
-    model_bench::run_all [list [model_bench::kick_deck free $period $band $vctrl [expr {$warm + 6}] {}]]
-    set waves [model_bench::kick_read [file join $dir free.txt]]
+    set free_waves [model_bench::kick_read [file join $dir free.txt]]
     set outputs {}
-    foreach t [measure::crossings [dict get $waves time] [dict get $waves wave:clk_pi] [expr {$vdd / 2}] rise] {
+    foreach t [measure::crossings [dict get $free_waves time] [dict get $free_waves wave:clk_pi] [expr {$vdd / 2}] rise] {
         if {$t > ($warm + 1) * $period} { lappend outputs $t }
     }
     if {![llength $outputs]} {
         error "clk_pi has no rising edge after the warm-up"
     }
-    set reference [model_bench::edge_times $waves [lindex $outputs 0]]
-    set earliest [dict get $reference clk_in]
-    # first kicked cycle lies past the warm-up
-    set first [expr {int(ceil(($warm * $period - $earliest) / $period))}]
+    return [model_bench::edge_times $free_waves [lindex $outputs 0]]
+}
 
-    set offsets {}
+# Kick times of every noisy node. A kick can move the edge from the moment the node before it
+# switches until the node after it has switched, so the kicks span that window with a margin,
+# within the node's half period. Kicked cycles alternate with free ones, which give each kick
+# its own reference.
+proc model_bench::kick_plan {reference} {
+    variable noisy
+    variable phases
+    variable warm
+    set period 2e-9
+    set first [expr {int(ceil(($warm * $period - [dict get $reference clk_in]) / $period))}]
+    set plan [dict create]
     set kicks [dict create]
-    set plan {}
-    # A kick can move the edge from the moment the node before it switches until the node after
-    # it has switched, so the kicks span that window with a margin, within the node's half period.
     foreach {node group count filtered set before after} $noisy {
         set edge [dict get $reference $node]
         set from [expr {max(-0.45 * $period, min(-20e-12, [dict get $reference $before] - $edge - 100e-12))}]
         set to [expr {min(0.45 * $period, max(20e-12, [dict get $reference $after] - $edge + 50e-12))}]
-        set taus {}
         for {set k 0} {$k < $phases} {incr k} {
-            lappend taus [expr {$from + ($to - $from) * $k / ($phases - 1)}]
-        }
-        dict set plan $node $taus
-    }
-    # kicked cycles alternate with free ones, which give each kick its own reference
-    set count $phases
-    set cycles {}
-    for {set k 0} {$k < 3 * $count} {incr k} {
-        lappend cycles [expr {$first + 2 * $k}]
-    }
-    foreach {node group number filtered set before after} $noisy {
-        foreach tau [dict get $plan $node] k [model_bench::sweep 0 [expr {$count - 1}] 1] {
-            set cycle [lindex $cycles [expr {($set - 1) * $count + $k}]]
-            dict lappend kicks $node [expr {round(([dict get $reference $node] + $cycle * $period + $tau) * 1e12) * 1e-12}]
+            set tau [expr {$from + ($to - $from) * $k / ($phases - 1)}]
+            set cycle [expr {$first + 2 * (($set - 1) * $phases + $k)}]
+            dict lappend plan $node [list $tau $cycle]
+            dict lappend kicks $node [expr {round(($edge + $cycle * $period + $tau) * 1e12) * 1e-12}]
         }
     }
-    set total [expr {int(ceil(([dict get $reference clk_pi] + ([lindex $cycles end] + 2) * $period) / $period)) + 1}]
-    model_bench::run_all [list [model_bench::kick_deck kick $period $band $vctrl $total $kicks]]
-    set waves [model_bench::kick_read [file join $dir kick.txt]]
+    set last [expr {$first + 2 * (3 * $phases - 1)}]
+    set total [expr {int(ceil(([dict get $reference clk_pi] + ($last + 2) * $period) / $period)) + 1}]
+    return [list $plan $kicks $total]
+}
 
+# sensitivity of each noisy node in ps per fC against the kick time from its own edge
+proc model_bench::kick_figures {reference plan} {
+    variable dir
+    variable noisy
+    variable kick_fc
+    set period 2e-9
+    set waves [model_bench::kick_read [file join $dir kick.txt]]
     set text "# node group count filtered tau_ps sens_ps_per_fc\n"
     foreach {node group number filtered set before after} $noisy {
-        foreach tau [dict get $plan $node] k [model_bench::sweep 0 [expr {$count - 1}] 1] {
-            set cycle [lindex $cycles [expr {($set - 1) * $count + $k}]]
+        foreach point [dict get $plan $node] {
+            lassign $point tau cycle
             set spans {}
             foreach shift [list [expr {$cycle - 1}] $cycle [expr {$cycle + 1}]] {
                 set moved [expr {$shift * $period}]
@@ -842,12 +811,11 @@ proc model_bench::sensitivities {} {
         }
     }
     spice::write_file [file join $dir isf.txt] $text
-    return $reference
 }
 
-# each noisy node's current noise density at the bias where it crosses mid-supply, its stage's
-# inputs held by sources so that the node alone moves
-proc model_bench::noise_densities {reference} {
+# .noise decks: each noisy node's current noise density at the bias where it crosses mid-supply,
+# its stage's inputs held by sources so that the node alone moves
+proc model_bench::noise_jobs {reference} {
     variable dir
     variable vdd
     variable drivers
@@ -888,10 +856,15 @@ proc model_bench::noise_densities {reference} {
         spice::write_file $deck "[join $lines "\n"]\n[join $control "\n"]"
         lappend jobs [list $deck [file join $dir noise$index.log]]
     }
-    model_bench::run_all $jobs
+    return $jobs
+}
 
-    # the operating point of a latch can land away from the swept crossing, so the level that
-    # .noise took is read back and the worst printed
+# the operating point of a latch can land away from the swept crossing, so the level that .noise
+# took is read back and the worst printed
+proc model_bench::noise_read {jobs} {
+    variable dir
+    variable vdd
+    variable noise_decks
     set worst 0.0
     foreach job $jobs {
         foreach {all node level} [regexp -all -inline -line {^bias (\S+) = (\S+)$} [spice::read_file [lindex $job 1]]] {
@@ -899,7 +872,6 @@ proc model_bench::noise_densities {reference} {
         }
     }
     puts "noise_bias_offset_max_v = [format %.3f $worst]"
-
     set text "# node freq_hz density_a_per_rthz\n"
     foreach nodes $noise_decks {
         foreach node $nodes {
@@ -910,14 +882,6 @@ proc model_bench::noise_densities {reference} {
         }
     }
     spice::write_file [file join $dir noise.txt] $text
-}
-
-proc model_bench::noise {} {
-    variable dir
-    variable free_waves
-    set reference [model_bench::sensitivities]
-    set free_waves [model_bench::kick_read [file join $dir free.txt]]
-    model_bench::noise_densities $reference
 }
 
 proc model_bench::figure {name value {form %.3f}} {
@@ -937,14 +901,17 @@ proc model_bench::run {{stage all}} {
     if {$stage eq "scan"} {
         return
     }
-    variable lock_setting [model_bench::lock_setting $rows 500]
-    puts "noise_band = [lindex $lock_setting 0]"
-    puts "noise_code = [lindex $lock_setting 2]"
 
-    # detector and comparator
+    # detector, comparator and the free run of the noise circuit
+    variable lock_setting [model_bench::lock_setting $rows 500]
+    lassign $lock_setting band vctrl code
+    puts "noise_band = $band"
+    puts "noise_code = $code"
     set skews [concat [model_bench::sweep -12 -6 1] [model_bench::sweep -5 5 0.1] [model_bench::sweep 6 12 1]]
     set steps [model_bench::sweep -10 10 0.25]
-    model_bench::run_all [list [model_bench::bbpd_deck $skews] [model_bench::cmp_deck $steps]]
+    variable warm
+    model_bench::run_all [list [model_bench::bbpd_deck $skews] [model_bench::cmp_deck $steps] \
+        [model_bench::kick_deck free 2e-9 $band $vctrl [expr {$warm + 6}] {}]]
     lassign [model_bench::bbpd_figures $skews [model_bench::bbpd_levels [file join $dir bbpd.txt] [llength $skews]]] offset aperture
     lassign [model_bench::cmp_read [file join $dir cmp.txt] $steps] cmp_mv vref_mv
     model_bench::figure pd_offset_ps $offset
@@ -956,8 +923,8 @@ proc model_bench::run {{stage all}} {
     set skew {}
     set text "# band trim duty_pct (tap8, 500 MHz)\n"
     foreach point $duties {
-        lassign $point band trim duty sense
-        append text [format "%d %d %.4f\n" $band $trim $duty]
+        lassign $point band_point trim duty sense
+        append text [format "%d %d %.4f\n" $band_point $trim $duty]
         if {$sense ne ""} {
             lappend skew [expr {100.0 - $duty - $sense}]
         }
@@ -972,8 +939,13 @@ proc model_bench::run {{stage all}} {
     spice::write_file [file join $dir blocks.txt] \
         "pd_offset_ps = $offset\npd_aperture_ps = $aperture\ncmp_offset_pct = $cmp_pct\n"
 
-    model_bench::noise
-
+    # impulse sensitivities and noise densities
+    set reference [model_bench::free_reference]
+    lassign [model_bench::kick_plan $reference] plan kicks total
+    set noise [model_bench::noise_jobs $reference]
+    model_bench::run_all [concat [list [model_bench::kick_deck kick 2e-9 $band $vctrl $total $kicks]] $noise]
+    model_bench::kick_figures $reference $plan
+    model_bench::noise_read $noise
     puts "bench_wall_s = [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]"
     set status [catch {exec python3 -m model.run $dir 2>@1} output]
     puts $output

@@ -3,38 +3,40 @@ source [file join $here .. lib check.tcl]
 source [file join $here .. .. benches lib model_bench.tcl]
 set model_bench::vdd 1.8
 
-# line delay and tap8 duty in each setting
+# tap8 duty in each window of the scan
 set period 2e-9
 proc edges {first step count} {
     set result {}
     for {set k 0} {$k < $count} {incr k} { lappend result [expr {$first + $k * $step}] }
     return $result
 }
-set ph0 [edges 0.3e-9 $period 10]
-set delays {}
-foreach edge $ph0 { lappend delays [expr {$edge < 10e-9 ? 1.9e-9 : 2.1e-9}] }
-set rises [list $ph0]
-foreach quarter {1 2 3 4} {
-    lappend rises [lmap edge $ph0 delay $delays {expr {$edge + $quarter * $delay / 4}}]
-}
-set tap_rise [lmap edge [lindex $rises 4] {expr {$edge + 50e-12}}]
+set tap_rise [edges 2.25e-9 $period 10]
 set tap_fall [lmap edge $tap_rise {expr {$edge + 0.45 * $period}}]
 set sense_fall [lmap edge $tap_rise {expr {$edge + 20e-12}}]
 set sense_rise [lmap edge $tap_fall {expr {$edge + 20e-12}}]
-set windows {0.0 10e-9 20e-9}
-set result [model_bench::scan_figures $rises $tap_rise $tap_fall $sense_rise $sense_fall $period $windows]
-check::near "delay of the first setting" [lindex $result 0 0] 1900.0 1e-6
-check::near "delay of the second setting" [lindex $result 1 0] 2100.0 1e-6
-check::near "tap8 duty" [lindex $result 0 1] 45.0 1e-6
-check::near "sense8 duty" [lindex $result 0 2] 55.0 1e-6
-set swapped [model_bench::scan_figures $rises $tap_fall $tap_rise $sense_fall $sense_rise $period $windows]
+set windows {4e-9 8e-9 14e-9 18e-9}
+set rows [model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows {1.9e-9 2.1e-9} $period]
+check::near "delay of the first setting" [lindex $rows 0 0] 1900.0 1e-6
+check::near "delay of the second setting" [lindex $rows 1 0] 2100.0 1e-6
+check::near "tap8 duty" [lindex $rows 0 1] 45.0 1e-6
+check::near "sense8 duty" [lindex $rows 0 2] 55.0 1e-6
+set swapped [model_bench::duty_rows $tap_fall $tap_rise $sense_fall $sense_rise $windows {1.9e-9 2.1e-9} $period]
 check::near "swapped tap edges read the other half" [lindex $swapped 0 1] 55.0 1e-6
-check::fails "a setting without ph8 edges fails" {
-    model_bench::scan_figures [lreplace $rises 4 4 {}] $tap_rise $tap_fall $sense_rise $sense_fall $period $windows
-} {no ph0 edge passes the line}
-check::fails "a setting shorter than the settling fails" {
-    model_bench::scan_figures $rises $tap_rise $tap_fall $sense_rise $sense_fall $period {0.0 2e-9}
-} {no ph0 edge passes the line}
+check::equal "no pulse inside the setting gives no duty" [lindex [model_bench::duty_rows {} {} {} {} $windows {1.9e-9 2.1e-9} $period] 0 1] ""
+check::fails "a window without a delay fails" {
+    model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows {1.9e-9 {}} $period
+} {no edge passes the line}
+
+# scan circuit: every line control and the trim through a kit inverter, the trim on the schedule
+set model_bench::header h.spice
+set model_bench::netlist n.spice
+set model_bench::kit k.spice
+lassign [scan::schedule {0 0 3 63} $period 5] changes
+set circuit [model_bench::scan_circuit $period $changes {64 127}]
+check::equal "controls through kit inverters" [regexp -all -line {^xi_(mode|c[0-2]|th[0-9]+) } $circuit] 67
+check::equal "string takes th1 to th63 in order" [regexp {xdac vdda vssa vhi vlo th1 th2 th3 .* th62 th63 vdac zebel_dac} $circuit] 1
+check::equal "trim bit 0 low then high" [regexp {vtrim0 l_trim0 0 pwl\(0 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 0\)} $circuit] 1
+check::equal "no stand-in load on the follower's bias" [regexp {rsf ib_sf} $circuit] 0
 
 # detector offset and aperture
 set skews {-3 -2 -1 0 1 2 3}
@@ -71,9 +73,7 @@ check::fails "a table short of a period fails" {model_bench::lock_setting $rows 
 set settings {{0 0 64} {0 63 64} {1 0 64} {1 63 64} {2 0 64} {2 63 64}}
 check::equal "band scanned by code" [model_bench::lock_band 500 {{1500 {} {}} {1900 {} {}} {1800 {} {}} {2100 {} {}} {2000 {} {}} {2300 {} {}}} $settings] 1
 check::equal "band 15 where none reaches" [model_bench::lock_band 500 {{1500 {} {}} {1900 {} {}}} {{0 0 64} {0 63 64}}] 15
-check::equal "hold for a short line" [model_bench::hold_for 1800.0 500] 4
-check::equal "hold for a line of 1.6 periods" [model_bench::hold_for 3200.0 500] 5
-check::equal "hold for a line of two periods" [model_bench::hold_for 3571.0 560] 5
+
 
 # edge of each path node for one output edge
 set waves [dict create]
@@ -90,5 +90,26 @@ check::near "complement taken nearest its partner" [expr {[dict get $times xline
 check::fails "a node without an edge before its successor fails" {
     model_bench::edge_times [dict replace $waves clk_in {5e-9}] [lindex [dict get $waves clk_pi] 2]
 } {no crossing of clk_in}
+
+# kick plan: windows from the node ahead to the node after, kicked cycles two apart by group
+set reference [dict create]
+set time 0.0
+foreach node $model_bench::path {
+    dict set reference $node $time
+    set time [expr {$time + 100e-12}]
+}
+dict set reference xline.ph0b [dict get $reference xline.ph0]
+dict set reference xline.ph4b [dict get $reference xline.ph4]
+lassign [model_bench::kick_plan $reference] plan kicks total
+set points [dict get $plan xline.ph4]
+check::equal "twenty kicks a node" [llength $points] 20
+check::near "first kick 100 ps before ph3's edge" [lindex $points 0 0] -200e-12 1e-15
+check::near "last kick 50 ps after ph6's edge" [lindex $points end 0] 250e-12 1e-15
+check::equal "kicked cycles two apart" [expr {[lindex $points 1 1] - [lindex $points 0 1]}] 2
+check::equal "second group after the first" [expr {[lindex [dict get $plan xline.ph4b] 0 1] - [lindex $points 0 1]}] 40
+set ps [expr {[lindex [dict get $kicks xline.ph4] 3] * 1e12}]
+check::near "kick on the 1 ps grid" [expr {abs($ps - round($ps))}] 0.0 1e-6
+set clamped [dict get $plan xpi.sum]
+check::equal "window held within 0.45 periods" [expr {[lindex $clamped 0 0] >= -0.9e-9 && [lindex $clamped end 0] <= 0.9e-9}] 1
 
 check::finish

@@ -8,7 +8,7 @@ The plant is what the logic sees once a logic cycle: the phase detector's decisi
 
 | Quantity | Source | Used as |
 |---|---|---|
-| D(b, f, F), ph0 to ph8 | line scan at F = 400, 500 and 560 MHz, every band at fine 0 and 63, seven codes of the lock band | linear between sampled codes and between frequencies |
+| D(b, f, F), tap0 to tap8 | line scan at F = 400, 500 and 560 MHz, every band at fine 0 and 63, seven codes of the lock band | linear between sampled codes and between frequencies |
 | o, detector offset | detector deck, skew swept by 0.1 ps near zero | added to D |
 | a, detector aperture | the same deck, span of skews whose decision is not clean at the logic's read | decisions spread with σ = a/2 |
 | d(b, t), ph8 duty | line scan at 500 MHz, band 0 at five trim codes and every band at trim 64 | the band-0 curve, shifted through each band's point |
@@ -97,15 +97,15 @@ The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `s
 
 | Deck | Contents |
 |---|---|
-| vctrl.sp | DC sweep of bias, string and follower, vctrl for each of the 64 codes |
-| bands_500, bands_400, bands_560 | line scan of every band at fine 0 and 63 (and the trim points at 500 MHz), T/50 largest step |
-| codes_F | the seven sampled codes of the lock band at F |
-| bbpd.sp | ph0 and ph8 through two tap buffers into the detector, the skew stepped each logic cycle, the decision read at each rising edge of clk_ctl |
+| vctrl.sp | DC sweep of bias, string and follower, vctrl for each of the 64 codes (for the noise decks) |
+| bands_400, bands_500, bands_560 | line scan of every band at fine 0 and then at fine 63, and at 500 MHz band 0 at four more trim codes, T/50 largest step |
+| codes_400, codes_500, codes_560 | the seven sampled codes of the lock band |
+| bbpd.sp | ph0 and ph8 through two tap buffers into the detector, the skew stepped each logic cycle (0.1 ps steps within ±5 ps), the decision read at each rising edge of clk_ctl |
 | cmp.sp | the sense reference and the comparator, the differential input stepped by 0.25 mV each logic cycle through 10 kΩ and 250 fF |
 | free.sp, kick.sp | the impulse sensitivity transients |
 | noise1 to noise3 | .noise of every noisy node |
 
-A setting of the scan is held for four periods, or for three periods plus the delay where that is longer, and the delay is read on the last ph0 edge that leaves at least 1.5 periods after the change and reaches ph8 before the next one. The line reaches its new delay within two periods from any start (see the design review, DR26). The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scan alone at each corner and copies line.txt to tests/cases/plant_CORNER.txt.
+The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its circuit holds the corrector, splitter, bias, string, follower and line, with the band bits, the thermometer code and the trim entering through kit inverters, and kit inverters standing in for the consumers of the auxiliary outputs. Each setting is held for five periods, and the scan reads the ph0 edges from three to one period before the next change. The fine-0 settings come first, then a repeat of band 0 at fine 63 after the one full step of vctrl, then the fine-63 settings, so that the follower never slews across the range between two readings. The trim follows the scan's schedule. The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scan alone at each corner and copies line.txt to tests/cases/plant_CORNER.txt.
 
 ## Results
 
