@@ -7,7 +7,7 @@ namespace eval model_bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable frequencies {400 500 560}
     variable codes {8 16 24 32 40 48 56}
-    variable trims {0 32 96 127}
+    variable trims {16 40 88 112}
     variable hold 5
     variable slots 2
 }
@@ -273,10 +273,12 @@ proc model_bench::line_table {} {
     set jobs {}
     foreach freq $frequencies {
         set settings($freq) {}
+        for {set band 0} {$band < 16} {incr band} { lappend settings($freq) [list $band 0 64] }
+        # the trim points follow a running line, because the narrow pulses of a low trim can die
+        # in band 0 right after the start
         if {$freq == 500} {
             foreach trim $trims { lappend settings($freq) [list 0 0 $trim] }
         }
-        for {set band 0} {$band < 16} {incr band} { lappend settings($freq) [list $band 0 64] }
         lappend settings($freq) [list 0 63 64]
         for {set band 0} {$band < 16} {incr band} { lappend settings($freq) [list $band 63 64] }
         lappend jobs [model_bench::scan_job bands_$freq $freq $settings($freq) $hold]

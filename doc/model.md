@@ -11,7 +11,7 @@ The plant is what the logic sees once a logic cycle: the phase detector's decisi
 | D(b, f, F), tap0 to tap8 | line scan at F = 400, 500 and 560 MHz, every band at fine 0 and 63, seven codes of the lock band | linear between sampled codes and between frequencies |
 | o, detector offset | detector deck, skew swept by 0.1 ps near zero | added to D |
 | a, detector aperture | the same deck, span of skews whose decision is not clean at the logic's read | decisions spread with σ = a/2 |
-| d(b, t), ph8 duty | line scan at 500 MHz, band 0 at five trim codes and every band at trim 64 | the band-0 curve, shifted through each band's point |
+| d(b, t), ph8 duty | line scan at 500 MHz, band 0 at trim codes 16, 40, 64, 88 and 112 and every band at trim 64 | the band-0 curve, shifted through each band's point |
 | c, comparator offset | comparator deck and the sense reference, with the skew of sense8 against tap8 | added to the duty |
 
 With T the reference period, the decisions are

@@ -4,9 +4,7 @@ The first impulse-sensitivity transient stopped at 104 ns with "Timestep too sma
 
 The first kick windows were two transition times either side of the node's own edge, with the slope read from the nearest sample of the waveform. At the transient's 10 ps steps the nearest samples either side of an edge were often the same point, so the slope read zero, and nodes that integrate a current (the interpolator's sum node, the corrector's ramp node na) still showed 7 to 8 ps/fC at the window's edge. The slope is now read between interpolated points, and each window runs from 100 ps before the edge of the node ahead to 50 ps after the edge of the node after, which is where a kick can move the edge that is read.
 
-The scan first read the duty cycle of tap8 only on the pulse right after the edge whose delay it used. In bands whose delay is near 1.3 periods that pulse ended after the next setting began, so 11 of 16 bands had no duty figure at 500 MHz. The scan now takes the last tap8 pulse that left ph0 at least 1.5 periods after the change and ends inside the setting.
-
-The first scan held every setting for five periods at every frequency, and the line table took 11.8 minutes of wall time and about 15 CPU minutes at tt_025C_1v80 (three frequencies, 16 bands at fine 0 and 63, seven codes in two bands). The bands at 400 and 560 MHz are now held for three periods plus the delay that the 500 MHz scan read, and only the lock band is scanned by code.
+The bench first scanned the line with a schedule of its own, with vctrl from an ideal source at the DC levels of the string and follower. That scan read the duty cycle of tap8 only on the pulse right after the edge whose delay it used, and in bands whose delay is near 1.3 periods that pulse ended after the next setting began, so 11 of 16 bands had no duty figure at 500 MHz. It held every setting for five periods, and the line table took 11.8 minutes of wall time and about 15 CPU minutes at tt_025C_1v80. The line table now comes from the project's scan procedure, on the line with its string and follower, and the duty is read on the last tap8 pulse that rose after the window's first edge had crossed the line and fell before the next setting. The scan orders the fine-0 settings before the fine-63 ones and repeats the first fine-63 setting, because the follower slews across its range when the code steps from 0 to 63.
 
 Away from lock the line's delay depends on the duty cycle of its input. At tt_025C_1v80, band 0, fine 0 and 500 MHz, ph0 to ph8 read 1345 ps at trim 64, 1446 ps at trim 0 and 1173 ps at trim 127. C1 takes its secondary inputs from ph7, and with the line spanning 0.67 T the falling edge of ph7 arrives while C1 switches, so the pulse width moves C1's delay. The model's line table is taken at trim 64, and the duty points at other trims come from the same scan.
 
