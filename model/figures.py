@@ -3,7 +3,7 @@
 import numpy as np
 
 from model.loop import RELEASE_CYCLES, REFERENCE_PER_LOGIC, Loop
-from model.plant import Plant
+from model.plant import DeadLine, Plant
 
 FREQUENCIES = (400.0, 500.0, 560.0)
 INPUT_DUTIES = (0.4, 0.5, 0.6)
@@ -40,6 +40,26 @@ def worst(values):
     return max(values)
 
 
+def live_delay(line, band, fine, freq):
+    """Delay in ps, or None where the line carries no edges."""
+    try:
+        return line.delay_ps(band, fine, freq)
+    except DeadLine:
+        return None
+
+
+def reach(line, freq):
+    """Longest and shortest live delay over the bands, as shares of the period."""
+    period = 1e6 / freq
+    longest = [live_delay(line, band, 63, freq) for band in line.bands]
+    shortest = [live_delay(line, band, 0, freq) for band in line.bands]
+    longest = [value for value in longest if value is not None]
+    shortest = [value for value in shortest if value is not None]
+    if not longest or not shortest:
+        raise ValueError(f"the line carries no edges in any band at {freq:g} MHz")
+    return max(longest) / period, min(shortest) / period
+
+
 def false_lock_cases(line, duty, blocks, constants, freqs=FREQUENCIES, limit_us=20.0):
     """Plants whose delay puts the BBPD's lock point at no period and at two periods.
 
@@ -50,10 +70,8 @@ def false_lock_cases(line, duty, blocks, constants, freqs=FREQUENCIES, limit_us=
     for freq in freqs:
         period = 1e6 / freq
         base = line.delay_ps(0, 32, freq)
-        reach = line.delay_ps(line.bands[-1], 63, freq) / period
-        floor = line.delay_ps(line.bands[0], 0, freq) / period
-        for name, scale in (("no_period", 0.3 * period / line.delay_ps(line.bands[-1], 63, freq)),
-                            ("two_periods", 2.0 * period / base)):
+        longest, shortest = reach(line, freq)
+        for name, scale in (("no_period", 0.3 / longest), ("two_periods", 2.0 * period / base)):
             for start in ("reset", "preset"):
                 plant = make_plant(line, duty, blocks, freq, delay_scale=scale)
                 loop = Loop(plant, constants)
@@ -63,7 +81,7 @@ def false_lock_cases(line, duty, blocks, constants, freqs=FREQUENCIES, limit_us=
                 # no lock is right on these plants, so any lock is a false one
                 accepted = trace.lock_cycle is not None
                 cases.append({"freq_mhz": freq, "case": name, "start": start, "accepted": accepted,
-                              "reach_max_dt": reach, "reach_min_dt": floor})
+                              "reach_max_dt": longest, "reach_min_dt": shortest})
     return cases
 
 
@@ -80,7 +98,8 @@ def lock_band(line, freq):
     """First band, counted upward, whose fine 63 reaches one period."""
     period = 1e6 / freq
     for band in line.bands:
-        if line.delay_ps(band, 63, freq) >= period:
+        delay = live_delay(line, band, 63, freq)
+        if delay is not None and delay >= period:
             return band
     return None
 

@@ -276,7 +276,10 @@ class Loop:
             self.trace.band.append(self.band)
             self.trace.fine.append(self.fine)
             self.trace.trim.append(self.trim)
-            self.trace.error_ps.append(self.plant.error_ps(self.band, self.fine))
+            try:
+                self.trace.error_ps.append(self.plant.error_ps(self.band, self.fine))
+            except plant_module.DeadLine:
+                self.trace.error_ps.append(float("nan"))
             self.trace.lock.append(self.lock)
             if self.state == FAILED:
                 break

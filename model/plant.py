@@ -5,14 +5,26 @@ from pathlib import Path
 import numpy as np
 
 
-class LineTable:
-    """Line delay ph0 to ph8 per input frequency, band and fine code, read from a scan table."""
+class DeadLine(ValueError):
+    """The line carries no edges at this setting."""
 
-    def __init__(self, points, source=""):
+
+class LineTable:
+    """Line delay ph0 to ph8 per input frequency, band and fine code, read from a scan table.
+
+    A setting where no edge passed the line is listed as dead. A code whose nearest sampled code
+    is dead reads as dead, and the others interpolate between the live codes.
+    """
+
+    def __init__(self, points, source="", dead=()):
         self.source = source
         self.curves = {}
+        self.dead = {}
         for freq, band, fine, delay in points:
             self.curves.setdefault(float(freq), {}).setdefault(int(band), []).append((int(fine), float(delay)))
+        for freq, band, fine in dead:
+            self.dead.setdefault((float(freq), int(band)), set()).add(int(fine))
+            self.curves.setdefault(float(freq), {}).setdefault(int(band), [])
         if not self.curves:
             raise ValueError(f"no line delays in {source or 'table'}")
         self.freqs = sorted(self.curves)
@@ -20,9 +32,11 @@ class LineTable:
             for band, curve in self.curves[freq].items():
                 curve.sort()
                 fines = [fine for fine, _ in curve]
-                if len(set(fines)) != len(fines):
+                dead_fines = self.dead.get((freq, band), set())
+                if len(set(fines)) != len(fines) or dead_fines & set(fines):
                     raise ValueError(f"band {band} at {freq:g} MHz repeats a fine code in {source}")
-                if fines[0] != 0 or fines[-1] != 63:
+                sampled = set(fines) | dead_fines
+                if 0 not in sampled or 63 not in sampled:
                     raise ValueError(f"band {band} at {freq:g} MHz does not span fine 0 to 63 in {source}")
         bands = set(self.curves[self.freqs[0]])
         for freq in self.freqs:
@@ -34,6 +48,7 @@ class LineTable:
     def load(cls, path):
         path = Path(path)
         points = []
+        dead = []
         for number, line in enumerate(path.read_text().splitlines(), 1):
             text = line.split("#", 1)[0].strip()
             if not text:
@@ -42,16 +57,25 @@ class LineTable:
             if len(fields) != 4:
                 raise ValueError(f"{path}:{number}: expected freq_mhz band fine delay_ps, got {line!r}")
             try:
-                freq, band, fine, delay = float(fields[0]), int(fields[1]), int(fields[2]), float(fields[3])
+                freq, band, fine = float(fields[0]), int(fields[1]), int(fields[2])
+                delay = None if fields[3] == "dead" else float(fields[3])
             except ValueError as error:
                 raise ValueError(f"{path}:{number}: {error}") from None
-            if not (0 <= band <= 15 and 0 <= fine <= 63 and delay > 0):
+            if not (0 <= band <= 15 and 0 <= fine <= 63 and (delay is None or delay > 0)):
                 raise ValueError(f"{path}:{number}: setting or delay out of range: {line!r}")
-            points.append((freq, band, fine, delay))
-        return cls(points, str(path))
+            if delay is None:
+                dead.append((freq, band, fine))
+            else:
+                points.append((freq, band, fine, delay))
+        return cls(points, str(path), dead)
 
     def _at_freq(self, freq, band, fine):
         curve = self.curves[freq][band]
+        dead = self.dead.get((freq, band), set())
+        if dead:
+            nearest = min([c[0] for c in curve] + list(dead), key=lambda code: (abs(code - fine), code))
+            if nearest in dead or not curve:
+                raise DeadLine(f"the line carries no edges at band {band}, fine {fine}, {freq:g} MHz")
         return float(np.interp(fine, [c[0] for c in curve], [c[1] for c in curve]))
 
     def delay_ps(self, band, fine, freq_mhz):
@@ -62,8 +86,10 @@ class LineTable:
             raise ValueError(f"fine code {fine} out of range")
         if len(self.freqs) == 1:
             return self._at_freq(self.freqs[0], band, fine)
-        values = [self._at_freq(freq, band, fine) for freq in self.freqs]
-        return float(np.interp(freq_mhz, self.freqs, values))
+        low = max([f for f in self.freqs if f <= freq_mhz], default=self.freqs[0])
+        high = min([f for f in self.freqs if f >= freq_mhz], default=self.freqs[-1])
+        values = [self._at_freq(freq, band, fine) for freq in sorted({low, high})]
+        return float(np.interp(freq_mhz, sorted({low, high}), values))
 
 
 class DutyTable:
@@ -186,6 +212,11 @@ class Plant:
         return self.duty.duty_pct(band, trim, self.duty_in) + self.cmp_offset_pct > 50.0
 
     def sample(self, band, fine, trim=64):
+        try:
+            self.delay_ps(band, fine)
+        except DeadLine:
+            # without edges ph8 and every tap stay low and sense8 stays high
+            return {"late": True, "pattern": 0, "cmp_high": False}
         return {
             "late": bool(self.late(band, fine, trim)),
             "pattern": self.pattern(band, fine, trim),

@@ -217,8 +217,10 @@ proc model_bench::duties {times tap8 sense8 windows delays period} {
 proc model_bench::duty_rows {tap_rise tap_fall sense_rise sense_fall windows delays period} {
     set rows {}
     foreach {from to} $windows delay $delays {
+        # a window where no edge passes the line is a dead setting
         if {$delay eq ""} {
-            error "no edge passes the line in the window from [format %.3f [expr {$from * 1e9}]] ns"
+            lappend rows [list "" "" ""]
+            continue
         }
         set end [expr {$to + $period}]
         set duty ""
@@ -248,7 +250,8 @@ proc model_bench::lock_band {freq results settings} {
     set period_ps [expr {1e6 / $freq}]
     foreach setting $settings result $results {
         lassign $setting band fine
-        if {$fine == 63 && [lindex $result 0] >= $period_ps} {
+        set delay [lindex $result 0]
+        if {$fine == 63 && $delay ne "" && $delay >= $period_ps} {
             return $band
         }
     }
@@ -303,6 +306,9 @@ proc model_bench::line_table {} {
         foreach setting [concat $settings($freq) $extra($freq)] result [concat $results($freq) $more] {
             lassign $setting band fine trim
             lassign $result delay duty sense
+            if {$delay eq ""} {
+                set delay dead
+            }
             # a setting seen twice keeps its second reading, after vctrl has settled
             if {$trim == 64 && [list $band $fine] in $seen} {
                 set index [lsearch -exact $seen [list $band $fine]]
@@ -327,7 +333,7 @@ proc model_bench::lock_setting {rows freq} {
     set band ""
     foreach row [lsort -integer -index 1 $rows] {
         lassign $row f b fine delay
-        if {$f == $freq && $fine == 63 && $delay >= $period_ps} {
+        if {$f == $freq && $fine == 63 && $delay ne "dead" && $delay >= $period_ps} {
             set band $b
             break
         }
@@ -338,7 +344,7 @@ proc model_bench::lock_setting {rows freq} {
     set best ""
     foreach row $rows {
         lassign $row f b fine delay
-        if {$f == $freq && $b == $band && ($best eq "" || abs($delay - $period_ps) < $error)} {
+        if {$f == $freq && $b == $band && $delay ne "dead" && ($best eq "" || abs($delay - $period_ps) < $error)} {
             set best $fine
             set error [expr {abs($delay - $period_ps)}]
         }
@@ -363,7 +369,11 @@ proc model_bench::write_line {path rows first} {
     set text "$first\n# freq_mhz band fine delay_ps\n"
     foreach row [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $rows]]] {
         lassign $row freq band fine delay
-        append text [format "%g %d %d %.3f\n" $freq $band $fine $delay]
+        if {$delay eq "dead"} {
+            append text [format "%g %d %d dead\n" $freq $band $fine]
+        } else {
+            append text [format "%g %d %d %.3f\n" $freq $band $fine $delay]
+        }
     }
     spice::write_file $path $text
 }

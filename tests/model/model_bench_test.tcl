@@ -23,9 +23,8 @@ check::near "sense8 duty" [lindex $rows 0 2] 55.0 1e-6
 set swapped [model_bench::duty_rows $tap_fall $tap_rise $sense_fall $sense_rise $windows {1.9e-9 2.1e-9} $period]
 check::near "swapped tap edges read the other half" [lindex $swapped 0 1] 55.0 1e-6
 check::equal "no pulse inside the setting gives no duty" [lindex [model_bench::duty_rows {} {} {} {} $windows {1.9e-9 2.1e-9} $period] 0 1] ""
-check::fails "a window without a delay fails" {
-    model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows {1.9e-9 {}} $period
-} {no edge passes the line}
+check::equal "a window without a delay is a dead setting" \
+    [lindex [model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows {1.9e-9 {}} $period] 1] {{} {} {}}
 
 # scan circuit: every line control and the trim through a kit inverter, the trim on the schedule
 set model_bench::header h.spice
@@ -72,6 +71,7 @@ check::near "vctrl of the lock code" $vctrl 0.82 1e-9
 check::fails "a table short of a period fails" {model_bench::lock_setting $rows 400} {no band reaches}
 set settings {{0 0 64} {0 63 64} {1 0 64} {1 63 64} {2 0 64} {2 63 64}}
 check::equal "band scanned by code" [model_bench::lock_band 500 {{1500 {} {}} {1900 {} {}} {1800 {} {}} {2100 {} {}} {2000 {} {}} {2300 {} {}}} $settings] 1
+check::equal "a dead fine 63 is passed over" [model_bench::lock_band 500 {{1500 {} {}} {{} {} {}} {1800 {} {}} {2100 {} {}}} {{0 0 64} {0 63 64} {1 0 64} {1 63 64}}] 1
 check::equal "band 15 where none reaches" [model_bench::lock_band 500 {{1500 {} {}} {1900 {} {}}} {{0 0 64} {0 63 64}}] 15
 
 

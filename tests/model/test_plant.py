@@ -75,5 +75,32 @@ class PlantTest(unittest.TestCase):
         self.assertFalse(plant.cmp_high(0, 127))
 
 
+
+class DeadLineTest(unittest.TestCase):
+    TABLE = ["500 0 0 1800", "500 0 63 2000", "500 1 0 1950", "500 1 32 2100", "500 1 63 dead"]
+
+    def test_dead_setting_loads_and_reads_dead(self):
+        from model.plant import DeadLine
+        line = table(self.TABLE)
+        self.assertAlmostEqual(line.delay_ps(1, 16, 500), 2025.0)
+        with self.assertRaises(DeadLine):
+            line.delay_ps(1, 63, 500)
+        # 50 lies nearer the dead code 63 than the live code 32
+        with self.assertRaises(DeadLine):
+            line.delay_ps(1, 50, 500)
+        self.assertAlmostEqual(line.delay_ps(1, 40, 500), 2100.0)
+
+    def test_dead_setting_reads_low_taps(self):
+        plant = Plant(table(self.TABLE), freq_mhz=500)
+        self.assertEqual(plant.sample(1, 63), {"late": True, "pattern": 0, "cmp_high": False})
+        self.assertFalse(pattern_valid(plant.sample(1, 63)["pattern"]))
+
+    def test_garbled_dead_marker_fails(self):
+        with self.assertRaises(ValueError):
+            table(["500 0 0 1800", "500 0 63 gone"])
+        with self.assertRaises(ValueError):
+            table(["500 0 0 1800", "500 0 63 dead", "500 0 63 1900"])
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -13,3 +13,5 @@ The jitter integration first evaluated the transfer of each impulse sensitivity 
 The comparator's output is high when vsense lies above vref. vsense filters sense8, which is ph8 through one more inverter, so a high output means that ph8's duty cycle lies below 50%. The plant's cmp_high is the inverse of the comparator's output, and the model bench converts the measured threshold with that sign.
 
 The sequencer's constants reached the logic's package on its own branch while the model was written (START_BAND, TOUCH_UP_BITS, BAND_LATE_VOTES, FINE_SKIP_CYCLES, END_UPDATES and BAND_MAX are not in this tree's rtl/zebel_pkg.sv). The model stops with the names it lacks, so the model bench fails at its last step until the package carries them; the plant files in its run folder are complete by then.
+
+A scan that put band 0 at fine 0 and trim 0 right after the start in band 8 (500 MHz, tt_025C_1v80) lost its pulses: ph0 to ph4 read 851 ps and ph4 to ph8 6.6 ns, so the scan procedure stopped on a swallowed edge. At trim 0 the corrector gives pulses of about 18% of the period, and in band 0, with the secondary inputs in, they died in the line. The trim points of the scan now follow the fine-0 sweep, while the line runs, and stay clear of the range ends (16, 40, 88 and 112). The sequence's own trim search starts at 64 and moves towards 0 only for an input duty far above 50%, but a line that dies during the search leaves the comparator without a sensed pulse, which the model does not cover.
