@@ -492,6 +492,8 @@ proc model_bench::cmp_deck {steps} {
     set lines [list "* zebel model comparator" ".include $header" ".include $netlist" ".include $kit"]
     lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0"
     lappend lines "xsense vdda vssa vssa vs_unused vref zebel_dcc_sense"
+    # the first decision only sets the output latch, so a warm-up step at the first level leads
+    set steps [concat [lindex $steps 0] $steps]
     set changes [list 0 [expr {[lindex $steps 0] * 1e-3}]]
     set start 4e-9
     for {set k 0} {$k < [llength $steps]} {incr k} {
@@ -521,7 +523,7 @@ proc model_bench::cmp_read {path steps} {
     set rises [measure::crossings $times $clock [expr {$vdd / 2}] rise]
     set levels {}
     set index 0
-    foreach rise $rises {
+    foreach rise [lrange $rises 1 end] {
         if {[llength $levels] == [llength $steps]} {
             break
         }
