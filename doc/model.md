@@ -109,7 +109,39 @@ The line scans use the project's one scan procedure (benches/lib/scan.tcl), each
 
 ## Results
 
-RESULTS
+Run M is the model bench at tt_025C_1v80 on the schematic (transistors with estimated wire loads) of commit e09ecde's line, run as `signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --out build/model_tt` with one ngspice process at a time. Its detector, comparator, kick and noise decks were run again in the same folder after the comparator's warm-up step was added, without repeating the scans. Its last step, the model, stops in this tree because rtl/zebel_pkg.sv lacks START_BAND, TOUCH_UP_BITS, BAND_LATE_VOTES, FINE_SKIP_CYCLES, END_UPDATES and BAND_MAX. The model figures below come from `python3 -m model.run` on run M's folder with the package of the logic's own branch at commit 81e854b, which carries them. The figures are the model's, on block parameters from the schematic.
+
+| Figure | Run M, tt_025C_1v80 | Limit |
+|---|---|---|
+| pd_offset_ps | 2.55 | |
+| pd_aperture_ps | 0 (below the 0.1 ps step) | |
+| cmp_offset_mv, vref_error_mv, sense_skew_pct | 0.125, 0.000, 0.228 | |
+| cmp_offset_pct | 0.235 | |
+| lock band, lock code at 400, 500, 560 MHz | 14 at 45, 9 at 58, 8 at 22 | |
+| lock_time_us (worst, 400 MHz, every input duty) | 4.98 | at most 8 |
+| lock time at 500 and 560 MHz | 3.34, 2.87 µs | |
+| false_lock_accepted | 0 of 12 | 0 |
+| reach_max_dt at 400, 500, 560 MHz | 1.072, 1.326, 1.470 | |
+| settling_time_ns from −50.15 ps, 4.55 ps a code | 208 | |
+| dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | 4.55, 2.28, 0.99 | |
+| code_change_interval_us | 65.5 | |
+| bandwidth_hz | 8,245 | |
+| rj_rms_ps (estimate) | 1.15 | at most 4, stretch 2.5 |
+| rj by source: dcc, split, lead, line, tap, mux, pi | 0.38, 0.06, 0.15, 0.34, 0.27, 0.11, 0.98 | |
+
+The line cannot span two periods at any of the three frequencies, so the two-period cases run on the table scaled to 2 T. The dither's fundamental lies at 7.6 kHz, below the band, and its harmonics put 0.99 ps rms into it. With the noise-free detector of the schematic the code changes every 4,096 cycles (65.5 µs at 500 MHz), faster than the 100 µs that the plan aimed at.
+
+The jitter estimate is incomplete in one respect. At the swept crossing, the operating point that .noise takes for the delay cells' outputs (ph0, ph0b, ph4, ph4b) and for the splitter's output ck settles on a rail (noise_bias_offset_max_v = 0.900), because both stages hold a cross-coupled pair. Their densities are therefore those of a latched stage, and the shares of the lead cells, line and splitter (0.15, 0.34 and 0.06 ps) are low by an amount not known. The other nodes sat within 0.1 V of mid-supply.
+
+The bench took 1,048 s of wall time for its detector, comparator and noise decks, and the three scans took about 30 minutes of wall time with one process on a shared machine (each band scan 8 to 14 CPU minutes). That is far over the 6 CPU minutes a corner of the plan.
+
+| Table | Source |
+|---|---|
+| tests/cases/plant_tt_025C_1v80.txt | run M's line.txt |
+| tests/cases/plant_ss_125C_1v71.txt | `make plant-tables` at ss_125C_1v71 |
+| tests/cases/plant_ff_n40C_1v89.txt | `make plant-tables` at ff_n40C_1v89 |
+
+The model bench was not run at ss_125C_1v71 and ff_n40C_1v89, so lock_time, false_lock and jitter have no figure there.
 
 ## Tests
 
