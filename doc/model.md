@@ -21,6 +21,8 @@ With T the reference period, the decisions are
     valid   = !ph2 & !ph3 & ph5 & ph6
     high    = 100·d + c > 50
 
+A setting where no edge passed the line in the scan is listed in the table as dead. A code whose nearest sampled code is dead reads as a line without edges: every tap and ph8 stay low, so the pattern is invalid, late reads 1 and the comparator sees no duty above 50%.
+
 The detector reads ph8 on a rising edge of ph0, so late repeats every period of delay and a line two periods long gives the same decisions as one a period long. The pattern tells them apart: a line spanning no period reads every tap low, and one spanning two reads ph3 high or ph5 low.
 
 The comparator's q is high when vsense lies above vref, and vsense is the filtered sense8, the inverse of ph8 through one more inverter. q high therefore means a duty cycle of ph8 below 50%, and high in the table above is its inverse. With the comparator's threshold v_os, the reference's distance from mid-supply v_ref and the duty skew s of sense8 (100 − d − d_sense, in percent),
