@@ -12,7 +12,8 @@ INPUT_DUTIES = (0.4, 0.5, 0.6)
 def make_plant(line, duty, blocks, freq_mhz, duty_in=0.5, delay_scale=1.0, seed=1):
     return Plant(line, freq_mhz=freq_mhz, duty_in=duty_in, pd_offset_ps=blocks["pd_offset_ps"],
                  pd_sigma_ps=blocks.get("pd_sigma_ps", 0.0), duty=duty,
-                 cmp_offset_pct=blocks["cmp_offset_pct"], delay_scale=delay_scale, seed=seed)
+                 cmp_offset_pct=blocks["cmp_offset_pct"], delay_scale=delay_scale, seed=seed,
+                 cmp_inverted=bool(blocks.get("cmp_inverted", 0)))
 
 
 def lock_time(line, duty, blocks, constants, freqs=FREQUENCIES, duty_ins=INPUT_DUTIES, limit_us=20.0):

@@ -163,7 +163,7 @@ class Plant:
     """
 
     def __init__(self, table, freq_mhz=500.0, duty_in=0.5, pd_offset_ps=0.0, pd_sigma_ps=0.0,
-                 duty=None, cmp_offset_pct=0.0, delay_scale=1.0, seed=1):
+                 duty=None, cmp_offset_pct=0.0, delay_scale=1.0, seed=1, cmp_inverted=False):
         self.table = table
         self.freq_mhz = float(freq_mhz)
         self.duty_in = float(duty_in)
@@ -171,6 +171,7 @@ class Plant:
         self.pd_sigma_ps = float(pd_sigma_ps)
         self.duty = duty or DutyTable()
         self.cmp_offset_pct = float(cmp_offset_pct)
+        self.cmp_inverted = bool(cmp_inverted)
         self.delay_scale = float(delay_scale)
         self.drift_ps = 0.0
         self.random = np.random.default_rng(seed)
@@ -209,14 +210,16 @@ class Plant:
         return bits
 
     def cmp_high(self, band, trim):
-        return self.duty.duty_pct(band, trim, self.duty_in) + self.cmp_offset_pct > 50.0
+        """With cmp_inverted the logic reads a comparator wired so that it is high for a duty below 50%."""
+        above = self.duty.duty_pct(band, trim, self.duty_in) + self.cmp_offset_pct > 50.0
+        return above != self.cmp_inverted
 
     def sample(self, band, fine, trim=64):
         try:
             self.delay_ps(band, fine)
         except DeadLine:
             # without edges ph8 and every tap stay low and sense8 stays high
-            return {"late": True, "pattern": 0, "cmp_high": False}
+            return {"late": True, "pattern": 0, "cmp_high": self.cmp_inverted}
         return {
             "late": bool(self.late(band, fine, trim)),
             "pattern": self.pattern(band, fine, trim),

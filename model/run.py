@@ -13,7 +13,7 @@ from model import figures, jitter, package
 from model.loop import REFERENCE_PER_LOGIC
 from model.plant import DutyTable, LineTable
 
-BLOCK_KEYS = ("pd_offset_ps", "pd_aperture_ps", "cmp_offset_pct")
+BLOCK_KEYS = ("pd_offset_ps", "pd_aperture_ps", "cmp_offset_pct", "cmp_inverted")
 
 
 def read_blocks(path):
@@ -118,6 +118,14 @@ def main(argv=None):
         print("lock_time_us is not printed: a case did not lock within 20 us")
     else:
         show("lock_time_us", worst)
+    if blocks["cmp_inverted"]:
+        # the same sequence with the comparator's sense as the logic reads it, for comparison
+        print("the comparator is high for a duty of ph8 below 50%, the inverse of what the logic reads")
+        turned = dict(blocks, cmp_inverted=0)
+        other = figures.worst([r["lock_time_us"] for r in figures.lock_time(line, duty, turned, constants)])
+        if other is not None:
+            show("lock_time_logic_sense_us", other)
+        blocks = turned
 
     # false lock
     cases = figures.false_lock_cases(line, duty, blocks, constants)

@@ -950,8 +950,12 @@ proc model_bench::run {{stage all}} {
     set sense_skew [measure::mean $skew]
     model_bench::figure sense_skew_pct $sense_skew
     set cmp_pct [expr {$sense_skew + 100.0 * ($cmp_mv + $vref_mv) * 1e-3 / $vdd}]
+    # zebel_top passes the comparator's output to the logic as cmp_high, so a sense8 that is the
+    # inverse of tap8 makes cmp_high read a duty of ph8 below 50%
+    set inverted [expr {abs($sense_skew) < 10.0}]
+    puts "cmp_high_for_low_duty = $inverted"
     spice::write_file [file join $dir blocks.txt] \
-        "pd_offset_ps = $offset\npd_aperture_ps = $aperture\ncmp_offset_pct = $cmp_pct\n"
+        "pd_offset_ps = $offset\npd_aperture_ps = $aperture\ncmp_offset_pct = $cmp_pct\ncmp_inverted = $inverted\n"
 
     # impulse sensitivities and noise densities
     set reference [model_bench::free_reference]

@@ -66,10 +66,11 @@ class JitterTest(unittest.TestCase):
 
 class ReaderTest(unittest.TestCase):
     def test_blocks(self):
-        blocks = run.read_blocks(write("pd_offset_ps = -1.5\npd_aperture_ps = 2\ncmp_offset_pct = 0.25\n"))
+        blocks = run.read_blocks(write("pd_offset_ps = -1.5\npd_aperture_ps = 2\ncmp_offset_pct = 0.25\ncmp_inverted = 1\n"))
+        self.assertEqual(blocks["cmp_inverted"], 1.0)
         self.assertEqual(blocks["pd_offset_ps"], -1.5)
         self.assertEqual(blocks["pd_sigma_ps"], 1.0)
-        with self.assertRaisesRegex(ValueError, "missing cmp_offset_pct"):
+        with self.assertRaisesRegex(ValueError, "missing cmp_offset_pct, cmp_inverted"):
             run.read_blocks(write("pd_offset_ps = 1\npd_aperture_ps = 2\n"))
         with self.assertRaisesRegex(ValueError, "expected name = number"):
             run.read_blocks(write("pd_offset_ps = one\n"))

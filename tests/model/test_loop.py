@@ -52,6 +52,12 @@ class SequenceTest(unittest.TestCase):
         self.assertTrue(all(result["lock_time_us"] is None for result in results))
         self.assertIsNone(figures.worst([result["lock_time_us"] for result in results]))
 
+    def test_inverted_comparator_runs_the_trim_to_an_end(self):
+        # a comparator high for a low duty makes the search drop every bit
+        trace = Loop(plant(duty_in=0.44, cmp_inverted=True), CONSTANTS).run(200)
+        self.assertTrue(trace.dcc_fail)
+        self.assertIn(trace.trim[-1], (0, 127))
+
     def test_trim_saturation_sets_dcc_fail(self):
         trace = Loop(plant(duty=DutyTable([(0, 0, 70.0), (0, 127, 80.0)])), CONSTANTS).run(200)
         self.assertTrue(trace.dcc_fail)

@@ -93,6 +93,8 @@ class DeadLineTest(unittest.TestCase):
     def test_dead_setting_reads_low_taps(self):
         plant = Plant(table(self.TABLE), freq_mhz=500)
         self.assertEqual(plant.sample(1, 63), {"late": True, "pattern": 0, "cmp_high": False})
+        plant.cmp_inverted = True
+        self.assertTrue(plant.sample(1, 63)["cmp_high"])
         self.assertFalse(pattern_valid(plant.sample(1, 63)["pattern"]))
 
     def test_garbled_dead_marker_fails(self):

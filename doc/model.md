@@ -13,6 +13,7 @@ The plant is what the logic sees once a logic cycle: the phase detector's decisi
 | a, detector aperture | the same deck, span of skews whose decision is not clean at the logic's read | decisions spread with σ = a/2 |
 | d(b, t), ph8 duty | line scan at 500 MHz, band 0 at trim codes 16, 40, 64, 88 and 112 and every band at trim 64 | the band-0 curve, shifted through each band's point |
 | c, comparator offset | comparator deck and the sense reference, with the skew of sense8 against tap8 | added to the duty |
+| inversion of the sense | sense8 against tap8 in the scan | cmp_high turned when sense8 is the inverse of tap8 |
 
 With T the reference period, the decisions are
 
@@ -25,7 +26,7 @@ A setting where no edge passed the line in the scan is listed in the table as de
 
 The detector reads ph8 on a rising edge of ph0, so late repeats every period of delay and a line two periods long gives the same decisions as one a period long. The pattern tells them apart: a line spanning no period reads every tap low, and one spanning two reads ph3 high or ph5 low.
 
-The comparator's q is high when vsense lies above vref, and vsense is the filtered sense8, the inverse of ph8 through one more inverter. q high therefore means a duty cycle of ph8 below 50%, and high in the table above is its inverse. With the comparator's threshold v_os, the reference's distance from mid-supply v_ref and the duty skew s of sense8 (100 − d − d_sense, in percent),
+The comparator's q is high when vsense lies above vref, and vsense is the filtered sense8, the inverse of ph8 through one more inverter. q high therefore means a duty cycle of ph8 below 50%, and high in the table above is its inverse. The logic reads q directly as cmp_high, so the plant gives the logic q, which is high when the condition above is false. With the comparator's threshold v_os, the reference's distance from mid-supply v_ref and the duty skew s of sense8 (100 − d − d_sense, in percent),
 
     c = s + 100·(v_os + v_ref)/vdd
 
@@ -119,9 +120,11 @@ Run M is the model bench at tt_025C_1v80 on the schematic (transistors with esti
 | pd_aperture_ps | 0 (below the 0.1 ps step) | |
 | cmp_offset_mv, vref_error_mv, sense_skew_pct | 0.125, 0.000, 0.228 | |
 | cmp_offset_pct | 0.235 | |
+| cmp_high_for_low_duty | 1 | |
 | lock band, lock code at 400, 500, 560 MHz | 14 at 45, 9 at 58, 8 at 22 | |
-| lock_time_us (worst, 400 MHz, every input duty) | 4.98 | at most 8 |
-| lock time at 500 and 560 MHz | 3.34, 2.87 µs | |
+| lock_time_us, as wired | not printed: dcc_fail in all nine cases | at most 8 |
+| lock_time_logic_sense_us (worst, 400 MHz, every input duty) | 4.98 | |
+| lock time at 500 and 560 MHz, with the logic's sense | 3.34, 2.87 µs | |
 | false_lock_accepted | 0 of 12 | 0 |
 | reach_max_dt at 400, 500, 560 MHz | 1.072, 1.326, 1.470 | |
 | settling_time_ns from −50.15 ps, 4.55 ps a code | 208 | |
@@ -131,7 +134,7 @@ Run M is the model bench at tt_025C_1v80 on the schematic (transistors with esti
 | rj_rms_ps (estimate) | 1.15 | at most 4, stretch 2.5 |
 | rj by source: dcc, split, lead, line, tap, mux, pi | 0.38, 0.06, 0.15, 0.34, 0.27, 0.11, 0.98 | |
 
-The line cannot span two periods at any of the three frequencies, so the two-period cases run on the table scaled to 2 T. The dither's fundamental lies at 7.6 kHz, below the band, and its harmonics put 0.99 ps rms into it. With the noise-free detector of the schematic the code changes every 4,096 cycles (65.5 µs at 500 MHz), faster than the 100 µs that the plan aimed at.
+As the top level wires it, the comparator is high for a duty of ph8 below 50%, while the logic reads cmp_high as a duty above 50%, so the trim search runs to 0 and every case ends in dcc_fail (see the model notes). The false-lock cases, the settling and the dither are run with the comparator's sense turned to the logic's, since none of them needs the trim search to work; with the wired sense the false-lock cases end in dcc_fail before the search. The line cannot span two periods at any of the three frequencies, so the two-period cases run on the table scaled to 2 T. The dither's fundamental lies at 7.6 kHz, below the band, and its harmonics put 0.99 ps rms into it. With the noise-free detector of the schematic the code changes every 4,096 cycles (65.5 µs at 500 MHz), faster than the 100 µs that the plan aimed at.
 
 The jitter estimate is incomplete in one respect. At the swept crossing, the operating point that .noise takes for the delay cells' outputs (ph0, ph0b, ph4, ph4b) and for the splitter's output ck settles on a rail (noise_bias_offset_max_v = 0.900), because both stages hold a cross-coupled pair. Their densities are therefore those of a latched stage, and the shares of the lead cells, line and splitter (0.15, 0.34 and 0.06 ps) are low by an amount not known. The other nodes sat within 0.1 V of mid-supply.
 

@@ -15,3 +15,5 @@ The comparator's output is high when vsense lies above vref. vsense filters sens
 The sequencer's constants reached the logic's package on its own branch while the model was written (START_BAND, TOUCH_UP_BITS, BAND_LATE_VOTES, FINE_SKIP_CYCLES, END_UPDATES and BAND_MAX are not in this tree's rtl/zebel_pkg.sv). The model stops with the names it lacks, so the model bench fails at its last step until the package carries them; the plant files in its run folder are complete by then.
 
 A scan that put band 0 at fine 0 and trim 0 right after the start in band 8 (500 MHz, tt_025C_1v80) lost its pulses: ph0 to ph4 read 851 ps and ph4 to ph8 6.6 ns, so the scan procedure stopped on a swallowed edge. At trim 0 the corrector gives pulses of about 18% of the period, and in band 0, with the secondary inputs in, they died in the line. The trim points of the scan now follow the fine-0 sweep, while the line runs, and stay clear of the range ends (16, 40, 88 and 112). The sequence's own trim search starts at 64 and moves towards 0 only for an input duty far above 50%, but a line that dies during the search leaves the comparator without a sensed pulse, which the model does not cover.
+
+The model finds that the duty-cycle loop, as the top level wires it, runs its trim to an end. sense8 is the auxiliary inverter's output of ph8's tap buffer, the inverse of ph8, so vsense settles at about (1 − d)·vdd. The comparator's output is high when vsense lies above vref, and zebel_top passes it to the logic as cmp_high, which the logic reads as a duty of ph8 above 50%. At tt_025C_1v80 (run M) every one of the nine lock cases then ends in dcc_fail with trim 0. With the comparator's sense turned, the same plant locks in at most 4.98 µs. The fix lies in the top level or the logic: vref on the comparator's positive input and vsense on its negative one, or cmp_high inverted where the logic reads it. The bench reads the sense of the chain from the scan (cmp_high_for_low_duty, 1 when sense8 is the inverse of tap8) and gives it to the plant, and the model prints the lock time with the turned sense beside it (lock_time_logic_sense_us).
