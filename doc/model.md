@@ -150,4 +150,4 @@ The model bench was not run at ss_125C_1v71 and ff_n40C_1v89, so lock_time, fals
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl). They check the lock cycle count of a known plant against the sequence (153 cycles with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, cal_fail, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, a loss of lock, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, and the readers of every file with missing and garbled input. The bench's tests check the scan's delay and duty on synthetic edges (and on swapped edges), the detector's offset and aperture in both signs, the comparator's threshold, the lock setting and the edge chain of the kick transient.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (153 cycles from release with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, an inverted comparator that runs the trim to an end, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, a loss of lock, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, and the readers of every file with missing and garbled input. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window, the scan circuit's controls and trim schedule, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
