@@ -146,7 +146,7 @@ The bench took 1,048 s of wall time for its detector, comparator and noise decks
 | tests/cases/plant_ss_125C_1v71.txt | `make plant-tables` at ss_125C_1v71 |
 | tests/cases/plant_ff_n40C_1v89.txt | `make plant-tables` at ff_n40C_1v89 |
 
-The model bench was not run at ss_125C_1v71 and ff_n40C_1v89, so lock_time, false_lock and jitter have no figure there.
+The model bench was not run at ss_125C_1v71 and ff_n40C_1v89, so lock_time, false_lock and jitter have no figure there. The ff table shows that no band reaches one period at 400 or 500 MHz (band 15 at fine 63 spans 0.79 T and 0.985 T), so the band search there would end in cal_fail whatever the other blocks give.
 
 ## Tests
 
