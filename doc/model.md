@@ -143,10 +143,10 @@ The bench took 1,048 s of wall time for its detector, comparator and noise decks
 | Table | Source |
 |---|---|
 | tests/cases/plant_tt_025C_1v80.txt | run M's line.txt |
-| tests/cases/plant_ss_125C_1v71.txt | `make plant-tables` at ss_125C_1v71 |
+| tests/cases/plant_ss_125C_1v71.txt | not written: `make plant-tables` at ss_125C_1v71 stopped in the 560 MHz scan (see below) |
 | tests/cases/plant_ff_n40C_1v89.txt | `make plant-tables` at ff_n40C_1v89 |
 
-The model bench was not run at ss_125C_1v71 and ff_n40C_1v89, so lock_time, false_lock and jitter have no figure there. The ff table shows that no band reaches one period at 400 or 500 MHz (band 15 at fine 63 spans 0.79 T and 0.985 T), so the band search there would end in cal_fail whatever the other blocks give.
+At ss_125C_1v71 the scan procedure stopped at 560 MHz on a swallowed edge in the eighth setting (band 7 at fine 0, ph0 to ph4 6.57 ns), where the line lost its pulses, so no table exists for that corner. An earlier run of the bench's own scan there found no edge in band 15 at fine 63 at 500 MHz. The model bench was not run at ss_125C_1v71 and ff_n40C_1v89, so lock_time, false_lock and jitter have no figure there. The ff table shows that no band reaches one period at 400 or 500 MHz (band 15 at fine 63 spans 0.79 T and 0.985 T), so the band search there would end in cal_fail whatever the other blocks give.
 
 ## Tests
 

@@ -17,3 +17,5 @@ The sequencer's constants reached the logic's package on its own branch while th
 A scan that put band 0 at fine 0 and trim 0 right after the start in band 8 (500 MHz, tt_025C_1v80) lost its pulses: ph0 to ph4 read 851 ps and ph4 to ph8 6.6 ns, so the scan procedure stopped on a swallowed edge. At trim 0 the corrector gives pulses of about 18% of the period, and in band 0, with the secondary inputs in, they died in the line. The trim points of the scan now follow the fine-0 sweep, while the line runs, and stay clear of the range ends (16, 40, 88 and 112). The sequence's own trim search starts at 64 and moves towards 0 only for an input duty far above 50%, but a line that dies during the search leaves the comparator without a sensed pulse, which the model does not cover.
 
 The model finds that the duty-cycle loop, as the top level wires it, runs its trim to an end. sense8 is the auxiliary inverter's output of ph8's tap buffer, the inverse of ph8, so vsense settles at about (1 − d)·vdd. The comparator's output is high when vsense lies above vref, and zebel_top passes it to the logic as cmp_high, which the logic reads as a duty of ph8 above 50%. At tt_025C_1v80 (run M) every one of the nine lock cases then ends in dcc_fail with trim 0. With the comparator's sense turned, the same plant locks in at most 4.98 µs. The fix lies in the top level or the logic: vref on the comparator's positive input and vsense on its negative one, or cmp_high inverted where the logic reads it. The bench reads the sense of the chain from the scan (cmp_high_for_low_duty, 1 when sense8 is the inverse of tap8) and gives it to the plant, and the model prints the lock time with the turned sense beside it (lock_time_logic_sense_us).
+
+At ss_125C_1v71 the line loses its pulses in some settings. A first scan at 500 MHz found no edge in band 15 at fine 63, and the scan procedure at 560 MHz stopped on a swallowed edge in band 7 at fine 0 (ph0 to ph4 6.57 ns, ph4 to ph8 1.18 ns). The bench now records a setting without edges as dead, and the table and the plant read it as a line without edges, but the scan procedure stops on a swallowed edge before the bench sees it, so `make plant-tables` writes no table at that corner. The line's pulses must survive every band at every corner, and the scan must report a swallowed edge as a dead setting for the table to be complete.
