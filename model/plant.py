@@ -5,14 +5,26 @@ from pathlib import Path
 import numpy as np
 
 
-class LineTable:
-    """Line delay ph0 to ph8 per input frequency, band and fine code, read from a scan table."""
+class DeadLine(ValueError):
+    """The line carries no edges at this setting."""
 
-    def __init__(self, points, source=""):
+
+class LineTable:
+    """Line delay ph0 to ph8 per input frequency, band and fine code, read from a scan table.
+
+    A setting where no edge passed the line is listed as dead. A code whose nearest sampled code
+    is dead reads as dead, and the others interpolate between the live codes.
+    """
+
+    def __init__(self, points, source="", dead=()):
         self.source = source
         self.curves = {}
+        self.dead = {}
         for freq, band, fine, delay in points:
             self.curves.setdefault(float(freq), {}).setdefault(int(band), []).append((int(fine), float(delay)))
+        for freq, band, fine in dead:
+            self.dead.setdefault((float(freq), int(band)), set()).add(int(fine))
+            self.curves.setdefault(float(freq), {}).setdefault(int(band), [])
         if not self.curves:
             raise ValueError(f"no line delays in {source or 'table'}")
         self.freqs = sorted(self.curves)
@@ -20,9 +32,11 @@ class LineTable:
             for band, curve in self.curves[freq].items():
                 curve.sort()
                 fines = [fine for fine, _ in curve]
-                if len(set(fines)) != len(fines):
+                dead_fines = self.dead.get((freq, band), set())
+                if len(set(fines)) != len(fines) or dead_fines & set(fines):
                     raise ValueError(f"band {band} at {freq:g} MHz repeats a fine code in {source}")
-                if fines[0] != 0 or fines[-1] != 63:
+                sampled = set(fines) | dead_fines
+                if 0 not in sampled or 63 not in sampled:
                     raise ValueError(f"band {band} at {freq:g} MHz does not span fine 0 to 63 in {source}")
         bands = set(self.curves[self.freqs[0]])
         for freq in self.freqs:
@@ -34,6 +48,7 @@ class LineTable:
     def load(cls, path):
         path = Path(path)
         points = []
+        dead = []
         for number, line in enumerate(path.read_text().splitlines(), 1):
             text = line.split("#", 1)[0].strip()
             if not text:
@@ -42,16 +57,25 @@ class LineTable:
             if len(fields) != 4:
                 raise ValueError(f"{path}:{number}: expected freq_mhz band fine delay_ps, got {line!r}")
             try:
-                freq, band, fine, delay = float(fields[0]), int(fields[1]), int(fields[2]), float(fields[3])
+                freq, band, fine = float(fields[0]), int(fields[1]), int(fields[2])
+                delay = None if fields[3] == "dead" else float(fields[3])
             except ValueError as error:
                 raise ValueError(f"{path}:{number}: {error}") from None
-            if not (0 <= band <= 15 and 0 <= fine <= 63 and delay > 0):
+            if not (0 <= band <= 15 and 0 <= fine <= 63 and (delay is None or delay > 0)):
                 raise ValueError(f"{path}:{number}: setting or delay out of range: {line!r}")
-            points.append((freq, band, fine, delay))
-        return cls(points, str(path))
+            if delay is None:
+                dead.append((freq, band, fine))
+            else:
+                points.append((freq, band, fine, delay))
+        return cls(points, str(path), dead)
 
     def _at_freq(self, freq, band, fine):
         curve = self.curves[freq][band]
+        dead = self.dead.get((freq, band), set())
+        if dead:
+            nearest = min([c[0] for c in curve] + list(dead), key=lambda code: (abs(code - fine), code))
+            if nearest in dead or not curve:
+                raise DeadLine(f"the line carries no edges at band {band}, fine {fine}, {freq:g} MHz")
         return float(np.interp(fine, [c[0] for c in curve], [c[1] for c in curve]))
 
     def delay_ps(self, band, fine, freq_mhz):
@@ -62,12 +86,19 @@ class LineTable:
             raise ValueError(f"fine code {fine} out of range")
         if len(self.freqs) == 1:
             return self._at_freq(self.freqs[0], band, fine)
-        values = [self._at_freq(freq, band, fine) for freq in self.freqs]
-        return float(np.interp(freq_mhz, self.freqs, values))
+        low = max([f for f in self.freqs if f <= freq_mhz], default=self.freqs[0])
+        high = min([f for f in self.freqs if f >= freq_mhz], default=self.freqs[-1])
+        values = [self._at_freq(freq, band, fine) for freq in sorted({low, high})]
+        return float(np.interp(freq_mhz, sorted({low, high}), values))
 
 
 class DutyTable:
-    """Duty cycle of ph8 in percent per band and trim code, with the input's duty offset added."""
+    """Duty cycle of ph8 in percent per band and trim code, with the input's duty offset added.
+
+    A band with two or more trim points has its own curve. A band with one point takes the curve of
+    the band with the most points, shifted to pass through it, since the band only adds the line's
+    rise-minus-fall to what the trim sets.
+    """
 
     def __init__(self, points=None, lsb_pct=0.3, source="linear"):
         self.lsb_pct = lsb_pct
@@ -77,13 +108,49 @@ class DutyTable:
             self.points.setdefault(int(band), []).append((int(trim), float(duty)))
         for curve in self.points.values():
             curve.sort()
+        curves = [band for band, curve in self.points.items() if len(curve) > 1]
+        self.reference = max(curves, key=lambda band: (len(self.points[band]), -band)) if curves else None
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        points = []
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) != 3:
+                raise ValueError(f"{path}:{number}: expected band trim duty_pct, got {line!r}")
+            try:
+                band, trim, duty = int(fields[0]), int(fields[1]), float(fields[2])
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+            if not (0 <= band <= 15 and 0 <= trim <= 127 and 0 < duty < 100):
+                raise ValueError(f"{path}:{number}: setting or duty out of range: {line!r}")
+            points.append((band, trim, duty))
+        if not points:
+            raise ValueError(f"no duty points in {path}")
+        return cls(points, source=str(path))
+
+    def _curve(self, curve, trim):
+        return float(np.interp(trim, [c[0] for c in curve], [c[1] for c in curve]))
 
     def duty_pct(self, band, trim, duty_in):
         curve = self.points.get(band)
-        if curve is None:
-            base = 50.0 + (trim - 64) * self.lsb_pct
+        if curve is not None and len(curve) > 1:
+            base = self._curve(curve, trim)
+        elif self.reference is not None:
+            reference = self.points[self.reference]
+            base = self._curve(reference, trim)
+            if curve is not None:
+                trim0, duty0 = curve[0]
+                base += duty0 - self._curve(reference, trim0)
+        elif curve is not None:
+            trim0, duty0 = curve[0]
+            base = duty0 + (trim - trim0) * self.lsb_pct
         else:
-            base = float(np.interp(trim, [c[0] for c in curve], [c[1] for c in curve]))
+            base = 50.0 + (trim - 64) * self.lsb_pct
         return base + 100.0 * (duty_in - 0.5)
 
 
@@ -96,7 +163,7 @@ class Plant:
     """
 
     def __init__(self, table, freq_mhz=500.0, duty_in=0.5, pd_offset_ps=0.0, pd_sigma_ps=0.0,
-                 duty=None, cmp_offset_pct=0.0, delay_scale=1.0, seed=1):
+                 duty=None, cmp_offset_pct=0.0, delay_scale=1.0, seed=1, cmp_inverted=False):
         self.table = table
         self.freq_mhz = float(freq_mhz)
         self.duty_in = float(duty_in)
@@ -104,6 +171,7 @@ class Plant:
         self.pd_sigma_ps = float(pd_sigma_ps)
         self.duty = duty or DutyTable()
         self.cmp_offset_pct = float(cmp_offset_pct)
+        self.cmp_inverted = bool(cmp_inverted)
         self.delay_scale = float(delay_scale)
         self.drift_ps = 0.0
         self.random = np.random.default_rng(seed)
@@ -119,9 +187,16 @@ class Plant:
         """ph8 against ph0 one period later, positive when ph8 is late."""
         return self.delay_ps(band, fine) - self.period_ps
 
-    def late(self, band, fine):
+    def late(self, band, fine, trim=64):
+        """The detector samples ph8 on a rising ph0 edge and reads late when ph8 is still low.
+
+        The reading repeats with every period of delay, so a line near two periods locks as readily
+        as one near one period; the tap pattern is what tells them apart.
+        """
         noise = self.random.normal(0.0, self.pd_sigma_ps) if self.pd_sigma_ps > 0 else 0.0
-        return self.error_ps(band, fine) + self.pd_offset_ps + noise > 0
+        delay = self.delay_ps(band, fine) + self.pd_offset_ps + noise
+        high = self.duty.duty_pct(band, trim, self.duty_in) / 100.0 * self.period_ps
+        return bool(np.mod(-delay, self.period_ps) >= high)
 
     def pattern(self, band, fine, trim=64):
         period = self.period_ps
@@ -135,11 +210,18 @@ class Plant:
         return bits
 
     def cmp_high(self, band, trim):
-        return self.duty.duty_pct(band, trim, self.duty_in) + self.cmp_offset_pct > 50.0
+        """With cmp_inverted the logic reads a comparator wired so that it is high for a duty below 50%."""
+        above = self.duty.duty_pct(band, trim, self.duty_in) + self.cmp_offset_pct > 50.0
+        return above != self.cmp_inverted
 
     def sample(self, band, fine, trim=64):
+        try:
+            self.delay_ps(band, fine)
+        except DeadLine:
+            # without edges ph8 and every tap stay low and sense8 stays high
+            return {"late": True, "pattern": 0, "cmp_high": self.cmp_inverted}
         return {
-            "late": bool(self.late(band, fine)),
+            "late": bool(self.late(band, fine, trim)),
             "pattern": self.pattern(band, fine, trim),
             "cmp_high": bool(self.cmp_high(band, trim)),
         }

@@ -1,0 +1,981 @@
+#!/usr/bin/env tclsh
+# usage: tclsh benches/lib/model_bench.tcl [scan]
+# Run through signoff, or with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
+# With "scan" (or ZEBEL_MODEL_STAGE=scan) only the line table is measured and written.
+
+namespace eval model_bench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable frequencies {400 500 560}
+    variable codes {8 16 24 32 40 48 56}
+    variable trims {16 40 88 112}
+    variable hold 5
+    variable slots 2
+}
+
+source [file join $model_bench::root benches lib scan.tcl]
+source [file join $model_bench::root benches lib vctrl.tcl]
+
+proc model_bench::setup {} {
+    variable slots
+    set slots [spice::env ZEBEL_MODEL_SLOTS $slots]
+    variable dir
+    variable header
+    variable netlist
+    variable kit
+    variable vdd
+    variable root
+    set header [spice::env SIGNOFF_HEADER]
+    set netlist [spice::env SIGNOFF_NETLIST]
+    set dir [spice::env SIGNOFF_DIR]
+    set vdd [spice::env SIGNOFF_VDD]
+    file mkdir $dir
+    set have [spice::read_file $netlist]
+    foreach block {zebel_bias zebel_dcc zebel_split zebel_line zebel_dac zebel_sf zebel_bbpd
+                   zebel_dcc_sense zebel_strongarm zebel_tap_mux zebel_pi zebel_tap_buffer zebel_delay_cell} {
+        if {$block ni [spice::defined $have]} {
+            error "block $block is missing from $netlist"
+        }
+    }
+    set kit [file join $dir kit.spice]
+    spice::write_file $kit [spice::kit_cells {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1} $have]
+}
+
+# decks run as background jobs, at most slots at a time; each job is {deck log ?command?}, and
+# without a command the deck runs in ngspice
+proc model_bench::run_all {jobs} {
+    variable slots
+    set ::env(OMP_NUM_THREADS) 1
+    set waiting $jobs
+    set running {}
+    set failures {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $slots && [llength $waiting]} {
+            lassign [lindex $waiting 0] deck log command
+            set waiting [lrange $waiting 1 end]
+            file delete -force $log.rc
+            if {$command eq ""} {
+                set command "ngspice -b '$deck'"
+            }
+            exec sh -c "$command > '$log' 2>&1; echo \$? > '$log.rc'" &
+            lappend running [list $deck $log]
+        }
+        after 500
+        set still {}
+        foreach job $running {
+            lassign $job deck log
+            if {[file exists $log.rc] && [string trim [spice::read_file $log.rc]] ne ""} {
+                if {[catch {model_bench::check_log $deck $log} message]} {
+                    lappend failures $message
+                }
+            } else {
+                lappend still $job
+            }
+        }
+        set running $still
+    }
+    if {[llength $failures]} {
+        error [join $failures "\n"]
+    }
+}
+
+proc model_bench::check_log {deck log} {
+    set text [spice::read_file $log]
+    foreach pattern {{(?i)^\s*error[: ]} {(?i)timestep too small} {(?i)no such vector} {(?i)simulation interrupted}} {
+        foreach line [split $text "\n"] {
+            if {[regexp $pattern $line]} {
+                error "ngspice failed in $deck: [string trim $line] (see $log)"
+            }
+        }
+    }
+    if {[string trim [spice::read_file $log.rc]] ne "0"} {
+        error "ngspice exited with an error on $deck (see $log)"
+    }
+    if {[string first "deck done" $text] < 0} {
+        error "ngspice stopped before the end of $deck (see $log)"
+    }
+}
+
+# piecewise-linear level that takes each value from its time on, with 20 ps edges
+proc model_bench::steps {name node changes} {
+    set points [list 0 [lindex $changes 1]]
+    foreach {time value} $changes {
+        if {$time > 0} {
+            lappend points [format %.6g $time] [lindex $points end] [format %.6g [expr {$time + 20e-12}]] $value
+        }
+    }
+    return "v$name $node 0 pwl([join $points " "])"
+}
+
+# clock, corrector, splitter and line with their loads, as the top level connects them
+proc model_bench::line_circuit {period {follower 0}} {
+    variable header
+    variable netlist
+    variable kit
+    set half [expr {$period / 2 - 50e-12}]
+    set lines [list ".include $header" ".include $netlist" ".include $kit"]
+    lappend lines "vdda vdda 0 {vdd}" "vbench vbench 0 {vdd}" "vssa vssa 0 0"
+    lappend lines "vsource source 0 pulse(0 {vdd} 100p 50p 50p $half $period)"
+    lappend lines "xdrive source 0 0 vbench vbench clk_in sky130_fd_sc_hd__clkbuf_4"
+    lappend lines "xien 0 vssa vssa vdda vdda en sky130_fd_sc_hd__inv_1"
+    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo zebel_bias"
+    if {!$follower} {
+        lappend lines "rsf ib_sf vssa 10k"
+    }
+    lappend lines "rmon ib_mon vssa 100k"
+    lappend lines "xdcc vdda vssa clk_in trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_dcc clk_dcc zebel_dcc"
+    lappend lines "xsplit vdda vssa clk_dcc ck ckb zebel_split"
+    set aux {}
+    foreach k {1 2 3 4 5 6 7 8} { lappend aux mux$k }
+    foreach k {0 1 2 3 4 5 6 7} { lappend aux smp$k }
+    lappend aux sense8 pd0 pd8
+    lappend lines "xline vdda vssa ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line"
+    for {set k 0} {$k <= 8} {incr k} {
+        lappend lines "cload_tap$k tap$k 0 30f"
+    }
+    return [list [join $lines "\n"] $aux]
+}
+
+# The line for the scan: corrector, splitter, bias, string and follower as the top level connects
+# them, with the line's controls and the trim entering through kit inverters from the nodes that
+# the scan drives. The trim steps with the scan's schedule.
+proc model_bench::scan_circuit {period changes trims} {
+    variable vdd
+    lassign [model_bench::line_circuit $period 1] circuit aux
+    set lines [list $circuit]
+    foreach node $aux {
+        lappend lines "xload_$node $node vssa vssa vdda vdda load_$node sky130_fd_sc_hd__inv_1"
+    }
+    set th {}
+    foreach name [scan::controls] {
+        lappend lines "xi_$name l_$name vssa vssa vdda vdda $name sky130_fd_sc_hd__inv_1"
+        if {[string match th* $name]} { lappend th $name }
+    }
+    lappend lines "xdac vdda vssa vhi vlo [join [lsort -dictionary $th] " "] vdac zebel_dac"
+    lappend lines "xsf vdda vssa vdac ib_sf vctrl zebel_sf" "ccw_vctrl vctrl vssa 20f"
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set pairs [list 0 [expr {$bit == 6 ? 0 : $vdd}]]
+        foreach {time band fine} $changes trim $trims {
+            lappend pairs $time [expr {(($trim >> $bit) & 1) ? 0 : $vdd}]
+        }
+        lappend lines [model_bench::steps trim$bit l_trim$bit $pairs]
+        lappend lines "xi_trim$bit l_trim$bit vssa vssa vdda vdda trim$bit sky130_fd_sc_hd__inv_1"
+    }
+    lappend lines ".options method=trap klu"
+    return [join $lines "\n"]
+}
+
+# One scan through the scan procedure, in a tclsh of its own so that two can run at once.
+# settings are {band fine trim}; the job writes delay_ps, duty_pct and sense_pct for each.
+proc model_bench::scan_job {name freq settings hold} {
+    variable dir
+    variable vdd
+    variable root
+    set period [expr {1e-6 / $freq}]
+    set points {}
+    set trims {}
+    foreach setting $settings {
+        lassign $setting band fine trim
+        lappend points $band $fine
+        lappend trims $trim
+    }
+    lassign [scan::schedule $points $period $hold] changes
+    set circuit [file join $dir $name.circuit]
+    spice::write_file $circuit [model_bench::scan_circuit $period $changes $trims]
+    set script [file join $dir $name.tcl]
+    set result [file join $dir $name.result]
+    set lines [list "set argv0 job" "source [list [file join $root benches lib model_bench.tcl]]" "set model_bench::vdd $vdd"]
+    lappend lines "lassign \[scan::run [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period $vdd -hold $hold -probes v(sense8)\] delays windows columns"
+    lappend lines "lassign \$columns times tap0 tap4 tap8 sense8"
+    lappend lines "set rows \[model_bench::duties \$times \$tap8 \$sense8 \$windows \$delays $period\]"
+    lappend lines "spice::write_file [list $result] \[join \$rows \\n\]"
+    lappend lines "puts {deck done}"
+    spice::write_file $script [join $lines "\n"]
+    return [list $script [file join $dir $name.job.log] "tclsh '$script'"]
+}
+
+proc model_bench::scan_result {name count} {
+    variable dir
+    set rows [split [string trim [spice::read_file [file join $dir $name.result]]] "\n"]
+    if {[llength $rows] != $count} {
+        error "scan $name gave [llength $rows] settings, not $count"
+    }
+    return $rows
+}
+
+# Each window of the scan holds the ph0 edges it read; the duty of tap8 is read on the last pulse
+# that rose after the first of them had crossed the line and fell before the next setting.
+proc model_bench::duties {times tap8 sense8 windows delays period} {
+    variable vdd
+    set mid [expr {$vdd / 2}]
+    set tap_rise [measure::crossings $times $tap8 $mid rise]
+    set tap_fall [measure::crossings $times $tap8 $mid fall]
+    set sense_rise [measure::crossings $times $sense8 $mid rise]
+    set sense_fall [measure::crossings $times $sense8 $mid fall]
+    return [model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows $delays $period]
+}
+
+proc model_bench::duty_rows {tap_rise tap_fall sense_rise sense_fall windows delays period} {
+    set rows {}
+    foreach {from to} $windows delay $delays {
+        # a window where no edge passes the line is a dead setting
+        if {$delay eq ""} {
+            lappend rows [list "" "" ""]
+            continue
+        }
+        set end [expr {$to + $period}]
+        set duty ""
+        set sense ""
+        foreach rise $tap_rise {
+            if {$rise < $from + $delay || $rise >= $end} {
+                continue
+            }
+            if {[catch {measure::next_edge $tap_fall $rise} fall] || $fall > $end} {
+                continue
+            }
+            set duty [expr {100.0 * ($fall - $rise) / $period}]
+            set sense ""
+            # sense8 is the inverse of tap8 through one more inverter
+            if {![catch {measure::nearest_edge $sense_fall $rise} low] && ![catch {measure::nearest_edge $sense_rise $fall} high]
+                && abs($low - $rise) < $period / 4 && abs($high - $fall) < $period / 4} {
+                set sense [expr {100.0 * (1.0 - ($high - $low) / $period)}]
+            }
+        }
+        lappend rows [list [expr {$delay * 1e12}] $duty $sense]
+    }
+    return $rows
+}
+
+# first band whose fine 63 reaches one period (band 15 where none does)
+proc model_bench::lock_band {freq results settings} {
+    set period_ps [expr {1e6 / $freq}]
+    foreach setting $settings result $results {
+        lassign $setting band fine
+        set delay [lindex $result 0]
+        if {$fine == 63 && $delay ne "" && $delay >= $period_ps} {
+            return $band
+        }
+    }
+    return 15
+}
+
+# The whole line table. Every band is scanned at fine 0 and 63 (and the trim points at 500 MHz),
+# then the sampled codes of the lock band. The fine-0 settings come first and the fine-63 ones
+# after them, so that vctrl makes one full step, ahead of a repeated first fine-63 setting.
+proc model_bench::line_table {} {
+    variable dir
+    variable vdd
+    variable header
+    variable netlist
+    variable kit
+    variable frequencies
+    variable codes
+    variable trims
+    variable hold
+    variable vctrl_table [vctrl::table $dir $header $netlist $kit $vdd]
+
+    set jobs {}
+    foreach freq $frequencies {
+        set settings($freq) {}
+        for {set band 0} {$band < 16} {incr band} { lappend settings($freq) [list $band 0 64] }
+        # the trim points follow a running line, because the narrow pulses of a low trim can die
+        # in band 0 right after the start
+        if {$freq == 500} {
+            foreach trim $trims { lappend settings($freq) [list 0 0 $trim] }
+        }
+        lappend settings($freq) [list 0 63 64]
+        for {set band 0} {$band < 16} {incr band} { lappend settings($freq) [list $band 63 64] }
+        lappend jobs [model_bench::scan_job bands_$freq $freq $settings($freq) $hold]
+    }
+    model_bench::run_all $jobs
+
+    set jobs {}
+    foreach freq $frequencies {
+        set results($freq) [model_bench::scan_result bands_$freq [llength $settings($freq)]]
+        set extra($freq) {}
+        set band [model_bench::lock_band $freq $results($freq) $settings($freq)]
+        foreach code $codes { lappend extra($freq) [list $band $code 64] }
+        lappend jobs [model_bench::scan_job codes_$freq $freq $extra($freq) $hold]
+    }
+    model_bench::run_all $jobs
+
+    set rows {}
+    set duties {}
+    foreach freq $frequencies {
+        set more [model_bench::scan_result codes_$freq [llength $extra($freq)]]
+        set seen {}
+        foreach setting [concat $settings($freq) $extra($freq)] result [concat $results($freq) $more] {
+            lassign $setting band fine trim
+            lassign $result delay duty sense
+            if {$delay eq ""} {
+                set delay dead
+            }
+            # a setting seen twice keeps its second reading, after vctrl has settled
+            if {$trim == 64 && [list $band $fine] in $seen} {
+                set index [lsearch -exact $seen [list $band $fine]]
+                lset rows end-[expr {[llength $seen] - 1 - $index}] [list $freq $band $fine $delay]
+            } elseif {$trim == 64} {
+                lappend rows [list $freq $band $fine $delay]
+                lappend seen [list $band $fine]
+            }
+            if {$freq == 500 && $duty ne "" && ($fine == 0 || $trim != 64)} {
+                lappend duties [list $band $trim $duty $sense]
+            }
+        }
+    }
+    return [list $rows $duties]
+}
+
+# band and vctrl of the lock at a frequency: the first band whose fine 63 reaches a period, and
+# the sampled code nearest the period in it
+proc model_bench::lock_setting {rows freq} {
+    variable vctrl_table
+    set period_ps [expr {1e6 / $freq}]
+    set band ""
+    foreach row [lsort -integer -index 1 $rows] {
+        lassign $row f b fine delay
+        if {$f == $freq && $fine == 63 && $delay ne "dead" && $delay >= $period_ps} {
+            set band $b
+            break
+        }
+    }
+    if {$band eq ""} {
+        error "no band reaches one period at $freq MHz"
+    }
+    set best ""
+    foreach row $rows {
+        lassign $row f b fine delay
+        if {$f == $freq && $b == $band && $delay ne "dead" && ($best eq "" || abs($delay - $period_ps) < $error)} {
+            set best $fine
+            set error [expr {abs($delay - $period_ps)}]
+        }
+    }
+    return [list $band [dict get $vctrl_table $best] $best]
+}
+
+# commit of the line and its cells, marked where the working copy differs from it
+proc model_bench::line_commit {} {
+    variable root
+    set files {spice/zebel_line.spice spice/zebel_delay_cell.spice spice/zebel_tap_buffer.spice}
+    if {[catch {exec git -C $root log -n 1 --format=%h -- {*}$files} commit] || $commit eq ""} {
+        return "an unknown commit"
+    }
+    if {[catch {exec git -C $root diff --quiet HEAD -- {*}$files}]} {
+        return "commit $commit with local changes"
+    }
+    return "commit $commit"
+}
+
+proc model_bench::write_line {path rows first} {
+    set text "$first\n# freq_mhz band fine delay_ps\n"
+    foreach row [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $rows]]] {
+        lassign $row freq band fine delay
+        if {$delay eq "dead"} {
+            append text [format "%g %d %d dead\n" $freq $band $fine]
+        } else {
+            append text [format "%g %d %d %.3f\n" $freq $band $fine $delay]
+        }
+    }
+    spice::write_file $path $text
+}
+
+# BBPD: ph0 and ph8 stand-ins through tap buffers, ph8 skewed by a step each logic cycle; the
+# decision is read at each rising edge of clk_ctl, as the logic reads it
+proc model_bench::bbpd_deck {skews} {
+    variable dir
+    variable header
+    variable netlist
+    variable kit
+    variable vdd
+    set period 2e-9
+    set logic [expr {8 * $period}]
+    set lines [list "* zebel model detector" ".include $header" ".include $netlist" ".include $kit"]
+    lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0"
+    set ref {}
+    set fb {}
+    set start 4e-9
+    set edge 60e-12
+    for {set cycle 0} {$cycle < [llength $skews]} {incr cycle} {
+        set skew [expr {[lindex $skews $cycle] * 1e-12}]
+        for {set k 0} {$k < 8} {incr k} {
+            set t [expr {$start + ($cycle * 8 + $k) * $period}]
+            lappend ref $t 0 [expr {$t + $edge}] $vdd [expr {$t + $period / 2}] $vdd [expr {$t + $period / 2 + $edge}] 0
+            set u [expr {$t + $skew}]
+            lappend fb $u 0 [expr {$u + $edge}] $vdd [expr {$u + $period / 2}] $vdd [expr {$u + $period / 2 + $edge}] 0
+        }
+    }
+    lappend lines "vph0 ph0 0 pwl(0 0 [join [lmap v $ref {format %.6g $v}] " "])"
+    lappend lines "vph8 ph8 0 pwl(0 0 [join [lmap v $fb {format %.6g $v}] " "])"
+    foreach k {0 8} {
+        lappend lines "xb$k vdda vssa ph$k tap$k mux$k smp$k sense$k pd$k zebel_tap_buffer" "ctap$k tap$k 0 30f"
+        foreach node "mux$k smp$k sense$k" { lappend lines "xl_$node $node vssa vssa vdda vdda y_$node sky130_fd_sc_hd__inv_1" }
+    }
+    # clk_ctl falls 8 ns into each logic cycle, so the retimed decision of the cycle's skew is
+    # read at the rising edge that ends it
+    set first [expr {$start + $logic / 2}]
+    lappend lines "vck ckin 0 pulse(0 {vdd} $first 60p 60p [expr {$logic / 2 - 60e-12}] $logic)"
+    lappend lines "xck ckin vssa vssa vdda vdda clk_ctl sky130_fd_sc_hd__inv_1"
+    lappend lines "xdut vdda vssa pd0 pd8 clk_ctl late zebel_bbpd"
+    lappend lines "xload late vssa vssa vdda vdda late_y sky130_fd_sc_hd__inv_1"
+    set stop [expr {$start + [llength $skews] * $logic + 0.5e-9}]
+    lappend lines ".options method=trap klu"
+    lappend lines ".tran 5p $stop 0 20p"
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
+        "wrdata [file join $dir bbpd.txt] v(clk_ctl) v(late)" "echo deck done" "quit" ".endc" ".end"
+    set deck [file join $dir bbpd.sp]
+    spice::write_file $deck [join $lines "\n"]
+    return [list $deck [file join $dir bbpd.log]]
+}
+
+# levels of late at each rising clk_ctl edge, as fractions of vdd
+proc model_bench::bbpd_levels {path count} {
+    variable vdd
+    lassign [loop::read_table $path 2] times clock late
+    set rises [measure::crossings $times $clock [expr {$vdd / 2}] rise]
+    if {[llength $rises] < $count} {
+        error "the detector bench shows [llength $rises] clk_ctl edges, not $count"
+    }
+    set levels {}
+    foreach rise [lrange $rises 0 [expr {$count - 1}]] {
+        set at [expr {$rise - 0.2e-9}]
+        set value ""
+        foreach t $times v $late {
+            if {$t >= $at} {
+                set value $v
+                break
+            }
+        }
+        lappend levels [expr {$value / $vdd}]
+    }
+    return $levels
+}
+
+# offset: the skew where the decision turns late, against the sign of the skew; aperture: the
+# span of skews whose level is neither below 10% nor above 90%
+proc model_bench::bbpd_figures {skews levels} {
+    if {[llength $skews] != [llength $levels] || [llength $skews] < 3} {
+        error "detector skews and levels do not pair"
+    }
+    set turn ""
+    set unclean {}
+    foreach skew $skews level $levels {
+        if {$level > 0.1 && $level < 0.9} {
+            lappend unclean $skew
+        }
+    }
+    foreach a [lrange $skews 0 end-1] b [lrange $skews 1 end] la [lrange $levels 0 end-1] lb [lrange $levels 1 end] {
+        if {$la < 0.5 && $lb >= 0.5} {
+            if {$turn ne ""} {
+                error "the detector turns late more than once over the skew sweep"
+            }
+            set turn [expr {$a + ($b - $a) * (0.5 - $la) / ($lb - $la)}]
+        }
+    }
+    if {$turn eq ""} {
+        error "the detector never turns late over the skew sweep"
+    }
+    if {[lindex $levels 0] >= 0.5 || [lindex $levels end] < 0.5} {
+        error "the detector reads late at the early end or early at the late end"
+    }
+    set aperture [expr {[llength $unclean] ? [tcl::mathfunc::max {*}$unclean] - [tcl::mathfunc::min {*}$unclean] : 0.0}]
+    return [list [expr {-$turn}] $aperture]
+}
+
+# comparator: differential input stepped each logic cycle about the sense reference, through
+# the sense filter's output impedance; the sense block gives the reference itself
+proc model_bench::cmp_deck {steps} {
+    variable dir
+    variable header
+    variable netlist
+    variable kit
+    variable vdd
+    set logic 16e-9
+    set lines [list "* zebel model comparator" ".include $header" ".include $netlist" ".include $kit"]
+    lappend lines "vdda vdda 0 {vdd}" "vssa vssa 0 0"
+    lappend lines "xsense vdda vssa vssa vs_unused vref zebel_dcc_sense"
+    # the first decision only sets the output latch, so a warm-up step at the first level leads
+    set steps [concat [lindex $steps 0] $steps]
+    set changes [list 0 [expr {[lindex $steps 0] * 1e-3}]]
+    set start 4e-9
+    for {set k 0} {$k < [llength $steps]} {incr k} {
+        lappend changes [expr {$start + $k * $logic + 1e-9}] [expr {[lindex $steps $k] * 1e-3}]
+    }
+    lappend lines [model_bench::steps diff vd $changes]
+    lappend lines "ediff ip vref vd 0 1" "rip ip inp 10k" "cip inp 0 250f" "rin vref inn 10k" "cin inn 0 250f"
+    set first [expr {$start + $logic / 2}]
+    lappend lines "vck ckin 0 pulse({vdd} 0 $first 100p 100p [expr {$logic / 2 - 100e-12}] $logic)"
+    lappend lines "xck ckin vssa vssa vdda vdda clk sky130_fd_sc_hd__inv_1"
+    lappend lines "xdut vdda vssa clk inp inn q zebel_strongarm"
+    lappend lines "xload q vssa vssa vdda vdda q_y sky130_fd_sc_hd__inv_1"
+    set stop [expr {$start + [llength $steps] * $logic + 1e-9}]
+    lappend lines ".options method=trap klu"
+    lappend lines ".tran 20p $stop 0 100p"
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
+        "wrdata [file join $dir cmp.txt] v(clk) v(q) v(vref)" "echo deck done" "quit" ".endc" ".end"
+    set deck [file join $dir cmp.sp]
+    spice::write_file $deck [join $lines "\n"]
+    return [list $deck [file join $dir cmp.log]]
+}
+
+proc model_bench::cmp_read {path steps} {
+    variable vdd
+    lassign [loop::read_table $path 3] times clock q vref
+    # the comparator decides on the rising edge of its clock, half a logic cycle into each step
+    set rises [measure::crossings $times $clock [expr {$vdd / 2}] rise]
+    set levels {}
+    set index 0
+    foreach rise [lrange $rises 1 end] {
+        if {[llength $levels] == [llength $steps]} {
+            break
+        }
+        set at [expr {$rise + 7e-9}]
+        while {$index < [llength $times] - 1 && [lindex $times $index] < $at} {
+            incr index
+        }
+        lappend levels [expr {[lindex $q $index] / $vdd}]
+    }
+    if {[llength $levels] != [llength $steps]} {
+        error "the comparator bench shows [llength $levels] decisions for [llength $steps] steps"
+    }
+    set offset [model_bench::threshold $steps $levels]
+    return [list $offset [expr {([lindex $vref 0] - $vdd / 2) * 1e3}]]
+}
+
+# input at which a rising sweep of decisions turns from low to high, linear between the steps
+proc model_bench::threshold {inputs levels} {
+    set turn ""
+    foreach a [lrange $inputs 0 end-1] b [lrange $inputs 1 end] la [lrange $levels 0 end-1] lb [lrange $levels 1 end] {
+        if {$la < 0.5 && $lb >= 0.5} {
+            if {$turn ne ""} {
+                error "the decision turns more than once over the sweep"
+            }
+            set turn [expr {$a + ($b - $a) * (0.5 - $la) / ($lb - $la)}]
+        }
+    }
+    if {$turn eq "" || [lindex $levels 0] >= 0.5 || [lindex $levels end] < 0.5} {
+        error "the decision does not turn once from low to high over the sweep"
+    }
+    return $turn
+}
+
+proc model_bench::sweep {from to step} {
+    set values {}
+    set count [expr {int(round(($to - $from) / $step))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend values [expr {$from + $k * $step}]
+    }
+    return $values
+}
+
+# Noisy nodes: each is kicked in one of three groups, and its effect is read as the change of the
+# delay between a node before it and a node after it. Within a group no kicked node lies inside
+# another's span, so every kick in a cycle is read apart. Nodes stand for their like nodes by
+# count: ck for both splitter outputs, the last lead cell's outputs for both lead cells, and C4's
+# outputs for the eight line cells up to ph8.
+namespace eval model_bench {
+    variable noisy {
+        xdcc.na       dcc   1 0 1 clk_in        clk_dcc
+        xdcc.nb       dcc   1 0 2 clk_in        clk_dcc
+        clk_dcc       dcc   1 0 3 xdcc.y        ck
+        ck            split 2 0 2 clk_dcc       xline.ph0
+        xline.ph0     lead  2 0 1 xline.l1p     xline.ph2
+        xline.ph0b    lead  2 0 3 xline.l1p     xline.ph2
+        xline.ph4     line  8 1 1 xline.ph3     xline.ph6
+        xline.ph4b    line  8 1 2 xline.ph3     xline.ph6
+        xline.xb8.mid tap   1 0 1 xline.ph8     tap8
+        tap8          tap   1 0 2 xline.xb8.mid mux8
+        mux8          tap   1 0 3 tap8          pi_b
+        xmuxo.sel     mux   1 0 2 mux8          pi_b
+        pi_b          mux   1 0 1 mux8          clk_pi
+        xpi.sum       pi    1 0 3 pi_b          clk_pi
+        clk_pi        pi    1 0 2 xpi.sumb      clk_pi
+    }
+    # the path of the sampling edge, each node's edge taken as its last crossing before the next's
+    variable path {
+        clk_in xdcc.na xdcc.x xdcc.xb xdcc.nb xdcc.y clk_dcc xsplit.tb ck xline.l1p xline.ph0 xline.ph1
+        xline.ph2 xline.ph3 xline.ph4 xline.ph5 xline.ph6 xline.ph7 xline.ph8 xline.xb8.mid tap8 mux8
+        xmuxo.sel xmuxo.selb pi_b xpi.sum xpi.sumb clk_pi
+    }
+    # complements, whose edge is the crossing nearest their partner's
+    variable partners {xline.ph0b xline.ph0 xline.ph4b xline.ph4}
+    # stage inputs held for .noise: the swept node, its complement, and nodes held at their level
+    variable drivers {
+        xdcc.na       {clk_in {} {}}
+        xdcc.nb       {xdcc.xb {} {}}
+        clk_dcc       {xdcc.y {} {}}
+        ck            {clk_dcc {} {}}
+        xline.ph0     {xline.l1p xline.l1n {ck ckb}}
+        xline.ph0b    {xline.l1p xline.l1n {ck ckb}}
+        xline.ph4     {xline.ph3 xline.ph3b {xline.ph2 xline.ph2b}}
+        xline.ph4b    {xline.ph3 xline.ph3b {xline.ph2 xline.ph2b}}
+        xline.xb8.mid {xline.ph8 {} {}}
+        tap8          {xline.xb8.mid {} {}}
+        mux8          {tap8 {} {}}
+        xmuxo.sel     {mux8 {} {}}
+        pi_b          {xmuxo.selb {} {}}
+        xpi.sum       {pi_b {} {pi_a}}
+        clk_pi        {xpi.sumb {} {}}
+    }
+    # nodes whose .noise runs share a deck, none driving another's stage
+    variable noise_decks {
+        {xdcc.na ck xline.ph4 tap8 pi_b xmuxo.sel}
+        {xdcc.nb xline.ph0 xline.ph4b xline.xb8.mid xpi.sum}
+        {clk_dcc xline.ph0b mux8 clk_pi}
+    }
+    variable kick_fc 1.0
+    variable phases 20
+    variable warm 8
+}
+
+# line at the lock setting, the odd multiplexer on ph8 and the interpolator on bank b alone
+proc model_bench::noise_circuit {period band vctrl} {
+    variable vdd
+    lassign [model_bench::line_circuit $period] circuit aux
+    set lines [list $circuit]
+    foreach node $aux {
+        if {$node ni {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8}} {
+            lappend lines "xload_$node $node vssa vssa vdda vdda load_$node sky130_fd_sc_hd__inv_1"
+        }
+    }
+    set levels [dict create mode [expr {$band >= 8}] c2 [expr {($band >> 2) & 1}] c1 [expr {($band >> 1) & 1}] \
+        c0 [expr {$band & 1}] trim6 1 es0 0 es1 0 os0 1 os1 1]
+    foreach bit {0 1 2 3 4 5} { dict set levels trim$bit 0 }
+    for {set k 1} {$k <= 8} {incr k} {
+        dict set levels wa$k 0
+        dict set levels wb$k 1
+    }
+    dict for {name level} $levels {
+        lappend lines "vl_$name l_$name 0 [expr {$level ? 0 : $vdd}]" "xi_$name l_$name vssa vssa vdda vdda $name sky130_fd_sc_hd__inv_1"
+    }
+    lappend lines "vctl vctrl 0 $vctrl"
+    lappend lines "xmuxe vdda vssa mux1 mux3 mux5 mux7 es0 es1 pi_a zebel_tap_mux"
+    lappend lines "xmuxo vdda vssa mux2 mux4 mux6 mux8 os0 os1 pi_b zebel_tap_mux"
+    lappend lines "xpi vdda vssa pi_a pi_b wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wb1 wb2 wb3 wb4 wb5 wb6 wb7 wb8 clk_pi zebel_pi"
+    lappend lines "cload_pi clk_pi 0 50f"
+    return [join $lines "\n"]
+}
+
+proc model_bench::kick_nodes {} {
+    variable noisy
+    variable path
+    variable partners
+    set nodes $path
+    foreach {node group count filtered set before after} $noisy {
+        foreach name [list $node $before $after] {
+            if {$name ni $nodes} { lappend nodes $name }
+        }
+    }
+    foreach {node partner} $partners {
+        if {$node ni $nodes} { lappend nodes $node }
+    }
+    foreach extra {ckb xline.l1n xline.ph3b xline.ph2b pi_a} {
+        if {$extra ni $nodes} { lappend nodes $extra }
+    }
+    return $nodes
+}
+
+proc model_bench::kick_deck {name period band vctrl cycles kicks} {
+    variable dir
+    set lines [list "* zebel model impulse sensitivity" [model_bench::noise_circuit $period $band $vctrl]]
+    set index 0
+    foreach {node times} $kicks {
+        # kicks sit on a 1 ps grid, so that breakpoints of different sources either coincide or
+        # lie a picosecond apart; closer ones stop the transient with a time step too small
+        set points {0 0}
+        foreach t [lsort -real $times] {
+            set ps [expr {round($t * 1e12)}]
+            lappend points [expr {$ps - 10}]p 0 ${ps}p [format %.6g [expr {$model_bench::kick_fc * 1e-4}]] [expr {$ps + 10}]p 0
+        }
+        lappend lines "ikick$index 0 $node pwl([join $points " "])"
+        incr index
+    }
+    set stop [expr {$cycles * $period}]
+    lappend lines ".options method=trap klu"
+    lappend lines ".tran [expr {$period / 400}] $stop 0 [expr {$period / 200}]"
+    set vectors [lmap node [model_bench::kick_nodes] {format v(%s) $node}]
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
+        "wrdata [file join $dir $name.txt] [join $vectors " "]" "echo deck done" "quit" ".endc" ".end"
+    set deck [file join $dir $name.sp]
+    spice::write_file $deck [join $lines "\n"]
+    return [list $deck [file join $dir $name.log]]
+}
+
+# crossings of every recorded node, and the level of each at a time
+proc model_bench::kick_read {path} {
+    variable vdd
+    set nodes [model_bench::kick_nodes]
+    set columns [loop::read_table $path [llength $nodes]]
+    set times [lindex $columns 0]
+    set result [dict create]
+    foreach node $nodes column [lrange $columns 1 end] {
+        dict set result $node [measure::crossings $times $column [expr {$vdd / 2}] both]
+        dict set result wave:$node $column
+    }
+    dict set result time $times
+    return $result
+}
+
+proc model_bench::level_at {waves node time} {
+    set times [dict get $waves time]
+    set values [dict get $waves wave:$node]
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    if {$t1 <= $t0} {
+        return [lindex $values $low]
+    }
+    set share [expr {min(1.0, max(0.0, ($time - $t0) / ($t1 - $t0)))}]
+    return [expr {[lindex $values $low] + $share * ([lindex $values $high] - [lindex $values $low])}]
+}
+
+# edge time of every path node and complement that belongs to one rising edge of clk_pi
+proc model_bench::edge_times {waves output} {
+    variable path
+    variable partners
+    set times [dict create clk_pi $output]
+    set next $output
+    foreach node [lreverse [lrange $path 0 end-1]] {
+        set before ""
+        foreach t [dict get $waves $node] {
+            if {$t <= $next} { set before $t }
+        }
+        if {$before eq ""} {
+            error "no crossing of $node before [format %.3f [expr {$next * 1e9}]] ns"
+        }
+        dict set times $node $before
+        set next $before
+    }
+    foreach {node partner} $partners {
+        dict set times $node [measure::nearest_edge [dict get $waves $node] [dict get $times $partner]]
+    }
+    return $times
+}
+
+# the free run: each path node's edge for one rising edge of clk_pi past the warm-up
+proc model_bench::free_reference {} {
+    variable dir
+    variable vdd
+    variable warm
+    variable free_waves
+    set period 2e-9
+    set free_waves [model_bench::kick_read [file join $dir free.txt]]
+    set outputs {}
+    foreach t [measure::crossings [dict get $free_waves time] [dict get $free_waves wave:clk_pi] [expr {$vdd / 2}] rise] {
+        if {$t > ($warm + 1) * $period} { lappend outputs $t }
+    }
+    if {![llength $outputs]} {
+        error "clk_pi has no rising edge after the warm-up"
+    }
+    return [model_bench::edge_times $free_waves [lindex $outputs 0]]
+}
+
+# Kick times of every noisy node. A kick can move the edge from the moment the node before it
+# switches until the node after it has switched, so the kicks span that window with a margin,
+# within the node's half period. Kicked cycles alternate with free ones, which give each kick
+# its own reference.
+proc model_bench::kick_plan {reference} {
+    variable noisy
+    variable phases
+    variable warm
+    set period 2e-9
+    set first [expr {int(ceil(($warm * $period - [dict get $reference clk_in]) / $period))}]
+    set plan [dict create]
+    set kicks [dict create]
+    foreach {node group count filtered set before after} $noisy {
+        set edge [dict get $reference $node]
+        set from [expr {max(-0.45 * $period, min(-20e-12, [dict get $reference $before] - $edge - 100e-12))}]
+        set to [expr {min(0.45 * $period, max(20e-12, [dict get $reference $after] - $edge + 50e-12))}]
+        for {set k 0} {$k < $phases} {incr k} {
+            set tau [expr {$from + ($to - $from) * $k / ($phases - 1)}]
+            set cycle [expr {$first + 2 * (($set - 1) * $phases + $k)}]
+            dict lappend plan $node [list $tau $cycle]
+            dict lappend kicks $node [expr {round(($edge + $cycle * $period + $tau) * 1e12) * 1e-12}]
+        }
+    }
+    set last [expr {$first + 2 * (3 * $phases - 1)}]
+    set total [expr {int(ceil(([dict get $reference clk_pi] + ($last + 2) * $period) / $period)) + 1}]
+    return [list $plan $kicks $total]
+}
+
+# sensitivity of each noisy node in ps per fC against the kick time from its own edge
+proc model_bench::kick_figures {reference plan} {
+    variable dir
+    variable noisy
+    variable kick_fc
+    set period 2e-9
+    set waves [model_bench::kick_read [file join $dir kick.txt]]
+    set text "# node group count filtered tau_ps sens_ps_per_fc\n"
+    foreach {node group number filtered set before after} $noisy {
+        foreach point [dict get $plan $node] {
+            lassign $point tau cycle
+            set spans {}
+            foreach shift [list [expr {$cycle - 1}] $cycle [expr {$cycle + 1}]] {
+                set moved [expr {$shift * $period}]
+                set tb [measure::nearest_edge [dict get $waves $before] [expr {[dict get $reference $before] + $moved}]]
+                set ta [measure::nearest_edge [dict get $waves $after] [expr {[dict get $reference $after] + $moved}]]
+                lappend spans [expr {$ta - $tb}]
+            }
+            lassign $spans early kicked late
+            set change [expr {$kicked - ($early + $late) / 2}]
+            append text [format "%s %s %d %d %.3f %.6g\n" $node $group $number $filtered [expr {$tau * 1e12}] [expr {$change * 1e12 / $kick_fc}]]
+        }
+    }
+    spice::write_file [file join $dir isf.txt] $text
+}
+
+# .noise decks: each noisy node's current noise density at the bias where it crosses mid-supply,
+# its stage's inputs held by sources so that the node alone moves
+proc model_bench::noise_jobs {reference} {
+    variable dir
+    variable vdd
+    variable drivers
+    variable noise_decks
+    variable lock_setting
+    variable free_waves
+    lassign $lock_setting band vctrl
+    set period 2e-9
+    set jobs {}
+    set index 0
+    foreach nodes $noise_decks {
+        incr index
+        set lines [list "* zebel model noise densities $index" [model_bench::noise_circuit $period $band $vctrl]]
+        set control [list ".control" "set noaskquit" "set num_threads=1"]
+        foreach node $nodes {
+            lassign [dict get $drivers $node] swept complement held
+            set tag [string map {. _} $node]
+            lappend lines "vsw_$tag $swept 0 dc [expr {$vdd / 2}]"
+            if {$complement ne ""} {
+                lappend lines "bsw_$tag $complement 0 v = $vdd - v($swept)"
+            }
+            foreach hold $held {
+                set level [model_bench::level_at $free_waves $hold [dict get $reference $node]]
+                lappend lines "vhold_[string map {. _} $hold]_$tag $hold 0 dc [format %.4f [expr {$level > $vdd / 2 ? $vdd : 0}]]"
+            }
+            lappend lines "iin_$tag 0 $node dc 0 ac 1"
+        }
+        foreach node $nodes {
+            set tag [string map {. _} $node]
+            lappend control "dc vsw_$tag 0 $vdd [expr {$vdd / 360}]" \
+                "meas dc at_$tag when v($node)=[expr {$vdd / 2}]" \
+                "alter vsw_$tag dc = \$&at_$tag" "op" "let level_$tag = v($node)" "echo bias $node = \$&level_$tag" \
+                "noise v($node) iin_$tag dec 10 1e3 1e11" "setplot previous" \
+                "wrdata [file join $dir noise_$tag.txt] inoise_spectrum"
+        }
+        lappend control "echo deck done" "quit" ".endc" ".end"
+        set deck [file join $dir noise$index.sp]
+        spice::write_file $deck "[join $lines "\n"]\n[join $control "\n"]"
+        lappend jobs [list $deck [file join $dir noise$index.log]]
+    }
+    return $jobs
+}
+
+# the operating point of a latch can land away from the swept crossing, so the level that .noise
+# took is read back and the worst printed
+proc model_bench::noise_read {jobs} {
+    variable dir
+    variable vdd
+    variable noise_decks
+    set worst 0.0
+    foreach job $jobs {
+        foreach {all node level} [regexp -all -inline -line {^bias (\S+) = (\S+)$} [spice::read_file [lindex $job 1]]] {
+            set worst [expr {max($worst, abs($level - $vdd / 2))}]
+        }
+    }
+    puts "noise_bias_offset_max_v = [format %.3f $worst]"
+    set text "# node freq_hz density_a_per_rthz\n"
+    foreach nodes $noise_decks {
+        foreach node $nodes {
+            lassign [loop::read_table [file join $dir noise_[string map {. _} $node].txt] 1] freqs values
+            foreach f $freqs v $values {
+                append text [format "%s %.6g %.6g\n" $node $f $v]
+            }
+        }
+    }
+    spice::write_file [file join $dir noise.txt] $text
+}
+
+proc model_bench::figure {name value {form %.3f}} {
+    puts "$name = [format $form $value]"
+}
+
+proc model_bench::run {{stage all}} {
+    variable dir
+    variable vdd
+    variable root
+    model_bench::setup
+    set start [clock milliseconds]
+
+    lassign [model_bench::line_table] rows duties
+    model_bench::write_line [file join $dir line.txt] $rows \
+        "# generated by make plant-tables (benches/lib/model_bench.tcl scan) from spice/zebel_line.spice at [model_bench::line_commit], [spice::env SIGNOFF_CORNER]"
+    if {$stage eq "scan"} {
+        return
+    }
+
+    # detector, comparator and the free run of the noise circuit
+    variable lock_setting [model_bench::lock_setting $rows 500]
+    lassign $lock_setting band vctrl code
+    puts "noise_band = $band"
+    puts "noise_code = $code"
+    set skews [concat [model_bench::sweep -12 -6 1] [model_bench::sweep -5 5 0.1] [model_bench::sweep 6 12 1]]
+    set steps [model_bench::sweep -10 10 0.25]
+    variable warm
+    model_bench::run_all [list [model_bench::bbpd_deck $skews] [model_bench::cmp_deck $steps] \
+        [model_bench::kick_deck free 2e-9 $band $vctrl [expr {$warm + 6}] {}]]
+    lassign [model_bench::bbpd_figures $skews [model_bench::bbpd_levels [file join $dir bbpd.txt] [llength $skews]]] offset aperture
+    lassign [model_bench::cmp_read [file join $dir cmp.txt] $steps] cmp_mv vref_mv
+    model_bench::figure pd_offset_ps $offset
+    model_bench::figure pd_aperture_ps $aperture
+    model_bench::figure cmp_offset_mv $cmp_mv
+    model_bench::figure vref_error_mv $vref_mv
+
+    # sense8 reads the inverse of tap8; its comparator output is high when tap8's duty is low
+    set skew {}
+    set text "# band trim duty_pct (tap8, 500 MHz)\n"
+    foreach point $duties {
+        lassign $point band_point trim duty sense
+        append text [format "%d %d %.4f\n" $band_point $trim $duty]
+        if {$sense ne ""} {
+            lappend skew [expr {100.0 - $duty - $sense}]
+        }
+    }
+    spice::write_file [file join $dir duty.txt] $text
+    if {![llength $skew]} {
+        error "no setting shows both tap8 and sense8 edges"
+    }
+    set sense_skew [measure::mean $skew]
+    model_bench::figure sense_skew_pct $sense_skew
+    set cmp_pct [expr {$sense_skew + 100.0 * ($cmp_mv + $vref_mv) * 1e-3 / $vdd}]
+    # zebel_top passes the comparator's output to the logic as cmp_high, so a sense8 that is the
+    # inverse of tap8 makes cmp_high read a duty of ph8 below 50%
+    set inverted [expr {abs($sense_skew) < 10.0}]
+    puts "cmp_high_for_low_duty = $inverted"
+    spice::write_file [file join $dir blocks.txt] \
+        "pd_offset_ps = $offset\npd_aperture_ps = $aperture\ncmp_offset_pct = $cmp_pct\ncmp_inverted = $inverted\n"
+
+    # impulse sensitivities and noise densities
+    set reference [model_bench::free_reference]
+    lassign [model_bench::kick_plan $reference] plan kicks total
+    set noise [model_bench::noise_jobs $reference]
+    model_bench::run_all [concat [list [model_bench::kick_deck kick 2e-9 $band $vctrl $total $kicks]] $noise]
+    model_bench::kick_figures $reference $plan
+    model_bench::noise_read $noise
+    puts "bench_wall_s = [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]"
+    set status [catch {exec python3 -m model.run $dir 2>@1} output]
+    puts $output
+    if {$status} {
+        error "the model did not run"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set stage [expr {[lindex $argv 0] ne "" ? [lindex $argv 0] : [spice::env ZEBEL_MODEL_STAGE all]}]
+    if {[catch {model_bench::run $stage} message]} {
+        puts stderr "model bench: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,21 @@
+# Model and model bench notes
+
+The first impulse-sensitivity transient stopped at 104 ns with "Timestep too small" on vctl#branch. Fifteen kick sources each put breakpoints on their own times, and kicks of different nodes landed within femtoseconds of each other, which ngspice cannot step between. Every kick now sits on a 1 ps grid, so breakpoints of different sources either coincide or lie a picosecond apart, and the transient runs through.
+
+The first kick windows were two transition times either side of the node's own edge, with the slope read from the nearest sample of the waveform. At the transient's 10 ps steps the nearest samples either side of an edge were often the same point, so the slope read zero, and nodes that integrate a current (the interpolator's sum node, the corrector's ramp node na) still showed 7 to 8 ps/fC at the window's edge. The slope is now read between interpolated points, and each window runs from 100 ps before the edge of the node ahead to 50 ps after the edge of the node after, which is where a kick can move the edge that is read.
+
+The bench first scanned the line with a schedule of its own, with vctrl from an ideal source at the DC levels of the string and follower. That scan read the duty cycle of tap8 only on the pulse right after the edge whose delay it used, and in bands whose delay is near 1.3 periods that pulse ended after the next setting began, so 11 of 16 bands had no duty figure at 500 MHz. It held every setting for five periods, and the line table took 11.8 minutes of wall time and about 15 CPU minutes at tt_025C_1v80. The line table now comes from the project's scan procedure, on the line with its string and follower, and the duty is read on the last tap8 pulse that rose after the window's first edge had crossed the line and fell before the next setting. The scan orders the fine-0 settings before the fine-63 ones and repeats the first fine-63 setting, because the follower slews across its range when the code steps from 0 to 63.
+
+Away from lock the line's delay depends on the duty cycle of its input. At tt_025C_1v80, band 0, fine 0 and 500 MHz, ph0 to ph8 read 1345 ps at trim 64, 1446 ps at trim 0 and 1173 ps at trim 127. C1 takes its secondary inputs from ph7, and with the line spanning 0.67 T the falling edge of ph7 arrives while C1 switches, so the pulse width moves C1's delay. The model's line table is taken at trim 64, and the duty points at other trims come from the same scan.
+
+The jitter integration first evaluated the transfer of each impulse sensitivity by a direct sum at every folded frequency, which took about 20 s a node. It now takes |H|² from one FFT of the sensitivity on a 1 ps grid and interpolates it, which takes milliseconds and agrees with the white-noise formula within 1%.
+
+The comparator's output is high when vsense lies above vref. vsense filters sense8, which is ph8 through one more inverter, so a high output means that ph8's duty cycle lies below 50%. The plant's cmp_high is the inverse of the comparator's output, and the model bench converts the measured threshold with that sign.
+
+The sequencer's constants reached the logic's package on its own branch while the model was written (START_BAND, TOUCH_UP_BITS, BAND_LATE_VOTES, FINE_SKIP_CYCLES, END_UPDATES and BAND_MAX are not in this tree's rtl/zebel_pkg.sv). The model stops with the names it lacks, so the model bench fails at its last step until the package carries them; the plant files in its run folder are complete by then.
+
+A scan that put band 0 at fine 0 and trim 0 right after the start in band 8 (500 MHz, tt_025C_1v80) lost its pulses: ph0 to ph4 read 851 ps and ph4 to ph8 6.6 ns, so the scan procedure stopped on a swallowed edge. At trim 0 the corrector gives pulses of about 18% of the period, and in band 0, with the secondary inputs in, they died in the line. The trim points of the scan now follow the fine-0 sweep, while the line runs, and stay clear of the range ends (16, 40, 88 and 112). The sequence's own trim search starts at 64 and moves towards 0 only for an input duty far above 50%, but a line that dies during the search leaves the comparator without a sensed pulse, which the model does not cover.
+
+The model finds that the duty-cycle loop, as the top level wires it, runs its trim to an end. sense8 is the auxiliary inverter's output of ph8's tap buffer, the inverse of ph8, so vsense settles at about (1 − d)·vdd. The comparator's output is high when vsense lies above vref, and zebel_top passes it to the logic as cmp_high, which the logic reads as a duty of ph8 above 50%. At tt_025C_1v80 (run M) every one of the nine lock cases then ends in dcc_fail with trim 0. With the comparator's sense turned, the same plant locks in at most 4.98 µs. The fix lies in the top level or the logic: vref on the comparator's positive input and vsense on its negative one, or cmp_high inverted where the logic reads it. The bench reads the sense of the chain from the scan (cmp_high_for_low_duty, 1 when sense8 is the inverse of tap8) and gives it to the plant, and the model prints the lock time with the turned sense beside it (lock_time_logic_sense_us).
+
+At ss_125C_1v71 the line loses its pulses in some settings. A first scan at 500 MHz found no edge in band 15 at fine 63, and the scan procedure at 560 MHz stopped on a swallowed edge in band 7 at fine 0 (ph0 to ph4 6.57 ns, ph4 to ph8 1.18 ns). The bench now records a setting without edges as dead, and the table and the plant read it as a line without edges, but the scan procedure stops on a swallowed edge before the bench sees it, so `make plant-tables` writes no table at that corner. The line's pulses must survive every band at every corner, and the scan must report a swallowed edge as a dead setting for the table to be complete.
