@@ -146,7 +146,7 @@ proc choose_preset {} {
     for {set band 0} {$band < 16} {incr band} {
         lappend points $band 63
     }
-    set top [offsets [lindex [scan::run $dir bands [line_circuit] $points $period $vdd -hold 5 -step $::step_limit] 0]]
+    set top [offsets [lindex [scan::run $dir bands [line_circuit] $points $period $vdd -hold 6 -step $::step_limit] 0]]
     set found -1
     for {set band 0} {$band < 16} {incr band} {
         set offset [lindex $top $band]
@@ -281,7 +281,7 @@ proc fit_blocks {path table codes delays divider} {
 # ph0-to-ph8 delay of the fitted line alone at the vctrl of each scanned code, one transient
 proc fit_check {fitted table codes name} {
     global dir period vdd
-    set hold 5
+    set hold 6
     set control [list 0 [dict get $table [lindex $codes 0]]]
     set windows {}
     set time 0.0
@@ -290,7 +290,7 @@ proc fit_check {fitted table codes name} {
             lappend control [format %.6g $time] [lindex $control end] [format %.6g [expr {$time + 20e-12}]] [dict get $table $code]
         }
         set time [expr {$time + $hold * $period}]
-        lappend windows [expr {$time - 3 * $period}] [expr {$time - $period}]
+        lappend windows [expr {$time - 4 * $period}] [expr {$time - 2 * $period}]
     }
     set half [expr {$period / 2 - 50e-12}]
     set aux {}
@@ -500,11 +500,13 @@ proc print_loop {prefix figures} {
 }
 
 # Reference cycles on transistors alone, from a cold start in the first code: four to settle and
-# ten to read at each code. The first code is a scanned one, which checks the scan's reading; the
+# ten to read the error at each code. A decision reaches the logic on a rising edge of clk_ctl from
+# the reference edge before the falling edge half a logic cycle earlier, so decisions are read from
+# nine reference cycles after a change, on the one or two rising edges left. The first code is a scanned one, which checks the scan's reading; the
 # others are the two codes about the scan's lock point and one on the late side. Each code shows
 # its error, the phase detector's decisions as the logic reads them on rising edges of clk_ctl,
 # the pattern and the supply power.
-set cycles_hold 14
+set cycles_hold 18
 proc lock_cycles_deck {band codes} {
     global dir period vdd cycles_hold
     set points {}
@@ -528,10 +530,12 @@ proc lock_cycles_read {job codes} {
     foreach code $codes {
         set from [expr {($index * $cycles_hold + 4) * $period}]
         set to [expr {$from + 10 * $period}]
+        set decided [expr {($index * $cycles_hold + 9) * $period}]
+        set changed [expr {($index + 1) * $cycles_hold * $period}]
         set decisions {}
         set valid 1
         foreach edge $clocks {
-            if {$edge >= $from && $edge < $to} {
+            if {$edge >= $decided && $edge < $changed} {
                 lappend decisions [expr {[loop::value_at $time $late $edge] > $mid}]
                 set bits [lmap wave [list $pat2 $pat3 $pat5 $pat6] {expr {[loop::value_at $time $wave $edge] > $mid}}]
                 if {$bits ne {0 0 1 1}} {

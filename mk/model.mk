@@ -9,7 +9,7 @@ plant-tables:
 	@mkdir -p build/plant
 	@for corner in $(PLANT_CORNERS); do \
 	    echo "line scan at $$corner"; \
-	    ZEBEL_MODEL_STAGE=scan signoff sim signoff/zebel.toml model --corner $$corner --out $(PLANT_OUT) > build/plant/$$corner.log 2>&1; \
+	    ZEBEL_MODEL_STAGE=scan signoff sim offline/zebel_offline.toml model --corner $$corner --out $(PLANT_OUT) > build/plant/$$corner.log 2>&1; \
 	    test -s $(PLANT_RUN)/$$corner/line.txt || { tail -n 20 build/plant/$$corner.log; exit 1; }; \
 	    cp $(PLANT_RUN)/$$corner/line.txt tests/cases/plant_$$corner.txt; \
 	done

@@ -145,7 +145,8 @@ xsmp vdda vssa smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 clk_ctl pat1 pat2 pat3 pa
 
 * duty sense
 xsense vdda vssa sense8 vsense vref zebel_dcc_sense
-xcmp vdda vssa clk_ctl vsense vref cmp_high zebel_strongarm
+* sense8 is the inverse of ph8, so vref on the positive input makes cmp_high mean ph8 above 50%
+xcmp vdda vssa clk_ctl vref vsense cmp_high zebel_strongarm
 
 * interpolator
 xmuxe vdda vssa mux1 mux3 mux5 mux7 es0 es1 pi_a zebel_tap_mux

@@ -13,19 +13,19 @@ check::equal "th1 at fine 0" [scan::bit th1 0 0] 0
 check::fails "unknown control" {scan::bit trim0 0 0} {no line control}
 check::equal "control count" [llength [scan::controls]] 67
 
-# schedule at a 2 ns period, held 6 periods: changes at 4 and 16 ns, windows 10 to 14 and 22 to 26 ns
+# schedule at a 2 ns period, held 6 periods: changes at 4 and 16 ns, windows 8 to 12 and 20 to 24 ns
 lassign [scan::schedule {9 63 9 0} 2e-9 6] changes windows stop
 check::equal "changes" [llength $changes] 6
 check::near "first change" [lindex $changes 0] 4e-9 1e-18
 check::near "second change" [lindex $changes 3] 16e-9 1e-18
-check::near "first window" [lindex $windows 0] 10e-9 1e-18
-check::near "first window end" [lindex $windows 1] 14e-9 1e-18
-check::near "second window end" [lindex $windows 3] 26e-9 1e-18
+check::near "first window" [lindex $windows 0] 8e-9 1e-18
+check::near "first window end" [lindex $windows 1] 12e-9 1e-18
+check::near "second window end" [lindex $windows 3] 24e-9 1e-18
 check::near "stop" $stop 28e-9 1e-18
 check::fails "odd schedule" {scan::schedule {9 63 9} 2e-9 6} {pairs}
 check::fails "band out of range" {scan::schedule {16 0} 2e-9 6} {no setting}
 check::fails "code out of range" {scan::schedule {9 64} 2e-9 6} {no setting}
-check::fails "short hold" {scan::schedule {9 0} 2e-9 3} {at least 4}
+check::fails "short hold" {scan::schedule {9 0} 2e-9 5} {at least 6}
 
 # the line starts in band 8 at the first code, then takes each setting
 set levels [scan::levels mode $changes 63]
@@ -37,7 +37,7 @@ check::equal "th10 levels" [lmap v $levels {format %g $v}] {0 1 4e-09 1 1.6e-08 
 
 lassign [scan::schedule {3 20 9 0} 2e-9 6 1] changes windows stop
 check::near "cold start at zero" [lindex $changes 0] 0.0 1e-18
-check::near "cold window" [lindex $windows 0] 6e-9 1e-18
+check::near "cold window" [lindex $windows 0] 4e-9 1e-18
 check::equal "cold start in its own band" [lmap v [scan::levels c0 $changes 20] {format %g $v}] {0 1 0 1 1.2e-08 1}
 check::equal "cold start, mode" [lmap v [scan::levels mode $changes 20] {format %g $v}] {0 0 0 0 1.2e-08 1}
 

@@ -8,7 +8,7 @@ namespace eval model_bench {
     variable frequencies {400 500 560}
     variable codes {8 16 24 32 40 48 56}
     variable trims {16 40 88 112}
-    variable hold 5
+    variable hold 6
     variable slots 2
 }
 
@@ -950,9 +950,9 @@ proc model_bench::run {{stage all}} {
     set sense_skew [measure::mean $skew]
     model_bench::figure sense_skew_pct $sense_skew
     set cmp_pct [expr {$sense_skew + 100.0 * ($cmp_mv + $vref_mv) * 1e-3 / $vdd}]
-    # zebel_top passes the comparator's output to the logic as cmp_high, so a sense8 that is the
-    # inverse of tap8 makes cmp_high read a duty of ph8 below 50%
-    set inverted [expr {abs($sense_skew) < 10.0}]
+    # zebel_top takes vref on the comparator's positive input, so cmp_high reads ph8 above 50%
+    # when sense8 is the inverse of tap8, and the sense is turned otherwise
+    set inverted [expr {abs($sense_skew) >= 10.0}]
     puts "cmp_high_for_low_duty = $inverted"
     spice::write_file [file join $dir blocks.txt] \
         "pd_offset_ps = $offset\npd_aperture_ps = $aperture\ncmp_offset_pct = $cmp_pct\ncmp_inverted = $inverted\n"

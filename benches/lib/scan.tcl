@@ -30,8 +30,8 @@ proc scan::controls {} {
 }
 
 # each setting is held for hold periods after the start. The reading window holds the ph0 edges
-# two and three periods before the next change, so that their ph8 edges arrive before it even
-# where the line spans one and a half periods.
+# three and four periods before the next change, so that their ph8 edges arrive before it for any
+# line shorter than two periods.
 proc scan::schedule {points period hold {cold 0}} {
     variable start_periods
     if {![llength $points] || [llength $points] % 2} {
@@ -43,8 +43,8 @@ proc scan::schedule {points period hold {cold 0}} {
             error "no setting band $band fine $fine"
         }
     }
-    if {$hold < 4} {
-        error "a setting must be held at least 4 periods"
+    if {$hold < 6} {
+        error "a setting must be held at least 6 periods"
     }
     set time [expr {$cold ? 0.0 : $start_periods * $period}]
     set changes {}
@@ -52,7 +52,7 @@ proc scan::schedule {points period hold {cold 0}} {
     foreach {band fine} $points {
         lappend changes $time $band $fine
         set time [expr {$time + $hold * $period}]
-        lappend windows [expr {$time - 3 * $period}] [expr {$time - $period}]
+        lappend windows [expr {$time - 4 * $period}] [expr {$time - 2 * $period}]
     }
     return [list $changes $windows $time]
 }

@@ -39,3 +39,7 @@ Beside it, the transistor run holds the top level at four codes of the lock band
 The band scan read band 9 at fine 63 about 31 ps higher than a deck that holds the setting (design review DR26). Its reading window held the ph0 edges of the last two periods of each setting, and the ph8 edge of the last of them crossed the line after the next setting had been applied. The window now holds the ph0 edges two and three periods before the change. The band scan on the top level then read band 9 at fine 63 as +17.9 ps at trtol 7 (the deck of its own read +19.2 ps) and the code scan +13.8 ps at trtol 1.
 
 The first settling run kept every block but the line and divider on transistors and had not finished after 40 CPU minutes at tt_025C_1v80 and was stopped. Behavioural stand-ins for the corrector, splitter, sense, comparator, monitor, multiplexers and interpolator did not help (341 s of analysis for the first 60 ns), because their sharp transitions, the comparator's above all, set small time steps. The fitted cell itself had a hard threshold on its input, which put up to a time step of noise on every cell: ph0 to ph8 moved by about ±12 ps from one period to the next at a fixed code. The cell now ramps towards a target that follows its input smoothly, which leaves about ±1.5 ps, and its softer output edges cost fewer time points. The run keeps only the loop's own path (about 2.5 CPU s a simulated ns at tt, loaded machine).
+
+## Duty loop polarity
+
+The phase-domain model's first run at tt_025C_1v80 ended every lock case in dcc_fail with the trim at 0. sense8 is the auxiliary inverter's output, the inverse of ph8, and the top level took the comparator's output as cmp_high with the filtered sense8 on its positive input, so cmp_high was high when ph8's duty cycle was below 50%. The logic reads cmp_high as ph8 above 50% and lowered the trim. The comparator now takes vref on its positive input. The duty bench decided on its own comparator output with the sense understood correctly, so it did not show the fault.
