@@ -168,7 +168,7 @@ proc choose_preset {} {
     for {set tries 0} {$lock eq "" && $tries < 2 && $found < 16} {incr tries} {
         set points {}
         foreach code $codes { lappend points $found $code }
-        lassign [scan::run $dir codes$found [scan_circuit] $points $period $vdd -options trtol=1 -hold 7 -step $::step_limit \
+        lassign [scan::run $dir codes$found [scan_circuit] $points $period $vdd -options trtol=1 -hold 9 -step $::step_limit \
             -probes {v(xtop.clk_div) v(xtop.clk_ctl)}] delays windows columns
         set offsets [offsets $delays]
         if {"" in $offsets} {
