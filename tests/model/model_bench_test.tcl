@@ -30,7 +30,7 @@ check::equal "a window without a delay is a dead setting" \
 set model_bench::header h.spice
 set model_bench::netlist n.spice
 set model_bench::kit k.spice
-lassign [scan::schedule {0 0 3 63} $period 5] changes
+lassign [scan::schedule {0 0 3 63} $period 6] changes
 set circuit [model_bench::scan_circuit $period $changes {64 127}]
 check::equal "controls through kit inverters" [regexp -all -line {^xi_(mode|c[0-2]|th[0-9]+) } $circuit] 67
 check::equal "string takes th1 to th63 in order" [regexp {xdac vdda vssa vhi vlo th1 th2 th3 .* th62 th63 vdac zebel_dac} $circuit] 1
