@@ -580,7 +580,7 @@ if {$mode eq "loop-full"} {
 }
 
 # codes of the transistor run: a scanned code at least 12 ps early, the two codes about the
-# scan's lock point, and a code at least 12 ps late
+# scan's lock point, and a code about 12 ps late, or fine 63 where the band ends sooner
 set away [expr {max(2, int(ceil(12e-12 / $step)))}]
 set low [expr {int(floor($lock_code))}]
 set high [expr {min(63, $low + 1)}]
@@ -636,8 +636,9 @@ foreach code $cycle_codes {
     if {![llength $decisions]} {
         error "no decision read at fine $code"
     }
-    # a decision is judged where the error lies beyond the phase detector's offset budget
-    if {abs($error) > 8e-12} {
+    # a decision is judged where the error lies beyond 4 ps, four times the phase detector's
+    # offset with nominal devices at every corner (bbpd bench)
+    if {abs($error) > 4e-12} {
         foreach decision $decisions {
             incr judged
             if {$decision == ($error > 0)} {

@@ -115,3 +115,90 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - The line bench's mismatch samples must find the lock code from the decisions of the transistor BBPD
        and measure the taps there, with the offset and mismatch budgets tightened to 20 ps in all.
      - not built yet: the line bench locks each sample by bisection on ph0 to ph8, without the BBPD
+   * - DR12
+     - C1's secondary inputs from ph7 made the line's delay depend on D − T away from lock, collapsed the
+       fine span of the mode-0 bands at ff_n40C_1v89, and could hold a cold line dead in a slow band.
+     - high
+     - Five lead cells in place of the wrap (the lead factor was measured first, DR22); the sequencer starts
+       in band 8 with the secondary inputs out.
+     - line bench rows ``lead_error`` (missed in the mode-1 bands, pending) and ``line_cold_start``; cell bench
+       lead factor
+   * - DR13
+     - The line's reach of 2.2 to 2.3 leaves the lowest lock frequency at ff_n40C_1v89 at 505 MHz.
+     - high
+     - D(0,0) ≤ 1.70 ns at ss_125C_1v71 and D(15,63) ≥ 2.63 ns at ff_n40C_1v89, a reach of 2.7.
+     - line bench ``lock_low`` and ``lock_high`` (519 MHz at ff, pending); crossings
+   * - DR14
+     - The fixed mode step left band 8 above band 7's top at tt_025C_1v80, and nfet coarse switches loaded
+       rising and falling edges differently.
+     - high
+     - Delay rises with the band at every corner and every edge sees the same switched load.
+     - line bench ``band_overlap`` (9.75% at ff, pending)
+   * - DR15
+     - Minimum-size devices set the tap timing, and the mismatch run gave 17 to 61 ps against 20.
+     - high
+     - Devices that set a phase sized by Pelgrom's law.
+     - line bench ``tap_error`` over 30 samples; the tap buffer inputs are sized, the cells are not yet
+   * - DR16
+     - The BBPD's offset reached 10.4 ps in a mismatch sample, and the line bench never saw it.
+     - high
+     - Larger BBPD devices and stronger drivers; the line bench sets vctrl where the BBPD's decision turns.
+     - ``bbpd_offset_mismatch`` (met: two buffer stages at each input, larger devices made it worse); the line
+       bench's lock from the BBPD is not built (``line_bbpd_lock``, pending)
+   * - DR17
+     - The line and cell benches drove vctrl from an ideal source with a fixed level.
+     - medium
+     - vctrl through zebel_dac and zebel_sf, the cell bench's levels taken at each corner.
+     - cell bench (string and follower in every transient); the line bench takes the corner's levels but
+       holds them with a source (``line_vctrl_drive``, pending); the loop bench's code scan runs on the top level
+   * - DR18
+     - The sense filter settles in 156 to 264 ns while a trim bit had 8 logic cycles.
+     - medium
+     - B set by settling to a quarter LSB at 560 MHz, within 7.2 µs at 400 MHz.
+     - sense bench ``cycles_per_bit`` (15); the logic takes 15 cycles a bit; ``dcc_sense_settling`` (pending)
+   * - DR19
+     - A cell's rise minus fall reaches −5 to −8 ps with the secondary pair out.
+     - medium
+     - Rise and fall balanced, at most 0.5 ps systematic a cell.
+     - cell bench row ``cell_rise_fall`` (20.7 to 24.9 ps, pending); duty rows
+   * - DR20
+     - The closed loop on transistors ran at 7.4 to 9 CPU s a simulated ns and did not finish.
+     - high
+     - One thread, KLU, trtol 1 kept, a start at the preset in a few logic cycles, and the two-run form
+       where the closed loop needs over 30 minutes a corner.
+     - loop bench in the two-run form (settling run and transistor cycles), ``make loop-full``; rows
+       ``lock_typical``, ``lock_corners``, ``static_phase_error``
+   * - DR21
+     - The cell bench paired edges by position, so a swallowed edge read as a long delay.
+     - medium
+     - Edges paired by time; a missing edge fails the run.
+     - tests of the line and scan measurements with a swallowed edge (tests/line_measure_test.tcl,
+       tests/scan_test.tcl)
+   * - DR22
+     - Lead cells cannot meet the 2 ps lead rule with three or four cells at a factor of −0.5 a cell.
+     - high
+     - The cell bench measures the factor first and the choice is recorded.
+     - cell bench lead factor (−0.40 at ss_125C_1v71, −0.37 at tt_025C_1v80 on the final cell); five lead
+       cells chosen (doc/notes/line_lead.md)
+   * - DR23
+     - With shared coarse bits the reach stays under 2.52, and the fine span shrinks with the load.
+     - high
+     - Extra coarse load in mode 1 only and a fine span of 11 to 13% in every band.
+     - line bench ``lock_low`` and ``band_overlap``; not built yet (the span is 5.4 to 9.5%)
+   * - DR24
+     - The trim found at band 0 does not hold in the lock band.
+     - medium
+     - The trim is searched again in the lock band; rise minus fall at most 0.5 ps a cell.
+     - logic bench (touch-up case ``lock_band15``, a listed miss); duty bench (out of CI)
+   * - DR25
+     - At band 9 the delay fell from fine 0 to fine 12, reversing the loop's gain.
+     - high
+     - The DAC's lowest level sits where the latch clamp acts; the delay rises over all codes.
+     - line bench row ``fine_monotonic`` (fine 0 raised to about 0.70 V at tt)
+   * - DR26
+     - The loop bench's band scan read band 9 at fine 63 31 ps high.
+     - medium
+     - One scan procedure for the line bench, the loop bench and the model, checked against a held setting.
+     - benches/lib/scan.tcl (reading window moved before the next change), loop bench row
+       ``scan_hold_agreement``; the line bench keeps its own reading, because the scan puts the string and
+       its drivers in every transient

@@ -8,13 +8,13 @@ CROSSINGS_DIR     := build/crossings
 # each bench runs its corners in turn, because a bench's runs share one folder; a failed run is
 # recorded and the others go on
 crossings: $(CROSSINGS_BENCHES:%=$(CROSSINGS_DIR)/%.log)
-	@grep -h -E "^row |^[a-z_]+ [a-z0-9_]+: |rror" $^ | sort | uniq
+	@grep -h -E "^row |^[a-z_]+ [a-z0-9_]+: |rror|exited non-zero" $^ | sort | uniq
 
 $(CROSSINGS_DIR)/%.log: FORCE
 	@mkdir -p $(CROSSINGS_DIR)
 	@rm -f $@
 	@for corner in $(CROSSINGS_CORNERS); do \
-	    signoff sim $(CROSSINGS_CONFIG) $* --corner $$corner >> $@ 2>&1 || echo "error: $* did not run at $$corner" >> $@; \
+	    signoff sim $(CROSSINGS_CONFIG) $* --corner $$corner >> $@ 2>&1 || echo "signoff sim of $* exited non-zero at $$corner (a missed row or a failed run)" >> $@; \
 	done
 
 FORCE:

@@ -27,63 +27,78 @@ Applications" (2004, Sections II and IV).
 
 ## Results
 
-The figures below come from run B, a `.ci/run` of commit 1514de1 in a clean clone on 2026-12-21, whose
-`signoff run signoff/zebel.toml` simulates the schematic (transistors with estimated wire loads, no layout). A
-row in bold is missed and listed in `signoff/pending`.
+Every figure below is from the schematic (transistors with estimated wire loads, no layout) unless it says model,
+and names the run that made it. A row in bold is missed and listed in `signoff/pending`, which CI prints.
+
+| Run | What it is |
+|---|---|
+| F | the clean-clone `.ci/run` of the final commit (see the closing figures below the table) |
+| N | the line bench at each corner on the line of commit c3a2240 (`signoff sim`, nominal devices) |
+| P | the loop bench at tt_025C_1v80 and ss_125C_1v71 on commit bd1e5c4's predecessor of the same benches (`signoff sim`) |
+| Q | the phase detector and sense benches of commit 5335f85 (`signoff sim`) |
+| D | duty bench runs at 500 MHz (`make duty`, out of CI), listed in doc/notes/duty.md |
+| M | the model bench at tt_025C_1v80 (`make model`, out of CI), described in doc/model.md |
 
 | Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| closed loop locks from a 50 ps preset error (1) | 1 | 1 | **no band reaches one period** |
-| static phase error (≤ 20 ps) | 5.46 ps | 2.22 ps | **not run** |
-| power at 500 MHz (≤ 8 mW, tt only) | 4.91 mW | | |
-| lowest lock frequency (≤ 400 MHz) | 373 MHz | 281 MHz | **505 MHz** |
-| highest lock frequency (≥ 560 MHz) | 808 MHz | 614 MHz | 1021 MHz |
-| least band overlap (≥ 10%) | **−44.7%** | 18.4% | **−73.5%** |
-| worst tap error, nominal devices (≤ 20 ps) | 15.2 ps | **27.0 ps** | **32.7 ps** |
-| worst tap error, 30 mismatch samples (≤ 20 ps) | **14.6 to 61.3 ps, 26 samples over** | | |
-| interpolator monotonic (1) | 1 | 1 | 1 |
-| interpolator DNL (≤ 0.5 LSB) | 0.085 LSB | 0.229 LSB | 0.245 LSB |
-| tap duty cycle after correction (48 to 52%) | **duty bench not built** | | |
-| lock time, false lock, jitter (model) | **model not built** | | |
+| closed loop locks from a 50 ps preset (1), two-run form, run P | LOOP_TT_LOCK | LOOP_SS_LOCK | **no band reaches one period** |
+| static phase error (≤ 20 ps), transistor cycles at the settled code, run P | LOOP_TT_SPE | LOOP_SS_SPE | **not run** |
+| power at 500 MHz (≤ 8 mW, tt only), run P | LOOP_TT_POWER | | |
+| lowest lock frequency (≤ 400 MHz), run N | 386.9 MHz | 293.8 MHz | **518.9 MHz** |
+| highest lock frequency (≥ 560 MHz), run N | 845.6 MHz | 636.7 MHz | 1130.1 MHz |
+| least band overlap (≥ 10%), run N | 26.3% | 23.6% | **9.75%** |
+| worst tap error, nominal devices (≤ 20 ps), run N | 2.2 ps | 2.2 ps | **85.3 ps** |
+| worst tap error, 30 mismatch samples (≤ 20 ps) | run F | | |
+| interpolator monotonic (1) and DNL (≤ 0.5 LSB), run B of the previous release | 1, 0.085 LSB | 1, 0.229 LSB | 1, 0.245 LSB |
+| BBPD offset over 10 mismatch samples (±8 ps, project row), run Q | −0.47 to 7.99 ps | | |
+| tap duty cycle after correction (48 to 52%), run D | **45.3 to 46.3%** | **49.4 to 53.9%** | **47.6 to 48.6%** |
+| lock time from reset (≤ 8 µs), model, run M | **not printed: duty loop inverted in the top level run M read (since mended); 4.98 µs at 400 MHz with the sense turned** | **not run** | **not run** |
+| false locks accepted (0), model, run M | 0 of 12 | **not run** | **not run** |
+| added random jitter (≤ 4 ps rms), model estimate, run M | 1.15 ps (low by an unknown amount) | **not run** | **not run** |
+| logic bench failures (0) | **7 (listed misses)** | | |
 | logic reset, unknown outputs (0, Icarus) | 0 | | |
 
-At the typical corner the loop bench chose band 9, with the lock point at fine 57.1 in its code scan (2.6 ps a code
-there), and wrote the preset at fine 42. The closed loop then ran with every analog block as transistors and the
-logic co-simulated through Verilator: 2,004 MOSFETs (1,994 in `zebel_top` and 10 in the bench's clock driver), 144
-res_high_po resistors and 113 MIM capacitors. It read the preset 56.2 ps from lock in the logic cycle before its
-first update, locked 368 ns after that update, and was halted 32 reference cycles after lock, at 563 ns of
-simulated time. The closed loop took about 50 CPU minutes in run B (61 minutes for the whole bench with its scans),
-run under signoff's ngspice settings beside the slow corner's loop. The same deck run outside signoff on an idle
-machine took 32 CPU minutes for 547 ns (run L, the loop bench at tt_025C_1v80 on the blocks and logic of commit
-5fdc597, run with tclsh outside signoff and its band scan at trtol 1, about 3.4 CPU s a simulated ns). Either is
-over the 30 minutes a corner past which the specification's two-run form serves, so that form is the next step at
-this corner. At ss_125C_1v71 the bench chose band 4 and a preset 50 ps late by its scan at fine 52, which the loop
-deck read as 120.8 ps late. The loop locked 384 ns after its first update, and its closed loop took about 41
-minutes. At ff_n40C_1v89 no band of the line reaches one period at 500 MHz, so the bench stops before the closed
-loop. Run B took 80 minutes of wall time on 8 cores, because `signoff run` starts the loop benches only after it
-has started the 33 runs of the line bench. The lock transient is in doc/plots/lock_transient.png.
+The duty bench takes 8 to 11 CPU minutes a run and the model bench about 50 CPU minutes a corner, so both run
+outside CI from `offline/zebel_offline.toml` (`make duty`, `make model`), and their rows stay pending in CI.
+The OpenROAD flow is not built yet.
 
-Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
-prints.
+### Closed loop
+
+The loop bench runs the two-run form of the architecture at every corner, because the whole transistor closed
+loop needs about 50 CPU minutes at tt_025C_1v80 and 41 at ss_125C_1v71 (run B of the previous release), over the
+30 minutes a corner past which the form serves. It reads the line's band with a scan at fine 63 and seven codes
+of that band on the top level at trtol 1, then runs side by side a settling run (the logic in Verilator on the
+loop's own path: transistor phase detector, sampler, bias, string and follower, with the line and divider fitted
+to the scan) and a run on transistors alone that holds four codes about the lock point from a cold start, ten
+reference cycles each. doc/notes/loop.md describes both. LOOP_TEXT
+
+`make loop-full CORNER=...` runs the whole transistor closed loop from the same preset outside signoff. At
+tt_025C_1v80 it last ran in run B of the previous release (same deck but the first-cut line): band 9, locked
+368 ns after the first update, static phase error 5.46 ps, 4.91 mW, about 50 CPU minutes. It has not been run on
+the present line.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic library and runs the closed loop at tt_025C_1v80 through `signoff sim`, printing its figures (about an hour of one core) |
-| `make test` | unit tests of the measurements, the logic tests, then `signoff run` on every configuration in `signoff/` |
+| `make` | builds the logic library and runs the loop bench at tt_025C_1v80 through `signoff sim` (about 40 minutes of two cores) |
+| `make test` | unit tests of the measurements and the model, the logic tests, then `signoff run` on every configuration in `signoff/` |
+| `make loop-full CORNER=...` | the whole transistor closed loop from the preset, outside signoff (about an hour of one core) |
+| `make duty CORNER=...`, `make model CORNER=...` | the duty bench and the model bench at one corner, outside CI |
+| `make crossings` | each block's shortest bench at ss −40 °C 1.71 V, ff 125 °C 1.71 V and tt with passives low and high |
+| `make plant-tables` | the line tables of the model and the logic bench (tests/cases/plant_*.txt) |
 | `make plots` | the lock transient plot from the last `make` run |
 
-On a fresh machine `bash .ci/run` installs what the project uses (Tcl, patch, NumPy, SciPy and Matplotlib) and
-runs `make test`, and `make` then runs the main job.
+On a fresh machine `bash .ci/run` installs what the project uses (Tcl, patch, NumPy, SciPy, Matplotlib and
+cocotb) and runs `make test`, and `make` then runs the main job.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of the
 specification from the project's benches. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. The other tools are ngspice (with
-d_cosim), Verilator, Icarus Verilog, Yosys with read_slang, Tcl 8.6 and Python 3 with NumPy, SciPy and
-Matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
+d_cosim), Verilator, Icarus Verilog, Yosys with read_slang, Tcl 8.6 and Python 3 with NumPy, SciPy,
+Matplotlib and cocotb, and the SKY130 PDK under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -91,8 +106,10 @@ Matplotlib, and the SKY130 PDK under `$PDK_ROOT`.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the analog top `zebel_top` |
 | `rtl/` | the loop logic in SystemVerilog and the one-vector wrapper for d_cosim |
-| `benches/` | block testbenches (ngspice decks) and the Tcl command benches (`line.tcl`, `pi.tcl`, `zebel_bench.tcl`) |
+| `benches/` | block testbenches (ngspice decks) and the Tcl command benches (`line.tcl`, `pi.tcl`, `duty.tcl`, `zebel_bench.tcl`, `lib/model_bench.tcl`) |
 | `benches/behavioural/` | behavioural stand-ins of every block, for the closed loop outside sign-off |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `offline/` | the configuration of the runs kept out of CI (crossings, duty bench, model bench) |
+| `model/` | the phase-domain model in Python |
 | `tests/` | tests of the measurement code and of the logic; `tests/cases/` holds the inputs they use |
 | `doc/` | the design review table, the logic reference, design notes and plots |

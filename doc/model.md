@@ -13,7 +13,7 @@ The plant is what the logic sees once a logic cycle: the phase detector's decisi
 | a, detector aperture | the same deck, span of skews whose decision is not clean at the logic's read | decisions spread with σ = a/2 |
 | d(b, t), ph8 duty | line scan at 500 MHz, band 0 at trim codes 16, 40, 64, 88 and 112 and every band at trim 64 | the band-0 curve, shifted through each band's point |
 | c, comparator offset | comparator deck and the sense reference, with the skew of sense8 against tap8 | added to the duty |
-| inversion of the sense | sense8 against tap8 in the scan | cmp_high turned when sense8 is the inverse of tap8 |
+| inversion of the sense | sense8 against tap8 in the scan | cmp_high turned when sense8 is not the inverse of tap8 |
 
 With T the reference period, the decisions are
 
@@ -26,7 +26,7 @@ A setting where no edge passed the line in the scan is listed in the table as de
 
 The detector reads ph8 on a rising edge of ph0, so late repeats every period of delay and a line two periods long gives the same decisions as one a period long. The pattern tells them apart: a line spanning no period reads every tap low, and one spanning two reads ph3 high or ph5 low.
 
-The comparator's q is high when vsense lies above vref, and vsense is the filtered sense8, the inverse of ph8 through one more inverter. q high therefore means a duty cycle of ph8 below 50%, and high in the table above is its inverse. The logic reads q directly as cmp_high, so the plant gives the logic q, which is high when the condition above is false. With the comparator's threshold v_os, the reference's distance from mid-supply v_ref and the duty skew s of sense8 (100 − d − d_sense, in percent),
+The comparator's q is high when its positive input lies above its negative input. In the top level the positive input is vref and the negative input vsense, the filtered sense8, which is the inverse of ph8 through one more inverter, so cmp_high is high when ph8's duty cycle lies above 50%, as the logic reads it. The first top level had vsense on the positive input, which inverted the duty loop; the model's first run showed it (doc/notes/loop.md). The bench still reads the sense from the scan and turns cmp_high where sense8 is not the inverse of tap8. With the comparator's threshold v_os, the reference's distance from mid-supply v_ref and the duty skew s of sense8 (100 − d − d_sense, in percent),
 
     c = s + 100·(v_os + v_ref)/vdd
 

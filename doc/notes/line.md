@@ -42,7 +42,7 @@ Schematic (transistors with estimated wire loads), line bench through signoff si
 | tap_error_max_ps (at most 20) | 2.213 | 2.247 | 85.312 (no band reaches one period, so the residual counts) |
 | run | signoff7_tt | signoff7_ss | signoff7_ff |
 
-Bench time on this shared machine, with two other line runs and other projects' jobs beside it (one process each):
+Bench time on this machine, with two other line runs and other benches' runs beside it (one process each):
 
 | Run | First cut | This bench |
 |---|---|---|
