@@ -336,7 +336,7 @@ proc fit {fitted table codes offsets divider} {
 
 # CTRL cleared and set again on the top level with the fitted line and the transistor divider; the
 # deck is written, not run
-set enable_stop 300e-9
+set enable_stop 380e-9
 proc enable_cycle_deck {top_file} {
     global dir period vdd step_limit enable_stop
     set library [cosim::build $dir 0 0 1 zebel_enable_logic]
