@@ -580,7 +580,8 @@ if {$mode eq "loop-full"} {
 }
 
 # codes of the transistor run: a scanned code at least 12 ps early, the two codes about the
-# scan's lock point, and a code about 12 ps late, or fine 63 where the band ends sooner
+# scan's lock point and one on each side of them, and a code about 12 ps late, or fine 63 where the
+# band ends sooner
 set away [expr {max(2, int(ceil(12e-12 / $step)))}]
 set low [expr {int(floor($lock_code))}]
 set high [expr {min(63, $low + 1)}]
@@ -591,7 +592,9 @@ foreach scanned $codes {
     }
 }
 set late_code [expr {min(63, $high + $away)}]
-set cycle_codes [lsort -integer -unique [list $check $low $high $late_code]]
+# the settling run's line is fitted to a few ps, so it may hold lock a code either side of the
+# transistor lock point
+set cycle_codes [lsort -integer -unique [list $check [expr {max(0, $low - 1)}] $low $high [expr {min(63, $high + 1)}] $late_code]]
 if {[lindex $cycle_codes 0] != $check} {
     error "the scanned code $check is not the first of the transistor run's codes $cycle_codes"
 }
@@ -654,9 +657,9 @@ puts "divider_counts = [join $counts ,]"
 puts "decisions_judged = $judged"
 puts "decisions_right = $right"
 
-# the settling run must hold lock at one of the two codes about the transistor lock point
-if {$final ni [list $low $high]} {
-    puts "the settling run holds fine $final, not fine $low or $high about the transistor lock point"
+# the settling run must hold lock at one of the codes about the transistor lock point
+if {![dict exists $results $final] || $final == $check || ($final == $late_code && $late_code > $high + 1)} {
+    puts "the settling run holds fine $final, outside fine [expr {$low - 1}] to [expr {$high + 1}] about the transistor lock point"
     set at_final ""
 } else {
     set at_final [dict get $results $final]

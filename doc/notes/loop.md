@@ -32,7 +32,7 @@ The bench first reads the line. The band scan holds fine 63 in each band on the 
 
 The settling run is the closed loop with the logic in d_cosim on the loop's own path: the transistor phase detector, sampler, bias, string and follower, and a line and divider fitted to the code scan. The fitted line is eight equal behavioural cells whose delay follows vctrl through the scanned codes, and the fitted divider has the transistor divider's delay. The fit is checked against the scan at every scanned code in a run of the fitted line alone and corrected twice, and the worst difference left is printed as fit_residual_ps. The corrector, splitter, sense, comparator, monitor, multiplexers and interpolator carry no signal into the loop from a preset and are left out of this run.
 
-Beside it, the transistor run holds the top level at four codes of the lock band from a cold start, ten reference cycles each after four to settle: a scanned code at least 12 ps early, the two codes about the scan's lock point and a code about 12 ps late (fine 63 where the band ends sooner). It shows the divider's count of eight reference cycles, the phase detector's decisions as the logic reads them, the pattern, and the error and supply power at each code. The bench prints locked = 1 only when the settling run holds lock, the count is right, every decision where the error lies beyond 4 ps (four times the detector's nominal offset) has the sign that corrects it, both signs are shown, and the pattern is valid at the code where the settling run holds lock. The static phase error and the power are the transistor run's, at that code. The first code's reading is compared with the code scan's reading of the same setting (scan_hold_difference_ps, project row scan_hold_agreement, at most 1 ps).
+Beside it, the transistor run holds the top level at six codes of the lock band from a cold start, ten reference cycles each after four to settle: a scanned code at least 12 ps early, the two codes about the scan's lock point and one on each side of them, and a code about 12 ps late (fine 63 where the band ends sooner). It shows the divider's count of eight reference cycles, the phase detector's decisions as the logic reads them, the pattern, and the error and supply power at each code. The bench prints locked = 1 only when the settling run holds lock, the count is right, every decision where the error lies beyond 4 ps (four times the detector's nominal offset) has the sign that corrects it, both signs are shown, and the pattern is valid at the code where the settling run holds lock. The static phase error and the power are the transistor run's, at that code. The first code's reading is compared with the code scan's reading of the same setting (scan_hold_difference_ps, project row scan_hold_agreement, at most 1 ps).
 
 ## Failures met in the two-run form
 
