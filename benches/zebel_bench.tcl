@@ -606,8 +606,9 @@ puts "fit_residual_ps = [format %.2f [expr {$residual * 1e12}]]"
 set cycles_job [lock_cycles_deck $band $cycle_codes]
 set jobs [list [closed_loop settle $band $code $hold [settle_circuit $fitted]] \
     [list [dict get $cycles_job deck] [dict get $cycles_job log] 0]]
-# the enable cycle runs at the typical corner alone, to keep CI inside its time
-set enable_case [expr {$corner eq "tt_025C_1v80"}]
+# the enable cycle costs about 25 CPU minutes, so it runs only when ZEBEL_ENABLE_CYCLE is 1
+# (make enable-cycle), outside CI
+set enable_case [expr {[spice::env ZEBEL_ENABLE_CYCLE 0] eq "1"}]
 if {$enable_case} {
     lappend jobs [enable_cycle_deck $fitted]
 }
