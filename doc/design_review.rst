@@ -92,8 +92,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - The divider is clocked from clk_in through a kit clock buffer that needs no bias, and CTRL.enable
        resets to 1.
-     - closed-loop top level (clk_ctl from clk_in); a disable and re-enable case on the analog top (not
-       built yet)
+     - closed-loop top level (clk_ctl from clk_in); the enable cycle of the loop bench (``make enable-cycle``,
+       out of CI, pending)
    * - R2
      - A 6-bit trim of 7 ps steps reaches about 224 ps of pulse width, short of the 250 ps that a 40% or 60%
        input needs at 400 MHz, so the trim saturates and dcc_fail is set.

@@ -34,16 +34,16 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 |---|---|
 | F | the clean-clone `.ci/run` of the final commit (see the closing figures below the table) |
 | N | the line bench at each corner on the line of commit c3a2240 (`signoff sim`, nominal devices) |
-| P | the loop bench at tt_025C_1v80 and ss_125C_1v71 on commit bd1e5c4's predecessor of the same benches (`signoff sim`) |
+| P | the loop bench at tt_025C_1v80 and ss_125C_1v71 of commit bc52b3a (`signoff sim`), before its transistor run took a code either side of the lock point |
 | Q | the phase detector and sense benches of commit 5335f85 (`signoff sim`) |
 | D | duty bench runs at 500 MHz (`make duty`, out of CI), listed in doc/notes/duty.md |
 | M | the model bench at tt_025C_1v80 (`make model`, out of CI), described in doc/model.md |
 
 | Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| closed loop locks from a 50 ps preset (1), two-run form, run P | LOOP_TT_LOCK | LOOP_SS_LOCK | **no band reaches one period** |
-| static phase error (≤ 20 ps), transistor cycles at the settled code, run P | LOOP_TT_SPE | LOOP_SS_SPE | **not run** |
-| power at 500 MHz (≤ 8 mW, tt only), run P | LOOP_TT_POWER | | |
+| closed loop locks from a 50 ps preset (1), two-run form, run P | 1 | settling run locked at fine 59, outside the codes its transistor run held then | **no band reaches one period** |
+| static phase error (≤ 20 ps), transistor cycles at the settled code, run P | 1.76 ps | −1.05 and +2.41 ps at fine 60 and 61 | **not run** |
+| power at 500 MHz (≤ 8 mW, tt only), run P | 5.71 mW | | |
 | lowest lock frequency (≤ 400 MHz), run N | 386.9 MHz | 293.8 MHz | **518.9 MHz** |
 | highest lock frequency (≥ 560 MHz), run N | 845.6 MHz | 636.7 MHz | 1130.1 MHz |
 | least band overlap (≥ 10%), run N | 26.3% | 23.6% | **9.75%** |
@@ -70,7 +70,19 @@ loop needs about 50 CPU minutes at tt_025C_1v80 and 41 at ss_125C_1v71 (run B of
 of that band on the top level at trtol 1, then runs side by side a settling run (the logic in Verilator on the
 loop's own path: transistor phase detector, sampler, bias, string and follower, with the line and divider fitted
 to the scan) and a run on transistors alone that holds four codes about the lock point from a cold start, ten
-reference cycles each. doc/notes/loop.md describes both. LOOP_TEXT
+reference cycles each. doc/notes/loop.md describes both. In run P at tt_025C_1v80 the scans chose band 10, with the
+lock point at fine 53.8 (2.8 ps a code), and the preset at fine 34, 51.7 ps early as the settling run read it.
+The fitted line matched the scan within 1.8 ps at every scanned code. The settling run locked 400 ns after its
+first update, settled within one code in 295 ns, and held fine 54. On transistors, fine 54 was 1.76 ps late at
+5.71 mW, fine 48 was 15.4 ps early and fine 59 16.8 ps late, and every decision there had the correcting sign;
+the divider counted eight reference cycles throughout and the pattern was valid. At ss_125C_1v71 the scans chose
+band 4 (band 3 is early at fine 63) with the lock point at fine 60.6, near the top of the band. The settling run
+locked 480 ns after its first update and held fine 59, one code below the codes the transistor run held then
+(fine 60 read −1.05 ps and fine 61 +2.41 ps), so the bench printed locked = 0; the transistor run now covers a
+code either side of the lock point. The scan read a held code 1.6 ps (tt) and 1.9 ps (ss) early, against the
+1 ps of the project row scan_hold_agreement. The settling runs took 23 (tt) and 24 (ss) minutes of one core, and the
+bench 41 (ss) and 44 (tt) minutes of wall time without the enable cycle, beside other runs. The half-step convergence check of the loop bench
+(`ZEBEL_STEPS_PER_PERIOD=100`) has not been run.
 
 `make loop-full CORNER=...` runs the whole transistor closed loop from the same preset outside signoff. At
 tt_025C_1v80 it last ran in run B of the previous release (same deck but the first-cut line): band 9, locked

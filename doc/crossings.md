@@ -3,7 +3,7 @@
 `make crossings` runs each block's shortest bench once at four crossings outside the specification's corners, from
 `offline/zebel_offline.toml`: ss at −40 °C and 1.71 V (resistors and capacitors high), ff at 125 °C and 1.71 V
 (low), and tt at 25 °C and 1.8 V with the passives low and with them high. The line is covered by its cell bench.
-The figures below are from one run of commit 939f42d's blocks on the schematic (run X), with the bench's own
+The figures below are from one run (run X) of the blocks of commit 939f42d on the schematic, with the bench's own
 project rows judged at each crossing. The bbpd bench runs its 10 mismatch samples there too.
 
 | Row (limit) | ss −40 °C 1.71 V | ff 125 °C 1.71 V | tt, passives low | tt, passives high |
@@ -24,8 +24,8 @@ project rows judged at each crossing. The bbpd bench runs its 10 mismatch sample
 | sampler_lock_pattern (1), two periods (0) | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
 | tap_mux_paths (≤ 3 ps) | **5.97 ps** | 1.28 ps | 1.65 ps | 1.65 ps |
 | pi_monotonic (1), pi_dnl (≤ 0.5 LSB) | 1, 0.197 | 1, 0.079 | 1, 0.085 | 1, 0.085 |
-| cell_secondary_alone (0) | 0 | 0 | 0 | CELL_HIGH_SECONDARY |
-| cell_rise_fall (≤ 0.5 ps) | **31.5 ps** | **21.1 ps** | **24.6 ps** | CELL_HIGH_RISE_FALL |
+| cell_secondary_alone (0) | 0 | 0 | 0 | 0 |
+| cell_rise_fall (≤ 0.5 ps) | **31.5 ps** | **21.1 ps** | **24.6 ps** | **26.6 ps** |
 
 The bias is the block that stops working. Its currents follow the resistor's corner and the temperature, and at
 ss −40 °C the self-biased reference settles at 0.65 µA, a thirtieth of its design current, which starves the

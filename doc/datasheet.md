@@ -38,56 +38,60 @@ The register map, the sequence and the states are given in the logic reference (
 
 ## Characteristics
 
-Figures are from the schematic, at the corner named, in the run named. The limits of the lock, phase error,
-power, lock range, overlap, tap error, interpolator and duty rows are the specification's, and the others are the
-project's own block limits. Rows that are not met are listed in `signoff/pending` with their reasons.
-
-Run B is the `.ci/run` of commit 1514de1 in a clean clone on 2026-12-21, whose `signoff run signoff/zebel.toml`
-simulates the schematic. Run C is `signoff sim` of the string and follower testbench (benches/dac.sp) and the bias
-testbench on the committed files.
+Figures are from the schematic, at the corner named, in the run named, except where they say model. The limits
+of the lock, phase error, power, lock range, overlap, tap error, interpolator, duty, lock time, false lock and
+jitter rows are the specification's, and the others are the project's own block limits. Rows that are not met
+are listed in `signoff/pending` with their reasons. The runs are those of the README's results: N is the line
+bench of commit c3a2240, P the loop bench of commit bc52b3a (two-run form), Q the phase detector and sense
+benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, M the model bench at tt_025C_1v80 of
+doc/model.md, X the crossings of doc/crossings.md, and B the `.ci/run` of commit 1514de1 on the first-cut line.
 
 | Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| Lock from a 50 ps preset error | locks | locks (56 ps early) | locks (121 ps late) | no band reaches one period | B |
-| Static phase error, last tap to reference | ≤ 20 ps | 5.46 ps | 2.22 ps | not run | B |
-| Supply power, locked, 500 MHz | ≤ 8 mW | 4.91 mW | | | B |
-| Lowest lock frequency | ≤ 400 MHz | 373 MHz | 281 MHz | 505 MHz (missed) | B |
-| Highest lock frequency | ≥ 560 MHz | 808 MHz | 614 MHz | 1021 MHz | B |
-| Least overlap of adjacent bands | ≥ 10% | −44.7% (missed) | 18.4% | −73.5% (missed) | B |
-| Worst tap error, nominal devices | ≤ 20 ps | 15.2 ps | 27.0 ps (missed) | 32.7 ps (missed) | B |
-| Worst tap error, 30 mismatch samples | ≤ 20 ps | 14.6 to 61.3 ps (missed) | | | B |
+| Lock from a 50 ps preset error, two-run form | locks | locks (51.7 ps early) | settling run locks, one code off the transistor codes then held | no band reaches one period | P |
+| Static phase error, last tap to reference, transistors at the settled code | ≤ 20 ps | 1.76 ps | −1.05 to +2.41 ps about the lock point | not run | P |
+| Supply power, locked, 500 MHz | ≤ 8 mW | 5.71 mW | | | P |
+| Lowest lock frequency | ≤ 400 MHz | 386.9 MHz | 293.8 MHz | 518.9 MHz (missed) | N |
+| Highest lock frequency | ≥ 560 MHz | 845.6 MHz | 636.7 MHz | 1130.1 MHz | N |
+| Least overlap of adjacent bands | ≥ 10% | 26.3% | 23.6% | 9.75% (missed) | N |
+| Worst tap error, nominal devices | ≤ 20 ps | 2.2 ps | 2.2 ps | 85.3 ps (missed) | N |
+| C1 against C5, every band | ≤ 2 ps | 3.7 ps (missed) | 10.0 ps (missed) | 5.4 ps (missed) | N |
 | Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | B |
 | Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | B |
-| Tap duty cycle after correction | 48 to 52% | not measured (duty bench not built) | | | |
-| Lock time from reset, false lock, random jitter | model | not estimated (model not built) | | | |
+| Tap duty cycle after correction, 50% input, 500 MHz | 48 to 52% | 45.3 to 46.3% (missed) | 49.4 to 53.9% (missed) | 47.6 to 48.6% (missed) | D |
+| Lock time from reset, worst of 400, 500, 560 MHz | ≤ 8 µs (model) | 4.98 µs with the comparator's sense turned, as the top level now wires it | not run | not run | M |
+| False locks accepted | 0 (model) | 0 of 12 | not run | not run | M |
+| Added random jitter, 10 kHz to 250 MHz | ≤ 4 ps (model) | 1.15 ps (estimate, low by an unknown amount) | not run | not run | M |
+| Phase detector aperture offset, nominal | ±8 ps | 0.60 ps | 0.87 ps | 0.48 ps | Q |
+| Phase detector offset, 10 mismatch samples | ±8 ps | −0.47 to 7.99 ps | | | Q |
+| Duty sense settling, 0.1% of a 10% step | ≤ 128 ns | 158 to 276 ns over the corners (missed) | | | Q |
 | Corrector trim step | ≤ 0.35% | 0.28% | 0.24% | 0.31% | B |
 | Corrector reach, wider and narrower pulse | ≥ 250 ps | 312, 308 ps | 277, 278 ps | 334, 328 ps | B |
-| vctrl at fine 0 and fine 63 | 0.55, 1.25 V | 0.551, 1.252 V | 0.566, 1.221 V | 0.555, 1.302 V | C |
-| vctrl settling, one code at mid-code | ≤ 8 ns | 5.0 ns | 6.75 ns | 4.0 ns | C |
-| Phase detector aperture offset, nominal | ±8 ps | 1.6 ps | 2.8 ps | 1.2 ps | B |
-| Phase detector offset, 10 mismatch samples | ±8 ps | −1.8 to 10.4 ps (missed) | | | B |
 | Missing-clock detection time | 50 to 200 ns | 83 ns | 94 ns | 73 ns | B |
-| Duty sense settling, 0.1% of a 10% step | ≤ 128 ns | 202 ns (missed) | 264 ns (missed) | 156 ns (missed) | B |
 
+At the crossings (run X) the bias current falls to 0.65 µA at ss −40 °C 1.71 V against 20 µA, which is listed.
 
 ## Operation
 
 The bias runs while rst_n is held, because CTRL.enable resets to 1. After rst_n is released with CTRL.enable set,
-the logic waits 16 logic cycles at band 0, fine 0 and trim 64 and then acquires lock from there. With CTRL.preset set, the loop starts at acquisition from the BAND, FINE and TRIM
-registers. In acquisition the fine code moves one step a logic cycle against the phase detector's decision. Lock
-is declared at the fourth reversal within 16 updates, with a valid tap pattern throughout, and the loop then
-moves the code once per 4,096 net decisions, which keeps the bang-bang limit cycle below 10 kHz. Two invalid
-patterns in a row clear lock, set the sticky loss_of_lock flag, count an event and restart the sequence. A stopped
-clock (no clk_ctl edge for about 80 ns at the typical corner) clears lock at once and holds the loop in reset
-until the clock returns, while the registers keep their values.
-
-The duty-cycle trim search, the band search, the fine search and false-lock rejection are not built yet. Until
-they are, the loop must be started from preset codes, or it acquires from band 0, fine 0.
+the logic holds band 8 (the secondary inputs out), fine 0 and trim 64 for 16 logic cycles, searches the trim at
+band 0 by successive approximation on the comparator (15 logic cycles a bit), searches the bands upward at fine
+63 for the first with a valid pattern and a late majority, searches the fine code in six binary steps, searches
+the last trim bits again in the lock band, and then acquires. In acquisition the fine code moves one step a logic
+cycle against the phase detector's decision. Lock is declared at the fourth reversal within 16 updates, with a
+valid tap pattern throughout, and the loop then moves the code once per 4,096 net decisions. A fine code held at
+an end hops one band, landing OVERLAP codes from the far end, and counts the hop in EVENTS. Two invalid patterns
+in a row reject a false lock before lock, or clear lock, set the sticky loss_of_lock flag and count an event
+after it, and the sequence restarts. A stopped clock clears lock at once and holds the loop in reset until the
+clock returns, while the registers keep their values. With CTRL.preset set, the loop starts at acquisition from
+the BAND, FINE and TRIM registers. Band 15 still early at fine 63 sets cal_fail, and a trim that ends at 0 or 127
+sets dcc_fail; both leave the line at band 0, fine 0. The logic reference (doc/logic.md) gives the cycle counts.
 
 ## Known limitations
 
-- A cold start in a slow band with the secondary inputs switched in can leave the line without edges, because
-  C1's secondary pair then holds the line. Start-up must keep the secondary inputs out (band 8 or above) until
-  the line carries pulses. The sequencer that will do this is not built yet.
+- The line reaches no period at 500 MHz and below at ff_n40C_1v89, its cells differ in rise and fall by 20 to
+  25 ps, and C1's delay differs from C5's in the mode-1 bands; the duty cycle after correction misses its limits.
+- At ss_125C_1v71 and 500 MHz the line carries no edge in band 15 at fine 63.
+- The bias current leaves its range at the crossings, most at ss −40 °C.
 - The line is drawn in no layout yet, so every figure is from the schematic with estimated wire loads.
-- Random jitter and lock time from reset are not estimated yet, because the phase-domain model is not built.
+- The OpenROAD flow of the logic is not built yet.

@@ -43,3 +43,7 @@ The first settling run kept every block but the line and divider on transistors 
 ## Duty loop polarity
 
 The phase-domain model's first run at tt_025C_1v80 ended every lock case in dcc_fail with the trim at 0. sense8 is the auxiliary inverter's output, the inverse of ph8, and the top level took the comparator's output as cmp_high with the filtered sense8 on its positive input, so cmp_high was high when ph8's duty cycle was below 50%. The logic reads cmp_high as ph8 above 50% and lowered the trim. The comparator now takes vref on its positive input. The duty bench decided on its own comparator output with the sense understood correctly, so it did not show the fault.
+
+## Enable cycle
+
+With ZEBEL_ENABLE_CYCLE=1 (`make enable-cycle`) the loop bench also runs the top level with the fitted line and the transistor divider while the bench's writer clears CTRL and sets CTRL.enable again five logic cycles later. It prints whether clk_ctl keeps its count of eight reference cycles, clock_ok holds, the logic idles while disabled and restarts, and the line carries edges again 150 ns after the restart (enable_cycle_ok, row enable_cycle of the offline configuration). The run costs about 25 CPU minutes, so it is kept out of CI. Its first run, on the top level before the comparator's inputs were swapped, showed the count, clock_ok and the idle state right, and the line without edges after 300 ns, because the inverted duty loop drove the trim down.
