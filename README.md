@@ -32,7 +32,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 
 | Run | What it is |
 |---|---|
-| F | the clean-clone `.ci/run` of the final commit (see the closing figures below the table) |
+| F | the clean-clone `.ci/run` of commit 7565d5e |
 | N | the line bench at each corner on the line of commit c3a2240 (`signoff sim`, nominal devices) |
 | P | the loop bench at tt_025C_1v80 and ss_125C_1v71 of commit bc52b3a (`signoff sim`), before its transistor run took a code either side of the lock point |
 | Q | the phase detector and sense benches of commit 5335f85 (`signoff sim`) |
@@ -48,7 +48,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | highest lock frequency (≥ 560 MHz), run N | 845.6 MHz | 636.7 MHz | 1130.1 MHz |
 | least band overlap (≥ 10%), run N | 26.3% | 23.6% | **9.75%** |
 | worst tap error, nominal devices (≤ 20 ps), run N | 2.2 ps | 2.2 ps | **85.3 ps** |
-| worst tap error, 30 mismatch samples (≤ 20 ps) | run F | | |
+| worst tap error, 30 mismatch samples (≤ 20 ps), run F | 2.98 to 14.26 ps | | |
 | interpolator monotonic (1) and DNL (≤ 0.5 LSB), run B of the previous release | 1, 0.085 LSB | 1, 0.229 LSB | 1, 0.245 LSB |
 | BBPD offset over 10 mismatch samples (±8 ps, project row), run Q | −0.47 to 7.99 ps | | |
 | tap duty cycle after correction (48 to 52%), run D | **45.3 to 46.3%** | **49.4 to 53.9%** | **47.6 to 48.6%** |

@@ -44,7 +44,8 @@ jitter rows are the specification's, and the others are the project's own block 
 are listed in `signoff/pending` with their reasons. The runs are those of the README's results: N is the line
 bench of commit c3a2240, P the loop bench of commit bc52b3a (two-run form), Q the phase detector and sense
 benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, M the model bench at tt_025C_1v80 of
-doc/model.md, X the crossings of doc/crossings.md, and B the `.ci/run` of commit 1514de1 on the first-cut line.
+doc/model.md, X the crossings of doc/crossings.md, F the clean-clone `.ci/run` of commit 7565d5e, and B the `.ci/run`
+of commit 1514de1 on the first-cut line.
 
 | Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
@@ -55,6 +56,7 @@ doc/model.md, X the crossings of doc/crossings.md, and B the `.ci/run` of commit
 | Highest lock frequency | ≥ 560 MHz | 845.6 MHz | 636.7 MHz | 1130.1 MHz | N |
 | Least overlap of adjacent bands | ≥ 10% | 26.3% | 23.6% | 9.75% (missed) | N |
 | Worst tap error, nominal devices | ≤ 20 ps | 2.2 ps | 2.2 ps | 85.3 ps (missed) | N |
+| Worst tap error, 30 mismatch samples | ≤ 20 ps | 2.98 to 14.26 ps | | | F |
 | C1 against C5, every band | ≤ 2 ps | 3.7 ps (missed) | 10.0 ps (missed) | 5.4 ps (missed) | N |
 | Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | B |
 | Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | B |
