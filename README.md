@@ -41,9 +41,9 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 
 | Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| closed loop locks from a 50 ps preset (1), two-run form, run P | 1 | settling run locked at fine 59, outside the codes its transistor run held then | **no band reaches one period** |
-| static phase error (≤ 20 ps), transistor cycles at the settled code, run P | 1.76 ps | −1.05 and +2.41 ps at fine 60 and 61 | **not run** |
-| power at 500 MHz (≤ 8 mW, tt only), run P | 5.71 mW | | |
+| closed loop locks from a 50 ps preset (1), two-run form, run F | 1 | 1 | **no band reaches one period** |
+| static phase error (≤ 20 ps), transistor cycles at the settled code, run F | 1.78 ps (fine 54) | 3.36 ps (fine 59) | **not run** |
+| power at 500 MHz (≤ 8 mW, tt only), run F | 5.69 mW | | |
 | lowest lock frequency (≤ 400 MHz), run N | 386.9 MHz | 293.8 MHz | **518.9 MHz** |
 | highest lock frequency (≥ 560 MHz), run N | 845.6 MHz | 636.7 MHz | 1130.1 MHz |
 | least band overlap (≥ 10%), run N | 26.3% | 23.6% | **9.75%** |
@@ -79,7 +79,8 @@ the divider counted eight reference cycles throughout and the pattern was valid.
 band 4 (band 3 is early at fine 63) with the lock point at fine 60.6, near the top of the band. The settling run
 locked 480 ns after its first update and held fine 59, one code below the codes the transistor run held then
 (fine 60 read −1.05 ps and fine 61 +2.41 ps), so the bench printed locked = 0; the transistor run now covers a
-code either side of the lock point. The scan read a held code 1.6 ps (tt) and 1.9 ps (ss) early, against the
+code either side of the lock point. In run F, with a code either side, the ss settling run again held fine 59, where the
+transistor run read −3.36 ps, and the bench printed locked = 1 at both corners. The scan read a held code 1.6 ps (tt) and 1.9 ps (ss) early, against the
 1 ps of the project row scan_hold_agreement. The settling runs took 23 (tt) and 24 (ss) minutes of one core, and the
 bench 41 (ss) and 44 (tt) minutes of wall time without the enable cycle, beside other runs. The half-step convergence check of the loop bench
 (`ZEBEL_STEPS_PER_PERIOD=100`) has not been run.

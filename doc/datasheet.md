@@ -49,9 +49,9 @@ of commit 1514de1 on the first-cut line.
 
 | Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| Lock from a 50 ps preset error, two-run form | locks | locks (51.7 ps early) | settling run locks, one code off the transistor codes then held | no band reaches one period | P |
-| Static phase error, last tap to reference, transistors at the settled code | ≤ 20 ps | 1.76 ps | −1.05 to +2.41 ps about the lock point | not run | P |
-| Supply power, locked, 500 MHz | ≤ 8 mW | 5.71 mW | | | P |
+| Lock from a 50 ps preset error, two-run form | locks | locks (51.7 ps early) | locks (47.8 ps early) | no band reaches one period | F |
+| Static phase error, last tap to reference, transistors at the settled code | ≤ 20 ps | 1.78 ps | 3.36 ps | not run | F |
+| Supply power, locked, 500 MHz | ≤ 8 mW | 5.69 mW | | | F |
 | Lowest lock frequency | ≤ 400 MHz | 386.9 MHz | 293.8 MHz | 518.9 MHz (missed) | N |
 | Highest lock frequency | ≥ 560 MHz | 845.6 MHz | 636.7 MHz | 1130.1 MHz | N |
 | Least overlap of adjacent bands | ≥ 10% | 26.3% | 23.6% | 9.75% (missed) | N |
