@@ -58,6 +58,8 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | logic bench failures (0) | **7 (listed misses)** | | |
 | logic reset, unknown outputs (0, Icarus) | 0 | | |
 
+Run F took 60.6 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, both planted faults caught), just over the
+60 minutes the plan allows; the loop bench ran 46.6 (tt) and 44.4 (ss) minutes of it, from 13 minutes in.
 The duty bench takes 8 to 11 CPU minutes a run and the model bench about 50 CPU minutes a corner, so both run
 outside CI from `offline/zebel_offline.toml` (`make duty`, `make model`), and their rows stay pending in CI.
 The OpenROAD flow is not built yet.
