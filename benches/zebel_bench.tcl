@@ -34,7 +34,7 @@ set blocks {
 
 # models and blocks: outside signoff, the corner's models come from the kit, and the blocks named
 # in ZEBEL_BEHAVIOURAL (or all) from benches/behavioural, the rest from spice/
-if {[spice::env SIGNOFF_NETLIST] eq ""} {
+if {![info exists ::env(SIGNOFF_NETLIST)] || $::env(SIGNOFF_NETLIST) eq ""} {
     set behavioural [split [spice::env ZEBEL_BEHAVIOURAL none] ", "]
     if {"--behavioural" in $argv} {
         set behavioural $blocks
