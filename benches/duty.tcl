@@ -1,3 +1,4 @@
+source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib duty_taps.tcl]
 
@@ -20,22 +21,11 @@ proc fail {message} {
 }
 
 # kit cells used around the blocks, taken from the PDK's own netlist
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set library [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-if {[catch {open $library r} handle]} {
-    fail "no kit netlist: $handle"
+if {[catch {spice::kit_cells {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1} ""} cells]} {
+    fail $cells
 }
-set text [read $handle]
-close $handle
 set kit [file join $dir kit_cells.spice]
-set out [open $kit w]
-foreach cell {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1} {
-    if {![regexp "\n(\.subckt $cell .*?\n\.ends\[^\n\]*)" $text -> body]} {
-        fail "no $cell in the kit netlist"
-    }
-    puts $out $body
-}
-close $out
+spice::write_file $kit $cells
 
 # run length of a trial, and the comparator's clock edge one period before its end
 set trial_cycles 10
