@@ -7,22 +7,24 @@ xmoffp pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xmoffn nbias enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ parks nfet gates at vssa
 
 * beta multiplier
-xmp1 nbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, keeps vsg near 1 V
-xmp2 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ same as mp1
-xmn1 nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit
-xmn2 pbias nbias nsrc vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four units
-xrs nsrc vssa vssa sky130_fd_pr__res_high_po w=0.69 l=26  $ sets the reference current
+* lvt pfets, because the standard pfet needs 1.29 V of vsg at ss -40 C and the branch has only 1.71 V
+xmp1 nbias pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ long for output resistance
+xmp2 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ same as mp1
+xmn1 nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=1.2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ moderate inversion, so the current goes nearer 1/r than 1/r^2
+xmn2 pbias nbias nsrc vssa sky130_fd_pr__nfet_01v8 w=24 l=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ four units
+xrs1 nsrc nmid vssa sky130_fd_pr__res_generic_nd w=0.69 l=21.4  $ n diffusion, 10% corner spread and a positive tempco against the mobility
+xrs2 nmid vssa vssa sky130_fd_pr__res_generic_nd w=0.69 l=21.4  $ two halves, since one 42.8 um piece stalled the transient at the disable edge
 
 * start-up
 xmsp kick enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak pull-up
-xmsn kick nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ beats msp once biased
+xmsn kick nbias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wins over msp well below the lowest working nbias
 xmsd kick enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds kick low while off
-xmsk pbias kick nbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pulls pbias toward nbias
+xmsk pbias kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long, limits the surge while it pulls pbias down
 
 * outputs
-xmosf ib_sf pbias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice the reference
-xmodcc ib_dcc pbias vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ twice the reference
-xmomon ib_mon pbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ a tenth of ib_sf
+xmosf ib_sf pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twice the reference
+xmodcc ib_dcc pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twice the reference
+xmomon ib_mon pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ trimmed to a tenth of ib_sf, narrow-width effect included
 xcpb vdda pbias sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * string ends
