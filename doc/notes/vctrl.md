@@ -4,7 +4,7 @@ This note covers zebel_bias, zebel_dac, zebel_sf, zebel_bbpd, zebel_div8 and zeb
 
 ## Bias
 
-zebel_bias is a beta multiplier (nfets of one and four units, res_high_po source resistor, long pfet mirror) with a start-up branch. A weak long pfet pulls the kick node high while nbias is low, and the kick nfet then draws pbias toward nbias until the loop conducts. Once biased, nbias pulls kick low and the start-up is idle. en low parks pbias at vdda and nbias at vssa, and holds kick low, so every output is off and no start-up current flows. When en rises the start-up brings the loop back.
+zebel_bias is a beta multiplier with lvt pfet mirrors, moderate-inversion nfets and an n-diffusion source resistor, with a start-up that pulls pbias towards vssa until nbias rises. en low parks pbias at vdda and nbias at vssa, and holds the start-up off, so every output is off. The reference, its start-up and its figures at the corners and crossings are described in the note on the bias reference.
 
 The outputs are pfet mirror copies of the reference branch: ib_sf and ib_dcc at twice the reference, ib_mon at about a tenth of ib_sf. vhi and vlo come from a divider of 36 res_high_po units from vdda to vhi and 40 from vlo to vssa. The units are the DAC string unit (1.41 um by 1 um), and the DAC string itself forms the middle of the divider, so the string ends are a resistor ratio that holds over corners and temperature. The divider and string draw about 9 uA. Moving one unit from the top to the bottom section raises both ends by about 13 mV at 1.8 V. A 0.8 pF cap_mim_m3_1 on each end halves the source resistance seen at a mid-string tap.
 
@@ -34,15 +34,15 @@ At the rising edge of ph0 in a locked line with 50% duty, phk rose (8 - k)/8 of 
 
 ## Results
 
-Every figure below is from the schematic, printed by the named testbench through signoff sim.
+Every figure below is from the schematic, printed by the named testbench through signoff sim. The bias rows are from commit ef417c8 (`signoff sim signoff/zebel.toml bias --corner C --samples 0`).
 
 | Figure | Testbench | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Target |
 |---|---|---|---|---|---|
-| ib_sf, ib_dcc (uA) | bias | 20.3 | 21.2 | 20.3 | 20 |
-| ib_mon (uA) | bias | 2.01 | 1.99 | 2.16 | 2 |
-| output current with en low, sum of three (nA) | bias | 0.29 | 0.60 | 0.22 | off |
-| start-up from the stuck state (ns) | bias | 166 | 170 | 138 | |
-| restart after en rises (ns) | bias | 104 | 124 | 82 | |
+| ib_sf, ib_dcc (uA) | bias | 19.8 | 20.4 | 19.7 | 20 |
+| ib_mon (uA) | bias | 2.00 | 1.93 | 2.11 | 2 |
+| output current with en low, sum of three (nA) | bias | 0.71 | 5.6 | 0.48 | off |
+| start-up from the stuck state (ns) | bias | 94 | 174 | 60 | |
+| restart after en rises (ns) | bias | 58 | 130 | 34 | |
 | vhi, vlo (V) | bias | 1.334, 0.518 | 1.267, 0.492 | 1.401, 0.544 | |
 | vctrl at fine 0, 32, 63 (V) | dac | 0.550, 0.909, 1.252 | 0.566, 0.900, 1.221 | 0.555, 0.937, 1.302 | 0.55 to 1.25 |
 | follower reach, bottom and top (V) | dac | 0.275, 1.637 | 0.331, 1.576 | 0.254, 1.711 | |
@@ -80,7 +80,7 @@ An earlier follower (40 um by 0.5 um) loaded vdac with its gate capacitance, and
 
 The first sense stage compared fb against a mid-supply reference from a diode-connected inverter. Because the stage regenerates slowly compared with the input edge, both inputs had settled before it decided, and the decision was the same for every skew within 30 ps. The second input was tied to ref, so the pair races the two edges.
 
-The first bias used 4 um by 2 um pfets, which ran at about 1.5 V of vsg. At ff_n40C_1v89 the loop settled at 2.6 uA instead of 20 uA. Pfets of 8 um by 1 um brought every corner to 20 to 21 uA.
+The first bias used 4 um by 2 um pfets, which ran at about 1.5 V of vsg. At ff_n40C_1v89 the loop settled at 2.6 uA instead of 20 uA. Pfets of 8 um by 1 um brought every corner to 20 to 21 uA. That design stopped at 0.65 uA at the ss −40 °C 1.71 V crossing and was replaced, as the note on the bias reference describes.
 
 The lvt follower with its body on vctrl gave vctrl from 0.61 to 1.00 V at the typical corner and 0.54 to 0.92 V at ss_125C_1v71. Its vgs of about 0.58 V put vdac near 1.85 V for 1.25 V out, above vdda at 1.71 V, so no string could reach the range the line's bands are laid out for. The follower was replaced by the native nfet, whose vgs is near zero, and the divider was rebuilt from DAC string units for the lower string.
 
