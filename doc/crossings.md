@@ -47,6 +47,6 @@ row (trim step 0.314%, reach 364 and 358 ps), as it did at tt with the passives 
 and the monitor with 1.92 µA fell low in 100.2 ns at ss −40 °C.
 
 The string's settling, the multiplexer's path spread and the phase detector's mismatch offset at the cold slow
-crossing, and the corrector's reach at ff 125 °C, are listed in `signoff/pending` (crossing_cold_slow). The sense
+crossing, and the corrector's reach at ff 125 °C, are listed in `signoff/pending` (crossings_open). The sense
 filter and the cell's rise and fall miss their rows at the specification's corners too. The duty, line, loop and
 model benches were not run at the crossings.
