@@ -30,11 +30,11 @@ vdda --+----------------+--------------+----------+----------+
 vssa --+----------------+
 ```
 
-The pfets are the kit's low-vt devices (sky130_fd_pr__pfet_01v8_lvt), 2 um long for output resistance. The nfets run in moderate inversion, where the current falls roughly as 1/R^1.3 rather than the 1/R^2 of strong inversion. The resistor is the kit's n-diffusion resistor (sky130_fd_pr__res_generic_nd), whose sheet resistance moves by 10% at the resistor corners against 13.8% for res_high_po. Its positive temperature coefficient also works against the fall in mobility with temperature, which in the first design moved the current by a factor of about 1.8 between −40 and 125 °C. The resistor is drawn as two halves of 21.4 um. A single 42.8 um device stalled the bench's transient at the disable edge (timestep too small on nsrc at ss_n40C_1v71).
+The pfets are the kit's low-vt devices (sky130_fd_pr__pfet_01v8_lvt), 2 um long for output resistance. The nfets run in moderate inversion, where the current falls roughly as 1/R^1.3 rather than the 1/R^2 of strong inversion. The resistor is the kit's n-diffusion resistor (sky130_fd_pr__res_generic_nd), whose sheet resistance moves by 10% at the resistor corners against 13.8% for res_high_po. Its positive temperature coefficient also works against the fall in mobility with temperature, which raised the first design's current from 20.3 uA at ff_n40C_1v89 to 31.6 uA at ff 125 °C 1.71 V, both with the resistors low. The resistor is drawn as two halves of 21.4 um. A single 42.8 um device stalled the bench's transient at the disable edge (timestep too small on nsrc at ss_n40C_1v71). The kit's junction diodes of this resistor print "IKR too small" warnings in every deck. The warning turns off the model's high-injection term, and these diodes sit within 0.1 V of zero bias.
 
 ## Start-up and enable
 
-A weak pfet (0.42/8 um) pulls the node kick high while nbias is low, and the nfet msk (0.42/4 um) then pulls pbias towards vssa, so every pfet conducts and mp1 lifts nbias. Once nbias passes the trip point of msn (4/0.5 um) against the weak pfet, kick falls and msk turns off. At zero current nbias is at vssa and kick is high, so the start-up cannot rest there. The trip point lies between 0.51 V (ff 125 °C) and 0.66 V (ss −40 °C), 85 to 150 mV below the working nbias at every corner and crossing (a DC sweep of msn against the weak pfet, kit models, compared with the sweep decks below), and kick settles within 20 mV of vssa.
+A weak pfet (0.42/8 um) pulls the node kick high while nbias is low, and the nfet msk (0.42/4 um) then pulls pbias towards vssa, so every pfet conducts and mp1 lifts nbias. Once nbias passes the trip point of msn (4/0.5 um) against the weak pfet, kick falls and msk turns off. At zero current nbias is at vssa and kick is high, so the start-up cannot rest there. The trip point lies between 0.51 V (ff 125 °C) and 0.66 V (ss −40 °C), and 62 mV (ff_n40C_1v89) to 138 mV (ss_125C_1v71) below the working nbias at every corner and crossing. Kick settles within 15 mV of vssa. These figures come from a DC sweep of msn against the weak pfet and a 2 us transient of zebel_bias with the testbench's loads, both with kit models in decks outside the project.
 
 en low parks pbias at vdda and nbias at vssa and holds kick low, so every output is off and the start-up draws nothing. When en rises the start-up restarts the loop.
 
@@ -49,13 +49,13 @@ The crossings run found 0.65 uA on ib_sf at ss −40 °C 1.71 V. The bias bench'
 | nbias | 0.616 V |
 | ib_sf | 0.63 uA |
 
-The first start-up pulled pbias towards nbias. With msk on, the pfet diode mp2 and the nfet diode mn1 sat in series across the supply, which at ss −40 °C left about 0.6 V for the nfet and 1.1 V for the pfet, both near threshold. nbias stayed below the trip point of the first msn (1/0.5 um), so kick stayed high and the start-up held the loop in this state indefinitely. The standard pfet also left little headroom: at 10 uA a 8/1 um pfet_01v8 needs a vsg of 1.19 V at tt and 1.29 V at ss −40 °C, against 0.68 V and 0.85 V for the lvt device (DC runs, kit models). With only the start-up changed, the first design came up at that crossing with 14.1 uA and pbias at 0.44 V, close to the edge of mn2's saturation.
+The first start-up pulled pbias towards nbias. With msk on, the pfet diode mp2 and the nfet diode mn1 sat in series across the supply, which at ss −40 °C left about 0.6 V for the nfet and 1.1 V for the pfet, both near threshold. nbias stayed below the trip point of the first msn (1/0.5 um), so kick stayed high and the start-up held the loop in this state indefinitely. The standard pfet also left little headroom. At 10 uA an 8/1 um pfet_01v8 needs a vsg of 1.19 V at tt and 1.29 V at ss −40 °C, against 0.68 V and 0.85 V for the lvt device (DC runs, kit models). With only the start-up changed, the first design came up at that crossing with 14.1 uA and pbias at 0.44 V in a sweep deck, close to the edge of mn2's saturation.
 
 The fix has three parts: the start-up now pulls pbias towards vssa and trips at a lower nbias, the pfets are lvt devices (pbias near 0.9 V at ss −40 °C), and the n-diffusion resistor with the moderate-inversion nfets narrows the spread over corners.
 
 ## Results
 
-Both designs were run with the bias testbench on the schematic: `signoff sim signoff/zebel.toml bias --corner C --samples 0` at the specification's corners and `signoff sim offline/zebel_offline.toml bias --corner C --samples 0` at the crossings. The first design is commit 5748cbc (runs build/bias/base_C), the present one commit ef417c8 (runs build/bias/v4_C).
+Both designs were run with the bias testbench on the schematic: `signoff sim signoff/zebel.toml bias --corner C --samples 0` at the specification's corners and `signoff sim offline/zebel_offline.toml bias --corner C --samples 0` at the crossings. The first design is commit 5748cbc (runs build/bias/base_C, and base_ssn40 at ss −40 °C), the present one commit ef417c8 (runs build/bias/v4_C).
 
 | Corner | ib_sf first (uA) | ib_sf now (uA) | ib_mon first (uA) | ib_mon now (uA) |
 |---|---|---|---|---|
