@@ -79,6 +79,8 @@ The rows are 17 to 23 uA for ib_sf and 1.7 to 2.3 uA for ib_mon, and the present
 | tt, passives low | 96 | 60 | 0.71 |
 | tt, passives high | 94 | 56 | 0.71 |
 
+A wider sweep covered the five process corners (tt, ss, ff, sf, fs), −40 and 125 °C, 1.71 and 1.89 V and the resistors low and high, 40 points in all, with a 2 us transient of zebel_bias and the testbench's loads in a deck outside the project (kit models). The reference started and settled at every point, with kick at most 19 mV. ib_sf ranged from 14.9 uA (ff −40 °C 1.71 V, resistors high) to 26.8 uA (ss 125 °C 1.89 V, resistors low). It leaves 17 to 23 uA only where the resistor corner and the temperature push the same way, which the four crossings do not include.
+
 The lvt output pfets leak at vsg = 0 when hot, so the three outputs carry 140 nA together with en low at ff 125 °C (0.56 nA in the first design), 0.3% of their on current.
 
 The sizes were found with sweep decks outside the project (each candidate at the seven corners, the same loads as the testbench, kit models). Wider nfets go further towards weak inversion, which lowers the resistor's share of the spread but raises the temperature's, and at 24/1 um the start-up no longer released at ff −40 °C. mn1 at 8/1 um with mn2 at 32/1 um stalled the transient at the disable edge, as did the single-piece resistor.
