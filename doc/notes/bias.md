@@ -81,7 +81,7 @@ The rows are 17 to 23 uA for ib_sf and 1.7 to 2.3 uA for ib_mon, and the present
 
 A wider sweep covered the five process corners (tt, ss, ff, sf, fs), −40 and 125 °C, 1.71 and 1.89 V and the resistors low and high, 40 points in all, with a 2 us transient of zebel_bias and the testbench's loads in a deck outside the project (kit models). The reference started and settled at every point, with kick at most 19 mV. ib_sf ranged from 14.9 uA (ff −40 °C 1.71 V, resistors high) to 26.8 uA (ss 125 °C 1.89 V, resistors low). It left 17 to 23 uA at 16 of the 40 points, every one cold with the resistors high or hot with them low, except ss −40 °C 1.89 V with them low (23.3 uA). The crossings pair the slow process with the cold and the fast process with the hot, where the process corner offsets part of the temperature and resistor shift, so they stay inside. No row is judged at these points. The resistor corner alone moves the current by 11 to 14% (tt, passives low and high), so a tighter current over them would need a trim or a reference outside the die.
 
-The line and cell testbenches, which include zebel_bias, ran at tt_025C_1v80 with commit ef417c8 and gave the figures of the pending list within rounding (lock_low 386.8 MHz, band_overlap 26.9%, tap error 2.2 ps, lead error 3.8 ps, cell rise and fall 24.9 ps).
+The line and cell testbenches, which include zebel_bias, ran at tt_025C_1v80 with commit ef417c8 and gave lock_low 386.8 MHz, band_overlap 26.9%, tap error 2.2 ps, lead error 3.8 ps and cell rise and fall 24.9 ps, against 386.9 MHz, 26.3%, 2.2, 3.7 and 24.9 ps on the pending list.
 
 The lvt output pfets leak at vsg = 0 when hot, so the three outputs carry 140 nA together with en low at ff 125 °C (0.56 nA in the first design), 0.3% of their on current.
 
