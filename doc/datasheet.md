@@ -71,7 +71,7 @@ of commit 1514de1 on the first-cut line.
 | Corrector reach, wider and narrower pulse | ≥ 250 ps | 312, 308 ps | 277, 278 ps | 334, 328 ps | B |
 | Missing-clock detection time | 50 to 200 ns | 83 ns | 94 ns | 73 ns | B |
 
-At the crossings (run X) the bias current falls to 0.65 µA at ss −40 °C 1.71 V against 20 µA, which is listed.
+The bias reference gives 17.4 to 22.6 µA to the follower at every corner and crossing (bias bench, schematic, doc/notes/bias.md); the first cut fell to 0.65 µA at ss −40 °C 1.71 V (run X).
 
 ## Operation
 
@@ -94,6 +94,6 @@ sets dcc_fail; both leave the line at band 0, fine 0. The logic reference (doc/l
 - The line reaches no period at 500 MHz and below at ff_n40C_1v89, its cells differ in rise and fall by 20 to
   25 ps, and C1's delay differs from C5's in the mode-1 bands; the duty cycle after correction misses its limits.
 - At ss_125C_1v71 and 500 MHz the line carries no edge in band 15 at fine 63.
-- The bias current leaves its range at the crossings, most at ss −40 °C.
+- At ff 125 °C 1.71 V the corrector's reach with the real bias current falls to 233 ps against 250 ps (a copy of the corrector bench run outside the project), and the string settling, the multiplexer path spread and the phase detector's mismatch offset miss their rows at ss −40 °C 1.71 V.
 - The line is drawn in no layout yet, so every figure is from the schematic with estimated wire loads.
 - The OpenROAD flow of the logic is not built yet.
