@@ -3,7 +3,7 @@ zebel splitter, skew between ck and ckb and duty cycle
 .param vdd=1.8
 .param fin=500e6
 .param per={1/fin}
-.param vfine0=0.55
+.param vfine0=0.70
 .param vfine63=1.25
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/zebel_split.spice
@@ -23,10 +23,10 @@ vcoarse coarse_n 0 {vdd}
 xim mode_n 0 0 vdd vdd mode sky130_fd_sc_hd__inv_1
 xic coarse_n 0 0 vdd vdd coarse sky130_fd_sc_hd__inv_1
 
-* real load: l1 primary inputs and the l2 secondary pair
-xl1 vdd 0 ck ckb 0 vdd l1p l1n vctrl vdd coarse coarse coarse zebel_delay_cell
-xl2 vdd 0 l1p l1n ck ckb p0 n0 vctrl mode coarse coarse coarse zebel_delay_cell
-xc1 vdd 0 p0 n0 0 vdd p1 n1 vctrl vdd coarse coarse coarse zebel_delay_cell
+* real load: the primary and secondary pairs of l1 and the secondary pair of l2, as in the line
+xl1 vdd 0 ck ckb ck ckb l1p l1n vctrl mode coarse coarse coarse zebel_delay_cell
+xl2 vdd 0 l1p l1n ck ckb l2p l2n vctrl mode coarse coarse coarse zebel_delay_cell
+xl3 vdd 0 l2p l2n l1p l1n l3p l3n vctrl mode coarse coarse coarse zebel_delay_cell
 
 .options method=trap
 .control
