@@ -17,10 +17,10 @@ xqa outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd
 xqb outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror of xqa
 
 * secondary inputs
-xsa outn spa vdda vdda sky130_fd_pr__pfet_01v8 w=1.33 l=0.3 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ under half of primary, cannot flip the cell and sets the mode step
-xsb outp spb vdda vdda sky130_fd_pr__pfet_01v8 w=1.33 l=0.3 ad=0.386 as=0.386 pd=3.24 ps=3.24 $ mirror of xsa
-xsc outn sna vssa vssa sky130_fd_pr__nfet_01v8 w=0.665 l=0.3 ad=0.193 as=0.193 pd=1.91 ps=1.91 $ extra nfet pair, ratio of xsa
-xsd outp snb vssa vssa sky130_fd_pr__nfet_01v8 w=0.665 l=0.3 ad=0.193 as=0.193 pd=1.91 ps=1.91 $ mirror of xsc
+xsa outn spa vdda vdda sky130_fd_pr__pfet_01v8 w=1.29 l=0.3 ad=0.374 as=0.374 pd=3.16 ps=3.16 $ under half of primary, cannot flip the cell and sets the mode step
+xsb outp spb vdda vdda sky130_fd_pr__pfet_01v8 w=1.29 l=0.3 ad=0.374 as=0.374 pd=3.16 ps=3.16 $ mirror of xsa
+xsc outn sna vssa vssa sky130_fd_pr__nfet_01v8 w=0.645 l=0.3 ad=0.187 as=0.187 pd=1.87 ps=1.87 $ extra nfet pair, ratio of xsa
+xsd outp snb vssa vssa sky130_fd_pr__nfet_01v8 w=0.645 l=0.3 ad=0.187 as=0.187 pd=1.87 ps=1.87 $ mirror of xsc
 
 * mode switches
 xmi modeb mode vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ local mode inverter
