@@ -16,8 +16,11 @@ The cell bench measures f on the cell under test of a chain, whose secondary pai
 | ff_n40C_1v89 | 400 MHz, band 7, fine 63 | 142.9 to 150.1 | −0.426 | −0.365 |
 | ss_125C_1v71, secondary pair cut 5% | 400 MHz, band 7, fine 63 | 265.7 to 276.7 (rising) | −0.405 | −0.385 |
 | tt_025C_1v80, secondary pair cut 5% | 400 MHz, band 7, fine 63 | 197.3 to 205.7 (rising) | −0.335 | −0.396 |
+| ss_125C_1v71, secondary pair cut 8% | 400 MHz, band 7, fine 63 | 267.9 to 279.0 (rising) | −0.356 | −0.392 |
+| tt_025C_1v80, secondary pair cut 8% | 400 MHz, band 7, fine 63 | 199.1 to 207.2 (rising) | −0.377 | −0.328 |
+| ff_n40C_1v89, secondary pair cut 8% | 400 MHz, band 7, fine 63 | 146.4 to 152.4 (rising) | −0.314 | −0.362 |
 
-These figures come from the schematic, in the lead transient of the cell bench (signoff sim, bench cell), with the string and follower setting vctrl. The first row was taken before the tap buffer inputs were resized and the fixed load cut to suit, and settled the choice below. The other rows are cell bench runs (output folders cell5_ss, cell5_tt and cell5_ff) with the secondary pair at pfet 1.4 um and nfet 0.7 um, before its 5% cut. The last two rows (cell7_ss and cell7_tt) are the committed cell, whose smaller secondary pair lowers the factor a little.
+These figures come from the schematic, in the lead transient of the cell bench (signoff sim, bench cell), with the string and follower setting vctrl. The first row was taken before the tap buffer inputs were resized and the fixed load cut to suit, and settled the choice below. The other rows are cell bench runs (output folders cell5_ss, cell5_tt and cell5_ff) with the secondary pair at pfet 1.4 um and nfet 0.7 um, before its 5% cut. The rows with the 5% cut are runs cell7_ss and cell7_tt, whose smaller secondary pair lowers the factor a little. The last three rows (cell8_ss_125C_1v71, cell8_tt_025C_1v80 and cell8_ff_n40C_1v89, commit 7f28df7) are the committed cell, with the pair cut by a further 3% (pfet 1.29 um, nfet 0.645 um).
 
 ## Choice
 
@@ -27,4 +30,4 @@ The wrap from ph7 would give no lead error at lock, but C1's delay then follows 
 
 ## Lead error
 
-The line bench prints the lead error (C1's delay against C5's) in every band at fine 0 and fine 63 at 500 MHz, and its worst as the row lead_error. With five lead cells and nominal devices (schematic, line bench runs signoff5_tt and signoff5_ss, before the 5% cut of the secondary pair) the mode-0 bands stay within 1.3 ps at ss_125C_1v71, where the factor was measured, and within 3.4 ps at tt_025C_1v80 (band 0 at fine 0). The mode-1 bands miss the rule: C1 runs 1.3 to 4.2 ps fast against C5 at tt and up to 10.6 ps fast at ss (band 15, fine 63). After the cut the worst figures are 3.7, 10.0 and 5.4 ps at tt, ss and ff (runs signoff7_tt, signoff7_ss and signoff7_ff). No secondary input acts in mode 1, so the lead factor plays no part there, and the cause has not been found. One candidate, not yet checked, is a skew between ck and ckb from the splitter that the cells' fixed cross-coupled pair removes only slowly along the chain. The row lead_error holds the line to the rule, and it is not met.
+The line bench prints the lead error (C1's delay against C5's) in every band at fine 0 and fine 63 at 500 MHz, and its worst as the row lead_error. With five lead cells and nominal devices (schematic, line bench runs signoff5_tt and signoff5_ss, before the 5% cut of the secondary pair) the mode-0 bands stay within 1.3 ps at ss_125C_1v71, where the factor was measured, and within 3.4 ps at tt_025C_1v80 (band 0 at fine 0). The mode-1 bands miss the rule: C1 runs 1.3 to 4.2 ps fast against C5 at tt and up to 10.6 ps fast at ss (band 15, fine 63). After the cut the worst figures are 3.7, 10.0 and 5.4 ps at tt, ss and ff (runs signoff7_tt, signoff7_ss and signoff7_ff), and after the further 3% cut 3.7, 9.8 and 5.2 ps (runs l1_tt_025C_1v80, l1_ss_125C_1v71 and l1_ff_n40C_1v89). No secondary input acts in mode 1, so the lead factor plays no part there, and the cause has not been found. One candidate, not yet checked, is a skew between ck and ckb from the splitter that the cells' fixed cross-coupled pair removes only slowly along the chain. The row lead_error holds the line to the rule, and it is not met.
