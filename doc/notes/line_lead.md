@@ -30,4 +30,4 @@ The wrap from ph7 would give no lead error at lock, but C1's delay then follows 
 
 ## Lead error
 
-The line bench prints the lead error (C1's delay against C5's) in every band at fine 0 and fine 63 at 500 MHz, and its worst as the row lead_error. With five lead cells and nominal devices (schematic, line bench runs signoff5_tt and signoff5_ss, before the 5% cut of the secondary pair) the mode-0 bands stay within 1.3 ps at ss_125C_1v71, where the factor was measured, and within 3.4 ps at tt_025C_1v80 (band 0 at fine 0). The mode-1 bands miss the rule: C1 runs 1.3 to 4.2 ps fast against C5 at tt and up to 10.6 ps fast at ss (band 15, fine 63). After the cut the worst figures are 3.7, 10.0 and 5.4 ps at tt, ss and ff (runs signoff7_tt, signoff7_ss and signoff7_ff), and after the further 3% cut 3.7, 9.8 and 5.2 ps (runs l1_tt_025C_1v80, l1_ss_125C_1v71 and l1_ff_n40C_1v89). No secondary input acts in mode 1, so the lead factor plays no part there, and the cause has not been found. One candidate, not yet checked, is a skew between ck and ckb from the splitter that the cells' fixed cross-coupled pair removes only slowly along the chain. The row lead_error holds the line to the rule, and it is not met.
+The line bench prints the lead error (C1's delay against C5's) in every band at fine 0 and fine 63 at 500 MHz, and its worst as the row lead_error. With five lead cells and nominal devices (schematic, line bench runs signoff5_tt and signoff5_ss, before the 5% cut of the secondary pair) the mode-0 bands stay within 1.3 ps at ss_125C_1v71, where the factor was measured, and within 3.4 ps at tt_025C_1v80 (band 0 at fine 0). The mode-1 bands miss the rule: C1 runs 1.3 to 4.2 ps fast against C5 at tt and up to 10.6 ps fast at ss (band 15, fine 63). After the cut the worst figures are 3.7, 10.0 and 5.4 ps at tt, ss and ff (runs signoff7_tt, signoff7_ss and signoff7_ff), and after the further 3% cut 3.7, 9.8 and 5.2 ps (runs l1_tt_025C_1v80, l1_ss_125C_1v71 and l1_ff_n40C_1v89). No secondary input acts in mode 1, so the lead factor plays no part there, and the cause has not been found. A skew between ck and ckb from the splitter is not the cause. In a deck of the line bench's circuit and schedule run outside signoff (ss_125C_1v71, 500 MHz, schematic, committed cell), ck and ckb taken as exact complements of the kit buffer's output left C1 2.8 to 4.1 ps fast against C5 in bands 8, 11, 14 and 15, against 3.7 to 4.2 ps through the splitter in bands 8 and 11. A clock high time 30 ps longer or shorter moved the figure in bands 8 to 11 by at most 1.1 ps. The cause is still open. The row lead_error holds the line to the rule, and it is not met.

@@ -16,7 +16,7 @@ The variants below were run in a deck of their own (not committed) that holds th
 | the same, fixed pfet pair 4.0 um | 13 | 3.42 | not run |
 | the same, with a fixed nfet cross-coupled pair of 1.0 um | 12 | 3.65 | not run |
 
-Held in band 14 for 20 periods, the mode-1 load on bits 1 and 2 lost its edges after about four periods (ph4 shrank to 0.9 V, ph8 stopped), so the loss is not only a disturbance of the band switch. With the clock's high time 30 ps longer or shorter (1.5% of duty) the same cell lost its edges one or two bands earlier. The committed cell held band 15 at fine 63 for 20 periods at 3.36 ns.
+Held in band 14 for 20 periods, the mode-1 load on bits 1 and 2 lost its edges after about four periods (ph4 shrank to 0.9 V, ph8 stopped), so the loss is not only a disturbance of the band switch. With the clock's high time 30 ps longer or shorter (1.5% of duty) the same cell lost its edges one or two bands earlier. The committed cell held band 15 at fine 63 for 20 periods at 3.36 ns, also when it reached band 15 from band 12 in two jumps. With the clock's high time 30 ps longer it lost band 15, and with it 30 ps shorter it lost band 14 and 15. At 560 MHz it held band 7 at fine 0 with either change, but the delay there moved from 2.11 to 2.27 ns between the two. The loop bench's band scan (no edge in band 15 at fine 63 at 500 MHz) and the model bench's scan (no edge in band 7 at fine 0 at 560 MHz) both run the clock through the duty-cycle corrector, so a residual duty error of that size at the line's input is enough to explain them.
 
 The fixed nfet pair moved the limit to 3.65 ns, but it slowed every band by about 13% (band 0 at fine 63 from 1.71 to 1.93 ns), so the limit stayed near 1.9 to 2.0 times the band-0 delay at fine 63 in every variant. A stronger pfet pair gave about the same.
 
