@@ -4,7 +4,7 @@ The delay line reaches its slow end with load on each cell output, so a slow cel
 
 ## Limit found
 
-The variants below were run in a deck of their own (not committed) that holds the line bench's circuit, with the kit clock buffer, the splitter and vctrl set by a source at the corner's fine 0 and fine 63 levels. It has the bench's schedule (start in band 8, five periods a band, read on the edge that the second ck edge after the switch sends down the line) and reads ph0 to ph8 through ph4 by ngspice measures. Schematic, nominal devices, 500 MHz, fine 63. Every cut was made from the cell as committed before the secondary pair's 3% cut.
+The variants below were run in a deck of their own (not committed) that holds the line bench's circuit, with the kit clock buffer, the splitter and vctrl set by a source at the corner's fine 0 and fine 63 levels. It has the bench's schedule (start in band 8, five periods a band, read on the edge that the second ck edge after the switch sends down the line) and reads ph0 to ph8 through ph4 by ngspice measures. Schematic, nominal devices, 500 MHz, fine 63. Every cut was made from the cell at commit ab60f00, before the secondary pair's 3% cut, and the committed cell's checks below are at commit 7f28df7.
 
 | Variant | Last band read at ss_125C_1v71 | ph0 to ph8 there (ns) | D(15,63) at ff_n40C_1v89 (ns) |
 |---|---|---|---|
@@ -16,7 +16,7 @@ The variants below were run in a deck of their own (not committed) that holds th
 | the same, fixed pfet pair 4.0 um | 13 | 3.42 | not run |
 | the same, with a fixed nfet cross-coupled pair of 1.0 um | 12 | 3.65 | not run |
 
-Held in band 14 for 20 periods, the mode-1 load on bits 1 and 2 lost its edges after about four periods (ph4 shrank to 0.9 V, ph8 stopped), so the loss is not only a disturbance of the band switch. With the clock's high time 30 ps longer or shorter (1.5% of duty) the same cell lost its edges one or two bands earlier. The committed cell held band 15 at fine 63 for 20 periods at 3.36 ns, also when it reached band 15 from band 12 in two jumps. With the clock's high time 30 ps longer it lost band 15, and with it 30 ps shorter it lost band 14 and 15. At 560 MHz it held band 7 at fine 0 with either change, but the delay there moved from 2.11 to 2.27 ns between the two. The loop bench's band scan (no edge in band 15 at fine 63 at 500 MHz) and the model bench's scan (no edge in band 7 at fine 0 at 560 MHz) both run the clock through the duty-cycle corrector, so a residual duty error of that size at the line's input is enough to explain them.
+Held in band 14 for 20 periods, the mode-1 load on bits 1 and 2 lost its edges after about four periods (ph4's swing shrank to about 1 V, then ph8 stopped), so the loss is not only a disturbance of the band switch. With the clock's high time 30 ps longer or shorter (1.5% of duty) the same cell lost its edges one or two bands earlier. The committed cell held band 15 at fine 63 for 20 periods at 3.36 ns, also when it reached band 15 from band 12 in two jumps. With the clock's high time 30 ps longer it lost band 15, and with it 30 ps shorter it lost band 14 and 15. At 560 MHz it held band 7 at fine 0 with either change, but the delay there moved from 2.11 to 2.27 ns between the two. The loop bench's band scan (no edge in band 15 at fine 63 at 500 MHz) and the model bench's scan (no edge in band 7 at fine 0 at 560 MHz) both run the clock through the duty-cycle corrector, so a residual duty error of that size at the line's input is enough to explain them.
 
 The fixed nfet pair moved the limit to 3.65 ns, but it slowed every band by about 13% (band 0 at fine 63 from 1.71 to 1.93 ns), so the limit stayed near 1.9 to 2.0 times the band-0 delay at fine 63 in every variant. A stronger pfet pair gave about the same.
 
