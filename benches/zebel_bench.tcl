@@ -24,6 +24,8 @@ set fin_mhz [spice::env SIGNOFF_FIN_MHZ 500]
 set period [expr {1e-6 / $fin_mhz}]
 # largest time step; ZEBEL_STEPS_PER_PERIOD=100 halves it, for the convergence check
 set step_limit [expr {$period / [spice::env ZEBEL_STEPS_PER_PERIOD 50]}]
+# periods each code of the code scan is held
+set code_hold 9
 set dir [spice::env SIGNOFF_DIR [file join $root build $mode $corner]]
 file mkdir $dir
 
@@ -34,7 +36,7 @@ set blocks {
 
 # models and blocks: outside signoff, the corner's models come from the kit, and the blocks named
 # in ZEBEL_BEHAVIOURAL (or all) from benches/behavioural, the rest from spice/
-if {[spice::env SIGNOFF_NETLIST] eq ""} {
+if {![info exists env(SIGNOFF_NETLIST)] || $env(SIGNOFF_NETLIST) eq ""} {
     set behavioural [split [spice::env ZEBEL_BEHAVIOURAL none] ", "]
     if {"--behavioural" in $argv} {
         set behavioural $blocks
@@ -130,6 +132,17 @@ proc line_circuit {} {
     return [join $lines "\n"]
 }
 
+# wall time of a part of the bench and the analysis CPU of each of its decks, for the log
+proc report_time {part started names} {
+    global dir
+    set cpus {}
+    foreach name $names {
+        set usage [spice::usage [file join $dir $name.log]]
+        lappend cpus "$name [format %.0f [dict get $usage cpu]] s over [dict get $usage points] points"
+    }
+    puts "time of the $part: [expr {([clock milliseconds] - $started) / 1000}] s wall; analysis CPU [join $cpus {, }]"
+}
+
 proc offsets {delays} {
     global period
     return [lmap delay $delays {expr {$delay eq "" ? "" : $delay - $period}}]
@@ -146,7 +159,10 @@ proc choose_preset {} {
     for {set band 0} {$band < 16} {incr band} {
         lappend points $band 63
     }
-    set top [offsets [lindex [scan::run $dir bands [line_circuit] $points $period $vdd -hold 6 -step $::step_limit] 0]]
+    set started [clock milliseconds]
+    set top [offsets [lindex [scan::run_parts $dir bands [line_circuit] [scan::halves $points] $period $vdd -hold 6 \
+        -step $::step_limit] 0]]
+    report_time "band scan" $started {bands_1 bands_2}
     set found -1
     for {set band 0} {$band < 16} {incr band} {
         set offset [lindex $top $band]
@@ -168,8 +184,10 @@ proc choose_preset {} {
     for {set tries 0} {$lock eq "" && $tries < 2 && $found < 16} {incr tries} {
         set points {}
         foreach code $codes { lappend points $found $code }
-        lassign [scan::run $dir codes$found [scan_circuit] $points $period $vdd -options trtol=1 -hold 9 -step $::step_limit \
-            -probes {v(xtop.clk_div) v(xtop.clk_ctl)}] delays windows columns
+        set started [clock milliseconds]
+        lassign [scan::run_parts $dir codes$found [scan_circuit] [scan::halves $points] $period $vdd -options trtol=1 \
+            -hold $::code_hold -step $::step_limit -probes {v(xtop.clk_div) v(xtop.clk_ctl)}] delays parts
+        report_time "code scan of band $found" $started [list codes${found}_1 codes${found}_2]
         set offsets [offsets $delays]
         if {"" in $offsets} {
             error "the line drops edges in band $found: $offsets"
@@ -196,23 +214,25 @@ proc choose_preset {} {
     set preset [expr {int(round($preset))}]
     set step [loop::slope_at $codes $offsets $lock]
 
-    # divider delay from clk_div to clk_ctl, rising edges, over the scan
-    lassign $columns times
+    # divider delay from clk_div to clk_ctl, rising edges, over both parts of the scan
     set mid [expr {$vdd / 2}]
-    set inputs [measure::crossings $times [lindex $columns 4] $mid rise]
-    set outputs [measure::crossings $times [lindex $columns 5] $mid rise]
-    if {[llength $outputs] < 2} {
-        error "the divider gives fewer than two edges in the code scan"
-    }
     set delays {}
-    foreach edge [lrange $outputs 1 end] {
-        set before ""
-        foreach input $inputs {
-            if {$input < $edge} {
-                set before $input
-            }
+    foreach columns $parts {
+        lassign $columns times
+        set inputs [measure::crossings $times [lindex $columns 4] $mid rise]
+        set outputs [measure::crossings $times [lindex $columns 5] $mid rise]
+        if {[llength $outputs] < 2} {
+            error "the divider gives fewer than two edges in a part of the code scan"
         }
-        lappend delays [expr {$edge - $before}]
+        foreach edge [lrange $outputs 1 end] {
+            set before ""
+            foreach input $inputs {
+                if {$input < $edge} {
+                    set before $input
+                }
+            }
+            lappend delays [expr {$edge - $before}]
+        }
     }
     set divider [measure::mean $delays]
     return [list $found $preset $step $lock $codes $offsets $divider]
@@ -301,7 +321,7 @@ proc fit_check {fitted table codes name} {
         "vck ck 0 pulse(0 $vdd 100p 50p 50p $half $period)" "vctl vctrl 0 pwl([join $control " "])" \
         "xline 0 0 ck 0 vctrl 0 0 0 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line_fit" \
         ".options method=trap trtol=1" ".tran [expr {$::step_limit / 2}] $time 0 $::step_limit" \
-        ".control" "set noaskquit" "set num_threads=1" "run" \
+        ".control" "set noaskquit" "set num_threads=1" "run" "rusage all" \
         "wrdata [file join $dir $name.txt] v(tap0) v(tap4) v(tap8)" "quit" ".endc" ".end"]
     set deck [file join $dir $name.sp]
     spice::write_file $deck [join $lines "\n"]
@@ -343,7 +363,7 @@ proc enable_cycle_deck {top_file} {
     set deck [file join $dir enable.sp]
     set body "* zebel enable cycle\n[circuit $top_file zebel_top_line_fit]\n[cosim::instance $library $vdd]\n"
     append body ".tran [expr {$step_limit / 2}] $enable_stop 0 $step_limit\n"
-    append body ".control\nset noaskquit\nset num_threads=1\nrun\n"
+    append body ".control\nset noaskquit\nset num_threads=1\nrun\nrusage all\n"
     append body "wrdata [file join $dir enable.txt] v(tap8) v(clk_in) v(d_clk_ctl) v(xtop.clock_ok) v(xtop.en)"
     append body " v(m_state3) v(m_state2) v(m_state1) v(m_state0)\nquit\n.endc\n.end\n"
     spice::write_file $deck $body
@@ -400,8 +420,11 @@ proc enable_cycle_figures {} {
 proc settle_circuit {fitted} {
     global vdd
     set lines [list [supplies] ".include $fitted"]
+    # only the bias enable and the fine code reach this circuit; the fitted line ignores the band
     foreach name $cosim::outputs {
-        lappend lines "xi_$name l_$name vssa vssa vddd vddd $name sky130_fd_sc_hd__inv_1"
+        if {$name eq "en" || [string match th* $name]} {
+            lappend lines "xi_$name l_$name vssa vssa vddd vddd $name sky130_fd_sc_hd__inv_1"
+        }
     }
     set th {}
     for {set k 1} {$k <= 63} {incr k} { lappend th th$k }
@@ -438,12 +461,17 @@ proc closed_loop {name band code hold {deck_circuit ""}} {
     set body "* zebel closed loop\n$deck_circuit\n[cosim::instance $library $vdd]\n"
     global step_limit
     append body ".tran [expr {$step_limit / 2}] $limit 0 $step_limit\n"
+    set saved {v(tap0) v(tap8) v(vctrl) v(m_lock) v(m_state1) i(vdda) i(vddd)}
+    for {set k 1} {$k <= 63} {incr k} {
+        lappend saved v(l_th$k)
+    }
+    append body ".save [join $saved " "]\n"
     append body ".control\nset noaskquit\nset num_threads=1\n"
     append body "stop when v(m_lock) > [expr {$vdd / 2}]\nrun\n"
     append body "let now = time\[length(time) - 1\]\n"
     append body "if now < [expr {$limit * 0.999}]\n"
     append body "  let until = now + $hold\n  delete all\n  stop when time > \$&until\n  resume\nend\n"
-    append body "let code = 0 * time\n"
+    append body "rusage all\nlet code = 0 * time\n"
     for {set k 1} {$k <= 63} {incr k} {
         append body "let code = code + ($vdd - v(l_th$k)) / $vdd\n"
     }
@@ -486,6 +514,20 @@ proc loop_figures {name step hold} {
     return [dict create initial $initial locked $locked lock_time [expr {$lock_rise eq "" ? "" : $lock_rise - $start}] \
         static $static settling $settling power $power final_code [expr {int(round([lindex $code_wave end]))}] \
         load $load stop $stop]
+}
+
+# the plant of the settling run for the phase-domain model, one key and value a line
+proc write_plant {path band preset lock step codes offsets settling} {
+    global period
+    set lines [list "# line and settling run of the loop bench, [spice::env SIGNOFF_CORNER tt_025C_1v80]" \
+        "period_ps [format %.3f [expr {$period * 1e12}]]" "band $band" "preset_code $preset" \
+        "lock_code [format %.2f $lock]" "ps_per_code [format %.3f [expr {$step * 1e12}]]" \
+        "settle_settling_time_ns [format %.1f [expr {$settling * 1e9}]]" \
+        "# code CODE OFFSET_PS: ph0 to ph8 less one period in the code scan, negative when early"]
+    foreach code $codes offset $offsets {
+        lappend lines "code $code [format %.2f [expr {$offset * 1e12}]]"
+    }
+    spice::write_file $path "[join $lines "\n"]\n"
 }
 
 proc print_loop {prefix figures} {
@@ -552,6 +594,7 @@ proc lock_cycles_read {job codes} {
     return [list $results $counts]
 }
 
+set bench_started [clock milliseconds]
 set table [vctrl::table $dir $header $netlist [file join $dir kit.spice] $vdd]
 puts "vctrl_fine0_v = [format %.4f [dict get $table 0]]"
 puts "vctrl_fine63_v = [format %.4f [dict get $table 63]]"
@@ -601,7 +644,9 @@ if {[lindex $cycle_codes 0] != $check} {
 
 # settling run on the fitted line and divider, beside the transistor run
 set fitted [file join $dir top_fit.spice]
+set started [clock milliseconds]
 set residual [fit $fitted $table $codes $offsets $divider]
+report_time fit $started {fit_check1 fit_check2 fit_check3}
 puts "fit_residual_ps = [format %.2f [expr {$residual * 1e12}]]"
 set cycles_job [lock_cycles_deck $band $cycle_codes]
 set jobs [list [closed_loop settle $band $code $hold [settle_circuit $fitted]] \
@@ -612,7 +657,9 @@ set enable_case [expr {[spice::env ZEBEL_ENABLE_CYCLE 0] eq "1"}]
 if {$enable_case} {
     lappend jobs [enable_cycle_deck $fitted]
 }
+set started [clock milliseconds]
 spice::run_parallel $jobs
+report_time "settling and transistor runs" $started [expr {$enable_case ? {settle cycles enable} : {settle cycles}}]
 if {$enable_case} {
     enable_cycle_figures
 }
@@ -675,3 +722,6 @@ if {$at_final ne ""} {
     puts "power_mw = [format %.3f [expr {[dict get $at_final power] * 1e3}]]"
 }
 puts "settling_time_ns = [format %.1f [expr {[dict get $figures settling] * 1e9}]]"
+
+write_plant [file join $dir model_plant.txt] $band $code $lock_code $step $codes $offsets [dict get $figures settling]
+puts "time of the bench: [expr {([clock milliseconds] - $bench_started) / 1000}] s wall"

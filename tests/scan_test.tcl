@@ -100,4 +100,9 @@ check::fails "swallowed edge" {scan::delays $times $tap0 $tap4 $tap8 {10e-9 14e-
 set flat [lrepeat [llength $times] 0.0]
 check::equal "dead line" [scan::delays $times $tap0 $tap4 $flat {10e-9 14e-9} 2e-9 1.8] {{}}
 
+# halves for two runs side by side, the first the longer
+check::equal "even halves" [scan::halves {0 63 1 63 2 63 3 63}] {{0 63 1 63} {2 63 3 63}}
+check::equal "odd halves" [scan::halves {9 0 9 16 9 32 9 40 9 48 9 56 9 63}] {{9 0 9 16 9 32 9 40} {9 48 9 56 9 63}}
+check::equal "one setting" [scan::halves {9 40}] {{9 40} {}}
+
 check::finish

@@ -36,6 +36,17 @@ proc cosim::tap_loads {} {
     return [join $lines "\n"]
 }
 
+# five boot pulses of 1 ns from 4 ns, after the reset; the writer needs exactly five rising edges
+# before the logic moves to clk_ctl
+proc cosim::boot_pulses {vdd} {
+    set changes [list 0 0]
+    for {set pulse 0} {$pulse < 5} {incr pulse} {
+        set rise [expr {4e-9 + 2e-9 * $pulse}]
+        lappend changes $rise $vdd [expr {$rise + 1e-9}] 0
+    }
+    return $changes
+}
+
 # piecewise-linear logic level that takes the value of each (time value) pair from its time on
 proc cosim::pwl {name node changes} {
     set points [list 0 [lindex $changes 1]]
@@ -77,15 +88,16 @@ proc cosim::build {dir band fine {enable_cycle 0} {name zebel_loop_logic}} {
 }
 
 # the logic through d_cosim, reset from 0.5 to 3 ns; the falling edge applies the asynchronous
-# reset at once, and the writer in the library presets the logic after it
+# reset at once, and the writer in the library presets the logic on the boot pulses after it
 proc cosim::instance {library vdd} {
     variable outputs
     set lines {}
     lappend lines [cosim::pwl rst c_rst_n [list 0 $vdd 0.5e-9 0 3e-9 $vdd]]
+    lappend lines [cosim::pwl boot c_boot [cosim::boot_pulses $vdd]]
 
     set analog_in {}
     set digital_in {}
-    foreach name {d_clock_ok d_cmp_high d_pat7 d_pat6 d_pat5 d_pat4 d_pat3 d_pat2 d_pat1 d_late c_rst_n d_clk_ctl} {
+    foreach name {c_boot d_clock_ok d_cmp_high d_pat7 d_pat6 d_pat5 d_pat4 d_pat3 d_pat2 d_pat1 d_late c_rst_n d_clk_ctl} {
         lappend analog_in $name
         lappend digital_in g_$name
     }

@@ -150,7 +150,7 @@ proc scan::write {dir name circuit points period vdd args} {
     }
     lappend lines ".tran [expr {$step / 2}] $stop 0 $step"
     set table [file join $dir $name.txt]
-    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" "rusage all" \
         "wrdata $table v(tap0) v(tap4) v(tap8) [join $opt(-probes) " "]" "quit" ".endc" ".end"
     set deck [file join $dir $name.sp]
     spice::write_file $deck [join $lines "\n"]
@@ -164,4 +164,33 @@ proc scan::read {job} {
     lassign $columns times tap0 tap4 tap8
     set delays [scan::delays $times $tap0 $tap4 $tap8 [dict get $job windows] [dict get $job period] [dict get $job vdd]]
     return [list $delays [dict get $job windows] $columns]
+}
+
+# A schedule split into parts, one transient each, run side by side; returns the delays of every
+# setting in order and the columns of each part
+proc scan::run_parts {dir name circuit parts period vdd args} {
+    set jobs {}
+    set index 0
+    foreach points $parts {
+        if {![llength $points]} {
+            continue
+        }
+        lappend jobs [scan::write $dir ${name}_[incr index] $circuit $points $period $vdd {*}$args]
+    }
+    spice::run_parallel [lmap job $jobs {list [dict get $job deck] [dict get $job log] 0}]
+    set delays {}
+    set columns {}
+    foreach job $jobs {
+        lassign [scan::read $job] part windows waves
+        lappend delays {*}$part
+        lappend columns $waves
+    }
+    return [list $delays $columns]
+}
+
+# (band fine) pairs in two parts for two runs side by side, the first the longer
+proc scan::halves {points} {
+    set count [expr {[llength $points] / 2}]
+    set split [expr {2 * (($count + 1) / 2)}]
+    return [list [lrange $points 0 [expr {$split - 1}]] [lrange $points $split end]]
 }

@@ -163,3 +163,20 @@ proc spice::check {deck log status pauses} {
     }
     return $text
 }
+
+# analysis CPU seconds and accepted time points from the rusage report at the end of a log
+proc spice::usage {log} {
+    set text [spice::read_file $log]
+    set cpu ""
+    set points ""
+    foreach {all value} [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)} $text] {
+        set cpu $value
+    }
+    foreach {all value} [regexp -all -inline -line {^Accepted timepoints = (\S+)} $text] {
+        set points $value
+    }
+    if {$cpu eq ""} {
+        error "no analysis time in $log"
+    }
+    return [dict create cpu $cpu points $points]
+}

@@ -3,7 +3,7 @@ module zebel_loop_logic #(
   parameter int FINE = 0,
   parameter int ENABLE_CYCLE = 0
 ) (
-  input  logic [11:0] din,
+  input  logic [12:0] din,
   output logic [27:0] dout3,
   output logic [27:0] dout2,
   output logic [27:0] dout1,
@@ -11,19 +11,38 @@ module zebel_loop_logic #(
 );
 
   logic [11:0] cfg;
+  logic        booted;
+  logic        on_clk_ctl;
+  logic        clk;
+
+  // The reset synchroniser and the preset writes run on din[12], a burst of
+  // five fast pulses from the bench, so that the preset loads about 20 ns
+  // after reset rather than six logic cycles later. The logic moves to clk_ctl
+  // on a falling edge of clk_ctl, where both clocks are low, and the preset
+  // loads on the next rising edge. With ENABLE_CYCLE set, clk_ctl clocks the
+  // logic from reset.
+  always_ff @(negedge din[0] or negedge din[1]) begin
+    if (!din[1])
+      on_clk_ctl <= ENABLE_CYCLE != 0;
+    else if (booted)
+      on_clk_ctl <= 1'b1;
+  end
+
+  assign clk = on_clk_ctl ? din[0] : din[12];
 
   zebel_preset_writer #(
     .BAND         (BAND),
     .FINE         (FINE),
     .ENABLE_CYCLE (ENABLE_CYCLE)
   ) writer (
-    .clk   (din[0]),
-    .rst_n (din[1]),
-    .cfg   (cfg)
+    .clk    (clk),
+    .rst_n  (din[1]),
+    .cfg    (cfg),
+    .booted (booted)
   );
 
   zebel_cosim logic_wrapper (
-    .din   ({cfg[7:0], cfg[10:8], cfg[11], din}),
+    .din   ({cfg[7:0], cfg[10:8], cfg[11], din[11:1], clk}),
     .dout3 (dout3),
     .dout2 (dout2),
     .dout1 (dout1),
@@ -34,9 +53,11 @@ endmodule
 
 // FINE and BAND written, then CTRL set to enable, preset, hold and restart, so
 // the line takes the preset codes while the integrator waits; hold is cleared
-// two cycles later. Each write is launched on a falling edge of clk_ctl, and the
-// first waits for the two edges of the logic's reset synchroniser. CTRL.enable
-// stays set throughout, because clearing it turns the bias off.
+// two cycles later. Each write is launched on a falling edge of the clock, and
+// the first waits for the two edges of the logic's reset synchroniser. The
+// writes up to the CTRL write come on the boot pulses, and booted is raised
+// with the CTRL write in. CTRL.enable stays set throughout, because clearing it
+// turns the bias off.
 // With ENABLE_CYCLE set, CTRL is cleared instead and set back to enable alone
 // five cycles later, and nothing is preset.
 module zebel_preset_writer #(
@@ -46,7 +67,8 @@ module zebel_preset_writer #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  output logic [11:0] cfg
+  output logic [11:0] cfg,
+  output logic        booted
 );
 
   logic [3:0] count;
@@ -57,6 +79,8 @@ module zebel_preset_writer #(
     else if (count != 4'd15)
       count <= count + 4'd1;
   end
+
+  assign booted = count >= 4'd5;
 
   // cfg = {we, addr, wdata}
   always_ff @(negedge clk) begin

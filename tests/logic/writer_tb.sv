@@ -2,11 +2,12 @@
 
 module writer_tb;
 
-  logic [11:0]  din;
+  logic [12:0]  din;
   logic [27:0]  dout3, dout2, dout1, dout0;
   logic [111:0] dout;
   logic         clk;
   logic         rst_n;
+  logic         boot;
   int           code;
   int           band;
   int           state;
@@ -42,6 +43,7 @@ module writer_tb;
     din[2]  = code > 40;
     din[9:3] = 7'b1110000;
     din[11] = 1'b1;
+    din[12] = boot;
   end
 
   task automatic check(input logic ok, input string what);
@@ -58,9 +60,14 @@ module writer_tb;
     early_acquire = 1'b0;
     fast_start = 1'b0;
     clk = 1'b0;
+    boot = 1'b0;
     rst_n = 1'b1;
     #0.5 rst_n = 1'b0;
     #2.5 rst_n = 1'b1;
+    repeat (5) begin
+      #0.5 boot = 1'b1;
+      #0.5 boot = 1'b0;
+    end
     for (cycle = 1; cycle <= 80; cycle++) begin
       #5 clk = 1'b1;
       #3;
@@ -75,7 +82,7 @@ module writer_tb;
       end
       #8 clk = 1'b0;
     end
-    check(load_cycle > 0 && load_cycle < 12, $sformatf("preset loaded on cycle %0d", load_cycle));
+    check(load_cycle == 2, $sformatf("preset loaded on cycle %0d, not on the first rise after the first fall", load_cycle));
     check(!early_acquire, "state bit 1 rose before the preset load");
     check(!fast_start, "the start left band 8 before the preset load");
     check(held == 1, $sformatf("hold kept fine 42 for %0d cycle after the load", held));
