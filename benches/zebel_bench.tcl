@@ -24,8 +24,9 @@ set fin_mhz [spice::env SIGNOFF_FIN_MHZ 500]
 set period [expr {1e-6 / $fin_mhz}]
 # largest time step; ZEBEL_STEPS_PER_PERIOD=100 halves it, for the convergence check
 set step_limit [expr {$period / [spice::env ZEBEL_STEPS_PER_PERIOD 50]}]
-# periods each code of the code scan is held
-set code_hold 9
+# periods each code of the code scan is held; the string's references take about ten periods to
+# recover from a code step, and the reading window starts eight periods after it
+set code_hold 12
 set dir [spice::env SIGNOFF_DIR [file join $root build $mode $corner]]
 file mkdir $dir
 
@@ -182,13 +183,19 @@ proc choose_preset {} {
     set codes {0 16 32 40 48 56 63}
     set lock ""
     for {set tries 0} {$lock eq "" && $tries < 2 && $found < 16} {incr tries} {
-        set points {}
-        foreach code $codes { lappend points $found $code }
+        set parts {}
+        foreach part [scan::outward $codes] {
+            lappend parts [concat {*}[lmap code $part {list $found $code}]]
+        }
         set started [clock milliseconds]
-        lassign [scan::run_parts $dir codes$found [scan_circuit] [scan::halves $points] $period $vdd -options trtol=1 \
+        lassign [scan::run_parts $dir codes$found [scan_circuit] $parts $period $vdd -options trtol=1 \
             -hold $::code_hold -step $::step_limit -probes {v(xtop.clk_div) v(xtop.clk_ctl)}] delays parts
         report_time "code scan of band $found" $started [list codes${found}_1 codes${found}_2]
-        set offsets [offsets $delays]
+        set read [dict create]
+        foreach code [concat {*}[scan::outward $codes]] delay $delays {
+            dict set read $code $delay
+        }
+        set offsets [offsets [lmap code $codes {dict get $read $code}]]
         if {"" in $offsets} {
             error "the line drops edges in band $found: $offsets"
         }
@@ -516,20 +523,6 @@ proc loop_figures {name step hold} {
         load $load stop $stop]
 }
 
-# the plant of the settling run for the phase-domain model, one key and value a line
-proc write_plant {path band preset lock step codes offsets settling} {
-    global period
-    set lines [list "# line and settling run of the loop bench, [spice::env SIGNOFF_CORNER tt_025C_1v80]" \
-        "period_ps [format %.3f [expr {$period * 1e12}]]" "band $band" "preset_code $preset" \
-        "lock_code [format %.2f $lock]" "ps_per_code [format %.3f [expr {$step * 1e12}]]" \
-        "settle_settling_time_ns [format %.1f [expr {$settling * 1e9}]]" \
-        "# code CODE OFFSET_PS: ph0 to ph8 less one period in the code scan, negative when early"]
-    foreach code $codes offset $offsets {
-        lappend lines "code $code [format %.2f [expr {$offset * 1e12}]]"
-    }
-    spice::write_file $path "[join $lines "\n"]\n"
-}
-
 proc print_loop {prefix figures} {
     puts "${prefix}initial_error_ps = [format %.2f [expr {[dict get $figures initial] * 1e12}]]"
     puts "${prefix}locked = [dict get $figures locked]"
@@ -619,6 +612,7 @@ if {$mode eq "loop-full"} {
     puts "power_mw = [format %.3f [expr {[dict get $figures power] * 1e3}]]"
     puts "preset_load_ns = [format %.1f [expr {[dict get $figures load] * 1e9}]]"
     puts "closed_loop_wall_s = [expr {[clock seconds] - $started}]"
+    report_time "closed loop" [expr {$started * 1000}] loop
     exit 0
 }
 
@@ -723,5 +717,6 @@ if {$at_final ne ""} {
 }
 puts "settling_time_ns = [format %.1f [expr {[dict get $figures settling] * 1e9}]]"
 
-write_plant [file join $dir model_plant.txt] $band $code $lock_code $step $codes $offsets [dict get $figures settling]
+spice::write_file [file join $dir model_plant.txt] [loop::plant_text $corner $period $band $code $lock_code $step $codes $offsets \
+    [dict get $figures settling]]
 puts "time of the bench: [expr {([clock milliseconds] - $bench_started) / 1000}] s wall"

@@ -111,4 +111,27 @@ set times {0 1e-9 2e-9 3e-9 4e-9 5e-9}
 check::equal "no drop" [loop::drops_after_rise $times {0 0 1.8 1.8 1.8 1.8} 0.9] 0
 check::equal "one drop" [loop::drops_after_rise $times {0 1.8 1.8 0 1.8 1.8} 0.9] 1
 check::equal "never up" [loop::drops_after_rise $times {0 0 0 0 0 0} 0.9] 1
+# plant for the model: keys, then one line a scanned code with its offset in ps
+set text [loop::plant_text tt_025C_1v80 2e-9 10 34 53.8 2.8e-12 {32 48 63} {-53.4e-12 -16.2e-12 29.3e-12} 295.4e-9]
+set plant [dict create]
+set rows {}
+foreach line [split [string trim $text] "\n"] {
+    if {[string match #* $line]} {
+        continue
+    }
+    if {[lindex $line 0] eq "code"} {
+        lappend rows [lrange $line 1 end]
+    } else {
+        dict set plant [lindex $line 0] [lindex $line 1]
+    }
+}
+check::equal "plant keys" [lsort [dict keys $plant]] {band lock_code period_ps preset_code ps_per_code settle_settling_time_ns}
+check::near "plant period" [dict get $plant period_ps] 2000 1e-9
+check::equal "plant preset" [dict get $plant preset_code] 34
+check::near "plant lock" [dict get $plant lock_code] 53.8 1e-9
+check::near "plant step" [dict get $plant ps_per_code] 2.8 1e-9
+check::near "plant settling" [dict get $plant settle_settling_time_ns] 295.4 1e-9
+check::equal "plant codes" $rows {{32 -53.40} {48 -16.20} {63 29.30}}
+check::fails "plant offsets missing" {loop::plant_text tt 2e-9 10 34 53.8 2.8e-12 {32 48} {-53.4e-12} 295e-9} {one offset}
+
 check::finish

@@ -105,4 +105,9 @@ check::equal "even halves" [scan::halves {0 63 1 63 2 63 3 63}] {{0 63 1 63} {2 
 check::equal "odd halves" [scan::halves {9 0 9 16 9 32 9 40 9 48 9 56 9 63}] {{9 0 9 16 9 32 9 40} {9 48 9 56 9 63}}
 check::equal "one setting" [scan::halves {9 40}] {{9 40} {}}
 
+# outward from the middle: lower half downward, upper half upward
+check::equal "outward" [scan::outward {0 16 32 40 48 56 63}] {{40 32 16 0} {48 56 63}}
+check::equal "outward, unsorted" [scan::outward {63 0 48 16}] {{16 0} {48 63}}
+check::equal "outward, one code" [scan::outward {40}] {40 {}}
+
 check::finish

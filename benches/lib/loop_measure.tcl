@@ -234,3 +234,19 @@ proc loop::drops_after_rise {times values level} {
     }
     return $drops
 }
+
+# the line and settling run as the phase-domain model reads them, one key and value a line; each
+# scanned code of the lock band gives its ph0-to-ph8 delay less one period, negative when early
+proc loop::plant_text {corner period band preset lock step codes offsets settling} {
+    if {[llength $codes] != [llength $offsets] || ![llength $codes]} {
+        error "the plant needs one offset for each scanned code"
+    }
+    set lines [list "# loop bench plant, $corner" \
+        "period_ps [format %.3f [expr {$period * 1e12}]]" "band $band" "preset_code $preset" \
+        "lock_code [format %.2f $lock]" "ps_per_code [format %.3f [expr {$step * 1e12}]]" \
+        "settle_settling_time_ns [format %.1f [expr {$settling * 1e9}]]"]
+    foreach code $codes offset $offsets {
+        lappend lines "code $code [format %.2f [expr {$offset * 1e12}]]"
+    }
+    return "[join $lines "\n"]\n"
+}

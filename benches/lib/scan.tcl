@@ -194,3 +194,14 @@ proc scan::halves {points} {
     set split [expr {2 * (($count + 1) / 2)}]
     return [list [lrange $points 0 [expr {$split - 1}]] [lrange $points $split end]]
 }
+
+# codes of one band in two parts for two runs side by side, each moving outward from the middle:
+# the lower half downward from its top code, the upper half upward. Each part starts on its first
+# code, so the codes about the middle are read after a step of one spacing at most. A code step
+# disturbs the string's references, which recover over about ten periods, and a run of steps in
+# one direction adds up.
+proc scan::outward {codes} {
+    set codes [lsort -integer $codes]
+    set split [expr {([llength $codes] + 1) / 2}]
+    return [list [lreverse [lrange $codes 0 [expr {$split - 1}]]] [lrange $codes $split end]]
+}
