@@ -119,10 +119,12 @@ proc cosim::instance {library vdd} {
     lappend lines "alogic \[$digital_in\] \[$logic_out\] zebel_logic"
     lappend lines ".model zebel_logic d_cosim(simulation=\"$library\" delay=100p)"
 
-    # the kit inverters in zebel_top restore the sense, so the bridges drive the inverse; an unknown
-    # output takes its reset value, so the operating point sees the circuit as reset leaves it
+    # the kit inverters in zebel_top restore the sense, so the bridges drive the inverse. The library
+    # carries the outputs that reset high inverted and gives zeros until the logic is clocked, so a
+    # zero or an unknown output is the reset value and the operating point sees the circuit as reset
+    # leaves it.
     variable reset_high
-    foreach group {low high} undefined [list $vdd 0] {
+    foreach group {low high} low_level [list $vdd 0] high_level [list 0 $vdd] undefined [list $vdd 0] {
         set digital {}
         set analog {}
         foreach name $outputs {
@@ -132,7 +134,7 @@ proc cosim::instance {library vdd} {
             }
         }
         lappend lines "ato_top_$group \[$digital\] \[$analog\] to_top_$group"
-        lappend lines ".model to_top_$group dac_bridge(out_low=$vdd out_high=0 out_undef=$undefined t_rise=50p t_fall=50p)"
+        lappend lines ".model to_top_$group dac_bridge(out_low=$low_level out_high=$high_level out_undef=$undefined t_rise=50p t_fall=50p)"
     }
     set watched {g_lock g_status7 g_status6 g_status5 g_status4}
     lappend lines "awatch \[$watched\] \[m_lock m_state3 m_state2 m_state1 m_state0\] to_watch"

@@ -14,6 +14,23 @@ module zebel_loop_logic #(
   logic        booted;
   logic        on_clk_ctl;
   logic        clk;
+  logic        clocked;
+  logic [27:0] word3;
+  logic [27:0] word2;
+  logic [27:0] word1;
+  logic [27:0] word0;
+
+  // Outputs that reset high (th index 63 is mode, 73 trim6, 74 bias enable,
+  // 79 to 86 bank a of the interpolator), carried inverted.
+  localparam logic [111:0] RESET_HIGH = (112'd1 << 63) | (112'd1 << 73)
+      | (112'd1 << 74) | (112'hff << 79);
+
+  // d_cosim gives zeros at the operating point, and the model's registers stay
+  // zero until the first clock edge applies the reset. The outputs are held at
+  // zero until then and the outputs that reset high are inverted, so that zero
+  // is the reset state: the operating point then has the bias on and the line
+  // in band 8, rather than the bias off and starting up over about 60 ns.
+  assign {dout3, dout2, dout1, dout0} = clocked ? {word3, word2, word1, word0} ^ RESET_HIGH : '0;
 
   // The reset synchroniser and the preset writes run on din[12], a burst of
   // five fast pulses from the bench, so that the preset loads about 20 ns
@@ -35,18 +52,19 @@ module zebel_loop_logic #(
     .FINE         (FINE),
     .ENABLE_CYCLE (ENABLE_CYCLE)
   ) writer (
-    .clk    (clk),
-    .rst_n  (din[1]),
-    .cfg    (cfg),
-    .booted (booted)
+    .clk     (clk),
+    .rst_n   (din[1]),
+    .cfg     (cfg),
+    .booted  (booted),
+    .clocked (clocked)
   );
 
   zebel_cosim logic_wrapper (
     .din   ({cfg[7:0], cfg[10:8], cfg[11], din[11:1], clk}),
-    .dout3 (dout3),
-    .dout2 (dout2),
-    .dout1 (dout1),
-    .dout0 (dout0)
+    .dout3 (word3),
+    .dout2 (word2),
+    .dout1 (word1),
+    .dout0 (word0)
   );
 
 endmodule
@@ -68,7 +86,8 @@ module zebel_preset_writer #(
   input  logic        clk,
   input  logic        rst_n,
   output logic [11:0] cfg,
-  output logic        booted
+  output logic        booted,
+  output logic        clocked
 );
 
   logic [3:0] count;
@@ -81,6 +100,7 @@ module zebel_preset_writer #(
   end
 
   assign booted = count >= 4'd5;
+  assign clocked = count != 4'd0;
 
   // cfg = {we, addr, wdata}
   always_ff @(negedge clk) begin

@@ -18,7 +18,7 @@ module writer_tb;
   logic         early_acquire;
   logic         fast_start;
 
-  assign dout = {dout3, dout2, dout1, dout0};
+  assign dout = {dout3, dout2, dout1, dout0} ^ dut.RESET_HIGH;
   assign code = $countones(dout[62:0]);
   assign band = {dout[63], dout[66:64]};
   assign state = dout[103:100];
