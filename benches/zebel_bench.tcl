@@ -139,7 +139,8 @@ proc report_time {part started names} {
     set cpus {}
     foreach name $names {
         set usage [spice::usage [file join $dir $name.log]]
-        lappend cpus "$name [format %.0f [dict get $usage cpu]] s over [dict get $usage points] points"
+        lappend cpus "$name [format %.0f [dict get $usage cpu]] s over [dict get $usage points] points in\
+            [format %.0f [dict get $usage elapsed]] s wall"
     }
     puts "time of the $part: [expr {([clock milliseconds] - $started) / 1000}] s wall; analysis CPU [join $cpus {, }]"
 }

@@ -164,7 +164,8 @@ proc spice::check {deck log status pauses} {
     return $text
 }
 
-# analysis CPU seconds and accepted time points from the rusage report at the end of a log
+# analysis CPU seconds, accepted time points and the process's wall seconds from the rusage report
+# at the end of a log
 proc spice::usage {log} {
     set text [spice::read_file $log]
     set cpu ""
@@ -175,8 +176,12 @@ proc spice::usage {log} {
     foreach {all value} [regexp -all -inline -line {^Accepted timepoints = (\S+)} $text] {
         set points $value
     }
+    set elapsed ""
+    foreach {all value} [regexp -all -inline -line {^Total elapsed time \(seconds\) = (\S+)} $text] {
+        set elapsed $value
+    }
     if {$cpu eq ""} {
         error "no analysis time in $log"
     }
-    return [dict create cpu $cpu points $points]
+    return [dict create cpu $cpu points $points elapsed $elapsed]
 }
