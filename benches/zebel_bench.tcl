@@ -593,6 +593,7 @@ set table [vctrl::table $dir $header $netlist [file join $dir kit.spice] $vdd]
 puts "vctrl_fine0_v = [format %.4f [dict get $table 0]]"
 puts "vctrl_fine63_v = [format %.4f [dict get $table 63]]"
 lassign [choose_preset] band code step lock_code codes offsets divider
+set preset_code $code
 puts "preset_band = $band"
 puts "preset_code = $code"
 puts "lock_code = [format %.2f $lock_code]"
@@ -718,6 +719,6 @@ if {$at_final ne ""} {
 }
 puts "settling_time_ns = [format %.1f [expr {[dict get $figures settling] * 1e9}]]"
 
-spice::write_file [file join $dir model_plant.txt] [loop::plant_text $corner $period $band $code $lock_code $step $codes $offsets \
-    [dict get $figures settling]]
+spice::write_file [file join $dir model_plant.txt] [loop::plant_text $corner $period $band $preset_code $lock_code $step $codes \
+    $offsets [dict get $figures settling]]
 puts "time of the bench: [expr {([clock milliseconds] - $bench_started) / 1000}] s wall"
