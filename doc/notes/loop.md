@@ -16,6 +16,10 @@ The lock detector first waited for the whole 16-update window after the first re
 
 The preset was first written through piecewise-linear sources that held each write for two logic cycles, because the divider's phase is not known when the deck is written, and the line carried no edge for the first 145 ns. The writes now come from a small clocked writer in the bench's Verilator library (benches/lib/zebel_loop_logic.v), which launches each write on a falling edge of clk_ctl once the logic's reset synchroniser has released. A second d_cosim instance in the same deck crashed ngspice, so the writer and the product's wrapper are built into one library in the run folder, with the preset band and code as parameters. The first writer cleared CTRL.enable so that the outputs would show the preset registers, but that also turned the bias off, and the line then carried no edge until the bias had restarted, about 30 ns after the preset load. The writer now sets CTRL to enable, preset, hold and restart, so the line takes the preset codes with the integrator held, and clears hold two cycles later.
 
+The reset synchroniser and the four writes took one logic cycle (16 ns) each, so the preset loaded about 99 ns after reset and the first update came at about 130 ns. The bench now gives the library a further input, c_boot, with five pulses of 1 ns from 4 to 13 ns, and the library clocks the logic and the writer from them until the CTRL write is in. It then moves the logic to clk_ctl on a falling edge of clk_ctl, where both clocks are low, and the preset loads on the next rising edge of clk_ctl, between about 15 and 35 ns, two logic cycles ahead of the first update as before. With ENABLE_CYCLE set the library runs on clk_ctl from reset.
+
+d_cosim gives zeros at the operating point, and the model's registers stay zero until a clock edge applies the reset. The bias enable was therefore off in the operating point of every deck with the logic in d_cosim, and the bias took about 60 ns to start. The old preset load at 99 ns hid this. In run tt1 (below) the faster preset loaded at 34 ns while vctrl still sat at 1.17 V, and the settling run read its preset 3.9 ps from lock and a settling time of 4.8 ns, which were wrong. The library now holds its outputs at zero until the logic is first clocked and carries the outputs that reset high (mode, trim6, the bias enable and bank a of the interpolator) inverted, with the bridges of that group turned to match, so that zero is the reset state. The operating point then has the bias on and the line in band 8.
+
 The bias was off in reset (bias_en reset to 0), so every start began with the bias's start-up of about 100 ns. bias_en now resets to 1, as CTRL.enable does, and the bench gives rst_n a falling edge at 0.5 ns so that the asynchronous reset acts at once. The line then carries edges from the first cycles, and after the preset load at about 99 ns ph8 settles 53 ps early within 8 ns (run L).
 
 The code scan that sets the preset ran at the default trtol of 7, while the closed loop runs at trtol 1. At the 40 ps largest step the scan then reads the line about 4 ps longer, so the preset lands further than 50 ps from lock. The code scan now runs at trtol 1 as well. The band scan stays at trtol 7, because it only chooses the band.
@@ -28,17 +32,82 @@ In a CI run of commit 9f9c23c, stopped before its end, the band scan at trtol 7 
 
 The full transistor closed loop needs about 50 CPU minutes at tt_025C_1v80 and 41 at ss_125C_1v71 in CI, over the 30 minutes a corner past which the specification's two-run form serves. The loop bench therefore runs two runs in its place, and `make loop-full CORNER=...` runs the whole transistor loop outside signoff.
 
-The bench first reads the line. The band scan holds fine 63 in each band on the line with its corrector, splitter, bias, string and follower, and only proposes the band. The code scan then reads seven codes of that band on the whole top level at trtol 1 and the loop's largest step, with every logic output held by piecewise-linear sources, so it sees the same devices and time steps as the closed loop. Both scans come from one procedure (benches/lib/scan.tcl), which the model bench uses too.
+The bench first reads the line. The band scan holds fine 63 in each band on the line with its corrector, splitter, bias, string and follower, and only proposes the band. The code scan then reads seven codes of that band (fine 0, 16, 32, 40, 48, 56 and 63) on the whole top level at trtol 1 and the loop's largest step, with every logic output held by piecewise-linear sources, so it sees the same devices and time steps as the closed loop. It runs as two transients side by side, each outward from the middle of the band (fine 40, 32, 16 and 0, then fine 48, 56 and 63), and holds each code 12 periods, so that its window holds the ph0 edges eight to ten periods after the change (see Scan agreement). The band scan also runs in two halves side by side. Both scans come from one procedure (benches/lib/scan.tcl), which the model bench uses too.
 
 The settling run is the closed loop with the logic in d_cosim on the loop's own path: the transistor phase detector, sampler, bias, string and follower, and a line and divider fitted to the code scan. The fitted line is eight equal behavioural cells whose delay follows vctrl through the scanned codes, and the fitted divider has the transistor divider's delay. The fit is checked against the scan at every scanned code in a run of the fitted line alone and corrected twice, and the worst difference left is printed as fit_residual_ps. The corrector, splitter, sense, comparator, monitor, multiplexers and interpolator carry no signal into the loop from a preset and are left out of this run.
 
 Beside it, the transistor run holds the top level at six codes of the lock band from a cold start, ten reference cycles each after four to settle: a scanned code at least 12 ps early, the two codes about the scan's lock point and one on each side of them, and a code about 12 ps late (fine 63 where the band ends sooner). It shows the divider's count of eight reference cycles, the phase detector's decisions as the logic reads them, the pattern, and the error and supply power at each code. The bench prints locked = 1 only when the settling run holds lock, the count is right, every decision where the error lies beyond 4 ps (four times the detector's nominal offset) has the sign that corrects it, both signs are shown, and the pattern is valid at the code where the settling run holds lock. The static phase error and the power are the transistor run's, at that code. The first code's reading is compared with the code scan's reading of the same setting (scan_hold_difference_ps, project row scan_hold_agreement, at most 1 ps).
+
+## Plant file for the model
+
+The bench writes model_plant.txt in its run folder for the phase-domain model's comparison (row model_agreement), one key and value a line, with '#' starting a comment.
+
+| Key | Value |
+|---|---|
+| period_ps | reference period |
+| band | lock band chosen by the scans |
+| preset_code | fine code of the preset, 50 ps from lock |
+| lock_code | fine code where the code scan crosses one period |
+| ps_per_code | slope of the code scan at the lock code |
+| settle_settling_time_ns | settling time of the settling run |
+| code CODE OFFSET_PS | one line for each scanned code of the lock band: ph0-to-ph8 delay less one period, negative when early, as printed in band_B_fineC_offset_ps |
+
+The model does not read it in the bench yet.
 
 ## Failures met in the two-run form
 
 The band scan read band 9 at fine 63 about 31 ps higher than a deck that holds the setting (design review DR26). Its reading window held the ph0 edges of the last two periods of each setting, and the ph8 edge of the last of them crossed the line after the next setting had been applied. The window now holds the ph0 edges two and three periods before the change. The band scan on the top level then read band 9 at fine 63 as +17.9 ps at trtol 7 (the deck of its own read +19.2 ps) and the code scan +13.8 ps at trtol 1.
 
 The first settling run kept every block but the line and divider on transistors and had not finished after 40 CPU minutes at tt_025C_1v80 and was stopped. Behavioural stand-ins for the corrector, splitter, sense, comparator, monitor, multiplexers and interpolator did not help (341 s of analysis for the first 60 ns), because their sharp transitions, the comparator's above all, set small time steps. The fitted cell itself had a hard threshold on its input, which put up to a time step of noise on every cell: ph0 to ph8 moved by about ±12 ps from one period to the next at a fixed code. The cell now ramps towards a target that follows its input smoothly, which leaves about ±1.5 ps, and its softer output edges cost fewer time points. The run keeps only the loop's own path (about 2.5 CPU s a simulated ns at tt, loaded machine).
+
+## Bench time
+
+In the clean-clone CI run of commit 7565d5e (run F of the README) the loop bench took 46.6 minutes of wall time at tt_025C_1v80, and signoff starts it about 13 minutes in, so it set the length of CI. The bench now runs two ngspice processes side by side in every part, and the settling run's preset loads about 65 ns sooner.
+
+| Part | Before | Run tt1 | Run tt2 |
+|---|---|---|---|
+| vctrl table (DC) | 16 s (tt0) | 16 s | 11 s |
+| band scan, 16 bands at fine 63, trtol 7 | 291 s, one run (tt0); 5.6 min (F) | 132 s, two runs of 8 bands | 152 s (145 and 143 s CPU) |
+| code scan, 7 codes, top level at trtol 1 | 600 s, one run of 9 periods a code (tt0); 12 min (F) | 496 s, two runs of 12 periods a code | 462 s (453 and 355 s CPU) |
+| fit and the logic library | 4 and 13 s (tt0) | 4 and 14 s | 6 and 14 s |
+| settling run | 28.5 min for 594 simulated ns (F) | 1366 s for 577.9 ns (1362 s CPU) | 1343 s for 545.9 ns (1339 s CPU) |
+| transistor run, six codes of 18 periods | 20 min (F) | 967 s (960 s CPU) | 1009 s (1002 s CPU) |
+| whole bench | 46.6 min (F) | 2024 s (33.7 min) | 1990 s (33.2 min) |
+
+Wall times unless marked CPU, which is ngspice's analysis time from `rusage all`. Run tt0 is `signoff sim signoff/zebel.toml loop --corner tt_025C_1v80 --samples 0 --out build/loop/tt0` at commit ab60f00, stopped after its fit, so its settling and transistor runs are not measured here. Runs tt1 (commit ab98d9a, `--out build/loop/tt1`) and tt2 (commit 851ba4f, `--out build/loop/tt2`) are the same command on the schematic. All three ran beside five to seven other ngspice processes on the 8 cores (load average about 9). The bench prints each part's wall time and each deck's analysis CPU, time points and wall time in its log, on lines that are not figures ("time of the band scan: ...").
+
+The changes, each judged by these runs:
+
+- Both scans run in two halves side by side (scan::run_parts). The band scan's readings in run tt1 match run tt0's within 0.3 ps in every band but band 13 (3 ps), because the upper half starts in band 8 itself. Together the scans took 754 s in run tt1 against 891 s in run tt0, although the code scan now holds each code 12 periods rather than 9.
+- The logic reaches the preset in about 34 ns rather than 99 ns (see the preset writer above), so the first update comes at 66 ns rather than about 130 ns. In run tt2 the settling run read its preset 50.9 ps early, locked 416 ns after its first update and stopped at 545.9 ns. In run tt1 the bias was still starting when the preset loaded, so that run's settling figures are not valid, though its times are.
+- The settling deck saves only the vectors it writes (.save), and the kit inverters on logic outputs that reach nothing in it (mode, band, trim, edge and interpolator selects) are left out. Its cost was 2.45 CPU s a simulated ns in run tt2 against about 2.5 before, which is within the spread of a loaded machine.
+
+The settling run is still the longest part, at about two thirds of the bench. The bench took 33 minutes on a machine loaded past its 8 cores, short of the 30 aimed at. The time steps and trtol of every run are unchanged, as are the settling run's stop on the lock flag plus 32 reference cycles and its limit of 800 ns.
+
+## Scan agreement
+
+In run tt0 the ascending code scan read fine 48 of band 10 at −16.5 ps, five to seven periods after the step from fine 40, and the reading was still rising by about 0.2 ps a period at the end of the hold. Two decks cut from that run's code scan deck (the same top level, models and options) show the cause. Held from a cold start, fine 48 reads −14.9 ps (±0.1 ps) from the second period on. After a step from fine 40 it reads −15.8 ps five periods later and −15.2 ps twenty periods later. vctrl follows vdac within about four periods, but vhi and vlo, the string's references from the bias, fall by 5.3 and 2.3 mV at the step and recover with a time constant of about 20 ns (ten periods), and vctrl is still 3 mV (0.35 code) low five periods after the step. Each step upward adds to what is left of the earlier ones, so the scan read fine 48 1.6 ps early where a single step leaves 0.8 ps. The closed loop moves one code an update, which leaves about 0.1 ps.
+
+A longer hold alone would need about 20 periods a code. The code scan now reads each half of its codes outward from the middle of the band (scan::outward): fine 40, 32, 16 and 0 in one run and fine 48, 56 and 63 in the other. Each run starts on its first code, so fine 40 and 48 follow only the change from band 8, fine 32 and 56 follow a single step of eight codes, and no code follows a run of steps in one direction. Each code is held 12 periods, so the window holds the ph0 edges eight to ten periods after the change. The readings of run tt1 against those of run tt0 (ascending, 9 periods a code):
+
+| Fine code | 0 | 16 | 32 | 40 | 48 | 56 | 63 |
+|---|---|---|---|---|---|---|---|
+| run tt0, ps | −120.48 | −85.68 | −53.70 | −36.04 | −16.52 | 6.13 | 28.81 |
+| run tt1, ps | −120.18 | −83.37 | −51.55 | −34.51 | −14.91 | 7.24 | 29.72 |
+
+The lock point moved from fine 53.84 to 53.39 and the preset from fine 34 to 33. At the end of their holds in run tt1 the readings still moved by about 0.15 ps a period at fine 16 and 0.05 ps a period at the other codes stepped to. With the references' recovery of about ten periods, that leaves about 0.5 ps at fine 32, 56 and 63 and about 1.5 ps at fine 16, while fine 40 and 48 are read as held.
+
+In runs tt1 and tt2 the checked code was fine 48, the first code of the upper run, which the scan read at −14.91 ps and the transistor run within 0.02 ps of that (scan_hold_difference_ps = 0.02, tt_025C_1v80). At the tt lock point the checked code is a held reading in the scan, so this figure does not test the codes stepped to. ss_125C_1v71 has not been run since the change, for lack of time (1.86 ps before).
+
+The slow recovery of vhi and vlo belongs to the bias and the string. The bench only works around it.
+
+## Failures met in cutting the bench time
+
+`make loop-full` stopped at once with "environment variable SIGNOFF_NETLIST is not set", because the test for a run outside signoff asked spice::env for the variable without a default, which raises. The bench now tests the environment directly. The loop-full run itself has not been repeated.
+
+Run tt2 wrote preset_code 59 in model_plant.txt (the hand-off file for the phase-domain model), because the transistor run's loop reuses the name of the preset code. The file now takes the preset saved before that loop (commit 34159a8), which has not been run yet. Every other line of the file was right.
+
+The two step decks first ran outside signoff without its .spiceinit (ngbehavior=hsa among others). They spent about 5 minutes on the operating point and were stopped. Decks cut from a run folder must be run with SPICE_USERINIT_DIR set to that run's spice folder.
 
 ## Duty loop polarity
 
