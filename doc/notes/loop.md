@@ -16,11 +16,11 @@ The lock detector first waited for the whole 16-update window after the first re
 
 The preset was first written through piecewise-linear sources that held each write for two logic cycles, because the divider's phase is not known when the deck is written, and the line carried no edge for the first 145 ns. The writes now come from a small clocked writer in the bench's Verilator library (benches/lib/zebel_loop_logic.v), which launches each write on a falling edge of clk_ctl once the logic's reset synchroniser has released. A second d_cosim instance in the same deck crashed ngspice, so the writer and the product's wrapper are built into one library in the run folder, with the preset band and code as parameters. The first writer cleared CTRL.enable so that the outputs would show the preset registers, but that also turned the bias off, and the line then carried no edge until the bias had restarted, about 30 ns after the preset load. The writer now sets CTRL to enable, preset, hold and restart, so the line takes the preset codes with the integrator held, and clears hold two cycles later.
 
+The bias was off in reset (bias_en reset to 0), so every start began with the bias's start-up of about 100 ns. bias_en now resets to 1, as CTRL.enable does, and the bench gives rst_n a falling edge at 0.5 ns so that the asynchronous reset acts at once. The line then carries edges from the first cycles, and after the preset load at about 99 ns ph8 settles 53 ps early within 8 ns (run L).
+
 The reset synchroniser and the four writes took one logic cycle (16 ns) each, so the preset loaded about 99 ns after reset and the first update came at about 130 ns. The bench now gives the library a further input, c_boot, with five pulses of 1 ns from 4 to 13 ns, and the library clocks the logic and the writer from them until the CTRL write is in. It then moves the logic to clk_ctl on a falling edge of clk_ctl, where both clocks are low, and the preset loads on the next rising edge of clk_ctl, between about 15 and 35 ns, two logic cycles ahead of the first update as before. With ENABLE_CYCLE set the library runs on clk_ctl from reset.
 
 d_cosim gives zeros at the operating point, and the model's registers stay zero until a clock edge applies the reset. The bias enable was therefore off in the operating point of every deck with the logic in d_cosim, and the bias took about 60 ns to start. The old preset load at 99 ns hid this. In run tt1 (below) the faster preset loaded at 34 ns while vctrl still sat at 1.17 V, and the settling run read its preset 3.9 ps from lock and a settling time of 4.8 ns, which were wrong. The library now holds its outputs at zero until the logic is first clocked and carries the outputs that reset high (mode, trim6, the bias enable and bank a of the interpolator) inverted, with the bridges of that group turned to match, so that zero is the reset state. The operating point then has the bias on and the line in band 8.
-
-The bias was off in reset (bias_en reset to 0), so every start began with the bias's start-up of about 100 ns. bias_en now resets to 1, as CTRL.enable does, and the bench gives rst_n a falling edge at 0.5 ns so that the asynchronous reset acts at once. The line then carries edges from the first cycles, and after the preset load at about 99 ns ph8 settles 53 ps early within 8 ns (run L).
 
 The code scan that sets the preset ran at the default trtol of 7, while the closed loop runs at trtol 1. At the 40 ps largest step the scan then reads the line about 4 ps longer, so the preset lands further than 50 ps from lock. The code scan now runs at trtol 1 as well. The band scan stays at trtol 7, because it only chooses the band.
 
@@ -86,7 +86,7 @@ The settling run is still the longest part, at about two thirds of the bench. Th
 
 ## Scan agreement
 
-In run tt0 the ascending code scan read fine 48 of band 10 at −16.5 ps, five to seven periods after the step from fine 40, and the reading was still rising by about 0.2 ps a period at the end of the hold. Two decks cut from that run's code scan deck (the same top level, models and options) show the cause. Held from a cold start, fine 48 reads −14.9 ps (±0.1 ps) from the second period on. After a step from fine 40 it reads −15.8 ps five periods later and −15.2 ps twenty periods later. vctrl follows vdac within about four periods, but vhi and vlo, the string's references from the bias, fall by 5.3 and 2.3 mV at the step and recover with a time constant of about 20 ns (ten periods), and vctrl is still 3 mV (0.35 code) low five periods after the step. Each step upward adds to what is left of the earlier ones, so the scan read fine 48 1.6 ps early where a single step leaves 0.8 ps. The closed loop moves one code an update, which leaves about 0.1 ps.
+In run tt0 the ascending code scan read fine 48 of band 10 at −16.5 ps, five to seven periods after the step from fine 40, and the reading was still rising by about 0.2 ps a period at the end of the hold. Two decks cut from that run's code scan deck (build/loop/probe, the same top level, models and options, tt_025C_1v80, schematic) show the cause. Held from a cold start, fine 48 reads −14.9 ps (±0.1 ps) from the second period on. After a step from fine 40 it reads −15.8 ps five periods later and −15.2 ps twenty periods later. vctrl follows vdac within about four periods, but vhi and vlo, the string's references from the bias, fall by 5.3 and 2.3 mV at the step and recover with a time constant of about 20 ns (ten periods), and vctrl is still 3 mV (0.35 code) low five periods after the step. Each step upward adds to what is left of the earlier ones, so the scan read fine 48 1.6 ps early where a single step leaves 0.8 ps. The closed loop moves one code an update, which leaves about 0.1 ps.
 
 A longer hold alone would need about 20 periods a code. The code scan now reads each half of its codes outward from the middle of the band (scan::outward): fine 40, 32, 16 and 0 in one run and fine 48, 56 and 63 in the other. Each run starts on its first code, so fine 40 and 48 follow only the change from band 8, fine 32 and 56 follow a single step of eight codes, and no code follows a run of steps in one direction. Each code is held 12 periods, so the window holds the ph0 edges eight to ten periods after the change. The readings of run tt1 against those of run tt0 (ascending, 9 periods a code):
 
