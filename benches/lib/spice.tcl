@@ -163,3 +163,25 @@ proc spice::check {deck log status pauses} {
     }
     return $text
 }
+
+# analysis CPU seconds, accepted time points and the process's wall seconds from the rusage report
+# at the end of a log
+proc spice::usage {log} {
+    set text [spice::read_file $log]
+    set cpu ""
+    set points ""
+    foreach {all value} [regexp -all -inline -line {^Total analysis time \(seconds\) = (\S+)} $text] {
+        set cpu $value
+    }
+    foreach {all value} [regexp -all -inline -line {^Accepted timepoints = (\S+)} $text] {
+        set points $value
+    }
+    set elapsed ""
+    foreach {all value} [regexp -all -inline -line {^Total elapsed time \(seconds\) = (\S+)} $text] {
+        set elapsed $value
+    }
+    if {$cpu eq ""} {
+        error "no analysis time in $log"
+    }
+    return [dict create cpu $cpu points $points elapsed $elapsed]
+}

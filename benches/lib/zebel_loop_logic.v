@@ -3,7 +3,7 @@ module zebel_loop_logic #(
   parameter int FINE = 0,
   parameter int ENABLE_CYCLE = 0
 ) (
-  input  logic [11:0] din,
+  input  logic [12:0] din,
   output logic [27:0] dout3,
   output logic [27:0] dout2,
   output logic [27:0] dout1,
@@ -11,32 +11,71 @@ module zebel_loop_logic #(
 );
 
   logic [11:0] cfg;
+  logic        booted;
+  logic        on_clk_ctl;
+  logic        clk;
+  logic        clocked;
+  logic [27:0] word3;
+  logic [27:0] word2;
+  logic [27:0] word1;
+  logic [27:0] word0;
+
+  // Outputs that reset high (th index 63 is mode, 73 trim6, 74 bias enable,
+  // 79 to 86 bank a of the interpolator), carried inverted.
+  localparam logic [111:0] RESET_HIGH = (112'd1 << 63) | (112'd1 << 73)
+      | (112'd1 << 74) | (112'hff << 79);
+
+  // d_cosim gives zeros at the operating point, and the model's registers stay
+  // zero until the first clock edge applies the reset. The outputs are held at
+  // zero until then and the outputs that reset high are inverted, so that zero
+  // is the reset state: the operating point then has the bias on and the line
+  // in band 8, rather than the bias off and starting up over about 60 ns.
+  assign {dout3, dout2, dout1, dout0} = clocked ? {word3, word2, word1, word0} ^ RESET_HIGH : '0;
+
+  // The reset synchroniser and the preset writes run on din[12], a burst of
+  // five fast pulses from the bench, so that the preset loads about 20 ns
+  // after reset rather than six logic cycles later. The logic moves to clk_ctl
+  // on a falling edge of clk_ctl, where both clocks are low, and the preset
+  // loads on the next rising edge. With ENABLE_CYCLE set, clk_ctl clocks the
+  // logic from reset.
+  always_ff @(negedge din[0] or negedge din[1]) begin
+    if (!din[1])
+      on_clk_ctl <= ENABLE_CYCLE != 0;
+    else if (booted)
+      on_clk_ctl <= 1'b1;
+  end
+
+  assign clk = on_clk_ctl ? din[0] : din[12];
 
   zebel_preset_writer #(
     .BAND         (BAND),
     .FINE         (FINE),
     .ENABLE_CYCLE (ENABLE_CYCLE)
   ) writer (
-    .clk   (din[0]),
-    .rst_n (din[1]),
-    .cfg   (cfg)
+    .clk     (clk),
+    .rst_n   (din[1]),
+    .cfg     (cfg),
+    .booted  (booted),
+    .clocked (clocked)
   );
 
   zebel_cosim logic_wrapper (
-    .din   ({cfg[7:0], cfg[10:8], cfg[11], din}),
-    .dout3 (dout3),
-    .dout2 (dout2),
-    .dout1 (dout1),
-    .dout0 (dout0)
+    .din   ({cfg[7:0], cfg[10:8], cfg[11], din[11:1], clk}),
+    .dout3 (word3),
+    .dout2 (word2),
+    .dout1 (word1),
+    .dout0 (word0)
   );
 
 endmodule
 
 // FINE and BAND written, then CTRL set to enable, preset, hold and restart, so
 // the line takes the preset codes while the integrator waits; hold is cleared
-// two cycles later. Each write is launched on a falling edge of clk_ctl, and the
-// first waits for the two edges of the logic's reset synchroniser. CTRL.enable
-// stays set throughout, because clearing it turns the bias off.
+// two cycles later. Each write is launched on a falling edge of the clock, and
+// the first waits for the two edges of the logic's reset synchroniser. The
+// writes up to the CTRL write come on the boot pulses, and booted is raised
+// with the CTRL write in. CTRL.enable stays set throughout, because clearing it
+// turns the bias off.
 // With ENABLE_CYCLE set, CTRL is cleared instead and set back to enable alone
 // five cycles later, and nothing is preset.
 module zebel_preset_writer #(
@@ -46,7 +85,9 @@ module zebel_preset_writer #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
-  output logic [11:0] cfg
+  output logic [11:0] cfg,
+  output logic        booted,
+  output logic        clocked
 );
 
   logic [3:0] count;
@@ -57,6 +98,9 @@ module zebel_preset_writer #(
     else if (count != 4'd15)
       count <= count + 4'd1;
   end
+
+  assign booted = count >= 4'd5;
+  assign clocked = count != 4'd0;
 
   // cfg = {we, addr, wdata}
   always_ff @(negedge clk) begin
