@@ -178,7 +178,11 @@ proc choose_preset {} {
         }
     }
     if {$found < 0} {
-        error "no band reaches one period at fine 63"
+        # the sequencer ends such a search in cal_fail, so the loop cannot lock; the other figures of
+        # the bench need a lock point and are not printed
+        puts "no band reaches one period at fine 63, so the loop cannot lock at this corner"
+        puts "locked = 0"
+        exit 0
     }
 
     set codes {0 16 32 40 48 56 63}
@@ -624,9 +628,12 @@ if {$mode eq "loop-full"} {
 set away [expr {max(2, int(ceil(12e-12 / $step)))}]
 set low [expr {int(floor($lock_code))}]
 set high [expr {min(63, $low + 1)}]
+# the code checked against the scan is one the scan stepped to, never the first of a part, which the
+# scan reads as if held from a cold start
+set firsts [lmap part [scan::outward $codes] {lindex $part 0}]
 set check [lindex $codes 0]
 foreach scanned $codes {
-    if {$scanned <= $low - $away} {
+    if {$scanned <= $low - $away && $scanned ni $firsts} {
         set check $scanned
     }
 }
