@@ -4,6 +4,7 @@ import numpy as np
 
 from model.loop import RELEASE_CYCLES, REFERENCE_PER_LOGIC, Loop
 from model.plant import DeadLine, Plant
+from model.settle import settling_time_ns
 
 FREQUENCIES = (400.0, 500.0, 560.0)
 INPUT_DUTIES = (0.4, 0.5, 0.6)
@@ -133,14 +134,11 @@ def settling(line, duty, blocks, constants, freq=500.0, start_ps=-50.0, cycles=4
     trace = loop.run(cycles, preset=(band, code, constants["TRIM_NEUTRAL"]))
     if trace.lock_cycle is None:
         raise ValueError(f"the model does not lock from the preset at {freq:g} MHz")
-    errors = np.array(trace.error_ps)
-    static = float(np.mean(errors[trace.lock_cycle:])) if trace.lock_cycle < len(errors) else float(errors[-1])
     step = step_at_lock(line, freq, band)
-    inside = np.nonzero(np.abs(errors - static) <= step)[0]
-    settle_cycle = int(inside[0])
     period_ns = 1e3 / freq
-    return {"band": band, "code": code, "start_ps": float(errors[0]), "step_ps": step,
-            "settling_time_ns": settle_cycle * REFERENCE_PER_LOGIC * period_ns,
+    settling_ns, static = settling_time_ns(trace.error_ps, trace.lock_cycle, period_ns, step)
+    return {"band": band, "code": code, "start_ps": float(trace.error_ps[0]), "step_ps": step,
+            "settling_time_ns": settling_ns,
             "lock_time_ns": trace.lock_cycle * REFERENCE_PER_LOGIC * period_ns,
             "static_ps": static}
 

@@ -133,12 +133,13 @@ class Switching(Plant):
 class FigureTest(unittest.TestCase):
     def test_settling_from_fifty_ps(self):
         # from code 21 (-52.5 ps) one code a cycle; the locked gear holds code 31 (-2.5 ps), and
-        # code 30 (-7.5 ps) is the first within one 5 ps step of it, nine updates of 16 ns on
+        # code 30 (-7.5 ps) is the first within one 5 ps step of it, eight updates of 16 ns after
+        # the first
         result = figures.settling(linear_line(), flat_duty(), BLOCKS, CONSTANTS)
         self.assertEqual(result["code"], 21)
         self.assertAlmostEqual(result["step_ps"], 5.0)
         self.assertAlmostEqual(result["static_ps"], -2.5)
-        self.assertAlmostEqual(result["settling_time_ns"], 144.0)
+        self.assertAlmostEqual(result["settling_time_ns"], 128.0)
 
     def test_settling_from_late_start_when_the_band_cannot_go_early(self):
         result = figures.settling(linear_line(lock_band=0, lock_code=4.5), flat_duty(), BLOCKS, CONSTANTS)
