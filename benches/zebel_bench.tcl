@@ -6,6 +6,16 @@
 # Without signoff, the corner's models come from the kit and the run folder is build/<mode>/<corner>.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+
+# the model bench has a script of its own
+if {[lindex $argv 0] eq "model"} {
+    source [file join $root benches lib model_bench.tcl]
+    if {[catch {model_bench::run [spice::env ZEBEL_MODEL_STAGE all]} message]} {
+        puts stderr "model bench: $message"
+        exit 1
+    }
+    exit 0
+}
 source [file join $root benches lib spice.tcl]
 source [file join $root benches lib loop_measure.tcl]
 source [file join $root benches lib cosim.tcl]

@@ -3,7 +3,7 @@ CROSSINGS_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_passives_low tt_025C
 CROSSINGS_BENCHES := cell split dcc dcc_sense monitor bias dac bbpd sampler tap_mux pi
 CROSSINGS_DIR     := build/crossings
 
-.PHONY: crossings duty model enable-cycle
+.PHONY: crossings duty enable-cycle
 
 # each bench runs its corners in turn, because a bench's runs share one folder; a failed run is
 # recorded and the others go on
@@ -22,10 +22,6 @@ FORCE:
 # the duty bench at one corner, its three input duty cycles in turn
 duty:
 	signoff sim $(CROSSINGS_CONFIG) duty --corner $(CORNER) --out build/duty_$(CORNER)
-
-# the model bench at one corner: block measurements, then the phase-domain model
-model:
-	signoff sim $(CROSSINGS_CONFIG) model --corner $(CORNER) --out build/model_$(CORNER)
 
 # the loop bench with the enable cycle, at the typical corner
 enable-cycle: logic-build

@@ -8,6 +8,7 @@ from model.settle import settling_time_ns
 
 FREQUENCIES = (400.0, 500.0, 560.0)
 INPUT_DUTIES = (0.4, 0.5, 0.6)
+LOCK_LIMIT_US = 20.0
 
 
 def make_plant(line, duty, blocks, freq_mhz, duty_in=0.5, delay_scale=1.0, seed=1):
@@ -17,7 +18,7 @@ def make_plant(line, duty, blocks, freq_mhz, duty_in=0.5, delay_scale=1.0, seed=
                  cmp_inverted=bool(blocks.get("cmp_inverted", 0)))
 
 
-def lock_time(line, duty, blocks, constants, freqs=FREQUENCIES, duty_ins=INPUT_DUTIES, limit_us=20.0):
+def lock_time(line, duty, blocks, constants, freqs=FREQUENCIES, duty_ins=INPUT_DUTIES, limit_us=LOCK_LIMIT_US):
     """Lock time from reset for every frequency and input duty; None where lock never comes."""
     results = []
     for freq in freqs:
@@ -112,6 +113,12 @@ def step_at_lock(line, freq, band):
     delays = np.array([line.delay_ps(band, fine, freq) for fine in range(64)])
     crossing = int(np.clip(np.searchsorted(delays, period), 1, 63))
     return float(delays[crossing] - delays[crossing - 1])
+
+
+def step_at_end(line, freq):
+    """Delay change of the last fine code of the last band."""
+    band = line.bands[-1]
+    return float(line.delay_ps(band, 63, freq) - line.delay_ps(band, 62, freq))
 
 
 def settling(line, duty, blocks, constants, freq=500.0, start_ps=-50.0, cycles=400):

@@ -115,7 +115,10 @@ def main(argv=None):
             print(f"lock {tag}: band {result['band']} fine {result['fine']} trim {result['trim']}")
     worst = figures.worst([result["lock_time_us"] for result in results])
     if worst is None:
-        print("lock_time_us is not printed: a case did not lock within 20 us")
+        failed = sum(result["lock_time_us"] is None for result in results)
+        show("lock_time_us", figures.LOCK_LIMIT_US)
+        print(f"lock_time_us is the length of the run, {figures.LOCK_LIMIT_US:g} us: {failed} of {len(results)} "
+              f"cases did not lock within it")
     else:
         show("lock_time_us", worst)
     if blocks["cmp_inverted"]:
@@ -142,17 +145,27 @@ def main(argv=None):
     show("false_lock_accepted", sum(case["accepted"] for case in cases), "%d")
 
     # settling from the 50 ps preset, and the locked gear
-    settle = figures.settling(line, duty, blocks, constants)
-    show("settling_time_ns", settle["settling_time_ns"], "%.1f")
-    show("settling_start_ps", settle["start_ps"], "%.2f")
-    show("settling_step_ps", settle["step_ps"], "%.3f")
-    show("preset_lock_time_ns", settle["lock_time_ns"], "%.1f")
-    dither = figures.locked_dither(line, duty, blocks, constants)
-    show("dj_pp_ps", dither["dither_pp_ps"])
-    show("dj_rms_ps", dither["dither_rms_ps"])
-    show("dj_inband_rms_ps", dither["dither_inband_rms_ps"])
-    show("code_change_interval_us", dither["code_change_interval_us"], "%.1f")
-    show("code_change_rate_khz", dither["code_change_rate_khz"])
+    try:
+        settle = figures.settling(line, duty, blocks, constants)
+        show("settling_time_ns", settle["settling_time_ns"], "%.1f")
+        show("settling_start_ps", settle["start_ps"], "%.2f")
+        show("settling_step_ps", settle["step_ps"], "%.3f")
+        show("preset_lock_time_ns", settle["lock_time_ns"], "%.1f")
+    except ValueError as error:
+        print(f"settling_time_ns is not printed: {error}")
+    try:
+        dither = figures.locked_dither(line, duty, blocks, constants)
+        show("dj_pp_ps", dither["dither_pp_ps"])
+        show("dj_rms_ps", dither["dither_rms_ps"])
+        show("dj_inband_rms_ps", dither["dither_inband_rms_ps"])
+        show("code_change_interval_us", dither["code_change_interval_us"], "%.1f")
+        show("code_change_rate_khz", dither["code_change_rate_khz"])
+        step_ps = dither["step_ps"]
+    except ValueError as error:
+        # the loop's corner then takes the step at the longest setting, where the band search ends
+        step_ps = figures.step_at_end(line, 500.0)
+        print(f"the dither is not printed: {error}; the bandwidth takes the step of "
+              f"{step_ps:.3f} ps at band {line.bands[-1]}, fine 63")
 
     # random jitter at 500 MHz
     isf_path, noise_path = folder / "isf.txt", folder / "noise.txt"
@@ -162,9 +175,9 @@ def main(argv=None):
     detector = [node for node in nodes if node["group"] in ("dcc", "split", "lead", "line")]
     spread_ps = np.sqrt(blocks["pd_sigma_ps"] ** 2
                         + jitter.budget(detector, reference_hz, None, 10e3, reference_hz / 2)[1] ** 2 * 1e24)
-    corner = figures.bandwidth(dither["step_ps"], constants["LOCKED_DEPTH"], logic_hz, spread_ps)
+    corner = figures.bandwidth(step_ps, constants["LOCKED_DEPTH"], logic_hz, spread_ps)
     show("bandwidth_hz", corner, "%.1f")
-    show("bandwidth_acquire_mhz", figures.bandwidth(dither["step_ps"], 1, logic_hz, spread_ps) / 1e6, "%.3f")
+    show("bandwidth_acquire_mhz", figures.bandwidth(step_ps, 1, logic_hz, spread_ps) / 1e6, "%.3f")
     groups, total = jitter.budget(nodes, reference_hz, corner)
     for group, rms in sorted(groups.items()):
         show(f"rj_{group}_ps", rms * 1e12)

@@ -10,6 +10,7 @@ namespace eval model_bench {
     variable trims {16 40 88 112}
     variable hold 6
     variable slots 2
+    variable cpu {}
 }
 
 source [file join $model_bench::root benches lib scan.tcl]
@@ -52,21 +53,22 @@ proc model_bench::run_all {jobs} {
         while {[llength $running] < $slots && [llength $waiting]} {
             lassign [lindex $waiting 0] deck log command
             set waiting [lrange $waiting 1 end]
-            file delete -force $log.rc
+            file delete -force $log.rc $log.cpu
             if {$command eq ""} {
                 set command "ngspice -b '$deck'"
             }
-            exec sh -c "$command > '$log' 2>&1; echo \$? > '$log.rc'" &
+            exec sh -c "$command > '$log' 2>&1; echo \$? > '$log.rc'; times > '$log.cpu'" &
             lappend running [list $deck $log]
         }
         after 500
         set still {}
         foreach job $running {
             lassign $job deck log
-            if {[file exists $log.rc] && [string trim [spice::read_file $log.rc]] ne ""} {
+            if {[file exists $log.cpu] && [string trim [spice::read_file $log.cpu]] ne ""} {
                 if {[catch {model_bench::check_log $deck $log} message]} {
                     lappend failures $message
                 }
+                model_bench::count_cpu $deck $log.cpu
             } else {
                 lappend still $job
             }
@@ -76,6 +78,19 @@ proc model_bench::run_all {jobs} {
     if {[llength $failures]} {
         error [join $failures "\n"]
     }
+}
+
+# CPU of a finished job from the second line of the shell's times (its children)
+proc model_bench::count_cpu {deck path} {
+    variable cpu
+    set seconds 0.0
+    set line [lindex [split [string trim [spice::read_file $path]] "\n"] end]
+    foreach field $line {
+        if {[regexp {^(\d+)m([0-9.]+)s$} $field -> minutes rest]} {
+            set seconds [expr {$seconds + 60 * $minutes + $rest}]
+        }
+    }
+    dict set cpu [file rootname [file tail $deck]] $seconds
 }
 
 proc model_bench::check_log {deck log} {
@@ -135,23 +150,27 @@ proc model_bench::line_circuit {period {follower 0}} {
     return [list [join $lines "\n"] $aux]
 }
 
-# The line for the scan: corrector, splitter, bias, string and follower as the top level connects
-# them, with the line's controls and the trim entering through kit inverters from the nodes that
-# the scan drives. The trim steps with the scan's schedule.
+# The line for the scan: corrector, splitter and bias as the top level connects them, with the
+# line's band controls and the trim entering through kit inverters from the nodes that the scan
+# drives. vctrl comes from a source at the DC level of each code, from the string and follower of
+# the vctrl deck, as in the line and loop benches' code scans; the scan's thermometer sources drive
+# nothing. The trim steps with the scan's schedule.
 proc model_bench::scan_circuit {period changes trims} {
     variable vdd
-    lassign [model_bench::line_circuit $period 1] circuit aux
+    variable vctrl_table
+    lassign [model_bench::line_circuit $period] circuit aux
     set lines [list $circuit]
     foreach node $aux {
         lappend lines "xload_$node $node vssa vssa vdda vdda load_$node sky130_fd_sc_hd__inv_1"
     }
-    set th {}
-    foreach name [scan::controls] {
+    foreach name {mode c2 c1 c0} {
         lappend lines "xi_$name l_$name vssa vssa vdda vdda $name sky130_fd_sc_hd__inv_1"
-        if {[string match th* $name]} { lappend th $name }
     }
-    lappend lines "xdac vdda vssa vhi vlo [join [lsort -dictionary $th] " "] vdac zebel_dac"
-    lappend lines "xsf vdda vssa vdac ib_sf vctrl zebel_sf" "ccw_vctrl vctrl vssa 20f"
+    set levels [list 0 [dict get $vctrl_table [lindex $changes 2]]]
+    foreach {time band fine} $changes {
+        lappend levels $time [dict get $vctrl_table $fine]
+    }
+    lappend lines [model_bench::steps ctl vctrl $levels]
     for {set bit 0} {$bit < 7} {incr bit} {
         set pairs [list 0 [expr {$bit == 6 ? 0 : $vdd}]]
         foreach {time band fine} $changes trim $trims {
@@ -184,13 +203,56 @@ proc model_bench::scan_job {name freq settings hold} {
     set script [file join $dir $name.tcl]
     set result [file join $dir $name.result]
     set lines [list "set argv0 job" "source [list [file join $root benches lib model_bench.tcl]]" "set model_bench::vdd $vdd"]
-    lappend lines "lassign \[scan::run [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period $vdd -hold $hold -probes v(sense8)\] delays windows columns"
-    lappend lines "lassign \$columns times tap0 tap4 tap8 sense8"
+    lappend lines "set job \[scan::write [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period $vdd -hold $hold -probes v(sense8)\]"
+    lappend lines "spice::run \[dict get \$job deck\] \[dict get \$job log\]"
+    lappend lines "set windows \[dict get \$job windows\]"
+    lappend lines "lassign \[loop::read_table \[dict get \$job table\] 5\] times tap0 tap4 tap8 sense8"
+    lappend lines "set delays \[model_bench::delays \$times \$tap0 \$tap4 \$tap8 \$windows $period\]"
     lappend lines "set rows \[model_bench::duties \$times \$tap8 \$sense8 \$windows \$delays $period\]"
     lappend lines "spice::write_file [list $result] \[join \$rows \\n\]"
     lappend lines "puts {deck done}"
     spice::write_file $script [join $lines "\n"]
     return [list $script [file join $dir $name.job.log] "tclsh '$script'"]
+}
+
+# The scan procedure's reading of each window, except that a window with a swallowed edge (halves
+# of the line a period apart) is a dead setting, like a window without edges, rather than the end
+# of the run: at a slow corner the line loses its pulses in some settings, and the table lists them.
+proc model_bench::delays {times tap0 tap4 tap8 windows period} {
+    variable vdd
+    set mid [expr {$vdd / 2.0}]
+    lassign [lmap wave [list $tap0 $tap4 $tap8] {measure::crossings $times $wave $mid rise}] ph0 ph4 ph8
+    set delays {}
+    foreach {from to} $windows {
+        set inside {}
+        set first [lsearch -sorted -real -bisect $ph0 $from]
+        foreach edge [lrange $ph0 [expr {max(0, $first)}] end] {
+            if {$edge >= $to} {
+                break
+            }
+            if {$edge >= $from} {
+                lappend inside $edge
+            }
+        }
+        lappend delays [model_bench::window_delay $inside $ph4 $ph8 $period]
+    }
+    return $delays
+}
+
+proc model_bench::window_delay {edges ph4 ph8 period} {
+    set sum 0.0
+    set count 0
+    foreach edge $edges {
+        if {[catch {measure::next_edge $ph4 $edge} middle] || [catch {measure::next_edge $ph8 $middle} last]} {
+            continue
+        }
+        if {abs(($last - $middle) - ($middle - $edge)) > $period / 2} {
+            return ""
+        }
+        set sum [expr {$sum + $last - $edge}]
+        incr count
+    }
+    return [expr {$count ? $sum / $count : ""}]
 }
 
 proc model_bench::scan_result {name count} {
@@ -258,88 +320,71 @@ proc model_bench::lock_band {freq results settings} {
     return 15
 }
 
-# The whole line table. Every band is scanned at fine 0 and 63 (and the trim points at 500 MHz),
-# then the sampled codes of the lock band. The fine-0 settings come first and the fine-63 ones
-# after them, so that vctrl makes one full step, ahead of a repeated first fine-63 setting.
-proc model_bench::line_table {} {
-    variable dir
-    variable vdd
-    variable header
-    variable netlist
-    variable kit
-    variable frequencies
-    variable codes
+# Every band at fine 0 and then at fine 63, with the trim points at 500 MHz among the fine-0
+# settings. The trim points follow a running line, because the narrow pulses of a low trim can die
+# in band 0 right after the start.
+proc model_bench::band_settings {freq} {
     variable trims
-    variable hold
-    variable vctrl_table [vctrl::table $dir $header $netlist $kit $vdd]
-
-    set jobs {}
-    foreach freq $frequencies {
-        set settings($freq) {}
-        for {set band 0} {$band < 16} {incr band} { lappend settings($freq) [list $band 0 64] }
-        # the trim points follow a running line, because the narrow pulses of a low trim can die
-        # in band 0 right after the start
-        if {$freq == 500} {
-            foreach trim $trims { lappend settings($freq) [list 0 0 $trim] }
-        }
-        lappend settings($freq) [list 0 63 64]
-        for {set band 0} {$band < 16} {incr band} { lappend settings($freq) [list $band 63 64] }
-        lappend jobs [model_bench::scan_job bands_$freq $freq $settings($freq) $hold]
+    set settings {}
+    for {set band 0} {$band < 16} {incr band} { lappend settings [list $band 0 64] }
+    if {$freq == 500} {
+        foreach trim $trims { lappend settings [list 0 0 $trim] }
     }
-    model_bench::run_all $jobs
+    for {set band 0} {$band < 16} {incr band} { lappend settings [list $band 63 64] }
+    return $settings
+}
 
-    set jobs {}
-    foreach freq $frequencies {
-        set results($freq) [model_bench::scan_result bands_$freq [llength $settings($freq)]]
-        set extra($freq) {}
-        set band [model_bench::lock_band $freq $results($freq) $settings($freq)]
-        foreach code $codes { lappend extra($freq) [list $band $code 64] }
-        lappend jobs [model_bench::scan_job codes_$freq $freq $extra($freq) $hold]
-    }
-    model_bench::run_all $jobs
+# sampled codes of the lock band, which the band scan finds
+proc model_bench::code_settings {freq settings results} {
+    variable codes
+    set band [model_bench::lock_band $freq $results $settings]
+    return [lmap code $codes {list $band $code 64}]
+}
 
+# table rows {freq band fine delay} at trim 64 and duty points {band trim duty sense} at 500 MHz;
+# the duty of each band is read at fine 0
+proc model_bench::table_rows {freq settings results} {
     set rows {}
     set duties {}
-    foreach freq $frequencies {
-        set more [model_bench::scan_result codes_$freq [llength $extra($freq)]]
-        set seen {}
-        foreach setting [concat $settings($freq) $extra($freq)] result [concat $results($freq) $more] {
-            lassign $setting band fine trim
-            lassign $result delay duty sense
-            if {$delay eq ""} {
-                set delay dead
-            }
-            # a setting seen twice keeps its second reading, after vctrl has settled
-            if {$trim == 64 && [list $band $fine] in $seen} {
-                set index [lsearch -exact $seen [list $band $fine]]
-                lset rows end-[expr {[llength $seen] - 1 - $index}] [list $freq $band $fine $delay]
-            } elseif {$trim == 64} {
-                lappend rows [list $freq $band $fine $delay]
-                lappend seen [list $band $fine]
-            }
-            if {$freq == 500 && $duty ne "" && ($fine == 0 || $trim != 64)} {
-                lappend duties [list $band $trim $duty $sense]
-            }
+    foreach setting $settings result $results {
+        lassign $setting band fine trim
+        lassign $result delay duty sense
+        if {$trim == 64} {
+            lappend rows [list $freq $band $fine [expr {$delay eq "" ? "dead" : $delay}]]
+        }
+        if {$freq == 500 && $duty ne "" && ($fine == 0 || $trim != 64)} {
+            lappend duties [list $band $trim $duty $sense]
         }
     }
     return [list $rows $duties]
 }
 
 # band and vctrl of the lock at a frequency: the first band whose fine 63 reaches a period, and
-# the sampled code nearest the period in it
+# the sampled code nearest the period in it. Where no band reaches, the longest live setting
+# stands in, and the last element is 0.
 proc model_bench::lock_setting {rows freq} {
     variable vctrl_table
     set period_ps [expr {1e6 / $freq}]
     set band ""
+    set longest ""
     foreach row [lsort -integer -index 1 $rows] {
         lassign $row f b fine delay
-        if {$f == $freq && $fine == 63 && $delay ne "dead" && $delay >= $period_ps} {
+        if {$f != $freq || $delay eq "dead"} {
+            continue
+        }
+        if {$longest eq "" || $delay > [lindex $longest 2]} {
+            set longest [list $b $fine $delay]
+        }
+        if {$band eq "" && $fine == 63 && $delay >= $period_ps} {
             set band $b
-            break
         }
     }
+    if {$longest eq ""} {
+        error "the line carries no edges at $freq MHz"
+    }
     if {$band eq ""} {
-        error "no band reaches one period at $freq MHz"
+        lassign $longest band fine
+        return [list $band [dict get $vctrl_table $fine] $fine 0]
     }
     set best ""
     foreach row $rows {
@@ -349,7 +394,7 @@ proc model_bench::lock_setting {rows freq} {
             set error [expr {abs($delay - $period_ps)}]
         }
     }
-    return [list $band [dict get $vctrl_table $best] $best]
+    return [list $band [dict get $vctrl_table $best] $best 1]
 }
 
 # commit of the line and its cells, marked where the working copy differs from it
@@ -380,7 +425,7 @@ proc model_bench::write_line {path rows first} {
 
 # BBPD: ph0 and ph8 stand-ins through tap buffers, ph8 skewed by a step each logic cycle; the
 # decision is read at each rising edge of clk_ctl, as the logic reads it
-proc model_bench::bbpd_deck {skews} {
+proc model_bench::bbpd_deck {skews name} {
     variable dir
     variable header
     variable netlist
@@ -420,10 +465,10 @@ proc model_bench::bbpd_deck {skews} {
     lappend lines ".options method=trap klu"
     lappend lines ".tran 5p $stop 0 20p"
     lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
-        "wrdata [file join $dir bbpd.txt] v(clk_ctl) v(late)" "echo deck done" "quit" ".endc" ".end"
-    set deck [file join $dir bbpd.sp]
+        "wrdata [file join $dir $name.txt] v(clk_ctl) v(late)" "echo deck done" "quit" ".endc" ".end"
+    set deck [file join $dir $name.sp]
     spice::write_file $deck [join $lines "\n"]
-    return [list $deck [file join $dir bbpd.log]]
+    return [list $deck [file join $dir $name.log]]
 }
 
 # levels of late at each rising clk_ctl edge, as fractions of vdd
@@ -482,7 +527,7 @@ proc model_bench::bbpd_figures {skews levels} {
 
 # comparator: differential input stepped each logic cycle about the sense reference, through
 # the sense filter's output impedance; the sense block gives the reference itself
-proc model_bench::cmp_deck {steps} {
+proc model_bench::cmp_deck {steps name} {
     variable dir
     variable header
     variable netlist
@@ -510,10 +555,10 @@ proc model_bench::cmp_deck {steps} {
     lappend lines ".options method=trap klu"
     lappend lines ".tran 20p $stop 0 100p"
     lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
-        "wrdata [file join $dir cmp.txt] v(clk) v(q) v(vref)" "echo deck done" "quit" ".endc" ".end"
-    set deck [file join $dir cmp.sp]
+        "wrdata [file join $dir $name.txt] v(clk) v(q) v(vref)" "echo deck done" "quit" ".endc" ".end"
+    set deck [file join $dir $name.sp]
     spice::write_file $deck [join $lines "\n"]
-    return [list $deck [file join $dir cmp.log]]
+    return [list $deck [file join $dir $name.log]]
 }
 
 proc model_bench::cmp_read {path steps} {
@@ -902,31 +947,94 @@ proc model_bench::figure {name value {form %.3f}} {
     puts "$name = [format $form $value]"
 }
 
+# the detector's sweep: whole picoseconds over +-12 ps, then 0.1 ps steps over +-1 ps about the
+# turn of the first, where the decision is read apart from its neighbours
+proc model_bench::fine_skews {coarse levels} {
+    set offset [lindex [model_bench::bbpd_figures $coarse $levels] 0]
+    set centre [expr {round(-$offset * 10) / 10.0}]
+    return [model_bench::sweep [expr {$centre - 1.0}] [expr {$centre + 1.0}] 0.1]
+}
+
+# skews and levels of two sweeps in one rising list; a skew read twice keeps the fine reading
+proc model_bench::merge_sweeps {skews levels more more_levels} {
+    set merged [dict create]
+    foreach skew $skews level $levels {
+        dict set merged [format %.2f $skew] $level
+    }
+    foreach skew $more level $more_levels {
+        dict set merged [format %.2f $skew] $level
+    }
+    set keys [lsort -real [dict keys $merged]]
+    return [list $keys [lmap key $keys {dict get $merged $key}]]
+}
+
 proc model_bench::run {{stage all}} {
     variable dir
     variable vdd
     variable root
+    variable header
+    variable netlist
+    variable kit
+    variable frequencies
+    variable hold
+    variable warm
+    variable cpu
     model_bench::setup
     set start [clock milliseconds]
+    variable vctrl_table [vctrl::table $dir $header $netlist $kit $vdd]
+    dict set cpu vctrl [expr {([clock milliseconds] - $start) / 1000.0}]
 
-    lassign [model_bench::line_table] rows duties
+    # band scans, with the detector's coarse sweep and the comparator beside them
+    set coarse [model_bench::sweep -12 12 1]
+    set steps [model_bench::sweep -10 10 0.25]
+    set jobs {}
+    foreach freq $frequencies {
+        set settings($freq) [model_bench::band_settings $freq]
+        lappend jobs [model_bench::scan_job bands_$freq $freq $settings($freq) $hold]
+    }
+    if {$stage ne "scan"} {
+        lappend jobs [model_bench::bbpd_deck $coarse bbpd_coarse] [model_bench::cmp_deck $steps cmp]
+    }
+    model_bench::run_all $jobs
+
+    # code scans of each lock band, with the detector's fine sweep
+    set jobs {}
+    foreach freq $frequencies {
+        set results($freq) [model_bench::scan_result bands_$freq [llength $settings($freq)]]
+        set extra($freq) [model_bench::code_settings $freq $settings($freq) $results($freq)]
+        lappend jobs [model_bench::scan_job codes_$freq $freq $extra($freq) $hold]
+    }
+    if {$stage ne "scan"} {
+        set coarse_levels [model_bench::bbpd_levels [file join $dir bbpd_coarse.txt] [llength $coarse]]
+        set fine [model_bench::fine_skews $coarse $coarse_levels]
+        lappend jobs [model_bench::bbpd_deck $fine bbpd_fine]
+    }
+    model_bench::run_all $jobs
+
+    set rows {}
+    set duties {}
+    foreach freq $frequencies {
+        set more [model_bench::scan_result codes_$freq [llength $extra($freq)]]
+        lassign [model_bench::table_rows $freq [concat $settings($freq) $extra($freq)] [concat $results($freq) $more]] part points
+        lappend rows {*}$part
+        lappend duties {*}$points
+    }
     model_bench::write_line [file join $dir line.txt] $rows \
         "# generated by make plant-tables (benches/lib/model_bench.tcl scan) from spice/zebel_line.spice at [model_bench::line_commit], [spice::env SIGNOFF_CORNER]"
+    set dead [lsearch -all -inline -index 3 $rows dead]
+    foreach row $dead {
+        lassign $row freq band fine
+        puts "dead setting: the line carries no edges at band $band, fine $fine, $freq MHz"
+    }
+    puts "dead_settings = [llength $dead]"
     if {$stage eq "scan"} {
         return
     }
 
-    # detector, comparator and the free run of the noise circuit
-    variable lock_setting [model_bench::lock_setting $rows 500]
-    lassign $lock_setting band vctrl code
-    puts "noise_band = $band"
-    puts "noise_code = $code"
-    set skews [concat [model_bench::sweep -12 -6 1] [model_bench::sweep -5 5 0.1] [model_bench::sweep 6 12 1]]
-    set steps [model_bench::sweep -10 10 0.25]
-    variable warm
-    model_bench::run_all [list [model_bench::bbpd_deck $skews] [model_bench::cmp_deck $steps] \
-        [model_bench::kick_deck free 2e-9 $band $vctrl [expr {$warm + 6}] {}]]
-    lassign [model_bench::bbpd_figures $skews [model_bench::bbpd_levels [file join $dir bbpd.txt] [llength $skews]]] offset aperture
+    # detector and comparator
+    lassign [model_bench::merge_sweeps $coarse $coarse_levels $fine \
+        [model_bench::bbpd_levels [file join $dir bbpd_fine.txt] [llength $fine]]] skews levels
+    lassign [model_bench::bbpd_figures $skews $levels] offset aperture
     lassign [model_bench::cmp_read [file join $dir cmp.txt] $steps] cmp_mv vref_mv
     model_bench::figure pd_offset_ps $offset
     model_bench::figure pd_aperture_ps $aperture
@@ -957,13 +1065,29 @@ proc model_bench::run {{stage all}} {
     spice::write_file [file join $dir blocks.txt] \
         "pd_offset_ps = $offset\npd_aperture_ps = $aperture\ncmp_offset_pct = $cmp_pct\ncmp_inverted = $inverted\n"
 
-    # impulse sensitivities and noise densities
+    # free run of the noise circuit at the lock setting, then the impulse sensitivities and the
+    # noise densities
+    variable lock_setting [model_bench::lock_setting $rows 500]
+    lassign $lock_setting band vctrl code reached
+    puts "noise_band = $band"
+    puts "noise_code = $code"
+    if {!$reached} {
+        puts "no band reaches one period at 500 MHz, so the noise circuit holds the longest setting, band $band at fine $code"
+    }
+    model_bench::run_all [list [model_bench::kick_deck free 2e-9 $band $vctrl [expr {$warm + 6}] {}]]
     set reference [model_bench::free_reference]
     lassign [model_bench::kick_plan $reference] plan kicks total
     set noise [model_bench::noise_jobs $reference]
     model_bench::run_all [concat [list [model_bench::kick_deck kick 2e-9 $band $vctrl $total $kicks]] $noise]
     model_bench::kick_figures $reference $plan
     model_bench::noise_read $noise
+
+    set total 0.0
+    dict for {name seconds} $cpu {
+        puts [format "deck %s: %.0f CPU s" $name $seconds]
+        set total [expr {$total + $seconds}]
+    }
+    puts "bench_cpu_s = [format %.0f $total]"
     puts "bench_wall_s = [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]"
     set status [catch {exec python3 -m model.run $dir 2>@1} output]
     puts $output

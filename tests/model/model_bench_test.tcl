@@ -26,16 +26,43 @@ check::equal "no pulse inside the setting gives no duty" [lindex [model_bench::d
 check::equal "a window without a delay is a dead setting" \
     [lindex [model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows {1.9e-9 {}} $period] 1] {{} {} {}}
 
-# scan circuit: every line control and the trim through a kit inverter, the trim on the schedule
+# scan circuit: band controls and the trim through kit inverters, vctrl and the trim on the schedule
 set model_bench::header h.spice
 set model_bench::netlist n.spice
 set model_bench::kit k.spice
+set model_bench::vctrl_table [dict create]
+for {set code 0} {$code < 64} {incr code} { dict set model_bench::vctrl_table $code [expr {0.7 + 0.01 * $code}] }
 lassign [scan::schedule {0 0 3 63} $period 6] changes
 set circuit [model_bench::scan_circuit $period $changes {64 127}]
-check::equal "controls through kit inverters" [regexp -all -line {^xi_(mode|c[0-2]|th[0-9]+) } $circuit] 67
-check::equal "string takes th1 to th63 in order" [regexp {xdac vdda vssa vhi vlo th1 th2 th3 .* th62 th63 vdac zebel_dac} $circuit] 1
+check::equal "band controls through kit inverters" [regexp -all -line {^xi_(mode|c[0-2]) } $circuit] 4
+check::equal "no string in the scan" [regexp {zebel_dac|zebel_sf|xi_th} $circuit] 0
+check::equal "vctrl at fine 0 then fine 63" [regexp {vctl vctrl 0 pwl\(0 0\.7 [0-9.e-]+ 0\.7 [0-9.e-]+ 0\.7 [0-9.e-]+ 0\.7 [0-9.e-]+ 1\.33\)} $circuit] 1
 check::equal "trim bit 0 low then high" [regexp {vtrim0 l_trim0 0 pwl\(0 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 0\)} $circuit] 1
-check::equal "no stand-in load on the follower's bias" [regexp {rsf ib_sf} $circuit] 0
+check::equal "stand-in load on the follower's bias" [regexp {rsf ib_sf vssa} $circuit] 1
+
+# delay in each window: a clean window, a swallowed edge and an empty window
+set ph0 {1e-9 3e-9 5e-9 7e-9 9e-9 11e-9}
+set ph4 [lmap t $ph0 {expr {$t + 0.9e-9}}]
+set ph8 [lmap t $ph0 {expr {$t + 1.8e-9}}]
+check::near "delay of a clean window" [model_bench::window_delay {1e-9 3e-9} $ph4 $ph8 $period] 1.8e-9 1e-15
+set late [lmap t $ph0 {expr {$t + 2.9e-9}}]
+check::equal "halves a period apart are a dead setting" [model_bench::window_delay {1e-9 3e-9} $ph4 $late $period] ""
+check::equal "no edge is a dead setting" [model_bench::window_delay {} $ph4 $ph8 $period] ""
+set times {}
+set tap0 {}
+set tap4 {}
+set tap8 {}
+for {set k 0} {$k < 1200} {incr k} {
+    set t [expr {$k * 10e-12}]
+    lappend times $t
+    # ph4 and ph8 follow tap0 by 0.9 and 1.8 ns until 6 ns, after which tap8 stops
+    lappend tap0 [expr {fmod($t, $period) < 1e-9 ? 1.8 : 0.0}]
+    lappend tap4 [expr {fmod($t - 0.9e-9 + 4 * $period, $period) < 1e-9 ? 1.8 : 0.0}]
+    lappend tap8 [expr {$t < 6e-9 && fmod($t - 1.8e-9 + 4 * $period, $period) < 1e-9 ? 1.8 : 0.0}]
+}
+set delays [model_bench::delays $times $tap0 $tap4 $tap8 {0.5e-9 2.5e-9 6.5e-9 10.5e-9} $period]
+check::near "delay read from waveforms" [lindex $delays 0] 1.8e-9 2e-11
+check::equal "a window whose edges die is dead" [lindex $delays 1] ""
 
 # detector offset and aperture
 set skews {-3 -2 -1 0 1 2 3}
@@ -68,7 +95,18 @@ lassign [model_bench::lock_setting $rows 500] band vctrl code
 check::equal "lock band" $band 1
 check::equal "lock code nearest one period" $code 32
 check::near "vctrl of the lock code" $vctrl 0.82 1e-9
-check::fails "a table short of a period fails" {model_bench::lock_setting $rows 400} {no band reaches}
+check::equal "reached" [lindex [model_bench::lock_setting $rows 500] 3] 1
+check::equal "the longest setting where no band reaches" [model_bench::lock_setting $rows 400] {1 1.13 63 0}
+check::fails "a line without edges fails" {model_bench::lock_setting {{500 0 0 dead} {500 0 63 dead}} 500} {no edges}
+
+# detector sweeps: the fine sweep centres on the coarse turn, and the fine readings win
+set coarse [model_bench::sweep -3 3 1]
+check::equal "fine sweep about a turn at 1.5 ps" [lmap v [model_bench::fine_skews $coarse {0 0 0 0 0 1 1}] {format %.1f $v}] \
+    {0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0 2.1 2.2 2.3 2.4 2.5}
+check::equal "fine sweep about a turn at -0.5 ps" [lindex [model_bench::fine_skews $coarse {0 0 0 1 1 1 1}] 0] -1.5
+lassign [model_bench::merge_sweeps {-1 0 1} {0 0 1} {0.0 0.5} {0.2 1}] skews levels
+check::equal "merged skews rise" $skews {-1.00 0.00 0.50 1.00}
+check::equal "a skew read twice keeps the fine reading" $levels {0 0.2 1 1}
 set settings {{0 0 64} {0 63 64} {1 0 64} {1 63 64} {2 0 64} {2 63 64}}
 check::equal "band scanned by code" [model_bench::lock_band 500 {{1500 {} {}} {1900 {} {}} {1800 {} {}} {2100 {} {}} {2000 {} {}} {2300 {} {}}} $settings] 1
 check::equal "a dead fine 63 is passed over" [model_bench::lock_band 500 {{1500 {} {}} {{} {} {}} {1800 {} {}} {2100 {} {}}} {{0 0 64} {0 63 64} {1 0 64} {1 63 64}}] 1

@@ -1,0 +1,92 @@
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+from helpers import ROOT
+
+GROUPS = ("dcc", "split", "lead", "line", "tap", "mux", "pi")
+
+
+def folder(line_rows):
+    path = Path(tempfile.mkdtemp())
+    (path / "line.txt").write_text("\n".join(line_rows) + "\n")
+    (path / "duty.txt").write_text("0 16 35.6\n0 64 50.0\n0 112 64.4\n")
+    (path / "blocks.txt").write_text("pd_offset_ps = 0.5\npd_aperture_ps = 0.2\ncmp_offset_pct = 0.1\ncmp_inverted = 0\n")
+    isf, noise = [], []
+    for index, group in enumerate(GROUPS):
+        node = f"n{index}"
+        for tau, sens in ((-20, 0.0), (0, 2.0), (20, 0.0)):
+            isf.append(f"{node} {group} 1 {int(group == 'line')} {tau} {sens}")
+        noise += [f"{node} 1e3 1e-11", f"{node} 1e9 1e-12"]
+    (path / "isf.txt").write_text("\n".join(isf) + "\n")
+    (path / "noise.txt").write_text("\n".join(noise) + "\n")
+    return path
+
+
+def linear_rows(step_ps=5.0, lock_band=2, lock_code=31.5):
+    rows = []
+    for freq in (400, 500, 560):
+        period = 1e6 / freq
+        for band in range(16):
+            bottom = period + (band - lock_band) * 43 * step_ps - lock_code * step_ps
+            for fine in (0, 63):
+                rows.append(f"{freq} {band} {fine} {bottom + fine * step_ps:.3f}")
+    return rows
+
+
+def model(path):
+    return subprocess.run([sys.executable, "-m", "model.run", str(path)], cwd=ROOT, capture_output=True, text=True)
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values[name] = value
+    return values
+
+
+class RunTest(unittest.TestCase):
+    def test_locking_plant_prints_every_row(self):
+        out = model(folder(linear_rows()))
+        self.assertEqual(out.returncode, 0, out.stderr)
+        values = figures(out.stdout)
+        for name in ("lock_time_us", "false_lock_accepted", "rj_rms_ps", "settling_time_ns", "bandwidth_hz"):
+            self.assertIn(name, values)
+        self.assertLess(float(values["lock_time_us"]), 20.0)
+        self.assertEqual(values["false_lock_accepted"], "0")
+
+    def test_line_short_of_a_period_prints_the_run_length(self):
+        # every band short of one period: the band search ends in cal_fail at every frequency
+        rows = [f"{freq} {band} {fine} {0.5e6 / freq + band * 10 + fine:.3f}"
+                for freq in (400, 500, 560) for band in range(16) for fine in (0, 63)]
+        out = model(folder(rows))
+        self.assertEqual(out.returncode, 0, out.stderr)
+        values = figures(out.stdout)
+        self.assertEqual(values["lock_time_us"], "20.000")
+        self.assertIn("9 of 9 cases did not lock within it", out.stdout)
+        self.assertIn("settling_time_ns is not printed", out.stdout)
+        self.assertIn("rj_rms_ps", values)
+        self.assertIn("false_lock_accepted", values)
+
+    def test_string_upside_down_prints_the_run_length(self):
+        rows = []
+        for row in linear_rows():
+            freq, band, fine, delay = row.split()
+            rows.append(f"{freq} {band} {63 - int(fine)} {delay}")
+        values = figures(model(folder(rows)).stdout)
+        self.assertEqual(values["lock_time_us"], "20.000")
+
+    def test_missing_file_fails(self):
+        path = folder(linear_rows())
+        (path / "noise.txt").unlink()
+        out = model(path)
+        self.assertNotEqual(out.returncode, 0)
+        self.assertIn("noise.txt", out.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
