@@ -139,6 +139,9 @@ def main(argv=None):
         case = next(c for c in cases if c["freq_mhz"] == freq)
         show(f"reach_max_dt_{freq:.0f}", case["reach_max_dt"])
         show(f"reach_min_dt_{freq:.0f}", case["reach_min_dt"])
+        if case["reach_max_dt"] < 1.0:
+            print(f"at {freq:.0f} MHz no band reaches one period: the longest setting spans "
+                  f"{case['reach_max_dt']:.3f} T, so the band search there ends in cal_fail")
         if case["reach_max_dt"] < 2.0:
             print(f"at {freq:.0f} MHz the line reaches {case['reach_max_dt']:.3f} T at most and cannot span two "
                   f"periods; that case runs on the table scaled to 2 T")

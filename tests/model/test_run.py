@@ -68,6 +68,7 @@ class RunTest(unittest.TestCase):
         values = figures(out.stdout)
         self.assertEqual(values["lock_time_us"], "20.000")
         self.assertIn("9 of 9 cases did not lock within it", out.stdout)
+        self.assertIn("at 500 MHz no band reaches one period", out.stdout)
         self.assertIn("settling_time_ns is not printed", out.stdout)
         self.assertIn("rj_rms_ps", values)
         self.assertIn("false_lock_accepted", values)
