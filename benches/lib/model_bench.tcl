@@ -206,7 +206,7 @@ proc model_bench::scan_job {name freq settings hold} {
     lappend lines "set job \[scan::write [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period $vdd -hold $hold -probes v(sense8)\]"
     lappend lines "spice::run \[dict get \$job deck\] \[dict get \$job log\]"
     lappend lines "set windows \[dict get \$job windows\]"
-    lappend lines "lassign \[loop::read_table \[dict get \$job table\] 5\] times tap0 tap4 tap8 sense8"
+    lappend lines "lassign \[loop::read_table \[dict get \$job table\] \[dict get \$job columns\]\] times tap0 tap4 tap8 sense8"
     lappend lines "set delays \[model_bench::delays \$times \$tap0 \$tap4 \$tap8 \$windows $period\]"
     lappend lines "set rows \[model_bench::duties \$times \$tap8 \$sense8 \$windows \$delays $period\]"
     lappend lines "spice::write_file [list $result] \[join \$rows \\n\]"

@@ -1,6 +1,6 @@
 # ZEBEL phase-domain model
 
-The model runs the loop logic cycle for cycle at the logic clock (one logic cycle is eight reference cycles) around a plant built from the corner's own block simulations. It predicts the lock time from reset, the rejection of false locks, the settling from a preset 50 ps from lock, the locked loop's bandwidth and dither, and an estimate of the added random jitter at the interpolator output. The code is in model/ (Python with NumPy and SciPy), and the bench that measures the plant and runs the model is benches/lib/model_bench.tcl.
+The model runs the loop logic cycle for cycle at the logic clock (one logic cycle is eight reference cycles) around a plant built from the corner's own block simulations. It predicts the lock time from reset, the rejection of false locks, the settling from a preset 50 ps from lock, the locked loop's bandwidth and dither, and an estimate of the added random jitter at the interpolator output. The code is in model/ (Python with NumPy and SciPy), and the bench that measures the plant and runs the model is benches/lib/model_bench.tcl, bench model of the sign-off configuration.
 
 ## Plant
 
@@ -8,8 +8,8 @@ The plant is what the logic sees once a logic cycle: the phase detector's decisi
 
 | Quantity | Source | Used as |
 |---|---|---|
-| D(b, f, F), tap0 to tap8 | line scan at F = 400, 500 and 560 MHz, every band at fine 0 and 63, seven codes of the lock band | linear between sampled codes and between frequencies |
-| o, detector offset | detector deck, skew swept by 0.1 ps near zero | added to D |
+| D(b, f, F), tap0 to tap8 | line scan at F = 400, 500 and 560 MHz, every band at fine 0 and 63, seven codes of the lock band, vctrl at the DC level of each code | linear between sampled codes and between frequencies |
+| o, detector offset | detector deck, skew swept by 1 ps over ±12 ps and then by 0.1 ps over ±1 ps about the turn | added to D |
 | a, detector aperture | the same deck, span of skews whose decision is not clean at the logic's read | decisions spread with σ = a/2 |
 | d(b, t), ph8 duty | line scan at 500 MHz, band 0 at trim codes 16, 40, 64, 88 and 112 and every band at trim 64 | the band-0 curve, shifted through each band's point |
 | c, comparator offset | comparator deck and the sense reference, with the skew of sense8 against tap8 | added to the duty |
@@ -22,7 +22,7 @@ With T the reference period, the decisions are
     valid   = !ph2 & !ph3 & ph5 & ph6
     high    = 100·d + c > 50
 
-A setting where no edge passed the line in the scan is listed in the table as dead. A code whose nearest sampled code is dead reads as a line without edges: every tap and ph8 stay low, so the pattern is invalid, late reads 1 and the comparator sees no duty above 50%.
+A setting where no edge passed the line in the scan, or where an edge was swallowed (the two halves of the line a period apart), is listed in the table as dead. A code whose nearest sampled code is dead reads as a line without edges: every tap and ph8 stay low, so the pattern is invalid, late reads 1 and the comparator sees no duty above 50%.
 
 The detector reads ph8 on a rising edge of ph0, so late repeats every period of delay and a line two periods long gives the same decisions as one a period long. The pattern tells them apart: a line spanning no period reads every tap low, and one spanning two reads ph3 high or ph5 low.
 
@@ -50,10 +50,10 @@ The sequence, the two gears, the lock window, the band hop and the false-lock re
 
 | Figure | Definition |
 |---|---|
-| lock_time_us | worst lock time from reset over 400, 500 and 560 MHz and input duty cycles of 40, 50 and 60%; not printed when a case does not lock within 20 µs |
+| lock_time_us | worst lock time from reset over 400, 500 and 560 MHz and input duty cycles of 40, 50 and 60%; where a case does not lock within the run of 20 µs the figure is 20 and a line gives the count of such cases |
 | false_lock_accepted | cases that ever set lock, summed over the three frequencies: the line's table scaled so that band 15 at fine 63 spans 0.3 T (no period), and scaled so that band 0 at fine 32 spans 2 T (two periods), each from reset and from a preset at band 0, fine 32 |
 | reach_max_dt_F, reach_min_dt_F | D(15, 63)/T and D(0, 0)/T of the unscaled line at F MHz; where the first is below 2 the line cannot span two periods, which the bench prints |
-| settling_time_ns | at 500 MHz from the preset code nearest 50 ps early in the lock band (50 ps late where the band cannot reach early): time from the first update until the error first comes within one fine step of its locked mean, as the closed-loop bench measures it |
+| settling_time_ns | at 500 MHz from the preset code nearest 50 ps early in the lock band (50 ps late where the band cannot reach early): time from the first update until the error first comes within one fine step of its locked mean, the mean over the four logic cycles after lock, as the closed-loop bench measures it; not printed where no band reaches one period |
 | dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | the locked gear's code dither at 500 MHz over six limit cycles, peak to peak, rms, and rms from 10 kHz to 250 MHz; deterministic jitter, printed apart from the random jitter |
 | code_change_interval_us, code_change_rate_khz | median time between code changes of the locked gear |
 | bandwidth_hz | −3 dB corner of the locked loop, with the detector linearised by the timing spread σ_t at its input |
@@ -64,6 +64,22 @@ The linearised detector has the gain 1/(√(2π)·σ_t) per unit of phase error,
     f_bw = Δ/(N·√(2π)·σ_t) · f_logic/(2π)
 
 σ_t is the root sum of squares of a/2 and the random jitter of the corrector, splitter, lead and line cells over 10 kHz to f_ref/2.
+
+## Settling against the loop bench
+
+`python3 -m model.settle RUN_FOLDER` runs the model's loop on the lock band that the loop bench scanned, for the project row model_agreement. It reads RUN_FOLDER/model_plant.txt, which the loop bench writes, with one `key value` pair a line and `#` starting a comment:
+
+| Key | Meaning |
+|---|---|
+| period_ps | reference period |
+| band | lock band of the loop bench |
+| preset_code, lock_code | preset fine code and the scan's lock point |
+| ps_per_code | delay change of one code at the lock point, the band of the settling measurement |
+| settle_settling_time_ns | settling time of the loop bench's settling run |
+| code CODE OFFSET_PS | one line for each scanned code, ph0 to ph8 less one period (negative when early) |
+| pd_offset_ps, pd_aperture_ps | optional, 0 when absent |
+
+The delay is linear between the scanned codes and follows the end segments beyond them. The loop starts in acquisition at the preset code with trim 64 and a duty of 50%, runs through lock detection into the locked gear with the counts of the logic's package, and stops four logic cycles after lock. The settling time is read as the closed-loop bench reads it (time from the first update until the error first comes within ps_per_code of its mean over those four cycles), and the module prints model_settling_time_ns and settling_error_pct = 100·|model − bench|/bench. A missing file or key, an unknown key, a line it cannot parse, fewer than two codes or a loop that leaves the band stop it with a message and a non-zero exit. tests/cases/model_settle holds a sample file.
 
 ## Random jitter
 

@@ -19,3 +19,17 @@ A scan that put band 0 at fine 0 and trim 0 right after the start in band 8 (500
 The model finds that the duty-cycle loop, as the top level wires it, runs its trim to an end. sense8 is the auxiliary inverter's output of ph8's tap buffer, the inverse of ph8, so vsense settles at about (1 − d)·vdd. The comparator's output is high when vsense lies above vref, and zebel_top passes it to the logic as cmp_high, which the logic reads as a duty of ph8 above 50%. At tt_025C_1v80 (run M) every one of the nine lock cases then ends in dcc_fail with trim 0. With the comparator's sense turned, the same plant locks in at most 4.98 µs. The fix lies in the top level or the logic: vref on the comparator's positive input and vsense on its negative one, or cmp_high inverted where the logic reads it. The bench reads the sense of the chain from the scan (cmp_high_for_low_duty, 1 when sense8 is the inverse of tap8) and gives it to the plant, and the model prints the lock time with the turned sense beside it (lock_time_logic_sense_us).
 
 At ss_125C_1v71 the line loses its pulses in some settings. A first scan at 500 MHz found no edge in band 15 at fine 63, and the scan procedure at 560 MHz stopped on a swallowed edge in band 7 at fine 0 (ph0 to ph4 6.57 ns, ph4 to ph8 1.18 ns). The bench now records a setting without edges as dead, and the table and the plant read it as a line without edges, but the scan procedure stops on a swallowed edge before the bench sees it, so `make plant-tables` writes no table at that corner. The line's pulses must survive every band at every corner, and the scan must report a swallowed edge as a dead setting for the table to be complete.
+
+## Bench time
+
+Run M took about 50 CPU minutes, and the bench was kept out of CI. A repeat of its scans at tt_025C_1v80 measured 628 CPU s for the 400 MHz band scan and 624 s for the 500 MHz one (1.3 and 1.4 CPU s a simulated ns). The scan circuit then held the string and follower with their 63 thermometer inverters, about 690 MOSFETs beside the 835 of the line, corrector, splitter, bias and loads, although the string only sets a DC level in each setting. The scans now drive vctrl from a source at the level of each code in the vctrl deck's DC table, as the line bench and the loop bench's code scan do. A setting is held for six periods, so vctrl reaches its level well inside the hold, and the repeated band-0 setting after the full step of the follower is no longer needed. The DAC's own wiring still reaches the plant through the DC table.
+
+The detector deck stepped 115 skews, one a logic cycle (1.84 µs of simulated time). It now steps 25 whole picoseconds over ±12 ps, and then 21 steps of 0.1 ps over ±1 ps about the turn of the first sweep, beside the code scans.
+
+## Swallowed edges
+
+The scan procedure stops on a swallowed edge (halves of the line a period apart), which ended `make plant-tables` at ss_125C_1v71. The model bench reads the scan's windows itself, in the same way, and lists such a window as a dead setting, like a window without edges. The bench prints each dead setting and their count (dead_settings).
+
+## Settling time
+
+The model first counted the settling time from the start of the preset cycle and took the locked mean over every cycle after lock. The closed-loop bench counts from the first update of the integrator, one logic cycle after the preset, and averages the error over the 32 reference cycles that it holds after the lock flag rises. The model now reads its trace in the same way, which shortens its settling times by one logic cycle (16 ns at 500 MHz).
