@@ -41,8 +41,9 @@ proc model_bench::setup {} {
     spice::write_file $kit [spice::kit_cells {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1} $have]
 }
 
-# decks run as background jobs, at most slots at a time; each job is {deck log ?command?}, and
-# without a command the deck runs in ngspice
+# Decks run as background jobs, at most slots at a time. Each job is {deck log ?command? ?then?};
+# without a command the deck runs in ngspice, and then is a script that runs in this namespace once
+# the job has passed and returns further jobs, which go to the front of the queue.
 proc model_bench::run_all {jobs} {
     variable slots
     set ::env(OMP_NUM_THREADS) 1
@@ -51,24 +52,28 @@ proc model_bench::run_all {jobs} {
     set failures {}
     while {[llength $waiting] || [llength $running]} {
         while {[llength $running] < $slots && [llength $waiting]} {
-            lassign [lindex $waiting 0] deck log command
+            lassign [lindex $waiting 0] deck log command then
             set waiting [lrange $waiting 1 end]
             file delete -force $log.rc $log.cpu
             if {$command eq ""} {
                 set command "ngspice -b '$deck'"
             }
             exec sh -c "$command > '$log' 2>&1; echo \$? > '$log.rc'; times > '$log.cpu'" &
-            lappend running [list $deck $log]
+            lappend running [list $deck $log $then]
         }
         after 500
         set still {}
         foreach job $running {
-            lassign $job deck log
+            lassign $job deck log then
             if {[file exists $log.cpu] && [string trim [spice::read_file $log.cpu]] ne ""} {
+                model_bench::count_cpu $deck $log.cpu
                 if {[catch {model_bench::check_log $deck $log} message]} {
                     lappend failures $message
+                } elseif {$then ne "" && [catch {namespace eval ::model_bench $then} more]} {
+                    lappend failures "after $deck: $more"
+                } elseif {$then ne ""} {
+                    set waiting [concat $more $waiting]
                 }
-                model_bench::count_cpu $deck $log.cpu
             } else {
                 lappend still $job
             }
@@ -968,7 +973,60 @@ proc model_bench::merge_sweeps {skews levels more more_levels} {
     return [list $keys [lmap key $keys {dict get $merged $key}]]
 }
 
-proc model_bench::run {{stage all}} {
+# Steps that follow a finished job, each returning the jobs it makes possible: the code scan of a
+# lock band after its band scan, the detector's fine sweep after the coarse one, and the noise
+# circuit's free run at 500 MHz once both of its scans are in, then the kick and noise decks.
+proc model_bench::after_bands {freq} {
+    variable scans
+    variable hold
+    set settings [dict get $scans $freq settings]
+    set results [model_bench::scan_result bands_$freq [llength $settings]]
+    set extra [model_bench::code_settings $freq $settings $results]
+    dict set scans $freq results $results
+    dict set scans $freq extra $extra
+    return [list [concat [model_bench::scan_job codes_$freq $freq $extra $hold] [list [list model_bench::after_codes $freq]]]]
+}
+
+proc model_bench::after_codes {freq} {
+    variable scans
+    variable stage
+    variable warm
+    variable lock_setting
+    set extra [dict get $scans $freq extra]
+    set more [model_bench::scan_result codes_$freq [llength $extra]]
+    lassign [model_bench::table_rows $freq [concat [dict get $scans $freq settings] $extra] \
+        [concat [dict get $scans $freq results] $more]] rows duties
+    dict set scans $freq rows $rows
+    dict set scans $freq duties $duties
+    if {$freq != 500 || $stage eq "scan"} {
+        return {}
+    }
+    set lock_setting [model_bench::lock_setting $rows 500]
+    lassign $lock_setting band vctrl
+    return [list [concat [model_bench::kick_deck free 2e-9 $band $vctrl [expr {$warm + 6}] {}] [list "" model_bench::after_free]]]
+}
+
+proc model_bench::after_free {} {
+    variable lock_setting
+    variable kick_state
+    lassign $lock_setting band vctrl
+    set reference [model_bench::free_reference]
+    lassign [model_bench::kick_plan $reference] plan kicks total
+    set noise [model_bench::noise_jobs $reference]
+    set kick_state [list $reference $plan $noise]
+    return [concat [list [model_bench::kick_deck kick 2e-9 $band $vctrl $total $kicks]] $noise]
+}
+
+proc model_bench::after_coarse {coarse} {
+    variable dir
+    variable sweeps
+    set levels [model_bench::bbpd_levels [file join $dir bbpd_coarse.txt] [llength $coarse]]
+    set fine [model_bench::fine_skews $coarse $levels]
+    set sweeps [list $coarse $levels $fine]
+    return [list [model_bench::bbpd_deck $fine bbpd_fine]]
+}
+
+proc model_bench::run {{mode all}} {
     variable dir
     variable vdd
     variable root
@@ -977,47 +1035,35 @@ proc model_bench::run {{stage all}} {
     variable kit
     variable frequencies
     variable hold
-    variable warm
     variable cpu
+    variable stage $mode
+    variable scans [dict create]
     model_bench::setup
     set start [clock milliseconds]
     variable vctrl_table [vctrl::table $dir $header $netlist $kit $vdd]
     dict set cpu vctrl [expr {([clock milliseconds] - $start) / 1000.0}]
 
-    # band scans, with the detector's coarse sweep and the comparator beside them
+    # 500 MHz first, since the noise decks wait for its scans; the detector and the comparator
+    # fill the slots last
     set coarse [model_bench::sweep -12 12 1]
     set steps [model_bench::sweep -10 10 0.25]
     set jobs {}
-    foreach freq $frequencies {
-        set settings($freq) [model_bench::band_settings $freq]
-        lappend jobs [model_bench::scan_job bands_$freq $freq $settings($freq) $hold]
+    foreach freq [lsort -command {apply {{a b} {expr {($b == 500) - ($a == 500)}}}} $frequencies] {
+        dict set scans $freq settings [model_bench::band_settings $freq]
+        lappend jobs [concat [model_bench::scan_job bands_$freq $freq [dict get $scans $freq settings] $hold] \
+            [list [list model_bench::after_bands $freq]]]
     }
     if {$stage ne "scan"} {
-        lappend jobs [model_bench::bbpd_deck $coarse bbpd_coarse] [model_bench::cmp_deck $steps cmp]
-    }
-    model_bench::run_all $jobs
-
-    # code scans of each lock band, with the detector's fine sweep
-    set jobs {}
-    foreach freq $frequencies {
-        set results($freq) [model_bench::scan_result bands_$freq [llength $settings($freq)]]
-        set extra($freq) [model_bench::code_settings $freq $settings($freq) $results($freq)]
-        lappend jobs [model_bench::scan_job codes_$freq $freq $extra($freq) $hold]
-    }
-    if {$stage ne "scan"} {
-        set coarse_levels [model_bench::bbpd_levels [file join $dir bbpd_coarse.txt] [llength $coarse]]
-        set fine [model_bench::fine_skews $coarse $coarse_levels]
-        lappend jobs [model_bench::bbpd_deck $fine bbpd_fine]
+        lappend jobs [concat [model_bench::bbpd_deck $coarse bbpd_coarse] [list "" [list model_bench::after_coarse $coarse]]] \
+            [model_bench::cmp_deck $steps cmp]
     }
     model_bench::run_all $jobs
 
     set rows {}
     set duties {}
     foreach freq $frequencies {
-        set more [model_bench::scan_result codes_$freq [llength $extra($freq)]]
-        lassign [model_bench::table_rows $freq [concat $settings($freq) $extra($freq)] [concat $results($freq) $more]] part points
-        lappend rows {*}$part
-        lappend duties {*}$points
+        lappend rows {*}[dict get $scans $freq rows]
+        lappend duties {*}[dict get $scans $freq duties]
     }
     model_bench::write_line [file join $dir line.txt] $rows \
         "# generated by make plant-tables (benches/lib/model_bench.tcl scan) from spice/zebel_line.spice at [model_bench::line_commit], [spice::env SIGNOFF_CORNER]"
@@ -1032,6 +1078,8 @@ proc model_bench::run {{stage all}} {
     }
 
     # detector and comparator
+    variable sweeps
+    lassign $sweeps coarse coarse_levels fine
     lassign [model_bench::merge_sweeps $coarse $coarse_levels $fine \
         [model_bench::bbpd_levels [file join $dir bbpd_fine.txt] [llength $fine]]] skews levels
     lassign [model_bench::bbpd_figures $skews $levels] offset aperture
@@ -1065,20 +1113,16 @@ proc model_bench::run {{stage all}} {
     spice::write_file [file join $dir blocks.txt] \
         "pd_offset_ps = $offset\npd_aperture_ps = $aperture\ncmp_offset_pct = $cmp_pct\ncmp_inverted = $inverted\n"
 
-    # free run of the noise circuit at the lock setting, then the impulse sensitivities and the
-    # noise densities
-    variable lock_setting [model_bench::lock_setting $rows 500]
+    # impulse sensitivities and noise densities at the lock setting
+    variable lock_setting
+    variable kick_state
     lassign $lock_setting band vctrl code reached
     puts "noise_band = $band"
     puts "noise_code = $code"
     if {!$reached} {
         puts "no band reaches one period at 500 MHz, so the noise circuit holds the longest setting, band $band at fine $code"
     }
-    model_bench::run_all [list [model_bench::kick_deck free 2e-9 $band $vctrl [expr {$warm + 6}] {}]]
-    set reference [model_bench::free_reference]
-    lassign [model_bench::kick_plan $reference] plan kicks total
-    set noise [model_bench::noise_jobs $reference]
-    model_bench::run_all [concat [list [model_bench::kick_deck kick 2e-9 $band $vctrl $total $kicks]] $noise]
+    lassign $kick_state reference plan noise
     model_bench::kick_figures $reference $plan
     model_bench::noise_read $noise
 

@@ -150,4 +150,23 @@ check::near "kick on the 1 ps grid" [expr {abs($ps - round($ps))}] 0.0 1e-6
 set clamped [dict get $plan xpi.sum]
 check::equal "window held within 0.45 periods" [expr {[lindex $clamped 0 0] >= -0.9e-9 && [lindex $clamped end 0] <= 0.9e-9}] 1
 
+# job queue: a passed job's next step runs, a failed one's does not, and every job's CPU is counted
+set queue [file join [file dirname [info script]] .. .. build model_bench_test_[pid]]
+file mkdir $queue
+proc model_bench::queue_next {name} {
+    variable queue_dir
+    return [list [list [file join $queue_dir $name.sp] [file join $queue_dir $name.log] "echo deck done"]]
+}
+set model_bench::queue_dir $queue
+set model_bench::cpu {}
+set job_a [list [file join $queue a.sp] [file join $queue a.log] "echo deck done" {model_bench::queue_next c}]
+set job_b [list [file join $queue b.sp] [file join $queue b.log] "echo deck done"]
+model_bench::run_all [list $job_a $job_b]
+check::equal "the next step ran" [file exists [file join $queue c.log]] 1
+check::equal "every job counted" [lsort [dict keys $model_bench::cpu]] {a b c}
+set job_d [list [file join $queue d.sp] [file join $queue d.log] "echo no end" {model_bench::queue_next e}]
+check::fails "a job without its end fails" {model_bench::run_all [list $job_d]} {stopped before the end}
+check::equal "a failed job's next step does not run" [file exists [file join $queue e.log]] 0
+file delete -force $queue
+
 check::finish
