@@ -909,7 +909,9 @@ proc model_bench::noise_jobs {reference} {
         }
         foreach node $nodes {
             set tag [string map {. _} $node]
-            lappend control "dc vsw_$tag 0 $vdd [expr {$vdd / 360}]" \
+            # a point of the sweep costs about 0.3 CPU s under the sign-off's hsa mode (100 s for
+            # 361 points), so the sweep takes 20 mV steps; the bias reached is read back below
+            lappend control "dc vsw_$tag 0 $vdd [expr {$vdd / 90}]" \
                 "meas dc at_$tag when v($node)=[expr {$vdd / 2}]" \
                 "alter vsw_$tag dc = \$&at_$tag" "op" "let level_$tag = v($node)" "echo bias $node = \$&level_$tag" \
                 "noise v($node) iin_$tag dec 10 1e3 1e11" "setplot previous" \
