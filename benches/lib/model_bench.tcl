@@ -1107,7 +1107,10 @@ proc model_bench::run {{mode all}} {
     }
     set sense_skew [measure::mean $skew]
     model_bench::figure sense_skew_pct $sense_skew
-    set cmp_pct [expr {$sense_skew + 100.0 * ($cmp_mv + $vref_mv) * 1e-3 / $vdd}]
+    # vref comes from a replica of the aux_sense inverter loaded as the filter loads sense8, so it
+    # sits where vsense settles for a 50% duty, away from mid-supply; its distance from mid-supply
+    # is printed but is no offset (the sense bench judges vsense against vref at 50%)
+    set cmp_pct [expr {$sense_skew + 100.0 * $cmp_mv * 1e-3 / $vdd}]
     # zebel_top takes vref on the comparator's positive input, so cmp_high reads ph8 above 50%
     # when sense8 is the inverse of tap8, and the sense is turned otherwise
     set inverted [expr {abs($sense_skew) >= 10.0}]
