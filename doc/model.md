@@ -26,9 +26,11 @@ A setting where no edge passed the line in the scan, or where an edge was swallo
 
 The detector reads ph8 on a rising edge of ph0, so late repeats every period of delay and a line two periods long gives the same decisions as one a period long. The pattern tells them apart: a line spanning no period reads every tap low, and one spanning two reads ph3 high or ph5 low.
 
-The comparator's q is high when its positive input lies above its negative input. In the top level the positive input is vref and the negative input vsense, the filtered sense8, which is the inverse of ph8 through one more inverter, so cmp_high is high when ph8's duty cycle lies above 50%, as the logic reads it. The first top level had vsense on the positive input, which inverted the duty loop; the model's first run showed it (doc/notes/loop.md). The bench still reads the sense from the scan and turns cmp_high where sense8 is not the inverse of tap8. With the comparator's threshold v_os, the reference's distance from mid-supply v_ref and the duty skew s of sense8 (100 − d − d_sense, in percent),
+The comparator's q is high when its positive input lies above its negative input. In the top level the positive input is vref and the negative input vsense, the filtered sense8, which is the inverse of ph8 through one more inverter, so cmp_high is high when ph8's duty cycle lies above 50%, as the logic reads it. The first top level had vsense on the positive input, which inverted the duty loop; the model's first run showed it (loop notes, Duty loop polarity). The bench still reads the sense from the scan and turns cmp_high where sense8 is not the inverse of tap8. With the comparator's threshold v_os and the duty skew s of sense8 (100 − d − d_sense, in percent),
 
-    c = s + 100·(v_os + v_ref)/vdd
+    c = s + 100·v_os/vdd
+
+vref comes from a replica of the aux_sense inverter, loaded through a copy of the filter's first resistor, so it lies where vsense settles for a 50% duty and not at mid-supply (77.6 mV below it at tt_025C_1v80). Its distance from mid-supply is printed as vref_error_mv and is not part of c. What is left between vref and vsense at 50% is judged by the sense bench, and the model does not carry it.
 
 ## Loop
 
@@ -112,19 +114,24 @@ HP(f) = f²/(f² + f_bw²) applies to the line's own cells, whose slow delay cha
 
 ## Model bench
 
-The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `signoff sim signoff/zebel.toml model --corner CORNER` or as the proc model_bench::run. Its decks run as at most two ngspice processes at a time, each with one thread, trap integration, and KLU in the transients.
+The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `signoff sim signoff/zebel.toml model --corner CORNER` (`make model CORNER=...`), in CI as bench model of the sign-off configuration. benches/zebel_bench.tcl hands the mode model to the proc model_bench::run. Its decks run as at most two processes at a time, each ngspice with one thread, trap integration, and KLU in the transients. A deck starts as soon as the decks it needs have ended, so the code scan of a lock band follows its band scan, the detector's fine sweep follows the coarse one, and the noise circuit's free run follows the 500 MHz scans.
 
-| Deck | Contents |
-|---|---|
-| vctrl.sp | DC sweep of bias, string and follower, vctrl for each of the 64 codes (for the noise decks) |
-| bands_400, bands_500, bands_560 | line scan of every band at fine 0 and then at fine 63, and at 500 MHz band 0 at four more trim codes, T/50 largest step |
-| codes_400, codes_500, codes_560 | the seven sampled codes of the lock band |
-| bbpd.sp | ph0 and ph8 through two tap buffers into the detector, the skew stepped each logic cycle (0.1 ps steps within ±5 ps), the decision read at each rising edge of clk_ctl |
-| cmp.sp | the sense reference and the comparator, the differential input stepped by 0.25 mV each logic cycle through 10 kΩ and 250 fF |
-| free.sp, kick.sp | the impulse sensitivity transients |
-| noise1 to noise3 | .noise of every noisy node |
+| Deck | Contents | CPU s, tt_025C_1v80 |
+|---|---|---|
+| vctrl.sp | DC sweep of bias, string and follower, vctrl for each of the 64 codes | 10 |
+| bands_400, bands_500, bands_560 | line scan of every band at fine 0 and then at fine 63, and at 500 MHz band 0 at four more trim codes, T/50 largest step | 211, 222, 238 |
+| codes_400, codes_500, codes_560 | the seven sampled codes of the lock band | 66, 61, 57 |
+| bbpd_coarse, bbpd_fine | ph0 and ph8 through two tap buffers into the detector, the skew stepped each logic cycle, the decision read at each rising edge of clk_ctl | 17, 16 |
+| cmp | the sense reference and the comparator, the differential input stepped by 0.25 mV each logic cycle through 10 kΩ and 250 fF | 4 |
+| free, kick | the impulse sensitivity transients, T/200 largest step | 54, 528 |
+| noise1 to noise3 | bias sweep in 20 mV steps and .noise of every noisy node | 183, 108, 138 |
+| all | run MT (see Results), two processes on a loaded machine, 1,088 s of wall time | 1,914 |
 
-The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its circuit holds the corrector, splitter, bias, string, follower and line, with the band bits, the thermometer code and the trim entering through kit inverters, and kit inverters standing in for the consumers of the auxiliary outputs. Each setting is held for five periods, and the scan reads the ph0 edges from three to one period before the next change. The fine-0 settings come first, then a repeat of band 0 at fine 63 after the one full step of vctrl, then the fine-63 settings, so that the follower never slews across the range between two readings. The trim follows the scan's schedule. The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scan alone at each corner and copies line.txt to tests/cases/plant_CORNER.txt.
+The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Each setting is held for six periods, and the scan reads the ph0 edges from four to two periods before the next change. The trim follows the scan's schedule. The bench reads each window as the scan procedure does, except that a swallowed edge marks the setting dead instead of ending the run. It prints every dead setting and their count (dead_settings), and its CPU by deck (bench_cpu_s in all).
+
+Before these changes the bench took about 70 CPU minutes a corner, measured in parts at tt_025C_1v80: 628 and 624 CPU s for the 400 and 500 MHz band scans with the string and follower in the circuit, and 97 CPU s for one bias sweep of 361 points, of which the noise decks ran fifteen. Under the sign-off's ngspice settings (hsa compatibility) every point of a DC sweep of the noise circuit costs about 0.3 CPU s. The scans now take half the time without the string, and the sweeps a quarter. The kick transient keeps its twenty kicks a node, and the scans keep every setting that the table holds, so the bench still needs about 32 CPU minutes, three times the 10 minutes aimed at for CI. The scans (about 14 minutes) and the kick transient (about 9) are the larger part.
+
+The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scans alone at each corner and copies line.txt to tests/cases/plant_CORNER.txt.
 
 ## Results
 
@@ -166,4 +173,4 @@ At ss_125C_1v71 the scan procedure stopped at 560 MHz on a swallowed edge in the
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (153 cycles from release with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, an inverted comparator that runs the trim to an end, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, a loss of lock, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, and the readers of every file with missing and garbled input. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window, the scan circuit's controls and trim schedule, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (153 cycles from release with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, an inverted comparator that runs the trim to an end, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, a loss of lock, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.

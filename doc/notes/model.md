@@ -33,3 +33,7 @@ The scan procedure stops on a swallowed edge (halves of the line a period apart)
 ## Settling time
 
 The model first counted the settling time from the start of the preset cycle and took the locked mean over every cycle after lock. The closed-loop bench counts from the first update of the integrator, one logic cycle after the preset, and averages the error over the 32 reference cycles that it holds after the lock flag rises. The model now reads its trace in the same way, which shortens its settling times by one logic cycle (16 ns at 500 MHz).
+
+## Replica reference
+
+The first run of the faster bench at tt_025C_1v80 ended the three cases with a 40% input in dcc_fail at trim 127. The bench added the reference's distance from mid-supply (vref_error_mv, −77.6 mV) to the comparator's offset, which gave −4.08% of duty, and the trim could not make up the 10% of the input and the 4% more. The sense reference has since become a replica of the aux_sense inverter loaded as the filter loads sense8, so vref follows the level where vsense settles for a 50% duty and lies away from mid-supply by design. The bench now prints that distance but leaves it out of the offset, and the same run's decks give lock in every case (6.54 µs at worst).
