@@ -41,9 +41,10 @@ proc model_bench::setup {} {
     spice::write_file $kit [spice::kit_cells {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1} $have]
 }
 
-# Decks run as background jobs, at most slots at a time. Each job is {deck log ?command? ?then?};
-# without a command the deck runs in ngspice, and then is a script that runs in this namespace once
-# the job has passed and returns further jobs, which go to the front of the queue.
+# Decks run as background jobs, at most slots at a time. Each job is {deck log ?command? ?then?
+# ?otherwise?}; without a command the deck runs in ngspice. then is a script that runs in this
+# namespace once the job has passed, and otherwise one that runs in its place once it has failed;
+# each returns further jobs, which go to the front of the queue.
 proc model_bench::run_all {jobs} {
     variable slots
     set ::env(OMP_NUM_THREADS) 1
@@ -52,22 +53,30 @@ proc model_bench::run_all {jobs} {
     set failures {}
     while {[llength $waiting] || [llength $running]} {
         while {[llength $running] < $slots && [llength $waiting]} {
-            lassign [lindex $waiting 0] deck log command then
+            lassign [lindex $waiting 0] deck log command then otherwise
             set waiting [lrange $waiting 1 end]
             file delete -force $log.rc $log.cpu
             if {$command eq ""} {
                 set command "ngspice -b '$deck'"
             }
             exec sh -c "$command > '$log' 2>&1; echo \$? > '$log.rc'; times > '$log.cpu'" &
-            lappend running [list $deck $log $then]
+            lappend running [list $deck $log $then $otherwise]
         }
         after 500
         set still {}
         foreach job $running {
-            lassign $job deck log then
+            lassign $job deck log then otherwise
             if {[file exists $log.cpu] && [string trim [spice::read_file $log.cpu]] ne ""} {
                 model_bench::count_cpu $deck $log.cpu
-                if {[catch {model_bench::check_log $deck $log} message]} {
+                set failed [catch {model_bench::check_log $deck $log} message]
+                if {$failed && $otherwise ne ""} {
+                    puts "[file tail $deck] failed, [lindex $otherwise 0] follows: [string map {= :} $message]"
+                    if {[catch {namespace eval ::model_bench $otherwise} more]} {
+                        lappend failures "after $deck: $more"
+                    } else {
+                        set waiting [concat $more $waiting]
+                    }
+                } elseif {$failed} {
                     lappend failures $message
                 } elseif {$then ne "" && [catch {namespace eval ::model_bench $then} more]} {
                     lappend failures "after $deck: $more"
@@ -723,7 +732,7 @@ proc model_bench::kick_nodes {} {
     return $nodes
 }
 
-proc model_bench::kick_deck {name period band vctrl cycles kicks} {
+proc model_bench::kick_deck {name period band vctrl cycles kicks {steps 200}} {
     variable dir
     set lines [list "* zebel model impulse sensitivity" [model_bench::noise_circuit $period $band $vctrl]]
     set index 0
@@ -740,7 +749,7 @@ proc model_bench::kick_deck {name period band vctrl cycles kicks} {
     }
     set stop [expr {$cycles * $period}]
     lappend lines ".options method=trap klu"
-    lappend lines ".tran [expr {$period / 400}] $stop 0 [expr {$period / 200}]"
+    lappend lines ".tran [expr {$period / (2 * $steps)}] $stop 0 [expr {$period / $steps}]"
     set vectors [lmap node [model_bench::kick_nodes] {format v(%s) $node}]
     lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
         "wrdata [file join $dir $name.txt] [join $vectors " "]" "echo deck done" "quit" ".endc" ".end"
@@ -1016,7 +1025,14 @@ proc model_bench::after_free {} {
     lassign [model_bench::kick_plan $reference] plan kicks total
     set noise [model_bench::noise_jobs $reference]
     set kick_state [list $reference $plan $noise]
-    return [concat [list [model_bench::kick_deck kick 2e-9 $band $vctrl $total $kicks]] $noise]
+    return [concat [list [concat [model_bench::kick_deck kick 2e-9 $band $vctrl $total $kicks] \
+        [list "" "" [list model_bench::kick_again $band $vctrl $total $kicks]]]] $noise]
+}
+
+# A kick transient that stops on a time step too small (met at ss_125C_1v71) runs once more at
+# half the largest step, which moves every step of the run off the one that failed.
+proc model_bench::kick_again {band vctrl total kicks} {
+    return [list [model_bench::kick_deck kick 2e-9 $band $vctrl $total $kicks 400]]
 }
 
 proc model_bench::after_coarse {coarse} {

@@ -167,6 +167,9 @@ check::equal "every job counted" [lsort [dict keys $model_bench::cpu]] {a b c}
 set job_d [list [file join $queue d.sp] [file join $queue d.log] "echo no end" {model_bench::queue_next e}]
 check::fails "a job without its end fails" {model_bench::run_all [list $job_d]} {stopped before the end}
 check::equal "a failed job's next step does not run" [file exists [file join $queue e.log]] 0
+set job_f [list [file join $queue f.sp] [file join $queue f.log] "echo no end" {} {model_bench::queue_next g}]
+model_bench::run_all [list $job_f]
+check::equal "a failed job's fallback runs in its place" [file exists [file join $queue g.log]] 1
 file delete -force $queue
 
 check::finish
