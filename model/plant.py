@@ -134,7 +134,17 @@ class DutyTable:
         return cls(points, source=str(path))
 
     def _curve(self, curve, trim):
-        return float(np.interp(trim, [c[0] for c in curve], [c[1] for c in curve]))
+        """Linear between the sampled trims and along the end segments beyond them, since the scan
+        stays clear of the range ends, where the sequence's trim search can go."""
+        trims = [c[0] for c in curve]
+        duties = [c[1] for c in curve]
+        if trim < trims[0]:
+            slope = (duties[1] - duties[0]) / (trims[1] - trims[0])
+            return float(duties[0] + slope * (trim - trims[0]))
+        if trim > trims[-1]:
+            slope = (duties[-1] - duties[-2]) / (trims[-1] - trims[-2])
+            return float(duties[-1] + slope * (trim - trims[-1]))
+        return float(np.interp(trim, trims, duties))
 
     def duty_pct(self, band, trim, duty_in):
         curve = self.points.get(band)

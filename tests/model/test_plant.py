@@ -79,6 +79,12 @@ class PlantTest(unittest.TestCase):
 class DeadLineTest(unittest.TestCase):
     TABLE = ["500 0 0 1800", "500 0 63 2000", "500 1 0 1950", "500 1 32 2100", "500 1 63 dead"]
 
+    def test_duty_follows_the_end_segments_beyond_the_samples(self):
+        duty = DutyTable([(0, 16, 36.0), (0, 40, 42.0), (0, 88, 54.0), (0, 112, 60.0)])
+        self.assertAlmostEqual(duty.duty_pct(0, 127, 0.5), 63.75)
+        self.assertAlmostEqual(duty.duty_pct(0, 0, 0.5), 32.0)
+        self.assertAlmostEqual(duty.duty_pct(0, 100, 0.4), 47.0)
+
     def test_dead_setting_loads_and_reads_dead(self):
         from model.plant import DeadLine
         line = table(self.TABLE)
