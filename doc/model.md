@@ -135,33 +135,21 @@ The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its 
 
 ## Results
 
-Run M is the model bench at tt_025C_1v80 on the schematic (transistors with estimated wire loads) of commit e09ecde's line, run as `signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --out build/model_tt` with one ngspice process at a time. Its detector, comparator, kick and noise decks were run again in the same folder after the comparator's warm-up step was added, without repeating the scans. Its last step, the model, stops in this tree because rtl/zebel_pkg.sv lacks START_BAND, TOUCH_UP_BITS, BAND_LATE_VOTES, FINE_SKIP_CYCLES, END_UPDATES and BAND_MAX. The model figures below come from `python3 -m model.run` on run M's folder with the package of the logic's own branch at commit 81e854b, which carries them. The figures are the model's, on block parameters from the schematic.
+The figures are the model's, on block parameters from the schematic (transistors with estimated wire loads) of the line at commit dd4f75f and the mended top level. Each run is `signoff sim signoff/zebel.toml model --corner CORNER --samples 0 --out build/model/RUN`, at most two ngspice processes at a time.
 
-| Figure | Run M, tt_025C_1v80 | Limit |
-|---|---|---|
-| pd_offset_ps | 2.55 | |
-| pd_aperture_ps | 0 (below the 0.1 ps step) | |
-| cmp_offset_mv, vref_error_mv, sense_skew_pct | 0.125, 0.000, 0.228 | |
-| cmp_offset_pct | 0.235 | |
-| cmp_high_for_low_duty | 1 | |
-| lock band, lock code at 400, 500, 560 MHz | 14 at 45, 9 at 58, 8 at 22 | |
-| lock_time_us, as wired | not printed: dcc_fail in all nine cases | at most 8 |
-| lock_time_logic_sense_us (worst, 400 MHz, every input duty) | 4.98 | |
-| lock time at 500 and 560 MHz, with the logic's sense | 3.34, 2.87 µs | |
-| false_lock_accepted | 0 of 12 | 0 |
-| reach_max_dt at 400, 500, 560 MHz | 1.072, 1.326, 1.470 | |
-| settling_time_ns from −50.15 ps, 4.55 ps a code | 208 | |
-| dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | 4.55, 2.28, 0.99 | |
-| code_change_interval_us | 65.5 | |
-| bandwidth_hz | 8,245 | |
-| rj_rms_ps (estimate) | 1.15 | at most 4, stretch 2.5 |
-| rj by source: dcc, split, lead, line, tap, mux, pi | 0.38, 0.06, 0.15, 0.34, 0.27, 0.11, 0.98 | |
+| Run | Corner | Bench | Model step |
+|---|---|---|---|
+| MT | tt_025C_1v80 | commit 27ac9bb (build/model/tt_3) | `python3 -m model.run` at commit f9940aa on the run folder, with cmp_offset_pct taken as the bench at commit 33569f2 takes it (the replica's distance from mid-supply left out) |
+| MS | ss_125C_1v71 | commit 33569f2 (build/model/ss_4); its kick transient stopped on a time step too small at 98.1 ns and was run again in the same folder at half the largest step with the bench's own procedures, as the bench at commit c428671 does | commit f9940aa |
+| MF | ff_n40C_1v89 | commit 5b1de7f, the bench of commit 33569f2 (build/model/ff_4) | commit f9940aa |
 
-As the top level wires it, the comparator is high for a duty of ph8 below 50%, while the logic reads cmp_high as a duty above 50%, so the trim search runs to 0 and every case ends in dcc_fail (see the model notes). The false-lock cases, the settling and the dither are run with the comparator's sense turned to the logic's, since none of them needs the trim search to work; with the wired sense the false-lock cases end in dcc_fail before the search. The line cannot span two periods at any of the three frequencies, so the two-period cases run on the table scaled to 2 T. The dither's fundamental lies at 7.6 kHz, below the band, and its harmonics put 0.99 ps rms into it. With the noise-free detector of the schematic the code changes every 4,096 cycles (65.5 µs at 500 MHz), faster than the 100 µs that the plan aimed at.
+| Figure | MT, tt_025C_1v80 | MS, ss_125C_1v71 | MF, ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+RESULTROWS
 
-The jitter estimate is incomplete in one respect. At the swept crossing, the operating point that .noise takes for the delay cells' outputs (ph0, ph0b, ph4, ph4b) and for the splitter's output ck settles on a rail (noise_bias_offset_max_v = 0.900), because both stages hold a cross-coupled pair. Their densities are therefore those of a latched stage, and the shares of the lead cells, line and splitter (0.15, 0.34 and 0.06 ps) are low by an amount not known. The other nodes sat within 0.1 V of mid-supply.
+RESULTTEXT
 
-The bench took 1,048 s of wall time for its detector, comparator and noise decks, and the three scans took about 30 minutes of wall time with one process on a shared machine (each band scan 8 to 14 CPU minutes). That is far over the 6 CPU minutes a corner of the plan.
+Run M, the first run at tt_025C_1v80 on the first-cut line, found the comparator wired with the inverse sense (model notes, Duty loop polarity). Its figures are superseded by run MT.
 
 | Table | Source |
 |---|---|
@@ -169,7 +157,7 @@ The bench took 1,048 s of wall time for its detector, comparator and noise decks
 | tests/cases/plant_ss_125C_1v71.txt | not written: `make plant-tables` at ss_125C_1v71 stopped in the 560 MHz scan (see below) |
 | tests/cases/plant_ff_n40C_1v89.txt | `make plant-tables` at ff_n40C_1v89 |
 
-At ss_125C_1v71 the scan procedure stopped at 560 MHz on a swallowed edge in the eighth setting (band 7 at fine 0, ph0 to ph4 6.57 ns), where the line lost its pulses, so no table exists for that corner. An earlier run of the bench's own scan there found no edge in band 15 at fine 63 at 500 MHz. The model bench was not run at ss_125C_1v71 and ff_n40C_1v89, so lock_time, false_lock and jitter have no figure there. The ff table shows that no band reaches one period at 400 or 500 MHz (band 15 at fine 63 spans 0.79 T and 0.985 T), so the band search there would end in cal_fail whatever the other blocks give.
+The tables in tests/cases come from the first-cut line of commit e09ecde and were not written again. `make plant-tables` no longer stops on a swallowed edge, since the bench lists such a setting as dead, but it has not been run since.
 
 ## Tests
 

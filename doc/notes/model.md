@@ -37,3 +37,11 @@ The model first counted the settling time from the start of the preset cycle and
 ## Replica reference
 
 The first run of the faster bench at tt_025C_1v80 ended the three cases with a 40% input in dcc_fail at trim 127. The bench added the reference's distance from mid-supply (vref_error_mv, −77.6 mV) to the comparator's offset, which gave −4.08% of duty, and the trim could not make up the 10% of the input and the 4% more. The sense reference has since become a replica of the aux_sense inverter loaded as the filter loads sense8, so vref follows the level where vsense settles for a 50% duty and lies away from mid-supply by design. The bench now prints that distance but leaves it out of the offset, and the same run's decks give lock in every case (6.54 µs at worst).
+
+## Kick transient at ss_125C_1v71
+
+The kick transient of run MS stopped at 98.1 ns with "Timestep too small" on vctl#branch, at a rising edge of the clock source and between two kicks 150 ps apart, so the 1 ps grid of the kicks was not the cause. A kick transient that stops in this way now runs once more at half the largest step (T/400), which changes every step of the run and costs about twice the CPU. Run MS was finished in its own folder in that way.
+
+## Trim range
+
+At ss_125C_1v71 the three cases with a 40% input first ended in dcc_fail at trim 127, because the duty table held the duty of trim 112, the last trim the scan reads, up to 127. The scan stays clear of the range ends because pulses die in band 0 at a low trim. The model now follows the end segments of the trim curve beyond the sampled trims, and the same cases lock at trim 116 and 117.
