@@ -140,14 +140,34 @@ The figures are the model's, on block parameters from the schematic (transistors
 | Run | Corner | Bench | Model step |
 |---|---|---|---|
 | MT | tt_025C_1v80 | commit 27ac9bb (build/model/tt_3) | `python3 -m model.run` at commit f9940aa on the run folder, with cmp_offset_pct taken as the bench at commit 33569f2 takes it (the replica's distance from mid-supply left out) |
-| MS | ss_125C_1v71 | commit 33569f2 (build/model/ss_4); its kick transient stopped on a time step too small at 98.1 ns and was run again in the same folder at half the largest step with the bench's own procedures, as the bench at commit c428671 does | commit f9940aa |
-| MF | ff_n40C_1v89 | commit 5b1de7f, the bench of commit 33569f2 (build/model/ff_4) | commit f9940aa |
+| MS | ss_125C_1v71 | commit 33569f2 (build/model/ss_4); its kick transient stopped on a time step too small at 98.1 ns, and the bench's own procedures were run on the other decks in the same folder | commit f9940aa |
+| MF | ff_n40C_1v89 | commit 5b1de7f, the bench of commit 33569f2 (build/model/ff_4), stopped after its scans, free run and kick transient, in its noise decks | not run |
 
 | Figure | MT, tt_025C_1v80 | MS, ss_125C_1v71 | MF, ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-RESULTROWS
+| dead_settings | 0 | 5 (500 MHz: band 15 at fine 63; 560 MHz: bands 13 and 14 at fine 63, band 15 at fine 0 and 63) | not obtained | |
+| pd_offset_ps, pd_aperture_ps | 0.55, 0 (below the 0.1 ps step) | 0.55, 0 | not obtained | |
+| vref_error_mv, sense_skew_pct, cmp_offset_pct | −77.6, 0.227, 0.234 | −34.7, −0.744, −0.737 | not obtained | |
+| lock band and code at 400, 500, 560 MHz (50% input) | 15 at 32, 10 at 51, 8 at 52 | 9 at 47, 4 at 58, 2 at 36 | not obtained | |
+| trim at lock, 40, 50, 60% input, 500 MHz | 110, 73, 33 | 117, 79, 36 | not obtained | |
+| lock_time_us | 6.54 (400 MHz, every input duty) | 5.58 (400 MHz) | not obtained | at most 8 |
+| lock time at 500 and 560 MHz | 4.59, 3.87 µs | 3.82, 3.19 µs | not obtained | |
+| false_lock_accepted | 0 of 12 | 0 of 12 | not obtained | 0 |
+| reach_max_dt at 400, 500, 560 MHz | 1.035, 1.279, 1.419 | 1.365, 1.665, 1.641 | 0.770, 0.960, 1.073 (scans) | |
+| settling_time_ns (start, ps a code) | 304 (−50.49 ps, 2.685) | 352 (−50.52 ps, 2.456) | not obtained | |
+| dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | 2.685, 1.342, 0.585 | 2.456, 1.228, 0.535 | not obtained | |
+| code_change_interval_us | 65.5 | 65.5 | not obtained | |
+| bandwidth_hz | 4,483 | not obtained | not obtained | |
+| rj_rms_ps (estimate) | 1.127 | not obtained | not obtained | at most 4, stretch 2.5 |
+| rj by source: dcc, split, lead, line, tap, mux, pi | 0.43, 0.18, 0.16, 0.32, 0.24, 0.10, 0.93 | not obtained | not obtained | |
+| noise_bias_offset_max_v | 0.900 | 0.855 | not obtained | |
+| bench CPU, wall | 1,914 s, 1,088 s | 1,931 s with the kick transient stopped at 98 ns, about 1,000 s | not obtained | |
 
-RESULTTEXT
+At tt_025C_1v80 every case locks within 6.54 µs, the worst at 400 MHz, where the band search runs to band 15 because band 14 ends 25 ps short of the period. No false-lock case locks. The estimate of the added random jitter is 1.13 ps, most of it from the interpolator. It is low by an amount not known, because .noise takes the bias of the cross-coupled nodes (ck, ph0, ph0b, ph4, ph4b) on a rail (noise_bias_offset_max_v = 0.900) and the noise of vctrl is left out. The comparator's trim at lock moves by 77 codes between a 40% and a 60% input.
+
+At ss_125C_1v71 the line carries no edges in five settings, every one at the long end of a mode-1 band, and the bench lists them as dead. No band search reaches them, since the lock bands are 9, 4 and 2. Every case locks within 5.58 µs, and no false-lock case locks. The kick transient stopped on a time step too small (see the model notes), so the bandwidth and the jitter estimate were not obtained at this corner; the run had ended before the bench learned to run that deck again.
+
+At ff_n40C_1v89 the run was stopped after 35 minutes of wall time in its noise decks, where two of the bias sweeps had taken 840 and 598 CPU s without ending, to leave the machine to the fault run below. Its scans show no band reaching one period at 400 and 500 MHz (band 15 at fine 63 spans 0.770 T and 0.960 T, and 1.073 T at 560 MHz), so the band search there ends in cal_fail and lock_time will print the run length of 20 µs at that corner whatever the other blocks give.
 
 Run M, the first run at tt_025C_1v80 on the first-cut line, found the comparator wired with the inverse sense (model notes, Duty loop polarity). Its figures are superseded by run MT.
 
