@@ -129,7 +129,7 @@ The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `s
 
 The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Each setting is held for six periods, and the scan reads the ph0 edges from four to two periods before the next change. The trim follows the scan's schedule. The bench reads each window as the scan procedure does, except that a swallowed edge marks the setting dead instead of ending the run. It prints every dead setting and their count (dead_settings), and its CPU by deck (bench_cpu_s in all).
 
-Before these changes the bench took about 70 CPU minutes a corner, measured in parts at tt_025C_1v80: 628 and 624 CPU s for the 400 and 500 MHz band scans with the string and follower in the circuit, and 97 CPU s for one bias sweep of 361 points, of which the noise decks ran fifteen. Under the sign-off's ngspice settings (hsa compatibility) every point of a DC sweep of the noise circuit costs about 0.3 CPU s. The scans now take half the time without the string, and the sweeps a quarter. The kick transient keeps its twenty kicks a node, and the scans keep every setting that the table holds, so the bench still needs about 32 CPU minutes, three times the 10 minutes aimed at for CI. The scans (about 14 minutes) and the kick transient (about 9) are the larger part.
+Before these changes the bench took about 70 CPU minutes a corner, measured in parts at tt_025C_1v80: 628 and 624 CPU s for the 400 and 500 MHz band scans with the string and follower in the circuit, and 97 CPU s for one bias sweep of 361 points, of which the noise decks ran fifteen. Under the sign-off's ngspice settings (hsa compatibility) every point of a DC sweep of the noise circuit costs about 0.3 CPU s. The scans now take half the time without the string, and the sweeps a quarter. The kick transient keeps its twenty kicks a node, and the scans keep every setting that the table holds, so the bench still needs about 32 CPU minutes, three times the 10 minutes aimed at for CI. The scans (about 14 minutes) and the kick transient (about 9) are the larger part. The bias sweeps are slower at the other corners: the three noise decks took 612 CPU s at ss_125C_1v71, and at ff_n40C_1v89 two of them had run 840 and 598 CPU s without ending when the run was stopped.
 
 The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scans alone at each corner and copies line.txt to tests/cases/plant_CORNER.txt.
 
