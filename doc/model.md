@@ -167,7 +167,7 @@ At tt_025C_1v80 every case locks within 6.54 µs, the worst at 400 MHz, where th
 
 At ss_125C_1v71 the line carries no edges in five settings, every one at the long end of a mode-1 band, and the bench lists them as dead. No band search reaches them, since the lock bands are 9, 4 and 2. Every case locks within 5.58 µs, and no false-lock case locks. The kick transient stopped on a time step too small (see the model notes), so the bandwidth and the jitter estimate were not obtained at this corner; the run had ended before the bench learned to run that deck again.
 
-At ff_n40C_1v89 the run was stopped after 35 minutes of wall time in its noise decks, where two of the bias sweeps had taken 840 and 598 CPU s without ending, to leave the machine to the fault run below. Its scans show no band reaching one period at 400 and 500 MHz (band 15 at fine 63 spans 0.770 T and 0.960 T, and 1.073 T at 560 MHz), so the band search there ends in cal_fail and lock_time will print the run length of 20 µs at that corner whatever the other blocks give.
+At ff_n40C_1v89 the run was stopped after 29 minutes of wall time in its noise decks, where two of the bias sweeps had taken 840 and 598 CPU s without ending, to leave the machine to the fault run below. Its scans show no band reaching one period at 400 and 500 MHz (band 15 at fine 63 spans 0.770 T and 0.960 T, and 1.073 T at 560 MHz), so the band search there ends in cal_fail and lock_time will print the run length of 20 µs at that corner whatever the other blocks give.
 
 Run M, the first run at tt_025C_1v80 on the first-cut line, found the comparator wired with the inverse sense (model notes, Duty loop polarity). Its figures are superseded by run MT.
 
