@@ -118,7 +118,7 @@ def step_at_lock(line, freq, band):
 def step_at_end(line, freq):
     """Delay change of the last fine code of the last band."""
     band = line.bands[-1]
-    return float(line.delay_ps(band, 63, freq) - line.delay_ps(band, 62, freq))
+    return abs(float(line.delay_ps(band, 63, freq) - line.delay_ps(band, 62, freq)))
 
 
 def settling(line, duty, blocks, constants, freq=500.0, start_ps=-50.0, cycles=400):
@@ -174,6 +174,8 @@ def locked_dither(line, duty, blocks, constants, freq=500.0, periods=6):
     if band is None:
         raise ValueError(f"no band reaches one period at {freq:g} MHz")
     code = preset_code(line, freq, band, 0.0)
+    if code is None:
+        raise ValueError(f"no code of band {band} lies at one period at {freq:g} MHz")
     plant = make_plant(line, duty, blocks, freq)
     loop = Loop(plant, constants)
     depth = constants["LOCKED_DEPTH"]

@@ -141,6 +141,14 @@ class FigureTest(unittest.TestCase):
         self.assertAlmostEqual(result["static_ps"], -2.5)
         self.assertAlmostEqual(result["settling_time_ns"], 128.0)
 
+    def test_dither_without_a_code_at_one_period_fails_plainly(self):
+        # the string upside down: the lock band's fine 63 reaches the period but no code lies at it
+        from model.plant import LineTable
+        line = LineTable([(500.0, 0, 0, 2300.0), (500.0, 0, 63, 2100.0)])
+        with self.assertRaises(ValueError):
+            figures.locked_dither(line, flat_duty(), BLOCKS, CONSTANTS)
+        self.assertAlmostEqual(figures.step_at_end(line, 500.0), 200.0 / 63)
+
     def test_settling_from_late_start_when_the_band_cannot_go_early(self):
         result = figures.settling(linear_line(lock_band=0, lock_code=4.5), flat_duty(), BLOCKS, CONSTANTS)
         self.assertAlmostEqual(result["start_ps"], 47.5)
