@@ -169,7 +169,7 @@ At ss_125C_1v71 the line carries no edges in five settings, every one at the lon
 
 At ff_n40C_1v89 the run was stopped after 29 minutes of wall time in its noise decks, where two of the bias sweeps had taken 840 and 598 CPU s without ending, to leave the machine to the fault run below. Its scans show no band reaching one period at 400 and 500 MHz (band 15 at fine 63 spans 0.770 T and 0.960 T, and 1.073 T at 560 MHz), so the band search there ends in cal_fail and lock_time will print the run length of 20 µs at that corner whatever the other blocks give.
 
-The planted fault tests/faults/dac_upside_down.patch swaps the string's ends in the DAC's port list, so vctrl falls from 1.25 V at fine 0 to 0.70 V at fine 63. Run MD is the bench of commit 4a022f1 at tt_025C_1v80 on a copy of the project with the patch applied (`signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --samples 0 --out build/model/fault_tt` in the copy). Its model step printed lock_time_us = 20.000, with 9 of 9 cases short of lock (the band search ends at fine 63 of band 11 at 500 MHz), and then stopped in the dither, because no code of the lock band lies at one period. The model step of commit 9f2598b, which reports that case and goes on, completes on the same folder with lock_time_us = 20.000 against the limit of 8 µs, false_lock_accepted = 0 and rj_rms_ps = 1.28, so the row lock_time fails as the fault entry expects. The whole bench was not run again on the patched copy.
+The planted fault tests/faults/dac_upside_down.patch swaps the string's ends in the DAC's port list, so vctrl falls from 1.25 V at fine 0 to 0.70 V at fine 63. Run MD is the bench of commit 551ecb5 at tt_025C_1v80 on a copy of the project with the patch applied (`signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --samples 0 --out build/model/fault_tt` in the copy). Its model step printed lock_time_us = 20.000, with 9 of 9 cases short of lock (the band search ends at fine 63 of band 11 at 500 MHz), and then stopped in the dither, because no code of the lock band lies at one period. The model step of commit 9f2598b, which reports that case and goes on, completes on the same folder with lock_time_us = 20.000 against the limit of 8 µs, false_lock_accepted = 0 and rj_rms_ps = 1.28, so the row lock_time fails as the fault entry expects. The whole bench was not run again on the patched copy.
 
 Run M, the first run at tt_025C_1v80 on the first-cut line, found the comparator wired with the inverse sense (model notes, Duty loop polarity). Its figures are superseded by run MT.
 
