@@ -141,20 +141,20 @@ The figures are the model's, on block parameters from the schematic (transistors
 |---|---|---|---|
 | MT | tt_025C_1v80 | commit 27ac9bb (build/model/tt_3) | `python3 -m model.run` at commit f9940aa on the run folder, with cmp_offset_pct taken as the bench at commit 33569f2 takes it (the replica's distance from mid-supply left out) |
 | MS | ss_125C_1v71 | commit 33569f2 (build/model/ss_4); its kick transient stopped on a time step too small at 98.1 ns, and the bench's own procedures were run on the other decks in the same folder | commit f9940aa |
-| MF | ff_n40C_1v89 | commit 5b1de7f, the bench of commit 33569f2 (build/model/ff_4), stopped after its scans, free run and kick transient, in its noise decks | not run |
+| MF | ff_n40C_1v89 | commit 5b1de7f, the bench of commit 33569f2 (build/model/ff_4), stopped in its noise decks after its scans, free run and kick transient; its detector and comparator decks were then run in the same folder with the bench's own procedures | commit 9f2598b, without noise densities |
 
 | Figure | MT, tt_025C_1v80 | MS, ss_125C_1v71 | MF, ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| dead_settings | 0 | 5 (500 MHz: band 15 at fine 63; 560 MHz: bands 13 and 14 at fine 63, band 15 at fine 0 and 63) | not obtained | |
-| pd_offset_ps, pd_aperture_ps | 0.55, 0 (below the 0.1 ps step) | 0.55, 0 | not obtained | |
-| vref_error_mv, sense_skew_pct, cmp_offset_pct | −77.6, 0.227, 0.234 | −34.7, −0.744, −0.737 | not obtained | |
-| lock band and code at 400, 500, 560 MHz (50% input) | 15 at 32, 10 at 51, 8 at 52 | 9 at 47, 4 at 58, 2 at 36 | not obtained | |
+| dead_settings | 0 | 5 (500 MHz: band 15 at fine 63; 560 MHz: bands 13 and 14 at fine 63, band 15 at fine 0 and 63) | 0 | |
+| pd_offset_ps, pd_aperture_ps | 0.55, 0 (below the 0.1 ps step) | 0.55, 0 | 0.55, 0 | |
+| vref_error_mv, sense_skew_pct, cmp_offset_pct | −77.6, 0.227, 0.234 | −34.7, −0.744, −0.737 | −103.8, 0.668, 0.674 | |
+| lock band and code at 400, 500, 560 MHz (50% input) | 15 at 32, 10 at 51, 8 at 52 | 9 at 47, 4 at 58, 2 at 36 | cal_fail, cal_fail, 14 at 40 | |
 | trim at lock, 40, 50, 60% input, 500 MHz | 110, 73, 33 | 117, 79, 36 | not obtained | |
-| lock_time_us | 6.54 (400 MHz, every input duty) | 5.58 (400 MHz) | not obtained | at most 8 |
-| lock time at 500 and 560 MHz | 4.59, 3.87 µs | 3.82, 3.19 µs | not obtained | |
-| false_lock_accepted | 0 of 12 | 0 of 12 | not obtained | 0 |
+| lock_time_us | 6.54 (400 MHz, every input duty) | 5.58 (400 MHz) | 20 (run length: 6 of 9 cases short of lock) | at most 8 |
+| lock time at 500 and 560 MHz | 4.59, 3.87 µs | 3.82, 3.19 µs | none, 4.56 µs | |
+| false_lock_accepted | 0 of 12 | 0 of 12 | 0 of 12 | 0 |
 | reach_max_dt at 400, 500, 560 MHz | 1.035, 1.279, 1.419 | 1.365, 1.665, 1.641 | 0.770, 0.960, 1.073 (scans) | |
-| settling_time_ns (start, ps a code) | 304 (−50.49 ps, 2.685) | 352 (−50.52 ps, 2.456) | not obtained | |
+| settling_time_ns (start, ps a code) | 304 (−50.49 ps, 2.685) | 352 (−50.52 ps, 2.456) | not printed (no band reaches one period) | |
 | dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | 2.685, 1.342, 0.585 | 2.456, 1.228, 0.535 | not obtained | |
 | code_change_interval_us | 65.5 | 65.5 | not obtained | |
 | bandwidth_hz | 4,483 | not obtained | not obtained | |
@@ -167,7 +167,7 @@ At tt_025C_1v80 every case locks within 6.54 µs, the worst at 400 MHz, where th
 
 At ss_125C_1v71 the line carries no edges in five settings, every one at the long end of a mode-1 band, and the bench lists them as dead. No band search reaches them, since the lock bands are 9, 4 and 2. Every case locks within 5.58 µs, and no false-lock case locks. The kick transient stopped on a time step too small (see the model notes), so the bandwidth and the jitter estimate were not obtained at this corner; the run had ended before the bench learned to run that deck again.
 
-At ff_n40C_1v89 the run was stopped after 29 minutes of wall time in its noise decks, where two of the bias sweeps had taken 840 and 598 CPU s without ending, to leave the machine to the fault run below. Its scans show no band reaching one period at 400 and 500 MHz (band 15 at fine 63 spans 0.770 T and 0.960 T, and 1.073 T at 560 MHz), so the band search there ends in cal_fail and lock_time will print the run length of 20 µs at that corner whatever the other blocks give.
+At ff_n40C_1v89 the run was stopped after 29 minutes of wall time in its noise decks, where two of the bias sweeps had taken 840 and 598 CPU s without ending, to leave the machine to the fault run below. Its scans show no band reaching one period at 400 and 500 MHz (band 15 at fine 63 spans 0.770 T and 0.960 T, and 1.073 T at 560 MHz), so the band search there ends in cal_fail and lock_time prints the run length of 20 µs. At 560 MHz every case locks in band 14 within 4.56 µs, and no false-lock case locks.
 
 The planted fault tests/faults/dac_upside_down.patch swaps the string's ends in the DAC's port list, so vctrl falls from 1.25 V at fine 0 to 0.70 V at fine 63. Run MD is the bench of commit 551ecb5 at tt_025C_1v80 on a copy of the project with the patch applied (`signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --samples 0 --out build/model/fault_tt` in the copy). Its model step printed lock_time_us = 20.000, with 9 of 9 cases short of lock (the band search ends at fine 63 of band 11 at 500 MHz), and then stopped in the dither, because no code of the lock band lies at one period. The model step of commit 9f2598b, which reports that case and goes on, completes on the same folder with lock_time_us = 20.000 against the limit of 8 µs, false_lock_accepted = 0 and rj_rms_ps = 1.28, so the row lock_time fails as the fault entry expects. The whole bench was not run again on the patched copy.
 
