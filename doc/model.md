@@ -165,7 +165,7 @@ The figures are the model's, on block parameters from the schematic (transistors
 
 At tt_025C_1v80 every case locks within 6.54 µs, the worst at 400 MHz, where the band search runs to band 15 because band 14 ends 25 ps short of the period. No false-lock case locks. The estimate of the added random jitter is 1.13 ps, most of it from the interpolator. It is low by an amount not known, because .noise takes the bias of the cross-coupled nodes (ck, ph0, ph0b, ph4, ph4b) on a rail (noise_bias_offset_max_v = 0.900) and the noise of vctrl is left out. The comparator's trim at lock moves by 77 codes between a 40% and a 60% input.
 
-At ss_125C_1v71 the line carries no edges in five settings, every one at the long end of a mode-1 band, and the bench lists them as dead. No band search reaches them, since the lock bands are 9, 4 and 2. Every case locks within 5.58 µs, and no false-lock case locks. The kick transient stopped on a time step too small (see the model notes), so the bandwidth and the jitter estimate were not obtained at this corner; the run had ended before the bench learned to run that deck again.
+At ss_125C_1v71 the line carries no edges in five settings, all in bands 13 to 15, and the bench lists them as dead. No band search reaches them, since the lock bands are 9, 4 and 2. Every case locks within 5.58 µs, and no false-lock case locks. The kick transient stopped on a time step too small (see the model notes), so the bandwidth and the jitter estimate were not obtained at this corner; the run had ended before the bench learned to run that deck again.
 
 At ff_n40C_1v89 the run was stopped after 29 minutes of wall time in its noise decks, where two of the bias sweeps had taken 840 and 598 CPU s without ending, to leave the machine to the fault run below. Its scans show no band reaching one period at 400 and 500 MHz (band 15 at fine 63 spans 0.770 T and 0.960 T, and 1.073 T at 560 MHz), so the band search there ends in cal_fail and lock_time prints the run length of 20 µs. At 560 MHz every case locks in band 14 within 4.56 µs, and no false-lock case locks.
 
