@@ -4,9 +4,11 @@ import numpy as np
 
 from model.loop import RELEASE_CYCLES, REFERENCE_PER_LOGIC, Loop
 from model.plant import DeadLine, Plant
+from model.settle import settling_time_ns
 
 FREQUENCIES = (400.0, 500.0, 560.0)
 INPUT_DUTIES = (0.4, 0.5, 0.6)
+LOCK_LIMIT_US = 20.0
 
 
 def make_plant(line, duty, blocks, freq_mhz, duty_in=0.5, delay_scale=1.0, seed=1):
@@ -16,7 +18,7 @@ def make_plant(line, duty, blocks, freq_mhz, duty_in=0.5, delay_scale=1.0, seed=
                  cmp_inverted=bool(blocks.get("cmp_inverted", 0)))
 
 
-def lock_time(line, duty, blocks, constants, freqs=FREQUENCIES, duty_ins=INPUT_DUTIES, limit_us=20.0):
+def lock_time(line, duty, blocks, constants, freqs=FREQUENCIES, duty_ins=INPUT_DUTIES, limit_us=LOCK_LIMIT_US):
     """Lock time from reset for every frequency and input duty; None where lock never comes."""
     results = []
     for freq in freqs:
@@ -113,6 +115,12 @@ def step_at_lock(line, freq, band):
     return float(delays[crossing] - delays[crossing - 1])
 
 
+def step_at_end(line, freq):
+    """Delay change of the last fine code of the last band."""
+    band = line.bands[-1]
+    return abs(float(line.delay_ps(band, 63, freq) - line.delay_ps(band, 62, freq)))
+
+
 def settling(line, duty, blocks, constants, freq=500.0, start_ps=-50.0, cycles=400):
     """Settling from a preset start_ps from lock, as the closed-loop bench measures it.
 
@@ -133,14 +141,11 @@ def settling(line, duty, blocks, constants, freq=500.0, start_ps=-50.0, cycles=4
     trace = loop.run(cycles, preset=(band, code, constants["TRIM_NEUTRAL"]))
     if trace.lock_cycle is None:
         raise ValueError(f"the model does not lock from the preset at {freq:g} MHz")
-    errors = np.array(trace.error_ps)
-    static = float(np.mean(errors[trace.lock_cycle:])) if trace.lock_cycle < len(errors) else float(errors[-1])
     step = step_at_lock(line, freq, band)
-    inside = np.nonzero(np.abs(errors - static) <= step)[0]
-    settle_cycle = int(inside[0])
     period_ns = 1e3 / freq
-    return {"band": band, "code": code, "start_ps": float(errors[0]), "step_ps": step,
-            "settling_time_ns": settle_cycle * REFERENCE_PER_LOGIC * period_ns,
+    settling_ns, static = settling_time_ns(trace.error_ps, trace.lock_cycle, period_ns, step)
+    return {"band": band, "code": code, "start_ps": float(trace.error_ps[0]), "step_ps": step,
+            "settling_time_ns": settling_ns,
             "lock_time_ns": trace.lock_cycle * REFERENCE_PER_LOGIC * period_ns,
             "static_ps": static}
 
@@ -169,6 +174,8 @@ def locked_dither(line, duty, blocks, constants, freq=500.0, periods=6):
     if band is None:
         raise ValueError(f"no band reaches one period at {freq:g} MHz")
     code = preset_code(line, freq, band, 0.0)
+    if code is None:
+        raise ValueError(f"no code of band {band} lies at one period at {freq:g} MHz")
     plant = make_plant(line, duty, blocks, freq)
     loop = Loop(plant, constants)
     depth = constants["LOCKED_DEPTH"]

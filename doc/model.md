@@ -1,6 +1,6 @@
 # ZEBEL phase-domain model
 
-The model runs the loop logic cycle for cycle at the logic clock (one logic cycle is eight reference cycles) around a plant built from the corner's own block simulations. It predicts the lock time from reset, the rejection of false locks, the settling from a preset 50 ps from lock, the locked loop's bandwidth and dither, and an estimate of the added random jitter at the interpolator output. The code is in model/ (Python with NumPy and SciPy), and the bench that measures the plant and runs the model is benches/lib/model_bench.tcl.
+The model runs the loop logic cycle for cycle at the logic clock (one logic cycle is eight reference cycles) around a plant built from the corner's own block simulations. It predicts the lock time from reset, the rejection of false locks, the settling from a preset 50 ps from lock, the locked loop's bandwidth and dither, and an estimate of the added random jitter at the interpolator output. The code is in model/ (Python with NumPy and SciPy), and the bench that measures the plant and runs the model is benches/lib/model_bench.tcl, bench model of the sign-off configuration.
 
 ## Plant
 
@@ -8,8 +8,8 @@ The plant is what the logic sees once a logic cycle: the phase detector's decisi
 
 | Quantity | Source | Used as |
 |---|---|---|
-| D(b, f, F), tap0 to tap8 | line scan at F = 400, 500 and 560 MHz, every band at fine 0 and 63, seven codes of the lock band | linear between sampled codes and between frequencies |
-| o, detector offset | detector deck, skew swept by 0.1 ps near zero | added to D |
+| D(b, f, F), tap0 to tap8 | line scan at F = 400, 500 and 560 MHz, every band at fine 0 and 63, seven codes of the lock band, vctrl at the DC level of each code | linear between sampled codes and between frequencies |
+| o, detector offset | detector deck, skew swept by 1 ps over ±12 ps and then by 0.1 ps over ±1 ps about the turn | added to D |
 | a, detector aperture | the same deck, span of skews whose decision is not clean at the logic's read | decisions spread with σ = a/2 |
 | d(b, t), ph8 duty | line scan at 500 MHz, band 0 at trim codes 16, 40, 64, 88 and 112 and every band at trim 64 | the band-0 curve, shifted through each band's point |
 | c, comparator offset | comparator deck and the sense reference, with the skew of sense8 against tap8 | added to the duty |
@@ -22,13 +22,15 @@ With T the reference period, the decisions are
     valid   = !ph2 & !ph3 & ph5 & ph6
     high    = 100·d + c > 50
 
-A setting where no edge passed the line in the scan is listed in the table as dead. A code whose nearest sampled code is dead reads as a line without edges: every tap and ph8 stay low, so the pattern is invalid, late reads 1 and the comparator sees no duty above 50%.
+A setting where no edge passed the line in the scan, or where an edge was swallowed (the two halves of the line a period apart), is listed in the table as dead. A code whose nearest sampled code is dead reads as a line without edges: every tap and ph8 stay low, so the pattern is invalid, late reads 1 and the comparator sees no duty above 50%.
 
 The detector reads ph8 on a rising edge of ph0, so late repeats every period of delay and a line two periods long gives the same decisions as one a period long. The pattern tells them apart: a line spanning no period reads every tap low, and one spanning two reads ph3 high or ph5 low.
 
-The comparator's q is high when its positive input lies above its negative input. In the top level the positive input is vref and the negative input vsense, the filtered sense8, which is the inverse of ph8 through one more inverter, so cmp_high is high when ph8's duty cycle lies above 50%, as the logic reads it. The first top level had vsense on the positive input, which inverted the duty loop; the model's first run showed it (doc/notes/loop.md). The bench still reads the sense from the scan and turns cmp_high where sense8 is not the inverse of tap8. With the comparator's threshold v_os, the reference's distance from mid-supply v_ref and the duty skew s of sense8 (100 − d − d_sense, in percent),
+The comparator's q is high when its positive input lies above its negative input. In the top level the positive input is vref and the negative input vsense, the filtered sense8, which is the inverse of ph8 through one more inverter, so cmp_high is high when ph8's duty cycle lies above 50%, as the logic reads it. The first top level had vsense on the positive input, which inverted the duty loop; the model's first run showed it (loop notes, Duty loop polarity). The bench still reads the sense from the scan and turns cmp_high where sense8 is not the inverse of tap8. With the comparator's threshold v_os and the duty skew s of sense8 (100 − d − d_sense, in percent),
 
-    c = s + 100·(v_os + v_ref)/vdd
+    c = s + 100·v_os/vdd
+
+vref comes from a replica of the aux_sense inverter, loaded through a copy of the filter's first resistor, so it lies where vsense settles for a 50% duty and not at mid-supply (77.6 mV below it at tt_025C_1v80). Its distance from mid-supply is printed as vref_error_mv and is not part of c. What is left between vref and vsense at 50% is judged by the sense bench, and the model does not carry it.
 
 ## Loop
 
@@ -50,10 +52,10 @@ The sequence, the two gears, the lock window, the band hop and the false-lock re
 
 | Figure | Definition |
 |---|---|
-| lock_time_us | worst lock time from reset over 400, 500 and 560 MHz and input duty cycles of 40, 50 and 60%; not printed when a case does not lock within 20 µs |
+| lock_time_us | worst lock time from reset over 400, 500 and 560 MHz and input duty cycles of 40, 50 and 60%; where a case does not lock within the run of 20 µs the figure is 20 and a line gives the count of such cases |
 | false_lock_accepted | cases that ever set lock, summed over the three frequencies: the line's table scaled so that band 15 at fine 63 spans 0.3 T (no period), and scaled so that band 0 at fine 32 spans 2 T (two periods), each from reset and from a preset at band 0, fine 32 |
 | reach_max_dt_F, reach_min_dt_F | D(15, 63)/T and D(0, 0)/T of the unscaled line at F MHz; where the first is below 2 the line cannot span two periods, which the bench prints |
-| settling_time_ns | at 500 MHz from the preset code nearest 50 ps early in the lock band (50 ps late where the band cannot reach early): time from the first update until the error first comes within one fine step of its locked mean, as the closed-loop bench measures it |
+| settling_time_ns | at 500 MHz from the preset code nearest 50 ps early in the lock band (50 ps late where the band cannot reach early): time from the first update until the error first comes within one fine step of its locked mean, the mean over the four logic cycles after lock, as the closed-loop bench measures it; not printed where no band reaches one period |
 | dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | the locked gear's code dither at 500 MHz over six limit cycles, peak to peak, rms, and rms from 10 kHz to 250 MHz; deterministic jitter, printed apart from the random jitter |
 | code_change_interval_us, code_change_rate_khz | median time between code changes of the locked gear |
 | bandwidth_hz | −3 dB corner of the locked loop, with the detector linearised by the timing spread σ_t at its input |
@@ -64,6 +66,22 @@ The linearised detector has the gain 1/(√(2π)·σ_t) per unit of phase error,
     f_bw = Δ/(N·√(2π)·σ_t) · f_logic/(2π)
 
 σ_t is the root sum of squares of a/2 and the random jitter of the corrector, splitter, lead and line cells over 10 kHz to f_ref/2.
+
+## Settling against the loop bench
+
+`python3 -m model.settle RUN_FOLDER` runs the model's loop on the lock band that the loop bench scanned, for the project row model_agreement. It reads RUN_FOLDER/model_plant.txt, which the loop bench writes, with one `key value` pair a line and `#` starting a comment:
+
+| Key | Meaning |
+|---|---|
+| period_ps | reference period |
+| band | lock band of the loop bench |
+| preset_code, lock_code | preset fine code and the scan's lock point |
+| ps_per_code | delay change of one code at the lock point, the band of the settling measurement |
+| settle_settling_time_ns | settling time of the loop bench's settling run |
+| code CODE OFFSET_PS | one line for each scanned code, ph0 to ph8 less one period (negative when early) |
+| pd_offset_ps, pd_aperture_ps | optional, 0 when absent |
+
+The delay is linear between the scanned codes and follows the end segments beyond them. The loop starts in acquisition at the preset code with trim 64 and a duty of 50%, runs through lock detection into the locked gear with the counts of the logic's package, and stops four logic cycles after lock. The settling time is read as the closed-loop bench reads it (time from the first update until the error first comes within ps_per_code of its mean over those four cycles), and the module prints model_settling_time_ns and settling_error_pct = 100·|model − bench|/bench. A missing file or key, an unknown key, a line it cannot parse, fewer than two codes or a loop that leaves the band stop it with a message and a non-zero exit. tests/cases/model_settle holds a sample file.
 
 ## Random jitter
 
@@ -96,49 +114,64 @@ HP(f) = f²/(f² + f_bw²) applies to the line's own cells, whose slow delay cha
 
 ## Model bench
 
-The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `signoff sim signoff/zebel.toml model --corner CORNER` or as the proc model_bench::run. Its decks run as at most two ngspice processes at a time, each with one thread, trap integration, and KLU in the transients.
+The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `signoff sim signoff/zebel.toml model --corner CORNER` (`make model CORNER=...`), in CI as bench model of the sign-off configuration. benches/zebel_bench.tcl hands the mode model to the proc model_bench::run. Its decks run as at most two processes at a time, each ngspice with one thread, trap integration, and KLU in the transients. A deck starts as soon as the decks it needs have ended, so the code scan of a lock band follows its band scan, the detector's fine sweep follows the coarse one, and the noise circuit's free run follows the 500 MHz scans.
 
-| Deck | Contents |
-|---|---|
-| vctrl.sp | DC sweep of bias, string and follower, vctrl for each of the 64 codes (for the noise decks) |
-| bands_400, bands_500, bands_560 | line scan of every band at fine 0 and then at fine 63, and at 500 MHz band 0 at four more trim codes, T/50 largest step |
-| codes_400, codes_500, codes_560 | the seven sampled codes of the lock band |
-| bbpd.sp | ph0 and ph8 through two tap buffers into the detector, the skew stepped each logic cycle (0.1 ps steps within ±5 ps), the decision read at each rising edge of clk_ctl |
-| cmp.sp | the sense reference and the comparator, the differential input stepped by 0.25 mV each logic cycle through 10 kΩ and 250 fF |
-| free.sp, kick.sp | the impulse sensitivity transients |
-| noise1 to noise3 | .noise of every noisy node |
+| Deck | Contents | CPU s, tt_025C_1v80 |
+|---|---|---|
+| vctrl.sp | DC sweep of bias, string and follower, vctrl for each of the 64 codes | 10 |
+| bands_400, bands_500, bands_560 | line scan of every band at fine 0 and then at fine 63, and at 500 MHz band 0 at four more trim codes, T/50 largest step | 211, 222, 238 |
+| codes_400, codes_500, codes_560 | the seven sampled codes of the lock band | 66, 61, 57 |
+| bbpd_coarse, bbpd_fine | ph0 and ph8 through two tap buffers into the detector, the skew stepped each logic cycle, the decision read at each rising edge of clk_ctl | 17, 16 |
+| cmp | the sense reference and the comparator, the differential input stepped by 0.25 mV each logic cycle through 10 kΩ and 250 fF | 4 |
+| free, kick | the impulse sensitivity transients, T/200 largest step | 54, 528 |
+| noise1 to noise3 | bias sweep in 20 mV steps and .noise of every noisy node | 183, 108, 138 |
+| all | run MT (see Results), two processes on a loaded machine, 1,088 s of wall time | 1,914 |
 
-The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its circuit holds the corrector, splitter, bias, string, follower and line, with the band bits, the thermometer code and the trim entering through kit inverters, and kit inverters standing in for the consumers of the auxiliary outputs. Each setting is held for five periods, and the scan reads the ph0 edges from three to one period before the next change. The fine-0 settings come first, then a repeat of band 0 at fine 63 after the one full step of vctrl, then the fine-63 settings, so that the follower never slews across the range between two readings. The trim follows the scan's schedule. The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scan alone at each corner and copies line.txt to tests/cases/plant_CORNER.txt.
+The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Each setting is held for six periods, and the scan reads the ph0 edges from four to two periods before the next change. The trim follows the scan's schedule. The bench reads each window as the scan procedure does, except that a swallowed edge marks the setting dead instead of ending the run. It prints every dead setting and their count (dead_settings), and its CPU by deck (bench_cpu_s in all).
+
+Before these changes the bench took about 70 CPU minutes a corner, measured in parts at tt_025C_1v80: 628 and 624 CPU s for the 400 and 500 MHz band scans with the string and follower in the circuit, and 97 CPU s for one bias sweep of 361 points, of which the noise decks ran fifteen. Under the sign-off's ngspice settings (hsa compatibility) every point of a DC sweep of the noise circuit costs about 0.3 CPU s. The scans now take half the time without the string, and the sweeps a quarter. The kick transient keeps its twenty kicks a node, and the scans keep every setting that the table holds, so the bench still needs about 32 CPU minutes, three times the 10 minutes aimed at for CI. The scans (about 14 minutes) and the kick transient (about 9) are the larger part. The bias sweeps are slower at the other corners: the three noise decks took 612 CPU s at ss_125C_1v71, and at ff_n40C_1v89 two of them had run 840 and 598 CPU s without ending when the run was stopped.
+
+The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scans alone at each corner and copies line.txt to tests/cases/plant_CORNER.txt.
 
 ## Results
 
-Run M is the model bench at tt_025C_1v80 on the schematic (transistors with estimated wire loads) of commit e09ecde's line, run as `signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --out build/model_tt` with one ngspice process at a time. Its detector, comparator, kick and noise decks were run again in the same folder after the comparator's warm-up step was added, without repeating the scans. Its last step, the model, stops in this tree because rtl/zebel_pkg.sv lacks START_BAND, TOUCH_UP_BITS, BAND_LATE_VOTES, FINE_SKIP_CYCLES, END_UPDATES and BAND_MAX. The model figures below come from `python3 -m model.run` on run M's folder with the package of the logic's own branch at commit 81e854b, which carries them. The figures are the model's, on block parameters from the schematic.
+The figures are the model's, on block parameters from the schematic (transistors with estimated wire loads) of the line at commit dd4f75f and the mended top level. Each run is `signoff sim signoff/zebel.toml model --corner CORNER --samples 0 --out build/model/RUN`, at most two ngspice processes at a time.
 
-| Figure | Run M, tt_025C_1v80 | Limit |
-|---|---|---|
-| pd_offset_ps | 2.55 | |
-| pd_aperture_ps | 0 (below the 0.1 ps step) | |
-| cmp_offset_mv, vref_error_mv, sense_skew_pct | 0.125, 0.000, 0.228 | |
-| cmp_offset_pct | 0.235 | |
-| cmp_high_for_low_duty | 1 | |
-| lock band, lock code at 400, 500, 560 MHz | 14 at 45, 9 at 58, 8 at 22 | |
-| lock_time_us, as wired | not printed: dcc_fail in all nine cases | at most 8 |
-| lock_time_logic_sense_us (worst, 400 MHz, every input duty) | 4.98 | |
-| lock time at 500 and 560 MHz, with the logic's sense | 3.34, 2.87 µs | |
-| false_lock_accepted | 0 of 12 | 0 |
-| reach_max_dt at 400, 500, 560 MHz | 1.072, 1.326, 1.470 | |
-| settling_time_ns from −50.15 ps, 4.55 ps a code | 208 | |
-| dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | 4.55, 2.28, 0.99 | |
-| code_change_interval_us | 65.5 | |
-| bandwidth_hz | 8,245 | |
-| rj_rms_ps (estimate) | 1.15 | at most 4, stretch 2.5 |
-| rj by source: dcc, split, lead, line, tap, mux, pi | 0.38, 0.06, 0.15, 0.34, 0.27, 0.11, 0.98 | |
+| Run | Corner | Bench | Model step |
+|---|---|---|---|
+| MT | tt_025C_1v80 | commit 27ac9bb (build/model/tt_3) | `python3 -m model.run` at commit f9940aa on the run folder, with cmp_offset_pct taken as the bench at commit 33569f2 takes it (the replica's distance from mid-supply left out) |
+| MS | ss_125C_1v71 | commit 33569f2 (build/model/ss_4); its kick transient stopped on a time step too small at 98.1 ns, and the bench's own procedures were run on the other decks in the same folder | commit f9940aa |
+| MF | ff_n40C_1v89 | commit 5b1de7f, the bench of commit 33569f2 (build/model/ff_4), stopped in its noise decks after its scans, free run and kick transient; its detector and comparator decks were then run in the same folder with the bench's own procedures | commit 9f2598b, without noise densities |
 
-As the top level wires it, the comparator is high for a duty of ph8 below 50%, while the logic reads cmp_high as a duty above 50%, so the trim search runs to 0 and every case ends in dcc_fail (see the model notes). The false-lock cases, the settling and the dither are run with the comparator's sense turned to the logic's, since none of them needs the trim search to work; with the wired sense the false-lock cases end in dcc_fail before the search. The line cannot span two periods at any of the three frequencies, so the two-period cases run on the table scaled to 2 T. The dither's fundamental lies at 7.6 kHz, below the band, and its harmonics put 0.99 ps rms into it. With the noise-free detector of the schematic the code changes every 4,096 cycles (65.5 µs at 500 MHz), faster than the 100 µs that the plan aimed at.
+| Figure | MT, tt_025C_1v80 | MS, ss_125C_1v71 | MF, ff_n40C_1v89 | Limit |
+|---|---|---|---|---|
+| dead_settings | 0 | 5 (500 MHz: band 15 at fine 63; 560 MHz: bands 13 and 14 at fine 63, band 15 at fine 0 and 63) | 0 | |
+| pd_offset_ps, pd_aperture_ps | 0.55, 0 (below the 0.1 ps step) | 0.55, 0 | 0.55, 0 | |
+| vref_error_mv, sense_skew_pct, cmp_offset_pct | −77.6, 0.227, 0.234 | −34.7, −0.744, −0.737 | −103.8, 0.668, 0.674 | |
+| lock band and code at 400, 500, 560 MHz (50% input) | 15 at 32, 10 at 51, 8 at 52 | 9 at 47, 4 at 58, 2 at 36 | cal_fail, cal_fail, 14 at 40 | |
+| trim at lock, 40, 50, 60% input, 500 MHz | 110, 73, 33 | 117, 79, 36 | not obtained | |
+| lock_time_us | 6.54 (400 MHz, every input duty) | 5.58 (400 MHz) | 20 (run length: 6 of 9 cases short of lock) | at most 8 |
+| lock time at 500 and 560 MHz | 4.59, 3.87 µs | 3.82, 3.19 µs | none, 4.56 µs | |
+| false_lock_accepted | 0 of 12 | 0 of 12 | 0 of 12 | 0 |
+| reach_max_dt at 400, 500, 560 MHz | 1.035, 1.279, 1.419 | 1.365, 1.665, 1.641 | 0.770, 0.960, 1.073 (scans) | |
+| settling_time_ns (start, ps a code) | 304 (−50.49 ps, 2.685) | 352 (−50.52 ps, 2.456) | not printed (no band reaches one period) | |
+| dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | 2.685, 1.342, 0.585 | 2.456, 1.228, 0.535 | not obtained | |
+| code_change_interval_us | 65.5 | 65.5 | not obtained | |
+| bandwidth_hz | 4,483 | not obtained | not obtained | |
+| rj_rms_ps (estimate) | 1.127 | not obtained | not obtained | at most 4, stretch 2.5 |
+| rj by source: dcc, split, lead, line, tap, mux, pi | 0.43, 0.18, 0.16, 0.32, 0.24, 0.10, 0.93 | not obtained | not obtained | |
+| noise_bias_offset_max_v | 0.900 | 0.855 | not obtained | |
+| bench CPU, wall | 1,914 s, 1,088 s | 1,931 s with the kick transient stopped at 98 ns, about 1,000 s | not obtained | |
 
-The jitter estimate is incomplete in one respect. At the swept crossing, the operating point that .noise takes for the delay cells' outputs (ph0, ph0b, ph4, ph4b) and for the splitter's output ck settles on a rail (noise_bias_offset_max_v = 0.900), because both stages hold a cross-coupled pair. Their densities are therefore those of a latched stage, and the shares of the lead cells, line and splitter (0.15, 0.34 and 0.06 ps) are low by an amount not known. The other nodes sat within 0.1 V of mid-supply.
+At tt_025C_1v80 every case locks within 6.54 µs, the worst at 400 MHz, where the band search runs to band 15 because band 14 ends 25 ps short of the period. No false-lock case locks. The estimate of the added random jitter is 1.13 ps, most of it from the interpolator. It is low by an amount not known, because .noise takes the bias of the cross-coupled nodes (ck, ph0, ph0b, ph4, ph4b) on a rail (noise_bias_offset_max_v = 0.900) and the noise of vctrl is left out. The comparator's trim at lock moves by 77 codes between a 40% and a 60% input.
 
-The bench took 1,048 s of wall time for its detector, comparator and noise decks, and the three scans took about 30 minutes of wall time with one process on a shared machine (each band scan 8 to 14 CPU minutes). That is far over the 6 CPU minutes a corner of the plan.
+At ss_125C_1v71 the line carries no edges in five settings, all in bands 13 to 15, and the bench lists them as dead. No band search reaches them, since the lock bands are 9, 4 and 2. Every case locks within 5.58 µs, and no false-lock case locks. The kick transient stopped on a time step too small (see the model notes), so the bandwidth and the jitter estimate were not obtained at this corner; the run had ended before the bench learned to run that deck again.
+
+At ff_n40C_1v89 the run was stopped after 29 minutes of wall time in its noise decks, where two of the bias sweeps had taken 840 and 598 CPU s without ending, to leave the machine to the fault run below. Its scans show no band reaching one period at 400 and 500 MHz (band 15 at fine 63 spans 0.770 T and 0.960 T, and 1.073 T at 560 MHz), so the band search there ends in cal_fail and lock_time prints the run length of 20 µs. At 560 MHz every case locks in band 14 within 4.56 µs, and no false-lock case locks.
+
+The planted fault tests/faults/dac_upside_down.patch swaps the string's ends in the DAC's port list, so vctrl falls from 1.25 V at fine 0 to 0.70 V at fine 63. Run MD is the bench of commit 551ecb5 at tt_025C_1v80 on a copy of the project with the patch applied (`signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --samples 0 --out build/model/fault_tt` in the copy). Its model step printed lock_time_us = 20.000, with 9 of 9 cases short of lock (the band search ends at fine 63 of band 11 at 500 MHz), and then stopped in the dither, because no code of the lock band lies at one period. The model step of commit 9f2598b, which reports that case and goes on, completes on the same folder with lock_time_us = 20.000 against the limit of 8 µs, false_lock_accepted = 0 and rj_rms_ps = 1.28, so the row lock_time fails as the fault entry expects. The whole bench was not run again on the patched copy.
+
+Run M, the first run at tt_025C_1v80 on the first-cut line, found the comparator wired with the inverse sense (model notes, Duty loop polarity). Its figures are superseded by run MT.
 
 | Table | Source |
 |---|---|
@@ -146,8 +179,8 @@ The bench took 1,048 s of wall time for its detector, comparator and noise decks
 | tests/cases/plant_ss_125C_1v71.txt | not written: `make plant-tables` at ss_125C_1v71 stopped in the 560 MHz scan (see below) |
 | tests/cases/plant_ff_n40C_1v89.txt | `make plant-tables` at ff_n40C_1v89 |
 
-At ss_125C_1v71 the scan procedure stopped at 560 MHz on a swallowed edge in the eighth setting (band 7 at fine 0, ph0 to ph4 6.57 ns), where the line lost its pulses, so no table exists for that corner. An earlier run of the bench's own scan there found no edge in band 15 at fine 63 at 500 MHz. The model bench was not run at ss_125C_1v71 and ff_n40C_1v89, so lock_time, false_lock and jitter have no figure there. The ff table shows that no band reaches one period at 400 or 500 MHz (band 15 at fine 63 spans 0.79 T and 0.985 T), so the band search there would end in cal_fail whatever the other blocks give.
+The tables in tests/cases come from the first-cut line of commit e09ecde and were not written again. `make plant-tables` no longer stops on a swallowed edge, since the bench lists such a setting as dead, but it has not been run since.
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (153 cycles from release with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, an inverted comparator that runs the trim to an end, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, a loss of lock, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, and the readers of every file with missing and garbled input. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window, the scan circuit's controls and trim schedule, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (153 cycles from release with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, an inverted comparator that runs the trim to an end, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, a loss of lock, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
