@@ -738,4 +738,11 @@ puts "settling_time_ns = [format %.1f [expr {[dict get $figures settling] * 1e9}
 
 spice::write_file [file join $dir model_plant.txt] [loop::plant_text $corner $period $band $preset_code $lock_code $step $codes \
     $offsets [dict get $figures settling]]
+
+# the model's settling from the same preset on the same scan, against the settling run's
+cd $root
+if {[catch {exec python3 -m model.settle $dir 2>@1} output]} {
+    error "model.settle failed: $output"
+}
+puts $output
 puts "time of the bench: [expr {([clock milliseconds] - $bench_started) / 1000}] s wall"

@@ -4,16 +4,16 @@ PLANT_RUN     := $(PLANT_OUT)/spec/model
 
 .PHONY: model plant-tables model-test
 
-# the model bench at one corner, as CI runs it: block measurements, then the phase-domain model
+# the model bench at one corner, outside CI: block measurements, then the phase-domain model
 model:
-	signoff sim signoff/zebel.toml model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
+	signoff sim offline/zebel_offline.toml model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
 
 # line tables of the model bench's scan, one corner at a time; each signoff run empties its folder
 plant-tables:
 	@mkdir -p build/plant
 	@for corner in $(PLANT_CORNERS); do \
 	    echo "line scan at $$corner"; \
-	    ZEBEL_MODEL_STAGE=scan signoff sim signoff/zebel.toml model --corner $$corner --out $(PLANT_OUT) > build/plant/$$corner.log 2>&1; \
+	    ZEBEL_MODEL_STAGE=scan signoff sim offline/zebel_offline.toml model --corner $$corner --out $(PLANT_OUT) > build/plant/$$corner.log 2>&1; \
 	    test -s $(PLANT_RUN)/$$corner/line.txt || { tail -n 20 build/plant/$$corner.log; exit 1; }; \
 	    cp $(PLANT_RUN)/$$corner/line.txt tests/cases/plant_$$corner.txt; \
 	done
