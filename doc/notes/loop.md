@@ -10,7 +10,7 @@ The band scan and the code scan disagree by up to about 30 ps at the same band a
 
 With the logic in d_cosim, the operating point first failed to converge, because every output of the logic was unknown at time zero and the bridges drove all logic inputs of the top level to mid-supply. Unknown outputs now take their reset values, and the operating point converges by gmin stepping.
 
-The closed loop on transistors first ran at about 7.4 CPU seconds a simulated ns, because its decks set neither one thread nor KLU, and the 1.1 us run it was sized for did not finish in its time limit. Every deck of the loop bench now runs with `set num_threads=1` and `.options klu`, and the closed loop halts itself: a stop condition on the lock flag pauses the run, a second one ends it 32 reference cycles later, and a run that never locks ends at 800 ns. With the logic in d_cosim ngspice still lowers trtol to 1, and the deck of 2,004 MOSFETs (1,994 in zebel_top and the bench's clkbuf_4), 144 res_high_po and 113 cap_mim_m3_1 costs about 3.4 CPU s a simulated ns at tt_025C_1v80 run outside signoff on an idle machine (run L of the README), and about 5.3 under signoff's ngspice settings in CI (run B of the README). A pause shows in the log as "simulation interrupted", so the bench's run procedure accepts that message only as often as a stop condition was met.
+The closed loop on transistors first ran at about 7.4 CPU seconds a simulated ns, because its decks set neither one thread nor KLU, and the 1.1 us run it was sized for did not finish in its time limit. Every deck of the loop bench now runs with `set num_threads=1` and `.options klu`, and the closed loop halts itself: a stop condition on the lock flag pauses the run, a second one ends it 32 reference cycles later, and a run that never locks ends at 800 ns. With the logic in d_cosim ngspice still lowers trtol to 1, and the deck of 2,004 MOSFETs (1,994 in zebel_top and the bench's clkbuf_4), 144 res_high_po and 113 cap_mim_m3_1 costs about 3.4 CPU s a simulated ns at tt_025C_1v80 run outside signoff on an idle machine (run L of an earlier release), and about 5.3 under signoff's ngspice settings in CI (run B of an earlier release). A pause shows in the log as "simulation interrupted", so the bench's run procedure accepts that message only as often as a stop condition was met.
 
 The lock detector first waited for the whole 16-update window after the first reversal. It now passes at the window's fourth reversal, which at a dither of one code an update is four updates after the first reversal, and saves about 12 logic cycles of the closed loop.
 
@@ -30,13 +30,51 @@ In a CI run of commit 9f9c23c, stopped before its end, the band scan at trtol 7 
 
 ## Two-run form
 
-The full transistor closed loop needs about 50 CPU minutes at tt_025C_1v80 and 41 at ss_125C_1v71 in CI, over the 30 minutes a corner past which the specification's two-run form serves. The loop bench therefore runs two runs in its place, and `make loop-full CORNER=...` runs the whole transistor loop outside signoff.
+The full transistor closed loop needed about 50 CPU minutes at tt_025C_1v80 and 41 at ss_125C_1v71 in an earlier CI run (first-cut line), and about 30 at tt on the present line (run K below), at the 30 minutes a corner past which the specification's two-run form serves. The loop bench therefore runs two runs in its place, and `make loop-full CORNER=...` runs the whole transistor loop outside signoff.
 
 The bench first reads the line. The band scan holds fine 63 in each band on the line with its corrector, splitter, bias, string and follower, and only proposes the band. The code scan then reads seven codes of that band (fine 0, 16, 32, 40, 48, 56 and 63) on the whole top level at trtol 1 and the loop's largest step, with every logic output held by piecewise-linear sources, so it sees the same devices and time steps as the closed loop. It runs as two transients side by side, each outward from the middle of the band (fine 40, 32, 16 and 0, then fine 48, 56 and 63), and holds each code 12 periods, so that its window holds the ph0 edges eight to ten periods after the change (see Scan agreement). The band scan also runs in two halves side by side. Both scans come from one procedure (benches/lib/scan.tcl), which the model bench uses too.
 
 The settling run is the closed loop with the logic in d_cosim on the loop's own path: the transistor phase detector, sampler, bias, string and follower, and a line and divider fitted to the code scan. The fitted line is eight equal behavioural cells whose delay follows vctrl through the scanned codes, and the fitted divider has the transistor divider's delay. The fit is checked against the scan at every scanned code in a run of the fitted line alone and corrected twice, and the worst difference left is printed as fit_residual_ps. The corrector, splitter, sense, comparator, monitor, multiplexers and interpolator carry no signal into the loop from a preset and are left out of this run.
 
-Beside it, the transistor run holds the top level at six codes of the lock band from a cold start, ten reference cycles each after four to settle: a scanned code at least 12 ps early, the two codes about the scan's lock point and one on each side of them, and a code about 12 ps late (fine 63 where the band ends sooner). It shows the divider's count of eight reference cycles, the phase detector's decisions as the logic reads them, the pattern, and the error and supply power at each code. The bench prints locked = 1 only when the settling run holds lock, the count is right, every decision where the error lies beyond 4 ps (four times the detector's nominal offset) has the sign that corrects it, both signs are shown, and the pattern is valid at the code where the settling run holds lock. The static phase error and the power are the transistor run's, at that code. The first code's reading is compared with the code scan's reading of the same setting (scan_hold_difference_ps, project row scan_hold_agreement, at most 1 ps).
+Beside it, the transistor run holds the top level at six codes of the lock band from a cold start, ten reference cycles each after four to settle: a scanned code at least 12 ps early, the two codes about the scan's lock point and one on each side of them, and a code about 12 ps late (fine 63 where the band ends sooner). It shows the divider's count of eight reference cycles, the phase detector's decisions as the logic reads them, the pattern, and the error and supply power at each code. The bench prints locked = 1 only when the settling run holds lock, the count is right, every decision where the error lies beyond 4 ps (four times the detector's nominal offset) has the sign that corrects it, both signs are shown, and the pattern is valid at the code where the settling run holds lock. The static phase error and the power are the transistor run's, at that code. The first code's reading is compared with the code scan's reading of the same setting (scan_hold_difference_ps, project row scan_hold_agreement, at most 1 ps). That code is the largest scanned code at least 12 ps early that the scan stepped to, never the first code of a half, which the scan reads as if held from a cold start (fine 32 at the tt lock point).
+
+## Full transistor closed loop
+
+`make loop-full CORNER=tt_025C_1v80` was run once (commit c785a18, before the bench's faster preset and scans side by side, run K, outside signoff, the kit's tt models through benches/lib/corner.tcl). It runs the same band and code scans and then the whole top level on transistors, logic in Verilator, from the preset at band 10, fine 34.
+
+| Figure | Run K, full transistor loop | Run F, two-run form |
+|---|---|---|
+| error at the preset (ps) | −45.3 | −51.7 (settling run, fitted line) |
+| locked | 1 | 1 |
+| lock flagged after the first update (ns) | 384 | 400 |
+| settling time (ns) | 293.5 | 294.8 |
+| held code | 53 | 54 |
+| static phase error (ps) | 0.83 (mean of the final cycles) | 1.78 (transistor run at fine 54) |
+| power (mW) | 5.689 | 5.689 |
+| simulated (ns) | 579.1 | 593.9 |
+
+The closed loop alone took 2,330 s of wall time at 75 to 83% of one core on a machine shared with other runs, about 30 CPU minutes, and the whole target 3,256 s with its scans. That is at the 30 CPU minutes a corner past which the two-run form serves, so CI keeps the two-run form at every corner, whose settling and transistor runs cost about 23 and 10 CPU minutes. The settling run of the two-run form agrees with the full loop within 1.3 ns of settling time. ss_125C_1v71 and ff_n40C_1v89 were not run in this form.
+
+## Convergence against half the step
+
+The loop bench was run once more at tt_025C_1v80 with half the largest time step in every deck (`ZEBEL_STEPS_PER_PERIOD=100 signoff sim signoff/zebel.toml loop --corner tt_025C_1v80 --samples 0`, commit c785a18, before the bench's faster preset, run H, 44 minutes of wall time on a loaded machine). Run F is the CI run of commit 7565d5e at the bench's normal step (50 steps a period, 40 ps). Both are schematic runs.
+
+| Figure | Run F (40 ps) | Run H (20 ps) |
+|---|---|---|
+| code scan, band 10 at fine 48 (ps) | −16.52 | −16.51 |
+| lock point (fine code) | 53.84 | 53.88 |
+| step (ps a code) | 2.831 | 2.809 |
+| transistor run, error at fine 53 / 54 (ps) | −1.17 / +1.78 | −1.24 / +1.68 |
+| transistor run, error at fine 48 (ps) | −15.35 | −15.33 |
+| decisions right / judged | 6 / 6 | 6 / 6 |
+| settling run, lock flagged after the first update (ns) | 400 | 416 |
+| settling run, settling time (ns) | 294.8 | 280.8 |
+| settling run, held code | 54 | 53 |
+| static phase error (ps) | 1.78 | 1.24 |
+| power (mW) | 5.689 | 5.700 |
+| scan against hold (ps) | 1.59 | 1.66 |
+
+The transistor run's errors agree within 0.1 ps and the code scan within 0.05 ps, so the picosecond figures are converged at the normal step. The settling run differs by one logic cycle (16 ns) in its lock and settling times and holds the neighbouring code, which is the bang-bang dither of one step rather than a step-size error. The static phase error follows the held code, so it reads 1.24 or 1.78 ps depending on which side of the lock point the dither ends.
 
 ## Plant file for the model
 
@@ -52,7 +90,7 @@ The bench writes model_plant.txt in its run folder for the phase-domain model's 
 | settle_settling_time_ns | settling time of the settling run |
 | code CODE OFFSET_PS | one line for each scanned code of the lock band: ph0-to-ph8 delay less one period, negative when early, as printed in band_B_fineC_offset_ps |
 
-The model does not read it in the bench yet.
+After the settling run the bench runs `python3 -m model.settle` on the file and prints the model's settling time and settling_error_pct (row model_agreement), the model's settling from the same preset on the same scan against the settling run's.
 
 ## Failures met in the two-run form
 
@@ -97,15 +135,15 @@ A longer hold alone would need about 20 periods a code. The code scan now reads 
 
 The lock point moved from fine 53.84 to 53.39 and the preset from fine 34 to 33. At the end of their holds in run tt1 the readings still moved by about 0.15 ps a period at fine 16 and 0.05 ps a period at the other codes stepped to. With the references' recovery of about ten periods, that leaves about 0.5 ps at fine 32, 56 and 63 and about 1.5 ps at fine 16, while fine 40 and 48 are read as held.
 
-In runs tt1 and tt2 the checked code was fine 48, the first code of the upper run, which the scan read at −14.91 ps and the transistor run within 0.02 ps of that (scan_hold_difference_ps = 0.02, tt_025C_1v80). At the tt lock point the checked code is a held reading in the scan, so this figure does not test the codes stepped to. ss_125C_1v71 has not been run since the change, for lack of time (1.86 ps before).
+In runs tt1 and tt2 the checked code was fine 48, the first code of the upper run, which the scan read at −14.91 ps and the transistor run within 0.02 ps of that (scan_hold_difference_ps = 0.02, tt_025C_1v80). At the tt lock point that code was a held reading in the scan, so the figure did not test the codes stepped to, and the check now takes a code that the scan stepped to. No loop bench had run with that choice when these notes were written. ss_125C_1v71 has not been run since the change to the reading order (1.86 ps before).
 
 The slow recovery of vhi and vlo belongs to the bias and the string. The bench only works around it.
 
 ## Failures met in cutting the bench time
 
-`make loop-full` stopped at once with "environment variable SIGNOFF_NETLIST is not set", because the test for a run outside signoff asked spice::env for the variable without a default, which raises. The bench now tests the environment directly. The loop-full run itself has not been repeated.
+`make loop-full` stopped at once with "environment variable SIGNOFF_NETLIST is not set", because the test for a run outside signoff asked spice::env for the variable without a default, which raises. The bench now tests the environment directly, and run K (Full transistor closed loop) is the loop-full run made after the change.
 
-Run tt2 wrote preset_code 59 in model_plant.txt (the hand-off file for the phase-domain model), because the transistor run's loop reuses the name of the preset code. The file now takes the preset saved before that loop (commit 34159a8), which has not been run yet. Every other line of the file was right.
+Run tt2 wrote preset_code 59 in model_plant.txt (the hand-off file for the phase-domain model), because the transistor run's loop reuses the name of the preset code. The file now takes the preset saved before that loop (commit 34159a8), which no loop bench had run when these notes were written. Every other line of the file was right.
 
 The two step decks first ran outside signoff without its .spiceinit (ngbehavior=hsa among others). They spent about 5 minutes on the operating point and were stopped. Decks cut from a run folder must be run with SPICE_USERINIT_DIR set to that run's spice folder.
 
