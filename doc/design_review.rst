@@ -68,13 +68,16 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - medium
      - Search at fine 63, then a six-step binary search, acquisition and lock detection: 240 cycles, 4.8 us
        at 400 MHz.
-     - model row ``lock_time`` (not built yet)
+     - model row ``lock_time`` (model bench outside CI: 6.54 us at tt_025C_1v80 and 5.58 us at
+       ss_125C_1v71, no lock at ff_n40C_1v89 where the line reaches no period; runs MT and MS of the
+       model reference)
    * - DR9
      - The duty and model benches could not fit their CPU budgets.
      - high
      - Each duty trial starts the sense nodes at the last trial's settled value, and the model bench runs
        once a corner for all three frequencies.
-     - duty and model benches (not built yet); CPU times of the built benches are recorded with their runs
+     - duty and model benches, built; a duty run takes 8 to 11 CPU minutes and the model bench about
+       32 CPU minutes a corner, so both still run outside CI (offline configuration), with their rows pending
    * - DR10
      - The bang-bang dither at 16 to 31 MHz adds 2.4 to 3.0 ps rms inside the jitter band.
      - medium
@@ -127,13 +130,16 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - The line's reach of 2.2 to 2.3 leaves the lowest lock frequency at ff_n40C_1v89 at 505 MHz.
      - high
      - D(0,0) ≤ 1.70 ns at ss_125C_1v71 and D(15,63) ≥ 2.63 ns at ff_n40C_1v89, a reach of 2.7.
-     - line bench ``lock_low`` and ``lock_high`` (519 MHz at ff, pending); crossings
+     - line bench ``lock_low`` and ``lock_high`` (519 MHz at ff, pending; three cuts for the reach are
+       recorded in the line notes, each of which lost the slow bands at ss_125C_1v71); crossings
    * - DR14
      - The fixed mode step left band 8 above band 7's top at tt_025C_1v80, and nfet coarse switches loaded
        rising and falling edges differently.
      - high
      - Delay rises with the band at every corner and every edge sees the same switched load.
-     - line bench ``band_overlap`` (9.75% at ff, pending)
+     - line bench ``band_overlap`` (met at every corner, 23.5% to 27.3%); the coarse switches are still
+       single nfets, and transmission gates were tried and dropped (line notes); cell bench
+       ``cell_rise_fall`` (pending)
    * - DR15
      - Minimum-size devices set the tap timing, and the mismatch run gave 17 to 61 ps against 20.
      - high
