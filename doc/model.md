@@ -1,6 +1,6 @@
 # ZEBEL phase-domain model
 
-The model runs the loop logic cycle for cycle at the logic clock (one logic cycle is eight reference cycles) around a plant built from the corner's own block simulations. It predicts the lock time from reset, the rejection of false locks, the settling from a preset 50 ps from lock, the locked loop's bandwidth and dither, and an estimate of the added random jitter at the interpolator output. The code is in model/ (Python with NumPy and SciPy), and the bench that measures the plant and runs the model is benches/lib/model_bench.tcl, bench model of the sign-off configuration.
+The model runs the loop logic cycle for cycle at the logic clock (one logic cycle is eight reference cycles) around a plant built from the corner's own block simulations. It predicts the lock time from reset, the rejection of false locks, the settling from a preset 50 ps from lock, the locked loop's bandwidth and dither, and an estimate of the added random jitter at the interpolator output. The code is in model/ (Python with NumPy and SciPy), and the bench that measures the plant and runs the model is benches/lib/model_bench.tcl, bench model of the offline configuration (offline/zebel_offline.toml).
 
 ## Plant
 
@@ -114,7 +114,7 @@ HP(f) = f²/(f² + f_bw²) applies to the line's own cells, whose slow delay cha
 
 ## Model bench
 
-The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `signoff sim signoff/zebel.toml model --corner CORNER` (`make model CORNER=...`), in CI as bench model of the sign-off configuration. benches/zebel_bench.tcl hands the mode model to the proc model_bench::run. Its decks run as at most two processes at a time, each ngspice with one thread, trap integration, and KLU in the transients. A deck starts as soon as the decks it needs have ended, so the code scan of a lock band follows its band scan, the detector's fine sweep follows the coarse one, and the noise circuit's free run follows the 500 MHz scans.
+The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `signoff sim offline/zebel_offline.toml model --corner CORNER` (`make model CORNER=...`). It stays out of CI, because at about 32 CPU minutes a corner, with the string fault (tests/faults/dac_upside_down.patch) running it again at every corner after the main run, it does not fit CI's 60 minutes. benches/zebel_bench.tcl hands the mode model to the proc model_bench::run. Its decks run as at most two processes at a time, each ngspice with one thread, trap integration, and KLU in the transients. A deck starts as soon as the decks it needs have ended, so the code scan of a lock band follows its band scan, the detector's fine sweep follows the coarse one, and the noise circuit's free run follows the 500 MHz scans.
 
 | Deck | Contents | CPU s, tt_025C_1v80 |
 |---|---|---|
