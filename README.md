@@ -7,8 +7,8 @@ phase detector and a digital integrator lock the last tap to the reference one p
 interpolator sets the master sampling edge in 64 steps of T/64 (31.25 ps at 500 MHz).
 
 ```
- clk_in ─► DCC ─► clk_dcc ─► split ─► L1 ─► L2 ─ph0─► C1 ─ph1─► ... ─► C8 ─ph8─► T1 ─► T2
-  │        ▲ trim[6:0]                  vctrl, mode, coarse ▲   (C1's secondary inputs from ph7)
+ clk_in ─► DCC ─► clk_dcc ─► split ─► L1 ... L5 ─ph0─► C1 ─ph1─► ... ─► C8 ─ph8─► T1 ─► T2
+  │        ▲ trim[6:0]                  vctrl, mode, coarse ▲   (lead cells L1 to L5 feed C1's secondary inputs)
   │        │                               ph0..ph8 ─► 9 tap buffers ─► tap1..tap8 to the ADC
   ├─► clkbuf ─► div8 (TSPC) ─► clk_ctl 62.5 MHz ─► logic, clock monitor
   │                                         pd0, pd8 ─► BBPD (SAFF) ─► late
@@ -32,74 +32,77 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 
 | Run | What it is |
 |---|---|
-| F | the clean-clone `.ci/run` of commit 7565d5e |
-| N | the line bench at each corner on the line of commit c3a2240 (`signoff sim`, nominal devices) |
-| P | the loop bench at tt_025C_1v80 and ss_125C_1v71 of commit bc52b3a (`signoff sim`), before its transistor run took a code either side of the lock point |
+| G | the clean-clone `.ci/run` of commit ca0e946 |
+| K | `make loop-full CORNER=tt_025C_1v80`, the whole transistor closed loop, commit c785a18 |
+| H | the loop bench at tt_025C_1v80 at half the time step (`ZEBEL_STEPS_PER_PERIOD=100`), commit c785a18 |
 | Q | the phase detector and sense benches of commit 5335f85 (`signoff sim`) |
 | D | duty bench runs at 500 MHz (`make duty`, out of CI), listed in doc/notes/duty.md |
-| M | the model bench at tt_025C_1v80 (`make model`, out of CI), described in doc/model.md |
+| MT, MS, MF | the model bench at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 (`make model`, out of CI), described in doc/model.md |
 
 | Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| closed loop locks from a 50 ps preset (1), two-run form, run F | 1 | 1 | **no band reaches one period** |
-| static phase error (≤ 20 ps), transistor cycles at the settled code, run F | 1.78 ps (fine 54) | 3.36 ps (fine 59) | **not run** |
-| power at 500 MHz (≤ 8 mW, tt only), run F | 5.69 mW | | |
-| lowest lock frequency (≤ 400 MHz), run N | 386.9 MHz | 293.8 MHz | **518.9 MHz** |
-| highest lock frequency (≥ 560 MHz), run N | 845.6 MHz | 636.7 MHz | 1130.1 MHz |
-| least band overlap (≥ 10%), run N | 26.3% | 23.6% | **9.75%** |
-| worst tap error, nominal devices (≤ 20 ps), run N | 2.2 ps | 2.2 ps | **85.3 ps** |
-| worst tap error, 30 mismatch samples (≤ 20 ps), run F | 2.98 to 14.26 ps | | |
-| interpolator monotonic (1) and DNL (≤ 0.5 LSB), run B of the previous release | 1, 0.085 LSB | 1, 0.229 LSB | 1, 0.245 LSB |
-| BBPD offset over 10 mismatch samples (±8 ps, project row), run Q | −0.47 to 7.99 ps | | |
+| closed loop locks from a 50 ps preset (1), two-run form, run G | 1 | 1 | **0: no band reaches one period** |
+| static phase error (≤ 20 ps), transistor cycles at the settled code, run G | 2.19 ps (fine 53) | 1.98 ps (fine 51) | **no lock** |
+| power at 500 MHz (≤ 8 mW, tt only), run G | 5.69 mW | | |
+| model settling against the settling run (≤ 20%), run G | 9.8% | 3.5% | **no lock** |
+| lowest lock frequency (≤ 400 MHz), run G | 387.0 MHz | 293.7 MHz | **519.1 MHz** |
+| highest lock frequency (≥ 560 MHz), run G | 840.0 MHz | 631.7 MHz | 1119.0 MHz |
+| least band overlap (≥ 10%), run G | 27.1% | 24.2% | 27.9% |
+| worst tap error, nominal devices (≤ 20 ps), run G | 2.2 ps | 2.2 ps | **85.6 ps** |
+| worst tap error, 30 mismatch samples (≤ 20 ps), run G | 2.92 to 14.30 ps | | |
+| interpolator monotonic (1) and DNL (≤ 0.5 LSB), run G | 1, 0.085 LSB | 1, 0.229 LSB | 1, 0.245 LSB |
+| BBPD offset over 10 mismatch samples (±8 ps, project row), run G | −0.47 to 7.99 ps | | |
 | tap duty cycle after correction (48 to 52%), run D | **45.3 to 46.3%** | **49.4 to 53.9%** | **47.6 to 48.6%** |
-| lock time from reset (≤ 8 µs), model, run M | **not printed: duty loop inverted in the top level run M read (since mended); 4.98 µs at 400 MHz with the sense turned** | **not run** | **not run** |
-| false locks accepted (0), model, run M | 0 of 12 | **not run** | **not run** |
-| added random jitter (≤ 4 ps rms), model estimate, run M | 1.15 ps (low by an unknown amount) | **not run** | **not run** |
-| logic bench failures (0) | **7 (listed misses)** | | |
-| logic reset, unknown outputs (0, Icarus) | 0 | | |
+| lock time from reset (≤ 8 µs), model, runs MT, MS, MF | 6.54 µs | 5.58 µs | **20 µs run length: no band reaches one period at 400 and 500 MHz** |
+| false locks accepted (0), model, runs MT, MS, MF | 0 of 12 | 0 of 12 | 0 of 12 |
+| added random jitter (≤ 4 ps rms), model estimate, run MT | 1.13 ps (low by an unknown amount) | **not obtained** | **not obtained** |
+| logic bench failures (0), run G | **6 (listed misses)** | | |
+| logic reset, unknown outputs (0, Icarus), run G | 0 | | |
 
-Run F took 60.6 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, both planted faults caught), just over the
-60 minutes the plan allows; the loop bench ran 46.6 (tt) and 44.4 (ss) minutes of it, from 13 minutes in.
-The duty bench takes 8 to 11 CPU minutes a run and the model bench about 50 CPU minutes a corner, so both run
-outside CI from `offline/zebel_offline.toml` (`make duty`, `make model`), and their rows stay pending in CI.
-The OpenROAD flow is not built yet.
+Run G took 46.1 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, both planted faults of its configuration
+caught). The line bench ran 10.3, 9.7 and 14.0 minutes at tt, ss and ff and 1.5 to 2.6 minutes a mismatch
+sample, the cell bench 7.9 to 9.3 minutes a corner, and the loop bench 32.3 (tt), 31.6 (ss) and 5.0 (ff)
+minutes, from 12 minutes in; every other bench took under 3 minutes a run. The duty bench takes 8 to 11 CPU
+minutes a run and the model bench about 32 CPU minutes a corner, with the string fault running it again at every
+corner, so both run outside CI from `offline/zebel_offline.toml` (`make duty`, `make model`), and their rows stay
+pending in CI. The model runs MT, MS and MF are on the line before its last 3% cut of the secondary pair. The
+OpenROAD flow is not built yet.
 
 ### Closed loop
 
-The loop bench runs the two-run form of the architecture at every corner, because the whole transistor closed
-loop needs about 50 CPU minutes at tt_025C_1v80 and 41 at ss_125C_1v71 (run B of the previous release), over the
-30 minutes a corner past which the form serves. It reads the line's band with a scan at fine 63 and seven codes
-of that band on the top level at trtol 1, then runs side by side a settling run (the logic in Verilator on the
-loop's own path: transistor phase detector, sampler, bias, string and follower, with the line and divider fitted
-to the scan) and a run on transistors alone that holds four codes about the lock point from a cold start, ten
-reference cycles each. doc/notes/loop.md describes both. In run P at tt_025C_1v80 the scans chose band 10, with the
-lock point at fine 53.8 (2.8 ps a code), and the preset at fine 34, 51.7 ps early as the settling run read it.
-The fitted line matched the scan within 1.8 ps at every scanned code. The settling run locked 400 ns after its
-first update, settled within one code in 295 ns, and held fine 54. On transistors, fine 54 was 1.76 ps late at
-5.71 mW, fine 48 was 15.4 ps early and fine 59 16.8 ps late, and every decision there had the correcting sign;
-the divider counted eight reference cycles throughout and the pattern was valid. At ss_125C_1v71 the scans chose
-band 4 (band 3 is early at fine 63) with the lock point at fine 60.6, near the top of the band. The settling run
-locked 480 ns after its first update and held fine 59, one code below the codes the transistor run held then
-(fine 60 read −1.05 ps and fine 61 +2.41 ps), so the bench printed locked = 0; the transistor run now covers a
-code either side of the lock point. In run F, with a code either side, the ss settling run again held fine 59, where the
-transistor run read −3.36 ps, and the bench printed locked = 1 at both corners. The scan read a held code 1.6 ps (tt) and 1.9 ps (ss) early, against the
-1 ps of the project row scan_hold_agreement. The settling runs took 23 (tt) and 24 (ss) minutes of one core, and the
-bench 41 (ss) and 44 (tt) minutes of wall time without the enable cycle, beside other runs. The half-step convergence check of the loop bench
-(`ZEBEL_STEPS_PER_PERIOD=100`) has not been run.
+The loop bench runs the two-run form of the architecture at every corner. It reads the line's band with a scan at
+fine 63, and seven codes of that band on the top level at trtol 1, each half of the band outward from its middle,
+then runs side by side a settling run (the logic in Verilator on the loop's own path: transistor phase detector,
+sampler, bias, string and follower, with the line and divider fitted to the scan) and a run on transistors alone
+that holds six codes about the lock point from a cold start, ten reference cycles each. doc/notes/loop.md
+describes both. In run G at tt_025C_1v80 the scans chose band 10, with the lock point at fine 53.6 (2.76 ps a
+code), and the preset at fine 33, 50.2 ps early as the settling run read it. The settling run locked 432 ns after
+its first update, settled in 276.8 ns and held fine 53. On transistors fine 53 read −2.19 ps at 5.69 mW, six of
+six judged decisions had the correcting sign, the divider counted eight reference cycles throughout and the
+pattern was valid. At ss_125C_1v71 the scans chose band 4 with the lock point at fine 51.6 (2.17 ps a code); the
+settling run locked 528 ns after its first update, settled in 386.6 ns and held fine 51, which read −1.98 ps on
+transistors. The code scan agreed with a run holding a stepped-to code within 0.44 ps (tt) and 0.51 ps (ss), and
+the model, run from the same preset on the same scan, settled within 9.8% (tt) and 3.5% (ss) of the settling run.
+At ff_n40C_1v89 band 15 at fine 63 is 79 ps early, so the bench prints locked = 0 after its band scan. The
+settling runs took 20 (tt) and 21 (ss) CPU minutes and the transistor runs 16 and 13, and the bench as a whole
+about 57 and 51 CPU minutes.
 
-`make loop-full CORNER=...` runs the whole transistor closed loop from the same preset outside signoff. At
-tt_025C_1v80 it last ran in run B of the previous release (same deck but the first-cut line): band 9, locked
-368 ns after the first update, static phase error 5.46 ps, 4.91 mW, about 50 CPU minutes. It has not been run on
-the present line.
+`make loop-full CORNER=...` runs the whole transistor closed loop from the same preset outside signoff. In run K at
+tt_025C_1v80 it locked 384 ns after its first update, settled in 293.5 ns, held fine 53 with a static phase error
+of 0.83 ps and drew 5.69 mW; the closed loop took 2,330 s of wall time at 75 to 83% of one core, about 30 CPU
+minutes, at the limit past which the two-run form serves. ss and ff were not run in that form. Run H, the loop
+bench at half the largest time step, agreed with the normal step within 0.1 ps on every transistor error and
+within one logic cycle (16 ns) on the settling run's times (doc/notes/loop.md, Convergence against half the step).
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic library and runs the loop bench at tt_025C_1v80 through `signoff sim` (about 40 minutes of two cores) |
+| `make` | builds the logic library and runs the loop bench at tt_025C_1v80 through `signoff sim` (about 32 minutes, two cores at a time) |
 | `make test` | unit tests of the measurements and the model, the logic tests, then `signoff run` on every configuration in `signoff/` |
-| `make loop-full CORNER=...` | the whole transistor closed loop from the preset, outside signoff (about an hour of one core) |
+| `make loop-full CORNER=...` | the whole transistor closed loop from the preset, outside signoff (about 55 minutes at tt) |
 | `make duty CORNER=...`, `make model CORNER=...` | the duty bench and the model bench at one corner, outside CI |
+| `make enable-cycle` | the loop bench at tt_025C_1v80 with the enable cycle, outside CI |
 | `make crossings` | each block's shortest bench at ss −40 °C 1.71 V, ff 125 °C 1.71 V and tt with passives low and high |
 | `make plant-tables` | the line tables of the model and the logic bench (tests/cases/plant_*.txt) |
 | `make plots` | the lock transient plot from the last `make` run |

@@ -41,31 +41,32 @@ The register map, the sequence and the states are given in the logic reference (
 Figures are from the schematic, at the corner named, in the run named, except where they say model. The limits
 of the lock, phase error, power, lock range, overlap, tap error, interpolator, duty, lock time, false lock and
 jitter rows are the specification's, and the others are the project's own block limits. Rows that are not met
-are listed in `signoff/pending` with their reasons. The runs are those of the README's results: N is the line
-bench of commit c3a2240, P the loop bench of commit bc52b3a (two-run form), Q the phase detector and sense
-benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, M the model bench at tt_025C_1v80 of
-doc/model.md, X the crossings of doc/crossings.md, F the clean-clone `.ci/run` of commit 7565d5e, and B the `.ci/run`
-of commit 1514de1 on the first-cut line.
+are listed in `signoff/pending` with their reasons. The runs are those of the README's results: G is the
+clean-clone `.ci/run` of commit ca0e946, K the whole transistor closed loop at tt_025C_1v80 (`make loop-full`),
+Q the phase detector and sense benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, MT, MS and
+MF the model bench runs of doc/model.md, X the crossings of doc/crossings.md, and B the `.ci/run` of commit
+1514de1 on the first-cut line.
 
 | Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| Lock from a 50 ps preset error, two-run form | locks | locks (51.7 ps early) | locks (47.8 ps early) | no band reaches one period | F |
-| Static phase error, last tap to reference, transistors at the settled code | ≤ 20 ps | 1.78 ps | 3.36 ps | not run | F |
-| Supply power, locked, 500 MHz | ≤ 8 mW | 5.69 mW | | | F |
-| Lowest lock frequency | ≤ 400 MHz | 386.9 MHz | 293.8 MHz | 518.9 MHz (missed) | N |
-| Highest lock frequency | ≥ 560 MHz | 845.6 MHz | 636.7 MHz | 1130.1 MHz | N |
-| Least overlap of adjacent bands | ≥ 10% | 26.3% | 23.6% | 9.75% (missed) | N |
-| Worst tap error, nominal devices | ≤ 20 ps | 2.2 ps | 2.2 ps | 85.3 ps (missed) | N |
-| Worst tap error, 30 mismatch samples | ≤ 20 ps | 2.98 to 14.26 ps | | | F |
-| C1 against C5, every band | ≤ 2 ps | 3.7 ps (missed) | 10.0 ps (missed) | 5.4 ps (missed) | N |
-| Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | B |
-| Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | B |
+| Lock from a 50 ps preset error, two-run form | locks | locks (50.2 ps early) | locks (50.2 ps early) | no band reaches one period | G |
+| Lock from a 50 ps preset error, whole transistor loop | locks | locks in 384 ns after the first update, 0.83 ps | | | K |
+| Static phase error, last tap to reference, transistors at the settled code | ≤ 20 ps | 2.19 ps | 1.98 ps | no lock | G |
+| Supply power, locked, 500 MHz | ≤ 8 mW | 5.69 mW | | | G |
+| Lowest lock frequency | ≤ 400 MHz | 387.0 MHz | 293.7 MHz | 519.1 MHz (missed) | G |
+| Highest lock frequency | ≥ 560 MHz | 840.0 MHz | 631.7 MHz | 1119.0 MHz | G |
+| Least overlap of adjacent bands | ≥ 10% | 27.1% | 24.2% | 27.9% | G |
+| Worst tap error, nominal devices | ≤ 20 ps | 2.2 ps | 2.2 ps | 85.6 ps (missed) | G |
+| Worst tap error, 30 mismatch samples | ≤ 20 ps | 2.92 to 14.30 ps | | | G |
+| C1 against C5, every band | ≤ 2 ps | 3.7 ps (missed) | 10.1 ps (missed) | 5.2 ps (missed) | G |
+| Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | G |
+| Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | G |
 | Tap duty cycle after correction, 50% input, 500 MHz | 48 to 52% | 45.3 to 46.3% (missed) | 49.4 to 53.9% (missed) | 47.6 to 48.6% (missed) | D |
-| Lock time from reset, worst of 400, 500, 560 MHz | ≤ 8 µs (model) | 4.98 µs with the comparator's sense turned, as the top level now wires it | not run | not run | M |
-| False locks accepted | 0 (model) | 0 of 12 | not run | not run | M |
-| Added random jitter, 10 kHz to 250 MHz | ≤ 4 ps (model) | 1.15 ps (estimate, low by an unknown amount) | not run | not run | M |
+| Lock time from reset, worst of 400, 500, 560 MHz | ≤ 8 µs (model) | 6.54 µs | 5.58 µs | no lock at 400 and 500 MHz (missed) | MT, MS, MF |
+| False locks accepted | 0 (model) | 0 of 12 | 0 of 12 | 0 of 12 | MT, MS, MF |
+| Added random jitter, 10 kHz to 250 MHz | ≤ 4 ps (model) | 1.13 ps (estimate, low by an unknown amount) | not obtained | not obtained | MT |
 | Phase detector aperture offset, nominal | ±8 ps | 0.60 ps | 0.87 ps | 0.48 ps | Q |
-| Phase detector offset, 10 mismatch samples | ±8 ps | −0.47 to 7.99 ps | | | Q |
+| Phase detector offset, 10 mismatch samples | ±8 ps | −0.47 to 7.99 ps | | | G |
 | Duty sense settling, 0.1% of a 10% step | ≤ 128 ns | 158 to 276 ns over the corners (missed) | | | Q |
 | Corrector trim step | ≤ 0.35% | 0.28% | 0.24% | 0.31% | B |
 | Corrector reach, wider and narrower pulse | ≥ 250 ps | 312, 308 ps | 277, 278 ps | 334, 328 ps | B |
@@ -95,5 +96,6 @@ sets dcc_fail; both leave the line at band 0, fine 0. The logic reference (doc/l
   25 ps, and C1's delay differs from C5's in the mode-1 bands; the duty cycle after correction misses its limits.
 - At ss_125C_1v71 and 500 MHz the line carries no edge in band 15 at fine 63.
 - At ff 125 °C 1.71 V the corrector's reach with the real bias current falls to 233 ps against 250 ps (a copy of the corrector bench run outside the project), and the string settling, the multiplexer path spread and the phase detector's mismatch offset miss their rows at ss −40 °C 1.71 V.
+- The enable cycle on the top level (CTRL cleared and set again) has not completed in simulation; its last run stopped on a time step too small at 67.8 ns.
 - The line is drawn in no layout yet, so every figure is from the schematic with estimated wire loads.
 - The OpenROAD flow of the logic is not built yet.
