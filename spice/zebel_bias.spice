@@ -12,6 +12,7 @@ xmp1 nbias pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd
 xmp2 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ same as mp1
 xmn1 nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=1.2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ moderate inversion, so the current goes nearer 1/r than 1/r^2
 xmn2 pbias nbias nsrc vssa sky130_fd_pr__nfet_01v8 w=24 l=1.2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ four units
+xmoffs nsrc enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ parks the resistor top at vssa, since left floating it stalled the transient at the disable edge
 xrs1 nsrc nmid vssa sky130_fd_pr__res_generic_nd w=0.69 l=21.4  $ n diffusion, 10% corner spread and a positive tempco against the mobility
 xrs2 nmid vssa vssa sky130_fd_pr__res_generic_nd w=0.69 l=21.4  $ two halves, since one 42.8 um piece stalled the transient at the disable edge
 

@@ -86,3 +86,7 @@ The line and cell testbenches, which include zebel_bias, ran at tt_025C_1v80 wit
 The lvt output pfets leak at vsg = 0 when hot, so the three outputs carry 140 nA together with en low at ff 125 °C (0.56 nA in the first design), 0.3% of their on current.
 
 The sizes were found with sweep decks outside the project (each candidate at the seven corners, the same loads as the testbench, kit models). Wider nfets go further towards weak inversion, which lowers the resistor's share of the spread but raises the temperature's, and at 24/1 um the start-up no longer released at ff −40 °C. mn1 at 8/1 um with mn2 at 32/1 um stalled the transient at the disable edge, as did the single-piece resistor.
+
+## Disable edge
+
+With the bias enable falling, xmoffn parks nbias at vssa and mn2 turns off, which left the resistor's top node (nsrc) floating behind the n-diffusion resistor's junctions. The loop bench's enable cycle stopped there twice with "Timestep too small" at 67.8 ns, and a deck of the bias alone with its enable through a kit inverter stopped 0.77 ns after the enable fell, at node nsrc (tt_025C_1v80, both decks outside the project's benches). A minimum nfet (xmoffs) now parks nsrc at vssa while the bias is off. The same deck then runs through the disable and restarts to 19.76 uA, and the bias bench at the three corners gives the same currents as before to the last digit printed.
