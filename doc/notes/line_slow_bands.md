@@ -27,3 +27,58 @@ ss_125C_1v71 runs 1.73 to 1.77 times slower than ff_n40C_1v89 in every band. Wit
 ## Fix
 
 Not fixed. The extra mode-1 load and the latch-gate MIM were dropped, and the slow end was left where it was. Reaching 2.63 ns at ff needs a cell whose slow bands keep edges that settle within a half period at ss (about 540 ps of delay against 1 ns), for example a cell of two inverting stages, or a slow end set by a starved current ahead of a restoring stage. That is a change of the cell's architecture and is open.
+
+## Rise and fall balance and the slow end
+
+The two outputs of a cell do not cross mid-rail together. The falling output crosses first and the rising one follows by a skew s, so each output is high for half a period less s. In a settled line the single-ended rise and fall delays of a cell agree within 1 ps (the high time of ph1 to ph8 changes by less than 1 ps a cell at tt_025C_1v80 in every band at fine 63), so it is s, not a difference between single-ended delays, that narrows the pulses. s is read on ph8 and ph8b as half the period less the mean of their high times.
+
+The cell bench's cell_rise_fall is the single-ended rise minus fall of x6, timed from p5. In the bench's chain of nine cells the duty has not settled at x5, and x6 lengthens the high time of p (839 ps at p5 against 864 ps at p6 in band 15 at fine 63, tt), so the bench reads one cell's share of that settling (−24.9 ps there, −5.5 to −8 ps in mode 0) rather than a difference that builds up along the line. In the line the same band settles at 851 to 859 ps on ph0 to ph8. A change that cut s by a third (primary pfet 5.0 um) moved the bench's worst figure only from −24.9 to −21.1 ps.
+
+### How it was run
+
+These figures come from decks outside the project, on the schematic with nominal devices, not from the project's benches. The cell and line netlists are those of commit bb8325a with the cell changed as listed. The model sections of each corner were taken from `signoff sim signoff/zebel.toml cell --corner tt_025C_1v80 --samples 0 --out build/explore/cell_tt` and from the bias bench run the same way at ss_125C_1v71 and ff_n40C_1v89. The line deck holds the line bench's circuit (kit clock buffer, splitter, the line and its tap loads) with vctrl held by a source at the levels that the corner's bias, string and follower give at DC for fine 0 and 63 (0.702 and 1.251 V at tt, 0.709 and 1.223 V at ss, 0.716 and 1.302 V at ff). It has the bench's schedule (start in band 8, five periods a band, read on the edge that the second ck edge after the switch sends down the line, a step of a period or more counted as lost), 50 steps a period, trap and KLU. With the committed cell it gives D(15,63) of 2.553 ns at tt and 3.348 ns at ss, against 2.553 and 3.346 ns from the line bench. The tt runs cover bands 0, 7, 8 and 15, and the ss runs bands 8 to 15 in turn, so a lost band ends the reading. The cell bench figures come from the bench's own deck cut to bands 0, 7, 8 and 15.
+
+### Where the skew comes from
+
+Skew s and ph0 to ph8 delay at tt_025C_1v80, 500 MHz, fine 63 unless stated:
+
+| Variant | s, band 0 (ps) | s, band 7 (ps) | s, band 8 (ps) | s, band 15 (ps) | D(0) (ns) | D(15) (ns) |
+|---|---|---|---|---|---|---|
+| committed cell | 59 | 120 | 80 | 156 | 1.278 | 2.553 |
+| committed cell, fine 0 | 51 | 109 | 65 | 144 | 1.192 | 2.407 |
+| pfet latch mirroring the nfet latch (4.0/1.5 um, pass pfet gated by an ideal complement of vctrl) | 59 | 118 | 78 | 153 | 1.337 | 2.648 |
+| primary nfet 1.5 um | 59 | 120 | 72 | 156 | 1.340 | 2.843 |
+| primary pfet 4.0 um | 52 | 103 | 58 | 125 | 1.210 | 2.277 |
+| primary pfet 5.0 um | 44 | 90 | 46 | 106 | 1.162 | 2.098 |
+| primary pfet 8.0 um | 34 | 69 | 28 | 72 | 1.087 | 1.810 |
+| fixed pfet pair 3.5 um | 62 | 119 | 82 | 156 | 1.315 | 2.589 |
+| secondary pfet 1.8 um, nfet 0.45 um | 46 | 100 | 80 | 156 | 1.240 | 2.553 |
+| complementary coarse switches | 59 | 91 | 79 | 112 | 1.305 | 3.151 |
+| the same, coarse MIM at 0.45 of its area | 59 | 79 | 79 | 100 | 1.305 | 2.667 |
+| balanced: the last with primary pfet 5.0 um and secondary 1.8 and 0.45 um | 33 | 42 | 47 | 58 | 1.178 | 2.210 |
+
+The skew has two parts. The part present in band 0 and band 8 is set by the primary pull-up. Widening the primary pfet cut it, while a stronger fixed pfet pair and the mirrored pfet latch left it within 3 ps, and a weaker primary nfet changed only band 8 (by 8 ps). The latch adds 8 to 15 ps between fine 0 and fine 63. The secondary pair acts only in mode 0, where a relatively stronger secondary pfet takes 13 to 20 ps off.
+
+The part that grows with the band comes from the nfet-only coarse switches (s rises from 59 ps in band 0 to 120 ps in band 7). An nfet switch passes a high level only to about vdd less its threshold, so on a rising edge the output charges the MIM from near ground through the mid-rail crossing, while on a falling edge the MIM is only drawn on below about 1.1 V. Complementary switches (a pfet of twice the nfet's width beside each nfet, with local inverters on c0 to c2) removed most of this part, but each MIM then acted about 1.7 times as strongly, and keeping the band table needed the coarse MIMs cut to 0.45 of their area. The unit MIM is then 0.94 um on a side, under the 1 um minimum.
+
+No variant tried brings s within a few ps. The balanced variant leaves 33 to 58 ps at tt and about 40 ps, flat over bands 8 to 15, at ss. It also runs faster (D(15,63) at tt 2.210 ns against 2.553) and its fine span in band 0 at tt falls from 7.2 to 6.0% (1.111 to 1.178 ns).
+
+### Slow end
+
+Last band read at ss_125C_1v71 (500 MHz, fine 63, bands 8 to 15 in turn) and the reach at ff_n40C_1v89 (400 MHz, fine 63):
+
+| Variant | Last band read at ss | ph0 to ph8 there (ns) | ph0 to ph8 at ff, 400 MHz (ns) |
+|---|---|---|---|
+| committed cell | 15 | 3.348 | 1.919 in band 15 (line bench at 500 MHz, run l1_ff_n40C_1v89) |
+| complementary switches, coarse MIM at 0.45 | 14 (15 lost) | 3.432 | 1.893 in band 14, 1.977 in band 15 |
+| balanced | 15 | 2.954 | 1.648 in band 15 |
+| balanced with the committed coarse MIM | 14 (15 lost) | 3.320 | 1.820 in band 14, 1.927 in band 15 |
+| committed cell with the mode-1 load of the line notes (0.7 of each coarse MIM's area behind an nfet gated by mode, 2 by 2 um latch-gate MIM) | 11 (12 lost) | 3.056 | 2.333 in band 15 |
+| the same on the cell with primary pfet 5.0 um | 15 | 3.072 | not run |
+| the same with the mode-1 MIM at 1.4 of the coarse MIM | 13 (14 lost) | 2.865 | 1.817 in band 13, 2.080 in band 15 |
+| the same with the mode-1 MIM at 2.0 of the coarse MIM | 13 (14 lost) | 2.875 | not run |
+| balanced with the mode-1 load at 1.4 | 11 (12 lost) | 2.777 | 1.911 in band 13, 2.197 in band 15 |
+
+The slow end does not move with the balance. The balanced cell with the committed coarse MIM read its last band at 3.32 ns with a skew of about 40 ps, close to the 3.35 ns that the committed cell holds in band 15 with 80 to 190 ps. In band 14 its pulses narrowed by 21 ps a cell (ph8 high for 762 ps against 932 ps at ph0), which is the settling loss described at the top of this note, not a skew built up along the line. Of the cells without a latch-gate MIM, each that lost a band read its last one at 3.32 to 3.43 ns, and each cell with the mode-1 load and its latch-gate MIM that lost a band read its last one at 2.78 to 3.06 ns, whatever its skew. No variant reaches 2.63 ns at ff_n40C_1v89 and 400 MHz while every band carries edges at ss. The best figure among the cells that keep every band is 1.919 ns (committed cell, band 15), and the highest ff figure of all, 2.333 ns, belongs to a cell that loses band 12 at ss. With the balanced cell the mode-1 load of the line notes loses band 12, as it does with the committed cell.
+
+None of these variants is worth building for the range. The complementary coarse switches remove the band-dependent skew and keep the slow end (band 14 at 3.43 ns at ss), but they need a unit MIM under the minimum and add no reach at ff. The reach still needs the change of architecture named under Fix. The cell bench's cell_rise_fall reads the settling of its own chain rather than the skew that the line carries, so the row follows neither the skew nor the pulse loss closely.
