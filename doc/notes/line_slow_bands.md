@@ -80,6 +80,6 @@ Last band read at ss_125C_1v71 (500 MHz, fine 63, bands 8 to 15 in turn) and the
 | the same with the mode-1 MIM at 2.0 of the coarse MIM | 13 (14 lost) | 2.875 | not run |
 | balanced with the mode-1 load at 1.4 | 11 (12 lost) | 2.777 | 1.911 in band 13, 2.197 in band 15 |
 
-The slow end does not move with the balance. The balanced cell with the committed coarse MIM read its last band at 3.32 ns with a skew of about 40 ps, close to the 3.35 ns that the committed cell holds in band 15 with 80 to 190 ps. The committed cell with its coarse MIM raised to 1.3 times its area read band 14 at 3.43 ns with a skew of 180 ps and lost band 15, as the complementary switches did with 83 ps. In band 14 its pulses narrowed by 21 ps a cell (ph8 high for 762 ps against 932 ps at ph0), which is the settling loss described at the top of this note, not a skew built up along the line. Of the cells without a latch-gate MIM, each that lost a band read its last one at 3.32 to 3.43 ns, and each cell with the mode-1 load and its latch-gate MIM that lost a band read its last one at 2.78 to 3.06 ns, whatever its skew. No variant reaches 2.63 ns at ff_n40C_1v89 and 400 MHz while every band carries edges at ss. The best figure among the cells that keep every band is 1.919 ns (committed cell, band 15), and the highest ff figure of all, 2.333 ns, belongs to a cell that loses band 12 at ss. With the balanced cell the mode-1 load of the line notes loses band 12, as it does with the committed cell.
+The slow end does not move with the balance. The balanced cell with the committed coarse MIM read its last band at 3.32 ns with a skew of about 40 ps, close to the 3.35 ns that the committed cell holds in band 15 with 80 to 190 ps. In band 14 its pulses narrowed by 21 ps a cell (ph8 high for 762 ps against 932 ps at ph0), which is the settling loss described at the top of this note, not a skew built up along the line. The committed cell with its coarse MIM raised to 1.3 times its area read band 14 at 3.43 ns with a skew of 180 ps and lost band 15, as the complementary switches did with 83 ps. Of the cells without a latch-gate MIM, each that lost a band read its last one at 3.32 to 3.43 ns, and each cell with the mode-1 load and its latch-gate MIM that lost a band read its last one at 2.78 to 3.06 ns, whatever its skew. No variant reaches 2.63 ns at ff_n40C_1v89 and 400 MHz while every band carries edges at ss. The best figure among the cells that keep every band is 1.919 ns (committed cell, band 15), and the highest ff figure of all, 2.333 ns, belongs to a cell that loses band 12 at ss. With the balanced cell the mode-1 load of the line notes loses band 12, as it does with the committed cell.
 
 None of these variants is worth building for the range. The complementary coarse switches remove the band-dependent skew and keep the slow end (band 14 at 3.43 ns at ss), but they need a unit MIM under the minimum and add no reach at ff. The reach still needs the change of architecture named under Fix. The cell bench's cell_rise_fall reads the settling of its own chain rather than the skew that the line carries, so the row follows neither the skew nor the pulse loss closely.
