@@ -35,6 +35,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | G | the clean-clone `.ci/run` of commit ca0e946 |
 | K | `make loop-full CORNER=tt_025C_1v80`, the whole transistor closed loop, commit c785a18 |
 | H | the loop bench at tt_025C_1v80 at half the time step (`ZEBEL_STEPS_PER_PERIOD=100`), commit c785a18 |
+| E | `make enable-cycle` (the loop bench with CTRL cleared and set again), commit ba6d061 |
 | Q | the phase detector and sense benches of commit 5335f85 (`signoff sim`) |
 | D | duty bench runs at 500 MHz (`make duty`, out of CI), listed in doc/notes/duty.md |
 | MT, MS, MF | the model bench at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 (`make model`, out of CI), described in doc/model.md |
@@ -58,6 +59,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | added random jitter (≤ 4 ps rms), model estimate, run MT | 1.13 ps (low by an unknown amount) | **not obtained** | **not obtained** |
 | logic bench failures (0), run G | **6 (listed misses)** | | |
 | logic reset, unknown outputs (0, Icarus), run G | 0 | | |
+| CTRL cleared and set again (project row enable_cycle, 1), run E | 1 | | |
 
 Run G took 46.1 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, both planted faults of its configuration
 caught). The line bench ran 10.3, 9.7 and 14.0 minutes at tt, ss and ff and 1.5 to 2.6 minutes a mismatch

@@ -42,7 +42,7 @@ Figures are from the schematic, at the corner named, in the run named, except wh
 of the lock, phase error, power, lock range, overlap, tap error, interpolator, duty, lock time, false lock and
 jitter rows are the specification's, and the others are the project's own block limits. Rows that are not met
 are listed in `signoff/pending` with their reasons. The runs are those of the README's results: G is the
-clean-clone `.ci/run` of commit ca0e946, K the whole transistor closed loop at tt_025C_1v80 (`make loop-full`),
+clean-clone `.ci/run` of commit ca0e946, K the whole transistor closed loop at tt_025C_1v80 (`make loop-full`), E the enable cycle at tt_025C_1v80 (`make enable-cycle`, commit ba6d061),
 Q the phase detector and sense benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, MT, MS and
 MF the model bench runs of doc/model.md, X the crossings of doc/crossings.md, and B the `.ci/run` of commit
 1514de1 on the first-cut line.
@@ -53,6 +53,7 @@ MF the model bench runs of doc/model.md, X the crossings of doc/crossings.md, an
 | Lock from a 50 ps preset error, whole transistor loop | locks | locks in 384 ns after the first update, 0.83 ps | | | K |
 | Static phase error, last tap to reference, transistors at the settled code | ≤ 20 ps | 2.19 ps | 1.98 ps | no lock | G |
 | Supply power, locked, 500 MHz | ≤ 8 mW | 5.69 mW | | | G |
+| CTRL cleared and set again: clk_ctl, clock_ok and restart | keeps running, restarts | met (edges again at once) | | | E |
 | Lowest lock frequency | ≤ 400 MHz | 387.0 MHz | 293.7 MHz | 519.1 MHz (missed) | G |
 | Highest lock frequency | ≥ 560 MHz | 840.0 MHz | 631.7 MHz | 1119.0 MHz | G |
 | Least overlap of adjacent bands | ≥ 10% | 27.1% | 24.2% | 27.9% | G |
@@ -96,6 +97,5 @@ sets dcc_fail; both leave the line at band 0, fine 0. The logic reference (doc/l
   25 ps, and C1's delay differs from C5's in the mode-1 bands; the duty cycle after correction misses its limits.
 - At ss_125C_1v71 and 500 MHz the line carries no edge in band 15 at fine 63.
 - At ff 125 °C 1.71 V the corrector's reach with the real bias current falls to 233 ps against 250 ps (a copy of the corrector bench run outside the project), and the string settling, the multiplexer path spread and the phase detector's mismatch offset miss their rows at ss −40 °C 1.71 V.
-- The enable cycle on the top level (CTRL cleared and set again) has not completed in simulation; its last run stopped on a time step too small at 67.8 ns.
 - The line is drawn in no layout yet, so every figure is from the schematic with estimated wire loads.
 - The OpenROAD flow of the logic is not built yet.

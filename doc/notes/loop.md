@@ -156,3 +156,5 @@ The phase-domain model's first run at tt_025C_1v80 ended every lock case in dcc_
 With ZEBEL_ENABLE_CYCLE=1 (`make enable-cycle`) the loop bench also runs the top level with the fitted line and the transistor divider while the bench's writer clears CTRL and sets CTRL.enable again five logic cycles later. It prints whether clk_ctl keeps its count of eight reference cycles, clock_ok holds, the logic idles while disabled and restarts, and the line carries edges again 150 ns after the restart (enable_cycle_ok, row enable_cycle of the offline configuration). The run costs about 25 CPU minutes, so it is kept out of CI. Its first run, on the top level before the comparator's inputs were swapped, showed the count, clock_ok and the idle state right, and the line without edges after 300 ns, because the inverted duty loop drove the trim down.
 
 A run with the mended comparator and the mended bias (`make enable-cycle` at commit 61a69f7, before the faster preset) stopped in the enable deck at 67.8 ns with "Timestep too small", while its settling and transistor runs ended normally. The bias notes met the same stop at the disable edge of a bias with a one-piece n-diffusion resistor, which the split resistor removed in the bias bench. The cause in the top level has not been found, so enable_cycle stays listed.
+
+The bias now parks that node while off (bias notes, Disable edge). Run E, `make enable-cycle` at commit ba6d061 (schematic, 2,690 s of wall time beside a CI run), then passed the whole cycle: CTRL was cleared at 67.1 ns and set again at 147.1 ns, clk_ctl counted eight reference cycles throughout, clock_ok never dropped, the logic idled while disabled and restarted at once, tap8 carried 42 edges in the 40 periods after the restart, and enable_cycle_ok = 1. Its enable deck took 1,513 CPU s. The same run's settling run locked and printed settling_error_pct = 3.6 at tt_025C_1v80.
