@@ -33,6 +33,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | Run | What it is |
 |---|---|
 | G | the clean-clone `.ci/run` of commit ca0e946 |
+| J | the clean-clone `.ci/run` of commit ba6d061, which parks the bias's resistor node while it is off |
 | K | `make loop-full CORNER=tt_025C_1v80`, the whole transistor closed loop, commit c785a18 |
 | H | the loop bench at tt_025C_1v80 at half the time step (`ZEBEL_STEPS_PER_PERIOD=100`), commit c785a18 |
 | E | `make enable-cycle` (the loop bench with CTRL cleared and set again), commit ba6d061 |
@@ -67,7 +68,10 @@ sample, the cell bench 7.9 to 9.3 minutes a corner, and the loop bench 32.3 (tt)
 minutes, from 12 minutes in; every other bench took under 3 minutes a run. The duty bench takes 8 to 11 CPU
 minutes a run and the model bench about 32 CPU minutes a corner, with the string fault running it again at every
 corner, so both run outside CI from `offline/zebel_offline.toml` (`make duty`, `make model`), and their rows stay
-pending in CI. The model runs MT, MS and MF are on the line before its last 3% cut of the secondary pair. The
+pending in CI. Run J, after the bias change, took 56.6 minutes of wall time with run E's three ngspice processes
+beside it for its first 45 minutes (exit 0, SIGNOFF OPEN). Its loop bench locked at tt (2.16 ps at fine 53, model
+3.6% from the settling run, scan against hold 0.44 ps) and ss (5.28 ps, 9.7%, 0.26 ps). The model runs MT, MS and
+MF are on the line before its last 3% cut of the secondary pair. The
 OpenROAD flow is not built yet.
 
 ### Closed loop
