@@ -73,7 +73,7 @@ MF the model bench runs of doc/model.md, X the crossings of doc/crossings.md, an
 | Corrector reach, wider and narrower pulse | ≥ 250 ps | 312, 308 ps | 277, 278 ps | 334, 328 ps | B |
 | Missing-clock detection time | 50 to 200 ns | 83 ns | 94 ns | 73 ns | B |
 
-The bias reference gives 17.4 to 22.6 µA to the follower at every corner and crossing (bias bench, schematic, doc/notes/bias.md); the first cut fell to 0.65 µA at ss −40 °C 1.71 V (run X).
+The bias reference gives 17.4 to 22.6 µA to the follower at every corner and crossing (bias bench on the schematic, runs v4 of commit ef417c8 in doc/notes/bias.md); the first cut fell to 0.65 µA at ss −40 °C 1.71 V (run X).
 
 ## Operation
 
