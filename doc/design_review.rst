@@ -30,14 +30,16 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - The pattern tests ph2 and ph3 low and ph5 and ph6 high (valid for 0.8T < D < 4T/3 at 50% duty). A
        line spanning no period reads every tap low.
-     - false-lock sampler bench (pattern at lock and for a line spanning two periods); model row
-       ``false_lock`` and the logic bench cases (not built yet)
+     - false-lock sampler bench (pattern at lock and for a line spanning two periods); logic bench cases
+       ``band_step_135``, ``pd_offset_plus8`` and ``pd_offset_minus8``; model row ``false_lock`` (model
+       bench, outside CI until the model bench moves into it)
    * - DR3
      - Testing each band at fine 32 loses the periods between D(b,32) and D(b,63), so at ff_n40C_1v89 and
        400 MHz the search could end in cal_fail although the line reaches T.
      - high
      - Each band is tested at fine 63 and the search stops at the first valid and late band.
-     - band search in the logic and model row ``lock_time`` at 400 MHz (not built yet)
+     - logic bench cases ``lock_band15`` (D(15,63) = 1.02 T) and ``cal_fail`` (0.98 T); model row
+       ``lock_time`` at 400 MHz (model bench, outside CI until the model bench moves into it)
    * - DR4
      - A 0.8 us closed-loop run ends before lock detection, so the static phase error has no locked cycles.
      - high
@@ -52,7 +54,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - A hop lands at 63 or 0 less the overlap (register OVERLAP), runs acquisition until the first
        reversal, and is counted in EVENTS.
-     - logic bench case with a temperature ramp (not built yet; the fine code is clamped at its ends for now)
+     - logic bench cases ``drift_hops_down`` and ``drift_hops_up`` (a temperature ramp in the plant, hops
+       without loss of lock)
    * - DR6
      - If clk_in stops while locked, lock stays asserted and STATUS cannot be read.
      - medium
@@ -88,7 +91,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - Sensing only ph8 leaves tap k off by the rise-minus-fall differences of cells k+1 to 8.
      - medium
      - Rise-minus-fall sigma of a cell budgeted at 1.2 ps, trim LSB counted in full.
-     - duty rows ``tap_duty_low_mismatch`` and ``tap_duty_high_mismatch`` (duty bench not built yet)
+     - duty rows ``tap_duty_low_mismatch`` and ``tap_duty_high_mismatch`` of the duty bench
+       (benches/duty.tcl), which runs outside CI until the duty loop work moves it in; no mismatch run yet
    * - R1
      - Clearing CTRL.enable turns the bias off, the DCC stops, and a divider clocked from clk_dcc stops
        clk_ctl, so no register write can set enable again.
@@ -208,3 +212,90 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - benches/lib/scan.tcl (reading window moved before the next change), loop bench row
        ``scan_hold_agreement``; the line bench keeps its own reading, because the scan puts the string and
        its drivers in every transient
+   * - DR27
+     - The line was held to carrying edges in every band at ss_125C_1v71 and 500 MHz, so its slow end stayed
+       at 1.92 ns at ff_n40C_1v89 (lock_low 519 MHz) and the row was called out of reach. The sequence never
+       puts more than about 1.1 T on the line, and edges are lost only past about 1.65 T.
+     - high
+     - Every setting up to 1.4 T at the frequency in use carries full-swing edges for 20 periods with a ±2%
+       duty error at the line's input, at every corner; slower settings may be dead and are recorded as
+       dead. The slow end is set for D(15,63) ≥ 2.63 ns at ff_n40C_1v89 and 400 MHz with coarse load.
+     - line bench rows ``lock_low`` and ``live_settings`` at every corner; loop bench ``lock_corners`` at
+       ff_n40C_1v89
+   * - DR28
+     - The line bench held vctrl with an ideal source between the follower and the line, read the fine curve
+       at three codes, and loaded pd0 and pd8 with kit inverters.
+     - high
+     - Every line bench transient takes vctrl from zebel_dac and zebel_sf, the code through kit inverters;
+       codes 0 to 16 and every eighth code above in every live band; pd0 and pd8 drive the BBPD, and each
+       sample's lock point is where its decision turns.
+     - line bench at every corner and over its 30 samples (rows ``fine_monotonic``, ``tap_error``);
+       ``make line-sweep`` for all 64 codes
+   * - DR29
+     - model_agreement compared the model with a settling run whose line is fitted to the table the model
+       reads, so it could not fail on a plant error.
+     - high
+     - The comparison runs against a closed loop whose line, detector, sampler, string and follower are
+       transistors; the settling run's figure is printed apart as logic equivalence.
+     - loop bench ``model_agreement`` against the transistor loop (part of the model and duty loop work,
+       not built yet; pending)
+   * - DR30
+     - The trim found at band 0 ends at the top of the touch-up's window in the lock band, and the nfet
+       coarse switches split rise from fall by 59 to 156 ps.
+     - high
+     - The coarse switches load both edges alike (switch from the MIM's bottom plate to vssa); the trim is
+       searched again in the lock band (DR36).
+     - line notes (skew per band before and after); duty rows at every corner (duty loop work, pending)
+   * - DR31
+     - The model and duty benches ran outside CI, so their rows and the string fault were never judged there.
+     - high
+     - Both benches run in CI within about 8 and 30 CPU minutes, the string fault with them.
+     - model and duty benches in ``signoff/zebel.toml`` (model and duty loop work, pending)
+   * - DR32
+     - The jitter estimate took the latch nodes' noise on a rail, left out vctrl noise and took the
+       interpolator at one bank.
+     - medium
+     - Forced-bias .noise through the swing, vctrl noise coherent over the cells, interpolator at mid-code,
+       kicks at each node's edge, every corner.
+     - model row ``jitter`` at every corner (model and duty loop work, pending)
+   * - DR33
+     - At a range end while locked the logic did nothing, and the band search moved up past an invalid band.
+     - medium
+     - At a range end while locked, lock is cleared and loss_of_lock set; an invalid band after a valid early
+       one ends the search in cal_fail; the plant models a dead line resting low, resting high and frozen.
+     - logic bench cases drifting past band 15 and below band 0, and a dead line of each kind
+   * - DR34
+     - The model printed a linear bandwidth for a first-order bang-bang loop with a pure integrator.
+     - low
+     - Slew rate, limit cycle and recovery from 10 and 20 ps steps, checked against the RTL.
+     - model bench figures and a logic bench step case (model and duty loop work, pending)
+   * - DR35
+     - The logic started at band 8, fine 0 (1.235 T at ss_125C_1v71 and 560 MHz) with the untrimmed input.
+     - high
+     - The sequence starts at band 0, fine 0, and every restart, loss of lock, clock return and enable cycle
+       comes back there.
+     - logic bench (start state); line bench start setting from rest through the corrector at 40% and 60%
+       (``line_cold_start``)
+   * - DR36
+     - A five-bit touch-up cannot carry the trim from the start setting to the lock band.
+     - high
+     - The full 7-bit search runs again in the lock band at fine 63, dcc_fail at code 0 or 127.
+     - duty rows and model row ``lock_time`` (model and duty loop work, pending)
+   * - DR37
+     - A closed loop started in lock and stepped cannot serve model_agreement in a bearable run.
+     - high
+     - The comparison runs from the 50 ps preset, cycle by cycle and by the lock flag's time.
+     - loop bench ``model_agreement`` (model and duty loop work, pending)
+   * - DR38
+     - The line bench held each setting five periods at a clean 50% input, so it could not see the recorded
+       ways the line dies.
+     - high
+     - One transient a frequency holds the slowest setting at or below 1.4 T and the start setting for
+       20 periods at 48% and 52% input duty and judges ph8's swing over the last five.
+     - line bench ``live_settings`` at every corner
+   * - DR39
+     - With every binding row in CI the CPU budget did not fit 60 minutes on 8 cores.
+     - high
+     - The 64-code sweep is a make target, the line bench runs one process a frequency, and each bench's
+       CPU is recorded.
+     - CI wall time and each bench's CPU in the README
