@@ -122,7 +122,7 @@ class Loop:
         if state == START:
             if self.count == k["START_CYCLES"]:
                 self.state, self.count = TRIM, 0
-                self.band, self.bit = 0, k["TRIM_BITS"] - 1
+                self.bit = k["TRIM_BITS"] - 1
             return
 
         if state in (TRIM, TOUCHUP):
@@ -142,7 +142,7 @@ class Loop:
                 self._fail(dcc=True)
             elif state == TRIM:
                 self.state, self.fine = BAND, k["FINE_MAX"]
-                self.votes, self.all_valid = 0, True
+                self.votes, self.all_valid, self.early_seen = 0, True, False
             else:
                 self.state = ACQUIRE
                 self.direction = None
@@ -155,12 +155,15 @@ class Loop:
             if self.count < k["BAND_SETTLE_CYCLES"] + k["BAND_DECISIONS"]:
                 return
             self.count = 0
-            if self.all_valid and self.votes >= k["BAND_LATE_VOTES"]:
+            late_band = self.votes >= k["BAND_LATE_VOTES"]
+            if self.all_valid and late_band:
                 self.state, self.bit = FINE, k["FINE_BITS"] - 1
                 self.fine = 1 << self.bit
-            elif self.band == k["BAND_MAX"]:
+            elif self.band == k["BAND_MAX"] or (self.early_seen and not self.all_valid):
+                # an invalid band after a valid early one is a line that died on the way up
                 self._fail(dcc=False)
             else:
+                self.early_seen = self.early_seen or self.all_valid
                 self.band += 1
                 self.fine = k["FINE_MAX"]
             self.votes, self.all_valid = 0, True
@@ -254,7 +257,12 @@ class Loop:
     def _hop(self, up):
         k = self.k
         if (up and self.band == k["BAND_MAX"]) or (not up and self.band == 0):
-            if not self.lock:
+            # with no band left, a locked loop has lost lock and searches again, while a loop not yet
+            # locked would only repeat the same search
+            if self.lock:
+                self.trace.losses += 1
+                self._start(None)
+            else:
                 self._fail(dcc=False)
             return
         self.trace.hops += 1

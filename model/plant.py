@@ -5,6 +5,12 @@ from pathlib import Path
 import numpy as np
 
 
+# a dead line rests low, rests high, or leaves the sampler and the detector on their last outputs
+DEAD_KINDS = ("low", "high", "frozen")
+# what a scan writes for a setting where no edge passed the line
+DEAD_MARKERS = ("dead", "nan")
+
+
 class DeadLine(ValueError):
     """The line carries no edges at this setting."""
 
@@ -12,8 +18,9 @@ class DeadLine(ValueError):
 class LineTable:
     """Line delay ph0 to ph8 per input frequency, band and fine code, read from a scan table.
 
-    A setting where no edge passed the line is listed as dead. A code whose nearest sampled code
-    is dead reads as dead, and the others interpolate between the live codes.
+    A setting where no edge passed the line is listed as dead (`dead` or `nan` for the delay). A
+    code whose nearest sampled code is dead reads as dead, and the others interpolate between the
+    live codes.
     """
 
     def __init__(self, points, source="", dead=()):
@@ -58,10 +65,11 @@ class LineTable:
                 raise ValueError(f"{path}:{number}: expected freq_mhz band fine delay_ps, got {line!r}")
             try:
                 freq, band, fine = float(fields[0]), int(fields[1]), int(fields[2])
-                delay = None if fields[3] == "dead" else float(fields[3])
+                delay = None if fields[3].lower() in DEAD_MARKERS else float(fields[3])
             except ValueError as error:
                 raise ValueError(f"{path}:{number}: {error}") from None
-            if not (0 <= band <= 15 and 0 <= fine <= 63 and (delay is None or delay > 0)):
+            if not (np.isfinite(freq) and 0 <= band <= 15 and 0 <= fine <= 63
+                    and (delay is None or (np.isfinite(delay) and delay > 0))):
                 raise ValueError(f"{path}:{number}: setting or delay out of range: {line!r}")
             if delay is None:
                 dead.append((freq, band, fine))
@@ -173,7 +181,10 @@ class Plant:
     """
 
     def __init__(self, table, freq_mhz=500.0, duty_in=0.5, pd_offset_ps=0.0, pd_sigma_ps=0.0,
-                 duty=None, cmp_offset_pct=0.0, delay_scale=1.0, seed=1, cmp_inverted=False):
+                 duty=None, cmp_offset_pct=0.0, delay_scale=1.0, seed=1, cmp_inverted=False,
+                 dead_kind="low", dead_above_ps=None):
+        if dead_kind not in DEAD_KINDS:
+            raise ValueError(f"dead line kind {dead_kind!r}, expected one of {', '.join(DEAD_KINDS)}")
         self.table = table
         self.freq_mhz = float(freq_mhz)
         self.duty_in = float(duty_in)
@@ -185,13 +196,23 @@ class Plant:
         self.delay_scale = float(delay_scale)
         self.drift_ps = 0.0
         self.random = np.random.default_rng(seed)
+        self.dead_kind = dead_kind
+        self.dead_above_ps = dead_above_ps
+        self.held = None
 
     @property
     def period_ps(self):
         return 1e6 / self.freq_mhz
 
     def delay_ps(self, band, fine):
-        return self.delay_scale * self.table.delay_ps(band, fine, self.freq_mhz) + self.drift_ps
+        return self.live(self.delay_scale * self.table.delay_ps(band, fine, self.freq_mhz) + self.drift_ps,
+                         band, fine)
+
+    def live(self, delay, band, fine):
+        """The delay, or DeadLine where the setting carries no edges by the table or past dead_above_ps."""
+        if np.isnan(delay) or (self.dead_above_ps is not None and delay > self.dead_above_ps):
+            raise DeadLine(f"the line carries no edges at band {band}, fine {fine}, {self.freq_mhz:g} MHz")
+        return delay
 
     def error_ps(self, band, fine):
         """ph8 against ph0 one period later, positive when ph8 is late."""
@@ -228,13 +249,23 @@ class Plant:
         try:
             self.delay_ps(band, fine)
         except DeadLine:
-            # without edges ph8 and every tap stay low and sense8 stays high
-            return {"late": True, "pattern": 0, "cmp_high": self.cmp_inverted}
-        return {
+            return self.dead_reading()
+        reading = {
             "late": bool(self.late(band, fine, trim)),
             "pattern": self.pattern(band, fine, trim),
             "cmp_high": bool(self.cmp_high(band, trim)),
         }
+        self.held = dict(reading)
+        return reading
+
+    def dead_reading(self):
+        if self.dead_kind == "frozen" and self.held is not None:
+            return dict(self.held)
+        if self.dead_kind == "high":
+            # every tap and ph8 rest high, so the detector reads early and the sense sees a full duty
+            return {"late": False, "pattern": 0b1111111, "cmp_high": not self.cmp_inverted}
+        # without edges ph8 and every tap stay low and sense8 stays high
+        return {"late": True, "pattern": 0, "cmp_high": self.cmp_inverted}
 
 
 def pattern_valid(bits):

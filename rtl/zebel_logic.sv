@@ -50,6 +50,7 @@ module zebel_logic
   logic [TRIM_BITS-1:0] trim_next;
   logic                 hop;
   logic                 search;
+  logic                 range_lost;
   logic                 cal_fail_set;
   logic                 dcc_fail_set;
 
@@ -104,7 +105,7 @@ module zebel_logic
     .running      (run_rst_n),
     .lock         (lock),
     .state        (state),
-    .lost         (lost),
+    .lost         (lost || range_lost),
     .hop          (hop),
     .search       (search),
     .cal_fail_set (cal_fail_set),
@@ -141,6 +142,7 @@ module zebel_logic
     .lost         (lost),
     .rejected     (rejected),
     .state        (state),
+    .range_lost   (range_lost),
     .clear        (clear),
     .set_fine     (set_fine),
     .set_value    (set_value),
@@ -196,9 +198,7 @@ module zebel_logic
   assign trim_out = enable ? trim_next : trim_reg;
 
   // The bias is on in reset, as CTRL.enable resets to 1, so the bias has
-  // settled by the time the sequence or a preset starts. The line leaves
-  // reset with its secondary inputs out, because a cold line in a mode-0
-  // band can stay without edges.
+  // settled by the time the sequence or a preset starts.
   always_ff @(posedge clk_ctl or negedge reg_rst_n) begin
     if (!reg_rst_n) begin
       th      <= '0;

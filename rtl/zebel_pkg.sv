@@ -10,9 +10,9 @@ package zebel_pkg;
   localparam int TRIM_MAX = 127;
   localparam int TRIM_NEUTRAL = 64;
 
-  // start, with the secondary inputs out (mode 1, coarse 0)
+  // start at minimum delay
   localparam int START_CYCLES = 16;
-  localparam int START_BAND = 8;
+  localparam int START_BAND = 0;
 
   // duty-cycle trim, successive approximation on cmp_high
   localparam int TRIM_CYCLES_PER_BIT = 15;

@@ -29,6 +29,7 @@ module zebel_seq
   input  logic                 rejected,
 
   output state_t               state,
+  output logic                 range_lost,
   output logic                 clear,
   output logic                 set_fine,
   output logic [FINE_BITS-1:0] set_value,
@@ -66,6 +67,10 @@ module zebel_seq
   logic [VOTE_BITS-1:0]        votes_now;
   logic                        all_valid;
   logic                        all_valid_now;
+  logic                        early_seen;
+  logic                        early_now;
+  logic                        band_found;
+  logic                        band_dead;
   logic [TRIM_BITS-1:0]        touch_base;
   logic [TRIM_BITS-1:0]        touch_base_next;
   logic [TOUCH_UP_BITS-1:0]    offset;
@@ -87,8 +92,13 @@ module zebel_seq
   logic                        track_clamped;
 
   assign start_load = enable && (state == IDLE || restart);
-  assign search = enable && !start_load && (lost || rejected);
   assign running = state == ACQUIRE || state == LOCK_DETECT || state == LOCKED || state == HOP;
+
+  // A locked loop that runs out of range with no band left to hop to has lost
+  // lock as surely as one that reads invalid patterns, and restarts the same way.
+  assign range_lost = enable && !start_load && running && lock
+                      && ((end_low && band == '0) || (end_high && band == BAND_BITS'(BAND_MAX)));
+  assign search = enable && !start_load && (lost || rejected || range_lost);
 
   // step counter and votes of the search steps
   assign searching = state == START || state == TRIM || state == BAND_SEARCH
@@ -104,6 +114,13 @@ module zebel_seq
    || (state == FINE_SEARCH && count >= COUNT_BITS'(FINE_SKIP_CYCLES)));
   assign votes_now = votes + VOTE_BITS'(voting && late);
   assign all_valid_now = all_valid && (valid || !voting);
+
+  // band verdicts
+  // A band that turns invalid after a valid early one means the line died on
+  // the way up, so the search stops there rather than going on to slower bands.
+  assign band_found = all_valid_now && votes_now >= VOTE_BITS'(BAND_LATE_VOTES);
+  assign early_now = all_valid_now && votes_now < VOTE_BITS'(BAND_LATE_VOTES);
+  assign band_dead = early_seen && !all_valid_now;
 
   // decided bits
   // cmp_high = 1 means the duty cycle is above 50% and a higher trim widens
@@ -153,7 +170,6 @@ module zebel_seq
       case (state)
         START: begin
           state_next = TRIM;
-          band_next  = '0;
           bit_next   = BIT_BITS'(TRIM_BITS - 1);
         end
 
@@ -175,12 +191,12 @@ module zebel_seq
         end
 
         BAND_SEARCH: begin
-          if (all_valid_now && votes_now >= VOTE_BITS'(BAND_LATE_VOTES)) begin
+          if (band_found) begin
             state_next = FINE_SEARCH;
             bit_next   = BIT_BITS'(FINE_BITS - 1);
             set_fine   = 1'b1;
             set_value  = FINE_BITS'(1) << (FINE_BITS - 1);
-          end else if (band == BAND_BITS'(BAND_MAX)) begin
+          end else if (band_dead || band == BAND_BITS'(BAND_MAX)) begin
             state_next   = FAIL;
             band_next    = '0;
             set_fine     = 1'b1;
@@ -255,7 +271,8 @@ module zebel_seq
         set_fine   = 1'b1;
         set_value  = overlap;
         hop        = 1'b1;
-      end else if (!lock) begin
+      end else begin
+        // out of range before lock, which a restart would only repeat
         state_next   = FAIL;
         band_next    = '0;
         set_fine     = 1'b1;
@@ -294,6 +311,7 @@ module zebel_seq
       offset     <= '0;
       band       <= BAND_BITS'(START_BAND);
       trim       <= TRIM_BITS'(TRIM_NEUTRAL);
+      early_seen <= 1'b0;
     end else begin
       state      <= state_next;
       count      <= count_next;
@@ -302,6 +320,10 @@ module zebel_seq
       offset     <= offset_next;
       band       <= band_next;
       trim       <= trim_next;
+      if (state != BAND_SEARCH)
+        early_seen <= 1'b0;
+      else if (step_end && early_now)
+        early_seen <= 1'b1;
       if (count_next == '0 || state_next != state) begin
         votes     <= '0;
         all_valid <= 1'b1;

@@ -8,9 +8,9 @@ namespace eval cosim {
     for {set k 1} {$k <= 63} {incr k} {
         lappend outputs th$k
     }
-    # outputs that reset leaves at 1: enable, mode (band 8), trim 64 and the interpolator's bank a at
-    # full weight
-    variable reset_high {en mode trim6 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8}
+    # outputs that reset leaves at 1: enable, trim 64 and the interpolator's bank a at full weight.
+    # RESET_HIGH in zebel_loop_logic.v inverts the same outputs, and the two must change together.
+    variable reset_high {en trim6 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8}
     # decisions into the logic, in zebel_top's port order
     variable inputs {clk_ctl late pat1 pat2 pat3 pat4 pat5 pat6 pat7 cmp_high clock_ok}
 }

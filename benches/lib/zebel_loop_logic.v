@@ -20,16 +20,18 @@ module zebel_loop_logic #(
   logic [27:0] word1;
   logic [27:0] word0;
 
-  // Outputs that reset high (th index 63 is mode, 73 trim6, 74 bias enable,
-  // 79 to 86 bank a of the interpolator), carried inverted.
-  localparam logic [111:0] RESET_HIGH = (112'd1 << 63) | (112'd1 << 73)
-      | (112'd1 << 74) | (112'hff << 79);
+  // Outputs that reset high (73 trim6, 74 bias enable, 79 to 86 bank a of the
+  // interpolator), carried inverted. The bridges in benches/lib/cosim.tcl list
+  // the same outputs by name and must change with this mask, or the operating
+  // point sees those outputs inverted without any error.
+  localparam logic [111:0] RESET_HIGH = (112'd1 << 73) | (112'd1 << 74)
+      | (112'hff << 79);
 
   // d_cosim gives zeros at the operating point, and the model's registers stay
   // zero until the first clock edge applies the reset. The outputs are held at
   // zero until then and the outputs that reset high are inverted, so that zero
   // is the reset state: the operating point then has the bias on and the line
-  // in band 8, rather than the bias off and starting up over about 60 ns.
+  // in band 0, rather than the bias off and starting up over about 60 ns.
   assign {dout3, dout2, dout1, dout0} = clocked ? {word3, word2, word1, word0} ^ RESET_HIGH : '0;
 
   // The reset synchroniser and the preset writes run on din[12], a burst of

@@ -45,6 +45,9 @@ module reset_tb;
       #8 clk = 1'b0;
     end
     sample();
+    for (int i = 0; i < 112; i++)
+      if (dout[i] === 1'b1)
+        $display("reset_high_bit %0d", i);
 
     release din[1];
     force din[1] = 1'b1;

@@ -36,12 +36,58 @@ def icarus(top, bench):
     return (figures(text) if code == 0 else None), text
 
 
+def output_bits():
+    """Bit of each line-side output in zebel_cosim's output vector, by the names of benches/lib/cosim.tcl."""
+    bits = {f"th{k}": k - 1 for k in range(1, 64)}
+    bits.update(mode=63, c0=64, c1=65, c2=66, en=74, es0=75, es1=76, os0=77, os1=78)
+    bits.update({f"trim{k}": 67 + k for k in range(7)})
+    bits.update({f"wa{k}": 78 + k for k in range(1, 9)})
+    bits.update({f"wb{k}": 86 + k for k in range(1, 9)})
+    return bits
+
+
+def reset_masks():
+    """The reset-high outputs as the loop bench's library and its bridges record them."""
+    library = (ROOT / "benches" / "lib" / "zebel_loop_logic.v").read_text()
+    match = re.search(r"RESET_HIGH\s*=([^;]*);", library)
+    terms = re.findall(r"112'([dh])([0-9a-fA-F]+)\s*<<\s*(\d+)", match.group(1)) if match else []
+    if not terms:
+        raise ValueError("RESET_HIGH not found in zebel_loop_logic.v")
+    mask = 0
+    for base, value, shift in terms:
+        mask |= int(value, 10 if base == "d" else 16) << int(shift)
+    bridges = (ROOT / "benches" / "lib" / "cosim.tcl").read_text()
+    match = re.search(r"variable reset_high \{([^}]*)\}", bridges)
+    if not match:
+        raise ValueError("reset_high not found in cosim.tcl")
+    bits = output_bits()
+    unknown = [name for name in match.group(1).split() if name not in bits]
+    if unknown:
+        raise ValueError(f"cosim.tcl's reset_high names unknown outputs: {unknown}")
+    return {bit for bit in range(112) if mask >> bit & 1}, {bits[name] for name in match.group(1).split()}
+
+
 def reset_test():
     values, text = icarus("reset_tb", "reset_tb.sv")
-    print(text.strip())
+    print("\n".join(line for line in text.strip().splitlines() if not line.startswith("reset_high_bit")))
     if values is None or "reset_unknown_outputs" not in values:
         return ["reset test did not run"]
-    return [] if values["reset_unknown_outputs"] == 0 else ["outputs unknown after reset"]
+    problems = [] if values["reset_unknown_outputs"] == 0 else ["outputs unknown after reset"]
+
+    # the line-side outputs that reset high, against the two records of them in the loop bench
+    high = {int(bit) for bit in re.findall(r"^reset_high_bit (\d+)\s*$", text, re.MULTILINE)}
+    high &= set(output_bits().values())
+    try:
+        library, bridges = reset_masks()
+    except (OSError, ValueError) as error:
+        return problems + [f"reset masks unreadable: {error}"]
+    if not high:
+        problems.append("the reset test printed no output that resets high")
+    if library != high:
+        problems.append(f"RESET_HIGH in zebel_loop_logic.v gives bits {sorted(library)}, reset leaves {sorted(high)} high")
+    if bridges != high:
+        problems.append(f"cosim.tcl's reset_high gives bits {sorted(bridges)}, reset leaves {sorted(high)} high")
+    return problems
 
 
 def loop_bench():
@@ -92,7 +138,7 @@ def cosim():
     expected = {
         "cosim_trim_after_reset": lambda v: v == 64,
         "cosim_bias_after_reset": lambda v: v == 1,
-        "cosim_mode_in_reset": lambda v: v == 1,
+        "cosim_mode_in_reset": lambda v: v == 0,
         "cosim_code_disabled": lambda v: v == 43,
         "cosim_code_end": lambda v: v in (30, 31),
         "cosim_lock_ns": lambda v: 390 < v < 490,

@@ -16,7 +16,7 @@ module writer_tb;
   int           cycle;
   int           held;
   logic         early_acquire;
-  logic         fast_start;
+  logic         left_start;
 
   assign dout = {dout3, dout2, dout1, dout0} ^ dut.RESET_HIGH;
   assign code = $countones(dout[62:0]);
@@ -58,7 +58,7 @@ module writer_tb;
     load_cycle = 0;
     held = 0;
     early_acquire = 1'b0;
-    fast_start = 1'b0;
+    left_start = 1'b0;
     clk = 1'b0;
     boot = 1'b0;
     rst_n = 1'b1;
@@ -76,7 +76,7 @@ module writer_tb;
         check(band == 9 && code == 42, $sformatf("preset load drives band %0d, fine %0d", band, code));
       end else if (load_cycle == 0) begin
         if (state[1]) early_acquire = 1'b1;
-        if (band != 8) fast_start = 1'b1;
+        if (band != 0) left_start = 1'b1;
       end else if (cycle <= load_cycle + 2 && code == 42) begin
         held++;
       end
@@ -84,7 +84,7 @@ module writer_tb;
     end
     check(load_cycle == 2, $sformatf("preset loaded on cycle %0d, not on the first rise after the first fall", load_cycle));
     check(!early_acquire, "state bit 1 rose before the preset load");
-    check(!fast_start, "the start left band 8 before the preset load");
+    check(!left_start, "the start left band 0 before the preset load");
     check(held == 1, $sformatf("hold kept fine 42 for %0d cycle after the load", held));
     check(dout[95] && state == 4 && code >= 40 && code <= 41,
           $sformatf("lock %0b in state %0d at fine %0d", dout[95], state, code));

@@ -70,6 +70,16 @@ class SequenceTest(unittest.TestCase):
         self.assertTrue(trace.cal_fail)
         self.assertEqual((trace.band[-1], trace.fine[-1]), (0, 0))
 
+    def test_invalid_band_after_a_valid_early_one_sets_cal_fail(self):
+        # band 4 reads valid and early at fine 63 (1942.5 ps), band 5 (2157.5 ps) is past the loss point
+        for kind, last_band in (("low", 5), ("high", 5), ("frozen", 15)):
+            trace = Loop(plant(line=linear_line(lock_band=5), dead_above_ps=2100.0, dead_kind=kind),
+                         CONSTANTS).run(600)
+            self.assertTrue(trace.cal_fail, kind)
+            self.assertIsNone(trace.lock_cycle, kind)
+            self.assertEqual(len(trace.state) - 1, 16 + 56 + 8 * (last_band + 1), kind)
+            self.assertEqual((trace.band[-1], trace.fine[-1]), (0, 0), kind)
+
     def test_detector_offset_moves_the_lock_point(self):
         late = Loop(plant(pd_offset_ps=12.0), CONSTANTS).run(400, stop_after_lock=0)
         early = Loop(plant(pd_offset_ps=-12.0), CONSTANTS).run(400, stop_after_lock=0)
@@ -96,6 +106,18 @@ class LockedGearTest(unittest.TestCase):
         self.assertEqual(trace.band[-1], 1)
         self.assertEqual(trace.losses, 0)
         self.assertTrue(all(trace.lock[trace.lock_cycle:]))
+
+    def test_range_end_while_locked_restarts_the_search(self):
+        # band 0 at fine 0 still late: the slow gear asks below the range, so lock is lost
+        for rate, preset in ((0.2, (0, 31, 64)), (-0.2, (15, 31, 64))):
+            test = Drifting(linear_line(lock_band=preset[0]), freq_mhz=500.0, duty=flat_duty(), rate_ps=rate)
+            trace = Loop(test, dict(CONSTANTS, LOCKED_DEPTH=8), dcc_track=False).run(3000, preset=preset)
+            self.assertEqual(trace.losses, 1)
+            self.assertEqual(trace.hops, 0)
+            lost = trace.lock.index(False, trace.lock_cycle)
+            self.assertEqual(trace.state[lost], "start")
+            self.assertEqual(trace.band[lost - 1], preset[0])
+            self.assertEqual(trace.fine[lost - 1], 0 if rate > 0 else 63)
 
     def test_invalid_pattern_twice_restarts_the_search(self):
         test = Switching(linear_line(), freq_mhz=500.0, duty=flat_duty(), after=200)
