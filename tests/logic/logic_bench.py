@@ -14,7 +14,7 @@ from cocotb.triggers import FallingEdge, Timer
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from model.plant import DutyTable, LineTable, Plant, pattern_valid  # noqa: E402
+from model.plant import DeadLine, DutyTable, LineTable, Plant, pattern_valid  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CORNERS = ["tt_025C_1v80", "ss_125C_1v71", "ff_n40C_1v89"]
@@ -36,7 +36,7 @@ def package_constants():
               re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
     for name in ("START_CYCLES", "TRIM_CYCLES_PER_BIT", "TRIM_BITS", "TOUCH_UP_BITS", "BAND_SETTLE_CYCLES",
                  "BAND_DECISIONS", "FINE_CYCLES_PER_BIT", "FINE_BITS", "ACQUIRE_UPDATES", "LOCK_WINDOW",
-                 "START_BAND", "LOCKED_DEPTH", "BAND_MAX"):
+                 "START_BAND", "LOCKED_DEPTH", "BAND_MAX", "RELOCK_STEPS", "LOSS_PATTERNS"):
         if name not in values:
             raise ValueError(f"{name} is missing from zebel_pkg.sv")
     return values
@@ -71,22 +71,20 @@ LOCK_LIMIT = 352
 
 
 class BenchPlant(Plant):
-    """The shared plant with a sampled phase detector and a line that can be cold.
+    """The shared plant with a sampled phase detector.
 
     The detector samples ph8 on ph0, so its decision repeats every period of line delay
-    and a line two periods long reads like one period long. A line that was never run
-    with its secondary inputs out carries no edges in a mode-0 band.
+    and a line two periods long reads like one period long.
     """
 
     def __init__(self, table, **settings):
         super().__init__(table, **settings)
-        self.grid = np.array([[table.delay_ps(band, fine, self.freq_mhz) for fine in range(64)]
+        self.grid = np.array([[table_delay(table, band, fine, self.freq_mhz) for fine in range(64)]
                               for band in range(16)])
-        self.running = False
         self.spoiled = 0
 
     def delay_ps(self, band, fine):
-        return self.delay_scale * self.grid[band, fine] + self.drift_ps
+        return self.live(self.delay_scale * self.grid[band, fine] + self.drift_ps, band, fine)
 
     def late(self, band, fine, noisy=True):
         noise = self.random.normal(0.0, self.pd_sigma_ps) if noisy and self.pd_sigma_ps > 0 else 0.0
@@ -95,14 +93,19 @@ class BenchPlant(Plant):
         return (error + period / 2) % period - period / 2 > 0
 
     def sample(self, band, fine, trim=64):
-        if not self.running and band < 8:
-            return {"late": True, "pattern": 0, "cmp_high": False}
         decision = super().sample(band, fine, trim)
         if self.spoiled:
             # a pattern with ph3 high, as a line two periods long reads
             self.spoiled -= 1
             decision["pattern"] |= 0b0000100
         return decision
+
+
+def table_delay(table, band, fine, freq):
+    try:
+        return table.delay_ps(band, fine, freq)
+    except DeadLine:
+        return float("nan")
 
 
 @dataclass
@@ -122,6 +125,7 @@ class Case:
     seed: int = 1
     fail_cycles: int = 0
     preset_error: float = 0.0
+    dead_kind: str = "low"
     figures: dict = field(default_factory=dict)
 
 
@@ -178,22 +182,22 @@ class Bench:
             "bias": int(dut.bias_en.value),
         }
 
-    async def step(self, clock_running=True):
+    async def step(self):
         """One logic cycle: outputs read and decisions driven on the falling edge."""
         dut = self.dut
         await FallingEdge(dut.clk_ctl)
         self.cycle += 1
         out = self.outputs()
         plant = self.plant
-        if out["band"] >= 8 and out["bias"] and clock_running:
-            plant.running = True
         decision = plant.sample(out["band"], out["fine"], out["trim"])
         dut.late.value = int(decision["late"])
         dut.pat.value = decision["pattern"]
         dut.cmp_high.value = int(decision["cmp_high"])
-        error = plant.error_ps(out["band"], out["fine"])
-        out.update(cycle=self.cycle, error=error, valid=pattern_valid(decision["pattern"]),
-                   running=plant.running)
+        try:
+            error = plant.error_ps(out["band"], out["fine"])
+        except DeadLine:
+            error = float("nan")
+        out.update(cycle=self.cycle, error=error, valid=pattern_valid(decision["pattern"]))
         self.trace.append(out)
 
         dut.cfg_we.value = 0
@@ -238,10 +242,21 @@ def segments(trace):
 
 
 def first_band(plant):
-    """The band the search must stop in: first valid and late band at fine 63."""
+    """The band the search must stop in: the first valid and late band at fine 63, or None where
+    the search must end in cal_fail (no such band, or an invalid band after a valid early one).
+    A dead band reads invalid, as a line resting low or high does."""
+    early_seen = False
     for band in range(16):
-        if plant.late(band, 63, noisy=False) and pattern_valid(plant.pattern(band, 63)):
+        try:
+            late = plant.late(band, 63, noisy=False)
+            valid = pattern_valid(plant.pattern(band, 63))
+        except DeadLine:
+            late, valid = False, False
+        if valid and late:
             return band
+        if early_seen and not valid:
+            return None
+        early_seen = early_seen or valid
     return None
 
 
@@ -285,9 +300,9 @@ def check_sequence(check, trace, lock_cycle):
     tracking = sum(run[2] for run in runs if run[0] in (ACQUIRE, LOCK_DETECT) and run[1] >= first)
     check(tracking <= TRACK_BUDGET, f"acquisition and lock detection took {tracking} cycles, "
           f"the table gives at most {TRACK_BUDGET}")
-    during_start = [out for out in trace if out["state"] == START and out["cycle"] >= first]
-    check(all(out["band"] == PKG["START_BAND"] and out["fine"] == 0 for out in during_start),
-          "START must hold band 8 (secondary inputs out) at fine 0")
+    before_search = [out for out in trace if out["state"] in (START, TRIM) and out["cycle"] >= first]
+    check(all(out["band"] == PKG["START_BAND"] == 0 and out["fine"] == 0 for out in before_search),
+          "START and the trim must hold band 0, fine 0 (minimum delay)")
     return first
 
 
@@ -443,13 +458,12 @@ async def clock_loss_case(bench, case, check):
     dut.clk_ctl.value = 0
     await Timer(100, "ns")
     dut.clock_ok.value = 0
-    bench.plant.running = False
     await Timer(1, "ns")
     check(int(dut.lock.value) == 0, "lock still set with clock_ok low")
     await Timer(400, "ns")
     bench.clock.start()
-    await bench.step(clock_running=False)
-    await bench.step(clock_running=False)
+    await bench.step()
+    await bench.step()
     dut.clock_ok.value = 1
     seen_start = await bench.run_until(lambda o: o["state"] == START, 8)
     check(seen_start is not None, "the search did not restart when the clock returned")
@@ -522,16 +536,109 @@ async def drift_case(bench, case, check):
     check(events == hops, f"EVENTS reads {events} after {hops} hops")
 
 
+async def range_end_case(bench, case, check):
+    """The locked line drifts past the end of the range, lock is lost, and the search that follows
+    ends in cal_fail with the drift held."""
+    plant = bench.plant
+    out = await bench.run_until(lambda o: o["lock"], 600)
+    if not check(out is not None, "no lock before the drift"):
+        return
+    mark = len(bench.trace)
+    lost = None
+    for _ in range(case.cycles):
+        plant.drift_ps += case.drift_per_cycle
+        step = await bench.step()
+        if not step["lock"]:
+            lost = step
+            break
+    if not check(lost is not None, f"lock held through {case.cycles} cycles of drift"):
+        return
+    before = bench.trace[-2]
+    during = bench.trace[mark:-1]
+    hops = sum(1 for a, b in zip(during, during[1:]) if a["band"] != b["band"])
+    end = (PKG["BAND_MAX"], (1 << PKG["FINE_BITS"]) - 1) if case.drift_per_cycle < 0 else (0, 0)
+    case.figures["drift_ps"] = round(plant.drift_ps, 1)
+    case.figures["error_at_loss_ps"] = round(before["error"], 1)
+    case.figures["cycles_at_end"] = sum(1 for o in during if (o["band"], o["fine"]) == end)
+    case.figures["hops"] = hops
+    check((before["band"], before["fine"]) == end,
+          f"lock lost at band {before['band']}, fine {before['fine']}, the range end is {end}")
+    early_end = case.drift_per_cycle < 0
+    check(before["error"] < 0 if early_end else before["error"] > 0,
+          f"lock lost with ph8 {before['error']:.1f} ps from one period, on the side the range still reaches")
+
+    restart = await bench.run_until(lambda o: o["state"] == START, 4)
+    check(restart is not None, "the search did not restart after the range end")
+    done = await bench.run_until(lambda o: o["state"] == FAIL or o["lock"], 600)
+    check(done is not None and done["state"] == FAIL, "the search after the range end did not stop in FAIL")
+    await bench.run_until(lambda o: False, 20)
+    last = bench.trace[-1]
+    check(last["loss"] == 1, "loss_of_lock not set at the range end")
+    check(last["cal_fail"] == 1, "cal_fail not set by the search after the range end")
+    check(last["band"] == 0 and last["fine"] == 0, f"line left at band {last['band']}, fine {last['fine']}")
+    events = await bench.read(ADDR_EVENTS)
+    check(events == hops + 1, f"EVENTS reads {events} after {hops} hops and one loss of lock")
+
+
+async def dead_search_case(bench, case, check):
+    """The band search meets a dead band."""
+    await fail_case(bench, case, check, "cal_fail")
+
+
+async def dead_locked_case(bench, case, check):
+    """Once locked, every setting slower than 0.9 T loses its edges, the lock setting included."""
+    plant = bench.plant
+    out = await bench.run_until(lambda o: o["lock"], 600)
+    if not check(out is not None, "no lock before the line died"):
+        return
+    await bench.run_until(lambda o: False, 100)
+    plant.dead_above_ps = 0.9 * plant.period_ps
+    mark = bench.cycle
+    done = await bench.run_until(lambda o: o["state"] == FAIL, case.cycles)
+    after = [o for o in bench.trace if o["cycle"] > mark]
+    lost = next((o for o in after if not o["lock"]), None)
+    hops = sum(1 for a, b in zip(after, after[1:]) if a["band"] != b["band"] and a["lock"] and b["lock"])
+    case.figures["hops"] = hops
+    if not check(lost is not None, f"lock held for {len(after)} cycles on a dead line"):
+        return
+    case.figures["lock_cycles_dead"] = lost["cycle"] - mark - 1
+    case.figures["dead_locked_cycles"] = sum(1 for o in after if o["lock"] and np.isnan(o["error"]))
+    if case.dead_kind == "frozen":
+        # held decisions look like a locked loop on one side, so the line is found only when the
+        # code has walked to the end of the range
+        limit = (PKG["RELOCK_STEPS"] + 2) * PKG["LOCKED_DEPTH"] + 16 * 80
+    else:
+        limit = PKG["LOSS_PATTERNS"] + 1
+    check(lost["cycle"] - mark - 1 <= limit, f"lock held {lost['cycle'] - mark - 1} cycles on the dead line, "
+          f"at most {limit}")
+    check(done is not None, f"the search after the loss did not stop in FAIL within {case.cycles} cycles")
+    await bench.run_until(lambda o: False, 20)
+    last = bench.trace[-1]
+    check(last["loss"] == 1, "loss_of_lock not set")
+    check(last["cal_fail"] == 1 and last["dcc_fail"] == 0,
+          f"the search after the loss ended with cal_fail {last['cal_fail']}, dcc_fail {last['dcc_fail']}")
+    check(last["band"] == 0 and last["fine"] == 0, f"line left at band {last['band']}, fine {last['fine']}")
+    relocked = [o["cycle"] for o in after if o["cycle"] > lost["cycle"] and o["lock"]
+                and not np.isfinite(o["error"])]
+    check(not relocked, f"lock set again on the dead line at cycle {relocked[:1]}")
+    events = await bench.read(ADDR_EVENTS)
+    check(events == hops + 1, f"EVENTS reads {events} after {hops} hops and one loss of lock")
+
+
 def build_plant(case):
     table = LineTable.load(case.table)
     return BenchPlant(table, freq_mhz=case.freq, duty_in=case.duty_in, pd_offset_ps=case.pd_offset,
                       pd_sigma_ps=case.pd_sigma, delay_scale=case.delay_scale,
-                      duty=duty_table(case.band_duty), seed=case.seed)
+                      duty=duty_table(case.band_duty), seed=case.seed, dead_kind=case.dead_kind)
 
 
 def cases():
     synthetic = str(CASES / "plant_synthetic.txt")
     step135 = str(CASES / "plant_step135.txt")
+    dead = str(CASES / "plant_dead.txt")
+    band15 = 1.02 * 2500.0 / 4804.9
+    band0 = 0.95 * 1785.7 / 1432.6
+    search = STEP_BUDGET[START] + STEP_BUDGET[TRIM]
     listed = []
     for corner in CORNERS:
         for freq in FREQS:
@@ -566,6 +673,19 @@ def cases():
         Case("loss_of_lock", synthetic, 500.0, kind="loss"),
         Case("drift_hops_down", synthetic, 500.0, kind="drift", drift_per_cycle=2e-3, cycles=400000),
         Case("drift_hops_up", synthetic, 560.0, kind="drift", drift_per_cycle=-2e-3, cycles=400000),
+        Case("drift_past_band15", synthetic, 400.0, kind="range_end", delay_scale=band15,
+             drift_per_cycle=-4e-3, cycles=200000),
+        Case("drift_below_band0", synthetic, 560.0, kind="range_end", delay_scale=band0,
+             drift_per_cycle=4e-3, cycles=200000),
+        Case("dead_search_low", dead, 500.0, kind="dead_search", dead_kind="low",
+             fail_cycles=search + 4 * BAND_CYCLES),
+        Case("dead_search_high", dead, 500.0, kind="dead_search", dead_kind="high",
+             fail_cycles=search + 4 * BAND_CYCLES),
+        Case("dead_search_frozen", dead, 500.0, kind="dead_search", dead_kind="frozen",
+             fail_cycles=search + SEARCH_BUDGET),
+        Case("dead_locked_low", synthetic, 500.0, kind="dead_locked", dead_kind="low", cycles=200000),
+        Case("dead_locked_high", synthetic, 500.0, kind="dead_locked", dead_kind="high", cycles=200000),
+        Case("dead_locked_frozen", synthetic, 500.0, kind="dead_locked", dead_kind="frozen", cycles=200000),
     ]
     only = os.environ.get("ZEBEL_CASES")
     if only:
@@ -613,6 +733,12 @@ async def sequencer_cases(dut):
                 await loss_case(bench, case, check)
             elif case.kind == "drift":
                 await drift_case(bench, case, check)
+            elif case.kind == "range_end":
+                await range_end_case(bench, case, check)
+            elif case.kind == "dead_search":
+                await dead_search_case(bench, case, check)
+            elif case.kind == "dead_locked":
+                await dead_locked_case(bench, case, check)
             else:
                 check(False, f"unknown case kind {case.kind}")
         except Exception as error:  # a crash is a failed case, never a pass

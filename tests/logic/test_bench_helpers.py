@@ -36,12 +36,40 @@ class PlantTest(unittest.TestCase):
         plant.drift_ps -= 20.0
         self.assertFalse(plant.late(0, 0))
 
-    def test_cold_line_in_mode_0(self):
-        plant = self.plant()
-        self.assertEqual(plant.sample(3, 63)["pattern"], 0)
-        self.assertFalse(plant.sample(3, 63)["cmp_high"])
-        plant.running = True
-        self.assertNotEqual(plant.sample(3, 63)["pattern"], 0)
+    def test_dead_line_kinds(self):
+        # band 2 at fine 63 (1900 ps) is live, band 3 at fine 63 (2000 ps) is past the loss point
+        readings = {}
+        for kind in ("low", "high", "frozen"):
+            plant = self.plant(dead_kind=kind, dead_above_ps=1950.0)
+            live = plant.sample(2, 63)
+            readings[kind] = plant.sample(3, 63)
+            self.assertEqual(live["pattern"], 0b1110000)
+            self.assertFalse(live["late"])
+        self.assertEqual(readings["low"], {"late": True, "pattern": 0, "cmp_high": False})
+        self.assertEqual(readings["high"], {"late": False, "pattern": 0b1111111, "cmp_high": True})
+        self.assertEqual(readings["frozen"], {"late": False, "pattern": 0b1110000, "cmp_high": False})
+        with self.assertRaises(ValueError):
+            self.plant(dead_kind="stuck")
+
+    def test_dead_settings_of_the_table(self):
+        lines = [line if not line.startswith("500 15 63") else "500 15 63 nan" for line in LINES]
+        lines = [line if not line.startswith("500 14 63") else "500 14 63 dead" for line in lines]
+        plant = BenchPlant(LineTable.load(table(lines)), freq_mhz=500.0, dead_kind="high")
+        self.assertEqual(plant.sample(15, 63)["pattern"], 0b1111111)
+        self.assertEqual(plant.sample(14, 63)["pattern"], 0b1111111)
+        self.assertNotEqual(plant.sample(15, 0)["pattern"], 0b1111111)
+        for garbage in ("inf", "-", "none", "0"):
+            with self.assertRaises(ValueError):
+                LineTable.load(table(LINES[:-1] + [f"500 15 63 {garbage}"]))
+
+    def test_search_stops_at_a_dead_band(self):
+        # bands 0 to 3 read valid and early at fine 63 and band 4 (2100 ps) is the first late band
+        plant = self.plant(dead_above_ps=1950.0)
+        self.assertIsNone(first_band(plant))
+        plant.dead_above_ps = 2050.0
+        self.assertIsNone(first_band(plant))
+        plant.dead_above_ps = 2150.0
+        self.assertEqual(first_band(plant), 4)
 
     def test_first_band_and_overlap(self):
         # band 3 reaches 2000 ps at fine 63 and is the first late band only with an offset
