@@ -23,9 +23,11 @@ CLOCK_NS = 16
 
 ADDR_CTRL, ADDR_STATUS, ADDR_BAND, ADDR_FINE, ADDR_TRIM, ADDR_PI, ADDR_EVENTS, ADDR_OVERLAP = range(8)
 
-# corner cases wait for the scanned tables of each corner
-LISTED_MISSES = {f"lock_{corner}_{freq:g}": "table missing until the line scan writes it"
-                 for corner in CORNERS for freq in FREQS}
+# the corner cases run on the scanned tables in tests/cases/plant_*.txt
+LISTED_MISSES = {f"lock_ss_125C_1v71_{freq:g}": "no ss_125C_1v71 table, as its scan stopped on a swallowed edge"
+                 for freq in FREQS}
+LISTED_MISSES.update({f"lock_ff_n40C_1v89_{freq:g}": "band 15 at fine 63 gives 1.92 ns at ff_n40C_1v89, short of "
+                      "the period, so the search ends in cal_fail" for freq in (400.0, 500.0)})
 LISTED_MISSES["lock_band15"] = ("ph8's duty moves by 1.8% (six trim codes) from band 0 to band 15 in this plant, "
                                 "beyond the eight-code window of the touch-up")
 
