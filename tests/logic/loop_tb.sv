@@ -230,6 +230,43 @@ module loop_tb;
     write_reg(ADDR_CTRL, 8'h03);
   endtask
 
+  // A locked loop whose target lies past the end of its band, with no band
+  // beyond, loses lock and searches again. The target stays out of reach, so
+  // the search ends in cal_fail.
+  task automatic range_end(input int band, input int beyond);
+    logic [7:0] events_before;
+    logic       band_moved;
+    int         waited;
+    write_reg(ADDR_CTRL, 8'h02);
+    write_reg(ADDR_BAND, 8'(band));
+    write_reg(ADDR_FINE, 8'd20);
+    plant_delay = 0;
+    cmp_forced = 1'b0;
+    target = 20;
+    write_reg(ADDR_CTRL, 8'h13);
+    wait_state(LOCKED, 60, waited);
+    check(lock && {mode, coarse} == band, $sformatf("locked in band %0d before the range end", band));
+    read_reg(ADDR_EVENTS, events_before);
+    target = beyond;
+    band_moved = 1'b0;
+    waited = 0;
+    while (lock && waited < (RELOCK_STEPS + 2) * LOCKED_DEPTH) begin
+      cycles(1);
+      waited++;
+      if (lock && {mode, coarse} != band) band_moved = 1'b1;
+    end
+    check(!lock && status[1], $sformatf("band %0d: lock %0b, loss_of_lock %0b after %0d cycles past the end",
+                                        band, lock, status[1], waited));
+    check(!band_moved, $sformatf("band %0d: the line left its band at the range end", band));
+    check(state_now() == START, $sformatf("band %0d: state %0d after the loss, not START", band, state_now()));
+    expect_reg(ADDR_EVENTS, events_before + 8'd1, "EVENTS after the range end");
+    expect_reg(ADDR_CTRL, 8'h01, "CTRL.preset cleared by the range end");
+    wait_state(FAIL, 400, waited);
+    check(state_now() == FAIL && status[2] && status[1] && !lock,
+          $sformatf("band %0d: the new search ends in state %0d, STATUS 0x%02h", band, state_now(), status));
+    check({mode, coarse} == 0 && code() == 0, "FAIL leaves the line at band 0, fine 0");
+  endtask
+
   int         taken;
   int         steps;
   int         first_code;
@@ -494,6 +531,10 @@ module loop_tb;
       if (lock || state_now() == LOCKED) locked_seen = 1'b1;
     end
     check(!locked_seen, "3 reversals a window never lock");
+
+    // range ends while locked, then the search that follows ends in cal_fail
+    range_end(0, -1);
+    range_end(15, 64);
 
     $display("loop_failures = %0d", failures);
     $finish;
