@@ -614,6 +614,8 @@ async def dead_locked_case(bench, case, check):
     check(lost["cycle"] - mark - 1 <= limit, f"lock held {lost['cycle'] - mark - 1} cycles on the dead line, "
           f"at most {limit}")
     check(done is not None, f"the search after the loss did not stop in FAIL within {case.cycles} cycles")
+    searched = [o["band"] for o in after if o["state"] == BAND_SEARCH]
+    case.figures["fail_band"] = searched[-1] if searched else None
     await bench.run_until(lambda o: False, 20)
     last = bench.trace[-1]
     check(last["loss"] == 1, "loss_of_lock not set")

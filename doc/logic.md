@@ -4,15 +4,15 @@ The loop logic is synthesisable SystemVerilog in rtl/, clocked by clk_ctl (T·8,
 
 ## Sequence
 
-After rst_n is released with CTRL.enable set, the sequencer calibrates the duty cycle, finds the band whose range holds one period, finds the fine code inside it and then tracks. The bias is on in reset (bias_en resets to 1, as CTRL.enable does), so it settles while rst_n is held. The counts below are logic cycles, with B = TRIM_CYCLES_PER_BIT = 8.
+After rst_n is released with CTRL.enable set, the sequencer calibrates the duty cycle, finds the band whose range holds one period, finds the fine code inside it and then tracks. The bias is on in reset (bias_en resets to 1, as CTRL.enable does), so it settles while rst_n is held. The counts below are logic cycles, with B = TRIM_CYCLES_PER_BIT = 15.
 
 | Code | State | Action | Cycles |
 |---|---|---|---|
-| 1 | START | band 8 (coarse 0 with the secondary inputs out), fine 0, trim 64 while the bias and vctrl settle | 16 |
-| 5 | TRIM | band 0, fine 0; successive approximation of trim[6:0] on cmp_high, MSB first, B cycles a bit, the bit dropped when cmp_high reads 1 at the end of its cycles | 7B = 56 |
-| 6 | BAND_SEARCH | from band 0 upward at fine 63; 4 cycles to settle, then 4 decisions; stops at the first band where every pattern is valid and at least 3 decisions are late | 8 a band, at most 128 |
+| 1 | START | band 0, fine 0 (minimum delay), trim 64 while the bias and vctrl settle | 16 |
+| 5 | TRIM | band 0, fine 0; successive approximation of trim[6:0] on cmp_high, MSB first, B cycles a bit, the bit dropped when cmp_high reads 1 at the end of its cycles | 7B = 105 |
+| 6 | BAND_SEARCH | from band 0 upward at fine 63; 4 cycles to settle, then 4 decisions; stops at the first band where every pattern is valid and at least 3 decisions are late, or in FAIL at an invalid band after a valid early one | 8 a band, at most 128 |
 | 7 | FINE_SEARCH | binary search of the fine code from 32, 4 cycles a bit; the first decision of each bit is skipped and a late majority of the other three drops the bit | 24 |
-| 8 | TOUCH_UP | three-bit successive approximation of the trim over the eight codes from the band-0 result less 4, in the lock band | 3B = 24 |
+| 8 | TOUCH_UP | three-bit successive approximation of the trim over the eight codes from the band-0 result less 4, in the lock band | 3B = 45 |
 | 2 | ACQUIRE | fine code ±1 every cycle until the first reversal | at most 8 |
 | 3 | LOCK_DETECT | fine code ±1 every cycle, lock set on the fourth reversal of a window of at most 16 updates with every pattern valid | at most 16 |
 | 4 | LOCKED | locked gear, one code step per full accumulator | |
@@ -20,13 +20,13 @@ After rst_n is released with CTRL.enable set, the sequencer calibrates the duty 
 | 10 | FAIL | line at band 0, fine 0; cal_fail or dcc_fail set | until a restart |
 | 0 | IDLE | CTRL.enable low; the outputs show the BAND, FINE and TRIM registers and the bias is off | |
 
-The worst case from the first START cycle to lock is 192 + 10B = 272 cycles (5.44 µs at 400 MHz), because the search stops at band 15 at the latest. Two cycles of reset synchroniser and one IDLE cycle come before START, so lock is at most 275 cycles after rst_n is released.
+The worst case from the first START cycle to lock is 192 + 10B = 342 cycles (6.84 µs at 400 MHz), because the search stops at band 15 at the latest. Two cycles of reset synchroniser and one IDLE cycle come before START, so lock is at most 345 cycles after rst_n is released.
 
-The line leaves reset, and runs START, with the secondary inputs out, because a cold line in a mode-0 band can stay without edges. A mode-1 line is a plain chain of cells, which carries edges once the bias has settled, and it keeps them when band 0 switches the secondary inputs in. The sequencer has no edge detector, so this rests on START_CYCLES being longer than the bias and line need to start.
+The line leaves reset at band 0, fine 0 and trim 64, its minimum delay, and stays there through START and the trim search. Every restart, loss of lock, clock return and enable cycle comes back to that setting. The line carries edges there from rest with the untrimmed input, while slower settings may carry none, so nothing slower is visited before the trim. The sequencer has no edge detector, so the trim rests on START_CYCLES being longer than the bias and line need to start.
 
-The band search relies on the bands overlapping, D(b,0) ≤ D(b−1,63) < T ≤ D(b,63), which puts the lock point inside the band where the search stops. The valid pattern is ph2 and ph3 low with ph5 and ph6 high, which holds for 0.8T < D < 4T/3 at 50% duty, so the first late band is accepted even when its fine-63 delay lies 13% above the period.
+The band search relies on the bands overlapping, D(b,0) ≤ D(b−1,63) < T ≤ D(b,63), which puts the lock point inside the band where the search stops. The valid pattern is ph2 and ph3 low with ph5 and ph6 high, which holds for 0.8T < D < 4T/3 at 50% duty, so the first late band is accepted even when its fine-63 delay lies 13% above the period. A band is early when every pattern is valid and fewer than 3 decisions are late. Because the next band lies at most about 14% above an early band, it cannot read invalid unless the line has lost its edges there, so an invalid band after an early one ends the search with cal_fail instead of moving on to slower settings.
 
-A trim result of 0 or 127, after the search or after the touch-up, is taken as saturated. The sequencer then sets dcc_fail and stops in FAIL. When band 15 is still early or invalid at fine 63, or when acquisition asks for less delay than band 0 at fine 0 gives, it sets cal_fail and stops in FAIL. The line is left at band 0, fine 0 in both cases.
+A trim result of 0 or 127, after the search or after the touch-up, is taken as saturated. The sequencer then sets dcc_fail and stops in FAIL. It sets cal_fail and stops in FAIL in three cases: band 15 is still early or invalid at fine 63, an invalid band follows an early one, or acquisition before lock asks for a band beyond band 0 or band 15. The line is left at band 0, fine 0 in every case.
 
 With CTRL.preset set, a start or restart skips the calibration and enters ACQUIRE directly at the BAND, FINE and TRIM register values, because vctrl is already preset. The closed-loop bench starts this way.
 
@@ -40,13 +40,17 @@ In the locked gear the decisions are summed in a signed accumulator. The code mo
 
 ## Band hop
 
-A fine code held at either end of its band hops one band. In the fast gear the code must ask past the end on END_UPDATES (2) consecutive updates, and in the locked gear one full accumulator past the end is enough. A hop down lands at 63 − OVERLAP in the band below, and a hop up lands at OVERLAP in the band above, so the delay stays close to where it was when OVERLAP holds the overlap of the two bands in codes. After a hop from lock the loop runs the fast gear in HOP until the first reversal and returns to LOCKED with lock kept. Every hop adds one to EVENTS. A hop asked beyond band 0 or band 15 is not made: the code stays at its end, and before lock this is a cal_fail.
+A fine code held at either end of its band hops one band. In the fast gear the code must ask past the end on END_UPDATES (2) consecutive updates, and in the locked gear one full accumulator past the end is enough. A hop down lands at 63 − OVERLAP in the band below, and a hop up lands at OVERLAP in the band above, so the delay stays close to where it was when OVERLAP holds the overlap of the two bands in codes. After a hop from lock the loop runs the fast gear in HOP until the first reversal and returns to LOCKED with lock kept. Every hop adds one to EVENTS.
+
+With no band left to hop to (band 0 at fine 0 still late, or band 15 at fine 63 still early), a loop that holds lock has lost it. Lock is cleared, loss_of_lock is set, EVENTS counts one and the sequence restarts at START, as after two invalid patterns. When the period has really left the line's range, that search ends in cal_fail, so both flags are then set. Before lock the same request sets cal_fail at once, because a new search would only repeat the one just made.
 
 Note that one OVERLAP value serves both directions. On a fine curve that is not straight the landing is exact in one direction only, so the other direction lands a few codes off and the fast gear takes up the difference.
 
 ## False lock and loss of lock
 
-Two invalid patterns on consecutive updates of the fast gear, before lock, reject the line. A line that spans no period reads every tap low, and one that spans two periods reads ph3 high or ph5 low, so neither can pass a lock window or survive acquisition. While lock is set, two invalid patterns on consecutive cycles clear lock, set STATUS.loss_of_lock and add one to EVENTS. A rejection and a loss of lock both restart the whole sequence at START and clear CTRL.preset, so the search begins again from band 0 rather than returning to the codes that failed.
+Two invalid patterns on consecutive updates of the fast gear, before lock, reject the line. A line that spans no period reads every tap low, and one that spans two periods reads ph3 high or ph5 low, so neither can pass a lock window or survive acquisition. While lock is set, two invalid patterns on consecutive cycles clear lock, set STATUS.loss_of_lock and add one to EVENTS. A rejection, a loss of lock and a range end while locked all restart the whole sequence at START and clear CTRL.preset, so the search begins again from band 0 rather than returning to the codes that failed.
+
+A line that has died rests low or high, which reads as invalid patterns and clears lock within two cycles. A line whose sampler and phase detector freeze on their last outputs reads a valid pattern and a constant decision, as a locked loop on one side of its lock point does. It is found only when the code has walked to a range end through the locked gear's eight steps, the fast gear and every band hop on the way.
 
 CTRL.hold stops the integrator, the window, the accumulator and the calibration counters. A restart, a loss of lock or a missing clock still reloads the line controls.
 
@@ -64,13 +68,13 @@ The port (cfg_we, cfg_addr[2:0], cfg_wdata[7:0], cfg_rdata[7:0]) is synchronous 
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0 | CTRL | rw | [0] enable, [1] preset (cleared by a rejection, a loss of lock or a clock stop), [2] dcc_track, [3] hold, [4] restart (pulse, reads 0) | 0x01 |
+| 0 | CTRL | rw | [0] enable, [1] preset (cleared by a rejection, a loss of lock, a range end while locked or a clock stop), [2] dcc_track, [3] hold, [4] restart (pulse, reads 0) | 0x01 |
 | 1 | STATUS | ro | [0] lock, [1] loss_of_lock, [2] cal_fail, [3] dcc_fail (all three sticky until a restart), [7:4] state | 0x00 |
 | 2 | BAND | rw | [3:0] band; reads the live band while enabled | 0 |
 | 3 | FINE | rw | [5:0] fine code; reads the live code while enabled | 0 |
 | 4 | TRIM | rw | [6:0] trim, 64 neutral; reads the live trim while enabled | 64 |
 | 5 | PI | rw | [5:0] interpolator code | 0 |
-| 6 | EVENTS | ro | [7:0] band hops and losses of lock, saturating at 255 | 0 |
+| 6 | EVENTS | ro | [7:0] band hops and losses of lock (range ends and clock stops while locked included), saturating at 255 | 0 |
 | 7 | OVERLAP | rw | [5:0] landing offset of a band hop, in fine codes | 0 |
 
 Writes to BAND, FINE and TRIM while enabled change the stored preset only. They reach the line when the logic is disabled, or at the next start with CTRL.preset set.
@@ -82,7 +86,7 @@ All outputs are flip-flop outputs.
 | Output | Meaning | Reset |
 |---|---|---|
 | th[63:1] | thermometer of the fine code, th[k] = 1 for k ≤ fine | 0 |
-| mode, coarse[2:0] | band = 8·mode + coarse; mode = 1 takes the secondary inputs out | band 8 |
+| mode, coarse[2:0] | band = 8·mode + coarse; mode = 1 takes the secondary inputs out | band 0 |
 | trim[6:0] | duty-cycle trim, trim[0] the LSB | 64 |
 | bias_en | CTRL.enable | 1 |
 | es[1:0], os[1:0] | even and odd multiplexer selects | 0 |
@@ -132,45 +136,64 @@ An instance therefore reads `[cfg_wdata7 ... cfg_wdata0 cfg_addr2 cfg_addr1 cfg_
 
 | Test | Tool | Passes when |
 |---|---|---|
-| reset_tb.sv | Icarus | reset_unknown_outputs = 0 (output bits x or z during or after reset) |
+| reset_tb.sv | Icarus | reset_unknown_outputs = 0 (output bits x or z during or after reset), and the line-side outputs that reset high are exactly those of RESET_HIGH in benches/lib/zebel_loop_logic.v and of reset_high in benches/lib/cosim.tcl |
 | loop_tb.sv | Icarus | loop_failures = 0 |
-| writer_tb.sv | Icarus | writer_failures = 0: the closed-loop bench's preset writer still loads band 9, fine 42 with the start held in band 8 until then |
+| writer_tb.sv | Icarus | writer_failures = 0: the closed-loop bench's preset writer still loads band 9, fine 42 with the start held in band 0 until then |
 | synthesis | Yosys with read_slang, synth -top zebel_logic | no latch |
-| cosim.cir | ngspice with d_cosim | mode 1 in reset, trim 64 and bias on after reset, the preset shown while disabled, lock near 440 ns, STATUS 0x41 |
-| test_bench_helpers.py | Python | the logic bench's plant, band and overlap helpers on a table with known answers, and a missing and a garbled table, which must fail |
+| cosim.cir | ngspice with d_cosim | mode 0 in reset, trim 64 and bias on after reset, the preset shown while disabled, lock near 440 ns, STATUS 0x41 |
+| test_bench_helpers.py | Python | the logic bench's plant, band and overlap helpers on a table with known answers, the three kinds of dead line, dead settings marked `dead` and `nan`, and a missing and a garbled table, which must fail |
 | logic_bench.py | cocotb on Verilator | failures = 0, counting every failed case, listed misses included |
 
-The loop test closes the loop around a plant that reports late while the code is above a target, the same in every band, and a comparator that reads high above trim 70. It covers the start, the trim search, preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late), the locked gear, a drift of 10 codes returning to acquisition with lock held, loss of lock on two invalid patterns and the new search after it, restart, hold, a clock stop while locked, the interpolator path and its select rule, and duty tracking.
+The loop test closes the loop around a plant that reports late while the code is above a target, the same in every band, and a comparator that reads high above trim 70. It covers the start, the trim search, preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late), the locked gear, a drift of 10 codes returning to acquisition with lock held, loss of lock on two invalid patterns and the new search after it, restart, hold, a clock stop while locked, the interpolator path and its select rule, duty tracking, and both range ends while locked, each followed by a search that ends in cal_fail.
 
 ## Logic bench
 
-The logic bench (tests/logic/logic_bench.py) closes the loop around the plant of model/plant.py, cycle for cycle at the logic clock. On every falling edge of clk_ctl it reads the band, fine code and trim from the outputs and drives late, the pattern and cmp_high for the next rising edge, which is how the analog side retimes them. The bench's plant adds two things to the shared one. Its phase detector samples ph8 on ph0, so the decision repeats every period of delay and a line two periods long reads like one period long. Its line carries no edges in a mode-0 band until it has run once with the secondary inputs out.
+The logic bench (tests/logic/logic_bench.py) closes the loop around the plant of model/plant.py, cycle for cycle at the logic clock. On every falling edge of clk_ctl it reads the band, fine code and trim from the outputs and drives late, the pattern and cmp_high for the next rising edge, which is how the analog side retimes them. The bench's phase detector samples ph8 on ph0, so the decision repeats every period of delay and a line two periods long reads like one period long.
 
-Each case checks its outcome and its timing against the sequence table: START, TRIM, FINE_SEARCH and TOUCH_UP to the cycle, the band search at 8 cycles a band and at most 128, acquisition with lock detection within 24, and lock within 272 cycles of START and 352 of reset. In every case, lock set while the line is more than T/8 from one period counts as a false lock. The plant tables are tests/cases/plant_<corner>.txt, from the line's scan, and two synthetic tables written by tests/logic/synthetic_plant.py, which say so in their first line: plant_synthetic.txt (16 bands 7.5% apart with a 12% span, so about 37% overlap) and plant_step135.txt (bands 13.5% apart with a 20% span). Unless a case says otherwise, ph8's duty in the synthetic plant moves by 0.12% a band with a trim step of 0.3%.
+A setting of the plant is dead when its table gives `dead` or `nan` in place of the delay, or when a case sets a delay past which no edge passes. The case chooses how a dead line reads:
 
-The figures below are from the bench run by `make logic-test` and by `signoff sim signoff/zebel.toml logic --corner tt_025C_1v80` on the synthetic plant (model, no transistors). Lock cycles are counted from the first START cycle.
+| Kind | Taps | late | cmp_high |
+|---|---|---|---|
+| low | every tap low | 1 | 0 |
+| high | every tap high | 0 | 1 |
+| frozen | the last live pattern | the last live decision | the last live decision |
+
+Each case checks its outcome and its timing against the sequence table: START, TRIM, FINE_SEARCH and TOUCH_UP to the cycle, START and TRIM at band 0 and fine 0, the band search at 8 cycles a band and at most 128, acquisition with lock detection within 24, and lock within 342 cycles of START and 352 of reset. In every case, lock set while a live line is more than T/8 from one period counts as a false lock, and the dead-line cases count the cycles of lock on a dead line apart. The synthetic tables are written by tests/logic/synthetic_plant.py and say so in their first line: plant_synthetic.txt (16 bands 7.5% apart with a 12% span, so about 37% overlap), plant_step135.txt (bands 13.5% apart with a 20% span) and plant_dead.txt (plant_synthetic.txt at 500 MHz with every setting above 2000 ps dead, so band 3, the first late band, is dead at fine 63). Unless a case says otherwise, ph8's duty in the synthetic plant moves by 0.12% a band with a trim step of 0.3%.
+
+The nine cases lock_<corner>_<freq> run on tests/cases/plant_<corner>.txt, the line's scan, and change when those tables are made again from a new line. Every other case runs on a synthetic table.
+
+The figures below are from `make logic-test` on the logic of commit 290e243 (run folder build/logic, model plant, no transistors, 43 s of wall time for every step of the logic tests). Lock cycles are counted from the first START cycle.
 
 | Case | Plant | Outcome | Lock cycles |
 |---|---|---|---|
-| lock at 400, 500, 560 MHz | synthetic | band 6, 3, 2; mean phase error −4.1, −2.8, −3.2 ps; ph8 duty 49.82, 49.76, 49.94% | 182, 158, 150 |
-| lock at 40% and 60% input duty | synthetic, 500 MHz | ph8 duty 49.96 and 49.86% | 158 |
-| lock in band 15, D(15,63) = 1.02T | synthetic scaled, 400 MHz, duty slope 0.02% a band | locks in band 15 | 254 |
-| the same with a duty slope of 0.12% a band | | listed miss: ph8 duty 50.60% | 254 |
-| bands 13.5% apart | plant_step135, 500 MHz | locks in band 5, whose fine-63 delay is 1.13T | 174 |
-| phase detector offset +8 ps and −8 ps | synthetic, 500 MHz | mean phase error −10.8 and +5.2 ps | 158 |
-| phase detector noise 3 ps rms | synthetic, 500 MHz | locks in band 3 | 159 |
-| band 15 early at fine 63 | synthetic scaled, 400 MHz | cal_fail, line at band 0, fine 0, FAIL after 200 cycles | |
-| lock point below band 0 at fine 0 | synthetic scaled, 560 MHz | cal_fail after 130 cycles | |
-| input duty 25% and 75% | synthetic, 500 MHz | dcc_fail, FAIL after 72 cycles | |
+| lock at 400, 500, 560 MHz | synthetic | band 6, 3, 2; mean phase error −4.1, −2.8, −3.2 ps; ph8 duty 49.82, 49.76, 49.94% | 252, 228, 220 |
+| lock at 40% and 60% input duty | synthetic, 500 MHz | ph8 duty 49.96 and 49.86% | 228 |
+| lock in band 15, D(15,63) = 1.02T | synthetic scaled, 400 MHz, duty slope 0.02% a band | locks in band 15 | 324 |
+| the same with a duty slope of 0.12% a band | | listed miss: ph8 duty 50.60% | 324 |
+| bands 13.5% apart | plant_step135, 500 MHz | locks in band 5, whose fine-63 delay is 1.13T | 244 |
+| phase detector offset +8 ps and −8 ps | synthetic, 500 MHz | mean phase error −10.8 and +5.2 ps | 228 |
+| phase detector noise 3 ps rms | synthetic, 500 MHz | locks in band 3 | 229 |
+| band 15 early at fine 63 | synthetic scaled, 400 MHz | cal_fail, line at band 0, fine 0, FAIL after 249 cycles | |
+| lock point below band 0 at fine 0 | synthetic scaled, 560 MHz | cal_fail after 200 cycles | |
+| input duty 25% and 75% | synthetic, 500 MHz | dcc_fail, FAIL after 121 cycles | |
 | preset to span half a period, where a noisy detector dithers, 30 ps rms | synthetic scaled, 400 MHz | rejected after 2 updates, locks in band 9 after a new search | |
 | preset to span two periods | synthetic, 560 MHz | rejected after 2 updates, locks in band 2 after a new search | |
 | preset 50 ps late, the closed-loop bench's start | synthetic, 560 MHz | locks without calibrating, mean phase error 0.2 ps | 20 from the load |
 | preset 50 ps early | synthetic, 400 MHz | locks without calibrating, mean phase error −4.1 ps | 16 from the load |
-| CTRL.hold for 42 cycles in the band search | synthetic, 500 MHz | line controls and state frozen, then lock in band 3 | 200 |
-| clock stop while locked | synthetic, 500 MHz | lock cleared at once, loss_of_lock, EVENTS 1, relock 158 cycles after the restart | |
-| two invalid patterns while locked | synthetic, 500 MHz | one tolerated; two clear lock, EVENTS 1, relock after 161 cycles | |
+| CTRL.hold for 42 cycles in the band search | synthetic, 500 MHz | line controls and state frozen, then lock in band 3 | 270 |
+| clock stop while locked | synthetic, 500 MHz | lock cleared at once, loss_of_lock, EVENTS 1, relock 228 cycles after the restart | |
+| two invalid patterns while locked | synthetic, 500 MHz | one tolerated; two clear lock, EVENTS 1, relock after 231 cycles | |
 | drift of +2e-3 ps a cycle | synthetic, 500 MHz, OVERLAP 20 | 2 hops down without loss of lock, EVENTS 2, excursion 46.8 ps | |
 | drift of −2e-3 ps a cycle | synthetic, 560 MHz, OVERLAP 20 | 2 hops up without loss of lock, EVENTS 2, excursion 44.5 ps, 17.2 ps step at the hop | |
-| lock at 400, 500, 560 MHz at each corner | plant_<corner>.txt | nine listed misses: table missing | |
+| drift of −4e-3 ps a cycle from lock in band 15 | synthetic scaled, 400 MHz | lock lost at band 15, fine 63 with ph8 30.0 ps early, loss_of_lock, EVENTS 1, then cal_fail | |
+| drift of +4e-3 ps a cycle from lock in band 0 | synthetic scaled to D(0,0) = 0.95T, 560 MHz | lock lost at band 0, fine 0 with ph8 46.8 ps late, loss_of_lock, EVENTS 1, then cal_fail | |
+| dead band in the search, resting low or high | plant_dead, 500 MHz | cal_fail at band 3, FAIL after 153 cycles | |
+| dead band in the search, frozen | plant_dead, 500 MHz | band 3 and above read band 2's early pattern, cal_fail at band 15 after 249 cycles | |
+| line dead above 0.9T once locked, resting low or high | synthetic, 500 MHz | lock cleared 2 cycles after the line died, loss_of_lock, then cal_fail at band 2 | |
+| line dead above 0.9T once locked, frozen | synthetic, 500 MHz | lock held 25,255 cycles on the dead line through 12 band hops, then lost at the range end, then cal_fail at band 15 | |
+| lock at 400, 500, 560 MHz at tt_025C_1v80 | plant_tt_025C_1v80 | band 15, 10, 8; mean phase error −1.7, −0.9, −1.1 ps | 324, 284, 268 |
+| lock at 560 MHz at ff_n40C_1v89 | plant_ff_n40C_1v89 | band 14, mean phase error −0.9 ps | 316 |
+| lock at 400 and 500 MHz at ff_n40C_1v89 | plant_ff_n40C_1v89 | listed misses: band 15 at fine 63 gives 1.92 ns, short of the period, so the search ends in cal_fail | |
+| lock at 400, 500, 560 MHz at ss_125C_1v71 | | listed misses: no table, as the ss scan stopped on a swallowed edge | |
 
-The drift in these cases is far faster than temperature moves the line, so that a hop comes within 10^5 cycles. Most of the excursion is the drift that builds up while the locked gear makes its eight steps before the fast gear takes over, not the hop itself.
+The drift in these cases is far faster than temperature moves the line, so that a hop comes within 10^5 cycles. Most of the excursion is the drift that builds up while the locked gear makes its eight steps before the fast gear takes over, not the hop itself. The line that dies above 0.9T stands in for a loss point that moves in while locked, and it leaves bands 0 and 1 live at fine 63, so the search after the loss finds them early and stops at band 2, or at band 15 when the dead bands read band 1's frozen pattern.

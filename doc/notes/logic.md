@@ -21,3 +21,15 @@ The shared plant's phase detector compares the line delay with one period and ne
 The touch-up searches eight trim codes centred on the band-0 result (result − 4 to result + 3), because a window of the last three bits alone cannot move below a result whose low bits are 000. The window still covers only −4 to +3 codes. With ph8's duty moving 0.12% a band in the synthetic plant, band 15 needs six codes more than band 0, and the lock_band15 case ends at 50.60% (limit of the check: one trim step, 0.3%). No logic fix fits the 3B cycles that the sequence allows for the touch-up. The architecture keeps a real line inside the window by its limit of 0.5 ps of systematic rise-minus-fall a cell, and the same case with 0.02% a band passes. lock_band15 stays in the bench as a listed miss.
 
 The closed loop on transistors was run again at tt_025C_1v80 with the new sequencer (run C: `signoff sim signoff/zebel.toml loop --corner tt_025C_1v80` on the logic of commit 81e854b, schematic, 54 minutes of wall time on a shared machine). The start now holds band 8 until the preset writer restarts the logic, and the preset path is otherwise unchanged. Run C gave the same figures as the last CI run: an initial error of −56.21 ps, lock 368.0 ns after the first update, a static phase error of 5.46 ps and 4.908 mW. Its log shows "Too many iterations without convergence" right after the stop on lock, before the run resumes for the held window, and the run completes.
+
+## Start setting and range ends
+
+The sequencer started in band 8, fine 0 with the secondary inputs out, because a cold line in a mode-0 band could stay without edges before the lead cells were added. At ss_125C_1v71 and 560 MHz that setting is 2.205 ns (1.235 T) with the untrimmed input, and every restart, loss of lock, clock return and enable cycle came back to it, while band 7 at fine 0 had already lost its edges there. The start is now band 0, fine 0 (START_BAND = 0), the minimum delay, which the lead cells make safe from rest, and the trim is searched at the same setting. The mode output therefore resets low. The loop bench's logic library carries the outputs that reset high inverted, so mode left RESET_HIGH in benches/lib/zebel_loop_logic.v and the reset_high list of benches/lib/cosim.tcl. The reset test now checks both records against the outputs that reset leaves high, since a stale entry would only show as a wrong level in the operating point. The logic bench's plant no longer models a cold mode-0 line.
+
+At band 15 and fine 63 still early, or at band 0 and fine 0 still late, a locked loop asked for a hop that was not made, and lock stayed set while the delay drifted anywhere from 0.8 T to T. Such a range end is now a loss of lock. Lock is cleared, loss_of_lock is set, EVENTS counts one and the sequence restarts at START. A loss there was preferred to a stop in FAIL, because a clock that has moved back into range is then found by the new search, and one that has not ends that search in cal_fail.
+
+The band search treated an invalid band as too fast and moved on toward slower settings, so a line that died past a band sent the search into settings where it carried no edges. An invalid band after a valid early one now ends the search in cal_fail. A line whose sampler and phase detector freeze on their last outputs still passes through the search, because every dead band reads the early pattern of the last live one, and the search ends in cal_fail at band 15.
+
+A frozen line cannot be told from a locked loop sitting on one side of its lock point, so it keeps lock until the code reaches a range end. In the logic bench case dead_locked_frozen (run folder build/logic, model plant) that took 25,255 cycles, 404 µs at 500 MHz, through 12 band hops. A line that rests low or high clears lock in 2 cycles. No detector for a frozen line was added.
+
+The closed loop on transistors was not run with the new start. Its decks now have the line in band 0 at the operating point and through reset, rather than band 8.
