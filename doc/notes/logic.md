@@ -24,7 +24,7 @@ The closed loop on transistors was run again at tt_025C_1v80 with the new sequen
 
 ## Start setting and range ends
 
-The sequencer started in band 8, fine 0 with the secondary inputs out, because a cold line in a mode-0 band could stay without edges before the lead cells were added. At ss_125C_1v71 and 560 MHz that setting is 2.205 ns (1.235 T) with the untrimmed input, and every restart, loss of lock, clock return and enable cycle came back to it, while band 7 at fine 0 had already lost its edges there. The start is now band 0, fine 0 (START_BAND = 0), the minimum delay, which the lead cells make safe from rest, and the trim is searched at the same setting. The mode output therefore resets low. The loop bench's logic library carries the outputs that reset high inverted, so mode left RESET_HIGH in benches/lib/zebel_loop_logic.v and the reset_high list of benches/lib/cosim.tcl. The reset test now checks both records against the outputs that reset leaves high, since a stale entry would only show as a wrong level in the operating point. The logic bench's plant no longer models a cold mode-0 line.
+The sequencer started in band 8, fine 0 with the secondary inputs out, because a cold line in a mode-0 band could stay without edges before the lead cells were added. At ss_125C_1v71 and 560 MHz that setting is 2.205 ns (1.235 T, DR35 in the design review) with the untrimmed input, and every restart, loss of lock, clock return and enable cycle came back to it, while band 7 at fine 0 had already lost its edges there. The start is now band 0, fine 0 (START_BAND = 0), the minimum delay, which the lead cells make safe from rest, and the trim is searched at the same setting. The mode output therefore resets low. The loop bench's logic library carries the outputs that reset high inverted, so mode left RESET_HIGH in benches/lib/zebel_loop_logic.v and the reset_high list of benches/lib/cosim.tcl. The reset test now checks both records against the outputs that reset leaves high, since a stale entry would only show as a wrong level in the operating point. The logic bench's plant no longer models a cold mode-0 line.
 
 At band 15 and fine 63 still early, or at band 0 and fine 0 still late, a locked loop asked for a hop that was not made, and lock stayed set while the delay drifted anywhere from 0.8 T to T. Such a range end is now a loss of lock. Lock is cleared, loss_of_lock is set, EVENTS counts one and the sequence restarts at START. A loss there was preferred to a stop in FAIL, because a clock that has moved back into range is then found by the new search, and one that has not ends that search in cal_fail.
 
