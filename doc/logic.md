@@ -162,7 +162,7 @@ Each case checks its outcome and its timing against the sequence table: START, T
 
 The nine cases lock_<corner>_<freq> run on tests/cases/plant_<corner>.txt, the line's scan, and change when those tables are made again from a new line. Every other case runs on a synthetic table.
 
-The figures below are from `make logic-test` on the logic of commit 290e243 (run folder build/logic, model plant, no transistors, 43 s of wall time for every step of the logic tests). Lock cycles are counted from the first START cycle.
+The figures below are from `make logic-test` on the logic of commit 4414257 (run folder build/logic, model plant, no transistors, 50 s of wall time and 49 CPU s for every step of the logic tests). Lock cycles are counted from the first START cycle.
 
 | Case | Plant | Outcome | Lock cycles |
 |---|---|---|---|
