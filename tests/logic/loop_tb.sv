@@ -305,7 +305,7 @@ module loop_tb;
     wait_state(START, 4, taken);
     check(state_now() == START, "sequence enters START after reset");
     check(code() == 0 && {mode, coarse} == START_BAND && trim == 7'd64 && bias_en,
-          "START drives band 8 (secondary inputs out), fine 0, trim 64 with the bias on");
+          "START drives band 0, fine 0, trim 64 with the bias on");
     wait_state(TRIM, 40, taken);
     check(taken == START_CYCLES, $sformatf("START lasts %0d cycles", taken));
     check({mode, coarse} == 0, "trim search at band 0");

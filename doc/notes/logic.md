@@ -20,7 +20,7 @@ The shared plant's phase detector compares the line delay with one period and ne
 
 The touch-up searches eight trim codes centred on the band-0 result (result − 4 to result + 3), because a window of the last three bits alone cannot move below a result whose low bits are 000. The window still covers only −4 to +3 codes. With ph8's duty moving 0.12% a band in the synthetic plant, band 15 needs six codes more than band 0, and the lock_band15 case ends at 50.60% (limit of the check: one trim step, 0.3%). No logic fix fits the 3B cycles that the sequence allows for the touch-up. The architecture keeps a real line inside the window by its limit of 0.5 ps of systematic rise-minus-fall a cell, and the same case with 0.02% a band passes. lock_band15 stays in the bench as a listed miss.
 
-The closed loop on transistors was run again at tt_025C_1v80 with the new sequencer (run C: `signoff sim signoff/zebel.toml loop --corner tt_025C_1v80` on the logic of commit 81e854b, schematic, 54 minutes of wall time on a shared machine). The start now holds band 8 until the preset writer restarts the logic, and the preset path is otherwise unchanged. Run C gave the same figures as the last CI run: an initial error of −56.21 ps, lock 368.0 ns after the first update, a static phase error of 5.46 ps and 4.908 mW. Its log shows "Too many iterations without convergence" right after the stop on lock, before the run resumes for the held window, and the run completes.
+The closed loop on transistors was run again at tt_025C_1v80 with the new sequencer (run C: `signoff sim signoff/zebel.toml loop --corner tt_025C_1v80` on the logic of commit 81e854b, schematic, 54 minutes of wall time on a shared machine). The start then held band 8 until the preset writer restarted the logic, and the preset path was otherwise unchanged. Run C gave the same figures as the last CI run: an initial error of −56.21 ps, lock 368.0 ns after the first update, a static phase error of 5.46 ps and 4.908 mW. Its log shows "Too many iterations without convergence" right after the stop on lock, before the run resumes for the held window, and the run completes.
 
 ## Start setting and range ends
 
