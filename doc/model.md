@@ -22,7 +22,7 @@ With T the reference period, the decisions are
     valid   = !ph2 & !ph3 & ph5 & ph6
     high    = 100·d + c > 50
 
-A setting where no edge passed the line in the scan, or where an edge was swallowed (the two halves of the line a period apart), is listed in the table as dead. A code whose nearest sampled code is dead reads as a line without edges: every tap and ph8 stay low, so the pattern is invalid, late reads 1 and the comparator sees no duty above 50%.
+A setting where no edge passed the line in the scan, or where an edge was swallowed (the two halves of the line a period apart), is listed in the table as dead, with `dead` or `nan` in place of the delay. Any other word there stops the reader. A code whose nearest sampled code is dead reads as a line without edges: every tap and ph8 stay low, so the pattern is invalid, late reads 1 and the comparator sees no duty above 50%. The plant can also take a delay past which no edge passes, and a dead line that rests high (every tap high, late 0, the comparator high) or freezes the sampler, the detector and the comparator on their last live outputs, which the logic bench uses.
 
 The detector reads ph8 on a rising edge of ph0, so late repeats every period of delay and a line two periods long gives the same decisions as one a period long. The pattern tells them apart: a line spanning no period reads every tap low, and one spanning two reads ph3 high or ph5 low.
 
@@ -183,4 +183,4 @@ The tables in tests/cases come from the first-cut line of commit e09ecde and wer
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (153 cycles from release with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, an inverted comparator that runs the trim to an end, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, a loss of lock, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (153 cycles from release with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, an inverted comparator that runs the trim to an end, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen), the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
