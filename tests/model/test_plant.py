@@ -103,9 +103,38 @@ class DeadLineTest(unittest.TestCase):
         self.assertTrue(plant.sample(1, 63)["cmp_high"])
         self.assertFalse(pattern_valid(plant.sample(1, 63)["pattern"]))
 
-    def test_garbled_dead_marker_fails(self):
+    def test_nan_marks_a_dead_setting(self):
+        from model.plant import DeadLine
+        line = table(self.TABLE[:-1] + ["500 1 63 nan"])
+        with self.assertRaises(DeadLine):
+            line.delay_ps(1, 63, 500)
+        self.assertAlmostEqual(line.delay_ps(1, 16, 500), 2025.0)
+
+    def test_dead_line_kinds(self):
+        readings = {}
+        for kind in ("low", "high", "frozen"):
+            plant = Plant(table(self.TABLE), freq_mhz=500, dead_kind=kind)
+            plant.sample(0, 63)
+            readings[kind] = plant.sample(1, 63)
+        self.assertEqual(readings["low"], {"late": True, "pattern": 0, "cmp_high": False})
+        self.assertEqual(readings["high"], {"late": False, "pattern": 0b1111111, "cmp_high": True})
+        # fine 63 of band 0 is exactly one period: ph5 to ph7 high, ph8 read as early
+        self.assertEqual(readings["frozen"], {"late": False, "pattern": 0b1110000, "cmp_high": False})
         with self.assertRaises(ValueError):
-            table(["500 0 0 1800", "500 0 63 gone"])
+            Plant(table(self.TABLE), dead_kind="stuck")
+
+    def test_delay_past_the_loss_point_reads_dead(self):
+        from model.plant import DeadLine
+        plant = Plant(table(self.TABLE), freq_mhz=500, dead_above_ps=1900.0)
+        self.assertAlmostEqual(plant.delay_ps(0, 0), 1800.0)
+        with self.assertRaises(DeadLine):
+            plant.delay_ps(0, 63)
+        self.assertEqual(plant.sample(0, 63)["pattern"], 0)
+
+    def test_garbled_dead_marker_fails(self):
+        for garbage in ("gone", "inf", "-nan", "nan%"):
+            with self.assertRaises(ValueError):
+                table(["500 0 0 1800", f"500 0 63 {garbage}"])
         with self.assertRaises(ValueError):
             table(["500 0 0 1800", "500 0 63 dead", "500 0 63 1900"])
 
