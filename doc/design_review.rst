@@ -126,8 +126,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - C1's secondary inputs from ph7 made the line's delay depend on D − T away from lock, collapsed the
        fine span of the mode-0 bands at ff_n40C_1v89, and could hold a cold line dead in a slow band.
      - high
-     - Five lead cells in place of the wrap (the lead factor was measured first, DR22); the sequencer starts
-       in band 8 with the secondary inputs out.
+     - Five lead cells in place of the wrap (the lead factor was measured first, DR22); the lead cells make
+       band 0 safe from rest, so the sequencer starts there (DR35).
      - line bench rows ``lead_error`` (missed in the mode-1 bands, pending) and ``line_cold_start``; cell bench
        lead factor
    * - DR13

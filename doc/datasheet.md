@@ -78,15 +78,16 @@ The bias reference gives 17.4 to 22.6 µA to the follower at every corner and cr
 ## Operation
 
 The bias runs while rst_n is held, because CTRL.enable resets to 1. After rst_n is released with CTRL.enable set,
-the logic holds band 8 (the secondary inputs out), fine 0 and trim 64 for 16 logic cycles, searches the trim at
-band 0 by successive approximation on the comparator (15 logic cycles a bit), searches the bands upward at fine
+the logic holds band 0, fine 0 (the minimum delay) and trim 64 for 16 logic cycles, searches the trim there by
+successive approximation on the comparator (15 logic cycles a bit), searches the bands upward at fine
 63 for the first with a valid pattern and a late majority, searches the fine code in six binary steps, searches
 the last trim bits again in the lock band, and then acquires. In acquisition the fine code moves one step a logic
 cycle against the phase detector's decision. Lock is declared at the fourth reversal within 16 updates, with a
 valid tap pattern throughout, and the loop then moves the code once per 4,096 net decisions. A fine code held at
 an end hops one band, landing OVERLAP codes from the far end, and counts the hop in EVENTS. Two invalid patterns
 in a row reject a false lock before lock, or clear lock, set the sticky loss_of_lock flag and count an event
-after it, and the sequence restarts. A stopped clock clears lock at once and holds the loop in reset until the
+after it, and the sequence restarts. A band 15 at fine 63 still early, or band 0 at fine 0 still late, while locked
+is also a loss of lock, and an invalid band after a valid early one ends the band search in cal_fail. A stopped clock clears lock at once and holds the loop in reset until the
 clock returns, while the registers keep their values. With CTRL.preset set, the loop starts at acquisition from
 the BAND, FINE and TRIM registers. Band 15 still early at fine 63 sets cal_fail, and a trim that ends at 0 or 127
 sets dcc_fail; both leave the line at band 0, fine 0. The logic reference (doc/logic.md) gives the cycle counts.
