@@ -57,6 +57,8 @@ class Loop:
         self.accumulator = 0
         self.step_direction = None
         self.drift_count = 0
+        self.run_late, self.run = None, 0
+        self.walk = 0
         self.invalid = 0
         self.track = 0
         if preset is not None:
@@ -195,6 +197,16 @@ class Loop:
         turned = self.direction is not None and late != self.direction
         self.direction = late
 
+        # with lock held, a walk of a band's codes without a reversal is a line that no longer answers
+        if self.lock and not turned:
+            self.walk += 1
+            if self.walk >= k["WALK_UPDATES"]:
+                self.trace.losses += 1
+                self._start(None)
+                return
+        else:
+            self.walk = 0
+
         # the code still moves on the update that changes the gear
         if self.state == LOCK_DETECT:
             if valid and turned and self.reversals == k["LOCK_REVERSALS"] - 1:
@@ -231,24 +243,29 @@ class Loop:
         self.accumulator = 0
         self.step_direction = None
         self.drift_count = 0
+        self.run_late, self.run = None, 0
+        self.walk = 0
 
     def _locked_edge(self, late):
         k = self.k
         self.accumulator += -1 if late else 1
-        if abs(self.accumulator) < k["LOCKED_DEPTH"]:
-            return
-        down = self.accumulator < 0
-        self.accumulator = 0
-        if (down and self.fine == 0) or (not down and self.fine == k["FINE_MAX"]):
-            self._hop(up=not down)
-            return
-        self.fine += -1 if down else 1
-        if self.step_direction == down:
-            self.drift_count += 1
-        else:
-            self.drift_count = 1
-        self.step_direction = down
-        if self.drift_count >= k["RELOCK_STEPS"]:
+        self.run = self.run + 1 if late == self.run_late else 1
+        self.run_late = late
+        steady = self.run >= k["STEADY_STEPS"] * k["LOCKED_DEPTH"]
+        full = abs(self.accumulator) >= k["LOCKED_DEPTH"]
+        if full:
+            down = self.accumulator < 0
+            self.accumulator = 0
+            if (down and self.fine == 0) or (not down and self.fine == k["FINE_MAX"]):
+                self._hop(up=not down)
+                return
+            self.fine += -1 if down else 1
+            if self.step_direction == down:
+                self.drift_count += 1
+            else:
+                self.drift_count = 1
+            self.step_direction = down
+        if steady or self.drift_count >= k["RELOCK_STEPS"]:
             # lock is kept, and the next reversal returns to the locked gear
             self.state = ACQUIRE
             self.direction = None

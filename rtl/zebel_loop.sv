@@ -32,6 +32,9 @@ module zebel_loop
   localparam int DRIFT_BITS    = $clog2(RELOCK_STEPS);
   localparam int INVALID_BITS  = $clog2(LOSS_PATTERNS + 1);
   localparam int END_BITS      = $clog2(END_UPDATES + 1);
+  localparam int STEADY_RUN    = STEADY_STEPS * LOCKED_DEPTH;
+  localparam int RUN_BITS      = $clog2(STEADY_RUN + 1);
+  localparam int WALK_BITS     = $clog2(WALK_UPDATES + 1);
 
   localparam logic signed [ACC_BITS-1:0] ACC_TOP    = ACC_BITS'(LOCKED_DEPTH);
   localparam logic signed [ACC_BITS-1:0] ACC_BOTTOM = -ACC_BITS'(LOCKED_DEPTH);
@@ -52,6 +55,10 @@ module zebel_loop
   logic                       same_way;
   logic                       checking;
   logic                       invalid_run;
+  logic                       run_same;
+  logic                       steady;
+  logic                       walking;
+  logic                       walked;
   logic signed [ACC_BITS-1:0] acc_next;
 
   logic                       dir_known;
@@ -64,6 +71,9 @@ module zebel_loop
   logic                       step_down;
   logic [DRIFT_BITS-1:0]      drift_count;
   logic [INVALID_BITS-1:0]    invalid_count;
+  logic                       run_late;
+  logic [RUN_BITS-1:0]        run_count;
+  logic [WALK_BITS-1:0]       walk_count;
 
   assign valid = !pat[2] && !pat[3] && pat[5] && pat[6];
   assign at_top = fine == FINE_BITS'(FINE_MAX);
@@ -90,7 +100,13 @@ module zebel_loop
   assign move_down = slow && acc_next == ACC_BOTTOM && !at_bottom;
   assign moved = move_up || move_down;
   assign same_way = step_known && step_down == move_down;
-  assign drifted = moved && same_way && drift_count == DRIFT_BITS'(RELOCK_STEPS - 1);
+  assign run_same = run_count != '0 && late == run_late;
+  assign steady = slow && run_same && run_count == RUN_BITS'(STEADY_RUN - 1);
+  assign drifted = (moved && same_way && drift_count == DRIFT_BITS'(RELOCK_STEPS - 1)) || steady;
+
+  // fast gear walk with lock held
+  assign walking = fast && lock;
+  assign walked = walking && !turned && walk_count == WALK_BITS'(WALK_UPDATES - 1);
 
   // ends of the band
   // The fast gear must ask past an end on consecutive updates before the
@@ -104,7 +120,7 @@ module zebel_loop
   // invalid patterns, a loss of lock or a rejected line
   assign checking = lock || fast;
   assign invalid_run = checking && !valid && invalid_count == INVALID_BITS'(LOSS_PATTERNS - 1);
-  assign lost = lock && invalid_run;
+  assign lost = lock && (invalid_run || walked);
   assign rejected = !lock && invalid_run;
 
   always_comb begin
@@ -135,6 +151,9 @@ module zebel_loop
       step_down      <= 1'b0;
       drift_count    <= '0;
       invalid_count  <= '0;
+      run_late       <= 1'b0;
+      run_count      <= '0;
+      walk_count     <= '0;
     end else begin
       fine <= fine_next;
 
@@ -189,6 +208,20 @@ module zebel_loop
           drift_count <= same_way ? drift_count + 1'b1 : DRIFT_BITS'(1);
         end
       end
+
+      // run of one decision in the locked gear
+      if (clear || state != LOCKED) begin
+        run_count <= '0;
+      end else if (slow) begin
+        run_late  <= late;
+        run_count <= run_same ? run_count + 1'b1 : RUN_BITS'(1);
+      end
+
+      // walk since the last reversal
+      if (clear || !lock || state == LOCKED || turned)
+        walk_count <= '0;
+      else if (walking)
+        walk_count <= walk_count + 1'b1;
     end
   end
 

@@ -40,6 +40,13 @@ package zebel_pkg;
   localparam int RELOCK_STEPS = 8;
   localparam int LOSS_PATTERNS = 2;
 
+  // A run of one decision over three full accumulators is longer than a
+  // standing lock (one) or a slow drift at a code crossing (two) can make,
+  // so the fast gear takes over. Lock held, the fast gear must then reverse
+  // within one band's codes, or lock is lost.
+  localparam int STEADY_STEPS = 3;
+  localparam int WALK_UPDATES = 64;
+
   // duty tracking
   localparam int TRACK_CYCLES = 64;
 

@@ -38,7 +38,8 @@ def package_constants():
               re.findall(r"localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;", text)}
     for name in ("START_CYCLES", "TRIM_CYCLES_PER_BIT", "TRIM_BITS", "TOUCH_UP_BITS", "BAND_SETTLE_CYCLES",
                  "BAND_DECISIONS", "FINE_CYCLES_PER_BIT", "FINE_BITS", "ACQUIRE_UPDATES", "LOCK_WINDOW",
-                 "START_BAND", "LOCKED_DEPTH", "BAND_MAX", "RELOCK_STEPS", "LOSS_PATTERNS"):
+                 "START_BAND", "LOCKED_DEPTH", "BAND_MAX", "RELOCK_STEPS", "LOSS_PATTERNS", "STEADY_STEPS",
+                 "WALK_UPDATES"):
         if name not in values:
             raise ValueError(f"{name} is missing from zebel_pkg.sv")
     return values
@@ -606,9 +607,9 @@ async def dead_locked_case(bench, case, check):
     case.figures["lock_cycles_dead"] = lost["cycle"] - mark - 1
     case.figures["dead_locked_cycles"] = sum(1 for o in after if o["lock"] and np.isnan(o["error"]))
     if case.dead_kind == "frozen":
-        # held decisions look like a locked loop on one side, so the line is found only when the
-        # code has walked to the end of the range
-        limit = (PKG["RELOCK_STEPS"] + 2) * PKG["LOCKED_DEPTH"] + 16 * 80
+        # one decision for STEADY_STEPS accumulators hands over to the fast gear, whose walk without
+        # a reversal ends in a loss, with two cycles for the decision and the lock register
+        limit = PKG["STEADY_STEPS"] * PKG["LOCKED_DEPTH"] + PKG["WALK_UPDATES"] + 2
     else:
         limit = PKG["LOSS_PATTERNS"] + 1
     check(lost["cycle"] - mark - 1 <= limit, f"lock held {lost['cycle'] - mark - 1} cycles on the dead line, "

@@ -33,6 +33,8 @@ module loop_tb;
   int          plant_delay;
   int          failures;
   logic        pattern_bad;
+  logic        late_frozen;
+  logic        late_held;
 
   zebel_logic dut (
     .clk_ctl   (clk),
@@ -81,8 +83,10 @@ module loop_tb;
     code_before_last <= code_last;
   end
 
-  assign late = (plant_delay == 2 ? code_before_last
-                 : plant_delay == 1 ? code_last : $countones(th)) > target;
+  // a frozen detector holds late_held whatever the code
+  assign late = late_frozen ? late_held
+                : (plant_delay == 2 ? code_before_last
+                   : plant_delay == 1 ? code_last : $countones(th)) > target;
   assign pat = pattern_bad ? 7'b1111111 : 7'b1110000;
 
   // duty high above the trim target unless forced
@@ -267,6 +271,42 @@ module loop_tb;
     check({mode, coarse} == 0 && code() == 0, "FAIL leaves the line at band 0, fine 0");
   endtask
 
+  // A locked loop whose detector freezes early hands over to the fast gear after
+  // a run of STEADY_STEPS accumulators, hops once on the way up and loses lock
+  // after WALK_UPDATES updates without a reversal.
+  task automatic frozen_walk(input int band);
+    logic [7:0] events_before;
+    int         waited;
+    write_reg(ADDR_CTRL, 8'h02);
+    write_reg(ADDR_BAND, 8'(band));
+    write_reg(ADDR_FINE, 8'd20);
+    write_reg(ADDR_OVERLAP, 8'd0);
+    plant_delay = 0;
+    cmp_forced = 1'b0;
+    target = 20;
+    write_reg(ADDR_CTRL, 8'h13);
+    wait_state(LOCKED, 60, waited);
+    check(lock && {mode, coarse} == band, $sformatf("locked in band %0d before the detector froze", band));
+    read_reg(ADDR_EVENTS, events_before);
+    @(negedge clk) begin
+      late_held = 1'b0;
+      late_frozen = 1'b1;
+    end
+    waited = 0;
+    while (lock && waited < (STEADY_STEPS + 2) * LOCKED_DEPTH) begin
+      cycles(1);
+      waited++;
+    end
+    check(!lock && status[1], $sformatf("frozen detector: lock %0b, loss_of_lock %0b after %0d cycles",
+                                        lock, status[1], waited));
+    check(waited >= STEADY_STEPS * LOCKED_DEPTH + WALK_UPDATES - 2
+          && waited <= STEADY_STEPS * LOCKED_DEPTH + WALK_UPDATES + 2,
+          $sformatf("frozen detector: lock held %0d cycles", waited));
+    check(state_now() == START, $sformatf("frozen detector: state %0d after the loss, not START", state_now()));
+    expect_reg(ADDR_EVENTS, events_before + 8'd2, "EVENTS after one hop and the loss");
+    late_frozen = 1'b0;
+  endtask
+
   int         taken;
   int         steps;
   int         first_code;
@@ -294,6 +334,8 @@ module loop_tb;
     cfg_addr = '0;
     cfg_wdata = '0;
     pattern_bad = 1'b0;
+    late_frozen = 1'b0;
+    late_held = 1'b0;
     plant_delay = 0;
     target = 20;
 
@@ -369,21 +411,22 @@ module loop_tb;
     end
     check(steps == 0 && lock && state_now() == LOCKED, "locked gear keeps the code for 4000 cycles");
 
-    // drift of 10 codes: 8 slow steps, then acquisition keeps lock
+    // drift of 10 codes: a run of one decision over STEADY_STEPS accumulators
+    // returns to acquisition with lock held
     target = 40;
     lock_dropped = 1'b0;
-    steps = 0;
     taken = 0;
     first_code = code();
-    while (state_now() == LOCKED && taken < 9 * LOCKED_DEPTH) begin
+    while (state_now() == LOCKED && taken < (STEADY_STEPS + 2) * LOCKED_DEPTH) begin
       cycles(1);
       taken++;
       if (!lock) lock_dropped = 1'b1;
     end
-    check(state_now() == ACQUIRE, "8 slow steps return to acquisition");
-    check(code() - first_code == RELOCK_STEPS, $sformatf("%0d slow steps before acquisition", code() - first_code));
+    check(state_now() == ACQUIRE, "a run of one decision returns to acquisition");
     // the accumulator may start anywhere within one depth of the first step
-    check(taken >= (RELOCK_STEPS - 1) * LOCKED_DEPTH && taken <= (RELOCK_STEPS + 1) * LOCKED_DEPTH,
+    check(code() - first_code >= STEADY_STEPS - 1 && code() - first_code <= STEADY_STEPS,
+          $sformatf("%0d slow steps before acquisition", code() - first_code));
+    check(taken >= STEADY_STEPS * LOCKED_DEPTH - 2 && taken <= STEADY_STEPS * LOCKED_DEPTH + 2,
           $sformatf("slow steps took %0d cycles", taken));
     wait_state(LOCKED, 40, taken);
     check(state_now() == LOCKED && code() >= 40 && code() <= 41, "back in the locked gear at the new target");
@@ -535,6 +578,9 @@ module loop_tb;
     // range ends while locked, then the search that follows ends in cal_fail
     range_end(0, -1);
     range_end(15, 64);
+
+    // frozen detector while locked
+    frozen_walk(5);
 
     $display("loop_failures = %0d", failures);
     $finish;

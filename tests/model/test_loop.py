@@ -119,6 +119,31 @@ class LockedGearTest(unittest.TestCase):
             self.assertEqual(trace.band[lost - 1], preset[0])
             self.assertEqual(trace.fine[lost - 1], 0 if rate > 0 else 63)
 
+    def test_run_of_one_decision_hands_over_to_the_fast_gear(self):
+        # 0.2 ps a cycle is 2.5 codes an accumulator of 64, past the locked gear's top rate
+        constants = dict(CONSTANTS, LOCKED_DEPTH=64)
+        test = Drifting(linear_line(), freq_mhz=500.0, duty=flat_duty(), rate_ps=0.2)
+        trace = Loop(test, constants, dcc_track=False).run(600, preset=(2, 31, 64))
+        start = trace.lock_cycle
+        handover = trace.state.index("acquire", start)
+        self.assertLessEqual(handover - start, (constants["STEADY_STEPS"] + 1) * 64 + 1)
+        self.assertLess(abs(trace.fine[handover] - trace.fine[start]), constants["RELOCK_STEPS"])
+        self.assertEqual(trace.losses, 0)
+        self.assertTrue(all(trace.lock[start:]))
+
+    def test_frozen_line_loses_lock_after_a_walk_of_a_band(self):
+        constants = dict(CONSTANTS, LOCKED_DEPTH=64)
+        test = Freezing(linear_line(), freq_mhz=500.0, duty=flat_duty(), after=300, dead_kind="frozen")
+        trace = Loop(test, constants, dcc_track=False).run(1200, preset=(2, 31, 64))
+        self.assertEqual(trace.losses, 1)
+        lost = trace.state.index("start", trace.lock_cycle)
+        walk = 0
+        while trace.state[lost - 1 - walk] in ("acquire", "hop"):
+            walk += 1
+        self.assertEqual(walk, constants["WALK_UPDATES"])
+        self.assertEqual(trace.hops, 1)
+        self.assertLessEqual(lost - 300, (constants["STEADY_STEPS"] + 2) * 64 + constants["WALK_UPDATES"])
+
     def test_invalid_pattern_twice_restarts_the_search(self):
         test = Switching(linear_line(), freq_mhz=500.0, duty=flat_duty(), after=200)
         trace = Loop(test, CONSTANTS, dcc_track=False).run(260, preset=(2, 31, 64))
@@ -149,6 +174,21 @@ class Switching(Plant):
         self.count += 1
         if self.count > self.after:
             self.delay_scale = 2.0
+        return super().sample(band, fine, trim)
+
+
+class Freezing(Plant):
+    """A plant whose every setting dies after a count of cycles."""
+
+    def __init__(self, *args, after=0, **options):
+        super().__init__(*args, **options)
+        self.after = after
+        self.count = 0
+
+    def sample(self, band, fine, trim=64):
+        self.count += 1
+        if self.count > self.after:
+            self.dead_above_ps = 0.0
         return super().sample(band, fine, trim)
 
 
