@@ -35,6 +35,8 @@ module loop_tb;
   logic        pattern_bad;
   logic        late_frozen;
   logic        late_held;
+  int          flip_period;
+  int          flip_count;
 
   zebel_logic dut (
     .clk_ctl   (clk),
@@ -83,10 +85,15 @@ module loop_tb;
     code_before_last <= code_last;
   end
 
-  // a frozen detector holds late_held whatever the code
+  // a frozen detector holds late_held whatever the code, and a nonzero
+  // flip_period inverts one decision in every flip_period as noise would
+  always @(posedge clk)
+    flip_count <= flip_period == 0 || flip_count >= flip_period - 1 ? 0 : flip_count + 1;
+
   assign late = late_frozen ? late_held
-                : (plant_delay == 2 ? code_before_last
-                   : plant_delay == 1 ? code_last : $countones(th)) > target;
+                : ((plant_delay == 2 ? code_before_last
+                    : plant_delay == 1 ? code_last : $countones(th)) > target)
+                  ^ (flip_period != 0 && flip_count == flip_period - 1);
   assign pat = pattern_bad ? 7'b1111111 : 7'b1110000;
 
   // duty high above the trim target unless forced
@@ -336,6 +343,8 @@ module loop_tb;
     pattern_bad = 1'b0;
     late_frozen = 1'b0;
     late_held = 1'b0;
+    flip_period = 0;
+    flip_count = 0;
     plant_delay = 0;
     target = 20;
 
@@ -432,6 +441,28 @@ module loop_tb;
     check(state_now() == LOCKED && code() >= 40 && code() <= 41, "back in the locked gear at the new target");
     check(!lock_dropped && lock, "lock held through the drift");
     expect_reg(ADDR_STATUS, {4'(LOCKED), 4'b0001}, "STATUS after the drift");
+
+    // drift of 10 codes with one decision in 1000 reversed: 8 slow steps, then
+    // acquisition keeps lock
+    flip_period = 1000;
+    target = 50;
+    lock_dropped = 1'b0;
+    taken = 0;
+    first_code = code();
+    while (state_now() == LOCKED && taken < (RELOCK_STEPS + 2) * LOCKED_DEPTH) begin
+      cycles(1);
+      taken++;
+      if (!lock) lock_dropped = 1'b1;
+    end
+    check(state_now() == ACQUIRE, "8 slow steps return to acquisition");
+    check(code() - first_code == RELOCK_STEPS, $sformatf("%0d slow steps before acquisition", code() - first_code));
+    // each reversed decision costs two cycles
+    check(taken >= (RELOCK_STEPS - 1) * LOCKED_DEPTH && taken <= (RELOCK_STEPS + 1) * LOCKED_DEPTH + 100,
+          $sformatf("slow steps took %0d cycles", taken));
+    wait_state(LOCKED, 40, taken);
+    flip_period = 0;
+    check(state_now() == LOCKED && code() >= 50 && code() <= 51, "back in the locked gear after 8 steps");
+    check(!lock_dropped && lock, "lock held through the drift with reversals");
 
     // one invalid pattern is tolerated, two are a loss of lock
     @(negedge clk) pattern_bad = 1'b1;

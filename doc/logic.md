@@ -36,7 +36,7 @@ The logic reads late on the rising edge of clk_ctl. late = 1 (ph8 lags ph0) lowe
 
 In the fast gear (ACQUIRE, LOCK_DETECT and HOP) every cycle is one update of ±1 code. A reversal is an update whose direction differs from the previous one. The window opens after the first reversal and lasts at most 16 updates. Lock is set on the update that brings the window's fourth reversal, provided every pattern in the window was valid. An invalid pattern, or 16 updates with fewer than 4 reversals, closes the window, and the loop returns to ACQUIRE and waits for the next reversal. A loop that dithers by one code every update therefore locks 4 updates after its first reversal.
 
-In the locked gear the decisions are summed in a signed accumulator. The code moves one step when the sum reaches +4096 or −4096, and the sum then restarts at 0. At 62.5 MHz a step therefore needs at least 65.5 µs of one-sided decisions, and far longer at lock, where the decisions alternate. Eight consecutive steps in one direction return the loop to ACQUIRE with lock kept, and the next reversal returns it to LOCKED without a new window. The loop ignores pat1, pat4 and pat7.
+In the locked gear the decisions are summed in a signed accumulator. The code moves one step when the sum reaches +4096 or −4096, and the sum then restarts at 0. At 62.5 MHz a step therefore needs at least 65.5 µs of one-sided decisions, and far longer at lock, where the decisions alternate. Eight consecutive steps in one direction return the loop to ACQUIRE with lock kept, and the next reversal returns it to LOCKED without a new window. A run of one decision over STEADY_STEPS (3) full accumulators, 12,288 cycles, does the same. A standing lock makes runs of one accumulator, and a slow drift makes two at the cycle where it carries the lock point across a code, so a run of three means the line moves at the locked gear's top rate of one code an accumulator or faster. The loop ignores pat1, pat4 and pat7.
 
 ## Band hop
 
@@ -44,13 +44,15 @@ A fine code held at either end of its band hops one band. In the fast gear the c
 
 With no band left to hop to (band 0 at fine 0 still late, or band 15 at fine 63 still early), a loop that holds lock has lost it. Lock is cleared, loss_of_lock is set, EVENTS counts one and the sequence restarts at START, as after two invalid patterns. When the period has really left the line's range, that search ends in cal_fail, so both flags are then set. Before lock the same request sets cal_fail at once, because a new search would only repeat the one just made.
 
+While lock is held, the fast gear must reverse within WALK_UPDATES (64) updates, a band's codes, counted from the update where it took over and across any hop. A hop lands the delay within a few codes of where it was, and the lag that a drift builds in the locked gear is a few codes, so a real lock point is met well inside that walk. The 64th update without a reversal clears lock as a loss of lock. A delay step larger than a band's span while locked is treated the same way, and the new search finds the line again.
+
 Note that one OVERLAP value serves both directions. On a fine curve that is not straight the landing is exact in one direction only, so the other direction lands a few codes off and the fast gear takes up the difference.
 
 ## False lock and loss of lock
 
 Two invalid patterns on consecutive updates of the fast gear, before lock, reject the line. A line that spans no period reads every tap low, and one that spans two periods reads ph3 high or ph5 low, so neither can pass a lock window or survive acquisition. While lock is set, two invalid patterns on consecutive cycles clear lock, set STATUS.loss_of_lock and add one to EVENTS. A rejection, a loss of lock and a range end while locked all restart the whole sequence at START and clear CTRL.preset, so the search begins again from band 0 rather than returning to the codes that failed.
 
-A line that has died rests low or high, which reads as invalid patterns and clears lock within two cycles. A line whose sampler and phase detector freeze on their last outputs reads a valid pattern and a constant decision, as a locked loop on one side of its lock point does. It is found only when the code has walked to a range end through the locked gear's eight steps, the fast gear and every band hop on the way.
+A line that has died rests low or high, which reads as invalid patterns and clears lock within two cycles. A line whose sampler and phase detector freeze on their last outputs reads a valid pattern and a constant decision, as a locked loop lagging a fast drift does. The locked gear cannot tell the two apart, because its own steps leave both decisions unchanged. The run of one decision hands the loop to the fast gear after STEADY_STEPS accumulators, or sooner at a band end, and a walk of WALK_UPDATES updates without a reversal then clears lock. Lock therefore falls at most STEADY_STEPS · LOCKED_DEPTH + WALK_UPDATES + 2 = 12,354 cycles after the decisions freeze (198 µs at 500 MHz), the two extra cycles being the decision's retiming and the lock register. A freeze while the fast gear is walking resets the walk at most once, on its first frozen decision, and the bound still holds. Most of the bound is the accumulator depth, which keeps the locked limit cycle out of the jitter band.
 
 CTRL.hold stops the integrator, the window, the accumulator and the calibration counters. A restart, a loss of lock or a missing clock still reloads the line controls.
 
@@ -144,7 +146,7 @@ An instance therefore reads `[cfg_wdata7 ... cfg_wdata0 cfg_addr2 cfg_addr1 cfg_
 | test_bench_helpers.py | Python | the logic bench's plant, band and overlap helpers on a table with known answers, the three kinds of dead line, dead settings marked `dead` and `nan`, and a missing and a garbled table, which must fail |
 | logic_bench.py | cocotb on Verilator | failures = 0, counting every failed case, listed misses included |
 
-The loop test closes the loop around a plant that reports late while the code is above a target, the same in every band, and a comparator that reads high above trim 70. It covers the start, the trim search, preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late), the locked gear, a drift of 10 codes returning to acquisition with lock held, loss of lock on two invalid patterns and the new search after it, restart, hold, a clock stop while locked, the interpolator path and its select rule, duty tracking, and both range ends while locked, each followed by a search that ends in cal_fail.
+The loop test closes the loop around a plant that reports late while the code is above a target, the same in every band, and a comparator that reads high above trim 70. It covers the start, the trim search, preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late), the locked gear, a drift of 10 codes returning to acquisition after a run of one decision over three accumulators with lock held, the same drift with one decision in 1000 reversed returning after eight steps, a detector frozen early while locked that hops once and loses lock on the 64th update of its walk, loss of lock on two invalid patterns and the new search after it, restart, hold, a clock stop while locked, the interpolator path and its select rule, duty tracking, and both range ends while locked, each followed by a search that ends in cal_fail.
 
 ## Logic bench
 
@@ -162,7 +164,7 @@ Each case checks its outcome and its timing against the sequence table: START, T
 
 The nine cases lock_<corner>_<freq> run on tests/cases/plant_<corner>.txt, the line's scan, and change when those tables are made again from a new line. Every other case runs on a synthetic table.
 
-The figures below are from `make logic-test` on the logic of commit 4414257 (run folder build/logic, model plant, no transistors, 50 s of wall time and 49 CPU s for every step of the logic tests). Lock cycles are counted from the first START cycle.
+The figures below are from `make logic-test` on the logic of commit fc60513 (run folder build/logic, model plant, no transistors, 54 s of wall time and 55 CPU s for every step of the logic tests). Lock cycles are counted from the first START cycle.
 
 | Case | Plant | Outcome | Lock cycles |
 |---|---|---|---|
@@ -183,17 +185,17 @@ The figures below are from `make logic-test` on the logic of commit 4414257 (run
 | CTRL.hold for 42 cycles in the band search | synthetic, 500 MHz | line controls and state frozen, then lock in band 3 | 270 |
 | clock stop while locked | synthetic, 500 MHz | lock cleared at once, loss_of_lock, EVENTS 1, relock 228 cycles after the restart | |
 | two invalid patterns while locked | synthetic, 500 MHz | one tolerated; two clear lock, EVENTS 1, relock after 231 cycles | |
-| drift of +2e-3 ps a cycle | synthetic, 500 MHz, OVERLAP 20 | 2 hops down without loss of lock, EVENTS 2, excursion 46.8 ps | |
-| drift of −2e-3 ps a cycle | synthetic, 560 MHz, OVERLAP 20 | 2 hops up without loss of lock, EVENTS 2, excursion 44.5 ps, 17.2 ps step at the hop | |
+| drift of +2e-3 ps a cycle | synthetic, 500 MHz, OVERLAP 20 | 2 hops down without loss of lock, EVENTS 2, excursion 20.6 ps | |
+| drift of −2e-3 ps a cycle | synthetic, 560 MHz, OVERLAP 20 | 2 hops up without loss of lock, EVENTS 2, excursion 30.9 ps, 17.2 ps step at the hop | |
 | drift of −4e-3 ps a cycle from lock in band 15 | synthetic scaled, 400 MHz | lock lost at band 15, fine 63 with ph8 30.0 ps early, loss_of_lock, EVENTS 1, then cal_fail | |
-| drift of +4e-3 ps a cycle from lock in band 0 | synthetic scaled to D(0,0) = 0.95T, 560 MHz | lock lost at band 0, fine 0 with ph8 46.8 ps late, loss_of_lock, EVENTS 1, then cal_fail | |
+| drift of +4e-3 ps a cycle from lock in band 0 | synthetic scaled to D(0,0) = 0.95T, 560 MHz | lock lost at band 0, fine 0 with ph8 11.6 ps late, loss_of_lock, EVENTS 1, then cal_fail | |
 | dead band in the search, resting low or high | plant_dead, 500 MHz | cal_fail at band 3, FAIL after 153 cycles | |
 | dead band in the search, frozen | plant_dead, 500 MHz | band 3 and above read band 2's early pattern, cal_fail at band 15 after 249 cycles | |
 | line dead above 0.9T once locked, resting low or high | synthetic, 500 MHz | lock cleared 2 cycles after the line died, loss_of_lock, then cal_fail at band 2 | |
-| line dead above 0.9T once locked, frozen | synthetic, 500 MHz | lock held 25,255 cycles on the dead line through 12 band hops, then lost at the range end, then cal_fail at band 15 | |
+| line dead above 0.9T once locked, frozen | synthetic, 500 MHz | lock held 12,251 cycles on the dead line (bound 12,354) through 1 band hop, then lost on the walk, then cal_fail at band 15 | |
 | lock at 400, 500, 560 MHz at tt_025C_1v80 | plant_tt_025C_1v80 | band 15, 10, 8; mean phase error −1.7, −0.9, −1.1 ps | 324, 284, 268 |
 | lock at 560 MHz at ff_n40C_1v89 | plant_ff_n40C_1v89 | band 14, mean phase error −0.9 ps | 316 |
 | lock at 400 and 500 MHz at ff_n40C_1v89 | plant_ff_n40C_1v89 | listed misses: band 15 at fine 63 gives 1.92 ns, short of the period, so the search ends in cal_fail | |
 | lock at 400, 500, 560 MHz at ss_125C_1v71 | | listed misses: no table, as the ss scan stopped on a swallowed edge | |
 
-The drift in these cases is far faster than temperature moves the line, so that a hop comes within 10^5 cycles. Most of the excursion is the drift that builds up while the locked gear makes its eight steps before the fast gear takes over, not the hop itself. The line that dies above 0.9T stands in for a loss point that moves in while locked, and it leaves bands 0 and 1 live at fine 63, so the search after the loss finds them early and stops at band 2, or at band 15 when the dead bands read band 1's frozen pattern.
+The drift in these cases is far faster than temperature moves the line, so that a hop comes within 10^5 cycles. Most of the excursion is the drift that builds up during the run of three accumulators before the fast gear takes over, not the hop itself. The line that dies above 0.9T stands in for a loss point that moves in while locked, and it leaves bands 0 and 1 live at fine 63, so the search after the loss finds them early and stops at band 2, or at band 15 when the dead bands read band 1's frozen pattern.

@@ -30,6 +30,14 @@ At band 15 and fine 63 still early, or at band 0 and fine 0 still late, a locked
 
 The band search treated an invalid band as too fast and moved on toward slower settings, so a line that died past a band sent the search into settings where it carried no edges. An invalid band after a valid early one now ends the search in cal_fail. A line whose sampler and phase detector freeze on their last outputs still passes through the search, because every dead band reads the early pattern of the last live one, and the search ends in cal_fail at band 15.
 
-A frozen line cannot be told from a locked loop sitting on one side of its lock point, so it keeps lock until the code reaches a range end. In the logic bench case dead_locked_frozen (run folder build/logic, model plant) that took 25,255 cycles, 404 µs at 500 MHz, through 12 band hops. A line that rests low or high clears lock in 2 cycles. No detector for a frozen line was added.
+A frozen line kept lock until the code reached a range end. In the logic bench case dead_locked_frozen (run folder build/logic, model plant) that took 25,255 cycles, 404 µs at 500 MHz, through 12 band hops. A line that rests low or high clears lock in 2 cycles.
+
+## Frozen line
+
+The model's sequence around the same plant gives the same total, and 24,476 of those cycles were spent in the locked gear, which walked the code from 58 to 63 at one step an accumulator before the first hop. The hops took only 65 cycles each. A rule on the hops alone (a second hop without a reversal) would therefore have cleared lock after about 24,540 cycles. The locked gear cannot tell a frozen detector from a drift that outruns it, since in both the decision stays the same while the code steps, so the time to the fast gear sets the detection time.
+
+Two rules were added, with their counts in zebel_pkg. A run of one decision over STEADY_STEPS (3) full accumulators returns the loop to the fast gear with lock kept, as eight steps in one direction already did. A standing lock makes runs of one accumulator and a slow drift at most two, so neither reaches it. While lock is held, the fast gear must then reverse within WALK_UPDATES (64) updates, counted across hops, or lock is lost and the search restarts. The model's sequence follows both rules. dead_locked_frozen now clears lock 12,251 cycles (196 µs) after the line dies, after one hop, against a bound of 12,354 cycles. The drift cases still hop twice without loss of lock, and their excursion fell from 46.8 to 20.6 ps and from 44.5 to 30.9 ps, because the fast gear takes over after three accumulators instead of eight steps.
+
+The loop test's drift of 10 codes now returns to acquisition after 2 or 3 steps instead of 8, because its plant is noiseless. A second drift with one decision in 1000 reversed keeps every run short and still returns after eight steps. A delay step of more than a band's span while locked is now a loss of lock.
 
 The closed loop on transistors was not run with the new start. Its decks now have the line in band 0 at the operating point and through reset, rather than band 8.
