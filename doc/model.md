@@ -45,7 +45,7 @@ The sequence, the two gears, the lock window, the band hop and the false-lock re
 | TOUCH_UP_BITS | trim touch-up in the lock band |
 | END_UPDATES | band hop from the fast gear |
 | LOCK_WINDOW, LOCK_REVERSALS | lock detection |
-| LOCKED_DEPTH, RELOCK_STEPS, LOSS_PATTERNS | locked gear, drift, loss of lock and rejection |
+| LOCKED_DEPTH, RELOCK_STEPS, STEADY_STEPS, WALK_UPDATES, LOSS_PATTERNS | locked gear, drift and its hand-over to the fast gear, the walk limit of a line that no longer answers, loss of lock and rejection |
 | TRACK_CYCLES | duty tracking, off unless CTRL.dcc_track is set |
 
 ## Figures
@@ -183,4 +183,4 @@ The tables in tests/cases come from the first-cut line of commit e09ecde and wer
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (153 cycles from release with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, an inverted comparator that runs the trim to an end, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen), the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (153 cycles from release with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, an inverted comparator that runs the trim to an end, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a frozen line lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen), the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
