@@ -12,7 +12,7 @@ The earlier rule held every band live at ss_125C_1v71 and 500 MHz. That capped D
 
 The coarse MIMs now hang from the cell outputs by their top plates, and an nfet switches each bottom plate to vssa, so both edges see the same load. The unit is a 1 by 1 um MIM (the kit's minimum), repeated 1, 2 and 4 times for c0 to c2. A floating bottom plate carries an estimated 0.1 fF of route plus 0.1 fF a unit. Mode 1 adds a second binary set of 1.1 by 1.1 um units behind two stacked nfets (c and mode), which gives the mode-1 bands their larger step, and a mode load of five 1.03 by 1.03 um units at every coarse code.
 
-The mode load is needed because the MIM does not follow the transistor corners. The kit pairs ss with cap_high and ff with cap_low, and at ss the slower edges add to that, so the mode-0 coarse reach D(7,0)/D(0,0) came out 1.30 at ff, 1.37 at tt and 1.44 at ss with bottom-plate switches, while the mode step set by the secondary pair stayed at 1.40 to 1.42 (variant v6). Band 8 then started below band 7 at ss and above band 7's top at ff. The old nfet switches had hidden this, because the level they pass (vdd less the threshold) is lowest at ss and highest at ff. With the secondary pair cut to 0.6 and 0.42 um and the mode step carried mostly by the mode load, D(8,0)/D(7,0) is 1.03 at ss, 1.04 at tt and 1.06 at ff. The primary inverters and the latch were widened to 3.6 um to keep D(0,0) and the fine span, and the fixed MIM was removed.
+The mode load is needed because the MIM does not follow the transistor corners. The kit pairs ss with cap_high and ff with cap_low, and at ss the slower edges add to that, so the mode-0 coarse reach D(7,0)/D(0,0) came out 1.30 at ff, 1.37 at tt and 1.44 at ss with bottom-plate switches, while the mode step set by the secondary pair stayed at 1.40 to 1.42 (variant v6). Band 8 then started below band 7 at ss and above band 7's top at ff. The old nfet switches had hidden this, because the level they pass (vdd less the threshold) is lowest at ss and highest at ff. With the secondary pair cut to 0.6 and 0.42 um and the mode step carried mostly by the mode load, D(8,0)/D(7,0) is 1.02 at ss, 1.04 at tt and 1.06 at ff. The primary inverters and the latch were widened to 3.6 um to keep D(0,0) and the fine span, and the fixed MIM was removed.
 
 The same corner spread limits the slow end. A coarse step is about 1.5 times larger at ss than at ff relative to the band's delay, while the fine span at ss is no wider, so the overlap of the mode-1 bands at ss (13.0% at worst, bands 11 and 12, at 400 MHz) bounds the step, and with it the reach at ff. D(15,63) at ff_n40C_1v89 and 400 MHz is 2.075 ns, against the 2.63 ns of the plan. That is enough for one period at 500 MHz at ff (the lowest lock frequency at ff moves from 519 MHz to about 482 MHz), but not for 400 MHz.
 
