@@ -23,6 +23,10 @@ Band table, schematic with nominal devices, from the scans of the note on slow b
 
 The delay rises with the band at fine 0 and from fine 0 to fine 63 in every live band at every corner. Only codes 0 and 63 were run in these scans, and the line bench adds code 8. The reach D(15,63)/D(0,0) is 2.29 at tt, 2.55 at ss and 2.10 at ff, and the slow end at ff stays short of the 2.63 ns of the plan (note on slow bands). The largest live delay and the dead settings of each corner and frequency are tabled in the note on slow bands. Mode 0 at ss loses its edges from about 1.3 T at 560 MHz, under the 1.4 T of the rule.
 
+A bottom plate left floating by an opening switch settles over several periods. The plate starts at ground, so it swings below ground on the next falling edge, and the switch conducts there until the plate's lowest level rises to about 0 V. Meanwhile its MIM still loads the output. Switched from band 8 into band 0 at ss_125C_1v71 and 500 MHz, D(0,0) read 1.765, 1.669, 1.661 and 1.659 ns at 4, 8, 12 and 16 periods and settled at 1.658 ns (run build/vF/runs/settle_ss_b0, 200 steps a period). From band 3 into band 4 the tail was 1.5 ps. A reading soon after a switch out of mode 1 therefore reads long, and the line bench, which reads on the second edge after each switch, carries part of this tail in band 0 (1.295 ns at tt against 1.288 ns in the scans, which read a second setting of band 0).
+
+Between the lowest fine codes the delay barely moves, because the latch clamp acts only above about 0.7 V. With band 0 at ss and band 8 at tt held for 16 periods, codes 0 to 3 differ by less than 0.1 ps, and the delay then rises by 0.1 to 3 ps a code up to code 15 (runs build/vF/runs/fine_ss_b0, fine_tt_b8 and fine_ff_b15, 200 steps a period, codes 0 to 15 and every eighth code above). The runs were too short to settle the low codes fully, so the rise over the first three codes is not shown.
+
 ## Control voltage
 
 vctrl comes from the string and follower. The string ends are set by the divider in zebel_bias (46 units above vhi, 68 below vlo, the 63-unit string between), so that fine 0 sits at about 0.70 V at tt_025C_1v80 and fine 63 at about 1.25 V. Below about 0.7 V the latch clamp does not act, and the delay fell with the code over the lowest 8 codes by up to 1.5 ps (line bench at tt_025C_1v80 with the earlier divider of 36 and 40 units, fine 0 at 0.55 V). Raising fine 0 gives up less than 2 ps of each band's span.
@@ -61,7 +65,7 @@ Schematic (transistors with estimated wire loads), line bench through signoff si
 | tap_error_max_ps (at most 20) | 2.219 | 4.182 | 2.228 | no figure | 85.647 | 4.304 |
 | lock band and codes at 500 MHz | band 10, codes 51 to 55 | band 8, codes 51 to 55 | band 4, codes 51 to 55 | no figure | band 15, codes 59 to 63 | band 15, codes 39 to 43 |
 
-At ss_125C_1v71 the bench ran its range transients and stopped in the lock search, where a measure found no ph8 edge in a setting above 1.4 T at 500 MHz (bands 12 to 15 at fine 63 are dead there, see the note on slow bands). Dead settings above 1.4 T are allowed, so the stop is the bench's, and the ss row figures of this cell are missing until the bench reads the live settings only. The deck of the note on slow bands gives the ss band table above and D(0,0) of 1.667 ns at 560 MHz.
+At ss_125C_1v71 the bench ran its range transients and stopped in the lock search, where a measure found no ph8 edge in a setting above 1.4 T at 500 MHz (bands 12 to 15 at fine 63 are dead there, see the note on slow bands). Dead settings above 1.4 T are allowed, so the stop is the bench's, and the ss row figures of this cell are missing until the bench reads the live settings only. The deck of the note on slow bands gives the ss band table above and D(0,0) of 1.667 ns at 560 MHz. Run like the bench's tap error (200 steps a period, band 2 at codes 38 and 46 interpolated to one period at 500 MHz), it gives a worst tap error of 2.4 ps at ss (run build/vF/runs/taps_ss500).
 
 At ff_n40C_1v89 band 15 now reaches one period at 500 MHz, so the tap error drops from 85.6 to 4.3 ps. The lead error grew in the mode-1 bands (−4.5 to −7.8 ps at tt, against −2.4 to −3.7 ps), and it sets the larger tap error at tt (ph1 4.2 ps early). The fine curve at tt rises by 3.2 ps at least between codes 0 and 8.
 
