@@ -94,7 +94,7 @@ xmb2u3 outp bmb2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
 * mode load
 * An opened bottom plate dips below ground and is clamped by its switch for 10 to 20 periods, so the
-* delay reads up to 100 ps long just after a move from mode 1 to mode 0 at ss.
+* delay still reads about 10 ps long 8 periods after a move from mode 1 to mode 0 at ss.
 * Mode 1 adds about five coarse units at every code, so the step from band 7 to band 8 follows the MIM corner as the coarse steps do.
 xya bla mode vssa vssa sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xlau0 outn bla sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 $ 3% over the unit centres the mode step between ss and ff

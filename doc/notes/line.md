@@ -23,7 +23,7 @@ Band table, schematic with nominal devices, from the scans of the note on slow b
 
 The delay rises with the band at fine 0 and from fine 0 to fine 63 in every live band at every corner. Only codes 0 and 63 were run in these scans, and the line bench adds code 8. The reach D(15,63)/D(0,0) is 2.29 at tt, 2.55 at ss and 2.10 at ff, and the slow end at ff stays short of the 2.63 ns of the plan (note on slow bands). The largest live delay and the dead settings of each corner and frequency are tabled in the note on slow bands. Mode 0 at ss loses its edges from about 1.3 T at 560 MHz, under the 1.4 T of the rule.
 
-A bottom plate left floating by an opening switch settles over several periods. The plate starts at ground, so it swings below ground on the next falling edge, and the switch conducts there until the plate's lowest level rises to about 0 V. Meanwhile its MIM still loads the output. Switched from band 8 into band 0 at ss_125C_1v71 and 500 MHz, D(0,0) read 1.765, 1.669, 1.661 and 1.659 ns at 4, 8, 12 and 16 periods and settled at 1.658 ns (run build/vF/runs/settle_ss_b0, 200 steps a period). From band 3 into band 4 the tail was 1.5 ps. A reading soon after a switch out of mode 1 therefore reads long, and the line bench, which reads on the second edge after each switch, carries part of this tail in band 0 (1.295 ns at tt against 1.288 ns in the scans, which read a second setting of band 0).
+A bottom plate left floating by an opening switch settles over several periods. The plate starts at ground, so it swings below ground on the next falling edge, and the switch conducts there until the plate's lowest level rises to about 0 V. Meanwhile its MIM still loads the output. Switched from band 8 into band 0 at ss_125C_1v71 and 500 MHz, 1.5 periods after the line started, D(0,0) read 1.765, 1.669, 1.661 and 1.659 ns at 4, 8, 12 and 16 periods and settled at 1.658 ns (run build/vF/runs/settle_ss_b0, 200 steps a period). The first of these readings also carries the line's own start, which alone gave 11 ps in band 8 at tt. From band 3 into band 4 the tail was 1.5 ps. A reading soon after a switch out of mode 1 therefore reads long, and the line bench, which reads on the second edge after each switch, carries part of this tail in band 0 (1.295 ns at tt against 1.288 ns in the scans, which read a second setting of band 0).
 
 Between the lowest fine codes the delay barely moves, because the latch clamp acts only above about 0.7 V. With band 0 at ss and band 8 at tt held for 16 periods, codes 0 to 3 differ by less than 0.1 ps, and the delay then rises by 0.1 to 3 ps a code up to code 15 (runs build/vF/runs/fine_ss_b0, fine_tt_b8 and fine_ff_b15, 200 steps a period, codes 0 to 15 and every eighth code above). The runs were too short to settle the low codes fully, so the rise over the first three codes is not shown.
 
