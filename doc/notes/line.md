@@ -69,6 +69,8 @@ At ss_125C_1v71 the bench ran its range transients and stopped in the lock searc
 
 At ff_n40C_1v89 band 15 now reaches one period at 500 MHz, so the tap error drops from 85.6 to 4.3 ps. The lead error grew in the mode-1 bands (−4.5 to −7.8 ps at tt, against −2.4 to −3.7 ps), and it sets the larger tap error at tt (ph1 4.2 ps early). The fine curve at tt rises by 3.2 ps at least between codes 0 and 8.
 
+Supply power of the deck of the note on slow bands (clock buffer, splitter, line, tap buffers and their loads) at tt_025C_1v80 and 500 MHz with the line near one period is 4.59 mW in band 8 at fine 63, against 3.97 mW for the previous cell in band 10 at fine 63 (runs build/vF/runs/tt500 and build/v0/runs/tt500_63). The closed loop was not rerun, so its 5.69 mW at tt is expected to rise by about 0.6 mW, still under 8 mW.
+
 With three line runs side by side on a shared machine, the bench took about 7 minutes wall at tt and 10 at ff, against about 4 and 6 for the previous cell.
 
 ## Earlier cuts
