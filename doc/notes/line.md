@@ -65,7 +65,7 @@ Schematic (transistors with estimated wire loads), line bench through signoff si
 | tap_error_max_ps (at most 20) | 2.219 | 4.182 | 2.228 | no figure | 85.647 | 4.304 |
 | lock band and codes at 500 MHz | band 10, codes 51 to 55 | band 8, codes 51 to 55 | band 4, codes 51 to 55 | no figure | band 15, codes 59 to 63 | band 15, codes 39 to 43 |
 
-At ss_125C_1v71 the bench ran its range transients and stopped in the lock search, where a measure found no ph8 edge in a setting above 1.4 T at 500 MHz (bands 12 to 15 at fine 63 are dead there, see the note on slow bands). Dead settings above 1.4 T are allowed, so the stop is the bench's, and the ss row figures of this cell are missing until the bench reads the live settings only. The deck of the note on slow bands gives the ss band table above and D(0,0) of 1.667 ns at 560 MHz. Run like the bench's tap error (200 steps a period, band 2 at codes 38 and 46 interpolated to one period at 500 MHz), it gives a worst tap error of 2.4 ps at ss (run build/vF/runs/taps_ss500).
+At ss_125C_1v71 the bench ran its range transients and stopped in the lock search, where a measure found no ph8 edge in a setting above 1.4 T at 500 MHz (bands 12 to 15 at fine 63 are dead there, see the note on slow bands). Dead settings above 1.4 T are allowed, so the stop is the bench's, and the ss row figures of this cell are missing until the bench reads the live settings only. The deck of the note on slow bands gives the ss band table above and D(0,0) of 1.667 ns at 560 MHz. Run like the bench's tap error (200 steps a period, band 2 at codes 38 and 46 interpolated to one period at 500 MHz), it gives a worst tap error of 2.4 ps at ss (run build/vF/runs/taps_ss500). The same reading at tt (band 8, codes 51 and 55) gives 4.20 ps against the bench's 4.18 ps (run build/vF/runs/taps_tt500).
 
 At ff_n40C_1v89 band 15 now reaches one period at 500 MHz, so the tap error drops from 85.6 to 4.3 ps. The lead error grew in the mode-1 bands (−4.5 to −7.8 ps at tt, against −2.4 to −3.7 ps), and it sets the larger tap error at tt (ph1 4.2 ps early). The fine curve at tt rises by 3.2 ps at least between codes 0 and 8.
 
