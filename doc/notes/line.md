@@ -114,4 +114,4 @@ Attempts at lock_low, each recorded in the note on slow bands:
 
 The first three were made under the earlier rule and the last three under the present one, all in a deck of the bench's circuit outside signoff. The row stands as out of reach of this cell.
 
-The cell's own phase-setting devices are not yet sized by Pelgrom's law, and no mismatch run has been made on this cell. On the previous cell the mismatch run was tried outside signoff on a few samples at tt_025C_1v80 with the sample headers that signoff writes (seeds 1 to 4 before the 5% cut of the secondary pair: 6.27, 8.01, 8.13 and 3.94 ps; seeds 1 to 4 after it: 6.31, 7.97, 8.17 and 3.99 ps), not on the 30 of the row. Through signoff with the committed cell (`signoff sim signoff/zebel.toml line -j 1 --corner tt_025C_1v80 --samples 4 --out build/line/l1mc_tt`, commit 7f28df7) four samples gave 9.99, 8.13, 7.45 and 11.78 ps, all locking in band 10, so the stretch target of 10 ps is missed by sample 4. Note that `--samples` runs every sample at once unless -j is given.
+The cell's own phase-setting devices are not yet sized by Pelgrom's law, and no mismatch run has been made on this cell. On the previous cell the mismatch run was tried outside signoff on a few samples at tt_025C_1v80 with the sample headers that signoff writes (seeds 1 to 4 before the 5% cut of the secondary pair: 6.27, 8.01, 8.13 and 3.94 ps; seeds 1 to 4 after it: 6.31, 7.97, 8.17 and 3.99 ps), not on the 30 of the row. Through signoff with that cell (`signoff sim signoff/zebel.toml line -j 1 --corner tt_025C_1v80 --samples 4 --out build/line/l1mc_tt`, commit 7f28df7) four samples gave 9.99, 8.13, 7.45 and 11.78 ps, all locking in band 10, so the stretch target of 10 ps is missed by sample 4. Note that `--samples` runs every sample at once unless -j is given.
