@@ -288,8 +288,15 @@ proc read_transient {name frequency segments} {
             set lead [expr {$first - $fifth}]
         }
         set live [expr {$swing && $delay ne ""}]
+        set phase ""
+        foreach t [dict get $edges ph0] {
+            if {$t >= $start} {
+                set phase [expr {fmod($t - $start, $period)}]
+                break
+            }
+        }
         lappend records [dict create band $band code $code frequency $frequency period $period live $live \
-            delay $delay lead $lead]
+            delay $delay lead $lead phase $phase]
     }
     return $records
 }
@@ -305,7 +312,8 @@ proc settle_periods {frequency} {
 
 # lock point on the phase detector
 # Band by bisection on late at fine 63, then the code by bisection at T/50, then a walk at T/200 from
-# the lower code of the bracket until the decision turns between neighbouring codes. Search state lives
+# the upper code of the bracket until the decision turns between neighbouring codes. The walk starts
+# there because T/50 reads the delay about 5 ps long, so the turn at T/200 lies a code or so higher. Search state lives
 # in shell variables and vectors that survive each tran's new plot. Each run starts in band 0 and
 # switches after two periods, as a running line moves between bands. Every vector is made before the
 # first tran, because one made later belongs to that tran's plot and is gone after the next tran.
@@ -360,7 +368,7 @@ proc lock_control {} {
             {*}[search_run 50 ""] "echo search code \$&cm late \$&islate" \
             "if islate" "let chi = cm" "else" "let clo = cm" "end"
     }
-    lappend lines "let cm = clo"
+    lappend lines "let cm = chi"
     for {set step 0} {$step < 5} {incr step} {
         lappend lines "if found eq 0" {*}[vctrl::th_variables cm $vdd] {*}[search_run 200 walk$step] \
             "echo walk $step code \$&cm late \$&islate" \
@@ -474,7 +482,11 @@ for {set band 0} {$band < 16} {incr band} {
     set row [format "%4d  " $band]
     foreach frequency $frequencies {
         set record [find_record $records $frequency $band 63]
-        append row [expr {[dict get $record live] ? [format %8.4f [expr {[dict get $record delay] * 1e9}]] : "    dead"}]
+        if {[dict get $record live]} {
+            append row [format %8.4f [expr {[dict get $record delay] * 1e9}]]
+        } else {
+            append row "    dead"
+        }
     }
     puts $row
 }
@@ -483,11 +495,24 @@ for {set band 0} {$band < 16} {incr band} {
 # holds. Bands go slowest first to the frequency that ends up with the least simulated time, because
 # the line's delay does not depend on the input frequency; band 0 is read at 560 MHz for the top of
 # the lock range.
+# A code is held for as many periods as the first ph0 edge after the switch needs to reach ph8, from
+# the slow end's delay and ph0 phase. ph0 comes up to 0.15 T earlier at lower codes, through the lead
+# cells, so a phase closer than that to the switch is taken a period later.
 proc fine_hold {records frequency band} {
     set period [expr {1.0 / $frequency}]
     set slow [find_record $records $frequency $band 63]
-    set turns [expr {$slow ne "" && [dict get $slow live] ? [dict get $slow delay] / $period : 1.0}]
-    return [expr {max(2, int(ceil($turns)) + 1)}]
+    if {$slow eq "" || ![dict get $slow live] || [dict get $slow phase] eq ""} {
+        return 3
+    }
+    set delay [dict get $slow delay]
+    if {$delay <= $period} {
+        return 2
+    }
+    set phase [dict get $slow phase]
+    if {$phase < 0.15 * $period} {
+        set phase [expr {$phase + 0.85 * $period}]
+    }
+    return [expr {max(2, int(ceil(($phase + $delay) / $period + 0.05)))}]
 }
 
 set load [dict create]
