@@ -312,8 +312,8 @@ proc settle_periods {frequency} {
 
 # lock point on the phase detector
 # Band by bisection on late at fine 63, then the code by bisection at T/50, then a walk at T/200 from
-# the upper code of the bracket until the decision turns between neighbouring codes. The walk starts
-# there because T/50 reads the delay about 5 ps long, so the turn at T/200 lies a code or so higher. Search state lives
+# the code above the bracket until the decision turns between neighbouring codes. The walk starts
+# there because T/50 reads the delay about 5 ps long, so the turn at T/200 lies one or two codes higher. Search state lives
 # in shell variables and vectors that survive each tran's new plot. Each run starts in band 0 and
 # switches after two periods, as a running line moves between bands. Every vector is made before the
 # first tran, because one made later belongs to that tran's plot and is gone after the next tran.
@@ -368,7 +368,7 @@ proc lock_control {} {
             {*}[search_run 50 ""] "echo search code \$&cm late \$&islate" \
             "if islate" "let chi = cm" "else" "let clo = cm" "end"
     }
-    lappend lines "let cm = chi"
+    lappend lines "let cm = min(chi + 1, 63)"
     for {set step 0} {$step < 5} {incr step} {
         lappend lines "if found eq 0" {*}[vctrl::th_variables cm $vdd] {*}[search_run 200 walk$step] \
             "echo walk $step code \$&cm late \$&islate" \
@@ -527,7 +527,7 @@ for {set band 15} {$band >= 0} {incr band -1} {
         if {$band == 0 ? $frequency != 560e6 : [live_at $records $frequency $band 63] ne "1"} {
             continue
         }
-        set cost [expr {[llength $fine_codes] * [fine_hold $records $frequency $band] / $frequency}]
+        set cost [expr {([llength $fine_codes] * [fine_hold $records $frequency $band] + [settle_periods $frequency]) / $frequency}]
         if {$best eq "" || [dict get $load $frequency] + $cost < [lindex $best 1]} {
             set best [list $frequency [expr {[dict get $load $frequency] + $cost}]]
         }
@@ -556,10 +556,11 @@ foreach frequency $frequencies {
             lappend segments [list 0 [lindex $codes 0] 2 0]
         }
         set first 1
-        foreach code $codes {
+        foreach code [lrange $codes 0 end-1] {
             lappend segments [list $band $code [expr {$first ? max($hold, 4) : $hold}] 1]
             set first 0
         }
+        lappend segments [list $band [lindex $codes end] [expr {[settle_periods $frequency] + $hold}] 1]
         set codes [lreverse $codes]
     }
     if {[llength $segments]} {
