@@ -46,8 +46,8 @@ if {[catch {
 
 # schedules
 # A transient is a list of segments {band code periods judge}, the first from the operating point.
-# Each later segment starts 0.4 T before a rising edge of the clock source; judge is the number of
-# periods at its end over which ph8's swing is judged, 0 for a segment that is not read.
+# Each later segment starts 0.4 T before a rising edge of the clock source. judge is the number of
+# periods at its end over which ph8's swing is judged, and a segment with 0 is not read.
 proc segment_start {period count} {
     global first_edge
     if {$count == 0} {
@@ -311,12 +311,12 @@ proc settle_periods {frequency} {
 }
 
 # lock point on the phase detector
-# Band by bisection on late at fine 63, then the code by bisection at T/50, then a walk at T/200 from
-# the code above the bracket until the decision turns between neighbouring codes. The walk starts
-# there because T/50 reads the delay about 5 ps long, so the turn at T/200 lies one or two codes higher. Search state lives
-# in shell variables and vectors that survive each tran's new plot. Each run starts in band 0 and
-# switches after two periods, as a running line moves between bands. Every vector is made before the
-# first tran, because one made later belongs to that tran's plot and is gone after the next tran.
+# Band by bisection on late at fine 63, then the code by bisection at T/50, then a walk at T/200 until
+# the decision turns between neighbouring codes. The walk starts one code above the bracket, because
+# T/50 reads the delay about 5 ps long and the turn at T/200 lies one or two codes higher. Each run
+# starts in band 0 and switches after two periods, as a running line moves between bands. Every vector
+# is made before the first tran, because one made later belongs to that tran's plot and is gone after
+# the next tran.
 proc band_variables {variable} {
     global vdd
     return [list "let md = floor(\$$variable / 8)" "let co = \$$variable - 8 * md" \
@@ -492,9 +492,10 @@ for {set band 0} {$band < 16} {incr band} {
 }
 
 # second runs: the fine curve of each band at a frequency where its slow end is live, and the live
-# holds. Bands go slowest first to the frequency that ends up with the least simulated time, because
-# the line's delay does not depend on the input frequency; band 0 is read at 560 MHz for the top of
-# the lock range.
+# holds. The line's delay does not depend on the input frequency, so bands go slowest first to the
+# frequency that ends up with the least simulated time. Band 0 is read at 560 MHz for the top of the
+# lock range.
+
 # A code is held for as many periods as the first ph0 edge after the switch needs to reach ph8, from
 # the slow end's delay and ph0 phase. ph0 comes up to 0.15 T earlier at lower codes, through the lead
 # cells, so a phase closer than that to the switch is taken a period later.
