@@ -52,7 +52,7 @@ Schematic (transistors with estimated wire loads), nominal devices, through `sig
 
 In both runs the live holds found every setting live: band 15 at fine 63 at 400 and 500 MHz (1.03 and 1.28 T) and band 14 at fine 63 at 560 MHz (1.36 T), at 48% and 52% duty. The phase detector's offset shows as every tap 1.2 to 2.4 ps early at the turn. The one-code rises at fine 0 to 16 are 0 to 3 ps, and ten of them read below zero in lb_tt2, down to −0.84 ps. At T/50 the delay carries a timestep error of that size, so these readings do not yet show whether the curve falls at low codes. In lb_tt the last code of each band was read before vctrl had settled, which narrowed the overlap and skewed C1 against C5. Settling it raised the least overlap from 8.1 to 14.2% and cut the lead error from 6.0 to 4.7 ps. The overlaps of lb_tt2 still alternate between about 15 and 35% from pair to pair, because a pair's two bands are mostly read at different frequencies and the delay is not quite independent of the frequency. At fine 63 it reads up to 55 ps (2%) longer at 400 MHz than at 560 MHz (band 15, range runs of lb_tt2), which is a large part of a 6% band span. Each pair must be read at one frequency, either by giving each process a run of neighbouring bands and reading the bands at the edges of the run at both frequencies, or by a range run at fine 0 as well.
 
-The ss_125C_1v71 run (lb_ss, committed bench, one deck at a time) was stopped in its second runs. Its range runs found band 15 at fine 63 live at 400 MHz (3.405 ns, 1.36 T), bands 13 to 15 dead at 500 MHz (from 3.124 ns, 1.56 T, as read at 400 MHz), and at 560 MHz bands 11, 12, 14 and 15 dead while band 13 was live (3.037 ns, 1.70 T). The lock deck gave tap_error_max_ps = 2.928 in band 4 with the turn between fine 52 and 53. The start from rest through the corrector carried full swing at 40% and 60% (1.590 and 1.551 ns), judged by hand with the bench's own procedures on the run's cold_40 and cold_60 tables, since the bench reads them only after its second runs. Its second run at 400 MHz ended and was read the same way: band 15 at fine 63 held live at 48% and 52% (3.423 and 3.378 ns, 1.37 and 1.35 T), the slowest live setting at 400 MHz gave 293.71 MHz, and the fine curves of bands 2, 5, 14 and 15 had one-code rises down to −1.87 ps (band 15, fine 3 to 4). With the 500 and 560 MHz holds and fine curves still missing, the dead settings so far put live_settings at 1.519 (band 13 at fine 63, dead at 500 MHz).
+The ss_125C_1v71 run (lb_ss, committed bench, one deck at a time) was stopped in its second runs. Its range runs found band 15 at fine 63 live at 400 MHz (3.405 ns, 1.36 T), bands 13 to 15 dead at 500 MHz (from 3.124 ns, 1.56 T, as read at 400 MHz), and at 560 MHz bands 11, 12, 14 and 15 dead while band 13 was live (3.037 ns, 1.70 T). The lock deck gave tap_error_max_ps = 2.928 in band 4 with the turn between fine 52 and 53. The start from rest through the corrector carried full swing at 40% and 60% (1.590 and 1.551 ns), judged by hand with the bench's own procedures on the run's cold_40 and cold_60 tables, since the bench reads them only after its second runs. Its second runs at 400 and 500 MHz ended (751 and 759 CPU s) and were read the same way. Band 15 at fine 63 held live at 400 MHz (3.423 and 3.378 ns at 48% and 52%, 1.37 and 1.35 T), and band 10 at fine 63 at 500 MHz (2.679 and 2.653 ns, 1.34 and 1.33 T). The slowest live setting at 400 MHz gave lock_min_mhz 293.71, and the fine curves read so far had one-code rises down to −2.01 ps. Without the 560 MHz run, the dead settings put live_settings at 1.519 (band 13 at fine 63, dead at 500 MHz).
 
 One mismatch sample of the committed cell was run by hand outside signoff (lb_sample1: the bench in sample mode at commit 13df899, with the corner's header and MC_MM_SWITCH=1 at seed 1). It locked in band 11 with the turn between fine 22 and 23 and gave tap_error_max_ps = 15.338 (tap8 15.3 ps, tap6 14.4 ps).
 
