@@ -157,14 +157,14 @@ proc report_time {part started names} {
 
 proc offsets {delays} {
     global period
-    return [lmap delay $delays {expr {$delay eq "" ? "" : $delay - $period}}]
+    return [lmap delay $delays {expr {[scan::dead $delay] ? "dead" : $delay - $period}}]
 }
 
 # band where the search stops, the delay per code there, and the preset code 50 ps from lock.
-# The band scan holds fine 63 on the line circuit at the default trtol and only proposes the band;
-# the code scan runs on the top level at trtol 1, as the closed loop does (its logic devices set
-# it), and where it finds the proposed band still early at fine 63 it goes on to the next band, as
-# the band search would.
+# The band scan holds fine 63 on the line circuit at the default trtol and only proposes the band:
+# the first live band that is late. The code scan runs on the top level at trtol 1, as the closed
+# loop does (its logic devices set it), and where it finds the proposed band still early at fine 63
+# it goes on to the next live band.
 proc choose_preset {} {
     global dir period vdd
     set points {}
@@ -172,32 +172,39 @@ proc choose_preset {} {
         lappend points $band 63
     }
     set started [clock milliseconds]
-    set top [offsets [lindex [scan::run_parts $dir bands [line_circuit] [scan::halves $points] $period $vdd -hold 6 \
-        -step $::step_limit] 0]]
+    set band_delays [lindex [scan::run_parts $dir bands [line_circuit] [scan::halves $points] $period $vdd -hold 6 \
+        -step $::step_limit] 0]
     report_time "band scan" $started {bands_1 bands_2}
-    set found -1
+    set top [offsets $band_delays]
+    set live {}
     for {set band 0} {$band < 16} {incr band} {
         set offset [lindex $top $band]
-        if {$offset eq ""} {
-            puts "band $band at fine 63 carries no edges"
+        if {$offset eq "dead"} {
+            puts "band $band at fine 63 is dead: no full ph0-to-ph8 edge pair in its window"
             continue
         }
+        lappend live $band
         puts "band_${band}_fine63_offset_ps = [format %.2f [expr {$offset * 1e12}]]"
-        if {$found < 0 && $offset >= 0} {
-            set found $band
-        }
     }
+    puts "dead_bands_fine63 = [expr {16 - [llength $live]}]"
+    set found [scan::first_late $band_delays $period]
     if {$found < 0} {
         # the sequencer ends such a search in cal_fail, so the loop cannot lock; the other figures of
         # the bench need a lock point and are not printed
-        puts "no band reaches one period at fine 63, so the loop cannot lock at this corner"
+        puts "no live band reaches one period at fine 63, so the loop cannot lock at this corner"
         puts "locked = 0"
         exit 0
+    }
+    set below [lmap band $live {expr {$band < $found ? $band : [continue]}}]
+    if {[llength $below] != $found} {
+        # the band search ends in cal_fail on an invalid band after a valid early one; the preset
+        # bypasses the search, so the bench goes on but says so
+        puts "a dead band lies below band $found at fine 63, where the band search would end in cal_fail"
     }
 
     set codes {0 16 32 40 48 56 63}
     set lock ""
-    for {set tries 0} {$lock eq "" && $tries < 2 && $found < 16} {incr tries} {
+    for {set tries 0} {$lock eq "" && $tries < 2 && $found >= 0} {incr tries} {
         set parts {}
         foreach part [scan::outward $codes] {
             lappend parts [concat {*}[lmap code $part {list $found $code}]]
@@ -211,8 +218,8 @@ proc choose_preset {} {
             dict set read $code $delay
         }
         set offsets [offsets [lmap code $codes {dict get $read $code}]]
-        if {"" in $offsets} {
-            error "the line drops edges in band $found: $offsets"
+        if {"dead" in $offsets} {
+            error "the code scan finds dead codes in band $found: $offsets"
         }
         foreach code $codes offset $offsets {
             puts "band_${found}_fine${code}_offset_ps = [format %.2f [expr {$offset * 1e12}]]"
@@ -220,7 +227,7 @@ proc choose_preset {} {
         set lock [loop::code_at $codes $offsets 0.0]
         if {$lock eq "" && [lindex $offsets end] < 0} {
             puts "band $found is early at fine 63 in the code scan"
-            incr found
+            set found [scan::next_live $band_delays $found]
         }
     }
     if {$lock eq ""} {
@@ -350,8 +357,8 @@ proc fit_check {fitted table codes name} {
     spice::run $deck [file join $dir $name.log]
     lassign [loop::read_table [file join $dir $name.txt] 3] times tap0 tap4 tap8
     set delays [scan::delays $times $tap0 $tap4 $tap8 $windows $period $vdd]
-    if {"" in $delays} {
-        error "the fitted line carries no edge at some code: $delays"
+    if {"dead" in $delays} {
+        error "the fitted line is dead at some code: $delays"
     }
     return $delays
 }
@@ -684,6 +691,9 @@ set final [dict get $figures final_code]
 
 lassign [lock_cycles_read $cycles_job $cycle_codes] results counts
 set scan_reading [lindex $offsets [lsearch -exact $codes $check]]
+if {[scan::dead [dict get $results $check delay]]} {
+    error "the transistor run finds fine $check dead, which the scan read at [format %.2f [expr {$scan_reading * 1e12}]] ps"
+}
 set agreement [expr {abs([dict get $results $check delay] - $period - $scan_reading)}]
 puts "scan_check_code = $check"
 puts "scan_hold_difference_ps = [format %.2f [expr {$agreement * 1e12}]]"

@@ -27,11 +27,13 @@ check::fails "band out of range" {scan::schedule {16 0} 2e-9 6} {no setting}
 check::fails "code out of range" {scan::schedule {9 64} 2e-9 6} {no setting}
 check::fails "short hold" {scan::schedule {9 0} 2e-9 5} {at least 6}
 
-# the line starts in band 8 at the first code, then takes each setting
+# the line starts in band 0 at the first code, then takes each setting
 set levels [scan::levels mode $changes 63]
-check::equal "mode levels" [lmap v $levels {format %g $v}] {0 1 4e-09 1 1.6e-08 1}
+check::equal "mode levels" [lmap v $levels {format %g $v}] {0 0 4e-09 1 1.6e-08 1}
 set levels [scan::levels c0 {4e-9 3 0 16e-9 8 0} 0]
 check::equal "c0 levels" [lmap v $levels {format %g $v}] {0 0 4e-09 1 1.6e-08 0}
+set levels [scan::levels c0 {4e-9 8 0 16e-9 3 0} 0]
+check::equal "c0 levels, other order" [lmap v $levels {format %g $v}] {0 0 4e-09 0 1.6e-08 1}
 set levels [scan::levels th10 {4e-9 9 63 16e-9 9 0} 63]
 check::equal "th10 levels" [lmap v $levels {format %g $v}] {0 1 4e-09 1 1.6e-08 0}
 
@@ -44,7 +46,7 @@ check::equal "cold start, mode" [lmap v [scan::levels mode $changes 20] {format 
 # the sources drive the inverse of each level
 set lines [scan::drive {4e-9 9 0} 1.8]
 check::equal "source count" [llength $lines] 67
-check::equal "mode source" [lindex $lines 0] "vscan_mode l_mode 0 pwl(0 0.0 4e-09 0.0 4.02e-09 0.0)"
+check::equal "mode source" [lindex $lines 0] "vscan_mode l_mode 0 pwl(0 1.8 4e-09 1.8 4.02e-09 0.0)"
 check::equal "c0 source" [lindex $lines 3] "vscan_c0 l_c0 0 pwl(0 1.8 4e-09 1.8 4.02e-09 0.0)"
 check::equal "c0 source, plain" [lindex [scan::drive {4e-9 9 0} 1.8 n_ 0] 3] "vscan_c0 n_c0 0 pwl(0 0.0 4e-09 0.0 4.02e-09 1.8)"
 
@@ -96,9 +98,95 @@ check::near "delay, second window" [lindex $delays 1] 2.1e-9 1e-13
 lassign [line_waves 1.05e-9 30e-9] times tap0 tap4 tap8
 check::near "half a period" [lindex [scan::delays $times $tap0 $tap4 $tap8 {10e-9 14e-9} 2e-9 1.8] 0] 1.05e-9 1e-13
 lassign [line_waves 2.1e-9 30e-9 11e-9] times tap0 tap4 tap8
-check::fails "swallowed edge" {scan::delays $times $tap0 $tap4 $tap8 {10e-9 14e-9} 2e-9 1.8} {swallowed edge: ph0 at 11.0000 ns}
+set delays [scan::delays $times $tap0 $tap4 $tap8 {10e-9 14e-9 22e-9 26e-9} 2e-9 1.8]
+check::equal "swallowed edge is dead" [lindex $delays 0] dead
+check::near "the next setting lives" [lindex $delays 1] 2.1e-9 1e-13
 set flat [lrepeat [llength $times] 0.0]
-check::equal "dead line" [scan::delays $times $tap0 $tap4 $flat {10e-9 14e-9} 2e-9 1.8] {{}}
+check::equal "dead line" [scan::delays $times $tap0 $tap4 $flat {10e-9 14e-9} 2e-9 1.8] dead
+check::equal "no ph0 edge" [scan::delays $times $flat $tap4 $tap8 {10e-9 14e-9} 2e-9 1.8] dead
+
+# one window's edges: clean, a swallowed edge in either half, and both halves a period long
+set ph4 {2.05e-9 4.05e-9 6.05e-9 8.05e-9}
+set ph8 {3.1e-9 5.1e-9 7.1e-9 9.1e-9}
+check::near "clean window" [scan::window_delay {1e-9 3e-9} $ph4 $ph8 2e-9] 2.1e-9 1e-15
+check::equal "second half swallowed" [scan::window_delay {1e-9 3e-9} $ph4 {3.1e-9 7.1e-9 9.1e-9} 2e-9] dead
+check::equal "first half swallowed" [scan::window_delay {1e-9 3e-9} {2.05e-9 6.05e-9 8.05e-9} $ph8 2e-9] dead
+check::equal "a step of two periods" [scan::window_delay {1e-9 3e-9} {2.05e-9 6.05e-9 8.05e-9} {3.1e-9 9.1e-9 11.1e-9} 2e-9] dead
+check::equal "no ph8 after the edge" [scan::window_delay {1e-9 3e-9} $ph4 {3.1e-9} 2e-9] dead
+check::equal "no edge in the window" [scan::window_delay {} $ph4 $ph8 2e-9] dead
+check::near "a line of 1.6 periods lives" [scan::window_delay {1e-9 3e-9} {2.6e-9 4.6e-9} {4.2e-9 6.2e-9} 2e-9] 3.2e-9 1e-15
+
+# the first live setting at or past a period; dead is neither early nor late
+check::equal "first late" [scan::first_late {1.9e-9 2.1e-9 2.2e-9} 2e-9] 1
+check::equal "first late, other order" [scan::first_late {2.2e-9 2.1e-9 1.9e-9} 2e-9] 0
+check::equal "dead passed over" [scan::first_late {1.9e-9 dead 2.1e-9} 2e-9] 2
+check::equal "dead after the late band" [scan::first_late {1.9e-9 2.1e-9 dead} 2e-9] 1
+check::equal "exactly one period is late" [scan::first_late {1.9e-9 2e-9} 2e-9] 1
+check::equal "none late" [scan::first_late {1.9e-9 dead 1.95e-9} 2e-9] -1
+check::equal "all dead" [scan::first_late {dead dead} 2e-9] -1
+check::fails "garbled reading" {scan::first_late {1.9e-9 {} 2.1e-9} 2e-9} {neither a delay nor dead}
+check::fails "garbled word" {scan::first_late {1.9e-9 2.1x-9} 2e-9} {neither a delay nor dead}
+
+# the next live setting
+check::equal "next live" [scan::next_live {1.9e-9 dead 2.1e-9 dead} 0] 2
+check::equal "next live, neighbour" [scan::next_live {1.9e-9 2.1e-9 dead} 0] 1
+check::equal "no live setting after" [scan::next_live {1.9e-9 2.1e-9 dead} 1] -1
+check::equal "last setting" [scan::next_live {1.9e-9 2.1e-9} 1] -1
+
+# a whole scan through its table: a live setting, a line that stops, and a swallowed edge
+proc sampled {edges grid} {
+    set values {}
+    set index 0
+    foreach time $grid {
+        while {$index < [llength $edges] && [lindex $edges $index] + 1e-9 <= $time} {
+            incr index
+        }
+        set level 0.0
+        if {$index < [llength $edges]} {
+            set edge [lindex $edges $index]
+            set level [expr {$time < $edge - 10e-12 ? 0.0 : ($time > $edge + 10e-12 ? 1.8 : 1.8 * ($time - $edge + 10e-12) / 20e-12)}]
+        }
+        lappend values $level
+    }
+    return $values
+}
+set directory [file join [file dirname [file normalize [info script]]] .. build scan_test_[pid]]
+file mkdir $directory
+set job [scan::write $directory synthetic "* no circuit" {9 63 10 63 11 63} 2e-9 1.8]
+set stop [dict get $job stop]
+check::near "schedule end" $stop 40e-9 1e-18
+set ph0 {}
+set ph4 {}
+set ph8 {}
+for {set edge 1e-9} {$edge < $stop} {set edge [expr {$edge + 2e-9}]} {
+    lappend ph0 $edge
+    lappend ph4 [expr {$edge + 1.05e-9}]
+    if {($edge < 16e-9 || $edge > 28e-9) && abs($edge - 33e-9) > 1e-12} {
+        lappend ph8 [expr {$edge + 2.1e-9}]
+    }
+}
+set grid {}
+for {set k 0} {$k <= 8000} {incr k} { lappend grid [expr {$k * 5e-12}] }
+set rows {}
+foreach time $grid level0 [sampled $ph0 $grid] level4 [sampled $ph4 $grid] level8 [sampled $ph8 $grid] {
+    lappend rows [format " %e %e %e %e %e %e" $time $level0 $time $level4 $time $level8]
+}
+spice::write_file [dict get $job table] [join $rows "\n"]
+lassign [scan::read $job] delays
+check::near "live setting" [lindex $delays 0] 2.1e-9 1e-13
+check::equal "stopped line and swallowed edge" [lrange $delays 1 end] {dead dead}
+
+# a garbled value, a short row or a table cut short must fail
+set good [spice::read_file [dict get $job table]]
+spice::write_file [dict get $job table] [string map {"e-09" "x-09"} $good]
+check::fails "garbled value" {scan::read $job} {unparsed value}
+spice::write_file [dict get $job table] "[join [lrange $rows 0 10] \n]\n 1.000000e-09 0.0\n[join [lrange $rows 11 end] \n]"
+check::fails "short row" {scan::read $job} {garbled row}
+spice::write_file [dict get $job table] [join [lrange $rows 0 6000] "\n"]
+check::fails "table cut short" {scan::read $job} {ends at 30.000 ns}
+file delete [dict get $job table]
+check::fails "missing table" {scan::read $job} {no waveform table}
+file delete -force $directory
 
 # halves for two runs side by side, the first the longer
 check::equal "even halves" [scan::halves {0 63 1 63 2 63 3 63}] {{0 63 1 63} {2 63 3 63}}

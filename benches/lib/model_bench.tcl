@@ -219,54 +219,13 @@ proc model_bench::scan_job {name freq settings hold} {
     set lines [list "set argv0 job" "source [list [file join $root benches lib model_bench.tcl]]" "set model_bench::vdd $vdd"]
     lappend lines "set job \[scan::write [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period $vdd -hold $hold -probes v(sense8)\]"
     lappend lines "spice::run \[dict get \$job deck\] \[dict get \$job log\]"
-    lappend lines "set windows \[dict get \$job windows\]"
-    lappend lines "lassign \[loop::read_table \[dict get \$job table\] \[dict get \$job columns\]\] times tap0 tap4 tap8 sense8"
-    lappend lines "set delays \[model_bench::delays \$times \$tap0 \$tap4 \$tap8 \$windows $period\]"
+    lappend lines "lassign \[scan::read \$job\] delays windows columns"
+    lappend lines "lassign \$columns times tap0 tap4 tap8 sense8"
     lappend lines "set rows \[model_bench::duties \$times \$tap8 \$sense8 \$windows \$delays $period\]"
     lappend lines "spice::write_file [list $result] \[join \$rows \\n\]"
     lappend lines "puts {deck done}"
     spice::write_file $script [join $lines "\n"]
     return [list $script [file join $dir $name.job.log] "tclsh '$script'"]
-}
-
-# The scan procedure's reading of each window, except that a window with a swallowed edge (halves
-# of the line a period apart) is a dead setting, like a window without edges, rather than the end
-# of the run: at a slow corner the line loses its pulses in some settings, and the table lists them.
-proc model_bench::delays {times tap0 tap4 tap8 windows period} {
-    variable vdd
-    set mid [expr {$vdd / 2.0}]
-    lassign [lmap wave [list $tap0 $tap4 $tap8] {measure::crossings $times $wave $mid rise}] ph0 ph4 ph8
-    set delays {}
-    foreach {from to} $windows {
-        set inside {}
-        set first [lsearch -sorted -real -bisect $ph0 $from]
-        foreach edge [lrange $ph0 [expr {max(0, $first)}] end] {
-            if {$edge >= $to} {
-                break
-            }
-            if {$edge >= $from} {
-                lappend inside $edge
-            }
-        }
-        lappend delays [model_bench::window_delay $inside $ph4 $ph8 $period]
-    }
-    return $delays
-}
-
-proc model_bench::window_delay {edges ph4 ph8 period} {
-    set sum 0.0
-    set count 0
-    foreach edge $edges {
-        if {[catch {measure::next_edge $ph4 $edge} middle] || [catch {measure::next_edge $ph8 $middle} last]} {
-            continue
-        }
-        if {abs(($last - $middle) - ($middle - $edge)) > $period / 2} {
-            return ""
-        }
-        set sum [expr {$sum + $last - $edge}]
-        incr count
-    }
-    return [expr {$count ? $sum / $count : ""}]
 }
 
 proc model_bench::scan_result {name count} {
@@ -293,9 +252,8 @@ proc model_bench::duties {times tap8 sense8 windows delays period} {
 proc model_bench::duty_rows {tap_rise tap_fall sense_rise sense_fall windows delays period} {
     set rows {}
     foreach {from to} $windows delay $delays {
-        # a window where no edge passes the line is a dead setting
-        if {$delay eq ""} {
-            lappend rows [list "" "" ""]
+        if {[scan::dead $delay]} {
+            lappend rows [list dead "" ""]
             continue
         }
         set end [expr {$to + $period}]
@@ -321,17 +279,19 @@ proc model_bench::duty_rows {tap_rise tap_fall sense_rise sense_fall windows del
     return $rows
 }
 
-# first band whose fine 63 reaches one period (band 15 where none does)
+# first live band whose fine 63 reaches one period (band 15 where none does)
 proc model_bench::lock_band {freq results settings} {
-    set period_ps [expr {1e6 / $freq}]
+    set bands {}
+    set delays {}
     foreach setting $settings result $results {
         lassign $setting band fine
-        set delay [lindex $result 0]
-        if {$fine == 63 && $delay ne "" && $delay >= $period_ps} {
-            return $band
+        if {$fine == 63} {
+            lappend bands $band
+            lappend delays [lindex $result 0]
         }
     }
-    return 15
+    set index [scan::first_late $delays [expr {1e6 / $freq}]]
+    return [expr {$index < 0 ? 15 : [lindex $bands $index]}]
 }
 
 # Every band at fine 0 and then at fine 63, with the trim points at 500 MHz among the fine-0
@@ -364,7 +324,7 @@ proc model_bench::table_rows {freq settings results} {
         lassign $setting band fine trim
         lassign $result delay duty sense
         if {$trim == 64} {
-            lappend rows [list $freq $band $fine [expr {$delay eq "" ? "dead" : $delay}]]
+            lappend rows [list $freq $band $fine $delay]
         }
         if {$freq == 500 && $duty ne "" && ($fine == 0 || $trim != 64)} {
             lappend duties [list $band $trim $duty $sense]
@@ -1088,7 +1048,7 @@ proc model_bench::run {{mode all}} {
     set dead [lsearch -all -inline -index 3 $rows dead]
     foreach row $dead {
         lassign $row freq band fine
-        puts "dead setting: the line carries no edges at band $band, fine $fine, $freq MHz"
+        puts "dead setting: band $band, fine $fine, $freq MHz"
     }
     puts "dead_settings = [llength $dead]"
     if {$stage eq "scan"} {

@@ -1,13 +1,9 @@
-# line delay per (band fine) setting, read from one transient that steps through a schedule
-
 source [file join [file dirname [info script]] loop_measure.tcl]
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] cosim.tcl]
 
 namespace eval scan {
-    # the run starts in band 8 (secondary inputs out, no coarse load), where a cold line carries
-    # edges from its first cycle; a cold line in a slow band with the secondary inputs in can stay dead
-    variable start_band 8
+    variable start_band 0
     variable start_periods 2
 }
 
@@ -96,41 +92,84 @@ proc scan::hold_outputs {vdd} {
     return $lines
 }
 
-# mean ph0-to-ph8 delay in each window, or "" where no edge passes the line. Each ph0 edge is
-# followed to the next ph4 edge and on to the next ph8 edge; the two halves of the line differ by
-# a few ps, so halves a period apart mean a swallowed edge, which fails the run.
+# mean ph0-to-ph8 delay in each window, or dead. Each ph0 edge is followed to the next ph4 edge and
+# on to the next ph8 edge. A setting is dead where its window holds no ph0 edge, where a ph0 edge
+# finds no ph4 or ph8 edge after it, or where two halves of the line or two readings of the window
+# differ by half a period or more, which is a swallowed edge.
 proc scan::delays {times tap0 tap4 tap8 windows period vdd} {
     set mid [expr {$vdd / 2.0}]
     lassign [lmap wave [list $tap0 $tap4 $tap8] {measure::crossings $times $wave $mid rise}] ph0 ph4 ph8
     set delays {}
     foreach {from to} $windows {
-        set sum 0.0
-        set count 0
+        set edges {}
         foreach edge $ph0 {
-            if {$edge < $from || $edge >= $to} {
-                continue
+            if {$edge >= $from && $edge < $to} {
+                lappend edges $edge
             }
-            if {[catch {measure::next_edge $ph4 $edge} middle] || [catch {measure::next_edge $ph8 $middle} last]} {
-                continue
-            }
-            set first_half [expr {$middle - $edge}]
-            set second_half [expr {$last - $middle}]
-            if {abs($second_half - $first_half) > $period / 2} {
-                error [format "swallowed edge: ph0 at %.4f ns gives halves of %.1f and %.1f ps" \
-                    [expr {$edge * 1e9}] [expr {$first_half * 1e12}] [expr {$second_half * 1e12}]]
-            }
-            set sum [expr {$sum + $last - $edge}]
-            incr count
         }
-        lappend delays [expr {$count ? $sum / $count : ""}]
+        lappend delays [scan::window_delay $edges $ph4 $ph8 $period]
     }
     return $delays
+}
+
+proc scan::window_delay {edges ph4 ph8 period} {
+    if {![llength $edges]} {
+        return dead
+    }
+    set readings {}
+    foreach edge $edges {
+        if {[catch {measure::next_edge $ph4 $edge} middle] || [catch {measure::next_edge $ph8 $middle} last]} {
+            return dead
+        }
+        if {abs(($last - $middle) - ($middle - $edge)) >= $period / 2} {
+            return dead
+        }
+        lappend readings [expr {$last - $edge}]
+    }
+    set sorted [lsort -real $readings]
+    if {[lindex $sorted end] - [lindex $sorted 0] >= $period / 2} {
+        return dead
+    }
+    return [measure::mean $readings]
+}
+
+proc scan::dead {delay} {
+    if {$delay eq "dead"} {
+        return 1
+    }
+    if {![string is double -strict $delay]} {
+        error "a scan reading is neither a delay nor dead: '$delay'"
+    }
+    return 0
+}
+
+# index of the next live reading after index, or -1
+proc scan::next_live {delays index} {
+    for {set next [expr {$index + 1}]} {$next < [llength $delays]} {incr next} {
+        if {![scan::dead [lindex $delays $next]]} {
+            return $next
+        }
+    }
+    return -1
+}
+
+# index of the first live reading at or beyond one period, or -1; dead readings are neither early
+# nor late
+proc scan::first_late {delays period} {
+    set index 0
+    foreach delay $delays {
+        if {![scan::dead $delay] && $delay >= $period} {
+            return $index
+        }
+        incr index
+    }
+    return -1
 }
 
 # one transient through the schedule on circuit, which must contain the line controls as nodes
 # l_mode, l_c0.. and l_th1..l_th63 (inverted once more inside, as in the top level) and the taps
 # tap0, tap4 and tap8; options go on a .options line, probes are written beside the taps, and
-# -cold 1 starts the line in its first setting rather than in band 8
+# -cold 1 starts the line in its first setting rather than in the start band
 proc scan::run {dir name circuit points period vdd args} {
     set job [scan::write $dir $name $circuit $points $period $vdd {*}$args]
     spice::run [dict get $job deck] [dict get $job log]
@@ -155,13 +194,20 @@ proc scan::write {dir name circuit points period vdd args} {
     set deck [file join $dir $name.sp]
     spice::write_file $deck [join $lines "\n"]
     return [dict create deck $deck log [file join $dir $name.log] table $table windows $windows \
-        columns [expr {3 + [llength $opt(-probes)]}] period $period vdd $vdd]
+        columns [expr {3 + [llength $opt(-probes)]}] period $period vdd $vdd stop $stop]
 }
 
 # readings of a scan that has run: delays per setting, the windows and every column
 proc scan::read {job} {
     set columns [loop::read_table [dict get $job table] [dict get $job columns]]
     lassign $columns times tap0 tap4 tap8
+
+    # a table cut short would read its last settings as dead
+    set end [lindex $times end]
+    if {$end < 0.999 * [dict get $job stop]} {
+        error [format "the scan table %s ends at %.3f ns, before the schedule's end at %.3f ns" \
+            [dict get $job table] [expr {$end * 1e9}] [expr {[dict get $job stop] * 1e9}]]
+    }
     set delays [scan::delays $times $tap0 $tap4 $tap8 [dict get $job windows] [dict get $job period] [dict get $job vdd]]
     return [list $delays [dict get $job windows] $columns]
 }

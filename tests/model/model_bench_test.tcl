@@ -23,8 +23,9 @@ check::near "sense8 duty" [lindex $rows 0 2] 55.0 1e-6
 set swapped [model_bench::duty_rows $tap_fall $tap_rise $sense_fall $sense_rise $windows {1.9e-9 2.1e-9} $period]
 check::near "swapped tap edges read the other half" [lindex $swapped 0 1] 55.0 1e-6
 check::equal "no pulse inside the setting gives no duty" [lindex [model_bench::duty_rows {} {} {} {} $windows {1.9e-9 2.1e-9} $period] 0 1] ""
-check::equal "a window without a delay is a dead setting" \
-    [lindex [model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows {1.9e-9 {}} $period] 1] {{} {} {}}
+check::equal "a dead setting has no duty" \
+    [lindex [model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows {1.9e-9 dead} $period] 1] {dead {} {}}
+check::fails "a garbled delay fails" {model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows {1.9e-9 {}} $period} {neither}
 
 # scan circuit: band controls and the trim through kit inverters, vctrl and the trim on the schedule
 set model_bench::header h.spice
@@ -40,14 +41,7 @@ check::equal "vctrl at fine 0 then fine 63" [regexp {vctl vctrl 0 pwl\(0 0\.7 [0
 check::equal "trim bit 0 low then high" [regexp {vtrim0 l_trim0 0 pwl\(0 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 0\)} $circuit] 1
 check::equal "stand-in load on the follower's bias" [regexp {rsf ib_sf vssa} $circuit] 1
 
-# delay in each window: a clean window, a swallowed edge and an empty window
-set ph0 {1e-9 3e-9 5e-9 7e-9 9e-9 11e-9}
-set ph4 [lmap t $ph0 {expr {$t + 0.9e-9}}]
-set ph8 [lmap t $ph0 {expr {$t + 1.8e-9}}]
-check::near "delay of a clean window" [model_bench::window_delay {1e-9 3e-9} $ph4 $ph8 $period] 1.8e-9 1e-15
-set late [lmap t $ph0 {expr {$t + 2.9e-9}}]
-check::equal "halves a period apart are a dead setting" [model_bench::window_delay {1e-9 3e-9} $ph4 $late $period] ""
-check::equal "no edge is a dead setting" [model_bench::window_delay {} $ph4 $ph8 $period] ""
+# the scan procedure's reading of waveforms: tap8 stops at 6 ns, so the second window is dead
 set times {}
 set tap0 {}
 set tap4 {}
@@ -55,14 +49,13 @@ set tap8 {}
 for {set k 0} {$k < 1200} {incr k} {
     set t [expr {$k * 10e-12}]
     lappend times $t
-    # ph4 and ph8 follow tap0 by 0.9 and 1.8 ns until 6 ns, after which tap8 stops
     lappend tap0 [expr {fmod($t, $period) < 1e-9 ? 1.8 : 0.0}]
     lappend tap4 [expr {fmod($t - 0.9e-9 + 4 * $period, $period) < 1e-9 ? 1.8 : 0.0}]
     lappend tap8 [expr {$t < 6e-9 && fmod($t - 1.8e-9 + 4 * $period, $period) < 1e-9 ? 1.8 : 0.0}]
 }
-set delays [model_bench::delays $times $tap0 $tap4 $tap8 {0.5e-9 2.5e-9 6.5e-9 10.5e-9} $period]
+set delays [scan::delays $times $tap0 $tap4 $tap8 {0.5e-9 2.5e-9 6.5e-9 10.5e-9} $period 1.8]
 check::near "delay read from waveforms" [lindex $delays 0] 1.8e-9 2e-11
-check::equal "a window whose edges die is dead" [lindex $delays 1] ""
+check::equal "a window whose edges die is dead" [lindex $delays 1] dead
 
 # detector offset and aperture
 set skews {-3 -2 -1 0 1 2 3}
@@ -109,7 +102,10 @@ check::equal "merged skews rise" $skews {-1.00 0.00 0.50 1.00}
 check::equal "a skew read twice keeps the fine reading" $levels {0 0.2 1 1}
 set settings {{0 0 64} {0 63 64} {1 0 64} {1 63 64} {2 0 64} {2 63 64}}
 check::equal "band scanned by code" [model_bench::lock_band 500 {{1500 {} {}} {1900 {} {}} {1800 {} {}} {2100 {} {}} {2000 {} {}} {2300 {} {}}} $settings] 1
-check::equal "a dead fine 63 is passed over" [model_bench::lock_band 500 {{1500 {} {}} {{} {} {}} {1800 {} {}} {2100 {} {}}} {{0 0 64} {0 63 64} {1 0 64} {1 63 64}}] 1
+check::equal "a dead fine 63 is passed over" [model_bench::lock_band 500 {{1500 {} {}} {dead {} {}} {1800 {} {}} {2100 {} {}}} {{0 0 64} {0 63 64} {1 0 64} {1 63 64}}] 1
+check::equal "a dead band above the lock band" [model_bench::lock_band 500 {{2100 {} {}} {dead {} {}}} {{0 63 64} {1 63 64}}] 0
+check::equal "band 15 where only dead bands follow" [model_bench::lock_band 500 {{1900 {} {}} {dead {} {}}} {{0 63 64} {1 63 64}}] 15
+check::fails "an empty reading fails" {model_bench::lock_band 500 {{1500 {} {}} {{} {} {}}} {{0 63 64} {1 63 64}}} {neither}
 check::equal "band 15 where none reaches" [model_bench::lock_band 500 {{1500 {} {}} {1900 {} {}}} {{0 0 64} {0 63 64}}] 15
 
 
@@ -171,5 +167,16 @@ set job_f [list [file join $queue f.sp] [file join $queue f.log] "echo no end" {
 model_bench::run_all [list $job_f]
 check::equal "a failed job's fallback runs in its place" [file exists [file join $queue g.log]] 1
 file delete -force $queue
+
+# table rows keep a dead setting as dead, and the line table writes it so
+lassign [model_bench::table_rows 560 {{7 0 64} {7 63 64} {0 0 40}} {{dead {} {}} {1900.5 {} {}} {1500.0 44.0 {}}}] rows duties
+check::equal "dead row" [lindex $rows 0] {560 7 0 dead}
+check::equal "live row" [lindex $rows 1] {560 7 63 1900.5}
+check::equal "no trim point off 500 MHz" [llength $rows] 2
+set table [file join [file dirname [file normalize [info script]]] .. .. build model_table_test_[pid].txt]
+file mkdir [file dirname $table]
+model_bench::write_line $table $rows "# test table"
+check::equal "line table" [spice::read_file $table] "# test table\n# freq_mhz band fine delay_ps\n560 7 0 dead\n560 7 63 1900.500\n"
+file delete $table
 
 check::finish
