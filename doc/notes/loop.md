@@ -28,6 +28,10 @@ The loop deck and the code scan still disagree at the preset. In run B at tt_025
 
 In a CI run of commit 9f9c23c, stopped before its end, the band scan at trtol 7 proposed band 3 at ss_125C_1v71 (fine 63 +2.4 ps), while the code scan at trtol 1 read band 3 at fine 63 as 0.1 ps early, and the bench stopped there. The bench now goes on to the next band when the code scan finds the proposed one early at fine 63, as the band search would, and in run B it chose band 4.
 
+## Dead settings in the band scan
+
+A setting slower than 1.4 T may carry no edges, and the scan procedure reads it as dead (model notes, Dead settings). A dead band at fine 63 is neither early nor late. The bench prints it on a line of its own with their count (dead_bands_fine63) and proposes the first live band that is late at fine 63. Where the code scan finds that band still early at fine 63, the bench goes on to the next live band. Where no live band is late, it prints locked = 0 and stops. A dead band below the proposed one is reported, because the logic's band search ends in cal_fail on an invalid band after a valid early one, while the preset passes that search by. A dead code in the code scan, or a dead code in the transistor run, stops the bench with an error, since the lock band's codes lie below one period and must carry edges.
+
 ## Two-run form
 
 The full transistor closed loop needed about 50 CPU minutes at tt_025C_1v80 and 41 at ss_125C_1v71 in an earlier CI run (first-cut line), and about 30 at tt on the present line (run K below), at the 30 minutes a corner past which the specification's two-run form serves. The loop bench therefore runs two runs in its place, and `make loop-full CORNER=...` runs the whole transistor loop outside signoff.

@@ -18,7 +18,7 @@ A scan that put band 0 at fine 0 and trim 0 right after the start in band 8 (500
 
 The model finds that the duty-cycle loop, as the top level wires it, runs its trim to an end. sense8 is the auxiliary inverter's output of ph8's tap buffer, the inverse of ph8, so vsense settles at about (1 − d)·vdd. The comparator's output is high when vsense lies above vref, and zebel_top passes it to the logic as cmp_high, which the logic reads as a duty of ph8 above 50%. At tt_025C_1v80 (run M) every one of the nine lock cases then ends in dcc_fail with trim 0. With the comparator's sense turned, the same plant locks in at most 4.98 µs. The fix lies in the top level or the logic: vref on the comparator's positive input and vsense on its negative one, or cmp_high inverted where the logic reads it. The bench reads the sense of the chain from the scan (cmp_high_for_low_duty, 1 when sense8 is the inverse of tap8) and gives it to the plant, and the model prints the lock time with the turned sense beside it (lock_time_logic_sense_us).
 
-At ss_125C_1v71 the line loses its pulses in some settings. A first scan at 500 MHz found no edge in band 15 at fine 63, and the scan procedure at 560 MHz stopped on a swallowed edge in band 7 at fine 0 (ph0 to ph4 6.57 ns, ph4 to ph8 1.18 ns). The bench now records a setting without edges as dead, and the table and the plant read it as a line without edges, but the scan procedure stops on a swallowed edge before the bench sees it, so `make plant-tables` writes no table at that corner. The line's pulses must survive every band at every corner, and the scan must report a swallowed edge as a dead setting for the table to be complete.
+At ss_125C_1v71 the line loses its pulses in some settings. A first scan at 500 MHz found no edge in band 15 at fine 63, and at 560 MHz the scan procedure stopped on a swallowed edge in band 7 at fine 0 (ph0 to ph4 6.57 ns, ph4 to ph8 1.18 ns), so `make plant-tables` wrote no table at that corner. Dead settings are now part of the table (below).
 
 ## Bench time
 
@@ -26,9 +26,26 @@ Run M took about 50 CPU minutes, and the bench was kept out of CI. A repeat of i
 
 The detector deck stepped 115 skews, one a logic cycle (1.84 µs of simulated time). It now steps 25 whole picoseconds over ±12 ps, and then 21 steps of 0.1 ps over ±1 ps about the turn of the first sweep, beside the code scans.
 
-## Swallowed edges
+## Dead settings
 
-The scan procedure stops on a swallowed edge (halves of the line a period apart), which ended `make plant-tables` at ss_125C_1v71. The model bench reads the scan's windows itself, in the same way, and lists such a window as a dead setting, like a window without edges. The bench prints each dead setting and their count (dead_settings).
+Every setting up to 1.4 T at the frequency in use must carry edges, and slower settings may be dead. The scan procedure (benches/lib/scan.tcl) serves the loop bench and the model bench alike, and it returns `dead` for a setting in any of these cases:
+
+- its window holds no ph0 edge;
+- a ph0 edge in the window finds no ph4 edge, or no ph8 edge, after it;
+- the two halves of the line (ph0 to ph4, ph4 to ph8) differ by half a period or more, which is a swallowed edge;
+- two readings of the window differ by half a period or more.
+
+The line table writes `dead` in the delay column, and the plant reads such a setting as a line without edges. The bench prints each dead setting and their count (dead_settings). A scan table that ends before its schedule fails the scan, because its last settings would otherwise read as dead. Each scan now spends its first two periods in band 0, the sequence's start setting, which the line carries from rest at every corner; band 8, used before, lies at about 1.24 T at ss_125C_1v71 and 560 MHz.
+
+`make plant-tables` runs each corner in a run folder of its own (build/plant/CORNER), so `make -j3 plant-tables` runs the three corners side by side, one ngspice process each (PLANT_SLOTS=2 gives a corner two). On the line of commit 7f28df7 the target at ss_125C_1v71 alone (run PS0, PLANT_SLOTS=2, schematic) wrote the table in 7.5 minutes of wall time and 10 CPU minutes (band scans 163, 171 and 153 CPU s at 400, 500 and 560 MHz, code scans 38 to 39 s each). Five settings were dead, and the live setting next to each lies past 1.6 T:
+
+| Frequency | Dead settings | Longest live setting |
+|---|---|---|
+| 400 MHz | none | band 15, fine 63, 1.366 T |
+| 500 MHz | band 15 at fine 63 | band 14, fine 63, 1.633 T |
+| 560 MHz | band 15 at fine 0, bands 13 to 15 at fine 63 | band 14, fine 0, 1.700 T |
+
+Band 7 at fine 0, which swallowed an edge at 560 MHz in the earlier scan, carried edges in run PS0.
 
 ## Settling time
 
