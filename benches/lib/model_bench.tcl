@@ -294,16 +294,16 @@ proc model_bench::lock_band {freq results settings} {
     return [expr {$index < 0 ? 15 : [lindex $bands $index]}]
 }
 
-# Every band at fine 0 and then at fine 63, with the trim points at 500 MHz among the fine-0
-# settings. The trim points follow a running line, because the narrow pulses of a low trim can die
-# in band 0 right after the start.
+# Every band at fine 0 and then at fine 63, with the trim points at 500 MHz right after band 0 at
+# fine 0. The trim points follow a running line, because the narrow pulses of a low trim can die
+# in band 0 right after the start, and they come before the slow bands, which may be dead.
 proc model_bench::band_settings {freq} {
     variable trims
-    set settings {}
-    for {set band 0} {$band < 16} {incr band} { lappend settings [list $band 0 64] }
+    set settings {{0 0 64}}
     if {$freq == 500} {
         foreach trim $trims { lappend settings [list 0 0 $trim] }
     }
+    for {set band 1} {$band < 16} {incr band} { lappend settings [list $band 0 64] }
     for {set band 0} {$band < 16} {incr band} { lappend settings [list $band 63 64] }
     return $settings
 }
@@ -952,8 +952,66 @@ proc model_bench::after_bands {freq} {
     variable hold
     set settings [dict get $scans $freq settings]
     set results [model_bench::scan_result bands_$freq [llength $settings]]
-    set extra [model_bench::code_settings $freq $settings $results]
     dict set scans $freq results $results
+    set suspects [model_bench::suspects $results]
+    if {![llength $suspects]} {
+        return [model_bench::codes_job $freq]
+    }
+    dict set scans $freq suspects $suspects
+    set again [model_bench::recheck_settings $settings $suspects]
+    return [list [concat [model_bench::scan_job recheck_$freq $freq $again $hold] [list [list model_bench::after_recheck $freq]]]]
+}
+
+# A line that has died can take several periods to carry edges again, so a setting read dead
+# right after a dead one is read once more after twelve periods at the start setting.
+proc model_bench::suspects {results} {
+    set indices {}
+    for {set index 1} {$index < [llength $results]} {incr index} {
+        if {[scan::dead [lindex $results $index 0]] && [scan::dead [lindex $results [expr {$index - 1}] 0]]} {
+            lappend indices $index
+        }
+    }
+    return $indices
+}
+
+proc model_bench::recheck_settings {settings indices} {
+    set again {}
+    foreach index $indices {
+        lappend again {0 0 64} {0 0 64} [lindex $settings $index]
+    }
+    return $again
+}
+
+proc model_bench::merge_recheck {results indices again} {
+    foreach index $indices {start restart reading} $again {
+        if {[scan::dead [lindex $restart 0]]} {
+            error "the line carries no edges twelve periods after a return to band 0 at fine 0"
+        }
+        lset results $index $reading
+    }
+    return $results
+}
+
+proc model_bench::after_recheck {freq} {
+    variable scans
+    set suspects [dict get $scans $freq suspects]
+    set again [model_bench::scan_result recheck_$freq [expr {3 * [llength $suspects]}]]
+    set results [model_bench::merge_recheck [dict get $scans $freq results] $suspects $again]
+    dict set scans $freq results $results
+    set settings [dict get $scans $freq settings]
+    foreach index $suspects {
+        lassign [lindex $settings $index] band fine
+        set reading [lindex $results $index 0]
+        puts "read again after a dead setting: band $band, fine $fine, $freq MHz:\
+            [expr {[scan::dead $reading] ? "dead" : [format "%.1f ps" $reading]}]"
+    }
+    return [model_bench::codes_job $freq]
+}
+
+proc model_bench::codes_job {freq} {
+    variable scans
+    variable hold
+    set extra [model_bench::code_settings $freq [dict get $scans $freq settings] [dict get $scans $freq results]]
     dict set scans $freq extra $extra
     return [list [concat [model_bench::scan_job codes_$freq $freq $extra $hold] [list [list model_bench::after_codes $freq]]]]
 }
