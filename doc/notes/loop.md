@@ -32,6 +32,31 @@ In a CI run of commit 9f9c23c, stopped before its end, the band scan at trtol 7 
 
 A setting slower than 1.4 T may carry no edges, and the scan procedure reads it as dead (model notes, Dead settings). A dead band at fine 63 is neither early nor late. The bench prints it on a line of its own with their count (dead_bands_fine63) and proposes the first live band that is late at fine 63. Where the code scan finds that band still early at fine 63, the bench goes on to the next live band. Where no live band is late, it prints locked = 0 and stops. A dead band below the proposed one is reported, because the logic's band search ends in cal_fail on an invalid band after a valid early one, while the preset passes that search by. A dead code in the code scan, or a dead code in the transistor run, stops the bench with an error, since the lock band's codes lie below one period and must carry edges.
 
+## Loop at ff_n40C_1v89 on the bottom-plate cell
+
+With the cell of commit 5c2f573 (coarse MIMs switched at the bottom plate, coarse load added in mode 1) the line reaches one period at 500 MHz at ff_n40C_1v89, and the loop bench locks there. Run LF is `signoff sim signoff/zebel.toml loop --corner ff_n40C_1v89 --samples 0 --out build/loop_ff` at commit 84ae4d7, on the schematic.
+
+| Figure | Run LF |
+|---|---|
+| band 14 / band 15 at fine 63, band scan (ps) | −4.98 / +72.46 |
+| dead bands at fine 63 | 0 |
+| lock band, lock point, preset | band 15, fine 41.56, fine 19 |
+| step at the lock point (ps a code) | 2.602 |
+| fit residual (ps) | 4.69 |
+| settling run: error at the preset (ps) | −49.49 |
+| settling run: lock flagged after the first update (ns) | 448.0 |
+| settling run: settling time (ns) | 342.9 |
+| settling run: held code | 42 |
+| transistor run: error at fine 40, 41, 42, 43 (ps) | −4.66, −1.92, +0.71, +3.37 |
+| decisions right / judged | 4 / 4 |
+| locked | 1 |
+| static phase error at fine 42 (ps) | 0.71 |
+| power (mW) | 7.809 |
+| model settling time (ns), settling_error_pct | 320.0, 6.7% |
+| scan against hold, fine 32 (ps) | 0.12 |
+
+The bench took 1,783 s of wall time beside two to four other ngspice processes. Its analysis CPU was 347 s for the band scan (two runs), 864 s for the code scan, 3 s for the fit, 1,004 s for the settling run (577.8 simulated ns) and 1,081 s for the transistor run, about 55 CPU minutes in all. The power row is judged at tt_025C_1v80 alone, and at ff the loop draws 7.8 mW. D(15,63) at 400 MHz is 2.075 ns on this cell, so the loop still cannot lock at 400 MHz at ff_n40C_1v89.
+
 ## Two-run form
 
 The full transistor closed loop needed about 50 CPU minutes at tt_025C_1v80 and 41 at ss_125C_1v71 in an earlier CI run (first-cut line), and about 30 at tt on the present line (run K below), at the 30 minutes a corner past which the specification's two-run form serves. The loop bench therefore runs two runs in its place, and `make loop-full CORNER=...` runs the whole transistor loop outside signoff.

@@ -47,6 +47,8 @@ The line table writes `dead` in the delay column, and the plant reads such a set
 
 Band 7 at fine 0, which swallowed an edge at 560 MHz in the earlier scan, carried edges in run PS0.
 
+A line that has died can take several periods to carry edges again. On the cell of commit 5c2f573 (ss_125C_1v71, 560 MHz, run PS1 in build/tables_order1) the scan read band 0 at fine 63 as dead, right after band 15 at fine 0, which was dead. ph0 rose again 3.06 ns after the change and ph8 only 8.24 ns after it, past the reading window. The bench therefore reads a setting that is dead right after a dead setting once more in a scan of its own, each time after twelve periods at the start setting (band 0, fine 0), and it fails if the line carries no edges there. The trim points at 500 MHz now follow band 0 at fine 0 directly, ahead of the slow bands.
+
 ## Settling time
 
 The model first counted the settling time from the start of the preset cycle and took the locked mean over every cycle after lock. The closed-loop bench counts from the first update of the integrator, one logic cycle after the preset, and averages the error over the 32 reference cycles that it holds after the lock flag rises. The model now reads its trace in the same way, which shortens its settling times by one logic cycle (16 ns at 500 MHz).
