@@ -962,12 +962,13 @@ proc model_bench::after_bands {freq} {
     return [list [concat [model_bench::scan_job recheck_$freq $freq $again $hold] [list [list model_bench::after_recheck $freq]]]]
 }
 
-# A line that has died can take several periods to carry edges again, so a setting read dead
-# right after a dead one is read once more after twelve periods at the start setting.
+# A line that has died can take several periods to carry edges again, and while it recovers it
+# reads dead or long. Every setting right after a dead one is therefore read once more after
+# twelve periods at the start setting, which must then read as the scan's first setting did.
 proc model_bench::suspects {results} {
     set indices {}
     for {set index 1} {$index < [llength $results]} {incr index} {
-        if {[scan::dead [lindex $results $index 0]] && [scan::dead [lindex $results [expr {$index - 1}] 0]]} {
+        if {[scan::dead [lindex $results [expr {$index - 1}] 0]]} {
             lappend indices $index
         }
     }
@@ -983,9 +984,11 @@ proc model_bench::recheck_settings {settings indices} {
 }
 
 proc model_bench::merge_recheck {results indices again} {
-    foreach index $indices {start restart reading} $again {
-        if {[scan::dead [lindex $restart 0]]} {
-            error "the line carries no edges twelve periods after a return to band 0 at fine 0"
+    set start [lindex $results 0 0]
+    foreach index $indices {first restart reading} $again {
+        set level [lindex $restart 0]
+        if {[scan::dead $level] || [scan::dead $start] || abs($level - $start) > 10.0} {
+            error "the start setting reads $level ps twelve periods after a return to it, against $start ps at the start of the scan"
         }
         lset results $index $reading
     }

@@ -175,17 +175,23 @@ check::equal "trim points after band 0" [lrange $settings 0 5] {{0 0 64} {0 0 16
 check::equal "fine 63 last" [lrange $settings end-1 end] {{14 63 64} {15 63 64}}
 check::equal "settings at 400 MHz" [llength [model_bench::band_settings 400]] 32
 
-# a dead reading right after a dead one is read again after the start setting
-set results {{1500.0 {} {}} {dead {} {}} {dead {} {}} {1700.0 {} {}} {dead {} {}} {dead {} {}}}
-check::equal "suspects" [model_bench::suspects $results] {2 5}
-check::equal "no suspect after a live setting" [model_bench::suspects {{dead {} {}} {1500.0 {} {}} {dead {} {}}}] {}
+# every reading right after a dead one is read again after the start setting
+set results {{1500.0 {} {}} {dead {} {}} {dead {} {}} {1700.0 {} {}} {dead {} {}} {1600.0 {} {}}}
+check::equal "suspects" [model_bench::suspects $results] {2 3 5}
+check::equal "no suspect after live settings" [model_bench::suspects {{1400.0 {} {}} {1500.0 {} {}} {dead {} {}}}] {}
 check::equal "recheck schedule" [model_bench::recheck_settings {{0 0 64} {15 0 64} {0 63 64}} {2}] {{0 0 64} {0 0 64} {0 63 64}}
-set merged [model_bench::merge_recheck $results {2 5} {{900.0 {} {}} {905.0 {} {}} {1600.0 {} {}} {900.0 {} {}} {905.0 {} {}} {dead {} {}}}]
-check::equal "a suspect that lives" [lindex $merged 2 0] 1600.0
-check::equal "a suspect that stays dead" [lindex $merged 5 0] dead
-check::equal "other readings kept" [lmap row $merged {lindex $row 0}] {1500.0 dead 1600.0 1700.0 dead dead}
+set merged [model_bench::merge_recheck $results {2 3 5} {{1500.0 {} {}} {1502.0 {} {}} {1600.0 {} {}}
+    {1490.0 {} {}} {1499.0 {} {}} {1650.0 {} {}} {1500.0 {} {}} {1500.0 {} {}} {dead {} {}}}]
+check::equal "a dead reading that lives" [lindex $merged 2 0] 1600.0
+check::equal "a long reading corrected" [lindex $merged 3 0] 1650.0
+check::equal "a live reading that is dead" [lindex $merged 5 0] dead
+check::equal "other readings kept" [lmap row $merged {lindex $row 0}] {1500.0 dead 1600.0 1650.0 dead dead}
 check::fails "no edges back at the start setting" \
-    {model_bench::merge_recheck $results {2} {{dead {} {}} {dead {} {}} {1600.0 {} {}}}} {no edges twelve periods}
+    {model_bench::merge_recheck $results {2} {{dead {} {}} {dead {} {}} {1600.0 {} {}}}} {start setting reads dead}
+check::fails "the start setting still long" \
+    {model_bench::merge_recheck $results {2} {{1700.0 {} {}} {1520.0 {} {}} {1600.0 {} {}}}} {reads 1520.0 ps}
+check::fails "the start setting short, other side" \
+    {model_bench::merge_recheck $results {2} {{1500.0 {} {}} {1480.0 {} {}} {1600.0 {} {}}}} {reads 1480.0 ps}
 
 # table rows keep a dead setting as dead, and the line table writes it so
 lassign [model_bench::table_rows 560 {{7 0 64} {7 63 64} {0 0 40}} {{dead {} {}} {1900.5 {} {}} {1500.0 44.0 {}}}] rows duties
