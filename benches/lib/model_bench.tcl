@@ -219,54 +219,13 @@ proc model_bench::scan_job {name freq settings hold} {
     set lines [list "set argv0 job" "source [list [file join $root benches lib model_bench.tcl]]" "set model_bench::vdd $vdd"]
     lappend lines "set job \[scan::write [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period $vdd -hold $hold -probes v(sense8)\]"
     lappend lines "spice::run \[dict get \$job deck\] \[dict get \$job log\]"
-    lappend lines "set windows \[dict get \$job windows\]"
-    lappend lines "lassign \[loop::read_table \[dict get \$job table\] \[dict get \$job columns\]\] times tap0 tap4 tap8 sense8"
-    lappend lines "set delays \[model_bench::delays \$times \$tap0 \$tap4 \$tap8 \$windows $period\]"
+    lappend lines "lassign \[scan::read \$job\] delays windows columns"
+    lappend lines "lassign \$columns times tap0 tap4 tap8 sense8"
     lappend lines "set rows \[model_bench::duties \$times \$tap8 \$sense8 \$windows \$delays $period\]"
     lappend lines "spice::write_file [list $result] \[join \$rows \\n\]"
     lappend lines "puts {deck done}"
     spice::write_file $script [join $lines "\n"]
     return [list $script [file join $dir $name.job.log] "tclsh '$script'"]
-}
-
-# The scan procedure's reading of each window, except that a window with a swallowed edge (halves
-# of the line a period apart) is a dead setting, like a window without edges, rather than the end
-# of the run: at a slow corner the line loses its pulses in some settings, and the table lists them.
-proc model_bench::delays {times tap0 tap4 tap8 windows period} {
-    variable vdd
-    set mid [expr {$vdd / 2.0}]
-    lassign [lmap wave [list $tap0 $tap4 $tap8] {measure::crossings $times $wave $mid rise}] ph0 ph4 ph8
-    set delays {}
-    foreach {from to} $windows {
-        set inside {}
-        set first [lsearch -sorted -real -bisect $ph0 $from]
-        foreach edge [lrange $ph0 [expr {max(0, $first)}] end] {
-            if {$edge >= $to} {
-                break
-            }
-            if {$edge >= $from} {
-                lappend inside $edge
-            }
-        }
-        lappend delays [model_bench::window_delay $inside $ph4 $ph8 $period]
-    }
-    return $delays
-}
-
-proc model_bench::window_delay {edges ph4 ph8 period} {
-    set sum 0.0
-    set count 0
-    foreach edge $edges {
-        if {[catch {measure::next_edge $ph4 $edge} middle] || [catch {measure::next_edge $ph8 $middle} last]} {
-            continue
-        }
-        if {abs(($last - $middle) - ($middle - $edge)) > $period / 2} {
-            return ""
-        }
-        set sum [expr {$sum + $last - $edge}]
-        incr count
-    }
-    return [expr {$count ? $sum / $count : ""}]
 }
 
 proc model_bench::scan_result {name count} {
@@ -293,9 +252,8 @@ proc model_bench::duties {times tap8 sense8 windows delays period} {
 proc model_bench::duty_rows {tap_rise tap_fall sense_rise sense_fall windows delays period} {
     set rows {}
     foreach {from to} $windows delay $delays {
-        # a window where no edge passes the line is a dead setting
-        if {$delay eq ""} {
-            lappend rows [list "" "" ""]
+        if {[scan::dead $delay]} {
+            lappend rows [list dead "" ""]
             continue
         }
         set end [expr {$to + $period}]
@@ -321,29 +279,31 @@ proc model_bench::duty_rows {tap_rise tap_fall sense_rise sense_fall windows del
     return $rows
 }
 
-# first band whose fine 63 reaches one period (band 15 where none does)
+# first live band whose fine 63 reaches one period (band 15 where none does)
 proc model_bench::lock_band {freq results settings} {
-    set period_ps [expr {1e6 / $freq}]
+    set bands {}
+    set delays {}
     foreach setting $settings result $results {
         lassign $setting band fine
-        set delay [lindex $result 0]
-        if {$fine == 63 && $delay ne "" && $delay >= $period_ps} {
-            return $band
+        if {$fine == 63} {
+            lappend bands $band
+            lappend delays [lindex $result 0]
         }
     }
-    return 15
+    set index [scan::first_late $delays [expr {1e6 / $freq}]]
+    return [expr {$index < 0 ? 15 : [lindex $bands $index]}]
 }
 
-# Every band at fine 0 and then at fine 63, with the trim points at 500 MHz among the fine-0
-# settings. The trim points follow a running line, because the narrow pulses of a low trim can die
-# in band 0 right after the start.
+# Every band at fine 0 and then at fine 63, with the trim points at 500 MHz right after band 0 at
+# fine 0. The trim points follow a running line, because the narrow pulses of a low trim can die
+# in band 0 right after the start, and they come before the slow bands, which may be dead.
 proc model_bench::band_settings {freq} {
     variable trims
-    set settings {}
-    for {set band 0} {$band < 16} {incr band} { lappend settings [list $band 0 64] }
+    set settings {{0 0 64}}
     if {$freq == 500} {
         foreach trim $trims { lappend settings [list 0 0 $trim] }
     }
+    for {set band 1} {$band < 16} {incr band} { lappend settings [list $band 0 64] }
     for {set band 0} {$band < 16} {incr band} { lappend settings [list $band 63 64] }
     return $settings
 }
@@ -364,7 +324,7 @@ proc model_bench::table_rows {freq settings results} {
         lassign $setting band fine trim
         lassign $result delay duty sense
         if {$trim == 64} {
-            lappend rows [list $freq $band $fine [expr {$delay eq "" ? "dead" : $delay}]]
+            lappend rows [list $freq $band $fine $delay]
         }
         if {$freq == 500 && $duty ne "" && ($fine == 0 || $trim != 64)} {
             lappend duties [list $band $trim $duty $sense]
@@ -992,8 +952,69 @@ proc model_bench::after_bands {freq} {
     variable hold
     set settings [dict get $scans $freq settings]
     set results [model_bench::scan_result bands_$freq [llength $settings]]
-    set extra [model_bench::code_settings $freq $settings $results]
     dict set scans $freq results $results
+    set suspects [model_bench::suspects $results]
+    if {![llength $suspects]} {
+        return [model_bench::codes_job $freq]
+    }
+    dict set scans $freq suspects $suspects
+    set again [model_bench::recheck_settings $settings $suspects]
+    return [list [concat [model_bench::scan_job recheck_$freq $freq $again $hold] [list [list model_bench::after_recheck $freq]]]]
+}
+
+# A line that has died can take several periods to carry edges again, and while it recovers it
+# reads dead or long. Every setting right after a dead one is therefore read once more after
+# twelve periods at the start setting, which must then read as the scan's first setting did.
+proc model_bench::suspects {results} {
+    set indices {}
+    for {set index 1} {$index < [llength $results]} {incr index} {
+        if {[scan::dead [lindex $results [expr {$index - 1}] 0]]} {
+            lappend indices $index
+        }
+    }
+    return $indices
+}
+
+proc model_bench::recheck_settings {settings indices} {
+    set again {}
+    foreach index $indices {
+        lappend again {0 0 64} {0 0 64} [lindex $settings $index]
+    }
+    return $again
+}
+
+proc model_bench::merge_recheck {results indices again} {
+    set start [lindex $results 0 0]
+    foreach index $indices {first restart reading} $again {
+        set level [lindex $restart 0]
+        if {[scan::dead $level] || [scan::dead $start] || abs($level - $start) > 10.0} {
+            error "the start setting reads $level ps twelve periods after a return to it, against $start ps at the start of the scan"
+        }
+        lset results $index $reading
+    }
+    return $results
+}
+
+proc model_bench::after_recheck {freq} {
+    variable scans
+    set suspects [dict get $scans $freq suspects]
+    set again [model_bench::scan_result recheck_$freq [expr {3 * [llength $suspects]}]]
+    set results [model_bench::merge_recheck [dict get $scans $freq results] $suspects $again]
+    dict set scans $freq results $results
+    set settings [dict get $scans $freq settings]
+    foreach index $suspects {
+        lassign [lindex $settings $index] band fine
+        set reading [lindex $results $index 0]
+        puts "read again after a dead setting: band $band, fine $fine, $freq MHz:\
+            [expr {[scan::dead $reading] ? "dead" : [format "%.1f ps" $reading]}]"
+    }
+    return [model_bench::codes_job $freq]
+}
+
+proc model_bench::codes_job {freq} {
+    variable scans
+    variable hold
+    set extra [model_bench::code_settings $freq [dict get $scans $freq settings] [dict get $scans $freq results]]
     dict set scans $freq extra $extra
     return [list [concat [model_bench::scan_job codes_$freq $freq $extra $hold] [list [list model_bench::after_codes $freq]]]]
 }
@@ -1088,7 +1109,7 @@ proc model_bench::run {{mode all}} {
     set dead [lsearch -all -inline -index 3 $rows dead]
     foreach row $dead {
         lassign $row freq band fine
-        puts "dead setting: the line carries no edges at band $band, fine $fine, $freq MHz"
+        puts "dead setting: band $band, fine $fine, $freq MHz"
     }
     puts "dead_settings = [llength $dead]"
     if {$stage eq "scan"} {
