@@ -32,7 +32,6 @@ xcpb vdda pbias sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * units match the dac string unit, so the dac string forms the middle of the divider
 * move units between top and bottom to shift the vctrl range
 * fine 0 sits near 0.7 V at tt, where the latch clamp starts to act, because below it the delay falls with the code
-* fine 63 sits near 1.35 V at tt, because the latch range there gives the slow bands at ss enough fine span to overlap
 xrt1 vdda h1 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrt2 h1 h2 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrt3 h2 h3 vssa sky130_fd_pr__res_high_po w=1.41 l=1
@@ -61,7 +60,24 @@ xrt25 h24 h25 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrt26 h25 h26 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrt27 h26 h27 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrt28 h27 h28 vssa sky130_fd_pr__res_high_po w=1.41 l=1
-xrt29 h28 vhi vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt29 h28 h29 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt30 h29 h30 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt31 h30 h31 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt32 h31 h32 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt33 h32 h33 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt34 h33 h34 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt35 h34 h35 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt36 h35 h36 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt37 h36 h37 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt38 h37 h38 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt39 h38 h39 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt40 h39 h40 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt41 h40 h41 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt42 h41 h42 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt43 h42 h43 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt44 h43 h44 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt45 h44 h45 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrt46 h45 vhi vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb1 vlo l1 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb2 l1 l2 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb3 l2 l3 vssa sky130_fd_pr__res_high_po w=1.41 l=1
@@ -118,7 +134,18 @@ xrb53 l52 l53 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb54 l53 l54 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb55 l54 l55 vssa sky130_fd_pr__res_high_po w=1.41 l=1
 xrb56 l55 l56 vssa sky130_fd_pr__res_high_po w=1.41 l=1
-xrb57 l56 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb57 l56 l57 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb58 l57 l58 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb59 l58 l59 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb60 l59 l60 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb61 l60 l61 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb62 l61 l62 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb63 l62 l63 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb64 l63 l64 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb65 l64 l65 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb66 l65 l66 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb67 l66 l67 vssa sky130_fd_pr__res_high_po w=1.41 l=1
+xrb68 l67 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=1
 
 * string end decoupling
 * with one switch a tap the charge of a code step nearly cancels, so these no longer leave a slow common-mode tail

@@ -67,30 +67,30 @@ xcb2u3 outp bcb2 sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0
 * coarse load added in mode 1
 xva0 bma0 c0 sma0 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stacked with xu, twice the width for the same resistance
 xua0 sma0 mode vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xma0u0 outn bma0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1 $ sets the mode-1 band step, limited by the overlap at ss
+xma0u0 outn bma0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ sets the mode-1 band step, limited by the overlap at ss
 xvb0 bmb0 c0 smb0 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xub0 smb0 mode vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmb0u0 outp bmb0 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
+xmb0u0 outp bmb0 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xva1 bma1 c1 sma1 vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xua1 sma1 mode vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xma1u0 outn bma1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
-xma1u1 outn bma1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
+xma1u0 outn bma1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xma1u1 outn bma1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xvb1 bmb1 c1 smb1 vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xub1 smb1 mode vssa vssa sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xmb1u0 outp bmb1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
-xmb1u1 outp bmb1 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
+xmb1u0 outp bmb1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xmb1u1 outp bmb1 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xva2 bma2 c2 sma2 vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xua2 sma2 mode vssa vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xma2u0 outn bma2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
-xma2u1 outn bma2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
-xma2u2 outn bma2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
-xma2u3 outn bma2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
+xma2u0 outn bma2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xma2u1 outn bma2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xma2u2 outn bma2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xma2u3 outn bma2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 xvb2 bmb2 c2 smb2 vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xub2 smb2 mode vssa vssa sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xmb2u0 outp bmb2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
-xmb2u1 outp bmb2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
-xmb2u2 outp bmb2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
-xmb2u3 outp bmb2 sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.1
+xmb2u0 outp bmb2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xmb2u1 outp bmb2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xmb2u2 outp bmb2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
+xmb2u3 outp bmb2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1
 
 * mode load
 * An opened bottom plate dips below ground and is clamped by its switch for 10 to 20 periods, so the

@@ -6,22 +6,22 @@ The line is a chain of five lead cells (L1 to L5), the eight line cells C1 to C8
 
 ## Bands
 
-The band index is b = 8·mode + coarse, where mode 1 takes the secondary inputs out. Each coarse bit switches 1, 2 or 4 unit MIMs of 1 by 1 um (the kit's minimum) on each output. In mode 1 the same bit also switches units of 1.7 by 1.1 um behind two stacked nfets, one on the bit and one on mode, and five units of 1.03 by 1.03 um are added at every coarse code. Because each switch sits between a bottom plate and vssa, a rising and a falling output see the same load.
+The band index is b = 8·mode + coarse, where mode 1 takes the secondary inputs out. Each coarse bit switches 1, 2 or 4 unit MIMs of 1 by 1 um (the kit's minimum) on each output. In mode 1 the same bit also switches units of 1.1 by 1.1 um behind two stacked nfets, one on the bit and one on mode, and five units of 1.03 by 1.03 um are added at every coarse code. Because each switch sits between a bottom plate and vssa, a rising and a falling output see the same load.
 
-The mode load and the weak secondary pair together set the step from band 7 to band 8. A MIM's share of the delay is larger at ss (cap_high, slower edges) than at ff, so a mode step set only by the secondary pair, which is a transistor ratio, left band 8 below band 7 at ss and above band 7's top at ff. With most of the mode step carried by MIM, D(8,0)/D(7,0) is 1.02 at ss, 1.04 at tt and 1.06 at ff. The secondary pair is therefore weak (0.6 and 0.42 um), and the primary inverters and the latch are 3.6 um wide to keep D(0,0) at ss under 1.70 ns at 560 MHz. The fine span comes from the latch and the vctrl range (see Control voltage), and it sets how large the mode-1 step can be while the mode-1 bands at ss still overlap by 10%.
+The mode load and the weak secondary pair together set the step from band 7 to band 8. A MIM's share of the delay is larger at ss (cap_high, slower edges) than at ff, so a mode step set only by the secondary pair, which is a transistor ratio, left band 8 below band 7 at ss and above band 7's top at ff. With most of the mode step carried by MIM, D(8,0)/D(7,0) is 1.02 at ss, 1.04 at tt and 1.06 at ff. The secondary pair is therefore weak (0.6 and 0.42 um), and the primary inverters and the latch are 3.6 um wide to keep D(0,0) at ss under 1.70 ns at 560 MHz and the fine span near 11%.
 
 A setting must carry full-swing edges for 20 periods with a 48% or 52% input wherever its delay from ph0 to ph8 is at most 1.4 T at the frequency in use (400, 500 or 560 MHz), and band 0 at fine 0 must start from rest with a 40% or 60% input through the duty-cycle corrector at trim 64. Slower settings may be dead, because the sequence starts at band 0 and fine 0 and the band search stops at the first late band, so only a register preset reaches them. Before this rule every band had to carry edges at ss_125C_1v71 and 500 MHz, which held D(15,63) at ff_n40C_1v89 to 1.92 ns.
 
-Band table, schematic with nominal devices, from the scans of the note on slow bands (runs build/vR/runs/tt500, ss400, ss560 and ff400, a deck outside signoff with vctrl held by a source at the dac bench's levels):
+Band table, schematic with nominal devices, from the scans of the note on slow bands (runs build/vF/runs/tt500, ss400, ss560 and ff400, a deck outside signoff with vctrl held by a source):
 
 | Corner | Frequency | D(0,0) (ns) | D(7,63) (ns) | D(8,0) (ns) | D(15,63) (ns) | Fine span | Smallest overlap |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 500 MHz | 1.296 | 1.999 | 1.849 | 3.283 | 8.1 to 14.5% | 27.8% (bands 11 and 12) |
-| ss_125C_1v71 | 400 MHz | 1.676 | 2.735 | 2.493 | dead | 9.2 to 14.8% | 14.5% (bands 11 and 12) |
-| ss_125C_1v71 | 560 MHz | 1.671 | dead | 2.481 | dead | | |
-| ff_n40C_1v89 | 400 MHz | 0.992 | 1.478 | 1.362 | 2.338 | 11.2 to 16.3% | 50.4% (bands 11 and 12) |
+| tt_025C_1v80 | 500 MHz | 1.288 | 1.915 | 1.840 | 2.947 | 6.8 to 11.1% | 26.4% (bands 11 and 12) |
+| ss_125C_1v71 | 400 MHz | 1.669 | 2.631 | 2.484 | 4.261 | 7.0 to 11.4% | 13.0% (bands 11 and 12) |
+| ss_125C_1v71 | 560 MHz | 1.667 | dead | 2.467 | dead | | |
+| ff_n40C_1v89 | 400 MHz | 0.988 | 1.401 | 1.357 | 2.075 | 9.0 to 12.2% | 34.9% (bands 7 and 8) |
 
-The delay rises with the band at fine 0 and from fine 0 to fine 63 in every live band at every corner. Only codes 0 and 63 were run in these scans, and the line bench adds code 8. The reach D(15,63)/D(0,0) is 2.53 at tt and 2.36 at ff, and the slow end at ff stays short of the 2.63 ns of the plan (note on slow bands). At ss and 400 MHz bands 14 and 15 are dead at fine 63, above 1.4 T. The largest live delay and the dead settings of each corner and frequency are tabled in the note on slow bands.
+The delay rises with the band at fine 0 and from fine 0 to fine 63 in every live band at every corner. Only codes 0 and 63 were run in these scans, and the line bench adds code 8. The reach D(15,63)/D(0,0) is 2.29 at tt, 2.55 at ss and 2.10 at ff, and the slow end at ff stays short of the 2.63 ns of the plan (note on slow bands). The largest live delay and the dead settings of each corner and frequency are tabled in the note on slow bands. Mode 0 at ss loses its edges from about 1.3 T at 560 MHz, under the 1.4 T of the rule.
 
 A bottom plate left floating by an opening switch settles over several periods. The plate starts at ground, so it swings below ground on the next falling edge, and the switch conducts there until the plate's lowest level rises to about 0 V. Meanwhile its MIM still loads the output. Switched from band 8 into band 0 at ss_125C_1v71 and 500 MHz, 1.5 periods after the line started, D(0,0) read 1.765, 1.669, 1.661 and 1.659 ns at 4, 8, 12 and 16 periods and settled at 1.658 ns (run build/vF/runs/settle_ss_b0, 200 steps a period). The first of these readings also carries the line's own start, which alone gave 11 ps in band 8 at tt. From band 3 into band 4 the tail was 1.5 ps. A reading soon after a switch out of mode 1 therefore reads long, and the line bench, which reads on the second edge after each switch, carries part of this tail in band 0 (1.295 ns at tt against 1.288 ns in the scans, which read a second setting of band 0).
 
@@ -29,20 +29,7 @@ Between the lowest fine codes the delay barely moves, because the latch clamp ac
 
 ## Control voltage
 
-vctrl comes from the string and follower. The string ends are set by the divider in zebel_bias (29 units above vhi, 57 below vlo, the 63-unit string between), so that fine 0 sits at about 0.70 V at every corner and fine 63 at 1.351 V at tt_025C_1v80, 1.316 V at ss_125C_1v71 and 1.407 V at ff_n40C_1v89 (runs dac_CORNER). Below about 0.7 V the latch clamp does not act, and the delay fell with the code over the lowest 8 codes by up to 1.5 ps (line bench at tt_025C_1v80 with an earlier divider, fine 0 at 0.55 V). The top end was raised by about 0.1 V from the divider of 46 and 68 units to widen the fine span by about a third. The bias and dac benches were run through signoff at the three corners with the new divider:
-
-| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit |
-|---|---|---|---|---|
-| ib_sf (uA) | 19.76 | 20.38 | 19.72 | 17 to 23 |
-| ib_mon (uA) | 2.00 | 1.93 | 2.11 | 1.7 to 2.3 |
-| vhi, vlo (V) | 1.450, 0.689 | 1.377, 0.654 | 1.522, 0.723 | |
-| vctrl at fine 0 and 63 (V) | 0.700, 1.351 | 0.707, 1.316 | 0.714, 1.407 | |
-| clearance of fine 0 and 63 from the follower's reach (mV) | 424, 288 | 380, 263 | 467, 306 | at least 100 |
-| least and largest step (mV) | 10.12, 10.47 | 9.49, 9.77 | 10.75, 11.14 | |
-| monotonic | 1 | 1 | 1 | 1 |
-| settling of the step from 31 to 32 (ns) | 5.75 | 7.75 | 4.5 | at most 8 |
-
-The runs are bias_CORNER and dac_CORNER under build/ of the worktree, schematic with nominal devices.
+vctrl comes from the string and follower. The string ends are set by the divider in zebel_bias (46 units above vhi, 68 below vlo, the 63-unit string between), so that fine 0 sits at about 0.70 V at tt_025C_1v80 and fine 63 at about 1.25 V. Below about 0.7 V the latch clamp does not act, and the delay fell with the code over the lowest 8 codes by up to 1.5 ps (line bench at tt_025C_1v80 with the earlier divider of 36 and 40 units, fine 0 at 0.55 V). Raising fine 0 gives up less than 2 ps of each band's span.
 
 ## Tap buffer
 
@@ -108,7 +95,7 @@ The schematic still misses these rows with nominal devices (runs l2_tt_025C_1v80
 
 | Row | Best figure | Cause |
 |---|---|---|
-| lock_low at ff_n40C_1v89 | about 428 MHz (deck) | D(15,63) reaches 2.338 ns at 400 MHz against 2.5 ns, because the band overlap at ss bounds the coarse step and the fine step bounds the span (note on slow bands) |
+| lock_low at ff_n40C_1v89 | 482.01 MHz | D(15,63) reaches 2.075 ns at 400 MHz against 2.5 ns, because the band overlap at ss bounds the coarse step (note on slow bands) |
 | live settings at ss_125C_1v71 | mode 0 dead from about 1.3 T at 560 MHz and 1.39 T at 500 MHz | slow mode-0 edges at ss, cause not found |
 | line bench at ss_125C_1v71 | no figure | the bench stops on the first dead setting above 1.4 T |
 | lead_error | 7.8 and 6.1 ps at tt and ff | the mode-1 bands (see the note on lead cells) |
@@ -123,10 +110,9 @@ Attempts at lock_low, each recorded in the note on slow bands:
 | mode-1 load on bits 1 and 2 only and 1.5 um latch-gate MIM | 2.13 ns at 500 MHz | bands 14 and 15 carry no edge at ss and 500 MHz |
 | bottom-plate switches, latch 4 um, mode-1 units of 1.5 um (v5) | 2.667 ns at 400 MHz | band order broken at tt, mode-1 gaps at tt and ss |
 | bottom-plate switches with mode load, mode-1 units of 1.2 um (v13) | 2.121 ns at 400 MHz | bands 8 and 9 overlap by 11.2% at ss |
-| bottom-plate switches with mode load, mode-1 units of 1.1 um (vF) | 2.075 ns at 400 MHz | smallest overlap 13.0% at ss |
-| latch 5.6 um, mode-1 units of 1.65 by 1.1 um (vJ) | 2.341 ns at 400 MHz | smallest overlap 14.9% at ss, D(0,0) at ss 1.691 ns |
-| latch 4.6 um, mode-1 units of 1.6 by 1.1 um, fine 63 0.1 V higher (vQ) | 2.356 ns at 400 MHz | fine span up to 19.2% at ff |
-| present cell, mode-1 units of 1.7 by 1.1 um, divider of 29 and 57 units (vR) | 2.338 ns at 400 MHz | smallest overlap 14.5% at ss |
+| latch 5.6 um, mode-1 units of 1.65 by 1.1 um (vJ) | 2.341 ns at 400 MHz | smallest overlap 14.9% at ss, D(0,0) at ss 1.691 ns, spans up to 16.4% at ff |
+| fine 63 about 0.1 V higher through the divider, mode-1 units of 1.7 by 1.1 um (vR) | 2.338 ns at 400 MHz | tap error 100.1 ps at tt in the line bench (run l3_tt_025C_1v80) |
+| committed cell | 2.075 ns at 400 MHz | smallest overlap 13.0% at ss |
 
 The first three were made under the earlier rule and the others under the present one, all in a deck of the bench's circuit outside signoff. The row stands as out of reach of this cell.
 

@@ -10,17 +10,15 @@ The earlier rule held every band live at ss_125C_1v71 and 500 MHz. That capped D
 
 ## Present cell
 
-The coarse MIMs now hang from the cell outputs by their top plates, and an nfet switches each bottom plate to vssa, so both edges see the same load. The unit is a 1 by 1 um MIM (the kit's minimum), repeated 1, 2 and 4 times for c0 to c2. A floating bottom plate carries an estimated 0.1 fF of route plus 0.1 fF a unit. Mode 1 adds a second binary set of 1.7 by 1.1 um units behind two stacked nfets (c and mode), which gives the mode-1 bands their larger step, and a mode load of five 1.03 by 1.03 um units at every coarse code.
+The coarse MIMs now hang from the cell outputs by their top plates, and an nfet switches each bottom plate to vssa, so both edges see the same load. The unit is a 1 by 1 um MIM (the kit's minimum), repeated 1, 2 and 4 times for c0 to c2. A floating bottom plate carries an estimated 0.1 fF of route plus 0.1 fF a unit. Mode 1 adds a second binary set of 1.1 by 1.1 um units behind two stacked nfets (c and mode), which gives the mode-1 bands their larger step, and a mode load of five 1.03 by 1.03 um units at every coarse code.
 
 The mode load is needed because the MIM does not follow the transistor corners. The kit pairs ss with cap_high and ff with cap_low, and at ss the slower edges add to that, so the mode-0 coarse reach D(7,0)/D(0,0) came out 1.30 at ff, 1.37 at tt and 1.44 at ss with bottom-plate switches, while the mode step set by the secondary pair stayed at 1.40 to 1.42 (variant v6). Band 8 then started below band 7 at ss and above band 7's top at ff. The old nfet switches had hidden this, because the level they pass (vdd less the threshold) is lowest at ss and highest at ff. With the secondary pair cut to 0.6 and 0.42 um and the mode step carried mostly by the mode load, D(8,0)/D(7,0) is 1.02 at ss, 1.04 at tt and 1.06 at ff. The primary inverters and the latch were widened to 3.6 um to keep D(0,0) and the fine span, and the fixed MIM was removed.
 
-The same corner spread limits the slow end. A coarse step is about 1.5 times larger at ss than at ff relative to the band's delay, so the overlap of the mode-1 bands at ss bounds the step, and with it the reach at ff. The fine span sets how large that step can be. With fine 63 at about 1.25 V the span in the slow mode-1 bands at ss was only 7.0 to 7.6%, and the smallest overlap there was 13.0% with mode-1 units of 1.1 by 1.1 um.
-
-The fine span now comes mostly from a wider vctrl range. The divider in zebel_bias has 29 units above vhi and 57 below vlo, so fine 0 stays near 0.70 V and fine 63 rises by about 0.1 V at every corner (1.351 V at tt, 1.316 V at ss and 1.407 V at ff, dac bench). The latch gate then reaches a higher clamp level and the span grows by about a third in every band, while D(0,0) does not move. The mode-1 units were enlarged from 1.1 by 1.1 to 1.7 by 1.1 um with that span. D(15,63) at ff_n40C_1v89 and 400 MHz is 2.338 ns, against the 2.63 ns of the plan, so the lowest lock frequency at ff moves from about 482 to about 428 MHz. A wider latch gave a similar span but added up to 24 ps to D(0,0) at ss, and a still wider vctrl range (0.2 V) doubled the span, which would put the fine step at ph8 above 5 ps near 400 MHz.
+The same corner spread limits the slow end. A coarse step is about 1.5 times larger at ss than at ff relative to the band's delay, while the fine span at ss is no wider, so the overlap of the mode-1 bands at ss (13.0% at worst, bands 11 and 12, at 400 MHz) bounds the step, and with it the reach at ff. D(15,63) at ff_n40C_1v89 and 400 MHz is 2.075 ns, against the 2.63 ns of the plan. That is enough for one period at 500 MHz at ff (the lowest lock frequency at ff moves from 519 MHz to about 482 MHz), but not for 400 MHz.
 
 ## Attempts
 
-Schematic with nominal devices, in the deck described under "How it was run", 50 steps a period. Sizes are in um, and the coarse and mode-1 MIMs are the side of a unit. From vA on, the figures at ss are the smallest overlap among the mode-1 bands read at 400 MHz (bands 9 to 12, and 8 to 13 from vH on), and "fine 63 higher" means that the deck's fine-63 level was raised by a source rather than by the divider. vR has the full scans at every corner and frequency.
+Schematic with nominal devices, in the deck described under "How it was run", 50 steps a period. Sizes are in um, and the coarse and mode-1 MIMs are the side of a unit. From vA on, the mode-1 units are given as their two sides, the figure at ss is the smallest overlap among the mode-1 bands read at 400 MHz (bands 9 to 12, and 8 to 13 from vH on), and "fine 63 higher" means that the deck's fine-63 level was raised by its source rather than by the divider.
 
 | Variant | Change from the committed cell | D(0,0) at ss, 560 MHz (ns) | D(15,63) at ff, 400 MHz (ns) | Result | Run |
 |---|---|---|---|---|---|
@@ -33,22 +31,28 @@ Schematic with nominal devices, in the deck described under "How it was run", 50
 | v12 | v9 without the fixed MIM, mode-1 1.1 | 1.646 | 2.050 | met, D(8,0) only 0.9% above D(7,0) at ss | build/v12/runs |
 | v13 | v12 with mode-1 1.2 | 1.649 | 2.121 | overlap of bands 8 and 9 at ss 11.2% | build/v13/runs |
 | vF115 | v12 with mode load 1.03, mode-1 1.15 | 1.667 | 2.111 | overlap of bands 11 and 12 at ss 9.4% | build/vF115/runs |
-| vF | v12 with mode load 1.03 | 1.667 | 2.075 | met, except the mode-0 loss below | build/vF/runs |
-| v15 | vF with secondary 0.42 and mode load of six units | not run | not run | mode-0 loss at ss unchanged | build/v15/runs |
-| vA | vF with latch 4.6 | 1.676 | 2.118 | span up by 1.3 to 2.5 points, smallest overlap at ss 24.2% | build/vA/runs |
-| vB | vF with latch gate 1.0 long | 1.659 | 2.041 | span down, gaps of up to 11.4% at ss | build/vB/runs |
-| vC | vF with latch 5.6, gate 2.0 long | 1.704 | 2.201 | too slow at ss | build/vC/runs |
-| vD | vF with latch 5.6 | 1.691 | 2.159 | smallest overlap at ss 32.0% | build/vD/runs |
+| committed (vF) | v12 with mode load 1.03 | 1.667 | 2.075 | met, except the mode-0 loss below | build/vF/runs |
+| v15 | committed with secondary 0.42 and mode load of six units | not run | not run | mode-0 loss at ss unchanged | build/v15/runs |
+| vA | committed with latch 4.6 | 1.676 | 2.118 | span up by 1.3 to 2.5 points, smallest overlap at ss 24.2% | build/vA/runs |
+| vB | committed with latch gate 1.0 long | 1.659 | 2.041 | span down, gaps of up to 11.4% at ss | build/vB/runs |
+| vC | committed with latch 5.6, gate 2.0 long | 1.704 | 2.201 | too slow at ss | build/vC/runs |
+| vD | committed with latch 5.6 | 1.691 | 2.159 | smallest overlap at ss 32.0% | build/vD/runs |
 | vE | vD with latch 4.6, mode-1 1.25 by 1.1 | 1.679 | 2.170 | smallest overlap at ss 19.2% | build/vE/runs |
 | vG | vD with mode-1 1.35 by 1.1 | 1.695 | 2.242 | smallest overlap at ss 24.3% | build/vG/runs |
 | vH | vD with mode-1 1.5 by 1.1 | not run | 2.293 | smallest overlap at ss 19.5% | build/vH/runs |
 | vJ | vD with mode-1 1.65 by 1.1 | not run | 2.341 | smallest overlap at ss 14.9% | build/vJ/runs |
-| vA_t2 | vA with fine 63 0.2 V higher | 1.676 | 2.293 | span 15.7 to 26.1%, fine step above 5 ps | build/vA_t2/runs |
-| vP | vF with mode-1 1.5 by 1.1, fine 63 0.1 V higher | not run | 2.269 | smallest overlap at ss 21.6% | build/vP/runs |
+| vA_t2 | vA with fine 63 0.2 V higher | 1.676 | 2.293 | span 15.7 to 26.1%, fine step far above 5 ps | build/vA_t2/runs |
+| vP | committed with mode-1 1.5 by 1.1, fine 63 0.1 V higher | not run | 2.269 | smallest overlap at ss 21.6% | build/vP/runs |
 | vQ | vA with mode-1 1.6 by 1.1, fine 63 0.1 V higher | not run | 2.356 | smallest overlap at ss 30.3%, span up to 19.2% at ff | build/vQ/runs |
-| vR (committed) | vF with mode-1 1.7 by 1.1, divider of 29 and 57 units | 1.671 | 2.338 | met, except the mode-0 loss below | build/vR/runs |
+| vR | committed with mode-1 1.7 by 1.1, divider of 29 and 57 units | 1.671 | 2.338 | range rules met, tap error 100 ps at tt in the line bench | build/vR/runs, build/l3_CORNER |
 
-Every variant that reached 2.63 ns at ff (v3 and v5) did so with a latch of 4 um and mode-1 units of 1.5 um, and each of them broke the band order or the overlap at tt or ss. The mode-1 step buys little reach at ff, because the MIM's share of the delay is smallest there. From vH to vJ the unit grew by 10% in area for 48 ps at ff and 4.6 points of overlap at ss. D(15,63) ≥ 2.63 ns at ff_n40C_1v89 stays out of reach of this cell while bands overlap by 10% at ss and the fine step stays near 5 ps. The best figure among the variants that keep every other range rule is vR's 2.338 ns. vQ reaches 2.356 ns with more overlap, but its fine span is 13.6 to 19.2% at ff and 17.0% in band 0 at tt, well above the 11 to 13% of the plan.
+Every variant that reached 2.63 ns at ff (v3 and v5) did so with a latch of 4 um and mode-1 units of 1.5 um, and each of them broke the band order or the overlap at tt or ss. D(15,63) ≥ 2.63 ns at ff_n40C_1v89 is out of reach of this cell while bands overlap by 10% at ss. The best figure among the variants that keep every other range rule is the committed 2.075 ns. v13 reaches 2.121 ns, but its bands 8 and 9 overlap by only 11.2% at ss, and the lighter step of vF115 already fell to 9.4% between bands 11 and 12.
+
+### Fine span
+
+The fine span grows with the latch width and with the top of the vctrl range, and both let the mode-1 step grow while the slow mode-1 bands at ss keep 10% of overlap. A wider latch costs D(0,0) at ss (1.691 ns at 5.6 um, 1.704 ns with a 2.0 um gate), while raising fine 63 leaves D(0,0) where it is. vR takes the second way. The divider in zebel_bias was changed to 29 units above vhi and 57 below vlo, which keeps fine 0 near 0.70 V and raises fine 63 by about 0.1 V (1.351 V at tt, 1.316 V at ss and 1.407 V at ff). The bias and dac benches passed at the three corners with it (runs bias_CORNER and dac_CORNER, clearance from the follower's reach at least 263 mV, dac settling 7.75 ns at ss against 8 ns). In the scans (runs build/vR/runs) vR keeps D(0,0) at ss and 560 MHz at 1.671 ns, every band above the one before at every corner, a fine span of 8.1 to 14.5% at tt, 9.2 to 14.8% at ss and 11.2 to 16.3% at ff, and a smallest overlap of 14.5% at ss (bands 11 and 12), and it reaches 2.338 ns at ff and 400 MHz. Its start from rest at ss passed at 40% and 60% at every frequency, and its holds at ss lost the same mode-0 settings between about 1.37 and 1.4 T as the committed cell.
+
+vR is not committed, because the line bench at tt_025C_1v80 (run l3_tt_025C_1v80) put the lock point in band 5 at codes 59 to 63 with ph0 to ph8 of 1.945 and 2.018 ns, which gives 18 ps a code and a tap error of 100.1 ps against 20. The lead error rose to 11.2 ps. The scan reads band 5 from 1.663 to 1.854 ns, so the bench's reading lies above the band's own top. The bench's search enters band 5 from a mode-1 band, which suggests that the larger mode-1 plates, opened by the move to mode 0, were still settling (see the note on the line, settling of opened bottom plates). That was not checked. The steep top of the fine curve must also be checked against the fine step of 5 ps before the wider vctrl range is used again. The line bench at ss_125C_1v71 stopped on a dead setting above 1.4 T, as it did with the committed cell. The ff run was not finished by the time of this record.
 
 ## Live settings
 
