@@ -52,7 +52,7 @@ Every variant that reached 2.63 ns at ff (v3 and v5) did so with a latch of 4 um
 
 The fine span grows with the latch width and with the top of the vctrl range, and both let the mode-1 step grow while the slow mode-1 bands at ss keep 10% of overlap. A wider latch costs D(0,0) at ss (1.691 ns at 5.6 um, 1.704 ns with a 2.0 um gate), while raising fine 63 leaves D(0,0) where it is. vR takes the second way. Its divider in zebel_bias has 29 units above vhi and 57 below vlo, which keeps fine 0 near 0.70 V and raises fine 63 by about 0.1 V (1.351 V at tt, 1.316 V at ss and 1.407 V at ff). The bias and dac benches, run through signoff on that divider, passed at the three corners (runs bias_CORNER and dac_CORNER, clearance from the follower's reach at least 263 mV, dac settling 7.75 ns at ss against 8 ns). In the scans (runs build/vR/runs) vR keeps D(0,0) at ss and 560 MHz at 1.671 ns, every band above the one before at every corner, a fine span of 8.1 to 14.5% at tt, 9.2 to 14.8% at ss and 11.2 to 16.3% at ff, and a smallest overlap of 14.5% at ss (bands 11 and 12), and it reaches 2.338 ns at ff and 400 MHz. Its start from rest at ss passed at 40% and 60% at every frequency, and its holds at ss lost the same mode-0 settings between about 1.37 and 1.4 T as the committed cell. Of the other holds and starts only those at tt and 400 MHz were run (all live).
 
-vR is not committed, because the line bench at tt_025C_1v80 (run l3_tt_025C_1v80) missed two figures that the committed cell meets or comes closer to. Its lead error rose from 7.8 to 11.2 ps (band 15 at fine 63), growing with the mode-1 band as before, so the larger mode-1 units make it worse. Its tap error was 100.1 ps against 20. The bench's range transients read band 5 up to 1.854 ns and band 7 at fine 63 at 2.000 ns, one period, but its lock search put the lock point in band 5 at codes 59 to 63 and read 1.945 and 2.018 ns there, above band 5's own top. In the deck, band 5 at fine 63 entered from band 12 read 1.834 ns after two to four periods and 1.874 ns after 20 (runs build/vR/runs/settleA and settleB), so the settling of opened plates does not explain that reading, and its cause was not found. The line bench at ss_125C_1v71 stopped on a dead setting above 1.4 T, as it does with the committed cell (run l3_ss_125C_1v71).
+vR is not committed, because the line bench at tt_025C_1v80 (run l3_tt_025C_1v80) missed two figures that the committed cell meets or comes closer to. Its lead error rose from 7.8 to 11.2 ps (band 15 at fine 63), growing with the mode-1 band as before, so the larger mode-1 units make it worse. Its tap error was 100.1 ps against 20. The bench's range transients read band 5 up to 1.854 ns and band 7 at fine 63 at 2.000 ns, one period, but its lock search put the lock point in band 5 at codes 59 to 63 and read 1.945 and 2.018 ns there, above band 5's own top. In the deck, band 5 at fine 63 entered from band 12 read 1.834 ns after two to four periods and 1.874 ns after 20 (runs build/vR/runs/settleA and settleB), so the settling of opened plates does not explain that reading, and its cause was not found. At ff_n40C_1v89 (run l3_ff_n40C_1v89) the bench gives lock_min_mhz 427.27 against 482.01, a tap error of 4.18 ps and a lead error of 6.55 ps against 6.08, with the lock point in band 12 at codes 59 to 63 (1.978 and 2.004 ns, about 6.7 ps a code, above the fine step of 5 ps). The line bench at ss_125C_1v71 stopped on a dead setting above 1.4 T, as it does with the committed cell (run l3_ss_125C_1v71).
 
 ## Live settings
 
