@@ -92,12 +92,6 @@ CPU time of analysis and wall time a process, as the bench prints them:
 
 The fine curve of 23 codes in 16 bands takes about 2,400 CPU s of a corner. The corner is about 3.6 times the plan's 15 CPU minutes and a sample about 1.6 times its 3 minutes.
 
-### Mismatch samples on the bottom-plate cell
-
-On the bottom-plate cell a sample's lock deck costs far more than on the previous cell. Sample 1 of run C1 (the first clean-clone run of commit 26f6a2f, stopped before its end because the machine ran out of memory) took 1,058 CPU s, with its walk at T/200 over two codes, against 248 s for lb_sample1 on the previous cell. At that rate the 30 samples of tap_error alone would take about 500 CPU minutes, which does not fit CI. A sample therefore walks at T/50 from the top of its bisection bracket, where the detector's turn is the bracket itself, and the nominal run keeps its walk at T/200. On sample 1 the two agree within 0.5 ps: the T/200 walk of run C1 turned between fine 56 and 57 and gave 14.70 ps, and the T/50 walk of run C3 (the clean-clone run of commit 1f5752f) turned between fine 54 and 55 and gave 15.12 ps, at 464 CPU s. This is one sample only. The same deck run again outside signoff (folder build/s1, same header, netlist and deck as run C3's sample 1) read fine 55 early where runs C1 and C3 read it late, turned between fine 58 and 59 and gave 8.76 ps. The cause of that difference is not found, so a sample's figure near a decision is not yet shown to repeat from run to run.
-
-Each ngspice process of the line bench holds about 1.5 GB. With three decks at a time and eight sign-off runs at once, beside other runs on the machine, the kernel's out-of-memory killer stopped ngspice processes during run C1, and a second clean-clone run was stopped by hand for the same reason. The bench now runs two decks at a time and sign-off six runs at once (Makefile).
-
 ## Results
 
 Schematic (transistors with estimated wire loads), line bench through signoff sim with nominal devices (`signoff sim signoff/zebel.toml line --corner CORNER --samples 0 --out build/l2_CORNER`). The previous cell, with nfet coarse switches between the output and the MIM, is given beside it from the same bench (runs l0_CORNER). The runs are named by their output folder.
