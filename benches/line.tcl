@@ -16,8 +16,7 @@ set dir [file normalize $env(SIGNOFF_DIR)]
 set vdd $env(SIGNOFF_VDD)
 set level [expr {$vdd / 2.0}]
 set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
-# two decks at a time: each ngspice holds about 1.5 GB, and sign-off runs other benches beside this one
-set jobs [spice::env ZEBEL_LINE_JOBS 2]
+set jobs [spice::env ZEBEL_LINE_JOBS 3]
 if {![string is integer -strict $jobs] || $jobs < 1} {
     fail "ZEBEL_LINE_JOBS must be a positive count, not '$jobs'"
 }
