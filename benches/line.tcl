@@ -313,9 +313,7 @@ proc settle_periods {frequency} {
 # lock point on the phase detector
 # Band by bisection on late at fine 63, then the code by bisection at T/50, then a walk at T/200 until
 # the decision turns between neighbouring codes. The walk starts one code above the bracket, because
-# T/50 reads the delay about 5 ps long and the turn at T/200 lies one or two codes higher. A mismatch
-# sample walks at T/50 from the bracket's top instead, where the turn is the bracket itself, to halve
-# its CPU; T/50 reads the tap spacing within about 0.7 ps of T/200. Each run
+# T/50 reads the delay about 5 ps long and the turn at T/200 lies one or two codes higher. Each run
 # starts in band 0 and switches after two periods, as a running line moves between bands. Every vector
 # is made before the first tran, because one made later belongs to that tran's plot and is gone after
 # the next tran.
@@ -353,9 +351,7 @@ proc search_run {steps table} {
 }
 
 proc lock_control {} {
-    global vdd sample
-    set walk_steps [expr {$sample ? 50 : 200}]
-    set walk_start [expr {$sample ? "chi" : "min(chi + 1, 63)"}]
+    global vdd
     set lines {}
     foreach {name value} {blo 0 bhi 15 bm 0 clo 0 chi 63 cm 63 wp -1 found 0 islate 0 lv 0 md 0 co 0 vb 0} {
         lappend lines "let $name = $value"
@@ -372,9 +368,9 @@ proc lock_control {} {
             {*}[search_run 50 ""] "echo search code \$&cm late \$&islate" \
             "if islate" "let chi = cm" "else" "let clo = cm" "end"
     }
-    lappend lines "let cm = $walk_start"
+    lappend lines "let cm = min(chi + 1, 63)"
     for {set step 0} {$step < 5} {incr step} {
-        lappend lines "if found eq 0" {*}[vctrl::th_variables cm $vdd] {*}[search_run $walk_steps walk$step] \
+        lappend lines "if found eq 0" {*}[vctrl::th_variables cm $vdd] {*}[search_run 200 walk$step] \
             "echo walk $step code \$&cm late \$&islate" \
             "if islate" "if wp eq 0" "let found = 1" "else" "let cm = cm - 1" "let wp = 1" "end" \
             "else" "if wp eq 1" "let found = 1" "else" "let cm = cm + 1" "let wp = 0" "end" "end" \
@@ -409,7 +405,7 @@ proc lock_figures {text} {
         lappend runs [list $code $late]
         dict set names $code walk$step
     }
-    puts "lock band $band, phase detector on the walk: [join [lmap run $runs {format %s:%s {*}$run}] { }] (code:late)"
+    puts "lock band $band, phase detector at T/200: [join [lmap run $runs {format %s:%s {*}$run}] { }] (code:late)"
     if {[catch {
         lassign [measure::bbpd_turn $runs] early late
         set errors [measure::turn_errors [walk_offsets [dict get $names $early]] \
