@@ -2,8 +2,7 @@
 
 `make crossings` runs each block's shortest bench once at four crossings outside the specification's corners, from
 `offline/zebel_offline.toml`: ss at −40 °C and 1.71 V (resistors and capacitors high), ff at 125 °C and 1.71 V
-(low), and tt at 25 °C and 1.8 V with the passives low and with them high. The line runs its own bench there, since
-the cell bench does not show the band table.
+(low), and tt at 25 °C and 1.8 V with the passives low and with them high. The line is covered by its cell bench.
 The figures below are from one run (run X) of the blocks of commit 939f42d on the schematic, with the bench's own
 project rows judged at each crossing. The bbpd bench runs its 10 mismatch samples there too. The two bias rows are
 newer: they come from the mended bias of commit ef417c8, run alone at each crossing with
@@ -49,6 +48,5 @@ and the monitor with 1.92 µA fell low in 100.2 ns at ss −40 °C.
 
 The string's settling, the multiplexer's path spread and the phase detector's mismatch offset at the cold slow
 crossing, and the corrector's reach at ff 125 °C, are listed in `signoff/pending` (crossings_open). The sense
-filter and the cell's rise and fall miss their rows at the specification's corners too. The duty, loop and model
-benches were not run at the crossings, and the line bench, now one of the crossings' benches, has not been run
-there yet.
+filter and the cell's rise and fall miss their rows at the specification's corners too. The duty, line, loop and
+model benches were not run at the crossings.
