@@ -152,10 +152,8 @@ Attempts at lock_low, each recorded in the note on slow bands:
 | mode-1 load on bits 1 and 2 only and 1.5 um latch-gate MIM | 2.13 ns at 500 MHz | bands 14 and 15 carry no edge at ss and 500 MHz |
 | bottom-plate switches, latch 4 um, mode-1 units of 1.5 um (v5) | 2.667 ns at 400 MHz | band order broken at tt, mode-1 gaps at tt and ss |
 | bottom-plate switches with mode load, mode-1 units of 1.2 um (v13) | 2.121 ns at 400 MHz | bands 8 and 9 overlap by 11.2% at ss |
-| latch 5.6 um, mode-1 units of 1.65 by 1.1 um (vJ) | 2.341 ns at 400 MHz | smallest overlap 14.9% at ss, D(0,0) at ss 1.691 ns, spans up to 16.4% at ff |
-| fine 63 about 0.1 V higher through the divider, mode-1 units of 1.7 by 1.1 um (vR) | 2.338 ns at 400 MHz | tap error 100.1 ps at tt in the line bench (run l3_tt_025C_1v80) |
 | committed cell | 2.075 ns at 400 MHz | smallest overlap 13.0% at ss |
 
-The first three were made under the earlier rule and the others under the present one, all in a deck of the bench's circuit outside signoff. The row stands as out of reach of this cell.
+The first three were made under the earlier rule and the last three under the present one, all in a deck of the bench's circuit outside signoff. The row stands as out of reach of this cell.
 
 The cell's own phase-setting devices are not yet sized by Pelgrom's law, and no mismatch run has been made on this cell. On the previous cell the mismatch run was tried outside signoff on a few samples at tt_025C_1v80 with the sample headers that signoff writes (seeds 1 to 4 before the 5% cut of the secondary pair: 6.27, 8.01, 8.13 and 3.94 ps; seeds 1 to 4 after it: 6.31, 7.97, 8.17 and 3.99 ps), not on the 30 of the row. Through signoff with that cell (`signoff sim signoff/zebel.toml line -j 1 --corner tt_025C_1v80 --samples 4 --out build/line/l1mc_tt`, commit 7f28df7) four samples gave 9.99, 8.13, 7.45 and 11.78 ps, all locking in band 10, so the stretch target of 10 ps is missed by sample 4. Note that `--samples` runs every sample at once unless -j is given.

@@ -18,7 +18,7 @@ The same corner spread limits the slow end. A coarse step is about 1.5 times lar
 
 ## Attempts
 
-Schematic with nominal devices, in the deck described under "How it was run", 50 steps a period. Sizes are in um, and the coarse and mode-1 MIMs are the side of a unit. From vA on, the mode-1 units are given as their two sides, the figure at ss is the smallest overlap among the mode-1 bands read at 400 MHz (bands 9 to 12, and 8 to 13 from vH on), and "fine 63 higher" means that the deck's fine-63 level was raised by its source rather than by the divider.
+Schematic with nominal devices, in the deck described under "How it was run", 50 steps a period. Sizes are in um, and the coarse and mode-1 MIMs are the side of a unit.
 
 | Variant | Change from the committed cell | D(0,0) at ss, 560 MHz (ns) | D(15,63) at ff, 400 MHz (ns) | Result | Run |
 |---|---|---|---|---|---|
@@ -31,28 +31,10 @@ Schematic with nominal devices, in the deck described under "How it was run", 50
 | v12 | v9 without the fixed MIM, mode-1 1.1 | 1.646 | 2.050 | met, D(8,0) only 0.9% above D(7,0) at ss | build/v12/runs |
 | v13 | v12 with mode-1 1.2 | 1.649 | 2.121 | overlap of bands 8 and 9 at ss 11.2% | build/v13/runs |
 | vF115 | v12 with mode load 1.03, mode-1 1.15 | 1.667 | 2.111 | overlap of bands 11 and 12 at ss 9.4% | build/vF115/runs |
-| committed (vF) | v12 with mode load 1.03 | 1.667 | 2.075 | met, except the mode-0 loss below | build/vF/runs |
+| committed | v12 with mode load 1.03 | 1.667 | 2.075 | met, except the mode-0 loss below | build/vF/runs |
 | v15 | committed with secondary 0.42 and mode load of six units | not run | not run | mode-0 loss at ss unchanged | build/v15/runs |
-| vA | committed with latch 4.6 | 1.676 | 2.118 | span up by 1.3 to 2.5 points, smallest overlap at ss 24.2% | build/vA/runs |
-| vB | committed with latch gate 1.0 long | 1.659 | 2.041 | span down, gaps of up to 11.4% at ss | build/vB/runs |
-| vC | committed with latch 5.6, gate 2.0 long | 1.704 | 2.201 | too slow at ss | build/vC/runs |
-| vD | committed with latch 5.6 | 1.691 | 2.159 | smallest overlap at ss 32.0% | build/vD/runs |
-| vE | vD with latch 4.6, mode-1 1.25 by 1.1 | 1.679 | 2.170 | smallest overlap at ss 19.2% | build/vE/runs |
-| vG | vD with mode-1 1.35 by 1.1 | 1.695 | 2.242 | smallest overlap at ss 24.3% | build/vG/runs |
-| vH | vD with mode-1 1.5 by 1.1 | not run | 2.293 | smallest overlap at ss 19.5% | build/vH/runs |
-| vJ | vD with mode-1 1.65 by 1.1 | not run | 2.341 | smallest overlap at ss 14.9% | build/vJ/runs |
-| vA_t2 | vA with fine 63 0.2 V higher | 1.676 | 2.293 | span 15.7 to 26.1%, fine step far above 5 ps | build/vA_t2/runs |
-| vP | committed with mode-1 1.5 by 1.1, fine 63 0.1 V higher | not run | 2.269 | smallest overlap at ss 21.6% | build/vP/runs |
-| vQ | vA with mode-1 1.6 by 1.1, fine 63 0.1 V higher | not run | 2.356 | smallest overlap at ss 30.3%, span up to 19.2% at ff | build/vQ/runs |
-| vR | committed with mode-1 1.7 by 1.1, divider of 29 and 57 units | 1.671 | 2.338 | range rules met, tap error 100 ps at tt in the line bench | build/vR/runs, build/l3_CORNER |
 
 Every variant that reached 2.63 ns at ff (v3 and v5) did so with a latch of 4 um and mode-1 units of 1.5 um, and each of them broke the band order or the overlap at tt or ss. D(15,63) ≥ 2.63 ns at ff_n40C_1v89 is out of reach of this cell while bands overlap by 10% at ss. The best figure among the variants that keep every other range rule is the committed 2.075 ns. v13 reaches 2.121 ns, but its bands 8 and 9 overlap by only 11.2% at ss, and the lighter step of vF115 already fell to 9.4% between bands 11 and 12.
-
-### Fine span
-
-The fine span grows with the latch width and with the top of the vctrl range, and both let the mode-1 step grow while the slow mode-1 bands at ss keep 10% of overlap. A wider latch costs D(0,0) at ss (1.691 ns at 5.6 um, 1.704 ns with a 2.0 um gate), while raising fine 63 leaves D(0,0) where it is. vR takes the second way. Its divider in zebel_bias has 29 units above vhi and 57 below vlo, which keeps fine 0 near 0.70 V and raises fine 63 by about 0.1 V (1.351 V at tt, 1.316 V at ss and 1.407 V at ff). The bias and dac benches, run through signoff on that divider, passed at the three corners (runs bias_CORNER and dac_CORNER, clearance from the follower's reach at least 263 mV, dac settling 7.75 ns at ss against 8 ns). In the scans (runs build/vR/runs) vR keeps D(0,0) at ss and 560 MHz at 1.671 ns, every band above the one before at every corner, a fine span of 8.1 to 14.5% at tt, 9.2 to 14.8% at ss and 11.2 to 16.3% at ff, and a smallest overlap of 14.5% at ss (bands 11 and 12), and it reaches 2.338 ns at ff and 400 MHz. Its start from rest at ss passed at 40% and 60% at every frequency, and its holds at ss lost the same mode-0 settings between about 1.37 and 1.4 T as the committed cell. Of the other holds and starts only those at tt and 400 MHz were run (all live).
-
-vR is not committed, because the line bench at tt_025C_1v80 (run l3_tt_025C_1v80) missed two figures that the committed cell meets or comes closer to. Its lead error rose from 7.8 to 11.2 ps (band 15 at fine 63), growing with the mode-1 band as before, so the larger mode-1 units make it worse. Its tap error was 100.1 ps against 20. The bench's range transients read band 5 up to 1.854 ns and band 7 at fine 63 at 2.000 ns, one period, but its lock search put the lock point in band 5 at codes 59 to 63 and read 1.945 and 2.018 ns there, above band 5's own top. In the deck, band 5 at fine 63 entered from band 12 read 1.834 ns after two to four periods and 1.874 ns after 20 (runs build/vR/runs/settleA and settleB), so the settling of opened plates does not explain that reading, and its cause was not found. At ff_n40C_1v89 (run l3_ff_n40C_1v89) the bench gives lock_min_mhz 427.27 against 482.01, a tap error of 4.18 ps and a lead error of 6.55 ps against 6.08, with the lock point in band 12 at codes 59 to 63 (1.978 and 2.004 ns, about 6.7 ps a code, above the fine step of 5 ps). The line bench at ss_125C_1v71 stopped on a dead setting above 1.4 T, as it does with the committed cell (run l3_ss_125C_1v71).
 
 ## Live settings
 
