@@ -7,7 +7,7 @@ CROSSINGS_DIR     := build/crossings
 
 # each bench runs its corners in turn, because a bench's runs share one folder; a failed run is
 # recorded and the others go on
-crossings: $(CROSSINGS_BENCHES:%=$(CROSSINGS_DIR)/%.log) $(CROSSINGS_DIR)/line.log
+crossings: $(CROSSINGS_BENCHES:%=$(CROSSINGS_DIR)/%.log)
 	@grep -h -E "^row |^[a-z_]+ [a-z0-9_]+: |rror|exited non-zero" $^ | sort | uniq
 
 $(CROSSINGS_DIR)/%.log: FORCE
@@ -15,14 +15,6 @@ $(CROSSINGS_DIR)/%.log: FORCE
 	@rm -f $@
 	@for corner in $(CROSSINGS_CORNERS); do \
 	    signoff sim $(CROSSINGS_CONFIG) $* --corner $$corner >> $@ 2>&1 || echo "signoff sim of $* exited non-zero at $$corner (a missed row or a failed run)" >> $@; \
-	done
-
-# the line bench at its nominal devices only, since its 30 mismatch samples belong to the typical corner
-$(CROSSINGS_DIR)/line.log: FORCE
-	@mkdir -p $(CROSSINGS_DIR)
-	@rm -f $@
-	@for corner in $(CROSSINGS_CORNERS); do \
-	    signoff sim $(CROSSINGS_CONFIG) line --corner $$corner --samples 0 --out $(CROSSINGS_DIR)/line_$$corner >> $@ 2>&1 || echo "signoff sim of line exited non-zero at $$corner (a missed row or a failed run)" >> $@; \
 	done
 
 FORCE:

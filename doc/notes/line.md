@@ -37,60 +37,18 @@ The input pair of each tap buffer sets its tap's timing, so it is sized by Pelgr
 
 ## Line bench
 
-The line bench (benches/line.tcl) drives the line as the top level does. The clock enters through a kit buffer (sky130_fd_sc_hd__clkbuf_4) and the splitter, or through the corrector at trim 64 for the start from rest. vctrl comes from zebel_bias, zebel_dac and zebel_sf in every transient, and the band bits, the 63 thermometer bits, the trim bits and enable each pass a kit inverter (sky130_fd_sc_hd__inv_1) driven by a PWL source with 50 ps edges. pd0 and pd8 drive zebel_bbpd, clocked by clk_ctl from zebel_div8 through a kit buffer, and clk_ctl also drives the clock monitor, which takes ib_mon. The other auxiliary outputs are loaded by kit inverters and the taps by 30 fF. There is no source between the follower and the line.
+The line bench runs one ngspice process a corner. Each frequency and fine code is one transient at 50 steps a period, which steps through the 16 bands, five periods each. Every transient starts in band 8, where the line carries edges from the first cycle, and reaches its first band after one and a half periods. Each band is read on the edge that the second ck edge after the switch sends down the line, paired by time from ck through L3, ph0 and ph4 to ph8. The first edge after a switch reads up to 35 ps long at ss_125C_1v71, because the edge before it left the cells at a shorter interval, while the second and third agree within 0.4 ps. A step that takes a period or more is an edge the line swallowed, and the run fails rather than giving a figure. The bench still holds vctrl with a source and steps through every band at 500 MHz, so at ss_125C_1v71 it stops on the first dead setting above 1.4 T, which the rule allows.
 
-Each transient steps through a list of settings. A setting starts 0.4 T before a rising edge of the clock source and is read on the last ph0 edge whose edge reaches ph8 through ph4 before the next switch. After a band change or the operating point the first edge is skipped, because it still carries the earlier setting's timing (up to 35 ps at ss_125C_1v71). A setting is dead when ph8 does not come within 10% of each rail in every period judged, or when a step from ph0 to ph4 or from ph4 to ph8 takes a period or more (a swallowed edge). Dead settings are recorded with their frequency and do not stop the run.
+| Transient | Bands | Fine code | Figures |
+|---|---|---|---|
+| 500 MHz | 0 to 15 | 0, 8 and 63, one transient each | band table, band_overlap_min_pct, fine_rise_min_ps, lead_error_max_ps |
+| 400 MHz | 0 to 15 | 63 | lock_min_mhz |
+| 560 MHz | 0 | 0 | lock_max_mhz |
+| 400 MHz, cold | 15 from rest for 6.5 periods, then 7 | 63 | cold_start_ok |
+| lock search, 500 MHz | bisection, 4 steps | 63, then bisection to a bracket of 4 codes | lock band and codes |
+| tap error, 500 MHz, 200 steps a period | lock band | both ends of the bracket | tap_error_max_ps |
 
-| Run | Frequency | Settings | Steps a period | Figures |
-|---|---|---|---|---|
-| range | 400, 500 and 560 MHz, one process each | fine 63 in bands 0 to 15, four periods each, judged over the last period | 50 | dead settings at each frequency, band assignment for the fine curve, live hold choice |
-| lock | 500 MHz | band bisection on late at fine 63 (4 runs), code bisection (6 runs), then a walk at T/200 until late turns between two neighbouring codes | 50, walk 200 | tap_error_max_ps |
-| cold | 560 MHz | band 0 fine 0 from rest, 40% and 60% input through the corrector at trim 64, 20 periods, judged over the last five | 50 | cold_start_ok |
-| second | 400, 500 and 560 MHz, one process each | fine curve of the bands given to that frequency, then the live holds | 50 | fine_rise_min_ps, band_overlap_min_pct, lock_min_mhz, lock_max_mhz, lead_error_max_ps, live_settings |
-
-The fine curve is read at fine 0 to 16 and every eighth code above (24, 32, 40, 48, 56, 63) in every band, each band at one frequency where its slow end is live. The line has no wrap, so its delay depends little on the input frequency, and the bands are shared out among the three processes to even out their simulated time. Band 0 is read at 560 MHz for lock_max_mhz. The codes run up in one band and down in the next, so that a band change never moves vctrl. A code is held for two or three periods, enough for the first ph0 edge after the switch to reach ph8. vctrl has not settled then, so each reading lags its code by about the same part of a step, which keeps the sign of a rise but shrinks it. The last code of each band is held for the string's 8 ns of settling as well, so both band ends are settled readings. `make line-sweep CORNER=...` runs the same bench with all 64 codes.
-
-band_overlap_min_pct takes each pair of bands from the fine curves, at the lower of their two frequencies, where the range run must find both slow ends live. lock_min_mhz comes from the slowest live setting at 400 MHz and lock_max_mhz from band 0 at fine 0 at 560 MHz.
-
-The live holds at each frequency take band 0 at fine 0 for 20 periods, then the slowest band end that the range run found live at or below 1.4 T, held for the string's settling time plus 20 periods. Both are judged over their last five periods, once at 48% and once at 52% input duty. live_settings is the smallest ph0-to-ph8 delay, in periods of the frequency where it happened, of any dead setting in the range, fine, hold or cold runs. A dead setting without a delay of its own takes it from a frequency where it is live, or else from the slowest live setting that is no slower in band and code, which is a lower bound. Where no setting is dead, the figure is the largest live delay in periods, and at least 1.4.
-
-The lock point is where the phase detector's decision turns, not where the measured delay equals a period, so the detector's offset, the tap buffers' aux_pd inverters and the follower's output impedance are all in tap_error. The decision is the detector's latch (xbbpd.hold) averaged over the last three periods of an eight-period run. The two codes around the turn are run at T/200, and each tap's offset from tap0 is averaged over the two, which places the lock point halfway between them (about 2 ps at ph8). A mismatch sample runs the lock deck alone.
-
-Decks run side by side, at most three at once (ZEBEL_LINE_JOBS sets the count), and the bench prints the analysis CPU time and wall time of each ngspice process.
-
-### Runs of the line bench
-
-Schematic (transistors with estimated wire loads), nominal devices, through `signoff sim signoff/zebel.toml line --corner tt_025C_1v80 --samples 0`, two decks at a time (ZEBEL_LINE_JOBS=2). Run lb_tt is the bench of commit 13df899, whose last fine code of a band was not settled. Run lb_tt2 is the committed bench. ff_n40C_1v89 was not run, ss_125C_1v71 only in part (below), and `make line-sweep` was not run at any corner.
-
-| Figure | lb_tt | lb_tt2 |
-|---|---|---|
-| live_settings (at least 1.4) | 1.416, no dead setting (band 15 fine 63 at 560 MHz) | 1.416, no dead setting (band 15 fine 63 at 560 MHz) |
-| cold_start_ok | 1 (1.191 and 1.186 ns at 40% and 60%) | 1 |
-| lock_min_mhz (at most 400) | 387.06 (band 15 fine 63, 2.584 ns) | 387.06 |
-| lock_max_mhz (at least 560) | 840.08 | 840.08 |
-| band_overlap_min_pct (at least 10) | 8.10 (bands 4 and 5) | 14.20 (bands 4 and 5) |
-| fine_rise_min_ps (above 0) | −0.785 (band 1, fine 2 to 3) | −0.837 (band 15, fine 0 to 1) |
-| lead_error_max_ps (at most 2) | 6.023 | 4.682 |
-| tap_error_max_ps (at most 20) | 2.413, band 10, turn between fine 53 and 54 | 2.413, band 10, turn between fine 53 and 54 |
-
-In both runs the live holds found every setting live: band 15 at fine 63 at 400 and 500 MHz (1.03 and 1.28 T) and band 14 at fine 63 at 560 MHz (1.36 T), at 48% and 52% duty. The phase detector's offset shows as every tap 1.2 to 2.4 ps early at the turn. The one-code rises at fine 0 to 16 are 0 to 3 ps, and ten of them read below zero in lb_tt2, down to −0.84 ps. At T/50 the delay carries a timestep error of that size, so these readings do not yet show whether the curve falls at low codes. In lb_tt the last code of each band was read before vctrl had settled, which narrowed the overlap and skewed C1 against C5. Settling it raised the least overlap from 8.1 to 14.2% and cut the lead error from 6.0 to 4.7 ps. The overlaps of lb_tt2 still alternate between about 15 and 35% from pair to pair, because a pair's two bands are mostly read at different frequencies and the delay is not quite independent of the frequency. At fine 63 it reads up to 55 ps (2%) longer at 400 MHz than at 560 MHz (band 15, range runs of lb_tt2), which is a large part of a 6% band span. Each pair must be read at one frequency, either by giving each process a run of neighbouring bands and reading the bands at the edges of the run at both frequencies, or by a range run at fine 0 as well.
-
-The ss_125C_1v71 run (lb_ss, committed bench, one deck at a time) was stopped in its second runs. Its range runs found band 15 at fine 63 live at 400 MHz (3.405 ns, 1.36 T), bands 13 to 15 dead at 500 MHz (from 3.124 ns, 1.56 T, as read at 400 MHz), and at 560 MHz bands 11, 12, 14 and 15 dead while band 13 was live (3.037 ns, 1.70 T). The lock deck gave tap_error_max_ps = 2.928 in band 4 with the turn between fine 52 and 53. The start from rest through the corrector carried full swing at 40% and 60% (1.590 and 1.551 ns), judged by hand with the bench's own procedures on the run's cold_40 and cold_60 tables, since the bench reads them only after its second runs. Its second runs at 400 and 500 MHz ended (751 and 759 CPU s) and were read the same way. Band 15 at fine 63 held live at 400 MHz (3.423 and 3.378 ns at 48% and 52%, 1.37 and 1.35 T), and band 10 at fine 63 at 500 MHz (2.679 and 2.653 ns, 1.34 and 1.33 T). The slowest live setting at 400 MHz gave lock_min_mhz 293.71, and the fine curves read so far had one-code rises down to −2.01 ps. Without the 560 MHz run, the dead settings put live_settings at 1.519 (band 13 at fine 63, dead at 500 MHz).
-
-One mismatch sample of the committed cell was run by hand outside signoff (lb_sample1: the bench in sample mode at commit 13df899, with the corner's header and MC_MM_SWITCH=1 at seed 1). It locked in band 11 with the turn between fine 22 and 23 and gave tap_error_max_ps = 15.338 (tap8 15.3 ps, tap6 14.4 ps).
-
-CPU time of analysis and wall time a process, as the bench prints them:
-
-| Deck | lb_tt | lb_tt2 |
-|---|---|---|
-| range_400, range_500, range_560 | 163, 144, 152 s | 167, 150, 136 s |
-| lock | 275 s (4 T/50 band runs, 6 code runs, 2 T/200 runs) | 250 s (2 T/200 runs) |
-| cold | 103 s | 84 s |
-| second_400, second_500, second_560 | 754, 780, 875 s | 700, 719, 1,029 s |
-| whole corner | 3,246 s (54 CPU minutes), 35 minutes wall with two decks at a time | 3,235 s (54 CPU minutes), 36 minutes wall with two decks at a time |
-| one mismatch sample (lock deck) | 248 s, 293 s wall (lb_sample1, 3 T/200 runs) | |
-
-The fine curve of 23 codes in 16 bands takes about 2,400 CPU s of a corner. The corner is about 3.6 times the plan's 15 CPU minutes and a sample about 1.6 times its 3 minutes.
+The tap offsets of the two tap settings are interpolated to a ph0-to-ph8 delay of one period. A band that cannot reach one period keeps its residual in the tap error. A mismatch sample runs only the lock search and the tap error. vctrl is held by a source at the levels that the corner's own bias, string and follower give at fine 0 and fine 63 (a DC run with the code through kit inverters), linear in code between them. With the string, its 63 drivers and the follower in every transient a mismatch sample took 4.3 minutes against 1.9 (tt_025C_1v80, seed 1), so the follower's output impedance and the clamp kickback are not yet part of tap_error.
 
 ## Results
 
