@@ -83,3 +83,25 @@ Last band read at ss_125C_1v71 (500 MHz, fine 63, bands 8 to 15 in turn) and the
 The slow end does not move with the balance. The balanced cell with the committed coarse MIM read its last band at 3.32 ns with a skew of about 40 ps, close to the 3.35 ns that the committed cell holds in band 15 with 80 to 190 ps. In band 14 its pulses narrowed by 21 ps a cell (ph8 high for 762 ps against 932 ps at ph0), which is the settling loss described at the top of this note, not a skew built up along the line. The committed cell with its coarse MIM raised to 1.3 times its area read band 14 at 3.43 ns with a skew of 180 ps and lost band 15, as the complementary switches did with 83 ps. Of the cells without a latch-gate MIM, each that lost a band read its last one at 3.32 to 3.43 ns, and each cell with the mode-1 load and its latch-gate MIM that lost a band read its last one at 2.78 to 3.06 ns, whatever its skew. No variant reaches 2.63 ns at ff_n40C_1v89 and 400 MHz while every band carries edges at ss. The best figure among the cells that keep every band is 1.919 ns (committed cell, band 15), and the highest ff figure of all, 2.333 ns, belongs to a cell that loses band 12 at ss. With the balanced cell the mode-1 load of the line notes loses band 12, as it does with the committed cell.
 
 None of these variants is worth building for the range. The complementary coarse switches remove the band-dependent skew and keep the slow end (band 14 at 3.43 ns at ss), but they need a unit MIM under the minimum and add no reach at ff. The reach still needs the change of architecture named under Fix. The cell bench's cell_rise_fall reads the settling of its own chain rather than the skew that the line carries, so the row follows neither the skew nor the pulse loss closely.
+
+## Bottom-plate cell under the live rule
+
+The review of the corners work replaced the rule that every band must carry edges at ss_125C_1v71 and 500 MHz with the live rule of the plan: every setting up to 1.4 T at the frequency in use must carry full-swing edges for 20 periods with a ±2% duty error at the line's input, and slower settings may be dead. Under that rule a new cell was built and run (commit 5c2f573, notes of commit 083e514), and a second round of 14 variants was run on it (commit 211b395). The committed cell is still the nfet-switch cell of commit 7f28df7, for the reason given at the end of this section.
+
+The bottom-plate cell drives the top plate of each coarse MIM from the output and switches the bottom plate to vssa with an nfet, so both edges see the same load. The coarse units are 1 by 1 um MIMs, one, two and four of them for c0 to c2. Mode 1 adds a second binary set of 1.1 um units behind stacked nfets (coarse bit and mode) and a mode load of five units at every code, because with bottom-plate switches the coarse step follows the MIM corner while the mode step does not. The secondary pair was cut to 0.6 and 0.42 um, the primary inverters widened to 3.6 and 2.4 um, the latch to 3.6 um, and the fixed MIM removed. An opened bottom plate dips below ground and takes 10 to 20 periods to settle, so a reading soon after a move from mode 1 to mode 0 reads about 10 ps long at ss.
+
+| Figure | Previous cell | Bottom-plate cell |
+|---|---|---|
+| D(0,0) at ss_125C_1v71, 560 MHz (at most 1.70 ns) | 1.583 ns | 1.667 ns |
+| D(15,63) at ff_n40C_1v89, 400 MHz (at least 2.63 ns) | 1.919 ns | 2.075 ns (lock_low 482 MHz) |
+| least band overlap, tt / ss / ff | 27.1 / 24.2 / 27.9% | 26.4 / 13.0 / 34.9% |
+| skew s at tt, 500 MHz, fine 63, mode 0 / mode 1 | 59 to 120 / 79 to 158 ps | 76 to 91 / 89 to 115 ps |
+| duty added from ck to tap8 at tt, start band / lock band | −1.7 / −3.6% | −1.8 / −3.4% |
+| settings up to 1.4 T live | not judged | tt and ff at 400, 500 and 560 MHz; at ss mode-0 settings die from 1.32 T (560 MHz) and 1.39 T (500 MHz) at 48% input duty |
+| start from rest at 40% and 60% through the corrector | not judged | live at every corner and frequency |
+
+The loop bench locked at ff_n40C_1v89 on this cell (run LF of the loop notes: band 15, static phase error 0.71 ps, settling 342.9 ns, model 6.7% from the settling run, 55 CPU minutes), where the previous cell reaches no period at 500 MHz. The reach at 400 MHz stays short. A larger coarse step pushes the overlap at ss below 10%, because the fine span stays near 6 to 9% in the slow bands. The best variant of the second round (vR: mode-1 units of 1.7 by 1.1 um and the string ends moved to 29 units above vhi and 57 below vlo, so that fine 63 sits at 1.35, 1.32 and 1.41 V) reached 2.338 ns at ff with fine spans of 8.1 to 16.3% and 14.5% least overlap at ss, but the line bench gave it 100.1 ps of tap error at tt, where its lock search settled in band 5 at a delay above that band's own top, for a cause not found. Variant v5 of the first round reached 2.667 ns and broke the band order at tt.
+
+A line bench that follows the plan (vctrl through zebel_dac and zebel_sf in every transient with the code through kit inverters, pd0 and pd8 on the BBPD and the lock point where its decision turns, dead settings recorded, 20-period holds at 48% and 52% duty, the start setting from rest through the corrector, the fine curve at codes 0 to 16 and every eighth above) was built with this cell (commit 224d27f). On the previous cell it took about 54 CPU minutes a corner and 4 to 5 a mismatch sample. On the bottom-plate cell a sample's lock deck took 1,058 CPU s with its walk at T/200 (first clean-clone run of commit 26f6a2f, stopped), so the 30 samples of tap_error alone came to about 500 CPU minutes. The clean-clone run of commit 1f5752f, with a sample's walk at T/50, was stopped after 25 minutes, because at its rate it would have ended near CI's limit of 120 minutes. Its nominal lock decks gave tap errors of 3.96 ps at tt (band 8) and 4.37 ps at ff (band 15), and 74.5 ps at ss, where the detector's decision turned in band 1 with ph8 74 ps early, for a cause not found. Its first six samples at tt gave 15.12, 9.48, 16.75, 24.44, 12.81 and 6.34 ps, so sample 4 misses the 20 ps of tap_error.
+
+The bottom-plate cell and the bench were therefore not committed. The bench's cost on this cell, the tap error of its mismatch samples, the loss at ss inside 1.4 T and the reach at ff are open.
