@@ -221,7 +221,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
        duty error at the line's input, at every corner; slower settings may be dead and are recorded as
        dead. The slow end is set for D(15,63) ≥ 2.63 ns at ff_n40C_1v89 and 400 MHz with coarse load.
      - line bench rows ``lock_low`` and ``live_settings`` at every corner; loop bench ``lock_corners`` at
-       ff_n40C_1v89
+       ff_n40C_1v89 (not met: a bottom-plate cell built under this rule reached 2.075 ns at ff and locked
+       the loop there, but was not committed, slow-bands note; ``live_settings`` pending)
    * - DR28
      - The line bench held vctrl with an ideal source between the follower and the line, read the fine curve
        at three codes, and loaded pd0 and pd8 with kit inverters.
@@ -230,7 +231,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
        codes 0 to 16 and every eighth code above in every live band; pd0 and pd8 drive the BBPD, and each
        sample's lock point is where its decision turns.
      - line bench at every corner and over its 30 samples (rows ``fine_monotonic``, ``tap_error``);
-       ``make line-sweep`` for all 64 codes
+       built and run on the bottom-plate cell but not committed, since its samples did not fit CI
+       (``line_vctrl_drive`` and ``line_bbpd_lock``, pending)
    * - DR29
      - model_agreement compared the model with a settling run whose line is fitted to the table the model
        reads, so it could not fail on a plant error.
@@ -245,7 +247,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - The coarse switches load both edges alike (switch from the MIM's bottom plate to vssa); the trim is
        searched again in the lock band (DR36).
-     - line notes (skew per band before and after); duty rows at every corner (duty loop work, pending)
+     - slow-bands note (skew per band before and after, on the bottom-plate cell, not committed); duty rows
+       at every corner (duty loop work, pending)
    * - DR31
      - The model and duty benches ran outside CI, so their rows and the string fault were never judged there.
      - high
@@ -274,8 +277,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - The sequence starts at band 0, fine 0, and every restart, loss of lock, clock return and enable cycle
        comes back there.
-     - logic bench (start state); line bench start setting from rest through the corrector at 40% and 60%
-       (``line_cold_start``)
+     - logic bench (start state, every case starts at band 0, fine 0); the line bench's start from rest
+       through the corrector at 40% and 60% is not built yet (``live_settings``, pending)
    * - DR36
      - A five-bit touch-up cannot carry the trim from the start setting to the lock band.
      - high
@@ -292,10 +295,11 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - One transient a frequency holds the slowest setting at or below 1.4 T and the start setting for
        20 periods at 48% and 52% input duty and judges ph8's swing over the last five.
-     - line bench ``live_settings`` at every corner
+     - line bench ``live_settings`` at every corner (not built yet, pending)
    * - DR39
      - With every binding row in CI the CPU budget did not fit 60 minutes on 8 cores.
      - high
      - The 64-code sweep is a make target, the line bench runs one process a frequency, and each bench's
        CPU is recorded.
-     - CI wall time and each bench's CPU in the README
+     - CI wall time and each bench's CPU in the README; the line bench of DR28 and DR38 did not fit on the
+       bottom-plate cell (slow-bands note)
