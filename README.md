@@ -32,6 +32,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 
 | Run | What it is |
 |---|---|
+| L | the clean-clone `.ci/run` of commit 6471385 (logic that starts at band 0, fine 0; scans that record dead settings) |
 | G | the clean-clone `.ci/run` of commit ca0e946 |
 | J | the clean-clone `.ci/run` of commit ba6d061, which parks the bias's resistor node while it is off |
 | K | `make loop-full CORNER=tt_025C_1v80`, the whole transistor closed loop, commit c785a18 |
@@ -43,24 +44,32 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 
 | Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| closed loop locks from a 50 ps preset (1), two-run form, run G | 1 | 1 | **0: no band reaches one period** |
-| static phase error (≤ 20 ps), transistor cycles at the settled code, run G | 2.19 ps (fine 53) | 1.98 ps (fine 51) | **no lock** |
-| power at 500 MHz (≤ 8 mW, tt only), run G | 5.69 mW | | |
-| model settling against the settling run (≤ 20%), run G | 9.8% | 3.5% | **no lock** |
-| lowest lock frequency (≤ 400 MHz), run G | 387.0 MHz | 293.7 MHz | **519.1 MHz** |
+| closed loop locks from a 50 ps preset (1), two-run form, run L | 1 | 1 | **0: no band reaches one period** |
+| static phase error (≤ 20 ps), transistor cycles at the settled code, run L | 6.58 ps | 1.94 ps | **no lock** |
+| power at 500 MHz (≤ 8 mW, tt only), run L | 5.66 mW | | |
+| model settling against the settling run (≤ 20%), run L | 5.6% | 3.5% | **no lock** |
+| lowest lock frequency (≤ 400 MHz), run L | 387.1 MHz | 293.7 MHz | **519.1 MHz** |
 | highest lock frequency (≥ 560 MHz), run G | 840.0 MHz | 631.7 MHz | 1119.0 MHz |
 | least band overlap (≥ 10%), run G | 27.1% | 24.2% | 27.9% |
 | worst tap error, nominal devices (≤ 20 ps), run G | 2.2 ps | 2.2 ps | **85.6 ps** |
-| worst tap error, 30 mismatch samples (≤ 20 ps), run G | 2.92 to 14.30 ps | | |
+| worst tap error, 30 mismatch samples (≤ 20 ps), run L | 2.92 to 14.33 ps | | |
 | interpolator monotonic (1) and DNL (≤ 0.5 LSB), run G | 1, 0.085 LSB | 1, 0.229 LSB | 1, 0.245 LSB |
 | BBPD offset over 10 mismatch samples (±8 ps, project row), run G | −0.47 to 7.99 ps | | |
 | tap duty cycle after correction (48 to 52%), run D | **45.3 to 46.3%** | **49.4 to 53.9%** | **47.6 to 48.6%** |
 | lock time from reset (≤ 8 µs), model, runs MT, MS, MF | 6.54 µs | 5.58 µs | **20 µs run length: no band reaches one period at 400 and 500 MHz** |
 | false locks accepted (0), model, runs MT, MS, MF | 0 of 12 | 0 of 12 | 0 of 12 |
 | added random jitter (≤ 4 ps rms), model estimate, run MT | 1.13 ps (low by an unknown amount) | **not obtained** | **not obtained** |
-| logic bench failures (0), run G | **6 (listed misses)** | | |
-| logic reset, unknown outputs (0, Icarus), run G | 0 | | |
+| logic bench failures (0), run L | **3 (listed misses)** | | |
+| logic reset, unknown outputs (0, Icarus), run L | 0 | | |
 | CTRL cleared and set again (project row enable_cycle, 1), run E | 1 | | |
+
+Run L took 45.7 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, 29 of 49 items met, both planted faults
+caught). Its loop bench spent 57 (tt) and 51 (ss) CPU minutes, in scans, the settling run and the transistor run,
+and stopped after its band scan at ff_n40C_1v89. The static phase error at tt rose from 2.19 ps in run G to 6.58 ps
+with the new logic and scans, which is inside the row but not yet explained. A cell with its coarse MIMs switched
+at the bottom plate, built under the live rule of the plan, locked the loop at ff_n40C_1v89 (run LF of the loop
+notes) but is not the committed cell, because the line bench that the plan asks for cost about 500 CPU minutes
+over its 30 mismatch samples on it (slow-bands note, bottom-plate cell).
 
 Run G took 46.1 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, both planted faults of its configuration
 caught). The line bench ran 10.3, 9.7 and 14.0 minutes at tt, ss and ff and 1.5 to 2.6 minutes a mismatch
