@@ -64,8 +64,8 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | CTRL cleared and set again (project row enable_cycle, 1), run E | 1 | | |
 
 Run L took 45.7 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, 29 of 49 items met, both planted faults
-caught). Its loop bench spent 57 (tt) and 51 (ss) CPU minutes, in scans, the settling run and the transistor run,
-and stopped after its band scan at ff_n40C_1v89. The static phase error at tt rose from 2.19 ps in run G to 6.58 ps
+caught). Its loop bench spent 59 (tt) and 52 (ss) CPU minutes in its scans, settling run and transistor run,
+and stopped after its band scan at ff_n40C_1v89 (9 CPU minutes). The static phase error at tt rose from 2.19 ps in run G to 6.58 ps
 with the new logic and scans, which is inside the row but not yet explained. A cell with its coarse MIMs switched
 at the bottom plate, built under the live rule of the plan, locked the loop at ff_n40C_1v89 (run LF of the loop
 notes) but is not the committed cell, because the line bench that the plan asks for cost about 500 CPU minutes
