@@ -48,7 +48,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | static phase error (≤ 20 ps), transistor cycles at the settled code, run L | 6.58 ps | 1.94 ps | **no lock** |
 | power at 500 MHz (≤ 8 mW, tt only), run L | 5.66 mW | | |
 | model settling against the settling run (≤ 20%), run L | 5.6% | 3.5% | **no lock** |
-| lowest lock frequency (≤ 400 MHz), run L | 387.1 MHz | 293.7 MHz | **519.1 MHz** |
+| lowest lock frequency (≤ 400 MHz), run L | 387.0 MHz | 293.7 MHz | **519.1 MHz** |
 | highest lock frequency (≥ 560 MHz), run G | 840.0 MHz | 631.7 MHz | 1119.0 MHz |
 | least band overlap (≥ 10%), run G | 27.1% | 24.2% | 27.9% |
 | worst tap error, nominal devices (≤ 20 ps), run G | 2.2 ps | 2.2 ps | **85.6 ps** |
