@@ -86,7 +86,7 @@ None of these variants is worth building for the range. The complementary coarse
 
 ## Bottom-plate cell under the live rule
 
-The review of the corners work replaced the rule that every band must carry edges at ss_125C_1v71 and 500 MHz with the live rule of the plan: every setting up to 1.4 T at the frequency in use must carry full-swing edges for 20 periods with a ±2% duty error at the line's input, and slower settings may be dead. Under that rule a new cell was built and run (commit 5c2f573, notes of commit 083e514), and a second round of 14 variants was run on it (commit 211b395). The committed cell is still the nfet-switch cell of commit 7f28df7, for the reason given at the end of this section.
+The review of the corners work replaced the rule that every band must carry edges at ss_125C_1v71 and 500 MHz with the live rule of the plan: every setting up to 1.4 T at the frequency in use must carry full-swing edges for 20 periods with a ±2% duty error at the line's input, and slower settings may be dead. Under that rule a new cell was built and run (commit 5c2f573, notes of commit 083e514), and a second round of 14 variants was run on it (commit 211b395). The committed cell is still the nfet-switch cell of commit 7f28df7, for the reason given at the end of this section. Every figure in this section is from the schematic with nominal devices unless it names a mismatch sample.
 
 The bottom-plate cell drives the top plate of each coarse MIM from the output and switches the bottom plate to vssa with an nfet, so both edges see the same load. The coarse units are 1 by 1 um MIMs, one, two and four of them for c0 to c2. Mode 1 adds a second binary set of 1.1 um units behind stacked nfets (coarse bit and mode) and a mode load of five units at every code, because with bottom-plate switches the coarse step follows the MIM corner while the mode step does not. The secondary pair was cut to 0.6 and 0.42 um, the primary inverters widened to 3.6 and 2.4 um, the latch to 3.6 um, and the fixed MIM removed. An opened bottom plate dips below ground and takes 10 to 20 periods to settle, so a reading soon after a move from mode 1 to mode 0 reads about 10 ps long at ss.
 
