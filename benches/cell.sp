@@ -168,8 +168,14 @@ xi1 c1_n 0 0 vdd vdd c1 sky130_fd_sc_hd__inv_1
 xi2 c2_n 0 0 vdd vdd c2 sky130_fd_sc_hd__inv_1
 
 * chain as in the line, x6 is the cell under test
-x1 vdd 0 ck ckb 0 vdd p1 n1 vctrl vdd c0 c1 c2 zebel_delay_cell
-x2 vdd 0 p1 n1 ck ckb p2 n2 vctrl mode c0 c1 c2 zebel_delay_cell
+* Four cells ahead of x1 let the edges settle to the line's own shape before the cell under test,
+* since a rise-minus-fall read six cells from the splitter still carries the splitter's edges.
+xq1 vdd 0 ck ckb 0 vdd q1p q1n vctrl vdd c0 c1 c2 zebel_delay_cell
+xq2 vdd 0 q1p q1n ck ckb q2p q2n vctrl mode c0 c1 c2 zebel_delay_cell
+xq3 vdd 0 q2p q2n q1p q1n q3p q3n vctrl mode c0 c1 c2 zebel_delay_cell
+xq4 vdd 0 q3p q3n q2p q2n q4p q4n vctrl mode c0 c1 c2 zebel_delay_cell
+x1 vdd 0 q4p q4n q3p q3n p1 n1 vctrl mode c0 c1 c2 zebel_delay_cell
+x2 vdd 0 p1 n1 q4p q4n p2 n2 vctrl mode c0 c1 c2 zebel_delay_cell
 x3 vdd 0 p2 n2 p1 n1 p3 n3 vctrl mode c0 c1 c2 zebel_delay_cell
 x4 vdd 0 p3 n3 p2 n2 p4 n4 vctrl mode c0 c1 c2 zebel_delay_cell
 x5 vdd 0 p4 n4 p3 n3 p5 n5 vctrl mode c0 c1 c2 zebel_delay_cell
@@ -177,19 +183,66 @@ x6 vdd 0 p5 n5 r4p r4n p6 n6 vctrl mode c0 c1 c2 zebel_delay_cell
 x7 vdd 0 p6 n6 p5 n5 p7 n7 vctrl mode c0 c1 c2 zebel_delay_cell
 x8 vdd 0 p7 n7 p6 n6 p8 n8 vctrl mode c0 c1 c2 zebel_delay_cell
 x9 vdd 0 p8 n8 p7 n7 p9 n9 vctrl mode c0 c1 c2 zebel_delay_cell
-xb5 vdd 0 p5 t5 a5m a5s a5e a5p zebel_tap_buffer
-xb6 vdd 0 p6 t6 a6m a6s a6e a6p zebel_tap_buffer
-xb5n vdd 0 n5 t5n a5mn a5sn a5en a5pn zebel_tap_buffer
-xb6n vdd 0 n6 t6n a6mn a6sn a6en a6pn zebel_tap_buffer
+
+* tap loads as in the line: a tap buffer with 30 fF and its four auxiliary loads on every true output,
+* none on the complement, so that each cell sees the edges of the cell before it in the line
+.subckt aux_loads a1 a2 a3 a4 vdd vss
+xn1 vss a1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xp1 vdd a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 vss a2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xp2 vdd a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3 vss a3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xp3 vdd a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4 vss a4 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xp4 vdd a4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+xbq1 vdd 0 q1p tq1 amq1 asq1 aeq1 apq1 zebel_tap_buffer
+ctq1 tq1 0 30f
+xaq1 amq1 asq1 aeq1 apq1 vdd 0 aux_loads
+xbq2 vdd 0 q2p tq2 amq2 asq2 aeq2 apq2 zebel_tap_buffer
+ctq2 tq2 0 30f
+xaq2 amq2 asq2 aeq2 apq2 vdd 0 aux_loads
+xbq3 vdd 0 q3p tq3 amq3 asq3 aeq3 apq3 zebel_tap_buffer
+ctq3 tq3 0 30f
+xaq3 amq3 asq3 aeq3 apq3 vdd 0 aux_loads
+xbq4 vdd 0 q4p tq4 amq4 asq4 aeq4 apq4 zebel_tap_buffer
+ctq4 tq4 0 30f
+xaq4 amq4 asq4 aeq4 apq4 vdd 0 aux_loads
+xb1 vdd 0 p1 t1 am1 as1 ae1 ap1 zebel_tap_buffer
+ct1 t1 0 30f
+xa1 am1 as1 ae1 ap1 vdd 0 aux_loads
+xb2 vdd 0 p2 t2 am2 as2 ae2 ap2 zebel_tap_buffer
+ct2 t2 0 30f
+xa2 am2 as2 ae2 ap2 vdd 0 aux_loads
+xb3 vdd 0 p3 t3 am3 as3 ae3 ap3 zebel_tap_buffer
+ct3 t3 0 30f
+xa3 am3 as3 ae3 ap3 vdd 0 aux_loads
+xb4 vdd 0 p4 t4 am4 as4 ae4 ap4 zebel_tap_buffer
+ct4 t4 0 30f
+xa4 am4 as4 ae4 ap4 vdd 0 aux_loads
+xb5 vdd 0 p5 t5 am5 as5 ae5 ap5 zebel_tap_buffer
 ct5 t5 0 30f
+xa5 am5 as5 ae5 ap5 vdd 0 aux_loads
+xb6 vdd 0 p6 t6 am6 as6 ae6 ap6 zebel_tap_buffer
 ct6 t6 0 30f
-ct5n t5n 0 30f
-ct6n t6n 0 30f
+xa6 am6 as6 ae6 ap6 vdd 0 aux_loads
+xb7 vdd 0 p7 t7 am7 as7 ae7 ap7 zebel_tap_buffer
+ct7 t7 0 30f
+xa7 am7 as7 ae7 ap7 vdd 0 aux_loads
+xb8 vdd 0 p8 t8 am8 as8 ae8 ap8 zebel_tap_buffer
+ct8 t8 0 30f
+xa8 am8 as8 ae8 ap8 vdd 0 aux_loads
+xb9 vdd 0 p9 t9 am9 as9 ae9 ap9 zebel_tap_buffer
+ct9 t9 0 30f
+xa9 am9 as9 ae9 ap9 vdd 0 aux_loads
 
 * x6's secondary pair comes from a copy of x4 whose control is offset by vlead, so the lead of the
-* secondary input can be moved alone; p4 keeps a secondary load and r4 carries a primary load
+* secondary input can be moved alone; p4 keeps a secondary load, r4 carries a primary load and both a tap load
 vlead lead vctrl pwl(0 0 1n 0)
 x4r vdd 0 p3 n3 p2 n2 r4p r4n lead mode c0 c1 c2 zebel_delay_cell
+xbr4 vdd 0 r4p tr4 amr4 asr4 aer4 apr4 zebel_tap_buffer
+ctr4 tr4 0 30f
+xar4 amr4 asr4 aer4 apr4 vdd 0 aux_loads
 xd4 vdd 0 vdd 0 p4 n4 d4p d4n vctrl mode c0 c1 c2 zebel_delay_cell
 xd4r vdd 0 r4p r4n 0 vdd d4rp d4rn vctrl vdd c0 c1 c2 zebel_delay_cell
 
@@ -247,10 +300,10 @@ repeat 16
   let vb = $vs * (1 - floor(co / 4))
   alter @vc2[pwl] = [ 0 $vs 3.6n $vs 3.65n $&vb ]
   alter vcode dc = 0
-  tran 40p 12n 0 40p
+  tran 40p 16n 0 40p
   wrdata cell_{$band}_0.txt v(p5) v(n5) v(p6) v(n6) v(dp) v(dn)
   alter vcode dc = 63
-  tran 40p 12n 0 40p
+  tran 40p 16n 0 40p
   wrdata cell_{$band}_63.txt v(p5) v(n5) v(p6) v(n6) v(dp) v(dn)
   let next = $band + 1
   set band = "$&next"

@@ -16,13 +16,14 @@ proc edges {table name edge} {
     return [measure::crossings $times $values $level $edge]
 }
 
-# x6 delay from the first two p5 edges after 6 ns to the p6 edges that follow, paired by time
+# x6 delay from the first two p5 edges after 10 ns to the p6 edges that follow, paired by time; at
+# 10 ns the edge at p5 left the splitter after the band switch at 3.6 ns even in the slowest band at ss
 proc cell_delay {table edge} {
     set from [edges $table v(p5) $edge]
     set to [edges $table v(p6) $edge]
     set delays {}
-    foreach start {6e-9 8e-9} {
-        lappend delays [measure::window_delay $from [list $to] $start 12e-9 2e-9]
+    foreach start {10e-9 12e-9} {
+        lappend delays [measure::window_delay $from [list $to] $start 16e-9 2e-9]
     }
     return [measure::mean $delays]
 }

@@ -34,6 +34,8 @@ The two outputs of a cell do not cross mid-rail together. The falling output cro
 
 The cell bench's cell_rise_fall is the single-ended rise minus fall of x6, timed from p5. In the bench's chain of nine cells the duty has not settled at x5, and x6 lengthens the high time of p (839 ps at p5 against 864 ps at p6 in band 15 at fine 63, tt), so the bench reads one cell's share of that settling (−24.9 ps there, −5.5 to −8 ps in mode 0) rather than a difference that builds up along the line. In the line the same band settles at 851 to 859 ps on ph0 to ph8. A change that cut s by a third (primary pfet 5.0 um) moved the bench's worst figure only from −24.9 to −21.1 ps.
 
+The cell bench now reads a settled chain. Four more cells stand ahead of the chain, so the cell under test is the tenth from the splitter, and every true output of the chain carries the line's tap load (a tap buffer with 30 fF and its four auxiliary loads), with none on the complements, as in the line. The run lasts 16 ns and the delay is read on the edges after 10 ns. At tt_025C_1v80 (runs cell_d10_tt, cell_L10_tt and cell_L14_tt, schematic, nominal devices) the worst figure went from 24.87 ps (the nine-cell chain, clean-clone CI run of commit 6471385) to 19.35 ps with the four cells added and 7.38 ps with the tap loads. A copy with eight cells ahead (fourteenth cell) read 5.08 ps. Between the tenth and the fourteenth cell the mode-1 bands moved by 0.9 ps in the mean (−4.6 against −3.7 ps), and single bands by up to 3 ps, which is the scatter of a reading at 50 steps a period. The mode-0 bands read within ±3 ps of zero, the mode-1 bands −1 to −7 ps (rise faster than fall). A figure near the 0.5 ps of the row would need 200 steps a period, which the bench does not take, since the row is missed by a wide margin.
+
 ### How it was run
 
 These figures come from decks outside the project, on the schematic with nominal devices, not from the project's benches. The cell and line netlists are those of commit bb8325a with the cell changed as listed. The model sections of each corner were taken from `signoff sim signoff/zebel.toml cell --corner tt_025C_1v80 --samples 0 --out build/explore/cell_tt` and from the bias bench run the same way at ss_125C_1v71 and ff_n40C_1v89. The line deck holds the line bench's circuit (kit clock buffer, splitter, the line and its tap loads) with vctrl held by a source at the levels that the corner's bias, string and follower give at DC for fine 0 and 63 (0.702 and 1.251 V at tt, 0.709 and 1.223 V at ss, 0.716 and 1.302 V at ff). It has the bench's schedule (start in band 8, five periods a band, read on the edge that the second ck edge after the switch sends down the line, a step of a period or more counted as lost), 50 steps a period, trap and KLU. With the committed cell it gives D(15,63) of 2.553 ns at tt and 3.348 ns at ss, against 2.553 and 3.346 ns from the line bench. The tt runs cover bands 0, 7, 8 and 15, and the ss runs bands 8 to 15 in turn, so a lost band ends the reading. The cell bench figures come from the bench's own deck cut to bands 0, 7, 8 and 15.
