@@ -2,7 +2,8 @@
 
 `make crossings` runs each block's shortest bench once at four crossings outside the specification's corners, from
 `offline/zebel_offline.toml`: ss at −40 °C and 1.71 V (resistors and capacitors high), ff at 125 °C and 1.71 V
-(low), and tt at 25 °C and 1.8 V with the passives low and with them high. The line is covered by its cell bench.
+(low), and tt at 25 °C and 1.8 V with the passives low and with them high. The line runs its own bench there, since the
+cell bench does not show the band table.
 The figures below are from one run (run X) of the blocks of commit 939f42d on the schematic, with the bench's own
 project rows judged at each crossing. The bbpd bench runs its 10 mismatch samples there too. The two bias rows are
 newer: they come from the mended bias of commit ef417c8, run alone at each crossing with
