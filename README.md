@@ -36,6 +36,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | G | the clean-clone `.ci/run` of commit ca0e946 |
 | J | the clean-clone `.ci/run` of commit ba6d061, which parks the bias's resistor node while it is off |
 | K | `make loop-full CORNER=tt_025C_1v80`, the whole transistor closed loop, commit c785a18 |
+| KS, KF | `make loop-full` at ss_125C_1v71 and ff_n40C_1v89, commit 2afcac8 |
 | H | the loop bench at tt_025C_1v80 at half the time step (`ZEBEL_STEPS_PER_PERIOD=100`), commit c785a18 |
 | E | `make enable-cycle` (the loop bench with CTRL cleared and set again), commit ba6d061 |
 | Q | the phase detector and sense benches of commit 5335f85 (`signoff sim`) |
@@ -105,7 +106,12 @@ about 57 and 51 CPU minutes.
 `make loop-full CORNER=...` runs the whole transistor closed loop from the same preset outside signoff. In run K at
 tt_025C_1v80 it locked 384 ns after its first update, settled in 293.5 ns, held fine 53 with a static phase error
 of 0.83 ps and drew 5.69 mW; the closed loop took 2,330 s of wall time at 75 to 83% of one core, about 30 CPU
-minutes, at the limit past which the two-run form serves. ss and ff were not run in that form. Run H, the loop
+minutes, at the limit past which the two-run form serves. In run KS at ss_125C_1v71 the scans chose band 4 (band 15
+at fine 63 is dead there, 1.7 T at 500 MHz) and the preset at fine 24, 52.4 ps early. The loop locked 576 ns after
+its first update, settled in 417.5 ns and held fine 51 with a static phase error of 0.68 ps at 6.12 mW. The closed
+loop took 2,035 CPU s (34 minutes) and the whole target 3,194 CPU s in 45.5 minutes of wall time. In run KF at
+ff_n40C_1v89 band 15 at fine 63 reads 84.7 ps early at 500 MHz, so the target printed locked = 0 after its band scan
+(4.4 minutes of wall time, about 6 CPU minutes). Run H, the loop
 bench at half the largest time step, agreed with the normal step within 0.1 ps on every transistor error and
 within one logic cycle (16 ns) on the settling run's times (doc/notes/loop.md, Convergence against half the step).
 
