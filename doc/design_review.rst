@@ -247,8 +247,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - The coarse switches load both edges alike (switch from the MIM's bottom plate to vssa); the trim is
        searched again in the lock band (DR36).
-     - slow-bands note (skew per band before and after, on the bottom-plate cell, not committed); duty rows
-       at every corner (duty loop work, pending)
+     - slow-bands note (skew per band before and after, on the bottom-plate cells vF and vH2, neither
+       committed); duty rows at every corner (duty loop work, pending)
    * - DR31
      - The model and duty benches ran outside CI, so their rows and the string fault were never judged there.
      - high
@@ -295,7 +295,9 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - One transient a frequency holds the slowest setting at or below 1.4 T and the start setting for
        20 periods at 48% and 52% input duty and judges ph8's swing over the last five.
-     - line bench ``live_settings`` at every corner (not built yet, pending)
+     - line bench ``live_settings`` at every corner (not built yet, pending); decks outside the project show
+       mode-0 settings dying at ss_125C_1v71 and 560 MHz at a shorter delay than mode-1 settings, so a hold of
+       the slowest setting at or below 1.4 T alone would miss them (slow-bands note, mode-0 loss)
    * - DR39
      - With every binding row in CI the CPU budget did not fit 60 minutes on 8 cores.
      - high
