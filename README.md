@@ -32,6 +32,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 
 | Run | What it is |
 |---|---|
+| N | the clean-clone `.ci/run` of commit 3cb2d8d (the cell bench's settled chain) |
 | L | the clean-clone `.ci/run` of commit 6471385 (logic that starts at band 0, fine 0; scans that record dead settings) |
 | G | the clean-clone `.ci/run` of commit ca0e946 |
 | J | the clean-clone `.ci/run` of commit ba6d061, which parks the bias's resistor node while it is off |
@@ -63,6 +64,12 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | logic bench failures (0), run L | **3 (listed misses)** | | |
 | logic reset, unknown outputs (0, Icarus), run L | 0 | | |
 | CTRL cleared and set again (project row enable_cycle, 1), run E | 1 | | |
+
+Run N took 52.9 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, 29 of 49 items met, both planted faults
+caught), with every row figure as in run L except the cell's rise and fall. The cell bench now reads the tenth cell
+of a chain whose true outputs carry the line's tap load, which gives 7.38, 8.21 and 6.59 ps at tt, ss and ff
+against 0.5 ps, and takes 14.5, 13.2 and 18.5 minutes a corner. The line bench took 16.8, 16.0 and 20.5 minutes
+a corner and 1.4 to 5.5 minutes a mismatch sample, and the loop bench 32.8, 31.3 and 5.4 minutes.
 
 Run L took 45.7 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, 29 of 49 items met, both planted faults
 caught). Its loop bench spent 59 (tt) and 52 (ss) CPU minutes in its scans, settling run and transistor run,
