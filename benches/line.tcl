@@ -1,231 +1,325 @@
 source [file join [file dirname [info script]] lib measure.tcl]
+source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib vctrl.tcl]
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "line: $name is not set"
-        exit 2
-    }
-}
-set dir $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set level [expr {$vdd / 2.0}]
-set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
-set period 2e-9
-set fine_codes {0 8 63}
-
-# A setting is held for hold periods and read on the edge that the second ck edge after the switch
-# sends down the line. The first edge reads up to 35 ps long at ss_125C_1v71, because the edge before
-# it left the cells at a shorter interval. The switch comes about 0.8 ns before a ck edge, so a slow
-# band at ss (3.5 ns from ph0 to ph8) ends within the setting.
-set hold 5.0
-set guard 0.2e-9
-set warm 0.6e-9
-set ramp 50e-12
 
 proc fail {message} {
     puts stderr "line: $message"
     exit 1
 }
 
-proc clock_pulse {frequency} {
-    global vdd
-    set period [expr {1.0 / $frequency}]
-    return [format {[ 0 %g 0.2n 30p 30p %g %g ]} $vdd [expr {$period / 2 - 30e-12}] $period]
-}
-
-# Every transient starts in band 8 (secondary inputs out, no coarse load), where the line carries edges
-# from the first cycle, and reaches its first setting after one and a half cycles, as a running line
-# moves between bands. A line started cold in a slow band at ss can lose its first pulses for good.
-proc first_switch {frequency} {
-    global warm
-    return [expr {$warm + 1.5 / $frequency}]
-}
-
-proc window_start {frequency index} {
-    global hold
-    return [expr {[first_switch $frequency] + $index * $hold / $frequency}]
-}
-
-# pwl text for a source that starts at first and takes each of values in turn, one a setting
-proc pwl {frequency first values} {
-    global ramp
-    set points [list 0 $first]
-    set previous $first
-    set index 0
-    foreach value $values {
-        set start [window_start $frequency $index]
-        lappend points [format %.6g $start] $previous [format %.6g [expr {$start + $ramp}]] $value
-        set previous $value
-        incr index
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
     }
-    return "\[ [join $points { }] \]"
+}
+set dir [file normalize $env(SIGNOFF_DIR)]
+set vdd $env(SIGNOFF_VDD)
+set level [expr {$vdd / 2.0}]
+set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
+# two decks at a time: each ngspice holds about 2 GB, and sign-off runs other benches beside this one
+set jobs [spice::env ZEBEL_LINE_JOBS 2]
+if {![string is integer -strict $jobs] || $jobs < 1} {
+    fail "ZEBEL_LINE_JOBS must be a positive count, not '$jobs'"
 }
 
-# source levels of band b; vmode and vc0..vc2 drive the kit inverters, so they carry the complement
+set frequencies {400e6 500e6 560e6}
+set fine_codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 24 32 40 48 56 63}
+if {[spice::env ZEBEL_LINE_CODES some] eq "all"} {
+    set fine_codes {}
+    for {set code 0} {$code <= 63} {incr code} {
+        lappend fine_codes $code
+    }
+}
+set first_edge 0.2e-9
+set ramp 50e-12
+set string_settle 8e-9
+set live_limit 1.4
+set phase_nodes {ph0 ph1 ph4 ph5 ph8}
+
+# kit cells
+set kit [file join $dir kit_cells.spice]
+if {[catch {
+    spice::write_file $kit [spice::kit_cells {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_1 \
+        sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1} ""]
+} message]} {
+    fail $message
+}
+
+# schedules
+# A transient is a list of segments {band code periods judge}, the first from the operating point.
+# Each later segment starts 0.4 T before a rising edge of the clock source. judge is the number of
+# periods at its end over which ph8's swing is judged, and a segment with 0 is not read.
+proc segment_start {period count} {
+    global first_edge
+    if {$count == 0} {
+        return 0.0
+    }
+    return [expr {$first_edge + ($count - 0.4) * $period}]
+}
+
+proc segment_times {period segments} {
+    set count 0
+    set times {}
+    foreach segment $segments {
+        set start [segment_start $period $count]
+        incr count [lindex $segment 2]
+        lappend times [list $start [segment_start $period $count]]
+    }
+    return $times
+}
+
 proc band_levels {band} {
     global vdd
-    set mode [expr {$band / 8}]
-    set coarse [expr {$band % 8}]
-    set levels [list [expr {$vdd * (1 - $mode)}]]
+    set levels [list [expr {$vdd * (1 - $band / 8)}]]
     foreach bit {0 1 2} {
-        lappend levels [expr {$vdd * (1 - (($coarse >> $bit) & 1))}]
+        lappend levels [expr {$vdd * (1 - ((($band % 8) >> $bit) & 1))}]
     }
     return $levels
 }
 
-# vctrl of a code, linear between the string's ends; code may be a shell variable
-proc code_lines {code} {
-    global vfine0 vfine63
-    return [list "let vq = $vfine0 + $code * ([expr {$vfine63 - $vfine0}]) / 63" "alter vctl dc = \$&vq"]
-}
-
-# alter lines for a transient at one fine code through a schedule of bands; a band may be given as
-# four source levels, and code may be a shell variable
-proc schedule_lines {frequency bands code {first 8}} {
-    set columns {{} {} {} {}}
-    foreach band $bands {
-        set levels [expr {[llength $band] == 4 ? $band : [band_levels $band]}]
-        for {set k 0} {$k < 4} {incr k} {
-            lset columns $k [concat [lindex $columns $k] [list [lindex $levels $k]]]
+proc pwl_text {times values} {
+    global ramp
+    set previous [lindex $values 0]
+    set points [list 0 $previous]
+    foreach pair [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$value != $previous} {
+            set start [lindex $pair 0]
+            lappend points [format %.6g $start] $previous [format %.6g [expr {$start + $ramp}]] $value
+            set previous $value
         }
     }
-    set lines [list "alter @vclk\[pulse\] = [clock_pulse $frequency]" {*}[code_lines $code]]
-    foreach source {vmode vc0 vc1 vc2} start [band_levels $first] column $columns {
-        lappend lines "alter @$source\[pwl\] = [pwl $frequency $start $column]"
+    if {[llength $points] == 2} {
+        lappend points 1e-6 $previous
     }
+    return "\[ [join $points { }] \]"
+}
+
+proc clock_text {frequency duty} {
+    global vdd first_edge
+    set period [expr {1.0 / $frequency}]
+    return [format {[ 0 %g %g 30p 30p %g %g ]} $vdd $first_edge [expr {$duty * $period - 30e-12}] $period]
+}
+
+proc table_nodes {{taps 0}} {
+    global phase_nodes
+    set nodes [lmap node $phase_nodes {string cat "v(xline.$node)"}]
+    if {$taps} {
+        for {set k 0} {$k <= 8} {incr k} {
+            lappend nodes "v(tap$k)"
+        }
+    }
+    return $nodes
+}
+
+proc transient_lines {name frequency duty segments {steps 50}} {
+    global dir vdd
+    set period [expr {1.0 / $frequency}]
+    set times [segment_times $period $segments]
+    set lines [list "alter @vclk\[pulse\] = [clock_text $frequency $duty]"]
+    foreach source {vmode vc0 vc1 vc2} index {0 1 2 3} {
+        set values [lmap segment $segments {lindex [band_levels [lindex $segment 0]] $index}]
+        lappend lines "alter @$source\[pwl\] = [pwl_text $times $values]"
+    }
+    for {set k 1} {$k <= 63} {incr k} {
+        set values [lmap segment $segments {vctrl::th_level $k [lindex $segment 1] $vdd}]
+        lappend lines "alter @vth$k\[pwl\] = [pwl_text $times $values]"
+    }
+    set step [expr {$period / $steps}]
+    lappend lines [format "tran %g %g 0 %g" $step [lindex $times end 1] $step] \
+        "wrdata [file join $dir $name.txt] [join [table_nodes] { }]"
     return $lines
 }
 
-proc tran_line {frequency count steps} {
-    set step [expr {1.0 / $frequency / $steps}]
-    set stop [window_start $frequency $count]
-    return [format "tran %g %g 0 %g" $step $stop $step]
-}
-
-# control lines that measure setting index of a transient as vector name (ph0 to ph8 through ph4),
-# reaching ph0 from ck through L3 so that no step takes more than a period
-proc window_meas {frequency index name} {
-    global level guard
-    set start [expr {[window_start $frequency $index] + $guard}]
-    return [list "meas tran ${name}c when v(ck)=$level rise=2 td=[format %.6g $start]" \
-        "meas tran ${name}l when v(xline.l3p)=$level rise=1 td=\$&${name}c" \
-        "meas tran ${name}a when v(xline.ph0)=$level rise=1 td=\$&${name}l" \
-        "meas tran ${name}m when v(xline.ph4)=$level rise=1 td=\$&${name}a" \
-        "meas tran ${name}b when v(xline.ph8)=$level rise=1 td=\$&${name}m" \
-        "let $name = ${name}b - ${name}a"]
-}
-
-set taps {}
-for {set k 0} {$k <= 8} {incr k} {
-    lappend taps "v(tap$k)"
-}
-set phases {v(ck) v(xline.l3p)}
-foreach k {0 1 4 5 8} {
-    lappend phases "v(xline.ph$k)"
-}
-set phases [join $phases " "]
-
-# kit cells used around the line, taken from the PDK's own netlist
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set library [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-if {[catch {open $library r} handle]} {
-    fail "no kit netlist: $handle"
-}
-set text [read $handle]
-close $handle
-set kit [file join $dir kit_cells.spice]
-set out [open $kit w]
-foreach cell {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__inv_1} {
-    if {![regexp "\n(\.subckt $cell .*?\n\.ends\[^\n\]*)" $text -> body]} {
-        fail "no $cell in the kit netlist"
-    }
-    puts $out $body
-}
-close $out
-
 # circuit
-# vctrl at both ends of the code from the corner's own bias, string and follower at DC, the code through
-# kit inverters. The transients hold vctrl with a source at those levels, linear in code between them,
-# because the string and its 63 drivers in every transient more than doubled the time of a mismatch sample.
-if {[catch {vctrl::table $dir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $kit $vdd 63} table]} {
-    fail $table
-}
-set vfine0 [dict get $table 0]
-set vfine63 [dict get $table 63]
+# The clock enters through a kit buffer, straight into the splitter or through the corrector at
+# trim 64. Every logic input (band, thermometer code, trim, enable) comes through a kit inverter.
+proc circuit {front} {
+    global env vdd kit
+    set text "* zebel line bench\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include $kit\n"
+    append text "\nvdd vdd 0 $vdd\n"
 
-set circuit [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @KIT@ $kit @VDD@ $vdd \
-    @VFINE0@ $vfine0] {zebel line bench
-.include @HEADER@
-.include @NETLIST@
-.include @KIT@
-.param vdd=@VDD@
-
-vdd vdd 0 {vdd}
-
-* clock through a kit buffer and the splitter
-vclk clk_in 0 pulse(0 {vdd} 0.2n 30p 30p 0.97n 2n)
-xcbuf clk_in 0 0 vdd vdd clk_dcc sky130_fd_sc_hd__clkbuf_4
-xsplit vdd 0 clk_dcc ck ckb zebel_split
-
-* band controls through kit inverters
-vmode mode_n 0 pwl(0 0 1n 0)
-vc0 c0_n 0 pwl(0 {vdd} 1n {vdd})
-vc1 c1_n 0 pwl(0 {vdd} 1n {vdd})
-vc2 c2_n 0 pwl(0 {vdd} 1n {vdd})
-xim mode_n 0 0 vdd vdd mode sky130_fd_sc_hd__inv_1
-xi0 c0_n 0 0 vdd vdd c0 sky130_fd_sc_hd__inv_1
-xi1 c1_n 0 0 vdd vdd c1 sky130_fd_sc_hd__inv_1
-xi2 c2_n 0 0 vdd vdd c2 sky130_fd_sc_hd__inv_1
-
-* vctrl at the levels of the corner's own string and follower
-vctl vctrl 0 @VFINE0@
-}]
-append circuit {xline vdd 0 ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8 zebel_line
-
-* adc inputs and auxiliary consumers
-}
-for {set k 0} {$k <= 8} {incr k} {
-    append circuit "ctap$k tap$k 0 30f\n"
-}
-foreach node {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8} {
-    append circuit "xload_$node $node 0 0 vdd vdd load_$node sky130_fd_sc_hd__inv_1\n"
-}
-append circuit "\n.options method=trap klu\n"
-
-set control {}
-lappend control ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
-
-
-# range and fine curve: every band at 500 MHz at each sampled code, at 400 MHz at fine 63, and band 0
-# at fine 0 at 560 MHz, one transient at 50 steps a period for each frequency and code
-set ranges {}
-set all_bands {}
-for {set band 0} {$band < 16} {incr band} {
-    lappend all_bands $band
-}
-if {!$sample} {
-    foreach code $fine_codes {
-        lappend ranges [list 500e6 $code $all_bands]
-    }
-    lappend ranges [list 400e6 63 $all_bands] [list 560e6 0 {0}]
-    foreach range $ranges {
-        lassign $range frequency code bands
-        set name range_[expr {int($frequency / 1e6)}]_$code
-        lappend control {*}[schedule_lines $frequency $bands $code] [tran_line $frequency [llength $bands] 50] \
-            "wrdata [file join $dir $name.txt] $phases"
+    append text "\n* clock\nvclk clk_src 0 pulse(0 $vdd 0.2n 30p 30p 0.97n 2n)\n"
+    append text "xcbuf clk_src 0 0 vdd vdd clk_in sky130_fd_sc_hd__clkbuf_4\n"
+    if {$front eq "corrected"} {
+        set trims {}
+        for {set bit 0} {$bit <= 6} {incr bit} {
+            set value [expr {$bit == 6 ? 0 : $vdd}]
+            append text "vtrim$bit l_trim$bit 0 $value\n"
+            append text "xitrim$bit l_trim$bit 0 0 vdd vdd trim$bit sky130_fd_sc_hd__inv_1\n"
+            lappend trims trim$bit
+        }
+        append text "xdcc vdd 0 clk_in [join $trims { }] ib_dcc clk_dcc zebel_dcc\n"
+        append text "xsplit vdd 0 clk_dcc ck ckb zebel_split\n"
+    } else {
+        append text "xsplit vdd 0 clk_in ck ckb zebel_split\n"
+        append text "xdcc_load ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5\n"
     }
 
-    # cold start at 400 MHz into band 7 at fine 63: the line starts from rest with the secondary inputs
-    # out (band 15), and they are switched in after six and a half periods, once the line carries edges
-    lappend control {*}[schedule_lines 400e6 {15 7 7 7} 63 15] [tran_line 400e6 4 50] \
-        "wrdata [file join $dir cold.txt] $phases"
+    append text "\n* logic clock, phase detector and monitor\n"
+    append text "xclkbuf clk_in 0 0 vdd vdd clk_div sky130_fd_sc_hd__clkbuf_1\n"
+    append text "xdiv vdd 0 clk_div clk_ctl zebel_div8\n"
+    append text "xbbpd vdd 0 pd0 pd8 clk_ctl late zebel_bbpd\n"
+    append text "xblate late 0 0 vdd vdd d_late sky130_fd_sc_hd__buf_1\n"
+    append text "xmon vdd 0 clk_ctl ib_mon clock_ok zebel_clk_monitor\n"
+    append text "xbok clock_ok 0 0 vdd vdd d_clock_ok sky130_fd_sc_hd__buf_1\n"
+
+    append text "\n* bias, string and follower\n"
+    append text "xien 0 0 0 vdd vdd en sky130_fd_sc_hd__inv_1\n"
+    append text "xbias vdd 0 en ib_sf ib_dcc ib_mon vhi vlo zebel_bias\n"
+    set th {}
+    for {set k 1} {$k <= 63} {incr k} {
+        append text "vth$k l_th$k 0 pwl(0 $vdd 1u $vdd)\n"
+        append text "xith$k l_th$k 0 0 vdd vdd th$k sky130_fd_sc_hd__inv_1\n"
+        lappend th th$k
+    }
+    append text "xdac vdd 0 vhi vlo [join $th { }] vdac zebel_dac\n"
+    append text "xsf vdd 0 vdac ib_sf vctrl zebel_sf\n"
+
+    append text "\n* band\n"
+    foreach name {mode c0 c1 c2} level [band_levels 0] {
+        append text "v$name l_$name 0 pwl(0 $level 1u $level)\n"
+        append text "xi$name l_$name 0 0 vdd vdd $name sky130_fd_sc_hd__inv_1\n"
+    }
+
+    append text "\n* line and its consumers\n"
+    append text "xline vdd 0 ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8\n"
+    append text "+ mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8 zebel_line\n"
+    for {set k 0} {$k <= 8} {incr k} {
+        append text "ctap$k tap$k 0 30f\n"
+    }
+    foreach node {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8} {
+        append text "xload_$node $node 0 0 vdd vdd load_$node sky130_fd_sc_hd__inv_1\n"
+    }
+    append text "\n* wire loads, estimated as in the top level\n"
+    append text "ccw_vctrl vctrl 0 20f\nccw_clk_ctl clk_ctl 0 15f\nccw_pd0 pd0 0 5f\nccw_pd8 pd8 0 5f\n"
+    append text "\n.options method=trap klu\n"
+    return $text
 }
 
-# lock band at 500 MHz: lowest band that is late at fine 63, then the code by bisection to a bracket
-# of four codes, both on ngspice measures. Search state is kept in shell variables, because every
-# tran starts a new plot and vectors of the last one are out of reach.
+proc write_deck {name front control} {
+    global dir
+    set deck [file join $dir $name.sp]
+    set lines [list ".control" "set noaskquit" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "set numdgt=12" {*}$control "rusage all" "echo deck done" "quit" ".endc" ".end"]
+    spice::write_file $deck "[circuit $front]\n[join $lines \n]\n"
+    return $deck
+}
+
+# jobs
+# Decks run side by side, at most limit at once, one ngspice process each, in the bench folder so that
+# files ngspice drops stay out of the project.
+proc run_decks {decks limit} {
+    global dir
+    set ::env(OMP_NUM_THREADS) 1
+    set waiting $decks
+    set running {}
+    set texts [dict create]
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $limit && [llength $waiting]} {
+            set deck [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            set log [file rootname $deck].log
+            set mark $log.status
+            file delete -force $mark
+            exec sh -c {cd "$4" && ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $mark $dir &
+            lappend running $deck
+        }
+        after 2000
+        set still {}
+        foreach deck $running {
+            set mark [file rootname $deck].log.status
+            if {[file exists $mark] && [file size $mark] > 0} {
+                set log [file rootname $deck].log
+                set status [string trim [spice::read_file $mark]]
+                if {[catch {spice::check $deck $log [expr {$status ne "0"}] 0} text]} {
+                    fail $text
+                }
+                if {[string first "deck done" $text] < 0} {
+                    fail "ngspice stopped before the end of $deck (see $log)"
+                }
+                set usage [spice::usage $log]
+                puts [format "line: %s took %.0f CPU s of analysis, %.0f s wall" [file tail [file rootname $deck]] \
+                    [dict get $usage cpu] [dict get $usage elapsed]]
+                dict set texts $deck $text
+            } else {
+                lappend still $deck
+            }
+        }
+        set running $still
+    }
+    return $texts
+}
+
+# reading
+proc read_edges {name} {
+    global dir level
+    set table [measure::read_table [file join $dir $name.txt]]
+    set edges [dict create]
+    foreach node {ph0 ph1 ph4 ph5 ph8} {
+        lassign [measure::column $table "v(xline.$node)"] times values
+        dict set edges $node [measure::crossings $times $values $level rise]
+    }
+    lassign [measure::column $table "v(xline.ph8)"] times values
+    return [list $table $edges $times $values]
+}
+
+# one record a read segment: dict of band code frequency live delay lead, delay and lead empty where
+# ph8 has no edge to read. A segment that follows a band change or the operating point is read from
+# its second edge on, because the first edge after a switch still carries the earlier setting's history.
+proc read_transient {name frequency segments} {
+    global vdd
+    set period [expr {1.0 / $frequency}]
+    lassign [read_edges $name] table edges times values
+    set records {}
+    set previous ""
+    foreach segment $segments window [segment_times $period $segments] {
+        lassign $segment band code periods judge
+        lassign $window start stop
+        set skip [expr {$band ne $previous ? 1.6 * $period : 0.0}]
+        set previous $band
+        if {$judge == 0} {
+            continue
+        }
+        set swing [measure::full_swing $times $values $stop $period $judge $vdd]
+        if {[catch {measure::last_delay $edges [expr {$start + $skip}] $stop $period} result]} {
+            set delay ""
+            set lead ""
+        } else {
+            lassign $result delay first fifth
+            set lead [expr {$first - $fifth}]
+        }
+        set live [expr {$swing && $delay ne ""}]
+        set phase ""
+        foreach t [dict get $edges ph0] {
+            if {$t >= $start} {
+                set phase [expr {fmod($t - $start, $period)}]
+                break
+            }
+        }
+        lappend records [dict create band $band code $code frequency $frequency period $period live $live \
+            delay $delay lead $lead phase $phase]
+    }
+    return $records
+}
+
+proc megahertz {frequency} {
+    return [format %.0f [expr {$frequency / 1e6}]]
+}
+
+proc settle_periods {frequency} {
+    global string_settle
+    return [expr {int(ceil($string_settle * $frequency))}]
+}
+
+# lock point on the phase detector
+# Band by bisection on late at fine 63, then the code by bisection at T/50, then a walk at T/200 until
+# the decision turns between neighbouring codes. The walk starts one code above the bracket, because
+# T/50 reads the delay about 5 ps long and the turn at T/200 lies one or two codes higher. A mismatch
+# sample walks at T/50 from the bracket's top instead, where the turn is the bracket itself, to halve
+# its CPU; T/50 reads the tap spacing within about 0.7 ps of T/200. Each run
+# starts in band 0 and switches after two periods, as a running line moves between bands. Every vector
+# is made before the first tran, because one made later belongs to that tran's plot and is gone after
+# the next tran.
 proc band_variables {variable} {
     global vdd
     return [list "let md = floor(\$$variable / 8)" "let co = \$$variable - 8 * md" \
@@ -234,224 +328,486 @@ proc band_variables {variable} {
         "let vb = $vdd * (1 - (floor(co / 2) - 2 * floor(co / 4)))" "set l1 = \"\$&vb\"" \
         "let vb = $vdd * (1 - floor(co / 4))" "set l2 = \"\$&vb\""]
 }
-set levels_variable [list [list {$lm} {$l0} {$l1} {$l2}]]
-lappend control "set blo = 0" "set bhi = 15"
-for {set step 0} {$step < 4} {incr step} {
-    lappend control "let bm = floor((\$blo + \$bhi) / 2)" "set bmv = \"\$&bm\"" {*}[band_variables bmv] \
-        {*}[schedule_lines 500e6 $levels_variable 63] [tran_line 500e6 1 50] \
-        {*}[window_meas 500e6 0 ds] \
-        "echo search $step band \$bmv delay \$&ds" \
-        "if ds >= $period" "set bhi = \$bmv" "else" "let nb = \$bmv + 1" "set blo = \"\$&nb\"" "end"
-}
-lappend control "echo lock band \$blo" {*}[band_variables blo] "set clo = 0" "set chi = 63"
-for {set step 0} {$step < 4} {incr step} {
-    lappend control "let cm = floor((\$clo + \$chi) / 2)" "set cmv = \"\$&cm\"" \
-        {*}[schedule_lines 500e6 $levels_variable {$cmv}] [tran_line 500e6 1 50] \
-        {*}[window_meas 500e6 0 dc] \
-        "echo code $step \$cmv delay \$&dc" \
-        "if dc >= $period" "set chi = \$cmv" "else" "set clo = \$cmv" "end"
-}
 
-# tap error: both ends of the bracket at 200 steps a period, interpolated to one period from ph0 to
-# ph8, because the 50-step search reads the delay a few ps off
-foreach end {clo chi} name {taps_low taps_high} {
-    lappend control {*}[schedule_lines 500e6 $levels_variable "\$$end"] [tran_line 500e6 1 200] \
-        "wrdata [file join $dir $name.txt] $phases [join $taps { }]"
-}
-lappend control "echo tap codes \$clo \$chi" "echo bench done" "quit" ".endc" ".end"
-
-set deck [file join $dir line.sp]
-set handle [open $deck w]
-puts $handle $circuit
-puts $handle [join $control "\n"]
-close $handle
-
-# run in the bench folder, so files ngspice drops (bsim4v5.out) stay out of the project
-set log [file join $dir line.log]
-cd $dir
-set begin [clock milliseconds]
-if {[catch {exec ngspice -b $deck > $log 2>@1} result]} {
-    fail "ngspice failed: $result (see $log)"
-}
-set handle [open $log r]
-set output [read $handle]
-close $handle
-foreach line [split $output "\n"] {
-    if {[regexp -nocase {^\s*error} $line] || [regexp {failed} $line]} {
-        fail "ngspice reported: $line"
+proc search_run {steps table} {
+    global ramp vdd dir
+    set frequency 500e6
+    set period [expr {1.0 / $frequency}]
+    set switch [segment_start $period 2]
+    set stop [segment_start $period 8]
+    set lines [list "alter @vclk\[pulse\] = [clock_text $frequency 0.5]"]
+    foreach source {vmode vc0 vc1 vc2} first [band_levels 0] variable {lm l0 l1 l2} {
+        lappend lines [format {alter @%s[pwl] = [ 0 %g %.6g %g %.6g $%s %.6g $%s ]} $source $first $switch $first \
+            [expr {$switch + $ramp}] $variable $stop $variable]
     }
+    for {set k 1} {$k <= 63} {incr k} {
+        lappend lines [format {alter @vth%d[pwl] = [ 0 $lth%d 1e-6 $lth%d ]} $k $k $k]
+    }
+    set step [expr {$period / $steps}]
+    lappend lines [format "tran %g %g 0 %g" $step $stop $step] \
+        [format "meas tran lateavg avg v(xbbpd.hold) from=%.6g to=%.6g" [expr {$stop - 3 * $period}] $stop] \
+        "let islate = lateavg gt [expr {$vdd / 2}]"
+    if {$table ne ""} {
+        lappend lines "wrdata [file join $dir $table.txt] [join [table_nodes 1] { }]"
+    }
+    return $lines
 }
-if {[string first "bench done" $output] < 0} {
-    fail "ngspice stopped before the end (see $log)"
-}
-puts [format "line: ngspice took %.1f s" [expr {([clock milliseconds] - $begin) / 1000.0}]]
-puts [format "vctrl_fine0_v = %.4f" $vfine0]
-puts [format "vctrl_fine63_v = %.4f" $vfine63]
 
-# edge lists of a table, rising edges unless told
-proc table_edges {path nodes {edge rise}} {
+set walk_limit 12
+
+proc lock_control {} {
+    global vdd sample
+    set walk_steps [expr {$sample ? 50 : 200}]
+    set walk_start [expr {$sample ? "chi" : "min(chi + 1, 63)"}]
+    set lines {}
+    foreach {name value} {blo 0 bhi 15 bm 0 clo 0 chi 63 cm 63 found 0 islate 0 lv 0 md 0 co 0 vb 0
+            lo -1 hi 64 sz 1 dir 0 gap 65} {
+        lappend lines "let $name = $value"
+    }
+    lappend lines {*}[vctrl::th_variables cm $vdd]
+    for {set step 0} {$step < 4} {incr step} {
+        lappend lines "let bm = floor((blo + bhi) / 2)" "set bmv = \"\$&bm\"" {*}[band_variables bmv] \
+            {*}[search_run 50 ""] "echo search band \$&bm late \$&islate" \
+            "if islate" "let bhi = bm" "else" "let blo = bm + 1" "end"
+    }
+    lappend lines "set bv = \"\$&blo\"" "echo lock band \$bv" {*}[band_variables bv] "let clo = 0" "let chi = 63"
+    for {set step 0} {$step < 6} {incr step} {
+        lappend lines "let cm = floor((clo + chi) / 2)" {*}[vctrl::th_variables cm $vdd] \
+            {*}[search_run 50 ""] "echo search code \$&cm late \$&islate" \
+            "if islate" "let chi = cm" "else" "let clo = cm" "end"
+    }
+    # The walk keeps the highest early code lo and the lowest late code hi it has decided. Until it has
+    # decided both ways it steps away from the decided side, doubling its step (up to 16 codes) while
+    # the decisions repeat, because a sample's turn can lie several codes from the bisection's bracket;
+    # once it has both, it halves the gap until the two codes are neighbours. found is 2 where the
+    # band's end is reached with no turn.
+    lappend lines "let cm = $walk_start"
+    for {set step 0} {$step < $::walk_limit} {incr step} {
+        lappend lines "if found eq 0" {*}[vctrl::th_variables cm $vdd] {*}[search_run $walk_steps walk$step] \
+            "echo walk $step code \$&cm late \$&islate" \
+            "if islate" "if cm lt hi" "let hi = cm" "end" "else" "if cm gt lo" "let lo = cm" "end" "end" \
+            "let gap = hi - lo" \
+            "if lo lt 0" \
+                "if dir eq -1" "let sz = 2 * sz" "else" "let sz = 1" "end" "if sz gt 16" "let sz = 16" "end" \
+                "let dir = -1" "let cm = hi - sz" "if cm lt 0" "let cm = 0" "end" "if hi eq 0" "let found = 2" "end" \
+            "else" "if hi gt 63" \
+                "if dir eq 1" "let sz = 2 * sz" "else" "let sz = 1" "end" "if sz gt 16" "let sz = 16" "end" \
+                "let dir = 1" "let cm = lo + sz" "if cm gt 63" "let cm = 63" "end" "if lo eq 63" "let found = 2" "end" \
+            "else" "if gap eq 1" "let found = 1" "else" "let cm = floor((lo + hi) / 2)" "end" "end" "end" \
+            "end"
+    }
+    lappend lines "echo walk end found \$&found"
+    return $lines
+}
+
+# tap offsets from tap0 of the tap0 edge that starts 2.5 periods before the end of a walk run
+proc walk_offsets {name} {
     global dir level
-    set table [measure::read_table [file join $dir $path]]
-    set result {}
-    foreach node $nodes {
-        lassign [measure::column $table $node] times values
-        lappend result [measure::crossings $times $values $level $edge]
+    set period 2e-9
+    set table [measure::read_table [file join $dir $name.txt]]
+    set taps {}
+    for {set k 0} {$k <= 8} {incr k} {
+        lassign [measure::column $table "v(tap$k)"] times values
+        lappend taps [measure::crossings $times $values $level rise]
     }
-    return $result
+    set stop [segment_start $period 8]
+    return [measure::tap_offsets $taps $period [expr {$stop - 2.5 * $period}]]
 }
 
-# ph0 edge of setting index, sent by the second ck edge after the switch; edges is the list of edge
-# lists of ck, l3p, ph0, ph1, ph4, ph5 and ph8
-proc setting_edge {edges frequency index} {
-    global guard
-    set period [expr {1.0 / $frequency}]
-    set start [expr {[window_start $frequency $index] + $guard}]
-    set stop [window_start $frequency [expr {$index + 1}]]
-    lassign $edges ck l3 ph0
-    set clock [measure::next_edge $ck [expr {[measure::next_edge $ck $start] + $period / 2}]]
-    return [expr {$clock + [measure::window_delay $ck [list $l3 $ph0] $clock $stop $period]}]
-}
+proc lock_figures {text} {
+    if {![regexp {lock band (\d+)} $text -> band]} {
+        fail "no lock band in the lock deck's log"
+    }
+    if {![regexp {walk end found (\S+)} $text -> found]} {
+        fail "the walk did not end in the lock deck's log"
+    }
+    set found [expr {int(round($found))}]
+    if {$found ni {1 2}} {
+        fail "the phase detector's decision did not turn in $::walk_limit walk runs"
+    }
+    set runs {}
+    set names [dict create]
+    foreach {all step code late} [regexp -all -inline -line {^walk (\d+) code (\S+) late (\S+)} $text] {
+        set code [expr {int(round($code))}]
+        set late [expr {int(round($late))}]
+        lappend runs [list $code $late]
+        dict set names $code walk$step
+    }
+    puts "lock band $band, phase detector on the walk: [join [lmap run $runs {format %s:%s {*}$run}] { }] (code:late)"
 
-# ph0 to ph8 delay of setting index through ph4, and C1's and C5's delays on the same edge
-proc setting_delays {edges frequency index} {
-    set period [expr {1.0 / $frequency}]
-    set origin [setting_edge $edges $frequency $index]
-    set stop [window_start $frequency [expr {$index + 1}]]
-    lassign $edges ck l3 ph0 ph1 ph4 ph5 ph8
-    set line [measure::window_delay $ph0 [list $ph4 $ph8] $origin $stop $period]
-    set first [measure::window_delay $ph0 [list $ph1] $origin $stop $period]
-    set fifth [measure::window_delay $ph0 [list $ph4 $ph5] $origin $stop $period]
-    set fourth [measure::window_delay $ph0 [list $ph4] $origin $stop $period]
-    return [list $line $first [expr {$fifth - $fourth}]]
-}
-
-set phase_nodes {v(ck) v(xline.l3p) v(xline.ph0) v(xline.ph1) v(xline.ph4) v(xline.ph5) v(xline.ph8)}
-if {!$sample} {
-    foreach range $ranges {
-        lassign $range frequency code bands
-        set megahertz [expr {int($frequency / 1e6)}]
-        if {[catch {table_edges range_${megahertz}_$code.txt $phase_nodes} edges]} {
-            fail $edges
-        }
-        set index 0
-        foreach band $bands {
-            if {[catch {setting_delays $edges $frequency $index} value]} {
-                fail "band $band, fine $code at $megahertz MHz: $value"
+    # a band whose every code is early (or late) keeps the residual of its end code in the tap error
+    if {$found == 2} {
+        lassign [lindex $runs end] code late
+        if {[catch {
+            set errors {}
+            set k 0
+            foreach offset [walk_offsets [dict get $names $code]] {
+                incr k
+                lappend errors [expr {$offset - $k * 2e-9 / 8}]
             }
-            lassign $value delay($megahertz,$band,$code) first fifth
-            set lead($megahertz,$band,$code) [expr {$first - $fifth}]
-            incr index
+        } message]} {
+            fail "tap error: $message"
         }
+        puts "the decision does not turn inside band $band, every code [expr {$late ? "late" : "early"}],\
+            so the residual at fine $code counts; tap errors (ps): [join [lmap value $errors {format %.2f [expr {$value * 1e12}]}] { }]"
+        puts [format "tap_error_max_ps = %.3f" [expr {[measure::worst_abs $errors] * 1e12}]]
+        return
     }
-    puts "band   d500 fine 0   d500 fine 63   d400 fine 63   span %   lead error at fine 0, 63 (ps)"
-    set longest 0.0
-    set leads {}
-    for {set band 0} {$band < 16} {incr band} {
-        puts [format "%4d   %10.4f   %12.4f   %12.4f   %6.1f   %6.2f %6.2f" $band [expr {$delay(500,$band,0) * 1e9}] \
-            [expr {$delay(500,$band,63) * 1e9}] [expr {$delay(400,$band,63) * 1e9}] \
-            [expr {100 * ($delay(500,$band,63) / $delay(500,$band,0) - 1)}] \
-            [expr {$lead(500,$band,0) * 1e12}] [expr {$lead(500,$band,63) * 1e12}]]
-        set longest [expr {max($longest, $delay(400,$band,63))}]
-        lappend leads $lead(500,$band,0) $lead(500,$band,63)
-    }
-
-    # a band whose delay falls with the code has no overlap; the figure is then left out, so its row fails
-    set overlaps {}
-    set broken {}
-    for {set band 0} {$band < 15} {incr band} {
-        set next [expr {$band + 1}]
-        if {[catch {measure::overlap_pct $delay(500,$band,0) $delay(500,$band,63) \
-            $delay(500,$next,0) $delay(500,$next,63)} value]} {
-            lappend broken "bands $band and $next: $value"
-            lappend overlaps nan
-        } else {
-            lappend overlaps $value
-        }
-    }
-    puts "overlap %: [join [lmap value $overlaps {expr {$value eq "nan" ? "-" : [format %.1f $value]}}] { }]"
-
-    # fine curve: smallest rise between adjacent sampled codes over every band
-    set rises {}
-    for {set band 0} {$band < 16} {incr band} {
-        set row {}
-        foreach low [lrange $fine_codes 0 end-1] high [lrange $fine_codes 1 end] {
-            lappend row [expr {$delay(500,$band,$high) - $delay(500,$band,$low)}]
-        }
-        puts [format "fine curve band %2d, rise between codes %s (ps): %s" $band [join $fine_codes ,] \
-            [join [lmap value $row {format %.2f [expr {$value * 1e12}]}] " "]]
-        lappend rises {*}$row
-    }
-
-    # cold start: an edge must pass from ph0 to ph8 in the last setting, eight periods after the switch
     if {[catch {
-        set edges [table_edges cold.txt $phase_nodes]
-        set cold [list [lindex [setting_delays $edges 400e6 3] 0]]
+        lassign [measure::bbpd_turn $runs] early late
+        set errors [measure::turn_errors [walk_offsets [dict get $names $early]] \
+            [walk_offsets [dict get $names $late]] 2e-9]
     } message]} {
-        puts "cold start into band 7 at fine 63 carries no edge to ph8: $message"
-        set cold_ok 0
-    } else {
-        puts [format "cold start into band 7 at fine 63: ph0 to ph8 %.1f ps" [expr {[lindex $cold 0] * 1e12}]]
-        set cold_ok 1
+        fail "tap error: $message"
     }
+    puts "decision turns between fine $early and $late; tap errors (ps): [join [lmap value $errors {format %.2f [expr {$value * 1e12}]}] { }]"
+    puts [format "tap_error_max_ps = %.3f" [expr {[measure::worst_abs $errors] * 1e12}]]
+}
 
-    puts [format "lock_min_mhz = %.2f" [expr {1e-6 / $longest}]]
-    puts [format "lock_max_mhz = %.2f" [expr {1e-6 / $delay(560,0,0)}]]
-    if {[llength $broken] > 0} {
-        puts stderr "line: no band overlap figure, [join $broken {; }]"
-    } else {
-        puts [format "band_overlap_min_pct = %.2f" [lindex [lsort -real $overlaps] 0]]
+# first runs: the slow end of every band at each frequency, the lock point, the cold start through
+# the corrector
+set lock_deck [write_deck lock direct [lock_control]]
+if {$sample} {
+    set texts [run_decks [list $lock_deck] 1]
+    lock_figures [dict get $texts $lock_deck]
+    exit 0
+}
+
+set decks {}
+set transients [dict create]
+foreach frequency $frequencies {
+    set segments [list [list 0 63 2 0]]
+    for {set band 0} {$band < 16} {incr band} {
+        lappend segments [list $band 63 4 1]
     }
+    set name range_[megahertz $frequency]
+    dict set transients $name [list $frequency $segments]
+    lappend decks [write_deck $name direct [transient_lines $name $frequency 0.5 $segments]]
+}
+lappend decks $lock_deck
+
+set cold_frequency 560e6
+set control {}
+foreach duty {0.4 0.6} {
+    set name cold_[format %.0f [expr {$duty * 100}]]
+    set segments [list [list 0 0 20 5]]
+    dict set transients $name [list $cold_frequency $segments]
+    lappend control {*}[transient_lines $name $cold_frequency $duty $segments]
+}
+lappend decks [write_deck cold corrected $control]
+
+set texts [run_decks $decks $jobs]
+lock_figures [dict get $texts $lock_deck]
+
+set records {}
+foreach frequency $frequencies {
+    set name range_[megahertz $frequency]
+    if {[catch {read_transient $name $frequency [lindex [dict get $transients $name] 1]} result]} {
+        fail "$name: $result"
+    }
+    lappend records {*}$result
+}
+
+proc find_record {records frequency band code} {
+    foreach record $records {
+        if {[dict get $record frequency] == $frequency && [dict get $record band] == $band
+                && [dict get $record code] == $code} {
+            return $record
+        }
+    }
+    return ""
+}
+
+proc live_at {records frequency band code} {
+    set record [find_record $records $frequency $band $code]
+    return [expr {$record eq "" ? "" : [dict get $record live]}]
+}
+
+puts "ph0 to ph8 at fine 63 (ns), dead where no figure:"
+puts "band  [join [lmap frequency $frequencies {format %8s [megahertz $frequency]MHz}] {}]"
+for {set band 0} {$band < 16} {incr band} {
+    set row [format "%4d  " $band]
+    foreach frequency $frequencies {
+        set record [find_record $records $frequency $band 63]
+        if {[dict get $record live]} {
+            append row [format %8.4f [expr {[dict get $record delay] * 1e9}]]
+        } else {
+            append row "    dead"
+        }
+    }
+    puts $row
+}
+
+# second runs: the fine curves. The bands are split into three runs of neighbouring bands, the fastest
+# at 560 MHz (band 0 there gives the top of the lock range) and the slowest at 400 MHz, each band at a
+# frequency where the range run found its slow end live, at or below the live limit where it can be.
+# The band at each boundary is read at both frequencies, because the delay at fine 63 reads up to 2%
+# longer at 400 MHz than at 560 MHz, and an overlap must come from two curves read at one frequency.
+
+# A code is held for as many periods as the first ph0 edge after the switch needs to reach ph8, from
+# the slow end's delay and ph0 phase. ph0 comes up to 0.15 T earlier at lower codes, through the lead
+# cells, so a phase closer than that to the switch is taken a period later.
+proc fine_hold {records frequency band} {
+    set period [expr {1.0 / $frequency}]
+    set slow [find_record $records $frequency $band 63]
+    if {$slow eq "" || ![dict get $slow live] || [dict get $slow phase] eq ""} {
+        return 3
+    }
+    set delay [dict get $slow delay]
+    if {$delay <= $period} {
+        return 2
+    }
+    set phase [dict get $slow phase]
+    if {$phase < 0.15 * $period} {
+        set phase [expr {$phase + 0.85 * $period}]
+    }
+    return [expr {max(2, int(ceil(($phase + $delay) / $period + 0.05)))}]
+}
+
+set base [dict create]
+set cost [dict create]
+set penalty [dict create]
+foreach frequency $frequencies {
+    dict set base $frequency [expr {2 * ([settle_periods $frequency] + 40) / $frequency}]
+    for {set band 0} {$band < 16} {incr band} {
+        dict set cost $frequency,$band \
+            [expr {([llength $fine_codes] * [fine_hold $records $frequency $band] + [settle_periods $frequency]) / $frequency}]
+        set record [find_record $records $frequency $band 63]
+        if {![dict get $record live]} {
+            dict set penalty $frequency,$band 1000
+        } elseif {[dict get $record delay] > $live_limit / $frequency} {
+            dict set penalty $frequency,$band 1
+        } else {
+            dict set penalty $frequency,$band 0
+        }
+    }
+}
+if {[catch {measure::band_split [lsort -real -decreasing $frequencies] 16 $cost $penalty $base} split]} {
+    fail $split
+}
+set fine_bands [dict create]
+foreach frequency [lsort -real -decreasing $frequencies] run $split {
+    dict set fine_bands $frequency $run
+    puts "fine curves at [megahertz $frequency] MHz: bands [join $run {, }]"
+}
+set decks {}
+foreach frequency $frequencies {
+    set bands [expr {[dict exists $fine_bands $frequency] ? [dict get $fine_bands $frequency] : {}}]
+    set codes $fine_codes
+    set segments {}
+    foreach band $bands {
+        set hold [fine_hold $records $frequency $band]
+        if {[llength $segments] == 0} {
+            lappend segments [list 0 [lindex $codes 0] 2 0]
+        }
+
+        # the first code after a band change or the start reads long for a few periods
+        set first 1
+        foreach code [lrange $codes 0 end-1] {
+            lappend segments [list $band $code [expr {$first ? max($hold, 6) : $hold}] 1]
+            set first 0
+        }
+        lappend segments [list $band [lindex $codes end] [expr {[settle_periods $frequency] + $hold}] 1]
+        set codes [lreverse $codes]
+    }
+    if {[llength $segments]} {
+        set name fine_[megahertz $frequency]
+        dict set transients $name [list $frequency $segments]
+        lappend decks [write_deck second_[megahertz $frequency] direct \
+            [transient_lines $name $frequency 0.5 $segments]]
+    }
+}
+run_decks $decks $jobs
+
+set fine_records {}
+set cold_records {}
+dict for {name transient} $transients {
+    lassign $transient frequency segments
+    if {![string match fine_* $name] && ![string match cold_* $name]} {
+        continue
+    }
+    if {[catch {read_transient $name $frequency $segments} result]} {
+        fail "$name: $result"
+    }
+    switch -glob $name {
+        fine_* {lappend fine_records {*}$result}
+        cold_* {lappend cold_records {*}[lmap record $result {dict set record name $name}]}
+    }
+}
+
+# third runs: the live holds. At each frequency and for each mode, the slowest setting at or below the
+# limit among the scans and the fine curves (the line's delay hardly depends on the input frequency, so
+# a curve read at another frequency places its codes), held with the start setting for 20 periods at
+# 48% and 52% input duty. Mode 0 is held as well as mode 1, because its settings can die at a shorter
+# delay than mode 1's.
+set decks {}
+set holds [dict create]
+foreach frequency $frequencies {
+    set period [expr {1.0 / $frequency}]
+    set segments [list [list 0 0 20 5]]
+    foreach mode {0 1} {
+        if {[catch {measure::slowest_below [concat $records $fine_records] $mode [expr {$live_limit * $period}]} choice]} {
+            fail "[megahertz $frequency] MHz: $choice"
+        }
+        lassign $choice band code
+        lappend segments [list $band $code [expr {[settle_periods $frequency] + 20}] 5]
+        dict lappend holds $frequency "band $band fine $code"
+    }
+    set control {}
+    foreach duty {0.48 0.52} {
+        set name live_[megahertz $frequency]_[format %.0f [expr {$duty * 100}]]
+        dict set transients $name [list $frequency $segments]
+        lappend control {*}[transient_lines $name $frequency $duty $segments]
+    }
+    lappend decks [write_deck third_[megahertz $frequency] direct $control]
+}
+dict for {frequency settings} $holds {
+    puts "held at [megahertz $frequency] MHz: the start setting, [join $settings { and }]"
+}
+run_decks $decks $jobs
+
+set live_records {}
+dict for {name transient} $transients {
+    lassign $transient frequency segments
+    if {[string match live_* $name]} {
+        if {[catch {read_transient $name $frequency $segments} result]} {
+            fail "$name: $result"
+        }
+        lappend live_records {*}[lmap record $result {dict set record name $name}]
+    }
+}
+
+# live settings
+foreach record [concat $live_records $cold_records] {
+    dict with record {
+        set text [expr {$delay eq "" ? "no edge at ph8" : [format "%.4f ns, %.3f T" [expr {$delay * 1e9}] [expr {$delay / $period}]]}]
+        puts [format "%s: band %2d fine %2d %s, %s" $name $band $code [expr {$live ? "live" : "dead"}] $text]
+    }
+}
+if {[catch {measure::live_settings [concat $records $fine_records $live_records $cold_records] $live_limit} result]} {
+    fail "live settings: $result"
+}
+lassign $result value source
+puts "live settings: $source"
+puts [format "live_settings = %.3f" $value]
+
+set cold_ok 1
+foreach record $cold_records {
+    set cold_ok [expr {$cold_ok && [dict get $record live]}]
+}
+puts "cold_start_ok = $cold_ok"
+
+# fine curve, one a band and frequency read
+set curves [dict create]
+set gaps {}
+dict for {frequency bands} $fine_bands {
+    foreach band $bands {
+        set curve [dict create]
+        set dead {}
+        foreach record $fine_records {
+            if {[dict get $record band] == $band && [dict get $record frequency] == $frequency} {
+                if {[dict get $record live]} {
+                    dict set curve [dict get $record code] [dict get $record delay]
+                } else {
+                    lappend dead [dict get $record code]
+                }
+            }
+        }
+        if {[llength $dead]} {
+            lappend gaps "band $band dead at fine [join $dead ,] at [megahertz $frequency] MHz"
+        }
+        dict set curves $frequency,$band $curve
+    }
+}
+set rises {}
+foreach key [lsort -dictionary [dict keys $curves]] {
+    lassign [split $key ,] frequency band
+    set curve [dict get $curves $key]
+    set row {}
+    set codes [lsort -integer [dict keys $curve]]
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        lappend row [expr {[dict get $curve $high] - [dict get $curve $low]}]
+    }
+    lappend rises {*}$row
+    set ends [expr {[dict exists $curve 0] && [dict exists $curve 63] ?
+        [format "%.4f to %.4f ns" [expr {[dict get $curve 0] * 1e9}] [expr {[dict get $curve 63] * 1e9}]] : "ends dead"}]
+    puts [format "band %2d at %s MHz, %s, rise between sampled codes (ps): %s" $band \
+        [megahertz $frequency] $ends [join [lmap value $row {format %.2f [expr {$value * 1e12}]}] " "]]
+}
+if {[llength $gaps]} {
+    puts stderr "line: no fine curve figure, [join $gaps {, }]"
+} elseif {[llength $rises] == 0} {
+    puts stderr "line: no fine curve read"
+} else {
     puts [format "fine_rise_min_ps = %.3f" [expr {[lindex [lsort -real $rises] 0] * 1e12}]]
-    puts [format "lead_error_max_ps = %.3f" [expr {[measure::worst_abs $leads] * 1e12}]]
-    puts "cold_start_ok = $cold_ok"
 }
 
-# lock point: tap offsets at both ends of the code bracket, interpolated to ph0 to ph8 of one period
-if {![regexp {lock band (\S+)} $output -> lock_band] || ![regexp {tap codes (\S+) (\S+)} $output -> code_low code_high]} {
-    fail "no lock band or tap codes in $log"
+# lock range
+set slowest ""
+foreach record [concat $records $fine_records] {
+    if {[dict get $record frequency] == 400e6 && [dict get $record live]
+            && ($slowest eq "" || [dict get $record delay] > [lindex $slowest 0])} {
+        set slowest [list [dict get $record delay] [dict get $record band] [dict get $record code]]
+    }
 }
-if {[catch {
-    set points {}
-    foreach name {taps_low taps_high} {
-        set phase_edges [table_edges $name.txt $phase_nodes]
-        set tap_edges [table_edges $name.txt $taps]
-        lassign [setting_delays $phase_edges 500e6 0] delay_line first fifth
-        # tap0 edge of the same cycle as the ph0 edge read
-        set offsets [measure::tap_offsets $tap_edges $period [setting_edge $phase_edges 500e6 0]]
-        lappend points [list $delay_line $offsets [expr {$first - $fifth}]]
-    }
-    lassign $points low high
-    lassign $low d_low o_low lead_low
-    lassign $high d_high o_high lead_high
-    set span [expr {abs($d_high - $d_low)}]
-    if {$span < 1e-13} {
-        error "the two tap settings give the same delay"
-    }
+if {$slowest eq ""} {
+    puts stderr "line: no live setting at 400 MHz"
+} else {
+    puts [format "slowest live setting at 400 MHz: band %d fine %d, %.4f ns" [lindex $slowest 1] [lindex $slowest 2] \
+        [expr {[lindex $slowest 0] * 1e9}]]
+    puts [format "lock_min_mhz = %.2f" [expr {1e-6 / [lindex $slowest 0]}]]
+}
+set fastest [find_record $fine_records 560e6 0 0]
+if {$fastest eq "" || ![dict get $fastest live]} {
+    puts stderr "line: band 0 at fine 0 is dead at 560 MHz"
+} else {
+    puts [format "lock_max_mhz = %.2f" [expr {1e-6 / [dict get $fastest delay]}]]
+}
 
-    # a band that cannot reach one period keeps its residual in the error, from the nearer setting
-    set errors {}
-    set k 0
-    if {abs($period - ($d_low + $d_high) / 2) > 2 * $span} {
-        puts "no tap setting within reach of one period, so the residual counts as tap error"
-        set low_nearer [expr {abs($d_low - $period) < abs($d_high - $period)}]
-        set nearer [expr {$low_nearer ? $o_low : $o_high}]
-        set lead_lock [expr {$low_nearer ? $lead_low : $lead_high}]
-        foreach offset $nearer {
-            incr k
-            lappend errors [expr {$offset - $k * $period / 8}]
+# band overlap, each pair from two curves read at one frequency
+set overlaps {}
+set broken {}
+for {set band 0} {$band < 15} {incr band} {
+    set next [expr {$band + 1}]
+    set ends {}
+    set shared ""
+    dict for {frequency bands} $fine_bands {
+        if {$band in $bands && $next in $bands} {
+            set shared $frequency
         }
+    }
+    if {$shared eq ""} {
+        lappend broken "bands $band and $next not read at one frequency"
+        continue
+    }
+    foreach pair [list [list $band 0] [list $band 63] [list $next 0] [list $next 63]] {
+        lassign $pair b c
+        if {[dict exists $curves $shared,$b $c]} {
+            lappend ends [dict get $curves $shared,$b $c]
+        }
+    }
+    if {[llength $ends] < 4} {
+        lappend broken "bands $band and $next not both live at [megahertz $shared] MHz"
+    } elseif {[catch {measure::overlap_pct {*}$ends} value]} {
+        lappend broken "bands $band and $next: $value"
     } else {
-        foreach a $o_low b $o_high {
-            incr k
-            lappend errors [expr {[measure::interpolate $d_low $a $d_high $b $period] - $k * $period / 8}]
-        }
-        set lead_lock [measure::interpolate $d_low $lead_low $d_high $lead_high $period]
+        lappend overlaps [format %.1f $value]
     }
-    set tap_error [measure::worst_abs $errors]
-} message]} {
-    fail "tap error: $message"
 }
-puts [format "lock point: band %s, codes %s to %s, ph0 to ph8 %.2f and %.2f ps, lead error %.2f ps" $lock_band \
-    $code_low $code_high [expr {$d_low * 1e12}] [expr {$d_high * 1e12}] [expr {$lead_lock * 1e12}]]
-puts "tap errors (ps): [join [lmap value $errors {format %.2f [expr {$value * 1e12}]}] { }]"
-puts [format "tap_error_max_ps = %.3f" [expr {$tap_error * 1e12}]]
+puts "band overlap (%), bands 0 and 1 first: [join $overlaps { }]"
+if {[llength $broken]} {
+    puts stderr "line: no band overlap figure, [join $broken {, }]"
+} else {
+    puts [format "band_overlap_min_pct = %.2f" [lindex [lsort -real $overlaps] 0]]
+}
+
+# lead error at both ends of every band
+set leads {}
+foreach record $fine_records {
+    if {[dict get $record code] in {0 63} && [dict get $record live]} {
+        lappend leads [dict get $record lead]
+    }
+}
+if {[llength $leads]} {
+    puts [format "lead_error_max_ps = %.3f" [expr {[measure::worst_abs $leads] * 1e12}]]
+}

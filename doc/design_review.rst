@@ -154,13 +154,14 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - Larger BBPD devices and stronger drivers; the line bench sets vctrl where the BBPD's decision turns.
      - ``bbpd_offset_mismatch`` (met: two buffer stages at each input, larger devices made it worse); the line
-       bench's lock from the BBPD is not built (``line_bbpd_lock``, pending)
+       bench locks each sample where the BBPD's decision turns (row ``tap_error``, missed over its 30 samples
+       by the detector path's spread, pending)
    * - DR17
      - The line and cell benches drove vctrl from an ideal source with a fixed level.
      - medium
      - vctrl through zebel_dac and zebel_sf, the cell bench's levels taken at each corner.
-     - cell bench (string and follower in every transient); the line bench takes the corner's levels but
-       holds them with a source (``line_vctrl_drive``, pending); the loop bench's code scan runs on the top level
+     - cell bench (string and follower in every transient); line bench (string, follower and kit inverters
+       in every transient); the loop bench's code scan runs on the top level
    * - DR18
      - The sense filter settles in 156 to 264 ns while a trim bit had 8 logic cycles.
      - medium
@@ -222,7 +223,7 @@ part is not built yet (those parts are listed in ``signoff/pending``).
        dead. The slow end is set for D(15,63) ≥ 2.63 ns at ff_n40C_1v89 and 400 MHz with coarse load.
      - line bench rows ``lock_low`` and ``live_settings`` at every corner; loop bench ``lock_corners`` at
        ff_n40C_1v89 (not met: a bottom-plate cell built under this rule reached 2.075 ns at ff and locked
-       the loop there, but was not committed, slow-bands note; ``live_settings`` pending)
+       the loop there, but was not committed, slow-bands note; ``live_settings`` missed at ss_125C_1v71, pending)
    * - DR28
      - The line bench held vctrl with an ideal source between the follower and the line, read the fine curve
        at three codes, and loaded pd0 and pd8 with kit inverters.
@@ -230,9 +231,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - Every line bench transient takes vctrl from zebel_dac and zebel_sf, the code through kit inverters;
        codes 0 to 16 and every eighth code above in every live band; pd0 and pd8 drive the BBPD, and each
        sample's lock point is where its decision turns.
-     - line bench at every corner and over its 30 samples (rows ``fine_monotonic``, ``tap_error``);
-       built and run on the bottom-plate cell but not committed, since its samples did not fit CI
-       (``line_vctrl_drive`` and ``line_bbpd_lock``, pending)
+     - line bench at every corner and over its 30 samples (rows ``fine_monotonic``, ``tap_error``, both
+       missed and pending)
    * - DR29
      - model_agreement compared the model with a settling run whose line is fitted to the table the model
        reads, so it could not fail on a plant error.
@@ -277,8 +277,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - The sequence starts at band 0, fine 0, and every restart, loss of lock, clock return and enable cycle
        comes back there.
-     - logic bench (start state, every case starts at band 0, fine 0); the line bench's start from rest
-       through the corrector at 40% and 60% is not built yet (``live_settings``, pending)
+     - logic bench (start state, every case starts at band 0, fine 0); line bench row ``line_cold_start``
+       (band 0, fine 0 from rest through the corrector at 40% and 60%, 560 MHz)
    * - DR36
      - A five-bit touch-up cannot carry the trim from the start setting to the lock band.
      - high
@@ -295,13 +295,14 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - One transient a frequency holds the slowest setting at or below 1.4 T and the start setting for
        20 periods at 48% and 52% input duty and judges ph8's swing over the last five.
-     - line bench ``live_settings`` at every corner (not built yet, pending); decks outside the project show
-       mode-0 settings dying at ss_125C_1v71 and 560 MHz at a shorter delay than mode-1 settings, so a hold of
-       the slowest setting at or below 1.4 T alone would miss them (slow-bands note, mode-0 loss)
+     - line bench ``live_settings`` at every corner; the hold takes the slowest mode-0 and the slowest
+       mode-1 setting at or below 1.4 T, because mode-0 settings die at ss_125C_1v71 and 560 MHz at a
+       shorter delay than mode-1 settings (slow-bands note, mode-0 loss; row missed at ss, pending)
    * - DR39
      - With every binding row in CI the CPU budget did not fit 60 minutes on 8 cores.
      - high
      - The 64-code sweep is a make target, the line bench runs one process a frequency, and each bench's
        CPU is recorded.
-     - CI wall time and each bench's CPU in the README; the line bench of DR28 and DR38 did not fit on the
-       bottom-plate cell (slow-bands note)
+     - CI wall time and each bench's CPU in the README; the line bench runs one process a frequency, two
+       at a time, but takes about 45 CPU minutes a corner and 5 a sample against the plan's 15 and 3
+       (line notes, pending ``line_bench_cost``)

@@ -291,3 +291,293 @@ proc measure::slope {xs ys} {
     }
     return [expr {$sxy / $sxx}]
 }
+
+# 1 when v reaches within fraction * vdd of each rail in every one of the count periods that end at
+# stop, else 0; the table must cover the whole window
+proc measure::full_swing {times values stop period count vdd {fraction 0.1}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: swing needs two or more points and equal lengths"
+    }
+    if {$count < 1 || $period <= 0} {
+        error "measure: swing needs a positive period and count"
+    }
+    set start [expr {$stop - $count * $period}]
+    if {[lindex $times 0] > $start || [lindex $times end] < $stop - 0.01 * $period} {
+        error "measure: the table does not cover [format %.4g $start] to [format %.4g $stop]"
+    }
+    set high [expr {(1 - $fraction) * $vdd}]
+    set low [expr {$fraction * $vdd}]
+    for {set k 0} {$k < $count} {incr k} {
+        set begin [expr {$start + $k * $period}]
+        set end [expr {$begin + $period}]
+        set top -Inf
+        set bottom Inf
+        foreach t $times v $values {
+            if {$t >= $begin && $t <= $end} {
+                set top [expr {max($top, $v)}]
+                set bottom [expr {min($bottom, $v)}]
+            }
+        }
+        if {$top == -Inf} {
+            error "measure: no point between [format %.4g $begin] and [format %.4g $end]"
+        }
+        if {$top < $high || $bottom > $low} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# ph0 to ph8 delay of the last ph0 edge at or after start whose edge reaches ph8 through ph4 by stop,
+# with ph0 to ph1 and ph4 to ph5 of the same edge; edges is a dict of rising-edge lists by node name
+# (ph0 ph1 ph4 ph5 ph8). A stage of a period or more means a swallowed edge, and no edge at all is an error.
+proc measure::last_delay {edges start stop period} {
+    foreach node {ph0 ph1 ph4 ph5 ph8} {
+        if {![dict exists $edges $node]} {
+            error "measure: no $node edges"
+        }
+    }
+    set candidates {}
+    foreach t [dict get $edges ph0] {
+        if {$t >= $start && $t <= $stop} {
+            set candidates [linsert $candidates 0 $t]
+        }
+    }
+    set message "measure: no ph0 edge between [format %.4g $start] and [format %.4g $stop]"
+    foreach origin $candidates {
+        if {[catch {
+            set line [measure::window_delay [list $origin] [list [dict get $edges ph4] [dict get $edges ph8]] \
+                $origin $stop $period]
+            set fourth [measure::window_delay [list $origin] [list [dict get $edges ph4]] $origin $stop $period]
+            set first [measure::window_delay [list $origin] [list [dict get $edges ph1]] $origin $stop $period]
+            set fifth [measure::window_delay [list $origin] [list [dict get $edges ph4] [dict get $edges ph5]] \
+                $origin $stop $period]
+        } message]} {
+            continue
+        }
+        return [list $line $first [expr {$fifth - $fourth}]]
+    }
+    error $message
+}
+
+# live_settings figure from records of dict {period band code live delay}, delay empty where not read.
+# The smallest delay in periods of a dead setting, else the largest of a live one but at least floor.
+# A dead setting with no delay of its own takes it from a record where it is live, else the largest
+# delay of a live setting that is no slower in band and code, which is a lower bound. Returns the
+# figure and a line that says where it comes from.
+proc measure::live_settings {records {floor 1.4}} {
+    if {[llength $records] == 0} {
+        error "measure: no settings recorded"
+    }
+    set known [dict create]
+    foreach record $records {
+        foreach key {period band code live delay} {
+            if {![dict exists $record $key]} {
+                error "measure: a setting record has no $key"
+            }
+        }
+        dict with record {
+            if {![string is integer -strict $band] || ![string is integer -strict $code] || $live ni {0 1}} {
+                error "measure: garbled setting record '$record'"
+            }
+            if {$live} {
+                if {![string is double -strict $delay] || $delay <= 0} {
+                    error "measure: live setting $band/$code has no delay"
+                }
+                dict set known $band,$code $delay
+            }
+        }
+    }
+    set worst ""
+    foreach record $records {
+        dict with record {
+            if {$live} {
+                continue
+            }
+            if {[string is double -strict $delay] && $delay > 0} {
+                set value $delay
+                set source "read at this frequency"
+            } elseif {[dict exists $known $band,$code]} {
+                set value [dict get $known $band,$code]
+                set source "read where it is live"
+            } else {
+                set value ""
+                dict for {key other} $known {
+                    lassign [split $key ,] b c
+                    if {$b <= $band && $c <= $code && ($value eq "" || $other > $value)} {
+                        set value $other
+                        set source "bound by live setting $b/$c"
+                    }
+                }
+                if {$value eq ""} {
+                    error "measure: dead setting $band/$code has no delay and no faster live setting"
+                }
+            }
+            set ratio [expr {$value / $period}]
+            if {$worst eq "" || $ratio < [lindex $worst 0]} {
+                set worst [list $ratio "dead setting band $band fine $code at [format %.0f [expr {1e-6 / $period}]] MHz,\
+                    [format %.3f $ratio] T, delay $source"]
+            }
+        }
+    }
+    if {$worst ne ""} {
+        return $worst
+    }
+    set best ""
+    foreach record $records {
+        dict with record {
+            set ratio [expr {$delay / $period}]
+            if {$best eq "" || $ratio > [lindex $best 0]} {
+                set best [list $ratio "no dead setting, slowest live band $band fine $code at\
+                    [format %.0f [expr {1e-6 / $period}]] MHz, [format %.3f $ratio] T"]
+            }
+        }
+    }
+    return [list [expr {max([lindex $best 0], $floor)}] [lindex $best 1]]
+}
+
+# codes where the phase detector's decision turns from early to late, from runs given as {code late}
+# pairs in the order run; the two codes must be neighbours
+proc measure::bbpd_turn {runs} {
+    set decisions [dict create]
+    foreach run $runs {
+        if {[llength $run] != 2} {
+            error "measure: garbled decision '$run'"
+        }
+        lassign $run code late
+        if {![string is integer -strict $code] || $late ni {0 1}} {
+            error "measure: garbled decision '$run'"
+        }
+        if {[dict exists $decisions $code] && [dict get $decisions $code] != $late} {
+            error "measure: code $code decided both ways"
+        }
+        dict set decisions $code $late
+    }
+    foreach code [lsort -integer [dict keys $decisions]] {
+        set next [expr {$code + 1}]
+        if {[dict get $decisions $code] == 0 && [dict exists $decisions $next] && [dict get $decisions $next] == 1} {
+            return [list $code $next]
+        }
+    }
+    error "measure: no early code next to a late one in [dict keys $decisions]"
+}
+
+# tap errors at the phase detector's turn, halfway between the early and the late code: each tap's
+# offset from tap0, averaged over both codes, less its ideal place k * period / 8
+proc measure::turn_errors {early late period} {
+    if {[llength $early] != 8 || [llength $late] != 8} {
+        error "measure: the turn needs eight tap offsets at each code"
+    }
+    if {[lindex $early end] >= [lindex $late end]} {
+        error "measure: the late code's ph8 is not later than the early code's"
+    }
+    set errors {}
+    set k 0
+    foreach a $early b $late {
+        incr k
+        lappend errors [expr {($a + $b) / 2.0 - $k * $period / 8.0}]
+    }
+    return $errors
+}
+
+# slowest live setting of a mode (bands 8 * mode to 8 * mode + 7) whose delay is at or below limit, from
+# records of dict {band code live delay}; returns {band code delay}, and fails where there is none
+proc measure::slowest_below {records mode limit} {
+    if {$mode ni {0 1}} {
+        error "measure: mode must be 0 or 1, not '$mode'"
+    }
+    set best ""
+    foreach record $records {
+        foreach key {band code live delay} {
+            if {![dict exists $record $key]} {
+                error "measure: a setting record has no $key"
+            }
+        }
+        dict with record {
+            if {![string is integer -strict $band] || ![string is integer -strict $code] || $live ni {0 1}} {
+                error "measure: garbled setting record '$record'"
+            }
+            if {!$live || $band / 8 != $mode} {
+                continue
+            }
+            if {![string is double -strict $delay] || $delay <= 0} {
+                error "measure: live setting $band/$code has no delay"
+            }
+            if {$delay <= $limit && ($best eq "" || $delay > [lindex $best 2])} {
+                set best [list $band $code $delay]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "measure: no live mode-$mode setting at or below [format %.4g $limit] s"
+    }
+    return $best
+}
+
+# split bands 0 to count-1 into three runs of neighbouring bands for three frequencies (fastest first,
+# lowest bands first), each boundary band read in both runs so that every neighbouring pair shares a
+# frequency. cost and penalty are dicts keyed "frequency,band"; base is a dict of each frequency's
+# load before its bands. The split with the least penalty wins, then the least largest load, then the
+# least sum of squared loads.
+proc measure::band_split {frequencies count cost penalty base} {
+    if {[llength $frequencies] != 3 || $count < 2} {
+        error "measure: a split needs three frequencies and two or more bands"
+    }
+    foreach frequency $frequencies {
+        if {![dict exists $base $frequency]} {
+            error "measure: no base load at $frequency"
+        }
+        for {set band 0} {$band < $count} {incr band} {
+            foreach table [list $cost $penalty] {
+                if {![dict exists $table $frequency,$band] || ![string is double -strict [dict get $table $frequency,$band]]} {
+                    error "measure: no cost or penalty for band $band at $frequency"
+                }
+            }
+        }
+    }
+    set best ""
+    set last [expr {$count - 1}]
+    for {set first 0} {$first <= $last} {incr first} {
+        for {set second $first} {$second <= $last} {incr second} {
+            set runs [list [measure::range 0 $first] [measure::range $first $second] [measure::range $second $last]]
+            set total 0.0
+            set largest 0.0
+            set squares 0.0
+            foreach frequency $frequencies run $runs {
+                set load [dict get $base $frequency]
+                foreach band $run {
+                    set load [expr {$load + [dict get $cost $frequency,$band]}]
+                    set total [expr {$total + [dict get $penalty $frequency,$band]}]
+                }
+                set largest [expr {max($largest, $load)}]
+                set squares [expr {$squares + $load * $load}]
+            }
+            set score [list $total $largest $squares]
+            if {$best eq "" || [measure::before $score [lindex $best 0]]} {
+                set best [list $score $runs]
+            }
+        }
+    }
+    return [lindex $best 1]
+}
+
+# 1 when list a comes before list b, comparing numbers in turn
+proc measure::before {a b} {
+    foreach x $a y $b {
+        if {$x < $y} {
+            return 1
+        }
+        if {$x > $y} {
+            return 0
+        }
+    }
+    return 0
+}
+
+proc measure::range {from to} {
+    set result {}
+    for {set k $from} {$k <= $to} {incr k} {
+        lappend result $k
+    }
+    return $result
+}

@@ -43,3 +43,17 @@ proc vctrl::table {dir header netlist kit vdd {step 1}} {
     }
     return $table
 }
+
+# level of the source in front of the kit inverter that drives th<k>, so th<k> is high from code k up
+proc vctrl::th_level {k code vdd} {
+    return [expr {$code >= $k ? 0.0 : $vdd}]
+}
+
+# control lines that set shell variable lth<k> to that level for every k, from vector name
+proc vctrl::th_variables {name vdd} {
+    set lines {}
+    for {set k 1} {$k <= 63} {incr k} {
+        lappend lines "let lv = $vdd * ($k gt $name)" "set lth$k = \"\$&lv\""
+    }
+    return $lines
+}

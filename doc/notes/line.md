@@ -14,18 +14,27 @@ The input pair of each tap buffer sets its tap's timing, so it is sized by Pelgr
 
 ## Line bench
 
-The line bench runs one ngspice process a corner. Each frequency and fine code is one transient at 50 steps a period, which steps through the 16 bands, five periods each. Every transient starts in band 8, where the line carries edges from the first cycle, and reaches its first band after one and a half periods. Each band is read on the edge that the second ck edge after the switch sends down the line, paired by time from ck through L3, ph0 and ph4 to ph8. The first edge after a switch reads up to 35 ps long at ss_125C_1v71, because the edge before it left the cells at a shorter interval, while the second and third agree within 0.4 ps. A step that takes a period or more is an edge the line swallowed, and the run fails rather than giving a figure.
+The line bench (benches/line.tcl) drives the line as the top level does. The clock enters through a kit buffer (sky130_fd_sc_hd__clkbuf_4) and the splitter, or through the corrector at trim 64 for the start from rest. vctrl comes from zebel_bias, zebel_dac and zebel_sf in every transient, and the band bits, the 63 thermometer bits, the trim bits and enable each pass a kit inverter (sky130_fd_sc_hd__inv_1) driven by a PWL source with 50 ps edges. pd0 and pd8 drive zebel_bbpd, clocked by clk_ctl from zebel_div8 through a kit buffer, and clk_ctl also drives the clock monitor, which takes ib_mon. The other auxiliary outputs are loaded by kit inverters and the taps by 30 fF. There is no source between the follower and the line.
 
-| Transient | Bands | Fine code | Figures |
-|---|---|---|---|
-| 500 MHz | 0 to 15 | 0, 8 and 63, one transient each | band table, band_overlap_min_pct, fine_rise_min_ps, lead_error_max_ps |
-| 400 MHz | 0 to 15 | 63 | lock_min_mhz |
-| 560 MHz | 0 | 0 | lock_max_mhz |
-| 400 MHz, cold | 15 from rest for 6.5 periods, then 7 | 63 | cold_start_ok |
-| lock search, 500 MHz | bisection, 4 steps | 63, then bisection to a bracket of 4 codes | lock band and codes |
-| tap error, 500 MHz, 200 steps a period | lock band | both ends of the bracket | tap_error_max_ps |
+Each transient steps through a list of settings. A setting starts 0.4 T before a rising edge of the clock source and is read on the last ph0 edge whose edge reaches ph8 through ph4 before the next switch. After a band change or the operating point the first edge is skipped, because it still carries the earlier setting's timing (up to 35 ps at ss_125C_1v71). A setting is dead when ph8 does not come within 10% of each rail in every period judged, or when a step from ph0 to ph4 or from ph4 to ph8 takes a period or more (a swallowed edge). Dead settings are recorded with their frequency and do not stop the run.
 
-The tap offsets of the two tap settings are interpolated to a ph0-to-ph8 delay of one period. A band that cannot reach one period keeps its residual in the tap error. A mismatch sample runs only the lock search and the tap error. vctrl is held by a source at the levels that the corner's own bias, string and follower give at fine 0 and fine 63 (a DC run with the code through kit inverters), linear in code between them. With the string, its 63 drivers and the follower in every transient a mismatch sample took 4.3 minutes against 1.9 (tt_025C_1v80, seed 1), so the follower's output impedance and the clamp kickback are not yet part of tap_error.
+| Run | Frequency | Settings | Steps a period | Figures |
+|---|---|---|---|---|
+| range | 400, 500 and 560 MHz, one process each | fine 63 in bands 0 to 15, four periods each, judged over the last period | 50 | dead settings at each frequency, band assignment for the fine curve |
+| lock | 500 MHz | band bisection on late at fine 63 (4 runs), code bisection (6 runs), then a walk until late turns between two neighbouring codes (at most 12 runs) | 50, walk 200 | tap_error_max_ps |
+| cold | 560 MHz | band 0 fine 0 from rest, 40% and 60% input through the corrector at trim 64, 20 periods, judged over the last five | 50 | cold_start_ok |
+| second | 400, 500 and 560 MHz, one process each | fine curve of the bands given to that frequency | 50 | fine_rise_min_ps, band_overlap_min_pct, lock_min_mhz, lock_max_mhz, lead_error_max_ps |
+| third | 400, 500 and 560 MHz, one process each | the live holds | 50 | live_settings |
+
+The fine curve is read at fine 0 to 16 and every eighth code above (24, 32, 40, 48, 56, 63) in every band, each band at one frequency where its slow end is live. The line has no wrap, so its delay depends little on the input frequency, and the bands are shared out among the three processes to even out their simulated time. Band 0 is read at 560 MHz for lock_max_mhz. The codes run up in one band and down in the next, so that a band change never moves vctrl. A code is held for two or three periods, enough for the first ph0 edge after the switch to reach ph8. vctrl has not settled then, so each reading lags its code by about the same part of a step, which keeps the sign of a rise but shrinks it. The last code of each band is held for the string's 8 ns of settling as well, so both band ends are settled readings. `make line-sweep CORNER=...` runs the same bench with all 64 codes.
+
+band_overlap_min_pct takes each pair of bands from the fine curves, at the lower of their two frequencies, where the range run must find both slow ends live. lock_min_mhz comes from the slowest live setting at 400 MHz and lock_max_mhz from band 0 at fine 0 at 560 MHz.
+
+The live holds run after the fine curves, because mode 0 can die at a shorter delay than mode 1 and its slowest setting at or below 1.4 T usually lies inside a band rather than at a band's end. At each frequency one transient holds band 0 at fine 0 for 20 periods, then the slowest mode-0 setting and then the slowest mode-1 setting at or below 1.4 T among the range runs and fine curves, each for the string's settling time plus 20 periods. Every hold is judged over its last five periods, once at 48% and once at 52% input duty. live_settings is the smallest ph0-to-ph8 delay, in periods of the frequency where it happened, of any dead setting in the range, fine, hold or cold runs. A dead setting without a delay of its own takes it from a frequency where it is live, or else from the slowest live setting that is no slower in band and code, which is a lower bound. Where no setting is dead, the figure is the largest live delay in periods, and at least 1.4.
+
+The lock point is where the phase detector's decision turns, not where the measured delay equals a period, so the detector's offset, the tap buffers' aux_pd inverters and the follower's output impedance are all in tap_error. The decision is the detector's latch (xbbpd.hold) averaged over the last three periods of an eight-period run. The walk starts one code above the bisection's bracket at T/200, or at the bracket's top at T/50 in a mismatch sample, which halves a sample's CPU. Until it has seen both decisions it steps away from the decided side, doubling the step up to 16 codes while the decision repeats, and then it halves the gap between the highest early and the lowest late code. The two codes around the turn give each tap's offset from tap0, averaged over the two, which places the lock point halfway between them. A band whose every code is early, as at ff_n40C_1v89 where no band reaches one period, keeps the residual of its end code in the tap error. A mismatch sample runs the lock deck alone.
+
+Decks run side by side, at most two at once (ZEBEL_LINE_JOBS sets the count), because each ngspice process holds about 2 GB, most of it the expanded netlist. The bench prints the analysis CPU time and wall time of each process.
 
 ## Results
 
