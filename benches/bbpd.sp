@@ -5,12 +5,14 @@ zebel bbpd: aperture offset, resolution near zero and retiming
 .param vdd=1.8 skew=0
 vdd vdd 0 {vdd}
 
-* ph0 and ph8 at 500 MHz, inverted by kit inverters in place of the tap buffers' auxiliary inverters
+* ph0 and ph8 at 500 MHz, inverted by copies of the tap buffer's aux_pd inverter
 * skew > 0 delays ph8, so the correct decision is late = 1
 vph0 ph0 0 pulse(0 {vdd} 1n 60p 60p 940p 2n)
 vph8 ph8 0 pulse(0 {vdd} {1n+skew*1e-12} 60p 60p 940p 2n)
-xaux0 ph0 0 0 vdd vdd ref sky130_fd_sc_hd__inv_1
-xaux8 ph8 0 0 vdd vdd fb sky130_fd_sc_hd__inv_1
+xaux0n ref ph0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaux0p ref ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xaux8n fb ph8 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaux8p fb ph8 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clk_ctl falls at 12 ns and rises at 20 ns
 vck ckin 0 pulse(0 {vdd} 12n 60p 60p 8n 16n)
