@@ -24,7 +24,7 @@ The detector bench (benches/bbpd.sp) drives ref and fb through copies of the tap
 | decision right at ±5 ps | yes | yes | yes |
 | clk_ctl falling edge to late (ps) | 130 | 175 | 100 |
 
-The PD path bench (benches/pd_path.sp) feeds two tap buffers from ph0 and ph8 ramps shaped like the line's at its lock band (tt, band 10, fine 53: 20–80% rise 212 ps, fall 125 ps), so that each tap output rises in about 137 ps as it does in the line. Each tap buffer carries 30 fF on its tap and a kit inverter on each unused auxiliary output, and pd0 and pd8 carry the top level's 5 fF of wire into the detector. The bench finds the ph8 skew at which late turns, by bisection between −60 and +60 ps, and prints offset_ps, the negative of the tap8-to-tap0 skew at that point. That takes the tap buffers' own mismatch out, as the line does where tap8 and pd8 leave the same buffer. The turn with ph0 moved by 10 ps must move by 10 ps within 2 ps, and late must read 0 and 1 at the two ends of the search, or no offset is printed and the row fails. The decision within about 0.5 ps of the turn changes with the time steps of a run, which is why the known answer allows 2 ps.
+The PD path bench (benches/pd_path.sp) feeds two tap buffers from ph0 and ph8 ramps shaped like the line's at its lock band (tt, band 10, fine 53: 20–80% rise 212 ps, fall 125 ps), so that each tap output rises in about 137 ps as it does in the line. Those edges were read in a short plain deck of the line (schematic, nominal devices, 16 ns). Each tap buffer carries 30 fF on its tap and a kit inverter on each unused auxiliary output, and pd0 and pd8 carry the top level's 5 fF of wire into the detector. The bench finds the ph8 skew at which late turns, by bisection between −60 and +60 ps, and prints offset_ps, the negative of the tap8-to-tap0 skew at that point. That takes the tap buffers' own mismatch out, as the line does where tap8 and pd8 leave the same buffer. The turn with ph0 moved by 10 ps must move by 10 ps within 2 ps, and late must read 0 and 1 at the two ends of the search, or no offset is printed and the row fails. The decision within about 0.5 ps of the turn changes with the time steps of a run, which is why the known answer allows 2 ps.
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -51,7 +51,7 @@ Two sides give √2 times the first two rows, and with the sense stage that come
 
 A first fix with an nfet of 3/0.3 in aux_pd, the present input stages except a second stage of 4 um of nfet, and the earlier sense stage gave −3.42 to 3.78 ps, σ 1.87, over 29 samples (run pdv1). Sample 22 printed no offset there, because the known answer then allowed 0.5 ps. The present sizes gave −2.24 to 2.72 ps, σ 1.32, over 30 samples (runs pdv2 and pd30_fix), and the detector bench with the aux_pd inverter as its stand-in gave the figures above.
 
-The cost falls on the tap output. In a plain deck at tt with the line's ph0 ramp, the tap buffer's delay from ph to tap rose from 206 to 222 ps, its tap rise (20–80%) from 136 to 175 ps and its fall from 91 to 108 ps. Every tap buffer carries the same aux_pd inverter, so every phase node keeps the same load and the added delay is common to all nine taps. In the same 60-copy deck the tap buffer's own delay σ moved from 2.46 to 2.60 ps.
+The cost falls on the tap output. In a plain deck at tt with the line's ph0 ramp, the tap buffer's delay from ph to tap rose from 206 to 222 ps, its tap rise (20–80%) from 136 to 175 ps and its fall from 91 to 108 ps. Every tap buffer carries the same aux_pd inverter, so every phase node keeps the same load and the added delay is common to all nine taps. In a deck of 60 tap buffers on one ramp, each with its detector input, the tap buffer's own delay σ moved from 2.46 to 2.60 ps.
 
 What was not run: the line, loop, cell and duty benches, so neither the line's tap error with the detector's lock nor its band table has been read with the new tap buffer. The PD path bench uses linear ramps fitted to the line's edges at tt, band 10 and fine 53, also at ss and ff, and holds the same skew on every cycle, so the detector's behaviour when its decision alternates at lock is not covered. A forced start state of the NOR latch did not move the turn in sample 22 of run pdv1.
 
