@@ -153,8 +153,9 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - The BBPD's offset reached 10.4 ps in a mismatch sample, and the line bench never saw it.
      - high
      - Larger BBPD devices and stronger drivers; the line bench sets vctrl where the BBPD's decision turns.
-     - ``bbpd_offset_mismatch`` (met: two buffer stages at each input, larger devices made it worse); the line
-       bench's lock from the BBPD is not built (``line_bbpd_lock``, pending)
+     - ``bbpd_offset_mismatch`` and ``pd_path_offset`` (met: a 4/0.3 aux_pd nfet in every tap buffer, skewed
+       input stages and an 8/0.3 input pair); the line bench's lock from the BBPD is not built
+       (``line_bbpd_lock``, pending)
    * - DR17
      - The line and cell benches drove vctrl from an ideal source with a fixed level.
      - medium
