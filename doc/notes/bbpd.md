@@ -15,12 +15,13 @@ The aux_pd inverter of every tap buffer is skewed in the same way, with an nfet 
 
 Every figure in this section is from the schematic.
 
-The detector bench (benches/bbpd.sp) drives ref and fb through copies of the tap buffer's aux_pd inverter, from ph0 and ph8 pulses with 60 ps edges at 500 MHz. The offset is the ph8 skew at which late turns, found by bisection at a 10 ps largest step. Runs are `signoff sim signoff/zebel.toml bbpd --corner CORNER`, in build folders bb_tt (nominal and 10 samples), bb_ss and bb_ff (nominal only).
+The detector bench (benches/bbpd.sp) drives ref and fb through copies of the tap buffer's aux_pd inverter, from ph0 and ph8 pulses with 60 ps edges at 500 MHz. The offset is the ph8 skew at which late turns, found by bisection at a 10 ps largest step. Runs are `signoff sim signoff/zebel.toml bbpd --corner CORNER`, in build folders bb_tt (nominal and 10 samples), bb30 (30 samples), bb_ss and bb_ff (nominal only).
 
 | Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | aperture offset, nominal devices (ps) | 0.33 | 0.47 | 0.22 |
 | aperture offset, 10 mismatch samples (ps) | −1.15 to 1.96, σ 1.11 | not run | not run |
+| aperture offset, 30 mismatch samples (ps) | −1.46 to 2.47, σ 0.93 | not run | not run |
 | decision right at ±5 ps | yes | yes | yes |
 | clk_ctl falling edge to late (ps) | 130 | 175 | 100 |
 
