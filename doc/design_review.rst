@@ -231,8 +231,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - Every line bench transient takes vctrl from zebel_dac and zebel_sf, the code through kit inverters;
        codes 0 to 16 and every eighth code above in every live band; pd0 and pd8 drive the BBPD, and each
        sample's lock point is where its decision turns.
-     - line bench at every corner and over its 30 samples (rows ``fine_monotonic``, ``tap_error``, both
-       missed and pending)
+     - line bench at every corner and over its 30 samples (row ``tap_error`` met; ``fine_monotonic``
+       missed by the lowest codes, pending)
    * - DR29
      - model_agreement compared the model with a settling run whose line is fitted to the table the model
        reads, so it could not fail on a plant error.

@@ -32,6 +32,9 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 
 | Run | What it is |
 |---|---|
+| P | the line bench at each corner through `signoff sim` with nominal devices, commit 7ff7b29 (vctrl through the string and follower, lock on the phase detector, live holds) |
+| V | the line bench's 30 mismatch samples at tt_025C_1v80 through `signoff sim`, commit 6dca6c1 (the resized phase detector path) |
+| B | the phase detector and PD path benches of commit 9a8cab5 (`signoff sim`) |
 | N | the clean-clone `.ci/run` of commit 3cb2d8d (the cell bench's settled chain) |
 | L | the clean-clone `.ci/run` of commit 6471385 (logic that starts at band 0, fine 0; scans that record dead settings) |
 | G | the clean-clone `.ci/run` of commit ca0e946 |
@@ -50,13 +53,17 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | static phase error (≤ 20 ps), transistor cycles at the settled code, run L | 6.58 ps | 1.94 ps | **no lock** |
 | power at 500 MHz (≤ 8 mW, tt only), run L | 5.66 mW | | |
 | model settling against the settling run (≤ 20%), run L | 5.6% | 3.5% | **no lock** |
-| lowest lock frequency (≤ 400 MHz), run L | 387.0 MHz | 293.7 MHz | **519.1 MHz** |
-| highest lock frequency (≥ 560 MHz), run G | 840.0 MHz | 631.7 MHz | 1119.0 MHz |
-| least band overlap (≥ 10%), run G | 27.1% | 24.2% | 27.9% |
-| worst tap error, nominal devices (≤ 20 ps), run G | 2.2 ps | 2.2 ps | **85.6 ps** |
-| worst tap error, 30 mismatch samples (≤ 20 ps), run L | 2.92 to 14.33 ps | | |
+| lowest lock frequency (≤ 400 MHz), run P | 387.06 MHz | 293.71 MHz | **519.24 MHz** |
+| highest lock frequency (≥ 560 MHz), run P | 840.4 MHz | 633.09 MHz | 1119.4 MHz |
+| least band overlap (≥ 10%), run P | 22.3% | 21.7% | 24.4% |
+| live settings, smallest delay of a dead setting (≥ 1.4 T), run P | 1.416 T (none dead) | **1.184 T** | 1.4 T (none dead, slowest 1.07 T) |
+| fine curve, least rise between sampled codes (> 0), run P | **−2.16 ps** | **−1.63 ps** | **−1.77 ps** |
+| lead cell C1 against C5 (≤ 2 ps), run P | **4.19 ps** | **4.23 ps** | **4.60 ps** |
+| worst tap error, nominal devices (≤ 20 ps), run P | 2.41 ps | 2.93 ps | **85.48 ps** |
+| worst tap error, 30 mismatch samples (≤ 20 ps), lock on the phase detector, run V | 3.21 to 12.42 ps | | |
 | interpolator monotonic (1) and DNL (≤ 0.5 LSB), run G | 1, 0.085 LSB | 1, 0.229 LSB | 1, 0.245 LSB |
-| BBPD offset over 10 mismatch samples (±8 ps, project row), run G | −0.47 to 7.99 ps | | |
+| BBPD offset over 10 mismatch samples (±8 ps, project row), run B | −1.15 to 1.96 ps | | |
+| PD path offset over 30 mismatch samples (±4 ps, project row), run B | −2.24 to 2.72 ps | | |
 | tap duty cycle after correction (48 to 52%), run D | **45.3 to 46.3%** | **49.4 to 53.9%** | **47.6 to 48.6%** |
 | lock time from reset (≤ 8 µs), model, runs MT, MS, MF | 6.54 µs | 5.58 µs | **20 µs run length: no band reaches one period at 400 and 500 MHz** |
 | false locks accepted (0), model, runs MT, MS, MF | 0 of 12 | 0 of 12 | 0 of 12 |
@@ -64,6 +71,20 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | logic bench failures (0), run L | **3 (listed misses)** | | |
 | logic reset, unknown outputs (0, Icarus), run L | 0 | | |
 | CTRL cleared and set again (project row enable_cycle, 1), run E | 1 | | |
+
+The line bench of run P drives the line as the top level does: vctrl through the bias, string and follower in
+every transient, every logic input through a kit inverter, pd0 and pd8 into the phase detector. It locks at
+500 MHz where the detector's decision turns, reads the fine curve at codes 0 to 16 and every eighth code above in
+every band, holds the start setting and the slowest mode-0 and mode-1 settings at or below 1.4 T for 20 periods
+at 48% and 52% input duty at 400, 500 and 560 MHz, and starts the line from rest through the corrector. It took
+46, 48 and 69 CPU minutes (40, 35 and 54 minutes of wall time, two processes at a time, beside other runs) at
+tt, ss and ff, and a mismatch sample 3.9 to 5.1 CPU minutes (run V), against the plan's 15 and 3. At ss_125C_1v71
+band 7 at fine 63 (1.18 T) loses its edges at 560 MHz with a 48% and a 52% input, so live_settings is missed
+there. With that bench the detector path turned out to spread the lock point by about 16 ps σ over mismatch,
+because the tap output's slow edge (137 ps from 20 to 80%) turned the minimum-size aux_pd inverter's threshold
+mismatch into timing. A 4/0.3 aux_pd nfet in every tap buffer and a resized detector bring the PD path bench to
+−2.24 to 2.72 ps over 30 samples (run B, doc/notes/bbpd.md), and the tap error over the 30 samples of run V to
+3.21 to 12.42 ps (σ 2.26 ps), inside its 20 ps.
 
 Run N took 52.9 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, 29 of 49 items met, both planted faults
 caught), with every row figure as in run L except the cell's rise and fall. The cell bench now reads the tenth cell
@@ -131,6 +152,7 @@ within one logic cycle (16 ns) on the settling run's times (doc/notes/loop.md, C
 | `make loop-full CORNER=...` | the whole transistor closed loop from the preset, outside signoff (about 55 minutes at tt) |
 | `make duty CORNER=...`, `make model CORNER=...` | the duty bench and the model bench at one corner, outside CI |
 | `make enable-cycle` | the loop bench at tt_025C_1v80 with the enable cycle, outside CI |
+| `make line-sweep CORNER=...` | the line bench with all 64 fine codes in every band, outside CI |
 | `make crossings` | each block's shortest bench at ss −40 °C 1.71 V, ff 125 °C 1.71 V and tt with passives low and high |
 | `make plant-tables` | the line tables of the model and the logic bench (tests/cases/plant_*.txt) |
 | `make plots` | the lock transient plot from the last `make` run |

@@ -36,7 +36,29 @@ The lock point is where the phase detector's decision turns, not where the measu
 
 Decks run side by side, at most two at once (ZEBEL_LINE_JOBS sets the count), because each ngspice process holds about 2 GB, most of it the expanded netlist. The bench prints the analysis CPU time and wall time of each process.
 
-## Results
+### Runs of the line bench
+
+Schematic (transistors with estimated wire loads), nominal devices, through `signoff sim signoff/zebel.toml line --corner CORNER --samples 0 --out build/lb_CORNER` at commit 7ff7b29 (tt with two mismatch samples as well), the three corners side by side with up to four other ngspice processes.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| live_settings (at least 1.4) | 1.416, no dead setting | 1.184, band 7 at fine 63 dead at 560 MHz | 1.4, no dead setting (slowest 1.07 T) |
+| cold_start_ok | 1 | 1 | 1 |
+| lock_min_mhz (at most 400) | 387.06 | 293.71 | 519.24 |
+| lock_max_mhz (at least 560) | 840.4 | 633.09 | 1119.4 |
+| band_overlap_min_pct (at least 10) | 22.3 | 21.7 | 24.4 |
+| fine_rise_min_ps (above 0) | −2.164 | −1.634 | −1.765 |
+| lead_error_max_ps (at most 2) | 4.193 | 4.226 | 4.602 |
+| tap_error_max_ps (at most 20) | 2.413, band 10, turn between fine 53 and 54 | 2.928, band 4, turn between fine 52 and 53 | 85.484, band 15 early at every code |
+| fine curves at 560, 500 and 400 MHz | bands 0 to 7, 7 to 12, 12 to 15 | 0 to 6, 6 to 10, 10 to 15 | 0 to 6, 6 to 11, 11 to 15 |
+| CPU (whole bench, user time) | 46 min | 48 min | 69 min |
+| wall time | 40 min | 35 min | 54 min |
+
+At ss the holds at 560 MHz found band 7 at fine 63 dead with a 48% input (no edge at ph8) and with a 52% input (ph8 short of full swing, 2.115 ns), though the fine curve at a 50% input read it live at 2.348 ns (1.31 T). Band 10 at fine 9 (1.39 T) held at both duties. Every other hold and both starts from rest were live at every corner. The fine curves' falls are all between codes 0 and 3, where the delay rises by a few tenths of a picosecond a code, and most are on the first code read after a band change or the start, which still reads up to 1.6 ps long after six periods. Reading each pair of bands at one frequency brought the least overlap at ss from −5.4% (bands 4 and 5 read at 560 and 400 MHz) to 21.7%.
+
+The fine curves take about two thirds of a corner's CPU, about 1.1 to 1.4 CPU s a simulated ns. The two mismatch samples of this run took 193 and 224 CPU s and gave 16.16 and 5.95 ps. Run lb_mc30, the 30 samples at tt on the resized detector path (commit 6dca6c1, `signoff sim` of a copy of the configuration with only the line bench and tap_error, six samples at a time), gave 3.21 to 12.42 ps (σ 2.26 ps, four samples over the stretch target of 10 ps), inside the 20 ps of tap_error, at 231 to 307 CPU s a sample with six side by side.
+
+## Results of the earlier line bench
 
 Schematic (transistors with estimated wire loads), line bench through signoff sim with nominal devices, at commit 7f28df7 (`signoff sim signoff/zebel.toml line --corner CORNER --samples 0 --out build/line/l1_CORNER`). The runs are named by their output folder.
 
