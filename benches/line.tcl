@@ -16,7 +16,7 @@ set dir [file normalize $env(SIGNOFF_DIR)]
 set vdd $env(SIGNOFF_VDD)
 set level [expr {$vdd / 2.0}]
 set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
-# two decks at a time: each ngspice holds about 2 GB, and sign-off runs other benches beside this one
+# two decks at a time: each ngspice holds 1.2 to 1.6 GB, and sign-off runs other benches beside this one
 set jobs [spice::env ZEBEL_LINE_JOBS 2]
 if {![string is integer -strict $jobs] || $jobs < 1} {
     fail "ZEBEL_LINE_JOBS must be a positive count, not '$jobs'"
@@ -130,15 +130,36 @@ proc transient_lines {name frequency duty segments {steps 50}} {
     return $lines
 }
 
+# A hold transient's segments carry their input duty as a fifth element, and the clock source is a
+# pwl that changes its duty at the segment boundaries.
+proc hold_lines {name frequency segments} {
+    global vdd first_edge
+    set duties {}
+    foreach segment $segments {
+        lappend duties {*}[lrepeat [lindex $segment 2] [lindex $segment 4]]
+    }
+    set clock [spice::clock_pwl $vdd $first_edge [expr {1.0 / $frequency}] $duties]
+    set lines [lsearch -all -inline -not -glob [transient_lines $name $frequency 0.5 $segments] "alter @vclk*"]
+    return [linsert $lines 0 "alter @vclk\[pwl\] = $clock"]
+}
+
 # circuit
 # The clock enters through a kit buffer, straight into the splitter or through the corrector at
 # trim 64. Every logic input (band, thermometer code, trim, enable) comes through a kit inverter.
-proc circuit {front} {
+# Device bypass cuts about a third of the CPU at T/50. There its error is inside the step's own (code to
+# code rises 0.50 against 0.53 ps rms from a T/200 run on the same fine curve), but at T/200 it moves
+# ph0 to ph8 by about 1 ps, so the decks that read phase at T/200 run without it.
+proc circuit {front bypass {clock pulse}} {
     global env vdd kit
     set text "* zebel line bench\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n.include $kit\n"
     append text "\nvdd vdd 0 $vdd\n"
 
-    append text "\n* clock\nvclk clk_src 0 pulse(0 $vdd 0.2n 30p 30p 0.97n 2n)\n"
+    append text "\n* clock\n"
+    if {$clock eq "pwl"} {
+        append text "vclk clk_src 0 pwl(0 0 1u 0)\n"
+    } else {
+        append text "vclk clk_src 0 pulse(0 $vdd 0.2n 30p 30p 0.97n 2n)\n"
+    }
     append text "xcbuf clk_src 0 0 vdd vdd clk_in sky130_fd_sc_hd__clkbuf_4\n"
     if {$front eq "corrected"} {
         set trims {}
@@ -192,16 +213,16 @@ proc circuit {front} {
     }
     append text "\n* wire loads, estimated as in the top level\n"
     append text "ccw_vctrl vctrl 0 20f\nccw_clk_ctl clk_ctl 0 15f\nccw_pd0 pd0 0 5f\nccw_pd8 pd8 0 5f\n"
-    append text "\n.options method=trap klu\n"
+    append text "\n.options method=trap klu[expr {$bypass ? { bypass=1} : {}}]\n"
     return $text
 }
 
-proc write_deck {name front control} {
+proc write_deck {name front control {bypass 0} {clock pulse}} {
     global dir
     set deck [file join $dir $name.sp]
     set lines [list ".control" "set noaskquit" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "set numdgt=12" {*}$control "rusage all" "echo deck done" "quit" ".endc" ".end"]
-    spice::write_file $deck "[circuit $front]\n[join $lines \n]\n"
+    spice::write_file $deck "[circuit $front $bypass $clock]\n[join $lines \n]\n"
     return $deck
 }
 
@@ -312,14 +333,14 @@ proc settle_periods {frequency} {
 }
 
 # lock point on the phase detector
-# Band by bisection on late at fine 63, then the code by bisection at T/50, then a walk at T/200 until
-# the decision turns between neighbouring codes. The walk starts one code above the bracket, because
-# T/50 reads the delay about 5 ps long and the turn at T/200 lies one or two codes higher. A mismatch
-# sample walks at T/50 from the bracket's top instead, where the turn is the bracket itself, to halve
-# its CPU; T/50 reads the tap spacing within about 0.7 ps of T/200. Each run
-# starts in band 0 and switches after two periods, as a running line moves between bands. Every vector
-# is made before the first tran, because one made later belongs to that tran's plot and is gone after
-# the next tran.
+# Band by bisection on late at fine 63, then the code by bisection at T/50. A nominal deck then walks
+# at T/200 until the decision turns between neighbouring codes, from one code above the bracket,
+# because T/50 reads the delay about 5 ps long and the turn at T/200 lies one or two codes higher. A
+# mismatch sample reads its taps at T/50 (tap spacing within about 0.7 ps of T/200), so its bracket is
+# the turn, and every code run writes its taps. Each run starts in band 0 and switches after two
+# periods, as a running line moves between bands. Device bypass is on for the band search alone,
+# because in a code run it moves the taps and the decisions near the turn. Every vector is made before
+# the first tran, because one made later belongs to that tran's plot and is gone after the next tran.
 proc band_variables {variable} {
     global vdd
     return [list "let md = floor(\$$variable / 8)" "let co = \$$variable - 8 * md" \
@@ -356,34 +377,41 @@ proc search_run {steps table} {
 set walk_limit 12
 
 proc lock_control {} {
-    global vdd sample
-    set walk_steps [expr {$sample ? 50 : 200}]
-    set walk_start [expr {$sample ? "chi" : "min(chi + 1, 63)"}]
+    global vdd sample walk_limit
     set lines {}
     foreach {name value} {blo 0 bhi 15 bm 0 clo 0 chi 63 cm 63 found 0 islate 0 lv 0 md 0 co 0 vb 0
             lo -1 hi 64 sz 1 dir 0 gap 65} {
         lappend lines "let $name = $value"
     }
-    lappend lines {*}[vctrl::th_variables cm $vdd]
+    lappend lines {*}[vctrl::th_variables cm $vdd] "option bypass=1"
     for {set step 0} {$step < 4} {incr step} {
         lappend lines "let bm = floor((blo + bhi) / 2)" "set bmv = \"\$&bm\"" {*}[band_variables bmv] \
             {*}[search_run 50 ""] "echo search band \$&bm late \$&islate" \
             "if islate" "let bhi = bm" "else" "let blo = bm + 1" "end"
     }
-    lappend lines "set bv = \"\$&blo\"" "echo lock band \$bv" {*}[band_variables bv] "let clo = 0" "let chi = 63"
+    lappend lines "option bypass=0" "set bv = \"\$&blo\"" "echo lock band \$bv" {*}[band_variables bv] \
+        "let clo = 0" "let chi = 63"
     for {set step 0} {$step < 6} {incr step} {
         lappend lines "let cm = floor((clo + chi) / 2)" {*}[vctrl::th_variables cm $vdd] \
-            {*}[search_run 50 ""] "echo search code \$&cm late \$&islate" \
+            {*}[search_run 50 [expr {$sample ? "code$step" : ""}]] \
+            "echo search code \$&cm late \$&islate" \
             "if islate" "let chi = cm" "else" "let clo = cm" "end"
     }
+
+    # the bisection never runs fine 63, so a sample that was early up to 62 runs it too
+    if {$sample} {
+        lappend lines "if chi eq 63" "let cm = 63" {*}[vctrl::th_variables cm $vdd] \
+            {*}[search_run 50 code6] "echo search code \$&cm late \$&islate" "end"
+        return $lines
+    }
+
     # The walk keeps the highest early code lo and the lowest late code hi it has decided. Until it has
     # decided both ways it steps away from the decided side, doubling its step (up to 16 codes) while
-    # the decisions repeat, because a sample's turn can lie several codes from the bisection's bracket;
-    # once it has both, it halves the gap until the two codes are neighbours. found is 2 where the
-    # band's end is reached with no turn.
-    lappend lines "let cm = $walk_start"
-    for {set step 0} {$step < $::walk_limit} {incr step} {
-        lappend lines "if found eq 0" {*}[vctrl::th_variables cm $vdd] {*}[search_run $walk_steps walk$step] \
+    # the decisions repeat; once it has both, it halves the gap until the two codes are neighbours.
+    # found is 2 where the band's end is reached with no turn.
+    lappend lines "let cm = min(chi + 1, 63)"
+    for {set step 0} {$step < $walk_limit} {incr step} {
+        lappend lines "if found eq 0" {*}[vctrl::th_variables cm $vdd] {*}[search_run 200 walk$step] \
             "echo walk $step code \$&cm late \$&islate" \
             "if islate" "if cm lt hi" "let hi = cm" "end" "else" "if cm gt lo" "let lo = cm" "end" "end" \
             "let gap = hi - lo" \
@@ -400,8 +428,8 @@ proc lock_control {} {
     return $lines
 }
 
-# tap offsets from tap0 of the tap0 edge that starts 2.5 periods before the end of a walk run
-proc walk_offsets {name} {
+# tap offsets from tap0 of the tap0 edge that starts 2.5 periods before the end of a run
+proc lock_offsets {name} {
     global dir level
     set period 2e-9
     set table [measure::read_table [file join $dir $name.txt]]
@@ -415,48 +443,62 @@ proc walk_offsets {name} {
 }
 
 proc lock_figures {text} {
+    global sample walk_limit
     if {![regexp {lock band (\d+)} $text -> band]} {
         fail "no lock band in the lock deck's log"
     }
-    if {![regexp {walk end found (\S+)} $text -> found]} {
-        fail "the walk did not end in the lock deck's log"
-    }
-    set found [expr {int(round($found))}]
-    if {$found ni {1 2}} {
-        fail "the phase detector's decision did not turn in $::walk_limit walk runs"
-    }
     set runs {}
     set names [dict create]
-    foreach {all step code late} [regexp -all -inline -line {^walk (\d+) code (\S+) late (\S+)} $text] {
-        set code [expr {int(round($code))}]
-        set late [expr {int(round($late))}]
-        lappend runs [list $code $late]
-        dict set names $code walk$step
+    if {$sample} {
+        set source "bisection"
+        set step 0
+        foreach {all code late} [regexp -all -inline -line {^search code (\S+) late (\S+)} $text] {
+            set code [expr {int(round($code))}]
+            lappend runs [list $code [expr {int(round($late))}]]
+            dict set names $code code$step
+            incr step
+        }
+    } else {
+        set source "walk"
+        if {![regexp {walk end found (\S+)} $text -> found]} {
+            fail "the walk did not end in the lock deck's log"
+        }
+        if {int(round($found)) ni {1 2}} {
+            fail "the phase detector's decision did not turn in $walk_limit walk runs"
+        }
+        foreach {all step code late} [regexp -all -inline -line {^walk (\d+) code (\S+) late (\S+)} $text] {
+            set code [expr {int(round($code))}]
+            lappend runs [list $code [expr {int(round($late))}]]
+            dict set names $code walk$step
+        }
     }
-    puts "lock band $band, phase detector on the walk: [join [lmap run $runs {format %s:%s {*}$run}] { }] (code:late)"
+    puts "lock band $band, phase detector on the $source: [join [lmap run $runs {format %s:%s {*}$run}] { }] (code:late)"
+    if {[catch {measure::lock_codes $runs} point]} {
+        fail "tap error: $point"
+    }
 
     # a band whose every code is early (or late) keeps the residual of its end code in the tap error
-    if {$found == 2} {
-        lassign [lindex $runs end] code late
+    if {[lindex $point 0] eq "end"} {
+        set code [lindex $point 1]
         if {[catch {
             set errors {}
             set k 0
-            foreach offset [walk_offsets [dict get $names $code]] {
+            foreach offset [lock_offsets [dict get $names $code]] {
                 incr k
                 lappend errors [expr {$offset - $k * 2e-9 / 8}]
             }
         } message]} {
             fail "tap error: $message"
         }
-        puts "the decision does not turn inside band $band, every code [expr {$late ? "late" : "early"}],\
+        puts "the decision does not turn inside band $band, every code [expr {$code == 0 ? "late" : "early"}],\
             so the residual at fine $code counts; tap errors (ps): [join [lmap value $errors {format %.2f [expr {$value * 1e12}]}] { }]"
         puts [format "tap_error_max_ps = %.3f" [expr {[measure::worst_abs $errors] * 1e12}]]
         return
     }
+    lassign $point kind early late
     if {[catch {
-        lassign [measure::bbpd_turn $runs] early late
-        set errors [measure::turn_errors [walk_offsets [dict get $names $early]] \
-            [walk_offsets [dict get $names $late]] 2e-9]
+        set errors [measure::turn_errors [lock_offsets [dict get $names $early]] \
+            [lock_offsets [dict get $names $late]] 2e-9]
     } message]} {
         fail "tap error: $message"
     }
@@ -482,7 +524,7 @@ foreach frequency $frequencies {
     }
     set name range_[megahertz $frequency]
     dict set transients $name [list $frequency $segments]
-    lappend decks [write_deck $name direct [transient_lines $name $frequency 0.5 $segments]]
+    lappend decks [write_deck $name direct [transient_lines $name $frequency 0.5 $segments] 1]
 }
 lappend decks $lock_deck
 
@@ -494,7 +536,7 @@ foreach duty {0.4 0.6} {
     dict set transients $name [list $cold_frequency $segments]
     lappend control {*}[transient_lines $name $cold_frequency $duty $segments]
 }
-lappend decks [write_deck cold corrected $control]
+lappend decks [write_deck cold corrected $control 1]
 
 set texts [run_decks $decks $jobs]
 lock_figures [dict get $texts $lock_deck]
@@ -516,11 +558,6 @@ proc find_record {records frequency band code} {
         }
     }
     return ""
-}
-
-proc live_at {records frequency band code} {
-    set record [find_record $records $frequency $band $code]
-    return [expr {$record eq "" ? "" : [dict get $record live]}]
 }
 
 puts "ph0 to ph8 at fine 63 (ns), dead where no figure:"
@@ -590,31 +627,80 @@ foreach frequency [lsort -real -decreasing $frequencies] run $split {
     dict set fine_bands $frequency $run
     puts "fine curves at [megahertz $frequency] MHz: bands [join $run {, }]"
 }
+# A band at the boundary of two runs is read in full where a code costs less time and at its two ends
+# alone at the other frequency, which is all its overlap needs there. An ends-only read walks to its
+# far end in steps of eight codes that are not read, because a full-scale step of the string read
+# 3 ps short at ss_125C_1v71 after twice its settling time.
+set ends_only [dict create]
+foreach frequency $frequencies {
+    if {![dict exists $fine_bands $frequency]} {
+        continue
+    }
+    foreach band [dict get $fine_bands $frequency] {
+        foreach other $frequencies {
+            if {$other == $frequency || ![dict exists $fine_bands $other] || $band ni [dict get $fine_bands $other]} {
+                continue
+            }
+            set here [expr {[fine_hold $records $frequency $band] / $frequency}]
+            set there [expr {[fine_hold $records $other $band] / $other}]
+            if {$here > $there || ($here == $there && $frequency < $other)} {
+                dict set ends_only $frequency,$band 1
+            }
+        }
+    }
+}
+
+# Each run goes to decks of at most four bands, so the longest deck sets less of the wall time. A deck
+# starts in its first band and code for twice the string's settling time, because a line started from
+# the operating point read fine 0 of its first band 5 ps long at ss_125C_1v71 after eight periods.
+set fine_limit 4
 set decks {}
 foreach frequency $frequencies {
     set bands [expr {[dict exists $fine_bands $frequency] ? [dict get $fine_bands $frequency] : {}}]
-    set codes $fine_codes
-    set segments {}
-    foreach band $bands {
-        set hold [fine_hold $records $frequency $band]
-        if {[llength $segments] == 0} {
-            lappend segments [list 0 [lindex $codes 0] 2 0]
-        }
-
-        # the first code after a band change or the start reads long for a few periods
-        set first 1
-        foreach code [lrange $codes 0 end-1] {
-            lappend segments [list $band $code [expr {$first ? max($hold, 6) : $hold}] 1]
-            set first 0
-        }
-        lappend segments [list $band [lindex $codes end] [expr {[settle_periods $frequency] + $hold}] 1]
-        set codes [lreverse $codes]
+    set groups {}
+    set count [expr {int(ceil([llength $bands] / double($fine_limit)))}]
+    for {set k 0} {$k < $count} {incr k} {
+        set size [expr {int(ceil([llength $bands] / double($count)))}]
+        lappend groups [lrange $bands [expr {$k * $size}] [expr {($k + 1) * $size - 1}]]
     }
-    if {[llength $segments]} {
-        set name fine_[megahertz $frequency]
+    set part 0
+    foreach group $groups {
+        if {[llength $group] == 0} {
+            continue
+        }
+        incr part
+        set codes $fine_codes
+        set segments {}
+        foreach band $group {
+            set hold [fine_hold $records $frequency $band]
+            if {[llength $segments] == 0} {
+                lappend segments [list $band [lindex $codes 0] [expr {2 * [settle_periods $frequency]}] 0]
+            }
+            if {[dict exists $ends_only $frequency,$band]} {
+                lappend segments [list $band [lindex $codes 0] [expr {max($hold, 6)}] 1]
+                foreach code [lrange $codes 1 end-1] {
+                    if {$code % 8 == 0} {
+                        lappend segments [list $band $code $hold 0]
+                    }
+                }
+                lappend segments [list $band [lindex $codes end] [expr {[settle_periods $frequency] + $hold}] 1]
+                set codes [lreverse $codes]
+                continue
+            }
+
+            # the first code after a band change or the start reads long for a few periods
+            set first 1
+            foreach code [lrange $codes 0 end-1] {
+                lappend segments [list $band $code [expr {$first ? max($hold, 6) : $hold}] 1]
+                set first 0
+            }
+            lappend segments [list $band [lindex $codes end] [expr {[settle_periods $frequency] + $hold}] 1]
+            set codes [lreverse $codes]
+        }
+        set name fine_[megahertz $frequency]_$part
         dict set transients $name [list $frequency $segments]
-        lappend decks [write_deck second_[megahertz $frequency] direct \
-            [transient_lines $name $frequency 0.5 $segments]]
+        lappend decks [write_deck second_[megahertz $frequency]_$part direct \
+            [transient_lines $name $frequency 0.5 $segments] 1]
     }
 }
 run_decks $decks $jobs
@@ -635,34 +721,76 @@ dict for {name transient} $transients {
     }
 }
 
-# third runs: the live holds. At each frequency and for each mode, the slowest setting at or below the
-# limit among the scans and the fine curves (the line's delay hardly depends on the input frequency, so
-# a curve read at another frequency places its codes), held with the start setting for 20 periods at
-# 48% and 52% input duty. Mode 0 is held as well as mode 1, because its settings can die at a shorter
-# delay than mode 1's.
+# third runs: the live holds
+# At each frequency the start setting is held from rest for 20 periods at 48% and at 52% input duty.
+# The slowest mode-0 and mode-1 settings at or below the limit among the scans and the fine curves
+# (the line's delay hardly depends on the input frequency, so a curve read at another frequency
+# places its codes) are held at 48% and 52%, because mode 0 can die at a shorter delay than mode 1.
+# The lock band at fine 63 is held at 44% and 56%, the trials of the trim search in the lock band.
+# Each of these is settled once and then held 20 periods at each of its duties, and the settings are
+# shared out between the two starts from rest.
+proc percent {duty} {
+    return [format %.0f [expr {$duty * 100}]]
+}
+
 set decks {}
-set holds [dict create]
 foreach frequency $frequencies {
     set period [expr {1.0 / $frequency}]
-    set segments [list [list 0 0 20 5]]
+    set settings [dict create]
     foreach mode {0 1} {
         if {[catch {measure::slowest_below [concat $records $fine_records] $mode [expr {$live_limit * $period}]} choice]} {
             fail "[megahertz $frequency] MHz: $choice"
         }
         lassign $choice band code
-        lappend segments [list $band $code [expr {[settle_periods $frequency] + 20}] 5]
-        dict lappend holds $frequency "band $band fine $code"
+        dict lappend settings "$band $code" 0.48 0.52
+    }
+    if {[catch {measure::lock_band $records $frequency} band]} {
+        fail "[megahertz $frequency] MHz: $band"
+    }
+    if {$band eq ""} {
+        puts "no band reaches one period at fine 63 at [megahertz $frequency] MHz, so the band search ends in cal_fail there"
+    } else {
+        set delay [dict get [find_record $records $frequency $band 63] delay]
+        puts "lock band at [megahertz $frequency] MHz: band $band, fine 63 at\
+            [expr {$delay eq "" ? "no edge" : "[format %.3f [expr {$delay / $period}]] T"}] in the range run"
+        dict lappend settings "$band 63" 0.44 0.56
+    }
+
+    # settings with more duties first, each to the shorter of the two transients
+    set runs [dict create 0.48 [list [list 0 0 20 5 0.48]] 0.52 [list [list 0 0 20 5 0.52]]]
+    set loads [dict create 0.48 20 0.52 20]
+    set order [lsort -integer -decreasing -index 1 [lmap {setting duties} $settings {list $setting [llength $duties]}]]
+    foreach pair $order {
+        set setting [lindex $pair 0]
+        set start [expr {[dict get $loads 0.52] < [dict get $loads 0.48] ? 0.52 : 0.48}]
+        set settle [settle_periods $frequency]
+        foreach duty [dict get $settings $setting] {
+            dict lappend runs $start [list {*}$setting [expr {$settle + 20}] 5 $duty]
+            dict incr loads $start [expr {$settle + 20}]
+            set settle 0
+        }
     }
     set control {}
-    foreach duty {0.48 0.52} {
-        set name live_[megahertz $frequency]_[format %.0f [expr {$duty * 100}]]
+    dict for {start segments} $runs {
+        set name live_[megahertz $frequency]_[percent $start]
         dict set transients $name [list $frequency $segments]
-        lappend control {*}[transient_lines $name $frequency $duty $segments]
+        if {[catch {hold_lines $name $frequency $segments} lines]} {
+            fail "$name: $lines"
+        }
+        lappend control {*}$lines
+        set text "band 0 fine 0"
+        set previous ""
+        foreach segment [lrange $segments 1 end] {
+            lassign $segment band code periods judge duty
+            if {"$band $code" ne $previous} {
+                append text [format ", band %d fine %d at" $band $code]
+                set previous "$band $code"
+            }
+            append text " [percent $duty]%"
+        }
+        puts "held at [megahertz $frequency] MHz from rest at [percent $start]%: $text"
     }
-    lappend decks [write_deck third_[megahertz $frequency] direct $control]
-}
-dict for {frequency settings} $holds {
-    puts "held at [megahertz $frequency] MHz: the start setting, [join $settings { and }]"
+    lappend decks [write_deck third_[megahertz $frequency] direct $control 1 pwl]
 }
 run_decks $decks $jobs
 
@@ -673,12 +801,28 @@ dict for {name transient} $transients {
         if {[catch {read_transient $name $frequency $segments} result]} {
             fail "$name: $result"
         }
-        lappend live_records {*}[lmap record $result {dict set record name $name}]
+        set rest 1
+        foreach record $result segment $segments {
+            lappend live_records [dict merge $record [dict create name $name duty [lindex $segment 4] rest $rest]]
+            set rest 0
+        }
     }
 }
 
 # live settings
-foreach record [concat $live_records $cold_records] {
+set dead {}
+foreach record $live_records {
+    dict with record {
+        set text [expr {$delay eq "" ? "no edge at ph8" : [format "%.4f ns, %.3f T" [expr {$delay * 1e9}] [expr {$delay / $period}]]}]
+        puts [format "hold at %s MHz, %s%%: band %2d fine %2d%s, %s, %s" [megahertz $frequency] [percent $duty] $band $code \
+            [expr {$rest ? " from rest" : ""}] [expr {$live ? "live" : "dead"}] $text]
+        if {!$live} {
+            lappend dead "band $band fine $code at [megahertz $frequency] MHz and [percent $duty]%"
+        }
+    }
+}
+puts "dead holds: [expr {[llength $dead] ? [join $dead {, }] : "none"}]"
+foreach record $cold_records {
     dict with record {
         set text [expr {$delay eq "" ? "no edge at ph8" : [format "%.4f ns, %.3f T" [expr {$delay * 1e9}] [expr {$delay / $period}]]}]
         puts [format "%s: band %2d fine %2d %s, %s" $name $band $code [expr {$live ? "live" : "dead"}] $text]
@@ -725,12 +869,16 @@ foreach key [lsort -dictionary [dict keys $curves]] {
     set curve [dict get $curves $key]
     set row {}
     set codes [lsort -integer [dict keys $curve]]
+    set ends [expr {[dict exists $curve 0] && [dict exists $curve 63] ?
+        [format "%.4f to %.4f ns" [expr {[dict get $curve 0] * 1e9}] [expr {[dict get $curve 63] * 1e9}]] : "ends dead"}]
+    if {[dict exists $ends_only $key]} {
+        puts [format "band %2d at %s MHz, %s, ends only" $band [megahertz $frequency] $ends]
+        continue
+    }
     foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
         lappend row [expr {[dict get $curve $high] - [dict get $curve $low]}]
     }
     lappend rises {*}$row
-    set ends [expr {[dict exists $curve 0] && [dict exists $curve 63] ?
-        [format "%.4f to %.4f ns" [expr {[dict get $curve 0] * 1e9}] [expr {[dict get $curve 63] * 1e9}]] : "ends dead"}]
     puts [format "band %2d at %s MHz, %s, rise between sampled codes (ps): %s" $band \
         [megahertz $frequency] $ends [join [lmap value $row {format %.2f [expr {$value * 1e12}]}] " "]]
 }

@@ -293,8 +293,9 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - The line bench held each setting five periods at a clean 50% input, so it could not see the recorded
        ways the line dies.
      - high
-     - One transient a frequency holds the slowest setting at or below 1.4 T and the start setting for
-       20 periods at 48% and 52% input duty and judges ph8's swing over the last five.
+     - Two transients a frequency hold the slowest setting of each mode at or below 1.4 T and the start
+       setting for 20 periods at 48% and 52% input duty, and the lock band at fine 63 at 44% and 56%
+       (DR41), and judge ph8's swing over the last five.
      - line bench ``live_settings`` at every corner; the hold takes the slowest mode-0 and the slowest
        mode-1 setting at or below 1.4 T, because mode-0 settings die at ss_125C_1v71 and 560 MHz at a
        shorter delay than mode-1 settings (slow-bands note, mode-0 loss; row missed at ss, pending)
@@ -303,6 +304,117 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - The 64-code sweep is a make target, the line bench runs one process a frequency, and each bench's
        CPU is recorded.
-     - CI wall time and each bench's CPU in the README; the line bench runs one process a frequency, two
-       at a time, but takes about 45 CPU minutes a corner and 5 a sample against the plan's 15 and 3
-       (line notes, pending ``line_bench_cost``)
+     - CI wall time and each bench's CPU in the README; the line bench runs decks of at most four bands,
+       two at a time, and takes 58 to 85 CPU minutes a corner (run R) against the plan's 15, and 147 to
+       216 CPU s a sample (run S) against its 3 minutes (line notes, pending ``line_bench_cost``)
+   * - DR40
+     - The committed cell cannot give the range: with 16 bands, a least fine span f and 10% overlap the reach
+       D(15,63)/D(0,0) is at most (1 + 0.9f)^15 (1 + f), 2.15 at ss against the 2.45 that the specification
+       needs, and the drawn line will be slower than the schematic at the fast end.
+     - high
+     - The range gets a new cell once the specification is built (hybrid stage lightly starved from the
+       bias, then a restoring inverter pair); until then the present cell is drawn and its fast end kept on
+       the extracted line.
+     - line bench ``lock_low``, ``lock_high`` and ``band_overlap`` on the extracted line at every corner
+       (layout and new cell not built yet; ``lock_low`` pending)
+   * - DR41
+     - The sequence puts duty errors on the line that no check held: at ss_125C_1v71 and 560 MHz band 2 at
+       fine 63 dies through the corrector at trim 64 with a 40% or 60% input, and live_settings reported the
+       delay of a line already losing swing.
+     - high
+     - The line bench holds the lock band of each corner and frequency at fine 63 at 44% and 56% input duty,
+       and live_settings takes a dead setting's delay from a reading where it is live. The model's plant
+       reads delay and duty by trim code in the lock band.
+     - line bench ``live_settings`` (the lock-band holds); model bench and logic bench cases (sequence and
+       model work, not built yet; pending)
+   * - DR42
+     - A frozen line keeps lock for 12,251 logic cycles, with every tap dead and flagged valid.
+     - high
+     - A second clock monitor watches ph8 through its tap buffer's dummy sampler output and clears lock
+       within 16 logic cycles; in the search a dead line ends in cal_fail at once.
+     - monitor bench on ph8; logic bench case bounded at 16 cycles (sequence work, not built yet; pending)
+   * - DR43
+     - The lock time had about one failed lock window of slack, and the model ran one noise seed.
+     - medium
+     - The sequence is counted with one failed lock window, and lock_time is the worst over several seeds.
+     - model row ``lock_time`` at every corner (model work, not built yet; pending)
+   * - DR44
+     - The logic bench's list of misses could not fail, and its corner cases ran with a flat duty table.
+     - medium
+     - A listed case that passes fails the bench until it leaves the list; the corner cases take each
+       corner's duty table.
+     - logic bench (sequence work, not built yet; pending)
+   * - DR45
+     - The cell bench loaded only the true outputs of its chain, and lead_error compared C1 with C5 while
+       the duty was still settling along the chain.
+     - medium
+     - The cell bench copies the line's loads on both outputs and reads rise minus fall at C1's and C8's
+       places; lead_error compares the mean of each cell's rising and falling delays.
+     - cell bench ``cell_rise_fall``; line bench ``lead_error`` (extracted-line work, not built yet; both
+       rows pending)
+   * - DR46
+     - The records understated what the dropped cells did, and the line notes' table of open rows was stale.
+     - low
+     - Each pending reason gives every failure that the records hold, and the notes' tables follow the last
+       run.
+     - ``signoff/pending`` and the notes, read at each review
+   * - DR47
+     - CI had no room for the rows still outside it: the line bench took 46 to 69 CPU minutes a corner and 4
+       to 5 a mismatch sample against the plan's 15 and 3.
+     - high
+     - The line bench comes to its budget before anything is added, with the time won in the fine curves and
+       the samples' walks; the string fault is aimed at the DAC bench.
+     - the line bench's CPU a corner and a sample in the line notes and the README (budget not met; pending
+       ``line_bench_cost``)
+   * - DR48
+     - The layout as planned is days of work: about 690 MOSFETs and 120 MIMs wired by coordinates in one
+       script, with end dummies that LVS would see.
+     - medium
+     - The delay cell and the tap buffer are drawn once each and the line places their instances; end
+       dummies are tied so that they are dropped.
+     - signoff of the drawn line (layout not drawn yet; pending)
+   * - DR49
+     - model_agreement has no figure at ff, and "cycle by cycle" had no stated measure.
+     - medium
+     - The row is the settling time, with the slew and the lock flag's cycle printed beside it; where the
+       loop cannot lock at 500 MHz it also runs at 560 MHz.
+     - loop bench ``model_agreement`` at every corner (pending)
+   * - DR50
+     - A full 7-bit trim search in the lock band starts at code 64, which kills the line at ss, and a dead
+       line leaves ph8 stuck while ph0 still runs, so a monitor on ph0 cannot see it.
+     - high
+     - The lock-band search is 6 bits centred on the start result; the line bench holds the lock band at 44%
+       and 56% input duty; the plant tables record a trim that kills the line; the second monitor watches
+       ph8.
+     - line bench ``live_settings`` (the lock-band holds); sequence, plant tables and monitor (sequence work,
+       not built yet; pending)
+   * - DR51
+     - The line about doubles a duty error in the lock band at ss, so one trim code moves tap8 by about
+       0.61% against the budget's 0.35%, and a 40% input at ss and 400 MHz may need more reach than the trim
+       has.
+     - high
+     - The duty bench reads the trim's step and reach at tap8 in the lock band; an eighth trim bit where
+       they miss.
+     - duty rows and the duty bench's step and reach (duty work, not built yet; pending)
+   * - DR52
+     - The trim moves the delay by about 2 ps a code, so a lock-band re-trim can leave the band early, and
+       the count 192 + 10B held only with a failed lock window added.
+     - high
+     - The band is read again at fine 63 after its trim and moved up one band if early; the sequence is
+       224 + 9B cycles with one failed window counted.
+     - model row ``lock_time``; logic bench case of a band lost to its trim (sequence work, not built yet;
+       pending)
+   * - DR53
+     - The plan's 500 CPU minutes could not fit 60 minutes on 8 cores, and several speed-ups were bundled
+       into one item.
+     - high
+     - CI's total CPU stays under about 300 minutes with the longest runs started first, and each bench's
+       CPU is recorded.
+     - CI wall time and total CPU in the README
+   * - DR54
+     - The present cell's fast end at ss has 12.5% of margin, which the drawn line will eat, and the layout
+       draws a cell that DR40 replaces.
+     - high
+     - The fast end is re-sized on the extracted line to keep lock_high with 5% of margin; the layout
+       scripts keep their devices in tables beside the netlist's sizes.
+     - line bench ``lock_high`` on the extracted line (layout not drawn yet; pending)

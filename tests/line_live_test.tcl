@@ -54,34 +54,109 @@ check::fails "window without a ph0 edge" {measure::last_delay $edges 7.5e-9 10e-
 proc record {period band code live delay} {
     return [dict create period $period band $band code $code live $live delay $delay]
 }
-set records [list [record 2e-9 15 63 1 2.9e-9] [record 1.786e-9 15 63 0 ""] [record 1.786e-9 14 63 0 2.6e-9] \
-    [record 2.5e-9 15 63 1 2.9e-9]]
+proc figure {records} {
+    return [lindex [measure::live_settings $records] 0]
+}
+set fast 1.786e-9
+set slow 2.5e-9
+
+# a dead hold with edges takes the delay read where its setting is live
+set dead [record $fast 7 63 0 2.115e-9]
+set fine [record $fast 7 63 1 2.348e-9]
+lassign [measure::live_settings [list $dead $fine]] value source
+check::near "dead hold read live" $value [expr {2.348 / 1.786}] 1e-6
+check::equal "live reading named" [string match "*delay read live at this frequency*" $source] 1
+check::near "same, other order" [figure [list $fine $dead]] [expr {2.348 / 1.786}] 1e-6
+
+# the smallest live reading at its own frequency, before a reading at another
+set range [record $fast 7 63 1 2.301e-9]
+set other [record $slow 7 63 1 2.200e-9]
+check::near "smallest live reading" [figure [list $dead $fine $range $other]] [expr {2.301 / 1.786}] 1e-6
+check::near "same, other order" [figure [list $other $range $fine $dead]] [expr {2.301 / 1.786}] 1e-6
+lassign [measure::live_settings [list [record $fast 15 63 1 2.9e-9] [record $fast 15 63 0 ""] [record $slow 15 63 1 3.0e-9]]] value source
+check::near "own frequency first" $value [expr {2.9 / 1.786}] 1e-6
+
+# another frequency where its own has no live reading
+set records [list [record 2e-9 15 63 1 2.95e-9] [record $fast 15 63 0 2.5e-9] [record $slow 15 63 1 2.9e-9] [record $fast 14 63 1 2.6e-9]]
 lassign [measure::live_settings $records] value source
-check::near "dead setting read where it died" $value [expr {2.6 / 1.786}] 1e-6
-set records [list [record 2e-9 15 63 1 2.9e-9] [record 1.786e-9 14 63 0 2.6e-9] [record 1.786e-9 15 63 0 ""]]
-lassign [measure::live_settings $records] value
-check::near "order reversed" $value [expr {2.6 / 1.786}] 1e-6
-set records [list [record 2e-9 15 63 1 2.9e-9] [record 1.786e-9 15 63 0 ""]]
+check::near "smallest reading at another frequency" $value [expr {2.9 / 1.786}] 1e-6
+check::equal "other frequency named" [string match "*delay read live at 400 MHz*" $source] 1
+check::near "same, other order" [figure [lreverse $records]] [expr {2.9 / 1.786}] 1e-6
+
+# no live reading: the slowest live setting no slower in band and code, its own frequency first
+set records [list [record $fast 15 0 1 2.6e-9] [record $fast 14 63 1 2.7e-9] [record $fast 13 63 1 2.4e-9] \
+    [record $fast 15 40 1 2.75e-9] [record $slow 14 63 1 2.8e-9] [record $fast 15 63 0 1.9e-9]]
 lassign [measure::live_settings $records] value source
-check::near "delay from where it is live" $value [expr {2.9 / 1.786}] 1e-6
-check::equal "source named" [string match "*where it is live*" $source] 1
-set records [list [record 2e-9 15 0 1 2.6e-9] [record 2e-9 14 63 1 2.7e-9] [record 2e-9 13 63 1 2.4e-9] \
-    [record 1.786e-9 15 63 0 ""]]
+check::near "bound by the slowest faster setting" $value [expr {2.75 / 1.786}] 1e-6
+check::equal "bound named" [string match "*bound by live setting 15/40 at this frequency*" $source] 1
+check::near "same, other order" [figure [lreverse $records]] [expr {2.75 / 1.786}] 1e-6
+set records [list [record $slow 14 63 1 2.8e-9] [record $slow 15 0 1 2.6e-9] [record $fast 15 63 0 ""]]
 lassign [measure::live_settings $records] value source
-check::near "bound by the slowest faster live setting" $value [expr {2.7 / 1.786}] 1e-6
-check::equal "bound named" [string match "*bound by live setting 14/63*" $source] 1
-set records [list [record 1.786e-9 0 0 1 1.8e-9] [record 1.786e-9 9 63 1 2.6e-9] [record 2.5e-9 9 63 1 2.6e-9]]
-lassign [measure::live_settings $records] value
-check::near "no dead setting, largest live" $value [expr {2.6 / 1.786}] 1e-6
-set records [list [record 2e-9 0 0 1 1.8e-9] [record 2e-9 9 0 1 2.2e-9]]
-lassign [measure::live_settings $records] value
-check::near "no dead setting, at least the floor" $value 1.4 1e-9
+check::near "bound from another frequency" $value [expr {2.8 / 1.786}] 1e-6
+check::equal "its frequency named" [string match "*bound by live setting 14/63 at 400 MHz*" $source] 1
+check::near "same, other order" [figure [lreverse $records]] [expr {2.8 / 1.786}] 1e-6
+
+# its own delay only where nothing else reads it
+set records [list [record $fast 15 63 1 2.9e-9] [record $fast 14 63 0 2.6e-9]]
+lassign [measure::live_settings $records] value source
+check::near "own delay" $value [expr {2.6 / 1.786}] 1e-6
+check::equal "own delay named" [string match "*its own delay*" $source] 1
+
+# the worst of several dead settings, in periods of each one's frequency
+set a [record $fast 7 63 0 ""]
+set b [record 2e-9 7 63 0 ""]
+set c [record 2e-9 7 63 1 2.4e-9]
+lassign [measure::live_settings [list $a $b $c]] value source
+check::near "worst dead setting" $value [expr {2.4 / 2.0}] 1e-6
+check::equal "its frequency" [string match "*band 7 fine 63 at 500 MHz*" $source] 1
+check::near "same, other order" [figure [list $c $b $a]] [expr {2.4 / 2.0}] 1e-6
+
+# no dead setting
+set records [list [record $fast 0 0 1 1.8e-9] [record $fast 9 63 1 2.6e-9] [record $slow 9 63 1 2.7e-9]]
+check::near "no dead setting, largest live" [figure $records] [expr {2.6 / 1.786}] 1e-6
+check::near "same, other order" [figure [lreverse $records]] [expr {2.6 / 1.786}] 1e-6
+check::near "no dead setting, at least the floor" [figure [list [record 2e-9 0 0 1 1.8e-9] [record 2e-9 9 0 1 2.2e-9]]] 1.4 1e-9
+
+# broken input
 check::fails "nothing recorded" {measure::live_settings {}} {no settings}
 check::fails "record without delay" {measure::live_settings [list [dict create period 2e-9 band 1 code 0 live 1]]} {no delay}
+check::fails "record without period" {measure::live_settings [list [dict create band 1 code 0 live 1 delay 2e-9]]} {no period}
 check::fails "garbled live flag" {measure::live_settings [list [record 2e-9 1 0 yes 2e-9]]} {garbled}
+check::fails "garbled period" {measure::live_settings [list [record 0 1 0 1 2e-9]]} {garbled}
+check::fails "garbled band" {measure::live_settings [list [record 2e-9 x 0 1 2e-9]]} {garbled}
+check::fails "garbled dead delay" {measure::live_settings [list [record 2e-9 1 0 0 late]]} {garbled delay}
+check::fails "negative delay" {measure::live_settings [list [record 2e-9 1 0 0 -1e-9]]} {garbled delay}
 check::fails "live setting without delay" {measure::live_settings [list [record 2e-9 1 0 1 ""]]} {no delay}
 check::fails "dead setting without a bound" {measure::live_settings [list [record 2e-9 9 63 1 2.5e-9] \
     [record 2e-9 3 0 0 ""]]} {no faster live setting}
+
+# lock band: the first band whose fine-63 delay reaches a period, counted up from band 0
+proc range_record {frequency band code delay} {
+    return [dict create frequency $frequency band $band code $code live [expr {$delay ne ""}] delay $delay]
+}
+proc range_run {frequency delays} {
+    set records {}
+    set band 0
+    foreach delay $delays {
+        lappend records [range_record $frequency $band 63 $delay]
+        incr band
+    }
+    return $records
+}
+set ss_560 [range_run 560e6 {1.62e-9 1.70e-9 1.858e-9 1.95e-9 2.05e-9}]
+set tt_500 [range_run 500e6 {1.28e-9 1.60e-9 1.99e-9 2.01e-9 2.2e-9}]
+check::equal "lock band" [measure::lock_band [concat $tt_500 $ss_560] 560e6 5] 2
+check::equal "same, other order" [measure::lock_band [lreverse [concat $tt_500 $ss_560]] 560e6 5] 2
+check::equal "other frequency" [measure::lock_band [concat $ss_560 $tt_500] 500e6 5] 3
+check::equal "a delay of exactly one period is late" [measure::lock_band [range_run 500e6 {1.9e-9 2e-9 2.1e-9}] 500e6 3] 1
+check::equal "no edge stops the search" [measure::lock_band [range_run 560e6 {1.6e-9 "" 1.9e-9}] 560e6 3] 1
+check::equal "every band early" [measure::lock_band [range_run 500e6 {1.5e-9 1.7e-9 1.9e-9}] 500e6 3] ""
+check::equal "only fine 63 counts" [measure::lock_band [concat [list [range_record 500e6 0 0 2.1e-9]] \
+    [range_run 500e6 {1.5e-9 2.1e-9}]] 500e6 2] 1
+check::fails "a band missing below the lock band" {measure::lock_band [lrange $ss_560 1 end] 560e6 5} {no range record of band 0}
+check::fails "garbled delay" {measure::lock_band [range_run 500e6 {1.5e-9 late}] 500e6 2} {garbled}
+check::fails "record without a delay" {measure::lock_band [list [dict create frequency 500e6 band 0 code 63]] 500e6 1} {no delay}
+check::fails "garbled frequency" {measure::lock_band $ss_560 fast 5} {frequency must be}
 
 # phase detector turn
 check::equal "turn while walking up" [measure::bbpd_turn {{20 0} {21 0} {22 1}}] {21 22}
@@ -91,6 +166,22 @@ check::fails "turn the wrong way" {measure::bbpd_turn {{20 1} {21 0}}} {no early
 check::fails "turn across a gap" {measure::bbpd_turn {{20 0} {22 1}}} {no early code}
 check::fails "one code both ways" {measure::bbpd_turn {{20 0} {21 1} {20 1}}} {both ways}
 check::fails "garbled decision" {measure::bbpd_turn {{20 x}}} {garbled}
+
+# lock point from a bisection's runs, or the band's end where the decision never turns
+check::equal "bisection bracket" [measure::lock_codes {{31 0} {47 1} {39 0} {43 0} {45 1} {44 1}}] {turn 43 44}
+check::equal "bracket found downward" [measure::lock_codes {{31 1} {15 0} {23 1} {19 1} {17 0} {18 1}}] {turn 17 18}
+check::equal "every code early" [measure::lock_codes {{31 0} {47 0} {55 0} {59 0} {61 0} {62 0} {63 0}}] {end 63}
+check::equal "every code late" [measure::lock_codes {{31 1} {15 1} {7 1} {3 1} {1 1} {0 1}}] {end 0}
+check::equal "turn at the band's top" [measure::lock_codes {{31 0} {47 0} {55 0} {59 0} {61 0} {62 0} {63 1}}] {turn 62 63}
+check::fails "early, top not run" {measure::lock_codes {{31 0} {47 0} {55 0} {59 0} {61 0} {62 0}}} {no turn and no end}
+check::fails "late, fine 0 not run" {measure::lock_codes {{31 1} {15 1} {7 1} {3 1} {1 1}}} {no turn and no end}
+check::fails "early at fine 0 only" {measure::lock_codes {{0 0}}} {no turn and no end}
+check::fails "late at fine 63 only" {measure::lock_codes {{63 1}}} {no turn and no end}
+check::fails "turn the wrong way" {measure::lock_codes {{40 1} {41 0}}} {no turn and no end}
+check::fails "codes apart" {measure::lock_codes {{40 0} {42 1}}} {no turn and no end}
+check::fails "no runs" {measure::lock_codes {}} {no turn and no end}
+check::fails "garbled run" {measure::lock_codes {{31 0} {47}}} {garbled}
+check::fails "one code both ways" {measure::lock_codes {{63 0} {63 1}}} {both ways}
 
 # tap errors at the turn: taps 2 ps early at the early code and 2 ps late at the late one, tap3 5 ps off
 set early {}

@@ -360,16 +360,17 @@ proc measure::last_delay {edges start stop period} {
     error $message
 }
 
-# live_settings figure from records of dict {period band code live delay}, delay empty where not read.
-# The smallest delay in periods of a dead setting, else the largest of a live one but at least floor.
-# A dead setting with no delay of its own takes it from a record where it is live, else the largest
-# delay of a live setting that is no slower in band and code, which is a lower bound. Returns the
-# figure and a line that says where it comes from.
+# live_settings figure from records of dict {period band code live delay}, delay empty where ph8 has no
+# edge. The smallest delay in periods of a dead setting, else the largest of a live one but at least
+# floor. A dead setting's own delay is that of a line already losing its edges, so its delay is read
+# where the same band and code is live (the smallest reading at its own frequency, else at another),
+# else bounded from below by the slowest live setting no slower in band and code (its own frequency
+# first). Its own delay counts only where neither exists. Returns the figure and where it comes from.
 proc measure::live_settings {records {floor 1.4}} {
     if {[llength $records] == 0} {
         error "measure: no settings recorded"
     }
-    set known [dict create]
+    set readings [dict create]
     foreach record $records {
         foreach key {period band code live delay} {
             if {![dict exists $record $key]} {
@@ -377,63 +378,135 @@ proc measure::live_settings {records {floor 1.4}} {
             }
         }
         dict with record {
-            if {![string is integer -strict $band] || ![string is integer -strict $code] || $live ni {0 1}} {
+            if {![string is integer -strict $band] || ![string is integer -strict $code] || $live ni {0 1}
+                    || ![string is double -strict $period] || $period <= 0} {
                 error "measure: garbled setting record '$record'"
             }
+            if {$delay ne "" && (![string is double -strict $delay] || $delay <= 0)} {
+                error "measure: garbled delay in setting record '$record'"
+            }
             if {$live} {
-                if {![string is double -strict $delay] || $delay <= 0} {
+                if {$delay eq ""} {
                     error "measure: live setting $band/$code has no delay"
                 }
-                dict set known $band,$code $delay
+                dict lappend readings $band,$code [list $period $delay]
             }
         }
     }
+
+    # dead settings
     set worst ""
     foreach record $records {
         dict with record {
             if {$live} {
                 continue
             }
-            if {[string is double -strict $delay] && $delay > 0} {
-                set value $delay
-                set source "read at this frequency"
-            } elseif {[dict exists $known $band,$code]} {
-                set value [dict get $known $band,$code]
-                set source "read where it is live"
+            set reading ""
+            if {[dict exists $readings $band,$code]} {
+                set reading [measure::own_first [dict get $readings $band,$code] $period -increasing]
+                set kind "read live"
             } else {
-                set value ""
-                dict for {key other} $known {
+                set faster {}
+                dict for {key pairs} $readings {
                     lassign [split $key ,] b c
-                    if {$b <= $band && $c <= $code && ($value eq "" || $other > $value)} {
-                        set value $other
-                        set source "bound by live setting $b/$c"
+                    if {$b <= $band && $c <= $code} {
+                        foreach pair $pairs {
+                            lappend faster [list {*}$pair $b $c]
+                        }
                     }
                 }
-                if {$value eq ""} {
-                    error "measure: dead setting $band/$code has no delay and no faster live setting"
+                if {[llength $faster]} {
+                    set reading [measure::own_first $faster $period -decreasing]
+                    set kind "bound by live setting [lindex $reading 2]/[lindex $reading 3]"
                 }
+            }
+            if {$reading ne ""} {
+                lassign $reading at value
+                set where [expr {$at == $period ? "this frequency" : "[measure::period_megahertz $at] MHz"}]
+                set source "delay $kind at $where"
+            } elseif {$delay ne ""} {
+                set value $delay
+                set source "its own delay, no live reading or faster live setting"
+            } else {
+                error "measure: dead setting $band/$code has no delay and no faster live setting"
             }
             set ratio [expr {$value / $period}]
             if {$worst eq "" || $ratio < [lindex $worst 0]} {
-                set worst [list $ratio "dead setting band $band fine $code at [format %.0f [expr {1e-6 / $period}]] MHz,\
-                    [format %.3f $ratio] T, delay $source"]
+                set worst [list $ratio "dead setting band $band fine $code at [measure::period_megahertz $period] MHz,\
+                    [format %.3f $ratio] T, $source"]
             }
         }
     }
     if {$worst ne ""} {
         return $worst
     }
+
+    # no dead setting
     set best ""
     foreach record $records {
         dict with record {
             set ratio [expr {$delay / $period}]
             if {$best eq "" || $ratio > [lindex $best 0]} {
                 set best [list $ratio "no dead setting, slowest live band $band fine $code at\
-                    [format %.0f [expr {1e-6 / $period}]] MHz, [format %.3f $ratio] T"]
+                    [measure::period_megahertz $period] MHz, [format %.3f $ratio] T"]
             }
         }
     }
     return [list [expr {max([lindex $best 0], $floor)}] [lindex $best 1]]
+}
+
+# the reading with the smallest (order -increasing) or largest (-decreasing) delay among those taken at
+# period, else among all; a reading is a list {period delay ...}
+proc measure::own_first {readings period order} {
+    set own {}
+    foreach reading $readings {
+        if {[lindex $reading 0] == $period} {
+            lappend own $reading
+        }
+    }
+    set pool [expr {[llength $own] ? $own : $readings}]
+    return [lindex [lsort -real $order -index 1 $pool] 0]
+}
+
+proc measure::period_megahertz {period} {
+    return [format %.0f [expr {1e-6 / $period}]]
+}
+
+# lock band at a frequency from the range run's records {frequency band code live delay}: the first
+# band, counted up from 0, whose fine-63 delay reaches one period or whose ph8 has no edge. Returns an
+# empty string where every band is early, as the band search then ends in cal_fail.
+proc measure::lock_band {records frequency {count 16}} {
+    if {![string is double -strict $frequency] || $frequency <= 0} {
+        error "measure: frequency must be positive, not '$frequency'"
+    }
+    set delays [dict create]
+    foreach record $records {
+        foreach key {frequency band code delay} {
+            if {![dict exists $record $key]} {
+                error "measure: a range record has no $key"
+            }
+        }
+        set band [dict get $record band]
+        set delay [dict get $record delay]
+        if {![string is integer -strict $band] || ![string is integer -strict [dict get $record code]]
+                || ($delay ne "" && (![string is double -strict $delay] || $delay <= 0))} {
+            error "measure: garbled range record '$record'"
+        }
+        if {[dict get $record frequency] == $frequency && [dict get $record code] == 63} {
+            dict set delays $band $delay
+        }
+    }
+    set period [expr {1.0 / $frequency}]
+    for {set band 0} {$band < $count} {incr band} {
+        if {![dict exists $delays $band]} {
+            error "measure: no range record of band $band at fine 63 at [measure::period_megahertz $period] MHz"
+        }
+        set delay [dict get $delays $band]
+        if {$delay eq "" || $delay >= $period} {
+            return $band
+        }
+    }
+    return ""
 }
 
 # codes where the phase detector's decision turns from early to late, from runs given as {code late}
@@ -460,6 +533,30 @@ proc measure::bbpd_turn {runs} {
         }
     }
     error "measure: no early code next to a late one in [dict keys $decisions]"
+}
+
+# lock point from runs given as {code late} pairs: {turn early late} where the decision turns between
+# neighbouring codes, or {end code} where every run decided one way and that way's end of the band was
+# run (fine 0 late or fine 63 early)
+proc measure::lock_codes {runs} {
+    if {![catch {measure::bbpd_turn $runs} pair]} {
+        return [concat turn $pair]
+    }
+    if {![string match "measure: no early code*" $pair]} {
+        error $pair
+    }
+    set decisions [dict create]
+    foreach run $runs {
+        dict set decisions [lindex $run 0] [lindex $run 1]
+    }
+    set ways [lsort -unique [dict values $decisions]]
+    if {$ways eq "0" && [dict exists $decisions 63]} {
+        return {end 63}
+    }
+    if {$ways eq "1" && [dict exists $decisions 0]} {
+        return {end 0}
+    }
+    error "measure: no turn and no end of the band in [lsort -integer [dict keys $decisions]]"
 }
 
 # tap errors at the phase detector's turn, halfway between the early and the late code: each tap's

@@ -164,6 +164,35 @@ proc spice::check {deck log status pauses} {
     return $text
 }
 
+# clock source as an ngspice pwl vector, rising edges at first + k * period with one duty a period;
+# the high time at half swing is duty * period, as in a pulse source with equal edges. ngspice's alter
+# drops a vector of 1,000 numbers or more with only a warning and keeps the old source, so a clock
+# longer than 124 periods fails here instead.
+proc spice::clock_pwl {vdd first period duties {ramp 30e-12}} {
+    set count [llength $duties]
+    if {$count == 0 || $count > 124} {
+        error "a clock vector holds 1 to 124 periods, not $count"
+    }
+    if {![string is double -strict $first] || $first <= 0 || ![string is double -strict $period] || $period <= 0
+            || ![string is double -strict $ramp] || $ramp <= 0} {
+        error "garbled clock timing: first edge $first, period $period, ramp $ramp"
+    }
+    set points [list 0 0]
+    set k 0
+    foreach duty $duties {
+        if {![string is double -strict $duty] || $duty * $period <= $ramp || $duty * $period + $ramp >= $period} {
+            error "duty '$duty' does not fit a period of $period with $ramp edges"
+        }
+        set rise [expr {$first + $k * $period}]
+        set fall [expr {$rise + $duty * $period}]
+        foreach time [list $rise [expr {$rise + $ramp}] $fall [expr {$fall + $ramp}]] level [list 0 $vdd $vdd 0] {
+            lappend points [format %.9g $time] $level
+        }
+        incr k
+    }
+    return "\[ [join $points { }] \]"
+}
+
 # analysis CPU seconds, accepted time points and the process's wall seconds from the rusage report
 # at the end of a log
 proc spice::usage {log} {

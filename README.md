@@ -44,6 +44,9 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | H | the loop bench at tt_025C_1v80 at half the time step (`ZEBEL_STEPS_PER_PERIOD=100`), commit c785a18 |
 | E | `make enable-cycle` (the loop bench with CTRL cleared and set again), commit ba6d061 |
 | Q | the phase detector and sense benches of commit 5335f85 (`signoff sim`) |
+| R | the line bench at each corner through `signoff sim` with nominal devices, commit 64410bb (fine curves in decks of four bands, lock band held at 44% and 56%, device bypass at T/50) |
+| S | four mismatch samples of the line bench at tt_025C_1v80, commit 9b32e7c (a sample's lock point from its bisection runs) |
+| W | the line bench of commit d6260be at tt_025C_1v80 on the machine of run R, the reference for its CPU |
 | D | duty bench runs at 500 MHz (`make duty`, out of CI), listed in doc/notes/duty.md |
 | MT, MS, MF | the model bench at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 (`make model`, out of CI), described in doc/model.md |
 
@@ -53,13 +56,13 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | static phase error (≤ 20 ps), transistor cycles at the settled code, run L | 6.58 ps | 1.94 ps | **no lock** |
 | power at 500 MHz (≤ 8 mW, tt only), run L | 5.66 mW | | |
 | model settling against the settling run (≤ 20%), run L | 5.6% | 3.5% | **no lock** |
-| lowest lock frequency (≤ 400 MHz), run P | 387.06 MHz | 293.71 MHz | **519.24 MHz** |
-| highest lock frequency (≥ 560 MHz), run P | 840.4 MHz | 633.09 MHz | 1119.4 MHz |
-| least band overlap (≥ 10%), run P | 22.3% | 21.7% | 24.4% |
-| live settings, smallest delay of a dead setting (≥ 1.4 T), run P | 1.416 T (none dead) | **1.184 T** | 1.4 T (none dead, slowest 1.07 T) |
-| fine curve, least rise between sampled codes (> 0), run P | **−2.16 ps** | **−1.63 ps** | **−1.77 ps** |
-| lead cell C1 against C5 (≤ 2 ps), run P | **4.19 ps** | **4.23 ps** | **4.60 ps** |
-| worst tap error, nominal devices (≤ 20 ps), run P | 2.41 ps | 2.93 ps | **85.48 ps** |
+| lowest lock frequency (≤ 400 MHz), run R | 387.05 MHz | 293.77 MHz | **519.21 MHz** |
+| highest lock frequency (≥ 560 MHz), run R | 840.19 MHz | 633.81 MHz | 1114.24 MHz |
+| least band overlap (≥ 10%), run R | 21.40% | 20.80% | 29.60% |
+| live settings, smallest delay of a dead setting (≥ 1.4 T), run R | 1.415 T (none dead) | **1.316 T** | 1.4 T (none dead, slowest 1.07 T) |
+| fine curve, least rise between sampled codes (> 0), run R | **−0.541 ps** | **−1.496 ps** | **−1.525 ps** |
+| lead cell C1 against C5 (≤ 2 ps), run R | **3.223 ps** | **4.099 ps** | **4.822 ps** |
+| worst tap error, nominal devices (≤ 20 ps), run R | 2.18 ps | 2.61 ps | **85.52 ps** |
 | worst tap error, 30 mismatch samples (≤ 20 ps), lock on the phase detector, run V | 3.21 to 12.42 ps | | |
 | interpolator monotonic (1) and DNL (≤ 0.5 LSB), run G | 1, 0.085 LSB | 1, 0.229 LSB | 1, 0.245 LSB |
 | BBPD offset over 10 mismatch samples (±8 ps, project row), run B | −1.15 to 1.96 ps | | |
@@ -72,15 +75,20 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | logic reset, unknown outputs (0, Icarus), run L | 0 | | |
 | CTRL cleared and set again (project row enable_cycle, 1), run E | 1 | | |
 
-The line bench of run P drives the line as the top level does: vctrl through the bias, string and follower in
+The line bench of run R drives the line as the top level does: vctrl through the bias, string and follower in
 every transient, every logic input through a kit inverter, pd0 and pd8 into the phase detector. It locks at
 500 MHz where the detector's decision turns, reads the fine curve at codes 0 to 16 and every eighth code above in
 every band, holds the start setting and the slowest mode-0 and mode-1 settings at or below 1.4 T for 20 periods
-at 48% and 52% input duty at 400, 500 and 560 MHz, and starts the line from rest through the corrector. It took
-46, 48 and 69 CPU minutes (40, 35 and 54 minutes of wall time, two processes at a time, beside other runs) at
-tt, ss and ff, and a mismatch sample 3.9 to 5.1 CPU minutes (run V), against the plan's 15 and 3. At ss_125C_1v71
-band 7 at fine 63 (1.18 T) loses its edges at 560 MHz with a 48% and a 52% input, so live_settings is missed
-there. With that bench the detector path turned out to spread the lock point by about 16 ps σ over mismatch,
+at 48% and 52% input duty and the lock band at fine 63 at 44% and 56% at 400, 500 and 560 MHz, and starts the
+line from rest through the corrector. Every lock-band hold is live at every corner (band 2 at fine 63 at
+ss_125C_1v71 and 560 MHz reads 1.065 T at 44% and 1.014 T at 56%). At ss_125C_1v71 band 7 at fine 63 loses its
+edges at 560 MHz in its holds at 48% and 52%, so live_settings is missed there at 1.316 T, the delay of that
+setting read where it is live. The bench took 3,821, 3,453 and 5,113 CPU s at tt, ss and ff, three decks at a
+time with nine to eleven ngspice processes on the 8 cores, against 3,673 s at tt for the bench of commit d6260be
+(run W) and the plan's 15 minutes, so its cost stays pending. A mismatch sample now takes 147 to 216 CPU s
+(run S, 2.5 to 3.6 minutes with other runs beside it, about the plan's 3), against 3.9 to 5.1 minutes before (run V). The line notes give the CPU of
+each part and why the rows need about 3.9 us of line simulation a corner. With the earlier bench the detector
+path turned out to spread the lock point by about 16 ps σ over mismatch,
 because the tap output's slow edge (137 ps from 20 to 80%) turned the minimum-size aux_pd inverter's threshold
 mismatch into timing. A 4/0.3 aux_pd nfet in every tap buffer and a resized detector bring the PD path bench to
 −2.24 to 2.72 ps over 30 samples (run B, doc/notes/bbpd.md), and the tap error over the 30 samples of run V to

@@ -20,23 +20,98 @@ Each transient steps through a list of settings. A setting starts 0.4 T before a
 
 | Run | Frequency | Settings | Steps a period | Figures |
 |---|---|---|---|---|
-| range | 400, 500 and 560 MHz, one process each | fine 63 in bands 0 to 15, four periods each, judged over the last period | 50 | dead settings at each frequency, band assignment for the fine curve |
-| lock | 500 MHz | band bisection on late at fine 63 (4 runs), code bisection (6 runs), then a walk until late turns between two neighbouring codes (at most 12 runs) | 50, walk 200 | tap_error_max_ps |
-| cold | 560 MHz | band 0 fine 0 from rest, 40% and 60% input through the corrector at trim 64, 20 periods, judged over the last five | 50 | cold_start_ok |
-| second | 400, 500 and 560 MHz, one process each | fine curve of the bands given to that frequency | 50 | fine_rise_min_ps, band_overlap_min_pct, lock_min_mhz, lock_max_mhz, lead_error_max_ps |
-| third | 400, 500 and 560 MHz, one process each | the live holds | 50 | live_settings |
+| range | 400, 500 and 560 MHz, one process each | fine 63 in bands 0 to 15, four periods each, judged over the last period, device bypass | 50 | dead settings at each frequency, band assignment for the fine curve |
+| lock | 500 MHz | band bisection on late at fine 63 (4 runs, device bypass), code bisection (6 runs), then at a nominal corner a walk until late turns between two neighbouring codes (at most 12 runs) | 50, walk 200 | tap_error_max_ps |
+| cold | 560 MHz | band 0 fine 0 from rest, 40% and 60% input through the corrector at trim 64, 20 periods, judged over the last five, device bypass | 50 | cold_start_ok |
+| second | 400, 500 and 560 MHz, decks of at most four bands | fine curve of the bands given to that frequency, device bypass | 50 | fine_rise_min_ps, band_overlap_min_pct, lock_min_mhz, lock_max_mhz, lead_error_max_ps |
+| third | 400, 500 and 560 MHz, one process each | the live holds, two transients from rest with a pwl clock | 50 | live_settings |
 
-The fine curve is read at fine 0 to 16 and every eighth code above (24, 32, 40, 48, 56, 63) in every band, each band at one frequency where its slow end is live. The line has no wrap, so its delay depends little on the input frequency, and the bands are shared out among the three processes to even out their simulated time. Band 0 is read at 560 MHz for lock_max_mhz. The codes run up in one band and down in the next, so that a band change never moves vctrl. A code is held for two or three periods, enough for the first ph0 edge after the switch to reach ph8. vctrl has not settled then, so each reading lags its code by about the same part of a step, which keeps the sign of a rise but shrinks it. The last code of each band is held for the string's 8 ns of settling as well, so both band ends are settled readings. `make line-sweep CORNER=...` runs the same bench with all 64 codes.
+The fine curve is read at fine 0 to 16 and every eighth code above (24, 32, 40, 48, 56, 63) in every band, each band at one frequency where its slow end is live. The line has no wrap, so its delay depends little on the input frequency, and the bands are shared out among the three frequencies in runs of neighbouring bands to even out their simulated time. Band 0 is read at 560 MHz for lock_max_mhz. The codes run up in one band and down in the next, so that a band change never moves vctrl. A code is held for two or three periods, enough for the first ph0 edge after the switch to reach ph8. vctrl has not settled then, so each reading lags its code by about the same part of a step, which keeps the sign of a rise but shrinks it. The last code of each band is held for the string's 8 ns of settling as well, so both band ends are settled readings. `make line-sweep CORNER=...` runs the same bench with all 64 codes.
+
+Each frequency's run is cut into decks of at most four bands, so that no single deck sets the wall time. A deck starts in its first band and code and runs for twice the string's settling time before its first reading, because a deck started from the operating point read fine 0 of its first band 5 ps long at ss_125C_1v71 after eight periods (band 6, which set the least overlap at 15.3%). The band at the boundary of two runs is read in full at the frequency where a code costs less time, and at its two ends alone at the other, which is all the overlap with its neighbour there needs. An ends-only read steps to its far end through every eighth code without reading them, because a single full-scale step of the string read the far end 3 ps short after twice its settling time.
+
+The fine, range, cold-start and hold decks run with device bypass (`.options bypass=1`), which takes 20 to 31% off the CPU of a simulated ns. At T/50 its error lies inside that of the time step. The first 200 ns of the 560 MHz fine deck of run base_tt (band 0 up and band 1 down, tt_025C_1v80, commit d6260be, run BX in build/exp) was read at T/50 and at T/200, each with and without bypass, against the T/200 run without bypass:
+
+| Run | CPU | ph0 to ph8, mean and σ of the error | code-to-code rise, rms and worst error |
+|---|---|---|---|
+| T/50, no bypass | 217 s | +3.21 ps, 0.54 ps | 0.53 ps, 1.86 ps |
+| T/50, bypass | 148 s | +3.16 ps, 0.60 ps | 0.50 ps, 1.78 ps |
+| T/200, bypass | 417 s | +0.09 ps, 1.02 ps | 0.31 ps, 1.64 ps |
+| T/200, no bypass (reference) | 508 s | | |
+
+At T/200 bypass moves single readings by about 1 ps, so the nominal walk of the lock deck, which reads the taps at T/200, and the code bisection run without it.
 
 band_overlap_min_pct takes each pair of bands from the fine curves, at the lower of their two frequencies, where the range run must find both slow ends live. lock_min_mhz comes from the slowest live setting at 400 MHz and lock_max_mhz from band 0 at fine 0 at 560 MHz.
 
-The live holds run after the fine curves, because mode 0 can die at a shorter delay than mode 1 and its slowest setting at or below 1.4 T usually lies inside a band rather than at a band's end. At each frequency one transient holds band 0 at fine 0 for 20 periods, then the slowest mode-0 setting and then the slowest mode-1 setting at or below 1.4 T among the range runs and fine curves, each for the string's settling time plus 20 periods. Every hold is judged over its last five periods, once at 48% and once at 52% input duty. live_settings is the smallest ph0-to-ph8 delay, in periods of the frequency where it happened, of any dead setting in the range, fine, hold or cold runs. A dead setting without a delay of its own takes it from a frequency where it is live, or else from the slowest live setting that is no slower in band and code, which is a lower bound. Where no setting is dead, the figure is the largest live delay in periods, and at least 1.4.
+The live holds run after the fine curves, because mode 0 can die at a shorter delay than mode 1 and its slowest setting at or below 1.4 T usually lies inside a band rather than at a band's end. Besides the start setting, three settings are held at each frequency, all through the direct front:
 
-The lock point is where the phase detector's decision turns, not where the measured delay equals a period, so the detector's offset, the tap buffers' aux_pd inverters and the follower's output impedance are all in tap_error. The decision is the detector's latch (xbbpd.hold) averaged over the last three periods of an eight-period run. The walk starts one code above the bisection's bracket at T/200, or at the bracket's top at T/50 in a mismatch sample, which halves a sample's CPU. Until it has seen both decisions it steps away from the decided side, doubling the step up to 16 codes while the decision repeats, and then it halves the gap between the highest early and the lowest late code. The two codes around the turn give each tap's offset from tap0, averaged over the two, which places the lock point halfway between them. A band whose every code is early, as at ff_n40C_1v89 where no band reaches one period, keeps the residual of its end code in the tap error. A mismatch sample runs the lock deck alone.
+| Setting | Input duty |
+|---|---|
+| band 0 at fine 0, from rest | 48% and 52% |
+| slowest mode-0 setting at or below 1.4 T among the range runs and fine curves | 48% and 52% |
+| slowest mode-1 setting at or below 1.4 T, found the same way | 48% and 52% |
+| lock band at fine 63 | 44% and 56% |
 
-Decks run side by side, at most two at once (ZEBEL_LINE_JOBS sets the count), because each ngspice process holds about 2 GB, most of it the expanded netlist. The bench prints the analysis CPU time and wall time of each process.
+The lock band is where the loop's band search stops, the first band counted up from band 0 whose fine-63 delay in the range run at that frequency reaches one period (or whose ph8 has no edge). The trim search in the lock band puts at most 16 codes (about 4% at clk_dcc) beyond a target within about 2% of 50%, which the holds at 44% and 56% cover. Where no band reaches one period, the search ends in cal_fail and no lock band is held.
+
+Each frequency runs two transients, one holding band 0 at fine 0 from rest at 48% and one at 52%, each for 20 periods. The other settings are shared out between them, the setting with more duties first, each to the shorter transient. A setting is held for the string's settling time plus 20 periods at its first duty and then for 20 periods at each further duty, in the order 48%, 52%, 44%, 56%, so a setting that is both a slowest setting and the lock band is settled once and held at all four. The clock source is a pwl whose duty changes at the segment boundaries, because a duty change needs no settling. Every hold is judged over its last five periods. Note that a line that dies at 44% enters its 56% hold dead, as it would in the trim search, whose trials follow one another on the running line. ngspice's alter drops a vector of 1,000 numbers or more, so a transient can carry at most 124 periods of clock, and the bench stops with an error before that.
+
+live_settings is the smallest ph0-to-ph8 delay, in periods of the frequency where it happened, of any dead setting in the range, fine, hold or cold runs. The delay that a dead setting reads itself is that of a line already losing its edges, so its delay is taken from a record where the same band and code is live (the smallest such reading at its own frequency, or else at another frequency). Without one, the slowest live setting no slower in band and code gives a lower bound, again from its own frequency first. A dead setting's own delay counts only where neither exists. The bench prints which of these sets the figure. Where no setting is dead, the figure is the largest live delay in periods, and at least 1.4.
+
+The lock point is where the phase detector's decision turns, not where the measured delay equals a period, so the detector's offset, the tap buffers' aux_pd inverters and the follower's output impedance are all in tap_error. The decision is the detector's latch (xbbpd.hold) averaged over the last three periods of an eight-period run, which starts in band 0 and switches to the trial setting after two periods. At a nominal corner the walk starts one code above the bisection's bracket at T/200. Until it has seen both decisions it steps away from the decided side, doubling the step up to 16 codes while the decision repeats, and then it halves the gap between the highest early and the lowest late code. A mismatch sample reads its taps at T/50, where the bisection's bracket is the turn itself, so each of its bisection runs writes its taps and no walk follows. The bisection never runs fine 63, so a sample that is early at fine 62 runs fine 63 as well. The two codes around the turn give each tap's offset from tap0, averaged over the two, which places the lock point halfway between them. A band whose every code is early, as at ff_n40C_1v89 where no band reaches one period, keeps the residual of its end code in the tap error, and one whose every code is late keeps that of fine 0. A mismatch sample runs the lock deck alone. Device bypass is set for the four runs of the band search and cleared before the code bisection, because it moves the taps and the decisions near the turn.
+
+Every run of the lock deck costs about the same CPU, so the deck's CPU follows its count of runs. A sample runs 10, or 11 where it needs fine 63, against 12 with the walk that repeated the bisection's two bracket codes, and device bypass takes about a third off each run of the band search. The figures below are the analysis CPU that the bench prints for the lock deck, before (commit 5dc900f) and after (commit 9b32e7c), all from the schematic at tt_025C_1v80 unless named. Both decks gave the same lock band, turn and tap errors, to the printed 0.01 ps, in every run.
+
+| Lock deck | Before (CPU s) | After (CPU s) | Lock band and turn | tap_error_max_ps |
+|---|---|---|---|---|
+| nominal | 248 | 205, 208 | band 10, fine 53 and 54 | 2.176 |
+| ss_125C_1v71, nominal | 265 | 236 | band 4, fine 52 and 53 | 2.609 |
+| sample 1 | 223, 199 | 155, 166 | band 10, fine 57 and 58 | 9.822 |
+| sample 2 | 247 | 147 | band 10, fine 57 and 58 | 3.717 |
+| sample 3 | 270, 251 | 161, 156 | band 10, fine 55 and 56 | 11.467 |
+| sample 4 | 275 | 216 | band 10, fine 57 and 58 | 8.305 |
+| sample 5 | 257 | 204 | band 10, fine 48 and 49 | 5.434 |
+| sample 6 | 221 | 180 | band 10, fine 53 and 54 | 9.098 |
+
+The first after figure of the nominal corner and of samples 1 to 4 is from run lock_mc4 (`ZEBEL_LINE_JOBS=1 signoff sim signoff/zebel.toml line --corner tt_025C_1v80 --samples 4 -j 2 --out build/lock_mc4`, the whole bench at tt beside the four samples). The other runs used the lock deck alone, run by hand with the netlist and sample headers that signoff writes (seed N for sample N) and an ss header built as signoff builds it (the kit's ss section with both passives high). They are nom_old_tt, nom_old_ss, nom_new2_tt and nom_new2_ss for the corners, old_s1 to old_s4 for the first before figure of samples 1 to 4, and pair_old_sN beside pair_new_sN for samples 1, 3, 5 and 6. The analysis CPU of an ngspice process moved by up to a third with the other work on the machine (up to six other ngspice processes), so the pairs give the fairer ratio, 0.76 over the four.
+
+Two more cuts were left out, because they moved decisions. Runs that start in the lock band instead of band 0 were read in plain decks of the bench's circuit with each code held for 12 periods (runs exp/e50, exp/e200, exp/ss200 and exp/s1_nb to exp/s4_nb). At tt such a run reads the taps at T/200 within 0.01 ps of the band-0 run after three periods. At ss_125C_1v71 the detector's latch comes out of the operating point late and stays late for four periods (fine 45 of band 4), so a lock deck with six-period walk runs from the lock band read fines 52, 51, 49 and 45 as late, against a turn between 52 and 53 (run nom_new_ss). At T/50 a sample's decision near its turn can alternate from one period to the next and settle late in the run. Started in the lock band, sample 2 decided fine 57 late at eight periods and sample 4 decided fine 58 early at six, both against the bisection from band 0. Device bypass in every run of a sample's deck moved the turn of sample 3 from fine 55 and 56 to 54 and 55 and its tap error from 11.467 to 14.747 ps (run new_bp/s3), and moved the taps of sample 4 by up to 1.2 ps at the same turn (run new_bp/s4). The band search with bypass gave the same band in every run of the table, but a band whose fine 63 lies within about a picosecond of the turn can be decided the other way.
+
+Decks run side by side, at most two at once (ZEBEL_LINE_JOBS sets the count), because each ngspice process holds 1.2 to 1.6 GB, most of it the expanded netlist. The bench prints the analysis CPU time and wall time of each process.
 
 ### Runs of the line bench
+
+Schematic (transistors with estimated wire loads), nominal devices, through `signoff sim signoff/zebel.toml line --corner CORNER --samples 0 --out build/q_CORNER` with ZEBEL_LINE_JOBS=3 at commit 64410bb (run R), the three corners side by side, so that nine to eleven ngspice processes shared the 8 cores. Run W is the bench of commit d6260be at tt_025C_1v80 on the same machine beside six to eight processes (build/base_tt). Run S is four mismatch samples at tt_025C_1v80 on the lock deck of commit 9b32e7c, which run R's lock deck equals.
+
+| Figure | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| live_settings (at least 1.4) | 1.415, no dead setting | 1.316, band 7 at fine 63 dead at 560 MHz in its holds at 48% and 52%, its delay read live in the range run | 1.400, no dead setting (slowest live 1.072 T) |
+| lock bands at 400, 500 and 560 MHz, held at 44% and 56% | 15, 10, 8, all live | 9, 4, 2, all live | none at 400 and 500 MHz, where no band reaches one period; 14 at 560 MHz, live |
+| cold_start_ok | 1 | 1 | 1 |
+| lock_min_mhz (at most 400) | 387.05 | 293.77 | 519.21 |
+| lock_max_mhz (at least 560) | 840.19 | 633.81 | 1114.24 |
+| band_overlap_min_pct (at least 10) | 21.40 | 20.80 | 29.60 |
+| fine_rise_min_ps (above 0) | −0.541 | −1.496 | −1.525 |
+| lead_error_max_ps (at most 2) | 3.223 | 4.099 | 4.822 |
+| tap_error_max_ps (at most 20) | 2.176, band 10, turn between fine 53 and 54 | 2.609, band 4, turn between fine 52 and 53 | 85.518, band 15 early at every code |
+| CPU, whole bench | 3,821 s | 3,453 s | 5,113 s |
+| line simulated | 3.92 us | 3.94 us | 3.69 us |
+
+The CPU of each part against run W, with the simulated time of its decks:
+
+| Part | Run W, tt | Run R, tt | Run R, ss |
+|---|---|---|---|
+| range, three decks | 419 s, 412 ns | 447 s, 412 ns | 370 s, 412 ns |
+| cold start | 89 s, 70 ns | 90 s, 70 ns | 81 s, 70 ns |
+| lock | 251 s | 270 s | 273 s |
+| fine curves | 2,088 s, 2,083 ns | 2,033 s, 2,030 ns | 1,754 s, 2,034 ns |
+| holds | 826 s, 858 ns | 981 s, 1,072 ns | 975 s, 1,082 ns |
+| whole bench | 3,673 s (61 min) | 3,821 s (64 min) | 3,453 s (58 min) |
+
+CPU time on this machine grows with the number of processes beside a run, so the two columns of tt are not a like-for-like comparison of the bench. Device bypass took 20 to 31% off the CPU of a simulated ns in paired runs under the same load (run BX, and the range and cold decks of run F1, the bench at commit 25dbe5c at tt beside up to seven other processes in build/f1_tt: range 334 s against 419 s in run W, cold 65 s against 89 s). The fine curves simulate about as long as before: the ends-only boundary bands save about 100 ns and each deck's start in its own band adds about as much back. The lock-band holds add 214 ns a corner. The bench therefore takes 58 to 85 CPU minutes a corner against the plan's 15 (pending `line_bench_cost`).
+
+The rows need about 3.9 us of line simulation a corner. A fine-curve reading needs one ph0 edge through the line with vctrl settled for about a period, so two or three periods a code, and the rows read 368 codes. The holds are 24 of 20 periods each with their settling, and the range, lock and cold runs add 0.8 us. At 0.7 to 1.0 CPU s a simulated ns that is 45 to 65 CPU minutes. The string's decoder and its 63 kit drivers take 58% of that CPU: a 20 ns transient of the bench's deck at tt took 22.0 CPU s with them and 9.3 s with vdac driven from a source instead (outside the bench, build/exp). About 15 CPU minutes a corner therefore needs a string that is cheaper to simulate, or a reading of the fine curve cheaper than two periods a code that still settles vctrl.
+
 
 Schematic (transistors with estimated wire loads), nominal devices, through `signoff sim signoff/zebel.toml line --corner CORNER --samples 0 --out build/lb_CORNER` at commit 7ff7b29 (tt with two mismatch samples as well), the three corners side by side with up to four other ngspice processes.
 
@@ -57,6 +132,28 @@ Schematic (transistors with estimated wire loads), nominal devices, through `sig
 At ss the holds at 560 MHz found band 7 at fine 63 dead with a 48% input (no edge at ph8) and with a 52% input (ph8 short of full swing, 2.115 ns), though the fine curve at a 50% input read it live at 2.348 ns (1.31 T). Band 10 at fine 9 (1.39 T) held at both duties. Every other hold and both starts from rest were live at every corner. The fine curves' falls are all between codes 0 and 3, where the delay rises by a few tenths of a picosecond a code, and most are on the first code read after a band change or the start, which still reads up to 1.6 ps long after six periods. Reading each pair of bands at one frequency brought the least overlap at ss from −5.4% (bands 4 and 5 read at 560 and 400 MHz) to 21.7%.
 
 The fine curves take about two thirds of a corner's CPU, about 1.1 to 1.4 CPU s a simulated ns. The two mismatch samples of this run took 193 and 224 CPU s and gave 16.16 and 5.95 ps. Run lb_mc30, the 30 samples at tt on the resized detector path (commit 6dca6c1, `signoff sim` of a copy of the configuration with only the line bench and tap_error, six samples at a time), gave 3.21 to 12.42 ps (σ 2.26 ps, four samples over the stretch target of 10 ps), inside the 20 ps of tap_error, at 231 to 307 CPU s a sample with six side by side.
+
+### Live holds
+
+Run holds_ss (`signoff sim signoff/zebel.toml line --corner ss_125C_1v71 --samples 0 --out build/holds_ss`, commit be2dbb1, schematic with nominal devices, two decks at a time beside up to five other ngspice processes) gives live_settings = 1.316. Band 7 at fine 63 dies at 560 MHz in both of its holds (no edge at ph8 at 48%, ph8 short of full swing at 52% with 2.124 ns), and its delay is taken from the range run at 560 MHz, where it is live at 2.349 ns. Every other hold and both starts from rest are live. The slowest mode-1 settings held are band 15 at fine 63 (1.37 T) at 400 MHz, band 12 at fine 10 (1.39 T) at 500 MHz and band 9 at fine 48 (1.38 T) at 560 MHz. The lock bands at ss_125C_1v71 are:
+
+| Frequency | Lock band | Fine 63 in the range run | Hold at 44% | Hold at 56% |
+|---|---|---|---|---|
+| 400 MHz | 9 | 2.5596 ns, 1.024 T | live, 2.5679 ns, 1.027 T | live, 2.5471 ns, 1.019 T |
+| 500 MHz | 4 | 2.0282 ns, 1.014 T | live, 2.0670 ns, 1.033 T | live, 1.9861 ns, 0.993 T |
+| 560 MHz | 2 | 1.8548 ns, 1.039 T | live, 1.9023 ns, 1.065 T | live, 1.8108 ns, 1.014 T |
+
+The input duty moves the lock band's delay by about 4% between 44% and 56%, so band 4 at 500 MHz falls just short of one period at 56% although it reaches one period at 50%.
+
+At tt_025C_1v80 the hold decks of commit be2dbb1 were run by a copy of the bench on the range and fine-curve tables of run base_tt (commit d6260be), outside signoff (build/holds_cut). The lock bands are 15, 10 and 8 at 400, 500 and 560 MHz, band 15 at fine 63 is also the slowest mode-1 setting at 400 MHz and is held at all four duties, and every hold is live.
+
+| Run | Device bypass | Periods simulated at 400, 500 and 560 MHz | CPU at 400, 500 and 560 MHz | CPU of the holds |
+|---|---|---|---|---|
+| base_tt, tt_025C_1v80, commit d6260be (48% and 52% holds only) | no | 136, 136, 140 | 300, 260, 266 s | 826 s |
+| holds_cut, tt_025C_1v80, commit be2dbb1 | yes | 168, 172, 175 | 287, 239, 221 s | 747 s |
+| holds_ss, ss_125C_1v71, commit be2dbb1 | yes | 172, 172, 175 | 261, 238, 246 s | 745 s |
+
+The lock band adds 40 periods a frequency, and settling each setting once gives back 4 or 5, so the holds simulate about a quarter longer than before. Device bypass in the hold decks (commit 5dc900f) takes about 28% off the CPU of each simulated ns, so the holds cost about 12.4 CPU minutes a corner, about a fifth of the whole bench (60.6 CPU minutes and 39 minutes of wall time in run holds_ss).
 
 ## Results of the earlier line bench
 
