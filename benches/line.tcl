@@ -112,10 +112,15 @@ proc table_nodes {{taps 0}} {
 }
 
 proc transient_lines {name frequency duty segments {steps 50}} {
+    return [list "alter @vclk\[pulse\] = [clock_text $frequency $duty]" {*}[setting_lines $name $frequency $segments $steps]]
+}
+
+# the band, code and transient of a run, for any clock source
+proc setting_lines {name frequency segments steps} {
     global dir vdd
     set period [expr {1.0 / $frequency}]
     set times [segment_times $period $segments]
-    set lines [list "alter @vclk\[pulse\] = [clock_text $frequency $duty]"]
+    set lines {}
     foreach source {vmode vc0 vc1 vc2} index {0 1 2 3} {
         set values [lmap segment $segments {lindex [band_levels [lindex $segment 0]] $index}]
         lappend lines "alter @$source\[pwl\] = [pwl_text $times $values]"
@@ -139,8 +144,7 @@ proc hold_lines {name frequency segments} {
         lappend duties {*}[lrepeat [lindex $segment 2] [lindex $segment 4]]
     }
     set clock [spice::clock_pwl $vdd $first_edge [expr {1.0 / $frequency}] $duties]
-    set lines [lsearch -all -inline -not -glob [transient_lines $name $frequency 0.5 $segments] "alter @vclk*"]
-    return [linsert $lines 0 "alter @vclk\[pwl\] = $clock"]
+    return [list "alter @vclk\[pwl\] = $clock" {*}[setting_lines $name $frequency $segments 50]]
 }
 
 # circuit
@@ -659,8 +663,8 @@ foreach frequency $frequencies {
     set bands [expr {[dict exists $fine_bands $frequency] ? [dict get $fine_bands $frequency] : {}}]
     set groups {}
     set count [expr {int(ceil([llength $bands] / double($fine_limit)))}]
+    set size [expr {$count ? int(ceil([llength $bands] / double($count))) : 0}]
     for {set k 0} {$k < $count} {incr k} {
-        set size [expr {int(ceil([llength $bands] / double($count)))}]
         lappend groups [lrange $bands [expr {$k * $size}] [expr {($k + 1) * $size - 1}]]
     }
     set part 0
@@ -676,22 +680,17 @@ foreach frequency $frequencies {
             if {[llength $segments] == 0} {
                 lappend segments [list $band [lindex $codes 0] [expr {2 * [settle_periods $frequency]}] 0]
             }
-            if {[dict exists $ends_only $frequency,$band]} {
-                lappend segments [list $band [lindex $codes 0] [expr {max($hold, 6)}] 1]
-                foreach code [lrange $codes 1 end-1] {
-                    if {$code % 8 == 0} {
-                        lappend segments [list $band $code $hold 0]
-                    }
-                }
-                lappend segments [list $band [lindex $codes end] [expr {[settle_periods $frequency] + $hold}] 1]
-                set codes [lreverse $codes]
-                continue
-            }
-
             # the first code after a band change or the start reads long for a few periods
+            set sparse [dict exists $ends_only $frequency,$band]
             set first 1
             foreach code [lrange $codes 0 end-1] {
-                lappend segments [list $band $code [expr {$first ? max($hold, 6) : $hold}] 1]
+                if {$first} {
+                    lappend segments [list $band $code [expr {max($hold, 6)}] 1]
+                } elseif {!$sparse} {
+                    lappend segments [list $band $code $hold 1]
+                } elseif {$code % 8 == 0} {
+                    lappend segments [list $band $code $hold 0]
+                }
                 set first 0
             }
             lappend segments [list $band [lindex $codes end] [expr {[settle_periods $frequency] + $hold}] 1]
