@@ -78,19 +78,29 @@ The bias reference gives 17.4 to 22.6 µA to the follower at every corner and cr
 ## Operation
 
 The bias runs while rst_n is held, because CTRL.enable resets to 1. After rst_n is released with CTRL.enable set,
-the logic holds band 0, fine 0 (the minimum delay) and trim 64 for 16 logic cycles, searches the trim there by
-successive approximation on the comparator (15 logic cycles a bit), searches the bands upward at fine
-63 for the first with a valid pattern and a late majority, searches the fine code in six binary steps, searches
-the last trim bits again in the lock band, and then acquires. In acquisition the fine code moves one step a logic
-cycle against the phase detector's decision. Lock is declared at the fourth reversal within 16 updates, with a
-valid tap pattern throughout, and the loop then moves the code once per 4,096 net decisions. A fine code held at
-an end hops one band, landing OVERLAP codes from the far end, and counts the hop in EVENTS. Two invalid patterns
-in a row reject a false lock before lock, or clear lock, set the sticky loss_of_lock flag and count an event
-after it, and the sequence restarts. A band 15 at fine 63 still early, or band 0 at fine 0 still late, while locked
-is also a loss of lock, and an invalid band after a valid early one ends the band search in cal_fail. A stopped clock clears lock at once and holds the loop in reset until the
-clock returns, while the registers keep their values. With CTRL.preset set, the loop starts at acquisition from
-the BAND, FINE and TRIM registers. Band 15 still early at fine 63 sets cal_fail, and a trim that ends at 0 or 127
-sets dcc_fail; both leave the line at band 0, fine 0. The logic reference (doc/logic.md) gives the cycle counts.
+the logic holds band 0, fine 0 (the minimum delay) and trim 64 for 16 logic cycles, then searches trim bits 6 to 4
+there by successive approximation on the comparator (16 logic cycles a bit). Its result S, with bit 3 set, stays on
+the corrector while the bands are searched upward at fine 63 for the first with a valid pattern and a late
+majority. In that band, still at fine 63, a 6-bit search of the trim runs over the 64 codes from S − 32 to S + 31,
+with its first trial at S, so no trial lies far from the start result. The band is then read again at fine 63,
+because the trim also moves the delay, and is moved up one band if it has turned early. The fine code is searched
+in six binary steps, and the loop acquires. In acquisition the fine code moves one step a logic cycle against the
+phase detector's decision. Lock is declared at the fourth reversal within 16 updates, with a valid tap pattern
+throughout, and the loop then moves the code once per 4,096 net decisions. From reset to lock the sequence takes at
+most 224 + 9B = 368 logic cycles with one failed lock window, 7.36 µs at 400 MHz.
+
+A fine code held at an end hops one band, landing OVERLAP codes from the far end, and counts the hop in EVENTS. Two
+invalid patterns in a row reject a false lock before lock, or clear lock, set the sticky loss_of_lock flag and count
+an event after it, and the sequence restarts. Band 15 at fine 63 still early, or band 0 at fine 0 still late, while
+locked is also a loss of lock. A second clock monitor watches ph8 through its tap buffer's dummy sampler output. A
+line whose last phase stops while clk_ctl runs clears lock and sets loss_of_lock within 16 logic cycles, and ends a
+search in cal_fail at once. A stopped clk_ctl clears lock at once and holds the loop in reset until the clock
+returns, while the registers keep their values. With CTRL.preset set, the loop starts at acquisition from the BAND,
+FINE and TRIM registers.
+
+Band 15 still early at fine 63, an invalid band after a valid early one, or a dead line in the search sets
+cal_fail. A lock-band trim search that ends at an edge of its window or at code 0 or 127 sets dcc_fail. Both leave
+the line at band 0, fine 0. The logic reference (doc/logic.md) gives the cycle counts.
 
 ## Known limitations
 

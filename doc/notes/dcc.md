@@ -49,7 +49,7 @@ The sense bench also steps the duty by 10% at 560 MHz, with the comparator clock
 | settling to a quarter step at 560 MHz (ns) | 148.3 | 202.3 | 114.3 |
 | logic cycles a bit (cycles_per_bit) | 11 | 15 | 9 |
 
-The search therefore needs B = 15 cycles a bit (TRIM_CYCLES_PER_BIT in the logic's package). The sequence then takes 192 + 10 × 15 = 342 logic cycles, 6.84 us at 400 MHz. The row dcc_sense_settling (0.1% of a 10% step within 128 ns) is still missed at every corner, so it stays on the pending list.
+ss_125C_1v71 needs 15 cycles a bit, and the same runs repeated on commit 2c7011b gave the same figures. The search gives each bit B = 16 cycles (TRIM_CYCLES_PER_BIT in the logic's package), one cycle above the slowest corner's need. Nine bits are searched in all (three at the start setting, six in the lock band), so the sequence takes at most 224 + 9 × 16 = 368 logic cycles, 7.36 us at 400 MHz, against 8 us; B could grow to 19 within 8 us. The row dcc_sense_settling (0.1% of a 10% step within 128 ns) is still missed at every corner (158 to 276 ns), so it stays on the pending list.
 
 ## Design notes
 
