@@ -1,5 +1,5 @@
 module zebel_cosim (
-  input  logic [23:0] din,
+  input  logic [24:0] din,
   output logic [27:0] dout3,
   output logic [27:0] dout2,
   output logic [27:0] dout1,
@@ -20,6 +20,7 @@ module zebel_cosim (
     .pat       (din[9:3]),
     .cmp_high  (din[10]),
     .clock_ok  (din[11]),
+    .line_ok   (din[24]),
     .cfg_we    (din[12]),
     .cfg_addr  (din[15:13]),
     .cfg_wdata (din[23:16]),

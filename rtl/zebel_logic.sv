@@ -7,6 +7,7 @@ module zebel_logic
   input  logic [7:1] pat,
   input  logic       cmp_high,
   input  logic       clock_ok,
+  input  logic       line_ok,
 
   input  logic       cfg_we,
   input  logic [2:0] cfg_addr,
@@ -28,6 +29,10 @@ module zebel_logic
 
   logic                 reg_rst_n;
   logic                 run_rst_n;
+
+  logic [LINE_SYNC_STAGES-1:0] line_sync;
+  logic                 line_live;
+  logic                 loop_lock;
 
   logic                 enable;
   logic                 preset;
@@ -85,6 +90,23 @@ module zebel_logic
     .rst_n  (run_rst_n)
   );
 
+  // line monitor
+  // The synchroniser is reset by rst_n alone, as the registers are, so a
+  // preset start on the release of clock_ok reads the line as already seen
+  // rather than as dead for two cycles.
+  always_ff @(posedge clk_ctl or negedge reg_rst_n) begin
+    if (!reg_rst_n)
+      line_sync <= '0;
+    else
+      line_sync <= {line_sync[LINE_SYNC_STAGES-2:0], line_ok};
+  end
+
+  assign line_live = line_sync[LINE_SYNC_STAGES-1];
+
+  // Lock falls on the edge where the synchroniser's output falls, a cycle
+  // before the loop clears its own lock.
+  assign lock = loop_lock && line_live;
+
   zebel_regs regs (
     .clk          (clk_ctl),
     .rst_n        (reg_rst_n),
@@ -125,6 +147,7 @@ module zebel_logic
     .dcc_track    (dcc_track),
     .hold         (hold),
     .cmp_high     (cmp_high),
+    .line_live    (line_live),
     .band_preset  (band_reg),
     .fine_preset  (fine_reg),
     .trim_preset  (trim_reg),
@@ -132,7 +155,7 @@ module zebel_logic
     .late         (late),
     .valid        (valid),
     .fine         (fine),
-    .lock         (lock),
+    .lock         (loop_lock),
     .reversal     (reversal),
     .passed       (passed),
     .failed       (failed),
@@ -166,10 +189,11 @@ module zebel_logic
     .hold      (hold),
     .late      (late),
     .pat       (pat),
+    .line_live (line_live),
     .fine      (fine),
     .fine_next (fine_next),
     .valid     (valid),
-    .lock      (lock),
+    .lock      (loop_lock),
     .reversal  (reversal),
     .passed    (passed),
     .failed    (failed),

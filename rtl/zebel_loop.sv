@@ -11,6 +11,7 @@ module zebel_loop
   input  logic                 hold,
   input  logic                 late,
   input  logic [7:1]           pat,
+  input  logic                 line_live,
 
   output logic [FINE_BITS-1:0] fine,
   output logic [FINE_BITS-1:0] fine_next,
@@ -117,10 +118,10 @@ module zebel_loop
   assign end_low = (ask_low && held_at_end) || (slow && acc_next == ACC_BOTTOM && at_bottom);
   assign end_high = (ask_high && held_at_end) || (slow && acc_next == ACC_TOP && at_top);
 
-  // invalid patterns, a loss of lock or a rejected line
+  // invalid patterns or a dead line, a loss of lock or a rejected line
   assign checking = lock || fast;
   assign invalid_run = checking && !valid && invalid_count == INVALID_BITS'(LOSS_PATTERNS - 1);
-  assign lost = lock && (invalid_run || walked);
+  assign lost = lock && (invalid_run || walked || !line_live);
   assign rejected = !lock && invalid_run;
 
   always_comb begin

@@ -15,8 +15,11 @@ package zebel_pkg;
   localparam int START_BAND = 0;
 
   // duty-cycle trim, successive approximation on cmp_high
-  localparam int TRIM_CYCLES_PER_BIT = 15;
-  localparam int TOUCH_UP_BITS = 3;
+  // The top bits are searched at the start setting, then an offset in a
+  // window centred on that result in the lock band.
+  localparam int TRIM_CYCLES_PER_BIT = 16;
+  localparam int START_TRIM_BITS = 3;
+  localparam int LOCK_TRIM_BITS = 6;
 
   // band search at fine 63
   localparam int BAND_SETTLE_CYCLES = 4;
@@ -50,6 +53,9 @@ package zebel_pkg;
   // duty tracking
   localparam int TRACK_CYCLES = 64;
 
+  // line monitor synchroniser
+  localparam int LINE_SYNC_STAGES = 2;
+
   typedef enum logic [3:0] {
     IDLE        = 4'd0,
     START       = 4'd1,
@@ -59,9 +65,10 @@ package zebel_pkg;
     TRIM        = 4'd5,
     BAND_SEARCH = 4'd6,
     FINE_SEARCH = 4'd7,
-    TOUCH_UP    = 4'd8,
+    LOCK_TRIM   = 4'd8,
     HOP         = 4'd9,
-    FAIL        = 4'd10
+    FAIL        = 4'd10,
+    BAND_CHECK  = 4'd11
   } state_t;
 
   // register addresses

@@ -10,6 +10,7 @@ module zebel_seq
   input  logic                 dcc_track,
   input  logic                 hold,
   input  logic                 cmp_high,
+  input  logic                 line_live,
   input  logic [BAND_BITS-1:0] band_preset,
   input  logic [FINE_BITS-1:0] fine_preset,
   input  logic [TRIM_BITS-1:0] trim_preset,
@@ -49,14 +50,27 @@ module zebel_seq
 
   localparam int BAND_CYCLES = BAND_SETTLE_CYCLES + BAND_DECISIONS;
   localparam int FINE_VOTES = (FINE_CYCLES_PER_BIT - FINE_SKIP_CYCLES) / 2 + 1;
-  localparam int TOUCH_HALF = 1 << (TOUCH_UP_BITS - 1);
-  localparam int TOUCH_TOP = TRIM_MAX + 1 - (1 << TOUCH_UP_BITS);
+  localparam int START_LAST_BIT = TRIM_BITS - START_TRIM_BITS;
+  localparam int WINDOW_HALF = 1 << (LOCK_TRIM_BITS - 1);
   localparam int STEP_CYCLES = max_of(max_of(START_CYCLES, TRIM_CYCLES_PER_BIT),
                                       max_of(BAND_CYCLES, FINE_CYCLES_PER_BIT));
   localparam int COUNT_BITS = $clog2(STEP_CYCLES);
   localparam int BIT_BITS = $clog2(max_of(TRIM_BITS, FINE_BITS));
   localparam int VOTE_BITS = $clog2(max_of(BAND_DECISIONS, FINE_CYCLES_PER_BIT) + 1);
   localparam int TRACK_COUNT_BITS = $clog2(TRACK_CYCLES);
+
+  // trim of a lock-band trial, centre - WINDOW_HALF + offset held inside the range
+  function automatic logic [TRIM_BITS-1:0] window_code(input logic [TRIM_BITS-1:0] centre,
+                                                       input logic [LOCK_TRIM_BITS-1:0] offset);
+    logic [TRIM_BITS:0] sum;
+    sum = {1'b0, centre} + (TRIM_BITS + 1)'(offset);
+    if (sum < (TRIM_BITS + 1)'(WINDOW_HALF))
+      return '0;
+    else if (sum > (TRIM_BITS + 1)'(TRIM_MAX + WINDOW_HALF))
+      return TRIM_BITS'(TRIM_MAX);
+    else
+      return TRIM_BITS'(sum - (TRIM_BITS + 1)'(WINDOW_HALF));
+  endfunction
 
   state_t                      state_next;
   logic [COUNT_BITS-1:0]       count;
@@ -71,13 +85,14 @@ module zebel_seq
   logic                        early_now;
   logic                        band_found;
   logic                        band_dead;
-  logic [TRIM_BITS-1:0]        touch_base;
-  logic [TRIM_BITS-1:0]        touch_base_next;
-  logic [TOUCH_UP_BITS-1:0]    offset;
-  logic [TOUCH_UP_BITS-1:0]    offset_next;
-  logic [TOUCH_UP_BITS-1:0]    offset_kept;
+  logic [TRIM_BITS-1:0]        centre;
+  logic [TRIM_BITS-1:0]        centre_next;
+  logic [LOCK_TRIM_BITS-1:0]   offset;
+  logic [LOCK_TRIM_BITS-1:0]   offset_next;
+  logic [LOCK_TRIM_BITS-1:0]   offset_kept;
   logic [TRIM_BITS-1:0]        trim_kept;
-  logic [TRIM_BITS-1:0]        trim_final;
+  logic [TRIM_BITS-1:0]        window_final;
+  logic                        window_edge;
   logic [FINE_BITS-1:0]        fine_kept;
   logic                        start_load;
   logic                        step_end;
@@ -85,6 +100,8 @@ module zebel_seq
   logic                        counting;
   logic                        voting;
   logic                        running;
+  logic                        line_checked;
+  logic                        line_fail;
 
   logic [TRACK_COUNT_BITS-1:0] track_count;
   logic                        tracking;
@@ -98,22 +115,31 @@ module zebel_seq
   // lock as surely as one that reads invalid patterns, and restarts the same way.
   assign range_lost = enable && !start_load && running && lock
                       && ((end_low && band == '0) || (end_high && band == BAND_BITS'(BAND_MAX)));
-  assign search = enable && !start_load && (lost || rejected || range_lost);
+  assign search = enable && !start_load && !line_fail && (lost || rejected || range_lost);
 
   // step counter and votes of the search steps
-  assign searching = state == START || state == TRIM || state == BAND_SEARCH
-                     || state == FINE_SEARCH || state == TOUCH_UP;
+  assign searching = state == START || state == TRIM || state == BAND_SEARCH || state == LOCK_TRIM
+                     || state == BAND_CHECK || state == FINE_SEARCH;
   assign counting = searching && !hold;
   assign step_end = counting && (
-      (state == START       && count == COUNT_BITS'(START_CYCLES - 1))
-   || ((state == TRIM || state == TOUCH_UP) && count == COUNT_BITS'(TRIM_CYCLES_PER_BIT - 1))
-   || (state == BAND_SEARCH && count == COUNT_BITS'(BAND_CYCLES - 1))
+      (state == START && count == COUNT_BITS'(START_CYCLES - 1))
+   || ((state == TRIM || state == LOCK_TRIM) && count == COUNT_BITS'(TRIM_CYCLES_PER_BIT - 1))
+   || ((state == BAND_SEARCH || state == BAND_CHECK) && count == COUNT_BITS'(BAND_CYCLES - 1))
    || (state == FINE_SEARCH && count == COUNT_BITS'(FINE_CYCLES_PER_BIT - 1)));
   assign voting = counting && (
-      (state == BAND_SEARCH && count >= COUNT_BITS'(BAND_SETTLE_CYCLES))
+      ((state == BAND_SEARCH || state == BAND_CHECK) && count >= COUNT_BITS'(BAND_SETTLE_CYCLES))
    || (state == FINE_SEARCH && count >= COUNT_BITS'(FINE_SKIP_CYCLES)));
   assign votes_now = votes + VOTE_BITS'(voting && late);
   assign all_valid_now = all_valid && (valid || !voting);
+
+  // dead line
+  // START waits for the line to start from rest, so only its last cycle
+  // reads the monitor. Once lock is held, a dead line is a loss of lock
+  // in the loop instead.
+  assign line_checked = (state == START && step_end) || state == TRIM || state == BAND_SEARCH
+                        || state == LOCK_TRIM || state == BAND_CHECK || state == FINE_SEARCH
+                        || state == ACQUIRE || state == LOCK_DETECT;
+  assign line_fail = enable && !start_load && !lock && !line_live && line_checked;
 
   // band verdicts
   // A band that turns invalid after a valid early one means the line died on
@@ -127,9 +153,13 @@ module zebel_seq
   // the high pulse, so the trial bit is dropped. A late majority drops the
   // trial bit of the fine code.
   assign trim_kept = cmp_high ? trim & ~(TRIM_BITS'(1) << bit_index) : trim;
-  assign offset_kept = cmp_high ? offset & ~(TOUCH_UP_BITS'(1) << bit_index) : offset;
+  assign offset_kept = cmp_high ? offset & ~(LOCK_TRIM_BITS'(1) << bit_index) : offset;
   assign fine_kept = votes_now >= VOTE_BITS'(FINE_VOTES) ? fine & ~(FINE_BITS'(1) << bit_index) : fine;
-  assign trim_final = state == TOUCH_UP ? touch_base + TRIM_BITS'(offset_kept) : trim_kept;
+
+  // an offset or code at the end of its range means the target lies beyond it
+  assign window_final = window_code(centre, offset_kept);
+  assign window_edge = offset_kept == '0 || offset_kept == '1
+                       || window_final == '0 || window_final == TRIM_BITS'(TRIM_MAX);
 
   // next state, band, fine and trim
   always_comb begin
@@ -138,7 +168,7 @@ module zebel_seq
     bit_next        = bit_index;
     band_next       = band;
     trim_next       = trim;
-    touch_base_next = touch_base;
+    centre_next     = centre;
     offset_next     = offset;
     clear           = 1'b0;
     set_fine        = 1'b0;
@@ -165,37 +195,43 @@ module zebel_seq
         set_value  = '0;
         trim_next  = TRIM_BITS'(TRIM_NEUTRAL);
       end
+    end else if (line_fail) begin
+      state_next   = FAIL;
+      band_next    = '0;
+      set_fine     = 1'b1;
+      set_value    = '0;
+      cal_fail_set = 1'b1;
+      clear        = 1'b1;
     end else if (step_end) begin
       count_next = '0;
       case (state)
         START: begin
           state_next = TRIM;
+          trim_next  = TRIM_BITS'(1) << (TRIM_BITS - 1);
           bit_next   = BIT_BITS'(TRIM_BITS - 1);
         end
 
+        // The lower bits stay 0 through the trials, and the result takes the
+        // middle of the codes left undecided.
         TRIM: begin
-          if (bit_index != 0) begin
+          if (bit_index != BIT_BITS'(START_LAST_BIT)) begin
             trim_next = trim_kept | (TRIM_BITS'(1) << (bit_index - 1'b1));
             bit_next  = bit_index - 1'b1;
-          end else if (trim_final == '0 || trim_final == TRIM_BITS'(TRIM_MAX)) begin
-            state_next   = FAIL;
-            trim_next    = trim_final;
-            dcc_fail_set = 1'b1;
-            clear        = 1'b1;
           end else begin
-            state_next = BAND_SEARCH;
-            trim_next  = trim_final;
-            set_fine   = 1'b1;
-            set_value  = FINE_BITS'(FINE_MAX);
+            state_next  = BAND_SEARCH;
+            centre_next = trim_kept | (TRIM_BITS'(1) << (START_LAST_BIT - 1));
+            trim_next   = centre_next;
+            set_fine    = 1'b1;
+            set_value   = FINE_BITS'(FINE_MAX);
           end
         end
 
         BAND_SEARCH: begin
           if (band_found) begin
-            state_next = FINE_SEARCH;
-            bit_next   = BIT_BITS'(FINE_BITS - 1);
-            set_fine   = 1'b1;
-            set_value  = FINE_BITS'(1) << (FINE_BITS - 1);
+            state_next  = LOCK_TRIM;
+            bit_next    = BIT_BITS'(LOCK_TRIM_BITS - 1);
+            offset_next = LOCK_TRIM_BITS'(WINDOW_HALF);
+            trim_next   = window_code(centre, offset_next);
           end else if (band_dead || band == BAND_BITS'(BAND_MAX)) begin
             state_next   = FAIL;
             band_next    = '0;
@@ -210,44 +246,53 @@ module zebel_seq
           end
         end
 
+        LOCK_TRIM: begin
+          if (bit_index != 0) begin
+            offset_next = offset_kept | (LOCK_TRIM_BITS'(1) << (bit_index - 1'b1));
+            trim_next   = window_code(centre, offset_next);
+            bit_next    = bit_index - 1'b1;
+          end else if (window_edge) begin
+            state_next   = FAIL;
+            band_next    = '0;
+            set_fine     = 1'b1;
+            set_value    = '0;
+            trim_next    = window_final;
+            dcc_fail_set = 1'b1;
+            clear        = 1'b1;
+          end else begin
+            state_next = BAND_CHECK;
+            trim_next  = window_final;
+          end
+        end
+
+        // The trim moves the delay, so the lock band is read again, and one
+        // that turned early hands its fine search to the band above.
+        BAND_CHECK: begin
+          if (band_found || (early_now && band != BAND_BITS'(BAND_MAX))) begin
+            state_next = FINE_SEARCH;
+            bit_next   = BIT_BITS'(FINE_BITS - 1);
+            set_fine   = 1'b1;
+            set_value  = FINE_BITS'(1) << (FINE_BITS - 1);
+            if (!band_found)
+              band_next = band + 1'b1;
+          end else begin
+            state_next   = FAIL;
+            band_next    = '0;
+            set_fine     = 1'b1;
+            set_value    = '0;
+            cal_fail_set = 1'b1;
+            clear        = 1'b1;
+          end
+        end
+
         FINE_SEARCH: begin
           set_fine = 1'b1;
           if (bit_index != 0) begin
             set_value = fine_kept | (FINE_BITS'(1) << (bit_index - 1'b1));
             bit_next  = bit_index - 1'b1;
           end else begin
-            // The touch-up window is centred on the trim found at band 0,
-            // so it can move either way, and is shifted inside the range.
-            state_next = TOUCH_UP;
-            set_value  = fine_kept;
-            bit_next   = BIT_BITS'(TOUCH_UP_BITS - 1);
-            if (trim < TRIM_BITS'(TOUCH_HALF))
-              touch_base_next = '0;
-            else if (trim > TRIM_BITS'(TOUCH_TOP + TOUCH_HALF))
-              touch_base_next = TRIM_BITS'(TOUCH_TOP);
-            else
-              touch_base_next = trim - TRIM_BITS'(TOUCH_HALF);
-            offset_next = TOUCH_UP_BITS'(TOUCH_HALF);
-            trim_next   = touch_base_next + TRIM_BITS'(TOUCH_HALF);
-          end
-        end
-
-        TOUCH_UP: begin
-          if (bit_index != 0) begin
-            offset_next = offset_kept | (TOUCH_UP_BITS'(1) << (bit_index - 1'b1));
-            trim_next   = touch_base + TRIM_BITS'(offset_next);
-            bit_next    = bit_index - 1'b1;
-          end else if (trim_final == '0 || trim_final == TRIM_BITS'(TRIM_MAX)) begin
-            state_next   = FAIL;
-            band_next    = '0;
-            set_fine     = 1'b1;
-            set_value    = '0;
-            trim_next    = trim_final;
-            dcc_fail_set = 1'b1;
-            clear        = 1'b1;
-          end else begin
             state_next = ACQUIRE;
-            trim_next  = trim_final;
+            set_value  = fine_kept;
           end
         end
 
@@ -307,7 +352,7 @@ module zebel_seq
       bit_index  <= '0;
       votes      <= '0;
       all_valid  <= 1'b1;
-      touch_base <= '0;
+      centre     <= TRIM_BITS'(TRIM_NEUTRAL);
       offset     <= '0;
       band       <= BAND_BITS'(START_BAND);
       trim       <= TRIM_BITS'(TRIM_NEUTRAL);
@@ -316,7 +361,7 @@ module zebel_seq
       state      <= state_next;
       count      <= count_next;
       bit_index  <= bit_next;
-      touch_base <= touch_base_next;
+      centre     <= centre_next;
       offset     <= offset_next;
       band       <= band_next;
       trim       <= trim_next;

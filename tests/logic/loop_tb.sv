@@ -3,6 +3,11 @@
 module loop_tb;
   import zebel_pkg::*;
 
+  // The monitor on ph8 falls 200 ns after its last edge, 14 cycles at 70 MHz,
+  // and lock must fall within 16 cycles of that edge.
+  localparam int MONITOR_CYCLES = 14;
+  localparam int LOCK_BOUND = 16;
+
   logic        clk;
   logic        clk_run;
   logic        rst_n;
@@ -10,6 +15,7 @@ module loop_tb;
   logic [7:1]  pat;
   logic        cmp_high;
   logic        clock_ok;
+  logic        line_ok;
   logic        cfg_we;
   logic [2:0]  cfg_addr;
   logic [7:0]  cfg_wdata;
@@ -37,6 +43,8 @@ module loop_tb;
   logic        late_held;
   int          flip_period;
   int          flip_count;
+  int          first_late_band;
+  int          early_trim;
 
   zebel_logic dut (
     .clk_ctl   (clk),
@@ -45,6 +53,7 @@ module loop_tb;
     .pat       (pat),
     .cmp_high  (cmp_high),
     .clock_ok  (clock_ok),
+    .line_ok   (line_ok),
     .cfg_we    (cfg_we),
     .cfg_addr  (cfg_addr),
     .cfg_wdata (cfg_wdata),
@@ -90,9 +99,15 @@ module loop_tb;
   always @(posedge clk)
     flip_count <= flip_period == 0 || flip_count >= flip_period - 1 ? 0 : flip_count + 1;
 
+  // Bands below first_late_band read early at every code, and so does that
+  // band while the trim is at or below early_trim, as when the trim shortens it.
+  logic band_reaches;
+
+  assign band_reaches = int'({mode, coarse}) > first_late_band
+                        || (int'({mode, coarse}) == first_late_band && int'(trim) > early_trim);
   assign late = late_frozen ? late_held
-                : ((plant_delay == 2 ? code_before_last
-                    : plant_delay == 1 ? code_last : $countones(th)) > target)
+                : (((plant_delay == 2 ? code_before_last
+                     : plant_delay == 1 ? code_last : $countones(th)) > target) && band_reaches)
                   ^ (flip_period != 0 && flip_count == flip_period - 1);
   assign pat = pattern_bad ? 7'b1111111 : 7'b1110000;
 
@@ -314,6 +329,142 @@ module loop_tb;
     late_frozen = 1'b0;
   endtask
 
+  // the trim of each trial of a successive approximation, read at the start of
+  // its cycles, and the cycles spent in the state
+  task automatic trace_trials(input logic [3:0] during, input int limit, output int taken,
+                              output string trials);
+    string list;
+    taken = 0;
+    list = "";
+    while (state_now() == during && taken < limit) begin
+      if (taken == 0)
+        list = $sformatf("%0d", trim);
+      else if (taken % TRIM_CYCLES_PER_BIT == 0)
+        list = $sformatf("%s %0d", list, trim);
+      @(posedge clk);
+      #1 taken++;
+    end
+    trials = list;
+  endtask
+
+  // a search from band 0 without preset, with the plant's trim target and
+  // the sticky flags cleared
+  task automatic search_from_start(input int goal);
+    int waited;
+    write_reg(ADDR_CTRL, 8'h10);
+    cmp_forced = 1'b0;
+    trim_target = goal;
+    plant_delay = 0;
+    target = 20;
+    cycles(4);
+    write_reg(ADDR_CTRL, 8'h01);
+    wait_state(START, 4, waited);
+  endtask
+
+  // The lock-band search centred on the start result S: its trials, and
+  // dcc_fail when it ends at the window's edge or at code 0 or 127. A forced
+  // comparator acts in the lock band only.
+  task automatic window_case(input int goal, input int forced, input string start_expected,
+                             input string lock_expected, input int final_trim, input logic at_edge);
+    int    waited;
+    string trials;
+    search_from_start(goal);
+    wait_state(TRIM, START_CYCLES + 2, waited);
+    trace_trials(TRIM, 4 * TRIM_CYCLES_PER_BIT, waited, trials);
+    check(trials == start_expected, $sformatf("trim goal %0d: start trials %s, expected %s",
+                                              goal, trials, start_expected));
+    wait_state(LOCK_TRIM, 20, waited);
+    if (forced >= 0) begin
+      cmp_forced = 1'b1;
+      cmp_value = forced[0];
+    end
+    trace_trials(LOCK_TRIM, 7 * TRIM_CYCLES_PER_BIT, waited, trials);
+    cmp_forced = 1'b0;
+    check(waited == LOCK_TRIM_BITS * TRIM_CYCLES_PER_BIT,
+          $sformatf("trim goal %0d: lock-band search took %0d cycles", goal, waited));
+    check(trials == lock_expected, $sformatf("trim goal %0d, comparator %0d: lock-band trials %s, expected %s",
+                                             goal, forced, trials, lock_expected));
+    check(int'(trim) == final_trim, $sformatf("trim goal %0d: lock-band search ends at %0d, expected %0d",
+                                              goal, trim, final_trim));
+    if (at_edge) begin
+      check(state_now() == FAIL && status[3:0] == 4'b1000 && {mode, coarse} == 0 && code() == 0,
+            $sformatf("trim goal %0d: window edge gives state %0d, STATUS 0x%02h, band %0d, fine %0d",
+                      goal, state_now(), status, {mode, coarse}, code()));
+    end else begin
+      check(state_now() == BAND_CHECK && status[3:0] == 4'b0000,
+            $sformatf("trim goal %0d: state %0d, STATUS 0x%02h after the lock-band search",
+                      goal, state_now(), status));
+      wait_state(LOCKED, 80, waited);
+      check(lock && int'(trim) == final_trim, $sformatf("trim goal %0d: lock %0b at trim %0d", goal, lock, trim));
+    end
+  endtask
+
+  // A dead line in a search state ends it in FAIL with cal_fail once the
+  // synchroniser's output falls, a cycle after its two stages.
+  task automatic line_dies_in(input logic [3:0] during, input int after);
+    int waited;
+    int edges;
+    wait_state(during, 400, waited);
+    check(state_now() == during, $sformatf("state %0d not reached for the dead line", during));
+    cycles(after);
+    check(state_now() == during, $sformatf("left state %0d before the line died", during));
+    @(negedge clk) line_ok = 1'b0;
+    edges = 0;
+    while (state_now() != FAIL && edges < 10) begin
+      @(posedge clk);
+      #1 edges++;
+    end
+    check(edges == LINE_SYNC_STAGES + 1,
+          $sformatf("dead line in state %0d: FAIL after %0d edges", during, edges));
+    check(status[3:0] == 4'b0100 && !lock && {mode, coarse} == 0 && code() == 0,
+          $sformatf("dead line in state %0d: STATUS 0x%02h, band %0d, fine %0d",
+                    during, status, {mode, coarse}, code()));
+    cycles(4);
+    line_ok = 1'b1;
+    cycles(4);
+    check(state_now() == FAIL && status[3:0] == 4'b0100, "FAIL ignores the line's return");
+  endtask
+
+  // A dead line while lock is held: lock falls on the edge where the
+  // synchroniser's output falls, and the next edge restarts the search with
+  // loss_of_lock set. The line stays dead, so START ends in cal_fail.
+  task automatic line_dies_locked(input string where);
+    logic [7:0] events_before;
+    int         waited;
+    read_reg(ADDR_EVENTS, events_before);
+    @(negedge clk) line_ok = 1'b0;
+    cycles(LINE_SYNC_STAGES - 1);
+    check(lock, $sformatf("%s: lock fell before the synchroniser's output", where));
+    cycles(1);
+    check(!lock && !status[0], $sformatf("%s: lock %0b on the edge where the synchroniser's output falls",
+                                          where, lock));
+    check(state_now() != START, $sformatf("%s: restarted before lock fell", where));
+    cycles(1);
+    check(state_now() == START && status[1] && !status[2],
+          $sformatf("%s: state %0d, STATUS 0x%02h on the edge after lock fell", where, state_now(), status));
+    expect_reg(ADDR_EVENTS, events_before + 8'd1, $sformatf("%s: EVENTS after the dead line", where));
+    expect_reg(ADDR_CTRL, 8'h01, $sformatf("%s: CTRL.preset cleared by the dead line", where));
+    wait_state(FAIL, START_CYCLES + 4, waited);
+    check(state_now() == FAIL && status[2:1] == 2'b11 && !lock,
+          $sformatf("%s: the search after the loss ends in state %0d, STATUS 0x%02h", where, state_now(), status));
+    line_ok = 1'b1;
+  endtask
+
+  // lock from a preset at fine 20 in band 5
+  task automatic lock_from_preset();
+    int waited;
+    write_reg(ADDR_CTRL, 8'h02);
+    write_reg(ADDR_BAND, 8'd5);
+    write_reg(ADDR_FINE, 8'd20);
+    plant_delay = 0;
+    cmp_forced = 1'b0;
+    target = 20;
+    cycles(4);
+    write_reg(ADDR_CTRL, 8'h13);
+    wait_state(LOCKED, 60, waited);
+    check(lock && state_now() == LOCKED, "locked from the preset");
+  endtask
+
   int         taken;
   int         steps;
   int         first_code;
@@ -327,6 +478,8 @@ module loop_tb;
   int         fourth_update;
   int         lock_update;
   logic       locked_seen;
+  string      trials;
+  int         start_cycle;
 
   initial begin
     failures = 0;
@@ -347,9 +500,15 @@ module loop_tb;
     flip_count = 0;
     plant_delay = 0;
     target = 20;
+    first_late_band = 0;
+    early_trim = -1;
+    line_ok = 1'b1;
 
     cycles(3);
     check(bias_en === 1'b1 && code() == 0 && trim == 7'd64, "reset holds the bias on at fine 0, trim 64");
+    check(dut.line_live === 1'b0 && !lock, "reset reads the line as dead");
+    check(MONITOR_CYCLES + LINE_SYNC_STAGES <= LOCK_BOUND,
+          $sformatf("%0d synchroniser stages put lock past %0d cycles", LINE_SYNC_STAGES, LOCK_BOUND));
     @(negedge clk) rst_n = 1'b1;
 
     // start without preset, the plant the same in every band
@@ -359,11 +518,28 @@ module loop_tb;
           "START drives band 0, fine 0, trim 64 with the bias on");
     wait_state(TRIM, 40, taken);
     check(taken == START_CYCLES, $sformatf("START lasts %0d cycles", taken));
-    check({mode, coarse} == 0, "trim search at band 0");
-    wait_state(BAND_SEARCH, TRIM_BITS * TRIM_CYCLES_PER_BIT + 8, taken);
-    check(taken == TRIM_BITS * TRIM_CYCLES_PER_BIT && trim == 7'(trim_target),
-          $sformatf("trim search gives %0d in %0d cycles", trim, taken));
-    wait_state(LOCKED, 120, taken);
+    check({mode, coarse} == 0 && code() == 0, "trim search at band 0, fine 0");
+    trace_trials(TRIM, 4 * TRIM_CYCLES_PER_BIT, taken, trials);
+    check(taken == START_TRIM_BITS * TRIM_CYCLES_PER_BIT && state_now() == BAND_SEARCH,
+          $sformatf("start trim search took %0d cycles", taken));
+    check(trials == "64 96 80", $sformatf("start trials %s, expected 64 96 80", trials));
+    check(trim == 7'd72 && code() == FINE_MAX && {mode, coarse} == 0,
+          $sformatf("band search starts at trim %0d (S = 72), band %0d, fine %0d", trim, {mode, coarse}, code()));
+    wait_state(LOCK_TRIM, 16 * 8 + 4, taken);
+    check(taken == BAND_SETTLE_CYCLES + BAND_DECISIONS && {mode, coarse} == 0 && code() == FINE_MAX,
+          $sformatf("band 0 found in %0d cycles, lock-band search in band %0d at fine %0d",
+                    taken, {mode, coarse}, code()));
+    trace_trials(LOCK_TRIM, 7 * TRIM_CYCLES_PER_BIT, taken, trials);
+    check(taken == LOCK_TRIM_BITS * TRIM_CYCLES_PER_BIT, $sformatf("lock-band search took %0d cycles", taken));
+    check(trials == "72 56 64 68 70 71", $sformatf("lock-band trials %s, expected 72 56 64 68 70 71", trials));
+    check(state_now() == BAND_CHECK && trim == 7'(trim_target) && code() == FINE_MAX && {mode, coarse} == 0,
+          $sformatf("band read again in band %0d at fine %0d, trim %0d", {mode, coarse}, code(), trim));
+    wait_state(FINE_SEARCH, 20, taken);
+    check(taken == BAND_SETTLE_CYCLES + BAND_DECISIONS && {mode, coarse} == 0 && code() == 32,
+          $sformatf("band read again in %0d cycles, fine search in band %0d from %0d", taken, {mode, coarse}, code()));
+    wait_state(ACQUIRE, 40, taken);
+    check(taken == FINE_BITS * FINE_CYCLES_PER_BIT, $sformatf("fine search took %0d cycles", taken));
+    wait_state(LOCKED, 40, taken);
     check(lock && code() >= 20 && code() <= 21 && {mode, coarse} == 0,
           "locks in band 0 on code 20");
     expect_reg(ADDR_CTRL, 8'h01, "CTRL after reset");
@@ -612,6 +788,122 @@ module loop_tb;
 
     // frozen detector while locked
     frozen_walk(5);
+
+    // lock-band window: an edge of the offset or the code range is dcc_fail
+    window_case(70, 0, "64 96 80", "72 88 96 100 102 103", 103, 1'b1);
+    window_case(70, 1, "64 96 80", "72 56 48 44 42 41", 40, 1'b1);
+    window_case(0, -1, "64 32 16", "8 0 0 4 2 1", 0, 1'b1);
+    window_case(126, -1, "64 96 112", "120 127 127 124 126 127", 126, 1'b0);
+
+    // the trim shortens the lock band, so the band read again is early and
+    // the fine search runs in the band above
+    search_from_start(70);
+    first_late_band = 3;
+    early_trim = 71;
+    start_cycle = 0;
+    while (state_now() != ACQUIRE && start_cycle < 400) begin
+      cycles(1);
+      start_cycle++;
+      if (state_now() == BAND_CHECK) begin
+        check({mode, coarse} == 3 && trim == 7'd70, $sformatf("band read again in band %0d at trim %0d",
+                                                             {mode, coarse}, trim));
+        wait_state(FINE_SEARCH, 20, taken);
+        start_cycle += taken;
+        check(taken == BAND_SETTLE_CYCLES + BAND_DECISIONS && {mode, coarse} == 4 && code() == 32,
+              $sformatf("early band read again: fine search in band %0d from %0d after %0d cycles",
+                        {mode, coarse}, code(), taken));
+      end
+    end
+    check(start_cycle == START_CYCLES + (START_TRIM_BITS + LOCK_TRIM_BITS) * TRIM_CYCLES_PER_BIT
+                             + 5 * (BAND_SETTLE_CYCLES + BAND_DECISIONS) + FINE_BITS * FINE_CYCLES_PER_BIT,
+          $sformatf("START to ACQUIRE in %0d cycles with band 3 found and band 4 searched", start_cycle));
+    wait_state(LOCKED, 40, taken);
+    check(lock && {mode, coarse} == 4 && code() >= 20 && code() <= 21,
+          $sformatf("locks in band %0d at fine %0d after the move up", {mode, coarse}, code()));
+
+    // an early band read again at band 15 has no band above
+    search_from_start(70);
+    first_late_band = 15;
+    wait_state(BAND_CHECK, 400, taken);
+    check({mode, coarse} == 15, $sformatf("band %0d read again, expected 15", {mode, coarse}));
+    wait_state(FAIL, 20, taken);
+    check(taken == BAND_SETTLE_CYCLES + BAND_DECISIONS && status[3:0] == 4'b0100
+          && {mode, coarse} == 0 && code() == 0,
+          $sformatf("band 15 early again: FAIL after %0d cycles, STATUS 0x%02h", taken, status));
+
+    // an invalid pattern in the band read again
+    search_from_start(70);
+    first_late_band = 2;
+    early_trim = -1;
+    wait_state(BAND_CHECK, 400, taken);
+    cycles(BAND_SETTLE_CYCLES + 1);
+    @(negedge clk) pattern_bad = 1'b1;
+    @(negedge clk) pattern_bad = 1'b0;
+    wait_state(FAIL, 20, taken);
+    check(state_now() == FAIL && status[3:0] == 4'b0100 && {mode, coarse} == 0 && code() == 0,
+          $sformatf("invalid band read again: state %0d, STATUS 0x%02h", state_now(), status));
+    first_late_band = 0;
+
+    // dead line at the end of START, and one that starts within START
+    line_ok = 1'b0;
+    search_from_start(70);
+    wait_state(FAIL, START_CYCLES + 4, taken);
+    check(taken == START_CYCLES && status[3:0] == 4'b0100 && trim == 7'd64 && {mode, coarse} == 0 && code() == 0,
+          $sformatf("dead line: FAIL %0d cycles into START, STATUS 0x%02h, trim %0d", taken, status, trim));
+    search_from_start(70);
+    cycles(START_CYCLES - LINE_SYNC_STAGES - 2);
+    line_ok = 1'b1;
+    wait_state(TRIM, 8, taken);
+    check(state_now() == TRIM && status[3:0] == 4'b0000, "a line live by START's last cycle goes on to TRIM");
+
+    // dead line in each search state, cal_fail once the synchroniser's output falls
+    search_from_start(70);
+    line_dies_in(TRIM, 5);
+    search_from_start(70);
+    line_dies_in(BAND_SEARCH, 3);
+    search_from_start(70);
+    line_dies_in(LOCK_TRIM, 20);
+    search_from_start(70);
+    line_dies_in(BAND_CHECK, 1);
+    search_from_start(70);
+    line_dies_in(FINE_SEARCH, 6);
+
+    // before lock from a preset start, in acquisition and in a window that
+    // cannot pass with a plant two cycles late
+    write_reg(ADDR_CTRL, 8'h02);
+    write_reg(ADDR_BAND, 8'd5);
+    write_reg(ADDR_FINE, 8'd43);
+    target = 30;
+    cycles(4);
+    write_reg(ADDR_CTRL, 8'h13);
+    line_dies_in(ACQUIRE, 2);
+    write_reg(ADDR_CTRL, 8'h02);
+    plant_delay = 2;
+    cycles(4);
+    write_reg(ADDR_CTRL, 8'h13);
+    line_dies_in(LOCK_DETECT, 1);
+    plant_delay = 0;
+
+    // dead line while locked, in the locked gear and in the fast gear with lock
+    lock_from_preset();
+    line_dies_locked("locked gear");
+    lock_from_preset();
+    target = 30;
+    taken = 0;
+    while (state_now() == LOCKED && taken < (STEADY_STEPS + 2) * LOCKED_DEPTH) begin
+      cycles(1);
+      taken++;
+    end
+    check(state_now() == ACQUIRE && lock, $sformatf("fast gear with lock: state %0d, lock %0b", state_now(), lock));
+    line_dies_locked("fast gear with lock");
+
+    // IDLE ignores the line
+    write_reg(ADDR_CTRL, 8'h11);
+    write_reg(ADDR_CTRL, 8'h00);
+    line_ok = 1'b0;
+    cycles(20);
+    check(state_now() == IDLE && status[3:0] == 4'b0000, $sformatf("IDLE with a dead line: STATUS 0x%02h", status));
+    line_ok = 1'b1;
 
     $display("loop_failures = %0d", failures);
     $finish;
