@@ -12,7 +12,7 @@ namespace eval cosim {
     # RESET_HIGH in zebel_loop_logic.v inverts the same outputs, and the two must change together.
     variable reset_high {en trim6 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8}
     # decisions into the logic, in zebel_top's port order
-    variable inputs {clk_ctl late pat1 pat2 pat3 pat4 pat5 pat6 pat7 cmp_high clock_ok}
+    variable inputs {clk_ctl late pat1 pat2 pat3 pat4 pat5 pat6 pat7 cmp_high clock_ok line_ok}
 }
 
 proc cosim::top_logic_ports {} {
@@ -97,7 +97,7 @@ proc cosim::instance {library vdd} {
 
     set analog_in {}
     set digital_in {}
-    foreach name {c_boot d_clock_ok d_cmp_high d_pat7 d_pat6 d_pat5 d_pat4 d_pat3 d_pat2 d_pat1 d_late c_rst_n d_clk_ctl} {
+    foreach name {c_boot d_line_ok d_clock_ok d_cmp_high d_pat7 d_pat6 d_pat5 d_pat4 d_pat3 d_pat2 d_pat1 d_late c_rst_n d_clk_ctl} {
         lappend analog_in $name
         lappend digital_in g_$name
     }

@@ -3,7 +3,7 @@ module zebel_loop_logic #(
   parameter int FINE = 0,
   parameter int ENABLE_CYCLE = 0
 ) (
-  input  logic [12:0] din,
+  input  logic [13:0] din,
   output logic [27:0] dout3,
   output logic [27:0] dout2,
   output logic [27:0] dout1,
@@ -34,7 +34,7 @@ module zebel_loop_logic #(
   // in band 0, rather than the bias off and starting up over about 60 ns.
   assign {dout3, dout2, dout1, dout0} = clocked ? {word3, word2, word1, word0} ^ RESET_HIGH : '0;
 
-  // The reset synchroniser and the preset writes run on din[12], a burst of
+  // The reset synchroniser and the preset writes run on din[13], a burst of
   // five fast pulses from the bench, so that the preset loads about 20 ns
   // after reset rather than six logic cycles later. The logic moves to clk_ctl
   // on a falling edge of clk_ctl, where both clocks are low, and the preset
@@ -47,7 +47,7 @@ module zebel_loop_logic #(
       on_clk_ctl <= 1'b1;
   end
 
-  assign clk = on_clk_ctl ? din[0] : din[12];
+  assign clk = on_clk_ctl ? din[0] : din[13];
 
   zebel_preset_writer #(
     .BAND         (BAND),
@@ -62,7 +62,7 @@ module zebel_loop_logic #(
   );
 
   zebel_cosim logic_wrapper (
-    .din   ({cfg[7:0], cfg[10:8], cfg[11], din[11:1], clk}),
+    .din   ({din[12], cfg[7:0], cfg[10:8], cfg[11], din[11:1], clk}),
     .dout3 (word3),
     .dout2 (word2),
     .dout1 (word1),

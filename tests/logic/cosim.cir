@@ -8,6 +8,8 @@ vss vss 0 0
 vclk clk_ctl 0 pulse(0 {vdd} 8n 0.1n 0.1n 7.9n 16n)
 vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
 rok clock_ok vdd 1k
+* line_ok falls at 800 ns, between the edges at 792 and 808 ns
+vline line_ok 0 pwl(0 {vdd} 800n {vdd} 800.1n 0)
 rcmp cmp_high vss 1k
 
 * valid lock pattern: ph1 to ph4 low, ph5 to ph7 high
@@ -37,13 +39,13 @@ rd7 wdata7 vss 1k
 * plant: ph8 lags the reference while the fine code is above 30
 rlate late th31 1k
 
-ain [ wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 addr2 addr1 addr0 we clock_ok cmp_high
-+ pat7 pat6 pat5 pat4 pat3 pat2 pat1 late rst_n clk_ctl ] [ d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3
+ain [ line_ok wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 addr2 addr1 addr0 we clock_ok cmp_high
++ pat7 pat6 pat5 pat4 pat3 pat2 pat1 late rst_n clk_ctl ] [ d_line_ok d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3
 + d_wdata2 d_wdata1 d_wdata0 d_addr2 d_addr1 d_addr0 d_we d_clock_ok d_cmp_high d_pat7 d_pat6 d_pat5
 + d_pat4 d_pat3 d_pat2 d_pat1 d_late d_rst_n d_clk_ctl ] to_logic
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=50p fall_delay=50p)
 
-alogic [ d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_addr2 d_addr1
+alogic [ d_line_ok d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_addr2 d_addr1
 + d_addr0 d_we d_clock_ok d_cmp_high d_pat7 d_pat6 d_pat5 d_pat4 d_pat3 d_pat2 d_pat1 d_late d_rst_n
 + d_clk_ctl ] [ d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0 d_status7
 + d_status6 d_status5 d_status4 d_status3 d_status2 d_status1 d_status0 d_lock d_wb8 d_wb7 d_wb6
@@ -72,7 +74,7 @@ amode [ d_mode ] [ mode ] to_analog
 
 .control
 set num_threads=1
-tran 0.1n 800n 0 0.1n
+tran 0.1n 880n 0 0.1n
 let code = 0 * time
 let k = 1
 repeat 63
@@ -98,7 +100,10 @@ meas tran code_disabled find code at=144n
 meas tran code_end find code at=790n
 meas tran lock_rise when v(lock)=0.9 rise=1
 meas tran status_end find rdata at=790n
+meas tran lock_fall when v(lock)=0.9 fall=1
+meas tran status_dead find rdata at=870n
 let lock_ns = lock_rise * 1e9
+let lock_fall_ns = lock_fall * 1e9
 let bias_level = bias_reset / 1.8
 let mode_level = mode_reset / 1.8
 echo "cosim_trim_after_reset = $&trim_reset"
@@ -108,6 +113,8 @@ echo "cosim_code_disabled = $&code_disabled"
 echo "cosim_code_end = $&code_end"
 echo "cosim_lock_ns = $&lock_ns"
 echo "cosim_status_end = $&status_end"
+echo "cosim_lock_fall_ns = $&lock_fall_ns"
+echo "cosim_status_dead = $&status_dead"
 .endc
 
 .end

@@ -2,7 +2,7 @@
 
 module reset_tb;
 
-  logic [23:0]  din;
+  logic [24:0]  din;
   logic [27:0]  dout3, dout2, dout1, dout0;
   logic [111:0] dout;
   logic [111:0] unknown;
@@ -18,11 +18,12 @@ module reset_tb;
     .dout0 (dout0)
   );
 
-  // inputs other than the clock and resets held at 0, clock_ok high
+  // inputs other than the clock and resets held at 0, clock_ok and line_ok high
   always_comb begin
     din     = '0;
     din[0]  = clk;
     din[11] = 1'b1;
+    din[24] = 1'b1;
   end
 
   task automatic sample;

@@ -143,6 +143,10 @@ def cosim():
         "cosim_code_end": lambda v: v in (30, 31),
         "cosim_lock_ns": lambda v: 390 < v < 490,
         "cosim_status_end": lambda v: v == 0x41,
+        # line_ok falls at 800 ns, so lock falls on the second edge after it (824 ns) and the
+        # next edge restarts at START with loss_of_lock, read back as 0x12
+        "cosim_lock_fall_ns": lambda v: 820 < v < 830,
+        "cosim_status_dead": lambda v: v == 0x12,
     }
     if code != 0:
         print(text.strip())

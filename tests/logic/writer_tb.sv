@@ -2,12 +2,13 @@
 
 module writer_tb;
 
-  logic [12:0]  din;
+  logic [13:0]  din;
   logic [27:0]  dout3, dout2, dout1, dout0;
   logic [111:0] dout;
   logic         clk;
   logic         rst_n;
   logic         boot;
+  logic         line;
   int           code;
   int           band;
   int           state;
@@ -35,7 +36,7 @@ module writer_tb;
     .dout0 (dout0)
   );
 
-  // plant: late above code 40, valid pattern, clock present
+  // plant: late above code 40, valid pattern, clock and line present
   always_comb begin
     din     = '0;
     din[0]  = clk;
@@ -43,7 +44,8 @@ module writer_tb;
     din[2]  = code > 40;
     din[9:3] = 7'b1110000;
     din[11] = 1'b1;
-    din[12] = boot;
+    din[12] = line;
+    din[13] = boot;
   end
 
   task automatic check(input logic ok, input string what);
@@ -61,6 +63,7 @@ module writer_tb;
     left_start = 1'b0;
     clk = 1'b0;
     boot = 1'b0;
+    line = 1'b1;
     rst_n = 1'b1;
     #0.5 rst_n = 1'b0;
     #2.5 rst_n = 1'b1;
@@ -88,6 +91,20 @@ module writer_tb;
     check(held == 1, $sformatf("hold kept fine 42 for %0d cycle after the load", held));
     check(dout[95] && state == 4 && code >= 40 && code <= 41,
           $sformatf("lock %0b in state %0d at fine %0d", dout[95], state, code));
+
+    // line_ok low: lock falls on the second edge and the search restarts on the third
+    line = 1'b0;
+    for (cycle = 1; cycle <= 3; cycle++) begin
+      #5 clk = 1'b1;
+      #3;
+      if (cycle == 1)
+        check(dout[95], "lock fell on the first edge after line_ok fell");
+      else if (cycle == 2)
+        check(!dout[95], "lock still set on the second edge after line_ok fell");
+      else
+        check(state == 1 && dout[97], $sformatf("state %0d, loss_of_lock %0b after the dead line", state, dout[97]));
+      #8 clk = 1'b0;
+    end
     $display("writer_failures = %0d", failures);
     $finish;
   end
