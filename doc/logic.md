@@ -4,15 +4,16 @@ The loop logic is synthesisable SystemVerilog in rtl/, clocked by clk_ctl (T·8,
 
 ## Sequence
 
-After rst_n is released with CTRL.enable set, the sequencer calibrates the duty cycle, finds the band whose range holds one period, finds the fine code inside it and then tracks. The bias is on in reset (bias_en resets to 1, as CTRL.enable does), so it settles while rst_n is held. The counts below are logic cycles, with B = TRIM_CYCLES_PER_BIT = 15.
+After rst_n is released with CTRL.enable set, the sequencer sets the top trim bits at the start setting, finds the band whose range holds one period, trims the duty cycle again in that band, reads the band again with the new trim, finds the fine code inside it and then tracks. The bias is on in reset (bias_en resets to 1, as CTRL.enable does), so it settles while rst_n is held. The counts below are logic cycles, with B = TRIM_CYCLES_PER_BIT = 16. The code is STATUS.state[3:0].
 
 | Code | State | Action | Cycles |
 |---|---|---|---|
 | 1 | START | band 0, fine 0 (minimum delay), trim 64 while the bias and vctrl settle | 16 |
-| 5 | TRIM | band 0, fine 0; successive approximation of trim[6:0] on cmp_high, MSB first, B cycles a bit, the bit dropped when cmp_high reads 1 at the end of its cycles | 7B = 105 |
-| 6 | BAND_SEARCH | from band 0 upward at fine 63; 4 cycles to settle, then 4 decisions; stops at the first band where every pattern is valid and at least 3 decisions are late, or in FAIL at an invalid band after a valid early one | 8 a band, at most 128 |
+| 5 | TRIM | band 0, fine 0; successive approximation of trim bits 6 to 4 on cmp_high with bits 3 to 0 held at 0 (first trial 64), B cycles a bit, the trial bit dropped when cmp_high reads 1 at the end of its cycles; the result S is the decided bits with bit 3 set (8, 24, ..., 120) | 3B = 48 |
+| 6 | BAND_SEARCH | trim S, from band 0 upward at fine 63; 4 cycles to settle, then 4 decisions; stops at the first band where every pattern is valid and at least 3 decisions are late | 8 a band, at most 128 |
+| 8 | LOCK_TRIM | the band found, fine 63; six-bit successive approximation of an offset o from 32, the line at trim clamp(S − 32 + o, 0, 127), so the first trial is at S | 6B = 96 |
+| 11 | BAND_CHECK | the same band at fine 63 with the final trim; 4 cycles to settle, then 4 decisions | 8 |
 | 7 | FINE_SEARCH | binary search of the fine code from 32, 4 cycles a bit; the first decision of each bit is skipped and a late majority of the other three drops the bit | 24 |
-| 8 | TOUCH_UP | three-bit successive approximation of the trim over the eight codes from the band-0 result less 4, in the lock band | 3B = 45 |
 | 2 | ACQUIRE | fine code ±1 every cycle until the first reversal | at most 8 |
 | 3 | LOCK_DETECT | fine code ±1 every cycle, lock set on the fourth reversal of a window of at most 16 updates with every pattern valid | at most 16 |
 | 4 | LOCKED | locked gear, one code step per full accumulator | |
@@ -20,15 +21,35 @@ After rst_n is released with CTRL.enable set, the sequencer calibrates the duty 
 | 10 | FAIL | line at band 0, fine 0; cal_fail or dcc_fail set | until a restart |
 | 0 | IDLE | CTRL.enable low; the outputs show the BAND, FINE and TRIM registers and the bias is off | |
 
-The worst case from the first START cycle to lock is 192 + 10B = 342 cycles (6.84 µs at 400 MHz), because the search stops at band 15 at the latest. Two cycles of reset synchroniser and one IDLE cycle come before START, so lock is at most 345 cycles after rst_n is released.
+The worst case from the first START cycle to lock is 16 + 3B + 128 + 6B + 8 + 24 + 8 + 16 + 24 = 224 + 9B = 368 cycles (7.36 µs at 400 MHz), with one failed lock window of 24 cycles counted. Two cycles of reset synchroniser and one IDLE cycle come before START, so lock is at most 371 cycles after rst_n is released.
 
-The line leaves reset at band 0, fine 0 and trim 64, its minimum delay, and stays there through START and the trim search. Every restart, loss of lock, clock return and enable cycle comes back to that setting. The line carries edges there from rest with the untrimmed input, while slower settings may carry none, so nothing slower is visited before the trim. The sequencer has no edge detector, so the trim rests on START_CYCLES being longer than the bias and line need to start.
+The line leaves reset at band 0, fine 0 and trim 64, its minimum delay, and stays there through START and TRIM. Every restart, loss of lock, clock return and enable cycle comes back to that setting. The line carries edges there from rest with the untrimmed input, while slower settings may carry none, so nothing slower is visited before the start trim. START rests on START_CYCLES being longer than the bias and line need to start, and the line monitor is read on its last cycle only.
 
-The band search relies on the bands overlapping, D(b,0) ≤ D(b−1,63) < T ≤ D(b,63), which puts the lock point inside the band where the search stops. The valid pattern is ph2 and ph3 low with ph5 and ph6 high, which holds for 0.8T < D < 4T/3 at 50% duty, so the first late band is accepted even when its fine-63 delay lies 13% above the period. A band is early when every pattern is valid and fewer than 3 decisions are late. Because the next band lies at most about 14% above an early band, it cannot read invalid unless the line has lost its edges there, so an invalid band after an early one ends the search with cal_fail instead of moving on to slower settings.
+The start trim only brings the duty close enough to keep the pattern valid through the band search. The line's duty changes with the band, so the trim is searched again in the lock band at fine 63, in the window S − 32 to S + 31, whose first trial is S itself rather than code 64. The trim moves the delay as well, so BAND_CHECK then reads the band once more as a band-search step. A late majority with every pattern valid keeps the band. A band that has turned early (every pattern valid, fewer than 3 decisions late) hands the fine search to the band above, without a read of that band at fine 63.
 
-A trim result of 0 or 127, after the search or after the touch-up, is taken as saturated. The sequencer then sets dcc_fail and stops in FAIL. It sets cal_fail and stops in FAIL in three cases: band 15 is still early or invalid at fine 63, an invalid band follows an early one, or acquisition before lock asks for a band beyond band 0 or band 15. The line is left at band 0, fine 0 in every case.
+The band search relies on the bands overlapping, D(b,0) ≤ D(b−1,63) < T ≤ D(b,63), which puts the lock point inside the band where the search stops. The valid pattern is ph2 and ph3 low with ph5 and ph6 high, which holds for 0.8T < D < 4T/3 at 50% duty, so the first late band is accepted even when its fine-63 delay lies 13% above the period. Because the next band lies at most about 14% above an early band, it cannot read invalid unless the line has lost its edges there, so an invalid band after an early one ends the search with cal_fail instead of moving on to slower settings.
+
+The lock-band search ends in dcc_fail when its final offset is 0 or 63 (the edge of the window) or its final code is 0 or 127, because the target then lies beyond what the search reaches. The line goes to band 0, fine 0 and the trim keeps the final code. The sequencer sets cal_fail and stops in FAIL, with the line at band 0, fine 0, in these cases:
+
+- band 15 is still early at fine 63 in the band search, or an invalid band follows an early one,
+- the band read again has an invalid pattern, or is early at band 15,
+- acquisition before lock asks for a band beyond band 0 or band 15,
+- the line monitor reads a dead line during the search (see Line monitor).
 
 With CTRL.preset set, a start or restart skips the calibration and enters ACQUIRE directly at the BAND, FINE and TRIM register values, because vctrl is already preset. The closed-loop bench starts this way.
+
+## Line monitor
+
+A second clock monitor watches ph8 through its tap buffer's dummy sampler output and drives line_ok, which is high while ph8 carries edges. The logic retimes line_ok through LINE_SYNC_STAGES (2) flip-flops on clk_ctl. They are reset to 0 by rst_n, so a line is dead until its edges have been seen, and clock_ok does not reset them, so a preset start on the release of clock_ok reads a line already seen. A low synchronised line_ok acts by state as follows.
+
+| State | Action |
+|---|---|
+| IDLE, FAIL | none |
+| START | FAIL with cal_fail on the last cycle only |
+| TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK, FINE_SEARCH, and ACQUIRE and LOCK_DETECT before lock (a preset start included) | FAIL with cal_fail on the next edge, line at band 0, fine 0 |
+| lock held (LOCKED, HOP, or the fast gear with lock) | lock cleared, loss_of_lock set, EVENTS counts one, CTRL.preset cleared and the sequence restarted at START, as after two invalid patterns |
+
+The lock output is the lock register gated by the synchronised line_ok. It therefore falls on the edge where the synchroniser's output falls, the second edge after line_ok falls, and the loss of lock is taken on the edge after. A monitor that falls at most 200 ns after ph8's last edge takes up to 14 logic cycles at 70 MHz (560 MHz), so lock falls within 16 logic cycles of that edge. In a search, FAIL follows on the third edge after line_ok falls. A line still dead after a loss of lock ends the new START in cal_fail, so both flags are then set.
 
 ## Loop
 
@@ -52,9 +73,9 @@ Note that one OVERLAP value serves both directions. On a fine curve that is not 
 
 Two invalid patterns on consecutive updates of the fast gear, before lock, reject the line. A line that spans no period reads every tap low, and one that spans two periods reads ph3 high or ph5 low, so neither can pass a lock window or survive acquisition. While lock is set, two invalid patterns on consecutive cycles clear lock, set STATUS.loss_of_lock and add one to EVENTS. A rejection, a loss of lock and a range end while locked all restart the whole sequence at START and clear CTRL.preset, so the search begins again from band 0 rather than returning to the codes that failed.
 
-A line that has died rests low or high, which reads as invalid patterns and clears lock within two cycles. A line whose sampler and phase detector freeze on their last outputs reads a valid pattern and a constant decision, as a locked loop lagging a fast drift does. The locked gear cannot tell the two apart, because its own steps leave both decisions unchanged. The run of one decision hands the loop to the fast gear after STEADY_STEPS accumulators, or sooner at a band end, and a walk of WALK_UPDATES updates without a reversal then clears lock. Lock therefore falls at most STEADY_STEPS · LOCKED_DEPTH + WALK_UPDATES + 2 = 12,354 cycles after the decisions freeze (198 µs at 500 MHz), the two extra cycles being the decision's retiming and the lock register. A freeze while the fast gear is walking resets the walk at most once, on its first frozen decision, and the bound still holds. Most of the bound is the accumulator depth, which keeps the locked limit cycle out of the jitter band.
+A line that has died is seen by the line monitor whether it rests low, rests high or freezes the sampler and phase detector on their last outputs. A resting line also reads invalid patterns, which clear lock within two cycles. A phase detector that freezes while the line still runs reads a valid pattern and a constant decision, as a locked loop lagging a fast drift does, and the locked gear cannot tell the two apart, because its own steps leave both decisions unchanged. The run of one decision hands the loop to the fast gear after STEADY_STEPS accumulators, or sooner at a band end, and a walk of WALK_UPDATES updates without a reversal then clears lock. Lock therefore falls at most STEADY_STEPS · LOCKED_DEPTH + WALK_UPDATES + 2 cycles after the decisions freeze, the two extra cycles being the decision's retiming and the lock register. Most of that bound is the accumulator depth, which keeps the locked limit cycle out of the jitter band.
 
-CTRL.hold stops the integrator, the window, the accumulator and the calibration counters. A restart, a loss of lock or a missing clock still reloads the line controls.
+CTRL.hold stops the integrator, the window, the accumulator and the calibration counters. A restart, a loss of lock or a missing clock still reloads the line controls. The line monitor acts under hold as well, except in START, whose last cycle does not come while its counter is held.
 
 With CTRL.dcc_track set, in ACQUIRE, LOCK_DETECT, LOCKED and HOP, the trim moves one step every 64 cycles, down while cmp_high = 1 (duty above 50%) and up otherwise. A step asked beyond 0 or 127 is dropped and sets STATUS.dcc_fail.
 
@@ -76,14 +97,14 @@ The port (cfg_we, cfg_addr[2:0], cfg_wdata[7:0], cfg_rdata[7:0]) is synchronous 
 | 3 | FINE | rw | [5:0] fine code; reads the live code while enabled | 0 |
 | 4 | TRIM | rw | [6:0] trim, 64 neutral; reads the live trim while enabled | 64 |
 | 5 | PI | rw | [5:0] interpolator code | 0 |
-| 6 | EVENTS | ro | [7:0] band hops and losses of lock (range ends and clock stops while locked included), saturating at 255 | 0 |
+| 6 | EVENTS | ro | [7:0] band hops and losses of lock (range ends, dead lines and clock stops while locked included), saturating at 255 | 0 |
 | 7 | OVERLAP | rw | [5:0] landing offset of a band hop, in fine codes | 0 |
 
 Writes to BAND, FINE and TRIM while enabled change the stored preset only. They reach the line when the logic is disabled, or at the next start with CTRL.preset set.
 
 ## Outputs
 
-All outputs are flip-flop outputs.
+Every output except lock is a flip-flop output. lock is the AND of the lock register and the line synchroniser's last flip-flop.
 
 | Output | Meaning | Reset |
 |---|---|---|
@@ -93,7 +114,7 @@ All outputs are flip-flop outputs.
 | bias_en | CTRL.enable | 1 |
 | es[1:0], os[1:0] | even and odd multiplexer selects | 0 |
 | wa[8:1], wb[8:1] | interpolator weights, n units set wa1..wan | wa = 0xff |
-| lock | lock flag, cleared at once by clock_ok low | 0 |
+| lock | lock flag gated by the synchronised line_ok, cleared at once by clock_ok low | 0 |
 | status[7:0] | STATUS | 0 |
 | cfg_rdata[7:0] | register readback | 0 |
 
@@ -101,10 +122,11 @@ The interpolator code follows the PI register one step a cycle along the shorter
 
 ## Co-simulation
 
-`make logic-build` builds build/logic/zebel_cosim.so with `ngspice vlnggen`. The model carries one input vector, din[23:0], and one output vector, dout[111:0]. The shim that vlnggen links reads each port through a 32-bit mask, so dout leaves the model as four 28-bit ports (dout3 holds bits 111:84, dout0 bits 27:0). They keep their declared order and are listed in the instance as one vector of 112 nodes. In the instance the nodes of each vector are listed most significant bit first.
+`make logic-build` builds build/logic/zebel_cosim.so with `ngspice vlnggen`. The model carries one input vector, din[24:0], and one output vector, dout[111:0]. The shim that vlnggen links reads each port through a 32-bit mask, so dout leaves the model as four 28-bit ports (dout3 holds bits 111:84, dout0 bits 27:0). They keep their declared order and are listed in the instance as one vector of 112 nodes. In the instance the nodes of each vector are listed most significant bit first.
 
 | din bits | Signal |
 |---|---|
+| 24 | line_ok |
 | 23:16 | cfg_wdata[7:0] |
 | 15:13 | cfg_addr[2:0] |
 | 12 | cfg_we |
@@ -130,7 +152,7 @@ The interpolator code follows the PI register one step a cycle along the shorter
 | 63 | mode |
 | 62:0 | th[63:1] |
 
-An instance therefore reads `[cfg_wdata7 ... cfg_wdata0 cfg_addr2 cfg_addr1 cfg_addr0 cfg_we clock_ok cmp_high pat7 ... pat1 late rst_n clk_ctl] [cfg_rdata7 ... cfg_rdata0 status7 ... status0 lock wb8 ... wb1 wa8 ... wa1 os1 os0 es1 es0 bias_en trim6 ... trim0 coarse2 coarse1 coarse0 mode th63 ... th1]`, with the model `d_cosim(simulation="./zebel_cosim.so" delay=100p)` and its bridge delays set explicitly, since XSPICE defaults to 1 ns. tests/logic/cosim.cir is a working example.
+An instance therefore reads `[line_ok cfg_wdata7 ... cfg_wdata0 cfg_addr2 cfg_addr1 cfg_addr0 cfg_we clock_ok cmp_high pat7 ... pat1 late rst_n clk_ctl] [cfg_rdata7 ... cfg_rdata0 status7 ... status0 lock wb8 ... wb1 wa8 ... wa1 os1 os0 es1 es0 bias_en trim6 ... trim0 coarse2 coarse1 coarse0 mode th63 ... th1]`, with the model `d_cosim(simulation="./zebel_cosim.so" delay=100p)` and its bridge delays set explicitly, since XSPICE defaults to 1 ns. tests/logic/cosim.cir is a working example. The loop bench's library (benches/lib/zebel_loop_logic.v) takes din[13:0] in zebel_top's input order, with line_ok at bit 12 after clock_ok and the boot pulses of its preset writer at bit 13.
 
 ## Tests
 
@@ -140,13 +162,22 @@ An instance therefore reads `[cfg_wdata7 ... cfg_wdata0 cfg_addr2 cfg_addr1 cfg_
 |---|---|---|
 | reset_tb.sv | Icarus | reset_unknown_outputs = 0 (output bits x or z during or after reset), and the line-side outputs that reset high are exactly those of RESET_HIGH in benches/lib/zebel_loop_logic.v and of reset_high in benches/lib/cosim.tcl |
 | loop_tb.sv | Icarus | loop_failures = 0 |
-| writer_tb.sv | Icarus | writer_failures = 0: the closed-loop bench's preset writer still loads band 9, fine 42 with the start held in band 0 until then |
+| writer_tb.sv | Icarus | writer_failures = 0: the closed-loop bench's preset writer still loads band 9, fine 42 with the start held in band 0 until then, and lock falls on the second edge after the library's line_ok falls |
 | synthesis | Yosys with read_slang, synth -top zebel_logic | no latch |
-| cosim.cir | ngspice with d_cosim | mode 0 in reset, trim 64 and bias on after reset, the preset shown while disabled, lock near 440 ns, STATUS 0x41 |
+| cosim.cir | ngspice with d_cosim | mode 0 in reset, trim 64 and bias on after reset, the preset shown while disabled, lock near 440 ns, STATUS 0x41, then with line_ok low from 800 ns lock falling between 820 and 830 ns and STATUS 0x12 |
 | test_bench_helpers.py | Python | the logic bench's plant, band and overlap helpers on a table with known answers, the three kinds of dead line, dead settings marked `dead` and `nan`, and a missing and a garbled table, which must fail |
 | logic_bench.py | cocotb on Verilator | failures = 0, counting every failed case, listed misses included |
 
-The loop test closes the loop around a plant that reports late while the code is above a target, the same in every band, and a comparator that reads high above trim 70. It covers the start, the trim search, preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late), the locked gear, a drift of 10 codes returning to acquisition after a run of one decision over three accumulators with lock held, the same drift with one decision in 1000 reversed returning after eight steps, a detector frozen early while locked that hops once and loses lock on the 64th update of its walk, loss of lock on two invalid patterns and the new search after it, restart, hold, a clock stop while locked, the interpolator path and its select rule, duty tracking, and both range ends while locked, each followed by a search that ends in cal_fail.
+The loop test closes the loop around a plant that reports late while the code is above a target, and a comparator that reads high above a trim target (70 unless a case says otherwise). The plant is the same in every band unless a case makes the bands below a given band early, and that band early too while the trim is at or below a given code. The test covers:
+
+- the start to lock with every state's length to the cycle, the start trials (64, 96, 80, giving S = 72), the lock-band trials from S (72, 56, 64, 68, 70, 71, ending at 70) and the band read again,
+- the lock-band window: its edge at offset 63 and at offset 0 (comparator forced low and high) and code 0 at offset 24 (S = 8) each give dcc_fail, and the clamp at 127 from S = 120 ends at 126 and locks,
+- a band that turns early with its trim, read again and handed to the band above, with 224 cycles from START to ACQUIRE, and the same at band 15 and with an invalid pattern, each ending in cal_fail,
+- a dead line at START's end (cal_fail after 16 cycles, trim 64) and one that starts within START, a dead line in TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK, FINE_SEARCH, and in ACQUIRE and LOCK_DETECT from a preset start, each in FAIL with cal_fail on the third edge, and FAIL and IDLE left alone by line_ok,
+- a dead line while locked in the locked gear and in the fast gear with lock, with lock falling on the second edge after line_ok falls, the restart at START on the third with loss_of_lock and EVENTS counting one, and cal_fail at the end of the new START,
+- preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late) and the locked gear,
+- a drift of 10 codes returning to acquisition after a run of one decision over three accumulators with lock held, the same drift with one decision in 1000 reversed returning after eight steps, and a detector frozen early while locked that hops once and loses lock on the 64th update of its walk,
+- loss of lock on two invalid patterns and the new search after it, restart, hold, a clock stop while locked, the interpolator path and its select rule, duty tracking, and both range ends while locked, each followed by a search that ends in cal_fail.
 
 ## Logic bench
 
@@ -160,42 +191,8 @@ A setting of the plant is dead when its table gives `dead` or `nan` in place of 
 | high | every tap high | 0 | 1 |
 | frozen | the last live pattern | the last live decision | the last live decision |
 
-Each case checks its outcome and its timing against the sequence table: START, TRIM, FINE_SEARCH and TOUCH_UP to the cycle, START and TRIM at band 0 and fine 0, the band search at 8 cycles a band and at most 128, acquisition with lock detection within 24, and lock within 342 cycles of START and 352 of reset. In every case, lock set while a live line is more than T/8 from one period counts as a false lock, and the dead-line cases count the cycles of lock on a dead line apart. The synthetic tables are written by tests/logic/synthetic_plant.py and say so in their first line: plant_synthetic.txt (16 bands 7.5% apart with a 12% span, so about 37% overlap), plant_step135.txt (bands 13.5% apart with a 20% span) and plant_dead.txt (plant_synthetic.txt at 500 MHz with every setting above 2000 ps dead, so band 3, the first late band, is dead at fine 63). Unless a case says otherwise, ph8's duty in the synthetic plant moves by 0.12% a band with a trim step of 0.3%.
+Each case checks its outcome and its timing against the sequence table. In every case, lock set while a live line is more than T/8 from one period counts as a false lock, and the dead-line cases count the cycles of lock on a dead line apart. The synthetic tables are written by tests/logic/synthetic_plant.py and say so in their first line: plant_synthetic.txt (16 bands 7.5% apart with a 12% span, so about 37% overlap), plant_step135.txt (bands 13.5% apart with a 20% span) and plant_dead.txt (plant_synthetic.txt at 500 MHz with every setting above 2000 ps dead, so band 3, the first late band, is dead at fine 63). Unless a case says otherwise, ph8's duty in the synthetic plant moves by 0.12% a band with a trim step of 0.3%.
 
 The nine cases lock_<corner>_<freq> run on tests/cases/plant_<corner>.txt, the line's scan, and change when those tables are made again from a new line. Every other case runs on a synthetic table.
 
-The figures below are from `make logic-test` on the logic of commit fc60513 (run folder build/logic, model plant, no transistors, 54 s of wall time and 55 CPU s for every step of the logic tests). Lock cycles are counted from the first START cycle.
-
-| Case | Plant | Outcome | Lock cycles |
-|---|---|---|---|
-| lock at 400, 500, 560 MHz | synthetic | band 6, 3, 2; mean phase error −4.1, −2.8, −3.2 ps; ph8 duty 49.82, 49.76, 49.94% | 252, 228, 220 |
-| lock at 40% and 60% input duty | synthetic, 500 MHz | ph8 duty 49.96 and 49.86% | 228 |
-| lock in band 15, D(15,63) = 1.02T | synthetic scaled, 400 MHz, duty slope 0.02% a band | locks in band 15 | 324 |
-| the same with a duty slope of 0.12% a band | | listed miss: ph8 duty 50.60% | 324 |
-| bands 13.5% apart | plant_step135, 500 MHz | locks in band 5, whose fine-63 delay is 1.13T | 244 |
-| phase detector offset +8 ps and −8 ps | synthetic, 500 MHz | mean phase error −10.8 and +5.2 ps | 228 |
-| phase detector noise 3 ps rms | synthetic, 500 MHz | locks in band 3 | 229 |
-| band 15 early at fine 63 | synthetic scaled, 400 MHz | cal_fail, line at band 0, fine 0, FAIL after 249 cycles | |
-| lock point below band 0 at fine 0 | synthetic scaled, 560 MHz | cal_fail after 200 cycles | |
-| input duty 25% and 75% | synthetic, 500 MHz | dcc_fail, FAIL after 121 cycles | |
-| preset to span half a period, where a noisy detector dithers, 30 ps rms | synthetic scaled, 400 MHz | rejected after 2 updates, locks in band 9 after a new search | |
-| preset to span two periods | synthetic, 560 MHz | rejected after 2 updates, locks in band 2 after a new search | |
-| preset 50 ps late, the closed-loop bench's start | synthetic, 560 MHz | locks without calibrating, mean phase error 0.2 ps | 20 from the load |
-| preset 50 ps early | synthetic, 400 MHz | locks without calibrating, mean phase error −4.1 ps | 16 from the load |
-| CTRL.hold for 42 cycles in the band search | synthetic, 500 MHz | line controls and state frozen, then lock in band 3 | 270 |
-| clock stop while locked | synthetic, 500 MHz | lock cleared at once, loss_of_lock, EVENTS 1, relock 228 cycles after the restart | |
-| two invalid patterns while locked | synthetic, 500 MHz | one tolerated; two clear lock, EVENTS 1, relock after 231 cycles | |
-| drift of +2e-3 ps a cycle | synthetic, 500 MHz, OVERLAP 20 | 2 hops down without loss of lock, EVENTS 2, excursion 20.6 ps | |
-| drift of −2e-3 ps a cycle | synthetic, 560 MHz, OVERLAP 20 | 2 hops up without loss of lock, EVENTS 2, excursion 30.9 ps, 17.2 ps step at the hop | |
-| drift of −4e-3 ps a cycle from lock in band 15 | synthetic scaled, 400 MHz | lock lost at band 15, fine 63 with ph8 30.0 ps early, loss_of_lock, EVENTS 1, then cal_fail | |
-| drift of +4e-3 ps a cycle from lock in band 0 | synthetic scaled to D(0,0) = 0.95T, 560 MHz | lock lost at band 0, fine 0 with ph8 11.6 ps late, loss_of_lock, EVENTS 1, then cal_fail | |
-| dead band in the search, resting low or high | plant_dead, 500 MHz | cal_fail at band 3, FAIL after 153 cycles | |
-| dead band in the search, frozen | plant_dead, 500 MHz | band 3 and above read band 2's early pattern, cal_fail at band 15 after 249 cycles | |
-| line dead above 0.9T once locked, resting low or high | synthetic, 500 MHz | lock cleared 2 cycles after the line died, loss_of_lock, then cal_fail at band 2 | |
-| line dead above 0.9T once locked, frozen | synthetic, 500 MHz | lock held 12,251 cycles on the dead line (bound 12,354) through 1 band hop, then lost on the walk, then cal_fail at band 15 | |
-| lock at 400, 500, 560 MHz at tt_025C_1v80 | plant_tt_025C_1v80 | band 15, 10, 8; mean phase error −1.7, −0.9, −1.1 ps | 324, 284, 268 |
-| lock at 560 MHz at ff_n40C_1v89 | plant_ff_n40C_1v89 | band 14, mean phase error −0.9 ps | 316 |
-| lock at 400 and 500 MHz at ff_n40C_1v89 | plant_ff_n40C_1v89 | listed misses: band 15 at fine 63 gives 1.92 ns, short of the period, so the search ends in cal_fail | |
-| lock at 400, 500, 560 MHz at ss_125C_1v71 | | listed misses: no table, as the ss scan stopped on a swallowed edge | |
-
-The drift in these cases is far faster than temperature moves the line, so that a hop comes within 10^5 cycles. Most of the excursion is the drift that builds up during the run of three accumulators before the fast gear takes over, not the hop itself. The line that dies above 0.9T stands in for a loss point that moves in while locked, and it leaves bands 0 and 1 live at fine 63, so the search after the loss finds them early and stops at band 2, or at band 15 when the dead bands read band 1's frozen pattern.
+The bench has not been run on this sequence, so no figures of it are recorded here. The figures of the earlier sequence, from `make logic-test` on the logic of commit fc60513, no longer apply, because that sequence searched all seven trim bits at the start setting and ended with a three-bit touch-up, and had no line monitor.
