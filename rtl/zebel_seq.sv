@@ -102,6 +102,7 @@ module zebel_seq
   logic                        running;
   logic                        line_checked;
   logic                        line_fail;
+  logic                        line_seen;
 
   logic [TRACK_COUNT_BITS-1:0] track_count;
   logic                        tracking;
@@ -134,12 +135,22 @@ module zebel_seq
 
   // dead line
   // START waits for the line to start from rest, so only its last cycle
-  // reads the monitor. Once lock is held, a dead line is a loss of lock
-  // in the loop instead.
+  // reads the monitor. A preset start enters acquisition with no such wait,
+  // so there the line counts as dead only once its edges have been seen.
+  // Once lock is held, a dead line is a loss of lock in the loop instead.
   assign line_checked = (state == START && step_end) || state == TRIM || state == BAND_SEARCH
                         || state == LOCK_TRIM || state == BAND_CHECK || state == FINE_SEARCH
-                        || state == ACQUIRE || state == LOCK_DETECT;
+                        || ((state == ACQUIRE || state == LOCK_DETECT) && line_seen);
   assign line_fail = enable && !start_load && !lock && !line_live && line_checked;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      line_seen <= 1'b0;
+    else if (!enable || start_load || search)
+      line_seen <= 1'b0;
+    else if (line_live)
+      line_seen <= 1'b1;
+  end
 
   // band verdicts
   // A band that turns invalid after a valid early one means the line died on

@@ -884,6 +884,22 @@ module loop_tb;
     line_dies_in(LOCK_DETECT, 1);
     plant_delay = 0;
 
+    // a preset start before the line's first edges waits for them
+    write_reg(ADDR_CTRL, 8'h02);
+    write_reg(ADDR_BAND, 8'd5);
+    write_reg(ADDR_FINE, 8'd43);
+    target = 30;
+    line_ok = 1'b0;
+    cycles(4);
+    write_reg(ADDR_CTRL, 8'h13);
+    wait_state(ACQUIRE, 8, taken);
+    cycles(6);
+    check(state_now() == ACQUIRE && status[3:0] == 4'b0000,
+          $sformatf("preset start before the line's edges: state %0d, STATUS 0x%02h", state_now(), status));
+    @(negedge clk) line_ok = 1'b1;
+    cycles(LINE_SYNC_STAGES + 2);
+    line_dies_in(ACQUIRE, 0);
+
     // dead line while locked, in the locked gear and in the fast gear with lock
     lock_from_preset();
     line_dies_locked("locked gear");

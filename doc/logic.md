@@ -40,13 +40,13 @@ With CTRL.preset set, a start or restart skips the calibration and enters ACQUIR
 
 ## Line monitor
 
-A second clock monitor watches ph8 through its tap buffer's dummy sampler output and drives line_ok, which is high while ph8 carries edges. The logic retimes line_ok through LINE_SYNC_STAGES (2) flip-flops on clk_ctl. They are reset to 0 by rst_n, so a line is dead until its edges have been seen, and clock_ok does not reset them, so a preset start on the release of clock_ok reads a line already seen. A low synchronised line_ok acts by state as follows.
+A second clock monitor watches ph8 through its tap buffer's dummy sampler output and drives line_ok, which is high while ph8 carries edges. The logic retimes line_ok through LINE_SYNC_STAGES (2) flip-flops on clk_ctl. They are reset to 0 by rst_n, so a line is dead until its edges have been seen, and clock_ok does not reset them, so a preset start on the release of clock_ok reads a line already seen. A low synchronised line_ok acts by state as follows. A preset start enters ACQUIRE with no START to let the line start from rest, so there a low line_ok counts only after it has been seen high since the start; a line that never starts reads invalid patterns, which reject it, and the search that follows ends at START's last cycle.
 
 | State | Action |
 |---|---|
 | IDLE, FAIL | none |
 | START | FAIL with cal_fail on the last cycle only |
-| TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK, FINE_SEARCH, and ACQUIRE and LOCK_DETECT before lock (a preset start included) | FAIL with cal_fail on the next edge, line at band 0, fine 0 |
+| TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK, FINE_SEARCH, and ACQUIRE and LOCK_DETECT before lock once the line's edges have been seen since the start | FAIL with cal_fail on the next edge, line at band 0, fine 0 |
 | lock held (LOCKED, HOP, or the fast gear with lock) | lock cleared, loss_of_lock set, EVENTS counts one, CTRL.preset cleared and the sequence restarted at START, as after two invalid patterns |
 
 The lock output is the lock register gated by the synchronised line_ok. It therefore falls on the edge where the synchroniser's output falls, the second edge after line_ok falls, and the loss of lock is taken on the edge after. A monitor that falls at most 200 ns after ph8's last edge takes up to 14 logic cycles at 70 MHz (560 MHz), so lock falls within 16 logic cycles of that edge. In a search, FAIL follows on the third edge after line_ok falls. A line still dead after a loss of lock ends the new START in cal_fail, so both flags are then set.
@@ -173,7 +173,7 @@ The loop test closes the loop around a plant that reports late while the code is
 - the start to lock with every state's length to the cycle, the start trials (64, 96, 80, giving S = 72), the lock-band trials from S (72, 56, 64, 68, 70, 71, ending at 70) and the band read again,
 - the lock-band window: its edge at offset 63 and at offset 0 (comparator forced low and high) and code 0 at offset 24 (S = 8) each give dcc_fail, and the clamp at 127 from S = 120 ends at 126 and locks,
 - a band that turns early with its trim, read again and handed to the band above, with 224 cycles from START to ACQUIRE, and the same at band 15 and with an invalid pattern, each ending in cal_fail,
-- a dead line at START's end (cal_fail after 16 cycles, trim 64) and one that starts within START, a dead line in TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK, FINE_SEARCH, and in ACQUIRE and LOCK_DETECT from a preset start, each in FAIL with cal_fail on the third edge, and FAIL and IDLE left alone by line_ok,
+- a dead line at START's end (cal_fail after 16 cycles, trim 64) and one that starts within START, a dead line in TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK, FINE_SEARCH, and in ACQUIRE and LOCK_DETECT from a preset start, each in FAIL with cal_fail on the third edge, a preset start that waits in ACQUIRE for the line's first edges, and FAIL and IDLE left alone by line_ok,
 - a dead line while locked in the locked gear and in the fast gear with lock, with lock falling on the second edge after line_ok falls, the restart at START on the third with loss_of_lock and EVENTS counting one, and cal_fail at the end of the new START,
 - preset and readback, acquisition over 13 codes in 13 cycles, lock detection (a pass at the fourth reversal, a window with too few reversals, an invalid pattern inside the window, and plants one and two cycles late) and the locked gear,
 - a drift of 10 codes returning to acquisition after a run of one decision over three accumulators with lock held, the same drift with one decision in 1000 reversed returning after eight steps, and a detector frozen early while locked that hops once and loses lock on the 64th update of its walk,
