@@ -40,7 +40,7 @@ With CTRL.preset set, a start or restart skips the calibration and enters ACQUIR
 
 ## Line monitor
 
-A second clock monitor watches ph8 through its tap buffer's dummy sampler output and drives line_ok, which is high while ph8 carries edges. The logic retimes line_ok through LINE_SYNC_STAGES (2) flip-flops on clk_ctl. They are reset to 0 by rst_n, so a line is dead until its edges have been seen, and clock_ok does not reset them, so a preset start on the release of clock_ok reads a line already seen. A low synchronised line_ok acts by state as follows. A preset start enters ACQUIRE with no START to let the line start from rest, so there a low line_ok counts only after it has been seen high since the start; a line that never starts reads invalid patterns, which reject it, and the search that follows ends at START's last cycle.
+A second clock monitor watches ph8 through its tap buffer's dummy sampler output and drives line_ok, which is high while ph8 carries edges. The logic retimes line_ok through LINE_SYNC_STAGES (2) flip-flops on clk_ctl. They are reset to 0 by rst_n, so a line is dead until its edges have been seen, and clock_ok does not reset them, so a preset start on the release of clock_ok reads a line already seen. A low synchronised line_ok acts by state as follows. A preset start enters ACQUIRE with no START to let the line start from rest, so there a low line_ok counts only after it has been seen high since the start. A line that never starts reads invalid patterns, which reject it, and the search that follows ends at START's last cycle.
 
 | State | Action |
 |---|---|
