@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 ven enn 0 pwl(0 0 3u 0 3.002u {vdd} 5u {vdd} 5.002u 0)
 xdrven enn 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
 
-xdut vdd 0 en ib_sf ib_dcc ib_mon vhi vlo zebel_bias
+xdut vdd 0 en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo zebel_bias
 
 * consumers: diode-connected nfets behind zero-volt meters
 vmsf ib_sf sf_d 0
@@ -19,6 +19,8 @@ vmdcc ib_dcc dcc_d 0
 xldcc dcc_d dcc_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vmmon ib_mon mon_d 0
 xlmon mon_d mon_d 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+vmmon8 ib_mon8 mon8_d 0
+xlmon8 mon8_d mon8_d 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * string load at fine code 0
 xdrvth vdd 0 0 vdd vdd thall sky130_fd_sc_hd__inv_1
@@ -37,17 +39,19 @@ cvdac vdac 0 20f
 .control
 set num_threads=1
 tran 2n 8u uic
-linearize i(vmsf) i(vmdcc) i(vmmon) v(vhi) v(vlo)
+linearize i(vmsf) i(vmdcc) i(vmmon) i(vmmon8) v(vhi) v(vlo)
 define wavg(x, t1, t2) mean(x*(time ge t1)*(time le t2))/mean((time ge t1)*(time le t2))
 
 * currents while enabled, and while disabled
 let ib_sf_ua = 1e6*wavg(i(vmsf), 2.5u, 2.9u)
 let ib_dcc_ua = 1e6*wavg(i(vmdcc), 2.5u, 2.9u)
 let ib_mon_ua = 1e6*wavg(i(vmmon), 2.5u, 2.9u)
+let ib_mon8_ua = 1e6*wavg(i(vmmon8), 2.5u, 2.9u)
 let off_sf = abs(wavg(i(vmsf), 4.5u, 4.9u))
 let off_dcc = abs(wavg(i(vmdcc), 4.5u, 4.9u))
 let off_mon = abs(wavg(i(vmmon), 4.5u, 4.9u))
-let off_total_na = 1e9*(off_sf + off_dcc + off_mon)
+let off_mon8 = abs(wavg(i(vmmon8), 4.5u, 4.9u))
+let off_total_na = 1e9*(off_sf + off_dcc + off_mon + off_mon8)
 let vhi_v = wavg(v(vhi), 2.5u, 2.9u)
 let vlo_v = wavg(v(vlo), 2.5u, 2.9u)
 
@@ -61,6 +65,7 @@ let restart_error_pct = 100*(1e6*final - ib_sf_ua)/ib_sf_ua
 echo "ib_sf_ua = $&ib_sf_ua"
 echo "ib_dcc_ua = $&ib_dcc_ua"
 echo "ib_mon_ua = $&ib_mon_ua"
+echo "ib_mon8_ua = $&ib_mon8_ua"
 echo "off_total_na = $&off_total_na"
 echo "vhi_v = $&vhi_v"
 echo "vlo_v = $&vlo_v"

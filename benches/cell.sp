@@ -16,9 +16,10 @@ vdd vdd 0 {vdd}
 * vctrl from the string and follower, fine code through kit inverters
 ven enn 0 0
 xdrven enn 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
-xbias vdd 0 en ib_sf ib_dcc ib_mon vhi vlo zebel_bias
+xbias vdd 0 en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo zebel_bias
 xldcc ib_dcc ib_dcc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlmon8 ib_mon8 ib_mon8 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 vcode code 0 0
 bth1 thn1 0 v={vdd}*(v(code) < 0.5)
 xdrv1 thn1 0 0 vdd vdd th1 sky130_fd_sc_hd__inv_1

@@ -10,8 +10,9 @@ vdd vdd 0 {vdd}
 * bias enabled through a kit inverter
 ven enn 0 0
 xdrven enn 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
-xbias vdd 0 en ib_sf ib_dcc ib_mon vhi vlo zebel_bias
+xbias vdd 0 en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo zebel_bias
 xlmon ib_mon ib_mon 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xlmon8 ib_mon8 ib_mon8 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fine code as a voltage, decoded to the kit inverters that drive th1 to th63
 * a DC sweep of it gives every level, the transient steps it from 31 to 32

@@ -55,8 +55,9 @@ xcbuf src 0 0 vdd vdd clk_in sky130_fd_sc_hd__clkbuf_4
 
 * bias, string and follower
 xien 0 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
-xbias vdd 0 en ib_sf ib_dcc ib_mon vhi vlo zebel_bias
+xbias vdd 0 en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo zebel_bias
 rmon ib_mon 0 100k
+rmon8 ib_mon8 0 100k
 }]
 set th {}
 for {set k 1} {$k <= 63} {incr k} {
@@ -83,7 +84,7 @@ append circuit [string map [list @DECIDE@ $decide] {
 xdcc vdd 0 clk_in trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_dcc clk_dcc zebel_dcc
 xsplit vdd 0 clk_dcc ck ckb zebel_split
 xline vdd 0 ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8 zebel_line
++ mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8 mon8 zebel_line
 
 * sense filter and comparator, clocked once near the end of a trial
 xsense vdd 0 sense8 vsense vref zebel_dcc_sense
@@ -97,7 +98,7 @@ xqload q 0 0 vdd vdd q_y sky130_fd_sc_hd__inv_1
 for {set k 0} {$k <= 8} {incr k} {
     append circuit "ctap$k tap$k 0 30f\n"
 }
-foreach node {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 pd0 pd8} {
+foreach node {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 pd0 pd8 mon8} {
     append circuit "xload_$node $node 0 0 vdd vdd load_$node sky130_fd_sc_hd__inv_1\n"
 }
 append circuit "\n* filter start level, set by the search before every trial\n"

@@ -190,7 +190,7 @@ proc circuit {front bypass {clock pulse}} {
 
     append text "\n* bias, string and follower\n"
     append text "xien 0 0 0 vdd vdd en sky130_fd_sc_hd__inv_1\n"
-    append text "xbias vdd 0 en ib_sf ib_dcc ib_mon vhi vlo zebel_bias\n"
+    append text "xbias vdd 0 en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo zebel_bias\nrmon8 ib_mon8 0 100k\n"
     set th {}
     for {set k 1} {$k <= 63} {incr k} {
         append text "vth$k l_th$k 0 pwl(0 $vdd 1u $vdd)\n"
@@ -208,11 +208,11 @@ proc circuit {front bypass {clock pulse}} {
 
     append text "\n* line and its consumers\n"
     append text "xline vdd 0 ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8\n"
-    append text "+ mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8 zebel_line\n"
+    append text "+ mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8 mon8 zebel_line\n"
     for {set k 0} {$k <= 8} {incr k} {
         append text "ctap$k tap$k 0 30f\n"
     }
-    foreach node {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8} {
+    foreach node {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 mon8} {
         append text "xload_$node $node 0 0 vdd vdd load_$node sky130_fd_sc_hd__inv_1\n"
     }
     append text "\n* wire loads, estimated as in the top level\n"

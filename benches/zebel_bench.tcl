@@ -129,14 +129,14 @@ proc line_circuit {} {
     lappend lines {*}[lsearch -all -inline -regexp [scan::hold_outputs $vdd] {l_(en|trim)}]
     set th {}
     for {set k 1} {$k <= 63} {incr k} { lappend th th$k }
-    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo zebel_bias" "rmon ib_mon vssa 100k"
+    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo zebel_bias" "rmon ib_mon vssa 100k" "rmon8 ib_mon8 vssa 100k"
     lappend lines "xdac vdda vssa vhi vlo [join $th " "] vdac zebel_dac" "xsf vdda vssa vdac ib_sf vctrl zebel_sf"
     lappend lines "xdcc vdda vssa clk_in trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_dcc clk_dcc zebel_dcc"
     lappend lines "xsplit vdda vssa clk_dcc ck ckb zebel_split"
     set aux {}
     foreach k {1 2 3 4 5 6 7 8} { lappend aux mux$k }
     foreach k {0 1 2 3 4 5 6 7} { lappend aux smp$k }
-    lappend aux sense8 pd0 pd8
+    lappend aux sense8 pd0 pd8 mon8
     lappend lines "xline vdda vssa ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line"
     lappend lines [cosim::tap_loads] "cw_vctrl vctrl vssa 20f"
     foreach node $aux { lappend lines "xload_$node $node vssa vssa vddd vddd load_$node sky130_fd_sc_hd__inv_1" }
@@ -284,7 +284,7 @@ proc fit_blocks {path table codes delays divider} {
     append text "cramp ramp vssa 100f\nrleak ramp vssa 1g\n"
     append text "bout out vssa v = $mid*(1 + tanh((v(ramp, vssa) - $mid)/0.2))\n.ends zebel_line_fit_cell\n\n"
     append text ".subckt zebel_line_fit vdda vssa ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7\n"
-    append text "+ tap8 mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8\n"
+    append text "+ tap8 mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8 mon8\n"
     append text "xl1 ck l1 vctrl vssa zebel_line_fit_cell\nxl2 l1 ph0 vctrl vssa zebel_line_fit_cell\n"
     for {set k 1} {$k <= 8} {incr k} {
         append text "xc$k ph[expr {$k - 1}] ph$k vctrl vssa zebel_line_fit_cell\n"
@@ -295,7 +295,7 @@ proc fit_blocks {path table codes delays divider} {
     set aux {}
     for {set k 1} {$k <= 8} {incr k} { lappend aux mux$k ph$k }
     for {set k 0} {$k <= 7} {incr k} { lappend aux smp$k ph$k }
-    lappend aux sense8 ph8 pd0 ph0 pd8 ph8
+    lappend aux sense8 ph8 pd0 ph0 pd8 ph8 mon8 ph8
     foreach {node phase} $aux {
         append text "b$node $node vssa v = $vdd - v($phase, vssa)\n"
     }
@@ -345,7 +345,7 @@ proc fit_check {fitted table codes name} {
     set aux {}
     foreach k {1 2 3 4 5 6 7 8} { lappend aux mux$k }
     foreach k {0 1 2 3 4 5 6 7} { lappend aux smp$k }
-    lappend aux sense8 pd0 pd8
+    lappend aux sense8 pd0 pd8 mon8
     set lines [list "* zebel fitted line check" ".include $fitted" \
         "vck ck 0 pulse(0 $vdd 100p 50p 50p $half $period)" "vctl vctrl 0 pwl([join $control " "])" \
         "xline 0 0 ck 0 vctrl 0 0 0 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line_fit" \
@@ -457,14 +457,14 @@ proc settle_circuit {fitted} {
     }
     set th {}
     for {set k 1} {$k <= 63} {incr k} { lappend th th$k }
-    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo zebel_bias" "rmon ib_mon vssa 100k" \
+    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo zebel_bias" "rmon ib_mon vssa 100k" "rmon8 ib_mon8 vssa 100k" \
         "xdcc_load ib_dcc ib_dcc vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1"
     lappend lines "xdac vdda vssa vhi vlo [join $th " "] vdac zebel_dac" "xsf vdda vssa vdac ib_sf vctrl zebel_sf"
     lappend lines "cw_vctrl vctrl vssa 20f"
     set aux {}
     foreach k {1 2 3 4 5 6 7 8} { lappend aux mux$k }
     foreach k {0 1 2 3 4 5 6 7} { lappend aux smp$k }
-    lappend aux sense8 pd0 pd8
+    lappend aux sense8 pd0 pd8 mon8
     lappend lines "xline vdda vssa clk_in 0 vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line_fit"
     lappend lines [cosim::tap_loads]
     lappend lines "xclkbuf clk_in vssa vssa vdda vdda clk_div sky130_fd_sc_hd__clkbuf_1" "xdiv vdda vssa clk_div clk_ctl zebel_div8_fit"
@@ -473,7 +473,7 @@ proc settle_circuit {fitted} {
     foreach name {clk_ctl late pat1 pat2 pat3 pat4 pat5 pat6 pat7} {
         lappend lines "xb_d_$name $name vssa vssa vddd vddd d_$name sky130_fd_sc_hd__buf_1"
     }
-    lappend lines "vcmp d_cmp_high 0 0" "vclock_ok d_clock_ok 0 $vdd"
+    lappend lines "vcmp d_cmp_high 0 0" "vclock_ok d_clock_ok 0 $vdd" "vline_ok d_line_ok 0 $vdd"
     return [join $lines "\n"]
 }
 

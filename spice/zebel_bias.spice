@@ -1,4 +1,4 @@
-.subckt zebel_bias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo
+.subckt zebel_bias vdda vssa en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo
 
 * enable
 xminvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min size
@@ -26,6 +26,7 @@ xmsk pbias kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218
 xmosf ib_sf pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twice the reference
 xmodcc ib_dcc pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ twice the reference
 xmomon ib_mon pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ trimmed to a tenth of ib_sf, narrow-width effect included
+xmomon8 ib_mon8 pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ same as momon, for the line monitor, since a second diode on ib_mon would halve both currents
 xcpb vdda pbias sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * string ends

@@ -2,7 +2,7 @@
 .include zebel_tap_buffer.spice
 
 .subckt zebel_line vdda vssa ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8
++ mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8 mon8
 
 * lead cells; L1's secondary pair has no lead, and its error shrinks by the lead factor in each cell
 * after it, so five lead cells bring it under 2 ps at C1 (see the line notes)
@@ -35,7 +35,7 @@ xb4 vdda vssa ph4 tap4 mux4 smp4 dsense4 dpd4 zebel_tap_buffer
 xb5 vdda vssa ph5 tap5 mux5 smp5 dsense5 dpd5 zebel_tap_buffer
 xb6 vdda vssa ph6 tap6 mux6 smp6 dsense6 dpd6 zebel_tap_buffer
 xb7 vdda vssa ph7 tap7 mux7 smp7 dsense7 dpd7 zebel_tap_buffer
-xb8 vdda vssa ph8 tap8 mux8 dsmp8 sense8 pd8 zebel_tap_buffer
+xb8 vdda vssa ph8 tap8 mux8 mon8 sense8 pd8 zebel_tap_buffer
 
 * unused auxiliary outputs, each loaded like one kit inverter input
 xgn_dmux0 vssa dmux0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ inv_1 nfet gate
@@ -70,8 +70,6 @@ xgn_dsense7 vssa dsense7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.18
 xgp_dsense7 vdda dsense7 vdda vdda sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inv_1 pfet gate
 xgn_dpd7 vssa dpd7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ inv_1 nfet gate
 xgp_dpd7 vdda dpd7 vdda vdda sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inv_1 pfet gate
-xgn_dsmp8 vssa dsmp8 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ inv_1 nfet gate
-xgp_dsmp8 vdda dsmp8 vdda vdda sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inv_1 pfet gate
 
 * complement phases and lead outputs carry a tap buffer input as dummy gates
 xdn_ph0b vssa ph0b vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tap input nfet

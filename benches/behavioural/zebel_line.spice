@@ -8,7 +8,7 @@ bout out vssa v = 0.9*(1 + tanh((v(ramp, vssa) - 0.9)/0.02))
 
 .subckt zebel_line vdda vssa ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + tap8 mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0
-+ pd8
++ pd8 mon8
 bband band vssa v = 8*(v(mode, vssa) > 0.9) + 4*(v(c2, vssa) > 0.9) + 2*(v(c1, vssa) > 0.9) + (v(c0, vssa) > 0.9)
 xl1 ck l1 vctrl band vssa beh_cell
 xl2 l1 ph0 vctrl band vssa beh_cell
@@ -48,4 +48,5 @@ bsmp7 smp7 vssa v = 1.8 - v(ph7, vssa)
 bsense8 sense8 vssa v = 1.8 - v(ph8, vssa)
 bpd0 pd0 vssa v = 1.8 - v(ph0, vssa)
 bpd8 pd8 vssa v = 1.8 - v(ph8, vssa)
+bmon8 mon8 vssa v = 1.8 - v(ph8, vssa)
 .ends zebel_line

@@ -146,17 +146,17 @@ proc model_bench::line_circuit {period {follower 0}} {
     lappend lines "vsource source 0 pulse(0 {vdd} 100p 50p 50p $half $period)"
     lappend lines "xdrive source 0 0 vbench vbench clk_in sky130_fd_sc_hd__clkbuf_4"
     lappend lines "xien 0 vssa vssa vdda vdda en sky130_fd_sc_hd__inv_1"
-    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo zebel_bias"
+    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo zebel_bias"
     if {!$follower} {
         lappend lines "rsf ib_sf vssa 10k"
     }
-    lappend lines "rmon ib_mon vssa 100k"
+    lappend lines "rmon ib_mon vssa 100k" "rmon8 ib_mon8 vssa 100k"
     lappend lines "xdcc vdda vssa clk_in trim0 trim1 trim2 trim3 trim4 trim5 trim6 ib_dcc clk_dcc zebel_dcc"
     lappend lines "xsplit vdda vssa clk_dcc ck ckb zebel_split"
     set aux {}
     foreach k {1 2 3 4 5 6 7 8} { lappend aux mux$k }
     foreach k {0 1 2 3 4 5 6 7} { lappend aux smp$k }
-    lappend aux sense8 pd0 pd8
+    lappend aux sense8 pd0 pd8 mon8
     lappend lines "xline vdda vssa ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 [join $aux " "] zebel_line"
     for {set k 0} {$k <= 8} {incr k} {
         lappend lines "cload_tap$k tap$k 0 30f"

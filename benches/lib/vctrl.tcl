@@ -14,11 +14,11 @@ proc vctrl::table {dir header netlist kit vdd {step 1}} {
         lappend th th$k
     }
     lappend lines "xien 0 vssa vssa vdda vdda en sky130_fd_sc_hd__inv_1"
-    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon vhi vlo zebel_bias"
+    lappend lines "xbias vdda vssa en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo zebel_bias"
     lappend lines "xdac vdda vssa vhi vlo [join $th " "] vdac zebel_dac"
     lappend lines "xsf vdda vssa vdac ib_sf vctrl zebel_sf"
     # the other bias outputs into loads like their consumers' diodes
-    lappend lines "xdcc_load ib_dcc ib_dcc vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1" "rmon ib_mon vssa 100k" "cgate vctrl vssa 40f"
+    lappend lines "xdcc_load ib_dcc ib_dcc vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1" "rmon ib_mon vssa 100k" "rmon8 ib_mon8 vssa 100k" "cgate vctrl vssa 40f"
     lappend lines ".control" "set noaskquit" "dc vcode 0 63 $step" "print v(vctrl)" "quit" ".endc" ".end"
     set deck [file join $dir vctrl.sp]
     set channel [open $deck w]
