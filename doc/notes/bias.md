@@ -1,6 +1,6 @@
 # Bias reference
 
-zebel_bias holds the self-biased current reference, its start-up and enable, the three output mirrors and the divider that sets the string ends (vhi, vlo). This note covers the reference. The divider is described in the note on control voltage, bias and loop sampling blocks (section Bias).
+zebel_bias holds the self-biased current reference, its start-up and enable, the four output mirrors and the divider that sets the string ends (vhi, vlo). This note covers the reference. The divider is described in the note on control voltage, bias and loop sampling blocks (section Bias).
 
 | Port | Direction | Notes |
 |---|---|---|
@@ -8,11 +8,12 @@ zebel_bias holds the self-biased current reference, its start-up and enable, the
 | ib_sf | output | 20 uA sourced into the follower's diode |
 | ib_dcc | output | 20 uA sourced into the corrector's diode |
 | ib_mon | output | 2 uA sourced into the clock monitor's diode |
+| ib_mon8 | output | 2 uA sourced into the line monitor's diode |
 | vhi, vlo | output | string ends, from the divider |
 
 ## Reference
 
-The reference is a beta multiplier. The nfet mn1 (6/1.2 um) is diode-connected, mn2 (24/1.2 um, four units) has the source resistor, and a 1:1 pfet mirror (mp1, mp2) forces equal currents in the two branches, about 10 uA each. The outputs are copies of mp2: ib_sf and ib_dcc twice its width, ib_mon a narrow single device trimmed to a tenth of ib_sf.
+The reference is a beta multiplier. The nfet mn1 (6/1.2 um) is diode-connected, mn2 (24/1.2 um, four units) has the source resistor, and a 1:1 pfet mirror (mp1, mp2) forces equal currents in the two branches, about 10 uA each. The outputs are copies of mp2: ib_sf and ib_dcc twice its width, ib_mon a narrow single device trimmed to a tenth of ib_sf. ib_mon8 (momon8, beside momon in the sketch) is a second copy of ib_mon for the line monitor.
 
 ```
 vdda --+----------------+--------------+----------+----------+
