@@ -9,6 +9,8 @@ import numpy as np
 DEAD_KINDS = ("low", "high", "frozen")
 # what a scan writes for a setting where no edge passed the line
 DEAD_MARKERS = ("dead", "nan")
+# the trim at which the line table was scanned
+TRIM_NEUTRAL = 64
 
 
 class DeadLine(ValueError):
@@ -172,17 +174,173 @@ class DutyTable:
         return base + 100.0 * (duty_in - 0.5)
 
 
+class _TrimSet:
+    """The rows of one frequency, band and fine code, ordered by trim."""
+
+    def __init__(self, key, rows, source):
+        self.key = key
+        rows = sorted(rows)
+        self.trims = [row[0] for row in rows]
+        self.dcc = [row[1] for row in rows]
+        self.delays = [row[2] for row in rows]
+        self.duties = [row[3] for row in rows]
+        freq, band, fine = key
+        where = f"band {band}, fine {fine} at {freq:g} MHz in {source}"
+        if len(set(self.trims)) != len(self.trims):
+            raise ValueError(f"{where} repeats a trim code")
+        if any(b <= a for a, b in zip(self.dcc, self.dcc[1:])):
+            raise ValueError(f"dcc_pct does not rise with the trim at {where}")
+        if TRIM_NEUTRAL not in self.trims:
+            raise ValueError(f"{where} has no row at trim {TRIM_NEUTRAL}, the line table's condition")
+        reference = self.trims.index(TRIM_NEUTRAL)
+        self.live = self.delays[reference] is not None
+        if not self.live:
+            if any(delay is not None for delay in self.delays):
+                raise ValueError(f"{where} is dead at trim {TRIM_NEUTRAL} but live elsewhere")
+            return
+        self.reference_ps = self.delays[reference]
+        low = high = reference
+        while low > 0 and self.delays[low - 1] is not None:
+            low -= 1
+        while high < len(rows) - 1 and self.delays[high + 1] is not None:
+            high += 1
+        self.span = slice(low, high + 1)
+
+    def reading(self, trim, duty_in):
+        """(delay shift in ps, ph8 duty in %) at the trim and input duty, or DeadLine."""
+        freq, band, fine = self.key
+        dead = DeadLine(f"the line carries no edges at band {band}, fine {fine}, trim {trim}, "
+                        f"{100 * duty_in:g}% input, {freq:g} MHz")
+        if not self.live or not self.trims[0] <= trim <= self.trims[-1]:
+            raise dead
+        x = float(np.interp(trim, self.trims, self.dcc)) + 100.0 * (duty_in - 0.5)
+        dcc = self.dcc[self.span]
+        if not dcc[0] <= x <= dcc[-1]:
+            raise dead
+        delay = float(np.interp(x, dcc, self.delays[self.span]))
+        return delay - self.reference_ps, float(np.interp(x, dcc, self.duties[self.span]))
+
+
+def _blend(points, at, read):
+    """read() of the points (coordinate, item) linearly between the two nearest coordinates about
+    at and held beyond them. Where one of the two is dead the nearer decides, and at equal
+    distance a dead one makes the reading dead."""
+    points = sorted(points, key=lambda point: point[0])
+    below = [point for point in points if point[0] <= at]
+    above = [point for point in points if point[0] >= at]
+    low = below[-1] if below else above[0]
+    high = above[0] if above else below[-1]
+    if low[0] == high[0]:
+        return read(low[1])
+    readings = []
+    for point in (low, high):
+        try:
+            readings.append(read(point[1]))
+        except DeadLine as error:
+            readings.append(error)
+    nearer = 0 if at - low[0] < high[0] - at else 1 if at - low[0] > high[0] - at else None
+    dead = [reading for reading in readings if isinstance(reading, DeadLine)]
+    if nearer is None and dead:
+        raise dead[0]
+    if nearer is not None and isinstance(readings[nearer], DeadLine):
+        raise readings[nearer]
+    if dead:
+        return readings[nearer]
+    weight = (at - low[0]) / (high[0] - low[0])
+    return tuple(a + weight * (b - a) for a, b in zip(*readings))
+
+
+class TrimTable:
+    """The line's delay and ph8's duty by trim code at the start setting and the lock band.
+
+    Each row holds `freq_mhz band fine trim dcc_pct delay_ps duty_pct`, read with a 50% input at
+    clk_in through a kit clkbuf_4 and the corrector: dcc_pct is clk_dcc's duty, delay_ps the line's
+    ph0-to-ph8 delay and duty_pct ph8's duty, and both of the last two read `dead` where ph8 carried
+    no full-swing edges. An input duty d at trim t gives clk_dcc the duty x = dcc_pct(t) + 100 (d - 0.5),
+    and delay and duty are linear in x between the live rows. An x beyond the live rows about trim 64,
+    or on or past a dead row, is dead.
+
+    The delay is returned as a shift from the row at trim 64 of the same setting, because the line
+    table was scanned in that condition: the corrector at trim 64 driven from clk_in through a kit
+    clkbuf_4 with a 50% input, its output through the splitter into the line. A band between two
+    measured bands takes both by linear interpolation in band, and a band beyond them the nearer.
+    """
+
+    def __init__(self, rows, source=""):
+        self.source = source
+        grouped = {}
+        for freq, band, fine, trim, dcc, delay, duty in rows:
+            grouped.setdefault((float(freq), int(band), int(fine)), []).append(
+                (int(trim), float(dcc), None if delay is None else float(delay), None if duty is None else float(duty)))
+        if not grouped:
+            raise ValueError(f"no trim points in {source or 'table'}")
+        self.sets = {key: _TrimSet(key, group, source) for key, group in grouped.items()}
+        self.freqs = sorted({key[0] for key in self.sets})
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        rows = []
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) != 7:
+                raise ValueError(f"{path}:{number}: expected freq_mhz band fine trim dcc_pct delay_ps duty_pct, "
+                                 f"got {line!r}")
+            try:
+                freq, band, fine, trim = float(fields[0]), int(fields[1]), int(fields[2]), int(fields[3])
+                dcc = float(fields[4])
+                delay, duty = (None if field.lower() in DEAD_MARKERS else float(field) for field in fields[5:])
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+            if (delay is None) != (duty is None):
+                raise ValueError(f"{path}:{number}: delay_ps and duty_pct must be dead together: {line!r}")
+            if not (np.isfinite(freq) and freq > 0 and 0 <= band <= 15 and 0 <= fine <= 63 and 0 <= trim <= 127
+                    and 0 < dcc < 100 and (delay is None or (np.isfinite(delay) and delay > 0))
+                    and (duty is None or 0 < duty < 100)):
+                raise ValueError(f"{path}:{number}: setting, duty or delay out of range: {line!r}")
+            rows.append((freq, band, fine, trim, dcc, delay, duty))
+        return cls(rows, str(path))
+
+    def _at_freq(self, freq, band, fine, trim, duty_in):
+        sets = [(key[1], key) for key in self.sets if key[0] == freq]
+
+        def in_band(measured):
+            fines = [(key[2], key) for b, key in sets if b == measured]
+            return _blend(fines, fine, lambda key: self.sets[key].reading(trim, duty_in))
+
+        return _blend([(b, b) for b in sorted({b for b, _ in sets})], band, in_band)
+
+    def reading(self, freq_mhz, band, fine, trim, duty_in=0.5):
+        """(delay shift from trim 64 in ps, ph8 duty in %), or DeadLine."""
+        return _blend([(freq, freq) for freq in self.freqs], float(freq_mhz),
+                      lambda freq: self._at_freq(freq, band, fine, trim, duty_in))
+
+    def delay_shift_ps(self, freq_mhz, band, fine, trim, duty_in=0.5):
+        return self.reading(freq_mhz, band, fine, trim, duty_in)[0]
+
+    def duty_pct(self, freq_mhz, band, fine, trim, duty_in=0.5):
+        return self.reading(freq_mhz, band, fine, trim, duty_in)[1]
+
+
 class Plant:
     """The analog side as the logic sees it once a reference cycle.
 
     late is the phase detector's decision that ph8 lags ph0 one period later (line too long).
     pattern holds ph1..ph7 sampled on a rising ph0 edge, bit k-1 for ph k.
     cmp_high is the comparator's decision that ph8's duty cycle lies above 50%.
+    edges is false where the line carries no edges.
+
+    With a TrimTable in trims the delay moves with the trim and the input duty, and ph8's duty is
+    the table's; without one the delay is the line table's and the duty comes from duty. The trim
+    and fine code last sampled stand for the line's own where a call gives none.
     """
 
     def __init__(self, table, freq_mhz=500.0, duty_in=0.5, pd_offset_ps=0.0, pd_sigma_ps=0.0,
                  duty=None, cmp_offset_pct=0.0, delay_scale=1.0, seed=1, cmp_inverted=False,
-                 dead_kind="low", dead_above_ps=None):
+                 dead_kind="low", dead_above_ps=None, trims=None):
         if dead_kind not in DEAD_KINDS:
             raise ValueError(f"dead line kind {dead_kind!r}, expected one of {', '.join(DEAD_KINDS)}")
         self.table = table
@@ -191,6 +349,7 @@ class Plant:
         self.pd_offset_ps = float(pd_offset_ps)
         self.pd_sigma_ps = float(pd_sigma_ps)
         self.duty = duty or DutyTable()
+        self.trims = trims
         self.cmp_offset_pct = float(cmp_offset_pct)
         self.cmp_inverted = bool(cmp_inverted)
         self.delay_scale = float(delay_scale)
@@ -199,14 +358,23 @@ class Plant:
         self.dead_kind = dead_kind
         self.dead_above_ps = dead_above_ps
         self.held = None
+        self.trim = TRIM_NEUTRAL
+        self.fine = 0
 
     @property
     def period_ps(self):
         return 1e6 / self.freq_mhz
 
-    def delay_ps(self, band, fine):
-        return self.live(self.delay_scale * self.table.delay_ps(band, fine, self.freq_mhz) + self.drift_ps,
-                         band, fine)
+    def line_delay_ps(self, band, fine):
+        """The line table's delay, in the condition of its scan."""
+        return self.table.delay_ps(band, fine, self.freq_mhz)
+
+    def delay_ps(self, band, fine, trim=None):
+        delay = self.line_delay_ps(band, fine)
+        if self.trims is not None:
+            trim = self.trim if trim is None else trim
+            delay += self.trims.delay_shift_ps(self.freq_mhz, band, fine, trim, self.duty_in)
+        return self.live(self.delay_scale * delay + self.drift_ps, band, fine)
 
     def live(self, delay, band, fine):
         """The delay, or DeadLine where the setting carries no edges by the table or past dead_above_ps."""
@@ -214,25 +382,32 @@ class Plant:
             raise DeadLine(f"the line carries no edges at band {band}, fine {fine}, {self.freq_mhz:g} MHz")
         return delay
 
-    def error_ps(self, band, fine):
-        """ph8 against ph0 one period later, positive when ph8 is late."""
-        return self.delay_ps(band, fine) - self.period_ps
+    def duty_pct(self, band, trim, fine=None):
+        """ph8's duty in percent."""
+        if self.trims is not None:
+            fine = self.fine if fine is None else fine
+            return self.trims.duty_pct(self.freq_mhz, band, fine, trim, self.duty_in)
+        return self.duty.duty_pct(band, trim, self.duty_in)
 
-    def late(self, band, fine, trim=64):
+    def error_ps(self, band, fine, trim=None):
+        """ph8 against ph0 one period later, positive when ph8 is late."""
+        return self.delay_ps(band, fine, trim) - self.period_ps
+
+    def late(self, band, fine, trim=TRIM_NEUTRAL):
         """The detector samples ph8 on a rising ph0 edge and reads late when ph8 is still low.
 
         The reading repeats with every period of delay, so a line near two periods locks as readily
         as one near one period; the tap pattern is what tells them apart.
         """
         noise = self.random.normal(0.0, self.pd_sigma_ps) if self.pd_sigma_ps > 0 else 0.0
-        delay = self.delay_ps(band, fine) + self.pd_offset_ps + noise
-        high = self.duty.duty_pct(band, trim, self.duty_in) / 100.0 * self.period_ps
+        delay = self.delay_ps(band, fine, trim) + self.pd_offset_ps + noise
+        high = self.duty_pct(band, trim, fine) / 100.0 * self.period_ps
         return bool(np.mod(-delay, self.period_ps) >= high)
 
-    def pattern(self, band, fine, trim=64):
+    def pattern(self, band, fine, trim=TRIM_NEUTRAL):
         period = self.period_ps
-        high = self.duty.duty_pct(band, trim, self.duty_in) / 100.0 * period
-        delay = self.delay_ps(band, fine)
+        high = self.duty_pct(band, trim, fine) / 100.0 * period
+        delay = self.delay_ps(band, fine, trim)
         bits = 0
         for k in range(1, 8):
             # ph k is ph0 delayed by k/8 of the line; read at a rising ph0 edge
@@ -240,32 +415,35 @@ class Plant:
                 bits |= 1 << (k - 1)
         return bits
 
-    def cmp_high(self, band, trim):
+    def cmp_high(self, band, trim, fine=None):
         """With cmp_inverted the logic reads a comparator wired so that it is high for a duty below 50%."""
-        above = self.duty.duty_pct(band, trim, self.duty_in) + self.cmp_offset_pct > 50.0
+        above = self.duty_pct(band, trim, fine) + self.cmp_offset_pct > 50.0
         return above != self.cmp_inverted
 
-    def sample(self, band, fine, trim=64):
+    def sample(self, band, fine, trim=TRIM_NEUTRAL):
+        self.trim, self.fine = trim, fine
         try:
-            self.delay_ps(band, fine)
+            self.delay_ps(band, fine, trim)
+            self.duty_pct(band, trim, fine)
         except DeadLine:
             return self.dead_reading()
         reading = {
             "late": bool(self.late(band, fine, trim)),
             "pattern": self.pattern(band, fine, trim),
-            "cmp_high": bool(self.cmp_high(band, trim)),
+            "cmp_high": bool(self.cmp_high(band, trim, fine)),
+            "edges": True,
         }
         self.held = dict(reading)
         return reading
 
     def dead_reading(self):
         if self.dead_kind == "frozen" and self.held is not None:
-            return dict(self.held)
+            return dict(self.held, edges=False)
         if self.dead_kind == "high":
             # every tap and ph8 rest high, so the detector reads early and the sense sees a full duty
-            return {"late": False, "pattern": 0b1111111, "cmp_high": not self.cmp_inverted}
+            return {"late": False, "pattern": 0b1111111, "cmp_high": not self.cmp_inverted, "edges": False}
         # without edges ph8 and every tap stay low and sense8 stays high
-        return {"late": True, "pattern": 0, "cmp_high": self.cmp_inverted}
+        return {"late": True, "pattern": 0, "cmp_high": self.cmp_inverted, "edges": False}
 
 
 def pattern_valid(bits):

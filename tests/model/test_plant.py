@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.plant import DutyTable, LineTable, Plant, pattern_valid
+from model.plant import DeadLine, DutyTable, LineTable, Plant, TrimTable, pattern_valid
 
 
 def table(lines):
@@ -98,7 +98,7 @@ class DeadLineTest(unittest.TestCase):
 
     def test_dead_setting_reads_low_taps(self):
         plant = Plant(table(self.TABLE), freq_mhz=500)
-        self.assertEqual(plant.sample(1, 63), {"late": True, "pattern": 0, "cmp_high": False})
+        self.assertEqual(plant.sample(1, 63), {"late": True, "pattern": 0, "cmp_high": False, "edges": False})
         plant.cmp_inverted = True
         self.assertTrue(plant.sample(1, 63)["cmp_high"])
         self.assertFalse(pattern_valid(plant.sample(1, 63)["pattern"]))
@@ -116,10 +116,10 @@ class DeadLineTest(unittest.TestCase):
             plant = Plant(table(self.TABLE), freq_mhz=500, dead_kind=kind)
             plant.sample(0, 63)
             readings[kind] = plant.sample(1, 63)
-        self.assertEqual(readings["low"], {"late": True, "pattern": 0, "cmp_high": False})
-        self.assertEqual(readings["high"], {"late": False, "pattern": 0b1111111, "cmp_high": True})
+        self.assertEqual(readings["low"], {"late": True, "pattern": 0, "cmp_high": False, "edges": False})
+        self.assertEqual(readings["high"], {"late": False, "pattern": 0b1111111, "cmp_high": True, "edges": False})
         # fine 63 of band 0 is exactly one period: ph5 to ph7 high, ph8 read as early
-        self.assertEqual(readings["frozen"], {"late": False, "pattern": 0b1110000, "cmp_high": False})
+        self.assertEqual(readings["frozen"], {"late": False, "pattern": 0b1110000, "cmp_high": False, "edges": False})
         with self.assertRaises(ValueError):
             Plant(table(self.TABLE), dead_kind="stuck")
 
@@ -137,6 +137,102 @@ class DeadLineTest(unittest.TestCase):
                 table(["500 0 0 1800", f"500 0 63 {garbage}"])
         with self.assertRaises(ValueError):
             table(["500 0 0 1800", "500 0 63 dead", "500 0 63 1900"])
+
+
+def trim_table(lines):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+    handle.write("\n".join(lines) + "\n")
+    handle.close()
+    return TrimTable.load(handle.name)
+
+
+# start setting: the delay moves 2 ps and ph8's duty 1.5% for each 1% at clk_dcc about 50%;
+# band 4 at fine 63 moves 1 ps and 1% and is dead at trims 0, 96 and 127
+TRIMS = ["# freq_mhz band fine trim dcc_pct delay_ps duty_pct",
+         "500 0 0 0 30 960 20", "500 0 0 32 40 980 35", "500 0 0 64 50 1000 50", "500 0 0 96 60 1020 65",
+         "500 0 0 127 70 1040 80",
+         "500 4 63 0 30 dead dead", "500 4 63 32 40 1990 40", "500 4 63 64 50 2000 50", "500 4 63 96 60 dead dead",
+         "500 4 63 127 70 dead dead"]
+BANDS = [f"500 {band} {fine} {1000 + 225 * band + 100 * fine / 63:.3f}" for band in range(8) for fine in (0, 63)]
+
+
+class TrimTableTest(unittest.TestCase):
+    def test_trim_and_input_duty(self):
+        trims = trim_table(TRIMS)
+        # trim 80 gives 55% at clk_dcc, and a 40% input takes 10% off that
+        self.assertEqual(trims.reading(500, 0, 0, 80, 0.5), (10.0, 57.5))
+        self.assertEqual(trims.reading(500, 0, 0, 80, 0.4), (-10.0, 42.5))
+        self.assertEqual(trims.reading(500, 0, 0, 64, 0.6), (20.0, 65.0))
+        self.assertEqual(trims.reading(500, 4, 63, 48, 0.5), (-5.0, 45.0))
+        self.assertEqual(trims.reading(500, 4, 63, 64, 0.4), (-10.0, 40.0))
+
+    def test_dead_trim_from_both_sides(self):
+        trims = trim_table(TRIMS)
+        for trim, duty_in in ((96, 0.5), (100, 0.5), (66, 0.5), (64, 0.52), (0, 0.5), (20, 0.5), (64, 0.38)):
+            with self.assertRaises(DeadLine, msg=f"trim {trim}, input {duty_in}"):
+                trims.reading(500, 4, 63, trim, duty_in)
+        self.assertEqual(trims.reading(500, 4, 63, 32, 0.5), (-10.0, 40.0))
+
+    def test_bands_between_and_beyond(self):
+        trims = trim_table(TRIMS)
+        self.assertEqual(trims.reading(500, 2, 63, 48, 0.5), (-7.5, 43.75))
+        # trim 80 is dead in the lock band: band 1 takes the start setting's reading, band 3 is dead
+        self.assertEqual(trims.reading(500, 1, 63, 80, 0.5), (10.0, 57.5))
+        for band in (2, 3, 7):
+            with self.assertRaises(DeadLine):
+                trims.reading(500, band, 63, 80, 0.5)
+        self.assertEqual(trims.reading(500, 7, 0, 48, 0.5), (-5.0, 45.0))
+
+    def test_frequencies_between(self):
+        lines = TRIMS + [line.replace("500 0 0", "400 0 0").replace(" 1020 ", " 1040 ") for line in TRIMS
+                         if line.startswith("500 0 0")]
+        trims = trim_table(lines)
+        self.assertAlmostEqual(trims.delay_shift_ps(450, 0, 0, 96), 30.0)
+        self.assertAlmostEqual(trims.delay_shift_ps(300, 0, 0, 96), 40.0)
+
+    def test_missing_and_garbled(self):
+        with self.assertRaises(OSError):
+            TrimTable.load("/nonexistent/plant_trim_nokit.txt")
+        garbled = [
+            TRIMS[:-1] + ["500 4 63 127 70 dead"],
+            TRIMS[:-1] + ["500 4 63 127 dead dead dead"],
+            TRIMS[:-1] + ["500 4 63 127 70 2010 dead"],
+            TRIMS[:-1] + ["500 4 63 12x 70 dead dead"],
+            TRIMS[:-1] + ["500 4 63 96 61 dead dead"],
+            TRIMS[:-1] + ["500 4 63 128 70 dead dead"],
+            [line for line in TRIMS if not line.startswith("500 0 0 64")],
+            [line.replace("500 0 0 96 60", "500 0 0 96 45") for line in TRIMS],
+            [line.replace("500 4 63 64 50 2000 50", "500 4 63 64 50 dead dead") for line in TRIMS],
+            ["# no rows"],
+        ]
+        for lines in garbled:
+            with self.assertRaises(ValueError, msg=str(lines[-1])):
+                trim_table(lines)
+
+
+class TrimPlantTest(unittest.TestCase):
+    def plant(self, **settings):
+        return Plant(table(BANDS), freq_mhz=500, trims=trim_table(TRIMS), **settings)
+
+    def test_delay_and_duty_follow_the_trim(self):
+        plant = self.plant()
+        self.assertAlmostEqual(plant.delay_ps(0, 0, 80), 1010.0)
+        self.assertAlmostEqual(plant.delay_ps(4, 63, 48), 1995.0)
+        self.assertAlmostEqual(plant.error_ps(4, 63, 64), 0.0)
+        self.assertTrue(plant.cmp_high(0, 80, 0))
+        self.assertFalse(plant.cmp_high(0, 48, 0))
+        plant.duty_in = 0.4
+        self.assertAlmostEqual(plant.delay_ps(0, 0, 80), 990.0)
+        self.assertFalse(plant.cmp_high(0, 80, 0))
+
+    def test_edges(self):
+        plant = self.plant()
+        self.assertTrue(plant.sample(0, 0, 80)["edges"])
+        self.assertEqual(plant.sample(4, 63, 96), {"late": True, "pattern": 0, "cmp_high": False, "edges": False})
+        # the last sampled trim stands for the line's own
+        with self.assertRaises(DeadLine):
+            plant.error_ps(4, 63)
+        self.assertTrue(Plant(table(BANDS), freq_mhz=500).sample(4, 63, 96)["edges"])
 
 
 if __name__ == "__main__":
