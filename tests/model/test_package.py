@@ -13,19 +13,31 @@ class PackageTest(unittest.TestCase):
         self.assertEqual(package.read(path), CONSTANTS)
 
     def test_sized_and_hex_literals(self):
-        text = BODY.replace("= 4096;", "= 16'h1000;").replace("= 16;\n  localparam int TRIM_CYCLES", "= 5'd16;\n  localparam int TRIM_CYCLES")
+        text = BODY.replace("= 4096;", "= 16'h1000;").replace("START_CYCLES = 16", "START_CYCLES = 5'd16")
+        text = text.replace("LOCK_TRIM_BITS = 6", "LOCK_TRIM_BITS = 3'b110")
+        self.assertIn("5'd16", text)
         values = package.read(write(f"package p;\n{text}\nendpackage\n", ".sv"))
         self.assertEqual(values["LOCKED_DEPTH"], 4096)
         self.assertEqual(values["START_CYCLES"], 16)
+        self.assertEqual(values["LOCK_TRIM_BITS"], 6)
 
     def test_missing_name_fails(self):
-        text = BODY.replace("  localparam int TOUCH_UP_BITS = 3;", "")
-        with self.assertRaisesRegex(ValueError, "missing TOUCH_UP_BITS"):
-            package.read(write(f"package p;\n{text}\nendpackage\n", ".sv"))
+        for name in ("START_TRIM_BITS", "LOCK_TRIM_BITS"):
+            text = "\n".join(line for line in BODY.splitlines() if f" {name} =" not in line)
+            with self.assertRaisesRegex(ValueError, f"missing {name}$"):
+                package.read(write(f"package p;\n{text}\nendpackage\n", ".sv"))
+
+    def test_old_touch_up_is_not_needed(self):
+        self.assertNotIn("TOUCH_UP_BITS", package.NEEDED)
+        text = BODY + "\n  localparam int TOUCH_UP_BITS = 3;"
+        self.assertNotIn("TOUCH_UP_BITS", package.read(write(f"package p;\n{text}\nendpackage\n", ".sv")))
 
     def test_garbled_value_fails(self):
         text = BODY.replace("LOCK_WINDOW = 16", "LOCK_WINDOW = 2 * WIDTH")
         with self.assertRaisesRegex(ValueError, "garbled LOCK_WINDOW"):
+            package.read(write(f"package p;\n{text}\nendpackage\n", ".sv"))
+        text = BODY.replace("LOCK_TRIM_BITS = 6", "LOCK_TRIM_BITS = 6'")
+        with self.assertRaisesRegex(ValueError, "garbled LOCK_TRIM_BITS"):
             package.read(write(f"package p;\n{text}\nendpackage\n", ".sv"))
 
     def test_commented_out_name_is_missing(self):
