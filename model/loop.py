@@ -1,5 +1,6 @@
 """The loop logic cycle for cycle at the logic clock, around a Plant."""
 
+import math
 from dataclasses import dataclass, field
 
 from model import plant as plant_module
@@ -8,20 +9,67 @@ REFERENCE_PER_LOGIC = 8
 # two synchroniser flops on rst_n and one IDLE cycle come before START
 RELEASE_CYCLES = 3
 
-START, TRIM, BAND, FINE, TOUCHUP, ACQUIRE, LOCK_DETECT, LOCKED, HOP, FAILED = (
-    "start", "trim", "band", "fine", "touchup", "acquire", "lock_detect", "locked", "hop", "failed")
+# line monitor on ph8
+MONITOR_FALL_NS = 200.0
+MONITOR_RISE_NS = 32.0
+SYNCHRONISER_CYCLES = 2
+
+START, TRIM, BAND, LOCK_TRIM, BAND_CHECK, FINE, ACQUIRE, LOCK_DETECT, LOCKED, HOP, FAILED = (
+    "start", "trim", "band", "lock_trim", "band_check", "fine", "acquire", "lock_detect", "locked", "hop",
+    "failed")
+SEARCH = (START, TRIM, BAND, LOCK_TRIM, BAND_CHECK, FINE)
 FAST = (ACQUIRE, LOCK_DETECT, HOP)
+
+
+def monitor_cycles(time_ns, freq_mhz):
+    """Whole logic cycles that cover time_ns at a reference of freq_mhz."""
+    cycles = time_ns * freq_mhz / (1e3 * REFERENCE_PER_LOGIC)
+    return math.ceil(round(cycles, 9))
+
+
+class LineMonitor:
+    """The second clock monitor on ph8 and the two flops that synchronise its line_ok.
+
+    The raw output falls once the line has carried no edges for the fall time and rises once edges
+    have returned for the rise time, both counted in whole logic cycles. It starts settled on the
+    setting of the first cycle, since the line has held that setting through reset.
+    """
+
+    def __init__(self, freq_mhz, edges):
+        self.fall = monitor_cycles(MONITOR_FALL_NS, freq_mhz)
+        self.rise = monitor_cycles(MONITOR_RISE_NS, freq_mhz)
+        self.raw = bool(edges)
+        self.flops = [self.raw] * SYNCHRONISER_CYCLES
+        self.dead = 0
+        self.live = 0
+
+    @property
+    def line_ok(self):
+        return self.flops[-1]
+
+    def step(self, edges):
+        """One rising edge of clk_ctl, with the line's edges in the cycle that it ends."""
+        if edges:
+            self.live, self.dead = self.live + 1, 0
+        else:
+            self.live, self.dead = 0, self.dead + 1
+        self.flops = [self.raw] + self.flops[:-1]
+        if self.raw and self.dead >= self.fall:
+            self.raw = False
+        elif not self.raw and self.live >= self.rise:
+            self.raw = True
 
 
 @dataclass
 class Trace:
-    """One row a logic cycle: the settings applied in that cycle and the lock flag."""
+    """One row a logic cycle: the settings applied in that cycle, line_ok and the lock flag."""
     state: list = field(default_factory=list)
     band: list = field(default_factory=list)
     fine: list = field(default_factory=list)
     trim: list = field(default_factory=list)
     error_ps: list = field(default_factory=list)
     lock: list = field(default_factory=list)
+    line_ok: list = field(default_factory=list)
     lock_cycle: int = None
     cal_fail: bool = False
     dcc_fail: bool = False
@@ -81,12 +129,23 @@ class Loop:
         """Next state and outputs from the current ones and the decisions read on this edge."""
         k = self.k
         late, valid, high = reading["late"], reading["valid"], reading["cmp_high"]
+        line_ok = self.monitor.line_ok
+        self.monitor.step(reading["edges"])
         state = self.state
         if state == FAILED:
             return
 
-        if state in (START, TRIM, BAND, FINE, TOUCHUP):
-            self._search_edge(late, valid, high)
+        # START reads line_ok on its last cycle only, so a restart can wait out a monitor that is still low
+        if not line_ok and state != START:
+            if self.lock:
+                self.trace.losses += 1
+                self._start(None)
+            else:
+                self._fail(dcc=False)
+            return
+
+        if state in SEARCH:
+            self._search_edge(late, valid, high, line_ok)
             return
 
         # invalid patterns: two in a row reject the line, or lose lock once it is set
@@ -117,40 +176,58 @@ class Loop:
         else:
             self._locked_edge(late)
 
-    def _search_edge(self, late, valid, high):
+    def _search_edge(self, late, valid, high, line_ok):
         k = self.k
         state = self.state
         self.count += 1
         if state == START:
             if self.count == k["START_CYCLES"]:
+                if not line_ok:
+                    self._fail(dcc=False)
+                    return
                 self.state, self.count = TRIM, 0
                 self.bit = k["TRIM_BITS"] - 1
             return
 
-        if state in (TRIM, TOUCHUP):
+        if state == TRIM:
+            # bits 6 to 4 at the start setting, the rest held at 0 during the trials
             if self.count < k["TRIM_CYCLES_PER_BIT"]:
                 return
             self.count = 0
-            base = self.touch_base if state == TOUCHUP else 0
-            value = self.trim - base
             if high:
-                value &= ~(1 << self.bit)
-            if self.bit > 0:
+                self.trim &= ~(1 << self.bit)
+            lowest = k["TRIM_BITS"] - k["START_TRIM_BITS"]
+            if self.bit > lowest:
                 self.bit -= 1
-                self.trim = base + (value | (1 << self.bit))
+                self.trim |= 1 << self.bit
                 return
-            self.trim = base + value
-            if self.trim in (0, k["TRIM_MAX"]):
-                self._fail(dcc=True)
-            elif state == TRIM:
-                self.state, self.fine = BAND, k["FINE_MAX"]
-                self.votes, self.all_valid, self.early_seen = 0, True, False
-            else:
-                self.state = ACQUIRE
-                self.direction = None
+            # the centre of the codes left undecided
+            self.start_trim = self.trim | (1 << (lowest - 1))
+            self.trim = self.start_trim
+            self.state, self.fine = BAND, k["FINE_MAX"]
+            self.votes, self.all_valid, self.early_seen = 0, True, False
             return
 
-        if state == BAND:
+        if state == LOCK_TRIM:
+            if self.count < k["TRIM_CYCLES_PER_BIT"]:
+                return
+            self.count = 0
+            if high:
+                self.offset &= ~(1 << self.bit)
+            if self.bit > 0:
+                self.bit -= 1
+                self.offset |= 1 << self.bit
+                self.trim = self._lock_trim_code()
+                return
+            self.trim = self._lock_trim_code()
+            if self.offset in (0, (1 << k["LOCK_TRIM_BITS"]) - 1) or self.trim in (0, k["TRIM_MAX"]):
+                self._fail(dcc=True)
+            else:
+                self.state = BAND_CHECK
+                self.votes, self.all_valid = 0, True
+            return
+
+        if state in (BAND, BAND_CHECK):
             if self.count > k["BAND_SETTLE_CYCLES"]:
                 self.votes += late
                 self.all_valid = self.all_valid and valid
@@ -158,17 +235,28 @@ class Loop:
                 return
             self.count = 0
             late_band = self.votes >= k["BAND_LATE_VOTES"]
-            if self.all_valid and late_band:
-                self.state, self.bit = FINE, k["FINE_BITS"] - 1
-                self.fine = 1 << self.bit
-            elif self.band == k["BAND_MAX"] or (self.early_seen and not self.all_valid):
+            valid_band = self.all_valid
+            self.votes, self.all_valid = 0, True
+            if state == BAND_CHECK:
+                if not valid_band or (not late_band and self.band == k["BAND_MAX"]):
+                    self._fail(dcc=False)
+                    return
+                if not late_band:
+                    # the trim moved the delay, so the band turned early
+                    self.band += 1
+                self._enter_fine()
+                return
+            if valid_band and late_band:
+                self.state, self.bit = LOCK_TRIM, k["LOCK_TRIM_BITS"] - 1
+                self.offset = 1 << self.bit
+                self.trim = self._lock_trim_code()
+            elif self.band == k["BAND_MAX"] or (self.early_seen and not valid_band):
                 # an invalid band after a valid early one is a line that died on the way up
                 self._fail(dcc=False)
             else:
-                self.early_seen = self.early_seen or self.all_valid
+                self.early_seen = self.early_seen or valid_band
                 self.band += 1
                 self.fine = k["FINE_MAX"]
-            self.votes, self.all_valid = 0, True
             return
 
         # fine search: the first decisions of each bit are skipped, and a late majority of the
@@ -186,11 +274,20 @@ class Loop:
             self.bit -= 1
             self.fine |= 1 << self.bit
             return
-        half = 1 << (k["TOUCH_UP_BITS"] - 1)
-        top = k["TRIM_MAX"] + 1 - (1 << k["TOUCH_UP_BITS"])
-        self.touch_base = min(max(self.trim - half, 0), top)
-        self.state, self.bit = TOUCHUP, k["TOUCH_UP_BITS"] - 1
-        self.trim = self.touch_base + half
+        self.state = ACQUIRE
+        self.direction = None
+
+    def _lock_trim_code(self):
+        """The lock-band trial, centred on the start result and clamped to the trim's range."""
+        k = self.k
+        code = self.start_trim - (1 << (k["LOCK_TRIM_BITS"] - 1)) + self.offset
+        return min(max(code, 0), k["TRIM_MAX"])
+
+    def _enter_fine(self):
+        k = self.k
+        self.state, self.bit = FINE, k["FINE_BITS"] - 1
+        self.fine = 1 << self.bit
+        self.votes = 0
 
     def _fast_edge(self, late, valid):
         k = self.k
@@ -212,8 +309,6 @@ class Loop:
             if valid and turned and self.reversals == k["LOCK_REVERSALS"] - 1:
                 self.state, self.lock = LOCKED, True
                 self._enter_locked()
-                if self.trace.lock_cycle is None:
-                    self.trace.lock_cycle = len(self.trace.state)
             else:
                 self.window += 1
                 self.reversals += turned
@@ -296,23 +391,33 @@ class Loop:
         """
         self.trace = Trace()
         self._start(preset)
+        self.monitor = None
         for cycle in range(int(cycles)):
             self.trace.state.append(self.state)
             self.trace.band.append(self.band)
             self.trace.fine.append(self.fine)
             self.trace.trim.append(self.trim)
             try:
-                self.trace.error_ps.append(self.plant.error_ps(self.band, self.fine))
+                self.trace.error_ps.append(self.plant.error_ps(self.band, self.fine, self.trim))
             except plant_module.DeadLine:
                 self.trace.error_ps.append(float("nan"))
-            self.trace.lock.append(self.lock)
+            sample = self.plant.sample(self.band, self.fine, self.trim)
+            sample["valid"] = plant_module.pattern_valid(sample["pattern"])
+            if self.monitor is None:
+                self.monitor = LineMonitor(self.plant.freq_mhz, sample["edges"])
+
+            # the lock output is gated by the synchronised line_ok
+            lock = self.lock and self.monitor.line_ok
+            if lock and self.trace.lock_cycle is None:
+                self.trace.lock_cycle = cycle
+            self.trace.lock.append(lock)
+            self.trace.line_ok.append(self.monitor.line_ok)
+
             if self.state == FAILED:
                 break
             if stop_after_lock is not None and self.trace.lock_cycle is not None \
                     and cycle - self.trace.lock_cycle >= stop_after_lock:
                 break
-            sample = self.plant.sample(self.band, self.fine, self.trim)
-            sample["valid"] = plant_module.pattern_valid(sample["pattern"])
             self._edge(sample)
         return self.trace
 
