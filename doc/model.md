@@ -34,15 +34,38 @@ vref comes from a replica of the aux_sense inverter, loaded through a copy of th
 
 ## Loop
 
-The sequence, the two gears, the lock window, the band hop and the false-lock rejection follow the logic reference manual (ZEBEL loop logic, sections Sequence, Loop, Band hop, and False lock and loss of lock). A decision read on a rising edge of clk_ctl comes from the settings put out on the edge before, which gives the loop its one cycle of delay. Lock time is counted from the release of rst_n, with the two synchroniser cycles and the IDLE cycle ahead of START. The model reads every count and depth from rtl/zebel_pkg.sv and stops when one is missing or is not a plain number:
+The two gears, the lock window, the band hop and the false-lock rejection follow the logic reference manual (ZEBEL loop logic, sections Loop, Band hop, and False lock and loss of lock), and the search runs as the table below gives it. A decision read on a rising edge of clk_ctl comes from the settings put out on the edge before, which gives the loop its one cycle of delay. Lock time is counted from the release of rst_n, with the two synchroniser cycles and the IDLE cycle ahead of START.
+
+| State | Settings on the line | Logic cycles | Next |
+|---|---|---|---|
+| START | band 0, fine 0, trim 64 | 16 | TRIM, or FAIL with cal_fail where line_ok is low on the last cycle |
+| TRIM | band 0, fine 0, trials of trim bits 6 to 4 with bits 3 to 0 at 0, the first at 64 | 3B | BAND_SEARCH at the start result S, the decided bits with bit 3 set (8, 24, ..., 120) |
+| BAND_SEARCH | from band 0 upward at fine 63, trim S | 8 a band, 128 at most | LOCK_TRIM in the first band with every pattern valid and at least 3 of its 4 decisions late, or FAIL with cal_fail at band 15 still early or at an invalid band after a valid early one |
+| LOCK_TRIM | the lock band at fine 63, trim clamp(S − 32 + o, 0, 127) for a 6-bit offset o whose first trial is 32 | 6B | BAND_CHECK, or FAIL with dcc_fail where o ends at 0 or 63 or the code at 0 or 127 |
+| BAND_CHECK | the lock band at fine 63, the final trim | 8 | FINE_SEARCH in the same band when late and in the band above when early, or FAIL with cal_fail when early at band 15 or on any invalid pattern |
+| FINE_SEARCH | binary search of the fine code from 32 | 24 | ACQUIRE |
+
+B is TRIM_CYCLES_PER_BIT. A trial bit of either trim search is dropped when cmp_high reads 1 on the last of its B cycles. A band step takes 4 cycles to settle and then 4 decisions, as in the band search. A failure puts the line at band 0, fine 0 and leaves the trim where it was. From the first cycle of START a search that stops at band b locks after 16 + 3B + 8(b + 1) + 6B + 8 + 24 cycles plus those of acquisition and lock detection. With b = 15, 8 cycles of acquisition, 16 of lock detection and one failed lock window of 24, that is 224 + 9B, or 368 cycles (7.36 µs at 400 MHz) with B = 16.
+
+The plant says for every cycle whether ph8 carries edges at that cycle's settings, and the model's line monitor follows it. Its line_ok falls once the line has carried no edges for ceil(200 ns / T_ctl) logic cycles and rises once edges have been back for ceil(32 ns / T_ctl) cycles, and the logic reads it two synchroniser cycles later. With T_ctl eight reference periods, the fall takes 10, 13 and 14 cycles at 400, 500 and 560 MHz and the rise 2, 2 and 3. The monitor starts settled on the setting of the first cycle, which the line holds through reset. The synchronised line_ok acts as follows:
+
+- START reads it on its last cycle only, so a restart can wait out a monitor that is still low.
+- In TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK and FINE_SEARCH, and in acquisition and lock detection before lock (from a preset too), a low line_ok ends the search in FAIL with cal_fail on the next cycle.
+- While lock is held, a low line_ok clears lock, counts a loss of lock and restarts at START, as two invalid patterns do. The lock flag is gated by line_ok, so it falls in the cycle where the synchroniser's output falls, 16 cycles after the first cycle without edges at 560 MHz.
+- FAIL ignores it.
+
+A dead line that rests low or high reads an invalid pattern, so a locked loop loses lock on the second one before the monitor falls. A frozen line keeps a valid pattern and is left to the monitor.
+
+The model reads every count and depth from rtl/zebel_pkg.sv and stops when one is missing or is not a plain number:
 
 | Name | Used for |
 |---|---|
 | START_CYCLES, START_BAND | start |
-| TRIM_BITS, TRIM_CYCLES_PER_BIT, TRIM_NEUTRAL, TRIM_MAX | duty-cycle successive approximation and saturation |
-| BAND_SETTLE_CYCLES, BAND_DECISIONS, BAND_LATE_VOTES, BAND_MAX | band search |
+| TRIM_BITS, TRIM_CYCLES_PER_BIT, TRIM_NEUTRAL, TRIM_MAX | both trim searches and the clamp of a lock-band trial |
+| START_TRIM_BITS | trim bits searched at the start setting |
+| LOCK_TRIM_BITS | offset bits of the lock-band trim |
+| BAND_SETTLE_CYCLES, BAND_DECISIONS, BAND_LATE_VOTES, BAND_MAX | band search and the band read again |
 | FINE_BITS, FINE_MAX, FINE_CYCLES_PER_BIT, FINE_SKIP_CYCLES | fine search |
-| TOUCH_UP_BITS | trim touch-up in the lock band |
 | END_UPDATES | band hop from the fast gear |
 | LOCK_WINDOW, LOCK_REVERSALS | lock detection |
 | LOCKED_DEPTH, RELOCK_STEPS, STEADY_STEPS, WALK_UPDATES, LOSS_PATTERNS | locked gear, drift and its hand-over to the fast gear, the walk limit of a line that no longer answers, loss of lock and rejection |
@@ -135,6 +158,8 @@ The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its 
 
 ## Results
 
+Runs MT, MS and MF predate the present sequence. Their model step started at band 8, searched all seven trim bits at band 0, fine 0 with B = 15, touched up three bits after the fine search and had no line monitor, so their lock times and trims are those of that sequence. The model has not been run on a bench's plant since.
+
 The figures are the model's, on block parameters from the schematic (transistors with estimated wire loads) of the line at commit dd4f75f and the mended top level. Each run is `signoff sim signoff/zebel.toml model --corner CORNER --samples 0 --out build/model/RUN`, at most two ngspice processes at a time.
 
 | Run | Corner | Bench | Model step |
@@ -183,4 +208,4 @@ The tables in tests/cases come from the first-cut line of commit e09ecde and wer
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (153 cycles from release with three bands searched), the band search at bands 0, 7 and 15, the trim search on a known duty curve, dcc_fail, an inverted comparator that runs the trim to an end, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a frozen line lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen), the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
