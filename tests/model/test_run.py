@@ -56,7 +56,8 @@ class RunTest(unittest.TestCase):
         values = figures(out.stdout)
         for name in ("lock_time_us", "false_lock_accepted", "rj_rms_ps", "settling_time_ns", "bandwidth_hz"):
             self.assertIn(name, values)
-        self.assertLess(float(values["lock_time_us"]), 20.0)
+        # 3 release cycles and 16 + 3B + 8 x 3 + 6B + 8 + 24 + 6 with B = 16, at 20 ns a cycle
+        self.assertEqual(values["lock_time_us"], "4.500")
         self.assertEqual(values["false_lock_accepted"], "0")
 
     def test_line_short_of_a_period_prints_the_run_length(self):
