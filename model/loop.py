@@ -12,7 +12,6 @@ RELEASE_CYCLES = 3
 # line monitor on ph8
 MONITOR_FALL_NS = 200.0
 MONITOR_RISE_NS = 32.0
-SYNCHRONISER_CYCLES = 2
 
 START, TRIM, BAND, LOCK_TRIM, BAND_CHECK, FINE, ACQUIRE, LOCK_DETECT, LOCKED, HOP, FAILED = (
     "start", "trim", "band", "lock_trim", "band_check", "fine", "acquire", "lock_detect", "locked", "hop",
@@ -28,18 +27,18 @@ def monitor_cycles(time_ns, freq_mhz):
 
 
 class LineMonitor:
-    """The second clock monitor on ph8 and the two flops that synchronise its line_ok.
+    """The second clock monitor on ph8 and the flops that synchronise its line_ok.
 
     The raw output falls once the line has carried no edges for the fall time and rises once edges
     have returned for the rise time, both counted in whole logic cycles. It starts settled on the
     setting of the first cycle, since the line has held that setting through reset.
     """
 
-    def __init__(self, freq_mhz, edges):
+    def __init__(self, freq_mhz, edges, stages=2):
         self.fall = monitor_cycles(MONITOR_FALL_NS, freq_mhz)
         self.rise = monitor_cycles(MONITOR_RISE_NS, freq_mhz)
         self.raw = bool(edges)
-        self.flops = [self.raw] * SYNCHRONISER_CYCLES
+        self.flops = [self.raw] * stages
         self.dead = 0
         self.live = 0
 
@@ -404,7 +403,7 @@ class Loop:
             sample = self.plant.sample(self.band, self.fine, self.trim)
             sample["valid"] = plant_module.pattern_valid(sample["pattern"])
             if self.monitor is None:
-                self.monitor = LineMonitor(self.plant.freq_mhz, sample["edges"])
+                self.monitor = LineMonitor(self.plant.freq_mhz, sample["edges"], self.k["LINE_SYNC_STAGES"])
 
             # the lock output is gated by the synchronised line_ok
             lock = self.lock and self.monitor.line_ok

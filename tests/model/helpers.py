@@ -15,7 +15,7 @@ CONSTANTS = {
     "FINE_CYCLES_PER_BIT": 4, "FINE_SKIP_CYCLES": 1, "END_UPDATES": 2,
     "LOCK_WINDOW": 16, "LOCK_REVERSALS": 4, "LOCKED_DEPTH": 4096, "RELOCK_STEPS": 8, "STEADY_STEPS": 3,
     "WALK_UPDATES": 64, "LOSS_PATTERNS": 2,
-    "TRACK_CYCLES": 64,
+    "TRACK_CYCLES": 64, "LINE_SYNC_STAGES": 2,
 }
 
 BLOCKS = {"pd_offset_ps": 0.0, "pd_aperture_ps": 0.0, "pd_sigma_ps": 0.0, "cmp_offset_pct": 0.0}

@@ -348,6 +348,12 @@ class DeadLineTest(unittest.TestCase):
                 self.assertTrue(trace.cal_fail, (freq, kind))
                 self.assertEqual(len(trace.state) - 1, restart + 16, (freq, kind))
 
+    def test_synchroniser_stages_from_the_package(self):
+        for stages in (2, 3):
+            test = Freezing(linear_line(), freq_mhz=500.0, duty=flat_duty(), after=300, dead_kind="frozen")
+            trace = Loop(test, dict(CONSTANTS, LOCKED_DEPTH=64, LINE_SYNC_STAGES=stages)).run(400, preset=(2, 31, 64))
+            self.assertEqual(trace.lock.index(False, trace.lock_cycle), 300 + 13 + stages, stages)
+
     def test_line_that_returns_locks_again(self):
         # frozen for 18 cycles from cycle 300: START waits out the low line_ok and the search runs again
         test = Pausing(linear_line(), freq_mhz=500.0, duty=flat_duty(), start=300, stop=318, dead_kind="frozen")

@@ -22,7 +22,7 @@ class PackageTest(unittest.TestCase):
         self.assertEqual(values["LOCK_TRIM_BITS"], 6)
 
     def test_missing_name_fails(self):
-        for name in ("START_TRIM_BITS", "LOCK_TRIM_BITS"):
+        for name in ("START_TRIM_BITS", "LOCK_TRIM_BITS", "LINE_SYNC_STAGES"):
             text = "\n".join(line for line in BODY.splitlines() if f" {name} =" not in line)
             with self.assertRaisesRegex(ValueError, f"missing {name}$"):
                 package.read(write(f"package p;\n{text}\nendpackage\n", ".sv"))
