@@ -209,4 +209,4 @@ The tables in tests/cases come from the first-cut line of commit e09ecde and wer
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the lock flag's fall with two and three synchroniser stages, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
