@@ -8,11 +8,11 @@ PACKAGE = Path(__file__).resolve().parents[1] / "rtl" / "zebel_pkg.sv"
 # every cycle count and depth that the model's sequence uses
 NEEDED = (
     "FINE_BITS", "FINE_MAX", "TRIM_BITS", "TRIM_MAX", "TRIM_NEUTRAL", "BAND_MAX",
-    "START_CYCLES", "START_BAND", "TRIM_CYCLES_PER_BIT", "TOUCH_UP_BITS",
+    "START_CYCLES", "START_BAND", "TRIM_CYCLES_PER_BIT", "START_TRIM_BITS", "LOCK_TRIM_BITS",
     "BAND_SETTLE_CYCLES", "BAND_DECISIONS", "BAND_LATE_VOTES",
     "FINE_CYCLES_PER_BIT", "FINE_SKIP_CYCLES", "END_UPDATES",
     "LOCK_WINDOW", "LOCK_REVERSALS", "LOCKED_DEPTH", "RELOCK_STEPS", "STEADY_STEPS", "WALK_UPDATES",
-    "LOSS_PATTERNS", "TRACK_CYCLES",
+    "LOSS_PATTERNS", "TRACK_CYCLES", "LINE_SYNC_STAGES",
 )
 
 _DECLARATION = re.compile(r"\blocalparam\b([^;]*);", re.S)

@@ -9,12 +9,13 @@ from model.plant import DutyTable, LineTable  # noqa: E402
 
 CONSTANTS = {
     "FINE_BITS": 6, "FINE_MAX": 63, "TRIM_BITS": 7, "TRIM_MAX": 127, "TRIM_NEUTRAL": 64, "BAND_MAX": 15,
-    "START_CYCLES": 16, "START_BAND": 0, "TRIM_CYCLES_PER_BIT": 8, "TOUCH_UP_BITS": 3,
+    "START_CYCLES": 16, "START_BAND": 0, "TRIM_CYCLES_PER_BIT": 16, "START_TRIM_BITS": 3,
+    "LOCK_TRIM_BITS": 6,
     "BAND_SETTLE_CYCLES": 4, "BAND_DECISIONS": 4, "BAND_LATE_VOTES": 3,
     "FINE_CYCLES_PER_BIT": 4, "FINE_SKIP_CYCLES": 1, "END_UPDATES": 2,
     "LOCK_WINDOW": 16, "LOCK_REVERSALS": 4, "LOCKED_DEPTH": 4096, "RELOCK_STEPS": 8, "STEADY_STEPS": 3,
     "WALK_UPDATES": 64, "LOSS_PATTERNS": 2,
-    "TRACK_CYCLES": 64,
+    "TRACK_CYCLES": 64, "LINE_SYNC_STAGES": 2,
 }
 
 BLOCKS = {"pd_offset_ps": 0.0, "pd_aperture_ps": 0.0, "pd_sigma_ps": 0.0, "cmp_offset_pct": 0.0}
