@@ -108,6 +108,7 @@ class Loop:
         self.walk = 0
         self.invalid = 0
         self.track = 0
+        self.line_seen = False
         if preset is not None:
             self.state = ACQUIRE
             self.band, self.fine, self.trim = preset
@@ -134,8 +135,12 @@ class Loop:
         if state == FAILED:
             return
 
-        # START reads line_ok on its last cycle only, so a restart can wait out a monitor that is still low
-        if not line_ok and state != START:
+        # START reads line_ok on its last cycle only, so a restart can wait out a monitor that is still low.
+        # A preset start has no START, so acquisition before lock reads it once the line has been seen.
+        seen = self.line_seen
+        self.line_seen = seen or line_ok
+        checked = self.lock or state in SEARCH or seen
+        if not line_ok and state != START and checked:
             if self.lock:
                 self.trace.losses += 1
                 self._start(None)

@@ -331,6 +331,14 @@ class DeadLineTest(unittest.TestCase):
         self.assertIsNone(trace.lock_cycle)
         self.assertEqual(len(trace.state) - 1, 1 + 13 + 3)
 
+    def test_preset_start_waits_for_the_line_to_start(self):
+        # no edges in the first cycle, so the monitor and its synchroniser are low for the first few cycles
+        test = Pausing(linear_line(), freq_mhz=500.0, duty=flat_duty(), start=0, stop=1)
+        trace = Loop(test, CONSTANTS).run(400, preset=(2, 20, 64))
+        self.assertFalse(trace.cal_fail)
+        self.assertFalse(trace.line_ok[0])
+        self.assertIsNotNone(trace.lock_cycle)
+
     def test_dead_line_while_locked_clears_lock_within_16_cycles(self):
         # a line resting low or high reads two invalid patterns first, while a frozen one is left to the
         # monitor; the first cycle without edges is cycle 300
