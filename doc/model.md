@@ -50,7 +50,7 @@ B is TRIM_CYCLES_PER_BIT. A trial bit of either trim search is dropped when cmp_
 The plant says for every cycle whether ph8 carries edges at that cycle's settings, and the model's line monitor follows it. Its line_ok falls once the line has carried no edges for ceil(200 ns / T_ctl) logic cycles and rises once edges have been back for ceil(32 ns / T_ctl) cycles, and the logic reads it LINE_SYNC_STAGES synchroniser cycles (2) later. With T_ctl eight reference periods, the fall takes 10, 13 and 14 cycles at 400, 500 and 560 MHz and the rise 2, 2 and 3. The monitor starts settled on the setting of the first cycle, which the line holds through reset. The synchronised line_ok acts as follows:
 
 - START reads it on its last cycle only, so a restart can wait out a monitor that is still low.
-- In TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK and FINE_SEARCH, and in acquisition and lock detection before lock (from a preset too), a low line_ok ends the search in FAIL with cal_fail on the next cycle.
+- In TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK and FINE_SEARCH, and in acquisition and lock detection before lock (from a preset too, once the line has been seen carrying edges since the start, since a preset start has no START to wait in), a low line_ok ends the search in FAIL with cal_fail on the next cycle.
 - While lock is held, a low line_ok clears lock, counts a loss of lock and restarts at START, as two invalid patterns do. The lock flag is gated by line_ok, so it falls in the cycle where the synchroniser's output falls, 16 cycles after the first cycle without edges at 560 MHz.
 - FAIL ignores it.
 
