@@ -142,6 +142,24 @@ let line_ok_held_560_high = (before_560_high gt vhalf) and (after_560_high gt vh
 echo line_ok_fall_560_high_ns = $&line_ok_fall_560_high_ns
 echo line_ok_rise_560_high_ns = $&line_ok_rise_560_high_ns
 echo line_ok_held_560_high = $&line_ok_held_560_high
+
+* worst of the four copies, the row figures
+compose falls values $&line_ok_fall_400_low_ns $&line_ok_fall_400_high_ns $&line_ok_fall_560_low_ns $&line_ok_fall_560_high_ns
+compose rises values $&line_ok_rise_400_low_ns $&line_ok_rise_400_high_ns $&line_ok_rise_560_low_ns $&line_ok_rise_560_high_ns
+compose helds values $&line_ok_held_400_low $&line_ok_held_400_high $&line_ok_held_560_low $&line_ok_held_560_high
+* a copy whose measure failed drops out of compose, so a short vector leaves its figure unset
+if length(falls) = 4
+  let line_ok_fall_ns = vecmax(falls)
+end
+if length(rises) = 4
+  let line_ok_rise_ns = vecmax(rises)
+end
+if length(helds) = 4
+  let line_ok_held = vecmin(helds)
+end
+echo line_ok_fall_ns = $&line_ok_fall_ns
+echo line_ok_rise_ns = $&line_ok_rise_ns
+echo line_ok_held = $&line_ok_held
 quit
 .endc
 .end

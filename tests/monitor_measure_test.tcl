@@ -8,7 +8,7 @@ file mkdir $dir
 
 # the measures as the bench runs them, from the line-monitor label to its last figure
 set bench [spice::read_file [file join $root benches monitor.sp]]
-set found [regexp {\n(\* line monitor: last ph8 edge.*?echo line_ok_held_560_high = [^\n]*\n)} $bench -> measures]
+set found [regexp {\n(\* line monitor: last ph8 edge.*?echo line_ok_held = [^\n]*\n)} $bench -> measures]
 check::equal "measures found in the bench" $found 1
 
 proc run_case {name} {
@@ -34,10 +34,21 @@ set expected {
     line_ok_fall_400_high_ns 50 line_ok_rise_400_high_ns 20 line_ok_held_400_high 0
     line_ok_fall_560_low_ns 150 line_ok_rise_560_low_ns 3 line_ok_held_560_low 1
     line_ok_fall_560_high_ns 120 line_ok_rise_560_high_ns 10 line_ok_held_560_high 0
+    line_ok_fall_ns 150 line_ok_rise_ns 20 line_ok_held 0
 }
 check::equal "figures printed" [lsort [dict keys $figures]] [lsort [dict keys $expected]]
 dict for {figure value} $expected {
     check::near $figure [expr {[dict exists $figures $figure] ? [dict get $figures $figure] : ""}] $value 0.01
+}
+
+# the same waveforms with the frequencies swapped move the worst to other copies
+lassign [run_case monitor_line_ok_swapped] figures log
+set swapped {
+    line_ok_fall_560_low_ns 100 line_ok_fall_400_low_ns 150 line_ok_rise_560_high_ns 20 line_ok_rise_400_high_ns 10
+    line_ok_fall_ns 150 line_ok_rise_ns 20 line_ok_held 0
+}
+dict for {figure value} $swapped {
+    check::near "swapped $figure" [expr {[dict exists $figures $figure] ? [dict get $figures $figure] : ""}] $value 0.01
 }
 
 # line_ok that never falls leaves its figures without a number, and ngspice reports the failed measure
@@ -45,5 +56,7 @@ lassign [run_case monitor_line_ok_no_fall] figures log
 check::equal "fall without a number" [string is double -strict [dict get $figures line_ok_fall_560_low_ns]] 0
 check::equal "failed measure reported" [regexp {tfall_560_low[^\n]*failed} $log] 1
 check::near "other copies still read" [dict get $figures line_ok_fall_560_high_ns] 120 0.01
+check::equal "worst fall and rise without a number" [expr {[string is double -strict [dict get $figures line_ok_fall_ns]] || [string is double -strict [dict get $figures line_ok_rise_ns]]}] 0
+check::near "worst held still read" [dict get $figures line_ok_held] 0 0.01
 
 check::finish
