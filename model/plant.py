@@ -369,11 +369,14 @@ class Plant:
         """The line table's delay, in the condition of its scan."""
         return self.table.delay_ps(band, fine, self.freq_mhz)
 
+    def trim_reading(self, band, fine, trim):
+        """(delay shift in ps, ph8 duty in %) from the trim table, or DeadLine."""
+        return self.trims.reading(self.freq_mhz, band, fine, trim, self.duty_in)
+
     def delay_ps(self, band, fine, trim=None):
         delay = self.line_delay_ps(band, fine)
         if self.trims is not None:
-            trim = self.trim if trim is None else trim
-            delay += self.trims.delay_shift_ps(self.freq_mhz, band, fine, trim, self.duty_in)
+            delay += self.trim_reading(band, fine, self.trim if trim is None else trim)[0]
         return self.live(self.delay_scale * delay + self.drift_ps, band, fine)
 
     def live(self, delay, band, fine):
@@ -385,8 +388,7 @@ class Plant:
     def duty_pct(self, band, trim, fine=None):
         """ph8's duty in percent."""
         if self.trims is not None:
-            fine = self.fine if fine is None else fine
-            return self.trims.duty_pct(self.freq_mhz, band, fine, trim, self.duty_in)
+            return self.trim_reading(band, self.fine if fine is None else fine, trim)[1]
         return self.duty.duty_pct(band, trim, self.duty_in)
 
     def error_ps(self, band, fine, trim=None):
