@@ -178,26 +178,11 @@ def logic_bench():
         print(f"logic bench did not run: {error!r}")
     if not results.exists():
         return ["logic bench wrote no results"]
-    data = json.loads(results.read_text())
-    listed = data["listed"]
-    failures = 0
-    unlisted = []
-    for case in data["results"]:
-        figures = " ".join(f"{name}={value}" for name, value in case["figures"].items())
-        if not case["problems"]:
-            note = "  (listed as a miss, passes now)" if case["name"] in listed else ""
-            print(f"pass  {case['name']}  {figures}{note}")
-            continue
-        failures += 1
-        tag = "MISS" if case["name"] in listed else "FAIL"
-        print(f"{tag}  {case['name']}  {figures}")
-        for problem in case["problems"]:
-            print(f"        {problem}")
-        if case["name"] not in listed:
-            unlisted.append(case["name"])
-    print(f"lock_budget_cycles = {data['budget']}")
-    print(f"failures = {failures}")
-    return [f"logic bench case {name} failed" for name in unlisted]
+    from logic_bench import judge
+
+    lines, problems = judge(json.loads(results.read_text()))
+    print("\n".join(lines))
+    return problems
 
 
 STEPS = {step.__name__: step for step in (reset_test, loop_bench, writer_test, synthesis, cosim, bench_helpers, logic_bench)}
