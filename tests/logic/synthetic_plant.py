@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
 """Writes the synthetic line and trim tables of the logic bench into tests/cases/."""
 
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-CASES = Path(__file__).resolve().parents[1] / "cases"
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model.plant import LineTable  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
 CODES = list(range(0, 64, 4)) + [63]
 TRIMS = list(range(0, 128, 4)) + [127]
 
@@ -133,13 +139,25 @@ def main():
         write_trims(f"plant_trim_{name}.txt", f"plant_synthetic.txt with the lock band's 50% {about} "
                     "the start result", measured(typical, freqs, start, dict(lock, centre_pct=centre, gain=gain)))
 
-    # tt_025C_1v80 at 400 MHz: band 14 at fine 63 is 29 ps early at trim 64 and band 15 reaches 86 ps
-    # past the period. The start result (40) makes band 14 late by 7 ps, and the lock-band trim (48)
-    # makes it early again by 5 ps, so the band is read again and the search moves up to band 15.
-    write_trims("plant_trim_band_early.txt", "plant_tt_025C_1v80.txt at 400 MHz with band 14 late only "
-                "at the start result", [(400, Setting(0, 0, 1193.11, centre_pct=45.0, shift_ps_per_pct=-6.0)),
-                                        (400, Setting(14, 63, 2471.01, centre_pct=46.1, gain=2.0,
-                                                      shift_ps_per_pct=-6.0, live_pct=14.0))])
+    write_band_early()
+
+
+def write_band_early(corner="tt_025C_1v80", freq=400.0):
+    """A trim table for the measured line of corner whose start result makes the band below the lock
+    band late at fine 63, and whose lock-band trim makes it early again, so that the band read again
+    moves up one band. The delay's slope is set midway between the two that do so."""
+    line = LineTable.load(CASES / f"plant_{corner}.txt")
+    period = 1e6 / freq
+    lock = next((band for band in line.bands if line.delay_ps(band, 63, freq) >= period), line.bands[-1])
+    band = lock - 1
+    gap = period - line.delay_ps(band, 63, freq)
+    start = Setting(0, 0, line.delay_ps(0, 0, freq), centre_pct=45.0)
+    trimmed = Setting(band, 63, line.delay_ps(band, 63, freq), centre_pct=46.1, gain=2.0, live_pct=14.0)
+    # the start result is 40 (44.03% at clk_dcc) and the lock-band trim 48 (46.01%)
+    at_start, at_lock = dcc_pct(40) - 50.0, dcc_pct(48) - 50.0
+    start.shift_ps_per_pct = trimmed.shift_ps_per_pct = (gap / at_start + gap / at_lock) / 2
+    write_trims("plant_trim_band_early.txt", f"plant_{corner}.txt at {freq:g} MHz with band {band} late at "
+                "fine 63 only at the start result", [(freq, start), (freq, trimmed)])
 
 if __name__ == "__main__":
     main()
