@@ -1032,6 +1032,14 @@ def cases():
              kill_state=BAND_SEARCH, kill_after=10),
         Case("dead_lock_trim_partial", synthetic, 560.0, kind="search_death", stuck_from=7,
              kill_state=LOCK_TRIM, kill_after=20),
+        Case("dead_trim_frozen", synthetic, 500.0, kind="search_death", dead_kind="frozen",
+             kill_state=TRIM, kill_after=20),
+        Case("dead_band_check_frozen", synthetic, 500.0, kind="search_death", dead_kind="frozen",
+             kill_state=BAND_CHECK, kill_after=2),
+        Case("dead_fine_search_frozen", synthetic, 500.0, kind="search_death", dead_kind="frozen",
+             kill_state=FINE_SEARCH, kill_after=5),
+        Case("dead_lock_detect_frozen", synthetic, 500.0, kind="search_death", dead_kind="frozen",
+             kill_state=LOCK_DETECT, kill_after=1),
     ]
     return listed
 
