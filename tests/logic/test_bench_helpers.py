@@ -6,8 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import logic_bench  # noqa: E402
-from logic_bench import (BenchPlant, Case, LineMonitor, build_plant, expected_outcome, false_locks,  # noqa: E402
-                         first_band, overlap_codes, segments)
+from logic_bench import (BenchPlant, Case, LineMonitor, build_plant, dead_trims, duty_lsb,  # noqa: E402
+                         expected_outcome, false_locks, first_band, overlap_codes, segments)
 from model.plant import LineTable, TrimTable  # noqa: E402
 
 
@@ -151,6 +151,23 @@ class OutcomeTest(unittest.TestCase):
                 "500 3 63 96 58 1880 46", "500 3 63 127 66 1860 54"]
         outcome = expected_outcome(self.plant(far))
         self.assertEqual((outcome.flag, outcome.lock_trim), ("dcc_fail", 103))
+
+    def test_trim_lsb_is_the_larger_neighbour_step(self):
+        # 0.375% a code below trim 64 and 0.5% above it, then the other way round
+        steep_above = [line.replace(" 1880 64", " 1880 68") for line in TRIMS]
+        steep_below = [line.replace(" 1920 40", " 1920 36") for line in TRIMS]
+        self.assertAlmostEqual(duty_lsb(self.plant(steep_above), 3, 64), 0.5)
+        self.assertAlmostEqual(duty_lsb(self.plant(steep_below), 3, 64), 0.5)
+        self.assertAlmostEqual(duty_lsb(self.plant(), 3, 64), 0.375)
+
+    def test_dead_trims_in_a_trace(self):
+        plant = self.plant()
+        trace = [{"cycle": 1, "band": 0, "fine": 0, "trim": 64}, {"cycle": 2, "band": 3, "fine": 63, "trim": 72},
+                 {"cycle": 3, "band": 3, "fine": 63, "trim": 100}, {"cycle": 4, "band": 3, "fine": 63, "trim": 20}]
+        self.assertEqual([out["cycle"] for out in dead_trims(plant, trace)], [3, 4])
+        plant.duty_in = 0.45
+        self.assertEqual([out["cycle"] for out in dead_trims(plant, trace)], [4])
+        self.assertEqual(dead_trims(BenchPlant(LineTable.load(table(LINES)), freq_mhz=500.0), trace), [None])
 
     def test_dead_trim_at_the_start_fails(self):
         dead = [line.rsplit(" ", 2)[0] + " dead dead" if line.startswith("500 0 0") else line for line in TRIMS]
