@@ -295,19 +295,19 @@ foreach transient $transients {
     dict set results $freq,$band,$fine,$direction [trim::stop_at_dead $readings]
 }
 
-# settling of the live holds after each change, read from the first reading of each hold
+# change between the last two readings of every live hold after the first
 set worst_delay 0.0
 set worst_duty 0.0
 dict for {key readings} $results {
     foreach reading [lrange $readings 1 end] {
-        if {[dict get $reading live] && [dict get $reading settle_delay] ne ""} {
-            set worst_delay [expr {max($worst_delay, [dict get $reading settle_delay])}]
-            set worst_duty [expr {max($worst_duty, [dict get $reading settle_duty])}]
+        if {[dict get $reading live]} {
+            set worst_delay [expr {max($worst_delay, abs([dict get $reading change_delay]))}]
+            set worst_duty [expr {max($worst_duty, abs([dict get $reading change_duty]))}]
         }
     }
 }
-puts [format "settled after a trim step: delay within 1.5 ps from %.2f periods, tap8 duty within 0.4%% from %.2f periods, of %d held" \
-    $worst_delay $worst_duty $hold]
+puts [format "last two readings of a held trim: delay within %.2f ps, tap8 duty within %.2f%%, with %d periods held" \
+    [expr {$worst_delay * 1e12}] $worst_duty $hold]
 
 # table
 set rows {}

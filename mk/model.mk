@@ -39,7 +39,7 @@ plant-points-%:
 	    signoff sim offline/zebel_offline.toml plant_trim --corner $$corner --samples 0 --out $$out > $$out.log 2>&1; \
 	run=$$out/spec/plant_trim/$$corner; \
 	grep -q '^bench_cpu_s = ' $$run/command.log && test -s $$run/trim.txt || { tail -n 20 $$out.log; exit 1; }; \
-	grep -e ' MHz, band ' -e '^settled' -e '^bench_cpu_s' $$run/command.log
+	grep -e ' MHz, band ' -e '^last two' -e '^bench_cpu_s' $$run/command.log
 
 model-test:
 	python3 -m unittest discover -s tests/model -t tests/model

@@ -56,7 +56,7 @@ check::equal "live hold" [dict get $reading live] 1
 check::near "ph0 to ph8 delay" [dict get $reading delay] 2.6e-9 1e-15
 check::near "tap8 duty" [dict get $reading duty] 52.0 1e-9
 check::near "clk_dcc duty" [dict get $reading dcc] 46.0 1e-9
-check::near "a steady delay settles at the first edge" [dict get $reading settle_delay] 0.15 1e-9
+check::near "a steady delay does not change" [dict get $reading change_delay] 0.0 1e-18
 
 # rises and falls swapped read the complement of the duty, not the duty
 set swapped [dict merge [waves] [dict create tap8_rise [dict get [waves] tap8_fall] tap8_fall [dict get [waves] tap8_rise]]]
@@ -70,7 +70,7 @@ check::near "ph0 and ph8 swapped" [dict get [trim::read_hold $swapped 0 20e-9 2e
 # the reading is the last pulses of the hold, and a drifting delay settles late
 set reading [trim::read_hold [waves -drift 20e-12] 0 20e-9 2e-9 1.8 2 3]
 check::near "drifting delay, last two edges" [dict get $reading delay] [expr {2.6e-9 + 20e-12 * (0.5 ** 7 + 0.5 ** 8) / 2}] 1e-18
-check::near "drifting delay settles at its fifth edge" [dict get $reading settle_delay] 4.15 1e-9
+check::near "drifting delay, change of the last edge" [dict get $reading change_delay] [expr {-20e-12 * 0.5 ** 8}] 1e-18
 check::near "the hold's window counts" [dict get [trim::read_hold [waves -delay 2.2e-9] 0 10e-9 2e-9 1.8 2 3] delay] 2.2e-9 1e-15
 
 # dead holds

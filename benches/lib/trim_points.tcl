@@ -126,27 +126,19 @@ proc trim::line_delays {edges from to period} {
     return $delays
 }
 
-# periods from start to the first reading after which every reading stays within tolerance of the
-# mean of the last count; readings are {time value} pairs
-proc trim::settled_after {readings start period count tolerance} {
-    if {[llength $readings] < $count || $count < 1} {
-        error "trim: fewer than $count readings to settle"
+# change between the last two readings, which are {time value} pairs
+proc trim::last_change {readings} {
+    if {[llength $readings] < 2} {
+        error "trim: fewer than two readings"
     }
-    set final [measure::mean [lmap pair [lrange $readings end-[expr {$count - 1}] end] {lindex $pair 1}]]
-    set index [llength $readings]
-    for {set k [expr {[llength $readings] - 1}]} {$k >= 0} {incr k -1} {
-        if {abs([lindex $readings $k 1] - $final) > $tolerance} {
-            break
-        }
-        set index $k
-    }
-    return [expr {([lindex $readings $index 0] - $start) / $period}]
+    return [expr {[lindex $readings end 1] - [lindex $readings end-1 1]}]
 }
 
 # One held trim, read over its last count pulses. waves is a dict of rising and falling edge lists
 # (ph0 ph4 ph8 rises, tap8 and dcc rises and falls) and the ph8 samples (times, ph8); ph8 must keep
 # full swing over the last judge periods. Returns a dict of dcc, live, delay, duty (percent and
-# seconds, delay and duty dead where ph8 or tap8 is dead) and the settling of delay and duty in periods.
+# seconds, delay and duty dead where ph8 or tap8 is dead) and the change of delay and duty between
+# the last two readings.
 proc trim::read_hold {waves start stop period vdd count judge} {
     foreach key {ph0 ph4 ph8 tap8_rise tap8_fall dcc_rise dcc_fall times ph8_wave} {
         if {![dict exists $waves $key]} {
@@ -165,15 +157,12 @@ proc trim::read_hold {waves start stop period vdd count judge} {
     set duties [trim::pulse_duties [dict get $waves tap8_rise] [dict get $waves tap8_fall] $start $stop $period]
     # a tap8 that loses its pulses while ph8 swings is dead to the ADC as well
     if {!$swing || [llength $delays] < $count || [llength $duties] < $count} {
-        return [dict merge $result [dict create live 0 delay dead duty dead settle_delay "" settle_duty ""]]
+        return [dict merge $result [dict create live 0 delay dead duty dead change_delay "" change_duty ""]]
     }
     set delay [measure::mean [lmap pair [lrange $delays end-[expr {$count - 1}] end] {lindex $pair 1}]]
     set duty [measure::mean [lmap pair [lrange $duties end-[expr {$count - 1}] end] {lindex $pair 1}]]
-    # single edges at T/50 scatter by about 1 ps and 0.3%, so a reading within 1.5 ps and 0.4% of the
-    # final mean counts as settled
     return [dict merge $result [dict create live 1 delay $delay duty $duty \
-        settle_delay [trim::settled_after $delays $start $period $count 1.5e-12] \
-        settle_duty [trim::settled_after $duties $start $period $count 0.4]]]
+        change_delay [trim::last_change $delays] change_duty [trim::last_change $duties]]]
 }
 
 # a direction ends at its first dead trim, and every trim after it is written dead
