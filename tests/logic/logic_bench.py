@@ -31,6 +31,12 @@ ADDR_CTRL, ADDR_STATUS, ADDR_BAND, ADDR_FINE, ADDR_TRIM, ADDR_PI, ADDR_EVENTS, A
 LISTED_MISSES = {f"lock_ff_n40C_1v89_{freq:g}_duty{round(100 * duty)}":
                  "band 15 at fine 63 gives 1.92 ns at ff_n40C_1v89, short of the period, so the band search "
                  "ends in cal_fail" for freq in (400.0, 500.0) for duty in DUTIES}
+LISTED_MISSES["lock_tt_025C_1v80_400_duty40"] = (
+    "at 400 MHz the corrector reaches only 61.75% at clk_dcc at trim 127 with a 50% input, so 51.75% with a 40% "
+    "input, where band 15 at fine 63 reads ph8 at 48.04%, and the lock-band search ends at code 127 in dcc_fail")
+LISTED_MISSES["lock_ss_125C_1v71_400_duty40"] = (
+    "at 400 MHz the corrector reaches only 60.04% at clk_dcc at trim 127 with a 50% input, so 50.04% with a 40% "
+    "input, where band 9 at fine 63 reads ph8 at 47.39%, and the lock-band search ends at code 127 in dcc_fail")
 LISTED_MISSES.update({name: "at 560 MHz the monitor's 200 ns is 14 logic cycles and the synchroniser 2, so the "
                       "synchronised line_ok falls 16 cycles after ph8's last edge and the sequencer registers FAIL "
                       "with cal_fail one cycle later, 17 cycles after it"
