@@ -128,9 +128,10 @@ proc transient_lines {name freq band fine codes} {
 # The top level's clock path, bias, string and follower and the line with the line bench's loads.
 # Every logic input comes through a kit inverter.
 proc line_instance {} {
-    return "xbias vdd 0 en ib_sf ib_dcc ib_mon vhi vlo zebel_bias
+    return "xbias vdd 0 en ib_sf ib_dcc ib_mon ib_mon8 vhi vlo zebel_bias
+rmon8 ib_mon8 0 100k
 xline vdd 0 ck ckb vctrl mode c0 c1 c2 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
-+ mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8 zebel_line"
++ mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 pd0 pd8 mon8 zebel_line"
 }
 
 proc circuit {} {
@@ -180,7 +181,7 @@ proc circuit {} {
     for {set k 0} {$k <= 8} {incr k} {
         append text "ctap$k tap$k 0 30f\n"
     }
-    foreach node {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8} {
+    foreach node {mux1 mux2 mux3 mux4 mux5 mux6 mux7 mux8 smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 sense8 mon8} {
         append text "xload_$node $node 0 0 vdd vdd load_$node sky130_fd_sc_hd__inv_1\n"
     }
     append text "\n* wire loads, estimated as in the top level\n"
