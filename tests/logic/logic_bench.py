@@ -37,11 +37,6 @@ LISTED_MISSES["lock_tt_025C_1v80_400_duty40"] = (
 LISTED_MISSES["lock_ss_125C_1v71_400_duty40"] = (
     "at 400 MHz the corrector reaches only 60.04% at clk_dcc at trim 127 with a 50% input, so 50.04% with a 40% "
     "input, where band 9 at fine 63 reads ph8 at 47.39%, and the lock-band search ends at code 127 in dcc_fail")
-LISTED_MISSES.update({name: "at 560 MHz the monitor's 200 ns is 14 logic cycles and the synchroniser 2, so the "
-                      "synchronised line_ok falls 16 cycles after ph8's last edge and the sequencer registers FAIL "
-                      "with cal_fail one cycle later, 17 cycles after it"
-                      for name in ("dead_band_search_frozen", "dead_lock_trim_frozen", "dead_acquire_frozen",
-                                   "dead_band_search_partial", "dead_lock_trim_partial")})
 
 
 def package_constants():
@@ -91,9 +86,9 @@ LOCK_LIMIT = round(8.0 * 400.0 / DIVIDE)
 FINE_TOP = (1 << PKG["FINE_BITS"]) - 1
 OFFSET_TOP = (1 << PKG["LOCK_TRIM_BITS"]) - 1
 
-# The monitor is the clock monitor cell on ph8, so line_ok falls and rises within that row's limits
-# (200 ns after the last edge, 32 ns after edges return), and the logic synchronises it in two flops.
-MONITOR_FALL_NS = 200.0
+# line_ok falls and rises at the line monitor rows' limits (185 ns after ph8's last edge, 32 ns after
+# edges return), and the logic synchronises it in two flops
+MONITOR_FALL_NS = 185.0
 MONITOR_RISE_NS = 32.0
 SYNC_CYCLES = 2
 
@@ -106,12 +101,12 @@ def monitor_cycles(time_ns, freq):
     return math.ceil(time_ns / logic_period_ns(freq) - 1e-9)
 
 
-# lock falls or the search fails this many cycles after ph8's last edge, at worst at the top frequency
-DEAD_LINE_LIMIT = monitor_cycles(MONITOR_FALL_NS, max(FREQS)) + SYNC_CYCLES
+# lock falls, loss_of_lock is set or the search fails within this many cycles of ph8's last edge
+DEAD_LINE_LIMIT = 16
 
 
 class LineMonitor:
-    """line_ok as the monitor gives it: low ceil(200 ns / T_ctl) logic cycles after the first cycle
+    """line_ok as the monitor gives it: low ceil(185 ns / T_ctl) logic cycles after the first cycle
     without edges, high again ceil(32 ns / T_ctl) cycles after edges return."""
 
     def __init__(self, freq):
@@ -953,6 +948,11 @@ async def dead_locked_case(bench, case, check):
     restart = await bench.run_until(lambda o: o["state"] == START, 8)
     check(restart is not None, "the search did not restart after the loss of lock")
     check(bench.trace[-1]["loss"] == 1, "loss_of_lock not set")
+    flagged = next((o["cycle"] for o in bench.trace if o["cycle"] > mark and o["loss"]), None)
+    if check(flagged is not None, "loss_of_lock not set on the dead line"):
+        case.figures["dead_loss_cycles"] = flagged - mark - 1
+        check(flagged - mark - 1 <= max(limit, DEAD_LINE_LIMIT),
+              f"loss_of_lock set {flagged - mark - 1} cycles after the line died, at most {max(limit, DEAD_LINE_LIMIT)}")
     await search_fails(bench, case, check, bench.cycle - 1, bound=False)
     searched = [o["band"] for o in bench.trace if o["cycle"] > mark and o["state"] == BAND_SEARCH]
     case.figures["fail_band"] = searched[-1] if searched else None

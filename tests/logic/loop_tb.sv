@@ -3,9 +3,9 @@
 module loop_tb;
   import zebel_pkg::*;
 
-  // The monitor on ph8 falls 200 ns after its last edge, 14 cycles at 70 MHz,
+  // The monitor on ph8 falls 185 ns after its last edge, 13 cycles at 70 MHz,
   // and lock must fall within 16 cycles of that edge.
-  localparam int MONITOR_CYCLES = 14;
+  localparam int MONITOR_CYCLES = 13;
   localparam int LOCK_BOUND = 16;
 
   logic        clk;

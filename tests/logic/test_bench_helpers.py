@@ -197,8 +197,8 @@ class JudgeTest(unittest.TestCase):
 
 class MonitorTest(unittest.TestCase):
     def test_fall_and_rise(self):
-        # 200 ns is 12.5 logic cycles at 500 MHz and 10 at 400 MHz; 32 ns is 2 and 1.6
-        for freq, fall, rise in ((500.0, 13, 2), (400.0, 10, 2), (560.0, 14, 3)):
+        # 185 ns is 11.6 logic cycles at 500 MHz, 9.25 at 400 MHz and 12.95 at 560 MHz; 32 ns is 2, 1.6 and 2.24
+        for freq, fall, rise in ((500.0, 12, 2), (400.0, 10, 2), (560.0, 13, 3)):
             monitor = LineMonitor(freq)
             readings = [monitor.update(False) for _ in range(fall + 1)]
             self.assertEqual(readings.index(False), fall, msg=f"{freq:g} MHz")
@@ -208,7 +208,7 @@ class MonitorTest(unittest.TestCase):
     def test_a_short_gap_is_not_a_dead_line(self):
         monitor = LineMonitor(500.0)
         for _ in range(5):
-            for _ in range(12):
+            for _ in range(11):
                 self.assertTrue(monitor.update(False))
             self.assertTrue(monitor.update(True))
 

@@ -240,9 +240,9 @@ class SequenceTest(unittest.TestCase):
 
     def test_invalid_band_after_a_valid_early_one_sets_cal_fail(self):
         # band 4 reads valid and early at fine 63 (1942.5 ps), band 5 (2157.5 ps) is past the loss point;
-        # a frozen line reads band 4's pattern on, and the line monitor ends the search instead, 13 cycles
+        # a frozen line reads band 4's pattern on, and the line monitor ends the search instead, 12 cycles
         # of 16 ns into band 5 and two synchroniser cycles later
-        for kind, last in (("low", 16 + 3 * B + 8 * 6), ("high", 16 + 3 * B + 8 * 6), ("frozen", 16 + 3 * B + 8 * 5 + 16)):
+        for kind, last in (("low", 16 + 3 * B + 8 * 6), ("high", 16 + 3 * B + 8 * 6), ("frozen", 16 + 3 * B + 8 * 5 + 15)):
             trace = Loop(plant(line=linear_line(lock_band=5), dead_above_ps=2100.0, dead_kind=kind),
                          CONSTANTS).run(600)
             self.assertTrue(trace.cal_fail, kind)
@@ -260,8 +260,8 @@ class SequenceTest(unittest.TestCase):
 
 class LineMonitorTest(unittest.TestCase):
     def test_fall_and_rise_in_logic_cycles(self):
-        # 200 ns and 32 ns at 20, 16 and 14.29 ns a logic cycle
-        for freq, fall, rise in ((400.0, 10, 2), (500.0, 13, 2), (560.0, 14, 3)):
+        # 185 ns and 32 ns at 20, 16 and 14.29 ns a logic cycle
+        for freq, fall, rise in ((400.0, 10, 2), (500.0, 12, 2), (560.0, 13, 3)):
             monitor = LineMonitor(freq, True)
             self.assertEqual((monitor.fall, monitor.rise), (fall, rise), freq)
             seen = []
@@ -277,7 +277,7 @@ class LineMonitorTest(unittest.TestCase):
         seen = []
         for cycle in range(40):
             seen.append(monitor.line_ok)
-            monitor.step(not 5 <= cycle < 5 + 12)
+            monitor.step(not 5 <= cycle < 5 + 11)
         self.assertTrue(all(seen))
 
     def test_dead_from_rest(self):
@@ -318,9 +318,9 @@ class DeadLineTest(unittest.TestCase):
             self.assertEqual(trace.trim[first:first + 3 * B:B], [72, 88, 96], kind)
             self.assertTrue(trace.cal_fail, kind)
             self.assertFalse(trace.dcc_fail, kind)
-            # the trial at 96 starts at 2B into the search: 13 cycles to the monitor's fall, 2 to the
+            # the trial at 96 starts at 2B into the search: 12 cycles to the monitor's fall, 2 to the
             # synchroniser's output and one to FAIL
-            self.assertEqual(len(trace.state) - 1, first + 2 * B + 13 + 3, kind)
+            self.assertEqual(len(trace.state) - 1, first + 2 * B + 12 + 3, kind)
             self.assertEqual((trace.band[-1], trace.fine[-1]), (0, 0), kind)
 
     def test_dead_line_in_acquisition_sets_cal_fail(self):
@@ -329,7 +329,7 @@ class DeadLineTest(unittest.TestCase):
         self.assertTrue(trace.cal_fail)
         self.assertEqual(trace.losses, 0)
         self.assertIsNone(trace.lock_cycle)
-        self.assertEqual(len(trace.state) - 1, 1 + 13 + 3)
+        self.assertEqual(len(trace.state) - 1, 1 + 12 + 3)
 
     def test_preset_start_waits_for_the_line_to_start(self):
         # no edges in the first cycle, so the monitor and its synchroniser are low for the first few cycles
@@ -342,7 +342,7 @@ class DeadLineTest(unittest.TestCase):
     def test_dead_line_while_locked_clears_lock_within_16_cycles(self):
         # a line resting low or high reads two invalid patterns first, while a frozen one is left to the
         # monitor; the first cycle without edges is cycle 300
-        for freq, fall in ((400.0, 10), (500.0, 13), (560.0, 14)):
+        for freq, fall in ((400.0, 10), (500.0, 12), (560.0, 13)):
             for kind, dropped in (("low", 302), ("high", 302), ("frozen", 300 + fall + 2)):
                 test = Freezing(linear_line(), freq_mhz=freq, duty=flat_duty(), after=300, dead_kind=kind)
                 trace = Loop(test, dict(CONSTANTS, LOCKED_DEPTH=64)).run(400, preset=(2, 31, 64))
@@ -360,7 +360,7 @@ class DeadLineTest(unittest.TestCase):
         for stages in (2, 3):
             test = Freezing(linear_line(), freq_mhz=500.0, duty=flat_duty(), after=300, dead_kind="frozen")
             trace = Loop(test, dict(CONSTANTS, LOCKED_DEPTH=64, LINE_SYNC_STAGES=stages)).run(400, preset=(2, 31, 64))
-            self.assertEqual(trace.lock.index(False, trace.lock_cycle), 300 + 13 + stages, stages)
+            self.assertEqual(trace.lock.index(False, trace.lock_cycle), 300 + 12 + stages, stages)
 
     def test_line_that_returns_locks_again(self):
         # frozen for 18 cycles from cycle 300: START waits out the low line_ok and the search runs again
@@ -369,7 +369,7 @@ class DeadLineTest(unittest.TestCase):
         self.assertEqual(trace.losses, 1)
         self.assertFalse(trace.cal_fail)
         restart = trace.state.index(START)
-        self.assertEqual(restart, 300 + 13 + 3)
+        self.assertEqual(restart, 300 + 12 + 3)
         self.assertEqual(trace.line_ok.index(True, restart), 318 + 2 + 2)
         self.assertTrue(trace.lock[-1])
         relock = trace.lock.index(True, restart)

@@ -49,7 +49,7 @@ A second clock monitor watches ph8 through its tap buffer's dummy sampler output
 | TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK, FINE_SEARCH, and ACQUIRE and LOCK_DETECT before lock once the line's edges have been seen since the start | FAIL with cal_fail on the next edge, line at band 0, fine 0 |
 | lock held (LOCKED, HOP, or the fast gear with lock) | lock cleared, loss_of_lock set, EVENTS counts one, CTRL.preset cleared and the sequence restarted at START, as after two invalid patterns |
 
-The lock output is the lock register gated by the synchronised line_ok. It therefore falls on the edge where the synchroniser's output falls, the second edge after line_ok falls, and the loss of lock is taken on the edge after. A monitor that falls at most 200 ns after ph8's last edge takes up to 14 logic cycles at 70 MHz (560 MHz), so lock falls within 16 logic cycles of that edge. In a search, FAIL follows on the third edge after line_ok falls. A line still dead after a loss of lock ends the new START in cal_fail, so both flags are then set.
+The lock output is the lock register gated by the synchronised line_ok. It therefore falls on the edge where the synchroniser's output falls, the second edge after line_ok falls, and the loss of lock is taken on the edge after. A monitor that falls at most 185 ns after ph8's last edge (the line monitor's row) takes up to 13 logic cycles at 70 MHz (560 MHz), so lock falls within 15 logic cycles of that edge, and loss_of_lock is set, or a search ends in FAIL with cal_fail, within 16. In a search, FAIL follows on the third edge after line_ok falls. A line still dead after a loss of lock ends the new START in cal_fail, so both flags are then set.
 
 ## Loop
 

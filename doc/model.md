@@ -47,7 +47,7 @@ The two gears, the lock window, the band hop and the false-lock rejection follow
 
 B is TRIM_CYCLES_PER_BIT. A trial bit of either trim search is dropped when cmp_high reads 1 on the last of its B cycles. A band step takes 4 cycles to settle and then 4 decisions, as in the band search. A failure puts the line at band 0, fine 0 and leaves the trim where it was. From the first cycle of START a search that stops at band b locks after 16 + 3B + 8(b + 1) + 6B + 8 + 24 cycles plus those of acquisition and lock detection. With b = 15, 8 cycles of acquisition, 16 of lock detection and one failed lock window of 24, that is 224 + 9B, or 368 cycles (7.36 µs at 400 MHz) with B = 16.
 
-The plant says for every cycle whether ph8 carries edges at that cycle's settings, and the model's line monitor follows it. Its line_ok falls once the line has carried no edges for ceil(200 ns / T_ctl) logic cycles and rises once edges have been back for ceil(32 ns / T_ctl) cycles, and the logic reads it LINE_SYNC_STAGES synchroniser cycles (2) later. With T_ctl eight reference periods, the fall takes 10, 13 and 14 cycles at 400, 500 and 560 MHz and the rise 2, 2 and 3. The monitor starts settled on the setting of the first cycle, which the line holds through reset. The synchronised line_ok acts as follows:
+The plant says for every cycle whether ph8 carries edges at that cycle's settings, and the model's line monitor follows it. Its line_ok falls once the line has carried no edges for ceil(185 ns / T_ctl) logic cycles and rises once edges have been back for ceil(32 ns / T_ctl) cycles, and the logic reads it LINE_SYNC_STAGES synchroniser cycles (2) later. With T_ctl eight reference periods, the fall takes 10, 12 and 13 cycles at 400, 500 and 560 MHz and the rise 2, 2 and 3. The monitor starts settled on the setting of the first cycle, which the line holds through reset. The synchronised line_ok acts as follows:
 
 - START reads it on its last cycle only, so a restart can wait out a monitor that is still low.
 - In TRIM, BAND_SEARCH, LOCK_TRIM, BAND_CHECK and FINE_SEARCH, and in acquisition and lock detection before lock (from a preset too, once the line has been seen carrying edges since the start, since a preset start has no START to wait in), a low line_ok ends the search in FAIL with cal_fail on the next cycle.

@@ -10,13 +10,13 @@ The monitor is the clock monitor described in the note on the duty-cycle correct
 | ib_mon8 | zebel_bias | output | 2 uA sourced into the line monitor's diode |
 | d_line_ok | zebel_top | output | line_ok through a kit buf_1, after d_clock_ok |
 
-The logic synchronises line_ok in two flops. line_ok must fall within 200 ns of ph8's last edge (14 logic cycles at 70 MHz), so that the logic clears lock within 16 cycles, and it must rise within 32 ns of ph8's first edge back.
+The logic synchronises line_ok in two flops. line_ok must fall within 185 ns of ph8's last edge (13 logic cycles at 70 MHz), so that with the synchroniser's two cycles and the register that acts on it the logic clears lock, sets loss_of_lock or ends a search within 16 cycles, and it must rise within 32 ns of ph8's first edge back.
 
 ## Bench
 
 The monitor bench (benches/monitor.sp) keeps its clock-monitor part and adds four copies of the line monitor's path, at 400 and 560 MHz, one stopped with ph8 low and one with ph8 high. A pulse source passes through a kit nand2 (stuck low) or nor2 (stuck high) and a kit inverter into ph8, which gives a line-like edge. ph8 feeds a zebel_tap_buffer loaded as in the line (30 fF on the tap output, a kit inverter on each other auxiliary output, the 4 fF and 5 fF wire loads). aux_smp drives a kit inverter, the 15 fF route and a monitor with an ideal 2 uA source of its own. ph8 runs from the start, stops from 300 ns to 600 ns and runs again to 900 ns. The gate switches halfway through the clock level that it passes, so ph8 has no runt pulse at either end of the stop.
 
-Each copy prints the time from ph8's last edge to line_ok's fall, the time from ph8's first edge back to line_ok's rise, and 1 when line_ok stayed above half the supply from 40 ns until the stop and from 40 ns after the restart to the end. The bench also prints the worst of the four copies (line_ok_fall_ns, line_ok_rise_ns and line_ok_held), which the rows line_monitor_time_to_low, line_monitor_time_to_high and line_monitor_no_false_alarm bound at 200 ns, 32 ns and 1 at every corner. The measures are tested on ideal waveforms with known times, different in every copy, and on a line_ok that never falls, which must leave its figures without a number (tests/monitor_measure_test.tcl), and the worst is read from the same waveforms with the frequencies swapped as well.
+Each copy prints the time from ph8's last edge to line_ok's fall, the time from ph8's first edge back to line_ok's rise, and 1 when line_ok stayed above half the supply from 40 ns until the stop and from 40 ns after the restart to the end. The bench also prints the worst of the four copies (line_ok_fall_ns, line_ok_rise_ns and line_ok_held), which the rows line_monitor_time_to_low, line_monitor_time_to_high and line_monitor_no_false_alarm bound at 185 ns, 32 ns and 1 at every corner. The measures are tested on ideal waveforms with known times, different in every copy, and on a line_ok that never falls, which must leave its figures without a number (tests/monitor_measure_test.tcl), and the worst is read from the same waveforms with the frequencies swapped as well.
 
 ## Results (schematic)
 
