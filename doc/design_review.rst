@@ -325,25 +325,33 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - The line bench holds the lock band of each corner and frequency at fine 63 at 44% and 56% input duty,
        and live_settings takes a dead setting's delay from a reading where it is live. The model's plant
        reads delay and duty by trim code in the lock band.
-     - line bench ``live_settings`` (the lock-band holds); model bench and logic bench cases (sequence and
-       model work, not built yet; pending)
+     - line bench ``live_settings`` (the lock-band holds); the trim tables of ``make plant-tables`` with dead
+       trims, and the logic bench's check that no case tries one; logic bench case
+       ``lock_band_early_after_trim``; the model bench's own plant reads no trim table yet (pending
+       ``lock_time``)
    * - DR42
      - A frozen line keeps lock for 12,251 logic cycles, with every tap dead and flagged valid.
      - high
      - A second clock monitor watches ph8 through its tap buffer's dummy sampler output and clears lock
        within 16 logic cycles; in the search a dead line ends in cal_fail at once.
-     - monitor bench on ph8; logic bench case bounded at 16 cycles (sequence work, not built yet; pending)
+     - monitor bench rows ``line_monitor_time_to_low`` (185 ns), ``line_monitor_time_to_high`` and
+       ``line_monitor_no_false_alarm`` at every corner; logic bench cases ``dead_locked_frozen`` and
+       ``dead_locked_partial`` (lock within 15 cycles, loss_of_lock within 16) and the dead-line cases of each
+       search state; ``loop_tb.sv``
    * - DR43
      - The lock time had about one failed lock window of slack, and the model ran one noise seed.
      - medium
      - The sequence is counted with one failed lock window, and lock_time is the worst over several seeds.
-     - model row ``lock_time`` at every corner (model work, not built yet; pending)
+     - the sequence counts 224 + 9B = 368 cycles with B = 16 and one failed window (logic bench budget,
+       model tests); model row ``lock_time`` over several seeds at every corner (model bench in CI, not built
+       yet; pending)
    * - DR44
      - The logic bench's list of misses could not fail, and its corner cases ran with a flat duty table.
      - medium
      - A listed case that passes fails the bench until it leaves the list; the corner cases take each
        corner's duty table.
-     - logic bench (sequence work, not built yet; pending)
+     - logic bench: a listed miss that passes fails it; the corner cases run on each corner's measured line
+       and trim tables with 40%, 50% and 60% inputs
    * - DR45
      - The cell bench loaded only the true outputs of its chain, and lead_error compared C1 with C5 while
        the duty was still settling along the chain.
@@ -386,8 +394,9 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - The lock-band search is 6 bits centred on the start result; the line bench holds the lock band at 44%
        and 56% input duty; the plant tables record a trim that kills the line; the second monitor watches
        ph8.
-     - line bench ``live_settings`` (the lock-band holds); sequence, plant tables and monitor (sequence work,
-       not built yet; pending)
+     - line bench ``live_settings`` (the lock-band holds); the centred lock-band search (logic bench, model
+       tests, ``loop_tb.sv``); the plant tables' dead trims; the monitor bench's line monitor rows; the logic
+       bench's dead-line cases
    * - DR51
      - The line about doubles a duty error in the lock band at ss, so one trim code moves tap8 by about
        0.61% against the budget's 0.35%, and a 40% input at ss and 400 MHz may need more reach than the trim
@@ -402,8 +411,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - The band is read again at fine 63 after its trim and moved up one band if early; the sequence is
        224 + 9B cycles with one failed window counted.
-     - model row ``lock_time``; logic bench case of a band lost to its trim (sequence work, not built yet;
-       pending)
+     - logic bench case ``lock_band_early_after_trim`` and the model's test of the move up one band; model
+       row ``lock_time`` (pending)
    * - DR53
      - The plan's 500 CPU minutes could not fit 60 minutes on 8 cores, and several speed-ups were bundled
        into one item.

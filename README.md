@@ -49,12 +49,18 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | W | the line bench of commit d6260be at tt_025C_1v80 on the machine of run R, the reference for its CPU |
 | D | duty bench runs at 500 MHz (`make duty`, out of CI), listed in doc/notes/duty.md |
 | MT, MS, MF | the model bench at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 (`make model`, out of CI), described in doc/model.md |
+| LT | the loop bench at tt_025C_1v80 through `signoff sim`, commit 625e8eb (the sequence with the lock-band trim search, the band read again and the line monitor on ph8) |
+| LB | `python3 tests/logic/run.py logic_bench`, commit 59bac84, on the measured tables of runs PL and PT of the plant notes (doc/notes/plant.md) |
+| MN | the monitor bench at each corner through `signoff sim`, commit a28d8a1 (the line monitor's four copies), in doc/notes/monitor.md |
 
 | Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | closed loop locks from a 50 ps preset (1), two-run form, run L | 1 | 1 | **0: no band reaches one period** |
 | static phase error (≤ 20 ps), transistor cycles at the settled code, run L | 6.58 ps | 1.94 ps | **no lock** |
 | power at 500 MHz (≤ 8 mW, tt only), run L | 5.66 mW | | |
+| closed loop at tt with the line monitor, run LT: lock (1), static phase error, power, model settling | 1, 0.67 ps, 6.03 mW, 8.5% | | |
+| line monitor on ph8, fall after the last edge (≤ 185 ns, project row), run MN | 83.15 ns | 94.70 ns | 73.35 ns |
+| line monitor on ph8, rise after the first edge (≤ 32 ns, project row), run MN | 1.92 ns | 3.45 ns | 1.17 ns |
 | model settling against the settling run (≤ 20%), run L | 5.6% | 3.5% | **no lock** |
 | lowest lock frequency (≤ 400 MHz), run R | 387.05 MHz | 293.77 MHz | **519.21 MHz** |
 | highest lock frequency (≥ 560 MHz), run R | 840.19 MHz | 633.81 MHz | 1114.24 MHz |
@@ -71,7 +77,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | lock time from reset (≤ 8 µs), model, runs MT, MS, MF | 6.54 µs | 5.58 µs | **20 µs run length: no band reaches one period at 400 and 500 MHz** |
 | false locks accepted (0), model, runs MT, MS, MF | 0 of 12 | 0 of 12 | 0 of 12 |
 | added random jitter (≤ 4 ps rms), model estimate, run MT | 1.13 ps (low by an unknown amount) | **not obtained** | **not obtained** |
-| logic bench failures (0), run L | **3 (listed misses)** | | |
+| logic bench failures (0), run LB | **8 (listed misses: ff at 400 and 500 MHz, a 40% input at 400 MHz at tt and ss)** | | |
 | logic reset, unknown outputs (0, Icarus), run L | 0 | | |
 | CTRL cleared and set again (project row enable_cycle, 1), run E | 1 | | |
 
@@ -162,7 +168,7 @@ within one logic cycle (16 ns) on the settling run's times (doc/notes/loop.md, C
 | `make enable-cycle` | the loop bench at tt_025C_1v80 with the enable cycle, outside CI |
 | `make line-sweep CORNER=...` | the line bench with all 64 fine codes in every band, outside CI |
 | `make crossings` | each block's shortest bench at ss −40 °C 1.71 V, ff 125 °C 1.71 V and tt with passives low and high |
-| `make plant-tables` | the line tables of the model and the logic bench (tests/cases/plant_*.txt) |
+| `make plant-tables` | the line and trim tables of the model and the logic bench (tests/cases/plant_CORNER.txt and plant_trim_CORNER.txt), about 55 to 85 CPU minutes a corner |
 | `make plots` | the lock transient plot from the last `make` run |
 
 On a fresh machine `bash .ci/run` installs what the project uses (Tcl, patch, NumPy, SciPy, Matplotlib and

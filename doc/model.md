@@ -155,7 +155,7 @@ The line scans use the project's one scan procedure (benches/lib/scan.tcl), each
 
 Before these changes the bench took about 70 CPU minutes a corner, measured in parts at tt_025C_1v80: 628 and 624 CPU s for the 400 and 500 MHz band scans with the string and follower in the circuit, and 97 CPU s for one bias sweep of 361 points, of which the noise decks ran fifteen. Under the sign-off's ngspice settings (hsa compatibility) every point of a DC sweep of the noise circuit costs about 0.3 CPU s. The scans now take half the time without the string, and the sweeps a quarter. The kick transient keeps its twenty kicks a node, and the scans keep every setting that the table holds, so the bench still needs about 32 CPU minutes, three times the 10 minutes aimed at for CI. The scans (about 14 minutes) and the kick transient (about 9) are the larger part. The bias sweeps are slower at the other corners: the three noise decks took 612 CPU s at ss_125C_1v71, and at ff_n40C_1v89 two of them had run 840 and 598 CPU s without ending when the run was stopped.
 
-The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scans alone at each corner and copies line.txt to tests/cases/plant_CORNER.txt.
+The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scans alone at each corner, copies line.txt to tests/cases/plant_CORNER.txt, and runs the trim bench (benches/plant_trim.tcl) for tests/cases/plant_trim_CORNER.txt. The plant notes (doc/notes/plant.md) describe both tables and their runs. The logic bench reads both, while the model bench's own plant reads no trim table yet.
 
 ## Results
 
@@ -199,13 +199,7 @@ The planted fault tests/faults/dac_upside_down.patch swaps the string's ends in 
 
 Run M, the first run at tt_025C_1v80 on the first-cut line, found the comparator wired with the inverse sense (model notes, Duty loop polarity). Its figures are superseded by run MT.
 
-| Table | Source |
-|---|---|
-| tests/cases/plant_tt_025C_1v80.txt | run M's line.txt |
-| tests/cases/plant_ss_125C_1v71.txt | not written: `make plant-tables` at ss_125C_1v71 stopped in the 560 MHz scan (see below) |
-| tests/cases/plant_ff_n40C_1v89.txt | `make plant-tables` at ff_n40C_1v89 |
-
-The tables in tests/cases come from the first-cut line of commit e09ecde and were not written again. `make plant-tables` no longer stops on a swallowed edge, since the bench lists such a setting as dead, but it has not been run since.
+The tables in tests/cases were written again from the present line by `make plant-tables` (runs PL and PT of the plant notes).
 
 ## Tests
 

@@ -11,6 +11,8 @@ The duty bench (benches/duty.tcl) runs the corrector, the splitter and the line 
 | touch-up | 3 | the last three bits again in the lock band at fine 63 |
 | final | 1 | the chosen trim in the lock band, taps recorded at T/200 |
 
+The bench replays the logic's earlier sequence (seven trim bits at the start setting, then a three-bit touch-up), not the present one, which searches bits 6 to 4 at the start setting and a 6-bit window centred on that result in the lock band at fine 63. Its figures below are therefore those of the earlier sequence. The present sequence's duty at tap8 after the lock-band search is shown by the logic bench on the measured trim tables (logic reference, Bench results), not yet by a transistor run of the corrector and line.
+
 The search and the trials run at T/50 and the final run at T/200. A trial keeps bit k when the comparator's output is high near the end of the trial, which means that vsense is above vref, so ph8 is high for less than half the period.
 
 A trial lasts ten periods and the comparator is clocked once, one period before its end. The filter cannot settle in that time, so each trial starts its two filter nodes with .ic at an estimate of their settled level. The estimate is interpolated in code between the two trials that bracket the search, whose settled levels are the means of sense8 measured in their own runs. The line's first cycles after the start move the filter by up to 0.1 V before the comparator's edge, so the estimate is lowered by a shift that is learnt from trial to trial (the difference between vsense at the decision and the trial's settled level). A trial whose estimate was more than 30 mV from its own settled level is run once more, started at that level less the shift, and only such close starts teach the shift. The decision is still the transistor comparator's on its real input, but it can be wrong by one or two codes where the settled level lies within a few tens of mV of vref. In the band search, a band whose ph4 or ph8 no longer switches in the last two periods (a narrow input at trim 64 can die in a slow mode-0 band) counts as short of one period.

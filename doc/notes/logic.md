@@ -41,3 +41,12 @@ Two rules were added, with their counts in zebel_pkg. A run of one decision over
 The loop test's drift of 10 codes now returns to acquisition after 2 or 3 steps instead of 8, because its plant is noiseless. A second drift with one decision in 1000 reversed keeps every run short and still returns after eight steps. A delay step of more than a band's span while locked is now a loss of lock.
 
 The closed loop on transistors was not run with the new start. Its decks now have the line in band 0 at the operating point and through reset, rather than band 8.
+
+## Lock-band trim and line monitor
+
+The touch-up described above is gone. The start setting now searches trim bits 6 to 4 only, and the lock band searches six bits over the 64 codes centred on that result, with its first trial at the result, because a full search there starting at code 64 killed the line at ss_125C_1v71 and 560 MHz with a 40% or 60% input (DR41 and DR50 of the design review). The measured trim tables (plant notes) show why the window is needed: the trim that gives 50% at tap8 lies at 67.8 to 71.4 at the start setting and at 69.6 to 82.9 in the lock bands, and at ss_125C_1v71 and 560 MHz the lock band carries edges only from trim 44 to 92. The lock band is read again after its trim and moved up one band when it has turned early, since the trim moves the delay by up to 1.3 ps a code at ss. The logic bench case lock_band_early_after_trim covers that move.
+
+A second clock monitor watches ph8. The first cut judged a low line_ok as a dead line in acquisition from a preset as well, but in the loop bench the preset loads about 20 ns after reset, before the line has carried an edge and while the monitor still reads low from the operating point, so every preset start would have ended in cal_fail. Acquisition before lock now judges the line only once line_ok has been seen high since the start. The logic testbench holds a case of a preset start that waits for the line's first edges (loop_tb.sv), and the model follows the same rule.
+
+The bound of 16 logic cycles from ph8's last edge first took the monitor at the clock monitor row's 200 ns, 14 cycles at 70 MHz. With the two synchroniser cycles the lock flag, gated by the synchronised line_ok, fell within 16, but loss_of_lock and a search's cal_fail are registered one cycle later and came at 17 (five logic bench cases at 560 MHz). The line monitor has its own rows now, with the fall bounded at 185 ns (13 cycles at 70 MHz), which the monitor meets with 94.7 ns at worst (ss_125C_1v71, run MN of the README), so all three follow within 16 cycles.
+
