@@ -44,7 +44,7 @@ jitter rows are the specification's, and the others are the project's own block 
 are listed in `signoff/pending` with their reasons. The runs are those of the README's results: G is the
 clean-clone `.ci/run` of commit ca0e946, K the whole transistor closed loop at tt_025C_1v80 (`make loop-full`), E the enable cycle at tt_025C_1v80 (`make enable-cycle`, commit ba6d061),
 Q the phase detector and sense benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, MT, MS and
-MF the model bench runs of doc/model.md, X the crossings of doc/crossings.md, and B the `.ci/run` of commit
+MF the model bench runs of doc/model.md (on the earlier sequence), MN the monitor bench of commit a28d8a1 (doc/notes/monitor.md), LB the logic bench of commit 59bac84 on the measured schematic tables (doc/logic.md), X the crossings of doc/crossings.md, and B the `.ci/run` of commit
 1514de1 on the first-cut line.
 
 | Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
@@ -63,7 +63,7 @@ MF the model bench runs of doc/model.md, X the crossings of doc/crossings.md, an
 | Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | G |
 | Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | G |
 | Tap duty cycle after correction, 50% input, 500 MHz | 48 to 52% | 45.3 to 46.3% (missed) | 49.4 to 53.9% (missed) | 47.6 to 48.6% (missed) | D |
-| Lock time from reset, worst of 400, 500, 560 MHz | ≤ 8 µs (model) | 6.54 µs | 5.58 µs | no lock at 400 and 500 MHz (missed) | MT, MS, MF |
+| Lock time from reset, worst of 400, 500, 560 MHz, earlier sequence | ≤ 8 µs (model) | 6.54 µs | 5.58 µs | no lock at 400 and 500 MHz (missed) | MT, MS, MF |
 | False locks accepted | 0 (model) | 0 of 12 | 0 of 12 | 0 of 12 | MT, MS, MF |
 | Added random jitter, 10 kHz to 250 MHz | ≤ 4 ps (model) | 1.13 ps (estimate, low by an unknown amount) | not obtained | not obtained | MT |
 | Phase detector aperture offset, nominal | ±8 ps | 0.60 ps | 0.87 ps | 0.48 ps | Q |
@@ -72,6 +72,8 @@ MF the model bench runs of doc/model.md, X the crossings of doc/crossings.md, an
 | Corrector trim step | ≤ 0.35% | 0.28% | 0.24% | 0.31% | B |
 | Corrector reach, wider and narrower pulse | ≥ 250 ps | 312, 308 ps | 277, 278 ps | 334, 328 ps | B |
 | Missing-clock detection time | 50 to 200 ns | 83 ns | 94 ns | 73 ns | B |
+| Dead-line detection time, ph8 stopped at 400 or 560 MHz | ≤ 185 ns | 83.2 ns | 94.7 ns | 73.4 ns | MN |
+| Lock from reset, logic around the plant of the measured tables, worst of 400, 500, 560 MHz | ≤ 8 µs | 6.52 µs | 5.56 µs | 4.54 µs at 560 MHz, no lock at 400 and 500 MHz | LB |
 
 The bias reference gives 17.4 to 22.6 µA to the follower at every corner and crossing (bias bench on the schematic, runs v4 of commit ef417c8 in doc/notes/bias.md); the first cut fell to 0.65 µA at ss −40 °C 1.71 V (run X).
 
