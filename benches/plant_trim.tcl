@@ -1,5 +1,6 @@
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib vctrl.tcl]
+source [file join [file dirname [info script]] lib line_controls.tcl]
 source [file join [file dirname [info script]] lib trim_points.tcl]
 
 proc fail {message} {
@@ -73,31 +74,6 @@ proc hold_times {period segments} {
     return $times
 }
 
-proc band_levels {band} {
-    global vdd
-    set levels [list [expr {$vdd * (1 - $band / 8)}]]
-    foreach bit {0 1 2} {
-        lappend levels [expr {$vdd * (1 - ((($band % 8) >> $bit) & 1))}]
-    }
-    return $levels
-}
-
-proc pwl_text {times values} {
-    global ramp
-    set previous [lindex $values 0]
-    set points [list 0 $previous]
-    foreach pair [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$value != $previous} {
-            set start [lindex $pair 0]
-            lappend points [format %.6g $start] $previous [format %.6g [expr {$start + $ramp}]] $value
-            set previous $value
-        }
-    }
-    if {[llength $points] == 2} {
-        lappend points 1e-6 $previous
-    }
-    return "\[ [join $points { }] \]"
-}
 
 proc transient_lines {name freq band fine codes} {
     global dir vdd first_edge hold string_settle
