@@ -481,6 +481,11 @@ proc lock_figures {text} {
     } message]} {
         fail "tap error: $message"
     }
+    set step [expr {[lindex [lock_offsets [dict get $names $late]] end] - [lindex [lock_offsets [dict get $names $early]] end]}]
+    if {$step <= 0} {
+        puts [format "ph8 at fine %d lies %.2f ps before fine %d, a falling fine step; the turn is read halfway" \
+            $late [expr {-$step * 1e12}] $early]
+    }
     puts "decision turns between fine $early and $late; tap errors (ps): [join [lmap value $errors {format %.2f [expr {$value * 1e12}]}] { }]"
     puts [format "tap_error_max_ps = %.3f" [expr {[measure::worst_abs $errors] * 1e12}]]
 }

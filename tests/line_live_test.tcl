@@ -195,7 +195,18 @@ set errors [measure::turn_errors $early $late 2e-9]
 check::near "tap3 error at the turn" [lindex $errors 2] 5e-12 1e-16
 check::near "tap8 error at the turn" [lindex $errors 7] 0 1e-16
 check::near "worst error" [measure::worst_abs $errors] 5e-12 1e-16
-check::fails "codes swapped" {measure::turn_errors $late $early 2e-9} {not later}
+check::near "codes swapped, tap3" [lindex [measure::turn_errors $late $early 2e-9] 2] 5e-12 1e-16
+
+# a falling fine step: ph8 1 ps earlier at the late code, tap3 4 ps late at the early code only
+set falling_early {}
+set falling_late {}
+for {set k 1} {$k <= 8} {incr k} {
+    lappend falling_early [expr {$k * 250e-12 + $k * 1e-12 / 16 + ($k == 3 ? 4e-12 : 0)}]
+    lappend falling_late [expr {$k * 250e-12 - $k * 1e-12 / 16}]
+}
+set errors [measure::turn_errors $falling_early $falling_late 2e-9]
+check::near "falling step, tap3" [lindex $errors 2] 2e-12 1e-16
+check::near "falling step, tap8" [lindex $errors 7] 0 1e-16
 check::fails "seven taps" {measure::turn_errors [lrange $early 1 end] $late 2e-9} {eight tap}
 
 

@@ -560,13 +560,12 @@ proc measure::lock_codes {runs} {
 }
 
 # tap errors at the phase detector's turn, halfway between the early and the late code: each tap's
-# offset from tap0, averaged over both codes, less its ideal place k * period / 8
+# offset from tap0, averaged over both codes, less its ideal place k * period / 8. A fine step that
+# falls (ph8 at the late code not later than at the early one) is read the same way, because the loop
+# dithers between the two codes whichever of them is slower.
 proc measure::turn_errors {early late period} {
     if {[llength $early] != 8 || [llength $late] != 8} {
         error "measure: the turn needs eight tap offsets at each code"
-    }
-    if {[lindex $early end] >= [lindex $late end]} {
-        error "measure: the late code's ph8 is not later than the early code's"
     }
     set errors {}
     set k 0

@@ -228,3 +228,7 @@ Attempts at lock_low, each recorded under Earlier cuts and in the note on slow b
 These were run in a deck of the bench's circuit and schedule outside signoff, not through the line bench. The row stands as out of reach of this cell. The fine span is 5.4 to 9.4% against the 11 to 13% planned, and every MIM on the latch gates that widened it also moved the slow end at ss toward the loss of edges.
 
 The cell's own phase-setting devices are not yet sized by Pelgrom's law. The mismatch run has been tried outside signoff on a few samples at tt_025C_1v80 with the sample headers that signoff writes (seeds 1 to 4 before the 5% cut of the secondary pair: 6.27, 8.01, 8.13 and 3.94 ps; seeds 1 to 4 after it: 6.31, 7.97, 8.17 and 3.99 ps), not on the 30 of the row. Through signoff with the committed cell (`signoff sim signoff/zebel.toml line -j 1 --corner tt_025C_1v80 --samples 4 --out build/line/l1mc_tt`, commit 7f28df7) four samples gave 9.99, 8.13, 7.45 and 11.78 ps, all locking in band 10, so the stretch target of 10 ps is missed by sample 4. Note that `--samples` runs every sample at once unless -j is given.
+
+## Falling step at a sample's turn
+
+The clean-clone run of commit 66eef19 stopped mismatch sample 2 at tt_025C_1v80 with no tap error: its phase detector turned between fine 50 (early) and 51 (late), but ph8 read 0.12 ps earlier at fine 51 than at fine 50, and the measure refused a late code whose ph8 was not later. The sample was a new draw, because the line monitor's bias leg and the kit inverter on mon8 add devices to the mismatch run. A falling step of a tenth of a picosecond lies inside the fine curve's known falls (fine_monotonic) and the time step's error, and the loop dithers between the two codes either way, so the measure now reads the turn halfway whichever code is slower and the bench prints the falling step. Replaying that sample's recorded runs through the mended bench gives 5.04 ps of worst tap error.
