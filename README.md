@@ -77,7 +77,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | lock time from reset (≤ 8 µs), model, runs MT, MS, MF | 6.54 µs | 5.58 µs | **20 µs run length: no band reaches one period at 400 and 500 MHz** |
 | false locks accepted (0), model, runs MT, MS, MF | 0 of 12 | 0 of 12 | 0 of 12 |
 | added random jitter (≤ 4 ps rms), model estimate, run MT | 1.13 ps (low by an unknown amount) | **not obtained** | **not obtained** |
-| logic bench failures (0), run LB | **8 (listed misses: ff at 400 and 500 MHz, a 40% input at 400 MHz at tt and ss)** | | |
+| logic bench failures (0), RTL around the model plant on schematic tables, run LB | **8 (listed misses: ff at 400 and 500 MHz, a 40% input at 400 MHz at tt and ss)** | | |
 | logic reset, unknown outputs (0, Icarus), run L | 0 | | |
 | CTRL cleared and set again (project row enable_cycle, 1), run E | 1 | | |
 

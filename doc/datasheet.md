@@ -73,7 +73,7 @@ MF the model bench runs of doc/model.md (on the earlier sequence), MN the monito
 | Corrector reach, wider and narrower pulse | ≥ 250 ps | 312, 308 ps | 277, 278 ps | 334, 328 ps | B |
 | Missing-clock detection time | 50 to 200 ns | 83 ns | 94 ns | 73 ns | B |
 | Dead-line detection time, ph8 stopped at 400 or 560 MHz | ≤ 185 ns | 83.2 ns | 94.7 ns | 73.4 ns | MN |
-| Lock from reset, logic around the plant of the measured tables, worst of 400, 500, 560 MHz | ≤ 8 µs | 6.52 µs | 5.56 µs | 4.54 µs at 560 MHz, no lock at 400 and 500 MHz | LB |
+| Lock from reset, RTL around the model's plant on the measured schematic tables, worst of 400, 500, 560 MHz | ≤ 8 µs (model) | 6.52 µs | 5.56 µs | 4.54 µs at 560 MHz, no lock at 400 and 500 MHz | LB |
 
 The bias reference gives 17.4 to 22.6 µA to the follower at every corner and crossing (bias bench on the schematic, runs v4 of commit ef417c8 in doc/notes/bias.md); the first cut fell to 0.65 µA at ss −40 °C 1.71 V (run X).
 
