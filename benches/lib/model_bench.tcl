@@ -1034,7 +1034,13 @@ proc model_bench::after_codes {freq} {
         return {}
     }
     set lock_setting [model_bench::lock_setting $rows 500]
-    lassign $lock_setting band vctrl
+    return [model_bench::noise_start $lock_setting]
+}
+
+# noise circuit's free run at the lock setting, which leads to the kick and noise decks
+proc model_bench::noise_start {setting} {
+    variable warm
+    lassign $setting band vctrl
     return [list [concat [model_bench::kick_deck free 2e-9 $band $vctrl [expr {$warm + 6}] {}] [list "" model_bench::after_free]]]
 }
 
@@ -1048,6 +1054,19 @@ proc model_bench::after_free {} {
     set kick_state [list $reference $plan $noise]
     return [concat [list [concat [model_bench::kick_deck kick 2e-9 $band $vctrl $total $kicks] \
         [list "" "" [list model_bench::kick_again $band $vctrl $total $kicks]]]] $noise]
+}
+
+proc model_bench::noise_finish {setting} {
+    variable kick_state
+    lassign $setting band vctrl code reached
+    puts "noise_band = $band"
+    puts "noise_code = $code"
+    if {!$reached} {
+        puts "no band reaches one period at 500 MHz, so the noise circuit holds the longest setting, band $band at fine $code"
+    }
+    lassign $kick_state reference plan noise
+    model_bench::kick_figures $reference $plan
+    model_bench::noise_read $noise
 }
 
 # A kick transient that stops on a time step too small (met at ss_125C_1v71) runs once more at
@@ -1157,16 +1176,7 @@ proc model_bench::run {{mode all}} {
 
     # impulse sensitivities and noise densities at the lock setting
     variable lock_setting
-    variable kick_state
-    lassign $lock_setting band vctrl code reached
-    puts "noise_band = $band"
-    puts "noise_code = $code"
-    if {!$reached} {
-        puts "no band reaches one period at 500 MHz, so the noise circuit holds the longest setting, band $band at fine $code"
-    }
-    lassign $kick_state reference plan noise
-    model_bench::kick_figures $reference $plan
-    model_bench::noise_read $noise
+    model_bench::noise_finish $lock_setting
 
     set total 0.0
     dict for {name seconds} $cpu {
