@@ -4,9 +4,9 @@ PLANT_FREQUENCIES ?= 400 500 560
 
 .PHONY: model plant-tables model-test
 
-# the model bench at one corner, outside CI: block measurements, then the phase-domain model
+# the model bench at one corner: block measurements, then the phase-domain model
 model:
-	signoff sim offline/zebel_offline.toml model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
+	signoff sim signoff/zebel.toml model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
 
 # Line tables of the model bench's scan, then the trim points on the lock bands that the new line
 # table gives, one run folder for each corner's scan and for each corner and frequency of the trim
@@ -19,7 +19,7 @@ plant-table-%: plant-line-%
 plant-line-%:
 	@mkdir -p build/plant
 	@echo "line scan at $*"
-	@ZEBEL_MODEL_STAGE=scan ZEBEL_MODEL_SLOTS=$(PLANT_SLOTS) signoff sim offline/zebel_offline.toml model \
+	@ZEBEL_MODEL_STAGE=scan ZEBEL_MODEL_SLOTS=$(PLANT_SLOTS) signoff sim signoff/zebel.toml model \
 	    --corner $* --samples 0 --out build/plant/$* > build/plant/$*.log 2>&1; \
 	run=build/plant/$*/spec/model/$*; \
 	grep -q '^dead_settings = ' $$run/command.log && test -s $$run/line.txt || { tail -n 20 build/plant/$*.log; exit 1; }; \
