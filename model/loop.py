@@ -393,10 +393,23 @@ class Loop:
 
         With stop_after_lock, the run ends that many cycles after lock is first asserted.
         """
+        self.begin(preset)
+        return self.advance(cycles, stop_after_lock)
+
+    def begin(self, preset=None):
         self.trace = Trace()
         self._start(preset)
         self.monitor = None
-        for cycle in range(int(cycles)):
+
+    def advance(self, cycles, stop_after_lock=None, ramp_ps=0.0, until=None):
+        """Up to cycles more cycles of a run begun with begin().
+
+        ramp_ps is added to the plant's drift at the start of every cycle, and until, given the trace,
+        ends the run after the cycle where it first returns true.
+        """
+        for _ in range(int(cycles)):
+            cycle = len(self.trace.state)
+            self.plant.drift_ps += ramp_ps
             self.trace.state.append(self.state)
             self.trace.band.append(self.band)
             self.trace.fine.append(self.fine)
@@ -423,6 +436,8 @@ class Loop:
                     and cycle - self.trace.lock_cycle >= stop_after_lock:
                 break
             self._edge(sample)
+            if until is not None and until(self.trace):
+                break
         return self.trace
 
     def logic_period_us(self):

@@ -163,25 +163,23 @@ def main(argv=None):
         show("dj_inband_rms_ps", dither["dither_inband_rms_ps"])
         show("code_change_interval_us", dither["code_change_interval_us"], "%.1f")
         show("code_change_rate_khz", dither["code_change_rate_khz"])
-        step_ps = dither["step_ps"]
+        show("limit_cycle_period_us", dither["limit_cycle_period_us"], "%.1f")
+        show("limit_cycle_pp_ps", dither["limit_cycle_pp_ps"])
     except ValueError as error:
-        # the loop's corner then takes the step at the longest setting, where the band search ends
-        step_ps = figures.step_at_end(line, 500.0)
-        print(f"the dither is not printed: {error}; the bandwidth takes the step of "
-              f"{step_ps:.3f} ps at band {line.bands[-1]}, fine 63")
+        print(f"the dither and limit cycle are not printed: {error}")
+    try:
+        gear = figures.locked_gear(line, duty, blocks, constants)
+        for name, value, form in gear["figures"]:
+            show(name, value, form)
+        print("\n".join(gear["notes"]))
+    except ValueError as error:
+        print(f"the slew and step recovery are not printed: {error}")
 
     # random jitter at 500 MHz
     isf_path, noise_path = folder / "isf.txt", folder / "noise.txt"
     nodes = read_noise(noise_path, read_isf(isf_path))
     reference_hz = 500e6
-    logic_hz = reference_hz / REFERENCE_PER_LOGIC
-    detector = [node for node in nodes if node["group"] in ("dcc", "split", "lead", "line")]
-    spread_ps = np.sqrt(blocks["pd_sigma_ps"] ** 2
-                        + jitter.budget(detector, reference_hz, None, 10e3, reference_hz / 2)[1] ** 2 * 1e24)
-    corner = figures.bandwidth(step_ps, constants["LOCKED_DEPTH"], logic_hz, spread_ps)
-    show("bandwidth_hz", corner, "%.1f")
-    show("bandwidth_acquire_mhz", figures.bandwidth(step_ps, 1, logic_hz, spread_ps) / 1e6, "%.3f")
-    groups, total = jitter.budget(nodes, reference_hz, corner)
+    groups, total = jitter.budget(nodes, reference_hz, None)
     for group, rms in sorted(groups.items()):
         show(f"rj_{group}_ps", rms * 1e12)
     show("rj_rms_ps", total * 1e12)

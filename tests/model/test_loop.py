@@ -543,7 +543,6 @@ class FigureTest(unittest.TestCase):
         line = LineTable([(500.0, 0, 0, 2300.0), (500.0, 0, 63, 2100.0)])
         with self.assertRaises(ValueError):
             figures.locked_dither(line, flat_duty(), BLOCKS, CONSTANTS)
-        self.assertAlmostEqual(figures.step_at_end(line, 500.0), 200.0 / 63)
 
     def test_settling_from_late_start_when_the_band_cannot_go_early(self):
         result = figures.settling(linear_line(lock_band=0, lock_code=4.5), flat_duty(), BLOCKS, CONSTANTS)
@@ -585,19 +584,13 @@ class FigureTest(unittest.TestCase):
         self.assertAlmostEqual(figures.inband_rms(sine, rate), 2.0 / np.sqrt(2), places=3)
         self.assertLess(figures.inband_rms(slow, rate), 1e-6)
 
-    def test_bandwidth(self):
-        # 5 ps a step every 4096 decisions, 2 ps spread: 5/(4096 sqrt(2 pi) 2) of an error a cycle
-        expected = 5 / (4096 * np.sqrt(2 * np.pi) * 2) * 62.5e6 / (2 * np.pi)
-        self.assertAlmostEqual(figures.bandwidth(5.0, 4096, 62.5e6, 2.0), expected)
-        self.assertAlmostEqual(figures.bandwidth(10.0, 4096, 62.5e6, 2.0), 2 * expected)
-        with self.assertRaises(ValueError):
-            figures.bandwidth(5.0, 4096, 62.5e6, 0.0)
-
     def test_dither_of_the_locked_gear(self):
         constants = dict(CONSTANTS, LOCKED_DEPTH=256)
         result = figures.locked_dither(linear_line(), flat_duty(), BLOCKS, constants)
         self.assertAlmostEqual(result["dither_pp_ps"], 5.0)
         self.assertAlmostEqual(result["code_change_interval_us"], 256 * 8 / 500, delta=0.1)
+        self.assertAlmostEqual(result["limit_cycle_period_us"], 2 * 256 * 8 / 500)
+        self.assertAlmostEqual(result["limit_cycle_pp_ps"], 5.0)
 
 
 class DetectorTest(unittest.TestCase):

@@ -54,11 +54,24 @@ class RunTest(unittest.TestCase):
         out = model(folder(linear_rows()))
         self.assertEqual(out.returncode, 0, out.stderr)
         values = figures(out.stdout)
-        for name in ("lock_time_us", "false_lock_accepted", "rj_rms_ps", "settling_time_ns", "bandwidth_hz"):
+        for name in ("lock_time_us", "false_lock_accepted", "rj_rms_ps", "settling_time_ns"):
             self.assertIn(name, values)
+        self.assertFalse([name for name in values if name.startswith("bandwidth")])
         # 3 release cycles and 16 + 3B + 8 x 3 + 6B + 8 + 24 + 6 with B = 16, at 20 ns a cycle
         self.assertEqual(values["lock_time_us"], "4.500")
         self.assertEqual(values["false_lock_accepted"], "0")
+
+        # a 5 ps step, one an update of 16 ns or of 4096 decisions, and two and three
+        # accumulators for 10 and 20 ps
+        self.assertEqual(values["slew_fast_ps_per_us"], "312.50")
+        self.assertEqual(values["slew_locked_ps_per_us"], "0.07629")
+        self.assertEqual(values["limit_cycle_period_us"], "131.1")
+        self.assertEqual(values["limit_cycle_pp_ps"], "5.000")
+        self.assertEqual(values["recovery_10ps_us"], "131.1")
+        self.assertEqual(values["recovery_20ps_us"], "196.6")
+        self.assertEqual(values["recovery_20ps_fast_gear"], "1")
+        self.assertEqual(values["recovery_20ps_lock_held"], "1")
+        self.assertIn("recovery from -20 ps", out.stdout)
 
     def test_line_short_of_a_period_prints_the_run_length(self):
         # every band short of one period: the band search ends in cal_fail at every frequency
@@ -71,6 +84,8 @@ class RunTest(unittest.TestCase):
         self.assertIn("9 of 9 cases did not lock within it", out.stdout)
         self.assertIn("at 500 MHz no band reaches one period", out.stdout)
         self.assertIn("settling_time_ns is not printed", out.stdout)
+        self.assertIn("the slew and step recovery are not printed: no band reaches one period", out.stdout)
+        self.assertNotIn("recovery_20ps_us", values)
         self.assertIn("rj_rms_ps", values)
         self.assertIn("false_lock_accepted", values)
 
