@@ -15,6 +15,7 @@ from cocotb.triggers import FallingEdge, Timer
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from model import figures as model_figures, package as model_package  # noqa: E402
 from model.plant import DeadLine, LineTable, Plant, TrimTable, pattern_valid  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -343,6 +344,7 @@ class Bench:
         self.writes = []
         self.plant = None
         self.monitor = LineMonitor(500.0)
+        self.before_sample = None
 
     def drive_idle(self):
         dut = self.dut
@@ -357,6 +359,7 @@ class Bench:
 
     async def reset(self, freq):
         self.monitor = LineMonitor(freq)
+        self.before_sample = None
         self.drive_idle()
         self.dut.rst_n.value = 0
         for _ in range(3):
@@ -384,6 +387,8 @@ class Bench:
         await FallingEdge(dut.clk_ctl)
         self.cycle += 1
         out = self.outputs()
+        if self.before_sample:
+            self.before_sample(out)
         plant = self.plant
         decision = plant.sample(out["band"], out["fine"], out["trim"])
         line_ok = self.monitor.update(decision["edges"])
@@ -845,6 +850,105 @@ async def range_end_case(bench, case, check):
     check(events == hops + 1, f"EVENTS reads {events} after {hops} hops and one loss of lock")
 
 
+# Each sign of each step lands at the entry to the code whose decisions agree with it, where the
+# model gives the slowest recovery on the measured tables.
+STEP_RUNS = ((10.0, "upper_entry"), (-10.0, "lower_entry"), (20.0, "upper_entry"), (-20.0, "lower_entry"))
+RECOVERY_TOLERANCE = 0.05
+RECOVERY_SLACK_CYCLES = 4
+PERIOD_SLACK_CYCLES = 2
+AMPLITUDE_TOLERANCE = 0.05
+
+
+async def locked_step(bench, case, constants, preset, step_ps, phase, band_ps):
+    """The RTL from the preset into the locked gear, its line stepped by step_ps at phase of the
+    limit cycle, until the limit cycle has come back. None where the phase never came."""
+    codes, locked, changes = [], [], []
+    start = []
+
+    def follow(out):
+        codes.append(64 * out["band"] + out["fine"])
+        locked.append(out["state"] == LOCKED)
+        row = len(codes) - 1
+        if row and locked[row - 1] and codes[row] != codes[row - 1]:
+            changes.append((row, 1 if codes[row] > codes[row - 1] else -1))
+            if not start and model_figures.step_phases(changes).get(phase) == row:
+                start.append(row)
+                bench.plant.drift_ps += step_ps
+
+    # the rows follow bench.trace from the reset on
+    bench.plant = build_plant(case)
+    await bench.reset(case.freq)
+    bench.before_sample = follow
+    band, fine, _ = preset
+    await bench.run_until(lambda o: False, 2)
+    await bench.write(ADDR_FINE, fine)
+    await bench.write(ADDR_BAND, band)
+    await bench.write(ADDR_CTRL, 0x13)
+    depth = constants["LOCKED_DEPTH"]
+    stepped = await bench.run_until(lambda o: bool(start), 8 * depth + 1000)
+    if stepped is None:
+        return None
+    start = start[0]
+    logic_us = DIVIDE / case.freq
+    errors = [o["error"] for o in bench.trace]
+    upper = model_figures.step_phases(changes)["upper_entry"]
+    cycle = model_figures.limit_cycle(codes[:upper + 1], errors, locked[:upper + 1], logic_us)
+    watch = model_figures.StepWatch(start, cycle["mean_ps"], band_ps)
+    if not watch.over(start, codes[start], codes[start - 1], errors[start], locked[start - 1]):
+        await bench.run_until(lambda o: watch.over(len(codes) - 1, codes[-1], codes[-2], o["error"], locked[-2]),
+                              (constants["STEADY_STEPS"] + 3) * depth)
+    bench.before_sample = None
+    trace = bench.trace
+    response = model_figures.step_response(
+        codes, [o["error"] for o in trace], locked, [o["state"] in (ACQUIRE, LOCK_DETECT, HOP) for o in trace],
+        [bool(o["lock"]) for o in trace], start, cycle["mean_ps"], band_ps, logic_us)
+    return dict(response, limit_cycle=cycle, false_locks=false_locks(trace, bench.plant.period_ps))
+
+
+async def step_case(bench, case, check):
+    """Steps of 10 and 20 ps of each sign on the RTL in the locked gear, against the model's runs
+    from the same preset on the same plant."""
+    constants = model_package.read()
+    plant = bench.plant
+    preset = model_figures.lock_preset(plant.table, case.freq, constants)
+    band_ps = model_figures.step_at_lock(plant.table, case.freq, preset[0])
+    logic_us = DIVIDE / case.freq
+    model = model_figures.recovery(lambda: build_plant(case), constants, preset, band_ps, STEP_RUNS)
+    expected_cycle = model["limit_cycle"]
+    case.figures["fine_step_ps"] = round(band_ps, 3)
+    case.figures["model_limit_cycle_us"] = round(expected_cycle["period_us"], 3)
+    case.figures["model_limit_cycle_pp_ps"] = round(expected_cycle["pp_ps"], 3)
+    for step_ps, phase in STEP_RUNS:
+        name = f"{step_ps:+.0f}ps"
+        expected = next(run for run in model["runs"] if run["step_ps"] == step_ps and run["phase"] == phase)
+        rtl = await locked_step(bench, case, constants, preset, step_ps, phase, band_ps)
+        if not check(rtl is not None, f"{name}: the RTL reached no {phase} in the locked gear"):
+            continue
+        cycle = rtl["limit_cycle"]
+        if step_ps == STEP_RUNS[0][0]:
+            case.figures["limit_cycle_us"] = round(cycle["period_us"], 3)
+            case.figures["limit_cycle_pp_ps"] = round(cycle["pp_ps"], 3)
+        check(abs(cycle["period_us"] - expected_cycle["period_us"]) <= PERIOD_SLACK_CYCLES * logic_us,
+              f"{name}: limit cycle of {cycle['period_us']:.3f} us, the model gives {expected_cycle['period_us']:.3f} us")
+        check(abs(cycle["pp_ps"] - expected_cycle["pp_ps"]) <= AMPLITUDE_TOLERANCE * expected_cycle["pp_ps"],
+              f"{name}: limit cycle of {cycle['pp_ps']:.3f} ps peak to peak, the model gives {expected_cycle['pp_ps']:.3f} ps")
+        check(not rtl["false_locks"], f"{name}: false lock on {len(rtl['false_locks'])} cycles")
+        case.figures[f"recovery_{name}_us"] = None if rtl["recovery_us"] is None else round(rtl["recovery_us"], 3)
+        case.figures[f"model_recovery_{name}_us"] = round(expected["recovery_us"], 3)
+        if check(rtl["recovery_cycles"] is not None, f"{name}: the error never came within {band_ps:.2f} ps of its mean"):
+            slack = max(RECOVERY_SLACK_CYCLES, RECOVERY_TOLERANCE * expected["recovery_cycles"])
+            check(abs(rtl["recovery_cycles"] - expected["recovery_cycles"]) <= slack,
+                  f"{name}: recovery in {rtl['recovery_cycles']} cycles, the model gives {expected['recovery_cycles']}")
+        toward = -1 if step_ps > 0 else 1
+        check(rtl["first_move"] == expected["first_move"] == toward,
+              f"{name}: first code move {rtl['first_move']:+d} (model {expected['first_move']:+d}), against the step {toward:+d}")
+        check(rtl["fast_gear"] == expected["fast_gear"],
+              f"{name}: fast gear {'taken' if rtl['fast_gear'] else 'not taken'}, the model "
+              f"{'takes' if expected['fast_gear'] else 'does not take'} it")
+        check(rtl["lock_held"] and expected["lock_held"], f"{name}: lock lost after the step (RTL "
+              f"{'held' if rtl['lock_held'] else 'lost'}, model {'held' if expected['lock_held'] else 'lost'})")
+
+
 def judge(data):
     """Report lines and failures of a results file. A listed miss that passes fails, as does a listed
     name that is no case, so that the list cannot go stale."""
@@ -1015,6 +1119,8 @@ def cases():
         Case("hold_in_search", synthetic, 500.0, kind="hold"),
         Case("clock_loss", synthetic, 500.0, kind="clock_loss"),
         Case("loss_of_lock", synthetic, 500.0, kind="loss"),
+        Case("step_tt_025C_1v80_500", str(CASES / "plant_tt_025C_1v80.txt"), 500.0, kind="step",
+             trims=str(CASES / "plant_trim_tt_025C_1v80.txt")),
         Case("drift_hops_down", synthetic, 500.0, kind="drift", drift_per_cycle=2e-3, cycles=400000),
         Case("drift_hops_up", synthetic, 560.0, kind="drift", drift_per_cycle=-2e-3, cycles=400000),
         Case("drift_past_band15", synthetic, 400.0, kind="range_end", delay_scale=band15,
@@ -1086,7 +1192,7 @@ KINDS = {
     "dcc_fail": lambda bench, case, check: fail_case(bench, case, check, "dcc_fail"),
     "preset": preset_case, "preset_lock": preset_lock_case, "hold": hold_case, "clock_loss": clock_loss_case,
     "loss": loss_case, "drift": drift_case, "range_end": range_end_case, "dead_search": dead_search_case,
-    "dead_locked": dead_locked_case, "search_death": search_death_case,
+    "dead_locked": dead_locked_case, "search_death": search_death_case, "step": step_case,
 }
 
 
