@@ -195,6 +195,18 @@ Each case checks its outcome and its timing against the sequence table. In every
 
 The 27 cases lock_<corner>_<freq>_duty<d> run on the measured schematic tables of make plant-tables, tests/cases/plant_<corner>.txt (the line's delay by band and fine code) and plant_trim_<corner>.txt (delay and ph8's duty by trim in the start setting and the lock band, with the trims that kill the line marked dead), at 400, 500 and 560 MHz with 40%, 50% and 60% inputs. The plant maps an input duty and a trim to clk_dcc's duty and reads the line's delay shift and ph8's duty there, so the trim moves the delay as well as the duty. Every case fails when the sequence puts a dead trim on the line. The line monitor is modelled at its rows' limits: line_ok falls ceil(185 ns / T_ctl) cycles after the first cycle without edges and rises ceil(32 ns / T_ctl) cycles after they return.
 
+The case step_tt_025C_1v80_500 steps the line's delay while the RTL is in the locked gear, on the tt_025C_1v80 tables at 500 MHz. Each run starts from the preset at the lock band's code nearest one period with trim 64 and reaches the locked gear through acquisition and lock detection, as any preset start does. The bench follows the locked gear's code changes and adds the step to the plant's delay on the cycle where the code enters the code whose decisions agree with the step: +10 and +20 ps at the second upward change (upper_entry), −10 and −20 ps at the first downward change after it (lower_entry). These are the phases where the model gives the slowest recovery, since the run of one decision that hands the loop to the fast gear then counts from the code's entry. The model (model/figures.py) runs the same four steps from the same preset on the same plant, and each RTL run is read with the model's own measurements: the limit cycle between the first two upward changes, and the recovery until the error first comes within one fine step of that cycle's mean. The run must meet the model's figures as follows:
+
+| Quantity | Tolerance | Reason |
+|---|---|---|
+| limit cycle period | 2 logic cycles | both hold each code for LOCKED_DEPTH decisions, so a wrong depth or an extra code is thousands of cycles off |
+| limit cycle peak to peak | 5% | a cycle over three codes reads about twice the model's |
+| recovery time | 5% or 4 logic cycles, whichever is larger | the recovery at the other phases is two thirds of the slowest, so a wrong phase, depth or STEADY_STEPS fails as well as a factor of 2 |
+| first code move | the sign against the step, in both | a loop that moves the wrong way never recovers |
+| gear after the step, lock | the fast gear where the model takes it, lock held throughout | |
+
+Each run ends once the limit cycle has come back, so the case takes about nine accumulators of 4,096 cycles a run (two to reach a whole limit cycle, up to three before the fast gear takes over and one to see the code reverse again), about 150,000 logic cycles and 31 s of the bench's wall time over its four runs.
+
 A case on the list of misses (LISTED_MISSES in tests/logic/logic_bench.py) does not fail the bench while it fails, with its reason printed. A listed case that passes, or a listed name that is no case, fails the bench until the list is mended.
 
 ## Bench results
@@ -213,3 +225,14 @@ Run LB is `python3 tests/logic/run.py logic_bench` on commit 59bac84 (model plan
 | dead line in each search state (560 MHz) | FAIL with cal_fail 16 cycles after ph8's last edge |
 
 The two 40% misses at 400 MHz come from the corrector's reach there: at trim 127 it gives 61.75% (tt) and 60.04% (ss) at clk_dcc with a 50% input, so a 40% input leaves tap8 at 48.04% and 47.39% in the lock band, and the lock-band search ends at code 127 in dcc_fail.
+
+Run LS is the same command on commit 730a5f7, which adds the step case. Of 76 cases, 68 pass and 8 are the same listed misses. The bench took 72.5 s of wall time, 70.8 s of it in the simulator, against 48.7 s and 39.7 s for the 75 cases of commit cfbbdcb. In the step case the RTL and the model agree to the cycle:
+
+| Step (phase) | Recovery, RTL and model | After the step, in both (locked steps from the model) |
+|---|---|---|
+| +10 ps (upper_entry) | 12,289 cycles, 196.6 µs | fast gear after 3 locked steps, lock held |
+| −10 ps (lower_entry) | 12,289 cycles, 196.6 µs | fast gear after 3 locked steps, lock held |
+| +20 ps (upper_entry) | 12,293 cycles, 196.7 µs | fast gear after 3 locked steps, lock held |
+| −20 ps (lower_entry) | 12,292 cycles, 196.7 µs | fast gear after 3 locked steps, lock held |
+
+The limit cycle reads 131.072 µs and 2.804 ps peak to peak (one fine step of band 10) in both. Both step sizes recover in STEADY_STEPS accumulators and a few cycles of the fast gear, because the run of one decision hands the loop over before the locked gear has stepped 10 ps.

@@ -1,6 +1,6 @@
 # ZEBEL phase-domain model
 
-The model runs the loop logic cycle for cycle at the logic clock (one logic cycle is eight reference cycles) around a plant built from the corner's own block simulations. It predicts the lock time from reset, the rejection of false locks, the settling from a preset 50 ps from lock, the locked loop's bandwidth and dither, and an estimate of the added random jitter at the interpolator output. The code is in model/ (Python with NumPy and SciPy), and the bench that measures the plant and runs the model is benches/lib/model_bench.tcl, bench model of the offline configuration (offline/zebel_offline.toml).
+The model runs the loop logic cycle for cycle at the logic clock (one logic cycle is eight reference cycles) around a plant built from the corner's own block simulations. It predicts the lock time from reset, the rejection of false locks, the settling from a preset 50 ps from lock, the slew of both gears, the locked gear's limit cycle and dither, the recovery from a phase step, and an estimate of the added random jitter at the interpolator output. The code is in model/ (Python with NumPy and SciPy), and the bench that measures the plant and runs the model is benches/lib/model_bench.tcl, bench model of the offline configuration (offline/zebel_offline.toml).
 
 ## Plant
 
@@ -33,6 +33,8 @@ The comparator's q is high when its positive input lies above its negative input
 vref comes from a replica of the aux_sense inverter, loaded through a copy of the filter's first resistor, so it lies where vsense settles for a 50% duty and not at mid-supply (77.6 mV below it at tt_025C_1v80). Its distance from mid-supply is printed as vref_error_mv and is not part of c. What is left between vref and vsense at 50% is judged by the sense bench, and the model does not carry it.
 
 ## Loop
+
+The loop filter is a plain integrator of the detector's decisions, the first-order filter F(z) = 1/(1 − z⁻¹) of Olsson and Nilsson ("A Digitally Controlled PLL for SoC Applications", 2004, Section IV-D), with two differences. The detector gives only the sign of the error, and the line's delay follows the code directly rather than through an oscillator's phase, so the loop is a first-order bang-bang loop. In the fast gear every decision moves the code one step. In the locked gear an accumulator sums the decisions and moves the code one step each time it holds LOCKED_DEPTH net decisions of one sign, so the code never settles and cycles between the two codes either side of the lock point.
 
 The two gears, the lock window, the band hop and the false-lock rejection follow the logic reference manual (ZEBEL loop logic, sections Loop, Band hop, and False lock and loss of lock), and the search runs as the table below gives it. A decision read on a rising edge of clk_ctl comes from the settings put out on the edge before, which gives the loop its one cycle of delay. Lock time is counted from the release of rst_n, with the two synchroniser cycles and the IDLE cycle ahead of START.
 
@@ -82,14 +84,32 @@ The model reads every count and depth from rtl/zebel_pkg.sv and stops when one i
 | settling_time_ns | at 500 MHz from the preset code nearest 50 ps early in the lock band (50 ps late where the band cannot reach early): time from the first update until the error first comes within one fine step of its locked mean, the mean over the four logic cycles after lock, as the closed-loop bench measures it; not printed where no band reaches one period |
 | dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | the locked gear's code dither at 500 MHz over six limit cycles, peak to peak, rms, and rms from 10 kHz to 250 MHz; deterministic jitter, printed apart from the random jitter |
 | code_change_interval_us, code_change_rate_khz | median time between code changes of the locked gear |
-| bandwidth_hz | −3 dB corner of the locked loop, with the detector linearised by the timing spread σ_t at its input |
+| limit_cycle_period_us, limit_cycle_pp_ps | from the same run, the median time between upward code changes of the locked gear, and the peak-to-peak error at ph8 over the whole limit cycles between the first and last of them |
+| slew_fast_ps_per_us, slew_locked_ps_per_us | largest rate of each gear at 500 MHz, from the fine step Δ at the lock point of the lock band and the package's counts |
+| recovery_10ps_us, recovery_20ps_us | at 500 MHz, the slowest recovery from a step of the line's delay of that size over both signs and four phases of the limit cycle |
+| recovery_10ps_fast_gear, recovery_20ps_fast_gear | 1 where the slowest of those runs handed the loop to the fast gear |
+| recovery_10ps_lock_held, recovery_20ps_lock_held | 1 where lock stayed set through every run of that size |
 | rj_rms_ps, rj_GROUP_ps | added random jitter at the interpolator output at 500 MHz, 10 kHz to 250 MHz, and its share by source |
 
-The linearised detector has the gain 1/(√(2π)·σ_t) per unit of phase error, so a gear that moves Δ every N decisions has the loop gain Δ/(N·√(2π)·σ_t) a logic cycle and the bandwidth
+The locked-gear figures start from a preset at the lock band's code nearest one period with trim 64, through acquisition and lock detection into the locked gear, as the loop bench's preset start does, and none is printed where no band reaches one period at 500 MHz. With f_ctl = f_ref/8 the logic clock and N = LOCKED_DEPTH, the slew of the two gears is
 
-    f_bw = Δ/(N·√(2π)·σ_t) · f_logic/(2π)
+    S_fast = Δ·f_ctl,   S_locked = Δ·f_ctl/N
 
-σ_t is the root sum of squares of a/2 and the random jitter of the corrector, splitter, lead and line cells over 10 kHz to f_ref/2.
+The model checks both on ramps of the line's delay that the gear cannot follow: the locked gear meets a ramp of 2Δ/N a cycle from its limit cycle, and the fast gear starts eight codes early with a ramp of Δ/2 a cycle running away. The code's own delay over the time between the gear's first and last code change must come within 20% of S. Otherwise the slew and recovery are not printed, and the reason is.
+
+Without noise the locked gear holds each of its two codes for N decisions, so the limit cycle has the period 2N/f_ctl (131.1 µs at 500 MHz, about 7.6 kHz) and the amplitude Δ peak to peak.
+
+A step s of the line's delay makes the decisions one-sided until the code has moved about |s|/Δ steps. The locked gear moves one step every N decisions, and a run of one decision over STEADY_STEPS·N decisions, counted from the last reversal, hands the loop to the fast gear with lock held, which moves one code a cycle and returns to the locked gear at its first reversal. Eight locked steps of one sign (RELOCK_STEPS) do the same, but the run of one decision comes first while the decisions stay one-sided. The recovery is therefore about min(|s|/Δ, STEADY_STEPS)·N logic cycles, 196.6 µs at 500 MHz for a step of three codes or more, and depends on where in the limit cycle the step lands.
+
+Each recovery run is a copy of one locked run, stepped by ±10 or ±20 ps at one of four phases of the limit cycle:
+
+| Phase | Step at |
+|---|---|
+| upper_entry | the second upward code change of the locked gear, so that a whole limit cycle comes before it |
+| lower_entry | the first downward change after it |
+| lower_end, upper_end | the last cycle before upper_entry and before lower_entry |
+
+The recovery time runs from the step until the error first comes within Δ of its mean over the limit cycle before upper_entry. A run ends once the locked gear has then stepped the code against its first move after the step, which is the limit cycle again, or after (STEADY_STEPS + 3)·N cycles, and a size with a run that never comes back prints that length and says so. For each size and sign the model prints the slowest run's phase, the gear it ended in and the locked steps before the fast gear took over.
 
 ## Settling against the loop bench
 
@@ -132,9 +152,9 @@ The edge times form a sequence sampled once a reference period, so every band of
 
 with H the Fourier transform of h, and the jitter of the node is
 
-    σ² = count · ∫ J(f) · HP(f) df   from 10 kHz to min(250 MHz, f_ref/2)
+    σ² = count · ∫ J(f) df   from 10 kHz to min(250 MHz, f_ref/2)
 
-HP(f) = f²/(f² + f_bw²) applies to the line's own cells, whose slow delay changes the loop removes, and is 1 for the corrector, splitter, lead cells, tap buffer, multiplexer and interpolator. Sources add in power. For white noise the sum reduces to σ² = (S/2)·∫h²dτ, which a test checks. The noise of vctrl (string, follower and bias) is not in the estimate.
+No loop high-pass applies to the line's own cells, because the locked gear moves a code at most once every LOCKED_DEPTH decisions and follows nothing between 10 kHz and 250 MHz. Sources add in power. For white noise the sum reduces to σ² = (S/2)·∫h²dτ, which a test checks. The noise of vctrl (string, follower and bias) is not in the estimate.
 
 ## Model bench
 
@@ -183,7 +203,6 @@ The figures are the model's, on block parameters from the schematic (transistors
 | settling_time_ns (start, ps a code) | 304 (−50.49 ps, 2.685) | 352 (−50.52 ps, 2.456) | not printed (no band reaches one period) | |
 | dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | 2.685, 1.342, 0.585 | 2.456, 1.228, 0.535 | not obtained | |
 | code_change_interval_us | 65.5 | 65.5 | not obtained | |
-| bandwidth_hz | 4,483 | not obtained | not obtained | |
 | rj_rms_ps (estimate) | 1.127 | not obtained | not obtained | at most 4, stretch 2.5 |
 | rj by source: dcc, split, lead, line, tap, mux, pi | 0.43, 0.18, 0.16, 0.32, 0.24, 0.10, 0.93 | not obtained | not obtained | |
 | noise_bias_offset_max_v | 0.900 | 0.855 | not obtained | |
@@ -191,7 +210,7 @@ The figures are the model's, on block parameters from the schematic (transistors
 
 At tt_025C_1v80 every case locks within 6.54 µs, the worst at 400 MHz, where the band search runs to band 15 because band 14 ends 25 ps short of the period. No false-lock case locks. The estimate of the added random jitter is 1.13 ps, most of it from the interpolator. It is low by an amount not known, because .noise takes the bias of the cross-coupled nodes (ck, ph0, ph0b, ph4, ph4b) on a rail (noise_bias_offset_max_v = 0.900) and the noise of vctrl is left out. The comparator's trim at lock moves by 77 codes between a 40% and a 60% input.
 
-At ss_125C_1v71 the line carries no edges in five settings, all in bands 13 to 15, and the bench lists them as dead. No band search reaches them, since the lock bands are 9, 4 and 2. Every case locks within 5.58 µs, and no false-lock case locks. The kick transient stopped on a time step too small (see the model notes), so the bandwidth and the jitter estimate were not obtained at this corner; the run had ended before the bench learned to run that deck again.
+At ss_125C_1v71 the line carries no edges in five settings, all in bands 13 to 15, and the bench lists them as dead. No band search reaches them, since the lock bands are 9, 4 and 2. Every case locks within 5.58 µs, and no false-lock case locks. The kick transient stopped on a time step too small (see the model notes), so the jitter estimate was not obtained at this corner; the run had ended before the bench learned to run that deck again.
 
 At ff_n40C_1v89 the run was stopped after 29 minutes of wall time in its noise decks, where two of the bias sweeps had taken 840 and 598 CPU s without ending, to leave the machine to the fault run below. Its scans show no band reaching one period at 400 and 500 MHz (band 15 at fine 63 spans 0.770 T and 0.960 T, and 1.073 T at 560 MHz), so the band search there ends in cal_fail and lock_time prints the run length of 20 µs. At 560 MHz every case locks in band 14 within 4.56 µs, and no false-lock case locks.
 
@@ -203,4 +222,4 @@ The tables in tests/cases were written again from the present line by `make plan
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the lock flag's fall with two and three synchroniser stages, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the lock flag's fall with two and three synchroniser stages, the settling time and dither of a known plant, the slew of each gear from the step and the counts and on the ramps (where a step of twice or half the plant's fails the check), the limit cycle's period from the counts at two depths and as read from a trace, the recovery from a positive and a negative step, a larger step slower than a smaller one, the slowest run over signs and phases in both orders, the step response read from a trace, a missing, zero or garbled count, which must fail, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant (the slew, limit cycle and recovery among them, and no bandwidth), on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.

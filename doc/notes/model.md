@@ -64,3 +64,24 @@ The kick transient of run MS stopped at 98.1 ns with "Timestep too small" on vct
 ## Trim range
 
 At ss_125C_1v71 the three cases with a 40% input first ended in dcc_fail at trim 127, because the duty table held the duty of trim 112, the last trim the scan reads, up to 127. The scan stays clear of the range ends because pulses die in band 0 at a low trim. The model now follows the end segments of the trim curve beyond the sampled trims, and the same cases lock at trim 116 and 117.
+
+## Locked gear
+
+The model first printed a −3 dB bandwidth from the detector linearised by its timing spread, 4,483 Hz in run MT. The loop is a first-order bang-bang loop with a pure integrator, so the model now prints each gear's slew, the locked gear's limit cycle and its recovery from steps of 10 and 20 ps (doc/model.md, Figures). Run LG is those figures on the committed line tables (tests/cases/plant_CORNER.txt, runs PL of the plant notes, schematic) at 500 MHz, with no detector offset or aperture and a 50% duty, at commit 68676c0:
+
+    python3 -c "from model import figures, package; from model.plant import LineTable, DutyTable; \
+      line = LineTable.load('tests/cases/plant_CORNER.txt'); k = package.read(); \
+      b = {'pd_offset_ps': 0.0, 'pd_sigma_ps': 0.0, 'cmp_offset_pct': 0.0}; \
+      print(figures.locked_dither(line, DutyTable(), b, k)); print(figures.locked_gear(line, DutyTable(), b, k)['figures'])"
+
+| Figure (model, run LG) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| lock band, fine step at lock | 10, 2.804 ps | 4, 2.220 ps | no band reaches one period |
+| slew_fast_ps_per_us (ramp) | 175.24 (175.88) | 138.74 (138.42) | |
+| slew_locked_ps_per_us (ramp) | 0.04278 (0.04278) | 0.03387 (0.03387) | |
+| limit_cycle_period_us, limit_cycle_pp_ps | 131.1, 2.804 | 131.1, 2.220 | |
+| recovery_10ps_us, recovery_20ps_us | 196.6, 196.7 | 196.6, 196.7 | |
+| gear and lock after the slowest step | fast gear after 3 locked steps, lock held | the same | |
+| CPU | 12.9 s | 13.2 s | 0.9 s |
+
+Every step of both sizes and signs ends in the fast gear with lock held. The design review's 411 to 441 µs for a 20 ps step is about what the locked gear alone would take at one step every 65.5 µs. The run of one decision over STEADY_STEPS accumulators hands the loop to the fast gear after three steps, so both step sizes come back in 196.6 to 196.7 µs, and the steps that land later in a hold come back in two accumulators (131.1 µs). The locked-gear figures add about 10 CPU s to the model step, most of it in the sixteen recovery runs of about 16,000 to 20,000 logic cycles each. The table lookups of these runs are cached, which makes the dither's own run about four times faster than before (1.2 against 5.4 s at tt). The model bench itself was not run.
