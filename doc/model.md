@@ -95,7 +95,7 @@ The locked-gear figures start from a preset at the lock band's code nearest one 
 
     S_fast = Δ·f_ctl,   S_locked = Δ·f_ctl/N
 
-The model checks both on ramps of the line's delay that the gear cannot follow: the locked gear meets a ramp of 2Δ/N a cycle from its limit cycle, and the fast gear starts eight codes early with a ramp of Δ/2 a cycle running away. The code's own delay over the time between the gear's first and last code change must come within 20% of S. Otherwise the slew and recovery are not printed, and the reason is.
+The model checks both on ramps of the line's delay that the gear cannot follow: the locked gear meets a ramp of 2Δ/N a cycle from its limit cycle, and the fast gear starts eight codes early with a ramp of Δ/2 a cycle running away. The change of the code's own delay between the gear's first and last code change, over the time between them, must come within 20% of S, or the model prints the reason in place of the slew and recovery.
 
 Without noise the locked gear holds each of its two codes for N decisions, so the limit cycle has the period 2N/f_ctl (131.1 µs at 500 MHz, about 7.6 kHz) and the amplitude Δ peak to peak.
 
@@ -109,7 +109,7 @@ Each recovery run is a copy of one locked run, stepped by ±10 or ±20 ps at one
 | lower_entry | the first downward change after it |
 | lower_end, upper_end | the last cycle before upper_entry and before lower_entry |
 
-The recovery time runs from the step until the error first comes within Δ of its mean over the limit cycle before upper_entry. A run ends once the locked gear has then stepped the code against its first move after the step, which is the limit cycle again, or after (STEADY_STEPS + 3)·N cycles, and a size with a run that never comes back prints that length and says so. For each size and sign the model prints the slowest run's phase, the gear it ended in and the locked steps before the fast gear took over.
+The recovery time runs from the step until the error first comes within Δ of its mean over the limit cycle before upper_entry. A run ends once the locked gear has then stepped the code against its first move after the step, which is the limit cycle again, or after (STEADY_STEPS + 3)·N cycles, and a size with a run that never comes back prints that length and says so. For each size and sign the model prints the slowest run's phase, whether the fast gear took over and after how many locked steps, and whether lock held.
 
 ## Settling against the loop bench
 

@@ -67,7 +67,7 @@ At ss_125C_1v71 the three cases with a 40% input first ended in dcc_fail at trim
 
 ## Locked gear
 
-The model first printed a −3 dB bandwidth from the detector linearised by its timing spread, 4,483 Hz in run MT. The loop is a first-order bang-bang loop with a pure integrator, so the model now prints each gear's slew, the locked gear's limit cycle and its recovery from steps of 10 and 20 ps (doc/model.md, Figures). Run LG is those figures on the committed line tables (tests/cases/plant_CORNER.txt, runs PL of the plant notes, schematic) at 500 MHz, with no detector offset or aperture and a 50% duty, at commit 68676c0:
+The model first printed a bandwidth from the detector linearised by its timing spread, which does not describe a first-order bang-bang loop with a pure integrator. It now prints each gear's slew, the locked gear's limit cycle and its recovery from steps of 10 and 20 ps (doc/model.md, Figures). Run LG is those figures on the committed line tables (tests/cases/plant_CORNER.txt, runs PL of the plant notes, schematic) at 500 MHz, with no detector offset or aperture and a 50% duty, at commit 68676c0:
 
     python3 -c "from model import figures, package; from model.plant import LineTable, DutyTable; \
       line = LineTable.load('tests/cases/plant_CORNER.txt'); k = package.read(); \
