@@ -271,7 +271,7 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - The model printed a linear bandwidth for a first-order bang-bang loop with a pure integrator.
      - low
      - Slew rate, limit cycle and recovery from 10 and 20 ps steps, checked against the RTL.
-     - model bench figures and a logic bench step case (model and duty loop work, pending)
+     - model bench figures (slew, limit cycle, recovery) and the logic bench's case step_tt_025C_1v80_500
    * - DR35
      - The logic started at band 8, fine 0 (1.235 T at ss_125C_1v71 and 560 MHz) with the untrimmed input.
      - high

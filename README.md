@@ -22,8 +22,9 @@ The delay cell is the hybrid cell of the dissertation on digitally controlled os
 Section 5.1): a pseudo-differential stage whose cross-coupled latch is limited by vctrl, with secondary inputs fed
 forward from two cells earlier that are switched in or out by mode, and three coarse bits of switched load. The
 band index is 8·mode + coarse, and the fine code (0 to 63) raises vctrl and the delay within a band. The loop
-filter follows the integrating bang-bang loop of Olsson and Nilsson, "A Digitally Controlled PLL for SoC
-Applications" (2004, Sections II and IV).
+filter is the plain integrator of Olsson and Nilsson, "A Digitally Controlled PLL for SoC Applications" (2004,
+Section IV), driven by the sign of the phase error alone, so the loop is a first-order bang-bang loop with two
+gears and no linear bandwidth.
 
 ## Results
 
