@@ -37,24 +37,27 @@ def read_blocks(path):
     return values
 
 
-def read_isf(path):
-    """Rows: node group count filtered tau_ps sens_ps_per_fc."""
-    nodes = {}
+def _rows(path):
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        fields = text.split()
+        if text:
+            yield number, line, text.split()
+
+
+def read_isf(path):
+    """Rows: node config group count tau_ps sens_ps_per_fc."""
+    nodes = {}
+    for number, line, fields in _rows(path):
         try:
-            if len(fields) != 6:
+            if len(fields) != 6 or fields[1] not in ("all", "bank", "mid"):
                 raise ValueError
-            name, group, count, filtered = fields[0], fields[1], int(fields[2]), int(fields[3])
+            name, config, group, count = fields[0], fields[1], fields[2], int(fields[3])
             tau, sens = float(fields[4]) * 1e-12, float(fields[5]) * 1e-12 / 1e-15
         except ValueError:
-            raise ValueError(f"{path}:{number}: expected node group count filtered tau_ps sens_ps_per_fc, "
+            raise ValueError(f"{path}:{number}: expected node config group count tau_ps sens_ps_per_fc, "
                              f"got {line!r}") from None
-        node = nodes.setdefault(name, {"name": name, "group": group, "count": count, "filtered": bool(filtered),
-                                       "tau_s": [], "sens_s_per_c": []})
+        node = nodes.setdefault((name, config), {"name": name, "config": config, "group": group, "count": count,
+                                                 "tau_s": [], "sens_s_per_c": []})
         node["tau_s"].append(tau)
         node["sens_s_per_c"].append(sens)
     if not nodes:
@@ -63,26 +66,73 @@ def read_isf(path):
 
 
 def read_noise(path, nodes):
-    """Rows: node freq_hz density_a_per_rthz."""
+    """Rows: node config tau_ps level_v freq_hz density_a_per_rthz, one spectrum a forced point."""
     spectra = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        fields = text.split()
+    for number, line, fields in _rows(path):
         try:
-            if len(fields) != 3:
+            if len(fields) != 6:
                 raise ValueError
-            spectra.setdefault(fields[0], []).append((float(fields[1]), float(fields[2])))
+            key = (fields[0], fields[1])
+            tau, level, freq, value = (float(field) for field in fields[2:])
+            spectra.setdefault(key, {}).setdefault(tau * 1e-12, {"level_v": level, "rows": []})["rows"].append(
+                (freq, value))
         except ValueError:
-            raise ValueError(f"{path}:{number}: expected node freq_hz density_a_per_rthz, got {line!r}") from None
-    for name, node in nodes.items():
-        if name not in spectra:
-            raise ValueError(f"{path}: no noise density for node {name}")
-        points = sorted(spectra[name])
-        node["noise_freqs_hz"] = [f for f, _ in points]
-        node["noise_a2_per_hz"] = [d * d for _, d in points]
+            raise ValueError(f"{path}:{number}: expected node config tau_ps level_v freq_hz density_a_per_rthz, "
+                             f"got {line!r}") from None
+    for key, node in nodes.items():
+        if key not in spectra:
+            raise ValueError(f"{path}: no noise density for node {key[0]} ({key[1]})")
+        node["points"] = []
+        node["levels_v"] = []
+        for tau, point in sorted(spectra[key].items()):
+            rows = sorted(point["rows"])
+            node["points"].append((tau, [f for f, _ in rows], [d * d for _, d in rows]))
+            node["levels_v"].append(point["level_v"])
     return list(nodes.values())
+
+
+def read_vctrl(path):
+    """Rows: slope NODE tau_ps ps_per_v_code56 ps_per_v_code52, and density freq_hz v_per_rthz."""
+    cells, rows = [], []
+    for number, line, fields in _rows(path):
+        try:
+            if fields[0] == "slope" and len(fields) == 5:
+                cells.append((float(fields[2]) * 1e-12,
+                              {"bank": float(fields[3]) * 1e-12, "mid": float(fields[4]) * 1e-12}))
+            elif fields[0] == "density" and len(fields) == 3:
+                rows.append((float(fields[1]), float(fields[2])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"{path}:{number}: expected a slope or a density row, got {line!r}") from None
+    if not cells or len(rows) < 2:
+        raise ValueError(f"{path}: needs cell slopes and two or more density points")
+    rows.sort()
+    return {"cells": cells, "freqs_hz": [f for f, _ in rows], "v2_per_hz": [v * v for _, v in rows]}
+
+
+INTERPOLATOR_KEYS = ("bank_code", "mid_code", "gain_a", "gain_b")
+
+
+def read_interpolator(path):
+    values = read_keys(path)
+    missing = [key for key in INTERPOLATOR_KEYS if key not in values]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def read_keys(path):
+    values = {}
+    for number, line, fields in _rows(path):
+        name, equals, value = " ".join(fields).partition("=")
+        try:
+            if not equals:
+                raise ValueError("no '='")
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: expected name = number, got {line!r}") from None
+    return values
 
 
 def show(name, value, form="%.3f"):
@@ -171,17 +221,19 @@ def main(argv=None):
               f"{step_ps:.3f} ps at band {line.bands[-1]}, fine 63")
 
     # random jitter at 500 MHz
-    isf_path, noise_path = folder / "isf.txt", folder / "noise.txt"
-    nodes = read_noise(noise_path, read_isf(isf_path))
-    reference_hz = 500e6
-    logic_hz = reference_hz / REFERENCE_PER_LOGIC
-    detector = [node for node in nodes if node["group"] in ("dcc", "split", "lead", "line")]
-    spread_ps = np.sqrt(blocks["pd_sigma_ps"] ** 2
-                        + jitter.budget(detector, reference_hz, None, 10e3, reference_hz / 2)[1] ** 2 * 1e24)
-    corner = figures.bandwidth(step_ps, constants["LOCKED_DEPTH"], logic_hz, spread_ps)
-    show("bandwidth_hz", corner, "%.1f")
-    show("bandwidth_acquire_mhz", figures.bandwidth(step_ps, 1, logic_hz, spread_ps) / 1e6, "%.3f")
-    groups, total = jitter.budget(nodes, reference_hz, corner)
+    nodes = read_noise(folder / "noise.txt", read_isf(folder / "isf.txt"))
+    vctrl = read_vctrl(folder / "vctrl.txt")
+    interpolator = read_interpolator(folder / "interpolator.txt")
+    result, worse = jitter.budget(nodes, vctrl, interpolator, 500e6)
+    codes = {"bank": int(interpolator["bank_code"]), "mid": int(interpolator["mid_code"])}
+    for config in ("bank", "mid"):
+        groups, total = result[config]
+        print(f"rj at interpolator code {codes[config]}: "
+              + ", ".join(f"{group} {rms * 1e12:.3f}" for group, rms in sorted(groups.items())) + " ps")
+        show(f"rj_rms_code{codes[config]}_ps", total * 1e12)
+    groups, total = result[worse]
+    print(f"rj_rms_ps is taken at interpolator code {codes[worse]} "
+          f"({'mux7 and mux8 at four units each' if worse == 'mid' else 'mux8 alone'}), the worse of the two")
     for group, rms in sorted(groups.items()):
         show(f"rj_{group}_ps", rms * 1e12)
     show("rj_rms_ps", total * 1e12)

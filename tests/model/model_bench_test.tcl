@@ -108,44 +108,6 @@ check::equal "band 15 where only dead bands follow" [model_bench::lock_band 500 
 check::fails "an empty reading fails" {model_bench::lock_band 500 {{1500 {} {}} {{} {} {}}} {{0 63 64} {1 63 64}}} {neither}
 check::equal "band 15 where none reaches" [model_bench::lock_band 500 {{1500 {} {}} {1900 {} {}}} {{0 0 64} {0 63 64}}] 15
 
-
-# edge of each path node for one output edge
-set waves [dict create]
-set time 1e-9
-foreach node $model_bench::path {
-    dict set waves $node [list [expr {$time - 2e-9}] [expr {$time - 1e-9}] $time [expr {$time + 1e-9}]]
-    set time [expr {$time + 50e-12}]
-}
-dict set waves xline.ph0b [list [expr {[lindex [dict get $waves xline.ph0] 2] + 3e-12}]]
-dict set waves xline.ph4b [list [expr {[lindex [dict get $waves xline.ph4] 2] - 2e-12}]]
-set times [model_bench::edge_times $waves [lindex [dict get $waves clk_pi] 2]]
-check::near "first node of the path" [dict get $times clk_in] 1e-9 1e-15
-check::near "complement taken nearest its partner" [expr {[dict get $times xline.ph0b] - [dict get $times xline.ph0]}] 3e-12 1e-15
-check::fails "a node without an edge before its successor fails" {
-    model_bench::edge_times [dict replace $waves clk_in {5e-9}] [lindex [dict get $waves clk_pi] 2]
-} {no crossing of clk_in}
-
-# kick plan: windows from the node ahead to the node after, kicked cycles two apart by group
-set reference [dict create]
-set time 0.0
-foreach node $model_bench::path {
-    dict set reference $node $time
-    set time [expr {$time + 100e-12}]
-}
-dict set reference xline.ph0b [dict get $reference xline.ph0]
-dict set reference xline.ph4b [dict get $reference xline.ph4]
-lassign [model_bench::kick_plan $reference] plan kicks total
-set points [dict get $plan xline.ph4]
-check::equal "twenty kicks a node" [llength $points] 20
-check::near "first kick 100 ps before ph3's edge" [lindex $points 0 0] -200e-12 1e-15
-check::near "last kick 50 ps after ph6's edge" [lindex $points end 0] 250e-12 1e-15
-check::equal "kicked cycles two apart" [expr {[lindex $points 1 1] - [lindex $points 0 1]}] 2
-check::equal "second group after the first" [expr {[lindex [dict get $plan xline.ph4b] 0 1] - [lindex $points 0 1]}] 40
-set ps [expr {[lindex [dict get $kicks xline.ph4] 3] * 1e12}]
-check::near "kick on the 1 ps grid" [expr {abs($ps - round($ps))}] 0.0 1e-6
-set clamped [dict get $plan xpi.sum]
-check::equal "window held within 0.45 periods" [expr {[lindex $clamped 0 0] >= -0.9e-9 && [lindex $clamped end 0] <= 0.9e-9}] 1
-
 # job queue: a passed job's next step runs, a failed one's does not, and every job's CPU is counted
 set queue [file join [file dirname [info script]] .. .. build model_bench_test_[pid]]
 file mkdir $queue

@@ -15,13 +15,18 @@ def folder(line_rows):
     (path / "duty.txt").write_text("0 16 35.6\n0 64 50.0\n0 112 64.4\n")
     (path / "blocks.txt").write_text("pd_offset_ps = 0.5\npd_aperture_ps = 0.2\ncmp_offset_pct = 0.1\ncmp_inverted = 0\n")
     isf, noise = [], []
-    for index, group in enumerate(GROUPS):
-        node = f"n{index}"
+    nodes = [(f"n{index}", group, "all") for index, group in enumerate(GROUPS) if group != "pi"]
+    nodes += [("p", "pi", "bank"), ("p", "pi", "mid")]
+    for node, group, config in nodes:
         for tau, sens in ((-20, 0.0), (0, 2.0), (20, 0.0)):
-            isf.append(f"{node} {group} 1 {int(group == 'line')} {tau} {sens}")
-        noise += [f"{node} 1e3 1e-11", f"{node} 1e9 1e-12"]
+            isf.append(f"{node} {config} {group} 1 {tau} {sens}")
+        for tau in (-10, 10):
+            noise += [f"{node} {config} {tau} 0.9 1e3 1e-11", f"{node} {config} {tau} 0.9 1e9 1e-12"]
     (path / "isf.txt").write_text("\n".join(isf) + "\n")
     (path / "noise.txt").write_text("\n".join(noise) + "\n")
+    (path / "vctrl.txt").write_text("slope xline.ph4 -500 50 50\nslope xline.ph8 -100 50 25\n"
+                                    "density 1e3 1e-6\ndensity 1e9 1e-8\n")
+    (path / "interpolator.txt").write_text("bank_code = 56\nmid_code = 52\ngain_a = 0.5\ngain_b = 0.5\n")
     return path
 
 
@@ -54,7 +59,8 @@ class RunTest(unittest.TestCase):
         out = model(folder(linear_rows()))
         self.assertEqual(out.returncode, 0, out.stderr)
         values = figures(out.stdout)
-        for name in ("lock_time_us", "false_lock_accepted", "rj_rms_ps", "settling_time_ns", "bandwidth_hz"):
+        for name in ("lock_time_us", "false_lock_accepted", "rj_rms_ps", "rj_rms_code52_ps", "rj_vctrl_ps",
+                     "settling_time_ns"):
             self.assertIn(name, values)
         # 3 release cycles and 16 + 3B + 8 x 3 + 6B + 8 + 24 + 6 with B = 16, at 20 ns a cycle
         self.assertEqual(values["lock_time_us"], "4.500")
