@@ -68,8 +68,7 @@ namespace eval model_bench {
     variable noise_points 5
     variable gain_edges 2
     variable warm 5
-    variable free_switch_ns 14
-    variable free_stop_ns 22
+    variable free_stop_ns 16
 }
 
 # levels of the interpolator's controls at a code, through kit inverters like every logic output
@@ -82,9 +81,8 @@ proc model_bench::pi_levels {code} {
     return $levels
 }
 
-# line at the lock setting with both multiplexers and the interpolator; the interpolator holds
-# code 56 until switch and code 52 after it (no switch: code 56 throughout, or the code given)
-proc model_bench::noise_circuit {period band vctrl {switch ""} {code 56}} {
+# line at the lock setting with both multiplexers and the interpolator at a code
+proc model_bench::noise_circuit {period band vctrl code} {
     variable vdd
     lassign [model_bench::line_circuit $period] circuit aux
     set lines [list $circuit]
@@ -99,17 +97,11 @@ proc model_bench::noise_circuit {period band vctrl {switch ""} {code 56}} {
     dict for {name level} $levels {
         lappend lines "vl_$name l_$name 0 [expr {$level ? 0 : $vdd}]"
     }
-    set first [model_bench::pi_levels $code]
-    set later [model_bench::pi_levels 52]
-    dict for {name level} $first {
-        set low [expr {$level ? 0 : $vdd}]
-        if {$switch eq "" || $level == [dict get $later $name]} {
-            lappend lines "vl_$name l_$name 0 $low"
-        } else {
-            lappend lines [model_bench::steps l_$name l_$name [list 0 $low $switch [expr {$vdd - $low}]]]
-        }
+    set controls [model_bench::pi_levels $code]
+    dict for {name level} $controls {
+        lappend lines "vl_$name l_$name 0 [expr {$level ? 0 : $vdd}]"
     }
-    dict for {name level} [dict merge $levels $first] {
+    dict for {name level} [dict merge $levels $controls] {
         lappend lines "xi_$name l_$name vssa vssa vdda vdda $name sky130_fd_sc_hd__inv_1"
     }
     lappend lines "vctl vctrl 0 $vctrl"
@@ -142,11 +134,11 @@ proc model_bench::kick_nodes {} {
 # from a behavioural current source. A piecewise-linear kick stopped the transient with a time step
 # too small where one of its corners fell within a few units of the last place of another source's
 # corner (the clock's corners lie on whole multiples of 50 ps), so the kicks carry no corner.
-proc model_bench::kick_deck {name period band vctrl stop kicks switch} {
+proc model_bench::kick_deck {name period band vctrl stop kicks code} {
     variable dir
     variable kick_fc
     variable kick_width
-    set lines [list "* zebel model impulse sensitivity" [model_bench::noise_circuit $period $band $vctrl $switch]]
+    set lines [list "* zebel model impulse sensitivity, code $code" [model_bench::noise_circuit $period $band $vctrl $code]]
     set peak [expr {$kick_fc * 1e-15 / ($kick_width * sqrt(acos(-1)))}]
     set index 0
     foreach {node times} $kicks {
@@ -266,37 +258,32 @@ proc model_bench::transition {waves node edge} {
     return [list $start $end]
 }
 
-# The free run: the edges of one rising edge of clk_pi at code 56 before the interpolator's switch,
-# and of one at code 52 at the end of the run, each as {times transitions}; the transitions are
-# each noisy node's {start end} against its own edge.
+# The free runs at codes 56 and 52: the edges of the last rising edge of clk_pi in each, as
+# {times transitions}; the transitions are each noisy node's {start end previous} against its own
+# edge, previous being its crossing before the edge.
 proc model_bench::free_reference {} {
     variable dir
     variable vdd
     variable noisy
-    variable free_switch_ns
     variable free_waves
+    variable pi_codes
     set period 2e-9
-    set free_waves [model_bench::kick_read [file join $dir free.txt]]
-    set rises [measure::crossings [dict get $free_waves time] [dict get $free_waves wave:clk_pi] [expr {$vdd / 2}] rise]
-    set switch [expr {$free_switch_ns * 1e-9}]
-    set bank ""
-    set mid ""
-    foreach t $rises {
-        if {$t < $switch - 0.1e-9} { set bank $t }
-        if {$t > $switch + 3e-9} { set mid $t }
-    }
-    if {$bank eq "" || $mid eq ""} {
-        error "clk_pi has no rising edge before the interpolator's switch or none two periods after it"
-    }
     set reference [dict create]
-    foreach config {bank mid} output [list $bank $mid] {
-        set times [model_bench::edge_times $free_waves $output]
+    set free_waves [dict create]
+    foreach config {bank mid} {
+        set waves [model_bench::kick_read [file join $dir free_[dict get $pi_codes $config].txt]]
+        dict set free_waves $config $waves
+        set rises [measure::crossings [dict get $waves time] [dict get $waves wave:clk_pi] [expr {$vdd / 2}] rise]
+        if {![llength $rises]} {
+            error "clk_pi has no rising edge in the free run at code [dict get $pi_codes $config]"
+        }
+        set times [model_bench::edge_times $waves [lindex $rises end]]
         set spans [dict create]
         foreach {node group count node_config before after set} $noisy {
             set edge [dict get $times $node]
-            lassign [model_bench::transition $free_waves $node $edge] start end
+            lassign [model_bench::transition $waves $node $edge] start end
             set previous [expr {-$period}]
-            foreach t [dict get $free_waves $node] {
+            foreach t [dict get $waves $node] {
                 if {$t < $edge - 1e-12} { set previous [expr {$t - $edge}] }
             }
             dict set spans $node [list [expr {$start - $edge}] [expr {$end - $edge}] $previous]
@@ -333,44 +320,44 @@ proc model_bench::kick_taus {count start end previous after period} {
     return $taus
 }
 
-# Edges of the kick transient, by the index of the clk_in edge that starts them: warm edges, one
-# free edge, the code-56 edges (sets A and B in turn, with F1 and F2 in turn), one free edge, the
-# interpolator's switch, one edge to settle and one free, the code-52 edges (set M), the edges
-# that read the interpolator's gains (a kick on mux8, then on mux7, in turn), and a free edge.
+# Edges of the two kick transients, by the index of the clk_in edge that starts them: at code 56,
+# warm edges, one free edge, the kicked edges (sets A and B in turn, with F1 and F2 in turn) and two
+# free edges; at code 52, warm edges, one free edge, the kicked edges (set M), the edges that read
+# the interpolator's gains (a kick on mux8, then on mux7, in turn) and two free edges. A row is
+# {edge kind configuration sets}.
 proc model_bench::kick_schedule {} {
     variable warm
     variable kicks_per_node
     variable gain_edges
     set schedule {}
-    for {set e 0} {$e < $warm} {incr e} { lappend schedule [list $e warm bank {}] }
-    lappend schedule [list $warm free bank {}]
-    set e [expr {$warm + 1}]
-    for {set k 0} {$k < 2 * $kicks_per_node} {incr k} {
-        lappend schedule [list $e kick bank [list [expr {$k % 2 ? "B" : "A"}] [expr {$k % 2 ? "F2" : "F1"}]]]
-        incr e
+    foreach config {bank mid} {
+        for {set e 0} {$e < $warm} {incr e} { lappend schedule [list $e warm $config {}] }
+        lappend schedule [list $e free $config {}]
+        if {$config eq "bank"} {
+            for {set k 0} {$k < 2 * $kicks_per_node} {incr k} {
+                lappend schedule [list [incr e] kick bank [list [expr {$k % 2 ? "B" : "A"}] [expr {$k % 2 ? "F2" : "F1"}]]]
+            }
+        } else {
+            for {set k 0} {$k < $kicks_per_node} {incr k} {
+                lappend schedule [list [incr e] kick mid {M}]
+            }
+            for {set k 0} {$k < 2 * $gain_edges} {incr k} {
+                lappend schedule [list [incr e] gain mid [expr {$k % 2 ? "mux7" : "mux8"}]]
+            }
+        }
+        lappend schedule [list [incr e] free $config {}] [list [incr e] free $config {}]
     }
-    lappend schedule [list $e free bank {}]
-    lappend schedule [list [incr e] settle mid {}]
-    lappend schedule [list [incr e] free mid {}]
-    for {set k 0} {$k < $kicks_per_node} {incr k} {
-        lappend schedule [list [incr e] kick mid {M}]
-    }
-    for {set k 0} {$k < 2 * $gain_edges} {incr k} {
-        lappend schedule [list [incr e] gain mid [expr {$k % 2 ? "mux7" : "mux8"}]]
-    }
-    lappend schedule [list [incr e] free mid {}]
     return $schedule
 }
 
-# Kick times of every noisy node, and of the gain kicks, from the free run's edges. A node's
-# time in edge e is its free time moved by whole periods, counted from the clk_in edge that
-# starts the free run's own edge.
+# Kick times of every noisy node, and of the gain kicks, from the free runs' edges, for each of
+# the two transients. A node's time in edge e is its free time moved by whole periods, counted
+# from the clk_in edge that starts the free run's own edge.
 proc model_bench::kick_plan {reference period} {
     variable noisy
-    variable kicks_per_node
     set schedule [model_bench::kick_schedule]
     set plan [dict create]
-    set kicks [dict create]
+    set kicks [dict create bank {} mid {}]
     foreach {node group count config before after set} $noisy {
         set frame [expr {$config eq "mid" ? "mid" : "bank"}]
         lassign [dict get $reference $frame] times spans
@@ -378,7 +365,7 @@ proc model_bench::kick_plan {reference period} {
         set edges {}
         foreach row $schedule {
             lassign $row e kind row_config sets
-            if {$kind eq "kick" && ($config eq "all" || $config eq $row_config)
+            if {$kind eq "kick" && $row_config eq $frame
                     && [llength [lmap s $sets {expr {[string first $s $set] >= 0 ? 1 : [continue]}}]]} {
                 lappend edges $e
             }
@@ -388,27 +375,32 @@ proc model_bench::kick_plan {reference period} {
         set taus [model_bench::kick_taus [llength $edges] $start $end $previous \
             [expr {[dict get $times $after] - $edge}] $period]
         foreach e $edges tau $taus {
-            set at [expr {$edge + ($e - $origin) * $period + $tau}]
             dict lappend plan "$node $config" [list $tau $e]
-            dict lappend kicks $node $at
+            set deck [dict get $kicks $frame]
+            dict lappend deck $node [expr {$edge + ($e - $origin) * $period + $tau}]
+            dict set kicks $frame $deck
         }
     }
-    lassign [dict get $reference mid] times spans
-    set origin [model_bench::edge_origin $times $period]
-    foreach row $schedule {
-        lassign $row e kind row_config node
-        if {$kind eq "gain"} {
-            set at [expr {[dict get $times $node] + ($e - $origin) * $period}]
-            dict lappend kicks $node $at
+    set stops [dict create]
+    foreach frame {bank mid} {
+        set times [lindex [dict get $reference $frame] 0]
+        set origin [model_bench::edge_origin $times $period]
+        set last 0
+        foreach row $schedule {
+            lassign $row e kind row_config node
+            if {$row_config ne $frame} {
+                continue
+            }
+            set last $e
+            if {$kind eq "gain"} {
+                set deck [dict get $kicks $frame]
+                dict lappend deck $node [expr {[dict get $times $node] + ($e - $origin) * $period}]
+                dict set kicks $frame $deck
+            }
         }
+        dict set stops $frame [expr {[dict get $times clk_pi] + ($last - $origin) * $period + 0.3e-9}]
     }
-    set last [lindex $schedule end 0]
-    set stop [expr {[dict get $times clk_pi] + ($last - $origin) * $period + 0.3e-9}]
-    set bank_last [lindex [lsearch -inline -index 2 -all $schedule bank] end 0]
-    set bank_times [lindex [dict get $reference bank] 0]
-    set switch [expr {[dict get $bank_times clk_pi] + ($bank_last - [model_bench::edge_origin $bank_times $period] + 0.5) * $period}]
-    set switch [expr {round($switch * 1e12) * 1e-12}]
-    return [list $plan $kicks $stop $switch $schedule]
+    return [list $plan $kicks $stops $schedule]
 }
 
 # index of the clk_in edge that starts a free edge; the clock's first edge is 100 ps in
@@ -436,10 +428,7 @@ proc model_bench::free_edges {schedule members config} {
     set edges {}
     foreach row $schedule {
         lassign $row e kind row_config sets
-        if {$kind eq "warm" || ($config ne "all" && $row_config ne $config)} {
-            continue
-        }
-        if {$kind eq "settle"} {
+        if {$kind eq "warm" || $row_config ne [expr {$config eq "mid" ? "mid" : "bank"}]} {
             continue
         }
         set nodes {}
@@ -510,12 +499,17 @@ proc model_bench::kick_figures {reference plan schedule period} {
     variable dir
     variable noisy
     variable kick_fc
-    set waves [model_bench::kick_read [file join $dir kick.txt]]
+    variable pi_codes
+    set deck_waves [dict create]
+    foreach frame {bank mid} {
+        dict set deck_waves $frame [model_bench::kick_read [file join $dir kick_[dict get $pi_codes $frame].txt]]
+    }
     set text "# node config group count tau_ps sens_ps_per_fc\n"
     foreach {node group count config before after set} $noisy {
         set frame [expr {$config eq "mid" ? "mid" : "bank"}]
         set times [lindex [dict get $reference $frame] 0]
         set origin [model_bench::edge_origin $times $period]
+        set waves [dict get $deck_waves $frame]
         set points [dict get $plan "$node $config"]
         set free [model_bench::free_edges $schedule [model_bench::path_between $before $after] \
             [expr {$config eq "all" ? "all" : $frame}]]
@@ -530,6 +524,7 @@ proc model_bench::kick_figures {reference plan schedule period} {
 
     set times [lindex [dict get $reference mid] 0]
     set origin [model_bench::edge_origin $times $period]
+    set waves [dict get $deck_waves mid]
     set gains [dict create]
     foreach {kicked start input} {mux8 xline.xb8.mid pi_b mux7 xline.xb7.mid pi_a} {
         set edges [lmap row $schedule {expr {[lindex $row 1] eq "gain" && [lindex $row 3] eq $kicked ? [lindex $row 0] : [continue]}}]
@@ -553,6 +548,7 @@ proc model_bench::noise_points {reference node config} {
     variable free_waves
     set frame [expr {$config eq "mid" ? "mid" : "bank"}]
     lassign [dict get $reference $frame] times spans
+    set waves [dict get $free_waves $frame]
     set edge [dict get $times $node]
     lassign [dict get $spans $node] start end
     set from [expr {$start - 10e-12}]
@@ -562,7 +558,7 @@ proc model_bench::noise_points {reference node config} {
         set tau [expr {$from + ($to - $from) * $k / ($noise_points - 1)}]
         set levels [dict create]
         foreach held [concat [list $node] [dict get $holds $node]] {
-            dict set levels $held [model_bench::level_at $free_waves $held [expr {$edge + $tau}]]
+            dict set levels $held [model_bench::level_at $waves $held [expr {$edge + $tau}]]
         }
         lappend points [list $tau $levels]
     }
@@ -622,7 +618,7 @@ proc model_bench::noise_jobs {reference} {
             incr index
             set name noise_${config}_$index
             set lines [list "* zebel model noise densities, $config $index" \
-                [model_bench::noise_circuit $period $band $vctrl "" [dict get $pi_codes $config]]]
+                [model_bench::noise_circuit $period $band $vctrl [dict get $pi_codes $config]]]
             lappend lines "vnin nin 0 dc 0 ac 1"
             set control [list ".control" "set noaskquit" "set num_threads=1"]
             set all_points [dict create]
@@ -772,25 +768,40 @@ proc model_bench::vctrl_write {reference slope gains} {
     spice::write_file [file join $dir vctrl.txt] $text
 }
 
-# free run at the lock setting, which leads to the kick and noise decks
+# free runs at the lock setting at codes 56 and 52, which lead to the kick and noise decks once
+# both have ended
 proc model_bench::noise_start {setting} {
-    variable free_switch_ns
     variable free_stop_ns
+    variable pi_codes
+    variable free_done 0
     lassign $setting band vctrl
-    return [list [concat [model_bench::kick_deck free 2e-9 $band $vctrl [expr {$free_stop_ns * 1e-9}] {} \
-        [expr {$free_switch_ns * 1e-9}]] [list "" model_bench::after_free]]]
+    set jobs {}
+    foreach code [dict values $pi_codes] {
+        lappend jobs [concat [model_bench::kick_deck free_$code 2e-9 $band $vctrl [expr {$free_stop_ns * 1e-9}] {} $code] \
+            [list "" model_bench::after_free]]
+    }
+    return $jobs
 }
 
 proc model_bench::after_free {} {
     variable lock_setting
     variable kick_state
+    variable free_done
+    variable pi_codes
+    if {[incr free_done] < 2} {
+        return {}
+    }
     lassign $lock_setting band vctrl code
     set period 2e-9
     set reference [model_bench::free_reference]
-    lassign [model_bench::kick_plan $reference $period] plan kicks stop switch schedule
+    lassign [model_bench::kick_plan $reference $period] plan kicks stops schedule
     set noise [model_bench::noise_jobs $reference]
     set kick_state [list $reference $plan $schedule $noise]
-    set jobs [list [model_bench::kick_deck kick $period $band $vctrl $stop $kicks $switch]]
+    set jobs {}
+    foreach frame {bank mid} {
+        set pi [dict get $pi_codes $frame]
+        lappend jobs [model_bench::kick_deck kick_$pi $period $band $vctrl [dict get $stops $frame] [dict get $kicks $frame] $pi]
+    }
     foreach job $noise {
         lappend jobs [lrange $job 0 1]
     }

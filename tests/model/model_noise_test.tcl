@@ -59,18 +59,23 @@ check::equal "no sparse kicks where the window is the transition" \
 set wide [model_bench::kick_taus 20 -30e-12 30e-12 -2e-9 2e-9 $period]
 check::equal "window held within 0.45 periods" [expr {[lindex $wide 0] >= -0.9e-9 - 1e-18 && [lindex $wide end] <= 0.9e-9 + 1e-18}] 1
 
-# schedule: code-56 edges with sets A, B and F1, F2 in turn, then code-52 edges and the gain kicks
+# schedule: two transients, code 56 with sets A, B and F1, F2 in turn, code 52 with set M and the
+# gain kicks, each with its own warm and free edges
 set schedule [model_bench::kick_schedule]
 set kinds [dict create]
 foreach row $schedule { dict incr kinds "[lindex $row 1] [lindex $row 2]" }
 check::equal "code-56 kicked edges" [dict get $kinds "kick bank"] 40
 check::equal "code-52 kicked edges" [dict get $kinds "kick mid"] 20
 check::equal "gain edges" [dict get $kinds "gain mid"] 4
-check::equal "free edges" [expr {[dict get $kinds "free bank"] + [dict get $kinds "free mid"]}] 4
+check::equal "free edges of each transient" [list [dict get $kinds "free bank"] [dict get $kinds "free mid"]] {3 3}
 check::equal "first kicked edge" [lindex [lsearch -inline -index 1 $schedule kick] 3] {A F1}
-check::equal "edges in order" [expr {[lmap row $schedule {lindex $row 0}] eq [lsort -integer [lmap row $schedule {lindex $row 0}]]}] 1
+foreach config {bank mid} {
+    set edges [lmap row $schedule {expr {[lindex $row 2] eq $config ? [lindex $row 0] : [continue]}}]
+    check::equal "edges of the code-$config transient from 0 in order" $edges [lsort -integer $edges]
+    check::equal "code-$config transient starts at edge 0" [lindex $edges 0] 0
+}
 
-# kick plan on a free run whose path nodes sit 60 ps apart
+# kick plan on free runs whose path nodes sit 60 ps apart
 proc reference_frame {offset} {
     set times [dict create]
     set spans [dict create]
@@ -86,8 +91,8 @@ proc reference_frame {offset} {
     }
     return [list $times $spans]
 }
-set reference [dict create bank [reference_frame 6.1e-9] mid [reference_frame 14.1e-9]]
-lassign [model_bench::kick_plan $reference $period] plan kicks stop switch schedule
+set reference [dict create bank [reference_frame 6.1e-9] mid [reference_frame 10.1e-9]]
+lassign [model_bench::kick_plan $reference $period] plan kicks stops schedule
 set points [dict get $plan "xline.ph4 all"]
 check::equal "twenty kicks on ph4" [llength $points] 20
 check::equal "ph4 kicked in every other code-56 edge" [expr {[lindex $points 1 1] - [lindex $points 0 1]}] 2
@@ -98,42 +103,47 @@ set mid_edges [lmap row $schedule {expr {[lindex $row 1] eq "kick" && [lindex $r
 check::equal "the sum node's code-52 kicks in code-52 edges" [lsort -integer -unique [lmap p [dict get $plan "xpi.sum mid"] {lindex $p 1}]] $mid_edges
 set ph4 [dict get [lindex [dict get $reference bank] 0] xline.ph4]
 lassign [lindex $points 3] tau e
-check::near "kick at the node's edge moved by whole periods" [lindex [dict get $kicks xline.ph4] 3] \
+check::near "kick at the node's edge moved by whole periods" [lindex [dict get $kicks bank xline.ph4] 3] \
     [expr {$ph4 + ($e - 3) * $period + $tau}] 1e-18
-check::equal "gain kicks on mux8 and mux7" [list [llength [dict get $kicks mux8]] [llength [dict get $kicks mux7]]] {22 2}
-set bank_last [lindex [lsearch -inline -index 2 -all $schedule bank] end 0]
-set clk_pi [dict get [lindex [dict get $reference bank] 0] clk_pi]
-check::near "switch half a period after the last code-56 output edge" $switch \
-    [expr {$clk_pi + ($bank_last - 3 + 0.5) * $period}] 1e-12
-check::equal "run ends after the last edge" [expr {$stop > [dict get [lindex [dict get $reference mid] 0] clk_pi] + ([lindex $schedule end 0] - 7) * $period}] 1
+check::equal "no code-52 kick on ph4" [dict exists $kicks mid xline.ph4] 0
+check::equal "gain kicks on mux8 and mux7" [list [llength [dict get $kicks mid mux8]] [llength [dict get $kicks mid mux7]]] {2 2}
+set sum [dict get [lindex [dict get $reference mid] 0] xpi.sum]
+lassign [lindex [dict get $plan "xpi.sum mid"] 0] tau e
+check::near "code-52 kicks from the code-52 free run" [lindex [dict get $kicks mid xpi.sum] 0] [expr {$sum + ($e - 5) * $period + $tau}] 1e-18
+foreach config {bank mid} origin {3 5} {
+    set last [lindex [lsearch -inline -index 2 -all $schedule $config] end 0]
+    check::near "code-$config run ends after its last edge" [dict get $stops $config] \
+        [expr {[dict get [lindex [dict get $reference $config] 0] clk_pi] + ($last - $origin) * $period + 0.3e-9}] 1e-15
+}
 
-# kick deck: Gaussian kicks of 1 fC without corners, the interpolator switched once
+# kick deck: Gaussian kicks of 1 fC without corners, the interpolator at one code
 set model_bench::dir [file join $here .. .. build model_noise_deck_[pid]]
 file mkdir $model_bench::dir
 foreach name {header netlist kit} { set model_bench::$name $name.spice }
-lassign [model_bench::kick_deck kick $period 10 1.15 $stop $kicks $switch] deck
+lassign [model_bench::kick_deck kick_52 $period 10 1.15 [dict get $stops mid] [dict get $kicks mid] 52] deck
 set text [spice::read_file $deck]
-check::equal "no piecewise-linear kick" [regexp {ikick} $text] 0
+check::equal "no piecewise-linear kick" [regexp {ikick|pwl} $text] 0
 check::equal "one Gaussian term a kick" [regexp -all {exp\(-\(\(time-} $text] \
-    [tcl::mathop::+ {*}[lmap {node times} $kicks {llength $times}]]
+    [tcl::mathop::+ {*}[lmap {node times} [dict get $kicks mid] {llength $times}]]
 regexp {bkick0 0 \S+ i = (\S+)\*} $text -> peak
 check::near "each kick carries 1 fC" [expr {$peak * 7e-12 * sqrt(acos(-1))}] 1e-15 1e-20
-check::equal "weights switched to code 52" [regexp {vl_wa1 l_wa1 0 pwl\(0 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 0} $text] 1
-check::equal "weights held" [regexp -line {^vl_wb1 l_wb1 0 0$} $text] 1
+check::equal "code 52: bank a's first unit on" [regexp -line {^vl_wa1 l_wa1 0 0$} $text] 1
+check::equal "code 52: bank b's fifth unit off" [regexp -line {^vl_wb5 l_wb5 0 1.8$} $text] 1
+check::equal "code 52: even multiplexer on mux7" [regexp -line {^vl_es0 l_es0 0 0$} $text] 1
 file delete -force $model_bench::dir
 
 # free edges of ph4's span: no code-56 kicked edge, since F2 kicks its complement
 set free [model_bench::free_edges $schedule [model_bench::path_between xline.ph3 xline.ph6] all]
 set kicked_bank [lmap row $schedule {expr {[lindex $row 1] eq "kick" && [lindex $row 2] eq "bank" ? [lindex $row 0] : [continue]}}]
 check::equal "no kicked code-56 edge is free for ph4" [llength [lmap e $free {expr {$e in $kicked_bank ? 1 : [continue]}}]] 0
-check::equal "code-52 edges are free for ph4" [expr {[lindex $mid_edges 0] in $free}] 1
+check::equal "the free code-56 edges are" $free {5 46 47}
 set free [model_bench::free_edges $schedule [model_bench::path_between xpi.sumb clk_pi] mid]
 # the gain kicks lie ahead of clk_pi's span, so those edges are free for it
-check::equal "free edges of clk_pi at code 52" [llength $free] 6
+check::equal "free edges of clk_pi at code 52" [llength $free] 7
 set free [model_bench::free_edges $schedule [model_bench::path_between xline.xb8.mid pi_b] mid]
 set gain8 [lmap row $schedule {expr {[lindex $row 3] eq "mux8" ? [lindex $row 0] : [continue]}}]
 check::equal "mux8's gain edges are not free for the odd path" [llength [lmap e $gain8 {expr {$e in $free ? 1 : [continue]}}]] 0
-check::equal "free edges of the odd path at code 52" [llength $free] 24
+check::equal "free edges of the odd path at code 52" [llength $free] 25
 
 # span changes against a drifting free reference
 set waves [dict create]
@@ -154,8 +164,8 @@ check::near "a kick of -1 ps" [lindex $changes 1] -1e-12 1e-16
 check::fails "one free edge is no reference" {model_bench::span_changes $waves $times 0 $period a b {5} {0}} {too few free edges}
 
 # forced points: levels of the node and of the nodes held with it, read off the free run
-set model_bench::free_waves [dict create time {0.0 1e-9 2e-9} wave:xline.ph4 {0.0 1.8 1.8} wave:xline.ph4b {1.8 0.0 0.0} \
-    wave:xline.ph3 {0.0 0.9 1.8} wave:xline.ph3b {1.8 0.9 0.0} wave:xline.ph2 {1.8 1.8 1.8} wave:xline.ph2b {0 0 0}]
+set model_bench::free_waves [dict create bank [dict create time {0.0 1e-9 2e-9} wave:xline.ph4 {0.0 1.8 1.8} wave:xline.ph4b {1.8 0.0 0.0} \
+    wave:xline.ph3 {0.0 0.9 1.8} wave:xline.ph3b {1.8 0.9 0.0} wave:xline.ph2 {1.8 1.8 1.8} wave:xline.ph2b {0 0 0}]]
 set reference [dict create bank [list [dict create xline.ph4 0.5e-9] [dict create xline.ph4 {-0.2e-9 0.1e-9}]]]
 set forced [model_bench::noise_points $reference xline.ph4 all]
 check::equal "five forced points" [llength $forced] 5
