@@ -83,7 +83,8 @@ The model reads every count and depth from rtl/zebel_pkg.sv and stops when one i
 | dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | the locked gear's code dither at 500 MHz over six limit cycles, peak to peak, rms, and rms from 10 kHz to 250 MHz; deterministic jitter, printed apart from the random jitter |
 | code_change_interval_us, code_change_rate_khz | median time between code changes of the locked gear |
 | bandwidth_hz | −3 dB corner of the locked loop, with the detector linearised by the timing spread σ_t at its input |
-| rj_rms_ps, rj_GROUP_ps | added random jitter at the interpolator output at 500 MHz, 10 kHz to 250 MHz, and its share by source |
+| rj_rms_ps, rj_GROUP_ps | added random jitter at the interpolator output at 500 MHz, 10 kHz to 250 MHz, at the worse of interpolator codes 56 and 52, and its share by source group (dcc, split, lead, line, vctrl, tap, mux, pi) |
+| rj_rms_code56_ps, rj_rms_code52_ps | the same at each code |
 
 The linearised detector has the gain 1/(√(2π)·σ_t) per unit of phase error, so a gear that moves Δ every N decisions has the loop gain Δ/(N·√(2π)·σ_t) a logic cycle and the bandwidth
 
@@ -109,32 +110,55 @@ The delay is linear between the scanned codes and follows the end segments beyon
 
 ## Random jitter
 
-ngspice's devices are silent in a transient, so the jitter is an estimate from two simulations at 500 MHz, with the line in the lock band at the code nearest one period, the odd multiplexer on ph8 and the interpolator on bank b alone (the longest path).
+ngspice's devices are silent in a transient, so the jitter is an estimate from simulations at 500 MHz of the line in the lock band at the code nearest one period, both multiplexers and the interpolator, with vctrl from a source at that code's level in the vctrl table. The interpolator is taken in two configurations: code 56, where the odd multiplexer passes ph8 to all eight units of bank b, and code 52, where the even multiplexer passes ph7 to four units of bank a and the odd one ph8 to four units of bank b. The estimate rj_rms_ps is the worse of the two, and both are printed (rj_rms_code56_ps, rj_rms_code52_ps).
 
-The impulse sensitivity h(τ) of each noisy node comes from one transient at T/200 with kicks of 1 fC, a triangle 20 ps wide, at 20 times τ spread evenly from 100 ps before the edge of the node ahead of it to 50 ps after the edge of the node after it (within 0.45 T of its own edge), and h is taken as zero outside. Each kick is read as the change of the delay from a node before it to a node after it, against the mean of the free cycles either side. Nodes are kicked in three groups whose spans do not overlap, so the kicks of one cycle are read apart, and kicked cycles alternate with free ones, so the wrap from ph7 to C1 carries no kick into the next reading.
+Two free runs of 16 ns, one at each code, give each node's edge for the last rising edge of clk_pi and the levels of every node through those edges. Each configuration has transients of its own, because the interpolator settles slowly after its weights change: in a first version that switched from code 56 to code 52 within one transient, the delay from xb8.mid to clk_pi still moved by 7 ps at tt_025C_1v80 and 75 ps at ss_125C_1v71 over the 25 edges after the switch.
+
+The impulse sensitivity h(τ) of each noisy node comes from a transient at each code at T/200 with charge kicks of 1 fC, each a Gaussian pulse with a 7 ps time constant (a behavioural current source, so that a kick sets no breakpoint). Each node takes 20 kicks: thirteen evenly through its transition from 10% to 90% of the swing widened by 10 ps each side, where h is large, four before it from 20 ps after the node's own previous crossing, and three after it out to 50 ps beyond the edge of the node after it, past which h is zero. The early kicks are needed because a weakly held node keeps a kick's charge until its edge: a single kick on ph4 300 ps before its edge moves the span by −2.31 ps, and one 800 ps before it by −0.01 ps (a separate transient at tt_025C_1v80 with one kick an edge). A kick is read as the change of the delay from the node before it to the node after it, against that delay in the edges where nothing is kicked on it or at its ends, fitted with a straight line against the edge index. Nodes are kicked in sets whose spans do not overlap (they may share an end), so several nodes are kicked in every edge:
+
+| Set | Nodes | Edges |
+|---|---|---|
+| F1 | xdcc.na, xdcc.nb, ck, ph0, ph4 | code 56, even kicked edges |
+| F2 | clk_dcc, ph0b, ph4b | code 56, odd kicked edges |
+| A | xb8.mid, mux8, pi_b, clk_pi | code 56, even kicked edges |
+| B | tap8, xmuxo.sel, xpi.sum, clk_pi | code 56, odd kicked edges |
+| M | xpi.sum, clk_pi | code 52, kicked edges |
 
 | Node | Group | Count | Span read |
 |---|---|---|---|
-| xdcc.na, xdcc.nb | dcc | 1 each | clk_in to clk_dcc |
+| xdcc.na, xdcc.nb | dcc | 1 each | clk_in to xdcc.xb, xdcc.xb to clk_dcc |
 | clk_dcc | dcc | 1 | xdcc.y to ck |
-| ck | split | 2 (ck and ckb) | clk_dcc to ph0 |
-| ph0, ph0b | lead | 2 each (L1 and L2) | l1p to ph2 |
+| ck | split | 2 (ck and ckb) | xsplit.tb to l1p |
+| ph0, ph0b | lead | 5 each (L1 to L5) | l4p to ph2 |
 | ph4, ph4b | line | 8 each (C1 to C8) | ph3 to ph6 |
-| xb8.mid, tap8, mux8 | tap | 1 each | ph8 to tap8, mid to mux8, tap8 to pi_b |
-| xmuxo.sel, pi_b | mux | 1 each | mux8 to pi_b, mux8 to clk_pi |
-| xpi.sum, clk_pi | pi | 1 each | pi_b to clk_pi, sumb to clk_pi |
+| xb8.mid, tap8, mux8 | tap | 1 each | ph8 to tap8, mid to mux8, tap8 to xmuxo.selb |
+| xmuxo.sel, pi_b | mux | 1 each | mux8 to xmuxo.selb, xmuxo.selb to xpi.sumb |
+| xpi.sum, clk_pi | pi | 1 each, in each configuration | pi_b to xpi.sumb, xpi.sumb to clk_pi |
 
-Each node's noise current density S(f) comes from .noise (without KLU) with a current source into the node, at the bias where the node crosses mid-supply: the inputs of its stage are held by sources (the primary pair swept as a complementary pair, the secondary pair held at the levels it has at the node's edge), and the swept input is set where the node reads vdd/2. The bench prints the largest distance of any node from mid-supply at its .noise bias (noise_bias_offset_max_v), because a latch's operating point can settle on the other side.
+The transient at code 56 runs five warm edges, one free edge, 40 kicked edges and two free edges (48 edges, about 99 ns), and the one at code 52 five warm edges, one free edge, 20 kicked edges, four edges that read the interpolator's gains and two free edges (32 edges, about 67 ns). Sixteen of the 80 edges carry no kick, twelve of them warm or free. A single kick on xpi.sum moves the span from xpi.sumb to clk_pi, which shares its end, by 0.22 ps against 12 ps on its own span (tt_025C_1v80), so spans that share an end are read apart to about 2%. At code 52 a kick on mux8 moves pi_b by δ_b and clk_pi by Δ, and the gain is g_b = ΣΔ/Σδ_b over its two edges; g_a comes from mux7 in the same way, and g_a + g_b is one to within the reading (printed as pi_gain_a and pi_gain_b).
 
-The edge times form a sequence sampled once a reference period, so every band of the node's noise folds onto it. Its one-sided spectrum is
+Each node's noise comes from .noise (without KLU, which breaks .noise) at five forced points τ_p evenly through the same widened transition. At each point the node, its complement and the gates of the devices that drive it sit on voltage sources at the free run's levels at that time, reached by their flattened names, and the noise of the current in the node's own source, read through a current-controlled voltage source of 1 V/A, is the node's short-circuit noise current S_p(f). Nodes that share no held node are forced in one deck. The bench prints the node's level at each point (noise points NODE), which spans the swing. No DC sweep is needed, since every level is the free run's own.
 
-    J(f) = Σ_m S(|f − m·f_ref|) · |H(f − m·f_ref)|²,   0 ≤ f ≤ f_ref/2
+The noise is cyclostationary: the root of the density, taken as linear in τ between the points and held beyond the first and last, scales each part of h (the noise-modulating function times the impulse sensitivity). With b_p(τ) the linear interpolation weight of point p,
 
-with H the Fourier transform of h, and the jitter of the node is
+    G(ν) = ∫ h(τ)·√S(|ν|, τ)·exp(−j2πντ) dτ = Σ_p √S_p(|ν|) · H_p(ν),   H_p = F{h(τ)·b_p(τ)}
 
-    σ² = count · ∫ J(f) · HP(f) df   from 10 kHz to min(250 MHz, f_ref/2)
+The edge times form a sequence sampled once a reference period, so every band folds onto it. Its one-sided spectrum and the jitter of a node are
 
-HP(f) = f²/(f² + f_bw²) applies to the line's own cells, whose slow delay changes the loop removes, and is 1 for the corrector, splitter, lead cells, tap buffer, multiplexer and interpolator. Sources add in power. For white noise the sum reduces to σ² = (S/2)·∫h²dτ, which a test checks. The noise of vctrl (string, follower and bias) is not in the estimate.
+    J(f) = Σ_m |G(f − m·f_ref)|²,   0 ≤ f ≤ f_ref/2
+    σ² = count · ∫ J(f) df   from 10 kHz to min(250 MHz, f_ref/2)
+
+For a density that does not change through the edge, G = √S·H and the sum reduces for white noise to σ² = (S/2)·∫h²dτ, which a test checks, as it checks that a density present only where h is zero gives nothing.
+
+vctrl's noise density S_v(f) comes from .noise of the vctrl deck's circuit (bias, string and follower, 40 fF on vctrl) at the lock code. The line's delay slope K in ps per volt is the change of the ph0-to-ph8 delay between the two scanned codes of the lock band either side of the lock code (the 500 MHz code scan), over the change of vctrl between them in the vctrl table. Every cell sees one vctrl, so the cells add in amplitude: the five lead cells and C1 to C8 each take K/8 at their own edge time τ_k before clk_pi, and at code 52 C8 takes g_b·K/8, since ph7 reaches clk_pi through both paths and ph8 through bank b alone.
+
+    J_v(f) = Σ_m S_v(|ν|) · |Σ_k s_k·exp(−j2πντ_k)|²,   ν = f − m·f_ref, |ν| ≤ 100 GHz
+
+At code 52 the tap buffer and multiplexer nodes of the odd path move clk_pi by g_b and their twins on the even path by g_a. The twins are taken as noisy as the odd path's nodes, so those groups count g_a² + g_b² times their power at code 56. The interpolator's own nodes are read at each code. Sources add in power.
+
+The locked gear changes its code at most every few tens of µs (a limit cycle below 10 kHz), so the loop follows nothing between 10 kHz and 250 MHz and the line's own noise counts in full, with no high-pass. The bang-bang dither is deterministic jitter and is printed apart (dj_pp_ps, dj_rms_ps).
+
+doc/plots/phase_noise_by_source.png (`python3 doc/plots/phase_noise.py RUN_FOLDER PNG TITLE`) shows the phase noise of each group, (2π·f_ref)²·J(f)/2 in dBc/Hz, at the worse code of a run.
 
 ## Model bench
 
@@ -147,15 +171,17 @@ The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `s
 | codes_400, codes_500, codes_560 | the seven sampled codes of the lock band | 66, 61, 57 |
 | bbpd_coarse, bbpd_fine | ph0 and ph8 through two tap buffers into the detector, the skew stepped each logic cycle, the decision read at each rising edge of clk_ctl | 17, 16 |
 | cmp | the sense reference and the comparator, the differential input stepped by 0.25 mV each logic cycle through 10 kΩ and 250 fF | 4 |
-| free, kick | the impulse sensitivity transients, T/200 largest step | 54, 528 |
-| noise1 to noise3 | bias sweep in 20 mV steps and .noise of every noisy node | 183, 108, 138 |
+| free_56, free_52 | the free runs at interpolator codes 56 and 52, 16 ns, T/200 largest step (run JT) | 35, 33 |
+| kick_56, kick_52 | the impulse sensitivity transients, 48 and 32 edges, T/200 largest step (run JT) | 223, 150 |
+| noise_bank_1, noise_bank_2, noise_mid_1 | .noise at five forced points of every noisy node, without KLU (run JT) | 37, 19, 13 |
+| vctrl_noise | .noise of bias, string and follower at the lock code (run JT) | 2 |
 | all | run MT (see Results), two processes on a loaded machine, 1,088 s of wall time | 1,914 |
 
 The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Each setting is held for six periods, and the scan reads the ph0 edges from four to two periods before the next change. The trim follows the scan's schedule. The bench reads each window as the scan procedure does, except that a swallowed edge marks the setting dead instead of ending the run. It prints every dead setting and their count (dead_settings), and its CPU by deck (bench_cpu_s in all).
 
 Before these changes the bench took about 70 CPU minutes a corner, measured in parts at tt_025C_1v80: 628 and 624 CPU s for the 400 and 500 MHz band scans with the string and follower in the circuit, and 97 CPU s for one bias sweep of 361 points, of which the noise decks ran fifteen. Under the sign-off's ngspice settings (hsa compatibility) every point of a DC sweep of the noise circuit costs about 0.3 CPU s. The scans now take half the time without the string, and the sweeps a quarter. The kick transient keeps its twenty kicks a node, and the scans keep every setting that the table holds, so the bench still needs about 32 CPU minutes, three times the 10 minutes aimed at for CI. The scans (about 14 minutes) and the kick transient (about 9) are the larger part. The bias sweeps are slower at the other corners: the three noise decks took 612 CPU s at ss_125C_1v71, and at ff_n40C_1v89 two of them had run 840 and 598 CPU s without ending when the run was stopped.
 
-The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scans alone at each corner, copies line.txt to tests/cases/plant_CORNER.txt, and runs the trim bench (benches/plant_trim.tcl) for tests/cases/plant_trim_CORNER.txt. The plant notes (doc/notes/plant.md) describe both tables and their runs. The logic bench reads both, while the model bench's own plant reads no trim table yet.
+The bench writes line.txt, duty.txt, blocks.txt, isf.txt, noise.txt, vctrl.txt and interpolator.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scans alone at each corner, copies line.txt to tests/cases/plant_CORNER.txt, and runs the trim bench (benches/plant_trim.tcl) for tests/cases/plant_trim_CORNER.txt. The plant notes (doc/notes/plant.md) describe both tables and their runs. The logic bench reads both, while the model bench's own plant reads no trim table yet.
 
 ## Results
 
@@ -203,4 +229,4 @@ The tables in tests/cases were written again from the present line by `make plan
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the lock flag's fall with two and three synchroniser stages, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/*_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the lock flag's fall with two and three synchroniser stages, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, a density present only where the impulse sensitivity is zero (nothing) and one that is the same at every forced point (the stationary answer), flicker below the transform's grid step, vctrl's term (a known slope and density, and twice the slope), the cells of vctrl added in amplitude against in power, the worse of codes 56 and 52 in both orders, the tap and multiplexer groups at code 52, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold and the lock setting. The noise decks' tests (tests/model/model_noise_test.tcl) check the edge chain with the even path, a node's transition, the kicks bunched at the edge, the two transients' schedules, the kick plan of each code, the Gaussian kick of 1 fC and the interpolator's controls at code 52, the free edges of a span, a span's change against a drifting reference, the forced points and their levels, the grouping of the .noise decks, a missing or garbled spectrum (which must fail) and the delay slope at the lock code.

@@ -64,3 +64,23 @@ The kick transient of run MS stopped at 98.1 ns with "Timestep too small" on vct
 ## Trim range
 
 At ss_125C_1v71 the three cases with a 40% input first ended in dcc_fail at trim 127, because the duty table held the duty of trim 112, the last trim the scan reads, up to 127. The scan stays clear of the range ends because pulses die in band 0 at a low trim. The model now follows the end segments of the trim curve beyond the sampled trims, and the same cases lock at trim 116 and 117.
+
+## Jitter at every corner
+
+The noise decks were run outside the bench by a driver that sources the bench, sets the lock setting by hand and calls model_bench::noise_start and model_bench::noise_finish, one ngspice process at a time, with the sign-off's ngspice settings and the corner's kit models. The lock settings are those of the 500 MHz scans in tests/cases: band 10 at fine 51 at tt_025C_1v80, band 4 at fine 58 at ss_125C_1v71, and at ff_n40C_1v89, where no band reaches one period at 500 MHz, the longest setting, band 15 at fine 63. The delay slope comes from the same tables. The figures are the model's, on the schematic (transistors with estimated wire loads), at commit b05d2d0, and the model step was run on each folder with `python3 -m model.run`'s jitter code.
+
+| Run | Corner | rj at code 56, code 52 (ps rms) | dcc | split | lead | line | vctrl | tap | mux | pi | pi_gain_a, pi_gain_b | CPU s (free, kick, noise) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| JT | tt_025C_1v80 | 1.506, 1.488 | 1.293 | 0.030 | 0.270 | 0.371 | 0.097 | 0.384 | 0.289 | 0.384 | 0.480, 0.591 | 68, 373, 71: 512 |
+| JS | ss_125C_1v71 | 1.571, 1.571 | 1.114 | 0.027 | 0.293 | 0.392 | 0.104 | 0.632 | 0.659 | 0.376 | 0.618, 0.366 | 58, 356, 66: 480 |
+| JF | ff_n40C_1v89 | 1.485, 1.466 | 1.364 | 0.025 | 0.209 | 0.294 | 0.065 | 0.313 | 0.163 | 0.294 | 0.341, 0.686 | 67, 394, 460: 921 |
+
+The groups are those of code 56, the worse code at every corner (at ss_125C_1v71 the two agree to 0.1 fs). rj_rms_ps is therefore 1.51, 1.57 and 1.49 ps, within the 4 ps limit and the 2.5 ps stretch. The corrector dominates: its ramp node xdcc.na integrates the ramp current for about 500 ps, so its sensitivity is flat at 3.8 ps/fC (tt_025C_1v80), and the flicker noise of the ramp current, 2.3 nA/√Hz at 1 kHz at that node, enters it whole. vctrl adds 0.1 ps: the line moves 324, 298 and 280 ps per volt at the three lock points. At ff_n40C_1v89 the forced operating points needed gmin stepping, so the two bank decks took 187 and 246 CPU s.
+
+All three transients ended. The kick transient of run MS stopped at 98.1 ns on a rising corner of the clock source, with kicks on the whole picosecond: a copy of the present deck with its kicks on the whole picosecond stopped in the same way at 39.1 ns (tt_025C_1v80), again on a corner of the clock source (1.1 ns plus whole periods), where a kick's corner fell within a few units of the last place of the clock's own corner. Kicks on the half picosecond stopped at 40.47 ns on a kick's own corner, and a 10 Ω resistor between the vctrl source and the line did not help. The kicks are now Gaussian pulses from behavioural sources, which set no breakpoint, and the transients run through at every corner.
+
+A first version of these decks switched the interpolator from code 56 to code 52 inside one transient. The delay from xb8.mid to clk_pi then kept moving for many edges after the switch (about 7 ps at tt_025C_1v80 and 75 ps at ss_125C_1v71 over 25 edges), and the gains read in that run summed to 0.85 at tt_025C_1v80 and came out negative at ss_125C_1v71, so each code now has transients of its own. The gains of runs JT, JS and JF sum to 1.07, 0.98 and 1.03 where they should sum to one, which is the reading's accuracy at two kicks each.
+
+The three runs cost 512, 480 and 921 CPU s for the free runs, kick transients and noise decks together, against 1,011 s at tt_025C_1v80 before (run MT) and about 200 s aimed at. The kick transients are most of it: 80 edges at T/200 are 166 ns of simulated time, at about 2.2 CPU s a simulated ns with the Gaussian kicks. With 20 kicks a node and sets that keep the tail of the path apart (pi_b and the sum node cannot share an edge, and the code-52 nodes need a transient of their own), 60 kicked edges are the least this reading allows.
+
+Two limits of the reading were measured in a separate transient at tt_025C_1v80 with one kick an edge: a kick on ph4 300 ps before its edge moves its span by −2.31 ps, as the packed transient read it (so that part of h is the node's own, a weakly held node keeping the charge, and the kicks now start at the node's previous crossing), and a kick on xpi.sum moves the next span, which shares its end, by 0.22 ps against 12 ps on its own. The line's delay also depends on the timing of the edge before, so a kick upstream in the same edge can move a downstream span a little; that part is not separated from h.
