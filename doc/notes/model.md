@@ -77,7 +77,7 @@ The noise decks were run outside the bench by a driver that sources the bench, s
 
 The groups are those of code 56, the worse code at every corner (at ss_125C_1v71 the two agree to 0.1 fs). rj_rms_ps is therefore 1.51, 1.57 and 1.49 ps, within the 4 ps limit and the 2.5 ps stretch. The corrector dominates: its ramp node xdcc.na integrates the ramp current for about 500 ps, so its sensitivity is flat at 3.8 ps/fC (tt_025C_1v80), and the flicker noise of the ramp current, 2.3 nA/√Hz at 1 kHz at that node, enters it whole. vctrl adds 0.1 ps: the line moves 324, 298 and 280 ps per volt at the three lock points. At ff_n40C_1v89 the forced operating points needed gmin stepping, so the two bank decks took 187 and 246 CPU s.
 
-All three transients ended. The kick transient of run MS stopped at 98.1 ns on a rising corner of the clock source, with kicks on the whole picosecond: a copy of the present deck with its kicks on the whole picosecond stopped in the same way at 39.1 ns (tt_025C_1v80), again on a corner of the clock source (1.1 ns plus whole periods), where a kick's corner fell within a few units of the last place of the clock's own corner. Kicks on the half picosecond stopped at 40.47 ns on a kick's own corner, and a 10 Ω resistor between the vctrl source and the line did not help. The kicks are now Gaussian pulses from behavioural sources, which set no breakpoint, and the transients run through at every corner.
+All three transients ended. The kick transient of run MS stopped at 98.1 ns on a rising corner of the clock source, with kicks on the whole picosecond: a copy of an earlier deck of this work with its kicks on the whole picosecond stopped in the same way at 39.1 ns (tt_025C_1v80), again on a corner of the clock source (1.1 ns plus whole periods), where a kick's corner fell within a few units of the last place of the clock's own corner. Kicks on the half picosecond stopped at 40.47 ns on a kick's own corner, and a 10 Ω resistor between the vctrl source and the line did not help. The kicks are now Gaussian pulses from behavioural sources, which set no breakpoint, and the transients run through at every corner.
 
 A first version of these decks switched the interpolator from code 56 to code 52 inside one transient. The delay from xb8.mid to clk_pi then kept moving for many edges after the switch (about 7 ps at tt_025C_1v80 and 75 ps at ss_125C_1v71 over 25 edges), and the gains read in that run summed to 0.85 at tt_025C_1v80 and came out negative at ss_125C_1v71, so each code now has transients of its own. The gains of runs JT, JS and JF sum to 1.07, 0.98 and 1.03 where they should sum to one, which is the reading's accuracy at two kicks each.
 
