@@ -3,35 +3,57 @@
 import numpy as np
 
 from model.loop import RELEASE_CYCLES, REFERENCE_PER_LOGIC, Loop
-from model.plant import DeadLine, Plant
+from model.plant import DeadLine, NotScanned, Plant
 from model.settle import settling_time_ns
 
 FREQUENCIES = (400.0, 500.0, 560.0)
 INPUT_DUTIES = (0.4, 0.5, 0.6)
 LOCK_LIMIT_US = 20.0
+# detector noise seeds of the lock-time cases
+SEEDS = (1, 2, 3, 4, 5)
 
 
-def make_plant(line, duty, blocks, freq_mhz, duty_in=0.5, delay_scale=1.0, seed=1):
+def make_plant(line, duty, blocks, freq_mhz, duty_in=0.5, delay_scale=1.0, seed=1, trims=None):
     return Plant(line, freq_mhz=freq_mhz, duty_in=duty_in, pd_offset_ps=blocks["pd_offset_ps"],
                  pd_sigma_ps=blocks.get("pd_sigma_ps", 0.0), duty=duty,
                  cmp_offset_pct=blocks["cmp_offset_pct"], delay_scale=delay_scale, seed=seed,
-                 cmp_inverted=bool(blocks.get("cmp_inverted", 0)))
+                 cmp_inverted=bool(blocks.get("cmp_inverted", 0)), trims=trims)
 
 
-def lock_time(line, duty, blocks, constants, freqs=FREQUENCIES, duty_ins=INPUT_DUTIES, limit_us=LOCK_LIMIT_US):
-    """Lock time from reset for every frequency and input duty; None where lock never comes."""
+def lock_time(line, duty, blocks, constants, freqs=FREQUENCIES, duty_ins=INPUT_DUTIES, limit_us=LOCK_LIMIT_US,
+              seeds=SEEDS, trims=None):
+    """Lock time from reset for every frequency, input duty and detector noise seed; None where
+    lock never comes."""
     results = []
     for freq in freqs:
         for duty_in in duty_ins:
-            plant = make_plant(line, duty, blocks, freq, duty_in)
-            loop = Loop(plant, constants)
-            cycles = int(limit_us / loop.logic_period_us())
-            trace = loop.run(cycles, stop_after_lock=0)
-            time = None if trace.lock_cycle is None else (trace.lock_cycle + RELEASE_CYCLES) * loop.logic_period_us()
-            results.append({"freq_mhz": freq, "duty_in": duty_in, "lock_time_us": time,
-                            "band": trace.band[-1], "fine": trace.fine[-1], "trim": trace.trim[-1],
-                            "cal_fail": trace.cal_fail, "dcc_fail": trace.dcc_fail})
+            for seed in seeds:
+                plant = make_plant(line, duty, blocks, freq, duty_in, seed=seed, trims=trims)
+                loop = Loop(plant, constants)
+                cycles = int(limit_us / loop.logic_period_us())
+                trace = loop.run(cycles, stop_after_lock=0)
+                time = None if trace.lock_cycle is None else \
+                    (trace.lock_cycle + RELEASE_CYCLES) * loop.logic_period_us()
+                results.append({"freq_mhz": freq, "duty_in": duty_in, "seed": seed, "lock_time_us": time,
+                                "band": trace.band[-1], "fine": trace.fine[-1], "trim": trace.trim[-1],
+                                "cal_fail": trace.cal_fail, "dcc_fail": trace.dcc_fail})
     return results
+
+
+def outcome(result):
+    if result["lock_time_us"] is not None:
+        return "lock"
+    return "cal_fail" if result["cal_fail"] else "dcc_fail" if result["dcc_fail"] else "no lock"
+
+
+def worst_case(results):
+    """The case that sets lock_time_us: the first of the cases without lock, or else the longest."""
+    if not results:
+        raise ValueError("no lock cases to take the worst of")
+    missing = [result for result in results if result["lock_time_us"] is None]
+    if missing:
+        return missing[0]
+    return max(results, key=lambda result: result["lock_time_us"])
 
 
 def worst(values):
@@ -44,10 +66,10 @@ def worst(values):
 
 
 def live_delay(line, band, fine, freq):
-    """Delay in ps, or None where the line carries no edges."""
+    """Delay in ps, or None where the line carries no edges or the scan did not read the setting."""
     try:
         return line.delay_ps(band, fine, freq)
-    except DeadLine:
+    except (DeadLine, NotScanned):
         return None
 
 
@@ -63,7 +85,7 @@ def reach(line, freq):
     return max(longest) / period, min(shortest) / period
 
 
-def false_lock_cases(line, duty, blocks, constants, freqs=FREQUENCIES, limit_us=20.0):
+def false_lock_cases(line, duty, blocks, constants, freqs=FREQUENCIES, limit_us=20.0, trims=None):
     """Plants whose delay puts the BBPD's lock point at no period and at two periods.
 
     The line's own table is scaled so that band 0 spans about 0.3 T (no period) or centres fine 32
@@ -76,7 +98,7 @@ def false_lock_cases(line, duty, blocks, constants, freqs=FREQUENCIES, limit_us=
         longest, shortest = reach(line, freq)
         for name, scale in (("no_period", 0.3 / longest), ("two_periods", 2.0 * period / base)):
             for start in ("reset", "preset"):
-                plant = make_plant(line, duty, blocks, freq, delay_scale=scale)
+                plant = make_plant(line, duty, blocks, freq, delay_scale=scale, trims=trims)
                 loop = Loop(plant, constants)
                 cycles = int(limit_us / loop.logic_period_us())
                 preset = (0, 32, constants["TRIM_NEUTRAL"]) if start == "preset" else None
@@ -86,6 +108,13 @@ def false_lock_cases(line, duty, blocks, constants, freqs=FREQUENCIES, limit_us=
                 cases.append({"freq_mhz": freq, "case": name, "start": start, "accepted": accepted,
                               "reach_max_dt": longest, "reach_min_dt": shortest})
     return cases
+
+
+def false_lock_accepted(cases):
+    """Cases that ever set lock, summed over frequencies, plants and starts."""
+    if not cases:
+        raise ValueError("no false-lock cases to sum")
+    return sum(bool(case["accepted"]) for case in cases)
 
 
 def preset_code(line, freq, band, target_ps):

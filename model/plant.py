@@ -17,6 +17,10 @@ class DeadLine(ValueError):
     """The line carries no edges at this setting."""
 
 
+class NotScanned(ValueError):
+    """The plant was asked for a setting that its scan did not read."""
+
+
 class LineTable:
     """Line delay ph0 to ph8 per input frequency, band and fine code, read from a scan table.
 
@@ -100,6 +104,85 @@ class LineTable:
         high = min([f for f in self.freqs if f >= freq_mhz], default=self.freqs[-1])
         values = [self._at_freq(freq, band, fine) for freq in sorted({low, high})]
         return float(np.interp(freq_mhz, sorted({low, high}), values))
+
+
+# the frequency whose scan reads every band
+LADDER_MHZ = 500.0
+
+
+class ScanTable(LineTable):
+    """The line table of the model bench's scan, which reads every band at fine 63 at 500 MHz and,
+    at 400 and 560 MHz, only the bands about the lock point.
+
+    A band that a frequency's scan did not read takes the 500 MHz delay at the same fine code,
+    shifted by the difference between the two frequencies measured on the bands that both read at
+    that code, linear in band between them and held beyond them. A band dead at 500 MHz is dead.
+    Codes that no scan read raise NotScanned: a band read at fine 63 alone has no fine curve.
+    """
+
+    def __init__(self, points, source="", dead=()):
+        self.source = source
+        measured = {}
+        for freq, band, fine, delay in points:
+            measured[(float(freq), int(band), int(fine))] = float(delay)
+        for freq, band, fine in dead:
+            measured[(float(freq), int(band), int(fine))] = None
+        if not measured:
+            raise ValueError(f"no line delays in {source or 'table'}")
+        if not any(key[0] == LADDER_MHZ for key in measured):
+            raise ValueError(f"{source}: no settings at {LADDER_MHZ:g} MHz, which the other frequencies take their bands from")
+        self.measured = dict(measured)
+        self.derived = {}
+        ladder = {key[1:]: value for key, value in measured.items() if key[0] == LADDER_MHZ}
+        for freq in sorted({key[0] for key in measured} - {LADDER_MHZ}):
+            for fine in sorted({fine for band, fine in ladder}):
+                shifts = [(band, measured[(freq, band, fine)] - ladder[(band, fine)]) for band, code in ladder
+                          if code == fine and ladder[(band, fine)] is not None
+                          and measured.get((freq, band, fine)) is not None]
+                for band, code in ladder:
+                    if code != fine or (freq, band, fine) in measured:
+                        continue
+                    if not shifts and fine != 63:
+                        # the band keeps the codes read at this frequency
+                        continue
+                    if not shifts:
+                        raise ValueError(f"{source}: no band read at fine {fine} at both {freq:g} and "
+                                         f"{LADDER_MHZ:g} MHz, so band {band} has no delay at {freq:g} MHz")
+                    base = ladder[(band, fine)]
+                    if base is None:
+                        self.derived[(freq, band, fine)] = None
+                        continue
+                    bands = sorted(shifts)
+                    self.derived[(freq, band, fine)] = base + float(np.interp(band, [b for b, _ in bands],
+                                                                                    [s for _, s in bands]))
+        self.curves = {}
+        self.dead = {}
+        for (freq, band, fine), delay in {**measured, **self.derived}.items():
+            self.curves.setdefault(freq, {}).setdefault(band, [])
+            if delay is None:
+                self.dead.setdefault((freq, band), set()).add(fine)
+            else:
+                self.curves[freq][band].append((fine, delay))
+        self.freqs = sorted(self.curves)
+        for freq in self.freqs:
+            for band, curve in self.curves[freq].items():
+                curve.sort()
+                sampled = {fine for fine, _ in curve} | self.dead.get((freq, band), set())
+                if 63 not in sampled:
+                    raise ValueError(f"band {band} at {freq:g} MHz is read without fine 63 in {source}")
+        bands = set(self.curves[LADDER_MHZ])
+        for freq in self.freqs:
+            if set(self.curves[freq]) != bands:
+                raise ValueError(f"the bands at {freq:g} MHz differ from those at {LADDER_MHZ:g} MHz in {source}")
+        self.bands = sorted(bands)
+
+    def _at_freq(self, freq, band, fine):
+        curve = self.curves[freq][band]
+        sampled = sorted({code for code, _ in curve} | self.dead.get((freq, band), set()))
+        if fine < sampled[0]:
+            raise NotScanned(f"no scan read band {band} below fine {sampled[0]} at {freq:g} MHz "
+                             f"(asked for fine {fine}) in {self.source}")
+        return super()._at_freq(freq, band, fine)
 
 
 class DutyTable:
@@ -250,6 +333,46 @@ def _blend(points, at, read):
     return tuple(a + weight * (b - a) for a, b in zip(*readings))
 
 
+def _along(x, xs, ys):
+    """Linear in xs, and along the end segments beyond them."""
+    if x < xs[0]:
+        return ys[0] + (ys[1] - ys[0]) / (xs[1] - xs[0]) * (x - xs[0])
+    if x > xs[-1]:
+        return ys[-1] + (ys[-1] - ys[-2]) / (xs[-1] - xs[-2]) * (x - xs[-1])
+    return float(np.interp(x, xs, ys))
+
+
+class _SampledSet(_TrimSet):
+    """A trim set read at a few codes: clk_dcc's duty follows the end segments beyond the codes
+    read, and a reading beyond the live rows follows them for one step where no dead row lies on
+    that side."""
+
+    def reading(self, trim, duty_in):
+        freq, band, fine = self.key
+        where = f"band {band}, fine {fine}, trim {trim}, {100 * duty_in:g}% input, {freq:g} MHz"
+        if not self.live:
+            raise DeadLine(f"the line carries no edges at {where}")
+        if len(self.trims) < 2:
+            raise NotScanned(f"one trim read at {where}")
+        x = _along(trim, self.trims, self.dcc) + 100.0 * (duty_in - 0.5)
+        first, last = self.span.start, self.span.stop - 1
+        dcc = self.dcc[self.span]
+        if not dcc[0] <= x <= dcc[-1]:
+            below = x < dcc[0]
+            if (first > 0) if below else (last < len(self.trims) - 1):
+                raise DeadLine(f"the line carries no edges at {where}")
+            if last == first:
+                raise NotScanned(f"one live trim read at {where}")
+            end, inner = (first, first + 1) if below else (last, last - 1)
+            if abs(x - self.dcc[end]) > abs(self.dcc[end] - self.dcc[inner]):
+                raise NotScanned(f"clk_dcc reads {x:.2f}% at {where}, more than one step beyond the trims read")
+        delays = self.delays[self.span]
+        duties = self.duties[self.span]
+        if len(dcc) == 1:
+            return 0.0, float(duties[0])
+        return _along(x, dcc, delays) - self.reference_ps, _along(x, dcc, duties)
+
+
 class TrimTable:
     """The line's delay and ph8's duty by trim code at the start setting and the lock band.
 
@@ -266,6 +389,8 @@ class TrimTable:
     measured bands takes both by linear interpolation in band, and a band beyond them the nearer.
     """
 
+    set_class = _TrimSet
+
     def __init__(self, rows, source=""):
         self.source = source
         grouped = {}
@@ -274,7 +399,7 @@ class TrimTable:
                 (int(trim), float(dcc), None if delay is None else float(delay), None if duty is None else float(duty)))
         if not grouped:
             raise ValueError(f"no trim points in {source or 'table'}")
-        self.sets = {key: _TrimSet(key, group, source) for key, group in grouped.items()}
+        self.sets = {key: self.set_class(key, group, source) for key, group in grouped.items()}
         self.freqs = sorted({key[0] for key in self.sets})
 
     @classmethod
@@ -323,6 +448,14 @@ class TrimTable:
 
     def duty_pct(self, freq_mhz, band, fine, trim, duty_in=0.5):
         return self.reading(freq_mhz, band, fine, trim, duty_in)[1]
+
+
+class TrimPoints(TrimTable):
+    """The trim points of the model bench's scan, in the format of TrimTable and read in the same
+    way, except that a set may hold a few trims: a trial between or beyond them is read along the
+    segments of its own clk_dcc duty, as the _SampledSet rule gives."""
+
+    set_class = _SampledSet
 
 
 class Plant:

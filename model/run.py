@@ -11,7 +11,7 @@ import numpy as np
 
 from model import figures, jitter, package
 from model.loop import REFERENCE_PER_LOGIC
-from model.plant import DutyTable, LineTable
+from model.plant import LADDER_MHZ, DutyTable, ScanTable, TrimPoints
 
 BLOCK_KEYS = ("pd_offset_ps", "pd_aperture_ps", "cmp_offset_pct", "cmp_inverted")
 
@@ -97,41 +97,47 @@ def main(argv=None):
     folder = Path(args.folder)
 
     constants = package.read(args.package)
-    line = LineTable.load(folder / "line.txt")
+    line = ScanTable.load(folder / "line.txt")
+    trims = TrimPoints.load(folder / "trim.txt")
+    for key in sorted(line.derived):
+        freq, band, fine = key
+        delay = line.derived[key]
+        print(f"taken from {LADDER_MHZ:g} MHz: band {band}, fine {fine} at {freq:g} MHz, "
+              f"{'dead' if delay is None else f'{delay:.1f} ps'}")
     duty = DutyTable.load(folder / "duty.txt")
     blocks = read_blocks(folder / "blocks.txt")
     for key in BLOCK_KEYS:
         show(key.replace("pd_", "pd_").replace("cmp_", "cmp_"), blocks[key])
 
-    # lock time from reset
-    results = figures.lock_time(line, duty, blocks, constants)
+    # lock time from reset, every case printed
+    results = figures.lock_time(line, duty, blocks, constants, trims=trims)
     for result in results:
-        tag = f"{result['freq_mhz']:.0f}_d{round(result['duty_in'] * 100)}"
-        if result["lock_time_us"] is None:
-            why = "cal_fail" if result["cal_fail"] else "dcc_fail" if result["dcc_fail"] else "no lock"
-            print(f"lock {tag}: {why} within 20 us, band {result['band']} fine {result['fine']} trim {result['trim']}")
-        else:
-            show(f"lock_time_{tag}_us", result["lock_time_us"])
-            print(f"lock {tag}: band {result['band']} fine {result['fine']} trim {result['trim']}")
-    worst = figures.worst([result["lock_time_us"] for result in results])
-    if worst is None:
+        tag = f"{result['freq_mhz']:.0f} MHz, {round(result['duty_in'] * 100)}% input, seed {result['seed']}"
+        time = "none" if result["lock_time_us"] is None else f"{result['lock_time_us']:.3f} us"
+        print(f"lock {tag}: {figures.outcome(result)}, {time}, band {result['band']} fine {result['fine']} "
+              f"trim {result['trim']}")
+    worst = figures.worst_case(results)
+    tag = f"{worst['freq_mhz']:.0f} MHz, {round(worst['duty_in'] * 100)}% input, seed {worst['seed']}"
+    if worst["lock_time_us"] is None:
         failed = sum(result["lock_time_us"] is None for result in results)
         show("lock_time_us", figures.LOCK_LIMIT_US)
         print(f"lock_time_us is the length of the run, {figures.LOCK_LIMIT_US:g} us: {failed} of {len(results)} "
-              f"cases did not lock within it")
+              f"cases did not lock within it, the first at {tag} ({figures.outcome(worst)})")
     else:
-        show("lock_time_us", worst)
+        show("lock_time_us", worst["lock_time_us"])
+        print(f"lock_time_us is set at {tag}")
     if blocks["cmp_inverted"]:
         # the same sequence with the comparator's sense as the logic reads it, for comparison
         print("the comparator is high for a duty of ph8 below 50%, the inverse of what the logic reads")
         turned = dict(blocks, cmp_inverted=0)
-        other = figures.worst([r["lock_time_us"] for r in figures.lock_time(line, duty, turned, constants)])
+        other = figures.worst([r["lock_time_us"] for r in figures.lock_time(line, duty, turned, constants,
+                                                                            trims=trims)])
         if other is not None:
             show("lock_time_logic_sense_us", other)
         blocks = turned
 
     # false lock
-    cases = figures.false_lock_cases(line, duty, blocks, constants)
+    cases = figures.false_lock_cases(line, duty, blocks, constants, trims=trims)
     for case in cases:
         print(f"false lock {case['case']} from {case['start']} at {case['freq_mhz']:.0f} MHz: "
               f"{'accepted' if case['accepted'] else 'rejected'}")
@@ -145,7 +151,7 @@ def main(argv=None):
         if case["reach_max_dt"] < 2.0:
             print(f"at {freq:.0f} MHz the line reaches {case['reach_max_dt']:.3f} T at most and cannot span two "
                   f"periods; that case runs on the table scaled to 2 T")
-    show("false_lock_accepted", sum(case["accepted"] for case in cases), "%d")
+    show("false_lock_accepted", figures.false_lock_accepted(cases), "%d")
 
     # settling from the 50 ps preset, and the locked gear
     try:

@@ -1,14 +1,22 @@
 #!/usr/bin/env tclsh
 # usage: tclsh benches/lib/model_bench.tcl [scan]
 # Run through signoff, or with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD set.
-# With "scan" (or ZEBEL_MODEL_STAGE=scan) only the line table is measured and written.
+# With "scan" (or ZEBEL_MODEL_STAGE=scan) only the line table is measured, every band at fine 0 and 63
+# at every frequency, and written.
 
 namespace eval model_bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable frequencies {400 500 560}
     variable codes {8 16 24 32 40 48 56}
-    variable trims {16 40 88 112}
+    variable near_codes {16 32 48}
+    # the codes the start search tries, 64 first
+    variable start_trims {64 80 96 112 48 32 16}
+    # periods from a change to its reading window, and the window's length
+    variable settle 2
+    variable read 1
+    # hold of a recheck, which reads two edges
     variable hold 6
+    variable made 0
     variable slots 2
     variable cpu {}
 }
@@ -168,7 +176,8 @@ proc model_bench::line_circuit {period {follower 0}} {
 # line's band controls and the trim entering through kit inverters from the nodes that the scan
 # drives. vctrl comes from a source at the DC level of each code, from the string and follower of
 # the vctrl deck, as in the line and loop benches' code scans; the scan's thermometer sources drive
-# nothing. The trim steps with the scan's schedule.
+# nothing. The trim steps with the scan's schedule. Device bypass is safe at T/50 (line notes,
+# run BX) and takes about a quarter off the CPU.
 proc model_bench::scan_circuit {period changes trims} {
     variable vdd
     variable vctrl_table
@@ -193,16 +202,64 @@ proc model_bench::scan_circuit {period changes trims} {
         lappend lines [model_bench::steps trim$bit l_trim$bit $pairs]
         lappend lines "xi_trim$bit l_trim$bit vssa vssa vdda vdda trim$bit sky130_fd_sc_hd__inv_1"
     }
-    lappend lines ".options method=trap klu"
+    lappend lines ".options method=trap klu bypass=1"
     return [join $lines "\n"]
 }
 
+# Holds in periods. Each setting is read on the one ph0 edge that enters the line two to three
+# periods after its change; the edge one period after a change still reads up to 7 ps off (run SR
+# of the model notes). A trim step can follow at once, because it reaches only the pulses behind
+# that edge. One more period lets the edge reach ph8 before a change of band or code, and two let
+# the tap8 pulse of a trim point end before it. The last setting of a transient is held two
+# periods more.
+proc model_bench::holds {settings} {
+    variable settle
+    variable read
+    set holds {}
+    set count [llength $settings]
+    for {set index 0} {$index < $count} {incr index} {
+        set here [lrange [lindex $settings $index] 0 1]
+        set before [lrange [lindex $settings [expr {$index - 1}]] 0 1]
+        set after [lrange [lindex $settings [expr {$index + 1}]] 0 1]
+        set hold [expr {$settle + $read}]
+        if {$index == $count - 1} {
+            incr hold 2
+        } elseif {$here ne $after} {
+            incr hold [expr {$index > 0 && $here eq $before ? 2 : 1}]
+        }
+        lappend holds $hold
+    }
+    return $holds
+}
+
+# Times by which a setting's read edge must have crossed the line and its tap8 pulse ended: the
+# next change where that change moves band or code, or the end of the run; "" where it steps the
+# trim alone.
+proc model_bench::reading_ends {settings changes stop} {
+    set ends {}
+    set count [llength $settings]
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index == $count - 1} {
+            lappend ends $stop
+        } elseif {[lrange [lindex $settings $index] 0 1] ne [lrange [lindex $settings [expr {$index + 1}]] 0 1]} {
+            lappend ends [lindex $changes [expr {3 * ($index + 1)}]]
+        } else {
+            lappend ends ""
+        }
+    }
+    return $ends
+}
+
 # One scan through the scan procedure, in a tclsh of its own so that two can run at once.
-# settings are {band fine trim}; the job writes delay_ps, duty_pct and sense_pct for each.
-proc model_bench::scan_job {name freq settings hold} {
+# settings are {band fine trim}; the job writes delay_ps, duty_pct, sense_pct, dcc_pct and a
+# flag for a reading that the next change may have reached, for each. With holds given (a
+# recheck), each setting is read on the edges two to four periods after its change.
+proc model_bench::scan_job {name freq settings {holds ""}} {
     variable dir
     variable vdd
     variable root
+    variable settle
+    variable read
     set period [expr {1e-6 / $freq}]
     set points {}
     set trims {}
@@ -211,17 +268,25 @@ proc model_bench::scan_job {name freq settings hold} {
         lappend points $band $fine
         lappend trims $trim
     }
-    lassign [scan::schedule $points $period $hold] changes
+    set span $read
+    if {$holds eq ""} {
+        set holds [model_bench::holds $settings]
+    } else {
+        set span [expr {[lindex $holds 0] - $settle - 2}]
+    }
+    lassign [scan::plan $points $period $holds $settle $span] changes windows stop
+    set ends [model_bench::reading_ends $settings $changes $stop]
     set circuit [file join $dir $name.circuit]
     spice::write_file $circuit [model_bench::scan_circuit $period $changes $trims]
     set script [file join $dir $name.tcl]
     set result [file join $dir $name.result]
     set lines [list "set argv0 job" "source [list [file join $root benches lib model_bench.tcl]]" "set model_bench::vdd $vdd"]
-    lappend lines "set job \[scan::write [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period $vdd -hold $hold -probes v(sense8)\]"
+    lappend lines "set job \[scan::write [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period $vdd\
+        -holds [list $holds] -settle $settle -read $span -probes {v(sense8) v(clk_dcc)}\]"
     lappend lines "spice::run \[dict get \$job deck\] \[dict get \$job log\]"
     lappend lines "lassign \[scan::read \$job\] delays windows columns"
-    lappend lines "lassign \$columns times tap0 tap4 tap8 sense8"
-    lappend lines "set rows \[model_bench::duties \$times \$tap8 \$sense8 \$windows \$delays $period\]"
+    lappend lines "lassign \$columns times tap0 tap4 tap8 sense8 dcc"
+    lappend lines "set rows \[model_bench::readings \$times \$tap0 \$tap8 \$sense8 \$dcc \$windows \$delays [list $ends] $period\]"
     lappend lines "spice::write_file [list $result] \[join \$rows \\n\]"
     lappend lines "puts {deck done}"
     spice::write_file $script [join $lines "\n"]
@@ -234,103 +299,271 @@ proc model_bench::scan_result {name count} {
     if {[llength $rows] != $count} {
         error "scan $name gave [llength $rows] settings, not $count"
     }
+    foreach row $rows {
+        if {[llength $row] != 5} {
+            error "scan $name gave a garbled reading: '$row'"
+        }
+    }
     return $rows
 }
 
-# Each window of the scan holds the ph0 edges it read; the duty of tap8 is read on the last pulse
-# that rose after the first of them had crossed the line and fell before the next setting.
-proc model_bench::duties {times tap8 sense8 windows delays period} {
+proc model_bench::readings {times tap0 tap8 sense8 dcc windows delays ends period} {
     variable vdd
     set mid [expr {$vdd / 2}]
-    set tap_rise [measure::crossings $times $tap8 $mid rise]
-    set tap_fall [measure::crossings $times $tap8 $mid fall]
-    set sense_rise [measure::crossings $times $sense8 $mid rise]
-    set sense_fall [measure::crossings $times $sense8 $mid fall]
-    return [model_bench::duty_rows $tap_rise $tap_fall $sense_rise $sense_fall $windows $delays $period]
+    set edges [dict create ph0 [measure::crossings $times $tap0 $mid rise]]
+    foreach {name wave} [list tap $tap8 sense $sense8 dcc $dcc] {
+        dict set edges ${name}_rise [measure::crossings $times $wave $mid rise]
+        dict set edges ${name}_fall [measure::crossings $times $wave $mid fall]
+    }
+    return [model_bench::pulse_rows $edges $windows $delays $ends $period]
 }
 
-proc model_bench::duty_rows {tap_rise tap_fall sense_rise sense_fall windows delays period} {
+# Each window holds the ph0 edges it read. tap8's pulse is the one that rises a line's delay after
+# the last of them, and sense8 is its inverse through one more inverter. clk_dcc is read on its
+# last pulse that rose within a period before the window, whether or not the line carries edges.
+# A reading is flagged where its ph8 edge comes after the time that the next change may reach
+# it, and its tap8 duty is left out where the pulse ends after that time.
+proc model_bench::pulse_rows {edges windows delays ends period} {
+    foreach key {ph0 tap_rise tap_fall sense_rise sense_fall dcc_rise dcc_fall} {
+        if {![dict exists $edges $key]} {
+            error "no $key edges for the scan's readings"
+        }
+    }
     set rows {}
-    foreach {from to} $windows delay $delays {
+    foreach {from to} $windows delay $delays end $ends {
+        set dcc ""
+        foreach rise [dict get $edges dcc_rise] {
+            if {$rise < $from - $period || $rise >= $to} {
+                continue
+            }
+            if {![catch {measure::next_edge [dict get $edges dcc_fall] $rise} fall] && $fall - $rise < $period} {
+                set dcc [expr {100.0 * ($fall - $rise) / $period}]
+            }
+        }
+        if {$dcc eq ""} {
+            error [format "clk_dcc shows no whole pulse before the window at %.3f ns" [expr {$from * 1e9}]]
+        }
         if {[scan::dead $delay]} {
-            lappend rows [list dead "" ""]
+            lappend rows [list dead "" "" $dcc 0]
             continue
         }
-        set end [expr {$to + $period}]
+        set last ""
+        foreach edge [dict get $edges ph0] {
+            if {$edge >= $from && $edge < $to} {
+                set last $edge
+            }
+        }
+        set arrival [expr {$last + $delay}]
+        set late [expr {$end ne "" && $arrival > $end}]
         set duty ""
         set sense ""
-        foreach rise $tap_rise {
-            if {$rise < $from + $delay || $rise >= $end} {
-                continue
-            }
-            if {[catch {measure::next_edge $tap_fall $rise} fall] || $fall > $end} {
-                continue
-            }
+        if {![catch {measure::nearest_edge [dict get $edges tap_rise] $arrival} rise] && abs($rise - $arrival) < $period / 8
+                && ![catch {measure::next_edge [dict get $edges tap_fall] $rise} fall] && $fall - $rise < $period} {
             set duty [expr {100.0 * ($fall - $rise) / $period}]
-            set sense ""
-            # sense8 is the inverse of tap8 through one more inverter
-            if {![catch {measure::nearest_edge $sense_fall $rise} low] && ![catch {measure::nearest_edge $sense_rise $fall} high]
-                && abs($low - $rise) < $period / 4 && abs($high - $fall) < $period / 4} {
+            if {$end ne "" && $fall > $end} {
+                set duty ""
+            }
+            if {$duty ne "" && ![catch {measure::nearest_edge [dict get $edges sense_fall] $rise} low]
+                    && ![catch {measure::nearest_edge [dict get $edges sense_rise] $fall} high]
+                    && abs($low - $rise) < $period / 4 && abs($high - $fall) < $period / 4} {
                 set sense [expr {100.0 * (1.0 - ($high - $low) / $period)}]
             }
         }
-        lappend rows [list [expr {$delay * 1e12}] $duty $sense]
+        lappend rows [list [expr {$delay * 1e12}] $duty $sense $dcc $late]
     }
     return $rows
 }
 
-# first live band whose fine 63 reaches one period (band 15 where none does)
-proc model_bench::lock_band {freq results settings} {
-    set bands {}
-    set delays {}
-    foreach setting $settings result $results {
-        lassign $setting band fine
-        if {$fine == 63} {
-            lappend bands $band
-            lappend delays [lindex $result 0]
-        }
+# Settings of the first scan at a frequency. At 500 MHz it reads the start setting at the trims
+# the start search tries and then every band at fine 63, which the band search and the false-lock
+# cases read. At 400 and 560 MHz the bands about the lock band that the 500 MHz scan predicts
+# stand in for the ladder, with band 0 at fine 63 for the band-0 end of the 400/560 rule. The
+# table stage reads every band at fine 0 and 63 at every frequency.
+proc model_bench::ladder_settings {freq {near {}}} {
+    variable stage
+    variable start_trims
+    if {$stage eq "scan"} {
+        set settings {}
+        for {set band 0} {$band < 16} {incr band} { lappend settings [list $band 0 64] }
+        for {set band 0} {$band < 16} {incr band} { lappend settings [list $band 63 64] }
+        return $settings
     }
-    set index [scan::first_late $delays [expr {1e6 / $freq}]]
-    return [expr {$index < 0 ? 15 : [lindex $bands $index]}]
-}
-
-# Every band at fine 0 and then at fine 63, with the trim points at 500 MHz right after band 0 at
-# fine 0. The trim points follow a running line, because the narrow pulses of a low trim can die
-# in band 0 right after the start, and they come before the slow bands, which may be dead.
-proc model_bench::band_settings {freq} {
-    variable trims
-    set settings {{0 0 64}}
+    set settings [lmap trim $start_trims {list 0 0 $trim}]
     if {$freq == 500} {
-        foreach trim $trims { lappend settings [list 0 0 $trim] }
+        for {set band 0} {$band < 16} {incr band} { lappend settings [list $band 63 64] }
+        return $settings
     }
-    for {set band 1} {$band < 16} {incr band} { lappend settings [list $band 0 64] }
-    for {set band 0} {$band < 16} {incr band} { lappend settings [list $band 63 64] }
+    foreach band [lsort -integer -unique [concat 0 $near]] {
+        lappend settings [list $band 63 64]
+    }
     return $settings
 }
 
-# sampled codes of the lock band, which the band scan finds
-proc model_bench::code_settings {freq settings results} {
-    variable codes
-    set band [model_bench::lock_band $freq $results $settings]
-    return [lmap code $codes {list $band $code 64}]
+# bands about the lock band that the 500 MHz readings predict at freq: the first band whose fine 63
+# reaches freq's period at 500 MHz (band 15 where none does) and its neighbours
+proc model_bench::near_bands {readings freq} {
+    set delays {}
+    for {set band 0} {$band < 16} {incr band} {
+        if {![dict exists $readings "$band 63 64"]} {
+            error "the 500 MHz scan has no reading of band $band at fine 63"
+        }
+        lappend delays [lindex [dict get $readings "$band 63 64"] 0]
+    }
+    set index [scan::first_late $delays [expr {1e6 / $freq}]]
+    set band [expr {$index < 0 ? 15 : $index}]
+    return [lmap near [list [expr {$band - 1}] $band [expr {$band + 1}]] {expr {$near < 0 || $near > 15 ? [continue] : $near}}]
 }
 
-# table rows {freq band fine delay} at trim 64 and duty points {band trim duty sense} at 500 MHz;
-# the duty of each band is read at fine 0
-proc model_bench::table_rows {freq settings results} {
-    set rows {}
-    set duties {}
-    foreach setting $settings result $results {
-        lassign $setting band fine trim
-        lassign $result delay duty sense
-        if {$trim == 64} {
-            lappend rows [list $freq $band $fine $delay]
-        }
-        if {$freq == 500 && $duty ne "" && ($fine == 0 || $trim != 64)} {
-            lappend duties [list $band $trim $duty $sense]
+# The lock band from the fine-63 readings of one frequency: the first late band whose band below
+# was read and is not late. Returns {band missing}, with the bands still to read at fine 63 before
+# the band can be named, and band 15 where every band up to 15 was read and none is late.
+proc model_bench::lock_candidate {readings freq} {
+    set period_ps [expr {1e6 / $freq}]
+    set read [dict create]
+    dict for {key reading} $readings {
+        lassign $key band fine trim
+        if {$fine == 63 && $trim == 64} {
+            dict set read $band [lindex $reading 0]
         }
     }
-    return [list $rows $duties]
+    if {![dict size $read]} {
+        error "no band was read at fine 63 at $freq MHz"
+    }
+    foreach band [lsort -integer [dict keys $read]] {
+        set delay [dict get $read $band]
+        if {![scan::dead $delay] && $delay >= $period_ps} {
+            if {$band == 0 || [dict exists $read [expr {$band - 1}]]} {
+                return [list $band {}]
+            }
+            return [list $band [list [expr {$band - 1}]]]
+        }
+    }
+    set top [tcl::mathfunc::max {*}[dict keys $read]]
+    if {$top == 15} {
+        return {15 {}}
+    }
+    return [list "" [lmap band [list [expr {$top + 1}] [expr {$top + 2}]] {expr {$band > 15 ? [continue] : $band}}]]
+}
+
+# The start search replayed on the start setting's points {trim dcc duty} for an input duty, with
+# the comparator's offset taken as zero: bits 6 to 4 tried from 64, a bit dropped where ph8's
+# duty reads above 50%, and bit 3 set on the result. An input duty d puts clk_dcc at its duty at
+# the trim plus 100 (d - 0.5), and ph8 follows clk_dcc as the points give it.
+proc model_bench::start_result {points duty_in} {
+    set trims [lmap point $points {lindex $point 0}]
+    set dccs [lmap point $points {lindex $point 1}]
+    set duties [lmap point $points {lindex $point 2}]
+    set trim 0
+    foreach bit {6 5 4} {
+        set trim [expr {$trim | (1 << $bit)}]
+        set x [expr {[model_bench::along $trim $trims $dccs] + 100.0 * ($duty_in - 0.5)}]
+        if {[model_bench::along $x $dccs $duties] > 50.0} {
+            set trim [expr {$trim & ~(1 << $bit)}]
+        }
+    }
+    return [expr {$trim | 8}]
+}
+
+# linear between the points and along the end segments beyond them; xs rising
+proc model_bench::along {x xs ys} {
+    if {[llength $xs] < 2 || [llength $xs] != [llength $ys]} {
+        error "two or more points are needed to read between them"
+    }
+    set count [llength $xs]
+    set index 1
+    while {$index < $count - 1 && $x > [lindex $xs $index]} {
+        incr index
+    }
+    set x0 [lindex $xs [expr {$index - 1}]]
+    set x1 [lindex $xs $index]
+    set y0 [lindex $ys [expr {$index - 1}]]
+    set y1 [lindex $ys $index]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
+
+# Trims of the lock band at fine 63: the window of the lock-band search about the start result S
+# for a 50% input (S - 32 to S + 31, clamped to 0 to 127) every 8 codes and its ends, then every
+# 16 codes outward until clk_dcc covers what the windows of a 40% and a 60% input reach, and 64,
+# where the line table is read. Codes above 64 come first, rising, and then those below, falling.
+proc model_bench::lock_trims {points} {
+    set trims [lmap point $points {lindex $point 0}]
+    set dccs [lmap point $points {lindex $point 1}]
+    set start [model_bench::start_result $points 0.5]
+    set low [expr {max(0, $start - 32)}]
+    set high [expr {min(127, $start + 31)}]
+    set codes [list 64 $high]
+    for {set code $low} {$code < $high} {incr code 8} {
+        lappend codes $code
+    }
+    set reach_low $low
+    set reach_high $high
+    foreach duty_in {0.4 0.6} {
+        set centre [model_bench::start_result $points $duty_in]
+        foreach code [list [expr {max(0, $centre - 32)}] [expr {min(127, $centre + 31)}]] {
+            set x [expr {[model_bench::along $code $trims $dccs] + 100.0 * ($duty_in - 0.5)}]
+            set equal [model_bench::along $x $dccs $trims]
+            set reach_low [expr {min($reach_low, $equal)}]
+            set reach_high [expr {max($reach_high, $equal)}]
+        }
+    }
+    for {set code $low} {$code > $reach_low && $code > 0} {} {
+        set code [expr {max(0, $code - 16)}]
+        lappend codes $code
+    }
+    for {set code $high} {$code < $reach_high && $code < 127} {} {
+        set code [expr {min(127, $code + 16)}]
+        lappend codes $code
+    }
+    set codes [lsort -integer -unique $codes]
+    return [concat 64 [lmap code $codes {expr {$code > 64 ? $code : [continue]}}] \
+        [lreverse [lmap code $codes {expr {$code < 64 ? $code : [continue]}}]]]
+}
+
+# start setting's live points {trim dcc duty} at a frequency
+proc model_bench::start_points {readings} {
+    set points {}
+    dict for {key reading} $readings {
+        lassign $key band fine trim
+        lassign $reading delay duty sense dcc
+        if {$band == 0 && $fine == 0 && ![scan::dead $delay]} {
+            if {$duty eq ""} {
+                error "the start setting at trim $trim shows no tap8 pulse"
+            }
+            lappend points [list $trim $dcc $duty]
+        }
+    }
+    if {[llength $points] < 2} {
+        error "the start setting carries edges at [llength $points] trims, too few to replay the start search"
+    }
+    return [lsort -integer -index 0 $points]
+}
+
+# Settings of the lock band's scan: fine 0 and the sampled codes of the lock band, fine 0 and 63 of
+# the band above for the band read again after the lock-band trim, what the band search still
+# needs at fine 63, and the lock band at fine 63 through its trims; only the codes in the table
+# stage
+proc model_bench::lock_settings {freq band readings} {
+    variable stage
+    variable codes
+    variable near_codes
+    set settings {}
+    set wanted [expr {$freq == 500 || $stage eq "scan" ? $codes : $near_codes}]
+    foreach fine [concat 0 $wanted] {
+        lappend settings [list $band $fine 64]
+    }
+    if {$band < 15} {
+        lappend settings [list [expr {$band + 1}] 0 64] [list [expr {$band + 1}] 63 64]
+    }
+    if {$band > 0} {
+        lappend settings [list [expr {$band - 1}] 63 64]
+    }
+    set settings [lmap setting $settings {expr {[dict exists $readings $setting] ? [continue] : $setting}}]
+    if {$stage ne "scan"} {
+        foreach trim [model_bench::lock_trims [model_bench::start_points $readings]] {
+            lappend settings [list $band 63 $trim]
+        }
+    }
+    return $settings
 }
 
 # band and vctrl of the lock at a frequency: the first band whose fine 63 reaches a period, and
@@ -944,97 +1177,184 @@ proc model_bench::merge_sweeps {skews levels more more_levels} {
     return [list $keys [lmap key $keys {dict get $merged $key}]]
 }
 
-# Steps that follow a finished job, each returning the jobs it makes possible: the code scan of a
-# lock band after its band scan, the detector's fine sweep after the coarse one, and the noise
-# circuit's free run at 500 MHz once both of its scans are in, then the kick and noise decks.
-proc model_bench::after_bands {freq} {
+# Steps that follow a finished job, each returning the jobs it makes possible. At 500 MHz the
+# first scan leads to the lock band's scan and to the first scans at 400 and 560 MHz; at each
+# frequency the lock band's scan follows once the fine-63 readings name the lock band, and at
+# 500 MHz the noise circuit's free run follows it. The detector's fine sweep follows the coarse
+# one.
+proc model_bench::job {freq kind settings} {
+    variable scans
+    variable made
+    set name ${kind}_${freq}_[incr made]
+    dict set scans $freq pending $name $settings
+    return [concat [model_bench::scan_job $name $freq $settings] [list [list model_bench::after_scan $freq $name]]]
+}
+
+proc model_bench::after_scan {freq name} {
     variable scans
     variable hold
-    set settings [dict get $scans $freq settings]
-    set results [model_bench::scan_result bands_$freq [llength $settings]]
-    dict set scans $freq results $results
-    set suspects [model_bench::suspects $results]
-    if {![llength $suspects]} {
-        return [model_bench::codes_job $freq]
+    set settings [dict get $scans $freq pending $name]
+    set results [model_bench::scan_result $name [llength $settings]]
+    foreach setting $settings result $results {
+        dict set scans $freq readings $setting [lrange $result 0 3]
     }
-    dict set scans $freq suspects $suspects
-    set again [model_bench::recheck_settings $settings $suspects]
-    return [list [concat [model_bench::scan_job recheck_$freq $freq $again $hold] [list [list model_bench::after_recheck $freq]]]]
+    set suspects [model_bench::suspects $settings $results]
+    if {![llength $suspects]} {
+        return [model_bench::next_step $freq]
+    }
+    set again [model_bench::recheck_settings $suspects]
+    dict set scans $freq pending ${name}_again $again
+    dict set scans $freq suspects ${name}_again $suspects
+    return [list [concat [model_bench::scan_job ${name}_again $freq $again [lrepeat [llength $again] $hold]] \
+        [list [list model_bench::after_recheck $freq ${name}_again]]]]
 }
 
 # A line that has died can take several periods to carry edges again, and while it recovers it
-# reads dead or long. Every setting right after a dead one is therefore read once more after
-# twelve periods at the start setting, which must then read as the scan's first setting did.
-proc model_bench::suspects {results} {
-    set indices {}
-    for {set index 1} {$index < [llength $results]} {incr index} {
-        if {[scan::dead [lindex $results [expr {$index - 1}] 0]]} {
-            lappend indices $index
+# reads dead or long. A setting right after a dead one is therefore read once more after twelve
+# periods at the start setting, which must then read as it did in the frequency's first scan,
+# and so is a setting flagged because the next change may have reached it. A trim that steps on
+# outward from a dead trim of the same setting is dead by the trim table's rule and is not read
+# again.
+proc model_bench::suspects {settings results} {
+    set chosen {}
+    for {set index 0} {$index < [llength $results]} {incr index} {
+        set setting [lindex $settings $index]
+        if {[lindex $results $index 4]} {
+            lappend chosen $setting
+            continue
+        }
+        if {$index == 0 || ![scan::dead [lindex $results [expr {$index - 1}] 0]]} {
+            continue
+        }
+        set before [lindex $settings [expr {$index - 1}]]
+        set outward [expr {[lrange $before 0 1] eq [lrange $setting 0 1]
+            && ([lindex $before 2] - 64) * ([lindex $setting 2] - 64) > 0
+            && abs([lindex $setting 2] - 64) > abs([lindex $before 2] - 64)}]
+        if {!$outward} {
+            lappend chosen $setting
         }
     }
-    return $indices
+    return $chosen
 }
 
-proc model_bench::recheck_settings {settings indices} {
+proc model_bench::recheck_settings {suspects} {
     set again {}
-    foreach index $indices {
-        lappend again {0 0 64} {0 0 64} [lindex $settings $index]
+    foreach setting $suspects {
+        lappend again {0 0 64} {0 0 64} $setting
     }
     return $again
 }
 
-proc model_bench::merge_recheck {results indices again} {
-    set start [lindex $results 0 0]
-    foreach index $indices {first restart reading} $again {
+# the readings of a recheck put in place of the first ones, once the start setting has read
+# within 10 ps of its first reading
+proc model_bench::merge_recheck {readings suspects again} {
+    if {![dict exists $readings {0 0 64}]} {
+        error "the start setting has no first reading to check a recheck against"
+    }
+    set start [lindex [dict get $readings {0 0 64}] 0]
+    foreach setting $suspects {first restart reading} $again {
         set level [lindex $restart 0]
         if {[scan::dead $level] || [scan::dead $start] || abs($level - $start) > 10.0} {
-            error "the start setting reads $level ps twelve periods after a return to it, against $start ps at the start of the scan"
+            error "the start setting reads $level ps twelve periods after a return to it, against $start ps in the first scan"
         }
-        lset results $index $reading
+        dict set readings $setting [lrange $reading 0 3]
     }
-    return $results
+    return $readings
 }
 
-proc model_bench::after_recheck {freq} {
+proc model_bench::after_recheck {freq name} {
     variable scans
-    set suspects [dict get $scans $freq suspects]
-    set again [model_bench::scan_result recheck_$freq [expr {3 * [llength $suspects]}]]
-    set results [model_bench::merge_recheck [dict get $scans $freq results] $suspects $again]
-    dict set scans $freq results $results
-    set settings [dict get $scans $freq settings]
-    foreach index $suspects {
-        lassign [lindex $settings $index] band fine
-        set reading [lindex $results $index 0]
-        puts "read again after a dead setting: band $band, fine $fine, $freq MHz:\
+    set suspects [dict get $scans $freq suspects $name]
+    set again [model_bench::scan_result $name [expr {3 * [llength $suspects]}]]
+    set readings [model_bench::merge_recheck [dict get $scans $freq readings] $suspects $again]
+    dict set scans $freq readings $readings
+    foreach setting $suspects {
+        lassign $setting band fine trim
+        set reading [lindex [dict get $readings $setting] 0]
+        puts "read again: band $band, fine $fine, trim $trim, $freq MHz:\
             [expr {[scan::dead $reading] ? "dead" : [format "%.1f ps" $reading]}]"
     }
-    return [model_bench::codes_job $freq]
+    return [model_bench::next_step $freq]
 }
 
-proc model_bench::codes_job {freq} {
-    variable scans
-    variable hold
-    set extra [model_bench::code_settings $freq [dict get $scans $freq settings] [dict get $scans $freq results]]
-    dict set scans $freq extra $extra
-    return [list [concat [model_bench::scan_job codes_$freq $freq $extra $hold] [list [list model_bench::after_codes $freq]]]]
-}
-
-proc model_bench::after_codes {freq} {
+proc model_bench::next_step {freq} {
     variable scans
     variable stage
-    variable warm
+    variable frequencies
     variable lock_setting
-    set extra [dict get $scans $freq extra]
-    set more [model_bench::scan_result codes_$freq [llength $extra]]
-    lassign [model_bench::table_rows $freq [concat [dict get $scans $freq settings] $extra] \
-        [concat [dict get $scans $freq results] $more]] rows duties
-    dict set scans $freq rows $rows
-    dict set scans $freq duties $duties
-    if {$freq != 500 || $stage eq "scan"} {
-        return {}
+    set readings [dict get $scans $freq readings]
+    set jobs {}
+    if {$freq == 500 && $stage ne "scan" && ![dict exists $scans 500 spread]} {
+        dict set scans 500 spread 1
+        foreach other $frequencies {
+            if {$other != 500} {
+                lappend jobs [model_bench::job $other bands [model_bench::ladder_settings $other [model_bench::near_bands $readings $other]]]
+            }
+        }
     }
-    set lock_setting [model_bench::lock_setting $rows 500]
-    return [model_bench::noise_start $lock_setting]
+    lassign [model_bench::lock_candidate $readings $freq] band missing
+    if {[llength $missing]} {
+        return [concat [list [model_bench::job $freq near [lmap near $missing {list $near 63 64}]]] $jobs]
+    }
+    if {![dict exists $scans $freq lock] || [dict get $scans $freq lock] != $band} {
+        dict set scans $freq lock $band
+        return [concat [list [model_bench::job $freq lock [model_bench::lock_settings $freq $band $readings]]] $jobs]
+    }
+    if {$freq == 500 && $stage ne "scan"} {
+        dict set scans 500 rows [model_bench::line_rows $readings 500]
+        set lock_setting [model_bench::lock_setting [dict get $scans 500 rows] 500]
+        return [concat $jobs [model_bench::noise_start $lock_setting]]
+    }
+    return $jobs
+}
+
+# line table rows {freq band fine delay} of the readings at trim 64
+proc model_bench::line_rows {readings freq} {
+    set rows {}
+    dict for {key reading} $readings {
+        lassign $key band fine trim
+        if {$trim == 64} {
+            lappend rows [list $freq $band $fine [lindex $reading 0]]
+        }
+    }
+    return $rows
+}
+
+# trim table rows {freq band fine trim dcc delay duty} of the start setting and the lock band at
+# fine 63, delay in ps
+proc model_bench::trim_rows {readings freq band} {
+    set rows {}
+    dict for {key reading} $readings {
+        lassign $key b fine trim
+        if {!(($b == 0 && $fine == 0) || ($b == $band && $fine == 63))} {
+            continue
+        }
+        lassign $reading delay duty sense dcc
+        if {$dcc eq ""} {
+            error "band $b, fine $fine, trim $trim at $freq MHz has no clk_dcc reading"
+        }
+        if {[scan::dead $delay]} {
+            lappend rows [list $freq $b $fine $trim $dcc dead dead]
+        } elseif {$duty eq ""} {
+            error "band $b, fine $fine, trim $trim at $freq MHz carries edges but shows no tap8 pulse"
+        } else {
+            lappend rows [list $freq $b $fine $trim $dcc $delay $duty]
+        }
+    }
+    return [lsort -integer -index 1 [lsort -integer -index 3 $rows]]
+}
+
+proc model_bench::write_trims {path rows first} {
+    set text "$first\n# freq_mhz band fine trim dcc_pct delay_ps duty_pct\n"
+    foreach row $rows {
+        lassign $row freq band fine trim dcc delay duty
+        if {$delay eq "dead"} {
+            append text [format "%g %d %d %d %.3f dead dead\n" $freq $band $fine $trim $dcc]
+        } else {
+            append text [format "%g %d %d %d %.3f %.3f %.3f\n" $freq $band $fine $trim $dcc $delay $duty]
+        }
+    }
+    spice::write_file $path $text
 }
 
 # noise circuit's free run at the lock setting, which leads to the kick and noise decks
@@ -1101,27 +1421,26 @@ proc model_bench::run {{mode all}} {
     variable vctrl_table [vctrl::table $dir $header $netlist $kit $vdd]
     dict set cpu vctrl [expr {([clock milliseconds] - $start) / 1000.0}]
 
-    # 500 MHz first, since the noise decks wait for its scans; the detector and the comparator
-    # fill the slots last
+    # the 500 MHz scan first, since every other scan and the noise decks wait for it; the
+    # detector and the comparator fill the slots
     set coarse [model_bench::sweep -12 12 1]
     set steps [model_bench::sweep -10 10 0.25]
-    set jobs {}
-    foreach freq [lsort -command {apply {{a b} {expr {($b == 500) - ($a == 500)}}}} $frequencies] {
-        dict set scans $freq settings [model_bench::band_settings $freq]
-        lappend jobs [concat [model_bench::scan_job bands_$freq $freq [dict get $scans $freq settings] $hold] \
-            [list [list model_bench::after_bands $freq]]]
-    }
-    if {$stage ne "scan"} {
+    set jobs [list [model_bench::job 500 bands [model_bench::ladder_settings 500]]]
+    if {$stage eq "scan"} {
+        foreach freq $frequencies {
+            if {$freq != 500} {
+                lappend jobs [model_bench::job $freq bands [model_bench::ladder_settings $freq]]
+            }
+        }
+    } else {
         lappend jobs [concat [model_bench::bbpd_deck $coarse bbpd_coarse] [list "" [list model_bench::after_coarse $coarse]]] \
             [model_bench::cmp_deck $steps cmp]
     }
     model_bench::run_all $jobs
 
     set rows {}
-    set duties {}
     foreach freq $frequencies {
-        lappend rows {*}[dict get $scans $freq rows]
-        lappend duties {*}[dict get $scans $freq duties]
+        lappend rows {*}[model_bench::line_rows [dict get $scans $freq readings] $freq]
     }
     model_bench::write_line [file join $dir line.txt] $rows \
         "# generated by make plant-tables (benches/lib/model_bench.tcl scan) from spice/zebel_line.spice at [model_bench::line_commit], [spice::env SIGNOFF_CORNER]"
@@ -1134,6 +1453,22 @@ proc model_bench::run {{mode all}} {
     if {$stage eq "scan"} {
         return
     }
+
+    # trim points of the start setting and the lock band
+    set trim_rows {}
+    foreach freq $frequencies {
+        set band [dict get $scans $freq lock]
+        set points [model_bench::trim_rows [dict get $scans $freq readings] $freq $band]
+        foreach row $points {
+            lassign $row f b fine trim dcc delay
+            if {$delay eq "dead"} {
+                puts "dead trim: band $b, fine $fine, trim $trim, $freq MHz"
+            }
+        }
+        lappend trim_rows {*}$points
+    }
+    model_bench::write_trims [file join $dir trim.txt] $trim_rows \
+        "# written by benches/lib/model_bench.tcl from its scans at [model_bench::line_commit], [spice::env SIGNOFF_CORNER]"
 
     # detector and comparator
     variable sweeps
@@ -1149,12 +1484,19 @@ proc model_bench::run {{mode all}} {
 
     # sense8 reads the inverse of tap8; its comparator output is high when tap8's duty is low
     set skew {}
+    foreach freq $frequencies {
+        dict for {key reading} [dict get $scans $freq readings] {
+            lassign $reading delay duty sense
+            if {$duty ne "" && $sense ne ""} {
+                lappend skew [expr {100.0 - $duty - $sense}]
+            }
+        }
+    }
     set text "# band trim duty_pct (tap8, 500 MHz)\n"
-    foreach point $duties {
-        lassign $point band_point trim duty sense
-        append text [format "%d %d %.4f\n" $band_point $trim $duty]
-        if {$sense ne ""} {
-            lappend skew [expr {100.0 - $duty - $sense}]
+    foreach row $trim_rows {
+        lassign $row freq band fine trim dcc delay duty
+        if {$freq == 500 && $delay ne "dead"} {
+            append text [format "%d %d %.4f\n" $band $trim $duty]
         }
     }
     spice::write_file [file join $dir duty.txt] $text
@@ -1179,10 +1521,18 @@ proc model_bench::run {{mode all}} {
     model_bench::noise_finish $lock_setting
 
     set total 0.0
+    set groups [dict create scan 0.0 blocks 0.0]
     dict for {name seconds} $cpu {
         puts [format "deck %s: %.0f CPU s" $name $seconds]
         set total [expr {$total + $seconds}]
+        if {[regexp {^(bands|near|lock)_} $name]} {
+            dict set groups scan [expr {[dict get $groups scan] + $seconds}]
+        } elseif {[regexp {^(bbpd_|cmp$|vctrl$)} $name]} {
+            dict set groups blocks [expr {[dict get $groups blocks] + $seconds}]
+        }
     }
+    puts "scan_cpu_s = [format %.0f [dict get $groups scan]]"
+    puts "blocks_cpu_s = [format %.0f [dict get $groups blocks]]"
     puts "bench_cpu_s = [format %.0f $total]"
     puts "bench_wall_s = [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]"
     set status [catch {exec python3 -m model.run $dir 2>@1} output]

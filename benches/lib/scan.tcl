@@ -28,8 +28,7 @@ proc scan::controls {} {
 # each setting is held for hold periods after the start. The reading window holds the ph0 edges
 # three and four periods before the next change, so that their ph8 edges arrive before it for any
 # line shorter than two periods.
-proc scan::schedule {points period hold {cold 0}} {
-    variable start_periods
+proc scan::check_points {points} {
     if {![llength $points] || [llength $points] % 2} {
         error "a schedule takes (band fine) pairs, got: $points"
     }
@@ -39,6 +38,11 @@ proc scan::schedule {points period hold {cold 0}} {
             error "no setting band $band fine $fine"
         }
     }
+}
+
+proc scan::schedule {points period hold {cold 0}} {
+    variable start_periods
+    scan::check_points $points
     if {$hold < 6} {
         error "a setting must be held at least 6 periods"
     }
@@ -49,6 +53,31 @@ proc scan::schedule {points period hold {cold 0}} {
         lappend changes $time $band $fine
         set time [expr {$time + $hold * $period}]
         lappend windows [expr {$time - 4 * $period}] [expr {$time - 2 * $period}]
+    }
+    return [list $changes $windows $time]
+}
+
+# A schedule whose settings each have a hold of their own, in whole periods. The reading window
+# holds the ph0 edges from settle to settle + read periods after each change; what follows the
+# window is left to the caller, who knows which edges the next change can still reach.
+proc scan::plan {points period holds settle read {cold 0}} {
+    variable start_periods
+    scan::check_points $points
+    if {[llength $holds] != [llength $points] / 2} {
+        error "a plan takes one hold a setting, got [llength $holds] for [expr {[llength $points] / 2}] settings"
+    }
+    foreach hold $holds {
+        if {![string is integer -strict $hold] || $hold < $settle + $read} {
+            error "a hold of '$hold' periods ends before its reading window of $settle + $read periods"
+        }
+    }
+    set time [expr {$cold ? 0.0 : $start_periods * $period}]
+    set changes {}
+    set windows {}
+    foreach {band fine} $points hold $holds {
+        lappend changes $time $band $fine
+        lappend windows [expr {$time + $settle * $period}] [expr {$time + ($settle + $read) * $period}]
+        set time [expr {$time + $hold * $period}]
     }
     return [list $changes $windows $time]
 }
@@ -176,11 +205,16 @@ proc scan::run {dir name circuit points period vdd args} {
     return [scan::read $job]
 }
 
-# the deck of a scan, written but not run, for runs side by side with spice::run_parallel
+# the deck of a scan, written but not run, for runs side by side with spice::run_parallel; -holds
+# gives each setting a hold of its own (scan::plan), with -settle and -read placing its window
 proc scan::write {dir name circuit points period vdd args} {
-    array set opt {-options "" -hold 6 -probes {} -step "" -cold 0}
+    array set opt {-options "" -hold 6 -holds {} -settle 2 -read 1 -probes {} -step "" -cold 0}
     array set opt $args
-    lassign [scan::schedule $points $period $opt(-hold) $opt(-cold)] changes windows stop
+    if {[llength $opt(-holds)]} {
+        lassign [scan::plan $points $period $opt(-holds) $opt(-settle) $opt(-read) $opt(-cold)] changes windows stop
+    } else {
+        lassign [scan::schedule $points $period $opt(-hold) $opt(-cold)] changes windows stop
+    }
     set step [expr {$opt(-step) eq "" ? $period / 50 : $opt(-step)}]
     set lines [list "* zebel line scan $name" $circuit]
     lappend lines {*}[scan::drive $changes $vdd]

@@ -60,7 +60,8 @@ class SequenceTest(unittest.TestCase):
         self.assertFalse(any(trace.lock[:trace.lock_cycle]))
 
     def test_lock_time_scales_with_the_period(self):
-        results = figures.lock_time(linear_line(), flat_duty(), BLOCKS, CONSTANTS, freqs=(400.0, 500.0), duty_ins=(0.5,))
+        results = figures.lock_time(linear_line(), flat_duty(), BLOCKS, CONSTANTS, freqs=(400.0, 500.0), duty_ins=(0.5,),
+                                    seeds=(1,))
         # three cycles of reset release come before START
         cycles = 3 + search_rows(2) + 6
         self.assertAlmostEqual(results[0]["lock_time_us"], cycles * 8 / 400)
@@ -569,6 +570,32 @@ class FigureTest(unittest.TestCase):
         line = linear_line()
         cases = figures.false_lock_cases(line, flat_duty(), BLOCKS, CONSTANTS, freqs=(500.0,))
         self.assertAlmostEqual(cases[0]["reach_max_dt"], line.delay_ps(15, 63, 500) / 2000.0)
+
+    def test_worst_case_over_seeds_in_both_orders(self):
+        cases = [{"freq_mhz": 400.0, "duty_in": 0.5, "seed": seed, "lock_time_us": time, "cal_fail": False,
+                  "dcc_fail": False} for seed, time in ((1, 6.1), (2, 6.7), (3, 6.3))]
+        self.assertEqual(figures.worst_case(cases)["seed"], 2)
+        self.assertEqual(figures.worst_case(cases[::-1])["seed"], 2)
+        failed = dict(cases[0], seed=4, lock_time_us=None, dcc_fail=True)
+        self.assertEqual(figures.worst_case(cases + [failed])["seed"], 4)
+        self.assertEqual(figures.worst_case([failed] + cases)["seed"], 4)
+        self.assertEqual(figures.outcome(failed), "dcc_fail")
+        with self.assertRaises(ValueError):
+            figures.worst_case([])
+
+    def test_lock_time_runs_every_seed(self):
+        blocks = dict(BLOCKS, pd_sigma_ps=3.0)
+        results = figures.lock_time(linear_line(), flat_duty(), blocks, CONSTANTS, freqs=(500.0,), duty_ins=(0.4, 0.5),
+                                    seeds=(3, 8))
+        self.assertEqual([(r["duty_in"], r["seed"]) for r in results], [(0.4, 3), (0.4, 8), (0.5, 3), (0.5, 8)])
+        self.assertEqual(len(figures.SEEDS), 5)
+
+    def test_false_lock_sum(self):
+        cases = [{"accepted": flag} for flag in (False, True, False, True, True)]
+        self.assertEqual(figures.false_lock_accepted(cases), 3)
+        self.assertEqual(figures.false_lock_accepted(cases[:1]), 0)
+        with self.assertRaises(ValueError):
+            figures.false_lock_accepted([])
 
     def test_worst_in_both_orders(self):
         self.assertEqual(figures.worst([3.0, 5.0]), 5.0)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.plant import DeadLine, DutyTable, LineTable, Plant, TrimTable, pattern_valid
+from model.plant import DeadLine, DutyTable, LineTable, NotScanned, Plant, ScanTable, TrimPoints, TrimTable, pattern_valid
 
 
 def table(lines):
@@ -233,6 +233,137 @@ class TrimPlantTest(unittest.TestCase):
         with self.assertRaises(DeadLine):
             plant.error_ps(4, 63)
         self.assertTrue(Plant(table(BANDS), freq_mhz=500).sample(4, 63, 96)["edges"])
+
+
+def scan_table(lines):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+    handle.write("\n".join(lines) + "\n")
+    handle.close()
+    return ScanTable.load(handle.name)
+
+
+# 500 MHz: every band at fine 63, band 0 and the lock band 6 at fine 0 and 32; 400 MHz: band 0 and
+# bands 5 to 7, each read 10 ps and 50 ps longer than at 500 MHz at fine 0 and 63
+LADDER = ([f"500 {band} 63 {1300 + 100 * band}" for band in range(8)]
+          + ["500 0 0 1200", "500 6 0 1800", "500 6 32 1850", "500 7 0 1900"])
+NEAR = ["400 0 0 1210", "400 0 63 1350", "400 5 63 1850", "400 6 63 1950", "400 7 63 2050",
+        "400 6 0 1810", "400 6 32 1861", "400 7 0 1910"]
+
+
+class ScanTableTest(unittest.TestCase):
+    def test_bands_taken_from_500_mhz(self):
+        line = scan_table(LADDER + NEAR)
+        self.assertAlmostEqual(line.delay_ps(6, 63, 400), 1950.0)
+        self.assertAlmostEqual(line.delay_ps(6, 32, 400), 1861.0)
+        # band 3 at fine 63: 50 ps shift at bands 0 and 5, so 1600 + 50
+        self.assertAlmostEqual(line.delay_ps(3, 63, 400), 1650.0)
+        self.assertIn((400.0, 3, 63), line.derived)
+        self.assertNotIn((400.0, 6, 63), line.derived)
+
+    def test_shift_linear_in_band_and_held_beyond(self):
+        near = [row for row in NEAR if row != "400 0 63 1350"] + ["400 0 63 1310"]
+        line = scan_table(LADDER + near)
+        # 10 ps at band 0, 50 ps at band 5: band 2 takes 26 ps, and band 8 would hold band 7's
+        self.assertAlmostEqual(line.delay_ps(2, 63, 400), 1500.0 + 26.0)
+        self.assertAlmostEqual(line.delay_ps(4, 63, 400), 1700.0 + 42.0)
+        more = scan_table(LADDER + near + ["500 9 63 2200"])
+        self.assertAlmostEqual(more.delay_ps(9, 63, 400), 2250.0)
+
+    def test_codes_not_read_are_not_scanned(self):
+        line = scan_table(LADDER + NEAR)
+        with self.assertRaises(NotScanned):
+            line.delay_ps(3, 40, 500)
+        with self.assertRaises(NotScanned):
+            line.delay_ps(3, 0, 400)
+        self.assertAlmostEqual(line.delay_ps(0, 63, 400), 1350.0)
+        self.assertAlmostEqual(line.delay_ps(0, 0, 400), 1210.0)
+
+    def test_dead_at_500_is_dead_at_the_other_frequencies(self):
+        ladder = [row for row in LADDER if not row.startswith("500 3 63")] + ["500 3 63 dead"]
+        line = scan_table(ladder + NEAR)
+        with self.assertRaises(DeadLine):
+            line.delay_ps(3, 63, 400)
+        self.assertIsNone(line.derived[(400.0, 3, 63)])
+
+    def test_full_tables_read_as_before(self):
+        path = Path(__file__).resolve().parents[1] / "cases" / "plant_tt_025C_1v80.txt"
+        full, scanned = LineTable.load(path), ScanTable.load(path)
+        self.assertFalse(scanned.derived)
+        for freq in (400, 500, 560):
+            for band in range(16):
+                self.assertEqual(scanned.delay_ps(band, 40, freq), full.delay_ps(band, 40, freq))
+
+    def test_missing_and_garbled(self):
+        with self.assertRaises(ValueError):
+            scan_table(NEAR)
+        with self.assertRaises(ValueError):
+            scan_table(LADDER + ["400 0 0 1210"])
+        with self.assertRaises(ValueError):
+            scan_table(LADDER + NEAR + ["400 7 63 twenty"])
+        with self.assertRaises(ValueError):
+            scan_table(LADDER + ["500 9 0 2000"])
+        with self.assertRaises(OSError):
+            ScanTable.load("/nonexistent/plant_nokit.txt")
+
+
+def trim_points(lines):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+    handle.write("\n".join(lines) + "\n")
+    handle.close()
+    return TrimPoints.load(handle.name)
+
+
+# the trim table's sets read every 16 codes at the start setting and every 8 in the lock band,
+# with the lock band dead at trim 80 and garbled readings beyond it
+SAMPLED = ["500 0 0 32 40 980 35", "500 0 0 48 45 990 42.5", "500 0 0 64 50 1000 50", "500 0 0 80 55 1010 57.5",
+           "500 0 0 96 60 1020 65",
+           "500 4 63 48 46 1992 46", "500 4 63 56 48 1996 48", "500 4 63 64 50 2000 50", "500 4 63 72 52 2004 52",
+           "500 4 63 80 54 dead dead", "500 4 63 88 56 2100 90"]
+
+
+class TrimPointsTest(unittest.TestCase):
+    def test_between_the_points(self):
+        trims = trim_points(SAMPLED)
+        self.assertEqual(trims.reading(500, 0, 0, 88, 0.5), (15.0, 61.25))
+        self.assertEqual(trims.reading(500, 4, 63, 60, 0.5), (-2.0, 49.0))
+        # a 40% input at trim 104 puts clk_dcc at 52%, between the trims read
+        self.assertEqual(trims.reading(500, 0, 0, 104, 0.4), (5.0, 53.75))
+
+    def test_one_step_beyond_the_points(self):
+        trims = trim_points(SAMPLED)
+        # trim 16 reads clk_dcc at 35%, one step below trim 32 along the end segment
+        self.assertEqual(trims.reading(500, 0, 0, 16, 0.5), (-30.0, 27.5))
+        with self.assertRaises(NotScanned):
+            trims.reading(500, 0, 0, 0, 0.5)
+        with self.assertRaises(NotScanned):
+            trims.reading(500, 0, 0, 64, 0.34)
+
+    def test_dead_trim_and_what_lies_past_it(self):
+        trims = trim_points(SAMPLED)
+        for trim in (76, 80, 88, 127):
+            with self.assertRaises(DeadLine, msg=f"trim {trim}"):
+                trims.reading(500, 4, 63, trim, 0.5)
+        with self.assertRaises(DeadLine):
+            trims.reading(500, 4, 63, 64, 0.53)
+        self.assertEqual(trims.reading(500, 4, 63, 40, 0.5), (-12.0, 44.0))
+
+    def test_garbled_rows_fail(self):
+        for lines in (SAMPLED + ["500 4 63 96 58 dead"], SAMPLED + ["500 4 63 96 53 dead dead"],
+                      [row for row in SAMPLED if not row.startswith("500 0 0 64")], SAMPLED + ["500 0 0 112 x 1030 72"]):
+            with self.assertRaises(ValueError, msg=lines[-1]):
+                trim_points(lines)
+
+    def test_committed_table_read_on_its_samples(self):
+        path = Path(__file__).resolve().parents[1] / "cases" / "plant_trim_tt_025C_1v80.txt"
+        full = TrimTable.load(path)
+        rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")
+                and int(line.split()[3]) % 16 == 0]
+        sampled = trim_points(rows)
+        for trim in (24, 56, 72, 104):
+            shift, duty = sampled.reading(500, 10, 63, trim, 0.5)
+            full_shift, full_duty = full.reading(500, 10, 63, trim, 0.5)
+            self.assertLess(abs(shift - full_shift), 3.0)
+            self.assertLess(abs(duty - full_duty), 0.6)
 
 
 if __name__ == "__main__":

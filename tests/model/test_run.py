@@ -13,6 +13,7 @@ def folder(line_rows):
     path = Path(tempfile.mkdtemp())
     (path / "line.txt").write_text("\n".join(line_rows) + "\n")
     (path / "duty.txt").write_text("0 16 35.6\n0 64 50.0\n0 112 64.4\n")
+    (path / "trim.txt").write_text("\n".join(trim_rows(line_rows)) + "\n")
     (path / "blocks.txt").write_text("pd_offset_ps = 0.5\npd_aperture_ps = 0.2\ncmp_offset_pct = 0.1\ncmp_inverted = 0\n")
     isf, noise = [], []
     for index, group in enumerate(GROUPS):
@@ -23,6 +24,18 @@ def folder(line_rows):
     (path / "isf.txt").write_text("\n".join(isf) + "\n")
     (path / "noise.txt").write_text("\n".join(noise) + "\n")
     return path
+
+
+def trim_rows(line_rows, lock_band=2):
+    """The start setting and the lock band at fine 63, the delay held and ph8 at clk_dcc's duty."""
+    delays = {tuple(row.split()[:3]): row.split()[3] for row in line_rows}
+    rows = []
+    for freq in (400, 500, 560):
+        for band, fine in ((0, 0), (lock_band, 63)):
+            for trim in range(16, 113, 16):
+                dcc = 50.0 + 0.25 * (trim - 64)
+                rows.append(f"{freq} {band} {fine} {trim} {dcc:.3f} {delays[(str(freq), str(band), str(fine))]} {dcc:.3f}")
+    return rows
 
 
 def linear_rows(step_ps=5.0, lock_band=2, lock_code=31.5):
@@ -68,7 +81,7 @@ class RunTest(unittest.TestCase):
         self.assertEqual(out.returncode, 0, out.stderr)
         values = figures(out.stdout)
         self.assertEqual(values["lock_time_us"], "20.000")
-        self.assertIn("9 of 9 cases did not lock within it", out.stdout)
+        self.assertIn("45 of 45 cases did not lock within it", out.stdout)
         self.assertIn("at 500 MHz no band reaches one period", out.stdout)
         self.assertIn("settling_time_ns is not printed", out.stdout)
         self.assertIn("rj_rms_ps", values)
@@ -83,11 +96,27 @@ class RunTest(unittest.TestCase):
         self.assertEqual(values["lock_time_us"], "20.000")
 
     def test_missing_file_fails(self):
+        for name in ("noise.txt", "trim.txt", "line.txt"):
+            path = folder(linear_rows())
+            (path / name).unlink()
+            out = model(path)
+            self.assertNotEqual(out.returncode, 0)
+            self.assertIn(name, out.stderr)
+
+    def test_every_lock_case_is_printed(self):
+        out = model(folder(linear_rows()))
+        cases = [line for line in out.stdout.splitlines() if line.startswith("lock ") and " seed " in line]
+        self.assertEqual(len(cases), 45)
+        self.assertIn("lock 560 MHz, 60% input, seed 5: lock, 3.214 us, band 2 fine", out.stdout)
+        self.assertIn("lock_time_us is set at 400 MHz", out.stdout)
+
+    def test_garbled_trim_table_fails(self):
         path = folder(linear_rows())
-        (path / "noise.txt").unlink()
+        with open(path / "trim.txt", "a") as handle:
+            handle.write("500 2 63 72 51.0 dead\n")
         out = model(path)
         self.assertNotEqual(out.returncode, 0)
-        self.assertIn("noise.txt", out.stderr)
+        self.assertIn("trim.txt", out.stderr)
 
 
 if __name__ == "__main__":
