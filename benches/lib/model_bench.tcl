@@ -9,8 +9,9 @@ namespace eval model_bench {
     variable frequencies {400 500 560}
     variable codes {8 16 24 32 40 48 56}
     variable near_codes {16 32 48}
-    # the codes the start search tries, 64 first
-    variable start_trims {64 80 96 112 48 32 16}
+    # the codes the start search tries, 64 first and 48 last, next to the fine-63 settings' 64; a
+# step of 48 codes and a change of code together lost a pulse and read 8 ps long at 560 MHz
+    variable start_trims {64 80 96 112 16 32 48}
     # periods from a change to its reading window, and the window's length
     variable settle 2
     variable read 1
@@ -320,7 +321,8 @@ proc model_bench::readings {times tap0 tap8 sense8 dcc windows delays ends perio
 
 # Each window holds the ph0 edges it read. tap8's pulse is the one that rises a line's delay after
 # the last of them, and sense8 is its inverse through one more inverter. clk_dcc is read on its
-# last pulse that rose within a period before the window, whether or not the line carries edges.
+# last pulse that rose in the period before the window, about a line's lead ahead of ph0, whether
+# or not the line carries edges; a later pulse can end after the next trim step.
 # A reading is flagged where its ph8 edge comes after the time that the next change may reach
 # it, and its tap8 duty is left out where the pulse ends after that time.
 proc model_bench::pulse_rows {edges windows delays ends period} {
@@ -333,7 +335,7 @@ proc model_bench::pulse_rows {edges windows delays ends period} {
     foreach {from to} $windows delay $delays end $ends {
         set dcc ""
         foreach rise [dict get $edges dcc_rise] {
-            if {$rise < $from - $period || $rise >= $to} {
+            if {$rise < $from - $period || $rise >= $to - $period} {
                 continue
             }
             if {![catch {measure::next_edge [dict get $edges dcc_fall] $rise} fall] && $fall - $rise < $period} {
@@ -482,9 +484,10 @@ proc model_bench::along {x xs ys} {
 }
 
 # Trims of the lock band at fine 63: the window of the lock-band search about the start result S
-# for a 50% input (S - 32 to S + 31, clamped to 0 to 127) every 8 codes and its ends, then every
-# 16 codes outward until clk_dcc covers what the windows of a 40% and a 60% input reach, and 64,
-# where the line table is read. Codes above 64 come first, rising, and then those below, falling.
+# for a 50% input (S - 32 to S + 31, clamped to 0 to 127) every 16 codes and its ends, then on
+# every 16 codes outward until clk_dcc covers what the windows of a 40% and a 60% input reach, and
+# 64, where the line table is read. Codes above 64 come first, rising, and then those below,
+# falling, so that a dead end of the range comes last in its direction.
 proc model_bench::lock_trims {points} {
     set trims [lmap point $points {lindex $point 0}]
     set dccs [lmap point $points {lindex $point 1}]
@@ -492,7 +495,7 @@ proc model_bench::lock_trims {points} {
     set low [expr {max(0, $start - 32)}]
     set high [expr {min(127, $start + 31)}]
     set codes [list 64 $high]
-    for {set code $low} {$code < $high} {incr code 8} {
+    for {set code $low} {$code < $high} {incr code 16} {
         lappend codes $code
     }
     set reach_low $low

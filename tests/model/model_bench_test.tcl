@@ -170,15 +170,15 @@ check::near "between points" [model_bench::along 20 {16 32 48} {46 50 54}] 47.0 
 check::fails "one point fails" {model_bench::along 0 {16} {46}} {two or more}
 set trims [model_bench::lock_trims $points]
 check::equal "lock-band trims: 64, rising above it, then falling below it" $trims \
-    {64 72 80 88 96 103 119 56 48 40}
-check::equal "every 8 codes in the window about S" [expr {[lsearch $trims 40] >= 0 && [lsearch $trims 103] >= 0}] 1
+    {64 72 88 103 119 56 40}
+check::equal "the window's ends about S" [expr {[lsearch $trims 40] >= 0 && [lsearch $trims 103] >= 0}] 1
 set narrow {}
 foreach trim {16 32 48 64 80 96 112} {
     set dcc [expr {50.0 + 0.5 * ($trim - 64)}]
     lappend narrow [list $trim $dcc [expr {$dcc - 2.0}]]
 }
 check::equal "a steeper corrector needs no codes beyond the window's reach" [model_bench::lock_trims $narrow] \
-    {64 72 80 88 96 103 119 56 48 40 24}
+    {64 72 88 103 119 56 40 24}
 
 # start points and the lock band's scan
 set readings [dict create {0 0 64} {1200.0 48.0 52.0 50.0 0} {0 0 80} {1201.0 52.0 48.0 54.0 0} {0 0 16} {dead {} {} 38.0 0}]
@@ -260,7 +260,7 @@ file delete -force $queue
 # first scan's settings: the start search's trims, then every band at fine 63 at 500 MHz
 set settings [model_bench::ladder_settings 500]
 check::equal "settings at 500 MHz" [llength $settings] 23
-check::equal "start trims first" [lrange $settings 0 6] {{0 0 64} {0 0 80} {0 0 96} {0 0 112} {0 0 48} {0 0 32} {0 0 16}}
+check::equal "start trims first" [lrange $settings 0 6] {{0 0 64} {0 0 80} {0 0 96} {0 0 112} {0 0 16} {0 0 32} {0 0 48}}
 check::equal "fine 63 last" [lrange $settings end-1 end] {{14 63 64} {15 63 64}}
 check::equal "near bands at 400 MHz" [lrange [model_bench::ladder_settings 400 {14 15}] 7 end] {{0 63 64} {14 63 64} {15 63 64}}
 set model_bench::stage scan

@@ -48,7 +48,7 @@ class ScannedSettingsTest(unittest.TestCase):
                 for fine, delay in curve if (freq, band, fine) in keep]
         points = []
         for (freq, band, fine), group in trims.sets.items():
-            codes = set(range(16, 113, 16)) if band == 0 else set(range(24, 113, 8)) | {64}
+            codes = set(range(16, 113, 16)) if band == 0 else set(range(24, 113, 16)) | {64, 127}
             for trim, dcc, delay, duty in zip(group.trims, group.dcc, group.delays, group.duties):
                 if trim in codes:
                     points.append(f"{freq:g} {band} {fine} {trim} {dcc:.3f} {'dead' if delay is None else delay} "
