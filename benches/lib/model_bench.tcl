@@ -1201,77 +1201,92 @@ proc model_bench::after_scan {freq name} {
     foreach setting $settings result $results {
         dict set scans $freq readings $setting [lrange $result 0 3]
     }
-    set suspects [model_bench::suspects $settings $results]
-    if {![llength $suspects]} {
+    lassign [model_bench::suspects $settings $results] suspects long
+    if {![llength $suspects] && ![llength $long]} {
         return [model_bench::next_step $freq]
     }
-    set again [model_bench::recheck_settings $suspects]
+    set again [model_bench::recheck_settings $suspects $long]
     dict set scans $freq pending ${name}_again $again
-    dict set scans $freq suspects ${name}_again $suspects
+    dict set scans $freq suspects ${name}_again [list $suspects $long]
     return [list [concat [model_bench::scan_job ${name}_again $freq $again [lrepeat [llength $again] $hold]] \
         [list [list model_bench::after_recheck $freq ${name}_again]]]]
 }
 
 # A line that has died can take several periods to carry edges again, and while it recovers it
 # reads dead or long. A setting right after a dead one is therefore read once more after twelve
-# periods at the start setting, which must then read as it did in the frequency's first scan,
-# and so is a setting flagged because the next change may have reached it. A trim that steps on
-# outward from a dead trim of the same setting is dead by the trim table's rule and is not read
-# again.
+# periods at the start setting, which must then read as it did in the frequency's first scan. A
+# trim that steps on outward from a dead trim of the same setting is dead by the trim table's rule
+# and is not read again. A setting flagged because the next change may have reached its edge (a
+# line longer than about 1.5 T) is read again with the two edges and two periods after them that a
+# hold of six gives, after one hold at the start setting. Returns {suspects long}.
 proc model_bench::suspects {settings results} {
     set chosen {}
+    set long {}
     for {set index 0} {$index < [llength $results]} {incr index} {
         set setting [lindex $settings $index]
+        set after_dead [expr {$index > 0 && [scan::dead [lindex $results [expr {$index - 1}] 0]]}]
+        if {$after_dead} {
+            set before [lindex $settings [expr {$index - 1}]]
+            set outward [expr {[lrange $before 0 1] eq [lrange $setting 0 1]
+                && ([lindex $before 2] - 64) * ([lindex $setting 2] - 64) > 0
+                && abs([lindex $setting 2] - 64) > abs([lindex $before 2] - 64)}]
+            if {!$outward} {
+                lappend chosen $setting
+                continue
+            }
+        }
         if {[lindex $results $index 4]} {
-            lappend chosen $setting
-            continue
-        }
-        if {$index == 0 || ![scan::dead [lindex $results [expr {$index - 1}] 0]]} {
-            continue
-        }
-        set before [lindex $settings [expr {$index - 1}]]
-        set outward [expr {[lrange $before 0 1] eq [lrange $setting 0 1]
-            && ([lindex $before 2] - 64) * ([lindex $setting 2] - 64) > 0
-            && abs([lindex $setting 2] - 64) > abs([lindex $before 2] - 64)}]
-        if {!$outward} {
-            lappend chosen $setting
+            lappend long $setting
         }
     }
-    return $chosen
+    return [list $chosen $long]
 }
 
-proc model_bench::recheck_settings {suspects} {
+proc model_bench::recheck_settings {suspects {long {}}} {
     set again {}
     foreach setting $suspects {
         lappend again {0 0 64} {0 0 64} $setting
+    }
+    if {[llength $long]} {
+        lappend again {0 0 64} {*}$long
     }
     return $again
 }
 
 # the readings of a recheck put in place of the first ones, once the start setting has read
-# within 10 ps of its first reading
-proc model_bench::merge_recheck {readings suspects again} {
+# within 10 ps of its first reading before each
+proc model_bench::merge_recheck {readings suspects again {long {}}} {
     if {![dict exists $readings {0 0 64}]} {
         error "the start setting has no first reading to check a recheck against"
     }
     set start [lindex [dict get $readings {0 0 64}] 0]
-    foreach setting $suspects {first restart reading} $again {
-        set level [lindex $restart 0]
-        if {[scan::dead $level] || [scan::dead $start] || abs($level - $start) > 10.0} {
-            error "the start setting reads $level ps twelve periods after a return to it, against $start ps in the first scan"
-        }
+    set checks {}
+    set count [expr {3 * [llength $suspects]}]
+    foreach setting $suspects {first restart reading} [lrange $again 0 [expr {$count - 1}]] {
+        lappend checks [lindex $restart 0]
         dict set readings $setting [lrange $reading 0 3]
+    }
+    if {[llength $long]} {
+        lappend checks [lindex $again $count 0]
+        foreach setting $long reading [lrange $again [expr {$count + 1}] end] {
+            dict set readings $setting [lrange $reading 0 3]
+        }
+    }
+    foreach level $checks {
+        if {[scan::dead $level] || [scan::dead $start] || abs($level - $start) > 10.0} {
+            error "the start setting reads $level ps on a return to it, against $start ps in the first scan"
+        }
     }
     return $readings
 }
 
 proc model_bench::after_recheck {freq name} {
     variable scans
-    set suspects [dict get $scans $freq suspects $name]
-    set again [model_bench::scan_result $name [expr {3 * [llength $suspects]}]]
-    set readings [model_bench::merge_recheck [dict get $scans $freq readings] $suspects $again]
+    lassign [dict get $scans $freq suspects $name] suspects long
+    set again [model_bench::scan_result $name [llength [model_bench::recheck_settings $suspects $long]]]
+    set readings [model_bench::merge_recheck [dict get $scans $freq readings] $suspects $again $long]
     dict set scans $freq readings $readings
-    foreach setting $suspects {
+    foreach setting [concat $suspects $long] {
         lassign $setting band fine trim
         set reading [lindex [dict get $readings $setting] 0]
         puts "read again: band $band, fine $fine, trim $trim, $freq MHz:\

@@ -269,12 +269,19 @@ set model_bench::stage all
 
 # every reading right after a dead one is read again after the start setting, and so is a flagged one
 set settings {{0 0 64} {15 0 64} {0 63 64} {1 63 64} {2 63 64} {3 63 64}}
-set results {{1500.0 {} {} 49 0} {dead {} {} 49 0} {dead {} {} 49 0} {1700.0 {} {} 49 0} {dead {} {} 49 0} {1600.0 {} {} 49 1}}
-check::equal "suspects" [model_bench::suspects $settings $results] {{0 63 64} {1 63 64} {3 63 64}}
+set results {{1500.0 {} {} 49 0} {dead {} {} 49 0} {dead {} {} 49 0} {1700.0 {} {} 49 0} {1600.0 {} {} 49 1} {dead {} {} 49 0}}
+check::equal "suspects after a dead setting and a long line" [model_bench::suspects $settings $results] {{{0 63 64} {1 63 64}} {{2 63 64}}}
 set trims {{4 63 64} {4 63 72} {4 63 80} {4 63 88} {4 63 56} {4 63 48}}
 set trim_results {{1500.0 45 55 49 0} {1510.0 47 53 51 0} {dead {} {} 53 0} {dead {} {} 55 0} {1490.0 43 57 47 0} {1480.0 41 59 45 0}}
-check::equal "a trim stepping on from a dead one is not read again" [model_bench::suspects $trims $trim_results] {{4 63 56}}
+check::equal "a trim stepping on from a dead one is not read again" [model_bench::suspects $trims $trim_results] {{{4 63 56}} {}}
 check::equal "recheck schedule" [model_bench::recheck_settings {{0 63 64}}] {{0 0 64} {0 0 64} {0 63 64}}
+check::equal "long lines read in a row after the start setting" [model_bench::recheck_settings {{0 63 64}} {{13 63 64} {14 63 64}}] \
+    {{0 0 64} {0 0 64} {0 63 64} {0 0 64} {13 63 64} {14 63 64}}
+set long [model_bench::merge_recheck [dict create {0 0 64} {1500.0 48 52 49} {13 63 64} {2300.0 46 54 49}] {} \
+    {{1499.0 48 52 49 0} {2350.0 45 55 49 0}} {{13 63 64}}]
+check::equal "a long line read again" [dict get $long {13 63 64}] {2350.0 45 55 49}
+check::fails "a long line's start setting off" {model_bench::merge_recheck [dict create {0 0 64} {1500.0 48 52 49}] {} \
+    {{1480.0 48 52 49 0} {2350.0 45 55 49 0}} {{13 63 64}}} {reads 1480.0 ps}
 set readings [dict create {0 0 64} {1500.0 48 52 49} {15 0 64} {dead {} {} 49} {0 63 64} {dead {} {} 49}]
 set merged [model_bench::merge_recheck $readings {{0 63 64}} {{1500.0 48 52 49 0} {1502.0 48 52 49 0} {1600.0 47 53 49 0}}]
 check::equal "a dead reading that lives" [dict get $merged {0 63 64}] {1600.0 47 53 49}
