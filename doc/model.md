@@ -8,12 +8,21 @@ The plant is what the logic sees once a logic cycle: the phase detector's decisi
 
 | Quantity | Source | Used as |
 |---|---|---|
-| D(b, f, F), tap0 to tap8 | line scan at F = 400, 500 and 560 MHz, every band at fine 0 and 63, seven codes of the lock band, vctrl at the DC level of each code | linear between sampled codes and between frequencies |
+| D(b, f, F), tap0 to tap8 | line scans at F = 500 MHz (every band at fine 63) and at F = 400, 560 and 500 MHz (band 0 at fine 0 and 63, the bands about the lock band at fine 63, the lock band at fine 0 and its sampled codes, the band above at fine 0), vctrl at the DC level of each code, trim 64 | linear between sampled codes; the other bands at 400 and 560 MHz by the 500 MHz rule below |
+| shift of D and ph8's duty by trim, clk_dcc's duty | the same scans: the start setting at the trims the start search tries, and the lock band at fine 63 across the lock-band search's window | trim points below |
 | o, detector offset | detector deck, skew swept by 1 ps over ±12 ps and then by 0.1 ps over ±1 ps about the turn | added to D |
 | a, detector aperture | the same deck, span of skews whose decision is not clean at the logic's read | decisions spread with σ = a/2 |
-| d(b, t), ph8 duty | line scan at 500 MHz, band 0 at trim codes 16, 40, 64, 88 and 112 and every band at trim 64 | the band-0 curve, shifted through each band's point |
 | c, comparator offset | comparator deck and the sense reference, with the skew of sense8 against tap8 | added to the duty |
 | inversion of the sense | sense8 against tap8 in the scan | cmp_high turned when sense8 is not the inverse of tap8 |
+
+The scans read only the settings that the sequence and the false-lock cases read. At 500 MHz the band search and the false-lock cases need every band at fine 63. At 400 and 560 MHz a band that the scan did not read takes its 500 MHz delay at the same fine code, shifted by the difference between the two frequencies measured on the bands read at both (band 0 and the bands about the lock band), linear in band between them and held beyond them. A band dead at 500 MHz is taken as dead. The sequence reads such bands only below the lock band, where they lie more than one band step early, and the false-lock cases read them scaled. A code that no scan read (for example fine 0 of a band read at fine 63 only) stops the model with a message, so that a sequence which wanders outside the scanned settings is seen.
+
+The trim points are read at a 50% input duty. clk_dcc's duty at a trim comes from the set's own points, linear between them and along the end segments beyond, and an input duty d puts clk_dcc at that duty plus 100 (d − 0.5), as the logic bench's plant takes it. The line's delay (as a shift from trim 64, the line table's condition) and ph8's duty are linear in clk_dcc's duty between the live points about trim 64. Past a dead point the line is dead, and past the last point on a side without a dead one the reading follows the end segment for at most one step of the points and stops the model beyond that. A band between the start setting and the lock band takes both by linear interpolation in band, and a band beyond them the nearer (the band above after BAND_CHECK's move up takes the lock band's points).
+
+| Set | Trims read | Why |
+|---|---|---|
+| start setting (band 0, fine 0) at 400, 500 and 560 MHz | 16, 32, 48, 64, 80, 96 and 112 | the codes the start search tries (bits 6 to 4, bits 3 to 0 at 0) |
+| lock band at fine 63 at each frequency | 64; S − 32 to S + 31 (clamped to 0 to 127) every 8 codes and its ends; then every 16 codes outward until clk_dcc covers what the windows of a 40% and a 60% input reach | the lock-band search's window about the start result S, with S and the other inputs' windows from a replay of the start search on the start points (comparator offset taken as zero) |
 
 With T the reference period, the decisions are
 
@@ -76,8 +85,8 @@ The model reads every count and depth from rtl/zebel_pkg.sv and stops when one i
 
 | Figure | Definition |
 |---|---|
-| lock_time_us | worst lock time from reset over 400, 500 and 560 MHz and input duty cycles of 40, 50 and 60%; where a case does not lock within the run of 20 µs the figure is 20 and a line gives the count of such cases |
-| false_lock_accepted | cases that ever set lock, summed over the three frequencies: the line's table scaled so that band 15 at fine 63 spans 0.3 T (no period), and scaled so that band 0 at fine 32 spans 2 T (two periods), each from reset and from a preset at band 0, fine 32 |
+| lock_time_us | worst lock time from reset over 400, 500 and 560 MHz, input duty cycles of 40, 50 and 60% and detector noise seeds 1 to 5 (45 cases), on the corner's line table and trim points; each case is printed with its band, fine code, trim and outcome (lock, cal_fail, dcc_fail or no lock), and the case that sets the figure is named; where a case does not lock within the run of 20 µs the figure is 20 and a line gives the count of such cases |
+| false_lock_accepted | cases that ever set lock, summed over the three frequencies: the line's table scaled so that band 15 at fine 63 spans 0.3 T (no period), and scaled so that band 0 at fine 32 spans 2 T (two periods), each from reset and from a preset at band 0, fine 32, trim 64 (12 cases), with the trim points as in lock_time_us |
 | reach_max_dt_F, reach_min_dt_F | D(15, 63)/T and D(0, 0)/T of the unscaled line at F MHz; where the first is below 2 the line cannot span two periods, which the bench prints |
 | settling_time_ns | at 500 MHz from the preset code nearest 50 ps early in the lock band (50 ps late where the band cannot reach early): time from the first update until the error first comes within one fine step of its locked mean, the mean over the four logic cycles after lock, as the closed-loop bench measures it; not printed where no band reaches one period |
 | dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | the locked gear's code dither at 500 MHz over six limit cycles, peak to peak, rms, and rms from 10 kHz to 250 MHz; deterministic jitter, printed apart from the random jitter |
@@ -138,24 +147,29 @@ HP(f) = f²/(f² + f_bw²) applies to the line's own cells, whose slow delay cha
 
 ## Model bench
 
-The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `signoff sim offline/zebel_offline.toml model --corner CORNER` (`make model CORNER=...`). It stays out of CI, because at about 32 CPU minutes a corner, with the string fault (tests/faults/dac_upside_down.patch) running it again at every corner after the main run, it does not fit CI's 60 minutes. benches/zebel_bench.tcl hands the mode model to the proc model_bench::run. Its decks run as at most two processes at a time, each ngspice with one thread, trap integration, and KLU in the transients. A deck starts as soon as the decks it needs have ended, so the code scan of a lock band follows its band scan, the detector's fine sweep follows the coarse one, and the noise circuit's free run follows the 500 MHz scans.
+The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `signoff sim signoff/zebel.toml model --corner CORNER` (`make model CORNER=...`). benches/zebel_bench.tcl hands the mode model to the proc model_bench::run. Its decks run as at most two processes at a time (ZEBEL_MODEL_SLOTS), each ngspice with one thread, trap integration, and KLU in the transients. A deck starts as soon as the decks it needs have ended, so every scan waits for the first 500 MHz scan, a lock band's scan follows the scan that names its lock band, the detector's fine sweep follows the coarse one, and the noise circuit's free run follows the 500 MHz lock band's scan.
 
-| Deck | Contents | CPU s, tt_025C_1v80 |
+| Deck | Contents | CPU s, run ST |
 |---|---|---|
-| vctrl.sp | DC sweep of bias, string and follower, vctrl for each of the 64 codes | 10 |
-| bands_400, bands_500, bands_560 | line scan of every band at fine 0 and then at fine 63, and at 500 MHz band 0 at four more trim codes, T/50 largest step | 211, 222, 238 |
-| codes_400, codes_500, codes_560 | the seven sampled codes of the lock band | 66, 61, 57 |
-| bbpd_coarse, bbpd_fine | ph0 and ph8 through two tap buffers into the detector, the skew stepped each logic cycle, the decision read at each rising edge of clk_ctl | 17, 16 |
-| cmp | the sense reference and the comparator, the differential input stepped by 0.25 mV each logic cycle through 10 kΩ and 250 fF | 4 |
-| free, kick | the impulse sensitivity transients, T/200 largest step | 54, 528 |
-| noise1 to noise3 | bias sweep in 20 mV steps and .noise of every noisy node | 183, 108, 138 |
-| all | run MT (see Results), two processes on a loaded machine, 1,088 s of wall time | 1,914 |
+| vctrl.sp | DC sweep of bias, string and follower, vctrl for each of the 64 codes (wall time) | 15 |
+| bands_500 | the start setting at trims 64, 80, 96, 112, 16, 32 and 48, then every band at fine 63 | 134 |
+| bands_400, bands_560 | the start setting at the same trims, band 0 at fine 63, and at fine 63 the band whose fine 63 first reaches the period at 500 MHz and its neighbours | 65, 62 |
+| near_F | bands at fine 63 that the lock band still needs below or above it, where the first scan at F did not read them (none in run ST) | |
+| lock_400, lock_500, lock_560 | the lock band at fine 0 and its sampled codes (8 to 56 every 8 at 500 MHz, 16, 32 and 48 at the others), the band above at fine 0 (and 63 where not read), then the lock band at fine 63 through its trims | 72, 101, 62 |
+| NAME_again | settings read again after twelve periods at the start setting (see below) | none at tt; 47 and 20 at ss_125C_1v71 (run SS) |
+| bbpd_coarse, bbpd_fine | ph0 and ph8 through two tap buffers into the detector, the skew stepped each logic cycle, the decision read at each rising edge of clk_ctl | 25, 21 |
+| cmp | the sense reference and the comparator, the differential input stepped by 0.25 mV each logic cycle through 10 kΩ and 250 fF | 6 |
+| free, kick, noise decks | the impulse sensitivity transients and .noise (random jitter, above) | printed apart by deck |
 
-The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Each setting is held for six periods, and the scan reads the ph0 edges from four to two periods before the next change. The trim follows the scan's schedule. The bench reads each window as the scan procedure does, except that a swallowed edge marks the setting dead instead of ending the run. It prints every dead setting and their count (dead_settings), and its CPU by deck (bench_cpu_s in all).
+The bench prints the CPU of every deck, scan_cpu_s (the scans), blocks_cpu_s (vctrl, detector and comparator) and bench_cpu_s (all). Run ST took 496 CPU s in its scans and 67 in vctrl, detector and comparator at tt_025C_1v80, with six to nine ngspice processes on the 8 cores, against 855 CPU s of scans in the bench before. The scans read about 350 periods a corner at about 0.9 CPU s a period on a lightly loaded machine (run SB) and 1.3 to 1.4 beside other runs, so the aim of about 300 CPU s for scans, detector and comparator is not met (model notes, Scans of the sequence's settings).
 
-Before these changes the bench took about 70 CPU minutes a corner, measured in parts at tt_025C_1v80: 628 and 624 CPU s for the 400 and 500 MHz band scans with the string and follower in the circuit, and 97 CPU s for one bias sweep of 361 points, of which the noise decks ran fifteen. Under the sign-off's ngspice settings (hsa compatibility) every point of a DC sweep of the noise circuit costs about 0.3 CPU s. The scans now take half the time without the string, and the sweeps a quarter. The kick transient keeps its twenty kicks a node, and the scans keep every setting that the table holds, so the bench still needs about 32 CPU minutes, three times the 10 minutes aimed at for CI. The scans (about 14 minutes) and the kick transient (about 9) are the larger part. The bias sweeps are slower at the other corners: the three noise decks took 612 CPU s at ss_125C_1v71, and at ff_n40C_1v89 two of them had run 840 and 598 CPU s without ending when the run was stopped.
+The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs, and runs at T/50 with device bypass. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Every scan starts with two periods at the start setting. Each setting is read on the one ph0 edge that enters the line two to three periods after its change, which is followed through ph4 to ph8 as the scan procedure does. Its hold is three periods where the next setting only steps the trim, four where the next setting changes band or code, five for a trim point followed by such a change, and two periods longer for the last setting of a scan. At the same edge the bench reads tap8's duty on the pulse that rises a line's delay after it, sense8 against that pulse, and clk_dcc's duty on its last pulse in the period before the window.
 
-The bench writes line.txt, duty.txt, blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them. `make plant-tables` runs the scans alone at each corner, copies line.txt to tests/cases/plant_CORNER.txt, and runs the trim bench (benches/plant_trim.tcl) for tests/cases/plant_trim_CORNER.txt. The plant notes (doc/notes/plant.md) describe both tables and their runs. The logic bench reads both, while the model bench's own plant reads no trim table yet.
+A setting is read again in a scan of its own, each after twelve periods at the start setting and read on two edges, where it follows a dead setting (a line that has died can take several periods to carry edges again) or where its ph8 edge arrives after the next change could reach it; the start setting must then read within 10 ps of its first reading. A trim that steps on outward from a dead trim of the same setting is not read again, because the trim points take every trim past a dead one as dead. A swallowed edge marks a setting dead instead of ending the run. The bench prints every dead setting and their count (dead_settings) and every dead trim.
+
+The lock band at a frequency is the first band whose fine 63 reaches the period, once the band below it has been read and is not late (band 15 where no band up to 15 is late). At 400 and 560 MHz the first scan reads the bands about the band that the 500 MHz ladder predicts, and where the readings do not name the lock band the bench reads the missing bands (near_F) before the lock band's scan.
+
+The bench writes line.txt (the settings read at trim 64), trim.txt (the trim points), duty.txt (the 500 MHz trim points as band, trim and duty, for the figures that take the duty by band and trim), blocks.txt, isf.txt and noise.txt into its run folder and then runs `python3 -m model.run` on them, which prints each 400 and 560 MHz setting it takes from 500 MHz by the rule of the Plant section. `make plant-tables` runs the scans alone at each corner (ZEBEL_MODEL_STAGE=scan: every band at fine 0 and 63 at every frequency at trim 64, then the seven codes of each lock band, with the same holds), copies line.txt to tests/cases/plant_CORNER.txt, and runs the trim bench (benches/plant_trim.tcl) for tests/cases/plant_trim_CORNER.txt. The plant notes (doc/notes/plant.md) describe both tables and their runs. The logic bench reads both.
 
 ## Results
 
@@ -203,4 +217,4 @@ The tables in tests/cases were written again from the present line by `make plan
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the lock flag's fall with two and three synchroniser stages, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The bench's tests check the duty reading on synthetic edges (and on swapped edges), a dead window and a swallowed edge, the scan circuit's controls, vctrl levels and trim schedule, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/model_bench_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the lock flag's fall with two and three synchroniser stages, the settling time and dither of a known plant, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, the high-pass on the line alone, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant, on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The model's tests also check the 400/560 rule on a synthetic table (a shift linear in band between the bands read and held beyond them, a band dead at 500 MHz, a code no scan read, which must stop the model, and a table without 500 MHz or with garbled rows, which must fail), the trim points read between and one step beyond the trims read, dead past a dead trim and stopped further out, with garbled and missing rows failing, the committed tt_025C_1v80 tables cut down to the settings the bench scans against the whole tables (the same outcome, band and lock time in every case, the trim within 2 codes, no false lock), the worst lock case over seeds picked in both orders, a case without lock chosen over any number, every seed run, and the false-lock sum. The bench's tests check the readings of a window on synthetic edges (delay, tap8 and sense8 duty, clk_dcc's duty, swapped tap edges, a reading that the next change reaches, a tap8 pulse that ends after it, a dead window, missing edges and a clk_dcc without pulses, which must fail), the holds and reading windows of a schedule, the scan circuit's controls, vctrl levels and trim schedule, a window whose edges die, the lock band named from fine-63 readings (a band below not yet read, a dead band, no band late, band 15), the bands predicted at 400 and 560 MHz, the start search replayed on a known duty curve at 40, 50 and 60% input, the lock-band trims of two corrector slopes, the start points, the settings of each scan in both stages, the settings read again and the check of the start setting, the line and trim rows and their files, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold, the lock setting, the edge chain and the kick plan of the noise transient.

@@ -64,3 +64,44 @@ The kick transient of run MS stopped at 98.1 ns with "Timestep too small" on vct
 ## Trim range
 
 At ss_125C_1v71 the three cases with a 40% input first ended in dcc_fail at trim 127, because the duty table held the duty of trim 112, the last trim the scan reads, up to 127. The scan stays clear of the range ends because pulses die in band 0 at a low trim. The model now follows the end segments of the trim curve beyond the sampled trims, and the same cases lock at trim 116 and 117.
+
+## Scans of the sequence's settings
+
+The scans read only the settings that the sequence and the false-lock cases read, one ph0 edge a setting, with device bypass, and the plant takes its trim points from the same scans. Every figure here is from the schematic (transistors with estimated wire loads) or from the model on it, as each line says.
+
+| Run | What it is | CPU |
+|---|---|---|
+| SR | the bench of commit 17a14d4 in its scan stage at tt_025C_1v80 (`ZEBEL_MODEL_STAGE=scan ZEBEL_MODEL_SLOTS=2 signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --samples 0 --out build/ref_tt`), the full scan: every band at fine 0 and 63 and seven codes of each lock band at 400, 500 and 560 MHz, hold 6, two edges a setting, no bypass | bands 289, 273, 239 s, codes 70, 66, 41 s, beside two to four other ngspice processes |
+| SB | SR's 500 MHz band deck again with `bypass=1`, alone beside SR's last decks (build/exp_bypass) | 196 s against 273 s |
+| SD | the working copy before commit 46558ba at tt_025C_1v80 (build/dev1_tt), a first run of the new scans | scans 531 s |
+| ST | commit 25d008b at tt_025C_1v80 (`ZEBEL_MODEL_SLOTS=2 signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --samples 0 --out build/st`) | scans 496 s, blocks 67 s, all 1,984 s |
+| SS | commit 7f678f5 at ss_125C_1v71 (the same command, `ZEBEL_MODEL_SLOTS=1`, build/ss) | scans 433 s, blocks 50 s, all 1,660 s |
+| SF | commit 7f678f5 at ff_n40C_1v89 (`ZEBEL_MODEL_SLOTS=3`, build/sf) | scans 364 s, detector and comparator 40 s |
+
+Runs ST, SS and SF ran beside the runs of other work on the machine (six to nine ngspice processes on 8 cores), which raises the CPU of a simulated period by about half against run SB.
+
+Read edge by edge, run SR's 500 MHz band scan shows the second ph0 edge after a change up to 7.5 ps (2.3 ps rms) from the mean of the fourth and fifth, and the third edge within 2.0 ps (0.8 ps rms). Each setting is therefore read on the third edge alone, two to three periods after its change. The tap8 pulse of that edge read within 0.3% of the later ones after trim steps of up to 48 codes. In run SB bypass moved single edges by 1.0 ps rms (3.0 ps at most) and ph8's duty by 0.3% at most, and took 28% off the CPU. Run ST's 500 MHz readings lie within 3.2 ps of run SR's at every setting both read.
+
+Run SD found three faults, mended before run ST: clk_dcc read on a pulse that ended after the next trim step (69.4% against 66.0% in run PT at trim 112 and 560 MHz), band 0 at fine 63 read 8 ps long after a step from trim 16 (a pulse was lost), so the start trims now end at 48, and tap8 pulses that ended after the next change flagged bands 13 and 14 for a recheck of 52 CPU s. In run ST band 0 at fine 63 at 400 MHz still reads 6.4 ps below run SR after the step from trim 48.
+
+The 400/560 rule against run SR's full scan at tt_025C_1v80, run ST's 500 MHz ladder and 400 and 560 MHz bands shifting the bands not read (ps, taken less full scan; m is a band read):
+
+| Frequency, code | Bands below the lock band | Bands above |
+|---|---|---|
+| 400 MHz, fine 63 (lock band 15) | −7.2 to +4.9 (bands 1 to 13) | none |
+| 400 MHz, fine 0 | −2.1 and −10.9 (bands 10 and 11) | |
+| 560 MHz, fine 63 (lock band 8) | −0.4 to +5.3 (bands 1 to 6) | +3.8 to +22.3 (bands 10 to 15, the error growing with the distance) |
+| 560 MHz, fine 0 | | +1.7 and +3.5 (bands 10 and 11) |
+
+On the measured tables of tests/cases (runs PL and PT) the same rule is off by 14 ps at most below the lock band at every corner and by up to 148 ps above it at ss_125C_1v71 and 560 MHz (band 7, a setting losing swing). The sequence reads the bands below the lock band, which lie more than a band step early, and the false-lock cases read them scaled, so these errors change no outcome there.
+
+What the sparser readings cost, measured on the committed tables: the lock band's codes at 400 and 560 MHz at 16, 32 and 48 instead of every 8 move the curve by 6.0 ps at most; the band above read at fine 0 and 63 only by 13 ps; the start setting's trims every 16 codes by 2.7 ps and 0.5% of tap8 duty (5.2 ps and 0.9% at ss_125C_1v71 and 560 MHz); the lock band's trims every 16 codes by 8.9 ps and 1.4% (every 8: 13 ps and 1.0%, both including run PT's own spread). Cut down to the scanned settings, the committed tables give every lock case the same outcome, band and lock time and the trim within 2 codes (tests/model/test_scan_plant.py at tt, and the same check at ss_125C_1v71 and ff_n40C_1v89 outside the tests).
+
+At ss_125C_1v71 bands 11 to 14 at fine 63 (1.41 to 1.64 T at 500 MHz) were read again because their ph8 edge came after the next change could reach it (47 CPU s), and the lock band's trims at 560 MHz are dead at 24, 103 and 119 (run PT: live from 44 to 92). Band 15 at fine 63 is dead at 500 MHz.
+
+| Corner | lock_time_us, worst case | false_lock_accepted | dead settings |
+|---|---|---|---|
+| tt_025C_1v80, run ST | 20 (run length): the five 400 MHz cases with a 40% input end in dcc_fail at trim 127; the other 40 cases lock within 6.58 µs (400 MHz, band 15) | 0 of 12 | none |
+| ss_125C_1v71, run SS | 20 (run length): the same five cases in dcc_fail at trim 127; the others within 5.62 µs (400 MHz, band 9) | 0 of 12 | band 15 at fine 63, 500 MHz; lock-band trims 24, 103, 119 at 560 MHz |
+
+The dcc_fail at 400 MHz with a 40% input is the logic bench's listed miss (the corrector's reach ends the lock-band search at code 127), now seen by the model on its own trim points. The detector's aperture reads 0 (below the sweep's 0.1 ps step) at both corners, so the five seeds give the same sequence.
