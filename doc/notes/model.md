@@ -76,7 +76,7 @@ The scans read only the settings that the sequence and the false-lock cases read
 | SD | the working copy before commit 46558ba at tt_025C_1v80 (build/dev1_tt), a first run of the new scans | scans 531 s |
 | ST | commit 25d008b at tt_025C_1v80 (`ZEBEL_MODEL_SLOTS=2 signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --samples 0 --out build/st`) | scans 496 s, blocks 67 s, all 1,984 s |
 | SS | commit 7f678f5 at ss_125C_1v71 (the same command, `ZEBEL_MODEL_SLOTS=1`, build/ss) | scans 433 s, blocks 50 s, all 1,660 s |
-| SF | commit 7f678f5 at ff_n40C_1v89 (`ZEBEL_MODEL_SLOTS=3`, build/sf) | scans 364 s, detector and comparator 40 s |
+| SF | commit 7f678f5 at ff_n40C_1v89 (`ZEBEL_MODEL_SLOTS=3`, build/sf) | scans 364 s, detector and comparator 40 s; stopped after its noise decks had run 26 minutes, so the model step did not run and ff has no figures from these scans |
 
 Runs ST, SS and SF ran beside the runs of other work on the machine (six to nine ngspice processes on 8 cores), which raises the CPU of a simulated period by about half against run SB.
 
