@@ -119,12 +119,10 @@ Run G took 46.1 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, both plan
 caught). The line bench ran 10.3, 9.7 and 14.0 minutes at tt, ss and ff and 1.5 to 2.6 minutes a mismatch
 sample, the cell bench 7.9 to 9.3 minutes a corner, and the loop bench 32.3 (tt), 31.6 (ss) and 5.0 (ff)
 minutes, from 12 minutes in; every other bench took under 3 minutes a run. The duty bench takes 8 to 11 CPU
-minutes a run and the model bench about 32 CPU minutes a corner, with the string fault running it again at every
-corner, so both run outside CI from `offline/zebel_offline.toml` (`make duty`, `make model`), and their rows stay
-pending in CI. Run J, after the bias change, took 56.6 minutes of wall time with run E's three ngspice processes
+minutes a run, so it runs outside CI from `offline/zebel_offline.toml` (`make duty`), and its rows stay pending in
+CI. The model bench of that run also ran outside CI; it now runs in CI at every corner (see Model). Run J, after the bias change, took 56.6 minutes of wall time with run E's three ngspice processes
 beside it for its first 45 minutes (exit 0, SIGNOFF OPEN). Its loop bench locked at tt (2.16 ps at fine 53, model
-3.6% from the settling run, scan against hold 0.44 ps) and ss (5.28 ps, 9.7%, 0.26 ps). The model runs MT, MS and
-MF are on the line before its last 3% cut of the secondary pair. The
+3.6% from the settling run, scan against hold 0.44 ps) and ss (5.28 ps, 9.7%, 0.26 ps). The
 OpenROAD flow is not built yet.
 
 ### Closed loop
@@ -165,7 +163,8 @@ within one logic cycle (16 ns) on the settling run's times (doc/notes/loop.md, C
 | `make` | builds the logic library and runs the loop bench at tt_025C_1v80 through `signoff sim` (about 32 minutes, two cores at a time) |
 | `make test` | unit tests of the measurements and the model, the logic tests, then `signoff run` on every configuration in `signoff/` |
 | `make loop-full CORNER=...` | the whole transistor closed loop from the preset, outside signoff (about 55 minutes at tt) |
-| `make duty CORNER=...`, `make model CORNER=...` | the duty bench and the model bench at one corner, outside CI |
+| `make duty CORNER=...` | the duty bench at one corner, outside CI |
+| `make model CORNER=...` | the model bench at one corner, as CI runs it |
 | `make enable-cycle` | the loop bench at tt_025C_1v80 with the enable cycle, outside CI |
 | `make line-sweep CORNER=...` | the line bench with all 64 fine codes in every band, outside CI |
 | `make crossings` | each block's shortest bench at ss −40 °C 1.71 V, ff 125 °C 1.71 V and tt with passives low and high |
@@ -192,7 +191,7 @@ Matplotlib and cocotb, and the SKY130 PDK under `$PDK_ROOT`.
 | `benches/` | block testbenches (ngspice decks) and the Tcl command benches (`line.tcl`, `pi.tcl`, `duty.tcl`, `zebel_bench.tcl`, `lib/model_bench.tcl`) |
 | `benches/behavioural/` | behavioural stand-ins of every block, for the closed loop outside sign-off |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `offline/` | the configuration of the runs kept out of CI (crossings, duty bench, model bench) |
+| `offline/` | the configuration of the runs kept out of CI (crossings, duty bench, enable cycle, trim points of the plant tables) |
 | `model/` | the phase-domain model in Python |
 | `tests/` | tests of the measurement code and of the logic; `tests/cases/` holds the inputs they use |
 | `doc/` | the design review table, the logic reference, design notes and plots |
