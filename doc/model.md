@@ -220,44 +220,38 @@ The bench writes line.txt (the settings read at trim 64), trim.txt (the trim poi
 
 ## Results
 
-Runs MT, MS and MF predate the present sequence. Their model step started at band 8, searched all seven trim bits at band 0, fine 0 with B = 15, touched up three bits after the fine search and had no line monitor, so their lock times and trims are those of that sequence. The model has not been run on a bench's plant since.
+The figures are the model's, on block parameters that the bench measures on the schematic (transistors with estimated wire loads, no layout) in the same run. Runs NT, NS and NF are `signoff sim signoff/zebel.toml model --corner CORNER --samples 0` at commit 5571213, the three corners side by side with two ngspice processes each and up to three more processes of other runs on the 8 cores. The clean-clone CI run of the README (run Z of its Results) runs the same bench at every corner, and its figures are given there.
 
-The figures are the model's, on block parameters from the schematic (transistors with estimated wire loads) of the line at commit dd4f75f and the mended top level. Each run is `signoff sim signoff/zebel.toml model --corner CORNER --samples 0 --out build/model/RUN`, at most two ngspice processes at a time.
-
-| Run | Corner | Bench | Model step |
-|---|---|---|---|
-| MT | tt_025C_1v80 | commit 27ac9bb (build/model/tt_3) | `python3 -m model.run` at commit f9940aa on the run folder, with cmp_offset_pct taken as the bench at commit 33569f2 takes it (the replica's distance from mid-supply left out) |
-| MS | ss_125C_1v71 | commit 33569f2 (build/model/ss_4); its kick transient stopped on a time step too small at 98.1 ns, and the bench's own procedures were run on the other decks in the same folder | commit f9940aa |
-| MF | ff_n40C_1v89 | commit 5b1de7f, the bench of commit 33569f2 (build/model/ff_4), stopped in its noise decks after its scans, free run and kick transient; its detector and comparator decks were then run in the same folder with the bench's own procedures | commit 9f2598b, without noise densities |
-
-| Figure | MT, tt_025C_1v80 | MS, ss_125C_1v71 | MF, ff_n40C_1v89 | Limit |
+| Figure | NT, tt_025C_1v80 | NS, ss_125C_1v71 | NF, ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
-| dead_settings | 0 | 5 (500 MHz: band 15 at fine 63; 560 MHz: bands 13 and 14 at fine 63, band 15 at fine 0 and 63) | 0 | |
+| dead_settings | 0 | 1 (band 15 at fine 63, 500 MHz); trims 24, 103 and 119 of band 2 at fine 63, 560 MHz | 0 | |
 | pd_offset_ps, pd_aperture_ps | 0.55, 0 (below the 0.1 ps step) | 0.55, 0 | 0.55, 0 | |
-| vref_error_mv, sense_skew_pct, cmp_offset_pct | −77.6, 0.227, 0.234 | −34.7, −0.744, −0.737 | −103.8, 0.668, 0.674 | |
-| lock band and code at 400, 500, 560 MHz (50% input) | 15 at 32, 10 at 51, 8 at 52 | 9 at 47, 4 at 58, 2 at 36 | cal_fail, cal_fail, 14 at 40 | |
-| trim at lock, 40, 50, 60% input, 500 MHz | 110, 73, 33 | 117, 79, 36 | not obtained | |
-| lock_time_us | 6.54 (400 MHz, every input duty) | 5.58 (400 MHz) | 20 (run length: 6 of 9 cases short of lock) | at most 8 |
-| lock time at 500 and 560 MHz | 4.59, 3.87 µs | 3.82, 3.19 µs | none, 4.56 µs | |
+| vref_error_mv, sense_skew_pct, cmp_offset_pct | −77.6, 0.131, 0.138 | −34.7, −1.049, −1.041 | −103.7, 0.687, 0.694 | |
+| reach_max_dt at 400, 500, 560 MHz | 1.034, 1.279, 1.430 | 1.322, 1.636, 1.824 | 0.770, 0.959, 1.071 | |
+| lock band and code at 400, 500, 560 MHz (50% input) | 15 at 34, 10 at 52, 8 at 52 | 9 at 48, 4 at 55, 2 at 32 | cal_fail, cal_fail, 14 at 42 | |
+| trim at lock, 40, 50, 60% input, 500 MHz | 113, 76, 38 | 119, 76, 31 | cal_fail | |
+| lock_time_us | 20 (run length: the five seeds of the 40% input at 400 MHz end in dcc_fail at trim 127) | 20 (the same five cases) | 20 (30 of 45 cases end in cal_fail at 400 and 500 MHz) | at most 8 |
+| longest lock of the cases that lock, 400, 500, 560 MHz | 6.58, 4.62, 3.90 µs | 5.62, 3.86, 3.21 µs | none, none, 4.59 µs | |
 | false_lock_accepted | 0 of 12 | 0 of 12 | 0 of 12 | 0 |
-| reach_max_dt at 400, 500, 560 MHz | 1.035, 1.279, 1.419 | 1.365, 1.665, 1.641 | 0.770, 0.960, 1.073 (scans) | |
-| settling_time_ns (start, ps a code) | 304 (−50.49 ps, 2.685) | 352 (−50.52 ps, 2.456) | not printed (no band reaches one period) | |
-| dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | 2.685, 1.342, 0.585 | 2.456, 1.228, 0.535 | not obtained | |
-| code_change_interval_us | 65.5 | 65.5 | not obtained | |
-| rj_rms_ps (estimate) | 1.127 | not obtained | not obtained | at most 4, stretch 2.5 |
-| rj by source: dcc, split, lead, line, tap, mux, pi | 0.43, 0.18, 0.16, 0.32, 0.24, 0.10, 0.93 | not obtained | not obtained | |
-| noise_bias_offset_max_v | 0.900 | 0.855 | not obtained | |
-| bench CPU, wall | 1,914 s, 1,088 s | 1,931 s with the kick transient stopped at 98 ns, about 1,000 s | not obtained | |
+| settling_time_ns (start, ps a code) | 304 (−49.47 ps, 3.003) | 384 (−50.64 ps, 2.227) | not printed (no band reaches one period) | |
+| slew_fast_ps_per_us, slew_locked_ps_per_us | 187.67, 0.04582 | 139.17, 0.03398 | not printed | |
+| limit_cycle_period_us, limit_cycle_pp_ps | 131.1, 3.003 | 131.1, 2.227 | not printed | |
+| recovery_10ps_us, recovery_20ps_us (fast gear taken, lock held) | 196.6, 196.7 | 196.6, 196.7 | not printed | |
+| dj_pp_ps, dj_rms_ps, dj_inband_rms_ps | 3.003, 1.501, 0.654 | 2.227, 1.113, 0.485 | not printed | |
+| rj_rms_ps (estimate, interpolator code 56) | 1.504 | 1.576 | 1.485 | at most 4, stretch 2.5 |
+| rj at code 52 | 1.484 | 1.573 | 1.467 | |
+| rj by source: dcc, split, lead, line, vctrl, tap, mux, pi | 1.291, 0.029, 0.274, 0.361, 0.105, 0.383, 0.281, 0.388 | 1.116, 0.026, 0.286, 0.378, 0.100, 0.626, 0.693, 0.361 | 1.364, 0.025, 0.209, 0.294, 0.068, 0.313, 0.163, 0.294 | |
+| vctrl_slope_ps_per_v, pi_gain_a, pi_gain_b | 347.2, 0.475, 0.585 | 274.9, 0.618, 0.362 | 294.8, 0.341, 0.686 | |
+| scans, vctrl with detector and comparator, whole bench (CPU s) | 497, 56, 1,178 | 505, 54, 1,165 | 614, 60, 1,762 | |
+| bench wall time | 682 s | 689 s | 1,000 s | |
 
-At tt_025C_1v80 every case locks within 6.54 µs, the worst at 400 MHz, where the band search runs to band 15 because band 14 ends 25 ps short of the period. No false-lock case locks. The estimate of the added random jitter is 1.13 ps, most of it from the interpolator. It is low by an amount not known, because .noise takes the bias of the cross-coupled nodes (ck, ph0, ph0b, ph4, ph4b) on a rail (noise_bias_offset_max_v = 0.900) and the noise of vctrl is left out. The comparator's trim at lock moves by 77 codes between a 40% and a 60% input.
+Every corner misses lock_time. At tt_025C_1v80 and ss_125C_1v71 the corrector at 400 MHz cannot carry a 40% input to 50% at ph8 in the lock band, so the lock-band search ends at trim 127 in dcc_fail (the corrector's reach at 400 MHz, DR51 of the design review, and the logic bench's listed misses of the same cases). Every other case locks, within 6.58 µs at tt and 5.62 µs at ss. At ff_n40C_1v89 no band reaches one period at 400 and 500 MHz, so the band search ends in cal_fail there, and 560 MHz locks within 4.59 µs. The detector's aperture reads below the sweep's step, so the five noise seeds give the same runs. No false-lock case locks at any corner.
 
-At ss_125C_1v71 the line carries no edges in five settings, all in bands 13 to 15, and the bench lists them as dead. No band search reaches them, since the lock bands are 9, 4 and 2. Every case locks within 5.58 µs, and no false-lock case locks. The kick transient stopped on a time step too small (see the model notes), so the jitter estimate was not obtained at this corner; the run had ended before the bench learned to run that deck again.
+The jitter estimate meets its limit and its stretch at every corner. The corrector gives most of it (1.12 to 1.36 ps), because its ramp node holds a sensitivity of about 3.8 ps/fC for about 500 ps and the ramp current's flicker noise passes through it unfiltered, against the 1.0 ps that the plan gives the corrector and splitter together. The interpolator's gains at code 52 sum to 1.06, 0.98 and 1.03, which is the accuracy of two kicks each.
 
-At ff_n40C_1v89 the run was stopped after 29 minutes of wall time in its noise decks, where two of the bias sweeps had taken 840 and 598 CPU s without ending, to leave the machine to the fault run below. Its scans show no band reaching one period at 400 and 500 MHz (band 15 at fine 63 spans 0.770 T and 0.960 T, and 1.073 T at 560 MHz), so the band search there ends in cal_fail and lock_time prints the run length of 20 µs. At 560 MHz every case locks in band 14 within 4.56 µs, and no false-lock case locks.
+The bench costs 19.6, 19.4 and 29.4 CPU minutes at tt, ss and ff, against about 8 in the plan. The scans read about 350 periods a corner, and the kick transients about 80 edges at T/200; at ff the forced .noise points need gmin stepping (496 CPU s in the noise decks).
 
-The planted fault tests/faults/dac_upside_down.patch swaps the string's ends in the DAC's port list, so vctrl falls from 1.25 V at fine 0 to 0.70 V at fine 63. Run MD is the bench of commit 551ecb5 at tt_025C_1v80 on a copy of the project with the patch applied (`signoff sim signoff/zebel.toml model --corner tt_025C_1v80 --samples 0 --out build/model/fault_tt` in the copy). Its model step printed lock_time_us = 20.000, with 9 of 9 cases short of lock (the band search ends at fine 63 of band 11 at 500 MHz), and then stopped in the dither, because no code of the lock band lies at one period. The model step of commit 9f2598b, which reports that case and goes on, completes on the same folder with lock_time_us = 20.000 against the limit of 8 µs, false_lock_accepted = 0 and rj_rms_ps = 1.28, so the row lock_time fails as the fault entry expects. The whole bench was not run again on the patched copy.
-
-Run M, the first run at tt_025C_1v80 on the first-cut line, found the comparator wired with the inverse sense (model notes, Duty loop polarity). Its figures are superseded by run MT.
+The planted fault tests/faults/dac_upside_down.patch swaps the string's ends in the DAC's port list, so vctrl falls from 1.25 V at fine 0 to 0.70 V at fine 63. It is a [[fault]] entry of the CI configuration aimed at the DAC bench's dac_monotonic, a short bench that the fault reruns at every corner; a patched copy's DAC bench at tt_025C_1v80 (`signoff sim signoff/zebel.toml dac --corner tt_025C_1v80` at commit 45d441f) printed monotonic = 0 with every code step −8.6 to −8.8 mV.
 
 The tables in tests/cases were written again from the present line by `make plant-tables` (runs PL and PT of the plant notes).
 
