@@ -52,7 +52,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | LT | the loop bench at tt_025C_1v80 through `signoff sim`, commit 625e8eb (the sequence with the lock-band trim search, the band read again and the line monitor on ph8) |
 | LB | `python3 tests/logic/run.py logic_bench`, commit 59bac84, on the measured tables of runs PL and PT of the plant notes (doc/notes/plant.md) |
 | MN | the monitor bench at each corner through `signoff sim`, commit a28d8a1 (the line monitor's four copies), in doc/notes/monitor.md |
-| Z | the clean-clone `.ci/run` of commit 69fa864, the first with the model bench in CI at every corner |
+| NT, NS, NF | the model bench at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 through `signoff sim`, commit 5571213, as CI runs it (doc/model.md, Results) |
 
 | Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
@@ -75,9 +75,9 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | BBPD offset over 10 mismatch samples (±8 ps, project row), run B | −1.15 to 1.96 ps | | |
 | PD path offset over 30 mismatch samples (±4 ps, project row), run B | −2.24 to 2.72 ps | | |
 | tap duty cycle after correction (48 to 52%), run D | **45.3 to 46.3%** | **49.4 to 53.9%** | **47.6 to 48.6%** |
-| lock time from reset (≤ 8 µs), model, 400 to 560 MHz, 40 to 60% input, five seeds, run Z | **20 µs run length: dcc_fail at 400 MHz with a 40% input; the other cases within 6.58 µs** | **20 µs: the same cases; the others within 5.62 µs** | **20 µs: no band reaches one period at 400 and 500 MHz; 4.59 µs at 560 MHz** |
-| false locks accepted (0), model, run Z | 0 of 12 | 0 of 12 | 0 of 12 |
-| added random jitter (≤ 4 ps rms, stretch 2.5), model estimate, run Z | 1.504 ps | 1.576 ps | 1.485 ps |
+| lock time from reset (≤ 8 µs), model, 400 to 560 MHz, 40 to 60% input, five seeds, runs NT, NS, NF | **20 µs run length: dcc_fail at 400 MHz with a 40% input; the other cases within 6.58 µs** | **20 µs: the same cases; the others within 5.62 µs** | **20 µs: no band reaches one period at 400 and 500 MHz; 4.59 µs at 560 MHz** |
+| false locks accepted (0), model, runs NT, NS, NF | 0 of 12 | 0 of 12 | 0 of 12 |
+| added random jitter (≤ 4 ps rms, stretch 2.5), model estimate, runs NT, NS, NF | 1.504 ps | 1.576 ps | 1.485 ps |
 | logic bench failures (0), RTL around the model plant on schematic tables, run LB | **8 (listed misses: ff at 400 and 500 MHz, a 40% input at 400 MHz at tt and ss)** | | |
 | logic reset, unknown outputs (0, Icarus), run L | 0 | | |
 | CTRL cleared and set again (project row enable_cycle, 1), run E | 1 | | |
@@ -163,7 +163,7 @@ delay at every band at fine 63 and the start setting at 500 MHz, the bands about
 560 MHz, the lock band's fine curve and the band above it, the duty and delay per trim code at the start setting
 and in the lock band at each frequency, the detector's offset and aperture and the comparator's offset. The model
 then runs the sequence from reset over 400, 500 and 560 MHz, 40, 50 and 60% input duty and five detector noise
-seeds. In run Z every corner misses lock_time: at tt and ss the five seeds of a 40% input at 400 MHz end in
+seeds. In runs NT, NS and NF every corner misses lock_time: at tt and ss the five seeds of a 40% input at 400 MHz end in
 dcc_fail at trim 127, because the corrector's reach at 400 MHz leaves ph8 short of 50% in the lock band (the
 logic bench lists the same cases), and at ff no band reaches one period at 400 and 500 MHz. No false-lock case
 locks. The locked gear has a limit cycle of 131.1 µs, 3.00 ps peak to peak at tt, and recovers from a 20 ps step

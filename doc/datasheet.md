@@ -43,8 +43,8 @@ of the lock, phase error, power, lock range, overlap, tap error, interpolator, d
 jitter rows are the specification's, and the others are the project's own block limits. Rows that are not met
 are listed in `signoff/pending` with their reasons. The runs are those of the README's results: G is the
 clean-clone `.ci/run` of commit ca0e946, K the whole transistor closed loop at tt_025C_1v80 (`make loop-full`), E the enable cycle at tt_025C_1v80 (`make enable-cycle`, commit ba6d061),
-Q the phase detector and sense benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, Z the clean-clone `.ci/run` whose model bench
-runs at every corner (doc/model.md, Results), MN the monitor bench of commit a28d8a1 (doc/notes/monitor.md), LB the logic bench of commit 59bac84 on the measured schematic tables (doc/logic.md), X the crossings of doc/crossings.md, and B the `.ci/run` of commit
+Q the phase detector and sense benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, NT, NS and NF the model bench at each corner as CI runs it
+(doc/model.md, Results), MN the monitor bench of commit a28d8a1 (doc/notes/monitor.md), LB the logic bench of commit 59bac84 on the measured schematic tables (doc/logic.md), X the crossings of doc/crossings.md, and B the `.ci/run` of commit
 1514de1 on the first-cut line.
 
 | Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
@@ -63,10 +63,10 @@ runs at every corner (doc/model.md, Results), MN the monitor bench of commit a28
 | Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | G |
 | Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | G |
 | Tap duty cycle after correction, 50% input, 500 MHz | 48 to 52% | 45.3 to 46.3% (missed) | 49.4 to 53.9% (missed) | 47.6 to 48.6% (missed) | D |
-| Lock time from reset, worst of 400, 500, 560 MHz, 40 to 60% input, five seeds | ≤ 8 µs (model) | dcc_fail at 400 MHz with a 40% input (missed); the other cases within 6.58 µs | dcc_fail at 400 MHz with a 40% input (missed); the others within 5.62 µs | no lock at 400 and 500 MHz (missed); 4.59 µs at 560 MHz | Z |
-| False locks accepted | 0 (model) | 0 of 12 | 0 of 12 | 0 of 12 | Z |
-| Added random jitter at clk_pi, 10 kHz to 250 MHz, worse of interpolator codes 56 and 52 | ≤ 4 ps (model, estimate) | 1.50 ps | 1.58 ps | 1.49 ps | Z |
-| Locked gear at 500 MHz: limit cycle period and amplitude, recovery from a 20 ps step | (model) | 131.1 µs, 3.00 ps, 196.7 µs | 131.1 µs, 2.23 ps, 196.7 µs | no lock at 500 MHz | Z |
+| Lock time from reset, worst of 400, 500, 560 MHz, 40 to 60% input, five seeds | ≤ 8 µs (model) | dcc_fail at 400 MHz with a 40% input (missed); the other cases within 6.58 µs | dcc_fail at 400 MHz with a 40% input (missed); the others within 5.62 µs | no lock at 400 and 500 MHz (missed); 4.59 µs at 560 MHz | NT, NS, NF |
+| False locks accepted | 0 (model) | 0 of 12 | 0 of 12 | 0 of 12 | NT, NS, NF |
+| Added random jitter at clk_pi, 10 kHz to 250 MHz, worse of interpolator codes 56 and 52 | ≤ 4 ps (model, estimate) | 1.50 ps | 1.58 ps | 1.49 ps | NT, NS, NF |
+| Locked gear at 500 MHz: limit cycle period and amplitude, recovery from a 20 ps step | (model) | 131.1 µs, 3.00 ps, 196.7 µs | 131.1 µs, 2.23 ps, 196.7 µs | no lock at 500 MHz | NT, NS, NF |
 | Phase detector aperture offset, nominal | ±8 ps | 0.60 ps | 0.87 ps | 0.48 ps | Q |
 | Phase detector offset, 10 mismatch samples | ±8 ps | −0.47 to 7.99 ps | | | G |
 | Duty sense settling, 0.1% of a 10% step | ≤ 128 ns | 158 to 276 ns over the corners (missed) | | | Q |

@@ -220,7 +220,7 @@ The bench writes line.txt (the settings read at trim 64), trim.txt (the trim poi
 
 ## Results
 
-The figures are the model's, on block parameters that the bench measures on the schematic (transistors with estimated wire loads, no layout) in the same run. Runs NT, NS and NF are `signoff sim signoff/zebel.toml model --corner CORNER --samples 0` at commit 5571213, the three corners side by side with two ngspice processes each and up to three more processes of other runs on the 8 cores. The clean-clone CI run of the README (run Z of its Results) runs the same bench at every corner, and its figures are given there.
+The figures are the model's, on block parameters that the bench measures on the schematic (transistors with estimated wire loads, no layout) in the same run. Runs NT, NS and NF are `signoff sim signoff/zebel.toml model --corner CORNER --samples 0` at commit 5571213, the three corners side by side with two ngspice processes each and up to three more processes of other runs on the 8 cores.
 
 | Figure | NT, tt_025C_1v80 | NS, ss_125C_1v71 | NF, ff_n40C_1v89 | Limit |
 |---|---|---|---|---|
