@@ -158,22 +158,11 @@ vclk clk_in 0 pulse(0 {vdd} 0.2n 30p 30p {per/2-30p} {per})
 xcbuf clk_in 0 0 vdd vdd clk_dcc sky130_fd_sc_hd__clkbuf_4
 xsplit vdd 0 clk_dcc ck ckb zebel_split
 
-* band controls through kit inverters: band 8 to start, then bands 0 to 15 in turn from 3.6 ns, each
-* for six periods, with one period back in band 8 before each of bands 1 to 7
-vmode mode_n 0 pwl(0 0 3.6n 0 3.65n {vdd} 15.6n {vdd} 15.65n 0 17.6n 0 17.65n {vdd} 29.6n {vdd} 29.65n 0 31.6n
-+ 0 31.65n {vdd} 43.6n {vdd} 43.65n 0 45.6n 0 45.65n {vdd} 57.6n {vdd} 57.65n 0 59.6n 0 59.65n {vdd} 71.6n {vdd}
-+ 71.65n 0 73.6n 0 73.65n {vdd} 85.6n {vdd} 85.65n 0 87.6n 0 87.65n {vdd} 99.6n {vdd} 99.65n 0 101.6n 0 101.65n
-+ {vdd} 113.6n {vdd} 113.65n 0)
-vc0 c0_n 0 pwl(0 {vdd} 17.6n {vdd} 17.65n 0 29.6n 0 29.65n {vdd} 45.6n {vdd} 45.65n 0 57.6n 0 57.65n {vdd}
-+ 73.6n {vdd} 73.65n 0 85.6n 0 85.65n {vdd} 101.6n {vdd} 101.65n 0 113.6n 0 113.65n {vdd} 125.6n {vdd} 125.65n 0
-+ 137.6n 0 137.65n {vdd} 149.6n {vdd} 149.65n 0 161.6n 0 161.65n {vdd} 173.6n {vdd} 173.65n 0 185.6n 0 185.65n
-+ {vdd} 197.6n {vdd} 197.65n 0)
-vc1 c1_n 0 pwl(0 {vdd} 31.6n {vdd} 31.65n 0 43.6n 0 43.65n {vdd} 45.6n {vdd} 45.65n 0 57.6n 0 57.65n {vdd}
-+ 87.6n {vdd} 87.65n 0 99.6n 0 99.65n {vdd} 101.6n {vdd} 101.65n 0 113.6n 0 113.65n {vdd} 137.6n {vdd} 137.65n 0
-+ 161.6n 0 161.65n {vdd} 185.6n {vdd} 185.65n 0)
-vc2 c2_n 0 pwl(0 {vdd} 59.6n {vdd} 59.65n 0 71.6n 0 71.65n {vdd} 73.6n {vdd} 73.65n 0 85.6n 0 85.65n {vdd}
-+ 87.6n {vdd} 87.65n 0 99.6n 0 99.65n {vdd} 101.6n {vdd} 101.65n 0 113.6n 0 113.65n {vdd} 161.6n {vdd} 161.65n
-+ 0)
+* band controls through kit inverters, band 0 to start
+vmode mode_n 0 pwl(0 {vdd} 1n {vdd})
+vc0 c0_n 0 pwl(0 {vdd} 1n {vdd})
+vc1 c1_n 0 pwl(0 {vdd} 1n {vdd})
+vc2 c2_n 0 pwl(0 {vdd} 1n {vdd})
 xim mode_n 0 0 vdd vdd mode sky130_fd_sc_hd__inv_1
 xi0 c0_n 0 0 vdd vdd c0 sky130_fd_sc_hd__inv_1
 xi1 c1_n 0 0 vdd vdd c1 sky130_fd_sc_hd__inv_1
@@ -284,17 +273,10 @@ let vs = v(vdd)
 echo supply $&vs vctrl $vlo $&vhi
 set vs = "$&vs"
 
-* The chain runs in band 8 (secondary inputs out, no coarse load) until 3.6 ns, as a running line
-* does, because a chain started cold in a slow band at ss can lose its first pulses for good. Each
-* band is read 6.4 ns and 8.4 ns after its switch, so one transient a fine code holds them all.
-* Bands 1 to 7 are entered from band 8 as before, because the switch from band 8 into a mode-0 band
-* gives the held cell its deepest dip.
-alter vcode dc = 0
-tran 40p 209.6n 0 40p
-wrdata cell_0.txt v(p5) v(n5) v(p6) v(n6) v(dp) v(dn)
-alter vcode dc = 63
-tran 40p 209.6n 0 40p
-wrdata cell_63.txt v(p5) v(n5) v(p6) v(n6) v(dp) v(dn)
+* Every transient starts in band 8 (secondary inputs out, no coarse load) and moves to the band under
+* test at 3.6 ns, as a running line does, because a chain started cold in a slow band at ss can lose
+* its first pulses for good. Each stops soon after its last reading: the band runs' last x6 edge comes
+* before 14.5 ns, and the lead run's before 50.5 ns.
 
 * lead factor: 400 MHz, band 7 at fine 63, x4r slowed then sped up in steps of 5 periods
 let pw = 1.25e-9 - 30e-12
@@ -306,5 +288,29 @@ alter @vc2[pwl] = [ 0 $vs 3.6n $vs 3.65n 0 ]
 alter @vlead[pwl] = [ 0 0.15 17.5n 0.15 17.55n 0 30n 0 30.05n -0.15 42.5n -0.15 42.55n -0.3 ]
 tran 20p 51n 0 20p
 wrdata cell_lead.txt v(p5) v(n5) v(r4p) v(r4n) v(p6) v(n6)
+alter @vlead[pwl] = [ 0 0 1n 0 ]
+alter @vclk[pulse] = [ 0 $vs 0.2n 30p 30p 0.97n 2n ]
+
+set band = 0
+repeat 16
+  let md = floor($band / 8)
+  let co = $band - 8 * md
+  let vb = $vs * (1 - md)
+  alter @vmode[pwl] = [ 0 0 3.6n 0 3.65n $&vb ]
+  let vb = $vs * (1 - (co - 2 * floor(co / 2)))
+  alter @vc0[pwl] = [ 0 $vs 3.6n $vs 3.65n $&vb ]
+  let vb = $vs * (1 - (floor(co / 2) - 2 * floor(co / 4)))
+  alter @vc1[pwl] = [ 0 $vs 3.6n $vs 3.65n $&vb ]
+  let vb = $vs * (1 - floor(co / 4))
+  alter @vc2[pwl] = [ 0 $vs 3.6n $vs 3.65n $&vb ]
+  alter vcode dc = 0
+  tran 40p 15n 0 40p
+  wrdata cell_{$band}_0.txt v(p5) v(n5) v(p6) v(n6) v(dp) v(dn)
+  alter vcode dc = 63
+  tran 40p 15n 0 40p
+  wrdata cell_{$band}_63.txt v(p5) v(n5) v(p6) v(n6) v(dp) v(dn)
+  let next = $band + 1
+  set band = "$&next"
+end
 .endc
 .end

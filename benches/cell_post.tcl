@@ -16,47 +16,16 @@ proc edges {table name edge} {
     return [measure::crossings $times $values $level $edge]
 }
 
-# bands follow one another in each fine code's transient, each for 12 ns from its switch, band 0
-# from 3.6 ns and bands 1 to 7 after 2 ns back in band 8
-set band_length 12e-9
-
-proc band_switch {band} {
-    global band_length
-    return [expr {3.6e-9 + $band * $band_length + 2e-9 * min($band, 7)}]
-}
-
-proc band_end {band} {
-    global band_length
-    return [expr {[band_switch $band] + $band_length}]
-}
-
-# x6 delay from the first two p5 edges 6.4 ns and 8.4 ns after the band switch to the p6 edges that
-# follow, paired by time; by then the edge at p5 left the splitter after the switch even in the
-# slowest band at ss
-proc cell_delay {table edge band} {
+# x6 delay from the first two p5 edges after 10 ns to the p6 edges that follow, paired by time; at
+# 10 ns the edge at p5 left the splitter after the band switch at 3.6 ns even in the slowest band at ss
+proc cell_delay {table edge} {
     set from [edges $table v(p5) $edge]
     set to [edges $table v(p6) $edge]
-    set switch [band_switch $band]
     set delays {}
-    foreach offset {6.4e-9 8.4e-9} {
-        lappend delays [measure::window_delay $from [list $to] [expr {$switch + $offset}] [band_end $band] 2e-9]
+    foreach start {10e-9 12e-9} {
+        lappend delays [measure::window_delay $from [list $to] $start 15e-9 2e-9]
     }
     return [measure::mean $delays]
-}
-
-# 1 when the held cell's outputs cross mid-supply from the end of the band before to the end of this
-# one, so that a band's share takes in its time in band 8 ahead of the switch
-proc held_flip {times high low band} {
-    set start [expr {$band == 0 ? 0.0 : [band_end [expr {$band - 1}]]}]
-    set stop [band_end $band]
-    foreach values [list $high $low] {
-        foreach t [measure::crossings $times $values $::level both] {
-            if {$t >= $start && $t < $stop} {
-                return 1
-            }
-        }
-    }
-    return 0
 }
 
 # lead factor: x6 delay against the lead of its secondary input over the four vlead steps, both read
@@ -105,34 +74,32 @@ if {[catch {
 set flips 0
 set margin Inf
 set asymmetry {}
-foreach fine {0 63} {
-    if {[catch {measure::read_table [file join $dir cell_$fine.txt]} table]} {
-        puts stderr "cell: fine $fine: $table"
-        exit 1
-    }
-    for {set band 0} {$band < 16} {incr band} {
+for {set band 0} {$band < 16} {incr band} {
+    foreach fine {0 63} {
         if {[catch {
-            set rise [cell_delay $table rise $band]
-            set fall [cell_delay $table fall $band]
+            set table [measure::read_table [file join $dir cell_${band}_$fine.txt]]
+            set rise [cell_delay $table rise]
+            set fall [cell_delay $table fall]
         } message]} {
             puts stderr "cell: band $band, fine $fine: $message"
             exit 1
         }
         set delay($band,$fine) [expr {($rise + $fall) / 2}]
         lappend asymmetry [expr {$rise - $fall}]
-    }
 
-    # the held cell must keep outp high and outn low in every band
-    lassign [measure::column $table v(dp)] times high
-    lassign [measure::column $table v(dn)] times low
-    for {set band 0} {$band < 16} {incr band} {
-        incr flips [held_flip $times $high $low $band]
-    }
-    foreach value $high {
-        set margin [expr {min($margin, $value - $level)}]
-    }
-    foreach value $low {
-        set margin [expr {min($margin, $level - $value)}]
+        # the held cell must keep outp high and outn low
+        lassign [measure::column $table v(dp)] times high
+        lassign [measure::column $table v(dn)] times low
+        if {[llength [measure::crossings $times $high $level both]] > 0 ||
+            [llength [measure::crossings $times $low $level both]] > 0} {
+            incr flips
+        }
+        foreach value $high {
+            set margin [expr {min($margin, $value - $level)}]
+        }
+        foreach value $low {
+            set margin [expr {min($margin, $level - $value)}]
+        }
     }
 }
 

@@ -66,45 +66,23 @@ proc grid {stop} {
     return $times
 }
 
-# band of the chain at time t and the time of its switch: band 0 from 3.6 ns, each band for 12 ns,
-# bands 1 to 7 after 2 ns in band 8, which counts here as the band before
-proc band_of {t} {
-    set band 0
-    set switch 3.6e-9
-    for {set next 1} {$next < 16} {incr next} {
-        set time [expr {3.6e-9 + 12e-9 * $next + 2e-9 * min($next, 7)}]
-        if {$t >= $time} {
-            set band $next
-            set switch $time
-        }
-    }
-    return [list $band $switch]
-}
-
-# x6 delay at time t: base + 10 ps a band, and 50 ps more over the first 6 ns after a switch, which
-# the reading must skip
-proc delay_at {t base} {
-    lassign [band_of $t] band switch
-    return [expr {$base + 10e-12 * $band + ($t - $switch < 6e-9 ? 50e-12 : 0.0)}]
-}
-
-# band table of one fine code: x6 rise delay as delay_at gives plus half the band's asymmetry, fall
-# delay less half of it; dips lists {start width} windows where the held output drops to 0
-proc band_table {path base asymmetry {dips {}}} {
-    set times [grid 209.6e-9]
+# one band run of 15 ns: x6 rise delay base + 10 ps a band + half the asymmetry, fall delay less half
+# of it, and 50 ps more on edges before 9 ns, which the reading must skip; dips lists {start width}
+# windows where the held output drops to 0
+proc band_table {path band base asymmetry {dips {}}} {
+    set times [grid 15e-9]
     set rises {}
     set falls {}
-    for {set k 0} {0.5e-9 + 2e-9 * $k < 209.6e-9} {incr k} {
+    for {set k 0} {0.5e-9 + 2e-9 * $k < 15e-9} {incr k} {
         lappend rises [expr {0.5e-9 + 2e-9 * $k}]
         lappend falls [expr {1.5e-9 + 2e-9 * $k}]
     }
     set delayed_rises {}
     set delayed_falls {}
     foreach rise $rises fall $falls {
-        set band [lindex [band_of $rise] 0]
-        set skew [expr {[dict exists $asymmetry $band] ? [dict get $asymmetry $band] : 0.0}]
-        lappend delayed_rises [expr {$rise + [delay_at $rise $base] + $skew / 2}]
-        lappend delayed_falls [expr {$fall + [delay_at $fall $base] - $skew / 2}]
+        set delay [expr {$base + 10e-12 * $band}]
+        lappend delayed_rises [expr {$rise + $delay + $asymmetry / 2 + ($rise < 9e-9 ? 50e-12 : 0.0)}]
+        lappend delayed_falls [expr {$fall + $delay - $asymmetry / 2 + ($fall < 9e-9 ? 50e-12 : 0.0)}]
     }
     set p5 [wave $times $rises $falls]
     set p6 [wave $times $delayed_rises $delayed_falls]
@@ -115,7 +93,7 @@ proc band_table {path base asymmetry {dips {}}} {
         lappend dip_falls $start
         lappend dip_rises [expr {$start + $width}]
     }
-    set dp [lmap value [wave $times [concat 0.1e-9 $dip_rises] $dip_falls] {expr {max($value, 0.0)}}]
+    set dp [wave $times [concat 0.1e-9 $dip_rises] $dip_falls]
     set dp [lmap t $times value $dp {expr {$t < 0.2e-9 ? $::vdd : $value}}]
     write_table $path {time v(p5) v(n5) v(p6) v(n6) v(dp) v(dn)} \
         [list $times $p5 [complement $p5] $p6 [complement $p6] $dp [complement $dp]]
@@ -163,21 +141,37 @@ proc run_post {dir} {
     return [list $status $figures $output]
 }
 
-proc make_case {name asymmetry0 asymmetry63 {dips {}}} {
+# asymmetry holds {band fine seconds} entries, dips {band fine start width} entries
+proc make_case {name {asymmetry {}} {dips {}}} {
     global top
     set dir [file join $top $name]
     file mkdir $dir
     set handle [open [file join $dir run.log] w]
     puts $handle "supply 1.8 vctrl 0.52 0.91"
     close $handle
-    band_table [file join $dir cell_0.txt] 200e-12 $asymmetry0 $dips
-    band_table [file join $dir cell_63.txt] 250e-12 $asymmetry63
+    for {set band 0} {$band < 16} {incr band} {
+        foreach fine {0 63} base {200e-12 250e-12} {
+            set skew 0.0
+            foreach entry $asymmetry {
+                if {[lrange $entry 0 1] eq [list $band $fine]} {
+                    set skew [lindex $entry 2]
+                }
+            }
+            set windows {}
+            foreach entry $dips {
+                if {[lrange $entry 0 1] eq [list $band $fine]} {
+                    lappend windows [lrange $entry 2 3]
+                }
+            }
+            band_table [file join $dir cell_${band}_$fine.txt] $band $base $skew $windows
+        }
+    }
     lead_table [file join $dir cell_lead.txt] -0.43 -0.39
     return $dir
 }
 
 # known delays, asymmetry and lead factors
-set dir [make_case plain {2 0.4e-12} {9 -0.6e-12}]
+set dir [make_case plain {{2 0 0.4e-12} {9 63 -0.6e-12}}]
 lassign [run_post $dir] status figures output
 check::equal "plain runs" $status 0
 check::near "band 0 fine 0" [dict get $figures cell_delay_b0_f0_ps] 200 0.01
@@ -192,45 +186,35 @@ check::equal "no flips" [dict get $figures secondary_flips] 0
 check::near "margin" [dict get $figures secondary_margin_v] 0.9 0.001
 
 # the larger asymmetry wins whichever band and fine code hold it
-set dir [make_case swapped {9 -0.4e-12} {2 0.6e-12}]
+set dir [make_case swapped {{9 0 -0.4e-12} {2 63 0.6e-12}}]
 lassign [run_post $dir] status figures output
 check::near "worst rise minus fall, swapped" [dict get $figures cell_rise_fall_max_ps] 0.6 0.01
 
-# a dip of the held output counts once in the band that holds it, here band 4
-set dir [make_case flip {} {} {{64.6e-9 200e-12}}]
+# a held output that dips counts once a run, however often it dips
+set dir [make_case flips {} {{5 0 4.4e-9 200e-12} {5 0 9e-9 200e-12} {12 63 14e-9 200e-12}}]
 lassign [run_post $dir] status figures output
-check::equal "one flip" [dict get $figures secondary_flips] 1
-check::near "margin of the flip" [dict get $figures secondary_margin_v] -0.9 0.001
+check::equal "two runs with flips" [dict get $figures secondary_flips] 2
+check::near "margin of a flip" [dict get $figures secondary_margin_v] -0.9 0.001
 
-set dir [make_case two_flips {} {} {{1e-9 200e-12} {205e-9 200e-12}}]
+# a missing run, a cut transient and a missing supply line must fail
+set dir [make_case missing]
+file delete [file join $dir cell_7_63.txt]
 lassign [run_post $dir] status figures output
-check::equal "flips in the first and last bands" [dict get $figures secondary_flips] 2
+check::equal "missing run fails" $status 1
+check::equal "missing run named" [regexp {band 7, fine 63} $output] 1
 
-# a dip in band 8 ahead of band 3 counts for band 3, and one after band 3's end for band 4
-set dir [make_case interlude_flips {} {} {{44.6e-9 200e-12} {60e-9 200e-12}}]
-lassign [run_post $dir] status figures output
-check::equal "flips around band 3" [dict get $figures secondary_flips] 2
-
-# a missing fine code, a cut transient and a missing supply line must fail
-set dir [make_case missing {} {}]
-file delete [file join $dir cell_63.txt]
-lassign [run_post $dir] status figures output
-check::equal "missing table fails" $status 1
-check::equal "missing table named" [regexp {fine 63} $output] 1
-
-set dir [make_case cut {} {}]
-set handle [open [file join $dir cell_0.txt]]
+set dir [make_case cut]
+set handle [open [file join $dir cell_11_0.txt]]
 set lines [split [string trim [read $handle]] "\n"]
 close $handle
-set handle [open [file join $dir cell_0.txt] w]
-puts $handle [join [lrange $lines 0 7500] "\n"]
+set handle [open [file join $dir cell_11_0.txt] w]
+puts $handle [join [lrange $lines 0 600] "\n"]
 close $handle
 lassign [run_post $dir] status figures output
 check::equal "cut transient fails" $status 1
-check::equal "cut transient names its band" [regexp {band 1[0-9], fine 0} $output] 1
+check::equal "cut transient named" [regexp {band 11, fine 0} $output] 1
 
-set dir [make_case no_supply {} {}]
-file delete [file join $dir run.log]
+set dir [make_case no_supply]
 close [open [file join $dir run.log] w]
 lassign [run_post $dir] status figures output
 check::equal "no supply line fails" $status 1
