@@ -42,3 +42,5 @@ An 8 fF MIM capacitor on the summing node helped a little at the fast corner (0.
 The first exploratory runs used a largest step of T/50. They showed a 4.4 ps multiplexer mismatch that was 1.6 ps with finer steps, and they understated the slow-corner tilt. Both benches now use T/200.
 
 Absolute edge times echoed from ngspice carry six significant digits, which rounded the steps to 1 ps late in the sweep. The bench now has ngspice subtract the ph1 edge before printing.
+
+Two periods a code instead of three would cut the pi bench's transient by a third. In a copy of the bench run outside signoff at tt_025C_1v80, with the header and netlist of run pi_base_tt (commit 58d91cf), dnl_max_lsb rose from 0.0848 to 0.1232 and the steps spread over 29.6 to 35.1 ps against 30.1 to 33.9 ps, because the summing node has not settled one period after a code change. The bench keeps three periods a code.

@@ -70,6 +70,8 @@ The dac testbench decodes a code voltage into the 63 kit inverters that drive th
 
 The vctrl range moves a little with the corner, because the string ends scale with vdda and the follower vgs changes by a few tens of millivolts. At fine 63 vdac stays at least 0.44 V below vdda at every corner. The ripple is about half an LSB at every corner, a smaller fraction of the step than before because the step is now about 11 mV.
 
+The DC sweep of the dac testbench steps the code by half a code and reads only the whole codes. A sweep in whole codes needs 5.6 s of analysis against 14.7 s (a deck outside signoff at tt_025C_1v80), but it moved dnl_max_lsb from 0.016026 to 0.015489 and step_min_mv from 8.5874 to 8.5921 (signoff runs dac_base_tt and dac_new_tt at tt_025C_1v80, the latter with only the sweep changed from commit 58d91cf). The levels then converge along another path and move by up to 5 uV, which is 3% of this small DNL. The half-code sweep stays.
+
 ## Design history
 
 The first follower was a regular nfet with its body on vssa. Its vgs was about 0.75 V at 1.0 V out, so vctrl could not reach 1.0 V at 1.71 V. It was replaced by an lvt nfet with its body on vctrl in deep nwell.
