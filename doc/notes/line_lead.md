@@ -31,3 +31,26 @@ The wrap from ph7 would give no lead error at lock, but C1's delay then follows 
 ## Lead error
 
 The line bench prints the lead error (C1's delay against C5's) in every band at fine 0 and fine 63 at 500 MHz, and its worst as the row lead_error. With five lead cells and nominal devices (schematic, line bench runs signoff5_tt and signoff5_ss, before the 5% cut of the secondary pair) the mode-0 bands stay within 1.3 ps at ss_125C_1v71, where the factor was measured, and within 3.4 ps at tt_025C_1v80 (band 0 at fine 0). The mode-1 bands miss the rule: C1 runs 1.3 to 4.2 ps fast against C5 at tt and up to 10.6 ps fast at ss (band 15, fine 63). After the cut the worst figures are 3.7, 10.0 and 5.4 ps at tt, ss and ff (runs signoff7_tt, signoff7_ss and signoff7_ff), and after the further 3% cut 3.7, 9.8 and 5.2 ps (runs l1_tt_025C_1v80, l1_ss_125C_1v71 and l1_ff_n40C_1v89). No secondary input acts in mode 1, so the lead factor plays no part there, and the cause has not been found. A skew between ck and ckb from the splitter is not the cause. In a deck of the line bench's circuit and schedule run outside signoff (ss_125C_1v71, 500 MHz, schematic, committed cell), ck and ckb taken as exact complements of the kit buffer's output left C1 2.8 to 4.1 ps fast against C5 in bands 8, 11, 14 and 15, against 3.7 to 4.2 ps through the splitter in bands 8 and 11. A clock high time 30 ps longer or shorter moved the figure in bands 8 to 11 by at most 1.1 ps. The cause is still open. The row lead_error holds the line to the rule, and it is not met.
+
+## Cell bench run time
+
+The cell bench runs one lead transient (400 MHz, band 7, fine 63, 20 ps largest step) and 32 band transients (16 bands at fine 0 and 63, 500 MHz, 40 ps largest step), each from its own operating point in band 8. Each transient stops soon after its last reading. A band run ends at 15 ns, and the second x6 edge that it reads came at 14.21, 14.38 and 14.15 ns at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 (latest over the 32 runs). The lead run ends at 51 ns, and its last edge read came at 50.04, 49.54 and 49.45 ns. Only the ten vectors that the tables and the supply line read are saved. The time steps up to the new ends are those of the 16 ns and 55 ns runs, so the figures do not move.
+
+| Run | Bench | Corner | CPU (s) | Wall (min) | Largest RSS (GB) | Time points |
+|---|---|---|---|---|---|---|
+| cell_pair_old_tt | 16 ns and 55 ns, commit 58d91cf | tt_025C_1v80 | 869 | 15.4 | 2.29 | 20126 |
+| cell_pair_new_tt | 15 ns and 51 ns, commit f7e848f | tt_025C_1v80 | 775 | 13.8 | 1.29 | 18875 |
+| cell_new_ss_125C_1v71 | 15 ns and 51 ns, commit f7e848f | ss_125C_1v71 | 697 | 13.5 | 1.29 | 18710 |
+| cell_new_ff_n40C_1v89 | 15 ns and 51 ns, commit f7e848f | ff_n40C_1v89 | 885 | 16.5 | 1.29 | 19854 |
+
+Each run is `signoff sim signoff/zebel.toml cell --corner CORNER --samples 0`, on the schematic. CPU is that of signoff, ngspice and the post script together. The two tt runs ran side by side, beside six to eight other ngspice processes on eight cores, and the ss and ff runs beside each other and five to eight other ngspice processes. CPU time on this shared machine moves with the load (the old deck took 727 s in run cell_base_tt and 869 s in run cell_pair_old_tt), so the time points (accepted points of every transient) give the cleaner comparison, 6.2% fewer at tt. Every figure of the two tt runs is equal as printed, among them cell_rise_fall_max_ps 6.23 ps, lead_factor −0.374, secondary_flips 0 and secondary_margin_v 0.555 V. At ss_125C_1v71 and ff_n40C_1v89 the new bench gives cell_rise_fall_max_ps 8.19 and 7.14 ps, lead_factor −0.375 and −0.338, secondary_flips 0 and secondary_margin_v 0.586 and 0.544 V. The old bench was not run at those corners.
+
+### Cuts tried and dropped
+
+One transient a fine code, with the bands in turn for 12 ns each from 3.6 ns, took 25% less CPU at tt (543 against 727 s in run cell_base_tt, not side by side, with a deck that was not committed). Every delay stayed within 0.4% and cell_rise_fall_max_ps moved from 6.23 to 6.39 ps, but single bands' rise minus fall moved by up to 1.1 ps (band 2, fine 0) and secondary_margin_v went from 0.555 to 0.566 V. The held cell's deepest dip comes 0.78 ns after the switch from band 8 into a mode-0 band, deepest in band 7 at tt. In a chain the coarse nodes that the band before had switched in still hold their charge, so bands 3, 5, 6 and 7 dipped no further than the running level (0.607 V). One period back in band 8 ahead of each of bands 1 to 7 did not restore the dip (fine 0 of a run of commit 1b78d76, stopped before fine 63).
+
+The lead factor depends on the step. With the lead run at 25 ps and 40 ps it read −0.387 and −0.428 against −0.374 at 20 ps (tt, decks outside signoff with the bench's circuit), so the lead run keeps 20 ps.
+
+### Failures met
+
+With the save list in place, the echo of the supply line after the second operating point failed with "&vlo: no such variable". vlo is now kept as a string as soon as it is read.
