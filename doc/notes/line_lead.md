@@ -53,4 +53,4 @@ The lead factor depends on the step. With the lead run at 25 ps and 40 ps it rea
 
 ### Failures met
 
-With the save list in place, the echo of the supply line after the second operating point failed with "&vlo: no such variable". vlo is now kept as a string as soon as it is read.
+With the save list in place, the echo of the supply line after the second operating point failed with "&vlo: no such variable". The echo had read vlo from the second operating point, where it is the bias node vlo (the string's lower end), not the vctrl at fine 0 set after the first one, so the supply line printed 0.6915 V in place of 0.7023 V at tt. Only the post script's supply reading uses that line, and it takes vdd alone. vlo is now kept as a string as soon as it is read, and the line prints vctrl at fine 0.
