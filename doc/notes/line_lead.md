@@ -47,7 +47,7 @@ Each run is `signoff sim signoff/zebel.toml cell --corner CORNER --samples 0`, o
 
 ### Cuts tried and dropped
 
-One transient a fine code, with the bands in turn for 12 ns each from 3.6 ns, took 25% less CPU at tt (543 against 727 s in run cell_base_tt, not side by side, with a deck that was not committed). Every delay stayed within 0.4% and cell_rise_fall_max_ps moved from 6.23 to 6.39 ps, but single bands' rise minus fall moved by up to 1.1 ps (band 2, fine 0) and secondary_margin_v went from 0.555 to 0.566 V. The held cell's deepest dip comes 0.78 ns after the switch from band 8 into a mode-0 band, deepest in band 7 at tt. In a chain the coarse nodes that the band before had switched in still hold their charge, so bands 3, 5, 6 and 7 dipped no further than the running level (0.607 V). One period back in band 8 ahead of each of bands 1 to 7 did not restore the dip (fine 0 of a run of commit 1b78d76, stopped before fine 63).
+One transient a fine code, with the bands in turn for 12 ns each from 3.6 ns, took 25% less CPU at tt (543 against 727 s in run cell_base_tt, not side by side, with a deck that was not committed). Every delay stayed within 0.4% and cell_rise_fall_max_ps moved from 6.23 to 6.39 ps, but secondary_margin_v went from 0.555 to 0.566 V. The held cell's deepest dip comes 0.78 ns after the switch from band 8 into a mode-0 band, deepest in band 7 at tt. In a chain the coarse nodes that the band before had switched in still hold their charge, so the dip is shallower. A run with one period back in band 8 ahead of each of bands 1 to 7 (commit 1b78d76, fine 0 only, stopped before fine 63) still left bands 3, 5, 6 and 7 at the running level of 0.607 V, against 0.556 to 0.597 V in their own runs, and moved single bands' rise minus fall by up to 1.1 ps (band 2), the scatter of a reading at 50 steps a period.
 
 The lead factor depends on the step. With the lead run at 25 ps and 40 ps it read −0.387 and −0.428 against −0.374 at 20 ps (tt, decks outside signoff with the bench's circuit), so the lead run keeps 20 ps.
 
