@@ -154,7 +154,7 @@ proc model_bench::kick_deck {name period band vctrl stop kicks code} {
     lappend lines ".options method=trap klu"
     lappend lines ".tran [expr {$period / (2 * $steps)}] $stop 0 [expr {$period / $steps}]"
     set vectors [lmap node [model_bench::kick_nodes] {format v(%s) $node}]
-    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" \
+    lappend lines ".control" "set noaskquit" "set num_threads=1" "save [join $vectors " "]" "run" \
         "wrdata [file join $dir $name.txt] [join $vectors " "]" "echo deck done" "quit" ".endc" ".end"
     set deck [file join $dir $name.sp]
     spice::write_file $deck [join $lines "\n"]
@@ -658,6 +658,61 @@ proc model_bench::noise_jobs {reference} {
     return $jobs
 }
 
+# Every noise command of a deck solves its operating point afresh. At ff_n40C_1v89 Newton fails from
+# the default start, and gmin stepping at each of the 85 points took most of the noise decks' CPU.
+# The operating point of a deck's first forced point is therefore solved once beforehand, and where
+# that took gmin stepping the deck starts every point from it (.nodeset on every node not held).
+# Elsewhere the deck runs as written, because the nodesets slowed the points that converge
+# directly by about half at tt_025C_1v80.
+proc model_bench::noise_op_job {deck log} {
+    set text [spice::read_file $deck]
+    set at [string first "\n.control\n" $text]
+    if {$at < 0} {
+        error "no control block in $deck"
+    }
+    set alters {}
+    foreach line [split [string range $text [expr {$at + 10}] end] "\n"] {
+        if {[string match "noise *" $line]} {
+            break
+        }
+        if {[string match "alter *" $line]} {
+            lappend alters $line
+        }
+    }
+    set op [file rootname $deck]_op
+    set control [concat [list ".control" "set noaskquit" "set num_threads=1"] $alters \
+        [list "op" "wrnodev $op.nodes" "echo deck done" "quit" ".endc" ".end"]]
+    spice::write_file $op.sp "[string range $text 0 [expr {$at - 1}]]\n[join $control "\n"]"
+    return [list $op.sp $op.log "" [list model_bench::after_noise_op $deck $log $op] [list model_bench::noise_plain $deck $log]]
+}
+
+proc model_bench::noise_plain {deck log} {
+    return [list [list $deck $log]]
+}
+
+proc model_bench::after_noise_op {deck log op} {
+    if {![regexp {gmin stepping} [spice::read_file $op.log]]} {
+        return [list [list $deck $log]]
+    }
+    set text [spice::read_file $deck]
+    set held [lmap {- node} [regexp -all -inline -line {^vf_\S+ (\S+) 0 dc} $text] {string tolower $node}]
+    set lines {}
+    foreach {- node value} [regexp -all -inline -line {^\.ic v\(([^)]+)\) = (\S+)$} [spice::read_file $op.nodes]] {
+        if {[string first # $node] < 0 && [string tolower $node] ni $held && ![string match sn_* $node]} {
+            lappend lines ".nodeset v($node)=$value"
+        }
+    }
+    if {![llength $lines]} {
+        error "the operating point in $op.nodes holds no node to start from"
+    }
+    set nodeset [file rootname $deck].nodeset
+    spice::write_file $nodeset [join $lines "\n"]
+    set at [string first "\n.control\n" $text]
+    spice::write_file $deck "[string range $text 0 $at].include $nodeset[string range $text $at end]"
+    puts "[file tail $deck]: gmin stepping at its first point, so every point starts from that point's solution"
+    return [list [list $deck $log]]
+}
+
 # noise.txt from the decks' spectra, with each forced point's time and node level; the node
 # levels of each point are printed
 proc model_bench::noise_read {jobs} {
@@ -803,7 +858,7 @@ proc model_bench::after_free {} {
         lappend jobs [model_bench::kick_deck kick_$pi $period $band $vctrl [dict get $stops $frame] [dict get $kicks $frame] $pi]
     }
     foreach job $noise {
-        lappend jobs [lrange $job 0 1]
+        lappend jobs [model_bench::noise_op_job [lindex $job 0] [lindex $job 1]]
     }
     lappend jobs [model_bench::vctrl_noise_deck $code]
     return $jobs
