@@ -69,6 +69,27 @@ check::equal "vctrl at fine 0 then fine 63" [regexp {vctl vctrl 0 pwl\(0 0\.7 [0
 check::equal "trim bit 0 low then high" [regexp {vtrim0 l_trim0 0 pwl\(0 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 1\.8 [0-9.e-]+ 0\)} $circuit] 1
 check::equal "stand-in load on the follower's bias" [regexp {rsf ib_sf vssa} $circuit] 1
 
+# scan deck: mode and band bits driven from the start band, no thermometer sources, only the
+# written vectors saved
+set model_bench::vdd 1.8
+set deck_dir [file join [file dirname [info script]] .. .. build model_bench_test_[pid]]
+file mkdir $deck_dir
+set job [model_bench::scan_deck $deck_dir scan_t $circuit {0 0 9 63} $period {5 6} 2 1 {v(sense8) v(clk_dcc)}]
+set text [spice::read_file [dict get $job deck]]
+check::equal "band controls only" [lsort [regexp -all -inline -line {^vscan_\S+} $text]] {vscan_c0 vscan_c1 vscan_c2 vscan_mode}
+check::equal "mode high in band 9, inverted once" [regexp -line {^vscan_mode l_mode 0 pwl\(0 1\.8 .* 1\.8 \S+ 0\.0\)$} $text] 1
+check::equal "c0 low at the start band" [regexp -line {^vscan_c0 l_c0 0 pwl\(0 1\.8 } $text] 1
+check::equal "saved vectors are the written ones" [regexp -line {^save v\(tap0\) v\(tap4\) v\(tap8\) v\(sense8\) v\(clk_dcc\)\nrun$} $text] 1
+check::equal "written vectors" [regexp -line {^wrdata \S+scan_t\.txt v\(tap0\) v\(tap4\) v\(tap8\) v\(sense8\) v\(clk_dcc\)$} $text] 1
+check::equal "T/50 largest step" [regexp -line {^\.tran (\S+) (\S+) 0 (\S+)$} $text -> first stop_text largest] 1
+check::near "largest step" $largest [expr {$period / 50}] 1e-18
+lassign [scan::plan {0 0 9 63} $period {5 6} 2 1] - plan_windows plan_stop
+check::near "stop of the plan" $stop_text $plan_stop 1e-18
+check::equal "windows of the plan" [dict get $job windows] $plan_windows
+check::equal "five columns" [dict get $job columns] 5
+check::fails "a hold shorter than the window fails" {model_bench::scan_deck $deck_dir scan_t $circuit {0 0} $period {2} 2 1 {}} {ends before}
+file delete -force $deck_dir
+
 # the scan procedure's reading of waveforms: tap8 stops at 6 ns, so the second window is dead
 set times {}
 set tap0 {}

@@ -204,6 +204,40 @@ check::equal "noise rows with the point's time and level" [lindex [split [spice:
     "tap8 all 0.000 0.9000 1000 2e-12"
 file delete -force $model_bench::dir
 
+# operating-point deck of a noise deck: the first point's levels, then op and its node voltages
+set model_bench::dir [file join $here .. .. build model_noise_test_[pid]]
+file mkdir $model_bench::dir
+set deck [file join $model_bench::dir noise_bank_1.sp]
+set netlist "* zebel model noise densities, bank 1\nvf_tap8_tap8 tap8 0 dc 0.90000\nvf_tap8_xline_xb8_mid xline.xb8.mid 0 dc 0.10000\nhsn_tap8 sn_tap8 0 vf_tap8_tap8 1"
+set control [join {.control "set noaskquit" "alter vf_tap8_tap8 dc = 0.90000" "alter vf_tap8_xline_xb8_mid dc = 0.10000"
+    "noise v(sn_tap8) vnin dec 4 1e3 1e11" "alter vf_tap8_tap8 dc = 1.20000" "noise v(sn_tap8) vnin dec 4 1e3 1e11" quit .endc .end} "\n"]
+spice::write_file $deck "$netlist\n$control"
+lassign [model_bench::noise_op_job $deck $deck.log] op_deck op_log command then otherwise
+set op_text [spice::read_file $op_deck]
+check::equal "op deck keeps the circuit" [string first $netlist $op_text] 0
+check::equal "op deck sets the first point only" [regexp -all {alter } $op_text] 2
+check::equal "op deck at the first point's level" [regexp {alter vf_tap8_tap8 dc = 0.90000} $op_text] 1
+check::equal "op deck runs no noise" [regexp -line {^noise } $op_text] 0
+check::equal "op deck writes its node voltages" [regexp -line "^op\nwrnodev [file rootname $deck]_op.nodes$" $op_text] 1
+check::equal "a failed op deck leaves the noise deck as written" [namespace eval ::model_bench $otherwise] [list [list $deck $deck.log]]
+
+set op [file rootname $deck]_op
+spice::write_file $op.log "Note: no trouble\ndeck done\n"
+check::equal "a direct solution leaves the deck as written" [namespace eval ::model_bench $then] [list [list $deck $deck.log]]
+check::equal "no nodeset include without gmin stepping" [regexp {nodeset} [spice::read_file $deck]] 0
+spice::write_file $op.log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\ndeck done\n"
+spice::write_file $op.nodes "* Intermediate Transient Solution\n.ic v(vdda) = 1.8\n.ic v(tap8) = 0.9\n.ic v(xline.xb8.mid) = 0.1\n.ic v(sn_tap8) = 0\n.ic v(xline.ph8) = 1.75\n.ic v(xm1#body) = 0.2"
+check::equal "gmin stepping gives the deck its nodesets" [namespace eval ::model_bench $then] [list [list $deck $deck.log]]
+check::equal "nodesets of free nodes only" [spice::read_file [file rootname $deck].nodeset] ".nodeset v(vdda)=1.8\n.nodeset v(xline.ph8)=1.75"
+check::equal "nodesets included ahead of the control block" \
+    [string first ".include [file rootname $deck].nodeset\n.control\n" [spice::read_file $deck]] [string length "$netlist\n"]
+spice::write_file $op.nodes "* nothing\n"
+spice::write_file $deck "$netlist\n$control"
+check::fails "an empty operating point fails" {namespace eval ::model_bench $then} {holds no node}
+spice::write_file $deck "$netlist\n"
+check::fails "a noise deck without control fails" {model_bench::noise_op_job $deck $deck.log} {no control block}
+file delete -force $model_bench::dir
+
 # delay slope at the lock code from the rows either side of it
 set model_bench::vctrl_table [dict create]
 for {set code 0} {$code < 64} {incr code} { dict set model_bench::vctrl_table $code [expr {0.7 + 0.01 * $code}] }
