@@ -663,7 +663,8 @@ proc model_bench::noise_jobs {reference} {
 # The operating point of a deck's first forced point is therefore solved once beforehand, and where
 # that took gmin stepping the deck starts every point from it (.nodeset on every node not held).
 # Elsewhere the deck runs as written, because the nodesets slowed the points that converge
-# directly by about half at tt_025C_1v80.
+# directly by about half at tt_025C_1v80. The solution is written with print, since wrnodev
+# lowercases its file name and the run folder's name holds capitals.
 proc model_bench::noise_op_job {deck log} {
     set text [spice::read_file $deck]
     set at [string first "\n.control\n" $text]
@@ -681,7 +682,7 @@ proc model_bench::noise_op_job {deck log} {
     }
     set op [file rootname $deck]_op
     set control [concat [list ".control" "set noaskquit" "set num_threads=1"] $alters \
-        [list "op" "wrnodev $op.nodes" "echo deck done" "quit" ".endc" ".end"]]
+        [list "op" "print all > $op.nodes" "echo deck done" "quit" ".endc" ".end"]]
     spice::write_file $op.sp "[string range $text 0 [expr {$at - 1}]]\n[join $control "\n"]"
     return [list $op.sp $op.log "" [list model_bench::after_noise_op $deck $log $op] [list model_bench::noise_plain $deck $log]]
 }
@@ -697,7 +698,7 @@ proc model_bench::after_noise_op {deck log op} {
     set text [spice::read_file $deck]
     set held [lmap {- node} [regexp -all -inline -line {^vf_\S+ (\S+) 0 dc} $text] {string tolower $node}]
     set lines {}
-    foreach {- node value} [regexp -all -inline -line {^\.ic v\(([^)]+)\) = (\S+)$} [spice::read_file $op.nodes]] {
+    foreach {- node value} [regexp -all -inline -line {^(\S+)\s+=\s+(\S+)\s*$} [spice::read_file $op.nodes]] {
         if {[string first # $node] < 0 && [string tolower $node] ni $held && ![string match sn_* $node]} {
             lappend lines ".nodeset v($node)=$value"
         }

@@ -218,7 +218,7 @@ check::equal "op deck keeps the circuit" [string first $netlist $op_text] 0
 check::equal "op deck sets the first point only" [regexp -all {alter } $op_text] 2
 check::equal "op deck at the first point's level" [regexp {alter vf_tap8_tap8 dc = 0.90000} $op_text] 1
 check::equal "op deck runs no noise" [regexp -line {^noise } $op_text] 0
-check::equal "op deck writes its node voltages" [regexp -line "^op\nwrnodev [file rootname $deck]_op.nodes$" $op_text] 1
+check::equal "op deck writes its node voltages" [regexp -line "^op\nprint all > [file rootname $deck]_op.nodes$" $op_text] 1
 check::equal "a failed op deck leaves the noise deck as written" [namespace eval ::model_bench $otherwise] [list [list $deck $deck.log]]
 
 set op [file rootname $deck]_op
@@ -226,9 +226,9 @@ spice::write_file $op.log "Note: no trouble\ndeck done\n"
 check::equal "a direct solution leaves the deck as written" [namespace eval ::model_bench $then] [list [list $deck $deck.log]]
 check::equal "no nodeset include without gmin stepping" [regexp {nodeset} [spice::read_file $deck]] 0
 spice::write_file $op.log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\ndeck done\n"
-spice::write_file $op.nodes "* Intermediate Transient Solution\n.ic v(vdda) = 1.8\n.ic v(tap8) = 0.9\n.ic v(xline.xb8.mid) = 0.1\n.ic v(sn_tap8) = 0\n.ic v(xline.ph8) = 1.75\n.ic v(xm1#body) = 0.2"
+spice::write_file $op.nodes "vdda = 1.800000e+00\ntap8 = 9.000000e-01\nxline.xb8.mid = 1.000000e-01\nsn_tap8 = 0.000000e+00\nxline.ph8 = 1.750000e+00\nxm1#body = 2.000000e-01\nvf_tap8_tap8#branch = -1.20000e-06"
 check::equal "gmin stepping gives the deck its nodesets" [namespace eval ::model_bench $then] [list [list $deck $deck.log]]
-check::equal "nodesets of free nodes only" [spice::read_file [file rootname $deck].nodeset] ".nodeset v(vdda)=1.8\n.nodeset v(xline.ph8)=1.75"
+check::equal "nodesets of free nodes only" [spice::read_file [file rootname $deck].nodeset] ".nodeset v(vdda)=1.800000e+00\n.nodeset v(xline.ph8)=1.750000e+00"
 check::equal "nodesets included ahead of the control block" \
     [string first ".include [file rootname $deck].nodeset\n.control\n" [spice::read_file $deck]] [string length "$netlist\n"]
 spice::write_file $op.nodes "* nothing\n"
