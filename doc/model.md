@@ -205,12 +205,15 @@ The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `s
 | cmp | the sense reference and the comparator, the differential input stepped by 0.25 mV each logic cycle through 10 kΩ and 250 fF | 6 |
 | free_56, free_52 | the free runs at interpolator codes 56 and 52, 16 ns, T/200 largest step (run JT) | 35, 33 |
 | kick_56, kick_52 | the impulse sensitivity transients, 48 and 32 edges, T/200 largest step (run JT) | 223, 150 |
+| noise_bank_1_op, noise_bank_2_op, noise_mid_1_op | the operating point of each noise deck's first forced point (run CT) | 4, 4, 4 |
 | noise_bank_1, noise_bank_2, noise_mid_1 | .noise at five forced points of every noisy node, without KLU (run JT) | 37, 19, 13 |
 | vctrl_noise | .noise of bias, string and follower at the lock code (run JT) | 2 |
 
 The bench prints the CPU of every deck, scan_cpu_s (the scans), blocks_cpu_s (vctrl, detector and comparator) and bench_cpu_s (all). Run ST took 496 CPU s in its scans and 67 in vctrl, detector and comparator at tt_025C_1v80, with six to nine ngspice processes on the 8 cores, against 855 CPU s of scans in the bench before. The scans read about 350 periods a corner at about 0.9 CPU s a period on a lightly loaded machine (run SB) and 1.3 to 1.4 beside other runs, so the aim of about 300 CPU s for scans, detector and comparator is not met (model notes, Scans of the sequence's settings).
 
-The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs, and runs at T/50 with device bypass. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Every scan starts with two periods at the start setting. Each setting is read on the one ph0 edge that enters the line two to three periods after its change, which is followed through ph4 to ph8 as the scan procedure does. Its hold is three periods where the next setting only steps the trim, four where the next setting changes band or code, five for a trim point followed by such a change, and two periods longer for the last setting of a scan. At the same edge the bench reads tap8's duty on the pulse that rises a line's delay after it, sense8 against that pulse, and clk_dcc's duty on its last pulse in the period before the window.
+Every noise command solves its operating point from the default start. Where a noise deck's first forced point needs gmin stepping to converge (at ff_n40C_1v89, at every point), the deck takes a .nodeset on every node it does not hold from that point's solution, which its op deck solves beforehand, and the bench says so. Elsewhere the deck runs as written, because the nodesets slow points that converge directly.
+
+The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. The bench writes the procedure's deck itself (model_bench::scan_deck) with two changes that leave every reading as it was: only mode and the band bits are driven, since the thermometer inputs of this circuit drive nothing, and only the vectors written are saved. Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs, and runs at T/50 with device bypass. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Every scan starts with two periods at the start setting. Each setting is read on the one ph0 edge that enters the line two to three periods after its change, which is followed through ph4 to ph8 as the scan procedure does. Its hold is three periods where the next setting only steps the trim, four where the next setting changes band or code, five for a trim point followed by such a change, and two periods longer for the last setting of a scan. At the same edge the bench reads tap8's duty on the pulse that rises a line's delay after it, sense8 against that pulse, and clk_dcc's duty on its last pulse in the period before the window.
 
 A setting is read again in a scan of its own, each after twelve periods at the start setting and read on two edges, where it follows a dead setting (a line that has died can take several periods to carry edges again) or where its ph8 edge arrives after the next change could reach it; the start setting must then read within 10 ps of its first reading. A trim that steps on outward from a dead trim of the same setting is not read again, because the trim points take every trim past a dead one as dead. A swallowed edge marks a setting dead instead of ending the run. The bench prints every dead setting and their count (dead_settings) and every dead trim.
 
@@ -249,7 +252,7 @@ Every corner misses lock_time. At tt_025C_1v80 and ss_125C_1v71 the corrector at
 
 The jitter estimate meets its limit and its stretch at every corner. The corrector gives most of it (1.12 to 1.36 ps), because its ramp node holds a sensitivity of about 3.8 ps/fC for about 500 ps and the ramp current's flicker noise passes through it unfiltered, against the 1.0 ps that the plan gives the corrector and splitter together. The interpolator's gains at code 52 sum to 1.06, 0.98 and 1.03, which is the accuracy of two kicks each.
 
-The bench costs 19.6, 19.4 and 29.4 CPU minutes at tt, ss and ff, against about 8 in the plan. The scans read about 350 periods a corner, and the kick transients about 80 edges at T/200; at ff the forced .noise points need gmin stepping (496 CPU s in the noise decks).
+The bench of runs NT, NS and NF cost 19.6, 19.4 and 29.4 CPU minutes at tt, ss and ff, against about 8 in the plan. The present bench was run at tt_025C_1v80 (run CT, commit 4596a56) and ff_n40C_1v89 (run CF, commit f86ea9a), each beside the bench of commit 58d91cf (runs CB and FB). Both print the same figures as the runs beside them, which are this table's, and took 886 and 1,297 CPU s against 902 and 1,407 s (model notes, CPU of the decks). The scans take 8% less, and at ff_n40C_1v89 the noise decks 15% less. The scans (about 350 periods a corner) and the kick transients (about 80 edges at T/200) remain most of the cost, and the same bench's CPU moves by half with the machine's load (746 to 1,178 s at tt_025C_1v80). ss_125C_1v71 was not run again.
 
 The planted fault tests/faults/dac_upside_down.patch swaps the string's ends in the DAC's port list, so vctrl falls from 1.25 V at fine 0 to 0.70 V at fine 63. It is a [[fault]] entry of the CI configuration aimed at the DAC bench's dac_monotonic, a short bench that the fault reruns at every corner; a patched copy's DAC bench at tt_025C_1v80 (`signoff sim signoff/zebel.toml dac --corner tt_025C_1v80` at commit 45d441f) printed monotonic = 0 with every code step −8.6 to −8.8 mV.
 

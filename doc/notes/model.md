@@ -146,3 +146,29 @@ At ss_125C_1v71 bands 11 to 14 at fine 63 (1.41 to 1.64 T at 500 MHz) were read 
 | ss_125C_1v71, run SS | 20 (run length): the same five cases in dcc_fail at trim 127; the others within 5.62 µs (400 MHz, band 9) | 0 of 12 | band 15 at fine 63, 500 MHz; lock-band trims 24, 103, 119 at 560 MHz |
 
 The dcc_fail at 400 MHz with a 40% input is the logic bench's listed miss (the corrector's reach ends the lock-band search at code 127), now seen by the model on its own trim points. The detector's aperture reads 0 (below the sweep's 0.1 ps step) at both corners, so the five seeds give the same sequence.
+
+## CPU of the decks
+
+The bench counts the CPU of every deck, and these runs split it at tt_025C_1v80 and ff_n40C_1v89. Each is `signoff sim signoff/zebel.toml model --corner CORNER --samples 0` on the schematic, with ZEBEL_MODEL_SLOTS as given. The old bench ran from a worktree of commit 58d91cf, the new one at commit 4596a56 (run CT) and f86ea9a (run CF), which differ only in how the noise decks' operating point is written. Runs CB and CT ran side by side, and so did the scans and transients of runs FB and CF, beside eight to ten ngspice processes of other work on the 8 cores. Run FB's noise decks ran about ten minutes after run CF's.
+
+| Run | Bench, corner, slots | Scans | vctrl, detector, comparator | Free runs | Kick transients | Noise decks | Whole bench | Wall |
+|---|---|---|---|---|---|---|---|---|
+| CB0 | old, tt_025C_1v80, 2 | 270 | 45 | 49 | 285 | 95 | 746 | 465 s |
+| CB | old, tt_025C_1v80, 1 | 342 | 54 | 44 | 376 | 88 | 902 | 1,142 s |
+| CT | new, tt_025C_1v80, 1 | 315 | 55 | 50 | 361 | 104 | 886 | 1,134 s |
+| FB | old, ff_n40C_1v89, 1 | 376 | 42 | 65 | 327 | 597 | 1,407 | 1,660 s |
+| CF | new, ff_n40C_1v89, 2 | 392 | 49 | 71 | 278 | 507 | 1,297 | 877 s |
+
+CPU is in seconds, and the noise decks include the op decks and vctrl_noise. The same bench took 746 s in run CB0, 902 s in run CB 20 minutes later and 1,178 s in run NT, so the load on the machine moves a deck's CPU by half, and only runs made side by side compare. Every figure that runs CT and CF print equals that of runs CB and FB, and so do line.txt, trim.txt, duty.txt, blocks.txt, isf.txt, vctrl.txt and interpolator.txt. noise.txt is identical at tt_025C_1v80, and at ff_n40C_1v89 every density lies within 0.02% of run FB's up to 1 GHz (xpi.sum within 0.85% up to 100 GHz).
+
+Setting a deck up (the kit's models, the instances and the first operating point) takes about 4 CPU s, measured on the scan circuit with a transient of 20 ps. The bench runs 18 decks (21 with the op decks below), so set-up is about 80 s a corner. Paying it once would need decks that follow each other in one ngspice process, but each scan's settings come from the readings of the scan before, and the noise stage's decks hold different circuits (two interpolator codes, different held nodes), so no deck was merged.
+
+The scan decks now drive only mode and the band bits, because in the model's scan circuit the thermometer inputs drive nothing (vctrl comes from a source), and they save only the five vectors they write. Every reading stays exactly as it was: run CT's line, trim and duty tables are identical to run CB's. Over the six scans of those runs the change took 8% off (342 to 315 s). Every period of a scan is either read or carries a reading's edge through the line, so no period was dropped.
+
+In the kick transients 90% of the time steps sit at the largest step, T/200 (10 ps), in run CB0. Its free run at code 52, repeated outside the bench at T/100, took 904 steps instead of 1,705 and 18 CPU s instead of about 25, but the largest step cannot grow. The kicks are Gaussian pulses with a 7 ps time constant and set no breakpoint, and the trapezoidal sum of such a pulse misses its charge by up to 1.6% at 10 ps steps and up to 60% at 20 ps. The schedule holds the fewest edges the kick sets allow: 40 kicked edges at code 56, because pi_b and xpi.sum cannot share an edge, 20 at code 52 and 4 gain edges. Run CB0's free run at code 56 shows clk_pi still moving by 2.2, 4.1, 1.2 and 0.3 ps a period up to its sixth edge, so the five warm edges stay. Saving only the written vectors leaves the transients exactly as they were (run CT's isf.txt is identical to run CB's) and saves memory, not CPU.
+
+Every noise command solves its operating point afresh, 85 times over the three noise decks. At ff_n40C_1v89 Newton fails from the default start at every one of them. Gmin stepping then converges at most points, and at the two middle points of noise_bank_2 it fails and source stepping follows, and itl1=400 changed none of this. Outside the bench, noise_mid_1 at ff_n40C_1v89 with a .nodeset on every node not held, from the solution of its first forced point, ran without gmin stepping in 21.8 CPU s against 42.9 s, with every density within 1e-5 up to 1 GHz and within 0.85% up to 100 GHz. At tt_025C_1v80 the same nodesets raised that deck's CPU from 12.5 to 22.9 s, because its points converge directly. The bench therefore solves each noise deck's first point in a deck of its own (noise_*_op, about 4 CPU s each) and gives the noise deck the nodesets only where that solution needed gmin stepping. At tt_025C_1v80 none did, so run CT's noise.txt is identical to run CB's and the three op decks are 12 s of overhead. At ff_n40C_1v89 the nodesets took noise_bank_2 from 310 to 184 CPU s (20 gmin steppings and 8 source steppings down to 8 and 4) and noise_mid_1 from 41 to 26 s, but raised noise_bank_1 from 244 to 277 s. Nodesets on only the 495 nodes that move by less than 10 mV over noise_bank_2's five points were worse (625 CPU s against 328 s without nodesets, both outside the bench).
+
+The first run of the op decks at ff_n40C_1v89 failed at its end: wrnodev lowercases its file name, and the run folder (ff_n40C_1v89) holds a capital, so the solution was never written. The op decks now write it with `print all >`, which keeps the name's case.
+
+The plan's 8 CPU minutes a corner is not met. What is left at tt_025C_1v80 is close to this method's floor: the scans read or carry an edge in every period, the kick transients run at the largest step that the kicks allow and hold the fewest edges, and the noise decks' operating points converge directly there. Nodesets for each forced point, which would need a noise deck a point, were not tried.
