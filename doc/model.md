@@ -211,7 +211,7 @@ The bench runs at its corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, as `s
 
 The bench prints the CPU of every deck, scan_cpu_s (the scans), blocks_cpu_s (vctrl, detector and comparator) and bench_cpu_s (all). Run ST took 496 CPU s in its scans and 67 in vctrl, detector and comparator at tt_025C_1v80, with six to nine ngspice processes on the 8 cores, against 855 CPU s of scans in the bench before. The scans read about 350 periods a corner at about 0.9 CPU s a period on a lightly loaded machine (run SB) and 1.3 to 1.4 beside other runs, so the aim of about 300 CPU s for scans, detector and comparator is not met (model notes, Scans of the sequence's settings).
 
-Every noise command solves its operating point from the default start. Where a noise deck's first forced point needs gmin stepping to converge (at ff_n40C_1v89, at every point), the deck takes a .nodeset on every node it does not hold from that point's solution, which its op deck solves beforehand, and the bench says so. Elsewhere the deck runs as written, because the nodesets slow points that converge directly.
+Every noise command solves its operating point from the default start. Where a noise deck's first forced point needs gmin stepping to converge (at ff_n40C_1v89 every point does), the deck takes a .nodeset on every node it does not hold from that point's solution, which its op deck solves beforehand, and the bench says so. Elsewhere the deck runs as written, because the nodesets slow points that converge directly.
 
 The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. The bench writes the procedure's deck itself (model_bench::scan_deck) with two changes that leave every reading as it was: only mode and the band bits are driven, since the thermometer inputs of this circuit drive nothing, and only the vectors written are saved. Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs, and runs at T/50 with device bypass. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Every scan starts with two periods at the start setting. Each setting is read on the one ph0 edge that enters the line two to three periods after its change, which is followed through ph4 to ph8 as the scan procedure does. Its hold is three periods where the next setting only steps the trim, four where the next setting changes band or code, five for a trim point followed by such a change, and two periods longer for the last setting of a scan. At the same edge the bench reads tap8's duty on the pulse that rises a line's delay after it, sense8 against that pulse, and clk_dcc's duty on its last pulse in the period before the window.
 
@@ -260,4 +260,4 @@ The tables in tests/cases were written again from the present line by `make plan
 
 ## Tests
 
-`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/*_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the lock flag's fall with two and three synchroniser stages, the settling time and dither of a known plant, the slew of each gear from the step and the counts and on the ramps (where a step of twice or half the plant's fails the check), the limit cycle's period from the counts at two depths and as read from a trace, the recovery from a positive and a negative step, a larger step slower than a smaller one, the slowest run over signs and phases in both orders, the step response read from a trace, a missing, zero or garbled count, which must fail, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, a density present only where the impulse sensitivity is zero (nothing) and one that is the same at every forced point (the stationary answer), flicker below the transform's grid step, vctrl's term (a known slope and density, and twice the slope), the cells of vctrl added in amplitude against in power, the worse of codes 56 and 52 in both orders, the tap and multiplexer groups at code 52, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant (the slew, limit cycle and recovery among them, and no bandwidth), on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The model's tests also check the 400/560 rule on a synthetic table (a shift linear in band between the bands read and held beyond them, a band dead at 500 MHz, a code no scan read, which must stop the model, and a table without 500 MHz or with garbled rows, which must fail), the trim points read between and one step beyond the trims read, dead past a dead trim and stopped further out, with garbled and missing rows failing, the committed tt_025C_1v80 tables cut down to the settings the bench scans against the whole tables (the same outcome, band and lock time in every case, the trim within 2 codes, no false lock), the worst lock case over seeds picked in both orders, a case without lock chosen over any number, every seed run, and the false-lock sum. The bench's tests check the readings of a window on synthetic edges (delay, tap8 and sense8 duty, clk_dcc's duty, swapped tap edges, a reading that the next change reaches, a tap8 pulse that ends after it, a dead window, missing edges and a clk_dcc without pulses, which must fail), the holds and reading windows of a schedule, the scan circuit's controls, vctrl levels and trim schedule, a window whose edges die, the lock band named from fine-63 readings (a band below not yet read, a dead band, no band late, band 15), the bands predicted at 400 and 560 MHz, the start search replayed on a known duty curve at 40, 50 and 60% input, the lock-band trims of two corrector slopes, the start points, the settings of each scan in both stages, the settings read again and the check of the start setting, the line and trim rows and their files, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold and the lock setting. The noise decks' tests (tests/model/model_noise_test.tcl) check the edge chain with the even path, a node's transition, the kicks bunched at the edge, the two transients' schedules, the kick plan of each code, the Gaussian kick of 1 fC and the interpolator's controls at code 52, the free edges of a span, a span's change against a drifting reference, the forced points and their levels, the grouping of the .noise decks, a missing or garbled spectrum (which must fail) and the delay slope at the lock code.
+`make model-test` runs the model's tests (tests/model, Python) and the tests of the bench's measurements (tests/model/*_test.tcl), and `make unit-test` runs it too. The model's tests check the package reader (every name, sized and hex literals, a missing, commented-out or garbled name, a missing file), the lock cycle count of a known plant against the sequence (225 cycles from release with three bands searched and B = 16, each state's run of cycles), the band search at bands 0, 7 and 15, the worst count within 224 + 9B over ten detector noise seeds and four lock codes in band 15, the start result S and its trials on a known duty curve, the first lock-band trial at S, the trim at lock, dcc_fail at either edge of the lock-band window (and a lock one code inside each), at code 0 and at code 127, the move up one band when the trim leaves the band early (on a plant whose delay moves 2 ps a code and on a trim table), band 15 early and a band invalid after the trim (both cal_fail), an inverted comparator, which must never lock, cal_fail, a fine code that lowers the delay (the string wired upside down), which must never lock, the detector offset moving the lock code by the right sign, the locked gear's code interval, a drift that hops a band with lock held, the hand-over to the fast gear after three accumulators of one sign, a detector stuck on a line that keeps its edges, lost after one band's walk without a reversal, a loss of lock, a loss of lock at each range end, an invalid band after an early one (a line resting low, resting high and frozen, the last ended by the line monitor), the line monitor's fall and rise at 400, 500 and 560 MHz, a gap too short to lower line_ok, a sample without the edges flag (which must fail), a line dead from the start (cal_fail at the end of START), a lock-band trial that kills the line, a line that dies in acquisition from a preset, a line of each dead kind dying while locked (lock gone within 16 cycles, one loss, then cal_fail at the end of START), a line that stops for 18 cycles and locks again after the restart, the lock flag's fall with two and three synchroniser stages, the settling time and dither of a known plant, the slew of each gear from the step and the counts and on the ramps (where a step of twice or half the plant's fails the check), the limit cycle's period from the counts at two depths and as read from a trace, the recovery from a positive and a negative step, a larger step slower than a smaller one, the slowest run over signs and phases in both orders, the step response read from a trace, a missing, zero or garbled count, which must fail, the false-lock cases and a loop whose pattern check is removed (which must accept them), the folded jitter sum against the white-noise formula, a density present only where the impulse sensitivity is zero (nothing) and one that is the same at every forced point (the stationary answer), flicker below the transform's grid step, vctrl's term (a known slope and density, and twice the slope), the cells of vctrl added in amplitude against in power, the worse of codes 56 and 52 in both orders, the tap and multiplexer groups at code 52, dead settings of the line, the readers of every file with missing and garbled input, the printed figures of model.run on a locking plant (the slew, limit cycle and recovery among them, and no bandwidth), on a line short of one period and on a string upside down (each of which must print lock_time_us), and model.settle on a linear band from an early and from a late preset, with a detector offset, at another period, on the sample file and on nine kinds of bad file. The model's tests also check the 400/560 rule on a synthetic table (a shift linear in band between the bands read and held beyond them, a band dead at 500 MHz, a code no scan read, which must stop the model, and a table without 500 MHz or with garbled rows, which must fail), the trim points read between and one step beyond the trims read, dead past a dead trim and stopped further out, with garbled and missing rows failing, the committed tt_025C_1v80 tables cut down to the settings the bench scans against the whole tables (the same outcome, band and lock time in every case, the trim within 2 codes, no false lock), the worst lock case over seeds picked in both orders, a case without lock chosen over any number, every seed run, and the false-lock sum. The bench's tests check the readings of a window on synthetic edges (delay, tap8 and sense8 duty, clk_dcc's duty, swapped tap edges, a reading that the next change reaches, a tap8 pulse that ends after it, a dead window, missing edges and a clk_dcc without pulses, which must fail), the holds and reading windows of a schedule, the scan circuit's controls, vctrl levels and trim schedule, a window whose edges die, the lock band named from fine-63 readings (a band below not yet read, a dead band, no band late, band 15), the bands predicted at 400 and 560 MHz, the start search replayed on a known duty curve at 40, 50 and 60% input, the lock-band trims of two corrector slopes, the start points, the settings of each scan in both stages, the scan deck (the band controls alone, inverted once, the vectors saved and written, the largest step, the plan's windows and end), the settings read again and the check of the start setting, the line and trim rows and their files, the job queue with its follow-on steps and a failed job, the detector's two sweeps, the detector's offset and aperture in both signs, the comparator's threshold and the lock setting. The noise decks' tests (tests/model/model_noise_test.tcl) check the edge chain with the even path, a node's transition, the kicks bunched at the edge, the two transients' schedules, the kick plan of each code, the Gaussian kick of 1 fC and the interpolator's controls at code 52, the free edges of a span, a span's change against a drifting reference, the forced points and their levels, the grouping of the .noise decks, a missing or garbled spectrum (which must fail), the op deck of a noise deck (its first point only, no noise command), the nodesets it gives where it needed gmin stepping (free nodes only, included ahead of the control block) and none where it did not, an empty solution and a deck without a control block (which must fail), and the delay slope at the lock code.
