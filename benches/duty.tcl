@@ -219,7 +219,7 @@ close $handle
 
 set log [file join $dir duty.log]
 cd $dir
-if {[catch {exec ngspice -b $deck > $log 2>@1} result]} {
+if {[catch {exec {*}[spice::slotted ngspice -b $deck] > $log 2>@1} result]} {
     fail "ngspice failed: $result (see $log)"
 }
 set handle [open $log r]

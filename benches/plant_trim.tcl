@@ -205,7 +205,7 @@ while {[llength $waiting] || [llength $running]} {
         set log [file rootname $deck].log
         set mark $log.status
         file delete -force $mark
-        exec sh -c {cd "$4" && ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $mark $dir &
+        exec sh -c {cd "$4" && sh -c "$5" sh ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $mark $dir [spice::slot_script] &
         lappend running $deck
     }
     after 2000

@@ -43,4 +43,39 @@ check::fails "duty past the period" {spice::clock_pwl 1.8 0.2e-9 2e-9 {0.995}} {
 check::fails "first edge at zero" {spice::clock_pwl 1.8 0 2e-9 {0.5}} {garbled clock}
 check::fails "garbled period" {spice::clock_pwl 1.8 0.2e-9 -2e-9 {0.5}} {garbled clock}
 
+
+# core slots: a command's status passes through, and one slot runs two commands one after the other
+set env(ZEBEL_SLOT_DIR) [file join $dir slots]
+set env(ZEBEL_SLOTS) 1
+catch {exec {*}[spice::slotted sh -c {exit 3}]}
+check::equal "status through a slot" [lindex $::errorCode 2] 3
+check::equal "output through a slot" [exec {*}[spice::slotted echo slotted]] slotted
+set started [clock milliseconds]
+set first [open "|[list {*}[spice::slotted sleep 1.5]]" r]
+after 200
+exec {*}[spice::slotted true]
+check::equal "second command waits for the one slot" [expr {[clock milliseconds] - $started >= 1400}] 1
+close $first
+set env(ZEBEL_SLOTS) 2
+set started [clock milliseconds]
+set first [open "|[list {*}[spice::slotted sleep 1.5]]" r]
+after 200
+exec {*}[spice::slotted true]
+check::equal "two slots run side by side" [expr {[clock milliseconds] - $started < 1200}] 1
+close $first
+set env(ZEBEL_SLOTS) none
+check::fails "garbled slot count" {spice::slotted true} {positive count}
+unset env(ZEBEL_SLOTS) env(ZEBEL_SLOT_DIR)
+
+# decks side by side through the slots, and a failing deck fails
+set good [file join $dir good.sp]
+spice::write_file $good "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+set bad [file join $dir bad.sp]
+spice::write_file $bad "* unknown model\nv1 a 0 1\nq1 a a 0 nomodel\n.control\nop\nprint v(zz)\n.endc\n.end\n"
+set texts [spice::run_parallel [list [list $good [file join $dir good1.log]] [list $good [file join $dir good2.log]]]]
+check::equal "two decks read" [llength $texts] 2
+check::equal "divider through run_parallel" [regexp {v\(b\) = 5\.0+e-01} [lindex $texts 1]] 1
+check::equal "divider through run" [regexp {v\(b\) = 5\.0+e-01} [spice::run $good [file join $dir good3.log]]] 1
+check::fails "failing deck" {spice::run_parallel [list [list $bad [file join $dir bad.log]]]} {ngspice}
+
 check::finish

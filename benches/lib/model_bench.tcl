@@ -67,7 +67,7 @@ proc model_bench::run_all {jobs} {
             set waiting [lrange $waiting 1 end]
             file delete -force $log.rc $log.cpu
             if {$command eq ""} {
-                set command "ngspice -b '$deck'"
+                set command "sh '[spice::slot_file $model_bench::dir]' ngspice -b '$deck'"
             }
             exec sh -c "$command > '$log' 2>&1; echo \$? > '$log.rc'; times > '$log.cpu'" &
             lappend running [list $deck $log $then $otherwise]

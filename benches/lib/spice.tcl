@@ -99,11 +99,59 @@ proc spice::kit_cells {cells have} {
     return $out
 }
 
+# core slots
+# Sign-off starts several command benches side by side, and each starts ngspice processes of its own.
+# Every process therefore waits for one of the machine's core slots (a lock file that the kernel
+# frees when the process ends), because past one process a core each the CPU time of every run
+# grows and the line bench at ff ran past an hour beside the loop and model benches.
+proc spice::slot_dir {} {
+    return [spice::env ZEBEL_SLOT_DIR [file join [spice::env TMPDIR /tmp] zebel-slots]]
+}
+
+proc spice::slot_count {} {
+    set count [spice::env ZEBEL_SLOTS [exec nproc]]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "ZEBEL_SLOTS must be a positive count, not '$count'"
+    }
+    return $count
+}
+
+# sh text that runs "$@" once a slot is free and exits with its status; 75 is flock's own
+# code for a held slot, which ngspice never returns
+proc spice::slot_script {} {
+    set dir [spice::slot_dir]
+    file mkdir $dir
+    return [string map [list @DIR@ $dir @COUNT@ [spice::slot_count]] {
+        while :; do
+            slot=1
+            while [ $slot -le @COUNT@ ]; do
+                flock -n -E 75 "@DIR@/$slot" "$@"
+                status=$?
+                [ $status -ne 75 ] && exit $status
+                slot=$((slot + 1))
+            done
+            sleep 1
+        done
+    }]
+}
+
+# the same text as a file in a run folder, for command lines built as text
+proc spice::slot_file {dir} {
+    set path [file join $dir slot.sh]
+    spice::write_file $path [spice::slot_script]
+    return $path
+}
+
+# argument list that runs a command through a slot, for exec
+proc spice::slotted {args} {
+    return [list sh -c [spice::slot_script] sh {*}$args]
+}
+
 # run a deck in batch mode; any ngspice error fails the bench. A deck that pauses its own run on
 # stop conditions passes pauses, and each "simulation interrupted" must then follow a met condition.
 proc spice::run {deck log {pauses 0}} {
     set ::env(OMP_NUM_THREADS) 1
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set status [catch {exec {*}[spice::slotted ngspice -b $deck] >& $log} message]
     if {$status && ![regexp {^child process exited abnormally} $message] && $message ne ""} {
         error "ngspice did not run: $message"
     }
@@ -118,7 +166,7 @@ proc spice::run_parallel {jobs} {
         lassign $job deck log
         set mark $log.status
         file delete -force $mark
-        exec sh -c {ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $mark &
+        exec sh -c {sh -c "$4" sh ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $mark [spice::slot_script] &
         lappend marks $mark
     }
     foreach mark $marks {

@@ -25,7 +25,7 @@ proc vctrl::table {dir header netlist kit vdd {step 1}} {
     puts $channel [join $lines "\n"]
     close $channel
     set log [file join $dir vctrl.log]
-    if {[catch {exec ngspice -b $deck >& $log}] && ![file exists $log]} {
+    if {[catch {exec {*}[spice::slotted ngspice -b $deck] >& $log}] && ![file exists $log]} {
         error "ngspice did not run $deck"
     }
     set channel [open $log r]
