@@ -207,7 +207,8 @@ proc write_deck {name front control {bypass 0} {clock pulse}} {
 
 # jobs
 # Decks run side by side, at most limit at once, one ngspice process each, in the bench folder so that
-# files ngspice drops stay out of the project.
+# files ngspice drops stay out of the project. Each process also writes its own CPU time (user and
+# system, from the shell's times) beside its log.
 proc run_decks {decks limit} {
     global dir
     set ::env(OMP_NUM_THREADS) 1
@@ -220,8 +221,9 @@ proc run_decks {decks limit} {
             set waiting [lrange $waiting 1 end]
             set log [file rootname $deck].log
             set mark $log.status
-            file delete -force $mark
-            exec sh -c {cd "$4" && ngspice -b "$1" > "$2" 2>&1; echo $? > "$3"} sh $deck $log $mark $dir &
+            file delete -force $mark $log.cpu
+            exec sh -c {cd "$4" && ngspice -b "$1" > "$2" 2>&1; status=$?; times > "$2.cpu"; echo $status > "$3"} \
+                sh $deck $log $mark $dir &
             lappend running $deck
         }
         after 2000
@@ -238,8 +240,11 @@ proc run_decks {decks limit} {
                     fail "ngspice stopped before the end of $deck (see $log)"
                 }
                 set usage [spice::usage $log]
-                puts [format "line: %s took %.0f CPU s of analysis, %.0f s wall" [file tail [file rootname $deck]] \
-                    [dict get $usage cpu] [dict get $usage elapsed]]
+                if {[catch {measure::process_cpu [spice::read_file $log.cpu]} cpu]} {
+                    fail "$log.cpu: $cpu"
+                }
+                puts [format "line: %s took %.0f CPU s of analysis, %.0f CPU s in all, %.0f s wall" \
+                    [file tail [file rootname $deck]] [dict get $usage cpu] $cpu [dict get $usage elapsed]]
                 dict set texts $deck $text
             } else {
                 lappend still $deck
@@ -248,6 +253,72 @@ proc run_decks {decks limit} {
         set running $still
     }
     return $texts
+}
+
+# A piece is one part's control lines: dict name front clock bypass control weight, and first where
+# its vectors must be made before any tran of the process. The pieces of one circuit share at most
+# limit processes, the heaviest first to the lightest process, because each process pays the netlist's
+# expansion (40 to 50 CPU s) before its first analysis. Every piece sets its own bypass and
+# frees its plots when done, and its analysis CPU is the step of the running total across it.
+proc run_pieces {stage pieces limit} {
+    set groups [dict create]
+    foreach piece [lsort -real -decreasing -index end [lmap piece $pieces {list $piece [dict get $piece weight]}]] {
+        set piece [lindex $piece 0]
+        dict lappend groups "[dict get $piece front] [dict get $piece clock]" $piece
+    }
+    set decks {}
+    set members [dict create]
+    set count 0
+    dict for {kind group} $groups {
+        lassign $kind front clock
+        set size [expr {min($limit, [llength $group])}]
+        set bins [lrepeat $size {}]
+        set loads [lrepeat $size 0.0]
+        foreach piece $group {
+            set lightest 0
+            for {set k 1} {$k < $size} {incr k} {
+                if {[lindex $loads $k] < [lindex $loads $lightest]} {
+                    set lightest $k
+                }
+            }
+            set bin [lindex $bins $lightest]
+            if {[dict exists $piece first] && [dict get $piece first]} {
+                set bin [linsert $bin 0 $piece]
+            } else {
+                lappend bin $piece
+            }
+            lset bins $lightest $bin
+            lset loads $lightest [expr {[lindex $loads $lightest] + [dict get $piece weight]}]
+        }
+        foreach bin $bins {
+            incr count
+            set name [expr {[llength $bin] == 1 ? [dict get [lindex $bin 0] name] : "${stage}_$count"}]
+            set control {}
+            foreach piece $bin {
+                lappend control "option bypass=[dict get $piece bypass]" {*}[dict get $piece control] \
+                    "echo piece [dict get $piece name] done" "rusage time" "destroy all"
+            }
+            set deck [write_deck $name $front $control [dict get [lindex $bin 0] bypass] $clock]
+            lappend decks $deck
+            dict set members $deck [lmap piece $bin {dict get $piece name}]
+        }
+    }
+    set texts [run_decks $decks $limit]
+    set result [dict create]
+    foreach deck $decks {
+        set text [dict get $texts $deck]
+        set names [dict get $members $deck]
+        if {[catch {measure::piece_cpu $text $names} times]} {
+            fail "[file tail $deck]: $times"
+        }
+        foreach name $names cpu $times {
+            if {[llength $names] > 1} {
+                puts [format "line: %s took %.0f CPU s of analysis" $name $cpu]
+            }
+            dict set result $name $text
+        }
+    }
+    return $result
 }
 
 # reading
@@ -354,33 +425,79 @@ proc search_run {steps table} {
 }
 
 set walk_limit 12
+set code_limit 10
+
+# ph8's residual er (tap8 less tap0, less a period) on the tap0 edge that lock_offsets reads
+proc residual_lines {} {
+    global level
+    set period 2e-9
+    set start [expr {[segment_start $period 8] - 2.5 * $period}]
+    return [list [format "meas tran tz0 when v(tap0)=%g rise=1 td=%.6g" $level $start] \
+        "let tdv = tz0 + [expr {$period / 2}]" "set tds = \"\$&tdv\"" \
+        [format "meas tran tz8 when v(tap8)=%g rise=1 td=\$tds" $level] "let er = tz8 - tz0 - $period"]
+}
+
+# next code run, from ph8's residual: the code where the residual would cross zero between the
+# highest early code ce and the lowest late code cl, or from the one of them that is known (or the
+# lock band's fine 63 in the band search) at about 2.5 ps a code, or mid-band with nothing known.
+# Where the last two runs went the same way, the code is pushed one further, because the detector's
+# own offset moves the turn off zero. The code stays strictly between ce and cl and inside low to high.
+proc next_code_lines {low high} {
+    set slope 2.5e-12
+    return [list "let nx = 31" \
+        "let up = 63" "let eu = eg" "if cl le 63" "let up = cl" "let eu = el" "end" \
+        "if ce ge 0" \
+            "if cl le 63 | gd eq 1" \
+                "if eu gt ee" "let nx = ce + (up - ce) * (0 - ee) / (eu - ee)" "else" "let nx = (ce + cl) / 2" "end" \
+            "else" "let nx = ce - ee / $slope" "end" \
+        "else" "if cl le 63 | gd eq 1" "let nx = up - eu / $slope" "end" "end" \
+        "let nx = floor(nx + 0.5)" \
+        "if same eq 1" "if last eq 1" "let nx = nx - 1" "else" "let nx = nx + 1" "end" "end" \
+        "if nx le ce" "let nx = ce + 1" "end" "if nx ge cl" "let nx = cl - 1" "end" \
+        "if nx lt $low" "let nx = $low" "end" "if nx gt $high" "let nx = $high" "end" \
+        "let cm = nx"]
+}
 
 proc lock_control {} {
-    global vdd sample walk_limit
+    global vdd sample walk_limit code_limit
     set lines {}
     foreach {name value} {blo 0 bhi 15 bm 0 clo 0 chi 63 cm 63 found 0 islate 0 lv 0 md 0 co 0 vb 0
-            lo -1 hi 64 sz 1 dir 0 gap 65} {
+            lo -1 hi 64 sz 1 dir 0 gap 65 ce -1 cl 64 ee 0 el 0 er 0 tdv 0 gd 0 eg 0 nx 0 up 0 eu 0
+            last -1 same 0 done 0} {
         lappend lines "let $name = $value"
     }
+
+    # band search, with the lock band's residual at fine 63 kept where its run settles the band
     lappend lines {*}[vctrl::th_variables cm $vdd] "option bypass=1"
     for {set step 0} {$step < 4} {incr step} {
         lappend lines "let bm = floor((blo + bhi) / 2)" "set bmv = \"\$&bm\"" {*}[band_variables bmv] \
             {*}[search_run 50 ""] "echo search band \$&bm late \$&islate" \
-            "if islate" "let bhi = bm" "else" "let blo = bm + 1" "end"
+            "if islate" "let bhi = bm" "if bm eq blo" {*}[residual_lines] "let gd = 1" "let eg = er" \
+            "echo band \$&bm residual \$&er" "end" \
+            "else" "let blo = bm + 1" "end"
     }
-    lappend lines "option bypass=0" "set bv = \"\$&blo\"" "echo lock band \$bv" {*}[band_variables bv] \
-        "let clo = 0" "let chi = 63"
-    for {set step 0} {$step < 6} {incr step} {
-        lappend lines "let cm = floor((clo + chi) / 2)" {*}[vctrl::th_variables cm $vdd] \
-            {*}[search_run 50 [expr {$sample ? "code$step" : ""}]] \
-            "echo search code \$&cm late \$&islate" \
-            "if islate" "let chi = cm" "else" "let clo = cm" "end"
-    }
+    lappend lines "option bypass=0" "set bv = \"\$&blo\"" "echo lock band \$bv" {*}[band_variables bv]
 
-    # the bisection never runs fine 63, so a sample that was early up to 62 runs it too
+    # Code search on the residual. A sample stops at neighbouring codes or at a band end it has run. A
+    # nominal corner stops as the bisection did, at neighbours, at fine 62 early or at fine 1 late,
+    # because its walk starts above the bracket.
+    set low [expr {$sample ? 0 : 1}]
+    set high [expr {$sample ? 63 : 62}]
+    lappend lines {*}[next_code_lines $low $high]
+    for {set step 0} {$step < $code_limit} {incr step} {
+        lappend lines "if done eq 0" {*}[vctrl::th_variables cm $vdd] \
+            {*}[search_run 50 [expr {$sample ? "code$step" : ""}]] \
+            {*}[residual_lines] "echo search code \$&cm late \$&islate residual \$&er" \
+            "let same = 0" "if islate eq last" "let same = 1" "end" "let last = islate" \
+            "if islate" "let cl = cm" "let el = er" "else" "let ce = cm" "let ee = er" "end" \
+            "let gap = cl - ce" "if gap eq 1" "let done = 1" "end" \
+            "if ce eq $high" "let done = 1" "end" "if cl eq $low" "let done = 1" "end" \
+            "if done eq 0" {*}[next_code_lines $low $high] "end" \
+            "end"
+    }
+    lappend lines "echo code search end \$&done" "let clo = ce" "let chi = cl" \
+        "if ce lt 0" "let clo = 0" "end" "if cl gt 63" "let chi = 63" "end"
     if {$sample} {
-        lappend lines "if chi eq 63" "let cm = 63" {*}[vctrl::th_variables cm $vdd] \
-            {*}[search_run 50 code6] "echo search code \$&cm late \$&islate" "end"
         return $lines
     }
 
@@ -492,14 +609,20 @@ proc lock_figures {text} {
 
 # first runs: the slow end of every band at each frequency, the lock point, the cold start through
 # the corrector
-set lock_deck [write_deck lock direct [lock_control]]
+# The lock piece's weight counts its ten runs of eight periods at 500 MHz and, at a nominal corner,
+# about three walk runs at four times the steps.
+proc piece {name front control weight {bypass 1} {clock pulse}} {
+    return [dict create name $name front $front clock $clock bypass $bypass control $control weight $weight]
+}
+
+set lock_piece [dict merge [piece lock direct [lock_control] [expr {$sample ? 176e-9 : 352e-9}] 0] {first 1}]
 if {$sample} {
-    set texts [run_decks [list $lock_deck] 1]
-    lock_figures [dict get $texts $lock_deck]
+    set texts [run_pieces first [list $lock_piece] 1]
+    lock_figures [dict get $texts lock]
     exit 0
 }
 
-set decks {}
+set pieces [list $lock_piece]
 set transients [dict create]
 foreach frequency $frequencies {
     set segments [list [list 0 63 2 0]]
@@ -508,22 +631,24 @@ foreach frequency $frequencies {
     }
     set name range_[megahertz $frequency]
     dict set transients $name [list $frequency $segments]
-    lappend decks [write_deck $name direct [transient_lines $name $frequency 0.5 $segments] 1]
+    lappend pieces [piece $name direct [transient_lines $name $frequency 0.5 $segments] \
+        [lindex [segment_times [expr {1.0 / $frequency}] $segments] end 1]]
 }
-lappend decks $lock_deck
 
 set cold_frequency 560e6
 set control {}
+set weight 0.0
 foreach duty {0.4 0.6} {
     set name cold_[format %.0f [expr {$duty * 100}]]
     set segments [list [list 0 0 20 5]]
     dict set transients $name [list $cold_frequency $segments]
     lappend control {*}[transient_lines $name $cold_frequency $duty $segments]
+    set weight [expr {$weight + [lindex [segment_times [expr {1.0 / $cold_frequency}] $segments] end 1]}]
 }
-lappend decks [write_deck cold corrected $control 1]
+lappend pieces [piece cold corrected $control $weight]
 
-set texts [run_decks $decks $jobs]
-lock_figures [dict get $texts $lock_deck]
+set texts [run_pieces first $pieces $jobs]
+lock_figures [dict get $texts lock]
 
 set records {}
 foreach frequency $frequencies {
@@ -638,7 +763,7 @@ foreach frequency $frequencies {
 # starts in its first band and code for twice the string's settling time, because a line started from
 # the operating point read fine 0 of its first band 5 ps long at ss_125C_1v71 after eight periods.
 set fine_limit 4
-set decks {}
+set pieces {}
 foreach frequency $frequencies {
     set bands [expr {[dict exists $fine_bands $frequency] ? [dict get $fine_bands $frequency] : {}}]
     set groups {}
@@ -678,11 +803,11 @@ foreach frequency $frequencies {
         }
         set name fine_[megahertz $frequency]_$part
         dict set transients $name [list $frequency $segments]
-        lappend decks [write_deck second_[megahertz $frequency]_$part direct \
-            [transient_lines $name $frequency 0.5 $segments] 1]
+        lappend pieces [piece $name direct [transient_lines $name $frequency 0.5 $segments] \
+            [lindex [segment_times [expr {1.0 / $frequency}] $segments] end 1]]
     }
 }
-run_decks $decks $jobs
+run_pieces second $pieces $jobs
 
 set fine_records {}
 set cold_records {}
@@ -712,7 +837,7 @@ proc percent {duty} {
     return [format %.0f [expr {$duty * 100}]]
 }
 
-set decks {}
+set pieces {}
 foreach frequency $frequencies {
     set period [expr {1.0 / $frequency}]
     set settings [dict create]
@@ -749,14 +874,13 @@ foreach frequency $frequencies {
             set settle 0
         }
     }
-    set control {}
     dict for {start segments} $runs {
         set name live_[megahertz $frequency]_[percent $start]
         dict set transients $name [list $frequency $segments]
         if {[catch {hold_lines $name $frequency $segments} lines]} {
             fail "$name: $lines"
         }
-        lappend control {*}$lines
+        lappend pieces [piece $name direct $lines [lindex [segment_times $period $segments] end 1] 1 pwl]
         set text "band 0 fine 0"
         set previous ""
         foreach segment [lrange $segments 1 end] {
@@ -769,9 +893,8 @@ foreach frequency $frequencies {
         }
         puts "held at [megahertz $frequency] MHz from rest at [percent $start]%: $text"
     }
-    lappend decks [write_deck third_[megahertz $frequency] direct $control 1 pwl]
 }
-run_decks $decks $jobs
+run_pieces third $pieces $jobs
 
 set live_records {}
 dict for {name transient} $transients {

@@ -226,6 +226,24 @@ set handle [open $path w]
 close $handle
 fails "empty table" {measure::read_table $path}
 
+# process CPU from sh's times
+check "children's user and system time" {[near [measure::process_cpu "0m0.010s 0m0.002s\n1m23.400s 0m2.100s\n"] 85.5 1e-9]}
+check "seconds alone" {[near [measure::process_cpu "0m0s 0m0s\n0m7s 0m0.5s"] 7.5 1e-9]}
+fails "shell line only" {measure::process_cpu "0m0.010s 0m0.002s"}
+fails "garbled time" {measure::process_cpu "0m0.010s 0m0.002s\n1:23.4 0m2.1s"}
+fails "no times" {measure::process_cpu ""}
+
+# analysis CPU of each piece of a shared ngspice log
+set log "piece lock done\nTotal analysis time (seconds) = 120.5\nnoise\npiece range_400 done\n\nTotal analysis time (seconds) = 200.0\n"
+set times [measure::piece_cpu $log {lock range_400}]
+check "first piece from zero" {[near [lindex $times 0] 120.5 1e-9]}
+check "second piece as a step" {[near [lindex $times 1] 79.5 1e-9]}
+set swapped [measure::piece_cpu "piece a done\nTotal analysis time (seconds) = 30\npiece b done\nTotal analysis time (seconds) = 100\n" {a b}]
+check "steps in order, 30 then 70" {[lindex $swapped 0] == 30 && [lindex $swapped 1] == 70}
+fails "missing piece" {measure::piece_cpu $log {lock range_500}}
+fails "garbled total" {measure::piece_cpu "piece a done\nTotal analysis time (seconds) = 3x\n" {a}}
+fails "falling total" {measure::piece_cpu "piece a done\nTotal analysis time (seconds) = 30\npiece b done\nTotal analysis time (seconds) = 20\n" {a b}}
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -677,3 +677,43 @@ proc measure::range {from to} {
     }
     return $result
 }
+
+# user plus system seconds of a shell's children, from the second line of sh's times
+# ("1m23.400s 0m2.100s")
+proc measure::process_cpu {text} {
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] != 2} {
+        error "measure: times gave [llength $lines] lines, not 2"
+    }
+    set fields [lindex $lines 1]
+    if {[llength $fields] != 2} {
+        error "measure: garbled times line '$fields'"
+    }
+    set total 0.0
+    foreach field $fields {
+        if {![regexp {^(\d+)m(\d+(?:\.\d+)?)s$} $field -> minutes seconds]} {
+            error "measure: garbled time '$field'"
+        }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
+}
+
+# analysis CPU of each named piece of an ngspice log, in order, where each piece ends with
+# "piece NAME done" and the running total of rusage time
+proc measure::piece_cpu {text names} {
+    set last 0.0
+    set result {}
+    foreach name $names {
+        if {![regexp "(?n)^piece [string map {. \\.} $name] done\\s+^Total analysis time \\(seconds\\) = (\\S+)" $text -> total]
+                || ![string is double -strict $total]} {
+            error "measure: no analysis time after piece $name"
+        }
+        if {$total < $last} {
+            error "measure: analysis time falls from $last to $total at piece $name"
+        }
+        lappend result [expr {$total - $last}]
+        set last $total
+    }
+    return $result
+}
