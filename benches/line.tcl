@@ -546,7 +546,7 @@ proc lock_figures {text} {
     set runs {}
     set names [dict create]
     if {$sample} {
-        set source "bisection"
+        set source "code search"
         set step 0
         foreach {all code late} [regexp -all -inline -line {^search code (\S+) late (\S+)} $text] {
             set code [expr {int(round($code))}]

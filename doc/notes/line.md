@@ -21,7 +21,7 @@ Each transient steps through a list of settings. A setting starts 0.4 T before a
 | Run | Frequency | Settings | Steps a period | Figures |
 |---|---|---|---|---|
 | range | 400, 500 and 560 MHz, one process each | fine 63 in bands 0 to 15, four periods each, judged over the last period, device bypass | 50 | dead settings at each frequency, band assignment for the fine curve |
-| lock | 500 MHz | band bisection on late at fine 63 (4 runs, device bypass), code bisection (6 runs), then at a nominal corner a walk until late turns between two neighbouring codes (at most 12 runs) | 50, walk 200 | tap_error_max_ps |
+| lock | 500 MHz | band bisection on late at fine 63 (4 runs, device bypass), code search on ph8's residual (at most 10 runs), then at a nominal corner a walk until late turns between two neighbouring codes (at most 12 runs) | 50, walk 200 | tap_error_max_ps |
 | cold | 560 MHz | band 0 fine 0 from rest, 40% and 60% input through the corrector at trim 64, 20 periods, judged over the last five, device bypass | 50 | cold_start_ok |
 | second | 400, 500 and 560 MHz, decks of at most four bands | fine curve of the bands given to that frequency, device bypass | 50 | fine_rise_min_ps, band_overlap_min_pct, lock_min_mhz, lock_max_mhz, lead_error_max_ps |
 | third | 400, 500 and 560 MHz, one process each | the live holds, two transients from rest with a pwl clock | 50 | live_settings |
@@ -58,7 +58,9 @@ Each frequency runs two transients, one holding band 0 at fine 0 from rest at 48
 
 live_settings is the smallest ph0-to-ph8 delay, in periods of the frequency where it happened, of any dead setting in the range, fine, hold or cold runs. The delay that a dead setting reads itself is that of a line already losing its edges, so its delay is taken from a record where the same band and code is live (the smallest such reading at its own frequency, or else at another frequency). Without one, the slowest live setting no slower in band and code gives a lower bound, again from its own frequency first. A dead setting's own delay counts only where neither exists. The bench prints which of these sets the figure. Where no setting is dead, the figure is the largest live delay in periods, and at least 1.4.
 
-The lock point is where the phase detector's decision turns, not where the measured delay equals a period, so the detector's offset, the tap buffers' aux_pd inverters and the follower's output impedance are all in tap_error. The decision is the detector's latch (xbbpd.hold) averaged over the last three periods of an eight-period run, which starts in band 0 and switches to the trial setting after two periods. At a nominal corner the walk starts one code above the bisection's bracket at T/200. Until it has seen both decisions it steps away from the decided side, doubling the step up to 16 codes while the decision repeats, and then it halves the gap between the highest early and the lowest late code. A mismatch sample reads its taps at T/50, where the bisection's bracket is the turn itself, so each of its bisection runs writes its taps and no walk follows. The bisection never runs fine 63, so a sample that is early at fine 62 runs fine 63 as well. The two codes around the turn give each tap's offset from tap0, averaged over the two, which places the lock point halfway between them. A band whose every code is early, as at ff_n40C_1v89 where no band reaches one period, keeps the residual of its end code in the tap error, and one whose every code is late keeps that of fine 0. A mismatch sample runs the lock deck alone. Device bypass is set for the four runs of the band search and cleared before the code bisection, because it moves the taps and the decisions near the turn.
+The lock point is where the phase detector's decision turns, not where the measured delay equals a period, so the detector's offset, the tap buffers' aux_pd inverters and the follower's output impedance are all in tap_error. The decision is the detector's latch (xbbpd.hold) averaged over the last three periods of an eight-period run, which starts in band 0 and switches to the trial setting after two periods. The code search at T/50 reads ph8's residual as well as the decision. The residual is the time from tap0's edge to tap8's edge, less a period, on the edge that the taps are read from. Each run goes to the code where the residual would cross zero, interpolated between the highest early and the lowest late code so far, or extrapolated at 2.5 ps a code from whichever of them is known. Before the first code run, the lock band's residual at fine 63 from the band search stands in for a late code, where that run settled the band (with device bypass, which is close enough to aim by). After two runs decided the same way, the next code is moved one further in that direction, because the detector's offset puts the turn a little away from zero residual. Every run starts from the operating point, so its decision and taps do not depend on which runs came before, and the search finds the bisection's turn wherever the decision rises with the code. At tt_025C_1v80 it needs about four code runs against the bisection's six.
+
+At a nominal corner the search stops where the bisection stopped (two neighbouring codes, fine 62 early or fine 1 late), and the walk starts one code above the late code at T/200. Until it has seen both decisions it steps away from the decided side, doubling the step up to 16 codes while the decision repeats, and then it halves the gap between the highest early and the lowest late code. A mismatch sample reads its taps at T/50, where the search's neighbouring codes are the turn itself, so each of its code runs writes its taps and no walk follows. Its search runs fine 0 and fine 63 where it needs them, so a band early at every code ends at fine 63 and one late at every code at fine 0. The two codes around the turn give each tap's offset from tap0, averaged over the two, which places the lock point halfway between them. A band whose every code is early, as at ff_n40C_1v89 where no band reaches one period, keeps the residual of its end code in the tap error, and one whose every code is late keeps that of fine 0. A mismatch sample runs the lock deck alone. Device bypass is set for the four runs of the band search and cleared before the code bisection, because it moves the taps and the decisions near the turn.
 
 Every run of the lock deck costs about the same CPU, so the deck's CPU follows its count of runs. A sample runs 10, or 11 where it needs fine 63, against 12 with the walk that repeated the bisection's two bracket codes, and device bypass takes about a third off each run of the band search. The figures below are the analysis CPU that the bench prints for the lock deck, before (commit 5dc900f) and after (commit 9b32e7c), all from the schematic at tt_025C_1v80 unless named. Both decks gave the same lock band, turn and tap errors, to the printed 0.01 ps, in every run.
 
@@ -77,7 +79,7 @@ The first after figure of the nominal corner and of samples 1 to 4 is from run l
 
 Two more cuts were left out, because they moved decisions. Runs that start in the lock band instead of band 0 were read in plain decks of the bench's circuit with each code held for 12 periods (runs exp/e50, exp/e200, exp/ss200 and exp/s1_nb to exp/s4_nb). At tt such a run reads the taps at T/200 within 0.01 ps of the band-0 run after three periods. At ss_125C_1v71 the detector's latch comes out of the operating point late and stays late for four periods (fine 45 of band 4), so a lock deck with six-period walk runs from the lock band read fines 52, 51, 49 and 45 as late, against a turn between 52 and 53 (run nom_new_ss). At T/50 a sample's decision near its turn can alternate from one period to the next and settle late in the run. Started in the lock band, sample 2 decided fine 57 late at eight periods and sample 4 decided fine 58 early at six, both against the bisection from band 0. Device bypass in every run of a sample's deck moved the turn of sample 3 from fine 55 and 56 to 54 and 55 and its tap error from 11.467 to 14.747 ps (run new_bp/s3), and moved the taps of sample 4 by up to 1.2 ps at the same turn (run new_bp/s4). The band search with bypass gave the same band in every run of the table, but a band whose fine 63 lies within about a picosecond of the turn can be decided the other way.
 
-Decks run side by side, at most two at once (ZEBEL_LINE_JOBS sets the count), because each ngspice process holds 1.2 to 1.6 GB, most of it the expanded netlist. The bench prints the analysis CPU time and wall time of each process.
+The parts of a stage that use one circuit share at most two ngspice processes (ZEBEL_LINE_JOBS sets the count), each running its parts' transients in turn, heaviest part first to the least loaded process, and at most that many processes run at once. Each process holds 1.2 to 1.6 GB, most of it the expanded netlist, and expands the netlist before its first analysis (3 to 8 s with nominal devices, 32 to 85 s with mismatch). The first stage puts the lock deck and the three range runs in two processes and the cold start in a third, and the fine curves and the holds take two processes each, so a corner starts seven processes against 14 before. The lock deck comes first in its process, because its vectors must be made before any tran, and every part frees its plots when done. The bench prints each process's analysis CPU, its CPU in all (user and system time from the shell, which includes the netlist's expansion) and its wall time, and the analysis CPU of each part of a shared process.
 
 ### Runs of the line bench
 
@@ -111,6 +113,48 @@ The CPU of each part against run W, with the simulated time of its decks:
 CPU time on this machine grows with the number of processes beside a run, so the two columns of tt are not a like-for-like comparison of the bench. Device bypass took 20 to 31% off the CPU of a simulated ns in paired runs under the same load (run BX, and the range and cold decks of run F1, the bench at commit 25dbe5c at tt beside up to seven other processes in build/f1_tt: range 334 s against 419 s in run W, cold 65 s against 89 s). The fine curves simulate about as long as before: the ends-only boundary bands save about 100 ns and each deck's start in its own band adds about as much back. The lock-band holds add 214 ns a corner. The bench therefore takes 58 to 85 CPU minutes a corner against the plan's 15 (pending `line_bench_cost`).
 
 The rows need about 3.9 us of line simulation a corner. A fine-curve reading needs one ph0 edge through the line with vctrl settled for about a period, so two or three periods a code, and the rows read 368 codes. The holds are 24 of 20 periods each with their settling, and the range, lock and cold runs add 0.8 us. At 0.7 to 1.0 CPU s a simulated ns that is 45 to 65 CPU minutes. The string's decoder and its 63 kit drivers take 58% of that CPU: a 20 ns transient of the bench's deck at tt took 22.0 CPU s with them and 9.3 s with vdac driven from a source instead (outside the bench, build/exp). About 15 CPU minutes a corner therefore needs a string that is cheaper to simulate, or a reading of the fine curve cheaper than two periods a code that still settles vctrl.
+
+### Cost of a corner and a sample
+
+Where the time goes, from ngspice's own report in the bench's logs and from decks of the bench's circuit run by hand at tt_025C_1v80 beside seven to nine other ngspice processes (build/exp):
+
+| Step | Time | Runs |
+|---|---|---|
+| netlist expansion, nominal devices | 3 to 8 s a process | old_tt, new_tt |
+| netlist expansion, a mismatch sample | 32 to 85 s | new_s1 to new_s3 |
+| operating point of a lock run | 1.9 to 2.4 s | t2 |
+| a lock run of eight periods at T/50 (16.2 ns, about 580 time points) | 12.6 to 16.8 s | t3 |
+| the same run saving five vectors instead of all | 12.8 and 13.8 s | t3 |
+
+At a corner the expansion is small, so sharing processes saves only about 40 s a corner. The rest of a corner's CPU is transient analysis of the readings that the rows need. In a sample the expansion of the mismatch parameters costs a quarter to a third of the sample, once, and only fewer or shorter runs cut the rest. On a loaded machine the analysis time that ngspice prints follows the wall clock more than the CPU. Sample 2's process used 216 s of user and system time in all, expansion included, and printed 223 s of analysis, so the bench now also prints each process's CPU from the shell.
+
+A lock run keeps its eight periods. Band runs cut to six periods and read over their last three decided bands 11, 13 and 14 early and chose band 15, against band 10 at eight periods (sample 1, first try of run new_s1). The fine curve keeps its holds, because a settled code's edges already scatter by about ±0.5 ps from one period to the next (band 8 at fine 0 at 500 MHz read 1670.4 to 1672.3 ps over six edges in run old_tt). A shorter end hold would read another edge and move a band end by about as much, more than the 0.3 ps that lead_error and fine_rise allow.
+
+The first try of the residual search ran fine 63 as its first code in sample 1, because the vector that held the lock band's residual was named ge, which ngspice's control language reads as its greater-or-equal operator. The vector was renamed, and the search then ran fines 48, 50, 51 and 52.
+
+Lock decks and samples, with the old deck (commit 58d91cf) and the new one (commit 718b1ec) at tt_025C_1v80:
+
+| Run | Code runs, old and new | Turn | tap_error_max_ps, old and new | Analysis CPU, old and new | CPU in all, new |
+|---|---|---|---|---|---|
+| nominal (old2_tt beside new_tt) | 6 and 4, then 2 walk runs | fine 53 and 54 | 2.176, 2.176 | 352 s, 247 s | 255 s |
+| sample 1 (old_s1, new_s1) | 6 and 4 | fine 51 and 52 | 8.079, 8.079 | 313 s, 153 s | 217 s |
+| sample 2 (old_s2 beside new_s2) | 6 and 4 | fine 55 and 56 | 10.518, 10.518 | 261 s, 223 s | 216 s |
+| sample 3 (old_s3 beside new_s3) | 6 and 3 | fine 46 and 47 | 9.514, 9.514 | 125 s, 91 s | 126 s (157 s old) |
+
+Each deck gave the same lock band, the same turn and the same tap errors to the printed 0.01 ps. Samples 2 and 3 ran as pairs side by side, sample 3 after the load had fallen to about four processes. Sample 1's old run went beside the old bench and its new run 30 minutes later, so its CPU ratio includes the load. The old CPU in all of sample 3 was read from the process's own accounting while it ran. A sample now runs four band runs and three or four code runs of eight periods. Sample 3 took 91 s of analysis (under the 100 s aimed at) and 126 s in all with 32 s of expansion, and samples 1 and 2 under the heavier load took 153 and 223 s of analysis.
+
+The whole bench at tt_025C_1v80 through `signoff sim signoff/zebel.toml line --corner tt_025C_1v80 --samples 0 --out build/NAME`, schematic with nominal devices: run old_tt is commit 58d91cf from a plain worktree of the same commit, run new_tt is commit 718b1ec with two processes at a time, and run old2_tt is the old bench again with ZEBEL_LINE_JOBS=1, started a minute after new_tt and run beside it. Seven to nine other ngspice processes shared the 8 cores through most of each run. The figures are the analysis CPU that each bench prints:
+
+| Part | old_tt | old2_tt, beside new_tt | new_tt |
+|---|---|---|---|
+| range, three runs | 569 s, three processes | 505 s, three processes | 446 s, one process |
+| cold start | 117 s | 83 s | 126 s |
+| lock | 460 s | 352 s | 247 s, one process |
+| fine curves | 2,345 s, five processes | OLD2FINE | 2,165 s, two processes |
+| holds | 1,262 s, three processes | OLD2HOLDS | 1,012 s, two processes |
+| whole bench | 4,753 s (79 min), 13 processes | OLD2WHOLE | 3,996 s (67 min), seven processes |
+
+The processes of run new_tt used 3,925 s of user and system time in all (65 min). Every line that the two benches print, other than the CPU, is the same in runs old_tt and new_tt: the lock band, walk, turn and tap errors, the range table, the fine curves and their rises, the holds and every figure (tap_error_max_ps 2.176, lock_min_mhz 387.07, lock_max_mhz 840.20, band_overlap_min_pct 21.40, fine_rise_min_ps −0.552, lead_error_max_ps 3.658, live_settings 1.415, cold_start_ok 1). The lock deck's two fewer code runs and the six fewer expansions take about 70 s off a corner (about 2%), which lies inside the spread that the load gives the same part from one run to the next (the cold start took 83 to 126 s across the three runs). The corner therefore still takes about 65 CPU minutes at tt against the 40 aimed at and the plan's 15, and the new bench was not run at ss_125C_1v71 or ff_n40C_1v89.
 
 
 Schematic (transistors with estimated wire loads), nominal devices, through `signoff sim signoff/zebel.toml line --corner CORNER --samples 0 --out build/lb_CORNER` at commit 7ff7b29 (tt with two mismatch samples as well), the three corners side by side with up to four other ngspice processes.
