@@ -137,24 +137,25 @@ Lock decks and samples, with the old deck (commit 58d91cf) and the new one (comm
 | Run | Code runs, old and new | Turn | tap_error_max_ps, old and new | Analysis CPU, old and new | CPU in all, new |
 |---|---|---|---|---|---|
 | nominal (old2_tt beside new_tt) | 6 and 4, then 2 walk runs | fine 53 and 54 | 2.176, 2.176 | 352 s, 247 s | 255 s |
+| ss_125C_1v71, nominal (old_ss_lock beside new_ss_lock) | 6 and 3, then 2 walk runs | fine 52 and 53, band 4 | 2.276, 2.276 | 211 s, 165 s | 206 s (244 s old) |
 | sample 1 (old_s1, new_s1) | 6 and 4 | fine 51 and 52 | 8.079, 8.079 | 313 s, 153 s | 217 s |
 | sample 2 (old_s2 beside new_s2) | 6 and 4 | fine 55 and 56 | 10.518, 10.518 | 261 s, 223 s | 216 s |
 | sample 3 (old_s3 beside new_s3) | 6 and 3 | fine 46 and 47 | 9.514, 9.514 | 125 s, 91 s | 126 s (157 s old) |
 
-Each deck gave the same lock band, the same turn and the same tap errors to the printed 0.01 ps. Samples 2 and 3 ran as pairs side by side, sample 3 after the load had fallen to about four processes. Sample 1's old run went beside the old bench and its new run 30 minutes later, so its CPU ratio includes the load. The old CPU in all of sample 3 was read from the process's own accounting while it ran. A sample now runs four band runs and three or four code runs of eight periods. Sample 3 took 91 s of analysis (under the 100 s aimed at) and 126 s in all with 32 s of expansion, and samples 1 and 2 under the heavier load took 153 and 223 s of analysis.
+Each deck gave the same lock band, the same turn and the same tap errors to the printed 0.01 ps. Samples 2 and 3 ran as pairs side by side, sample 3 after the load had fallen to about four processes. Sample 1's old run went beside the old bench and its new run 30 minutes later, so its CPU ratio includes the load. The ss_125C_1v71 pair ran the lock deck alone with the header that signoff writes for that corner. The old CPU in all of sample 3 and of the ss pair was read from each process's own accounting while it ran. A sample now runs four band runs and three or four code runs of eight periods. Sample 3 took 91 s of analysis (under the 100 s aimed at) and 126 s in all with 32 s of expansion, and samples 1 and 2 under the heavier load took 153 and 223 s of analysis.
 
-The whole bench at tt_025C_1v80 through `signoff sim signoff/zebel.toml line --corner tt_025C_1v80 --samples 0 --out build/NAME`, schematic with nominal devices: run old_tt is commit 58d91cf from a plain worktree of the same commit, run new_tt is commit 718b1ec with two processes at a time, and run old2_tt is the old bench again with ZEBEL_LINE_JOBS=1, started a minute after new_tt and run beside it. Seven to nine other ngspice processes shared the 8 cores through most of each run. The figures are the analysis CPU that each bench prints:
+The whole bench at tt_025C_1v80 through `signoff sim signoff/zebel.toml line --corner tt_025C_1v80 --samples 0 --out build/NAME`, schematic with nominal devices: run old_tt is commit 58d91cf from a plain worktree of the same commit, run new_tt is commit 718b1ec with two processes at a time, and run old2_tt is the old bench again with ZEBEL_LINE_JOBS=1, started a minute after new_tt. Seven to nine other ngspice processes shared the 8 cores through runs old_tt and new_tt. Run old2_tt ran one process at a time, so only its range, lock, cold and first two fine-curve processes ran beside new_tt, and its other fine curves and its holds ran after new_tt had ended, beside three or four other processes. The figures are the analysis CPU that each bench prints:
 
 | Part | old_tt | old2_tt, beside new_tt | new_tt |
 |---|---|---|---|
 | range, three runs | 569 s, three processes | 505 s, three processes | 446 s, one process |
 | cold start | 117 s | 83 s | 126 s |
 | lock | 460 s | 352 s | 247 s, one process |
-| fine curves | 2,345 s, five processes | OLD2FINE | 2,165 s, two processes |
-| holds | 1,262 s, three processes | OLD2HOLDS | 1,012 s, two processes |
-| whole bench | 4,753 s (79 min), 13 processes | OLD2WHOLE | 3,996 s (67 min), seven processes |
+| fine curves | 2,345 s, five processes | 1,616 s, five processes | 2,165 s, two processes |
+| holds | 1,262 s, three processes | 825 s, three processes | 1,012 s, two processes |
+| whole bench | 4,753 s (79 min), 13 processes | 3,381 s (56 min), 13 processes | 3,996 s (67 min), seven processes |
 
-The processes of run new_tt used 3,925 s of user and system time in all (65 min). Every line that the two benches print, other than the CPU, is the same in runs old_tt and new_tt: the lock band, walk, turn and tap errors, the range table, the fine curves and their rises, the holds and every figure (tap_error_max_ps 2.176, lock_min_mhz 387.07, lock_max_mhz 840.20, band_overlap_min_pct 21.40, fine_rise_min_ps −0.552, lead_error_max_ps 3.658, live_settings 1.415, cold_start_ok 1). The lock deck's two fewer code runs and the six fewer expansions take about 70 s off a corner (about 2%), which lies inside the spread that the load gives the same part from one run to the next (the cold start took 83 to 126 s across the three runs). The corner therefore still takes about 65 CPU minutes at tt against the 40 aimed at and the plan's 15, and the new bench was not run at ss_125C_1v71 or ff_n40C_1v89.
+The processes of run new_tt used 3,925 s of user and system time in all (65 min), and those of run old2_tt 3,459 s (58 min, read from each process's own accounting while it ran). Every line that the benches print, other than the CPU, is the same in runs old_tt, old2_tt and new_tt: the lock band, walk, turn and tap errors, the range table, the fine curves and their rises, the holds and every figure (tap_error_max_ps 2.176, lock_min_mhz 387.07, lock_max_mhz 840.20, band_overlap_min_pct 21.40, fine_rise_min_ps −0.552, lead_error_max_ps 3.658, live_settings 1.415, cold_start_ok 1). The lock deck's two fewer code runs and the six fewer expansions take about 70 s off a corner (about 2%), which lies well inside the spread that the load gives the same part from one run to the next (the cold start took 83 to 126 s and the fine curves 1,616 to 2,345 s across the three runs). The corner therefore still takes 56 to 67 CPU minutes at tt, with the load, against the 40 aimed at and the plan's 15, and the new bench was not run at ss_125C_1v71 or ff_n40C_1v89.
 
 
 Schematic (transistors with estimated wire loads), nominal devices, through `signoff sim signoff/zebel.toml line --corner CORNER --samples 0 --out build/lb_CORNER` at commit 7ff7b29 (tt with two mismatch samples as well), the three corners side by side with up to four other ngspice processes.
