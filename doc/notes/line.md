@@ -58,11 +58,11 @@ Each frequency runs two transients, one holding band 0 at fine 0 from rest at 48
 
 live_settings is the smallest ph0-to-ph8 delay, in periods of the frequency where it happened, of any dead setting in the range, fine, hold or cold runs. The delay that a dead setting reads itself is that of a line already losing its edges, so its delay is taken from a record where the same band and code is live (the smallest such reading at its own frequency, or else at another frequency). Without one, the slowest live setting no slower in band and code gives a lower bound, again from its own frequency first. A dead setting's own delay counts only where neither exists. The bench prints which of these sets the figure. Where no setting is dead, the figure is the largest live delay in periods, and at least 1.4.
 
-The lock point is where the phase detector's decision turns, not where the measured delay equals a period, so the detector's offset, the tap buffers' aux_pd inverters and the follower's output impedance are all in tap_error. The decision is the detector's latch (xbbpd.hold) averaged over the last three periods of an eight-period run, which starts in band 0 and switches to the trial setting after two periods. The code search at T/50 reads ph8's residual as well as the decision. The residual is the time from tap0's edge to tap8's edge, less a period, on the edge that the taps are read from. Each run goes to the code where the residual would cross zero, interpolated between the highest early and the lowest late code so far, or extrapolated at 2.5 ps a code from whichever of them is known. Before the first code run, the lock band's residual at fine 63 from the band search stands in for a late code, where that run settled the band (with device bypass, which is close enough to aim by). After two runs decided the same way, the next code is moved one further in that direction, because the detector's offset puts the turn a little away from zero residual. Every run starts from the operating point, so its decision and taps do not depend on which runs came before, and the search finds the bisection's turn wherever the decision rises with the code. At tt_025C_1v80 it needs about four code runs against the bisection's six.
+The lock point is where the phase detector's decision turns, not where the measured delay equals a period, so the detector's offset, the tap buffers' aux_pd inverters and the follower's output impedance are all in tap_error. The decision is the detector's latch (xbbpd.hold) averaged over the last three periods of an eight-period run, which starts in band 0 and switches to the trial setting after two periods. The code search at T/50 reads ph8's residual as well as the decision. The residual is the time from tap0's edge to tap8's edge, less a period, on the edge that the taps are read from. Each run goes to the code where the residual would cross zero, interpolated between the highest early and the lowest late code so far, or extrapolated at 2.5 ps a code from whichever of them is known. Before the first code run, the lock band's residual at fine 63 from the band search stands in for a late code, where that run settled the band (with device bypass, which is close enough to aim by). After two runs decided the same way, the next code is moved one further in that direction, because the detector's offset puts the turn a little away from zero residual. Every run starts from the operating point, so its decision and taps do not depend on which runs came before, and the search finds the bisection's turn wherever the decision rises with the code. It needed three or four code runs against the bisection's six in the runs of the table under Cost of a corner and a sample.
 
 At a nominal corner the search stops where the bisection stopped (two neighbouring codes, fine 62 early or fine 1 late), and the walk starts one code above the late code at T/200. Until it has seen both decisions it steps away from the decided side, doubling the step up to 16 codes while the decision repeats, and then it halves the gap between the highest early and the lowest late code. A mismatch sample reads its taps at T/50, where the search's neighbouring codes are the turn itself, so each of its code runs writes its taps and no walk follows. Its search runs fine 0 and fine 63 where it needs them, so a band early at every code ends at fine 63 and one late at every code at fine 0. The two codes around the turn give each tap's offset from tap0, averaged over the two, which places the lock point halfway between them. A band whose every code is early, as at ff_n40C_1v89 where no band reaches one period, keeps the residual of its end code in the tap error, and one whose every code is late keeps that of fine 0. A mismatch sample runs the lock deck alone. Device bypass is set for the four runs of the band search and cleared before the code bisection, because it moves the taps and the decisions near the turn.
 
-Every run of the lock deck costs about the same CPU, so the deck's CPU follows its count of runs. A sample runs 10, or 11 where it needs fine 63, against 12 with the walk that repeated the bisection's two bracket codes, and device bypass takes about a third off each run of the band search. The figures below are the analysis CPU that the bench prints for the lock deck, before (commit 5dc900f) and after (commit 9b32e7c), all from the schematic at tt_025C_1v80 unless named. Both decks gave the same lock band, turn and tap errors, to the printed 0.01 ps, in every run.
+Every run of the lock deck costs about the same CPU, so the deck's CPU follows its count of runs. At commit 9b32e7c a sample ran 10, or 11 where it needed fine 63, against 12 with the walk that repeated the bisection's two bracket codes, and device bypass takes about a third off each run of the band search. The code search on the residual (commit 718b1ec) brings a sample to seven or eight runs. The figures below are the analysis CPU that the bench prints for the lock deck, before (commit 5dc900f) and after (commit 9b32e7c), all from the schematic at tt_025C_1v80 unless named. Both decks gave the same lock band, turn and tap errors, to the printed 0.01 ps, in every run.
 
 | Lock deck | Before (CPU s) | After (CPU s) | Lock band and turn | tap_error_max_ps |
 |---|---|---|---|---|
@@ -132,7 +132,7 @@ A lock run keeps its eight periods. Band runs cut to six periods and read over t
 
 The first try of the residual search ran fine 63 as its first code in sample 1, because the vector that held the lock band's residual was named ge, which ngspice's control language reads as its greater-or-equal operator. The vector was renamed, and the search then ran fines 48, 50, 51 and 52.
 
-Lock decks and samples, with the old deck (commit 58d91cf) and the new one (commit 718b1ec) at tt_025C_1v80:
+Lock decks and samples from the schematic, with the old deck (commit 58d91cf) and the new one (commit 718b1ec), at tt_025C_1v80 unless named:
 
 | Run | Code runs, old and new | Turn | tap_error_max_ps, old and new | Analysis CPU, old and new | CPU in all, new |
 |---|---|---|---|---|---|
