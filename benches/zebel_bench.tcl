@@ -37,6 +37,8 @@ set step_limit [expr {$period / [spice::env ZEBEL_STEPS_PER_PERIOD 50]}]
 # periods each code of the code scan is held; the string's references take about ten periods to
 # recover from a code step, and the reading window starts eight periods after it
 set code_hold 12
+# periods a part of a split scan holds the setting before its first, from a cold start
+set lead 6
 set dir [spice::env SIGNOFF_DIR [file join $root build $mode $corner]]
 file mkdir $dir
 
@@ -172,9 +174,10 @@ proc choose_preset {} {
         lappend points $band 63
     }
     set started [clock milliseconds]
-    set band_delays [lindex [scan::run_parts $dir bands [line_circuit] [scan::halves $points] $period $vdd -hold 6 \
-        -step $::step_limit] 0]
-    report_time "band scan" $started {bands_1 bands_2}
+    lassign [scan::chunks $points 3 $::lead] parts leads
+    set band_delays [lindex [scan::run_parts $dir bands [line_circuit] $parts $period $vdd -hold 6 \
+        -step $::step_limit -leads $leads] 0]
+    report_time "band scan" $started {bands_1 bands_2 bands_3}
     set top [offsets $band_delays]
     set live {}
     for {set band 0} {$band < 16} {incr band} {
@@ -205,14 +208,19 @@ proc choose_preset {} {
     set codes {0 16 32 40 48 56 63}
     set lock ""
     for {set tries 0} {$lock eq "" && $tries < 2 && $found >= 0} {incr tries} {
+        # the lower half, whose codes lie further apart, runs as two parts, the second led by the
+        # code before its first
         set parts {}
-        foreach part [scan::outward $codes] {
-            lappend parts [concat {*}[lmap code $part {list $found $code}]]
+        set leads {}
+        foreach part [scan::outward $codes] count {2 1} {
+            lassign [scan::chunks [concat {*}[lmap code $part {list $found $code}]] $count $::lead] runs starts
+            lappend parts {*}$runs
+            lappend leads {*}$starts
         }
         set started [clock milliseconds]
         lassign [scan::run_parts $dir codes$found [scan_circuit] $parts $period $vdd -options trtol=1 \
-            -hold $::code_hold -step $::step_limit -probes {v(xtop.clk_div) v(xtop.clk_ctl)}] delays parts
-        report_time "code scan of band $found" $started [list codes${found}_1 codes${found}_2]
+            -hold $::code_hold -step $::step_limit -probes {v(xtop.clk_div) v(xtop.clk_ctl)} -leads $leads] delays parts
+        report_time "code scan of band $found" $started [lmap index {1 2 3} {string cat codes${found}_ $index}]
         set read [dict create]
         foreach code [concat {*}[scan::outward $codes]] delay $delays {
             dict set read $code $delay
@@ -564,17 +572,33 @@ proc print_loop {prefix figures} {
 # its error, the phase detector's decisions as the logic reads them on rising edges of clk_ctl,
 # the pattern and the supply power.
 set cycles_hold 18
-proc lock_cycles_deck {band codes} {
+
+# The codes run as two decks side by side. The second starts cold in the last code of the first,
+# held for a lead that keeps each code's place in the logic cycle of eight reference cycles as in
+# one deck, so the decisions fall on the same edges.
+proc lock_cycles_decks {band codes} {
     global dir period vdd cycles_hold
-    set points {}
-    foreach code $codes { lappend points $band $code }
     set probes {v(d_late) v(d_clk_ctl) v(d_pat2) v(d_pat3) v(d_pat5) v(d_pat6) v(clk_in) i(vdda) i(vddd)}
-    return [scan::write $dir cycles [scan_circuit] $points $period $vdd -options trtol=1 -hold $cycles_hold -cold 1 \
-        -step $::step_limit -probes $probes]
+    set split [expr {([llength $codes] + 1) / 2}]
+    set lead [loop::aligned_lead [expr {$split * $cycles_hold}] 8 4]
+    set jobs {}
+    foreach name {cycles_1 cycles_2} part [list [lrange $codes 0 [expr {$split - 1}]] [lrange $codes [expr {$split - 1}] end]] \
+            start [list {-cold 1} [list -lead $lead]] {
+        set points {}
+        foreach code $part { lappend points $band $code }
+        set job [scan::write $dir $name [scan_circuit] $points $period $vdd -options trtol=1 -hold $cycles_hold \
+            -step $::step_limit -probes $probes {*}$start]
+        dict set job codes [expr {$name eq "cycles_1" ? $part : [lrange $part 1 end]}]
+        dict set job lead [expr {$name eq "cycles_1" ? 0 : $lead}]
+        lappend jobs $job
+    }
+    return $jobs
 }
 
-proc lock_cycles_read {job codes} {
+proc lock_cycles_read {job} {
     global period vdd cycles_hold
+    set codes [dict get $job codes]
+    set lead [dict get $job lead]
     lassign [scan::read $job] delays windows columns
     lassign $columns time tap0 tap4 tap8 late clk_ctl pat2 pat3 pat5 pat6 clk_in vdda_current vddd_current
     set mid [expr {$vdd / 2}]
@@ -585,10 +609,10 @@ proc lock_cycles_read {job codes} {
     set results [dict create]
     set index 0
     foreach code $codes {
-        set from [expr {($index * $cycles_hold + 4) * $period}]
+        set from [expr {($lead + $index * $cycles_hold + 4) * $period}]
         set to [expr {$from + 10 * $period}]
-        set decided [expr {($index * $cycles_hold + 9) * $period}]
-        set changed [expr {($index + 1) * $cycles_hold * $period}]
+        set decided [expr {($lead + $index * $cycles_hold + 9) * $period}]
+        set changed [expr {($lead + ($index + 1) * $cycles_hold) * $period}]
         set decisions {}
         set valid 1
         foreach edge $clocks {
@@ -621,9 +645,9 @@ puts "lock_code = [format %.2f $lock_code]"
 puts "ps_per_code = [format %.3f [expr {$step * 1e12}]]"
 puts "divider_delay_ps = [format %.1f [expr {$divider * 1e12}]]"
 
-# lock held for 32 reference cycles, four logic updates, before the run halts; the locked gear
+# lock held for 16 reference cycles, two logic updates, before the run halts; the locked gear
 # holds the code for thousands of updates, so a longer hold only repeats the same cycles
-set hold [expr {32 * $period}]
+set hold [expr {16 * $period}]
 
 if {$mode eq "loop-full"} {
     set started [clock seconds]
@@ -668,9 +692,11 @@ set started [clock milliseconds]
 set residual [fit $fitted $table $codes $offsets $divider]
 report_time fit $started {fit_check1 fit_check2 fit_check3}
 puts "fit_residual_ps = [format %.2f [expr {$residual * 1e12}]]"
-set cycles_job [lock_cycles_deck $band $cycle_codes]
-set jobs [list [closed_loop settle $band $code $hold [settle_circuit $fitted]] \
-    [list [dict get $cycles_job deck] [dict get $cycles_job log] 0]]
+set cycles_jobs [lock_cycles_decks $band $cycle_codes]
+set jobs [list [closed_loop settle $band $code $hold [settle_circuit $fitted]]]
+foreach job $cycles_jobs {
+    lappend jobs [list [dict get $job deck] [dict get $job log] 0]
+}
 # the enable cycle costs about 25 CPU minutes, so it runs only when ZEBEL_ENABLE_CYCLE is 1
 # (make enable-cycle), outside CI
 set enable_case [expr {[spice::env ZEBEL_ENABLE_CYCLE 0] eq "1"}]
@@ -679,7 +705,7 @@ if {$enable_case} {
 }
 set started [clock milliseconds]
 spice::run_parallel $jobs
-report_time "settling and transistor runs" $started [expr {$enable_case ? {settle cycles enable} : {settle cycles}}]
+report_time "settling and transistor runs" $started [concat settle cycles_1 cycles_2 [expr {$enable_case ? "enable" : ""}]]
 if {$enable_case} {
     enable_cycle_figures
 }
@@ -689,7 +715,13 @@ print_loop "settle_" $figures
 puts "settle_static_error_ps = [format %.2f [expr {[dict get $figures static] * 1e12}]]"
 set final [dict get $figures final_code]
 
-lassign [lock_cycles_read $cycles_job $cycle_codes] results counts
+set results [dict create]
+set counts {}
+foreach job $cycles_jobs {
+    lassign [lock_cycles_read $job] part part_counts
+    set results [dict merge $results $part]
+    lappend counts {*}$part_counts
+}
 set scan_reading [lindex $offsets [lsearch -exact $codes $check]]
 if {[scan::dead [dict get $results $check delay]]} {
     error "the transistor run finds fine $check dead, which the scan read at [format %.2f [expr {$scan_reading * 1e12}]] ps"

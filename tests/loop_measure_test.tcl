@@ -134,4 +134,14 @@ check::near "plant settling" [dict get $plant settle_settling_time_ns] 295.4 1e-
 check::equal "plant codes" $rows {{32 -53.40} {48 -16.20} {63 29.30}}
 check::fails "plant offsets missing" {loop::plant_text tt 2e-9 10 34 53.8 2.8e-12 {32 48} {-53.4e-12} 295e-9} {one offset}
 
+# lead of a second deck: 54 periods into one run is 6 into a logic cycle of 8, 36 is 4
+check::equal "lead after three codes" [loop::aligned_lead 54 8 4] 6
+check::equal "lead after two codes" [loop::aligned_lead 36 8 4] 4
+check::equal "lead after one code, lengthened" [loop::aligned_lead 18 8 4] 10
+check::equal "lead on a whole cycle" [loop::aligned_lead 16 8 4] 8
+check::equal "no least" [loop::aligned_lead 16 8 0] 0
+check::fails "fractional periods" {loop::aligned_lead 5.5 8 4} {whole number}
+check::fails "garbled least" {loop::aligned_lead 54 8 x} {whole number}
+check::fails "empty cycle" {loop::aligned_lead 54 0 4} {one or more}
+
 check::finish

@@ -186,7 +186,44 @@ spice::write_file [dict get $job table] [join [lrange $rows 0 6000] "\n"]
 check::fails "table cut short" {scan::read $job} {ends at 30.000 ns}
 file delete [dict get $job table]
 check::fails "missing table" {scan::read $job} {no waveform table}
+
+# a lead: the first setting held 6 periods from zero and not read, then each setting 12 periods
+lassign [scan::schedule {10 32 10 16 10 0} 2e-9 12 0 6] changes windows stop
+check::equal "lead changes" [llength $changes] 9
+check::near "lead from zero" [lindex $changes 0] 0.0 1e-18
+check::equal "lead setting" [lrange $changes 1 2] {10 32}
+check::near "first read setting after the lead" [lindex $changes 3] 12e-9 1e-18
+check::equal "one window a read setting" [llength $windows] 4
+check::near "first window after the lead" [lindex $windows 0] 28e-9 1e-18
+check::near "second window end" [lindex $windows 3] 56e-9 1e-18
+check::near "lead stop" $stop 60e-9 1e-18
+check::equal "lead starts in its own band" [lmap v [scan::levels th20 $changes 32] {format %g $v}] {0 1 0 1 1.2e-08 0 3.6e-08 0}
+check::equal "lead, cold flag ignored" [scan::schedule {10 32 10 16} 2e-9 12 1 6] [scan::schedule {10 32 10 16} 2e-9 12 0 6]
+check::fails "lead alone" {scan::schedule {10 32} 2e-9 12 0 6} {setting after it}
+check::fails "garbled lead" {scan::schedule {10 32 10 16} 2e-9 12 0 x} {whole number}
+check::fails "negative lead" {scan::schedule {10 32 10 16} 2e-9 12 0 -2} {whole number}
+set job [scan::write $directory led "* no circuit" {10 32 10 16 10 0} 2e-9 1.8 -hold 12 -lead 6]
+check::equal "written lead windows" [llength [dict get $job windows]] 4
+check::near "written lead stop" [dict get $job stop] 60e-9 1e-18
+check::fails "lead with holds" {scan::write $directory led "* no circuit" {10 32 10 16} 2e-9 1.8 -holds {12 12} -lead 6} {not with -holds}
 file delete -force $directory
+
+# runs as even as possible, the first the longest, each after the first led by the setting before
+set bands {}
+for {set band 0} {$band < 16} {incr band} { lappend bands $band 63 }
+lassign [scan::chunks $bands 3 6] runs leads
+check::equal "run sizes, leads counted" [lmap run $runs {expr {[llength $run] / 2}}] {6 6 6}
+check::equal "second run led by band 5" [lrange [lindex $runs 1] 0 3] {5 63 6 63}
+check::equal "third run ends at band 15" [lrange [lindex $runs 2] end-1 end] {15 63}
+check::equal "leads" $leads {0 6 6}
+lassign [scan::chunks {10 40 10 32 10 16 10 0} 2 6] runs leads
+check::equal "pairs outward" $runs {{10 40 10 32} {10 32 10 16 10 0}}
+check::equal "pair leads" $leads {0 6}
+check::equal "one run" [scan::chunks {10 48 10 56 10 63} 1 6] {{{10 48 10 56 10 63}} 0}
+check::equal "odd count" [lindex [scan::chunks {1 0 2 0 3 0 4 0 5 0} 2 4] 0] {{1 0 2 0 3 0} {3 0 4 0 5 0}}
+check::fails "too many runs" {scan::chunks {10 40 10 32} 3 6} {cannot cut}
+check::fails "no runs" {scan::chunks {10 40 10 32} 0 6} {cannot cut}
+check::fails "garbled points" {scan::chunks {10 40 10} 1 6} {pairs}
 
 # halves for two runs side by side, the first the longer
 check::equal "even halves" [scan::halves {0 63 1 63 2 63 3 63}] {{0 63 1 63} {2 63 3 63}}

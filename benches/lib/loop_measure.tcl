@@ -235,6 +235,24 @@ proc loop::drops_after_rise {times values level} {
     return $drops
 }
 
+# shortest lead of at least least periods that ends on the same phase of a logic cycle of cycle
+# periods as the first periods of one run
+proc loop::aligned_lead {periods cycle least} {
+    foreach {name value} [list periods $periods cycle $cycle least $least] {
+        if {![string is integer -strict $value] || $value < 0} {
+            error "$name must be a whole number of periods, got '$value'"
+        }
+    }
+    if {$cycle < 1} {
+        error "a logic cycle holds one or more periods"
+    }
+    set lead [expr {$periods % $cycle}]
+    while {$lead < $least} {
+        incr lead $cycle
+    }
+    return $lead
+}
+
 # the line and settling run as the phase-domain model reads them, one key and value a line; each
 # scanned code of the lock band gives its ph0-to-ph8 delay less one period, negative when early
 proc loop::plant_text {corner period band preset lock step codes offsets settling} {

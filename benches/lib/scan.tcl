@@ -40,15 +40,29 @@ proc scan::check_points {points} {
     }
 }
 
-proc scan::schedule {points period hold {cold 0}} {
+# With a lead of N periods the first setting is held N periods from a cold start and not read, so
+# that a schedule split into parts can start where the one before it left off.
+proc scan::schedule {points period hold {cold 0} {lead 0}} {
     variable start_periods
     scan::check_points $points
     if {$hold < 6} {
         error "a setting must be held at least 6 periods"
     }
-    set time [expr {$cold ? 0.0 : $start_periods * $period}]
+    if {![string is integer -strict $lead] || $lead < 0} {
+        error "a lead is a whole number of periods, got '$lead'"
+    }
     set changes {}
     set windows {}
+    if {$lead > 0} {
+        if {[llength $points] < 4} {
+            error "a lead needs a setting after it"
+        }
+        lappend changes 0.0 {*}[lrange $points 0 1]
+        set points [lrange $points 2 end]
+        set time [expr {$lead * $period}]
+    } else {
+        set time [expr {$cold ? 0.0 : $start_periods * $period}]
+    }
     foreach {band fine} $points {
         lappend changes $time $band $fine
         set time [expr {$time + $hold * $period}]
@@ -206,14 +220,18 @@ proc scan::run {dir name circuit points period vdd args} {
 }
 
 # the deck of a scan, written but not run, for runs side by side with spice::run_parallel; -holds
-# gives each setting a hold of its own (scan::plan), with -settle and -read placing its window
+# gives each setting a hold of its own (scan::plan), with -settle and -read placing its window, and
+# -lead holds the first setting that many periods unread (scan::schedule)
 proc scan::write {dir name circuit points period vdd args} {
-    array set opt {-options "" -hold 6 -holds {} -settle 2 -read 1 -probes {} -step "" -cold 0}
+    array set opt {-options "" -hold 6 -holds {} -settle 2 -read 1 -probes {} -step "" -cold 0 -lead 0}
     array set opt $args
     if {[llength $opt(-holds)]} {
+        if {$opt(-lead) != 0} {
+            error "a lead goes with one hold for every setting, not with -holds"
+        }
         lassign [scan::plan $points $period $opt(-holds) $opt(-settle) $opt(-read) $opt(-cold)] changes windows stop
     } else {
-        lassign [scan::schedule $points $period $opt(-hold) $opt(-cold)] changes windows stop
+        lassign [scan::schedule $points $period $opt(-hold) $opt(-cold) $opt(-lead)] changes windows stop
     }
     set step [expr {$opt(-step) eq "" ? $period / 50 : $opt(-step)}]
     set lines [list "* zebel line scan $name" $circuit]
@@ -247,15 +265,24 @@ proc scan::read {job} {
 }
 
 # A schedule split into parts, one transient each, run side by side; returns the delays of every
-# setting in order and the columns of each part
+# setting in order and the columns of each part. -leads gives each part its lead in periods.
 proc scan::run_parts {dir name circuit parts period vdd args} {
+    set leads {}
+    if {[dict exists $args -leads]} {
+        set leads [dict get $args -leads]
+        dict unset args -leads
+        if {[llength $leads] != [llength $parts]} {
+            error "run_parts takes one lead a part, got [llength $leads] for [llength $parts] parts"
+        }
+    }
     set jobs {}
     set index 0
-    foreach points $parts {
+    foreach points $parts lead $leads {
         if {![llength $points]} {
             continue
         }
-        lappend jobs [scan::write $dir ${name}_[incr index] $circuit $points $period $vdd {*}$args]
+        set more [expr {$lead eq "" ? {} : [list -lead $lead]}]
+        lappend jobs [scan::write $dir ${name}_[incr index] $circuit $points $period $vdd {*}$args {*}$more]
     }
     spice::run_parallel [lmap job $jobs {list [dict get $job deck] [dict get $job log] 0}]
     set delays {}
@@ -284,4 +311,25 @@ proc scan::outward {codes} {
     set codes [lsort -integer $codes]
     set split [expr {([llength $codes] + 1) / 2}]
     return [list [lreverse [lrange $codes 0 [expr {$split - 1}]]] [lrange $codes $split end]]
+}
+
+# an ordered part cut into count runs as even as possible, the first the longest, each run after
+# the first led by the setting before it; returns the runs and their leads, zero for the first
+proc scan::chunks {points count lead} {
+    scan::check_points $points
+    set settings [expr {[llength $points] / 2}]
+    if {![string is integer -strict $count] || $count < 1 || $count > $settings} {
+        error "cannot cut $settings settings into '$count' runs"
+    }
+    set runs {}
+    set leads {}
+    set first 0
+    for {set index 0} {$index < $count} {incr index} {
+        set size [expr {($settings - $first + $count - $index - 1) / ($count - $index)}]
+        set from [expr {2 * max(0, $first - ($index > 0))}]
+        lappend runs [lrange $points $from [expr {2 * ($first + $size) - 1}]]
+        lappend leads [expr {$index > 0 ? $lead : 0}]
+        incr first $size
+    }
+    return [list $runs $leads]
 }
