@@ -208,19 +208,16 @@ proc choose_preset {} {
     set codes {0 16 32 40 48 56 63}
     set lock ""
     for {set tries 0} {$lock eq "" && $tries < 2 && $found >= 0} {incr tries} {
-        # the lower half, whose codes lie further apart, runs as two parts, the second led by the
-        # code before its first
+        # The code scan stays in two parts. A third, led by fine 32, moved fine 16 by 0.12 ps, and the
+        # fit passed that on as up to 3 ps at the lock point, which moved the settling figures.
         set parts {}
-        set leads {}
-        foreach part [scan::outward $codes] count {2 1} {
-            lassign [scan::chunks [concat {*}[lmap code $part {list $found $code}]] $count $::lead] runs starts
-            lappend parts {*}$runs
-            lappend leads {*}$starts
+        foreach part [scan::outward $codes] {
+            lappend parts [concat {*}[lmap code $part {list $found $code}]]
         }
         set started [clock milliseconds]
         lassign [scan::run_parts $dir codes$found [scan_circuit] $parts $period $vdd -options trtol=1 \
-            -hold $::code_hold -step $::step_limit -probes {v(xtop.clk_div) v(xtop.clk_ctl)} -leads $leads] delays parts
-        report_time "code scan of band $found" $started [lmap index {1 2 3} {string cat codes${found}_ $index}]
+            -hold $::code_hold -step $::step_limit -probes {v(xtop.clk_div) v(xtop.clk_ctl)}] delays parts
+        report_time "code scan of band $found" $started [list codes${found}_1 codes${found}_2]
         set read [dict create]
         foreach code [concat {*}[scan::outward $codes]] delay $delays {
             dict set read $code $delay
