@@ -224,6 +224,7 @@ check::equal "odd count" [lindex [scan::chunks {1 0 2 0 3 0 4 0 5 0} 2 4] 0] {{1
 check::fails "too many runs" {scan::chunks {10 40 10 32} 3 6} {cannot cut}
 check::fails "no runs" {scan::chunks {10 40 10 32} 0 6} {cannot cut}
 check::fails "garbled points" {scan::chunks {10 40 10} 1 6} {pairs}
+check::fails "a lead short" {scan::run_parts [pwd] none "* no circuit" {{0 63 1 63} {1 63 2 63}} 2e-9 1.8 -leads {0}} {one lead a part}
 
 # halves for two runs side by side, the first the longer
 check::equal "even halves" [scan::halves {0 63 1 63 2 63 3 63}] {{0 63 1 63} {2 63 3 63}}

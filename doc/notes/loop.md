@@ -10,7 +10,7 @@ The band scan and the code scan disagree by up to about 30 ps at the same band a
 
 With the logic in d_cosim, the operating point first failed to converge, because every output of the logic was unknown at time zero and the bridges drove all logic inputs of the top level to mid-supply. Unknown outputs now take their reset values, and the operating point converges by gmin stepping.
 
-The closed loop on transistors first ran at about 7.4 CPU seconds a simulated ns, because its decks set neither one thread nor KLU, and the 1.1 us run it was sized for did not finish in its time limit. Every deck of the loop bench now runs with `set num_threads=1` and `.options klu`, and the closed loop halts itself: a stop condition on the lock flag pauses the run, a second one ends it 32 reference cycles later, and a run that never locks ends at 800 ns. With the logic in d_cosim ngspice still lowers trtol to 1, and the deck of 2,004 MOSFETs (1,994 in zebel_top and the bench's clkbuf_4), 144 res_high_po and 113 cap_mim_m3_1 costs about 3.4 CPU s a simulated ns at tt_025C_1v80 run outside signoff on an idle machine (run L of an earlier release), and about 5.3 under signoff's ngspice settings in CI (run B of an earlier release). A pause shows in the log as "simulation interrupted", so the bench's run procedure accepts that message only as often as a stop condition was met.
+The closed loop on transistors first ran at about 7.4 CPU seconds a simulated ns, because its decks set neither one thread nor KLU, and the 1.1 us run it was sized for did not finish in its time limit. Every deck of the loop bench now runs with `set num_threads=1` and `.options klu`, and the closed loop halts itself: a stop condition on the lock flag pauses the run, a second one ends it 16 reference cycles later (32 before the change in Critical path), and a run that never locks ends at 800 ns. With the logic in d_cosim ngspice still lowers trtol to 1, and the deck of 2,004 MOSFETs (1,994 in zebel_top and the bench's clkbuf_4), 144 res_high_po and 113 cap_mim_m3_1 costs about 3.4 CPU s a simulated ns at tt_025C_1v80 run outside signoff on an idle machine (run L of an earlier release), and about 5.3 under signoff's ngspice settings in CI (run B of an earlier release). A pause shows in the log as "simulation interrupted", so the bench's run procedure accepts that message only as often as a stop condition was met.
 
 The lock detector first waited for the whole 16-update window after the first reversal. It now passes at the window's fourth reversal, which at a dither of one code an update is four updates after the first reversal, and saves about 12 logic cycles of the closed loop.
 
@@ -61,11 +61,11 @@ The bench took 1,783 s of wall time beside two to four other ngspice processes. 
 
 The full transistor closed loop needed about 50 CPU minutes at tt_025C_1v80 and 41 at ss_125C_1v71 in an earlier CI run (first-cut line), and about 30 at tt on the present line (run K below), at the 30 minutes a corner past which the specification's two-run form serves. The loop bench therefore runs two runs in its place, and `make loop-full CORNER=...` runs the whole transistor loop outside signoff.
 
-The bench first reads the line. The band scan holds fine 63 in each band on the line with its corrector, splitter, bias, string and follower, and only proposes the band. The code scan then reads seven codes of that band (fine 0, 16, 32, 40, 48, 56 and 63) on the whole top level at trtol 1 and the loop's largest step, with every logic output held by piecewise-linear sources, so it sees the same devices and time steps as the closed loop. It runs as two transients side by side, each outward from the middle of the band (fine 40, 32, 16 and 0, then fine 48, 56 and 63), and holds each code 12 periods, so that its window holds the ph0 edges eight to ten periods after the change (see Scan agreement). The band scan also runs in two halves side by side. Both scans come from one procedure (benches/lib/scan.tcl), which the model bench uses too.
+The bench first reads the line. The band scan holds fine 63 in each band on the line with its corrector, splitter, bias, string and follower, and only proposes the band. The code scan then reads seven codes of that band (fine 0, 16, 32, 40, 48, 56 and 63) on the whole top level at trtol 1 and the loop's largest step, with every logic output held by piecewise-linear sources, so it sees the same devices and time steps as the closed loop. It runs as two transients side by side, each outward from the middle of the band (fine 40, 32, 16 and 0, then fine 48, 56 and 63), and holds each code 12 periods, so that its window holds the ph0 edges eight to ten periods after the change (see Scan agreement). The band scan runs in three parts side by side: bands 0 to 5, then bands 6 to 10 led by band 5, then bands 11 to 15 led by band 10. A led part starts cold in the setting before its first and holds it six periods unread, so that every band but band 0 follows a step from the band below, as in one run. Both scans come from one procedure (benches/lib/scan.tcl), which the model bench uses too.
 
 The settling run is the closed loop with the logic in d_cosim on the loop's own path: the transistor phase detector, sampler, bias, string and follower, and a line and divider fitted to the code scan. The fitted line is eight equal behavioural cells whose delay follows vctrl through the scanned codes, and the fitted divider has the transistor divider's delay. The fit is checked against the scan at every scanned code in a run of the fitted line alone and corrected twice, and the worst difference left is printed as fit_residual_ps. The corrector, splitter, sense, comparator, monitor, multiplexers and interpolator carry no signal into the loop from a preset and are left out of this run.
 
-Beside it, the transistor run holds the top level at six codes of the lock band from a cold start, ten reference cycles each after four to settle: a scanned code at least 12 ps early, the two codes about the scan's lock point and one on each side of them, and a code about 12 ps late (fine 63 where the band ends sooner). It shows the divider's count of eight reference cycles, the phase detector's decisions as the logic reads them, the pattern, and the error and supply power at each code. The bench prints locked = 1 only when the settling run holds lock, the count is right, every decision where the error lies beyond 4 ps (four times the detector's nominal offset) has the sign that corrects it, both signs are shown, and the pattern is valid at the code where the settling run holds lock. The static phase error and the power are the transistor run's, at that code. The first code's reading is compared with the code scan's reading of the same setting (scan_hold_difference_ps, project row scan_hold_agreement, at most 1 ps). That code is the largest scanned code at least 12 ps early that the scan stepped to, never the first code of a half, which the scan reads as if held from a cold start (fine 32 at the tt lock point).
+Beside it, the transistor run holds the top level at six codes of the lock band, ten reference cycles each after four to settle, in two decks side by side: a scanned code at least 12 ps early, the two codes about the scan's lock point and one on each side of them, and a code about 12 ps late (fine 63 where the band ends sooner). It shows the divider's count of eight reference cycles, the phase detector's decisions as the logic reads them, the pattern, and the error and supply power at each code. The bench prints locked = 1 only when the settling run holds lock, the count is right, every decision where the error lies beyond 4 ps (four times the detector's nominal offset) has the sign that corrects it, both signs are shown, and the pattern is valid at the code where the settling run holds lock. The first deck starts cold in the first code and runs the first three codes. The second starts cold in the third code, holds it for a lead of six periods (54 periods less six logic cycles), and runs the last three, so that every code starts at the same point of the logic cycle as in one deck and its decisions are read on the same edges. Both decks start the divider in the same state, and its first rising edge of clk_ctl falls at 2.88 ns in each (run N1 below). The static phase error and the power are the transistor run's, at that code. The first code's reading is compared with the code scan's reading of the same setting (scan_hold_difference_ps, project row scan_hold_agreement, at most 1 ps). That code is the largest scanned code at least 12 ps early that the scan stepped to, never the first code of a half, which the scan reads as if held from a cold start (fine 32 at the tt lock point).
 
 ## Full transistor closed loop
 
@@ -149,7 +149,23 @@ The changes, each judged by these runs:
 - The logic reaches the preset in about 34 ns rather than 99 ns (see the preset writer above), so the first update comes at 66 ns rather than about 130 ns. In run tt2 the settling run read its preset 50.9 ps early, locked 416 ns after its first update and stopped at 545.9 ns. In run tt1 the bias was still starting when the preset loaded, so that run's settling figures are not valid, though its times are.
 - The settling deck saves only the vectors it writes (.save), and the kit inverters on logic outputs that reach nothing in it (mode, band, trim, edge and interpolator selects) are left out. Its cost was 2.45 CPU s a simulated ns in run tt2 against about 2.5 before, which is within the spread of a loaded machine.
 
-The settling run is still the longest part, at about two thirds of the bench. The bench took 33 minutes on a machine loaded past its 8 cores, short of the 30 aimed at. The time steps and trtol of every run are unchanged, as are the settling run's stop on the lock flag plus 32 reference cycles and its limit of 800 ns.
+The settling run is still the longest part, at about two thirds of the bench. The bench took 33 minutes on a machine loaded past its 8 cores, short of the 30 aimed at. The time steps and trtol of every run are unchanged, as were the settling run's stop on the lock flag plus 32 reference cycles and its limit of 800 ns.
+
+## Critical path
+
+The bench's parts run one after another: the vctrl table, the band scan, the code scan, the fit and the logic library, then the settling run beside the transistor run. Each part lasts as long as its longest deck, and the settling run is about two thirds of the whole. Its length is set by the loop itself (preset load at about 34 ns, first update 32 ns later, lock flagged about 416 ns after that), and its cost by its circuit, trtol 1 and the 40 ps step, none of which changed here. Three changes shorten the path without changing what is read:
+
+- The band scan runs in three parts rather than two (bands 0 to 5, 6 to 10 and 11 to 15, the later two led by the band below). Its longest deck falls from 100 to 76 simulated ns. Its readings moved by at most 0.8 ps (band 12), and it chose band 10 as before.
+- The settling run ends 16 reference cycles after the lock flag rises rather than 32. After the flag the locked gear holds the code, so the last 16 cycles repeated the first. Cut at 16 cycles, run B0's settling run gives the same settling time (314.8 ns), lock time and held code, and its static error over the hold moves from 2.81 to 3.12 ps. The settling run is 32 ns shorter.
+- The transistor run is two decks side by side (Two-run form), 108 and 120 simulated ns rather than one of 216 ns. The lead adds 12 ns and one operating point. This part is shorter than the settling run at tt_025C_1v80 either way, so the split does not shorten the path there. It keeps the transistor run off the path where the settling run is the shorter of the two, as at ff_n40C_1v89 in run LF.
+
+Run B0 is `signoff sim signoff/zebel.toml loop --corner tt_025C_1v80 --samples 0 --out build/base` in a worktree of commit 58d91cf, the bench before these changes. Run N2 is the same command at commit NEWCOMMIT (`--out build/new2`), started after run B0 had ended. Both are schematic runs. Other work kept the load average at 8 to 10 through both, so their times compare, though not exactly. Time points and simulated time do not depend on the load.
+
+TABLE
+
+Wall times unless marked CPU, which is ngspice's analysis time. Under a load of 8 to 12 the analysis CPU of a deck rose by up to 75% over the same deck at a load of 8 (the band scan in runs N1 and N2), so CPU minutes from loaded runs compare only at equal load. Time points are the better measure of the work.
+
+The code scan could not be split further. Run N1 (commit a5d9b80, `--out build/new1`) read the lower half in two parts, fine 40 and 32, then fine 16 and 0 led by fine 32, which took its longest deck from 100 to 76 simulated ns. Fine 16 then read 0.12 ps later, because it no longer followed what was left of the step from fine 40, and fine 0 0.03 ps later. Every other scan reading, the preset and the lock point were unchanged. The fit, which corrects the fitted line three times against its own time-stepped readings, turned those changes into fitted delays that differ by up to 0.4 ps a cell (3.2 ps over the line at fine 56). The settling run then read its preset 51.86 ps early rather than 50.51 ps, settled in 310.8 ns rather than 314.8 ns, and settling_error_pct moved from 8.5 to 7.3. The code scan therefore stays in two parts, and run N2 repeats run B0's scan readings exactly. A change to any code scan reading, however small, will move the settling figures by about this much.
 
 ## Scan agreement
 
