@@ -159,11 +159,36 @@ The bench's parts run one after another: the vctrl table, the band scan, the cod
 - The settling run ends 16 reference cycles after the lock flag rises rather than 32. After the flag the locked gear holds the code, so the last 16 cycles repeated the first. Cut at 16 cycles, run B0's settling run gives the same settling time (314.8 ns), lock time and held code, and its static error over the hold moves from 2.81 to 3.12 ps. The settling run is 32 ns shorter.
 - The transistor run is two decks side by side (Two-run form), 108 and 120 simulated ns rather than one of 216 ns. The lead adds 12 ns and one operating point. This part is shorter than the settling run at tt_025C_1v80 either way, so the split does not shorten the path there. It keeps the transistor run off the path where the settling run is the shorter of the two, as at ff_n40C_1v89 in run LF.
 
-Run B0 is `signoff sim signoff/zebel.toml loop --corner tt_025C_1v80 --samples 0 --out build/base` in a worktree of commit 58d91cf, the bench before these changes. Run N2 is the same command at commit NEWCOMMIT (`--out build/new2`), started after run B0 had ended. Both are schematic runs. Other work kept the load average at 8 to 10 through both, so their times compare, though not exactly. Time points and simulated time do not depend on the load.
+Run B0 is `signoff sim signoff/zebel.toml loop --corner tt_025C_1v80 --samples 0 --out build/base` in a worktree of commit 58d91cf, the bench before these changes. Run N2 is the same command at commit 07a27b4 (`--out build/new2`), started 34 minutes after run B0 had ended. Both are schematic runs. Other work held the load average at about 7 to 10 through run B0 and through run N2's scans, but it fell to 3 to 6 during run N2's settling and transistor runs, so run N2's times there are flattered. Time points and simulated time do not depend on the load, and on those the longest decks in a row fall from 54,943 to 51,635 points (6%) and the bench as a whole from 81,341 to 80,501 points, the fit left out.
 
-TABLE
+| Part, longest deck | Run B0 | Run N2 |
+|---|---|---|
+| band scan | 100 ns, 3,403 points, 126 s (224 s CPU in two decks) | 76 ns, 2,522 points, 96 s (262 s CPU in three decks) |
+| code scan | 100 ns, 8,199 points, 480 s (801 s CPU in two decks) | the same decks, 400 s (697 s CPU) |
+| fit | 3 s | 3 s |
+| settling run | 545.9 ns, 43,341 points, 1,173 s (1,169 s CPU) | 513.9 ns, 40,914 points, 914 s (912 s CPU) |
+| transistor run | 216 ns, 17,077 points, 973 s (967 s CPU) | 108 and 120 ns, 8,624 and 9,361 points, 516 s (983 s CPU in two decks) |
+| whole bench | 1,804 s, 52.7 CPU min | 1,436 s, 47.6 CPU min |
 
-Wall times unless marked CPU, which is ngspice's analysis time. Under a load of 8 to 12 the analysis CPU of a deck rose by up to 75% over the same deck at a load of 8 (the band scan in runs N1 and N2), so CPU minutes from loaded runs compare only at equal load. Time points are the better measure of the work.
+Wall times unless marked CPU, which is ngspice's analysis time, summed over every deck but the vctrl table for the whole bench. The same deck costs more CPU on a busier machine. bands_1 took 146 s of CPU in run N1 at a load of about 11 and 87 s in run N2 at about 7.5, so CPU minutes from loaded runs compare only at equal load, and time points are the better measure of the work.
+
+The figures of the two runs, tt_025C_1v80:
+
+| Figure | Run B0 | Run N2 |
+|---|---|---|
+| band, preset code, lock point, step (ps a code) | 10, 33, 53.74, 2.775 | 10, 33, 53.74, 2.775 |
+| code scan at fine 0, 16, 32, 40, 48, 56, 63 (ps) | −121.67, −84.40, −52.90, −35.61, −15.93, 6.27, 28.64 | the same |
+| fit residual | 2.70 ps | 2.70 ps |
+| settling run: error at the preset, lock time, settling time, held code | −50.51 ps, 416.0 ns, 314.8 ns, 54 | −50.51 ps, 416.0 ns, 314.8 ns, 54 |
+| settling run: static error over the hold | 2.81 ps (32 cycles) | 3.12 ps (16 cycles) |
+| transistor run: error at fine 32, 52, 53, 54, 55, 59 (ps) | −53.87, −7.02, −2.59, 0.67, 3.79, 15.70 | −53.87, −7.02, −2.59, 0.83, 3.79, 15.67 |
+| decisions at those codes | (0,0) (0) (0) (1) (1,1) (1) | the same |
+| decisions right / judged, divider counts | 4 / 4, 13 counts of 8 | 4 / 4, 13 counts of 8 |
+| locked, static phase error, power | 1, 0.67 ps, 6.028 mW | 1, 0.83 ps, 6.014 mW |
+| model settling time, settling_error_pct | 288.0 ns, 8.5% | 288.0 ns, 8.5% |
+| scan_hold_difference_ps (fine 32) | 0.39 | 0.39 |
+
+Fine 54 is the first code of the second deck, which follows six periods at fine 53 from a cold start rather than 18 periods after a step from fine 52, and it reads 0.16 ps later, with 0.2% less power. Everything else read from the transistor run is within 0.03 ps. ss_125C_1v71 was not run with these changes.
 
 The code scan could not be split further. Run N1 (commit a5d9b80, `--out build/new1`) read the lower half in two parts, fine 40 and 32, then fine 16 and 0 led by fine 32, which took its longest deck from 100 to 76 simulated ns. Fine 16 then read 0.12 ps later, because it no longer followed what was left of the step from fine 40, and fine 0 0.03 ps later. Every other scan reading, the preset and the lock point were unchanged. The fit, which corrects the fitted line three times against its own time-stepped readings, turned those changes into fitted delays that differ by up to 0.4 ps a cell (3.2 ps over the line at fine 56). The settling run then read its preset 51.86 ps early rather than 50.51 ps, settled in 310.8 ns rather than 314.8 ns, and settling_error_pct moved from 8.5 to 7.3. The code scan therefore stays in two parts, and run N2 repeats run B0's scan readings exactly. A change to any code scan reading, however small, will move the settling figures by about this much.
 
