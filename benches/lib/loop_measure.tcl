@@ -235,8 +235,8 @@ proc loop::drops_after_rise {times values level} {
     return $drops
 }
 
-# shortest lead of at least least periods that ends on the same phase of a logic cycle of cycle
-# periods as the first periods of one run
+# shortest lead, no less than least periods, equal to periods modulo cycle; a deck that starts
+# after such a lead meets the logic cycle where one deck running the first periods would
 proc loop::aligned_lead {periods cycle least} {
     foreach {name value} [list periods $periods cycle $cycle least $least] {
         if {![string is integer -strict $value] || $value < 0} {

@@ -129,7 +129,7 @@ The first settling run kept every block but the line and divider on transistors 
 
 ## Bench time
 
-In the clean-clone CI run of commit 7565d5e (run F of the README) the loop bench took 46.6 minutes of wall time at tt_025C_1v80, and signoff starts it about 13 minutes in, so it set the length of CI. The bench now runs two ngspice processes side by side in every part, and the settling run's preset loads about 65 ns sooner.
+In the clean-clone CI run of commit 7565d5e (run F of the README) the loop bench took 46.6 minutes of wall time at tt_025C_1v80, and signoff starts it about 13 minutes in, so it set the length of CI. The bench then ran two ngspice processes side by side in every part (three in the band scan and the last part since Critical path), and the settling run's preset loads about 65 ns sooner.
 
 | Part | Before | Run tt1 | Run tt2 |
 |---|---|---|---|
