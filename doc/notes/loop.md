@@ -188,7 +188,9 @@ The figures of the two runs, tt_025C_1v80:
 | model settling time, settling_error_pct | 288.0 ns, 8.5% | 288.0 ns, 8.5% |
 | scan_hold_difference_ps (fine 32) | 0.39 | 0.39 |
 
-Fine 54 is the first code of the second deck, which follows six periods at fine 53 from a cold start rather than 18 periods after a step from fine 52, and it reads 0.16 ps later, with 0.2% less power. Everything else read from the transistor run is within 0.03 ps. ss_125C_1v71 was not run with these changes.
+Fine 54 is the first code of the second deck, which follows six periods at fine 53 from a cold start rather than 18 periods after a step from fine 52, and it reads 0.16 ps later, with 0.2% less power. Everything else read from the transistor run is within 0.03 ps.
+
+Run N2S is the same command at ss_125C_1v71 at commit 07a27b4 (`--out build/new2_ss`), schematic, at a load average of 3 to 5. The old bench was not run at ss_125C_1v71 at this commit, so it has no before. The band scan read band 15 dead and chose band 4 (band 3 −46.04 ps, band 4 +29.56 ps at fine 63), and the code scan put lock at fine 51.58 and the preset at fine 24. The settling run read its preset 52.08 ps early, locked 512 ns after its first update, settled in 402.6 ns, held fine 51 and stopped at 610.1 ns. The bench printed locked = 1, a static phase error of 1.84 ps and 6.457 mW at fine 51, 4 of 4 decisions right, 13 divider counts of 8, scan_hold_difference_ps = 0.29 and settling_error_pct = 0.6. It took 1,168 s of wall time: 56 s for the band scan, 262 s for the code scan, 3 s for the fit and 828 s for the settling run (824 s CPU, 44,225 points) beside the transistor run (308 and 330 s CPU in two decks).
 
 The code scan could not be split further. Run N1 (commit a5d9b80, `--out build/new1`) read the lower half in two parts, fine 40 and 32, then fine 16 and 0 led by fine 32, which took its longest deck from 100 to 76 simulated ns. Fine 16 then read 0.12 ps later, because it no longer followed what was left of the step from fine 40, and fine 0 0.03 ps later. Every other scan reading, the preset and the lock point were unchanged. The fit, which corrects the fitted line three times against its own time-stepped readings, turned those changes into fitted delays that differ by up to 0.4 ps a cell (3.2 ps over the line at fine 56). The settling run then read its preset 51.86 ps early rather than 50.51 ps, settled in 310.8 ns rather than 314.8 ns, and settling_error_pct moved from 8.5 to 7.3. The code scan therefore stays in two parts, and run N2 repeats run B0's scan readings exactly. A change to any code scan reading, however small, will move the settling figures by about this much.
 
