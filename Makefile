@@ -22,8 +22,9 @@ test: unit-test logic-test signoff
 unit-test:
 	@status=0; for test in $(TCL_TESTS); do tclsh $$test || status=1; done; exit $$status
 
-# six runs at a time: the line and loop benches start two ngspice processes each, about 1.5 GB apiece,
-# and eight runs at once ran the 24 GB machine out of memory
+# six runs at a time: the command benches start two or three ngspice processes each, about 1.5 GB
+# apiece, and eight runs at once ran the 24 GB machine out of memory; their processes share one core
+# slot each (benches/lib/spice.tcl), so no more of them run than there are cores
 signoff: logic-build pending
 	@status=0; for config in $(CONFIGS); do signoff run -j 6 $$config || status=1; done; exit $$status
 

@@ -206,9 +206,9 @@ proc write_deck {name front control {bypass 0} {clock pulse}} {
 }
 
 # jobs
-# Decks run side by side, at most limit at once, one ngspice process each, in the bench folder so that
-# files ngspice drops stay out of the project. Each process also writes its own CPU time (user and
-# system, from the shell's times) beside its log.
+# Decks run side by side, at most limit at once, one ngspice process each in a core slot, in the
+# bench folder so that files ngspice drops stay out of the project. Each process also writes its own
+# CPU time (user and system, from the shell's times) beside its log.
 proc run_decks {decks limit} {
     global dir
     set ::env(OMP_NUM_THREADS) 1
@@ -222,8 +222,8 @@ proc run_decks {decks limit} {
             set log [file rootname $deck].log
             set mark $log.status
             file delete -force $mark $log.cpu
-            exec sh -c {cd "$4" && ngspice -b "$1" > "$2" 2>&1; status=$?; times > "$2.cpu"; echo $status > "$3"} \
-                sh $deck $log $mark $dir &
+            exec sh -c {cd "$4" && sh -c "$5" sh ngspice -b "$1" > "$2" 2>&1; status=$?; times > "$2.cpu"; echo $status > "$3"} \
+                sh $deck $log $mark $dir [spice::slot_script] &
             lappend running $deck
         }
         after 2000

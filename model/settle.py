@@ -20,9 +20,9 @@ NEEDED = ("period_ps", "band", "preset_code", "lock_code", "ps_per_code", "settl
 OPTIONAL = ("pd_offset_ps", "pd_aperture_ps")
 INTEGERS = ("band", "preset_code")
 
-# the closed-loop bench halts 32 reference cycles after the lock flag rises and takes the static
+# the closed-loop bench halts 16 reference cycles after the lock flag rises and takes the static
 # error over that hold
-HOLD_CYCLES = 32 // REFERENCE_PER_LOGIC
+HOLD_CYCLES = 16 // REFERENCE_PER_LOGIC
 
 
 def read_plant(path):

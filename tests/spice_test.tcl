@@ -63,6 +63,9 @@ after 200
 exec {*}[spice::slotted true]
 check::equal "two slots run side by side" [expr {[clock milliseconds] - $started < 1200}] 1
 close $first
+unset env(ZEBEL_SLOTS)
+set env(OMP_NUM_THREADS) 1
+check::equal "slots follow the cores, not OMP_NUM_THREADS" [spice::slot_count] [exec env -u OMP_NUM_THREADS nproc]
 set env(ZEBEL_SLOTS) none
 check::fails "garbled slot count" {spice::slotted true} {positive count}
 unset env(ZEBEL_SLOTS) env(ZEBEL_SLOT_DIR)

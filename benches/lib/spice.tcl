@@ -109,7 +109,8 @@ proc spice::slot_dir {} {
 }
 
 proc spice::slot_count {} {
-    set count [spice::env ZEBEL_SLOTS [exec nproc]]
+    # nproc alone would answer OMP_NUM_THREADS, which every bench sets to 1
+    set count [spice::env ZEBEL_SLOTS [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]]
     if {![string is integer -strict $count] || $count < 1} {
         error "ZEBEL_SLOTS must be a positive count, not '$count'"
     }
