@@ -44,8 +44,8 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - A 0.8 us closed-loop run ends before lock detection, so the static phase error has no locked cycles.
      - high
      - From a preset the logic updates every cycle and skips the start wait. The bias runs in reset, the lock
-       detector passes at the fourth reversal of its window, and the closed loop halts 32 reference cycles
-       after lock, so the typical run is about 550 ns.
+       detector passes at the fourth reversal of its window, and the closed loop halts 16 reference cycles
+       after lock (32 at first), so the typical run is about 510 ns.
      - loop bench rows ``lock_typical``, ``lock_corners`` and ``static_phase_error``; the loop bench's CPU
        time at each corner is given in the README
    * - DR5

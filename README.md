@@ -94,7 +94,10 @@ setting read where it is live. The bench took 3,821, 3,453 and 5,113 CPU s at tt
 time with nine to eleven ngspice processes on the 8 cores, against 3,673 s at tt for the bench of commit d6260be
 (run W) and the plan's 15 minutes, so its cost stays pending. A mismatch sample now takes 147 to 216 CPU s
 (run S, 2.5 to 3.6 minutes with other runs beside it, about the plan's 3), against 3.9 to 5.1 minutes before (run V). The line notes give the CPU of
-each part and why the rows need about 3.9 us of line simulation a corner. With the earlier bench the detector
+each part and why the rows need about 3.9 us of line simulation a corner. The bench now shares seven processes a
+corner among its parts and steers the lock deck's code search by ph8's residual, three or four code runs against
+six, with every printed figure unchanged (runs new_tt and new_s3 of the line notes: 3,925 CPU s at tt beside
+other runs, and 126 CPU s for a sample against 157 s for the deck before it). With the earlier bench the detector
 path turned out to spread the lock point by about 16 ps σ over mismatch,
 because the tap output's slow edge (137 ps from 20 to 80%) turned the minimum-size aux_pd inverter's threshold
 mismatch into timing. A 4/0.3 aux_pd nfet in every tap buffer and a resized detector bring the PD path bench to
@@ -174,8 +177,9 @@ sensitivity comes from 20 charge kicks bunched through its own edge at T/200, an
 forced points through its swing, weighted by that sensitivity. vctrl's noise from the bias, string and follower
 acts on every cell through the line's delay slope, the interpolator is taken at codes 56 and 52 and the worse is
 printed, and the bang-bang dither is deterministic jitter printed apart. The corrector gives most of the 1.5 to
-1.6 ps (doc/plots/phase_noise_by_source.png, tt). The bench costs about 20 CPU minutes a corner (29 at ff) against
-the plan's 8, which stays pending (model_bench_cost); doc/model.md gives its decks, method and figures.
+1.6 ps (doc/plots/phase_noise_by_source.png, tt). The bench cost 886 and 1,297 CPU s at tt and ff in runs CT and CF of the
+model notes, with every figure as in the bench before them (902 and 1,407 s beside it), against the plan's 8 CPU
+minutes a corner, which stays pending (model_bench_cost); doc/model.md gives its decks, method and figures.
 
 ## Use
 
@@ -192,7 +196,14 @@ the plan's 8, which stays pending (model_bench_cost); doc/model.md gives its dec
 | `make plant-tables` | the line and trim tables of the model and the logic bench (tests/cases/plant_CORNER.txt and plant_trim_CORNER.txt), about 55 to 85 CPU minutes a corner |
 | `make plots` | the lock transient plot from the last `make` run |
 
-On a fresh machine `bash .ci/run` installs what the project uses (Tcl, patch, NumPy, SciPy, Matplotlib and
+Every ngspice process that a command bench (line, loop, model, duty) starts waits for one of the machine's core
+slots, a lock file a core in `$TMPDIR/zebel-slots` (`ZEBEL_SLOTS` sets another count). `signoff run` starts six
+benches side by side and hands each one core, while the command benches run two or three processes each. Up
+to twelve simulator processes then shared the 8 cores, and the first CI run with the model bench passed CI's limit
+of 120 minutes (in a clean-clone run of the same commit the line bench at ff_n40C_1v89 was still running after
+84 minutes). The plain decks that `signoff` runs itself take no slot.
+
+On a fresh machine `bash .ci/run` installs what the project uses (Tcl, patch, flock, NumPy, SciPy, Matplotlib and
 cocotb) and runs `make test`, and `make` then runs the main job.
 
 ## Tools

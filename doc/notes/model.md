@@ -51,7 +51,7 @@ A line that has died can take several periods to carry edges again. On the cell 
 
 ## Settling time
 
-The model first counted the settling time from the start of the preset cycle and took the locked mean over every cycle after lock. The closed-loop bench counts from the first update of the integrator, one logic cycle after the preset, and averages the error over the 32 reference cycles that it holds after the lock flag rises. The model now reads its trace in the same way, which shortens its settling times by one logic cycle (16 ns at 500 MHz).
+The model first counted the settling time from the start of the preset cycle and took the locked mean over every cycle after lock. The closed-loop bench counts from the first update of the integrator, one logic cycle after the preset, and averages the error over the reference cycles that it holds after the lock flag rises (16 since the loop bench's hold was cut from 32). The model now reads its trace in the same way, which shortens its settling times by one logic cycle (16 ns at 500 MHz).
 
 ## Replica reference
 
