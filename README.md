@@ -104,6 +104,15 @@ mismatch into timing. A 4/0.3 aux_pd nfet in every tap buffer and a resized dete
 −2.24 to 2.72 ps over 30 samples (run B, doc/notes/bbpd.md), and the tap error over the 30 samples of run V to
 3.21 to 12.42 ps (σ 2.26 ps), inside its 20 ps.
 
+The clean-clone `.ci/run` of commit 70e93ab (run C22, empty HOME) took 73.6 minutes of wall time on 8 cores
+(exit 0, SIGNOFF OPEN, 34 of 54 spec items met, the three planted faults caught), and the machine's CPU counters
+gave 515 busy CPU minutes over the whole run, set-up and tests included. The line bench took 4,119, 3,780 and
+5,361 CPU s at tt, ss and ff and 130 to 239 CPU s a mismatch sample (91 CPU minutes for the 30), so the loop bench
+started 36 minutes in and ended 61 (tt) and 67 (ss) minutes in. The model bench took 717, 595 and 1,180 CPU s
+(11 to 15 minutes of wall time), and the cell bench ran last, from 60 to 71 minutes. That is inside CI's limit of
+120 minutes, but over the 30 minutes that CI aims at, the 60 it should stay under and the 300 CPU minutes of the
+design review (DR53), so the cost stays pending (`ci_cost`).
+
 Run N took 52.9 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, 29 of 49 items met, both planted faults
 caught), with every row figure as in run L except the cell's rise and fall. The cell bench now reads the tenth cell
 of a chain whose true outputs carry the line's tap load, which gives 7.38, 8.21 and 6.59 ps at tt, ss and ff
