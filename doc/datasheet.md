@@ -41,31 +41,31 @@ The register map, the sequence and the states are given in the logic reference (
 Figures are from the schematic, at the corner named, in the run named, except where they say model. The limits
 of the lock, phase error, power, lock range, overlap, tap error, interpolator, duty, lock time, false lock and
 jitter rows are the specification's, and the others are the project's own block limits. Rows that are not met
-are listed in `signoff/pending` with their reasons. The runs are those of the README's results: G is the
-clean-clone `.ci/run` of commit ca0e946, K the whole transistor closed loop at tt_025C_1v80 (`make loop-full`), E the enable cycle at tt_025C_1v80 (`make enable-cycle`, commit ba6d061),
+are listed in `signoff/pending` with their reasons. The runs are those of the README's results: C22 is the
+clean-clone `.ci/run` of commit 70e93ab, G the clean-clone `.ci/run` of commit ca0e946, K the whole transistor closed loop at tt_025C_1v80 (`make loop-full`), E the enable cycle at tt_025C_1v80 (`make enable-cycle`, commit ba6d061),
 Q the phase detector and sense benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, NT, NS and NF the model bench at each corner as CI runs it
 (doc/model.md, Results), MN the monitor bench of commit a28d8a1 (doc/notes/monitor.md), LB the logic bench of commit 59bac84 on the measured schematic tables (doc/logic.md), X the crossings of doc/crossings.md, and B the `.ci/run` of commit
 1514de1 on the first-cut line.
 
 | Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
-| Lock from a 50 ps preset error, two-run form | locks | locks (50.2 ps early) | locks (50.2 ps early) | no band reaches one period | G |
+| Lock from a 50 ps preset error, two-run form | locks | locks | locks | no band reaches one period | C22 |
 | Lock from a 50 ps preset error, whole transistor loop | locks | locks in 384 ns after the first update, 0.83 ps | | | K |
-| Static phase error, last tap to reference, transistors at the settled code | ≤ 20 ps | 2.19 ps | 1.98 ps | no lock | G |
-| Supply power, locked, 500 MHz | ≤ 8 mW | 5.69 mW | | | G |
+| Static phase error, last tap to reference, transistors at the settled code | ≤ 20 ps | 0.83 ps | 1.84 ps | no lock | C22 |
+| Supply power, locked, 500 MHz | ≤ 8 mW | 6.01 mW | | | C22 |
 | CTRL cleared and set again: clk_ctl, clock_ok and restart | keeps running, restarts | met (edges again at once) | | | E |
-| Lowest lock frequency | ≤ 400 MHz | 387.0 MHz | 293.7 MHz | 519.1 MHz (missed) | G |
-| Highest lock frequency | ≥ 560 MHz | 840.0 MHz | 631.7 MHz | 1119.0 MHz | G |
-| Least overlap of adjacent bands | ≥ 10% | 27.1% | 24.2% | 27.9% | G |
-| Worst tap error, nominal devices | ≤ 20 ps | 2.2 ps | 2.2 ps | 85.6 ps (missed) | G |
-| Worst tap error, 30 mismatch samples | ≤ 20 ps | 2.92 to 14.30 ps | | | G |
-| C1 against C5, every band | ≤ 2 ps | 3.7 ps (missed) | 10.1 ps (missed) | 5.2 ps (missed) | G |
-| Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | G |
-| Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | G |
+| Lowest lock frequency | ≤ 400 MHz | 387.1 MHz | 293.8 MHz | 519.5 MHz (missed) | C22 |
+| Highest lock frequency | ≥ 560 MHz | 840.2 MHz | 633.8 MHz | 1114.3 MHz | C22 |
+| Least overlap of adjacent bands | ≥ 10% | 21.4% | 20.8% | 25.4% | C22 |
+| Worst tap error, nominal devices | ≤ 20 ps | 2.2 ps | 2.6 ps | 85.5 ps (missed) | C22 |
+| Worst tap error, 30 mismatch samples | ≤ 20 ps | 2.60 to 11.50 ps | | | C22 |
+| C1 against C5, every band | ≤ 2 ps | 3.7 ps (missed) | 4.2 ps (missed) | 5.4 ps (missed) | C22 |
+| Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | C22 |
+| Interpolator DNL | ≤ 0.5 LSB | 0.085 LSB | 0.229 LSB | 0.245 LSB | C22 |
 | Tap duty cycle after correction, 50% input, 500 MHz | 48 to 52% | 45.3 to 46.3% (missed) | 49.4 to 53.9% (missed) | 47.6 to 48.6% (missed) | D |
 | Lock time from reset, worst of 400, 500, 560 MHz, 40 to 60% input, five seeds | ≤ 8 µs (model) | dcc_fail at 400 MHz with a 40% input (missed); the other cases within 6.58 µs | dcc_fail at 400 MHz with a 40% input (missed); the others within 5.62 µs | no lock at 400 and 500 MHz (missed); 4.59 µs at 560 MHz | NT, NS, NF |
-| False locks accepted | 0 (model) | 0 of 12 | 0 of 12 | 0 of 12 | NT, NS, NF |
-| Added random jitter at clk_pi, 10 kHz to 250 MHz, worse of interpolator codes 56 and 52 | ≤ 4 ps (model, estimate) | 1.50 ps | 1.58 ps | 1.49 ps | NT, NS, NF |
+| False locks accepted | 0 (model) | 0 of 12 | 0 of 12 | 0 of 12 | NT, NS, NF, C22 |
+| Added random jitter at clk_pi, 10 kHz to 250 MHz, worse of interpolator codes 56 and 52 | ≤ 4 ps (model, estimate) | 1.50 ps | 1.58 ps | 1.49 ps | NT, NS, NF, C22 |
 | Locked gear at 500 MHz: limit cycle period and amplitude, recovery from a 20 ps step | (model) | 131.1 µs, 3.00 ps, 196.7 µs | 131.1 µs, 2.23 ps, 196.7 µs | no lock at 500 MHz | NT, NS, NF |
 | Phase detector aperture offset, nominal | ±8 ps | 0.60 ps | 0.87 ps | 0.48 ps | Q |
 | Phase detector offset, 10 mismatch samples | ±8 ps | −0.47 to 7.99 ps | | | G |
