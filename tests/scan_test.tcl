@@ -49,6 +49,17 @@ check::equal "source count" [llength $lines] 67
 check::equal "mode source" [lindex $lines 0] "vscan_mode l_mode 0 pwl(0 1.8 4e-09 1.8 4.02e-09 0.0)"
 check::equal "c0 source" [lindex $lines 3] "vscan_c0 l_c0 0 pwl(0 1.8 4e-09 1.8 4.02e-09 0.0)"
 check::equal "c0 source, plain" [lindex [scan::drive {4e-9 9 0} 1.8 n_ 0] 3] "vscan_c0 n_c0 0 pwl(0 0.0 4e-09 0.0 4.02e-09 1.8)"
+check::equal "named controls only" [llength [scan::drive {4e-9 9 0} 1.8 l_ 1 {mode c0}]] 2
+
+# a scan deck drives every logic output and keeps every vector unless told otherwise
+set scan_dir [file join [file dirname [file normalize [info script]]] .. build tests scan_write]
+file mkdir $scan_dir
+set text [spice::read_file [dict get [scan::write $scan_dir all "* c" {9 0 9 16} 2e-9 1.8] deck]]
+check::equal "all controls driven" [llength [regexp -all -inline -line {^vscan_\S+} $text]] 67
+check::equal "no save line" [regexp -line {^save } $text] 0
+set text [spice::read_file [dict get [scan::write $scan_dir some "* c" {9 0 9 16} 2e-9 1.8 -controls {mode c0} -save 1 -probes {v(x)}] deck]]
+check::equal "named controls driven" [lsort [regexp -all -inline -line {^vscan_\S+} $text]] {vscan_c0 vscan_mode}
+check::equal "written vectors saved" [regexp -line {^save v\(tap0\) v\(tap4\) v\(tap8\) v\(x\)$} $text] 1
 
 # taps of a line 2.1 ns long at a 2 ns period, ph0 rising every 2 ns from 1 ns with 20 ps ramps
 proc ramp_wave {edges stop} {

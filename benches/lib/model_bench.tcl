@@ -283,8 +283,9 @@ proc model_bench::scan_job {name freq settings {holds ""}} {
     set script [file join $dir $name.tcl]
     set result [file join $dir $name.result]
     set lines [list "set argv0 job" "source [list [file join $root benches lib model_bench.tcl]]" "set model_bench::vdd $vdd"]
-    lappend lines "set job \[model_bench::scan_deck [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period\
-        [list $holds] $settle $span {v(sense8) v(clk_dcc)}\]"
+    # the thermometer inputs of this circuit drive nothing, so only mode and the band bits are driven
+    lappend lines "set job \[scan::write [list $dir] $name \[spice::read_file [list $circuit]\] [list $points] $period $vdd\
+        -holds [list $holds] -settle $settle -read $span -probes {v(sense8) v(clk_dcc)} -controls {mode c2 c1 c0} -save 1\]"
     lappend lines "spice::run \[dict get \$job deck\] \[dict get \$job log\]"
     lappend lines "lassign \[scan::read \$job\] delays windows columns"
     lappend lines "lassign \$columns times tap0 tap4 tap8 sense8 dcc"
@@ -293,34 +294,6 @@ proc model_bench::scan_job {name freq settings {holds ""}} {
     lappend lines "puts {deck done}"
     spice::write_file $script [join $lines "\n"]
     return [list $script [file join $dir $name.job.log] "tclsh '$script'"]
-}
-
-# The scan procedure's deck, with two changes that leave every reading as it was. Only mode and
-# the band bits are driven, because the thermometer inputs of this circuit drive nothing and their
-# sources only added work at breakpoints the band sources already set. Only the vectors written
-# are saved, which takes about a tenth off the CPU of a scan.
-proc model_bench::scan_deck {dir name circuit points period holds settle read probes} {
-    variable vdd
-    lassign [scan::plan $points $period $holds $settle $read] changes windows stop
-    set step [expr {$period / 50}]
-    set lines [list "* zebel line scan $name" $circuit]
-    set first_fine [lindex $changes 2]
-    foreach control {mode c2 c1 c0} {
-        set pairs {}
-        foreach {time level} [scan::levels $control $changes $first_fine] {
-            lappend pairs $time [expr {(1 - $level) * $vdd}]
-        }
-        lappend lines [cosim::pwl scan_$control l_$control $pairs]
-    }
-    lappend lines ".tran [expr {$step / 2}] $stop 0 $step"
-    set table [file join $dir $name.txt]
-    set vectors [concat {v(tap0) v(tap4) v(tap8)} $probes]
-    lappend lines ".control" "set noaskquit" "set num_threads=1" "save [join $vectors " "]" "run" "rusage all" \
-        "wrdata $table [join $vectors " "]" "quit" ".endc" ".end"
-    set deck [file join $dir $name.sp]
-    spice::write_file $deck [join $lines "\n"]
-    return [dict create deck $deck log [file join $dir $name.log] table $table windows $windows \
-        columns [llength $vectors] period $period vdd $vdd stop $stop]
 }
 
 proc model_bench::scan_result {name count} {

@@ -110,10 +110,13 @@ proc scan::levels {name changes first_fine} {
 }
 
 # piecewise-linear sources on the logic side; the top level inverts each logic input once
-proc scan::drive {changes vdd {prefix l_} {inverted 1}} {
+proc scan::drive {changes vdd {prefix l_} {inverted 1} {names ""}} {
     set lines {}
     set first_fine [lindex $changes 2]
-    foreach name [scan::controls] {
+    if {$names eq ""} {
+        set names [scan::controls]
+    }
+    foreach name $names {
         set pairs {}
         foreach {time level} [scan::levels $name $changes $first_fine] {
             lappend pairs $time [expr {($inverted ? 1 - $level : $level) * $vdd}]
@@ -221,9 +224,12 @@ proc scan::run {dir name circuit points period vdd args} {
 
 # the deck of a scan, written but not run, for runs side by side with spice::run_parallel; -holds
 # gives each setting a hold of its own (scan::plan), with -settle and -read placing its window, and
-# -lead holds the first setting that many periods unread (scan::schedule)
+# -lead holds the first setting that many periods unread (scan::schedule). -controls drives only the
+# named logic outputs, for a circuit whose other inputs reach nothing, and -save 1 keeps only the
+# vectors written, which takes about a tenth off a scan's CPU with the same table.
 proc scan::write {dir name circuit points period vdd args} {
-    array set opt {-options "" -hold 6 -holds {} -settle 2 -read 1 -probes {} -step "" -cold 0 -lead 0}
+    array set opt {-options "" -hold 6 -holds {} -settle 2 -read 1 -probes {} -step "" -cold 0 -lead 0
+                   -controls {} -save 0}
     array set opt $args
     if {[llength $opt(-holds)]} {
         if {$opt(-lead) != 0} {
@@ -235,14 +241,18 @@ proc scan::write {dir name circuit points period vdd args} {
     }
     set step [expr {$opt(-step) eq "" ? $period / 50 : $opt(-step)}]
     set lines [list "* zebel line scan $name" $circuit]
-    lappend lines {*}[scan::drive $changes $vdd]
+    lappend lines {*}[scan::drive $changes $vdd l_ 1 $opt(-controls)]
     if {$opt(-options) ne ""} {
         lappend lines ".options $opt(-options)"
     }
     lappend lines ".tran [expr {$step / 2}] $stop 0 $step"
     set table [file join $dir $name.txt]
-    lappend lines ".control" "set noaskquit" "set num_threads=1" "run" "rusage all" \
-        "wrdata $table v(tap0) v(tap4) v(tap8) [join $opt(-probes) " "]" "quit" ".endc" ".end"
+    set vectors [concat {v(tap0) v(tap4) v(tap8)} $opt(-probes)]
+    lappend lines ".control" "set noaskquit" "set num_threads=1"
+    if {$opt(-save)} {
+        lappend lines "save [join $vectors " "]"
+    }
+    lappend lines "run" "rusage all" "wrdata $table [join $vectors " "]" "quit" ".endc" ".end"
     set deck [file join $dir $name.sp]
     spice::write_file $deck [join $lines "\n"]
     return [dict create deck $deck log [file join $dir $name.log] table $table windows $windows \

@@ -74,7 +74,12 @@ check::equal "stand-in load on the follower's bias" [regexp {rsf ib_sf vssa} $ci
 set model_bench::vdd 1.8
 set deck_dir [file join [file dirname [info script]] .. .. build model_bench_test_[pid]]
 file mkdir $deck_dir
-set job [model_bench::scan_deck $deck_dir scan_t $circuit {0 0 9 63} $period {5 6} 2 1 {v(sense8) v(clk_dcc)}]
+proc scan_deck {points holds probes} {
+    global deck_dir circuit period
+    return [scan::write $deck_dir scan_t $circuit $points $period 1.8 -holds $holds -settle 2 -read 1 -probes $probes \
+        -controls {mode c2 c1 c0} -save 1]
+}
+set job [scan_deck {0 0 9 63} {5 6} {v(sense8) v(clk_dcc)}]
 set text [spice::read_file [dict get $job deck]]
 check::equal "band controls only" [lsort [regexp -all -inline -line {^vscan_\S+} $text]] {vscan_c0 vscan_c1 vscan_c2 vscan_mode}
 check::equal "mode high in band 9, inverted once" [regexp -line {^vscan_mode l_mode 0 pwl\(0 1\.8 .* 1\.8 \S+ 0\.0\)$} $text] 1
@@ -87,7 +92,7 @@ lassign [scan::plan {0 0 9 63} $period {5 6} 2 1] - plan_windows plan_stop
 check::near "stop of the plan" $stop_text $plan_stop 1e-18
 check::equal "windows of the plan" [dict get $job windows] $plan_windows
 check::equal "five columns" [dict get $job columns] 5
-check::fails "a hold shorter than the window fails" {model_bench::scan_deck $deck_dir scan_t $circuit {0 0} $period {2} 2 1 {}} {ends before}
+check::fails "a hold shorter than the window fails" {scan_deck {0 0} {2} {}} {ends before}
 file delete -force $deck_dir
 
 # the scan procedure's reading of waveforms: tap8 stops at 6 ns, so the second window is dead

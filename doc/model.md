@@ -213,7 +213,7 @@ The bench prints the CPU of every deck, scan_cpu_s (the scans), blocks_cpu_s (vc
 
 Every noise command solves its operating point from the default start. Where a noise deck's first forced point needs gmin stepping to converge (at ff_n40C_1v89 every point does), the deck takes a .nodeset on every node it does not hold from that point's solution, which its op deck solves beforehand, and the bench says so. Elsewhere the deck runs as written, because the nodesets slow points that converge directly.
 
-The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. The bench writes the procedure's deck itself (model_bench::scan_deck) with two changes that leave every reading as it was: only mode and the band bits are driven, since the thermometer inputs of this circuit drive nothing, and only the vectors written are saved. Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs, and runs at T/50 with device bypass. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Every scan starts with two periods at the start setting. Each setting is read on the one ph0 edge that enters the line two to three periods after its change, which is followed through ph4 to ph8 as the scan procedure does. Its hold is three periods where the next setting only steps the trim, four where the next setting changes band or code, five for a trim point followed by such a change, and two periods longer for the last setting of a scan. At the same edge the bench reads tap8's duty on the pulse that rises a line's delay after it, sense8 against that pulse, and clk_dcc's duty on its last pulse in the period before the window.
+The line scans use the project's one scan procedure (benches/lib/scan.tcl), each in a tclsh of its own so that two run at once. Its decks differ from the loop bench's scans by two of the procedure's options that leave every reading as it was: only mode and the band bits are driven (-controls), since the thermometer inputs of this circuit drive nothing, and only the vectors written are saved (-save). Its circuit holds the corrector, splitter, bias and line, with the band bits and the trim entering through kit inverters and kit inverters standing in for the consumers of the auxiliary outputs, and runs at T/50 with device bypass. vctrl comes from a source at the level of each code in the DC table of vctrl.sp (bias, string and follower), as in the line bench and the loop bench's code scan, so the string's wiring reaches the plant through that table. Every scan starts with two periods at the start setting. Each setting is read on the one ph0 edge that enters the line two to three periods after its change, which is followed through ph4 to ph8 as the scan procedure does. Its hold is three periods where the next setting only steps the trim, four where the next setting changes band or code, five for a trim point followed by such a change, and two periods longer for the last setting of a scan. At the same edge the bench reads tap8's duty on the pulse that rises a line's delay after it, sense8 against that pulse, and clk_dcc's duty on its last pulse in the period before the window.
 
 A setting is read again in a scan of its own, each after twelve periods at the start setting and read on two edges, where it follows a dead setting (a line that has died can take several periods to carry edges again) or where its ph8 edge arrives after the next change could reach it; the start setting must then read within 10 ps of its first reading. A trim that steps on outward from a dead trim of the same setting is not read again, because the trim points take every trim past a dead one as dead. A swallowed edge marks a setting dead instead of ending the run. The bench prints every dead setting and their count (dead_settings) and every dead trim.
 
