@@ -257,9 +257,10 @@ proc run_decks {decks limit} {
 
 # A piece is one part's control lines: dict name front clock bypass control weight, and first where
 # its vectors must be made before any tran of the process. The pieces of one circuit share at most
-# limit processes, the heaviest first to the lightest process, because each process pays the netlist's
-# expansion (3 to 8 CPU s with nominal devices, 32 to 85 with mismatch) before its first analysis. Every piece sets its own bypass and
-# frees its plots when done, and its analysis CPU is the step of the running total across it.
+# limit processes, the heaviest first to the lightest process, because each process pays the
+# netlist's expansion (3 to 8 CPU s with nominal devices, 32 to 85 with mismatch) before its first
+# analysis. Every piece sets its own bypass and frees its plots when done, and its analysis CPU is
+# the step of the running total across it.
 proc run_pieces {stage pieces limit} {
     set groups [dict create]
     foreach piece [lsort -real -decreasing -index end [lmap piece $pieces {list $piece [dict get $piece weight]}]] {
