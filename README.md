@@ -96,7 +96,7 @@ time with nine to eleven ngspice processes on the 8 cores, against 3,673 s at tt
 (run S, 2.5 to 3.6 minutes with other runs beside it, about the plan's 3), against 3.9 to 5.1 minutes before (run V). The line notes give the CPU of
 each part and why the rows need about 3.9 us of line simulation a corner. The bench now shares seven processes a
 corner among its parts and steers the lock deck's code search by ph8's residual, three or four code runs against
-six, with every printed figure unchanged (runs new_tt and new_s3 of the line notes: 3,925 CPU s at tt beside
+six, with every printed figure unchanged (runs new_tt and new_s3 of the line notes, schematic: 3,925 CPU s at tt beside
 other runs, and 126 CPU s for a sample against 157 s for the deck before it). With the earlier bench the detector
 path turned out to spread the lock point by about 16 ps σ over mismatch,
 because the tap output's slow edge (137 ps from 20 to 80%) turned the minimum-size aux_pd inverter's threshold
@@ -104,7 +104,7 @@ mismatch into timing. A 4/0.3 aux_pd nfet in every tap buffer and a resized dete
 −2.24 to 2.72 ps over 30 samples (run B, doc/notes/bbpd.md), and the tap error over the 30 samples of run V to
 3.21 to 12.42 ps (σ 2.26 ps), inside its 20 ps.
 
-The clean-clone `.ci/run` of commit 70e93ab (run C22, empty HOME) took 73.6 minutes of wall time on 8 cores
+The clean-clone `.ci/run` of commit 70e93ab (run C22, empty HOME, every figure from the schematic) took 73.6 minutes of wall time on 8 cores
 (exit 0, SIGNOFF OPEN, 34 of 54 spec items met, the three planted faults caught), and the machine's CPU counters
 gave 515 busy CPU minutes over the whole run, set-up and tests included. The line bench took 4,119, 3,780 and
 5,361 CPU s at tt, ss and ff and 130 to 239 CPU s a mismatch sample (91 CPU minutes for the 30), so the loop bench
@@ -209,8 +209,8 @@ Every ngspice process that a command bench (line, loop, model, duty) starts wait
 slots, a lock file a core in `$TMPDIR/zebel-slots` (`ZEBEL_SLOTS` sets another count). `signoff run` starts six
 benches side by side and hands each one core, while the command benches run two or three processes each. Up
 to twelve simulator processes then shared the 8 cores, and the first CI run with the model bench passed CI's limit
-of 120 minutes (in a clean-clone run of the same commit the line bench at ff_n40C_1v89 was still running after
-84 minutes). The plain decks that `signoff` runs itself take no slot.
+of 120 minutes (in a clean-clone run of commit 69fa864, which differs from it only in documents and
+signoff/pending, the line bench at ff_n40C_1v89 was still running after 84 minutes). The plain decks that `signoff` runs itself take no slot.
 
 On a fresh machine `bash .ci/run` installs what the project uses (Tcl, patch, flock, NumPy, SciPy, Matplotlib and
 cocotb) and runs `make test`, and `make` then runs the main job.
