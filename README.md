@@ -111,7 +111,9 @@ gave 515 busy CPU minutes over the whole run, set-up and tests included. The lin
 started 36 minutes in and ended 61 (tt) and 67 (ss) minutes in. The model bench took 717, 595 and 1,180 CPU s
 (11 to 15 minutes of wall time), and the cell bench ran last, from 60 to 71 minutes. That is inside CI's limit of
 120 minutes, but over the 30 minutes that CI aims at, the 60 it should stay under and the 300 CPU minutes of the
-design review (DR53), so the cost stays pending (`ci_cost`).
+design review (DR53), so the cost stays pending (`ci_cost`). Run C22b, the same check on commit 897d2fb
+(the model bench's scan deck written by the one scan procedure, byte for byte as before), took 68.4 minutes and
+487.5 busy CPU minutes with the same verdict, the same open items and the same model figures.
 
 Run N took 52.9 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, 29 of 49 items met, both planted faults
 caught), with every row figure as in run L except the cell's rise and fall. The cell bench now reads the tenth cell
