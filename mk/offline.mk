@@ -1,6 +1,6 @@
 CROSSINGS_CONFIG  := offline/zebel_offline.toml
 CROSSINGS_CORNERS := ss_n40C_1v71 ff_125C_1v71 tt_025C_1v80_passives_low tt_025C_1v80_passives_high
-CROSSINGS_BENCHES := line cell split dcc dcc_sense monitor bias dac bbpd sampler tap_mux pi
+CROSSINGS_BENCHES := line cell split dcc dcc_sense monitor bias dac bbpd sampler tap_mux pi pi_taps
 CROSSINGS_DIR     := build/crossings
 
 .PHONY: crossings duty enable-cycle
