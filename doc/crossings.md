@@ -7,7 +7,9 @@ cell bench does not show the band table.
 The figures below are from one run (run X) of the blocks of commit 939f42d on the schematic, with the bench's own
 project rows judged at each crossing. The bbpd bench runs its 10 mismatch samples there too. The two bias rows are
 newer: they come from the mended bias of commit ef417c8, run alone at each crossing with
-`signoff sim offline/zebel_offline.toml bias --corner C --samples 0` on the schematic.
+`signoff sim offline/zebel_offline.toml bias --corner C --samples 0` on the schematic. The two interpolator rows
+come from the interpolator of commit da1370a, whose pull-up was widened after the tap-buffer drive lost clk_pi at
+ss −40 °C 1.71 V (run PV of the interpolator note, schematic).
 
 | Row (limit) | ss −40 °C 1.71 V | ff 125 °C 1.71 V | tt, passives low | tt, passives high |
 |---|---|---|---|---|
@@ -26,7 +28,8 @@ newer: they come from the mended bias of commit ef417c8, run alone at each cross
 | bbpd_resolves (1) | 1 | 1 | 1 | 1 |
 | sampler_lock_pattern (1), two periods (0) | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
 | tap_mux_paths (≤ 3 ps) | **5.97 ps** | 1.28 ps | 1.65 ps | 1.65 ps |
-| pi_monotonic (1), pi_dnl (≤ 0.5 LSB) | 1, 0.197 | 1, 0.079 | 1, 0.085 | 1, 0.085 |
+| pi_monotonic (1), pi_dnl (≤ 0.5 LSB), kit drive, 500 MHz | 1, 0.063 | 1, 0.139 | 1, 0.085 | 1, 0.085 |
+| pi_taps_monotonic (1), pi_taps_dnl (≤ 0.5 LSB), tap-buffer drive, worst of 400, 500 and 560 MHz | 1, 0.190 | 1, 0.167 | 1, 0.155 | 1, 0.155 |
 | cell_secondary_alone (0) | 0 | 0 | 0 | 0 |
 | cell_rise_fall (≤ 0.5 ps) | **31.5 ps** | **21.1 ps** | **24.6 ps** | **26.6 ps** |
 
