@@ -428,7 +428,7 @@ part is not built yet (those parts are listed in ``signoff/pending``).
        scripts keep their devices in tables beside the netlist's sizes.
      - line bench ``lock_high`` on the extracted line (layout not drawn yet; pending)
    * - DR55
-     - At ss −40 °C 1.71 V the interpolator, driven from the tap buffers, lost clk_pi: cold, its long-nfet
+     - At ss −40 °C 1.71 V the interpolator lost clk_pi from the tap buffers, because the cold long-nfet
        pull-down outran the pull-up.
      - high
      - Unit pull-up widened to equal the pull-down at 25 °C.

@@ -52,7 +52,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | LT | the loop bench at tt_025C_1v80 through `signoff sim`, commit 625e8eb (the sequence with the lock-band trim search, the band read again and the line monitor on ph8) |
 | LB | `python3 tests/logic/run.py logic_bench`, commit 59bac84, on the measured tables of runs PL and PT of the plant notes (doc/notes/plant.md) |
 | MN | the monitor bench at each corner through `signoff sim`, commit a28d8a1 (the line monitor's four copies), in doc/notes/monitor.md |
-| PV | the interpolator benches pi and pi_taps at every corner and crossing through `signoff sim offline/zebel_offline.toml`, commit da1370a (doc/notes/pi.md) |
+| PV | the interpolator benches pi and pi_taps at every corner and crossing through `signoff sim offline/zebel_offline.toml`, commit da1370a (Tap multiplexers and phase interpolator, Results) |
 | NT, NS, NF | the model bench at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 through `signoff sim`, commit 5571213, as CI runs it (doc/model.md, Results) |
 
 | Row (limit) | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
@@ -72,7 +72,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | lead cell C1 against C5 (≤ 2 ps), run R | **3.223 ps** | **4.099 ps** | **4.822 ps** |
 | worst tap error, nominal devices (≤ 20 ps), run R | 2.18 ps | 2.61 ps | **85.52 ps** |
 | worst tap error, 30 mismatch samples (≤ 20 ps), lock on the phase detector, run V | 3.21 to 12.42 ps | | |
-| interpolator monotonic (1) and DNL (≤ 0.5 LSB), 500 MHz, run PV | 1, 0.085 LSB | 1, 0.328 LSB | 1, 0.232 LSB |
+| interpolator monotonic (1) and DNL (≤ 0.5 LSB), kit-inverter drive, 500 MHz, run PV | 1, 0.085 LSB | 1, 0.328 LSB | 1, 0.232 LSB |
 | the same with the multiplexers driven from the tap buffers, worst of 400, 500 and 560 MHz, run PV | 1, 0.155 LSB | 1, 0.301 LSB | 1, 0.334 LSB |
 | BBPD offset over 10 mismatch samples (±8 ps, project row), run B | −1.15 to 1.96 ps | | |
 | PD path offset over 30 mismatch samples (±4 ps, project row), run B | −2.24 to 2.72 ps | | |

@@ -44,7 +44,7 @@ jitter rows are the specification's, and the others are the project's own block 
 are listed in `signoff/pending` with their reasons. The runs are those of the README's results: C22 is the
 clean-clone `.ci/run` of commit 70e93ab, G the clean-clone `.ci/run` of commit ca0e946, K the whole transistor closed loop at tt_025C_1v80 (`make loop-full`), E the enable cycle at tt_025C_1v80 (`make enable-cycle`, commit ba6d061),
 Q the phase detector and sense benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, NT, NS and NF the model bench at each corner as CI runs it
-(doc/model.md, Results), MN the monitor bench of commit a28d8a1 (doc/notes/monitor.md), LB the logic bench of commit 59bac84 on the measured schematic tables (doc/logic.md), X the crossings of doc/crossings.md, PV the interpolator benches of commit da1370a at every corner and crossing (doc/notes/pi.md), and B the `.ci/run` of commit
+(doc/model.md, Results), MN the monitor bench of commit a28d8a1 (doc/notes/monitor.md), LB the logic bench of commit 59bac84 on the measured schematic tables (doc/logic.md), X the crossings of doc/crossings.md, PV the interpolator benches of commit da1370a at every corner and crossing (Tap multiplexers and phase interpolator, Results), and B the `.ci/run` of commit
 1514de1 on the first-cut line.
 
 | Characteristic | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
@@ -61,8 +61,8 @@ Q the phase detector and sense benches of commit 5335f85, D the duty bench runs 
 | Worst tap error, 30 mismatch samples | ≤ 20 ps | 2.60 to 11.50 ps | | | C22 |
 | C1 against C5, every band | ≤ 2 ps | 3.7 ps (missed) | 4.2 ps (missed) | 5.4 ps (missed) | C22 |
 | Interpolator monotonic over 64 codes and the wrap | yes | yes | yes | yes | PV |
-| Interpolator DNL, 500 MHz | ≤ 0.5 LSB | 0.085 LSB | 0.328 LSB | 0.232 LSB | PV |
-| Interpolator DNL, multiplexers driven from the tap buffers, worst of 400, 500 and 560 MHz (also at ss −40 °C 1.71 V: 0.190 LSB) | ≤ 0.5 LSB | 0.155 LSB | 0.301 LSB | 0.334 LSB | PV |
+| Interpolator DNL, kit-inverter drive, 500 MHz | ≤ 0.5 LSB | 0.085 LSB | 0.328 LSB | 0.232 LSB | PV |
+| Interpolator DNL, multiplexers driven from the tap buffers, worst of 400, 500 and 560 MHz (0.190 LSB at ss −40 °C 1.71 V) | ≤ 0.5 LSB | 0.155 LSB | 0.301 LSB | 0.334 LSB | PV |
 | Tap duty cycle after correction, 50% input, 500 MHz | 48 to 52% | 45.3 to 46.3% (missed) | 49.4 to 53.9% (missed) | 47.6 to 48.6% (missed) | D |
 | Lock time from reset, worst of 400, 500, 560 MHz, 40 to 60% input, five seeds | ≤ 8 µs (model) | dcc_fail at 400 MHz with a 40% input (missed); the other cases within 6.58 µs | dcc_fail at 400 MHz with a 40% input (missed); the others within 5.62 µs | no lock at 400 and 500 MHz (missed); 4.59 µs at 560 MHz | NT, NS, NF |
 | False locks accepted | 0 (model) | 0 of 12 | 0 of 12 | 0 of 12 | NT, NS, NF, C22 |
