@@ -16,7 +16,7 @@ proc kit_inverter {netlist cells} {
     close $handle
     foreach cell $cells {
         if {![regexp -nocase "\\.subckt\\s+$cell\\s" $text]} {
-            error "pi bench: $cell is not in $netlist, so the bench's cell list must name it (zebel_line for zebel_tap_buffer)"
+            error "pi bench: $cell is not in $netlist, so the bench's cell list must name it"
         }
     }
     set name sky130_fd_sc_hd__inv_1
@@ -54,7 +54,11 @@ proc control_wave {net codes start hold delay vdd} {
     return "pwl([join $points])"
 }
 
-# drive kit or taps
+# drive "kit": kit inverters on ideal phases feed the multiplexers, three periods a code, codes
+# 0 to 63. Drive "taps": the aux_mux outputs of eight zebel_tap_buffer instances feed them, as
+# zebel_line gives them to zebel_top, each buffer loaded as in the line (30 fF on its tap, one kit
+# inverter on each other auxiliary output); four periods a code, codes 0 to 63 and 0 again, so the
+# wrap is read as a real change of code
 proc main {drive} {
     set folder [need SIGNOFF_DIR]
     set header [need SIGNOFF_HEADER]
@@ -163,8 +167,8 @@ proc main {drive} {
     puts $handle ""
 
     # T/200 steps: at T/50 the crossing interpolation alone moves an edge by a few ps
-    # the first clk_pi rise and fall after ph1 in the last period of each code, and the interval
-    # from the same edge one period earlier, which is T unless a pulse was skipped; -1 where none
+    # in the last period of each code, the first clk_pi rise and fall after the ph1 edge; an edge
+    # later than 1.05 T (the clock skipped a period there), or none at all, is read as -1, missing
     puts $handle ".options method=trap klu"
     puts $handle [format ".tran 1p %.6g 0 %.6g" $stop [expr {$period / 200}]]
     puts $handle ".control"
@@ -172,30 +176,21 @@ proc main {drive} {
     puts $handle "run"
     puts $handle "let half = 0.5 * v(vdd)\[0\]"
     for {set index 0} {$index < $windows} {incr index} {
-        set time [expr {$settle + $lead + 25e-12 + ($index * $per_code + $per_code - 1) * $period}]
-        set window [format %.6g [expr {$time - $period / 4}]]
+        set edge [expr {$settle + $lead + 25e-12 + ($index * $per_code + $per_code - 1) * $period}]
+        set window [format %.6g [expr {$edge - $period / 4}]]
         puts $handle "meas tran ph_$index when v(ph1)=\$&half rise=1 td=$window > /dev/null"
-        puts $handle "let before_$index = ph_$index - [format %.6g $period]"
-        set fields {}
-        foreach sense {rise fall} {
-            set now ${sense}_$index
-            set earlier ${sense}_before_$index
-            puts $handle "let $now = -1"
-            puts $handle "let $earlier = -1"
-            puts $handle "meas tran $now when v(clk_pi)=\$&half $sense=1 td=\$&ph_$index > /dev/null"
-            puts $handle "meas tran $earlier when v(clk_pi)=\$&half $sense=1 td=\$&before_$index > /dev/null"
-            puts $handle "let delay_$now = $now - ph_$index"
-            puts $handle "let interval_$now = $now - $earlier"
-            puts $handle "if $now lt 0"
-            puts $handle "  let delay_$now = -1"
-            puts $handle "  let interval_$now = -1"
+        puts $handle "let rise_$index = -1"
+        puts $handle "let fall_$index = -1"
+        puts $handle "meas tran rise_$index when v(clk_pi)=\$&half rise=1 td=\$&ph_$index > /dev/null"
+        puts $handle "meas tran fall_$index when v(clk_pi)=\$&half fall=1 td=\$&ph_$index > /dev/null"
+        puts $handle "let delay_$index = rise_$index - ph_$index"
+        puts $handle "let delay_fall_$index = fall_$index - ph_$index"
+        foreach name [list delay_$index delay_fall_$index] edge [list rise_$index fall_$index] {
+            puts $handle "if $edge < 0 | $name > [format %.6g [expr {1.05 * $period}]]"
+            puts $handle "  let $name = -1"
             puts $handle "end"
-            puts $handle "if $earlier lt 0"
-            puts $handle "  let interval_$now = -1"
-            puts $handle "end"
-            lappend fields "\$&delay_$now" "\$&interval_$now"
         }
-        puts $handle "echo \"pi_edge $index $window \$&ph_$index [join $fields]\""
+        puts $handle "echo \"pi_edge $index $window \$&ph_$index \$&delay_$index \$&delay_fall_$index\""
     }
     puts $handle [format "meas tran supply avg i(vpi) from=%.6g to=%.6g > /dev/null" $settle \
         [expr {$settle + $windows * $hold}]]
@@ -212,8 +207,8 @@ proc main {drive} {
     set text [read $handle]
     close $handle
     # a clk_pi measure that finds no edge is counted below as a missing edge; any other error fails
-    set checked [regsub -all -line {^Error: measure\s+(rise|fall)(_before)?_[0-9]+\s+when\(WHEN\) : out of interval\s*$} $text {}]
-    set checked [regsub -all -line {^\s*meas tran (rise|fall)(_before)?_[0-9]+ when v\(clk_pi\)=\S+ (rise|fall)=1 td=\S+ failed!\s*$} $checked {}]
+    set checked [regsub -all -line {^Error: measure\s+(rise|fall)_[0-9]+\s.*$} $text {}]
+    set checked [regsub -all -line {^\s*meas tran (rise|fall)_[0-9]+ .* failed!\s*$} $checked {}]
     foreach pattern {{(?n)^\s*error\M} {(?n)^\s*fatal\M} {Timestep too small} {simulation\(s\) aborted} {failed!}} {
         if {[regexp -nocase $pattern $checked line]} {
             error "pi bench: ngspice reported '$line', see $log"
@@ -233,7 +228,7 @@ proc main {drive} {
     if {$missing > 0} {
         # with an edge missing no step is defined, so the sweep is not monotonic and no DNL is given
         puts "monotonic = 0"
-        puts "pi bench: $missing of $windows code windows lack a clk_pi rise or fall one period after the last"
+        puts "pi bench: $missing of $windows code windows lack a clk_pi rise or fall within 1.05 T of ph1"
         return
     }
 
@@ -262,10 +257,6 @@ proc main {drive} {
     puts [format "dnl_fall_max_lsb = %.4f" [dict get $result_fall dnl_max_lsb]]
 }
 
-if {[llength $argv] > 1} {
-    puts stderr "pi bench: one argument at most, the drive (kit or taps), got '$argv'"
-    exit 1
-}
 if {[catch {main [expr {[llength $argv] ? [lindex $argv 0] : "kit"}]} message]} {
     puts stderr $message
     exit 1

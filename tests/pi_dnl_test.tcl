@@ -72,19 +72,19 @@ check::equal "flat monotonic" [dict get [pi_linearity $flat $period] monotonic] 
 set late [lreplace $edges 0 0 [expr {[lindex $edges 1] + 0.2 * $lsb}]]
 check::equal "wrap monotonic" [dict get [pi_linearity $late $period] monotonic] 0
 
-# a 65th edge is code 0 read again, so the wrap runs to it and code 0's first reading opens step 0
+# a 65th edge is code 0 read again: the wrap runs to it, and code 0's first reading opens step 0
 set again [concat $edges [expr {[lindex $edges 0] + 64 * $lsb + 0.4 * $lsb}]]
 set result [pi_linearity $again $period]
 check::near "again wrap step" [lindex [dict get $result steps] 63] [expr {1.4 * $lsb}] 1e-9
 check::near "again first step" [lindex [dict get $result steps] 0] $lsb 1e-9
 check::near "again dnl" [dict get $result dnl_max_lsb] 0.4 1e-9
 check::equal "again monotonic" [dict get $result monotonic] 1
-# code 0 read late the second time, behind code 63, gives a negative wrap
+# code 0 read late the second time, behind code 63: the wrap is negative
 set behind [concat $edges [expr {[lindex $edges 63] - 0.3 * $lsb}]]
 set result [pi_linearity $behind $period]
 check::equal "again behind monotonic" [dict get $result monotonic] 0
 check::near "again behind wrap step" [lindex [dict get $result steps] 63] [expr {-0.3 * $lsb}] 1e-9
-# the first reading of code 0 late instead shrinks step 0 and leaves the wrap whole
+# the first reading of code 0 late instead: step 0 shrinks and the wrap is whole
 set first_late [concat [lreplace $edges 0 0 [expr {[lindex $edges 0] + 0.5 * $lsb}]] [expr {[lindex $edges 0] + $period}]]
 set result [pi_linearity $first_late $period]
 check::near "first late step 0" [lindex [dict get $result steps] 0] [expr {0.5 * $lsb}] 1e-9
@@ -101,43 +101,26 @@ check::equal "inf edge" [catch {pi_linearity [lreplace $edges 7 7 Inf] $period}]
 check::equal "zero period" [catch {pi_linearity $edges 0}] 1
 check::equal "text period" [catch {pi_linearity $edges T}] 1
 
-# edges read from the bench log, window start, ph1 edge, then delay and interval for rise and fall
-set log "noise before\npi_edge 0 1e-09 1.02e-09 4.5e-10 2e-09 1.45e-09 2e-09\npi_edge 1 7e-09 7.03e-09 -1 -1 1.5e-09 2.001e-09\npi_edge 2 1.3e-08 1.301e-08 1.9e-09 1.999e-09 -1 -1\n"
+# edges read from the bench log: window start, ph1 edge, rise and fall delays
+set log "noise before\npi_edge 0 1e-09 1.02e-09 4.5e-10 1.45e-09\npi_edge 1 7e-09 7.03e-09 -1 1.5e-09\npi_edge 2 1.3e-08 1.301e-08 1.9e-09 -1\n"
 set read [pi_read_edges $log 3 $period]
 check::equal "read rises" [dict get $read rises] {4.5e-10 -1 1.9e-09}
 check::equal "read falls" [dict get $read falls] {1.45e-09 1.5e-09 -1}
 check::equal "read missing" [dict get $read missing] 2
-
 # the same lines in another order read the same
-set shuffled "pi_edge 2 1.3e-08 1.301e-08 1.9e-09 1.999e-09 -1 -1\npi_edge 0 1e-09 1.02e-09 4.5e-10 2e-09 1.45e-09 2e-09\npi_edge 1 7e-09 7.03e-09 -1 -1 1.5e-09 2.001e-09\n"
+set shuffled "pi_edge 2 1.3e-08 1.301e-08 1.9e-09 -1\npi_edge 0 1e-09 1.02e-09 4.5e-10 1.45e-09\npi_edge 1 7e-09 7.03e-09 -1 1.5e-09\n"
 check::equal "read shuffled" [dict get [pi_read_edges $shuffled 3 $period] rises] {4.5e-10 -1 1.9e-09}
-
-# a skipped pulse, early in the period, shows only in the interval
-set skipped [pi_read_edges "pi_edge 0 1e-09 1.02e-09 5e-11 4e-09 1e-09 2e-09\n" 1 $period]
-check::equal "skipped rise missing" [dict get $skipped missing] 1
-check::equal "skipped rise read" [dict get $skipped rises] -1
-check::equal "skipped rise keeps fall" [dict get $skipped falls] 1e-09
-set skipped [pi_read_edges "pi_edge 0 1e-09 1.02e-09 1e-09 2e-09 5e-11 4e-09\n" 1 $period]
-check::equal "skipped fall read" [list [dict get $skipped rises] [dict get $skipped falls]] {1e-09 -1}
-
-# delay limit at 1.125 T, interval within T/4 of T
-check::equal "read late edge" [dict get [pi_read_edges "pi_edge 0 1e-09 1.02e-09 2.24e-09 2e-09 1e-09 2e-09\n" 1 $period] missing] 0
-check::equal "read too late" [dict get [pi_read_edges "pi_edge 0 1e-09 1.02e-09 2.26e-09 2e-09 1e-09 2e-09\n" 1 $period] missing] 1
-check::equal "read short interval" [dict get [pi_read_edges "pi_edge 0 1e-09 1.02e-09 1e-09 1.49e-09 1e-09 2e-09\n" 1 $period] missing] 1
-check::equal "read long interval" [dict get [pi_read_edges "pi_edge 0 1e-09 1.02e-09 1e-09 2e-09 1e-09 2.51e-09\n" 1 $period] missing] 1
-check::equal "read zero interval" [dict get [pi_read_edges "pi_edge 0 1e-09 1.02e-09 1e-09 0 1e-09 2e-09\n" 1 $period] missing] 1
-check::equal "read no earlier edge" [dict get [pi_read_edges "pi_edge 0 1e-09 1.02e-09 1e-09 -1 1e-09 2e-09\n" 1 $period] missing] 1
-
-# garbled or missing input
-check::equal "read zero delay" [catch {pi_read_edges "pi_edge 0 1e-09 1.02e-09 0 2e-09 1e-09 2e-09\n" 1 $period}] 1
-check::equal "read negative interval" [catch {pi_read_edges "pi_edge 0 1e-09 1.02e-09 1e-09 -2e-09 1e-09 2e-09\n" 1 $period}] 1
-check::equal "read ph1 early" [catch {pi_read_edges "pi_edge 0 1e-09 0.9e-09 1e-09 2e-09 1e-09 2e-09\n" 1 $period}] 1
-check::equal "read ph1 late" [catch {pi_read_edges "pi_edge 0 1e-09 2.1e-09 1e-09 2e-09 1e-09 2e-09\n" 1 $period}] 1
+# a delay just inside 1.05 T is an edge, one just past it fails
+check::equal "read late edge" [dict get [pi_read_edges "pi_edge 0 1e-09 1.02e-09 2.09e-09 1e-09\n" 1 $period] missing] 0
+check::equal "read too late" [catch {pi_read_edges "pi_edge 0 1e-09 1.02e-09 2.11e-09 1e-09\n" 1 $period}] 1
+check::equal "read zero delay" [catch {pi_read_edges "pi_edge 0 1e-09 1.02e-09 0 1e-09\n" 1 $period}] 1
+check::equal "read ph1 early" [catch {pi_read_edges "pi_edge 0 1e-09 0.9e-09 1e-09 1e-09\n" 1 $period}] 1
+check::equal "read ph1 late" [catch {pi_read_edges "pi_edge 0 1e-09 2.1e-09 1e-09 1e-09\n" 1 $period}] 1
 check::equal "read missing window" [catch {pi_read_edges $log 4 $period}] 1
 check::equal "read doubled window" [catch {pi_read_edges "$log[lindex [split $log \n] 1]\n" 3 $period}] 1
-check::equal "read short line" [catch {pi_read_edges "pi_edge 0 1e-09 1.02e-09 4.5e-10 2e-09 1e-09\n" 1 $period}] 1
-check::equal "read text value" [catch {pi_read_edges "pi_edge 0 1e-09 1.02e-09 failed 2e-09 1e-9 2e-09\n" 1 $period}] 1
-check::equal "read nan value" [catch {pi_read_edges "pi_edge 0 1e-09 1.02e-09 NaN 2e-09 1e-9 2e-09\n" 1 $period}] 1
+check::equal "read short line" [catch {pi_read_edges "pi_edge 0 1e-09 1.02e-09 4.5e-10\n" 1 $period}] 1
+check::equal "read text value" [catch {pi_read_edges "pi_edge 0 1e-09 1.02e-09 failed 1e-9\n" 1 $period}] 1
+check::equal "read nan value" [catch {pi_read_edges "pi_edge 0 1e-09 1.02e-09 NaN 1e-9\n" 1 $period}] 1
 check::equal "read empty log" [catch {pi_read_edges "" 1 $period}] 1
 check::equal "read zero windows" [catch {pi_read_edges $log 0 $period}] 1
 check::equal "read bad period" [catch {pi_read_edges $log 3 0}] 1

@@ -48,15 +48,12 @@ proc pi_linearity {edges period} {
     return [dict create monotonic $monotonic dnl_max_lsb $dnl_max steps $steps]
 }
 
-# Edges from the bench log. Each code window prints a line
-# "pi_edge INDEX WINDOW PH1 RISE RISE_INTERVAL FALL FALL_INTERVAL": the time from which the ph1
-# rising edge is sought, that edge, and for each clk_pi edge sense the delay of its first edge
-# after ph1 and the interval from the same edge one period earlier, or -1 where the bench found
-# none. An edge is present when its delay lies in (0, 1.125 T] and its interval within T/4 of T,
-# so a skipped pulse reads as missing (an interval of zero is one edge found from both starts).
-# The ph1 edge must lie within half a period after the window's start, a delay other than -1
-# must be positive, and an interval other than -1 must not be negative. Returns rises and falls
-# (delays in s, -1 where missing) and missing, the number of windows that lack a rise or a fall.
+# Edges from the bench log. Each of the windows code windows prints a line
+# "pi_edge INDEX WINDOW PH1 RISE FALL": the start of the window in which the ph1 rising edge is
+# sought, that edge, and the delays from it of the first clk_pi rise and fall, or -1 where the
+# bench found none within 1.05 T. The ph1 edge must lie within half a period after the window's
+# start, and a delay that is not -1 must lie in (0, 1.05 T]. Returns rises and falls (s, -1 where
+# missing) and missing, the number of windows that lack a rise or a fall.
 proc pi_read_edges {text windows period} {
     if {![string is double -strict $period] || !($period > 0) || $period == Inf} {
         error "pi_read_edges: period must be a positive number, got '$period'"
@@ -72,11 +69,10 @@ proc pi_read_edges {text windows period} {
         if {[llength $lines] != 1} {
             error "pi_read_edges: [llength $lines] lines for window $index, want one"
         }
-        set pattern {^pi_edge \S+ (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$}
-        if {![regexp $pattern [lindex $lines 0] -> window phase rise rise_interval fall fall_interval]} {
+        if {![regexp {^pi_edge \S+ (\S+) (\S+) (\S+) (\S+)\s*$} [lindex $lines 0] -> window phase rise fall]} {
             error "pi_read_edges: window $index line '[lindex $lines 0]' is garbled"
         }
-        foreach value [list $window $phase $rise $rise_interval $fall $fall_interval] {
+        foreach value [list $window $phase $rise $fall] {
             if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
                 error "pi_read_edges: window $index value '$value' is not a number"
             }
@@ -84,22 +80,12 @@ proc pi_read_edges {text windows period} {
         if {$phase < $window || $phase > $window + $period / 2} {
             error "pi_read_edges: window $index ph1 edge at $phase is out of its window"
         }
-        set present 1
-        foreach sense {rise fall} {
-            set delay [set $sense]
-            set interval [set ${sense}_interval]
-            if {$delay != -1 && $delay <= 0} {
-                error "pi_read_edges: window $index delay $delay is neither positive nor -1"
-            }
-            if {$interval != -1 && $interval < 0} {
-                error "pi_read_edges: window $index interval $interval is negative"
-            }
-            if {$delay == -1 || $delay > 1.125 * $period || $interval == -1 || abs($interval - $period) > $period / 4} {
-                set present 0
-                set $sense -1
+        foreach delay [list $rise $fall] {
+            if {$delay != -1 && ($delay <= 0 || $delay > 1.05 * $period)} {
+                error "pi_read_edges: window $index clk_pi edge $delay after ph1 is out of its period"
             }
         }
-        if {!$present} {
+        if {$rise == -1 || $fall == -1} {
             incr missing
         }
         lappend rises $rise

@@ -52,6 +52,7 @@ and names the run that made it. A row in bold is missed and listed in `signoff/p
 | LT | the loop bench at tt_025C_1v80 through `signoff sim`, commit 625e8eb (the sequence with the lock-band trim search, the band read again and the line monitor on ph8) |
 | LB | `python3 tests/logic/run.py logic_bench`, commit 59bac84, on the measured tables of runs PL and PT of the plant notes (doc/notes/plant.md) |
 | MN | the monitor bench at each corner through `signoff sim`, commit a28d8a1 (the line monitor's four copies), in doc/notes/monitor.md |
+| C34, C34b | the clean-clone `.ci/run` of commits 89edbe1 and 68c836b |
 | PV | the interpolator benches pi and pi_taps at every corner and crossing through `signoff sim offline/zebel_offline.toml`, commit da1370a (Tap multiplexers and phase interpolator, Results) |
 | NT, NS, NF | the model bench at tt_025C_1v80, ss_125C_1v71 and ff_n40C_1v89 through `signoff sim`, commit 5571213, as CI runs it (doc/model.md, Results) |
 
@@ -116,6 +117,15 @@ started 36 minutes in and ended 61 (tt) and 67 (ss) minutes in. The model bench 
 design review (DR53), so the cost stays pending (`ci_cost`). Run C22b, the same check on commit 897d2fb
 (the model bench's scan deck written by the one scan procedure, byte for byte as before), took 68.4 minutes and
 487.5 busy CPU minutes with the same verdict, the same open items and the same model figures.
+
+The clean-clone `.ci/run` of commit 89edbe1 (run C34, the widened interpolator pull-up, schematic) ended with exit 0,
+SIGNOFF OPEN, 34 of 54 spec items met with the open items of run C22 and the three planted faults caught. It took
+87.3 minutes of wall time and 633 busy CPU minutes, with about ten interpolator runs and a review beside it. The
+jitter estimate read 1.489, 1.579 and 1.480 ps at tt, ss and ff and the power 6.045 mW. Run C34b, of commit
+68c836b, took 71.6 minutes and 490.5 busy CPU minutes and failed, because its interpolator bench read a falling
+edge that crossed the ph1 reference between two periods as a skipped pulse (pi_monotonic 0 at ss_125C_1v71), and
+the planted interpolator fault no longer applied to that commit's netlist comments. The bench and netlist of
+commit 89edbe1 were restored.
 
 Run N took 52.9 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, 29 of 49 items met, both planted faults
 caught), with every row figure as in run L except the cell's rise and fall. The cell bench now reads the tenth cell

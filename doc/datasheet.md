@@ -42,7 +42,7 @@ Figures are from the schematic, at the corner named, in the run named, except wh
 of the lock, phase error, power, lock range, overlap, tap error, interpolator, duty, lock time, false lock and
 jitter rows are the specification's, and the others are the project's own block limits. Rows that are not met
 are listed in `signoff/pending` with their reasons. The runs are those of the README's results: C22 is the
-clean-clone `.ci/run` of commit 70e93ab, G the clean-clone `.ci/run` of commit ca0e946, K the whole transistor closed loop at tt_025C_1v80 (`make loop-full`), E the enable cycle at tt_025C_1v80 (`make enable-cycle`, commit ba6d061),
+clean-clone `.ci/run` of commit 70e93ab, C34 that of commit 89edbe1, G the clean-clone `.ci/run` of commit ca0e946, K the whole transistor closed loop at tt_025C_1v80 (`make loop-full`), E the enable cycle at tt_025C_1v80 (`make enable-cycle`, commit ba6d061),
 Q the phase detector and sense benches of commit 5335f85, D the duty bench runs of doc/notes/duty.md, NT, NS and NF the model bench at each corner as CI runs it
 (doc/model.md, Results), MN the monitor bench of commit a28d8a1 (doc/notes/monitor.md), LB the logic bench of commit 59bac84 on the measured schematic tables (doc/logic.md), X the crossings of doc/crossings.md, PV the interpolator benches of commit da1370a at every corner and crossing (Tap multiplexers and phase interpolator, Results), and B the `.ci/run` of commit
 1514de1 on the first-cut line.
@@ -52,7 +52,7 @@ Q the phase detector and sense benches of commit 5335f85, D the duty bench runs 
 | Lock from a 50 ps preset error, two-run form | locks | locks | locks | no band reaches one period | C22 |
 | Lock from a 50 ps preset error, whole transistor loop | locks | locks in 384 ns after the first update, 0.83 ps | | | K |
 | Static phase error, last tap to reference, transistors at the settled code | ≤ 20 ps | 0.83 ps | 1.84 ps | no lock | C22 |
-| Supply power, locked, 500 MHz | ≤ 8 mW | 6.01 mW | | | C22 |
+| Supply power, locked, 500 MHz | ≤ 8 mW | 6.05 mW | | | C34 |
 | CTRL cleared and set again: clk_ctl, clock_ok and restart | keeps running, restarts | met (edges again at once) | | | E |
 | Lowest lock frequency | ≤ 400 MHz | 387.1 MHz | 293.8 MHz | 519.5 MHz (missed) | C22 |
 | Highest lock frequency | ≥ 560 MHz | 840.2 MHz | 633.8 MHz | 1114.3 MHz | C22 |
@@ -66,7 +66,7 @@ Q the phase detector and sense benches of commit 5335f85, D the duty bench runs 
 | Tap duty cycle after correction, 50% input, 500 MHz | 48 to 52% | 45.3 to 46.3% (missed) | 49.4 to 53.9% (missed) | 47.6 to 48.6% (missed) | D |
 | Lock time from reset, worst of 400, 500, 560 MHz, 40 to 60% input, five seeds | ≤ 8 µs (model) | dcc_fail at 400 MHz with a 40% input (missed); the other cases within 6.58 µs | dcc_fail at 400 MHz with a 40% input (missed); the others within 5.62 µs | no lock at 400 and 500 MHz (missed); 4.59 µs at 560 MHz | NT, NS, NF |
 | False locks accepted | 0 (model) | 0 of 12 | 0 of 12 | 0 of 12 | NT, NS, NF, C22 |
-| Added random jitter at clk_pi, 10 kHz to 250 MHz, worse of interpolator codes 56 and 52 | ≤ 4 ps (model, estimate) | 1.50 ps | 1.58 ps | 1.49 ps | NT, NS, NF, C22 |
+| Added random jitter at clk_pi, 10 kHz to 250 MHz, worse of interpolator codes 56 and 52 | ≤ 4 ps (model, estimate) | 1.49 ps | 1.58 ps | 1.48 ps | C34 |
 | Locked gear at 500 MHz: limit cycle period and amplitude, recovery from a 20 ps step | (model) | 131.1 µs, 3.00 ps, 196.7 µs | 131.1 µs, 2.23 ps, 196.7 µs | no lock at 500 MHz | NT, NS, NF |
 | Phase detector aperture offset, nominal | ±8 ps | 0.60 ps | 0.87 ps | 0.48 ps | Q |
 | Phase detector offset, 10 mismatch samples | ±8 ps | −0.47 to 7.99 ps | | | G |

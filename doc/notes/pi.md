@@ -22,7 +22,7 @@ benches/pi.tcl writes and runs one transient of the two multiplexers and the int
 
 Every select and weight comes from benches/lib/pi_code.tcl through a kit inverter, as zebel_top's inverters take them. Weights change just after a ph1 rising edge, and selects change half a period later, so a select only moves once its bank's weight is already zero.
 
-In the last period of each code the bench reads the first clk_pi rise and fall after the ph1 rising edge, and the interval from the same edge one period earlier. An edge is missing when it comes later than 1.125 T, or its interval is more than T/4 from T (a skipped pulse), or it is not found (`pi_read_edges`). The bench always prints edge_windows_missing. If any code window misses an edge it prints monotonic = 0 and no DNL. Otherwise benches/lib/pi_dnl.tcl turns the edges into steps modulo T, the wrap from 63 to 0 included, and gives DNL as step/LSB - 1 with LSB = T/64, for the rising edge (the rows) and the falling edge (dnl_fall_max_lsb, printed only). The tap_mux, pi and pi_taps benches use a largest time step of T/200, because at T/50 the interpolated crossings moved by up to 3 ps.
+In the last period of each code the bench reads the first clk_pi rise and fall after the ph1 rising edge. An edge is missing when it comes later than 1.05 T or is not found (`pi_read_edges`). A pulse skipped in a code whose edge falls within 0.05 T after ph1 is not seen, because the next pulse then lands inside that allowance. The bench always prints edge_windows_missing. If any code window misses an edge it prints monotonic = 0 and no DNL. Otherwise benches/lib/pi_dnl.tcl turns the edges into steps modulo T, the wrap from 63 to 0 included, and gives DNL as step/LSB - 1 with LSB = T/64, for the rising edge (the rows) and the falling edge (dnl_fall_max_lsb, printed only). The tap_mux, pi and pi_taps benches use a largest time step of T/200, because at T/50 the interpolated crossings moved by up to 3 ps.
 
 ## Results
 
@@ -39,6 +39,14 @@ Kit drive, 500 MHz:
 | ff 125 °C 1.71 V | 1 | 0.139 (0.216) | 29.4 to 35.6 | 0.27 |
 | tt, passives low or high | 1 | 0.085 (0.197) | 30.2 to 33.9 | 0.29 |
 
+Tap multiplexer bench, 500 MHz, from the clean-clone CI run C34 of commit 89edbe1:
+
+| Corner | path_mismatch_ps | delay_max_ps |
+|---|---|---|
+| tt_025C_1v80 | 1.65 | 277 |
+| ss_125C_1v71 | 2.56 | 380 |
+| ff_n40C_1v89 | 1.30 | 206 |
+
 Tap-buffer drive, dnl_max_lsb at 400, 500 and 560 MHz, every code window with both edges and every sweep monotonic:
 
 | Corner | 400 MHz | 500 MHz | 560 MHz |
@@ -50,7 +58,7 @@ Tap-buffer drive, dnl_max_lsb at 400, 500 and 560 MHz, every code window with bo
 | ff 125 °C 1.71 V | 0.167 (0.204) | 0.126 (0.210) | 0.133 (0.247) |
 | tt, passives low or high | 0.155 (0.104) | 0.085 (0.187) | 0.068 (0.215) |
 
-The power covers both multiplexers and the interpolator (0.21 to 0.37 mW with the tap-buffer drive). Within each group of eight codes the first step is the largest and the steps then shrink, the same way in every group. The worst rising-edge DNL, 0.334 LSB at ff_n40C_1v89 and 400 MHz, is a 52.1 ps step against the 39.1 ps LSB, where the summing node is fastest against the widest tap spacing. At 500 MHz the largest step error is 10.3 ps (kit drive, ss_125C_1v71), over the 8 ps that the DNL budget gives to interpolation, while the row's 0.5 LSB holds. The passives do not reach these blocks, so the two tt crossings read as tt_025C_1v80.
+The power covers both multiplexers and the interpolator (0.21 to 0.37 mW with the tap-buffer drive). Within each group of eight codes the first step is the largest and the steps then shrink, the same way in every group. The worst rising-edge DNL, 0.334 LSB at ff_n40C_1v89 and 400 MHz, is a 52.1 ps step against the 39.1 ps LSB, where the summing node is fastest against the widest tap spacing. At 500 MHz the largest step error is 10.3 ps (kit drive, ss_125C_1v71), over the 8 ps that the DNL budget of the ZEBEL architecture (Budgets at 500 MHz) gives to interpolation, while the row's 0.5 LSB holds. The passives do not reach these blocks, so the two tt crossings read as tt_025C_1v80. A bench that also read each edge's interval from the same edge one period earlier (commit 68c836b) printed the ss −40 °C 1.71 V figures of both drives unchanged (run PV2), but in the clean-clone CI run C34b it read code window 48 of the kit drive at ss_125C_1v71 as a skipped pulse. That window's falling edge lay 3 ps after the ph1 reference in one period and 16 ps before it in the next, so the interval spanned two periods with no pulse missing. The bench went back to the reading of commit 89edbe1.
 
 ## Failures met
 
@@ -76,5 +84,6 @@ The fix widens the pfet enable device to 0.55 um, which makes the two currents e
 |---|---|
 | PU | DC operating points of one unit with its summing node held at mid-supply, a deck outside the project's benches on the kit's models at each corner's process, temperature and supply, schematic sizes |
 | PT | the tap-buffer drive in a copy of the bench run outside signoff on the netlists of commit 3a746b1, the pull-up alone changed, schematic; its ngspice set-up placed every edge about 12 ps from signoff's, so its figures were compared with each other only |
-| PF | `signoff sim offline/zebel_offline.toml pi_taps --corner ss_n40C_1v71` with the bench of this note on the interpolator before the fix (commit 3a746b1), schematic |
+| PF | `signoff sim offline/zebel_offline.toml pi_taps --corner ss_n40C_1v71` with the bench of commit 68c836b on the interpolator before the fix (commit 3a746b1), schematic |
 | PV | `signoff sim offline/zebel_offline.toml pi` and `pi_taps` at each corner and crossing, commit da1370a, schematic |
+| PV2 | run PV's benches at ss_n40C_1v71 with the bench of commit 68c836b, schematic |
