@@ -84,6 +84,6 @@ The fix widens the pfet enable device to 0.55 um, which makes the two currents e
 |---|---|
 | PU | DC operating points of one unit with its summing node held at mid-supply, a deck outside the project's benches on the kit's models at each corner's process, temperature and supply, schematic sizes |
 | PT | the tap-buffer drive in a copy of the bench run outside signoff on the netlists of commit 3a746b1, the pull-up alone changed, schematic; its ngspice set-up placed every edge about 12 ps from signoff's, so its figures were compared with each other only |
-| PF | `signoff sim offline/zebel_offline.toml pi_taps --corner ss_n40C_1v71` with the bench of commit 68c836b on the interpolator before the fix (commit 3a746b1), schematic |
+| PF | `signoff sim offline/zebel_offline.toml pi_taps --corner ss_n40C_1v71` with the bench of commit 89edbe1 on the interpolator before the fix (commit 3a746b1), schematic; the bench of commit 68c836b gave the same figures |
 | PV | `signoff sim offline/zebel_offline.toml pi` and `pi_taps` at each corner and crossing, commit da1370a, schematic |
 | PV2 | run PV's benches at ss_n40C_1v71 with the bench of commit 68c836b, schematic |
