@@ -433,3 +433,9 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - high
      - Unit pull-up widened to equal the pull-down at 25 °C.
      - ``pi_taps`` rows, every corner and crossing
+   * - DR56
+     - Undocumented: tap0, the detector's reference, needs the taps' 30 fF, and zebel_top's logic inputs
+       are inverted. Open, tap0 skews the taps; uninverted inputs leave the bias off.
+     - medium
+     - Datasheet and logic reference state both.
+     - datasheet Pins; logic reference Outputs

@@ -14,7 +14,7 @@ missing-clock monitor and a register block.
 | Junction temperature | −40 | 25 | 125 | °C |
 | Input clock frequency | 400 | 500 | 560 | MHz |
 | Input clock duty cycle | 40 | 50 | 60 | % |
-| Load on each tap | | 30 | | fF |
+| Load on each tap, tap0 included | | 30 | | fF |
 | Load on clk_pi | | 50 | | fF |
 
 clk_in must come from a driver no weaker than sky130_fd_sc_hd__clkbuf_4.
@@ -26,6 +26,7 @@ clk_in must come from a driver no weaker than sky130_fd_sc_hd__clkbuf_4.
 | vdda, vssa | supply | analog supply and ground |
 | vddd | supply | logic and interface drivers |
 | clk_in | input | reference clock, 400 to 560 MHz |
+| tap0 | output | phase ph0, the phase detector's reference; it must carry the same load as tap1 to tap8 (30 fF) |
 | tap1 .. tap8 | output | phases ph1 to ph8, T/8 apart, to the ADC |
 | clk_pi | output | master sampling edge from the interpolator |
 | clk_ctl | output | logic clock, clk_in / 8 |
@@ -33,6 +34,10 @@ clk_in must come from a driver no weaker than sky130_fd_sc_hd__clkbuf_4.
 | cfg_we, cfg_addr[2:0], cfg_wdata[7:0] | input | register port, synchronous to clk_ctl |
 | cfg_rdata[7:0] | output | register read data |
 | lock | output | lock flag |
+
+zebel_top takes each logic output NAME at its input l_NAME through a kit inverter, so l_NAME carries the
+complement of NAME. Two inputs are named shorter than their outputs: bias_en enters at l_en, and coarse[k] at
+l_ck. lock, status and cfg_rdata do not enter zebel_top.
 
 The register map, the sequence and the states are given in the logic reference (doc/logic.md).
 

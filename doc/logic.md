@@ -106,6 +106,8 @@ Writes to BAND, FINE and TRIM while enabled change the stored preset only. They 
 
 Every output except lock is a flip-flop output. lock is the AND of the lock register and the line synchroniser's last flip-flop.
 
+zebel_top takes each logic output NAME at its input l_NAME through a kit inverter, so l_NAME carries the complement of NAME. Two inputs are named shorter than their outputs: bias_en enters at l_en, and coarse[k] at l_ck. lock, status and cfg_rdata do not enter zebel_top.
+
 | Output | Meaning | Reset |
 |---|---|---|
 | th[63:1] | thermometer of the fine code, th[k] = 1 for k ≤ fine | 0 |
