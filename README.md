@@ -126,10 +126,10 @@ jitter estimate read 1.489, 1.579 and 1.480 ps at tt, ss and ff and the power 6.
 edge that crossed the ph1 reference between two periods as a skipped pulse (pi_monotonic 0 at ss_125C_1v71), and
 the planted interpolator fault no longer applied to that commit's netlist comments. The bench and netlist of
 commit 89edbe1 were restored.
-Run C35, the same check on commit a6ae54e (since 89edbe1 only documents, comments and signoff/pending reasons changed), ended with
-exit 0, SIGNOFF OPEN, the same 34 of 54 spec items, the same figures and the three planted faults caught. It took
-87.3 minutes of wall time and 600 busy CPU minutes with no other simulation beside it, so the runs beside C34 did
-not lengthen it.
+Run C35, the same check on commit a6ae54e (since 89edbe1 only documents, comments and signoff/pending reasons
+changed), ended with exit 0, SIGNOFF OPEN, the same 34 of 54 spec items, the same figures and the three planted
+faults caught. It took 87.3 minutes of wall time and 600 busy CPU minutes with no other simulation beside it, so
+the runs beside C34 did not lengthen it.
 
 Run N took 52.9 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, 29 of 49 items met, both planted faults
 caught), with every row figure as in run L except the cell's rise and fall. The cell bench now reads the tenth cell
