@@ -126,13 +126,13 @@ jitter estimate read 1.489, 1.579 and 1.480 ps at tt, ss and ff and the power 6.
 edge that crossed the ph1 reference between two periods as a skipped pulse (pi_monotonic 0 at ss_125C_1v71), and
 the planted interpolator fault no longer applied to that commit's netlist comments. The bench and netlist of
 commit 89edbe1 were restored.
-Run C35, the same check on commit a6ae54e (since 89edbe1 only documents, comments and signoff/pending reasons
-changed), ended with exit 0, SIGNOFF OPEN, the same 34 of 54 spec items, the same figures and the three planted
-faults caught. It took 87.3 minutes of wall time and 600 busy CPU minutes with no other simulation beside it. Run
-C35b, the same check on commit af59d56 (the README and one signoff/pending reason changed since a6ae54e), gave the
-same verdict and every value of C35, in 74.3 minutes and 525 busy CPU minutes, also with nothing beside it. The
-wall time of one run of the same code therefore varies by about 13 minutes on this machine, and a single run does
-not show what the runs beside C34 cost it.
+Run C35, the same check on commit a6ae54e (schematic; since 89edbe1 only documents, comments and signoff/pending
+reasons changed), ended with exit 0, SIGNOFF OPEN, the same 34 of 54 spec items, the same figures and the three
+planted faults caught. It took 87.3 minutes of wall time and 600 busy CPU minutes with no other simulation beside
+it. Run C35b, the same check on commit af59d56 (the README and one signoff/pending reason changed since a6ae54e),
+gave the same verdict and every value of C35, in 74.3 minutes and 525 busy CPU minutes, also with nothing beside
+it. The wall time of one run of the same code therefore varies by about 13 minutes on this machine, and a single
+run does not show what the runs beside C34 cost it.
 
 Run N took 52.9 minutes of wall time on 8 cores (exit 0, SIGNOFF OPEN, 29 of 49 items met, both planted faults
 caught), with every row figure as in run L except the cell's rise and fall. The cell bench now reads the tenth cell
